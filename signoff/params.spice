@@ -1,0 +1,2 @@
+* wire load on every local net
+.param wire_c=0.15f

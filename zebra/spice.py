@@ -1,0 +1,149 @@
+"""Run ngspice on a deck with the corner's header and the leaf netlists, and read its raw file."""
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "zebra.limits.toml"
+PARAMS = ROOT / "signoff" / "params.spice"
+DONE = "zebra_run_complete"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner(name):
+    """The locked corner of that name: process, vdd, temp and params."""
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        if entry["name"] == name:
+            return entry
+    raise SimulationError(f"no corner named {name} in {LIMITS.name}")
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header_text(name=None):
+    """signoff's header inside a signoff run, else the same lines built from the locked corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    entry = corner(name or corner_name())
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = [f"* {entry['name']}", f".include {pdk}/asap7/models/ngspice/7nm_{entry['process'].upper()}.pm",
+             ".option seed=1", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry.get("params", {}).items()]
+    lines += [f'.include "{PARAMS}"']
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text():
+    """The leaf cells: signoff's netlist inside a signoff run, else every built schematic."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    built = sorted((ROOT / "build" / "xschem").glob("*.spice"))
+    if not built:
+        raise SimulationError("no leaf netlists in build/xschem: run 'make netlists'")
+    return "\n".join(path.read_text() for path in built)
+
+
+def corner_value(key):
+    """vdd, temp or a corner parameter (rfac, cfac) of the corner in force."""
+    if os.environ.get(f"SIGNOFF_{key.upper()}"):
+        return float(os.environ[f"SIGNOFF_{key.upper()}"])
+    entry = corner(corner_name())
+    return float(entry.get(key, entry.get("params", {}).get(key)))
+
+
+def _startup(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return dict(os.environ)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def run(body, folder, name, corner=None):
+    """Run one deck. body holds the circuit and a .control block that ends with 'echo zebra_run_complete'
+    after writing its raw file; the header and the leaf netlists are added here, and @ROOT@ becomes
+    the project's root. Returns the log's text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* zebra-octet {name}\n{header_text(corner)}{netlist_text()}\n"
+                    f"{body.replace('@ROOT@', str(ROOT))}\n.end\n")
+    env = _startup(folder)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {name}.log")
+    if not any(line.strip() == DONE for line in log.splitlines()):
+        raise SimulationError(f"ngspice stopped before the end of {deck}; see {name}.log")
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "timestep too small" in low or "simulation(s) aborted" in low:
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
+    return log
+
+
+def read_raw(path):
+    """Vectors of an ngspice raw file (binary or ascii, real or complex), by lower-case name."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"raw file {path} is missing or empty")
+    data = path.read_bytes()
+    names, points, complex_data, binary_at, ascii_at = [], None, False, None, None
+    position = 0
+    while position < len(data):
+        end = data.find(b"\n", position)
+        if end < 0:
+            break
+        line = data[position:end].decode("latin-1")
+        position = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags":
+            complex_data = "complex" in line.lower()
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "variables":
+            while len(names) < count:
+                end = data.find(b"\n", position)
+                names.append(data[position:end].decode("latin-1").split()[1].lower())
+                position = end + 1
+        elif key == "no. variables":
+            count = int(line.split(":", 1)[1])
+        elif key == "binary":
+            binary_at = position
+            break
+        elif key == "values":
+            ascii_at = position
+            break
+    if not names or points is None or (binary_at is None and ascii_at is None):
+        raise SimulationError(f"raw file {path} has no readable header")
+    width = len(names) * (2 if complex_data else 1)
+    if binary_at is not None:
+        raw = np.frombuffer(data, dtype="<f8", offset=binary_at)
+    else:
+        words = data[ascii_at:].decode("latin-1").replace(",", " ").split()
+        rows = []
+        for index in range(0, len(words), len(names) + 1):
+            rows.extend(words[index + 1:index + 1 + len(names)])
+        raw = np.array(rows, dtype=float)
+    if raw.size < width * points:
+        raise SimulationError(f"raw file {path} is truncated: {raw.size // width} of {points} points")
+    table = raw[:width * points].reshape(points, width)
+    if complex_data:
+        table = table[:, 0::2] + 1j * table[:, 1::2]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+if __name__ == "__main__":
+    deck, folder = sys.argv[1], sys.argv[2]
+    print(run(Path(deck).read_text(), folder, Path(deck).stem, sys.argv[3] if len(sys.argv) > 3 else None))
