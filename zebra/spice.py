@@ -42,13 +42,16 @@ def header_text(name=None):
     return "\n".join(lines) + "\n"
 
 
-def netlist_text():
-    """The leaf cells: signoff's netlist inside a signoff run, else every built schematic."""
+def netlist_text(cells=None):
+    """The leaf cells: signoff's netlist inside a signoff run, else the named (or every) built schematic."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    built = sorted((ROOT / "build" / "xschem").glob("*.spice"))
-    if not built:
-        raise SimulationError("no leaf netlists in build/xschem: run 'make netlists'")
+    folder = ROOT / "build" / "xschem"
+    built = [folder / f"{cell}.spice" for cell in cells] if cells else sorted(folder.glob("*.spice"))
+    missing = [path.name for path in built if not path.exists()]
+    if not built or missing:
+        raise SimulationError(f"leaf netlists missing in build/xschem ({', '.join(missing) or 'none built'}): "
+                              "run 'make netlists'")
     return "\n".join(path.read_text() for path in built)
 
 
@@ -69,14 +72,15 @@ def _startup(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
 
-def run(body, folder, name, corner=None):
+def run(body, folder, name, corner=None, cells=None):
     """Run one deck. body holds the circuit and a .control block that ends with 'echo zebra_run_complete'
     after writing its raw file; the header and the leaf netlists are added here, and @ROOT@ becomes
-    the project's root. Returns the log's text."""
+    the project's root. cells names the leaf netlists to include outside a signoff run (default: all).
+    Returns the log's text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* zebra-octet {name}\n{header_text(corner)}{netlist_text()}\n"
+    deck.write_text(f"* zebra-octet {name}\n{header_text(corner)}{netlist_text(cells)}\n"
                     f"{body.replace('@ROOT@', str(ROOT))}\n.end\n")
     env = _startup(folder)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
