@@ -6,12 +6,32 @@ class MeasurementError(ValueError):
     pass
 
 
+def _train(edges, name="edge train", least=1):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < least:
+        raise MeasurementError(f"{name} needs {least} or more edges, has {edges.size}")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name} is not a finite, increasing series of times")
+    return edges
+
+
+def _positive(value, name):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{name} must be positive, is {value}")
+    return value
+
+
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, by linear interpolation; edge is 'rise', 'fall' or 'both'."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float) - level
-    if time.size < 2 or time.size != value.size:
+    if time.ndim != 1 or time.size < 2 or time.shape != value.shape:
         raise MeasurementError("a waveform needs two or more points and as many times as values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) < 0):
+        raise MeasurementError("a waveform needs finite values on a rising time grid")
+    if edge not in ("rise", "fall", "both"):
+        raise MeasurementError(f"edge must be 'rise', 'fall' or 'both', not {edge!r}")
     before, after = value[:-1], value[1:]
     up = (before < 0) & (after >= 0)
     down = (before > 0) & (after <= 0)
@@ -23,7 +43,121 @@ def crossings(time, value, level, edge="rise"):
 
 def period(edges):
     """Mean period of a train of like edges."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 2:
-        raise MeasurementError("a period needs two or more edges")
+    edges = _train(edges, "a period", least=2)
     return (edges[-1] - edges[0]) / (edges.size - 1)
+
+
+def edges(time, value, level, skip=0.0, edge="rise"):
+    """Crossings of level later than skip seconds."""
+    found = crossings(time, value, level, edge)
+    return found[found > skip]
+
+
+def frequency(time, value, level, skip=0.0):
+    """Frequency from the rising crossings after skip seconds."""
+    return 1.0 / period(edges(time, value, level, skip))
+
+
+def phase_error(ref_edges, fb_edges, period):
+    """Reference times and, at each, the nearest feedback edge less the reference edge (positive when
+    the feedback is late). Every reference edge needs its own feedback edge within half a period, and
+    every feedback edge within the reference train's span needs its own reference edge."""
+    ref = _train(ref_edges, "the reference train")
+    fb = _train(fb_edges, "the feedback train")
+    half = _positive(period, "the period") / 2
+
+    after = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1) if fb.size > 1 else np.zeros(ref.size, int)
+    before = np.maximum(after - 1, 0)
+    nearest = np.where(np.abs(fb[before] - ref) <= np.abs(fb[after] - ref), before, after)
+    error = fb[nearest] - ref
+    if np.any(np.abs(error) > half):
+        late = ref[np.argmax(np.abs(error) > half)]
+        raise MeasurementError(f"the reference edge at {late:.6g} s has no feedback edge within half a period")
+    inside = np.count_nonzero((fb >= ref[0] - half) & (fb <= ref[-1] + half))
+    if np.unique(nearest).size != ref.size or inside != ref.size:
+        raise MeasurementError(f"{ref.size} reference edges against {inside} feedback edges: not one to one")
+    return ref, error
+
+
+def peak_error(errors, last):
+    """Largest magnitude over the last `last` entries."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or int(last) < 1 or errors.size < int(last):
+        raise MeasurementError(f"a peak over the last {last} entries needs that many, has {errors.size}")
+    window = np.abs(errors[-int(last):])
+    if not np.all(np.isfinite(window)):
+        raise MeasurementError("an error is not finite")
+    return float(window.max())
+
+
+def settle_time(times, errors, tolerance, hold):
+    """Time of the first entry from which every error stays within tolerance to the end, for at least
+    `hold` entries."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    tolerance = _positive(tolerance, "the tolerance")
+    if times.ndim != 1 or times.shape != errors.shape or int(hold) < 1:
+        raise MeasurementError("settling needs as many times as errors and a hold of one or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("settling needs finite times and errors")
+    outside = np.nonzero(np.abs(errors) > tolerance)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if times.size - first < int(hold):
+        raise MeasurementError(f"the error never stays within {tolerance:.3g} for {int(hold)} entries")
+    return float(times[first])
+
+
+def average_power(time, supply_current, vdd, start, stop):
+    """Mean power delivered by a supply over [start, stop], from ngspice's source current (negative
+    while the source delivers) and its voltage (a number or a waveform), by trapezoids."""
+    time = np.asarray(time, dtype=float)
+    power = -np.asarray(vdd, dtype=float) * np.asarray(supply_current, dtype=float)
+    if time.ndim != 1 or time.size < 2 or power.shape != time.shape:
+        raise MeasurementError("power needs a current (and any voltage waveform) on the time grid")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(power))) or np.any(np.diff(time) < 0):
+        raise MeasurementError("power needs finite values on a rising time grid")
+    slack = 1e-9 * (time[-1] - time[0])
+    if not stop > start or start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasurementError(f"the window {start:.6g} to {stop:.6g} s is empty or outside the run")
+
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, power)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def spacing_error_rms(phase_edges, period):
+    """Rms over the eight adjacent spacings (PH0 to PH1, ..., PH7 to the next PH0) of spacing less
+    period/8, in the last cycle that holds an edge of every phase."""
+    if len(phase_edges) != 8:
+        raise MeasurementError(f"spacing needs eight phases, has {len(phase_edges)}")
+    trains = [_train(train, f"phase {index}") for index, train in enumerate(phase_edges)]
+    period = _positive(period, "the period")
+
+    starts = trains[0][:-1]
+    complete = [start for start, end in zip(starts, trains[0][1:])
+                if all(np.any((train > start) & (train < end)) for train in trains[1:])]
+    if not complete:
+        raise MeasurementError("no cycle of phase 0 holds an edge of every other phase")
+    start = complete[-1]
+    end = trains[0][np.searchsorted(trains[0], start, side="right")]
+    if any(np.count_nonzero((train > start) & (train < end)) != 1 for train in trains[1:]):
+        raise MeasurementError("a phase has more than one rising edge in the cycle")
+    cycle = [start] + [train[np.searchsorted(train, start, side="right")] for train in trains[1:]] + [end]
+    spacing = np.diff(cycle)
+    if np.any(spacing <= 0):
+        raise MeasurementError("the phases are out of order")
+    return float(np.sqrt(np.mean((spacing - period / 8) ** 2)))
+
+
+def time_interval_error(edges, period=None):
+    """Each edge less its place in an ideal train: the least-squares line through the edges or, with a
+    period given, that period at the best offset."""
+    edges = _train(edges, "a jitter train", least=2)
+    count = np.arange(edges.size)
+    if period is None:
+        slope, offset = np.polyfit(count, edges, 1)
+    else:
+        slope = _positive(period, "the period")
+        offset = np.mean(edges - slope * count)
+    return edges - (offset + slope * count)

@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "zebra.limits.toml"
 PARAMS = ROOT / "signoff" / "params.spice"
 DONE = "zebra_run_complete"
+# a line ngspice ignores (not a valid instance line) is only a warning, but it drops a device
+FAILURES = ("timestep too small", "simulation(s) aborted", "simulation interrupted", "is not a valid")
 
 
 class SimulationError(RuntimeError):
@@ -43,10 +45,13 @@ def header_text(name=None):
 
 
 def netlist_text(cells=None):
-    """The leaf cells: signoff's netlist inside a signoff run, else the named (or every) built schematic."""
+    """The leaf cells: signoff's netlist inside a signoff run, else the named (or every) built schematic;
+    an empty list names none."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     folder = ROOT / "build" / "xschem"
+    if cells is not None and not cells:
+        return ""
     built = [folder / f"{cell}.spice" for cell in cells] if cells else sorted(folder.glob("*.spice"))
     missing = [path.name for path in built if not path.exists()]
     if not built or missing:
@@ -60,7 +65,10 @@ def corner_value(key):
     if os.environ.get(f"SIGNOFF_{key.upper()}"):
         return float(os.environ[f"SIGNOFF_{key.upper()}"])
     entry = corner(corner_name())
-    return float(entry.get(key, entry.get("params", {}).get(key)))
+    value = entry.get(key, entry.get("params", {}).get(key))
+    if value is None:
+        raise SimulationError(f"corner {entry['name']} has no value named {key}")
+    return float(value)
 
 
 def _startup(folder):
@@ -91,8 +99,8 @@ def run(body, folder, name, corner=None, cells=None):
     if not any(line.strip() == DONE for line in log.splitlines()):
         raise SimulationError(f"ngspice stopped before the end of {deck}; see {name}.log")
     for line in log.splitlines():
-        low = line.lower()
-        if low.startswith("error") or "timestep too small" in low or "simulation(s) aborted" in low:
+        low = line.strip().lower()
+        if low.startswith("error") or any(sign in low for sign in FAILURES):
             raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
     return log
 
@@ -103,43 +111,52 @@ def read_raw(path):
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationError(f"raw file {path} is missing or empty")
     data = path.read_bytes()
-    names, points, complex_data, binary_at, ascii_at = [], None, False, None, None
+    names, count, points, complex_data, values_at, binary = [], None, None, False, None, False
     position = 0
-    while position < len(data):
-        end = data.find(b"\n", position)
-        if end < 0:
-            break
-        line = data[position:end].decode("latin-1")
-        position = end + 1
-        key = line.split(":", 1)[0].strip().lower()
-        if key == "flags":
-            complex_data = "complex" in line.lower()
-        elif key == "no. points":
-            points = int(line.split(":", 1)[1])
-        elif key == "variables":
-            while len(names) < count:
-                end = data.find(b"\n", position)
-                names.append(data[position:end].decode("latin-1").split()[1].lower())
-                position = end + 1
-        elif key == "no. variables":
-            count = int(line.split(":", 1)[1])
-        elif key == "binary":
-            binary_at = position
-            break
-        elif key == "values":
-            ascii_at = position
-            break
-    if not names or points is None or (binary_at is None and ascii_at is None):
+    try:
+        while values_at is None:
+            end = data.index(b"\n", position)
+            key, _, rest = data[position:end].decode("latin-1").partition(":")
+            key = key.strip().lower()
+            position = end + 1
+            if key == "flags":
+                complex_data = "complex" in rest.lower()
+            elif key == "no. variables":
+                count = int(rest)
+            elif key == "no. points":
+                points = int(rest)
+            elif key == "variables":
+                entries = [rest] if rest.strip() else []
+                while len(entries) < count:
+                    end = data.index(b"\n", position)
+                    entries.append(data[position:end].decode("latin-1"))
+                    position = end + 1
+                names = [entry.split()[1].lower() for entry in entries]
+            elif key in ("binary", "values"):
+                values_at, binary = position, key == "binary"
+    except (ValueError, IndexError, TypeError) as error:
+        raise SimulationError(f"raw file {path} has no readable header") from error
+    if not names or not points or len(names) != count:
         raise SimulationError(f"raw file {path} has no readable header")
-    width = len(names) * (2 if complex_data else 1)
-    if binary_at is not None:
-        raw = np.frombuffer(data, dtype="<f8", offset=binary_at)
+
+    # one row a point: an index, then each vector (real and imaginary for complex data)
+    width = count * (2 if complex_data else 1)
+    if binary:
+        usable = min(len(data) - values_at, width * points * 8) // 8 * 8
+        raw = np.frombuffer(data, dtype="<f8", count=usable // 8, offset=values_at)
     else:
-        words = data[ascii_at:].decode("latin-1").replace(",", " ").split()
-        rows = []
-        for index in range(0, len(words), len(names) + 1):
-            rows.extend(words[index + 1:index + 1 + len(names)])
-        raw = np.array(rows, dtype=float)
+        # a cut inside the last number still reads as a number
+        if not data.endswith(b"\n"):
+            raise SimulationError(f"raw file {path} is truncated inside a value")
+        words = data[values_at:].decode("latin-1").replace(",", " ").split()
+        rows = len(words) // (width + 1)
+        table = np.array(words[:rows * (width + 1)], dtype=object).reshape(rows, width + 1)
+        try:
+            if rows and not np.array_equal(table[:, 0].astype(int), np.arange(rows)):
+                raise ValueError("point indices out of sequence")
+            raw = table[:, 1:].astype(float).ravel()
+        except ValueError as error:
+            raise SimulationError(f"raw file {path} has garbled values: {error}") from error
     if raw.size < width * points:
         raise SimulationError(f"raw file {path} is truncated: {raw.size // width} of {points} points")
     table = raw[:width * points].reshape(points, width)
