@@ -1,0 +1,232 @@
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from zebra import loop
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FIRST_CUT = dict(i_up=100e-6, i_dn=100e-6, r1=1.56e3, c1=161e-12, c2=2.73e-12, r3=2.09e3, c3=0.91e-12,
+                 kvco=2.5e9, divider_delay=40e-12, regulator_pole=152e6, reset_pulse=30e-12)
+
+
+def second_order(**changes):
+    """Type-II loop with no C2, no third pole, no regulator pole and no delay."""
+    values = dict(FIRST_CUT, c2=0.0, r3=0.0, c3=0.0, regulator_pole=math.inf, divider_delay=0.0,
+                  reset_pulse=0.0)
+    values.update(changes)
+    return loop.as_loop(values)
+
+
+def textbook(model):
+    natural = math.sqrt(model.i_up * model.kvco / (model.n * model.c1))
+    damping = model.r1 * model.c1 * natural / 2
+    return natural, damping
+
+
+# closed forms
+
+def test_second_order_matches_textbook_transfer():
+    model = second_order()
+    natural, damping = textbook(model)
+    f = np.array([0.3e6, 1e6, 3e6, 10e6])
+    s = 2j * math.pi * f
+    expected = (2 * damping * natural * s + natural ** 2) / (s ** 2 + 2 * damping * natural * s + natural ** 2)
+    assert np.allclose(loop.closed_loop(model, f, sampling=False), expected, rtol=1e-9)
+
+
+def test_second_order_crossover_margin_and_bandwidth():
+    model = second_order()
+    natural, damping = textbook(model)
+    assert 0.5 < damping < 2
+    cross = natural * math.sqrt(2 * damping ** 2 + math.sqrt(4 * damping ** 4 + 1))
+    margin = math.degrees(math.atan(2 * damping * math.sqrt(2 * damping ** 2 + math.sqrt(4 * damping ** 4 + 1))))
+    width = natural * math.sqrt(1 + 2 * damping ** 2 + math.sqrt((1 + 2 * damping ** 2) ** 2 + 1))
+    assert loop.crossover(model, sampling=False) == pytest.approx(cross / (2 * math.pi), rel=1e-6)
+    assert loop.phase_margin(model, sampling=False) == pytest.approx(margin, abs=1e-4)
+    assert loop.bandwidth(model, sampling=False) == pytest.approx(width / (2 * math.pi), rel=1e-6)
+
+
+def test_delays_cost_phase_but_not_crossover():
+    model = second_order()
+    plain = loop.crossover(model, sampling=False)
+    delayed = second_order(divider_delay=100e-12)
+    assert loop.crossover(delayed) == pytest.approx(plain, rel=1e-9)
+    lost = 360 * plain * (model.tref / 2 + 100e-12)
+    assert loop.phase_margin(delayed) == pytest.approx(loop.phase_margin(model, sampling=False) - lost, abs=1e-4)
+
+
+def test_first_cut_design():
+    model = loop.design(2.5e9, 100e-6)
+    fc = 3.8e6
+    assert abs(loop.open_loop(model, fc)) == pytest.approx(1, rel=1e-6)
+    assert loop.crossover(model) == pytest.approx(fc, rel=1e-6)
+    assert model.r1 * model.c1 == pytest.approx(6 / (2 * math.pi * fc), rel=1e-9)
+    c2_pole = (model.c1 + model.c2) / (model.r1 * model.c1 * model.c2) / (2 * math.pi)
+    assert c2_pole == pytest.approx(10 * fc, rel=1e-9)
+    assert 1 / (2 * math.pi * model.r3 * model.c3) == pytest.approx(22 * fc, rel=1e-9)
+    assert 55 < loop.phase_margin(model) < 75
+    assert 4e6 < loop.bandwidth(model) < 8e6
+
+
+# passive spread
+
+def test_worst_picks_extremes_in_either_order():
+    cases = [dict(resistor=0.8, capacitor=0.8, bandwidth=6.1e6, phase_margin=60.0),
+             dict(resistor=0.8, capacitor=1.2, bandwidth=5.2e6, phase_margin=64.0),
+             dict(resistor=1.2, capacitor=0.8, bandwidth=6.9e6, phase_margin=57.5),
+             dict(resistor=1.2, capacitor=1.2, bandwidth=5.9e6, phase_margin=66.0)]
+    for ordered in (cases, cases[::-1]):
+        picked = loop.worst(ordered)
+        assert picked["bandwidth_low"]["bandwidth"] == 5.2e6
+        assert picked["bandwidth_high"]["bandwidth"] == 6.9e6
+        assert picked["phase_margin"]["phase_margin"] == 57.5
+    with pytest.raises(loop.LoopError):
+        loop.worst([])
+
+
+def test_spread_cases_scale_about_the_corner():
+    model = loop.as_loop(FIRST_CUT)
+    cases = loop.spread_cases(model)
+    assert [(case["resistor"], case["capacitor"]) for case in cases] == [(0.8, 0.8), (0.8, 1.2), (1.2, 0.8), (1.2, 1.2)]
+    high = loop.dynamics(replace(model, r1=model.r1 * 1.2, r3=model.r3 * 1.2, c1=model.c1 * 1.2,
+                                 c2=model.c2 * 1.2, c3=model.c3 * 1.2, i_up=model.i_up / 1.2,
+                                 i_dn=model.i_dn / 1.2))
+    assert cases[3]["phase_margin"] == pytest.approx(high["phase_margin"], abs=1e-9)
+    # with the pump following R, only the RC product counts: the crossed cases coincide
+    assert cases[1]["phase_margin"] == pytest.approx(cases[2]["phase_margin"], abs=1e-6)
+    assert len({round(case["phase_margin"], 6) for case in cases}) == 3
+    absolute = loop.spread_cases(loop.spread(model, 1.2, 1.2), about=(1.2, 1.2))
+    assert absolute[0]["bandwidth"] == pytest.approx(cases[0]["bandwidth"], rel=1e-9)
+
+
+# time domain
+
+def test_step_response_follows_the_step():
+    model = loop.as_loop(dict(FIRST_CUT, reset_pulse=0.0, divider_delay=0.0))
+    late = loop.step_response(model, 50e-12, 120)
+    early = loop.step_response(model, -50e-12, 120)
+    assert late[0] == pytest.approx(50e-12, rel=1e-3)
+    assert early[0] == pytest.approx(-50e-12, rel=1e-3)
+    assert late[1] < late[0] and early[1] > early[0]
+    assert np.allclose(late, -early, rtol=0.01, atol=0.02e-12)
+    assert abs(late[-1]) < 5e-12
+
+
+def test_step_response_agrees_with_linear_loop():
+    """Event model against the continuous loop 1/(1+G), the half-period delay by Pade, one cycle apart."""
+    model = loop.as_loop(dict(FIRST_CUT, reset_pulse=0.0, divider_delay=0.0))
+    poly = np.polynomial.polynomial
+    zero, third = [1, model.r1 * model.c1], [1, model.r3 * model.c3]
+    admittance = poly.polyadd(poly.polyadd(poly.polymul([0, model.c2], poly.polymul(zero, third)),
+                                           poly.polymul([0, model.c1], third)), poly.polymul([0, model.c3], zero))
+    half = model.tref / 2
+    gain = poly.polymul(poly.polymul(zero, third), [1, -half / 2]) * model.i_up * model.kvco / model.n
+    rest = poly.polymul(poly.polymul(admittance, third), [1, 1 / (2 * math.pi * model.regulator_pole)])
+    rest = poly.polymul(rest, poly.polymul([0, 1], [1, half / 2]))
+    error = signal.lti(rest[::-1], poly.polyadd(rest, gain)[::-1])
+    _, linear = signal.step(error, T=np.arange(121) * model.tref)
+    events = loop.step_response(model, 1e-12, 120)
+    difference = np.sqrt(np.mean((events - 1e-12 * linear[1:]) ** 2)) / np.sqrt(np.mean(events ** 2))
+    assert difference < 0.1
+    doubled = loop.step_response(replace(model, i_up=2 * model.i_up, i_dn=2 * model.i_dn), 1e-12, 120)
+    assert np.sqrt(np.mean((doubled - events) ** 2)) / np.sqrt(np.mean(events ** 2)) > 0.2
+
+
+def test_mismatch_settles_to_static_offset():
+    """Up 10 % strong with a 50 ps reset: FB settles early by 50 ps * (Iup/Idn - 1)."""
+    model = loop.as_loop(dict(FIRST_CUT, i_up=110e-6, reset_pulse=50e-12))
+    errors = loop.step_response(model, 0.0, 400)
+    assert errors[-1] == pytest.approx(-5e-12, abs=0.05e-12)
+
+
+def test_lock_detector_on_made_sequences():
+    inside = np.full(40, 5e-12)
+    assert loop.lock_index(inside) == 0
+    assert loop.lock_index(np.full(15, 5e-12)) is None
+    broken = inside.copy()
+    broken[10] = 21e-12
+    assert loop.lock_index(broken) == 11
+    assert loop.lock_index(broken[:26]) is None
+    assert loop.lock_index(-broken) == 11
+    edge = np.full(16, -20e-12)
+    assert loop.lock_index(edge) == 0
+    settling = np.concatenate([np.linspace(300e-12, 30e-12, 10), np.full(20, 1e-12)])
+    assert loop.lock_index(settling) == 10
+    garbled = inside.copy()
+    garbled[3] = np.nan
+    assert loop.lock_index(garbled) == 4
+
+
+def test_held_lock_waits_out_a_relapse():
+    errors = np.concatenate([np.full(20, 2e-12), [25e-12], np.full(40, 2e-12)])
+    assert loop.lock_index(errors) == 0
+    assert loop.held_lock_index(errors, confirm=10) == 21
+    assert loop.held_lock_index(errors, confirm=30) is None
+    assert loop.held_lock_index(np.full(30, 2e-12), confirm=14) == 0
+
+
+def test_lock_time_counts_precharge_and_the_run():
+    model = loop.as_loop(FIRST_CUT)
+    settle, _ = loop.settling_time(model, 10e-12, 0.0)
+    assert 16 * model.tref <= settle < 0.5e-6
+    worst = loop.lock_time(model, 0.7e-6, 0.01, phases=2)
+    assert worst["lock_time"] > 0.7e-6 + settle
+    assert abs(worst["offset"]) == 0.01
+
+
+# parameters
+
+@pytest.mark.parametrize("change", [dict(c1=-161e-12), dict(c2=-1e-12), dict(i_up=0.0), dict(i_dn=0.0),
+                                    dict(kvco=0.0), dict(r1=float("nan")), dict(n=0), dict(fref=-1.0),
+                                    dict(divider_delay=-1e-12), dict(kvco="2.5e9"), dict(kvco=True)])
+def test_non_physical_parameter_raises(change):
+    with pytest.raises(loop.LoopError):
+        loop.as_loop(dict(FIRST_CUT, **change))
+
+
+def test_missing_or_unknown_parameter_raises():
+    values = dict(FIRST_CUT)
+    del values["kvco"]
+    with pytest.raises(loop.LoopError, match="kvco"):
+        loop.open_loop(values, 1e6)
+    with pytest.raises(loop.LoopError, match="kvc0"):
+        loop.as_loop(dict(FIRST_CUT, kvc0=2.5e9))
+    with pytest.raises(loop.LoopError):
+        loop.report(FIRST_CUT)
+
+
+def test_time_domain_needs_c2():
+    with pytest.raises(loop.LoopError):
+        loop.step_response(second_order(), 10e-12, 10)
+
+
+def test_report_prints_judged_lines(monkeypatch):
+    worst = dict(lock_time=1.5e-6, offset=0.06, phase=-3.9e-9, vctrl_low=-0.1, vctrl_high=0.1)
+    monkeypatch.setattr(loop, "lock_time", lambda *args, **kwargs: worst)
+    lines = loop.report(dict(FIRST_CUT, precharge_time=0.7e-6, band_offset=0.06))
+    judged = dict(line.split(" = ") for line in lines if " = " in line)
+    assert sorted(judged) == ["bandwidth_mhz", "lock_time_us", "phase_margin_deg"]
+    assert float(judged["lock_time_us"]) == pytest.approx(1.5)
+    assert float(judged["bandwidth_mhz"]) == pytest.approx(loop.bandwidth(loop.as_loop(FIRST_CUT)) / 1e6, rel=1e-3)
+    assert all(line.startswith("#") for line in lines if " = " not in line)
+
+
+def test_command_line_rejects_garbled_file(tmp_path):
+    negative = tmp_path / "negative.json"
+    negative.write_text(json.dumps(dict(FIRST_CUT, c1=-1.0, precharge_time=0.7e-6, band_offset=0.06)))
+    cut = tmp_path / "cut.json"
+    cut.write_text(json.dumps(dict(FIRST_CUT, precharge_time=0.7e-6))[:-20])
+    for path, word in ((negative, "c1"), (cut, "loop.py"), (tmp_path / "absent.json", "absent")):
+        done = subprocess.run([sys.executable, str(ROOT / "zebra" / "loop.py"), str(path)], capture_output=True,
+                              text=True)
+        assert done.returncode != 0
+        assert word in done.stderr
+        assert " = " not in done.stdout

@@ -1,0 +1,535 @@
+"""Phase-domain model of the charge-pump loop: open-loop gain, margin, bandwidth, step response and lock."""
+import json
+import math
+import sys
+from dataclasses import MISSING, dataclass, fields, replace
+
+import numpy as np
+from scipy.optimize import brentq
+
+LOCK_WINDOW = 20e-12
+LOCK_CYCLES = 16
+SPREAD = (0.8, 1.2)
+PRESET_TOLERANCE = 1e-3
+
+
+class LoopError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Loop:
+    """Measured block figures in SI units; R and C already carry the corner's rfac and cfac, and
+    regulator_pole may be inf for none."""
+    i_up: float
+    i_dn: float
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    kvco: float
+    divider_delay: float
+    regulator_pole: float
+    reset_pulse: float
+    n: int = 16
+    fref: float = 250e6
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+                raise LoopError(f"{field.name} must be a number, not {value!r}")
+        positive = ("i_up", "i_dn", "r1", "c1", "kvco", "regulator_pole", "fref")
+        for name in positive:
+            if not getattr(self, name) > 0:
+                raise LoopError(f"{name} must be positive, not {getattr(self, name)}")
+        for name in ("c2", "r3", "c3", "divider_delay", "reset_pulse"):
+            if not getattr(self, name) >= 0:
+                raise LoopError(f"{name} cannot be negative ({getattr(self, name)})")
+        for field in fields(self):
+            if field.name != "regulator_pole" and math.isinf(getattr(self, field.name)):
+                raise LoopError(f"{field.name} must be finite")
+        if self.n != int(self.n) or self.n < 1:
+            raise LoopError(f"n must be a whole number of one or more, not {self.n}")
+
+    @property
+    def tref(self):
+        return 1 / self.fref
+
+    @property
+    def f_out(self):
+        return self.n * self.fref
+
+
+def as_loop(params):
+    """A Loop from a Loop or a mapping of its fields; a missing or unknown name raises."""
+    if isinstance(params, Loop):
+        return params
+    names = {field.name for field in fields(Loop)}
+    required = {field.name for field in fields(Loop) if field.default is MISSING}
+    missing = sorted(required - set(params))
+    unknown = sorted(set(params) - names)
+    if missing or unknown:
+        raise LoopError(f"loop parameters: missing {missing or 'none'}, unknown {unknown or 'none'}")
+    return Loop(**params)
+
+
+# frequency domain
+
+def pump_gain(loop):
+    """Mean of the up and down currents (A); the detector and pump give this over 2*pi A/rad."""
+    return (loop.i_up + loop.i_dn) / 2
+
+
+def filter_impedance(loop, s):
+    """VTUNE per pump current: C1-R1 zero and C2 at VCTRL, loaded by the R3-C3 third pole."""
+    third = 1 + s * loop.r3 * loop.c3
+    admittance = s * loop.c2 + s * loop.c1 / (1 + s * loop.r1 * loop.c1) + s * loop.c3 / third
+    return 1 / (admittance * third)
+
+
+def regulator_response(loop, s):
+    return 1 / (1 + s / (2 * math.pi * loop.regulator_pole))
+
+
+def loop_delay(loop, s, sampling=True):
+    """Half a reference period for the sampling detector, plus the divider's delay."""
+    delay = loop.divider_delay + (loop.tref / 2 if sampling else 0)
+    return np.exp(-s * delay)
+
+
+def open_loop(params, f, sampling=True):
+    """G(f) = Icp Z(s) Hreg(s) Kvco / (N s) e^(-s(T/2 + tdiv)), with Kvco in Hz/V."""
+    loop = as_loop(params)
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    return (pump_gain(loop) * filter_impedance(loop, s) * regulator_response(loop, s) * loop.kvco
+            / (loop.n * s) * loop_delay(loop, s, sampling))
+
+
+def _grid(loop, points=2000):
+    return np.logspace(math.log10(loop.fref) - 7, math.log10(loop.fref / 2), points)
+
+
+def crossover(params, sampling=True):
+    """Highest frequency at which |G| falls through 1 (Hz)."""
+    loop = as_loop(params)
+    grid = _grid(loop)
+    level = np.log(np.abs(open_loop(loop, grid, sampling)))
+    falls = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
+    if level[0] <= 0 or not falls.size:
+        raise LoopError("open-loop gain does not cross unity below half the reference frequency")
+    index = falls[-1]
+    return brentq(lambda f: math.log(abs(open_loop(loop, f, sampling))), grid[index], grid[index + 1],
+                  xtol=1e-3, rtol=1e-12)
+
+
+def phase_deg(params, f, sampling=True):
+    """Unwrapped phase of G at f (degrees), taken from -180 at low frequency."""
+    loop = as_loop(params)
+    grid = np.logspace(math.log10(loop.fref) - 7, math.log10(f), 4000)
+    phase = np.degrees(np.unwrap(np.angle(open_loop(loop, grid, sampling))))
+    turns = round((phase[0] + 180) / 360)
+    return phase[-1] - 360 * turns
+
+
+def phase_margin(params, sampling=True):
+    return 180 + phase_deg(params, crossover(params, sampling), sampling)
+
+
+def closed_loop(params, f, sampling=True):
+    """Phase transfer from reference to divided output, G/(1+G)."""
+    gain = open_loop(params, f, sampling)
+    return gain / (1 + gain)
+
+
+def bandwidth(params, sampling=True):
+    """Highest frequency at which |G/(1+G)| falls through -3 dB (Hz), from the full open-loop gain."""
+    loop = as_loop(params)
+    grid = _grid(loop)
+    level = np.abs(closed_loop(loop, grid, sampling)) ** 2 - 0.5
+    falls = np.nonzero((level[:-1] > 0) & (level[1:] <= 0))[0]
+    if level[0] <= 0 or not falls.size or level[-1] > 0:
+        raise LoopError("closed-loop gain does not fall through -3 dB below half the reference frequency")
+    index = falls[-1]
+    return brentq(lambda f: abs(closed_loop(loop, f, sampling)) ** 2 - 0.5, grid[index], grid[index + 1],
+                  xtol=1e-3, rtol=1e-12)
+
+
+def dynamics(params):
+    loop = as_loop(params)
+    return {"crossover": crossover(loop), "phase_margin": phase_margin(loop), "bandwidth": bandwidth(loop)}
+
+
+# passive spread
+
+def spread(params, resistor, capacitor, pump_tracks_resistors=True):
+    """Every R times resistor and every C times capacitor; the pump current follows 1/resistor
+    because the bias reference is the same kind of resistor."""
+    loop = as_loop(params)
+    current = 1 / resistor if pump_tracks_resistors else 1
+    return replace(loop, r1=loop.r1 * resistor, r3=loop.r3 * resistor, c1=loop.c1 * capacitor,
+                   c2=loop.c2 * capacitor, c3=loop.c3 * capacitor, i_up=loop.i_up * current,
+                   i_dn=loop.i_dn * current)
+
+
+def spread_cases(params, factors=SPREAD, about=(1.0, 1.0), pump_tracks_resistors=True):
+    """Crossover, margin and bandwidth at the four combinations of R and C spread, taken about the
+    given values divided by about = (rfac, cfac); the default is about the given values themselves."""
+    rfac, cfac = about
+    cases = []
+    for resistor in factors:
+        for capacitor in factors:
+            scaled = spread(params, resistor / rfac, capacitor / cfac, pump_tracks_resistors)
+            cases.append(dict(resistor=resistor, capacitor=capacitor, **dynamics(scaled)))
+    return cases
+
+
+def worst(cases):
+    """The cases with the lowest bandwidth, the highest bandwidth and the least phase margin."""
+    if not cases:
+        raise LoopError("no spread cases to judge")
+    return {"bandwidth_low": min(cases, key=lambda case: case["bandwidth"]),
+            "bandwidth_high": max(cases, key=lambda case: case["bandwidth"]),
+            "phase_margin": min(cases, key=lambda case: case["phase_margin"])}
+
+
+# first cut of the filter
+
+def design(kvco, icp, fc=3.8e6, zero_ratio=6, c2_ratio=10, third_ratio=22, c3_share=1 / 3, n=16,
+           fref=250e6, regulator_ratio=40, divider_delay=0.0, reset_pulse=0.0):
+    """R1, C1, C2, R3, C3 with the zero at fc/zero_ratio, the C2 pole at c2_ratio*fc, the R3-C3 pole
+    at third_ratio*fc (C3 = c3_share*C2), and R1 chosen so that |G| = 1 at fc on the full gain."""
+    zero = 1 / (2 * math.pi * fc / zero_ratio)
+    c2_pole = 2 * math.pi * fc * c2_ratio
+    third = 1 / (2 * math.pi * fc * third_ratio)
+
+    def loop(r1):
+        c1 = zero / r1
+        c2 = 1 / (r1 * (c2_pole - 1 / zero))
+        c3 = c3_share * c2
+        return Loop(i_up=icp, i_dn=icp, r1=r1, c1=c1, c2=c2, r3=third / c3, c3=c3, kvco=kvco,
+                    divider_delay=divider_delay, regulator_pole=regulator_ratio * fc,
+                    reset_pulse=reset_pulse, n=n, fref=fref)
+
+    r1 = brentq(lambda r1: math.log(abs(open_loop(loop(r1), fc))), 1.0, 1e8, rtol=1e-10)
+    return loop(r1)
+
+
+# time domain
+
+def _phi1(x):
+    """(e^x - 1)/x, exact at x = 0."""
+    x = np.asarray(x, dtype=complex)
+    small = np.abs(x) < 1e-5
+    safe = np.where(small, 1, x)
+    return np.where(small, 1 + x / 2 + x * x / 6, np.expm1(safe) / safe)
+
+
+def _phi2(x):
+    """(e^x - 1 - x)/x^2, exact at x = 0."""
+    x = np.asarray(x, dtype=complex)
+    small = np.abs(x) < 1e-3
+    safe = np.where(small, 1, x)
+    return np.where(small, 0.5 + x / 6 + x * x / 24 + x ** 3 / 120, (np.expm1(safe) - safe) / safe ** 2)
+
+
+class Transient:
+    """The charge-pump loop by events: tri-state detector with its reset pulse, pump currents into
+    the filter, whose voltages (and the regulator's and the VCO phase) are carried exactly between
+    events through the eigenmodes of the filter. Reference edges fall at k*T for k >= 0; the first
+    feedback edge falls at phase (positive: FB late); the VCO starts offset by offset*N*fref with
+    every filter node start_voltage off the preset."""
+
+    def __init__(self, params, phase=0.0, offset=0.0, start_voltage=0.0):
+        self.loop = loop = as_loop(params)
+        if loop.c2 <= 0:
+            raise LoopError("the time-domain model needs C2 > 0")
+        if not -loop.tref < phase < loop.tref:
+            raise LoopError("the initial phase must lie within one reference period")
+        self.f_start = loop.f_out * (1 + offset)
+        if self.f_start <= 0:
+            raise LoopError("the VCO must start at a positive frequency")
+
+        # node equations, dv/dt = A v + b i
+        names = ["c1", "vctrl"]
+        third = loop.r3 > 0 and loop.c3 > 0
+        if third:
+            names.append("vtune")
+        regulated = math.isfinite(loop.regulator_pole)
+        if regulated:
+            names.append("vring")
+        index = {name: number for number, name in enumerate(names)}
+        matrix = np.zeros((len(names), len(names)))
+        c1, ctrl = index["c1"], index["vctrl"]
+        c2 = loop.c2 + (loop.c3 if loop.r3 == 0 else 0)
+
+        # R1-C1 branch
+        matrix[c1, c1] -= 1 / (loop.r1 * loop.c1)
+        matrix[c1, ctrl] += 1 / (loop.r1 * loop.c1)
+        matrix[ctrl, ctrl] -= 1 / (loop.r1 * c2)
+        matrix[ctrl, c1] += 1 / (loop.r1 * c2)
+        tune = ctrl
+
+        # R3-C3 section
+        if third:
+            tune = index["vtune"]
+            matrix[ctrl, ctrl] -= 1 / (loop.r3 * c2)
+            matrix[ctrl, tune] += 1 / (loop.r3 * c2)
+            matrix[tune, tune] -= 1 / (loop.r3 * loop.c3)
+            matrix[tune, ctrl] += 1 / (loop.r3 * loop.c3)
+
+        # regulator pole
+        if regulated:
+            ring = index["vring"]
+            pole = 2 * math.pi * loop.regulator_pole
+            matrix[ring, ring] -= pole
+            matrix[ring, tune] += pole
+            tune = ring
+
+        # eigenmodes: v = V z, dz/dt = L z + V^-1 b i
+        self.rates, self.modes = np.linalg.eig(matrix)
+        if np.linalg.cond(self.modes) > 1e12:
+            raise LoopError("the filter and regulator poles coincide; the modal solution does not hold")
+        self.inverse = np.linalg.inv(self.modes)
+        inject = np.zeros(len(names))
+        inject[ctrl] = 1 / c2
+        self.inject = self.inverse @ inject
+        self.gain = loop.kvco * self.modes[tune]
+        self.ctrl = ctrl
+
+        # start state; phase counts VCO cycles less the next feedback crossing
+        self.modal = self.inverse @ np.full(len(names), float(start_voltage))
+        self.time = self.start = min(0.0, phase)
+        self.pending = []
+        crossing = phase - loop.divider_delay
+        if crossing < self.time:
+            self.pending.append(phase)
+            self.phase = (self.time - crossing) * self.f_start - loop.n
+        else:
+            self.phase = -(crossing - self.time) * self.f_start
+        self.up = self.down = False
+        self.reset_at = None
+        self.next_ref = 0
+        self.ref_edges, self.fb_edges = [], []
+        self.ctrl_low = self.ctrl_high = float(start_voltage)
+
+    def current(self):
+        return self.loop.i_up * self.up - self.loop.i_dn * self.down
+
+    def _propagated(self, step):
+        """Modal state and VCO phase after step with the present pump current:
+        z(t) = e^(Lt) z0 + t phi1(Lt) g, phase(t) = phase0 + f t + w (t phi1(Lt) z0 + t^2 phi2(Lt) g)."""
+        drive = self.inject * self.current()
+        scaled = self.rates * step
+        first = step * _phi1(scaled)
+        modal = np.exp(scaled) * self.modal + first * drive
+        phase = self.phase + self.f_start * step + (self.gain @ (first * self.modal
+                                                               + step * step * _phi2(scaled) * drive)).real
+        return modal, phase
+
+    def _frequency(self, modal):
+        return self.f_start + (self.gain @ modal).real
+
+    def voltage(self, modal=None):
+        return (self.modes[self.ctrl] @ (self.modal if modal is None else modal)).real
+
+    def _crossing(self, until):
+        """Time of the VCO phase's next crossing before until, or None; the phase rises monotonically."""
+        if self._propagated(until - self.time)[1] < 0:
+            return None
+        low, high = 0.0, until - self.time
+        step = min(high, -self.phase / max(self._frequency(self.modal), 1.0))
+        for _ in range(100):
+            modal, phase = self._propagated(step)
+            if abs(phase) < 1e-9 or high - low < 1e-16:
+                break
+            if phase < 0:
+                low = step
+            else:
+                high = step
+            frequency = self._frequency(modal)
+            guess = step - phase / frequency if frequency > 0 else -1
+            step = guess if low < guess < high else (low + high) / 2
+        return self.time + step
+
+    def _move(self, time):
+        self.modal, self.phase = self._propagated(time - self.time)
+        self.time = time
+        voltage = self.voltage()
+        self.ctrl_low, self.ctrl_high = min(self.ctrl_low, voltage), max(self.ctrl_high, voltage)
+
+    def _edge(self, which):
+        if which == "ref":
+            self.up = True
+        else:
+            self.down = True
+        if self.up and self.down and self.reset_at is None:
+            self.reset_at = self.time + self.loop.reset_pulse
+            if self.loop.reset_pulse == 0:
+                self._reset()
+
+    def _reset(self):
+        self.up = self.down = False
+        self.reset_at = None
+
+    def run(self, until):
+        """Carry the loop on to time until, recording reference and feedback edges."""
+        loop = self.loop
+        while self.time < until:
+            ref = self.next_ref * loop.tref
+            fixed = min([ref, until] + self.pending + ([self.reset_at] if self.reset_at is not None else []))
+            crossing = self._crossing(fixed) if fixed > self.time else None
+            if crossing is not None:
+                self._move(crossing)
+                self.phase -= loop.n
+                self.pending.append(crossing + loop.divider_delay)
+                continue
+            self._move(fixed)
+            if self.reset_at is not None and fixed == self.reset_at:
+                self._reset()
+            elif self.pending and fixed == self.pending[0]:
+                self.pending.pop(0)
+                self.fb_edges.append(fixed)
+                self._edge("fb")
+            elif fixed == ref and ref < until:
+                self.next_ref += 1
+                self.ref_edges.append(fixed)
+                self._edge("ref")
+        return self
+
+    def errors(self):
+        """FB edge less REF edge (s) for each reference edge, against the nearest feedback edge."""
+        ref = np.asarray(self.ref_edges)
+        fb = np.asarray(self.fb_edges)
+        if not fb.size:
+            return np.full(ref.size, np.nan)
+        after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+        before = np.clip(after - 1, 0, fb.size - 1)
+        nearest = np.where(np.abs(fb[before] - ref) < np.abs(fb[after] - ref), fb[before], fb[after])
+        return nearest - ref
+
+
+def step_response(params, phase_step, cycles):
+    """Phase error (s, positive when FB is late) at each of cycles reference edges after the
+    reference moves phase_step earlier at t = 0, from lock at the preset."""
+    loop = as_loop(params)
+    transient = Transient(loop, phase=phase_step).run(cycles * loop.tref + loop.tref / 2)
+    return transient.errors()[:cycles]
+
+
+def lock_index(errors, window=LOCK_WINDOW, cycles=LOCK_CYCLES):
+    """First reference edge of the first run of cycles consecutive errors within the window, or None."""
+    errors = np.asarray(errors, dtype=float)
+    run = 0
+    for index, error in enumerate(errors):
+        run = run + 1 if abs(error) <= window else 0
+        if run == cycles:
+            return index - cycles + 1
+    return None
+
+
+def held_lock_index(errors, confirm, window=LOCK_WINDOW, cycles=LOCK_CYCLES):
+    """Start of the first lock run after which no error leaves the window, once confirm more
+    errors follow the run; None until then."""
+    errors = np.asarray(errors, dtype=float)
+    outside = np.nonzero(~(np.abs(errors) <= window))[0]
+    start = outside[-1] + 1 if outside.size else 0
+    found = lock_index(errors[start:], window, cycles)
+    if found is None or errors.size - (start + found + cycles) < confirm:
+        return None
+    return start + found
+
+
+def settling_time(params, phase, offset, start_voltage=0.0, limit=10e-6, confirm=128):
+    """Time from the pump's enable until the lock condition holds for good (start of the run plus
+    its cycles, with no error outside the window for confirm cycles after), and VCTRL's excursion;
+    inf if no lock within limit."""
+    loop = as_loop(params)
+    transient = Transient(loop, phase=phase, offset=offset, start_voltage=start_voltage)
+    chunk = 64 * loop.tref
+    while transient.time < limit + transient.start:
+        transient.run(transient.time + chunk)
+        judged = [error for edge, error in zip(transient.ref_edges, transient.errors())
+                  if edge < transient.time - loop.tref]
+        found = held_lock_index(judged, confirm)
+        if found is not None:
+            locked = transient.ref_edges[found] + LOCK_CYCLES * loop.tref - transient.start
+            return locked, (transient.ctrl_low, transient.ctrl_high)
+    return math.inf, (transient.ctrl_low, transient.ctrl_high)
+
+
+def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance=PRESET_TOLERANCE):
+    """Worst lock time from the command: precharge plus settling, over both signs of the band's
+    frequency offset (share of N*fref) and initial phases across the detector's whole range (both
+    ends included); the preset starts preset_tolerance off in the direction that adds to the offset."""
+    loop = as_loop(params)
+    if precharge < 0 or offset < 0:
+        raise LoopError("precharge time and band offset cannot be negative")
+    worst_case = None
+    for sign in (1, -1):
+        for share in np.clip(np.linspace(-1, 1, phases + 1), -0.999, 0.999):
+            phase = share * loop.tref
+            settle, swing = settling_time(loop, phase, sign * offset, sign * preset_tolerance, limit)
+            case = {"lock_time": precharge + settle, "offset": sign * offset, "phase": phase,
+                    "vctrl_low": swing[0], "vctrl_high": swing[1]}
+            if worst_case is None or case["lock_time"] > worst_case["lock_time"]:
+                worst_case = case
+    return worst_case
+
+
+# command line
+
+def report(values):
+    """Judged lines and the spread table from a mapping of Loop fields plus precharge_time (s) and
+    band_offset (share of N*fref), and optionally the corner's rfac and cfac, about which the spread
+    is then taken."""
+    values = dict(values)
+    try:
+        precharge = float(values.pop("precharge_time"))
+        offset = float(values.pop("band_offset"))
+    except KeyError as missing:
+        raise LoopError(f"loop parameters: missing {missing}") from None
+    about = (float(values.pop("rfac", 1.0)), float(values.pop("cfac", 1.0)))
+    loop = as_loop(values)
+    figures = dynamics(loop)
+    lock = lock_time(loop, precharge, offset)
+    lines = [f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.3f}",
+             f"phase_margin_deg = {figures['phase_margin']:.2f}",
+             f"lock_time_us = {lock['lock_time'] * 1e6:.3f}",
+             f"# crossover {figures['crossover'] / 1e6:.3f} MHz",
+             f"# lock case: offset {lock['offset'] * 100:+.2f} %, phase {lock['phase'] * 1e12:+.0f} ps, "
+             f"VCTRL {lock['vctrl_low'] * 1e3:+.1f} to {lock['vctrl_high'] * 1e3:+.1f} mV about the preset"]
+    cases = spread_cases(loop, about=about)
+    for case in cases:
+        lines.append(f"# spread R x{case['resistor']:.1f} C x{case['capacitor']:.1f}: bandwidth "
+                     f"{case['bandwidth'] / 1e6:.3f} MHz, margin {case['phase_margin']:.2f} deg")
+    extremes = worst(cases)
+    lines.append(f"# spread worst: bandwidth {extremes['bandwidth_low']['bandwidth'] / 1e6:.3f} to "
+                 f"{extremes['bandwidth_high']['bandwidth'] / 1e6:.3f} MHz, margin "
+                 f"{extremes['phase_margin']['phase_margin']:.2f} deg")
+    return lines
+
+
+def print_design(kvco, icp, fc=3.8e6, zero_ratio=6):
+    loop = design(kvco, icp, fc=fc, zero_ratio=zero_ratio)
+    figures = dynamics(loop)
+    print(f"# filter for Kvco {kvco / 1e9:g} GHz/V, Icp {icp * 1e6:g} uA, crossover {fc / 1e6:g} MHz, "
+          f"zero at fc/{zero_ratio:g}")
+    print(f"# R1 {loop.r1:.4g} ohm, C1 {loop.c1:.4g} F, C2 {loop.c2:.4g} F, R3 {loop.r3:.4g} ohm, "
+          f"C3 {loop.c3:.4g} F, regulator pole {loop.regulator_pole:.4g} Hz")
+    print(f"# crossover {figures['crossover'] / 1e6:.3f} MHz, bandwidth {figures['bandwidth'] / 1e6:.3f} MHz, "
+          f"margin {figures['phase_margin']:.2f} deg")
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:2] == ["--design"] and len(sys.argv) in (4, 6):
+            print_design(*(float(value) for value in sys.argv[2:]))
+        elif len(sys.argv) == 2:
+            with open(sys.argv[1]) as source:
+                print("\n".join(report(json.load(source))))
+        else:
+            sys.exit("usage: loop.py PARAMS.json | loop.py --design KVCO_HZ_PER_V ICP_A [FC_HZ ZERO_RATIO]")
+    except (LoopError, OSError, json.JSONDecodeError) as error:
+        sys.exit(f"loop.py: {error}")
