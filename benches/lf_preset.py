@@ -1,0 +1,111 @@
+"""Loop filter preset: settling of VTUNE from an empty filter, and leakage into VCTRL with PRESET low."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from zebra import measure, spice  # noqa: E402
+
+FOLDER = ROOT / "build" / "run" / "refdeck"
+SETTLE_BAND = 1e-3
+PRESET_EDGE = 10e-9
+RUN_LENGTH = 3e-6
+REFERENCE_PERIOD = 4e-9
+PUMP_CURRENT = 100e-6
+
+DRIVER = """
+vddl VDDL 0 {vdd}
+
+* preset driver: two kit inverters from a 20 ps edge
+vin preset_in 0 pulse(0 {vdd} %(edge)g 20p 20p 1 2)
+Ndrv1p preset_mid preset_in VDDL VDDL pmos_lvt l=20n nfin=4
+Ndrv1n preset_mid preset_in 0 0 nmos_lvt l=20n nfin=4
+Ndrv2p PRESET preset_mid VDDL VDDL pmos_lvt l=20n nfin=8
+Ndrv2n PRESET preset_mid 0 0 nmos_lvt l=20n nfin=8
+
+xlf VCTRL VTUNE PRESET VDDL 0 lf
+
+* next stages: pump output and regulator input
+cpump VCTRL 0 2f
+cvreg VTUNE 0 2f
+"""
+
+SETTLE_DECK = DRIVER + """
+.ic v(VCTRL)=0 v(xlf.NZ)=0 v(VTUNE)=0
+.control
+tran 0.2n %(stop)g 0 1n
+write lf_preset.raw v(PRESET) v(VCTRL) v(VTUNE) v(xlf.NZ)
+echo zebra_run_complete
+.endc
+"""
+
+LEAK_DECK = DRIVER + """
+vforce VCTRL 0 0.2
+.control
+dc vforce 0.2 0.5 0.3
+write lf_leak.raw i(vforce)
+echo zebra_run_complete
+.endc
+"""
+
+
+def crossing_lines(temp=None, vdd=None):
+    """Lines that move the corner's temperature or supply, for the crossing runs; the last one wins."""
+    lines = [f".temp {temp:g}"] if temp is not None else []
+    return "\n".join(lines + ([f".param vdd={vdd:g}"] if vdd is not None else [])) + "\n"
+
+
+def preset_settling(temp=None, vdd=None):
+    """Preset value of VTUNE, the time from PRESET's edge until VTUNE stays within 1 mV of it, and the
+    time constant (the time to 1 - 1/e of the preset value)."""
+    deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH}
+    spice.run(deck, FOLDER, "lf_preset", cells=["lf"])
+    wave = spice.read_raw(FOLDER / "lf_preset.raw")
+    time, vtune = wave["time"], wave["v(vtune)"]
+    vdd = vdd or spice.corner_value("vdd")
+
+    edge = measure.crossings(time, wave["v(preset)"], vdd / 2, "rise")
+    if edge.size != 1:
+        raise measure.MeasurementError(f"PRESET rose {edge.size} times, once expected")
+    final = vtune[-1]
+    tail = vtune[time > time[-1] - 0.5e-6]
+    if np.ptp(tail) > 0.1 * SETTLE_BAND:
+        raise measure.MeasurementError(f"VTUNE still moves {np.ptp(tail) * 1e3:.3f} mV in the last 0.5 us")
+    entries = measure.crossings(time, np.abs(vtune - final), SETTLE_BAND, "fall")
+    if entries.size == 0 or np.abs(vtune[0] - final) <= SETTLE_BAND:
+        raise measure.MeasurementError("VTUNE never left the settling band: the filter did not start empty")
+    rise = measure.crossings(time, vtune, (1 - np.exp(-1)) * final, "rise")
+    return {"preset_v": float(final), "preset_settle_ns": float((entries[-1] - edge[0]) * 1e9),
+            "preset_tau_ns": float((rise[0] - edge[0]) * 1e9)}
+
+
+def leakage(temp=None, vdd=None):
+    """Current into VCTRL with PRESET low, VCTRL held at 0.2 and 0.5 V, and the static phase offset it
+    would cost against the pump."""
+    spice.run(crossing_lines(temp, vdd) + LEAK_DECK % {"edge": PRESET_EDGE}, FOLDER, "lf_leak", cells=["lf"])
+    wave = spice.read_raw(FOLDER / "lf_leak.raw")
+    sweep = wave.get("v(v-sweep)", wave.get("v-sweep"))
+    current = wave["i(vforce)"]
+    if sweep is None or current.size != 2 or not np.allclose(sweep, [0.2, 0.5]):
+        raise measure.MeasurementError("the leakage sweep did not return VCTRL at 0.2 and 0.5 V")
+    pump = PUMP_CURRENT / spice.corner_value("rfac")
+    worst = float(np.max(np.abs(current)))
+    return {"leak_na_0v2": float(current[0] * 1e9), "leak_na_0v5": float(current[1] * 1e9),
+            "leak_offset_ps": worst / pump * REFERENCE_PERIOD * 1e12}
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's (crossing runs)")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's (crossing runs)")
+    options = parser.parse_args()
+    print(f"corner = {spice.corner_name()}")
+    if options.temp is not None or options.vdd is not None:
+        print(f"crossing: temp = {options.temp}, vdd = {options.vdd}")
+    figures = {**preset_settling(options.temp, options.vdd), **leakage(options.temp, options.vdd)}
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
