@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zebra import measure, spice  # noqa: E402
 
-FOLDER = spice.ROOT / "build" / "run" / "clock"
+FOLDER = spice.run_folder("clock")
 CELLS = ["buf", "div2"]
 
 # ring-like phase: VRING swing, 40 ps edges, 1 kohm source

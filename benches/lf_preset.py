@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from zebra import measure, spice  # noqa: E402
 
-FOLDER = ROOT / "build" / "run" / "refdeck"
+FOLDER = spice.run_folder("refdeck")
 SETTLE_BAND = 1e-3
 PRESET_EDGE = 10e-9
 RUN_LENGTH = 3e-6

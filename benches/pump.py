@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zebra import measure, spice  # noqa: E402
 
-FOLDER = spice.ROOT / "build" / "run" / "pump"
+FOLDER = spice.run_folder("pump")
 CELLS = ["pfd", "cp"]
 
 PERIOD = 4e-9

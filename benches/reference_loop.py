@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from zebra import measure, spice  # noqa: E402
 
 DECK = ROOT / "benches" / "reference_loop.sp"
-FOLDER = ROOT / "build" / "run" / "refdeck"
+FOLDER = spice.run_folder("refdeck")
 TOLERANCE = 20e-12
 HOLD = 16
 BIAS_CURRENT = 10e-6

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zebra import spice  # noqa: E402
 
-FOLDER = spice.ROOT / "build" / "run" / "vreg"
+FOLDER = spice.run_folder("vreg")
 CELLS = ["ibias", "vreg"]
 VMID = 0.35
 WINDOW = (0.2, 0.5)

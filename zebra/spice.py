@@ -60,6 +60,13 @@ def netlist_text(cells=None):
     return "\n".join(path.read_text() for path in built)
 
 
+def run_folder(name):
+    """A bench's working folder: below $SIGNOFF_DIR inside a signoff run, else build/run/NAME."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    return ROOT / "build" / "run" / name
+
+
 def corner_value(key):
     """vdd, temp or a corner parameter (rfac, cfac) of the corner in force."""
     if os.environ.get(f"SIGNOFF_{key.upper()}"):

@@ -1,0 +1,493 @@
+"""Ring oscillator bench: tuning curves of the 32 bands, the lock point and start-up, at the corner in force."""
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from zebra import measure, spice  # noqa: E402
+
+FOLDER = spice.run_folder("vco")
+TARGET_GHZ = 4.0
+BANDS = 32
+VTUNE_LOW, VTUNE_HIGH = 0.2, 0.5
+VMID = 0.35
+GAIN_NOMINAL = 0.25
+VSET_NOMINAL = 0.5
+SOURCE_OHMS = 1
+MIDDLE_BAND = 12
+LOCK_STEP = 0.03
+PHASES = [f"ph{index}" for index in range(8)]
+GEAR_RETRIES = []
+
+# segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 2 ns and every
+# later one lasts 1.6 ns; each is measured over its last 1.2 ns (two periods of the slowest band).
+# A deck through the regulator runs 4 ns: VRING has settled within 0.2 mV by 2 ns.
+START_RELEASE = 0.1e-9
+FIRST_SEGMENT = 2.0e-9
+SEGMENT = 1.6e-9
+WINDOW = 1.2e-9
+REGULATED_RUN = 4.0e-9
+MAX_STEP = "2p"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def regulator_built():
+    """The wanted tuning path (vreg with ibias's VSET) once both leaves netlist, else a source."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
+        return ".subckt vreg " in text and ".subckt ibias " in text
+    folder = spice.ROOT / "build" / "xschem"
+    return all((folder / f"{cell}.spice").exists() for cell in ("vreg", "ibias")) and \
+        os.environ.get("VCO_DRIVE", "vreg") == "vreg"
+
+
+def cells(regulated):
+    return ["vco_stage", "buf"] + (["vreg", "ibias"] if regulated else [])
+
+
+def vring_nominal(vtune):
+    return VSET_NOMINAL + GAIN_NOMINAL * (vtune - VMID)
+
+
+def temperature_line(temp):
+    return f".temp {temp}\n" if temp is not None else ""
+
+
+def ring_circuit(band, regulated):
+    """The ring with its real loads: two buffers a phase (output buffer into 5 fF, tap buffer into the
+    divider's input), START driven through 200 ohm, band bits from the lane supply level."""
+    lines = ['.include "@ROOT@/spice/vco.spice"', "vddl vddl 0 {vdd}"]
+    for bit in range(5):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        lines.append(f"vband{bit} band{bit} 0 {level}")
+    lines.append("rstart start_drive start 200")
+    phases = " ".join(PHASES)
+    lines.append(f"xvco band0 band1 band2 band3 band4 start {phases} vring_ring 0 vco")
+    lines.append("vammeter vring vring_ring 0")
+    for index, node in enumerate(PHASES):
+        lines.append(f"xout{index} {node} ck{index} vddl 0 buf")
+        lines.append(f"cck{index} ck{index} 0 {{5f*cfac}}")
+        lines.append(f"xtap{index} {node} tap{index} vddl 0 buf")
+        lines.append(f"ctap{index} tap{index} 0 {{1f*cfac}}" if index == 0 else f"ctap{index} tap{index} 0 {{0.3f*cfac}}")
+        for net in (node, f"ck{index}", f"tap{index}"):
+            lines.append(f"cwire_{net} {net} 0 {{wire_c}}")
+    if regulated:
+        lines.append("xibias ibn0 ibn1 vddl vddl vset vddl 0 ibias")
+        lines.append("rbias_pump ibn0 vddl 10k")
+        lines.append("xvreg vtune vset vring ibn1 vddl 0 vreg")
+        lines.append("rtune vtune_drive vtune 1k")
+        lines.append("cwire_vtune vtune 0 {wire_c}")
+    else:
+        lines.append(f"rsupply vring_drive vring {SOURCE_OHMS}")
+    lines.append("cwire_vring vring 0 {wire_c}")
+    return "\n".join(lines) + "\n"
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in points) + ")"
+
+
+def simulate(body, folder, name, cell_names):
+    """Run a deck with trap integration; ASAP7 in ngspice now and then stops a ring deck with a time step
+    too small (a different node each time), and then the deck is run again with gear integration."""
+    try:
+        return spice.run(body, folder, name, cells=cell_names)
+    except spice.SimulationError as problem:
+        if "too small" not in str(problem).lower() and "too small" not in _log(folder, name):
+            raise
+    GEAR_RETRIES.append(name)
+    return spice.run(".options method=gear\n" + body, folder, name, cells=cell_names)
+
+
+def _log(folder, name):
+    path = Path(folder) / f"{name}.log"
+    return path.read_text().lower() if path.exists() else ""
+
+
+def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1):
+    """One deck: the ring started by a START pulse, then stepped through levels. From a source the levels
+    are VRING values, each a segment of one deck. Through the regulator a level is one VTUNE value: its
+    200 pF output settles at the ring's own slew (about 3 mV/ns), far too slow to step within a deck, so
+    such a deck holds one level, starting from the operating point with START held."""
+    if regulated and len(levels) != 1:
+        raise BenchError("a deck through the regulator holds one VTUNE value")
+    times, values = [], []
+    stop = (REGULATED_RUN if regulated else FIRST_SEGMENT) * stretch
+    window, segment = WINDOW * stretch, SEGMENT * stretch
+    windows = [(stop - window, stop)]
+    for index, level in enumerate(levels):
+        if index:
+            times.append(stop + 100e-12)
+            stop += segment
+            windows.append((stop - window, stop))
+        else:
+            times.append(0.0)
+        times.append(stop)
+        values += [level, level]
+    source = "vtune_drive" if regulated else "vring_drive"
+    body = temperature_line(temp) + ring_circuit(band, regulated)
+    body += f"vtuning {source} 0 {pwl(zip(times, values))}\n"
+    body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
+    body += f""".tran {MAX_STEP} {stop:.4g}
+.control
+run
+write {name}.raw v(ph0) v(ph4) v(vring) i(vammeter)
+echo zebra_run_complete
+.endc
+"""
+    return body, windows
+
+
+def window_figures(data, start, stop):
+    """Frequency, mean VRING and mean ring current over one window; zero frequency if PH0 is not swinging
+    differentially against PH4."""
+    time_axis = data["time"]
+    inside = (time_axis >= start) & (time_axis <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"window {start:.3g}-{stop:.3g} s holds too few points")
+    t = time_axis[inside]
+    vring = float(np.trapezoid(data["v(vring)"][inside], t) / (t[-1] - t[0]))
+    current = float(np.trapezoid(data["i(vammeter)"][inside], t) / (t[-1] - t[0]))
+    phase0, phase4 = data["v(ph0)"][inside], data["v(ph4)"][inside]
+    swing = min(np.ptp(phase0), np.ptp(phase4))
+    frequency = 0.0
+    if swing > 0.5 * vring:
+        rising = measure.crossings(t, phase0, vring / 2, "rise")
+        falling = measure.crossings(t, phase4, vring / 2, "fall")
+        if rising.size >= 2 and falling.size >= 2:
+            frequency = 2.0 / (measure.period(rising) + measure.period(falling))
+    return {"f_ghz": frequency / 1e9, "vring_v": vring, "current_ma": current * 1e3}
+
+
+def sweep(band, levels, folder, regulated, temp=None, name=None):
+    """Frequency, VRING and ring current at each level (VRING from a source, or VTUNE through the
+    regulator) of one band."""
+    name = name or f"band{band:02d}"
+    if regulated:
+        points = []
+        for index, level in enumerate(levels):
+            points += _run(band, [level], folder, True, temp, f"{name}_{index}")
+        return points
+    return _run(band, levels, folder, False, temp, name)
+
+
+def _run(band, levels, folder, regulated, temp, name):
+    """A band below about 1.7 GHz shows too few edges in a window: its deck is run again twice as long."""
+    for stretch in (1, 2):
+        body, windows = tuning_deck(band, levels, regulated, temp, name, stretch)
+        simulate(body, folder, name, cells(regulated))
+        data = spice.read_raw(Path(folder) / f"{name}.raw")
+        points = [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)]
+        if all(point["f_ghz"] > 0 for point in points):
+            break
+    return points
+
+
+def regulator_window(folder, regulated, temp=None):
+    """VRING at the two ends of the VTUNE window: measured through vreg and ibias with the ring
+    oscillating at a middle band, or the nominal map when they are not built."""
+    if not regulated:
+        return {vtune: vring_nominal(vtune) for vtune in (VTUNE_LOW, VTUNE_HIGH)}
+    points = sweep(MIDDLE_BAND, [VTUNE_LOW, VTUNE_HIGH], folder, True, temp, "regulator")
+    return {point["level"]: point["vring_v"] for point in points}
+
+
+def frequency(band, vtune, folder=FOLDER, regulated=None, temp=None):
+    """Frequency in GHz of one band at one VTUNE, through the regulator when it is built."""
+    regulated = regulator_built() if regulated is None else regulated
+    level = vtune if regulated else vring_nominal(vtune)
+    return sweep(band, [level], folder, regulated, temp, f"frequency{band:02d}")[0]["f_ghz"]
+
+
+def band_table(folder, regulated, temp=None):
+    """Each band at the window's two ends, its VRING from a source set to the regulator's values there."""
+    window = regulator_window(folder, regulated, temp)
+    table = []
+    for band in range(BANDS):
+        low, high = sweep(band, [window[VTUNE_LOW], window[VTUNE_HIGH]], folder, False, temp)
+        low["vtune"], high["vtune"] = VTUNE_LOW, VTUNE_HIGH
+        table.append((band, low, high))
+    return table
+
+
+def range_figures(table):
+    """f_low, f_high, the least adjacent overlap in 3.6-4.4 GHz and the best band's room for 4 GHz."""
+    low = np.array([row[1]["f_ghz"] for row in table])
+    high = np.array([row[2]["f_ghz"] for row in table])
+    if np.any(low <= 0) or np.any(high <= 0):
+        dead = [row[0] for row in table if row[1]["f_ghz"] <= 0 or row[2]["f_ghz"] <= 0]
+        raise BenchError(f"the ring does not oscillate in bands {dead}")
+    if np.any(high <= low):
+        raise BenchError("a band's frequency does not rise with VTUNE")
+    overlaps = []
+    for band in range(BANDS - 1):
+        faster_low, slower_high = low[band], high[band + 1]
+        span = (min(faster_low, slower_high), max(faster_low, slower_high))
+        if span[1] < 3.6 or span[0] > 4.4:
+            continue
+        narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        overlaps.append(100 * (slower_high - faster_low) / narrower)
+    room = np.minimum(TARGET_GHZ - low, high - TARGET_GHZ) / TARGET_GHZ * 100
+    best = int(np.argmax(room))
+    return {"f_low_ghz": float(low.min()), "f_high_ghz": float(high.max()),
+            "overlap_min_pct": float(min(overlaps)) if overlaps else float("nan"),
+            "center_room_pct": float(room[best]), "lock_band": best}
+
+
+def lock_point(folder=FOLDER, table=None, regulated=None, temp=None):
+    """Best band, VTUNE for 4 GHz and the gains there: a first estimate from the band's two ends, then
+    three points 30 mV apart around it (after a settling segment from a source), fitted by a parabola."""
+    regulated = regulator_built() if regulated is None else regulated
+    if table is None:
+        table = band_table(folder, regulated, temp)
+    band = range_figures(table)["lock_band"]
+    _, low, high = table[band]
+    guess = VTUNE_LOW + (TARGET_GHZ - low["f_ghz"]) / (high["f_ghz"] - low["f_ghz"]) * (VTUNE_HIGH - VTUNE_LOW)
+    vtunes = np.clip(guess + LOCK_STEP * np.array([-1.0, 0.0, 1.0]), VTUNE_LOW, VTUNE_HIGH)
+    if regulated:
+        points = sweep(band, list(vtunes), folder, True, temp, "lock")
+    else:
+        levels = [vring_nominal(vtune) for vtune in vtunes]
+        points = sweep(band, [levels[1]] + levels, folder, False, temp, "lock")[1:]
+    if any(point["f_ghz"] <= 0 for point in points):
+        raise BenchError(f"the ring stops near the lock point of band {band}")
+    freqs = np.array([point["f_ghz"] for point in points])
+    vrings = np.array([point["vring_v"] for point in points])
+    currents = np.array([point["current_ma"] for point in points])
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"frequency does not rise with VTUNE near the lock point: {freqs}")
+    centre = vtunes[1]
+    curve = np.polyfit(vtunes - centre, freqs, 2)
+    roots = np.roots(curve - np.array([0, 0, TARGET_GHZ]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise BenchError("no tuning voltage gives 4 GHz near the estimate")
+    offset = float(roots[np.argmin(np.abs(roots))])
+    vtune = centre + offset
+    kvco = float(2 * curve[0] * offset + curve[1])
+    vring_slope = float(np.polyfit(vtunes, vrings, 1)[0])
+    return {"lock_band": band, "vtune_lock_v": vtune, "kvco_ghz_per_v": kvco,
+            "dfdvring_ghz_per_v": kvco / vring_slope,
+            "vring_lock_v": float(np.interp(vtune, vtunes, vrings)),
+            "ring_current_ma": float(np.interp(vtune, vtunes, currents)),
+            "extrapolated": not vtunes[0] <= vtune <= vtunes[-1]}
+
+
+def bank_deck(state):
+    """The band bank of one output (the five bits' capacitors, switches and bottom-plate wire load, as
+    netlisted in vco_stage), its top plate at mid-swing, driven by a 1 mV ac source."""
+    text = spice.netlist_text(["vco_stage"])
+    match = re.search(r"^\.subckt vco_stage .*?^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise BenchError("vco_stage is not in the netlist")
+    body = match.group(0)
+    lines = [line for line in body.splitlines()
+             if re.match(r"^(C[PN]\d|NB[PN]\d|Cwire_X[PN]\d)\s", line, re.I) and re.search(r"\bOUTP\b|\bXP\d\b", line, re.I)]
+    if len(lines) != 15:
+        raise BenchError(f"expected five bits of capacitor, switch and wire load on OUTP, found {len(lines)} lines")
+    gate = "{vdd}" if state else "0"
+    return "\n".join(lines) + f"""
+vtop OUTP 0 dc 0.25 ac 1m
+vb0 B0 0 {gate}
+vb1 B1 0 {gate}
+vb2 B2 0 {gate}
+vb3 B3 0 {gate}
+vb4 B4 0 {gate}
+vss VSS 0 0
+.control
+ac lin 1 4g 4g
+let admittance = -i(vtop)/1m
+let cap = imag(admittance)/(2*pi*4e9)
+let tau = real(admittance)/imag(admittance)/(2*pi*4e9)
+write bank{state}.raw cap tau
+echo zebra_run_complete
+.endc
+"""
+
+
+def bank_figures(folder=FOLDER, temp=None):
+    """Con/Coff of the bank and its Ron*C with every switch on."""
+    result = {}
+    for state in (0, 1):
+        spice.run(temperature_line(temp) + bank_deck(state), folder, f"bank{state}", cells=["vco_stage"])
+        data = spice.read_raw(Path(folder) / f"bank{state}.raw")
+        result[state] = (float(np.real(data["cap"][0])), float(np.real(data["tau"][0])))
+    if result[0][0] <= 0 or result[1][0] <= 0:
+        raise BenchError("the bank's capacitance is not positive")
+    return {"con_coff": result[1][0] / result[0][0], "ron_c_ps": result[1][1] * 1e12,
+            "bank_on_ff": result[1][0] * 1e15, "bank_off_ff": result[0][0] * 1e15}
+
+
+def start_deck(ramp, vfinal, band, temp=None):
+    """START held while VRING ramps from 0 to vfinal, released 0.5 ns after the ramp, then 4 ns run.
+    A 10 ns ramp runs whole. A 10 us ramp is 10^5 times slower than any node of the held ring, so the
+    ring follows its dc solution: the deck first sweeps VRING from 0 to vfinal at dc with START held
+    (the path), then starts the transient from the dc point 5 ns before the ramp's end and runs the
+    last 5 ns of the ramp at its true slope."""
+    slope = vfinal / ramp
+    shown = min(ramp, 5e-9)
+    begin = vfinal - slope * shown
+    release = shown + 0.5e-9
+    stop = release + 4e-9
+    body = temperature_line(temp) + ring_circuit(band, False)
+    body += f"vtuning vring_drive 0 {pwl([(0, begin), (shown, vfinal)])}\n"
+    body += f"vstart start_drive 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 20e-12:.4g} 0)\n"
+    nodes = " ".join(f"v({node})" for node in PHASES)
+    name = f"start_{ramp:.0e}".replace("-", "m").replace("+", "")
+    return name, release, stop, body + f""".control
+dc vtuning 0 {vfinal:.4g} 0.01
+write {name}_path.raw {nodes}
+tran 2p {stop:.4g}
+write {name}.raw {nodes} v(vring)
+echo zebra_run_complete
+.endc
+"""
+
+
+def started(data, release, stop):
+    """True when all eight phases swing, share one period and sit 45 degrees apart in order."""
+    time_axis = data["time"]
+    late = time_axis > stop - 2e-9
+    vring = float(np.mean(data["v(vring)"][late]))
+    trains = []
+    for node in PHASES:
+        wave = data[f"v({node})"][late]
+        if np.ptp(wave) < 0.6 * vring:
+            return False, f"{node} swings {np.ptp(wave):.3f} V"
+        trains.append(measure.crossings(time_axis[late], wave, vring / 2, "rise"))
+    if min(train.size for train in trains) < 3:
+        return False, "fewer than three cycles"
+    periods = [measure.period(train) for train in trains]
+    if max(periods) / min(periods) > 1.02:
+        return False, "phases at different periods"
+    try:
+        error = measure.spacing_error_rms(trains, float(np.mean(periods)))
+    except measure.MeasurementError as problem:
+        return False, str(problem)
+    if error > 0.1 * np.mean(periods) / 8:
+        return False, f"spacing error {error * 1e12:.2f} ps rms"
+    return True, f"{1e-9 / np.mean(periods):.3f} GHz, spacing error {error * 1e12:.2f} ps rms"
+
+
+def path_held(data):
+    """The dc path with START held: stage 0's outputs apart, no node left at mid-supply."""
+    sweep = data["v(v-sweep)"]
+    ok = True
+    for index, vring in enumerate(sweep):
+        if vring < 0.3:
+            continue
+        values = [data[f"v({node})"][index] for node in PHASES]
+        if data["v(ph0)"][index] - data["v(ph4)"][index] < 0.5 * vring:
+            ok = False
+        if any(0.3 * vring < value < 0.7 * vring for value in values[1:4] + values[5:8]):
+            ok = False
+    return ok
+
+
+def start_failures(folder=FOLDER, vfinal=VSET_NOMINAL, band=MIDDLE_BAND, temp=None):
+    failures, notes = 0, []
+    for ramp in (10e-9, 10e-6):
+        name, release, stop, body = start_deck(ramp, vfinal, band, temp)
+        simulate(body, folder, name, cells(False))
+        ok, note = started(spice.read_raw(Path(folder) / f"{name}.raw"), release, stop)
+        held = path_held(spice.read_raw(Path(folder) / f"{name}_path.raw"))
+        if not held:
+            note += ", START path not held"
+        failures += 0 if ok and held else 1
+        notes.append(f"{ramp * 1e9:g} ns ramp: {note}")
+    return failures, notes
+
+
+def even_state_holds(folder=FOLDER, vring=VSET_NOMINAL, band=MIDDLE_BAND, temp=None):
+    """Start from the even state (stage outputs alike, alternating from stage to stage) with START low:
+    True when the ring stays there instead of oscillating (DR-7)."""
+    high = f"{vring:.4g}"
+    pattern = {"ph0": "0", "ph4": "0", "ph1": high, "ph5": high, "ph2": "0", "ph6": "0", "ph3": high, "ph7": high}
+    body = temperature_line(temp) + ring_circuit(band, False)
+    body += f"vtuning vring_drive 0 {vring:.4g}\nvstart start_drive 0 0\n"
+    body += ".ic " + " ".join(f"v({node})={value}" for node, value in pattern.items()) + "\n"
+    nodes = " ".join(f"v({node})" for node in PHASES)
+    body += f""".control
+tran 2p 4n
+write even.raw {nodes} v(vring)
+echo zebra_run_complete
+.endc
+"""
+    simulate(body, folder, "even", cells(False))
+    ok, _ = started(spice.read_raw(Path(folder) / "even.raw"), 0.0, 4e-9)
+    return not ok
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--temp", type=float, help="run at this temperature instead of the corner's")
+    parser.add_argument("--folder", default=str(FOLDER))
+    parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.folder)
+    temp = arguments.temp
+    regulated = regulator_built()
+    began = time.time()
+    if regulated:
+        print("# drive: lock point with VTUNE through vreg (VSET from ibias); band ends from a VRING source "
+              f"through {SOURCE_OHMS} ohm set to vreg's VRING at VTUNE 0.2 and 0.5 V, measured at band {MIDDLE_BAND}")
+    else:
+        print(f"# drive: VRING from a source through {SOURCE_OHMS} ohm, VRING = 0.5 V + 0.25 (VTUNE - 0.35 V)")
+    print(f"# corner {spice.corner_name()}, temperature {temp if temp is not None else spice.corner_value('temp')}")
+
+    table = band_table(folder, regulated, temp)
+    for band, low, high in table:
+        print(f"# band {band:2d}: {low['f_ghz']:.3f} to {high['f_ghz']:.3f} GHz, "
+              f"VRING {low['vring_v']:.4f} to {high['vring_v']:.4f} V")
+    print(f"# VRING window {table[0][1]['vring_v']:.4f} to {table[0][2]['vring_v']:.4f} V")
+    figures = range_figures(table)
+    lock = lock_point(folder, table, regulated, temp)
+    bank = bank_figures(folder, temp)
+    failures, notes = start_failures(folder, lock["vring_lock_v"], lock["lock_band"], temp)
+    for note in notes:
+        print(f"# start: {note}")
+    even = even_state_holds(folder, lock["vring_lock_v"], lock["lock_band"], temp)
+    if lock["extrapolated"]:
+        print("# lock point extrapolated beyond the three fitted points")
+
+    for key in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "center_room_pct"):
+        print(f"{key} = {figures[key]:.4g}")
+    print(f"start_failures = {failures}")
+    print(f"even_state_holds = {int(even)}")
+    for key in ("kvco_ghz_per_v", "dfdvring_ghz_per_v", "vring_lock_v", "vtune_lock_v", "ring_current_ma"):
+        print(f"{key} = {lock[key]:.4g}")
+    print(f"lock_band = {lock['lock_band']}")
+    for key in ("con_coff", "ron_c_ps"):
+        print(f"{key} = {bank[key]:.4g}")
+    if GEAR_RETRIES:
+        print(f"# run again with gear integration: {', '.join(GEAR_RETRIES)}")
+    print(f"# run time {time.time() - began:.0f} s")
+    if arguments.plot:
+        plot(table, arguments.plot, temp if temp is not None else spice.corner_value('temp'))
+
+
+def plot(table, path, temp):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    figure, axes = pyplot.subplots(figsize=(5, 3.5), dpi=100)
+    for band, low, high in table:
+        axes.plot([low["vtune"], high["vtune"]], [low["f_ghz"], high["f_ghz"]], color="tab:blue", linewidth=0.8)
+    axes.axhspan(3.6, 4.4, color="0.9")
+    axes.set_xlabel("VTUNE (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"bands 0-31, {spice.corner_name()} at {temp:g} C, schematic")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    main()
