@@ -1,0 +1,158 @@
+# Design failures
+
+Each entry is a failure met while building zebra-octet: what was seen, why, and what was changed.
+
+## Measurements and runner
+
+**A dropped device passed the runner.** A deck with a malformed line (`R1 in out`) ran to the end and
+was accepted. ngspice only warns that the line is not a valid instance, ignores it and exits 0. The
+runner now fails any run whose log says a line is not valid.
+
+**Complex ascii raw files read wrong.** An AC raw file written as ascii gave garbage. Each point was
+grouped by the number of vectors rather than twice that for complex data. The reader groups by the
+real width and checks that the point indices run in sequence.
+
+**A cut raw file read as valid.** An ascii file cut inside its last number returned a wrong value,
+and a cut binary file raised a numpy error instead of a simulation error. The reader requires an
+ascii file to end in a newline and reads only whole doubles from a binary one.
+
+**A `uic` transient does not start at zero.** A power window from 0 s was refused as outside the
+run, because ngspice's first point after `uic` is at 1e-14 s. Benches start their windows at the
+first recorded time or later; the measurement still refuses windows outside the record.
+
+**Wire load could land on a port.** A port spelled in another case (`vss`) would have been given a
+wire capacitor, since names were compared with case and SPICE ignores it. Names are now compared
+without case.
+
+## Bias and regulator
+
+**VSET rose to 0.59 V hot at high supply.** The reference amplifier's output could not rise far
+enough to turn off its lvt pass device. An rvt pass device fixed it.
+
+**VSET moved 2–4 % with supply.** The amplifier's output followed VDDL and unbalanced its mirror. A
+second stage whose input sits at the mirror diode's level fixed it; its NMOS then ran at another
+current density than the diode and drifted +3.4 % hot, which matching the current density cured.
+
+**The reference drifted +3.5 % over temperature.** The PMOS mirror's drains sat at different
+voltages. Running the slvt device at 1.4 times the sram device's current density (7 fins against
+10) cancels the drift.
+
+**k fell to 0.01–0.03 at the ends of the control window.** A single tuning pair in weak inversion is
+linear over only about ±50 mV. Five pairs offset by the threshold flavours (0, ±62, ±130 mV) share
+the window, with followers ahead of them below VMID.
+
+**Folded PMOS tuning pairs cut supply rejection to −27 dB.** Their tails hung from VDDL and split
+unevenly. Matched followers keep the ripple common-mode.
+
+**Regulator output noise was 7.6 nV/√Hz at 1 MHz.** The VMID mirror's noise reached VRING. VMID and
+the tail bias are filtered (500 kΩ and 10 pF on VMID).
+
+**Tuning bandwidth was only 70 MHz at ss.** The tails scale as 1/rfac and the decoupling capacitor as
+cfac. 1.2 mA in the feedback pair, 100 pF of decoupling and a replica ratio of 60 give 211 MHz.
+
+**Supply rejection at ss stays at −32.7 dB (limit −36 dB at 50 MHz).** The offset pairs' drains sat at
+0.08 V; 48-fin followers raised it from −31 dB. The response is flat from 1 to 100 MHz, so the
+ripple enters at the amplifier's input as a common-mode-to-differential leak. Still open.
+
+## Loop model
+
+**The first-cut filter missed 2 µs of lock at ss.** The model, started from the preset voltage with
+a band 6 % off and the worst initial phase, took 2.436 µs. The zero at fc/6 (R1·C1 = 362 ns at ss)
+leaves a slow tail. Crossover 3.6 MHz with the zero at fc/4 brings it to 1.904 µs with margin
+≥ 55.8° over the spread.
+
+**The first-cut bandwidth left the 8 MHz limit at high loop gain.** With the delays the bandwidth is
+1.54·fc, not 1.5·fc, so a loop gain of ×1.3 gave 8.07–8.41 MHz. The lower crossover fixes it.
+
+**FB edges went missing in the event simulation.** The root finder tested convergence on the old
+point but returned a new, unevaluated one. It now returns the point it evaluated.
+
+**The matrix exponential was slow.** scipy's expm took 5–8 ms a call on a 6×6 matrix. The filter's
+modes are solved in closed form instead, about 1 ms a reference cycle with the same results.
+
+## Reference loop and filter
+
+**The behavioural detector started in the wrong state.** In the first closed-loop run VCTRL fell from
+0.35 to 0.22 V and FB slipped. The detector's DN latch settled high at the operating point, so the
+first REF edge was taken as a reset. The detector's latch and reset nodes now start at zero.
+
+**Edge times of the behavioural loop followed the time step.** The open-loop FB−REF offset read 65.4,
+67.8 and 62.0 ps at 1, 2 and 5 ps steps, because the B-source logic switched inside a step and its
+2 ps latch time constants were no longer than the step. Smooth logic levels (tanh, 50 mV wide) and
+time constants of 10 ps or more make 1 and 2 ps steps agree within 0.2 ps.
+
+**The preset switch leaks when hot.** With PRESET low, 52 nA flows into VCTRL at ss and 88 nA at ff
+and 125 °C, from the off pmos_rvt rail switch of the divider. A slower flavour or a stack cuts the
+leakage no more than the on-resistance grows. Not fixed: the static phase offset stays at 2.8 ps or
+less and is stated.
+
+## Buffer and divider
+
+**The divider's reset did not hold.** In reset, stage 1's Q kept toggling with CK: forcing the
+internal node high with one PMOS fought the divider's own loop. The feedback is now
+D = NAND(QB, RSTB) with a PMOS holding the precharged node in reset, and each stage is clocked by
+the previous QB so later stages see a static clock in reset.
+
+**The last divider stage failed at ss, 125 °C.** div16 gave 500 MHz because the 0.5 GHz stage's
+dynamic node leaked away during the 1 ns evaluate phase. A 1-fin LVT keeper gated by the stage's Z
+node holds it, at about 6 ps of divider delay at tt (45.6 to 52 ps).
+
+**Buffer figures were read before its bias settled.** At ss the ripple-induced delay read 2.0 ps
+pk-pk and the delays drifted. The self-bias moves from the DC trip point to its large-signal level
+over several ns; the bench waits 20 ns and then reads 0.41 ps.
+
+**The first buffer was too slow.** 2/2- and 4/4-fin inverters with a 2 fF coupling capacitor gave
+20 ps, and resizing the driver alone 15 ps. The 40 ps ring edge limits it, not the load. An 8 fF
+coupling capacitor with an 11/8-fin inverter and a 20/16-fin driver gives 11.5 ps.
+
+## Detector and pump
+
+**The detector and pump had no operating point.** The solution failed, or settled with UP and DN at
+0.33 V, and gave NaN at ff: each keeper loop has a balanced midpoint, and the pump's subthreshold
+nodes are hard to reach from zero. The bench solves the pump alone first and seeds every node with
+that solution and the idle detector state.
+
+**The pump's servo rang.** It showed as 3.5 % of apparent mismatch at tt, with 35° of margin at ff,
+from a 0.5 pF compensation capacitor. 2.5 pF, with 2 pF on IBN against kicks from the source
+drains, gives at least 75°.
+
+**The dummy node sat 37 mV below VCTRL at ss and 0.5 V.** The buffer's pull-up could not be driven
+below its tail node. A 24-fin pull-up and a class-A sink of Ib fixed it.
+
+**UP/UPB skew reached 2.1–2.4 ps at ss.** The complement path is one stage shorter and was held back
+by the aligning latch. The first complement inverter is sized apart for each edge.
+
+**The detector left a static offset of −4 ps.** UP rose 2 ps after DN because the PMOS switch gates
+load it more. A 5-fin clock stack in the up half fixed it (0.3 ps left).
+
+**The up source runs out of headroom at the top of the window.** Icp fell to 71 µA at ss and 0.5 V;
+16 fins per Ib of mirror raised it to 77 µA, still 12 % below its 88 µA at 0.35 V. Open.
+
+## Oscillator
+
+**The ring sat at a DC point.** Each stage drives OUTN from INP, so it does not invert the
+differential signal, and the crossing first wired INP0 to OUTP3 left no inversion in the loop. The
+crossing is INP0 from OUTN3 and INN0 from OUTP3.
+
+**The even state won at ff and −40 °C after a start kick.** A latch of 1–2 fins against 4N/6P
+inverters could not pull the ring out; 3 fins escaped, 2 held. The latch now has as many fins as
+the inverter's NMOS (8 against 8N/12P), and the ring leaves the even state in every case run.
+
+**START held stage 0 with both outputs low.** Pulling only OUTN0 low left a state the stage's own
+inputs support, which persisted after release. A second START device pulls INN0 (OUTP3) low, so the
+held state fights only the differential mode, and two devices that stay off load OUTP and INP alike.
+
+**ngspice stopped with "timestep too small".** ASAP7's OSDI models stopped decks at a 4 ps maximum
+step, at a different node each time, and ff band 0 even at 2 ps. The maximum step is 2 ps, and a
+deck that still fails is rerun once with gear integration; the bench prints which were rerun.
+
+**Bands below about 1.7 GHz read as dead at ss, 125 °C.** A 1.2 ns window holds fewer than two rising
+edges there. Such a deck is rerun with segments twice as long.
+
+**Kvco read 1.69 GHz/V at tt against 2.66 GHz/V from the band ends.** The first fitted point fell in
+the segment just after START's release, and the points were only 10 mV apart. A settling segment
+that is not measured and points 30 mV apart fixed it.
+
+**VRING through vreg slews at about 3 mV/ns when VTUNE falls.** Only the ring's own current
+discharges the decoupling capacitor. The VCO bench runs each VTUNE value as its own deck from the
+operating point; in the loop the tuning steps are far smaller.
