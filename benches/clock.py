@@ -185,8 +185,17 @@ def divider_chain_delay(time, clock, stages, fb, level):
     return np.array(delays)
 
 
+def _times(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError(f"{name} edges are not a finite, increasing series of times")
+    return edges
+
+
 def divide_ratio_ok(clock_edges, fb_edges, ratio=16, minimum=3):
-    """True when every FB period holds exactly ratio clock periods, over at least minimum FB periods."""
+    """True when every FB period holds exactly ratio clock periods, over at least minimum FB periods; a
+    train that is not a finite, increasing series of times raises."""
+    clock_edges, fb_edges = _times(clock_edges, "clock"), _times(fb_edges, "FB")
     if len(fb_edges) < minimum + 1:
         return False
     counts = [np.count_nonzero((clock_edges >= first) & (clock_edges < second))

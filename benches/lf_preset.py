@@ -71,6 +71,9 @@ def preset_settling(temp=None, vdd=None):
     edge = measure.crossings(time, wave["v(preset)"], vdd / 2, "rise")
     if edge.size != 1:
         raise measure.MeasurementError(f"PRESET rose {edge.size} times, once expected")
+    moved = np.interp(edge[0], time, vtune) - vtune[0]
+    if abs(moved) > SETTLE_BAND:
+        raise measure.MeasurementError(f"VTUNE moved {moved * 1e3:.3f} mV before PRESET rose")
     final = vtune[-1]
     tail = vtune[time > time[-1] - 0.5e-6]
     if np.ptp(tail) > 0.1 * SETTLE_BAND:

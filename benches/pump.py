@@ -131,30 +131,34 @@ def _simulate(name, ref_edges, fb_edges, stop, vctrl, step, corner, temp, vdd, f
     return wave
 
 
-def _mean(wave, key, start, stop):
-    time = wave["time"]
+def _window(wave, key, start, stop, least):
+    """Times and values of one vector over [start, stop]; too few points or a value that is not finite raises."""
+    time = np.asarray(wave["time"], dtype=float)
+    values = np.asarray(wave[key], dtype=float)
     inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
+    if np.count_nonzero(inside) < least:
         raise BenchError(f"too few points between {start:.3e} and {stop:.3e} s")
-    return np.trapezoid(wave[key][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    if not (np.all(np.isfinite(time[inside])) and np.all(np.isfinite(values[inside]))):
+        raise BenchError(f"{key} is not finite between {start:.3e} and {stop:.3e} s")
+    return time[inside], values[inside]
+
+
+def _mean(wave, key, start, stop):
+    time, values = _window(wave, key, start, stop, 3)
+    return np.trapezoid(values, time) / (time[-1] - time[0])
 
 
 def _charge(wave, start, stop):
-    time = wave["time"]
-    inside = (time >= start) & (time <= stop)
-    return np.trapezoid(wave["i(vctrl)"][inside], time[inside])
+    time, current = _window(wave, "i(vctrl)", start, stop, 2)
+    return np.trapezoid(current, time)
 
 
 def _high(wave, key, start, stop, level):
-    time = wave["time"]
-    inside = (time >= start) & (time <= stop)
-    return bool(np.count_nonzero(inside)) and bool(np.all(wave[key][inside] > level))
+    return bool(np.all(_window(wave, key, start, stop, 1)[1] > level))
 
 
 def _low(wave, key, start, stop, level):
-    time = wave["time"]
-    inside = (time >= start) & (time <= stop)
-    return bool(np.count_nonzero(inside)) and bool(np.all(wave[key][inside] < level))
+    return bool(np.all(_window(wave, key, start, stop, 1)[1] < level))
 
 
 def pump_currents(vctrl, corner=None, temp=None, vdd=None, folder=FOLDER):
@@ -192,12 +196,14 @@ def _pulses(time, wave, level, start):
 
 
 def _skew(time, true, complement, level, start):
-    """Worst time between each edge of a signal and the opposite edge of its complement."""
-    worst = 0.0
+    """Worst time between each edge of a signal and the opposite edge of its complement; a signal with no
+    edge after start raises."""
+    worst, seen = 0.0, 0
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         for at in measure.crossings(time, true, level, edge):
             if at <= start:
                 continue
+            seen += 1
             match = measure.crossings(time, complement, level, other)
             if not match.size:
                 raise BenchError("complementary output never switches")
@@ -205,6 +211,8 @@ def _skew(time, true, complement, level, start):
             if abs(nearest - at) > 50e-12:
                 raise BenchError(f"complementary output has no edge within 50 ps of {at:.4e} s")
             worst = max(worst, abs(nearest - at))
+    if not seen:
+        raise BenchError(f"the signal has no edge after {start:.4e} s")
     return worst
 
 
@@ -263,7 +271,7 @@ def transfer(vctrl=LOCK_VCTRL, corner=None, temp=None, vdd=None, sweep_ns=SWEEP_
 
 def mismatch_pct(up, dn):
     """Up/down mismatch in % of their mean."""
-    if up <= 0 or dn <= 0:
+    if not (np.isfinite(up) and np.isfinite(dn) and up > 0 and dn > 0):
         raise BenchError(f"pump currents must be positive (up {up:.3e}, dn {dn:.3e})")
     return 200 * (up - dn) / (up + dn)
 
@@ -272,8 +280,9 @@ def detector_gain(phase, charge, icp):
     """Charge per cycle over icp times phase error, each nonzero phase error."""
     phase = np.asarray(phase, dtype=float)
     charge = np.asarray(charge, dtype=float)
-    if phase.shape != charge.shape or not phase.size or np.any(phase == 0) or icp <= 0:
-        raise BenchError("detector gain needs matching nonzero phase errors and a positive pump current")
+    if phase.shape != charge.shape or not phase.size or np.any(phase == 0) or not icp > 0 or \
+            not (np.all(np.isfinite(phase)) and np.all(np.isfinite(charge)) and np.isfinite(icp)):
+        raise BenchError("detector gain needs matching finite, nonzero phase errors and a positive pump current")
     return charge / (icp * phase)
 
 

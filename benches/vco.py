@@ -33,6 +33,8 @@ SEGMENT = 1.6e-9
 WINDOW = 1.2e-9
 REGULATED_RUN = 4.0e-9
 MAX_STEP = "2p"
+TEMPERATURE_ENDS = (-40.0, 125.0)
+SUPPLY_ENDS = (0.665, 0.735)
 
 
 class BenchError(RuntimeError):
@@ -43,7 +45,9 @@ def regulator_built():
     """The wanted tuning path (vreg with ibias's VSET) once both leaves netlist, else a source."""
     if os.environ.get("SIGNOFF_NETLIST"):
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
-        return ".subckt vreg " in text and ".subckt ibias " in text
+        if ".subckt vreg " not in text or ".subckt ibias " not in text:
+            raise BenchError("the signoff netlist lacks vreg or ibias: the VCO bench tunes through them")
+        return True
     folder = spice.ROOT / "build" / "xschem"
     return all((folder / f"{cell}.spice").exists() for cell in ("vreg", "ibias")) and \
         os.environ.get("VCO_DRIVE", "vreg") == "vreg"
@@ -57,8 +61,9 @@ def vring_nominal(vtune):
     return VSET_NOMINAL + GAIN_NOMINAL * (vtune - VMID)
 
 
-def temperature_line(temp):
-    return f".temp {temp}\n" if temp is not None else ""
+def temperature_line(temp, vdd=None):
+    """Lines that move the run off the corner's temperature or supply (the last definition wins)."""
+    return (f".temp {temp}\n" if temp is not None else "") + (f".param vdd={vdd:g}\n" if vdd is not None else "")
 
 
 def ring_circuit(band, regulated):
@@ -112,7 +117,7 @@ def _log(folder, name):
     return path.read_text().lower() if path.exists() else ""
 
 
-def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1):
+def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1, vdd=None):
     """One deck: the ring started by a START pulse, then stepped through levels. From a source the levels
     are VRING values, each a segment of one deck. Through the regulator a level is one VTUNE value: its
     200 pF output settles at the ring's own slew (about 3 mV/ns), far too slow to step within a deck, so
@@ -133,7 +138,7 @@ def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1):
         times.append(stop)
         values += [level, level]
     source = "vtune_drive" if regulated else "vring_drive"
-    body = temperature_line(temp) + ring_circuit(band, regulated)
+    body = temperature_line(temp, vdd) + ring_circuit(band, regulated)
     body += f"vtuning {source} 0 {pwl(zip(times, values))}\n"
     body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
     body += f""".tran {MAX_STEP} {stop:.4g}
@@ -148,18 +153,21 @@ echo zebra_run_complete
 
 def window_figures(data, start, stop):
     """Frequency, mean VRING and mean ring current over one window; zero frequency if PH0 is not swinging
-    differentially against PH4."""
+    differentially against PH4 (each over half of VRING, and their difference over 1.5 times that: more
+    than about 100 degrees apart)."""
     time_axis = data["time"]
     inside = (time_axis >= start) & (time_axis <= stop)
     if np.count_nonzero(inside) < 10:
         raise BenchError(f"window {start:.3g}-{stop:.3g} s holds too few points")
+    if not all(np.all(np.isfinite(data[key][inside])) for key in ("v(vring)", "i(vammeter)", "v(ph0)", "v(ph4)")):
+        raise BenchError(f"window {start:.3g}-{stop:.3g} s holds a value that is not finite")
     t = time_axis[inside]
     vring = float(np.trapezoid(data["v(vring)"][inside], t) / (t[-1] - t[0]))
     current = float(np.trapezoid(data["i(vammeter)"][inside], t) / (t[-1] - t[0]))
     phase0, phase4 = data["v(ph0)"][inside], data["v(ph4)"][inside]
     swing = min(np.ptp(phase0), np.ptp(phase4))
     frequency = 0.0
-    if swing > 0.5 * vring:
+    if swing > 0.5 * vring and np.ptp(phase0 - phase4) > 1.5 * swing:
         rising = measure.crossings(t, phase0, vring / 2, "rise")
         falling = measure.crossings(t, phase4, vring / 2, "fall")
         if rising.size >= 2 and falling.size >= 2:
@@ -167,22 +175,22 @@ def window_figures(data, start, stop):
     return {"f_ghz": frequency / 1e9, "vring_v": vring, "current_ma": current * 1e3}
 
 
-def sweep(band, levels, folder, regulated, temp=None, name=None):
+def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
     """Frequency, VRING and ring current at each level (VRING from a source, or VTUNE through the
     regulator) of one band."""
     name = name or f"band{band:02d}"
     if regulated:
         points = []
         for index, level in enumerate(levels):
-            points += _run(band, [level], folder, True, temp, f"{name}_{index}")
+            points += _run(band, [level], folder, True, temp, f"{name}_{index}", vdd)
         return points
-    return _run(band, levels, folder, False, temp, name)
+    return _run(band, levels, folder, False, temp, name, vdd)
 
 
-def _run(band, levels, folder, regulated, temp, name):
+def _run(band, levels, folder, regulated, temp, name, vdd=None):
     """A band below about 1.7 GHz shows too few edges in a window: its deck is run again twice as long."""
     for stretch in (1, 2):
-        body, windows = tuning_deck(band, levels, regulated, temp, name, stretch)
+        body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd)
         simulate(body, folder, name, cells(regulated))
         data = spice.read_raw(Path(folder) / f"{name}.raw")
         points = [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)]
@@ -191,12 +199,12 @@ def _run(band, levels, folder, regulated, temp, name):
     return points
 
 
-def regulator_window(folder, regulated, temp=None):
+def regulator_window(folder, regulated, temp=None, vdd=None, name="regulator"):
     """VRING at the two ends of the VTUNE window: measured through vreg and ibias with the ring
     oscillating at a middle band, or the nominal map when they are not built."""
     if not regulated:
         return {vtune: vring_nominal(vtune) for vtune in (VTUNE_LOW, VTUNE_HIGH)}
-    points = sweep(MIDDLE_BAND, [VTUNE_LOW, VTUNE_HIGH], folder, True, temp, "regulator")
+    points = sweep(MIDDLE_BAND, [VTUNE_LOW, VTUNE_HIGH], folder, True, temp, name, vdd)
     return {point["level"]: point["vring_v"] for point in points}
 
 
@@ -218,17 +226,38 @@ def band_table(folder, regulated, temp=None):
     return table
 
 
+def held_band_room(folder, band, temp, supplies=SUPPLY_ENDS):
+    """Room for 4 GHz (share of 4 GHz, negative when outside) in a band kept from the other temperature
+    end, at temp and at each supply end, through vreg and ibias: the worst, with each end's room."""
+    rooms = {}
+    for vdd in supplies:
+        tag = f"held_{'cold' if temp < 42.5 else 'hot'}_{vdd * 1000:.0f}mv"
+        window = regulator_window(folder, True, temp, vdd, f"{tag}_regulator")
+        low, high = sweep(band, [window[VTUNE_LOW], window[VTUNE_HIGH]], folder, False, temp,
+                          f"{tag}_band{band:02d}", vdd)
+        if low["f_ghz"] <= 0 or high["f_ghz"] <= 0:
+            raise BenchError(f"band {band} does not oscillate at {temp} C and {vdd} V")
+        rooms[vdd] = min(TARGET_GHZ - low["f_ghz"], high["f_ghz"] - TARGET_GHZ) / TARGET_GHZ * 100
+    return min(rooms.values()), rooms
+
+
 def range_figures(table):
-    """f_low, f_high, the least adjacent overlap in 3.6-4.4 GHz and the best band's room for 4 GHz."""
-    low = np.array([row[1]["f_ghz"] for row in table])
-    high = np.array([row[2]["f_ghz"] for row in table])
+    """f_low, f_high, the least adjacent overlap in 3.6-4.4 GHz and the best band's room for 4 GHz, from
+    rows (band, low end, high end) of bands 0, 1, 2, ... in order."""
+    codes = [row[0] for row in table]
+    if not codes or codes != list(range(len(codes))):
+        raise BenchError(f"the table holds bands {codes}, not 0 to {len(codes) - 1} in order")
+    low = np.array([row[1]["f_ghz"] for row in table], dtype=float)
+    high = np.array([row[2]["f_ghz"] for row in table], dtype=float)
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise BenchError("a band's frequency is not a number")
     if np.any(low <= 0) or np.any(high <= 0):
         dead = [row[0] for row in table if row[1]["f_ghz"] <= 0 or row[2]["f_ghz"] <= 0]
         raise BenchError(f"the ring does not oscillate in bands {dead}")
     if np.any(high <= low):
         raise BenchError("a band's frequency does not rise with VTUNE")
     overlaps = []
-    for band in range(BANDS - 1):
+    for band in range(len(table) - 1):
         faster_low, slower_high = low[band], high[band + 1]
         span = (min(faster_low, slower_high), max(faster_low, slower_high))
         if span[1] < 3.6 or span[0] > 4.4:
@@ -242,13 +271,15 @@ def range_figures(table):
             "center_room_pct": float(room[best]), "lock_band": best}
 
 
-def lock_point(folder=FOLDER, table=None, regulated=None, temp=None):
-    """Best band, VTUNE for 4 GHz and the gains there: a first estimate from the band's two ends, then
-    three points 30 mV apart around it (after a settling segment from a source), fitted by a parabola."""
+def lock_point(folder=FOLDER, table=None, regulated=None, temp=None, band=None):
+    """Best band (or the band given, whose row the table holds), VTUNE for 4 GHz and the gains there: a
+    first estimate from the band's two ends, then three points 30 mV apart around it (after a settling
+    segment from a source), fitted by a parabola."""
     regulated = regulator_built() if regulated is None else regulated
     if table is None:
         table = band_table(folder, regulated, temp)
-    band = range_figures(table)["lock_band"]
+    if band is None:
+        band = range_figures(table)["lock_band"]
     _, low, high = table[band]
     guess = VTUNE_LOW + (TARGET_GHZ - low["f_ghz"]) / (high["f_ghz"] - low["f_ghz"]) * (VTUNE_HIGH - VTUNE_LOW)
     vtunes = np.clip(guess + LOCK_STEP * np.array([-1.0, 0.0, 1.0]), VTUNE_LOW, VTUNE_HIGH)
@@ -378,8 +409,15 @@ def started(data, release, stop):
 
 
 def path_held(data):
-    """The dc path with START held: stage 0's outputs apart, no node left at mid-supply."""
-    sweep = data["v(v-sweep)"]
+    """The dc path with START held: stage 0's outputs apart, no node left at mid-supply, judged where
+    VRING is 0.3 V or more; a sweep that never gets there, or holds a value that is not finite, raises."""
+    sweep = np.asarray(data["v(v-sweep)"], dtype=float)
+    nodes = [np.asarray(data[f"v({node})"], dtype=float) for node in PHASES]
+    if any(node.shape != sweep.shape or not np.all(np.isfinite(node)) for node in nodes) or \
+            not np.all(np.isfinite(sweep)):
+        raise BenchError("the dc path is garbled: a phase is missing points or holds a value that is not finite")
+    if not np.any(sweep >= 0.3):
+        raise BenchError("the dc path never reaches VRING 0.3 V")
     ok = True
     for index, vring in enumerate(sweep):
         if vring < 0.3:
@@ -455,6 +493,9 @@ def main(argv=None):
     for note in notes:
         print(f"# start: {note}")
     even = even_state_holds(folder, lock["vring_lock_v"], lock["lock_band"], temp)
+    here = temp if temp is not None else spice.corner_value("temp")
+    other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - here))
+    held, held_rooms = held_band_room(folder, lock["lock_band"], other)
     if lock["extrapolated"]:
         print("# lock point extrapolated beyond the three fitted points")
 
@@ -465,6 +506,9 @@ def main(argv=None):
     for key in ("kvco_ghz_per_v", "dfdvring_ghz_per_v", "vring_lock_v", "vtune_lock_v", "ring_current_ma"):
         print(f"{key} = {lock[key]:.4g}")
     print(f"lock_band = {lock['lock_band']}")
+    for vdd, value in held_rooms.items():
+        print(f"# band {lock['lock_band']} kept at {other:g} C and {vdd:g} V: room {value:.2f} %")
+    print(f"held_band_room_pct = {held:.4g}")
     for key in ("con_coff", "ron_c_ps"):
         print(f"{key} = {bank[key]:.4g}")
     if GEAR_RETRIES:

@@ -58,12 +58,20 @@ echo zebra_run_complete
 
 
 def slope(x, y, at):
-    """dy/dx at x = at from the two neighbouring points (central difference)."""
-    x, y = np.asarray(x), np.asarray(y)
-    if x.size < 3 or not x[0] < at < x[-1]:
+    """dy/dx at x = at: the slope of the parabola through the three points nearest at, which at a point
+    of an even sweep is the central difference of its two neighbours."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 3:
+        raise ValueError("a slope needs three or more points and as many values as points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))) or np.any(np.diff(x) <= 0):
+        raise ValueError("a slope needs finite values on a rising sweep")
+    if not x[0] < at < x[-1]:
         raise ValueError(f"{at} lies outside the sweep")
-    index = int(np.clip(np.searchsorted(x, at), 1, x.size - 1))
-    return float((y[index] - y[index - 1]) / (x[index] - x[index - 1]))
+    middle = int(np.clip(np.argmin(np.abs(x - at)), 1, x.size - 2))
+    (x0, x1, x2), (y0, y1, y2) = x[middle - 1:middle + 2], y[middle - 1:middle + 2]
+    return float(y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
+                 + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
+                 + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
 
 
 def bias_current(corner=None, temp=None):
@@ -125,8 +133,21 @@ echo zebra_run_complete
     return freq, gain
 
 
+def _response(freq, gain):
+    """A frequency response as arrays; a short, garbled or unordered one raises."""
+    freq, gain = np.asarray(freq, dtype=float), np.asarray(gain, dtype=complex)
+    if freq.ndim != 1 or freq.shape != gain.shape or freq.size < 2:
+        raise ValueError("a response needs two or more frequencies and as many gains")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain))) or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("a response needs finite gains on a rising grid of positive frequencies")
+    return freq, gain
+
+
 def bandwidth(freq, gain):
     """-3 dB frequency of |gain| relative to its value at the lowest frequency."""
+    freq, gain = _response(freq, gain)
+    if gain[0] == 0:
+        raise ValueError("the response is zero at its lowest frequency")
     magnitude = np.abs(gain) / np.abs(gain[0])
     below = np.nonzero(magnitude < 10 ** (-3 / 20))[0]
     if below.size == 0:
@@ -137,6 +158,10 @@ def bandwidth(freq, gain):
 
 
 def at_frequency(freq, gain, f):
+    """The complex gain at f, interpolated in log frequency; f outside the sweep raises."""
+    freq, gain = _response(freq, gain)
+    if not freq[0] <= f <= freq[-1]:
+        raise ValueError(f"{f:.4g} Hz lies outside the sweep {freq[0]:.4g}-{freq[-1]:.4g} Hz")
     return complex(np.interp(np.log(f), np.log(freq), np.real(gain))
                    + 1j * np.interp(np.log(f), np.log(freq), np.imag(gain)))
 

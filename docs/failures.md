@@ -156,3 +156,17 @@ that is not measured and points 30 mV apart fixed it.
 **VRING through vreg slews at about 3 mV/ns when VTUNE falls.** Only the ring's own current
 discharges the decoupling capacitor. The VCO bench runs each VTUNE value as its own deck from the
 operating point; in the loop the tuning steps are far smaller.
+
+## Bench measurements
+
+**The regulator's gain at the window ends was off by about 3 %.** Its slope took the step before or
+after the point as float rounding fell. It is now the slope of the parabola through the three
+nearest points (k at 0.2 V: 0.2075 became 0.2153 at tt).
+
+**Empty or non-finite windows read as plausible figures.** Pump windows gave 0 C of charge, "not
+held" or 0 ps of skew, the VCO window gave a frequency for an in-phase ring, and the start check
+passed an empty sweep. Each now raises, and the VCO window also requires PH0 and PH4 to swing
+against each other.
+
+**The loop bench's filter reader applied a wrong spread silently.** A resistor written with cfac, a
+part given twice, or a NaN band frequency gave a number. They now fail.
