@@ -21,7 +21,9 @@ CELLS = ["ibias", "pfd", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "taploa
 REF_PERIOD = 4e-9
 PHASE_STEP = 75e-12
 START_RELEASE = 0.5e-9
-DIVIDER_RELEASE = 4e-9
+# the ring and its buffers' self-bias settle within about 10 ns of START's release
+DIVIDER_RELEASE = 12e-9
+FREQUENCY_WINDOW = 4e-9
 SETTLED_CYCLES = 16
 LOCK_WINDOW = 20e-12
 RUN_CYCLES = 40
@@ -202,15 +204,34 @@ def loop_body(band, vtune, ref_first, stop, raw):
     return "\n".join(lines)
 
 
+def simulate(body, folder, name):
+    """Run with trap integration, and once more with gear where ASAP7's models stop the run with a time
+    step too small (seen at a different node each time); the method used is printed."""
+    try:
+        spice.run(body, folder, name, cells=CELLS)
+        return "trap"
+    except spice.SimulationError as problem:
+        log = Path(folder) / f"{name}.log"
+        if "too small" not in (str(problem) + (log.read_text() if log.exists() else "")).lower():
+            raise
+    spice.run(".options method=gear\n" + body, folder, name, cells=CELLS)
+    return "gear"
+
+
 def first_feedback_edge(folder, band, vtune):
-    """The first FB rising edge after the divider's release, with REF still low."""
+    """The first FB rising edge after the divider's release, with REF still low, and the ring's frequency
+    offset from 4 GHz (share) over the window before the release, with the filter at its preset."""
     stop = DIVIDER_RELEASE + 3.5e-9
-    spice.run(loop_body(band, vtune, 1e-6, stop, "first.raw"), folder, "first", cells=CELLS)
+    simulate(loop_body(band, vtune, 1e-6, stop, "first.raw"), folder, "first")
     wave = spice.read_raw(Path(folder) / "first.raw")
-    found = measure.edges(wave["time"], wave["v(fb)"], spice.corner_value("vdd") / 2, skip=DIVIDER_RELEASE)
+    level = spice.corner_value("vdd") / 2
+    found = measure.edges(wave["time"], wave["v(fb)"], level, skip=DIVIDER_RELEASE)
     if found.size == 0:
         raise LoopBenchError("no FB edge after the divider's release")
-    return found[0]
+    clock_edges = measure.edges(wave["time"], wave["v(ck0)"], level, skip=DIVIDER_RELEASE - FREQUENCY_WINDOW)
+    clock_edges = clock_edges[clock_edges <= DIVIDER_RELEASE]
+    offset = 1 / measure.period(clock_edges) / (vco.TARGET_GHZ * 1e9) - 1
+    return found[0], offset
 
 
 def cpu_seconds():
@@ -220,11 +241,11 @@ def cpu_seconds():
 def run_loop(folder, band, vtune, cycles=RUN_CYCLES):
     """The transistor loop with REF's first edge PHASE_STEP ahead of FB's; phase error at each REF edge."""
     folder = Path(folder)
-    fb_first = first_feedback_edge(folder, band, vtune)
+    fb_first, offset = first_feedback_edge(folder, band, vtune)
     ref_first = fb_first - PHASE_STEP - 10e-12
-    stop = ref_first + (cycles + 0.6) * REF_PERIOD
+    stop = float(f"{ref_first + (cycles + 0.6) * REF_PERIOD:.6e}")
     before = cpu_seconds()
-    spice.run(loop_body(band, vtune, ref_first, stop, "loop.raw"), folder, "loop", cells=CELLS)
+    method = simulate(loop_body(band, vtune, ref_first, stop, "loop.raw"), folder, "loop")
     cost = cpu_seconds() - before
     wave = spice.read_raw(folder / "loop.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
@@ -233,16 +254,19 @@ def run_loop(folder, band, vtune, cycles=RUN_CYCLES):
     ref = measure.edges(wave["time"], wave["v(ref)"], level)
     fb = measure.edges(wave["time"], wave["v(fb)"], level, skip=ref[0] - REF_PERIOD / 2)
     times, errors = measure.phase_error(ref, fb, REF_PERIOD)
-    return dict(wave=wave, times=times, errors=errors, cost=cost, stop=stop, steps=wave["time"].size)
+    return dict(wave=wave, times=times, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
+                method=method, offset=offset)
 
 
-def compare(params, errors):
+def compare(params, errors, offset=0.0):
     """rms difference of the phase-step responses, model against transistors, as a share of the model's rms;
-    the model starts from the transistors' first error."""
+    the model starts from the transistors' first error and the ring's frequency offset at the preset."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 2 or not np.all(np.isfinite(errors)):
         raise LoopBenchError("the transistor response needs two or more finite errors")
-    predicted = model.step_response(params, errors[0], errors.size)
+    loop = model.as_loop(params)
+    predicted = np.array(model.Transient(loop, phase=errors[0], offset=offset)
+                         .run(errors.size * loop.tref + loop.tref / 2).errors()[:errors.size])
     if not np.any(predicted) or not np.all(np.isfinite(predicted)):
         raise LoopBenchError("the model's step response is zero or not finite")
     mismatch = np.sqrt(np.mean((errors - predicted) ** 2)) / np.sqrt(np.mean(predicted ** 2))
@@ -266,11 +290,13 @@ def print_loop(run, params):
     window = times[-SETTLED_CYCLES], times[-1]
     power = measure.average_power(wave["time"], wave["i(vdd)"], spice.corner_value("vdd"), *window)
     print(f"power_mw = {power * 1e3:.3f}")
-    predicted, mismatch = compare(params, errors)
+    print(f"vco_offset_ppm = {run['offset'] * 1e6:.1f}")
+    predicted, mismatch = compare(params, errors, run["offset"])
     for error, guess in zip(errors, predicted):
         print(f"# transistors {error * 1e12:+8.2f} ps, model {guess * 1e12:+8.2f} ps")
     print(f"step_mismatch_pct = {mismatch:.2f}")
-    print(f"# run: whole transistor loop at {spice.corner_name()}, {run['stop'] * 1e9:.1f} ns, "
+    print(f"# run: whole transistor loop at {spice.corner_name()} ({run['method']} integration), "
+          f"{run['stop'] * 1e9:.1f} ns, "
           f"{run['steps']} time points, {run['cost']:.0f} s of CPU, "
           f"{run['cost'] / run['steps'] * 1e3:.1f} ms a point")
     print(f"run_ns = {run['stop'] * 1e9:.1f}")

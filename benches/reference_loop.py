@@ -115,16 +115,17 @@ def deck_text(swap=(), stop=None):
     return "\n".join(includes + [text]), cells
 
 
-def phase_step(swap=(), stop=None):
+def phase_step(swap=(), stop=None, folder=None):
     """Run the loop from its 75 ps phase step; the reference edges, the phase error at each, the peak
     over the last 16 cycles, the settling time and the run's CPU seconds."""
     body, cells = deck_text(swap, stop)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(body, FOLDER, "reference_loop", cells=cells)
+    folder = Path(folder or FOLDER)
+    spice.run(body, folder, "reference_loop", cells=cells)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    wave = spice.read_raw(FOLDER / "reference_loop.raw")
+    wave = spice.read_raw(folder / "reference_loop.raw")
     half = spice.corner_value("vdd") / 2
     period = deck_parameters()["tref"]
     ref = measure.edges(wave["time"], wave["v(ref)"], half)
@@ -144,6 +145,7 @@ def main():
     parser.add_argument("--swap", nargs="*", default=[], choices=sorted(BLOCKS),
                         help="blocks to run as transistors in place of their behavioural model")
     parser.add_argument("--stop", type=float, help="run length in seconds (default: the deck's)")
+    parser.add_argument("--folder", help="run folder (default: refdeck below the run folders)")
     options = parser.parse_args()
 
     for name, value in loop_figures().items():
@@ -153,7 +155,7 @@ def main():
         print(f"phase_margin_deg_{corner} = {figures['phase_margin_deg']:.4g}")
         print(f"bandwidth_mhz_{corner} = {figures['bandwidth_mhz']:.4g}")
 
-    result = phase_step(options.swap, options.stop)
+    result = phase_step(options.swap, options.stop, options.folder)
     print(f"blocks as transistors: {', '.join(options.swap) or 'none'}")
     print("ref_ns phase_err_ps")
     for time, error in zip(result["times"], result["errors"]):

@@ -4,7 +4,7 @@
 .param icp_gain=10
 .param kreg=0.25 vmid=0.35 vset=0.5 freg=150meg
 .param fvco=4g kring=10g vring_lock=0.5
-.param r1=1.5k c1=160p c2=2.8p r3=2.2k c3=0.9p
+.param r1=1.31k c1=135p c2=3.46p r3=1.74k c3=1.16p
 
 * logic level: a smooth step 50 mV wide, so that the time step control sees every transition
 .func high(x) {0.5*(1 + tanh(x/0.05))}
