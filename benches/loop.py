@@ -29,7 +29,8 @@ LOCK_WINDOW = 20e-12
 RUN_CYCLES = 40
 MAX_STEP = "2p"
 DRIFT_ROOM = 0.03
-# the idle detector: from a blind start its keeper loops can balance with UP and DN at half supply
+# the idle detector, held while the operating point is found: from a blind start its keeper loops can
+# balance with UP and DN at half supply, and at ss it settled with UP high
 DETECTOR_HIGH = ["xpfd.a_u", "xpfd.n1_u", "xpfd.n2_u", "xpfd.u2_u", "xpfd.a_d", "xpfd.n1_d", "xpfd.n2_d",
                  "xpfd.u2_d", "upb", "dnb", "xpfd.nd", "xpfd.r2"]
 DETECTOR_LOW = ["xpfd.b_u", "xpfd.u1_u", "xpfd.b1_u", "xpfd.k1_u", "xpfd.b_d", "xpfd.u1_d", "xpfd.b1_d",
@@ -193,13 +194,14 @@ def loop_body(band, vtune, ref_first, stop, raw):
               "Xpll ref band0 band1 band2 band3 band4 preset start rstb ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb vddl 0 pll"]
     lines += [f"Cload{k} ck{k} 0 5f" for k in range(8)]
     vdd = spice.corner_value("vdd")
-    lines += [".nodeset " + " ".join([f"v(xpll.{node})={vdd:g}" for node in DETECTOR_HIGH]
-                                     + [f"v(xpll.{node})=0" for node in DETECTOR_LOW])]
+    lines += [".ic " + " ".join([f"v(xpll.{node})={vdd:g}" for node in DETECTOR_HIGH]
+                                + [f"v(xpll.{node})=0" for node in DETECTOR_LOW])]
     lines += [f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.vtune)={vtune:.6f}",
               ".control",
-              "save v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0)",
+              "save v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0) v(xpll.up) v(xpll.dn)",
               f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
-              f"write {raw} v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0)",
+              f"write {raw} v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0) v(xpll.up) "
+              "v(xpll.dn)",
               "echo zebra_run_complete", ".endc"]
     return "\n".join(lines)
 
@@ -228,6 +230,9 @@ def first_feedback_edge(folder, band, vtune):
     found = measure.edges(wave["time"], wave["v(fb)"], level, skip=DIVIDER_RELEASE)
     if found.size == 0:
         raise LoopBenchError("no FB edge after the divider's release")
+    before = wave["time"] < found[0]
+    if np.any(wave["v(xpll.up)"][before] > level) or np.any(wave["v(xpll.dn)"][before] > level):
+        raise LoopBenchError("the detector is not idle before the first FB edge")
     clock_edges = measure.edges(wave["time"], wave["v(ck0)"], level, skip=DIVIDER_RELEASE - FREQUENCY_WINDOW)
     clock_edges = clock_edges[clock_edges <= DIVIDER_RELEASE]
     offset = 1 / measure.period(clock_edges) / (vco.TARGET_GHZ * 1e9) - 1
@@ -238,9 +243,13 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
-def run_loop(folder, band, vtune, cycles=RUN_CYCLES):
-    """The transistor loop with REF's first edge PHASE_STEP ahead of FB's; phase error at each REF edge."""
+def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
+    """The transistor loop with REF's first edge PHASE_STEP ahead of FB's; phase error at each REF edge.
+    The preset VTUNE is the VCO bench's lock point moved once by the frequency offset that the ring shows
+    in the loop's own surroundings (its loads and the pump and filter on VTUNE) before the step."""
     folder = Path(folder)
+    _, offset = first_feedback_edge(folder, band, vtune)
+    vtune -= offset * vco.TARGET_GHZ * 1e9 / kvco
     fb_first, offset = first_feedback_edge(folder, band, vtune)
     ref_first = fb_first - PHASE_STEP - 10e-12
     stop = float(f"{ref_first + (cycles + 0.6) * REF_PERIOD:.6e}")
@@ -255,7 +264,7 @@ def run_loop(folder, band, vtune, cycles=RUN_CYCLES):
     fb = measure.edges(wave["time"], wave["v(fb)"], level, skip=ref[0] - REF_PERIOD / 2)
     times, errors = measure.phase_error(ref, fb, REF_PERIOD)
     return dict(wave=wave, times=times, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
-                method=method, offset=offset)
+                method=method, offset=offset, vtune=vtune)
 
 
 def compare(params, errors, offset=0.0):
@@ -290,6 +299,7 @@ def print_loop(run, params):
     window = times[-SETTLED_CYCLES], times[-1]
     power = measure.average_power(wave["time"], wave["i(vdd)"], spice.corner_value("vdd"), *window)
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"vtune_preset_v = {run['vtune']:.5f}")
     print(f"vco_offset_ppm = {run['offset'] * 1e6:.1f}")
     predicted, mismatch = compare(params, errors, run["offset"])
     for error, guess in zip(errors, predicted):
@@ -308,7 +318,7 @@ def main(mode):
     lock, params, extra = block_figures(folder / "blocks")
     print_blocks(lock, params, extra)
     if mode == "loop":
-        run = run_loop(folder / "transistors", lock["lock_band"], lock["vtune_lock_v"])
+        run = run_loop(folder / "transistors", lock["lock_band"], lock["vtune_lock_v"], params["kvco"])
         print_loop(run, params)
 
 

@@ -95,10 +95,12 @@ Second round
      - A band chosen at one temperature or supply can lose 4 GHz at the other if VSET drifts 5 %,
        since the VCO bench picks the best band afresh at each corner.
      - high
-     - VSET from a threshold-difference reference held by its own regulator; measured within
-       ±1.1 % over corners, supply and temperature. A fixed-band case in the VCO bench is still to
-       come.
-     - Regulator bench (VSET over temperature and supply); fixed-band VCO case (pending)
+     - VSET from a threshold-difference reference held by its own regulator, measured within
+       ±1.1 % over corners, supply and temperature. The VCO bench keeps the band chosen at each
+       temperature end and measures it at the other end and both supply ends, through the real
+       ibias and vreg.
+     - VCO bench figure held_band_room_pct, the project's row band_hold (4 GHz must stay inside
+       the kept band's fine range)
    * - 2
      - The lock detector samples inside the detector's reset pulse, so LOCK may never rise, or
        drops under ±50 ps of FB jitter.

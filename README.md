@@ -27,7 +27,34 @@ Every figure is from ngspice on the schematic-level transistor netlists (estimat
 0.15 fF a net) unless it says model; none is from an extracted layout, since nothing is drawn.
 The run that made each figure is named by its signoff bench and corner.
 
-RESULTS_TABLE
+| row | limit | value | corner | from | run |
+|---|---|---|---|---|---|
+| band_low: lowest band frequency | ≤ 3.6 GHz | 3.016 GHz (highest of the six cases) | ff, −40 °C | transistors | `vco` at each corner and temperature end |
+| band_high: highest band frequency | ≥ 4.4 GHz | 6.837 GHz (lowest of the six) | ss, 125 °C | transistors | `vco` |
+| band_overlap: least adjacent overlap | ≥ 10 % | 61.0 % | ss, 125 °C | transistors | `vco` |
+| band_drift_room: room for 4 GHz in the best band | ≥ 3 % | 7.14 % | ss, 125 °C | transistors | `vco` |
+| ring_startup: failed VRING ramps (10 ns, 10 µs) | 0 | 0 in all six cases | all | transistors | `vco` |
+| band_hold (the project's row): room in the band kept from the other temperature end, both supply ends | ≥ 0 % | 0.89 % | tt, −40 °C (band from 125 °C) | transistors | `vco` |
+| power, whole IP in lock | ≤ 20 mW | 2.24 mW | tt | transistors | `loop` |
+| bandwidth_low / bandwidth_high | 4–8 MHz | 5.60 / 5.73 / 5.11 MHz | tt / ss / ff | model from block benches | `blocks` |
+| phase_margin | ≥ 55° | 62.9 / 62.3 / 58.7° | tt / ss / ff | model from block benches | `blocks` |
+| lock_time from a preset band | ≤ 2 µs | 1.06 / 1.65 / 0.84 µs | tt / ss / ff | model from block benches | `blocks` |
+| lock_tt: peak phase error, last 16 cycles | ≤ 20 ps | 4.79 ps | tt | transistors, whole loop | `loop` |
+| lock_all | ≤ 20 ps | LOCK_ALL | tt / ss / ff | transistors, whole loop | `loop` |
+| model_agreement: phase-step responses | ≤ 20 % | MODEL_AGREEMENT | tt / ss / ff | model against transistors | `loop` |
+| jitter, 100 kHz–100 MHz (estimate) | ≤ 4 ps rms | not yet estimated | ss | model | pending: the Floquet budget is not built |
+| supply_jitter, 10 mV at 50 MHz | ≤ 5 ps pk-pk | not yet measured | all | transistors | pending: no ripple bench yet |
+| phase_spacing under mismatch | ≤ 2 ps rms | not yet measured | all | transistors | pending: no spacing bench yet |
+| ref_spur | ≤ −35 dBc | not yet measured | all | transistors | pending: no spur bench yet |
+| logic_bench, logic_reset, flow rows | 0 failures, 0 unknown bits, 0 violations, slack ≥ 0 | not yet measured | | logic | pending: the logic is not built |
+
+The oscillator figures come from `benches/vco.py` run once at each corner and temperature end while
+designing (tt, ss and ff at −40 and 125 °C, VTUNE through the real vreg and ibias); the block, model and
+loop figures from `signoff sim signoff/zebra.toml blocks` and `... loop` at each corner. CI runs every
+bench again at every corner on each landing. The loop run is the whole transistor deck: REF, the band
+code and the controls come from bench sources through resistors, the filter starts at the measured lock
+point with a 75 ps phase step, and the run lasts 40 reference cycles (176 ns, 89,000 time points, about
+22 minutes of CPU at 15 ms a point), so no split run is needed (DR-10).
 
 Figures not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 
