@@ -40,8 +40,8 @@ The run that made each figure is named by its signoff bench and corner.
 | phase_margin | ≥ 55° | 62.9 / 62.3 / 58.7° | tt / ss / ff | model from block benches | `blocks` |
 | lock_time from a preset band | ≤ 2 µs | 1.06 / 1.65 / 0.84 µs | tt / ss / ff | model from block benches | `blocks` |
 | lock_tt: peak phase error, last 16 cycles | ≤ 20 ps | 4.79 ps | tt | transistors, whole loop | `loop` |
-| lock_all | ≤ 20 ps | LOCK_ALL | tt / ss / ff | transistors, whole loop | `loop` |
-| model_agreement: phase-step responses | ≤ 20 % | MODEL_AGREEMENT | tt / ss / ff | model against transistors | `loop` |
+| lock_all | ≤ 20 ps | 4.79 / 132.7 / 12.4 ps (missed at ss, pending) | tt / ss / ff | transistors, whole loop | `loop` |
+| model_agreement: phase-step responses | ≤ 20 % | 40.5 / 338 / 11.7 % (missed at tt and ss, pending) | tt / ss / ff | model against transistors | `loop` |
 | jitter, 100 kHz–100 MHz (estimate) | ≤ 4 ps rms | not yet estimated | ss | model | pending: the Floquet budget is not built |
 | supply_jitter, 10 mV at 50 MHz | ≤ 5 ps pk-pk | not yet measured | all | transistors | pending: no ripple bench yet |
 | phase_spacing under mismatch | ≤ 2 ps rms | not yet measured | all | transistors | pending: no spacing bench yet |

@@ -64,4 +64,28 @@ are in `plots/vco_tuning_tt.png`.
 
 ## Loop
 
-LOOP_TABLE
+Figures from `signoff sim signoff/zebra.toml blocks` and `... loop` at each corner; bandwidth,
+margin and lock time are the phase-domain model's, fed with the block figures measured in the same
+run; the rest come from the whole transistor loop, started at the measured lock point with a 75 ps
+phase step and run for 40 reference cycles. The tt and ff columns are from the run made before the
+bench held the detector's idle state at the operating point and corrected the preset by the ring's
+offset; the ss column is from the run after those changes.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock band | 11 | 6 | 23 |
+| VTUNE at lock (V) | 0.321 | 0.393 | 0.339 |
+| Kvco (GHz/V) | 2.69 | 2.69 | 2.40 |
+| Icp up / down (µA) | 104.5 / 104.2 | 86.4 / 86.1 | 130.4 / 129.0 |
+| divider delay (ps) | 52.0 | 64.6 | 43.0 |
+| closed-loop bandwidth (MHz, model) | 5.60 | 5.73 | 5.11 |
+| phase margin (°, model) | 62.9 | 62.3 | 58.7 |
+| lock time from a preset band (µs, model, precharge included) | 1.06 | 1.65 | 0.84 |
+| peak phase error over the last 16 cycles (ps) | 4.79 | 132.7 | 12.4 |
+| settling to 20 ps (ns after the step) | 64 | not settled | 56 |
+| power in lock (mW) | 2.24 | 1.88 | 2.97 |
+| model against transistors, step response (%) | 40.5 | 338 | 11.7 |
+
+At ss the loop had not settled in its run: the regulator was still bringing VRING up after the ring
+started, and the ring drifted 0.4 % fast. The lock transient at tt, from a development run of the
+loop bench with the divider released at 4 ns, is in `plots/lock_transient_tt.png`.

@@ -170,3 +170,28 @@ against each other.
 
 **The loop bench's filter reader applied a wrong spread silently.** A resistor written with cfac, a
 part given twice, or a NaN band frequency gave a number. They now fail.
+
+## Whole loop
+
+**The loop at ss started with UP held high.** Before the first REF edge VCTRL rose by 90 mV and the
+loop never locked (527 ps of peak error at the end). The operating point had put the detector's
+flip-flop in its UP state, which the node hints did not prevent at ss. The bench now holds the
+detector's idle state with initial conditions while the operating point is found, and the pre-run
+fails unless UP and DN stay low until the first FB edge.
+
+**The phase step arrived while the ring was still settling.** CK0's frequency fell from 4.05 to
+4.00 GHz over the first 10 ns after START's release, as the buffers' self-bias settled, and the loop
+took that as a frequency step. The divider is now released at 12 ns, the ring's frequency over the
+4 ns before the release is measured, the preset VTUNE is moved once by that offset, and the model is
+started from the same offset.
+
+**The loop run was refused as cut short.** Its stop time was written to the deck with six digits and
+compared with the unrounded value. The bench now compares against the rounded value.
+
+**Model and transistors disagree at tt.** The transistors' phase-step response is slower than the
+model's (40.5 % rms difference at tt, 11.7 % at ff, limit 20 %). The detector and pump deliver
+exactly Icp·Δt (gain 0.999–1.004 from −80 to +80 ps at tt), Kvco in the loop is 2.66 GHz/V against
+2.69 measured, and VRING follows a VTUNE step within about 2 ns with k = 0.245. VTUNE itself,
+though, rises to 0.59 mV 1 ns after the first UP pulse where the model gives 0.71 mV, and falls back
+sooner: the regulator's input loads the R3–C3 section in a way that a single capacitor does not
+describe. The model does not yet carry the regulator's input admittance. Open.
