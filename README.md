@@ -39,22 +39,22 @@ The run that made each figure is named by its signoff bench and corner.
 | bandwidth_low / bandwidth_high | 4–8 MHz | 5.60 / 5.73 / 5.11 MHz | tt / ss / ff | model from block benches | `blocks` |
 | phase_margin | ≥ 55° | 62.9 / 62.3 / 58.7° | tt / ss / ff | model from block benches | `blocks` |
 | lock_time from a preset band | ≤ 2 µs | 1.06 / 1.65 / 0.84 µs | tt / ss / ff | model from block benches | `blocks` |
-| lock_tt: peak phase error, last 16 cycles | ≤ 20 ps | 4.79 ps | tt | transistors, whole loop | `loop` |
-| lock_all | ≤ 20 ps | 4.79 / 132.7 / 12.4 ps (missed at ss, pending) | tt / ss / ff | transistors, whole loop | `loop` |
-| model_agreement: phase-step responses | ≤ 20 % | 40.5 / 338 / 11.7 % (missed at tt and ss, pending) | tt / ss / ff | model against transistors | `loop` |
+| lock_tt: peak phase error, last 16 cycles | ≤ 20 ps | 9.79 ps | tt | transistors, whole loop | `loop` |
+| lock_all | ≤ 20 ps | 9.79 / 132.7 / 14.9 ps (missed at ss, pending) | tt / ss / ff | transistors, whole loop | `loop` |
+| model_agreement: phase-step responses | ≤ 20 % | 10.2 / 338.6 / 6.3 % (missed at ss, pending) | tt / ss / ff | model against transistors | `loop` |
 | jitter, 100 kHz–100 MHz (estimate) | ≤ 4 ps rms | not yet estimated | ss | model | pending: the Floquet budget is not built |
 | supply_jitter, 10 mV at 50 MHz | ≤ 5 ps pk-pk | not yet measured | all | transistors | pending: no ripple bench yet |
 | phase_spacing under mismatch | ≤ 2 ps rms | not yet measured | all | transistors | pending: no spacing bench yet |
 | ref_spur | ≤ −35 dBc | not yet measured | all | transistors | pending: no spur bench yet |
 | logic_bench, logic_reset, flow rows | 0 failures, 0 unknown bits, 0 violations, slack ≥ 0 | not yet measured | | logic | pending: the logic is not built |
 
-The oscillator figures come from `benches/vco.py` run once at each corner and temperature end while
-designing (tt, ss and ff at −40 and 125 °C, VTUNE through the real vreg and ibias); the block, model and
-loop figures from `signoff sim signoff/zebra.toml blocks` and `... loop` at each corner. CI runs every
-bench again at every corner on each landing. The loop run is the whole transistor deck: REF, the band
+Every figure above is from one run of `.ci/run` on a clean clone (`signoff run signoff/zebra.toml`,
+verdict OPEN, 12 of 23 spec items met, 34 minutes on 8 cores); the oscillator figures (VTUNE through
+the real vreg and ibias) are the same as the design runs, which are deterministic. CI runs every bench
+again at every corner on each landing. The loop run is the whole transistor deck: REF, the band
 code and the controls come from bench sources through resistors, the filter starts at the measured lock
-point with a 75 ps phase step, and the run lasts 40 reference cycles (176 ns, 89,000 time points, about
-22 minutes of CPU at 15 ms a point), so no split run is needed (DR-10).
+point with a 75 ps phase step, and the run lasts 40 reference cycles (176 ns, 88,700 time points, 18 to 20
+minutes of CPU at 12 to 13 ms a point), so no split run is needed (DR-10).
 
 Figures not yet met, and parts not yet built, are listed in `signoff/pending`, which CI prints.
 

@@ -64,12 +64,10 @@ are in `plots/vco_tuning_tt.png`.
 
 ## Loop
 
-Figures from `signoff sim signoff/zebra.toml blocks` and `... loop` at each corner; bandwidth,
+Figures from the CI run of `signoff run signoff/zebra.toml`, bench `loop`, at each corner; bandwidth,
 margin and lock time are the phase-domain model's, fed with the block figures measured in the same
 run; the rest come from the whole transistor loop, started at the measured lock point with a 75 ps
-phase step and run for 40 reference cycles. The tt and ff columns are from the run made before the
-bench held the detector's idle state at the operating point and corrected the preset by the ring's
-offset; the ss column is from the run after those changes.
+phase step and run for 40 reference cycles.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -81,11 +79,11 @@ offset; the ss column is from the run after those changes.
 | closed-loop bandwidth (MHz, model) | 5.60 | 5.73 | 5.11 |
 | phase margin (°, model) | 62.9 | 62.3 | 58.7 |
 | lock time from a preset band (µs, model, precharge included) | 1.06 | 1.65 | 0.84 |
-| peak phase error over the last 16 cycles (ps) | 4.79 | 132.7 | 12.4 |
-| settling to 20 ps (ns after the step) | 64 | not settled | 56 |
+| peak phase error over the last 16 cycles (ps) | 9.79 | 132.7 | 14.9 |
+| settling to 20 ps (ns after the step) | 52 | not settled | 52 |
 | power in lock (mW) | 2.24 | 1.88 | 2.97 |
-| model against transistors, step response (%) | 40.5 | 338 | 11.7 |
+| model against transistors, step response (%) | 10.2 | 338.6 | 6.3 |
 
 At ss the loop had not settled in its run: the regulator was still bringing VRING up after the ring
-started, and the ring drifted 0.4 % fast. The lock transient at tt, from a development run of the
-loop bench with the divider released at 4 ns, is in `plots/lock_transient_tt.png`.
+started, and the ring drifted 0.4 % fast. The lock transient at tt, from the same CI run, is in
+`plots/lock_transient_tt.png` (made by `benches/plots.py`).

@@ -188,10 +188,16 @@ started from the same offset.
 **The loop run was refused as cut short.** Its stop time was written to the deck with six digits and
 compared with the unrounded value. The bench now compares against the rounded value.
 
-**Model and transistors disagree at tt.** The transistors' phase-step response is slower than the
-model's (40.5 % rms difference at tt, 11.7 % at ff, limit 20 %). The detector and pump deliver
+**Model and transistors disagreed at tt.** With the step at 4 ns the transistors' phase-step
+response was slower than the model's (31–40 % rms difference at tt). The detector and pump deliver
 exactly Icp·Δt (gain 0.999–1.004 from −80 to +80 ps at tt), Kvco in the loop is 2.66 GHz/V against
-2.69 measured, and VRING follows a VTUNE step within about 2 ns with k = 0.245. VTUNE itself,
-though, rises to 0.59 mV 1 ns after the first UP pulse where the model gives 0.71 mV, and falls back
-sooner: the regulator's input loads the R3–C3 section in a way that a single capacitor does not
-describe. The model does not yet carry the regulator's input admittance. Open.
+2.69 measured, VRING follows a VTUNE step within about 2 ns with k = 0.245, and the regulator's
+input adds only 7–14 fF to C3. The difference was the ring still settling when the step came (the
+entry above): with the divider released at 12 ns, the preset corrected and the model started from
+the measured offset, the difference is 10.2 % at tt and 6.3 % at ff.
+
+**The loop at ss drifts after the ring starts.** With VTUNE fixed, VRING rises 5.7 mV between 1 and
+34 ns after START's release at ss, so the ring runs 0.4 % fast during the 40-cycle run and the error
+reaches −132.7 ps before the loop pulls it back. The regulator settles slowly into the real ring's
+load at ss. Open: a longer settle before the step costs about 10 s of CPU a nanosecond, and the
+regulator's settling is the better fix.

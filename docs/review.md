@@ -15,5 +15,5 @@ schematic-level transistor netlists unless a row says the model.
 | DR-7 even mode at start | `vco` start-up ramps (10 ns and 10 µs) at each corner and both temperature ends | no start failure in the six cases; the ring also leaves a forced even state; the 10 µs ramp is run quasi-statically to its last 5 ns, which run at the true slope (the script says so). No mismatch seeds yet |
 | DR-8 preset precharge | `benches/lf_preset.py` at ss; `blocks` measures the preset time and the model's lock time includes it | VTUNE within 1 mV of its preset 436 ns after PRESET at ss (276 ns at tt); the model's lock time includes it: 1.65 µs at ss against 2 µs |
 | DR-9 spacing statistic | the spacing bench with 20 fixed seeds | not built: pending; the buffer's single-device offset sensitivity (0.48 ps sigma at tt, `benches/clock.py`) is the only figure so far |
-| DR-10 transistor run length | `loop` prints its run's kind, length and CPU time | one corner's whole transistor run: 176 ns, 88,667 time points, 1,343 s of CPU at tt (15 ms a point), so no split run is needed |
+| DR-10 transistor run length | `loop` prints its run's kind, length and CPU time | one corner's whole transistor run: 176 ns, 88,667 time points, 1,168 s of CPU at tt (13.2 ms a point) in the CI run, so no split run is needed |
 | DR-11 jitter budget terms | the Floquet budget and the blocks bench's jitter by source | not built: pending |
