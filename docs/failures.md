@@ -201,3 +201,10 @@ the measured offset, the difference is 10.2 % at tt and 6.3 % at ff.
 reaches −132.7 ps before the loop pulls it back. The regulator settles slowly into the real ring's
 load at ss. Open: a longer settle before the step costs about 10 s of CPU a nanosecond, and the
 regulator's settling is the better fix.
+
+**The transistor detector did not settle in the behavioural reference loop.** With pfd swapped into
+the reference deck the error never stayed within 20 ps, and ngspice warned of a singular matrix at
+the detector's reset node. The deck's start state sets the behavioural detector's nodes, which the
+transistor detector does not have, so it started in an undefined state. The swap was not pursued in
+that deck; the detector was proven in its own bench and in the whole transistor loop, which holds
+its idle state at the operating point. Open for the reference deck.
