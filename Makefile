@@ -1,10 +1,20 @@
 PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 SCHEMATICS := $(filter-out xschem/sym/%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists venv test signoff clean
 
 all: netlists
+
+# the project's own python with the pinned packages
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON) -m venv $(VENV) || (echo "python3 cannot make a venv: install python3-venv"; exit 1)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -14,11 +24,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/sym/*.sym) xschem/xschemrc 
 	@test -s $@ || (echo "xschem wrote no netlist for $<"; exit 1)
 	$(PYTHON) zebra/wireload.py $< $@
 
-test: netlists
-	$(PYTHON) -m pytest -q tests
+test: netlists venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/zebra.toml
+signoff: netlists venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/zebra.toml
 
 clean:
 	rm -rf build
