@@ -4,7 +4,7 @@ VENV_PYTHON := $(VENV)/bin/python
 SCHEMATICS := $(filter-out xschem/sym/%,$(wildcard xschem/*.sch))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists venv test signoff clean
+.PHONY: all netlists venv test signoff clean results
 
 all: netlists
 
@@ -32,3 +32,7 @@ signoff: netlists venv
 
 clean:
 	rm -rf build
+
+# README and datasheet tables from one finished run: make results RUN=build/signoff/zebra NAME="..."
+results:
+	$(PYTHON) zebra/results.py $(RUN) "$(NAME)"

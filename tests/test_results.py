@@ -1,0 +1,49 @@
+import json
+
+import pytest
+
+from zebra import results
+
+
+def run_folder(tmp_path, value="5.6", status="pass"):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        f"bandwidth_low,tt,{value},MHz,schematic\n"
+        "bandwidth_low,ss,4.9,MHz,schematic\n"
+        "power,tt,2.5,mW,schematic\n")
+    items = [{"name": "bandwidth_low", "status": status, "text": "4.9 MHz (at least 4) at ss"},
+             {"name": "power", "status": "pass", "text": "2.5 mW"}]
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {"items": items}}}))
+    return tmp_path
+
+
+def test_values_by_corner_and_source(tmp_path):
+    text = results.table(run_folder(tmp_path), "run X")
+    line = next(line for line in text.splitlines() if line.startswith("| bandwidth_low "))
+    assert "5.6 (tt), 4.9 (ss)" in line and "| met |" in line and line.endswith("| model |")
+    power = next(line for line in text.splitlines() if line.startswith("| power "))
+    assert "transistors (schematic)" in power and "≤ 20 mW" in power
+    assert "run X" in text and "verdict OPEN" in text
+
+
+def test_failed_row_says_missed(tmp_path):
+    text = results.table(run_folder(tmp_path, status="fail"), "run X")
+    assert "| missed" in next(line for line in text.splitlines() if line.startswith("| bandwidth_low "))
+
+
+def test_missing_and_garbled_runs_fail(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.table(tmp_path, "run X")
+    with pytest.raises(results.ResultsError):
+        results.table(run_folder(tmp_path, value="five"), "run X")
+
+
+def test_document_without_markers_fails(tmp_path):
+    document = tmp_path / "doc.md"
+    document.write_text("no markers here\n")
+    with pytest.raises(results.ResultsError):
+        results.replace(document, "table")
+    document.write_text(f"a\n{results.BEGIN}\nold\n{results.END}\nb\n")
+    results.replace(document, "new")
+    assert document.read_text() == f"a\n{results.BEGIN}\nnew\n{results.END}\nb\n"
