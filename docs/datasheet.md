@@ -87,3 +87,11 @@ phase step and run for 40 reference cycles.
 At ss the loop had not settled in its run: the regulator was still bringing VRING up after the ring
 started, and the ring drifted 0.4 % fast. The lock transient at tt, from the same CI run, is in
 `plots/lock_transient_tt.png` (made by `benches/plots.py`).
+
+## Crossings of the ranges
+
+Each block's shortest bench, run once outside CI at the crossings of process, temperature, supply and
+passive spread that the corners of the sign-off leave out.
+
+<!-- crossings: begin -->
+<!-- crossings: end -->
