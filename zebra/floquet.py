@@ -1,0 +1,376 @@
+"""Phase diffusion of an oscillator by Floquet analysis of its ngspice limit cycle.
+
+The method is that of the correlation-spectrum paper (F. X. Kaertner, "Determination of the
+correlation spectrum of oscillators with low noise", Section V): the limit cycle is taken from a
+transient, small deviations are carried along it by the flux of the circuit (the Poincare maps) until
+every mode but the unit one has died out, and what is left is the deviation's projection on the unit
+mode, v1^T dx with v1^T dx/dt = 1. A charge dq put into node k at phase t so gives the shift of the
+cycle along itself, gamma_k(t) dq (seconds, positive when the cycle moves ahead). Each device's noise
+is a current between its terminals; its intensity at phase t comes from .noise with every kicked node
+held at its cycle voltage, read through the weights gamma_k(t), which keeps the correlation between
+the nodes a device touches. The phase diffusion constant is
+
+    c = 1/T int_0^T sum_m S_m(t)/2 dt      (s, var(alpha(t)) = c t)
+
+with S_m the one-sided white intensity of device m seen through the weights; the flicker part of the
+same intensities is kept apart as K (one-sided PSD of d(alpha)/dt = K/f). Random jitter and phase noise
+built from these are estimates from simulated sensitivities and device noise.
+"""
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from zebra import measure, spice
+
+NOISE_FREQUENCY = 100e6
+MIN_STEPS = 200
+
+
+class FloquetError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Oscillator:
+    """An oscillator deck. circuit is common to every run; running holds what only the transient
+    needs (its start, an inductor whose dc path would short a held node), held what only the noise
+    decks need in its place. nodes are the kicked and held nodes, output the node pair whose
+    difference crosses its mid level once up and once down a period."""
+    name: str
+    circuit: str
+    nodes: tuple
+    output: tuple
+    period: float
+    charge: float
+    running: str = ""
+    held: str = ""
+    cells: tuple = None
+    settle: int = 40
+    kicks: int = 32
+    gap: int = 3
+    steps: int = 400
+    width: float = 0.01
+    options: str = ""
+    corner: str = None
+    jobs: int = 2
+    groups: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if not self.nodes or len(set(self.nodes)) != len(self.nodes):
+            raise FloquetError("an oscillator needs one or more distinct nodes to kick")
+        if len(self.output) != 2:
+            raise FloquetError("the output is a pair of nodes (the second may be 0)")
+        for name in ("period", "charge", "width"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise FloquetError(f"{name} must be a positive number, not {value!r}")
+        if self.steps < MIN_STEPS:
+            raise FloquetError(f"a jitter run needs {MIN_STEPS} or more steps a cycle, not {self.steps}")
+        if not 20 <= self.kicks <= 50:
+            raise FloquetError(f"the impulse sensitivity takes 20 to 50 kicks a node, not {self.kicks}")
+        if self.gap < 2 or self.settle < 5:
+            raise FloquetError("kicks need two or more periods apart and five or more periods of settling")
+
+
+SECTIONS = ("circuit", "running", "held")
+
+
+def read_sections(path):
+    """The circuit, running and held parts of an oscillator deck file, each begun by a line
+    '*@ NAME'; lines before the first are its title and notes."""
+    path = Path(path)
+    if not path.is_file():
+        raise FloquetError(f"no oscillator deck at {path}")
+    parts, current = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("*@"):
+            current = line[2:].strip().lower()
+            if current not in SECTIONS or current in parts:
+                raise FloquetError(f"{path.name} line {number}: unknown or repeated section {current!r}")
+            parts[current] = ""
+        elif current is not None:
+            parts[current] += line + "\n"
+    missing = [name for name in SECTIONS if name not in parts]
+    if missing or not parts["circuit"].strip():
+        raise FloquetError(f"{path.name} lacks the sections {missing or ['circuit']}")
+    return parts
+
+
+def _vectors(oscillator):
+    names = {f"v({node})" for node in oscillator.nodes} | {f"v({node})" for node in oscillator.output if node != "0"}
+    return " ".join(sorted(names))
+
+
+def _tran(oscillator, stop, period):
+    step = period / oscillator.steps
+    return (f"{oscillator.options}\n.control\ntran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+            f"write {{raw}} {_vectors(oscillator)}\necho zebra_run_complete\n.endc\n")
+
+
+def _difference(data, oscillator):
+    positive, negative = oscillator.output
+    value = data[f"v({positive.lower()})"]
+    return value - data[f"v({negative.lower()})"] if negative != "0" else value
+
+
+def _run(oscillator, folder, name, body):
+    spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, oscillator.corner, oscillator.cells)
+    return spice.read_raw(Path(folder) / f"{name}.raw")
+
+
+def _settled_cycle(time, value, least):
+    """Period and mid level of the last cycles; raises unless the cycle has settled."""
+    level = (value[time > time[-1] / 2].max() + value[time > time[-1] / 2].min()) / 2
+    rises = measure.crossings(time, value, level, "rise")
+    if rises.size < least:
+        raise FloquetError(f"the output crossed its mid level {rises.size} times, fewer than {least}")
+    periods = np.diff(rises)
+    last = periods[-4:]
+    before = periods[-12:-4]
+    period = float(np.mean(last))
+    if np.ptp(last) > 2e-4 * period or abs(np.mean(before) - period) > 5e-4 * period:
+        raise FloquetError(f"the cycle has not settled: periods {before.min():.6g} to {last.max():.6g} s")
+    return period, float(level), rises
+
+
+def limit_cycle(oscillator, folder):
+    """The settled cycle: period, mid level, a rising crossing late in the run, its node voltages over
+    one period and the number of time points a period."""
+    stop = (oscillator.settle + 2) * oscillator.period
+    data = _run(oscillator, folder, f"{oscillator.name}_cycle",
+                oscillator.circuit + oscillator.running + _tran(oscillator, stop, oscillator.period))
+    time = data["time"]
+    period, level, rises = _settled_cycle(time, _difference(data, oscillator), oscillator.settle // 2)
+    inside = (time >= rises[-2]) & (time <= rises[-1])
+    points = int(np.count_nonzero(inside))
+    if points < MIN_STEPS:
+        raise FloquetError(f"the cycle holds {points} time points, fewer than {MIN_STEPS}")
+    if abs(period - oscillator.period) > 0.3 * oscillator.period:
+        raise FloquetError(f"the period is {period:.4g} s, not near the {oscillator.period:.4g} s expected")
+    waves = {node: data[f"v({node.lower()})"] for node in oscillator.nodes}
+    return {"period": period, "level": level, "start": float(rises[-2]), "time": time, "waves": waves,
+            "points": points}
+
+
+def kick_schedule(oscillator, period):
+    """Kick centres: after the settling, one every gap periods plus 1/kicks of a period, so the kicks
+    step once round the cycle; the run ends two periods after the last window."""
+    spacing = oscillator.gap * period + period / oscillator.kicks
+    first = (oscillator.settle + 0.5) * period
+    centres = first + spacing * np.arange(oscillator.kicks)
+    return centres, first + spacing * oscillator.kicks + period
+
+
+def kick_source(node, centres, charge, width, index):
+    """A current source that puts charge into node at each centre, as a trapezoid of the given width."""
+    rise = width / 5
+    amplitude = charge / (width - rise)
+    points = ["0 0"]
+    for centre in centres:
+        for offset, level in ((-width / 2, 0), (-width / 2 + rise, amplitude), (width / 2 - rise, amplitude),
+                              (width / 2, 0)):
+            points.append(f"{centre + offset:.9e} {level:.6e}")
+    body = "\n+ ".join(" ".join(points[start:start + 4]) for start in range(0, len(points), 4))
+    return f"ikick{index} 0 {node} pwl(\n+ {body})\n"
+
+
+def _window_shift(time_plus, plus, time_minus, minus, level, start, stop, period):
+    """Mean of (t+ - t-) over the crossings, up and down, between start and stop."""
+    up = measure.crossings(time_plus, plus, level, "both")
+    down = measure.crossings(time_minus, minus, level, "both")
+    chosen = up[(up > start) & (up <= stop)]
+    if chosen.size < 2:
+        raise FloquetError(f"fewer than two crossings between {start:.4g} and {stop:.4g} s")
+    nearest = down[np.clip(np.searchsorted(down, chosen), 1, down.size - 1) - 1]
+    after = down[np.clip(np.searchsorted(down, chosen), 0, down.size - 1)]
+    nearest = np.where(np.abs(after - chosen) < np.abs(nearest - chosen), after, nearest)
+    differences = chosen - nearest
+    if np.any(np.abs(differences) > period / 8):
+        raise FloquetError("a kick moved a crossing by more than an eighth of a period: the kick is not small")
+    return float(np.mean(differences))
+
+
+def impulse_sensitivity(oscillator, folder, cycle, node, index):
+    """gamma(t) of one node (s/C) at the kicks' phases, from runs kicked by +charge and -charge, and
+    how much of each shift was still moving a period before the next kick (share of the largest)."""
+    period = cycle["period"]
+    centres, stop = kick_schedule(oscillator, period)
+    width = oscillator.width * period
+    runs = []
+    for sign, tag in ((1, "plus"), (-1, "minus")):
+        body = (oscillator.circuit + oscillator.running
+                + kick_source(node, centres, sign * oscillator.charge, width, index)
+                + _tran(oscillator, stop, period))
+        data = _run(oscillator, folder, f"{oscillator.name}_kick{index}_{tag}", body)
+        runs.append((data["time"], _difference(data, oscillator)))
+    (time_plus, plus), (time_minus, minus) = runs
+    level = cycle["level"]
+    guard = width
+
+    ends = list(centres - guard) + [stop - period / 2]
+    before = [_window_shift(time_plus, plus, time_minus, minus, level, end - period, end, period) for end in ends]
+    earlier = [_window_shift(time_plus, plus, time_minus, minus, level, end - 2 * period, end - period, period)
+               for end in ends[1:]]
+    shifts = np.diff(before)
+    moving = np.abs(np.asarray(before[1:]) - np.asarray(earlier))
+
+    # phase of each kick on the unkicked cycle, from the mean of both runs' rising crossings
+    rises_plus = measure.crossings(time_plus, plus, level, "rise")
+    rises_minus = measure.crossings(time_minus, minus, level, "rise")
+    count = min(rises_plus.size, rises_minus.size)
+    rises = (rises_plus[:count] + rises_minus[:count]) / 2
+    phases = []
+    for centre in centres:
+        last = rises[rises < centre - guard]
+        if not last.size:
+            raise FloquetError("no rising crossing before a kick")
+        phases.append((centre - last[-1]) % period)
+
+    # a kick that advances the cycle makes the crossings of the + run early
+    gamma = -shifts / (2 * oscillator.charge)
+    largest = np.max(np.abs(shifts))
+    if not largest > 0:
+        raise FloquetError(f"kicks into {node} moved no crossing")
+    return np.asarray(phases), gamma, float(np.max(moving) / largest)
+
+
+def _periodic(phases, values, grid, period):
+    order = np.argsort(phases)
+    x = np.asarray(phases)[order]
+    y = np.asarray(values)[order]
+    return np.interp(grid, np.concatenate([x - period, x, x + period]), np.concatenate([y, y, y]))
+
+
+def sensitivities(oscillator, folder, cycle):
+    """gamma of every node on a uniform grid of phases (kicks points a period), and the worst share
+    still moving before the next kick."""
+    period = cycle["period"]
+    grid = (np.arange(oscillator.kicks) + 0.5) * period / oscillator.kicks
+    with ThreadPoolExecutor(max_workers=oscillator.jobs) as pool:
+        found = list(pool.map(lambda item: impulse_sensitivity(oscillator, folder, cycle, item[1], item[0]),
+                              enumerate(oscillator.nodes)))
+    gamma = np.array([_periodic(phases, values, grid, period) for phases, values, _ in found])
+    return grid, gamma, max(moving for _, _, moving in found)
+
+
+def held_deck(oscillator, voltages, weights, frequency=NOISE_FREQUENCY):
+    """The noise deck at one point of the cycle: every node held at its voltage, and the output
+    w the sum of gamma_k times the current each hold takes (a device's noise current into node k
+    leaves through hold k), so .noise gives each device's intensity seen through the weights."""
+    lines = [oscillator.circuit, oscillator.held]
+    previous = "0"
+    for index, (node, voltage, weight) in enumerate(zip(oscillator.nodes, voltages, weights)):
+        lines.append(f"vhold{index} {node} 0 dc {voltage:.9g}")
+        lines.append(f"hweight{index} weight{index} {previous} vhold{index} {weight:.9g}")
+        previous = f"weight{index}"
+    lines.append("vnoise_input noise_input 0 dc 0 ac 1")
+    lines.append("rnoise_input noise_input 0 1k noisy=0")
+    lines.append(f".control\nnoise v({previous}) vnoise_input lin 1 {frequency:.6g} {frequency:.6g} 1\n"
+                 "setplot noise1\nwrite {raw}\necho zebra_run_complete\n.endc\n")
+    return "\n".join(lines)
+
+
+def data_devices(names):
+    """Device names of a noise1 plot: vectors onoise_NAME where NAME is no other name plus a part suffix."""
+    names = {name[len("onoise_"):] for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = set()
+    for name in names:
+        parts = name.split("_")
+        if not any("_".join(parts[:cut]) in names for cut in range(1, len(parts))):
+            devices.add(name)
+    return devices
+
+
+def device_intensities(data, frequency=NOISE_FREQUENCY):
+    """White (1/Hz) and flicker (K, 1/Hz times Hz) intensity of each device through the weights,
+    from a noise1 plot whose vectors are V/sqrt(Hz) at one frequency."""
+    if "onoise_spectrum" not in data:
+        raise FloquetError("the noise plot has no output spectrum")
+    white, flicker = {}, {}
+    for device in data_devices(data):
+        total = float(np.abs(data[f"onoise_{device}"][0])) ** 2
+        one_over = float(np.abs(data.get(f"onoise_{device}_1over", [0.0])[0])) ** 2
+        if not (math.isfinite(total) and math.isfinite(one_over)) or one_over > total * (1 + 1e-9):
+            raise FloquetError(f"noise of {device} is garbled")
+        white[device] = max(total - one_over, 0.0)
+        flicker[device] = one_over * frequency
+    if not white:
+        raise FloquetError("the noise plot names no device")
+    spectrum = float(np.abs(data["onoise_spectrum"][0])) ** 2
+    if not math.isfinite(spectrum) or abs(sum(white.values()) + sum(flicker.values()) / frequency - spectrum) \
+            > 1e-3 * spectrum:
+        raise FloquetError("the devices' noise does not add up to the output spectrum")
+    return white, flicker
+
+
+def intensities(oscillator, folder, cycle, grid, gamma):
+    """Device intensities through the weights at each grid phase."""
+    period, start, time = cycle["period"], cycle["start"], cycle["time"]
+    samples = []
+    for point, phase in enumerate(grid):
+        at = start + phase
+        voltages = [float(np.interp(at, time, cycle["waves"][node])) for node in oscillator.nodes]
+        samples.append((point, voltages, gamma[:, point]))
+
+    def one(sample):
+        point, voltages, weights = sample
+        name = f"{oscillator.name}_noise{point:02d}"
+        data = _run(oscillator, folder, name, held_deck(oscillator, voltages, weights))
+        return device_intensities(data)
+
+    with ThreadPoolExecutor(max_workers=oscillator.jobs) as pool:
+        return list(pool.map(one, samples))
+
+
+def diffusion(grid, period, found, groups=None):
+    """c (s), the flicker constant K (one-sided S of d(alpha)/dt = K/f) and each group's share of
+    both, from per-point device intensities; groups maps a group name to a device-name pattern."""
+    if len(found) != len(grid) or not len(grid):
+        raise FloquetError("one set of intensities is needed at each point of the grid")
+    devices = sorted(set().union(*(white.keys() for white, _ in found)))
+    white = np.array([[point[0].get(device, 0.0) for device in devices] for point in found])
+    flicker = np.array([[point[1].get(device, 0.0) for device in devices] for point in found])
+    # uniform periodic grid: the mean over points is the mean over the period
+    white_mean = white.mean(axis=0)
+    flicker_mean = flicker.mean(axis=0)
+    c = float(white_mean.sum() / 2)
+    k = float(flicker_mean.sum())
+    shares = {}
+    for group, pattern in (groups or {}).items():
+        chosen = [index for index, device in enumerate(devices) if re.search(pattern, device)]
+        shares[group] = (float(white_mean[chosen].sum() / 2), float(flicker_mean[chosen].sum()))
+    by_device = {device: (float(white_mean[index] / 2), float(flicker_mean[index]))
+                 for index, device in enumerate(devices)}
+    return {"c": c, "flicker": k, "groups": shares, "devices": by_device}
+
+
+def analyse(oscillator, folder):
+    """The whole procedure: cycle, sensitivities, intensities and diffusion."""
+    folder = Path(folder)
+    cycle = limit_cycle(oscillator, folder)
+    grid, gamma, moving = sensitivities(oscillator, folder, cycle)
+    found = intensities(oscillator, folder, cycle, grid, gamma)
+    result = diffusion(grid, cycle["period"], found, oscillator.groups)
+    result.update(period=cycle["period"], points=cycle["points"], moving=moving, grid=grid, gamma=gamma, cycle=cycle)
+    return result
+
+
+# phase noise and jitter of the free-running oscillator
+
+def phase_noise(c, flicker, period, offset):
+    """Single-sideband phase noise L(f) (1/Hz) of the free-running oscillator: the Lorentzian of the
+    diffusion constant, plus the flicker line K f0^2 / (2 f^3)."""
+    f0 = 1 / period
+    offset = np.asarray(offset, dtype=float)
+    white = f0 ** 2 * c / (math.pi ** 2 * f0 ** 4 * c ** 2 + offset ** 2)
+    return white + flicker * f0 ** 2 / (2 * offset ** 3)
+
+
+def timing_psd(c, flicker, offset):
+    """One-sided PSD of the timing deviation alpha (s^2/Hz): (2c + K/f)/(2 pi f)^2."""
+    offset = np.asarray(offset, dtype=float)
+    return (2 * c + flicker / offset) / (2 * math.pi * offset) ** 2
