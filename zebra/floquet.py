@@ -157,12 +157,14 @@ def limit_cycle(oscillator, folder):
 
 
 def kick_schedule(oscillator, period):
-    """Kick centres: after the settling, one every gap periods plus 1/kicks of a period, so the kicks
-    step once round the cycle; the run ends two periods after the last window."""
+    """Kick centres of each node in turn: after the settling, one every gap periods plus 1/kicks of a
+    period, so each node's kicks step once round the cycle; the run ends a period after the last
+    window. Row n holds node n's centres."""
     spacing = oscillator.gap * period + period / oscillator.kicks
     first = (oscillator.settle + 0.5) * period
-    centres = first + spacing * np.arange(oscillator.kicks)
-    return centres, first + spacing * oscillator.kicks + period
+    count = len(oscillator.nodes) * oscillator.kicks
+    centres = first + spacing * np.arange(count)
+    return centres.reshape(len(oscillator.nodes), oscillator.kicks), first + spacing * count + period
 
 
 def kick_source(node, centres, charge, width, index):
@@ -173,7 +175,7 @@ def kick_source(node, centres, charge, width, index):
     for centre in centres:
         for offset, level in ((-width / 2, 0), (-width / 2 + rise, amplitude), (width / 2 - rise, amplitude),
                               (width / 2, 0)):
-            points.append(f"{centre + offset:.9e} {level:.6e}")
+            points.append(f"{centre + offset:.12e} {level:.9e}")
     body = "\n+ ".join(" ".join(points[start:start + 4]) for start in range(0, len(points), 4))
     return f"ikick{index} 0 {node} pwl(\n+ {body})\n"
 
@@ -194,29 +196,37 @@ def _window_shift(time_plus, plus, time_minus, minus, level, start, stop, period
     return float(np.mean(differences))
 
 
-def impulse_sensitivity(oscillator, folder, cycle, node, index):
-    """gamma(t) of one node (s/C) at the kicks' phases, from runs kicked by +charge and -charge, and
-    how much of each shift was still moving a period before the next kick (share of the largest)."""
+def impulse_sensitivity(oscillator, folder, cycle):
+    """gamma(t) of every node (s/C) on a uniform grid of phases, from two runs whose kicks (every node
+    in turn, kicks a node) carry +charge and -charge, and the largest share of a shift still moving a
+    period before the next kick."""
     period = cycle["period"]
     centres, stop = kick_schedule(oscillator, period)
     width = oscillator.width * period
-    runs = []
-    for sign, tag in ((1, "plus"), (-1, "minus")):
-        body = (oscillator.circuit + oscillator.running
-                + kick_source(node, centres, sign * oscillator.charge, width, index)
-                + _tran(oscillator, stop, period))
-        data = _run(oscillator, folder, f"{oscillator.name}_kick{index}_{tag}", body)
-        runs.append((data["time"], _difference(data, oscillator)))
-    (time_plus, plus), (time_minus, minus) = runs
+
+    def one(sign):
+        tag = "plus" if sign > 0 else "minus"
+        kicks = "".join(kick_source(node, row, sign * oscillator.charge, width, index)
+                        for index, (node, row) in enumerate(zip(oscillator.nodes, centres)))
+        body = oscillator.circuit + oscillator.running + kicks + _tran(oscillator, stop, period)
+        data = _run(oscillator, folder, f"{oscillator.name}_kick_{tag}", body)
+        return data["time"], _difference(data, oscillator)
+
+    with ThreadPoolExecutor(max_workers=min(2, oscillator.jobs)) as pool:
+        (time_plus, plus), (time_minus, minus) = pool.map(one, (1, -1))
     level = cycle["level"]
     guard = width
+    order = np.sort(centres.ravel())
 
-    ends = list(centres - guard) + [stop - period / 2]
+    ends = list(order - guard) + [stop - period / 2]
     before = [_window_shift(time_plus, plus, time_minus, minus, level, end - period, end, period) for end in ends]
     earlier = [_window_shift(time_plus, plus, time_minus, minus, level, end - 2 * period, end - period, period)
                for end in ends[1:]]
     shifts = np.diff(before)
     moving = np.abs(np.asarray(before[1:]) - np.asarray(earlier))
+    largest = np.max(np.abs(shifts))
+    if not largest > 0:
+        raise FloquetError("the kicks moved no crossing")
 
     # phase of each kick on the unkicked cycle, from the mean of both runs' rising crossings
     rises_plus = measure.crossings(time_plus, plus, level, "rise")
@@ -224,18 +234,21 @@ def impulse_sensitivity(oscillator, folder, cycle, node, index):
     count = min(rises_plus.size, rises_minus.size)
     rises = (rises_plus[:count] + rises_minus[:count]) / 2
     phases = []
-    for centre in centres:
+    for centre in order:
         last = rises[rises < centre - guard]
         if not last.size:
             raise FloquetError("no rising crossing before a kick")
         phases.append((centre - last[-1]) % period)
+    phases = np.asarray(phases)
 
     # a kick that advances the cycle makes the crossings of the + run early
-    gamma = -shifts / (2 * oscillator.charge)
-    largest = np.max(np.abs(shifts))
-    if not largest > 0:
-        raise FloquetError(f"kicks into {node} moved no crossing")
-    return np.asarray(phases), gamma, float(np.max(moving) / largest)
+    gamma_sorted = -shifts / (2 * oscillator.charge)
+    grid = (np.arange(oscillator.kicks) + 0.5) * period / oscillator.kicks
+    gamma = []
+    for row in centres:
+        chosen = np.isin(order, row)
+        gamma.append(_periodic(phases[chosen], gamma_sorted[chosen], grid, period))
+    return grid, np.array(gamma), float(np.max(moving) / largest)
 
 
 def _periodic(phases, values, grid, period):
@@ -243,18 +256,6 @@ def _periodic(phases, values, grid, period):
     x = np.asarray(phases)[order]
     y = np.asarray(values)[order]
     return np.interp(grid, np.concatenate([x - period, x, x + period]), np.concatenate([y, y, y]))
-
-
-def sensitivities(oscillator, folder, cycle):
-    """gamma of every node on a uniform grid of phases (kicks points a period), and the worst share
-    still moving before the next kick."""
-    period = cycle["period"]
-    grid = (np.arange(oscillator.kicks) + 0.5) * period / oscillator.kicks
-    with ThreadPoolExecutor(max_workers=oscillator.jobs) as pool:
-        found = list(pool.map(lambda item: impulse_sensitivity(oscillator, folder, cycle, item[1], item[0]),
-                              enumerate(oscillator.nodes)))
-    gamma = np.array([_periodic(phases, values, grid, period) for phases, values, _ in found])
-    return grid, gamma, max(moving for _, _, moving in found)
 
 
 def held_deck(oscillator, voltages, weights, frequency=NOISE_FREQUENCY):
@@ -352,7 +353,7 @@ def analyse(oscillator, folder):
     """The whole procedure: cycle, sensitivities, intensities and diffusion."""
     folder = Path(folder)
     cycle = limit_cycle(oscillator, folder)
-    grid, gamma, moving = sensitivities(oscillator, folder, cycle)
+    grid, gamma, moving = impulse_sensitivity(oscillator, folder, cycle)
     found = intensities(oscillator, folder, cycle, grid, gamma)
     result = diffusion(grid, cycle["period"], found, oscillator.groups)
     result.update(period=cycle["period"], points=cycle["points"], moving=moving, grid=grid, gamma=gamma, cycle=cycle)
