@@ -49,8 +49,8 @@ def test_lc_diffusion_matches_the_tank_formula(lc_result):
     amplitude = fundamental(lc_result["cycle"], "tank")
     omega = 2 * math.pi / lc_result["period"]
     expected = BOLTZMANN * kelvin / (LOSS * omega ** 2 * TANK_C ** 2 * amplitude ** 2)
-    assert lc_result["c"] == pytest.approx(expected, rel=0.05)
-    assert lc_result["groups"]["loss"][0] == pytest.approx(lc_result["c"], rel=1e-9)
+    assert lc_result["c"] == pytest.approx(expected, rel=0.05, abs=0)
+    assert lc_result["groups"]["loss"][0] == pytest.approx(lc_result["c"], rel=1e-9, abs=0)
     assert lc_result["flicker"] == 0
 
 
@@ -59,14 +59,26 @@ def test_lc_sensitivity_is_the_tank_sine(lc_result):
     amplitude = fundamental(lc_result["cycle"], "tank")
     omega = 2 * math.pi / lc_result["period"]
     gamma = lc_result["gamma"][0]
-    assert np.max(np.abs(gamma)) == pytest.approx(1 / (omega * TANK_C * amplitude), rel=0.05)
+    assert np.max(np.abs(gamma)) == pytest.approx(1 / (omega * TANK_C * amplitude), rel=0.05, abs=0)
     assert lc_result["moving"] < 0.02
     assert lc_result["points"] >= floquet.MIN_STEPS
 
 
 def test_lc_phase_noise_is_the_lorentzian_of_c(lc_result):
     c, period = lc_result["c"], lc_result["period"]
-    assert floquet.phase_noise(c, 0.0, period, 1e6) == pytest.approx(c / period ** 2 / 1e12, rel=1e-6)
+    assert floquet.phase_noise(c, 0.0, period, 1e6) == pytest.approx(c / period ** 2 / 1e12, rel=1e-6, abs=0)
+
+
+def test_driven_stage_edge_variance_is_kt_over_c(tmp_path, outside_signoff):
+    # a resistor into C at the output: var(edge) = kT / (C slew^2), with slew = A w at the crossing
+    parts = floquet.read_sections(CASES / "lc_stage.spice")
+    oscillator = lc_oscillator(stages=(("rc", "out", ("out",), 1e-16),), kicks=32, **parts)
+    result = floquet.analyse(oscillator, tmp_path)
+    kelvin = spice.corner("tt")["temp"] + 273.15
+    slew = fundamental(result["cycle"], "out") * 2 * math.pi / result["period"]
+    expected = BOLTZMANN * kelvin / (50e-15 * slew ** 2)
+    assert result["stages"]["rc"]["variance"] == pytest.approx(expected, rel=0.05, abs=0)
+    assert result["stages"]["rc"]["devices"]["rloss"][0] == 0
 
 
 def test_a_dead_tank_fails(tmp_path, outside_signoff):
@@ -97,6 +109,8 @@ def test_settings_below_the_jitter_step_count_fail():
         lc_oscillator(kicks=8)
     with pytest.raises(floquet.FloquetError):
         lc_oscillator(charge=-1e-15)
+    with pytest.raises(floquet.FloquetError):
+        lc_oscillator(stages=(("rc", "out", ("out",)),))
 
 
 # parts on known answers
@@ -106,11 +120,22 @@ def test_diffusion_is_half_the_one_sided_intensity():
     found = [({"m1": 4e-20, "m2": 0.0}, {"m1": 2e-12, "m2": 0.0})] * 2 + \
             [({"m1": 0.0, "m2": 8e-20}, {"m1": 0.0, "m2": 6e-12})] * 2
     result = floquet.diffusion(grid, 1e-9, found, {"first": "^m1$", "second": "^m2$"})
-    assert result["c"] == pytest.approx((4e-20 + 8e-20) / 2 / 2)
-    assert result["groups"]["first"][0] == pytest.approx(1e-20)
-    assert result["groups"]["second"][0] == pytest.approx(2e-20)
-    assert result["flicker"] == pytest.approx((2e-12 + 6e-12) / 2)
-    assert result["groups"]["second"][1] == pytest.approx(3e-12)
+    assert result["c"] == pytest.approx((4e-20 + 8e-20) / 2 / 2, rel=1e-9, abs=0)
+    assert result["groups"]["first"][0] == pytest.approx(1e-20, rel=1e-9, abs=0)
+    assert result["groups"]["second"][0] == pytest.approx(2e-20, rel=1e-9, abs=0)
+    assert result["flicker"] == pytest.approx((2e-12 + 6e-12) / 2, rel=1e-9, abs=0)
+    assert result["groups"]["second"][1] == pytest.approx(3e-12, rel=1e-9, abs=0)
+
+
+def test_period_mean_across_an_edge():
+    # exp(-(edge - t)/tau) before the edge at 0.3 T, zero after: mean tau (1 - e^(-T/tau)) / T
+    period, tau, edge = 1.0, 0.1, 0.3
+    grid = (np.arange(24) + 0.37) / 24
+    values = np.exp(-((edge - grid) % period) / tau)
+    exact = tau * (1 - math.exp(-period / tau)) / period
+    assert floquet.period_mean(grid, values, period, cut=edge) == pytest.approx(exact, rel=0.02, abs=0)
+    assert abs(floquet.period_mean(grid, values, period) / exact - 1) > 0.05
+    assert floquet.period_mean(grid, np.sin(2 * math.pi * grid) ** 2, period) == pytest.approx(0.5, rel=1e-9, abs=0)
 
 
 def test_diffusion_needs_every_point():
@@ -124,9 +149,9 @@ def test_device_intensities_split_white_from_flicker():
             "onoise_spectrum": np.array([math.sqrt(25e-18 + 4e-18)])}
     white, flicker = floquet.device_intensities(data, 1e8)
     assert set(white) == {"m1", "r2"}
-    assert white["m1"] == pytest.approx(16e-18)
-    assert flicker["m1"] == pytest.approx(9e-18 * 1e8)
-    assert white["r2"] == pytest.approx(4e-18)
+    assert white["m1"] == pytest.approx(16e-18, rel=1e-9, abs=0)
+    assert flicker["m1"] == pytest.approx(9e-18 * 1e8, rel=1e-9, abs=0)
+    assert white["r2"] == pytest.approx(4e-18, rel=1e-9, abs=0)
 
 
 def test_device_intensities_refuse_garbled_plots():
@@ -146,7 +171,7 @@ def test_kick_source_puts_in_the_charge_asked_for():
     words = text.split("pwl(")[1].replace(")", " ").split()
     numbers = [float(word) for word in words if word != "+"]
     times, values = np.array(numbers[0::2]), np.array(numbers[1::2])
-    assert np.trapezoid(values, times) == pytest.approx(4e-15, rel=1e-6)
+    assert np.trapezoid(values, times) == pytest.approx(4e-15, rel=1e-6, abs=0)
     assert text.startswith("ikick0 0 n1 ")
 
 
@@ -154,7 +179,7 @@ def test_a_drifting_cycle_is_not_settled():
     time = np.linspace(0, 60e-9, 60001)
     steady = np.sin(2 * math.pi * 1e9 * time)
     period, level, _ = floquet._settled_cycle(time, steady, 20)
-    assert period == pytest.approx(1e-9, rel=1e-5)
+    assert period == pytest.approx(1e-9, rel=1e-5, abs=0)
     assert level == pytest.approx(0, abs=1e-3)
     drifting = np.sin(2 * math.pi * 1e9 * time * (1 + 1e-2 * time / 60e-9))
     with pytest.raises(floquet.FloquetError):
@@ -163,5 +188,5 @@ def test_a_drifting_cycle_is_not_settled():
 
 def test_timing_psd_of_white_diffusion():
     # var(alpha(t)) = c t: the one-sided PSD of alpha is 2c / (2 pi f)^2
-    assert floquet.timing_psd(1e-20, 0.0, 1e6) == pytest.approx(2e-20 / (2 * math.pi * 1e6) ** 2)
-    assert floquet.timing_psd(0.0, 3e-12, 1e6) == pytest.approx(3e-18 / (2 * math.pi * 1e6) ** 2)
+    assert floquet.timing_psd(1e-20, 0.0, 1e6) == pytest.approx(2e-20 / (2 * math.pi * 1e6) ** 2, rel=1e-9, abs=0)
+    assert floquet.timing_psd(0.0, 3e-12, 1e6) == pytest.approx(3e-18 / (2 * math.pi * 1e6) ** 2, rel=1e-9, abs=0)

@@ -28,7 +28,7 @@ def free_loop():
 
 def test_flat_psd_integrates_to_its_width():
     f = jitter.grid()
-    assert jitter.rms(f, np.full(f.size, 1e-30)) == pytest.approx(math.sqrt(1e-30 * (100e6 - 100e3)), rel=1e-3)
+    assert jitter.rms(f, np.full(f.size, 1e-30)) == pytest.approx(math.sqrt(1e-30 * (100e6 - 100e3)), rel=1e-3, abs=0)
 
 
 def test_free_running_ring_white_line():
@@ -37,9 +37,9 @@ def test_free_running_ring_white_line():
     c = 1e-19
     found = jitter.rms(f, jitter.ring_white(free_loop(), c, f))
     expected = math.sqrt(2 * c / (4 * math.pi ** 2) * (1 / 100e3 - 1 / 100e6))
-    assert found == pytest.approx(expected, rel=2e-3)
+    assert found == pytest.approx(expected, rel=2e-3, abs=0)
     doubled = jitter.rms(f, jitter.ring_white(free_loop(), 2 * c, f))
-    assert doubled / found == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert doubled / found == pytest.approx(math.sqrt(2), rel=1e-9, abs=0)
 
 
 def test_ring_line_agrees_with_the_phase_noise():
@@ -49,7 +49,7 @@ def test_ring_line_agrees_with_the_phase_noise():
     free = free_loop()
     psd = jitter.ring_white(free, c, f) + jitter.ring_flicker(free, flicker, f)
     noise = floquet.phase_noise(c, flicker, 1 / F_OUT, f)
-    assert psd == pytest.approx(2 * noise / (2 * math.pi * F_OUT) ** 2, rel=1e-3)
+    assert psd == pytest.approx(2 * noise / (2 * math.pi * F_OUT) ** 2, rel=1e-3, abs=0)
 
 
 def test_the_loop_high_passes_the_ring():
@@ -67,14 +67,14 @@ def test_pump_noise_inside_the_loop_is_reference_noise():
     loop = loop_at(3.8e6)
     current = 1e-22
     found = jitter.pump_noise(loop, current, np.array([1e3]))[0]
-    assert found == pytest.approx(current * (4e-9 / 100e-6) ** 2, rel=0.01)
+    assert found == pytest.approx(current * (4e-9 / 100e-6) ** 2, rel=0.01, abs=0)
 
 
 def test_vring_noise_outside_the_loop():
     loop = free_loop()
     f = np.array([10e6])
     found = jitter.vring_noise(loop, 10e9, 1e-17, f)[0]
-    assert found == pytest.approx(100e18 * 1e-17 / (2 * math.pi * 10e6 * F_OUT) ** 2, rel=1e-3)
+    assert found == pytest.approx(100e18 * 1e-17 / (2 * math.pi * 10e6 * F_OUT) ** 2, rel=1e-3, abs=0)
 
 
 def test_vtune_noise_takes_the_loop_gain_and_regulator():
@@ -82,19 +82,19 @@ def test_vtune_noise_takes_the_loop_gain_and_regulator():
     f = np.array([1e6])
     found = jitter.vtune_noise(loop, 1e-17, f)[0]
     regulator = 1 / (1 + (1e6 / loop.regulator_pole) ** 2)
-    assert found == pytest.approx(0.25 ** 2 * regulator * 1e-17 / (2 * math.pi * 1e6 * F_OUT) ** 2, rel=1e-3)
+    assert found == pytest.approx(0.25 ** 2 * regulator * 1e-17 / (2 * math.pi * 1e6 * F_OUT) ** 2, rel=1e-3, abs=0)
 
 
 def test_feedback_edges_are_low_passed():
     loop = loop_at(3.8e6)
-    assert jitter.feedback_edges(loop, 1e-30, np.array([1e3]))[0] == pytest.approx(1e-30, rel=1e-3)
+    assert jitter.feedback_edges(loop, 1e-30, np.array([1e3]))[0] == pytest.approx(1e-30, rel=1e-3, abs=0)
     assert jitter.feedback_edges(loop, 1e-30, np.array([100e6]))[0] < 1e-32
 
 
 def test_spectrum_interpolates_log_log():
     f = np.array([1e3, 1e6, 1e9])
     values = 1e-16 / f
-    assert jitter.spectrum(f, values, np.array([1e4]))[0] == pytest.approx(1e-20, rel=1e-9)
+    assert jitter.spectrum(f, values, np.array([1e4]))[0] == pytest.approx(1e-20, rel=1e-9, abs=0)
 
 
 def test_garbled_spectra_fail():
@@ -112,7 +112,7 @@ def test_garbled_spectra_fail():
 
 
 def test_lines_combine_by_root_sum_square():
-    assert jitter.combine({"a": 3e-12, "b": 4e-12}) == pytest.approx(5e-12)
+    assert jitter.combine({"a": 3e-12, "b": 4e-12}) == pytest.approx(5e-12, rel=1e-9, abs=0)
     with pytest.raises(jitter.JitterError):
         jitter.combine({})
     with pytest.raises(jitter.JitterError):

@@ -58,10 +58,14 @@ class Oscillator:
     corner: str = None
     jobs: int = 2
     groups: dict = field(default_factory=dict)
+    stages: tuple = ()
 
     def __post_init__(self):
-        if not self.nodes or len(set(self.nodes)) != len(self.nodes):
+        if not self.nodes or len(set(self.kicked)) != len(self.kicked):
             raise FloquetError("an oscillator needs one or more distinct nodes to kick")
+        for stage in self.stages:
+            if len(stage) != 4 or not stage[2] or not stage[3] > 0:
+                raise FloquetError(f"a driven stage is (name, output node, nodes, kick charge), not {stage!r}")
         if len(self.output) != 2:
             raise FloquetError("the output is a pair of nodes (the second may be 0)")
         for name in ("period", "charge", "width"):
@@ -74,6 +78,16 @@ class Oscillator:
             raise FloquetError(f"the impulse sensitivity takes 20 to 50 kicks a node, not {self.kicks}")
         if self.gap < 2 or self.settle < 5:
             raise FloquetError("kicks need two or more periods apart and five or more periods of settling")
+
+    @property
+    def kicked(self):
+        """The cycle's own nodes, then the nodes of each driven stage."""
+        return tuple(self.nodes) + tuple(node for stage in self.stages for node in stage[2])
+
+    @property
+    def charges(self):
+        """The kick charge of each kicked node."""
+        return (self.charge,) * len(self.nodes) + tuple(stage[3] for stage in self.stages for _ in stage[2])
 
 
 SECTIONS = ("circuit", "running", "held")
@@ -101,7 +115,8 @@ def read_sections(path):
 
 
 def _vectors(oscillator):
-    names = {f"v({node})" for node in oscillator.nodes} | {f"v({node})" for node in oscillator.output if node != "0"}
+    nodes = set(oscillator.kicked) | {node for node in oscillator.output if node != "0"}
+    names = {f"v({node})" for node in nodes | {stage[1] for stage in oscillator.stages}}
     return " ".join(sorted(names))
 
 
@@ -151,9 +166,21 @@ def limit_cycle(oscillator, folder):
         raise FloquetError(f"the cycle holds {points} time points, fewer than {MIN_STEPS}")
     if abs(period - oscillator.period) > 0.3 * oscillator.period:
         raise FloquetError(f"the period is {period:.4g} s, not near the {oscillator.period:.4g} s expected")
-    waves = {node: data[f"v({node.lower()})"] for node in oscillator.nodes}
+    waves = {node: data[f"v({node.lower()})"] for node in oscillator.kicked}
+    levels, edges = {}, {}
+    for name, output, _, _ in oscillator.stages:
+        wave = data[f"v({output.lower()})"]
+        last = wave[inside]
+        if np.ptp(last) < 0.1 * np.ptp(_difference(data, oscillator)[inside]):
+            raise FloquetError(f"the output of {name} does not switch")
+        levels[name] = float((last.max() + last.min()) / 2)
+        found = measure.crossings(time, wave, levels[name], "rise")
+        found = found[found >= rises[-3]]
+        if not found.size:
+            raise FloquetError(f"the output of {name} has no rising edge in the last periods")
+        edges[name] = float((found[0] - rises[-2]) % period)
     return {"period": period, "level": level, "start": float(rises[-2]), "time": time, "waves": waves,
-            "points": points}
+            "points": points, "stage_levels": levels, "stage_edges": edges}
 
 
 def kick_schedule(oscillator, period):
@@ -162,9 +189,9 @@ def kick_schedule(oscillator, period):
     window. Row n holds node n's centres."""
     spacing = oscillator.gap * period + period / oscillator.kicks
     first = (oscillator.settle + 0.5) * period
-    count = len(oscillator.nodes) * oscillator.kicks
+    count = len(oscillator.kicked) * oscillator.kicks
     centres = first + spacing * np.arange(count)
-    return centres.reshape(len(oscillator.nodes), oscillator.kicks), first + spacing * count + period
+    return centres.reshape(len(oscillator.kicked), oscillator.kicks), first + spacing * count + period
 
 
 def kick_source(node, centres, charge, width, index):
@@ -206,14 +233,15 @@ def impulse_sensitivity(oscillator, folder, cycle):
 
     def one(sign):
         tag = "plus" if sign > 0 else "minus"
-        kicks = "".join(kick_source(node, row, sign * oscillator.charge, width, index)
-                        for index, (node, row) in enumerate(zip(oscillator.nodes, centres)))
+        kicks = "".join(kick_source(node, row, sign * charge, width, index) for index, (node, row, charge)
+                        in enumerate(zip(oscillator.kicked, centres, oscillator.charges)))
         body = oscillator.circuit + oscillator.running + kicks + _tran(oscillator, stop, period)
-        data = _run(oscillator, folder, f"{oscillator.name}_kick_{tag}", body)
-        return data["time"], _difference(data, oscillator)
+        return _run(oscillator, folder, f"{oscillator.name}_kick_{tag}", body)
 
     with ThreadPoolExecutor(max_workers=min(2, oscillator.jobs)) as pool:
-        (time_plus, plus), (time_minus, minus) = pool.map(one, (1, -1))
+        runs = list(pool.map(one, (1, -1)))
+    time_plus, plus = runs[0]["time"], _difference(runs[0], oscillator)
+    time_minus, minus = runs[1]["time"], _difference(runs[1], oscillator)
     level = cycle["level"]
     guard = width
     order = np.sort(centres.ravel())
@@ -242,13 +270,45 @@ def impulse_sensitivity(oscillator, folder, cycle):
     phases = np.asarray(phases)
 
     # a kick that advances the cycle makes the crossings of the + run early
-    gamma_sorted = -shifts / (2 * oscillator.charge)
-    grid = (np.arange(oscillator.kicks) + 0.5) * period / oscillator.kicks
+    gamma_sorted = -shifts / (2 * np.repeat(oscillator.charges, oscillator.kicks))
+    # every node's kicks fall at the same phases (the rows start whole periods apart), so the first
+    # node's phases are the grid and the sensitivities are used where they were measured
+    grid = np.sort(phases[np.isin(order, centres[0])])
     gamma = []
     for row in centres:
         chosen = np.isin(order, row)
         gamma.append(_periodic(phases[chosen], gamma_sorted[chosen], grid, period))
-    return grid, np.array(gamma), float(np.max(moving) / largest)
+
+    # driven stages: the shift of the stage's next rising edge, against its last edge before the kick
+    edges = {}
+    row_of = dict(zip(oscillator.kicked, centres))
+    for name, output, nodes, charge in oscillator.stages:
+        level = cycle["stage_levels"][name]
+        up = measure.crossings(runs[0]["time"], runs[0][f"v({output.lower()})"], level, "rise")
+        down = measure.crossings(runs[1]["time"], runs[1][f"v({output.lower()})"], level, "rise")
+        rows = []
+        for node in nodes:
+            row = row_of[node]
+            shifts_edge = [_edge_shift(up, down, centre, width, period) for centre in row]
+            chosen = np.isin(order, row)
+            rows.append(_periodic(phases[chosen], -np.asarray(shifts_edge) / (2 * charge), grid, period))
+        edges[name] = np.array(rows)
+    return grid, np.array(gamma), edges, float(np.max(moving) / largest)
+
+
+def _edge_shift(up, down, centre, width, period):
+    """(t+ - t-) of the first rising edge from the kick's start, less that of the last edge a period before."""
+    def paired(index):
+        nearest = down[np.argmin(np.abs(down - up[index]))]
+        if abs(up[index] - nearest) > period / 8:
+            raise FloquetError("a kick moved a stage's edge by more than an eighth of a period")
+        return up[index] - nearest
+
+    after = np.nonzero(up > centre - width / 2)[0]
+    before = np.nonzero(up <= centre - width / 2)[0]
+    if not after.size or not before.size or up[after[0]] - centre > period:
+        raise FloquetError("a stage has no rising edge on each side of a kick")
+    return paired(after[0]) - paired(before[-1])
 
 
 def _periodic(phases, values, grid, period):
@@ -259,19 +319,21 @@ def _periodic(phases, values, grid, period):
 
 
 def held_deck(oscillator, voltages, weights, frequency=NOISE_FREQUENCY):
-    """The noise deck at one point of the cycle: every node held at its voltage, and the output
-    w the sum of gamma_k times the current each hold takes (a device's noise current into node k
-    leaves through hold k), so .noise gives each device's intensity seen through the weights."""
+    """The noise deck at one point of the cycle: every kicked node held at its voltage, and the output
+    the sum of weight_k times the current hold k takes (a device's noise current into node k leaves
+    through hold k), so .noise gives each device's intensity seen through the weights."""
     lines = [oscillator.circuit, oscillator.held]
     previous = "0"
-    for index, (node, voltage, weight) in enumerate(zip(oscillator.nodes, voltages, weights)):
+    for index, (node, voltage, weight) in enumerate(zip(oscillator.kicked, voltages, weights)):
         lines.append(f"vhold{index} {node} 0 dc {voltage:.9g}")
-        lines.append(f"hweight{index} weight{index} {previous} vhold{index} {weight:.9g}")
-        previous = f"weight{index}"
-    lines.append("vnoise_input noise_input 0 dc 0 ac 1")
-    lines.append("rnoise_input noise_input 0 1k noisy=0")
-    lines.append(f".control\nnoise v({previous}) vnoise_input lin 1 {frequency:.6g} {frequency:.6g} 1\n"
-                 "setplot noise1\nwrite {raw}\necho zebra_run_complete\n.endc\n")
+        if weight != 0:
+            lines.append(f"hweight{index} weight{index} {previous} vhold{index} {weight:.9g}")
+            previous = f"weight{index}"
+    if previous == "0":
+        raise FloquetError("every weight is zero")
+    lines += ["vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1k noisy=0",
+              f".control\nnoise v({previous}) vnoise_input lin 1 {frequency:.6g} {frequency:.6g} 1",
+              "setplot noise1\nwrite {raw}\necho zebra_run_complete\n.endc\n"]
     return "\n".join(lines)
 
 
@@ -308,36 +370,75 @@ def device_intensities(data, frequency=NOISE_FREQUENCY):
     return white, flicker
 
 
-def intensities(oscillator, folder, cycle, grid, gamma):
-    """Device intensities through the weights at each grid phase."""
-    period, start, time = cycle["period"], cycle["start"], cycle["time"]
-    samples = []
-    for point, phase in enumerate(grid):
-        at = start + phase
-        voltages = [float(np.interp(at, time, cycle["waves"][node])) for node in oscillator.nodes]
-        samples.append((point, voltages, gamma[:, point]))
+def intensities(oscillator, folder, cycle, grid, weight_sets):
+    """Device intensities through each set of weights (rows of node weights on the grid) at each grid
+    phase: for each set, a list over the grid of (white, flicker)."""
+    start, time = cycle["start"], cycle["time"]
 
-    def one(sample):
-        point, voltages, weights = sample
-        name = f"{oscillator.name}_noise{point:02d}"
-        data = _run(oscillator, folder, name, held_deck(oscillator, voltages, weights))
-        return device_intensities(data)
+    def one(point):
+        at = start + grid[point]
+        voltages = [float(np.interp(at, time, cycle["waves"][node])) for node in oscillator.kicked]
+        found = []
+        for index, weights in enumerate(weight_sets):
+            name = f"{oscillator.name}_noise{point:02d}_{index}"
+            found.append(device_intensities(_run(oscillator, folder, name,
+                                                 held_deck(oscillator, voltages, weights[:, point]))))
+        return found
 
     with ThreadPoolExecutor(max_workers=oscillator.jobs) as pool:
-        return list(pool.map(one, samples))
+        found = list(pool.map(one, range(len(grid))))
+    return [[point[index] for point in found] for index in range(len(weight_sets))]
 
 
-def diffusion(grid, period, found, groups=None):
+def _extrapolated(x0, y0, x1, y1, at):
+    """The integral from x1 to at of the line (geometric where both values are positive) through two
+    samples; at lies beyond x1, on the side away from x0."""
+    if y0 > 0 and y1 > 0:
+        rate = math.log(y1 / y0) / (x1 - x0)
+        if abs(rate * (at - x1)) > 1e-9:
+            return y1 * math.expm1(rate * (at - x1)) / rate
+        return y1 * (at - x1)
+    slope = (y1 - y0) / (x1 - x0)
+    end = max(y1 + slope * (at - x1), 0.0)
+    return (y1 + end) / 2 * (at - x1)
+
+
+def period_mean(grid, values, period, cut=None):
+    """Mean over the period of samples on a uniform periodic grid: the trapezoid rule, except across a
+    jump at phase cut (a driven stage's edge), where each side is carried on from its own two
+    nearest samples."""
+    grid = np.asarray(grid, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if cut is None or grid.size < 4:
+        return float(values.mean())
+    size = grid.size
+    x = np.concatenate([grid, [grid[0] + period]])
+    y = np.concatenate([values, [values[0]]])
+    cut = grid[0] + (cut - grid[0]) % period
+    jump = int(np.searchsorted(x, cut, side="right") - 1)
+    total = 0.0
+    for index in range(size):
+        if index != jump:
+            total += (y[index] + y[index + 1]) / 2 * (x[index + 1] - x[index])
+    before = (jump - 1) % size
+    after = (jump + 2) % size
+    total += _extrapolated(x[jump] - (x[jump] - grid[before]) % period, values[before], x[jump], y[jump], cut)
+    total += _extrapolated(x[jump + 1] + (grid[after] - x[jump + 1]) % period, values[after], x[jump + 1],
+                           y[jump + 1], cut) * -1
+    return total / period
+
+
+def diffusion(grid, period, found, groups=None, cut=None):
     """c (s), the flicker constant K (one-sided S of d(alpha)/dt = K/f) and each group's share of
-    both, from per-point device intensities; groups maps a group name to a device-name pattern."""
+    both, from per-point device intensities; groups maps a group name to a device-name pattern, and
+    cut is the phase of a jump in the weights (a driven stage's edge)."""
     if len(found) != len(grid) or not len(grid):
         raise FloquetError("one set of intensities is needed at each point of the grid")
     devices = sorted(set().union(*(white.keys() for white, _ in found)))
     white = np.array([[point[0].get(device, 0.0) for device in devices] for point in found])
     flicker = np.array([[point[1].get(device, 0.0) for device in devices] for point in found])
-    # uniform periodic grid: the mean over points is the mean over the period
-    white_mean = white.mean(axis=0)
-    flicker_mean = flicker.mean(axis=0)
+    white_mean = np.array([period_mean(grid, column, period, cut) for column in white.T])
+    flicker_mean = np.array([period_mean(grid, column, period, cut) for column in flicker.T])
     c = float(white_mean.sum() / 2)
     k = float(flicker_mean.sum())
     shares = {}
@@ -353,10 +454,24 @@ def analyse(oscillator, folder):
     """The whole procedure: cycle, sensitivities, intensities and diffusion."""
     folder = Path(folder)
     cycle = limit_cycle(oscillator, folder)
-    grid, gamma, moving = impulse_sensitivity(oscillator, folder, cycle)
-    found = intensities(oscillator, folder, cycle, grid, gamma)
-    result = diffusion(grid, cycle["period"], found, oscillator.groups)
-    result.update(period=cycle["period"], points=cycle["points"], moving=moving, grid=grid, gamma=gamma, cycle=cycle)
+    grid, gamma, edges, moving = impulse_sensitivity(oscillator, folder, cycle)
+    count = len(oscillator.kicked)
+    weight_sets = [gamma]
+    for name, _, nodes, _ in oscillator.stages:
+        weights = np.zeros((count, grid.size))
+        for node, row in zip(nodes, edges[name]):
+            weights[oscillator.kicked.index(node)] = row
+        weight_sets.append(weights)
+    found = intensities(oscillator, folder, cycle, grid, weight_sets)
+    result = diffusion(grid, cycle["period"], found[0], oscillator.groups)
+    period = cycle["period"]
+    result["stages"] = {}
+    for (name, _, _, _), stage_found in zip(oscillator.stages, found[1:]):
+        stage = diffusion(grid, period, stage_found, cut=cycle["stage_edges"][name] + oscillator.width * period / 2)
+        # white: variance of each rising edge, T c; flicker: bound T^2 K / f on the edge's PSD
+        stage.update(variance=period * stage["c"], edge_flicker=period ** 2 * stage["flicker"], weights=edges[name])
+        result["stages"][name] = stage
+    result.update(period=period, points=cycle["points"], moving=moving, grid=grid, gamma=gamma, cycle=cycle)
     return result
 
 

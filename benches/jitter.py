@@ -1,0 +1,291 @@
+"""Random jitter budget: the ring's Floquet diffusion and flicker lines, and every block's noise through
+the loop's transfers, 100 kHz to 100 MHz. Every figure is an estimate from simulated sensitivities and
+device noise."""
+import argparse
+import re
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parent), str(HERE)]
+from zebra import floquet, jitter, spice  # noqa: E402
+import vco  # noqa: E402
+
+PHASES = vco.PHASES
+RING_PERIOD = 250e-12
+ESTIMATE = "estimate from simulated sensitivities and device noise"
+
+
+class JitterBenchError(RuntimeError):
+    pass
+
+
+def ring_oscillator(lock, **changes):
+    """The ring at its lock band with its real loads (an output and a tap buffer on each phase), VRING
+    held at the regulator's measured lock-point output through 1 ohm; the regulator's own noise is its
+    own line. START is pulsed to start the transient and held low in the noise decks."""
+    vdd = spice.corner_value("vdd")
+    circuit = vco.ring_circuit(int(lock["lock_band"]), False)
+    circuit += f"vtuning vring_drive 0 {lock['vring_lock_v']:.6f}\n"
+    start = vco.START_RELEASE
+    settings = dict(
+        name="ring", circuit=circuit, nodes=tuple(PHASES), output=("ph0", "ph4"), period=RING_PERIOD,
+        charge=0.1e-15, running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
+        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=32, gap=3, steps=250,
+        groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"})
+    settings.update(changes)
+    return floquet.Oscillator(**settings)
+
+
+def ring_current_slope(lock):
+    """dI/dVRING of the running ring (A/V) from its measured current and gain: I = C f V, so
+    dI/dV = I/V + (I/f) dF/dVRING."""
+    current = lock["ring_current_ma"] * 1e-3
+    return current / lock["vring_lock_v"] + current / (vco.TARGET_GHZ * 1e9) * lock["dfdvring_ghz_per_v"] * 1e9
+
+
+def ring_load(lock):
+    """Stand-in for the running ring on VRING, fitted to its lock-point current and dI/dVRING: a noiseless
+    resistor to a source, since .noise cannot run on an oscillating ring (the ring's own noise is its
+    Floquet line)."""
+    current = lock["ring_current_ma"] * 1e-3
+    slope = ring_current_slope(lock)
+    offset = lock["vring_lock_v"] - current / slope
+    return (f"* ring stand-in fitted to {current * 1e3:.4g} mA and {slope * 1e3:.4g} mA/V at VRING "
+            f"{lock['vring_lock_v']:.4f} V\n"
+            f"vring_standin ring_standin 0 {offset:.6f}\nrring_standin vring ring_standin {1 / slope:.6g} noisy=0\n")
+
+
+def block_deck(lock, pump_on):
+    """Bias, regulator and pump at the lock point: VTUNE from a source through a noiseless 1 k (the filter's
+    output resistance; the filter's noise is its own line), the pump's output held at the lock VTUNE by a
+    source whose current is sensed, UP and DN static through 1 k (both on, or both steered away)."""
+    vtune = lock["vtune_lock_v"]
+    on, off = ("{vdd}", "0") if pump_on else ("0", "{vdd}")
+    return f"""vddl vddl 0 {{vdd}}
+xbias ibn0 ibn1 vddl vddl vset vddl 0 ibias
+vtune_source tune_source 0 {vtune:.6f}
+rtune_source tune_source vtune 1k noisy=0
+xreg vtune vset vring ibn1 vddl 0 vreg
+{ring_load(lock)}vup_source up_source 0 {on}
+rup up_source up 1k noisy=0
+vupb_source upb_source 0 {off}
+rupb upb_source upb 1k noisy=0
+vdn_source dn_source 0 {on}
+rdn dn_source dn 1k noisy=0
+vdnb_source dnb_source 0 {off}
+rdnb dnb_source dnb 1k noisy=0
+xcp up upb dn dnb vctrl ibn0 vddl 0 cp
+vctrl_hold vctrl 0 {vtune:.6f}
+hpump pump_sense 0 vctrl_hold 1
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k noisy=0
+"""
+
+
+def filter_deck(lock):
+    """The loop filter with PRESET low through 1 k; VCTRL sees only the idle pump, so a noiseless 1 Gohm to
+    the lock VTUNE sets its dc level (at 100 kHz it is 10^4 times C1's impedance)."""
+    vtune = lock["vtune_lock_v"]
+    return f"""vddl vddl 0 {{vdd}}
+vpreset_source preset_source 0 0
+rpreset preset_source preset 1k noisy=0
+xlf vctrl vtune preset vddl 0 lf
+vdc_source dc_source 0 {vtune:.6f}
+rdc_hold dc_source vctrl 1g noisy=0
+cload vtune 0 {{wire_c}}
+vnoise_input noise_input 0 dc 0 ac 1
+rnoise_input noise_input 0 1k noisy=0
+"""
+
+
+def noise_control(outputs, name, band=jitter.BAND, per_decade=10):
+    """One .noise sweep over the band for each output, each written to its own raw file."""
+    lines = [".control"]
+    for index, output in enumerate(outputs):
+        lines += [f"noise {output} vnoise_input dec {per_decade} {band[0]:.6g} {band[1]:.6g} 1",
+                  "setplot noise1" if index == 0 else f"setplot noise{2 * index + 1}",
+                  f"write {name}_{index}.raw"]
+    lines += ["echo zebra_run_complete", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def device_spectra(data):
+    """Frequency and each device's one-sided output spectrum (V^2/Hz) of a noise1 plot."""
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise JitterBenchError("a noise plot without frequency or output spectrum")
+    frequency = np.real(data["frequency"])
+    devices = floquet.data_devices(data)
+    if not devices:
+        raise JitterBenchError("the noise plot names no device")
+    spectra = {device: np.abs(data[f"onoise_{device}"]) ** 2 for device in devices}
+    total = np.abs(data["onoise_spectrum"]) ** 2
+    if not np.allclose(sum(spectra.values()), total, rtol=1e-3, atol=0):
+        raise JitterBenchError("the devices' noise does not add up to the output spectrum")
+    return frequency, spectra
+
+
+def grouped(spectra, patterns):
+    """Sum of the spectra of the devices whose names match each group's pattern; every device must
+    fall in exactly one group."""
+    sums = {}
+    for device, values in spectra.items():
+        owners = [group for group, pattern in patterns.items() if re.search(pattern, device)]
+        if len(owners) != 1:
+            raise JitterBenchError(f"device {device} falls in {len(owners)} groups: {owners}")
+        sums[owners[0]] = sums.get(owners[0], 0) + values
+    return sums
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def block_spectra(folder, lock, params):
+    """Noise at VRING by block, the pump's noise current into VCTRL averaged over the reference period
+    (both sources on for the reset pulse, steered away for the rest) by block, and the filter's noise at
+    VTUNE; each from its own .noise run at the corner in force."""
+    folder = Path(folder)
+    loop = jitter.model.as_loop(params)
+    duty = loop.reset_pulse / loop.tref
+    if not 0 < duty < 1:
+        raise JitterBenchError(f"the reset pulse ({loop.reset_pulse:.3g} s) is no share of the reference period")
+    groups = {"regulator": r"\.xreg\.", "bias": r"\.xbias\.", "pump": r"\.xcp\."}
+    spectra = {}
+    for pump_on in (False, True):
+        name = f"blocks_{'on' if pump_on else 'idle'}"
+        outputs = ["v(vring)", "v(pump_sense)"]
+        spice.run(block_deck(lock, pump_on) + noise_control(outputs, name), folder, name,
+                  cells=["ibias", "vreg", "cp"])
+        for index, output in enumerate(outputs):
+            frequency, found = device_spectra(spice.read_raw(folder / f"{name}_{index}.raw"))
+            spectra[(output, pump_on)] = (frequency, grouped(found, groups))
+    frequency, vring = spectra[("v(vring)", False)]
+    _, on = spectra[("v(pump_sense)", True)]
+    _, idle = spectra[("v(pump_sense)", False)]
+    current = {group: duty * on.get(group, 0) + (1 - duty) * idle.get(group, 0) for group in groups}
+    spice.run(filter_deck(lock) + noise_control(["v(vtune)"], "filter"), folder, "filter", cells=["lf"])
+    filter_frequency, found = device_spectra(spice.read_raw(folder / "filter_0.raw"))
+    tune = grouped(found, {"filter": r"\.xlf\."})["filter"]
+    return {"frequency": frequency, "vring": vring, "pump_current": current,
+            "filter_frequency": filter_frequency, "vtune": tune, "duty": duty}
+
+
+def budget(folder, lock, params, oscillator=None):
+    """Every line of the random jitter budget (s rms, 100 kHz to 100 MHz) at the corner in force, from the
+    lock point (vco.lock_point's figures) and the loop's parameters (zebra.loop's Loop fields)."""
+    folder = Path(folder)
+    began = cpu_seconds()
+    ring = floquet.analyse(oscillator or ring_oscillator(lock), folder / "ring")
+    blocks = block_spectra(folder / "blocks", lock, params)
+    f = jitter.grid()
+    dfdvring = lock["dfdvring_ghz_per_v"] * 1e9
+
+    def vring(group):
+        return jitter.vring_noise(params, dfdvring, jitter.spectrum(blocks["frequency"], blocks["vring"][group], f), f)
+
+    def pump(group):
+        return jitter.pump_noise(params, jitter.spectrum(blocks["frequency"], blocks["pump_current"][group], f), f)
+
+    tune = jitter.vtune_noise(params, jitter.spectrum(blocks["filter_frequency"], blocks["vtune"], f), f)
+    psd = {
+        "ring_white": jitter.ring_white(params, ring["c"], f),
+        "ring_flicker": jitter.ring_flicker(params, ring["flicker"], f),
+        "regulator": vring("regulator"),
+        "filter_pump": tune + pump("pump") + vring("pump"),
+        "vset_bias": vring("bias") + pump("bias"),
+    }
+    lines = {key: jitter.rms(f, value) for key, value in psd.items()}
+    return {"lines": lines, "psd": psd, "total": jitter.combine(lines), "c": ring["c"], "flicker": ring["flicker"],
+            "ring_groups": ring["groups"], "period": ring["period"], "moving": ring["moving"],
+            "corner": spice.corner_name(), "cpu_s": cpu_seconds() - began, "duty": blocks["duty"],
+            "ring": ring, "grid": f}
+
+
+SHARES = {"ring_white": 1.2, "ring_flicker": 1.0, "regulator": 1.2, "filter_pump": 1.0, "vset_bias": 0.3,
+          "buffers": 0.5}
+LABELS = {"ring_white": "ring white noise (Floquet phase diffusion)",
+          "ring_flicker": "ring flicker (Floquet-weighted 1/f intensities)",
+          "regulator": "regulator amplifier, thermal and flicker, on VRING",
+          "filter_pump": "R1, R3 and the filter's switches on VTUNE, and the pump's current",
+          "vset_bias": "VSET and the bias currents",
+          "buffers": "output and tap buffers"}
+
+
+def print_budget(figures):
+    """The budget's figures, each line an estimate from simulated sensitivities and device noise."""
+    corner = figures["corner"]
+    print(f"# random jitter 100 kHz-100 MHz at {corner}, in lock: {ESTIMATE} "
+          "(Floquet budget of the ring and .noise of the blocks, through the loop model's transfers)")
+    print(f"# {ESTIMATE}: integrated jitter, root sum square of the lines below")
+    print(f"jitter_rms_ps = {figures['total'] * 1e12:.3f}")
+    for key, value in figures["lines"].items():
+        print(f"# {ESTIMATE}: {LABELS[key]}, share {SHARES[key]:g} ps")
+        print(f"jitter_{key}_ps = {value * 1e12:.3f}")
+    print(f"# {ESTIMATE}: phase diffusion constant c of the ring in seconds (var of the timing deviation "
+          f"grows as c t), period {figures['period'] * 1e12:.2f} ps")
+    print(f"diffusion_c = {figures['c']:.4e}")
+    print(f"# {ESTIMATE}: ring flicker constant K (one-sided PSD of d(alpha)/dt = K/f)")
+    print(f"diffusion_flicker = {figures['flicker']:.4e}")
+    ring_c = figures["c"]
+    for group, (white, flicker) in figures["ring_groups"].items():
+        share = white / ring_c * 100 if ring_c > 0 else float("nan")
+        print(f"# ring noise from {group}: {share:.1f} % of c, flicker {flicker:.3e}")
+    missing = [key for key in SHARES if key not in figures["lines"]]
+    if missing:
+        print(f"# not in the total: {', '.join(LABELS[key] for key in missing)}")
+    print(f"# kicked shifts still moving before the next kick: {figures['moving'] * 100:.2f} % of the largest")
+    print(f"# pump noise duty (reset pulse over reference period): {figures['duty'] * 100:.2f} %")
+    print(f"# budget cost: {figures['cpu_s']:.0f} s of CPU at {corner}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the phase noise by source to this PNG")
+    arguments = parser.parse_args(argv)
+    import loop as loop_bench
+    folder = spice.run_folder("jitter")
+    lock, params, _ = loop_bench.block_figures(folder / "blocks")
+    print(f"# lock point: band {lock['lock_band']}, VTUNE {lock['vtune_lock_v']:.4f} V, VRING "
+          f"{lock['vring_lock_v']:.4f} V, ring {lock['ring_current_ma']:.3f} mA, dF/dVRING "
+          f"{lock['dfdvring_ghz_per_v']:.3f} GHz/V (vco bench through vreg and ibias)")
+    figures = budget(folder / "budget", lock, params)
+    print_budget(figures)
+    if arguments.plot:
+        plot(figures, arguments.plot)
+
+
+def plot(figures, path):
+    """Single-sideband phase noise at the output by source, L(f) = (2 pi f0)^2 S_alpha(f) / 2."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    f = figures["grid"]
+    scale = (2 * math.pi / figures["period"]) ** 2 / 2
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    for key, value in figures["psd"].items():
+        axes.semilogx(f, 10 * np.log10(np.maximum(value * scale, 1e-30)),
+                      label=f"{LABELS[key]}: {figures['lines'][key] * 1e12:.2f} ps")
+    total = sum(figures["psd"].values())
+    axes.semilogx(f, 10 * np.log10(total * scale), color="black", linewidth=2,
+                  label=f"total: {figures['total'] * 1e12:.2f} ps rms")
+    axes.set_xlabel("offset from 4 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"phase noise in lock at {figures['corner']}: estimate from simulated sensitivities\n"
+                   "and device noise (Floquet budget, .noise, loop model)", fontsize=9)
+    axes.legend(fontsize=6, loc="lower left")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    main()
