@@ -19,6 +19,9 @@ import vco  # noqa: E402
 
 PHASES = vco.PHASES
 RING_PERIOD = 250e-12
+# kicks of about 1 % of a node's swing charge: 0.5 V on some 10-20 fF
+RING_CHARGE = 0.1e-15
+BUFFER_CHARGE = 0.05e-15
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 
 
@@ -36,9 +39,11 @@ def ring_oscillator(lock, **changes):
     start = vco.START_RELEASE
     settings = dict(
         name="ring", circuit=circuit, nodes=tuple(PHASES), output=("ph0", "ph4"), period=RING_PERIOD,
-        charge=0.1e-15, running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
-        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=32, gap=3, steps=250,
-        groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"})
+        charge=RING_CHARGE, running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
+        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=20, gap=2, steps=200,
+        groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"},
+        stages=(("output buffer", "ck0", ("xout0.x", "xout0.y", "ck0"), BUFFER_CHARGE),
+                ("tap buffer", "tap0", ("xtap0.x", "xtap0.y", "tap0"), BUFFER_CHARGE)))
     settings.update(changes)
     return floquet.Oscillator(**settings)
 
@@ -203,9 +208,20 @@ def budget(folder, lock, params, oscillator=None):
         "filter_pump": tune + pump("pump") + vring("pump"),
         "vset_bias": vring("bias") + pump("bias"),
     }
+    period = ring["period"]
+    output_buffer = ring["stages"]["output buffer"]
+    tap_buffer = ring["stages"]["tap buffer"]
+    loop = jitter.model.as_loop(params)
+    psd["buffers"] = (jitter.edge_noise(output_buffer["variance"], output_buffer["edge_flicker"], period, f)
+                      + jitter.feedback_edges(params, jitter.edge_noise(tap_buffer["variance"],
+                                                                        tap_buffer["edge_flicker"], loop.tref, f), f))
     lines = {key: jitter.rms(f, value) for key, value in psd.items()}
+    bound = jitter.rms(f, jitter.ring_flicker(params, ring["flicker_bound"], f))
     return {"lines": lines, "psd": psd, "total": jitter.combine(lines), "c": ring["c"], "flicker": ring["flicker"],
+            "flicker_bound": ring["flicker_bound"], "flicker_bound_line": bound,
+            "flicker_groups": ring["flicker_groups"],
             "ring_groups": ring["groups"], "period": ring["period"], "moving": ring["moving"],
+            "edges": {name: stage["variance"] for name, stage in ring["stages"].items()},
             "corner": spice.corner_name(), "cpu_s": cpu_seconds() - began, "duty": blocks["duty"],
             "ring": ring, "grid": f}
 
@@ -213,7 +229,7 @@ def budget(folder, lock, params, oscillator=None):
 SHARES = {"ring_white": 1.2, "ring_flicker": 1.0, "regulator": 1.2, "filter_pump": 1.0, "vset_bias": 0.3,
           "buffers": 0.5}
 LABELS = {"ring_white": "ring white noise (Floquet phase diffusion)",
-          "ring_flicker": "ring flicker (Floquet-weighted 1/f intensities)",
+          "ring_flicker": "ring flicker (Floquet-weighted 1/f intensities, apart from c)",
           "regulator": "regulator amplifier, thermal and flicker, on VRING",
           "filter_pump": "R1, R3 and the filter's switches on VTUNE, and the pump's current",
           "vset_bias": "VSET and the bias currents",
@@ -235,10 +251,17 @@ def print_budget(figures):
     print(f"diffusion_c = {figures['c']:.4e}")
     print(f"# {ESTIMATE}: ring flicker constant K (one-sided PSD of d(alpha)/dt = K/f)")
     print(f"diffusion_flicker = {figures['flicker']:.4e}")
-    ring_c = figures["c"]
-    for group, (white, flicker) in figures["ring_groups"].items():
+    print(f"# the flicker line weights each device's 1/f source as one slow source modulated along the cycle; "
+          f"the cycle average of its weighted intensity, an upper bound, gives K {figures['flicker_bound']:.3e} "
+          f"and {figures['flicker_bound_line'] * 1e12:.3f} ps")
+    ring_c, ring_k = figures["c"], figures["flicker"]
+    for group, (white, _) in figures["ring_groups"].items():
         share = white / ring_c * 100 if ring_c > 0 else float("nan")
-        print(f"# ring noise from {group}: {share:.1f} % of c, flicker {flicker:.3e}")
+        flicker = figures["flicker_groups"][group]
+        flicker_share = flicker / ring_k * 100 if ring_k > 0 else float("nan")
+        print(f"# ring noise from {group}: {share:.2f} % of c, {flicker_share:.2f} % of K")
+    for name, variance in figures["edges"].items():
+        print(f"# {name}: white edge jitter {math.sqrt(variance) * 1e15:.1f} fs rms a rising edge")
     missing = [key for key in SHARES if key not in figures["lines"]]
     if missing:
         print(f"# not in the total: {', '.join(LABELS[key] for key in missing)}")

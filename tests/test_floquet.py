@@ -144,8 +144,9 @@ def test_diffusion_needs_every_point():
 
 
 def test_device_intensities_split_white_from_flicker():
-    data = {"frequency": np.array([1e8]), "onoise_m1": np.array([5e-9]), "onoise_m1_1over": np.array([3e-9]),
+    data = {"frequency": np.array([1e8]), "onoise_m1": np.array([5e-9]), "onoise_m1_1overf": np.array([3e-9]),
             "onoise_m1_id": np.array([4e-9]), "onoise_r2": np.array([2e-9]), "onoise_r2_therm": np.array([2e-9]),
+            "onoise_r2_1overf": np.array([0.0]),
             "onoise_spectrum": np.array([math.sqrt(25e-18 + 4e-18)])}
     white, flicker = floquet.device_intensities(data, 1e8)
     assert set(white) == {"m1", "r2"}
@@ -155,15 +156,18 @@ def test_device_intensities_split_white_from_flicker():
 
 
 def test_device_intensities_refuse_garbled_plots():
-    good = {"onoise_m1": np.array([5e-9]), "onoise_m1_1over": np.array([3e-9]), "onoise_spectrum": np.array([5e-9])}
+    good = {"onoise_m1": np.array([5e-9]), "onoise_m1_1overf": np.array([3e-9]), "onoise_spectrum": np.array([5e-9])}
     with pytest.raises(floquet.FloquetError):
         floquet.device_intensities({key: value for key, value in good.items() if key != "onoise_spectrum"})
     with pytest.raises(floquet.FloquetError):
-        floquet.device_intensities(dict(good, onoise_m1_1over=np.array([6e-9])))
+        floquet.device_intensities(dict(good, onoise_m1_1overf=np.array([6e-9])))
     with pytest.raises(floquet.FloquetError):
         floquet.device_intensities(dict(good, onoise_spectrum=np.array([10e-9])))
     with pytest.raises(floquet.FloquetError):
         floquet.device_intensities({"onoise_spectrum": np.array([1e-9])})
+    with pytest.raises(floquet.FloquetError):
+        floquet.device_intensities({"onoise_m1": np.array([5e-9]), "onoise_m1_id": np.array([5e-9]),
+                                    "onoise_spectrum": np.array([5e-9])})
 
 
 def test_kick_source_puts_in_the_charge_asked_for():
@@ -190,3 +194,31 @@ def test_timing_psd_of_white_diffusion():
     # var(alpha(t)) = c t: the one-sided PSD of alpha is 2c / (2 pi f)^2
     assert floquet.timing_psd(1e-20, 0.0, 1e6) == pytest.approx(2e-20 / (2 * math.pi * 1e6) ** 2, rel=1e-9, abs=0)
     assert floquet.timing_psd(0.0, 3e-12, 1e6) == pytest.approx(3e-18 / (2 * math.pi * 1e6) ** 2, rel=1e-9, abs=0)
+
+
+def test_coherent_flicker_keeps_the_mean_of_the_weight():
+    # one device into node 0 with intensity 4 at every phase: K = mean(gamma * 2)^2
+    grid = np.arange(8) / 8
+    gamma = np.array([1 + np.sin(2 * math.pi * grid)])
+    per_node = [[({}, {"m": 4.0})] for _ in grid]
+    weighted = [({}, {"m": 4.0 * value ** 2}) for value in gamma[0]]
+    total, devices = floquet.coherent_flicker(gamma, weighted, per_node)
+    assert total == pytest.approx(4.0, rel=1e-9, abs=0)
+    # a weight that averages to zero leaves nothing, where the cycle average would keep half
+    gamma = np.array([np.sin(2 * math.pi * grid)])
+    weighted = [({}, {"m": 4.0 * value ** 2}) for value in gamma[0]]
+    total, _ = floquet.coherent_flicker(gamma, weighted, per_node)
+    assert total == pytest.approx(0.0, abs=1e-20)
+
+
+def test_coherent_flicker_finds_the_sign_between_two_nodes():
+    # a source between nodes 0 and 1 (into one, out of the other), intensity 1 into each
+    grid = np.arange(8) / 8
+    gamma = np.array([np.full(8, 3.0), np.full(8, 1.0)])
+    per_node = [[({}, {"m": 1.0}), ({}, {"m": 1.0})] for _ in grid]
+    weighted = [({}, {"m": (3.0 - 1.0) ** 2}) for _ in grid]
+    total, _ = floquet.coherent_flicker(gamma, weighted, per_node)
+    assert total == pytest.approx(4.0, rel=1e-9, abs=0)
+    garbled = [({}, {"m": 100.0}) for _ in grid]
+    with pytest.raises(floquet.FloquetError):
+        floquet.coherent_flicker(gamma, garbled, per_node)

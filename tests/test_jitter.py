@@ -119,3 +119,13 @@ def test_lines_combine_by_root_sum_square():
         jitter.combine({"a": float("nan")})
     with pytest.raises(jitter.JitterError):
         jitter.ring_white(free_loop(), -1e-19, np.array([1e6]))
+
+
+def test_edge_noise_spreads_the_variance_to_half_the_rate():
+    f = jitter.grid(band=(1e3, 125e6))
+    found = jitter.rms(f, jitter.edge_noise(1e-26, 0.0, 4e-9, f))
+    # all of the variance lies below half of 250 MHz
+    assert found == pytest.approx(1e-13 * math.sqrt(1 - 1e3 / 125e6), rel=1e-3, abs=0)
+    assert jitter.edge_noise(0.0, 2e-30, 250e-12, np.array([1e6]))[0] == pytest.approx(2e-36, rel=1e-9, abs=0)
+    with pytest.raises(jitter.JitterError):
+        jitter.edge_noise(-1e-26, 0.0, 4e-9, f)

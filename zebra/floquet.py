@@ -225,8 +225,9 @@ def _window_shift(time_plus, plus, time_minus, minus, level, start, stop, period
 
 def impulse_sensitivity(oscillator, folder, cycle):
     """gamma(t) of every node (s/C) on a uniform grid of phases, from two runs whose kicks (every node
-    in turn, kicks a node) carry +charge and -charge, and the largest share of a shift still moving a
-    period before the next kick."""
+    in turn, kicks a node) carry +charge and -charge, the rising-edge sensitivity of each driven stage's
+    nodes, and the largest share of a shift still moving in the last period before the next kick
+    (its window against one half a period earlier)."""
     period = cycle["period"]
     centres, stop = kick_schedule(oscillator, period)
     width = oscillator.width * period
@@ -248,8 +249,8 @@ def impulse_sensitivity(oscillator, folder, cycle):
 
     ends = list(order - guard) + [stop - period / 2]
     before = [_window_shift(time_plus, plus, time_minus, minus, level, end - period, end, period) for end in ends]
-    earlier = [_window_shift(time_plus, plus, time_minus, minus, level, end - 2 * period, end - period, period)
-               for end in ends[1:]]
+    earlier = [_window_shift(time_plus, plus, time_minus, minus, level, end - 1.5 * period, end - 0.5 * period,
+                             period) for end in ends[1:]]
     shifts = np.diff(before)
     moving = np.abs(np.asarray(before[1:]) - np.asarray(earlier))
     largest = np.max(np.abs(shifts))
@@ -356,7 +357,10 @@ def device_intensities(data, frequency=NOISE_FREQUENCY):
     white, flicker = {}, {}
     for device in data_devices(data):
         total = float(np.abs(data[f"onoise_{device}"][0])) ** 2
-        one_over = float(np.abs(data.get(f"onoise_{device}_1over", [0.0])[0])) ** 2
+        parts = [name for name in data if name.startswith(f"onoise_{device}_")]
+        if parts and f"onoise_{device}_1overf" not in data:
+            raise FloquetError(f"noise of {device} comes in parts without a flicker part")
+        one_over = float(np.abs(data.get(f"onoise_{device}_1overf", [0.0])[0])) ** 2
         if not (math.isfinite(total) and math.isfinite(one_over)) or one_over > total * (1 + 1e-9):
             raise FloquetError(f"noise of {device} is garbled")
         white[device] = max(total - one_over, 0.0)
@@ -372,14 +376,20 @@ def device_intensities(data, frequency=NOISE_FREQUENCY):
 
 def intensities(oscillator, folder, cycle, grid, weight_sets):
     """Device intensities through each set of weights (rows of node weights on the grid) at each grid
-    phase: for each set, a list over the grid of (white, flicker)."""
+    phase: for each set, a list over the grid of (white, flicker); and, for the flicker's coherent
+    weighting, each device's intensity into each of the cycle's own nodes alone, as a list over the
+    grid of lists over the nodes."""
     start, time = cycle["start"], cycle["time"]
+
+    count = len(oscillator.kicked)
+    units = [np.eye(count)[node][:, None] * np.ones(len(grid)) for node in range(len(oscillator.nodes))]
+    sets = list(weight_sets) + units
 
     def one(point):
         at = start + grid[point]
         voltages = [float(np.interp(at, time, cycle["waves"][node])) for node in oscillator.kicked]
         found = []
-        for index, weights in enumerate(weight_sets):
+        for index, weights in enumerate(sets):
             name = f"{oscillator.name}_noise{point:02d}_{index}"
             found.append(device_intensities(_run(oscillator, folder, name,
                                                  held_deck(oscillator, voltages, weights[:, point]))))
@@ -387,7 +397,9 @@ def intensities(oscillator, folder, cycle, grid, weight_sets):
 
     with ThreadPoolExecutor(max_workers=oscillator.jobs) as pool:
         found = list(pool.map(one, range(len(grid))))
-    return [[point[index] for point in found] for index in range(len(weight_sets))]
+    weighted = [[point[index] for point in found] for index in range(len(weight_sets))]
+    per_node = [[point[len(weight_sets) + node] for node in range(len(units))] for point in found]
+    return weighted, per_node
 
 
 def _extrapolated(x0, y0, x1, y1, at):
@@ -450,6 +462,40 @@ def diffusion(grid, period, found, groups=None, cut=None):
     return {"c": c, "flicker": k, "groups": shares, "devices": by_device}
 
 
+def coherent_flicker(gamma, weighted, per_node, limit=4):
+    """Flicker weighted as a slow stationary source modulated along the cycle: for device m,
+    K_m = mean_t(g_m(t))^2 with g_m(t) = sum_k s_mk gamma_k(t) sqrt(K_mk(t)), K_mk its flicker into node
+    k alone. The relative signs s_mk of the nodes a device feeds are those that best give its
+    intensity through the weights, mean_t(g_m^2), which is also the bound that the cycle average
+    gives (Cauchy-Schwarz). Returns the total and each device's value."""
+    devices = sorted(set().union(*(flicker.keys() for _, flicker in weighted)))
+    nodes = gamma.shape[0]
+    result = {}
+    for device in devices:
+        into = np.array([[point[node][1].get(device, 0.0) for node in range(nodes)] for point in per_node])
+        through = np.array([point[1].get(device, 0.0) for point in weighted])
+        if not np.any(into > 0):
+            result[device] = 0.0
+            continue
+        fed = [node for node in range(nodes) if into[:, node].max() > 1e-6 * into.max()]
+        if len(fed) > limit:
+            raise FloquetError(f"{device} feeds {len(fed)} nodes; its flicker signs are not resolved")
+        amplitude = np.sqrt(into[:, fed]) * gamma[fed].T
+        best = None
+        for pattern in range(2 ** (len(fed) - 1)):
+            signs = np.array([1.0] + [-1.0 if pattern >> bit & 1 else 1.0 for bit in range(len(fed) - 1)])
+            trial = amplitude @ signs
+            miss = np.sum((trial ** 2 - through) ** 2)
+            if best is None or miss < best[0]:
+                best = (miss, trial)
+        miss, trial = best
+        scale = max(np.sum(through ** 2), 1e-300)
+        if miss > 0.05 * scale:
+            raise FloquetError(f"{device}: its flicker through the weights does not match its flicker into the nodes")
+        result[device] = float(np.mean(trial) ** 2)
+    return float(sum(result.values())), result
+
+
 def analyse(oscillator, folder):
     """The whole procedure: cycle, sensitivities, intensities and diffusion."""
     folder = Path(folder)
@@ -462,8 +508,13 @@ def analyse(oscillator, folder):
         for node, row in zip(nodes, edges[name]):
             weights[oscillator.kicked.index(node)] = row
         weight_sets.append(weights)
-    found = intensities(oscillator, folder, cycle, grid, weight_sets)
+    found, per_node = intensities(oscillator, folder, cycle, grid, weight_sets)
     result = diffusion(grid, cycle["period"], found[0], oscillator.groups)
+    result["flicker_bound"] = result["flicker"]
+    result["flicker"], result["flicker_devices"] = coherent_flicker(gamma[:len(oscillator.nodes)], found[0], per_node)
+    result["flicker_groups"] = {group: sum(value for device, value in result["flicker_devices"].items()
+                                           if re.search(pattern, device))
+                                for group, pattern in oscillator.groups.items()}
     period = cycle["period"]
     result["stages"] = {}
     for (name, _, _, _), stage_found in zip(oscillator.stages, found[1:]):

@@ -7,7 +7,8 @@ and device noise.
     VRING noise:      S_alpha = (dF/dVRING)^2 S_v / (2 pi f f0)^2 * |1/(1+G)|^2
     VTUNE noise:      S_alpha = (Kvco |Hreg|)^2 S_v / (2 pi f f0)^2 * |1/(1+G)|^2
     pump current:     S_alpha = (Kvco |Z Hreg|)^2 S_i / (2 pi f f0)^2 * |1/(1+G)|^2
-    feedback edges:   S_alpha = S_edge |G/(1+G)|^2
+    stage edges:      S_edge = 2 var T_used + K_edge/f   (white edges spread up to half the edge rate)
+    feedback edges:   S_alpha = S_edge |G/(1+G)|^2     (the divider uses one edge in N)
     output edges:     S_alpha = S_edge
 """
 import math
@@ -101,6 +102,14 @@ def pump_noise(params, current_psd, f):
     s = 2j * math.pi * f
     gain = loop.kvco * np.abs(model.filter_impedance(loop, s) * model.regulator_response(loop, s))
     return gain ** 2 * current_psd / (2 * math.pi * f * loop.f_out) ** 2 * vco_transfer(loop, f)
+
+
+def edge_noise(variance, flicker, sampling_period, f):
+    """One-sided PSD (s^2/Hz) of a stage's edge timing: white edge variance spread flat up to half the
+    rate at which its edges are used, 2 var T, plus the flicker line (s^2, S = flicker/f)."""
+    if not (variance >= 0 and flicker >= 0 and sampling_period > 0):
+        raise JitterError("edge variance and flicker must be non-negative and the period positive")
+    return 2 * variance * sampling_period + flicker / np.asarray(f, dtype=float)
 
 
 def feedback_edges(params, edge_psd, f):
