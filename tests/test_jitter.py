@@ -129,3 +129,63 @@ def test_edge_noise_spreads_the_variance_to_half_the_rate():
     assert jitter.edge_noise(0.0, 2e-30, 250e-12, np.array([1e6]))[0] == pytest.approx(2e-36, rel=1e-9, abs=0)
     with pytest.raises(jitter.JitterError):
         jitter.edge_noise(-1e-26, 0.0, 4e-9, f)
+
+
+# the budget bench's own measurements
+
+sys.path.insert(0, str(ROOT / "benches"))
+import jitter as bench  # noqa: E402
+
+LOCK = {"lock_band": 6, "vtune_lock_v": 0.39, "vring_lock_v": 0.52, "ring_current_ma": 0.32,
+        "dfdvring_ghz_per_v": 8.5}
+
+
+def test_ring_stand_in_draws_the_ring_current_with_its_slope():
+    # I = C f V: dI/dV = I/V + I/f dF/dV
+    slope = bench.ring_current_slope(LOCK)
+    assert slope == pytest.approx(0.32e-3 / 0.52 + 0.32e-3 / 4e9 * 8.5e9, rel=1e-9, abs=0)
+    text = bench.ring_load(LOCK)
+    offset = float(text.split("vring_standin ring_standin 0 ")[1].split()[0])
+    resistance = float(text.split("rring_standin vring ring_standin ")[1].split()[0])
+    assert (0.52 - offset) / resistance == pytest.approx(0.32e-3, rel=1e-4, abs=0)
+    assert "noisy=0" in text and "stand-in" in text
+
+
+def test_device_spectra_add_up_or_fail():
+    data = {"frequency": np.array([1e5, 1e6]), "onoise_a": np.array([3e-9, 3e-9]),
+            "onoise_a_id": np.array([3e-9, 3e-9]), "onoise_b": np.array([4e-9, 4e-9]),
+            "onoise_spectrum": np.array([5e-9, 5e-9])}
+    frequency, spectra = bench.device_spectra(data)
+    assert spectra["a"] == pytest.approx([9e-18, 9e-18], rel=1e-9, abs=0)
+    assert set(spectra) == {"a", "b"}
+    with pytest.raises(bench.JitterBenchError):
+        bench.device_spectra(dict(data, onoise_spectrum=np.array([5e-9, 10e-9])))
+    with pytest.raises(bench.JitterBenchError):
+        bench.device_spectra({key: value for key, value in data.items() if key != "frequency"})
+
+
+def test_every_device_falls_in_one_group():
+    spectra = {"n.xreg.npo": np.array([1.0]), "n.xbias.nn1": np.array([2.0]), "r.xreg.rnb": np.array([4.0])}
+    sums = bench.grouped(spectra, {"regulator": r"\.xreg\.", "bias": r"\.xbias\."})
+    assert sums["regulator"] == pytest.approx([5.0], rel=1e-9, abs=0)
+    assert sums["bias"] == pytest.approx([2.0], rel=1e-9, abs=0)
+    with pytest.raises(bench.JitterBenchError):
+        bench.grouped(spectra, {"regulator": r"\.xreg\."})
+    with pytest.raises(bench.JitterBenchError):
+        bench.grouped(spectra, {"all": r"\.", "regulator": r"\.xreg\.", "bias": r"\.xbias\."})
+
+
+def test_budget_lines_are_printed_as_estimates(capsys):
+    figures = {"corner": "ss", "total": 3e-12, "lines": {key: 1e-12 for key in bench.SHARES}, "c": 4e-16,
+               "flicker": 2e-9, "flicker_bound": 3e-9, "flicker_bound_line": 2e-12, "period": 250e-12,
+               "ring_groups": {"ring stages": (4e-16, 0.0)}, "flicker_groups": {"ring stages": 2e-9},
+               "edges": {"output buffer": 1e-26}, "moving": 0.01, "duty": 0.014, "cpu_s": 100.0}
+    bench.print_budget(figures)
+    lines = capsys.readouterr().out.splitlines()
+    figures_printed = [line for line in lines if not line.startswith("#")]
+    assert "jitter_rms_ps = 3.000" in figures_printed
+    assert "jitter_ring_white_ps = 1.000" in figures_printed
+    assert any(line.startswith("diffusion_c = 4.0000e-16") for line in figures_printed)
+    for index, line in enumerate(lines):
+        if line.startswith("jitter_"):
+            assert "estimate from simulated sensitivities and device noise" in lines[index - 1]
