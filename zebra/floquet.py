@@ -133,8 +133,10 @@ def _difference(data, oscillator):
 
 
 def _run(oscillator, folder, name, body):
+    """One deck in a folder of its own: runs go in parallel, and each writes its own start-up file."""
+    folder = Path(folder) / name
     spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, oscillator.corner, oscillator.cells)
-    return spice.read_raw(Path(folder) / f"{name}.raw")
+    return spice.read_raw(folder / f"{name}.raw")
 
 
 def _settled_cycle(time, value, least):
