@@ -479,7 +479,7 @@ def coherent_flicker(gamma, weighted, per_node, limit=4):
         if not np.any(into > 0):
             result[device] = 0.0
             continue
-        fed = [node for node in range(nodes) if into[:, node].max() > 1e-6 * into.max()]
+        fed = [node for node in range(nodes) if into[:, node].max() > 1e-3 * into.max()]
         if len(fed) > limit:
             raise FloquetError(f"{device} feeds {len(fed)} nodes; its flicker signs are not resolved")
         amplitude = np.sqrt(into[:, fed]) * gamma[fed].T
