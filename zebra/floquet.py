@@ -12,9 +12,16 @@ the nodes a device touches. The phase diffusion constant is
 
     c = 1/T int_0^T sum_m S_m(t)/2 dt      (s, var(alpha(t)) = c t)
 
-with S_m the one-sided white intensity of device m seen through the weights; the flicker part of the
-same intensities is kept apart as K (one-sided PSD of d(alpha)/dt = K/f). Random jitter and phase noise
-built from these are estimates from simulated sensitivities and device noise.
+with S_m the one-sided white intensity of device m seen through the weights. Flicker is kept apart
+from c: each device's 1/f source is taken as one slow source whose strength follows the cycle, so
+only the mean of its weight over the period counts, K = sum_m (1/T int g_m(t) dt)^2 with g_m^2 its
+weighted 1/f intensity times f (one-sided PSD of d(alpha)/dt = K/f); the cycle average of g_m^2, an
+upper bound on that, is kept beside it.
+
+A driven stage (a buffer on one of the cycle's nodes) is kicked in the same runs; its weights are the
+shifts of its output's next rising edge, and 1/T int S/2 dt through them times T is the white variance
+of each such edge. Random jitter and phase noise built from these are estimates from simulated
+sensitivities and device noise.
 """
 import math
 import re
@@ -122,7 +129,7 @@ def _vectors(oscillator):
 
 def _tran(oscillator, stop, period):
     step = period / oscillator.steps
-    return (f"{oscillator.options}\n.control\ntran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+    return (f".options method=trap\n{oscillator.options}\n.control\ntran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
             f"write {{raw}} {_vectors(oscillator)}\necho zebra_run_complete\n.endc\n")
 
 
