@@ -2,12 +2,10 @@
 the loop's transfers, 100 kHz to 100 MHz. Every figure is an estimate from simulated sensitivities and
 device noise."""
 import argparse
-import re
-import json
 import math
+import re
 import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
