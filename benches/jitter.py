@@ -108,15 +108,11 @@ rnoise_input noise_input 0 1k noisy=0
 """
 
 
-def noise_control(outputs, name, band=jitter.BAND, per_decade=10):
-    """One .noise sweep over the band for each output, each written to its own raw file."""
-    lines = [".control"]
-    for index, output in enumerate(outputs):
-        lines += [f"noise {output} vnoise_input dec {per_decade} {band[0]:.6g} {band[1]:.6g} 1",
-                  "setplot noise1" if index == 0 else f"setplot noise{2 * index + 1}",
-                  f"write {name}_{index}.raw"]
-    lines += ["echo zebra_run_complete", ".endc"]
-    return "\n".join(lines) + "\n"
+def noise_control(output, name, band=jitter.BAND, per_decade=10):
+    """A .noise sweep over the band for one output (one a deck: ngspice numbers the plots of a second
+    sweep its own way), written to NAME.raw."""
+    return (f".control\nnoise {output} vnoise_input dec {per_decade} {band[0]:.6g} {band[1]:.6g} 1\n"
+            f"setplot noise1\nwrite {name}.raw\necho zebra_run_complete\n.endc\n")
 
 
 def device_spectra(data):
@@ -164,19 +160,18 @@ def block_spectra(folder, lock, params):
     groups = {"regulator": r"\.xreg\.", "bias": r"\.xbias\.", "pump": r"\.xcp\."}
     spectra = {}
     for pump_on in (False, True):
-        name = f"blocks_{'on' if pump_on else 'idle'}"
-        outputs = ["v(vring)", "v(pump_sense)"]
-        spice.run(block_deck(lock, pump_on) + noise_control(outputs, name), folder, name,
-                  cells=["ibias", "vreg", "cp"])
-        for index, output in enumerate(outputs):
-            frequency, found = device_spectra(spice.read_raw(folder / f"{name}_{index}.raw"))
+        for output in ("vring", "pump_sense"):
+            name = f"{output}_{'on' if pump_on else 'idle'}"
+            spice.run(block_deck(lock, pump_on) + noise_control(f"v({output})", name), folder, name,
+                      cells=["ibias", "vreg", "cp"])
+            frequency, found = device_spectra(spice.read_raw(folder / f"{name}.raw"))
             spectra[(output, pump_on)] = (frequency, grouped(found, groups))
-    frequency, vring = spectra[("v(vring)", False)]
-    _, on = spectra[("v(pump_sense)", True)]
-    _, idle = spectra[("v(pump_sense)", False)]
+    frequency, vring = spectra[("vring", False)]
+    _, on = spectra[("pump_sense", True)]
+    _, idle = spectra[("pump_sense", False)]
     current = {group: duty * on.get(group, 0) + (1 - duty) * idle.get(group, 0) for group in groups}
-    spice.run(filter_deck(lock) + noise_control(["v(vtune)"], "filter"), folder, "filter", cells=["lf"])
-    filter_frequency, found = device_spectra(spice.read_raw(folder / "filter_0.raw"))
+    spice.run(filter_deck(lock) + noise_control("v(vtune)", "filter"), folder, "filter", cells=["lf"])
+    filter_frequency, found = device_spectra(spice.read_raw(folder / "filter.raw"))
     tune = grouped(found, {"filter": r"\.xlf\."})["filter"]
     return {"frequency": frequency, "vring": vring, "pump_current": current,
             "filter_frequency": filter_frequency, "vtune": tune, "duty": duty}
