@@ -18,7 +18,7 @@ VTUNE_LOW, VTUNE_HIGH = 0.2, 0.5
 VMID = 0.35
 GAIN_NOMINAL = 0.25
 VSET_NOMINAL = 0.5
-SOURCE_OHMS = 1
+SOURCE_OHMS = 0.1
 MIDDLE_BAND = 12
 LOCK_STEP = 0.03
 PHASES = [f"ph{index}" for index in range(8)]
@@ -26,12 +26,16 @@ GEAR_RETRIES = []
 
 # segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 2 ns and every
 # later one lasts 1.6 ns; each is measured over its last 1.2 ns (two periods of the slowest band).
-# A deck through the regulator runs 4 ns: VRING has settled within 0.2 mV by 2 ns.
+# A deck through the regulator runs 5 ns and fails when VRING still moves in its window.
 START_RELEASE = 0.1e-9
 FIRST_SEGMENT = 2.0e-9
 SEGMENT = 1.6e-9
 WINDOW = 1.2e-9
-REGULATED_RUN = 4.0e-9
+REGULATED_RUN = 5.0e-9
+DRIFT_LIMIT = 0.05e-3 / 1e-9
+SETTLE_BAND = 0.2e-3
+SETTLE_RUN = 12e-9
+SETTLE_TAIL = 4e-9
 MAX_STEP = "2p"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = (0.665, 0.735)
@@ -119,9 +123,9 @@ def _log(folder, name):
 
 def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1, vdd=None):
     """One deck: the ring started by a START pulse, then stepped through levels. From a source the levels
-    are VRING values, each a segment of one deck. Through the regulator a level is one VTUNE value: its
-    200 pF output settles at the ring's own slew (about 3 mV/ns), far too slow to step within a deck, so
-    such a deck holds one level, starting from the operating point with START held."""
+    are VRING values, each a segment of one deck. Through the regulator a level is one VTUNE value and a
+    deck holds one level, starting from the operating point with START held; its window is checked for
+    drift (regulated_window_check)."""
     if regulated and len(levels) != 1:
         raise BenchError("a deck through the regulator holds one VTUNE value")
     times, values = [], []
@@ -175,6 +179,62 @@ def window_figures(data, start, stop):
     return {"f_ghz": frequency / 1e9, "vring_v": vring, "current_ma": current * 1e3}
 
 
+def cycle_means(time_axis, value, edges):
+    """Mean of value over each whole cycle between successive edges: (cycle centres, means)."""
+    time_axis, value, edges = (np.asarray(array, dtype=float) for array in (time_axis, value, edges))
+    if time_axis.ndim != 1 or time_axis.shape != value.shape or time_axis.size < 2:
+        raise BenchError("cycle means need a waveform with as many values as time points")
+    if not (np.all(np.isfinite(time_axis)) and np.all(np.isfinite(value)) and np.all(np.isfinite(edges))):
+        raise BenchError("cycle means need finite values")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0) or edges[0] < time_axis[0] or edges[-1] > time_axis[-1]:
+        raise BenchError("cycle means need two or more rising edges in order inside the run")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time_axis) * (value[1:] + value[:-1]) / 2)))
+    at_edges = np.interp(edges, time_axis, integral)
+    return (edges[1:] + edges[:-1]) / 2, np.diff(at_edges) / np.diff(edges)
+
+
+def drift_rate(centres, means, start, stop):
+    """Slope (V/s) of a line fitted to the cycle means inside start-stop."""
+    centres, means = np.asarray(centres, dtype=float), np.asarray(means, dtype=float)
+    inside = (centres >= start) & (centres <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise BenchError(f"fewer than three whole cycles in {start:.3g}-{stop:.3g} s")
+    if not np.all(np.isfinite(means[inside])):
+        raise BenchError("a cycle mean is not finite")
+    return float(np.polyfit(centres[inside], means[inside], 1)[0])
+
+
+def settling_time(centres, means, release, tail, band=SETTLE_BAND):
+    """Time after release when the cycle means last enter band about their mean over the final tail
+    seconds, and that final value. A run whose tail still drifts faster than DRIFT_LIMIT raises."""
+    centres, means = np.asarray(centres, dtype=float), np.asarray(means, dtype=float)
+    stop = centres[-1]
+    rate = drift_rate(centres, means, stop - tail, stop)
+    if abs(rate) > DRIFT_LIMIT:
+        raise BenchError(f"VRING still moves {rate * 1e-6:.3f} mV/ns at the end of the run")
+    final = float(np.mean(means[centres >= stop - tail]))
+    after = centres >= release
+    outside = np.nonzero(after & (np.abs(means - final) > band))[0]
+    if outside.size == 0:
+        return 0.0, final
+    last = outside[-1]
+    if last + 1 >= centres.size:
+        raise BenchError("VRING is outside its settling band at the end of the run")
+    return float(centres[last + 1] - release), final
+
+
+def regulated_window_check(data, start, stop):
+    """Raises when VRING's cycle means move faster than DRIFT_LIMIT in a regulated deck's window."""
+    vring = float(np.mean(data["v(vring)"][data["time"] >= start]))
+    edges = measure.crossings(data["time"], data["v(ph0)"], vring / 2, "rise")
+    centres, means = cycle_means(data["time"], data["v(vring)"], edges)
+    rate = drift_rate(centres, means, start, stop)
+    if abs(rate) > DRIFT_LIMIT:
+        raise BenchError(f"VRING moves {rate * 1e-6:.3f} mV/ns in the window {start * 1e9:.2f}-{stop * 1e9:.2f} ns "
+                         f"(limit {DRIFT_LIMIT * 1e-6:.2f} mV/ns): the figures are not settled")
+    return rate
+
+
 def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
     """Frequency, VRING and ring current at each level (VRING from a source, or VTUNE through the
     regulator) of one band."""
@@ -196,7 +256,40 @@ def _run(band, levels, folder, regulated, temp, name, vdd=None):
         points = [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)]
         if all(point["f_ghz"] > 0 for point in points):
             break
+    if regulated and all(point["f_ghz"] > 0 for point in points):
+        for point, window in zip(points, windows):
+            point["drift_mv_per_ns"] = regulated_window_check(data, *window) * 1e-6
     return points
+
+
+def release_settling(folder, band, vtune, temp=None, name="release"):
+    """VRING after START's release through vreg and ibias, VTUNE held: the time after release to enter
+    SETTLE_BAND about the final value (the mean of the cycle means over the last SETTLE_TAIL), and the
+    largest distance from it from 2 ns after release on. The deck starts from its operating point with
+    START held; no node is forced."""
+    body = ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
+    body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
+    body = temperature_line(temp) + body + f""".tran {MAX_STEP} {SETTLE_RUN:.4g}
+.control
+run
+write {name}.raw v(ph0) v(ph4) v(vring) i(vammeter)
+echo zebra_run_complete
+.endc
+"""
+    simulate(body, folder, name, cells(True))
+    data = spice.read_raw(Path(folder) / f"{name}.raw")
+    late = data["time"] > SETTLE_RUN - SETTLE_TAIL
+    vring = float(np.mean(data["v(vring)"][late]))
+    edges = measure.crossings(data["time"], data["v(ph0)"], vring / 2, "rise")
+    centres, means = cycle_means(data["time"], data["v(vring)"], edges)
+    release = START_RELEASE + 10e-12
+    settle, final = settling_time(centres, means, release, SETTLE_TAIL)
+    after = centres >= release + 2e-9
+    held = float(np.mean(data["v(vring)"][data["time"] < START_RELEASE]))
+    return {"settle_ns": settle * 1e9, "error_2ns_mv": float(np.max(np.abs(means[after] - final))) * 1e3,
+            "vring_final_v": final, "vring_held_v": held,
+            "held_current_ma": float(np.mean(data["i(vammeter)"][data["time"] < START_RELEASE])) * 1e3,
+            "running_current_ma": float(np.mean(data["i(vammeter)"][late])) * 1e3}
 
 
 def regulator_window(folder, regulated, temp=None, vdd=None, name="regulator"):
@@ -430,6 +523,52 @@ def path_held(data):
     return ok
 
 
+def bias_settle_time():
+    """Six time constants of VSET's filter in ibias at the corner's spread: the sequencer's bias wait."""
+    return 6 * 250e3 * spice.corner_value("rfac") * 50e-12 * spice.corner_value("cfac")
+
+
+def regulated_start_deck(ramp, band, vtune, temp=None):
+    """Power-up through ibias and vreg: VDDL (and START with it) ramps from 0 in ramp, VTUNE held, START
+    released once VSET has settled, then 4 ns run. Nothing is forced: the held ring follows VDDL's ramp
+    from zero."""
+    release = ramp + bias_settle_time()
+    stop = release + 4e-9
+    body = temperature_line(temp) + ring_circuit(band, True).replace(
+        "vddl vddl 0 {vdd}", f"vddl vddl 0 pwl(0 0 {ramp:.4g} {{vdd}})")
+    body += f"vtuning vtune_drive 0 {vtune:.6g}\n"
+    body += (f"vstart start_drive 0 pwl(0 0 {ramp:.4g} {{vdd}} {release:.6g} {{vdd}} "
+             f"{release + 20e-12:.6g} 0)\n")
+    nodes = " ".join(f"v({node})" for node in PHASES)
+    name = f"regstart_{ramp:.0e}".replace("-", "m").replace("+", "")
+    return name, release, stop, body + f""".control
+tran 2p {stop:.6g} 0 {release / 200:.4g} uic
+write {name}.raw {nodes} v(vring) v(vddl)
+echo zebra_run_complete
+.endc
+"""
+
+
+def regulated_start_failures(folder, band, vtune, temp=None):
+    """Start-up through the regulator for a 10 ns and a 10 us supply ramp: the held path judged where
+    VRING is 0.3 V or more before the release, the ring judged after it."""
+    failures, notes = 0, []
+    for ramp in (10e-9, 10e-6):
+        name, release, stop, body = regulated_start_deck(ramp, band, vtune, temp)
+        simulate(body, folder, name, cells(True))
+        data = spice.read_raw(Path(folder) / f"{name}.raw")
+        ok, note = started(data, release, stop)
+        hold = data["time"] < release - 1e-9
+        path = {"v(v-sweep)": data["v(vring)"][hold]}
+        path.update({f"v({node})": data[f"v({node})"][hold] for node in PHASES})
+        held = path_held(path)
+        if not held:
+            note += ", START path not held"
+        failures += 0 if ok and held else 1
+        notes.append(f"{ramp * 1e9:g} ns supply ramp through vreg, released at {release * 1e6:.1f} us: {note}")
+    return failures, notes
+
+
 def start_failures(folder=FOLDER, vfinal=VSET_NOMINAL, band=MIDDLE_BAND, temp=None):
     failures, notes = 0, []
     for ramp in (10e-9, 10e-6):
@@ -446,7 +585,8 @@ def start_failures(folder=FOLDER, vfinal=VSET_NOMINAL, band=MIDDLE_BAND, temp=No
 
 def even_state_holds(folder=FOLDER, vring=VSET_NOMINAL, band=MIDDLE_BAND, temp=None):
     """Start from the even state (stage outputs alike, alternating from stage to stage) with START low:
-    True when the ring stays there instead of oscillating (DR-7)."""
+    True when the ring stays there instead of oscillating (DR-7). The ring's start is forced by .ic here,
+    the one node of the IP a bench may force."""
     high = f"{vring:.4g}"
     pattern = {"ph0": "0", "ph4": "0", "ph1": high, "ph5": high, "ph2": "0", "ph6": "0", "ph3": high, "ph7": high}
     body = temperature_line(temp) + ring_circuit(band, False)
@@ -464,6 +604,91 @@ echo zebra_run_complete
     return not ok
 
 
+def filter_rise_deck(start_code, end_code, hold):
+    """The band bits' filters under their real switch loads: the code steps from start_code to end_code
+    at 1 ns through the bits' 200 ohm drivers, the ring held static by START, run for hold."""
+    lines = ['.include "@ROOT@/spice/vco.spice"']
+    for bit in range(5):
+        before = "{vdd}" if start_code >> bit & 1 else "0"
+        after = "{vdd}" if end_code >> bit & 1 else "0"
+        lines.append(f"vband{bit} band_drive{bit} 0 pwl(0 {before} 1n {before} 1.02n {after})")
+        lines.append(f"rband_drive{bit} band_drive{bit} band{bit} 200")
+    phases = " ".join(PHASES)
+    lines.append(f"xvco band0 band1 band2 band3 band4 start {phases} vring 0 vco")
+    lines.append("vring vring 0 {vdd*0.5/0.7}")
+    lines.append("vstart start 0 {vdd}")
+    nodes = " ".join(f"v(xvco.bf{bit})" for bit in range(5))
+    return "\n".join(lines) + f"""
+.control
+tran 1n {hold:.4g} 0 1n
+write filter.raw {nodes}
+echo zebra_run_complete
+.endc
+"""
+
+
+def gate_deck(band, gates, vring, name, temp=None):
+    """The running ring with the five switch gates held at the given voltages (the filters' outputs at
+    one instant of a code step), VRING from a source: a quasi-static point of the step."""
+    body = temperature_line(temp) + ring_circuit(band, False)
+    for bit, level in enumerate(gates):
+        body += f"vgate{bit} xvco.bf{bit} 0 {level:.6g}\n"
+    body += f"vtuning vring_drive 0 {vring:.6g}\n"
+    body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
+    body += f""".tran {MAX_STEP} {FIRST_SEGMENT:.4g}
+.control
+run
+write {name}.raw v(ph0) v(ph4) v(vring) i(vammeter)
+echo zebra_run_complete
+.endc
+"""
+    return body
+
+
+def settle_to(times, values, final, tolerance):
+    """First time after which every value stays within tolerance (relative) of final."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 2 or times.shape != values.shape or not np.all(np.isfinite(values)) or final <= 0:
+        raise BenchError("a settling record needs two or more finite points and a positive final value")
+    outside = np.nonzero(np.abs(values / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] + 1 >= times.size:
+        raise BenchError("the record ends outside its settling band")
+    last = outside[-1]
+    # linear crossing between the last point outside and the first inside
+    span = values[last + 1] - values[last]
+    edge = final * (1 + np.sign(values[last] / final - 1) * tolerance)
+    share = (edge - values[last]) / span if span else 1.0
+    return float(times[last] + np.clip(share, 0, 1) * (times[last + 1] - times[last]))
+
+
+def band_step_settling(folder, start_code, end_code, vring, temp=None, hold=3e-6, samples=(0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0)):
+    """Ring frequency after a band-code step through the real bit filters: the filter outputs from a
+    transient under their switch loads, the frequency at chosen instants from quasi-static decks of the
+    running ring with the gates held there. Returns (time to 0.1 % of the final frequency, rows)."""
+    name = f"filter_{start_code:02d}_{end_code:02d}"
+    body = temperature_line(temp) + filter_rise_deck(start_code, end_code, hold + 1e-9).replace("filter.raw", f"{name}.raw")
+    spice.run(body, folder, name, cells=["vco_stage"])
+    data = spice.read_raw(Path(folder) / f"{name}.raw")
+    rows = []
+    for index, after in enumerate(samples):
+        at = 1.0e-9 + after * 1e-6
+        if at > data["time"][-1]:
+            raise BenchError("a sample lies beyond the filter transient")
+        gates = [float(np.interp(at, data["time"], data[f"v(xvco.bf{bit})"])) for bit in range(5)]
+        deck = f"step_{start_code:02d}_{end_code:02d}_{index:02d}"
+        simulate(gate_deck(end_code, gates, vring, deck, temp), folder, deck, cells(False))
+        figures = window_figures(spice.read_raw(Path(folder) / f"{deck}.raw"), FIRST_SEGMENT - WINDOW, FIRST_SEGMENT)
+        rows.append((after * 1e-6, gates, figures["f_ghz"]))
+    final = rows[-1][2]
+    settle = settle_to([row[0] for row in rows], [row[2] for row in rows], final, 1e-3)
+    drift = abs(rows[-2][2] / final - 1)
+    if drift > 0.5e-3:
+        raise BenchError(f"the frequency still moves {drift * 100:.3f} % between the last two samples")
+    return settle, rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temp", type=float, help="run at this temperature instead of the corner's")
@@ -476,9 +701,9 @@ def main(argv=None):
     began = time.time()
     if regulated:
         print("# drive: lock point with VTUNE through vreg (VSET from ibias); band ends from a VRING source "
-              f"through {SOURCE_OHMS} ohm set to vreg's VRING at VTUNE 0.2 and 0.5 V, measured at band {MIDDLE_BAND}")
+              f"through {SOURCE_OHMS:g} ohm set to vreg's VRING at VTUNE 0.2 and 0.5 V, measured at band {MIDDLE_BAND}")
     else:
-        print(f"# drive: VRING from a source through {SOURCE_OHMS} ohm, VRING = 0.5 V + 0.25 (VTUNE - 0.35 V)")
+        print(f"# drive: VRING from a source through {SOURCE_OHMS:g} ohm, VRING = 0.5 V + 0.25 (VTUNE - 0.35 V)")
     print(f"# corner {spice.corner_name()}, temperature {temp if temp is not None else spice.corner_value('temp')}")
 
     table = band_table(folder, regulated, temp)
@@ -496,6 +721,7 @@ def main(argv=None):
     here = temp if temp is not None else spice.corner_value("temp")
     other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - here))
     held, held_rooms = held_band_room(folder, lock["lock_band"], other)
+    release = release_settling(folder, lock["lock_band"], lock["vtune_lock_v"], temp) if regulated else None
     if lock["extrapolated"]:
         print("# lock point extrapolated beyond the three fitted points")
 
@@ -511,6 +737,12 @@ def main(argv=None):
     print(f"held_band_room_pct = {held:.4g}")
     for key in ("con_coff", "ron_c_ps"):
         print(f"{key} = {bank[key]:.4g}")
+    if release:
+        print(f"# START held: VRING {release['vring_held_v']:.4f} V, ring {release['held_current_ma']:.3f} mA; "
+              f"running: VRING {release['vring_final_v']:.4f} V, ring {release['running_current_ma']:.3f} mA")
+        print(f"vring_settle_ns = {release['settle_ns']:.3g}")
+        print(f"vring_error_2ns_mv = {release['error_2ns_mv']:.3g}")
+        print(f"ring_power_mw = {release['running_current_ma'] * release['vring_final_v']:.3g}")
     if GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(GEAR_RETRIES)}")
     print(f"# run time {time.time() - began:.0f} s")

@@ -6,17 +6,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from zebra import spice  # noqa: E402
+from zebra import measure, spice  # noqa: E402
+
+import vco  # noqa: E402
 
 FOLDER = spice.run_folder("vreg")
 CELLS = ["ibias", "vreg"]
 VMID = 0.35
 WINDOW = (0.2, 0.5)
-
-# ring stand-in until the oscillator netlist builds: 2 mA at 0.5 V, its capacitance and a 4 GHz current
-RING_STANDIN = """rring vring 0 250
-cring vring 0 3p
-"""
 
 # the ring's tuning input is driven by the filter: 1 kOhm stands for its output resistance
 CIRCUIT = """vsup vddl 0 dc {{vdd}} ac {supply_ac}
@@ -31,9 +28,109 @@ np2 ibn2 ibn2 vddl vddl pmos_slvt l=40n nfin=8
 va3 vddl a3 0
 np3 ibn3 ibn3 a3 a3 pmos_slvt l=40n nfin=8
 """
+RING_POINTS = (0.48, 0.52)
+RING_AT = 0.50
+TRIANGLE = (0.48, 0.52, 8e-9)
+RIPPLE = (10e-3, 50e6)
+_LOADS = {}
 
 
-def circuit(vtune=VMID, supply_ac=0, tune_ac=0, load=RING_STANDIN):
+def ring_load_from(points, capacitance, at):
+    """The ring's line I = current + conductance (V - at), from (VRING, current) points in rising order."""
+    points = [(float(v), float(i)) for v, i in points]
+    if len(points) < 2 or not np.all(np.isfinite(points)) or not np.isfinite(capacitance):
+        raise ValueError("a ring load needs two or more finite points and a capacitance")
+    volts, amps = np.array(points).T
+    if np.any(np.diff(volts) <= 0):
+        raise ValueError("ring points must rise in VRING")
+    conductance, offset = np.polyfit(volts, amps, 1)
+    if conductance <= 0 or capacitance <= 0:
+        raise ValueError("the ring's current must rise with VRING and its capacitance be positive")
+    return {"conductance": float(conductance), "current": float(offset + conductance * at), "at": at,
+            "capacitance": float(capacitance)}
+
+
+def ring_load_text(load):
+    """The fitted ring as deck lines: a noiseless conductance, a current and the capacitance on VRING."""
+    return (f"* ring stand-in for ac and noise: fitted to the running ring at its lock band\n"
+            f"gring_standin vring 0 vring 0 {load['conductance']:.6g}\n"
+            f"iring_standin vring 0 dc {load['current'] - load['conductance'] * load['at']:.6g}\n"
+            f"cring_standin vring 0 {load['capacitance']:.6g}\n")
+
+
+def capacitance_from_sweeps(v_up, i_up, v_down, i_down, slope, at):
+    """Capacitance from the ring's cycle-mean current on a rising and a falling VRING ramp of the same
+    slope (V/s): the two lines differ by 2 C slope at the same VRING."""
+    rise = np.polyfit(np.asarray(v_up, dtype=float), np.asarray(i_up, dtype=float), 1)
+    fall = np.polyfit(np.asarray(v_down, dtype=float), np.asarray(i_down, dtype=float), 1)
+    capacitance = (np.polyval(rise, at) - np.polyval(fall, at)) / (2 * slope)
+    if not np.isfinite(capacitance) or capacitance <= 0:
+        raise ValueError(f"the ring's capacitance comes out {capacitance:.3g} F")
+    return float(capacitance)
+
+
+def lock_band(temp=None):
+    """The band whose frequency at VRING = RING_AT (from a source) lies nearest 4 GHz, by bisection."""
+    folder = FOLDER / "ring"
+    cache = {}
+
+    def frequency(band):
+        if band not in cache:
+            cache[band] = vco.sweep(band, [RING_AT], folder, False, temp, f"search{band:02d}")[0]["f_ghz"]
+        return cache[band]
+
+    faster, slower = 0, vco.BANDS - 1
+    if not frequency(faster) > vco.TARGET_GHZ > frequency(slower) > 0:
+        raise spice.SimulationError("4 GHz lies outside the bands at the regulator's VRING")
+    while slower - faster > 1:
+        half = (faster + slower) // 2
+        if frequency(half) > vco.TARGET_GHZ:
+            faster = half
+        else:
+            slower = half
+    return min((faster, slower), key=lambda band: abs(frequency(band) - vco.TARGET_GHZ))
+
+
+def ring_load(corner=None, temp=None):
+    """The running ring at its lock band, as the regulator sees it: current and dI/dVRING at RING_AT
+    (VRING from a source), and its capacitance on VRING from a triangle sweep of VRING."""
+    key = (spice.corner_name() if corner is None else corner, temp)
+    if key in _LOADS:
+        return _LOADS[key]
+    folder = FOLDER / "ring"
+    band = lock_band(temp)
+    points = vco.sweep(band, list(RING_POINTS), folder, False, temp, "ring_points")
+    if any(point["f_ghz"] <= 0 for point in points):
+        raise spice.SimulationError(f"the ring stops in band {band} near {RING_AT} V")
+    low, high, ramp = TRIANGLE
+    body = vco.temperature_line(temp) + vco.ring_circuit(band, False)
+    body += f"vtuning vring_drive 0 pwl(0 {low} 2n {low} {2e-9 + ramp:.4g} {high} {2e-9 + 2 * ramp:.4g} {low})\n"
+    body += "vstart start_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
+    body += f""".tran {vco.MAX_STEP} {2e-9 + 2 * ramp:.4g}
+.control
+run
+write triangle.raw v(ph0) v(vring) i(vammeter)
+echo zebra_run_complete
+.endc
+"""
+    vco.simulate(body, folder, "triangle", vco.cells(False))
+    data = spice.read_raw(folder / "triangle.raw")
+    edges = measure.crossings(data["time"], data["v(ph0)"], RING_AT / 2, "rise")
+    centres, volts = vco.cycle_means(data["time"], data["v(vring)"], edges)
+    _, amps = vco.cycle_means(data["time"], data["i(vammeter)"], edges)
+    up = (centres > 2.5e-9) & (centres < 2e-9 + ramp - 0.5e-9)
+    down = (centres > 2e-9 + ramp + 0.5e-9) & (centres < 2e-9 + 2 * ramp - 0.5e-9)
+    capacitance = capacitance_from_sweeps(volts[up], amps[up], volts[down], amps[down], (high - low) / ramp, RING_AT)
+    load = ring_load_from([(p["vring_v"], p["current_ma"] * 1e-3) for p in points], capacitance, RING_AT)
+    load.update(band=band, f_ghz=float(np.interp(RING_AT, [p["vring_v"] for p in points], [p["f_ghz"] for p in points])))
+    _LOADS[key] = load
+    return load
+
+
+def circuit(vtune=VMID, supply_ac=0, tune_ac=0, load=None, corner=None, temp=None):
+    """The regulator with ibias, loaded by the ring's fitted line at the corner (or the load lines given)."""
+    if load is None:
+        load = ring_load_text(ring_load(corner, temp))
     return CIRCUIT.format(vtune=vtune, supply_ac=supply_ac, tune_ac=tune_ac, load=load)
 
 
@@ -44,12 +141,11 @@ def _run(body, name, corner):
 
 def tuning_curve(corner=None, temp=None, step=0.01):
     """VRING against VTUNE over 0.15-0.55 V; returns (vtune, vring, supply current, load current)."""
-    body = circuit() + (f".temp {temp}\n" if temp is not None else "") + f"""
+    body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "") + f"""
 .control
 dc vtsrc 0.15 0.55 {step}
-let iload = v(vring)/250
 let isup = -i(vsup)
-write tune.raw v(vtune) v(vring) isup iload v(vset) i(va3) v(xreg.vmid)
+write tune.raw v(vtune) v(vring) isup v(vset) i(va3) v(xreg.vmid) v(xreg.dp)
 echo zebra_run_complete
 .endc
 """
@@ -120,7 +216,7 @@ echo zebra_run_complete
 def ac_response(source, corner=None, temp=None):
     """Small-signal VRING from the supply or from VTUNE, 1 MHz to 10 GHz; returns (freq, complex gain)."""
     kwargs = {"supply_ac": 1} if source == "supply" else {"tune_ac": 1}
-    body = circuit(**kwargs) + (f".temp {temp}\n" if temp is not None else "") + f"""
+    body = circuit(corner=corner, temp=temp, **kwargs) + (f".temp {temp}\n" if temp is not None else "") + f"""
 .control
 ac dec 40 1e5 1e10
 write ac_{source}.raw v(vring) v(vtune)
@@ -168,7 +264,7 @@ def at_frequency(freq, gain, f):
 
 def output_noise(corner=None, temp=None):
     """Noise density at VRING (V/sqrt(Hz)) from 1 to 100 MHz; returns (freq, density)."""
-    body = circuit() + (f".temp {temp}\n" if temp is not None else "") + """
+    body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "") + """
 .control
 noise v(vring) vtsrc dec 10 1e6 1e8
 setplot noise1
@@ -187,7 +283,7 @@ def bias_points(corner=None, temps=(-40, 125), supplies=(0.665, 0.735)):
         for supply in supplies:
             lines += [f"option temp={temp}", f"alter vsup = {supply}", "op",
                       f"echo bias_point {temp} {supply} $&v(vset) $&i(va3)"]
-    body = circuit() + "\n.control\n" + "\n".join(lines) + "\necho zebra_run_complete\n.endc\n"
+    body = circuit(corner=corner) + "\n.control\n" + "\n".join(lines) + "\necho zebra_run_complete\n.endc\n"
     log = spice.run(body, FOLDER, "bias", corner, cells=CELLS)
     rows = []
     for line in log.splitlines():
@@ -197,6 +293,78 @@ def bias_points(corner=None, temps=(-40, 125), supplies=(0.665, 0.735)):
     if len(rows) != len(temps) * len(supplies):
         raise spice.SimulationError("bias points missing from the log")
     return rows
+
+
+def header_points(corner=None, temp=None, step=0.5e-3):
+    """The header at the window's ends and at VMID: gate below VDDL, drain-to-source voltage and its
+    gain gm/gds; and the load regulation at VMID from a step of the ring stand-in's current."""
+    rows = []
+    lines = []
+    for vtune in (WINDOW[0], VMID, WINDOW[1]):
+        lines += [f"alter vtsrc dc = {vtune}", "op",
+                  f"echo header {vtune} $&v(vddl) $&v(xreg.dp) $&v(vring) $&@n.xreg.nph[gm] $&@n.xreg.nph[gds]"]
+    lines += [f"alter vtsrc dc = {VMID}", f"alter iring_standin dc = {{{{current}}}}", "op",
+              "echo stepped $&v(vring)"]
+    load = ring_load(corner, temp)
+    base = load["current"] - load["conductance"] * load["at"]
+    control = "\n".join(lines).replace("{{current}}", f"{base + step:.6g}")
+    body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "")
+    body += "\n.control\n" + control + "\necho zebra_run_complete\n.endc\n"
+    log = spice.run(body, FOLDER, "header", corner, cells=CELLS)
+    stepped = None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["header"] and len(words) == 7:
+            vtune, vddl, gate, vring, gm, gds = (float(word) for word in words[1:])
+            rows.append({"vtune": vtune, "gate_below_vddl": vddl - gate, "vsd": vddl - vring,
+                         "gain": gm / gds, "vring": vring})
+        elif words[:1] == ["stepped"] and len(words) == 2:
+            stepped = float(words[1])
+    if len(rows) != 3 or stepped is None:
+        raise spice.SimulationError("header points missing from the log")
+    regulation = (rows[1]["vring"] - stepped) / step
+    return rows, regulation
+
+
+def sine_fit(time_axis, value, frequency):
+    """Amplitude of the frequency component of value, fitted with an offset and a linear drift."""
+    time_axis, value = np.asarray(time_axis, dtype=float), np.asarray(value, dtype=float)
+    if time_axis.shape != value.shape or time_axis.size < 8 or not np.all(np.isfinite(value)):
+        raise ValueError("a sine fit needs eight or more finite points")
+    if (time_axis[-1] - time_axis[0]) * frequency < 1:
+        raise ValueError("a sine fit needs one whole period or more")
+    omega = 2 * np.pi * frequency
+    basis = np.column_stack([np.ones_like(time_axis), time_axis - time_axis[0],
+                             np.sin(omega * time_axis), np.cos(omega * time_axis)])
+    coefficients, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def ring_rejection(corner=None, temp=None, periods=2, settle=4e-9):
+    """VDDL to VRING at RIPPLE's frequency with the running ring at its lock band through vreg and
+    ibias, VTUNE at VMID: a transient with RIPPLE's sine on VDDL, VRING's cycle means fitted."""
+    amplitude, frequency = RIPPLE
+    band = ring_load(corner, temp)["band"]
+    stop = settle + periods / frequency
+    body = vco.temperature_line(temp) + vco.ring_circuit(band, True).replace(
+        "vddl vddl 0 {vdd}", f"vddl vddl 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {frequency:g} {settle:g} 0)")
+    body += f"vtuning vtune_drive 0 {VMID}\n"
+    body += "vstart start_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
+    body += f""".tran {vco.MAX_STEP} {stop:.4g}
+.control
+run
+write ripple.raw v(ph0) v(vring)
+echo zebra_run_complete
+.endc
+"""
+    folder = FOLDER / "ring"
+    vco.simulate(body, folder, "ripple", ["vco_stage", "buf"] + CELLS)
+    data = spice.read_raw(folder / "ripple.raw")
+    late = data["time"] > settle
+    edges = measure.crossings(data["time"], data["v(ph0)"], float(np.mean(data["v(vring)"][late])) / 2, "rise")
+    centres, means = vco.cycle_means(data["time"], data["v(vring)"], edges)
+    keep = centres > settle
+    return sine_fit(centres[keep], means[keep], frequency) / amplitude
 
 
 def main():
@@ -215,9 +383,14 @@ def main():
     print(f"k_eff_low {slope(vtune, vring, WINDOW[0]):.4f}")
     print(f"k_eff_high {slope(vtune, vring, WINDOW[1]):.4f}")
     print(f"vring_window_v {np.interp(WINDOW[0], vtune, vring):.4f} {np.interp(WINDOW[1], vtune, vring):.4f}")
+    load = ring_load(corner, args.temp)
+    print(f"# load: ring stand-in fitted to the running ring, band {load['band']} ({load['f_ghz']:.3f} GHz at "
+          f"{load['at']:g} V from a source): {load['current'] * 1e3:.3f} mA, "
+          f"dI/dVRING {load['conductance'] * 1e3:.2f} mS, {load['capacitance'] * 1e12:.3f} pF on VRING")
     supply = data["i(isup)"][at_mid]
-    amplifier = supply - data["iload"][at_mid] - bias_current(corner, args.temp)
-    print(f"supply_current_ma {supply * 1e3:.3f} (load {data['iload'][at_mid] * 1e3:.3f})")
+    ring = load["current"] + load["conductance"] * (vring[at_mid] - load["at"])
+    amplifier = supply - ring - bias_current(corner, args.temp)
+    print(f"supply_current_ma {supply * 1e3:.3f} (ring {ring * 1e3:.3f})")
     print(f"amplifier_current_ma {amplifier * 1e3:.3f}")
     print(f"vset_v {data['v(vset)'][at_mid]:.4f}")
     print(f"ib_ua {data['i(va3)'][at_mid] * 1e6:.3f}")
@@ -229,6 +402,16 @@ def main():
     freq, gain = ac_response("supply", corner, args.temp)
     print(f"psr_50mhz_db {20 * np.log10(abs(at_frequency(freq, gain, 50e6))):.1f}")
     print(f"psr_worst_db {20 * np.log10(np.max(np.abs(gain))):.1f}")
+
+    print(f"psr_50mhz_ring_db {20 * np.log10(ring_rejection(corner, args.temp)):.1f}")
+    rows, regulation = header_points(corner, args.temp)
+    for row in rows:
+        print(f"header at vtune {row['vtune']:.2f} V: gate {row['gate_below_vddl']:.3f} V below VDDL, "
+              f"vsd {row['vsd']:.3f} V, gm/gds {row['gain']:.2f}")
+    print(f"header_gate_margin_v {min(row['gate_below_vddl'] for row in rows) - 0.2:.3f}")
+    print(f"header_vsd_min_v {min(row['vsd'] for row in rows):.3f}")
+    print(f"header_gain_min {min(row['gain'] for row in rows):.2f}")
+    print(f"load_regulation_ohm {regulation:.2f}")
 
     freq, density = output_noise(corner, args.temp)
     band = (freq >= 1e6) & (freq <= 1e8)

@@ -190,8 +190,8 @@ T {dominant pole of the vset loop} 2460 760 0 0 0.2 0.2 {}
 C {res.sym} 2800 720 0 0 {name=RF value="\{250k*rfac\}"}
 C {lab_pin.sym} 2800 690 0 0 {name=l115 lab=VR}
 C {lab_pin.sym} 2800 750 0 0 {name=l116 lab=VSET}
-T {filter: 32 kHz typical, 50 kHz fast} 2860 760 0 0 0.2 0.2 {}
-C {cap.sym} 0 960 0 0 {name=CF value="\{20p*cfac\}"}
+T {filter: 13 kHz, its noise under 1 nV at vring} 2860 760 0 0 0.2 0.2 {}
+C {cap.sym} 0 960 0 0 {name=CF value="\{50p*cfac\}"}
 C {lab_pin.sym} 0 930 0 0 {name=l117 lab=VSET}
 C {lab_pin.sym} 0 990 0 0 {name=l118 lab=VSS}
 T {filter capacitor} 60 1000 0 0 0.2 0.2 {}

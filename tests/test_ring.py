@@ -1,0 +1,161 @@
+"""Known-answer tests of the ring and regulator measurements (no ngspice)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import vco  # noqa: E402
+import vreg  # noqa: E402
+
+NS = 1e-9
+PERIOD = 0.25 * NS
+
+
+def rippled(time, level, ripple=2e-3):
+    """A supply with ring ripple of one period, whose cycle mean is level(t)."""
+    return level(time) + ripple * np.sin(2 * np.pi * time / PERIOD)
+
+
+def edges(stop, first=0.1 * NS):
+    return np.arange(first, stop, PERIOD)
+
+
+# cycle means, drift and settling
+
+def test_cycle_means_remove_the_ring_ripple():
+    time = np.linspace(0, 10 * NS, 40001)
+    centres, means = vco.cycle_means(time, rippled(time, lambda t: 0.5 + 0 * t), edges(10 * NS))
+    assert means == pytest.approx(0.5, abs=1e-6)
+    assert centres[0] == pytest.approx(0.1 * NS + PERIOD / 2)
+
+
+def test_cycle_means_follow_a_ramp():
+    time = np.linspace(0, 10 * NS, 40001)
+    centres, means = vco.cycle_means(time, rippled(time, lambda t: 0.5 + 1e6 * t), edges(10 * NS))
+    assert means == pytest.approx(0.5 + 1e6 * centres, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "backwards", "outside"])
+def test_cycle_means_refuse_garbled_input(garble):
+    time = np.linspace(0, 10 * NS, 4001)
+    value = 0.5 + 0 * time
+    train = edges(10 * NS)
+    if garble == "short":
+        value = value[:-3]
+    elif garble == "nan":
+        value[100] = np.nan
+    elif garble == "backwards":
+        train = train[::-1]
+    else:
+        train = np.append(train, 11 * NS)
+    with pytest.raises(vco.BenchError):
+        vco.cycle_means(time, value, train)
+
+
+@pytest.mark.parametrize("rate", [0.2e6, -0.2e6, 0.02e6])
+def test_drift_rate_has_the_ramp_slope_and_sign(rate):
+    time = np.linspace(0, 10 * NS, 40001)
+    centres, means = vco.cycle_means(time, rippled(time, lambda t: 0.5 + rate * t), edges(10 * NS))
+    assert vco.drift_rate(centres, means, 6 * NS, 10 * NS) == pytest.approx(rate, rel=1e-3)
+
+
+def test_drift_rate_needs_three_cycles():
+    centres, means = np.array([1e-9, 2e-9, 3e-9]), np.array([0.5, 0.5, 0.5])
+    with pytest.raises(vco.BenchError):
+        vco.drift_rate(centres, means, 1.5e-9, 3e-9)
+
+
+def decaying(time, tau, step=10e-3, release=0.1 * NS):
+    return rippled(time, lambda t: 0.5 + np.where(t < release, -step, -step * np.exp(-(t - release) / tau)))
+
+
+@pytest.mark.parametrize("tau", [0.3 * NS, 0.6 * NS])
+def test_settling_time_of_an_exponential(tau):
+    # 10 mV to 0.2 mV takes tau * ln(50)
+    time = np.linspace(0, 12 * NS, 48001)
+    centres, means = vco.cycle_means(time, decaying(time, tau), edges(12 * NS))
+    settle, final = vco.settling_time(centres, means, 0.1 * NS, 4 * NS)
+    assert final == pytest.approx(0.5, abs=1e-5)
+    assert settle == pytest.approx(tau * np.log(50), abs=PERIOD)
+
+
+def test_settling_time_counts_the_last_exit_of_a_ringing_response():
+    time = np.linspace(0, 12 * NS, 48001)
+    level = lambda t: 0.5 + np.where(t < 3 * NS, 0.0, 0.0) + np.where((t > 2 * NS) & (t < 3 * NS), 1e-3, 0.0)
+    centres, means = vco.cycle_means(time, rippled(time, level), edges(12 * NS))
+    settle, _ = vco.settling_time(centres, means, 0.1 * NS, 4 * NS)
+    assert settle == pytest.approx(3 * NS - 0.1 * NS, abs=2 * PERIOD)
+
+
+def test_settling_time_refuses_a_run_still_drifting():
+    time = np.linspace(0, 12 * NS, 48001)
+    centres, means = vco.cycle_means(time, rippled(time, lambda t: 0.5 + 0.1e6 * t), edges(12 * NS))
+    with pytest.raises(vco.BenchError):
+        vco.settling_time(centres, means, 0.1 * NS, 4 * NS)
+
+
+def ring_data(rate, stop=4 * NS):
+    time = np.linspace(0, stop, 16001)
+    vring = rippled(time, lambda t: 0.5 + rate * t)
+    phase = np.where(np.sin(2 * np.pi * (time - 0.1 * NS) / PERIOD) > 0, 0.5, 0.0)
+    return {"time": time, "v(vring)": vring, "v(ph0)": phase}
+
+
+def test_regulated_window_passes_a_still_supply_and_fails_a_moving_one():
+    assert abs(vco.regulated_window_check(ring_data(0.0), 2.8 * NS, 4 * NS)) < 1e3
+    assert vco.regulated_window_check(ring_data(0.04e6), 2.8 * NS, 4 * NS) == pytest.approx(0.04e6, rel=0.05)
+    with pytest.raises(vco.BenchError):
+        vco.regulated_window_check(ring_data(0.06e6), 2.8 * NS, 4 * NS)
+    with pytest.raises(vco.BenchError):
+        vco.regulated_window_check(ring_data(-0.06e6), 2.8 * NS, 4 * NS)
+
+
+# the regulator's ring load
+
+def test_ring_load_line_through_two_points():
+    load = vreg.ring_load_from([(0.49, 5.0e-3), (0.51, 5.6e-3)], capacitance=0.8e-12, at=0.50)
+    assert load["conductance"] == pytest.approx(0.03)
+    assert load["current"] == pytest.approx(5.3e-3)
+    text = vreg.ring_load_text(load)
+    assert "ring stand-in" in text
+    assert "0.03" in text
+
+
+@pytest.mark.parametrize("points", [[(0.51, 5.6e-3), (0.49, 5.0e-3)], [(0.49, 5.6e-3), (0.51, 5.0e-3)],
+                                    [(0.49, np.nan), (0.51, 5.6e-3)], [(0.49, 5.0e-3)]])
+def test_ring_load_refuses_garbled_or_falling_points(points):
+    with pytest.raises(ValueError):
+        vreg.ring_load_from(points, capacitance=0.8e-12, at=0.5)
+
+
+def test_ring_capacitance_from_a_triangle():
+    # I = I0 + g (V - V0) + C dV/dt, swept up then down at 5 mV/ns
+    slope, capacitance, conductance = 5e6, 0.8e-12, 0.03
+    rising = np.linspace(0.48, 0.52, 50)
+    up = 5.3e-3 + conductance * (rising - 0.5) + capacitance * slope
+    down = 5.3e-3 + conductance * (rising - 0.5) - capacitance * slope
+    assert vreg.capacitance_from_sweeps(rising, up, rising, down, slope, 0.5) == pytest.approx(capacitance, rel=1e-6)
+    with pytest.raises(ValueError):
+        vreg.capacitance_from_sweeps(rising, down, rising, up, slope, 0.5)
+
+
+@pytest.mark.parametrize("amplitude,phase", [(0.2e-3, 0.0), (0.4e-3, 1.0)])
+def test_sine_fit_finds_the_amplitude_under_a_drift(amplitude, phase):
+    time = np.linspace(4 * NS, 44 * NS, 160)
+    value = 0.5 + 1e4 * time + amplitude * np.sin(2 * np.pi * 50e6 * time + phase)
+    assert vreg.sine_fit(time, value, 50e6) == pytest.approx(amplitude, rel=1e-6)
+    assert vreg.sine_fit(time, value, 100e6) < 0.2 * amplitude
+
+
+@pytest.mark.parametrize("stop,broken", [(44 * NS, True), (10 * NS, False)])
+def test_sine_fit_refuses_garbled_or_short_records(stop, broken):
+    time = np.linspace(4 * NS, stop, 160)
+    value = 0.5 + 0 * time
+    if broken:
+        value[3] = np.nan
+    with pytest.raises(ValueError):
+        vreg.sine_fit(time, value, 50e6)
