@@ -26,12 +26,12 @@ GEAR_RETRIES = []
 
 # segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 2 ns and every
 # later one lasts 1.6 ns; each is measured over its last 1.2 ns (two periods of the slowest band).
-# A deck through the regulator runs 5 ns and fails when VRING still moves in its window.
+# A deck through the regulator runs 7 ns and fails when VRING still moves in its window.
 START_RELEASE = 0.1e-9
 FIRST_SEGMENT = 2.0e-9
 SEGMENT = 1.6e-9
 WINDOW = 1.2e-9
-REGULATED_RUN = 5.0e-9
+REGULATED_RUN = 7.0e-9
 DRIFT_LIMIT = 0.05e-3 / 1e-9
 SETTLE_BAND = 0.2e-3
 SETTLE_RUN = 12e-9
@@ -106,14 +106,19 @@ def pwl(points):
 
 def simulate(body, folder, name, cell_names):
     """Run a deck with trap integration; ASAP7 in ngspice now and then stops a ring deck with a time step
-    too small (a different node each time), and then the deck is run again with gear integration."""
-    try:
-        return spice.run(body, folder, name, cells=cell_names)
-    except spice.SimulationError as problem:
-        if "too small" not in str(problem).lower() and "too small" not in _log(folder, name):
-            raise
-    GEAR_RETRIES.append(name)
-    return spice.run(".options method=gear\n" + body, folder, name, cells=cell_names)
+    too small (a different node each time), and then the deck is run again with gear integration, and
+    once more with gear at half the largest step."""
+    attempts = [body, ".options method=gear\n" + body,
+                ".options method=gear\n" + body.replace(f".tran {MAX_STEP} ", ".tran 1p ").replace(
+                    f"tran {MAX_STEP} ", "tran 1p ")]
+    for index, deck in enumerate(attempts):
+        try:
+            return spice.run(deck, folder, name, cells=cell_names)
+        except spice.SimulationError as problem:
+            too_small = "too small" in str(problem).lower() or "too small" in _log(folder, name)
+            if not too_small or index == len(attempts) - 1:
+                raise
+        GEAR_RETRIES.append(name if index == 0 else f"{name} (1 ps)")
 
 
 def _log(folder, name):
@@ -224,10 +229,13 @@ def settling_time(centres, means, release, tail, band=SETTLE_BAND):
 
 
 def regulated_window_check(data, start, stop):
-    """Raises when VRING's cycle means move faster than DRIFT_LIMIT in a regulated deck's window."""
+    """Raises when VRING's cycle means move faster than DRIFT_LIMIT in a regulated deck's window,
+    widened to four whole cycles where the window holds fewer."""
     vring = float(np.mean(data["v(vring)"][data["time"] >= start]))
     edges = measure.crossings(data["time"], data["v(ph0)"], vring / 2, "rise")
     centres, means = cycle_means(data["time"], data["v(vring)"], edges)
+    if edges.size >= 2:
+        start = min(start, stop - 4.5 * float(np.median(np.diff(edges))))
     rate = drift_rate(centres, means, start, stop)
     if abs(rate) > DRIFT_LIMIT:
         raise BenchError(f"VRING moves {rate * 1e-6:.3f} mV/ns in the window {start * 1e9:.2f}-{stop * 1e9:.2f} ns "
@@ -694,6 +702,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="run at this temperature instead of the corner's")
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    parser.add_argument("--band-steps", action="store_true",
+                        help="also measure the frequency settling after band-code steps through the bit filters")
     arguments = parser.parse_args(argv)
     folder = Path(arguments.folder)
     temp = arguments.temp
@@ -743,6 +753,18 @@ def main(argv=None):
         print(f"vring_settle_ns = {release['settle_ns']:.3g}")
         print(f"vring_error_2ns_mv = {release['error_2ns_mv']:.3g}")
         print(f"ring_power_mw = {release['running_current_ma'] * release['vring_final_v']:.3g}")
+    if arguments.band_steps:
+        band = lock["lock_band"]
+        steps = [(0, 16), (16, 8), (band - 1, band), (band + 1, band), (15, 16)]
+        worst = 0.0
+        for start_code, end_code in steps:
+            if not (0 <= start_code < BANDS and 0 <= end_code < BANDS):
+                continue
+            settle, rows = band_step_settling(folder, start_code, end_code, lock["vring_lock_v"], temp)
+            worst = max(worst, settle)
+            print(f"# band step {start_code} to {end_code}: {rows[-1][2]:.4f} GHz, within 0.1 % after "
+                  f"{settle * 1e9:.0f} ns (gates from the filters' transient, frequency quasi-static)")
+        print(f"band_step_settle_ns = {worst * 1e9:.4g}")
     if GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(GEAR_RETRIES)}")
     print(f"# run time {time.time() - began:.0f} s")

@@ -367,61 +367,74 @@ echo zebra_run_complete
     return sine_fit(centres[keep], means[keep], frequency) / amplitude
 
 
+def figures(corner, temp):
+    """Every figure of the regulator at one temperature (None: the corner's), with the ring as its
+    load: (figures by name, comment lines)."""
+    notes, values = [], {}
+    data = tuning_curve(corner, temp)
+    vtune, vring = data["v(vtune)"], data["v(vring)"]
+    at_mid = int(np.argmin(np.abs(vtune - VMID)))
+    load = ring_load(corner, temp)
+    notes.append(f"load: ring stand-in fitted to the running ring, band {load['band']} ({load['f_ghz']:.3f} GHz "
+                 f"at {load['at']:g} V from a source): {load['current'] * 1e3:.3f} mA, dI/dVRING "
+                 f"{load['conductance'] * 1e3:.2f} mS, {load['capacitance'] * 1e12:.3f} pF on VRING")
+    values["vring_at_vmid_v"] = float(np.interp(VMID, vtune, vring))
+    values["k_eff_mid"] = slope(vtune, vring, VMID)
+    values["k_eff_low"] = slope(vtune, vring, WINDOW[0])
+    values["k_eff_high"] = slope(vtune, vring, WINDOW[1])
+    values["vring_low_v"] = float(np.interp(WINDOW[0], vtune, vring))
+    values["vring_high_v"] = float(np.interp(WINDOW[1], vtune, vring))
+    supply = data["i(isup)"][at_mid]
+    ring = load["current"] + load["conductance"] * (vring[at_mid] - load["at"])
+    values["ring_current_ma"] = ring * 1e3
+    values["amplifier_current_ma"] = (supply - ring - bias_current(corner, temp)) * 1e3
+    values["vset_v"] = float(data["v(vset)"][at_mid])
+    values["vmid_v"] = float(data["v(xreg.vmid)"][at_mid])
+
+    freq, gain = ac_response("tune", corner, temp)
+    values["tune_bw_mhz"] = bandwidth(freq, gain) / 1e6
+    values["tune_peaking_db"] = float(20 * np.log10(np.max(np.abs(gain)) / np.abs(gain[0])))
+    freq, gain = ac_response("supply", corner, temp)
+    values["psr_50mhz_db"] = float(20 * np.log10(abs(at_frequency(freq, gain, 50e6))))
+    values["psr_worst_db"] = float(20 * np.log10(np.max(np.abs(gain))))
+    values["psr_50mhz_ring_db"] = float(20 * np.log10(ring_rejection(corner, temp)))
+
+    rows, regulation = header_points(corner, temp)
+    for row in rows:
+        notes.append(f"header at VTUNE {row['vtune']:.2f} V: gate {row['gate_below_vddl']:.3f} V below VDDL, "
+                     f"VSD {row['vsd']:.3f} V, gm/gds {row['gain']:.2f}")
+    values["header_gate_margin_v"] = min(row["gate_below_vddl"] for row in rows) - 0.2
+    values["header_vsd_min_v"] = min(row["vsd"] for row in rows)
+    values["header_gain_min"] = min(row["gain"] for row in rows)
+    values["load_regulation_ohm"] = regulation
+
+    freq, density = output_noise(corner, temp)
+    band = (freq >= 1e6) & (freq <= 1e8)
+    values["noise_max_nv"] = float(np.max(density[band]) * 1e9)
+    values["bias_startup_ua"] = bias_startup(corner, temp) * 1e6
+    return values, notes
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--temp", type=float, help="temperature instead of the corner's")
+    parser.add_argument("--ends", action="store_true", help="run at -40 and 125 C, figures named _cold and _hot")
     parser.add_argument("--no-bias-sweep", action="store_true")
     args = parser.parse_args()
     corner = spice.corner_name()
-
-    data = tuning_curve(corner, args.temp)
-    vtune, vring = data["v(vtune)"], data["v(vring)"]
-    at_mid = int(np.argmin(np.abs(vtune - VMID)))
-    print(f"corner {corner}" + (f" temp {args.temp:g}" if args.temp is not None else ""))
-    print(f"vring_at_vmid_v {np.interp(VMID, vtune, vring):.4f}")
-    print(f"k_eff_mid {slope(vtune, vring, VMID):.4f}")
-    print(f"k_eff_low {slope(vtune, vring, WINDOW[0]):.4f}")
-    print(f"k_eff_high {slope(vtune, vring, WINDOW[1]):.4f}")
-    print(f"vring_window_v {np.interp(WINDOW[0], vtune, vring):.4f} {np.interp(WINDOW[1], vtune, vring):.4f}")
-    load = ring_load(corner, args.temp)
-    print(f"# load: ring stand-in fitted to the running ring, band {load['band']} ({load['f_ghz']:.3f} GHz at "
-          f"{load['at']:g} V from a source): {load['current'] * 1e3:.3f} mA, "
-          f"dI/dVRING {load['conductance'] * 1e3:.2f} mS, {load['capacitance'] * 1e12:.3f} pF on VRING")
-    supply = data["i(isup)"][at_mid]
-    ring = load["current"] + load["conductance"] * (vring[at_mid] - load["at"])
-    amplifier = supply - ring - bias_current(corner, args.temp)
-    print(f"supply_current_ma {supply * 1e3:.3f} (ring {ring * 1e3:.3f})")
-    print(f"amplifier_current_ma {amplifier * 1e3:.3f}")
-    print(f"vset_v {data['v(vset)'][at_mid]:.4f}")
-    print(f"ib_ua {data['i(va3)'][at_mid] * 1e6:.3f}")
-    print(f"vmid_v {data['v(xreg.vmid)'][at_mid]:.4f}")
-
-    freq, gain = ac_response("tune", corner, args.temp)
-    print(f"tune_bw_mhz {bandwidth(freq, gain) / 1e6:.1f}")
-    print(f"tune_peaking_db {20 * np.log10(np.max(np.abs(gain)) / np.abs(gain[0])):.2f}")
-    freq, gain = ac_response("supply", corner, args.temp)
-    print(f"psr_50mhz_db {20 * np.log10(abs(at_frequency(freq, gain, 50e6))):.1f}")
-    print(f"psr_worst_db {20 * np.log10(np.max(np.abs(gain))):.1f}")
-
-    print(f"psr_50mhz_ring_db {20 * np.log10(ring_rejection(corner, args.temp)):.1f}")
-    rows, regulation = header_points(corner, args.temp)
-    for row in rows:
-        print(f"header at vtune {row['vtune']:.2f} V: gate {row['gate_below_vddl']:.3f} V below VDDL, "
-              f"vsd {row['vsd']:.3f} V, gm/gds {row['gain']:.2f}")
-    print(f"header_gate_margin_v {min(row['gate_below_vddl'] for row in rows) - 0.2:.3f}")
-    print(f"header_vsd_min_v {min(row['vsd'] for row in rows):.3f}")
-    print(f"header_gain_min {min(row['gain'] for row in rows):.2f}")
-    print(f"load_regulation_ohm {regulation:.2f}")
-
-    freq, density = output_noise(corner, args.temp)
-    band = (freq >= 1e6) & (freq <= 1e8)
-    print(f"noise_max_nv {np.max(density[band]) * 1e9:.2f}")
-
-    print(f"bias_startup_ua {bias_startup(corner, args.temp) * 1e6:.3f}")
+    runs = [(-40.0, "_cold"), (125.0, "_hot")] if args.ends else [(args.temp, "")]
+    for temp, suffix in runs:
+        values, notes = figures(corner, temp)
+        shown = temp if temp is not None else spice.corner_value("temp")
+        print(f"# corner {corner}, {shown:g} C")
+        for note in notes:
+            print(f"# {note}")
+        for name, value in values.items():
+            print(f"{name}{suffix} = {value:.4g}")
 
     if not args.no_bias_sweep:
         for temp, supply, vset, ib in bias_points(corner):
-            print(f"bias temp {temp:g} vdd {supply:.3f} vset_v {vset:.4f} ib_ua {ib * 1e6:.3f}")
+            print(f"# bias at {temp:g} C, {supply:.3f} V: VSET {vset:.4f} V, Ib {ib * 1e6:.3f} uA")
 
 
 if __name__ == "__main__":

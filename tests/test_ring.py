@@ -159,3 +159,34 @@ def test_sine_fit_refuses_garbled_or_short_records(stop, broken):
         value[3] = np.nan
     with pytest.raises(ValueError):
         vreg.sine_fit(time, value, 50e6)
+
+
+def test_regulated_window_widens_to_four_cycles_of_a_slow_ring():
+    # a 1.2 ns window of a 2 GHz ring holds two whole cycles: the check still judges the drift
+    data = ring_data(0.0, stop=5 * NS)
+    data["v(ph0)"] = np.where(np.sin(2 * np.pi * data["time"] / (0.5 * NS)) > 0, 0.5, 0.0)
+    data["v(vring)"] = 0.5 + 2e-3 * np.sin(2 * np.pi * data["time"] / (0.5 * NS)) + 0.1e6 * data["time"]
+    with pytest.raises(vco.BenchError):
+        vco.regulated_window_check(data, 3.8 * NS, 5 * NS)
+
+
+# band-step settling
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_to_an_exponential_either_way(sign):
+    # 5 % off, tau 200 ns: within 0.1 % after tau ln(50)
+    times = np.linspace(0, 3e-6, 301)
+    values = 4.0 * (1 + sign * 0.05 * np.exp(-times / 200e-9))
+    assert vco.settle_to(times, values, 4.0, 1e-3) == pytest.approx(200e-9 * np.log(50), rel=0.01)
+
+
+def test_settle_to_takes_the_last_exit():
+    times = np.array([0, 1, 2, 3, 4, 5.0]) * 1e-7
+    values = np.array([3.0, 4.0, 4.2, 4.0, 4.0, 4.0])
+    assert vco.settle_to(times, values, 4.0, 1e-3) == pytest.approx(2.95e-7, abs=0.06e-7)
+
+
+@pytest.mark.parametrize("values,final", [([4.0, np.nan, 4.0], 4.0), ([4.0, 4.0, 4.2], 4.0), ([4.0, 4.0, 4.0], 0.0)])
+def test_settle_to_refuses_garbled_or_unsettled_records(values, final):
+    with pytest.raises(vco.BenchError):
+        vco.settle_to([0, 1e-7, 2e-7], values, final, 1e-3)

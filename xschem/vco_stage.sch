@@ -188,11 +188,11 @@ C {lab_pin.sym} 1040 2190 0 0 {name=l106 lab=VSS}
 C {lab_pin.sym} 1000 2160 0 0 {name=l107 lab=B4}
 C {lab_pin.sym} 1040 2160 0 0 {name=l108 lab=VSS}
 T {1088 fins: Ron*C 1.4 ps at ss} 1080 2150 0 0 0.2 0.2 {}
-C {cap.sym} 0 2400 0 0 {name=CFP value="\{45f*cfac\}"}
+C {cap.sym} 0 2400 0 0 {name=CFP value="\{65f*cfac\}"}
 C {lab_pin.sym} 0 2370 0 0 {name=l109 lab=OUTP}
 C {lab_pin.sym} 0 2430 0 0 {name=l110 lab=VSS}
-T {fixed load: fastest band under 10 GHz at ff for the divider} 40 2390 0 0 0.2 0.2 {}
-C {cap.sym} 1000 2400 0 0 {name=CFN value="\{45f*cfac\}"}
+T {fixed load: fastest band about 10 GHz at ff, as the divider was benched} 40 2390 0 0 0.2 0.2 {}
+C {cap.sym} 1000 2400 0 0 {name=CFN value="\{65f*cfac\}"}
 C {lab_pin.sym} 1000 2370 0 0 {name=l111 lab=OUTN}
 C {lab_pin.sym} 1000 2430 0 0 {name=l112 lab=VSS}
-T {fixed load: fastest band under 10 GHz at ff for the divider} 1040 2390 0 0 0.2 0.2 {}
+T {fixed load: fastest band about 10 GHz at ff, as the divider was benched} 1040 2390 0 0 0.2 0.2 {}

@@ -34,10 +34,10 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=IBN}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VMR}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDDL}
 T {stacked against supply} 1260 40 0 0 0.2 0.2 {}
-C {res.sym} 1600 0 0 0 {name=RMID value="\{35k*rfac\}"}
+C {res.sym} 1600 0 0 0 {name=RMID value="\{37k*rfac\}"}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=VMR}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=VSS}
-T {vmid = 10 uA x 35k = 0.35 V, tracks vset's ratio} 1660 40 0 0 0.2 0.2 {}
+T {vmid = 10 uA x 37k = 0.37 V: the window sits 5 mV low for the slow corner cold} 1660 40 0 0 0.2 0.2 {}
 C {cap.sym} 2000 0 0 0 {name=CMR value="\{5p*cfac\}"}
 C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=VMR}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=VSS}
