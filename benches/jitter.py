@@ -17,14 +17,20 @@ import vco  # noqa: E402
 
 PHASES = vco.PHASES
 RING_PERIOD = 250e-12
-# kicks of about 1 % of a node's swing charge: 0.5 V on some 10-20 fF
-RING_CHARGE = 0.1e-15
+# kicks of about 1 % of a node's swing charge: the ring's current over 4 GHz is the charge that its
+# eight nodes swing each period
+KICK_SHARE = 0.01
 BUFFER_CHARGE = 0.05e-15
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 
 
 class JitterBenchError(RuntimeError):
     pass
+
+
+def ring_charge(lock):
+    """Kick charge for the ring's nodes: KICK_SHARE of the charge one node swings in a period."""
+    return KICK_SHARE * lock["ring_current_ma"] * 1e-3 / (len(PHASES) * vco.TARGET_GHZ * 1e9)
 
 
 def ring_oscillator(lock, **changes):
@@ -37,7 +43,7 @@ def ring_oscillator(lock, **changes):
     start = vco.START_RELEASE
     settings = dict(
         name="ring", circuit=circuit, nodes=tuple(PHASES), output=("ph0", "ph4"), period=RING_PERIOD,
-        charge=RING_CHARGE, running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
+        charge=ring_charge(lock), running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
         held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=20, gap=2, steps=200,
         groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"},
         stages=(("output buffer", "ck0", ("xout0.x", "xout0.y", "ck0"), BUFFER_CHARGE),

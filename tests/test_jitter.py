@@ -189,3 +189,8 @@ def test_budget_lines_are_printed_as_estimates(capsys):
     for index, line in enumerate(lines):
         if line.startswith("jitter_"):
             assert "estimate from simulated sensitivities and device noise" in lines[index - 1]
+
+
+def test_ring_kick_is_one_percent_of_a_node_swing():
+    # 0.32 mA at 4 GHz is 80 fC a period over eight nodes
+    assert bench.ring_charge(LOCK) == pytest.approx(0.01 * 0.32e-3 / (8 * 4e9), rel=1e-9, abs=0)
