@@ -250,6 +250,8 @@ def print_budget(figures):
     print(f"diffusion_c = {figures['c']:.4e}")
     print(f"# {ESTIMATE}: ring flicker constant K (one-sided PSD of d(alpha)/dt = K/f)")
     print(f"diffusion_flicker = {figures['flicker']:.4e}")
+    free = floquet.phase_noise(figures["c"], figures["flicker"], figures["period"], 1e6)
+    print(f"# {ESTIMATE}: free-running ring phase noise at 1 MHz {10 * math.log10(free):.1f} dBc/Hz")
     print(f"# the flicker line weights each device's 1/f source as one slow source modulated along the cycle; "
           f"the cycle average of its weighted intensity, an upper bound, gives K {figures['flicker_bound']:.3e} "
           f"and {figures['flicker_bound_line'] * 1e12:.3f} ps")
