@@ -22,3 +22,11 @@ signoff: netlists
 
 clean:
 	rm -rf build
+
+.PHONY: band-tables logic-bench
+
+band-tables: netlists
+	$(PYTHON) benches/band_tables.py
+
+logic-bench:
+	$(PYTHON) benches/logic.py

@@ -1,0 +1,342 @@
+"""Self-checking cases of zebra_logic, its loops closed around the phase-domain model."""
+import heapq
+import math
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import vco_model  # noqa: E402
+
+CASES = HERE.parent / "tests" / "cases"
+TREF_PS = 4000
+CONTROL, PRESET_BAND, STATUS, LOCK_WINDOW, LOCK_COUNT = range(5)
+ENABLE, RESTART, USE_PRESET = 1, 2, 4
+# the lock window cell's measured window, and the band bits' filter time constant at ss
+WINDOW = float(os.environ.get("LOGIC_WINDOW_PS", "60")) * 1e-12
+BAND_TAU = float(os.environ.get("LOGIC_BAND_TAU_NS", "230")) * 1e-9
+TOLERANCE_COUNTS = int(os.environ.get("LOGIC_TOLERANCE_COUNTS", "7"))
+SEARCH_LENGTH = 128
+# FB's high time: shorter than the fastest band's FB period (about 1.6 ns)
+FB_HIGH_PS = 500
+COLD_START_US = 90
+
+
+def table(corner="tt"):
+    return vco_model.load(CASES / f"bands_{corner}.json")
+
+
+class Bench:
+    def __init__(self, dut, oscillator):
+        self.dut, self.oscillator = dut, oscillator
+        self.events = []
+        self.history = []
+
+    async def start(self):
+        dut = self.dut
+        dut.RST_N.value = 0
+        dut.FB.value = 0
+        dut.ERRUP.value = 0
+        dut.ERRDN.value = 0
+        dut.REG_ADDR.value = 0
+        dut.REG_WDATA.value = 0
+        dut.REG_WE.value = 0
+        Clock(dut.REF, TREF_PS, unit="ps").start(start_high=False)
+        cocotb.start_soon(self.drive())
+        for _ in range(4):
+            await RisingEdge(dut.REF)
+        await FallingEdge(dut.REF)
+        dut.RST_N.value = 1
+
+    def outputs(self):
+        dut = self.dut
+        return dict(band=int(dut.BAND.value), preset=int(dut.PRESET.value), cp_en=int(dut.CP_EN.value),
+                    div_rst=int(dut.DIV_RST.value), start=int(dut.START.value), lock=int(dut.LOCK.value))
+
+    async def drive(self):
+        """At each REF edge: the logic's outputs into the model, its FB edges and flags back out."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.REF)
+            await ReadOnly()
+            now_ps = get_sim_time("ps")
+            now = now_ps * 1e-12
+            if int(dut.RST_N.value):
+                state = self.outputs()
+                edges, errup, errdn = self.oscillator.cycle(now, state["band"], state["preset"], state["cp_en"],
+                                                            state["div_rst"], state["start"])
+                self.history.append((now, state, errup or errdn))
+                for edge in edges:
+                    rise = max(round(edge * 1e12), now_ps + 1)
+                    heapq.heappush(self.events, (rise, "FB", 1))
+                    heapq.heappush(self.events, (rise + FB_HIGH_PS, "FB", 0))
+                heapq.heappush(self.events, (now_ps + TREF_PS // 4, "ERRUP", int(errup)))
+                heapq.heappush(self.events, (now_ps + TREF_PS // 4, "ERRDN", int(errdn)))
+            await Timer(1, unit="ps")
+            stop = now_ps + TREF_PS
+            while self.events and self.events[0][0] < stop:
+                at, name, value = heapq.heappop(self.events)
+                current = get_sim_time("ps")
+                if at > current:
+                    await Timer(at - current, unit="ps")
+                getattr(dut, name).value = value
+
+    async def write(self, address, data):
+        dut = self.dut
+        await FallingEdge(dut.REF)
+        dut.REG_ADDR.value = address
+        dut.REG_WDATA.value = data
+        dut.REG_WE.value = 1
+        await FallingEdge(dut.REF)
+        dut.REG_WE.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.REF)
+        dut.REG_ADDR.value = address
+        await FallingEdge(dut.REF)
+        await FallingEdge(dut.REF)
+        return int(dut.REG_RDATA.value)
+
+    async def status(self):
+        word = await self.read(STATUS)
+        return dict(lock=word & 1, cal_done=word >> 1 & 1, cal_fail=word >> 2 & 1, ring_dead=word >> 3 & 1,
+                    band=word >> 8 & 31)
+
+    async def run_us(self, microseconds):
+        await Timer(round(microseconds * 1e6), unit="ps")
+
+    # history
+
+    def lock_rises(self, after=0.0):
+        times, previous = [], 0
+        for now, state, _ in self.history:
+            if now >= after and state["lock"] and not previous:
+                times.append(now)
+            previous = state["lock"]
+        return times
+
+    def lock_falls(self, after=0.0):
+        times, previous = [], 0
+        for now, state, _ in self.history:
+            if now >= after and previous and not state["lock"]:
+                times.append(now)
+            previous = state["lock"]
+        return times
+
+    def ever(self, key, after=0.0):
+        return any(state[key] for now, state, _ in self.history if now >= after)
+
+    def first(self, key, after=0.0):
+        for now, state, _ in self.history:
+            if now >= after and state[key]:
+                return now
+        return None
+
+
+def best_band(bands):
+    return min(range(32), key=lambda band: abs(bands.at_preset(band) / vco_model.TARGET - 1))
+
+
+def count_error(bands, band):
+    """The window count's error, in counts of the search window, at the band's preset frequency."""
+    return abs(bands.at_preset(band) / vco_model.TARGET - 1) * SEARCH_LENGTH
+
+
+async def cold_start(dut, bands, **options):
+    bench = Bench(dut, vco_model.Oscillator(bands, band_tau=BAND_TAU, window=WINDOW, **options))
+    await bench.start()
+    return bench
+
+
+def settled_index(errors, window=20e-12, cycles=16):
+    """First reference edge after which the model's error has stayed within window for cycles edges."""
+    run = 0
+    for index, error in enumerate(errors):
+        run = run + 1 if abs(error) <= window else 0
+        if run == cycles:
+            return index - cycles + 1
+    return None
+
+
+async def check_lock(bench, bands, label):
+    await bench.run_us(COLD_START_US)
+    status = await bench.status()
+    dut = bench.dut
+    dut._log.info(f"{label}: status {status}, best band {best_band(bands)}, "
+                  f"lock rises at {[round(t * 1e6, 3) for t in bench.lock_rises()]} us")
+    assert not status["ring_dead"], "ring reported dead"
+    assert status["cal_done"] and not status["cal_fail"], f"calibration failed: {status}"
+    assert count_error(bands, status["band"]) <= TOLERANCE_COUNTS, \
+        f"band {status['band']} is {count_error(bands, status['band']):.1f} counts off"
+    assert abs(status["band"] - best_band(bands)) <= 1, f"band {status['band']} against best {best_band(bands)}"
+    rises = bench.lock_rises()
+    assert rises, "LOCK never rose"
+    assert not bench.lock_falls(rises[0]), f"LOCK fell at {bench.lock_falls(rises[0])}"
+    assert status["lock"], "LOCK is low at the end"
+    return status, rises[0]
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    bands = table("tt")
+    bench = await cold_start(dut, bands)
+    await check_lock(bench, bands, "tt")
+
+
+@cocotb.test()
+async def cold_start_ss(dut):
+    bands = table("ss")
+    bench = await cold_start(dut, bands)
+    await check_lock(bench, bands, "ss")
+
+
+@cocotb.test()
+async def cold_start_ff(dut):
+    bands = table("ff")
+    bench = await cold_start(dut, bands)
+    await check_lock(bench, bands, "ff")
+
+
+@cocotb.test()
+async def dead_ring(dut):
+    bench = await cold_start(dut, table("tt"), dead=True)
+    await bench.run_us(COLD_START_US)
+    status = await bench.status()
+    dut._log.info(f"dead ring: status {status}")
+    assert status["ring_dead"], "RING_DEAD not set"
+    assert not bench.ever("lock") and not bench.ever("cp_en"), "LOCK or CP_EN rose with a dead ring"
+    assert not status["cal_done"], "calibration ran on a dead ring"
+
+
+async def expect_cal_fail(dut, bands, band, label):
+    bench = await cold_start(dut, bands)
+    await bench.run_us(COLD_START_US)
+    status = await bench.status()
+    dut._log.info(f"{label}: status {status}, preset frequencies band 0 {bands.at_preset(0) / 1e9:.3f} GHz, "
+                  f"band 31 {bands.at_preset(31) / 1e9:.3f} GHz")
+    assert status["cal_fail"], "CAL_FAIL not set"
+    assert not bench.ever("lock") and not bench.ever("cp_en"), "LOCK or CP_EN rose after CAL_FAIL"
+    if band is not None:
+        assert status["band"] == band, f"band {status['band']} held, {band} expected"
+    held = {state["band"] for now, state, _ in bench.history if now > bench.history[-1][0] - 20e-6}
+    assert len(held) == 1, f"the band moved after CAL_FAIL: {held}"
+
+
+@cocotb.test()
+async def no_band_reaches_target(dut):
+    await expect_cal_fail(dut, table("tt").gap(1.15), None, "no band")
+
+
+@cocotb.test()
+async def target_beyond_band_0(dut):
+    bands = table("tt")
+    await expect_cal_fail(dut, bands.scaled(0.85 * vco_model.TARGET / bands.at_preset(0)), 0, "beyond band 0")
+
+
+@cocotb.test()
+async def target_beyond_band_31(dut):
+    bands = table("tt")
+    await expect_cal_fail(dut, bands.scaled(1.15 * vco_model.TARGET / bands.at_preset(31)), 31, "beyond band 31")
+
+
+@cocotb.test()
+async def target_at_band_0(dut):
+    bands = table("tt")
+    bands = bands.scaled(0.99 * vco_model.TARGET / bands.at_preset(0))
+    bench = await cold_start(dut, bands)
+    status, _ = await check_lock(bench, bands, "at band 0")
+    assert status["band"] == 0
+
+
+@cocotb.test()
+async def target_at_band_31(dut):
+    bands = table("tt")
+    bands = bands.scaled(1.01 * vco_model.TARGET / bands.at_preset(31))
+    bench = await cold_start(dut, bands)
+    status, _ = await check_lock(bench, bands, "at band 31")
+    assert status["band"] == 31
+
+
+@cocotb.test()
+async def target_on_band_edge(dut):
+    bands = table("tt")
+    lower = best_band(bands)
+    middle = math.sqrt(bands.at_preset(lower) * bands.at_preset(lower + 1))
+    bands = bands.scaled(vco_model.TARGET / middle)
+    bench = await cold_start(dut, bands)
+    status, _ = await check_lock(bench, bands, "band edge")
+    assert status["band"] in (lower, lower + 1)
+
+
+async def never_locks(dut, offset, label):
+    bench = await cold_start(dut, table("tt"), pinned=offset)
+    await bench.run_us(COLD_START_US + 20)
+    closed = bench.first("cp_en")
+    dut._log.info(f"{label}: CP_EN at {closed and closed * 1e6:.3f} us, LOCK rises {bench.lock_rises()}")
+    assert closed is not None and bench.history[-1][0] - closed > 16e-6, "the loop was not closed long enough"
+    assert not bench.ever("lock"), f"LOCK rose at {bench.lock_rises()}"
+
+
+@cocotb.test()
+async def vco_pinned_0p1_percent(dut):
+    await never_locks(dut, 1e-3, "pinned 0.1 %")
+
+
+@cocotb.test()
+async def vco_pinned_1_percent(dut):
+    await never_locks(dut, 1e-2, "pinned 1 %")
+
+
+@cocotb.test()
+async def fb_jitter_50ps(dut):
+    bands = table("tt")
+    bench = await cold_start(dut, bands, jitter=50e-12, seed=7)
+    await check_lock(bench, bands, "jitter")
+    await bench.run_us(10)
+    rise = bench.lock_rises()[0]
+    assert not bench.lock_falls(rise), f"LOCK fell under jitter at {bench.lock_falls(rise)}"
+
+
+@cocotb.test()
+async def loss_of_lock_and_relock(dut):
+    bands = table("tt")
+    bench = await cold_start(dut, bands)
+    await check_lock(bench, bands, "before the jump")
+    jump_at = get_sim_time("ps") * 1e-12 + 100e-9
+    bench.oscillator.schedule_jump(jump_at, 0.03 * vco_model.TARGET)
+    await bench.run_us(12)
+    falls, rises = bench.lock_falls(jump_at), bench.lock_rises(jump_at)
+    dut._log.info(f"jump at {jump_at * 1e6:.3f} us: LOCK falls {falls}, rises {rises}")
+    assert falls, "LOCK did not fall after a 3 % frequency jump"
+    assert rises and rises[0] > falls[0], "LOCK did not rise again"
+    assert bench.history[-1][1]["lock"], "LOCK is low at the end"
+
+
+@cocotb.test()
+async def preset_band_lock_time(dut):
+    bands = table("tt")
+    bench = await cold_start(dut, bands)
+    status, _ = await check_lock(bench, bands, "before the preset")
+    await bench.write(PRESET_BAND, status["band"])
+    command = get_sim_time("ps") * 1e-12
+    await bench.write(CONTROL, ENABLE | USE_PRESET | RESTART)
+    command = (command + get_sim_time("ps") * 1e-12) / 2
+    await bench.run_us(4)
+    rises = bench.lock_rises(command)
+    oscillator = bench.oscillator
+    errors = oscillator.model_errors()
+    index = settled_index(errors)
+    assert index is not None, "the model did not settle after the preset"
+    settled = oscillator.origin + (index + 16) * vco_model.TREF - command
+    dut._log.info(f"preset band {status['band']}: model locked {settled * 1e6:.3f} us after the command, "
+                  f"LOCK at {[(t - command) * 1e6 for t in rises]} us")
+    assert settled <= 2e-6, f"model lock {settled * 1e6:.3f} us after the command"
+    assert rises and rises[0] - command <= 2e-6, "LOCK not within 2 us of the command"
+    assert (await bench.status())["band"] == status["band"]
