@@ -23,10 +23,15 @@ signoff: netlists
 clean:
 	rm -rf build
 
-.PHONY: band-tables logic-bench
+.PHONY: band-tables logic-bench logic-synth
 
 band-tables: netlists
 	$(PYTHON) benches/band_tables.py
 
 logic-bench:
 	$(PYTHON) benches/logic.py
+
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p 'read_slang rtl/*.sv; synth -top zebra_logic; stat' >/dev/null
+	@grep -m1 -E '^ +[0-9]+ +cells$$' build/logic/synth.log

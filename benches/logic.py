@@ -17,7 +17,7 @@ TOP = "zebra_logic"
 CASES = ["cold_start_tt", "cold_start_ss", "cold_start_ff", "dead_ring", "no_band_reaches_target",
          "target_beyond_band_0", "target_beyond_band_31", "target_at_band_0", "target_at_band_31",
          "target_on_band_edge", "vco_pinned_0p1_percent", "vco_pinned_1_percent", "fb_jitter_50ps",
-         "loss_of_lock_and_relock", "preset_band_lock_time"]
+         "loss_of_lock_and_relock", "preset_band_lock_time_tt", "preset_band_lock_time_ss"]
 TABLES = [ROOT / "tests" / "cases" / f"bands_{corner}.json" for corner in ("tt", "ss", "ff")]
 
 
@@ -43,7 +43,7 @@ def tools(names=CASES):
         raise BenchError(f"cocotb {cocotb.__version__} found, 2.x needed")
     if not RTL:
         raise BenchError("no rtl/*.sv")
-    corners = {name[-2:] for name in names if name.startswith("cold_start_")} | {"tt"}
+    corners = {name[-2:] for name in names if name[-3:] in ("_tt", "_ss", "_ff")} | {"tt"}
     absent = [path.name for path in TABLES if path.stem[-2:] in corners and not path.exists()]
     if absent:
         raise BenchError(f"band tables missing: {', '.join(absent)} (make band-tables)")

@@ -2,14 +2,14 @@
 
 module sequencer #(
     parameter int WIDTH = 10,
-    parameter int BIAS_CYCLES = 12800,
-    parameter int RAMP_CYCLES = 150,
-    parameter int RING_CYCLES = 64,
-    parameter int STEP_CYCLES = 416,
-    parameter int PRESET_CYCLES = 150,
+    parameter int BIAS_CYCLES = 12800,    // 51 us: VSET filter 250 k, 20 p (7.2 us at ss), seven time constants
+    parameter int RAMP_CYCLES = 150,      // 600 ns: preset precharge to 1 mV takes 436 ns at ss
+    parameter int RING_CYCLES = 64,       // 256 ns: ring start and VRING settling after START
+    parameter int STEP_CYCLES = 416,      // 1.66 us: band bits 230 ns at ss, 7.2 time constants
+    parameter int PRESET_CYCLES = 150,    // precharge alone, when the preset band is already in force
     parameter int DIV_RST_CYCLES = 4,
-    parameter int SEARCH_LENGTH = 128,
-    parameter int TOLERANCE = 7,
+    parameter int SEARCH_LENGTH = 256,    // 0.4 % a count against a 7 % band step at ss
+    parameter int TOLERANCE = 12,         // counts: worst fine half-range less 3 % drift, less one count
     parameter int TRIES = 3
 ) (
     input  logic             ref_clk,

@@ -21,8 +21,8 @@ ENABLE, RESTART, USE_PRESET = 1, 2, 4
 # the lock window cell's measured window, and the band bits' filter time constant at ss
 WINDOW = float(os.environ.get("LOGIC_WINDOW_PS", "60")) * 1e-12
 BAND_TAU = float(os.environ.get("LOGIC_BAND_TAU_NS", "230")) * 1e-9
-TOLERANCE_COUNTS = int(os.environ.get("LOGIC_TOLERANCE_COUNTS", "7"))
-SEARCH_LENGTH = 128
+SEARCH_LENGTH = vco_model.rtl_parameter("SEARCH_LENGTH")
+TOLERANCE_COUNTS = vco_model.rtl_parameter("TOLERANCE")
 # FB's high time: shorter than the fastest band's FB period (about 1.6 ns)
 FB_HIGH_PS = 500
 COLD_START_US = 90
@@ -319,24 +319,33 @@ async def loss_of_lock_and_relock(dut):
     assert bench.history[-1][1]["lock"], "LOCK is low at the end"
 
 
-@cocotb.test()
-async def preset_band_lock_time(dut):
-    bands = table("tt")
+async def preset_lock(dut, corner):
+    bands = table(corner)
     bench = await cold_start(dut, bands)
-    status, _ = await check_lock(bench, bands, "before the preset")
+    status, _ = await check_lock(bench, bands, f"{corner} before the preset")
     await bench.write(PRESET_BAND, status["band"])
-    command = get_sim_time("ps") * 1e-12
+    before = get_sim_time("ps") * 1e-12
     await bench.write(CONTROL, ENABLE | USE_PRESET | RESTART)
-    command = (command + get_sim_time("ps") * 1e-12) / 2
+    # the command takes effect on the rising edge between the two falling edges of the write
+    command = (before + get_sim_time("ps") * 1e-12) / 2
     await bench.run_us(4)
     rises = bench.lock_rises(command)
     oscillator = bench.oscillator
-    errors = oscillator.model_errors()
-    index = settled_index(errors)
+    index = settled_index(oscillator.model_errors())
     assert index is not None, "the model did not settle after the preset"
     settled = oscillator.origin + (index + 16) * vco_model.TREF - command
-    dut._log.info(f"preset band {status['band']}: model locked {settled * 1e6:.3f} us after the command, "
-                  f"LOCK at {[(t - command) * 1e6 for t in rises]} us")
+    dut._log.info(f"{corner} preset band {status['band']}: model locked {settled * 1e6:.3f} us after the command, "
+                  f"LOCK {[round((t - command) * 1e6, 3) for t in rises]} us after it")
     assert settled <= 2e-6, f"model lock {settled * 1e6:.3f} us after the command"
     assert rises and rises[0] - command <= 2e-6, "LOCK not within 2 us of the command"
     assert (await bench.status())["band"] == status["band"]
+
+
+@cocotb.test()
+async def preset_band_lock_time_tt(dut):
+    await preset_lock(dut, "tt")
+
+
+@cocotb.test()
+async def preset_band_lock_time_ss(dut):
+    await preset_lock(dut, "ss")

@@ -2,6 +2,7 @@
 zebra/loop.py's Transient once CP_EN closes the loop."""
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -22,6 +23,20 @@ SETTLE_BAND = 1e-3
 
 class ModelError(ValueError):
     pass
+
+
+def rtl_parameter(name, path=ROOT / "rtl" / "sequencer.sv"):
+    """A parameter's default value in the logic's source."""
+    found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise ModelError(f"parameter {name} is not given once in {Path(path).name}")
+    return int(found[0])
+
+
+def tolerance_counts(tables, length):
+    """CAL_FAIL's tolerance in counts of a window of length reference cycles: a measured count is within
+    one of the true one, so a band passes only when it is truly inside the tolerance."""
+    return math.floor(tolerance(tables) * length) - 1
 
 
 @dataclass(frozen=True)
@@ -90,7 +105,7 @@ def load(path):
                      vtune_low=float(data["vtune_low_v"]), vtune_high=float(data["vtune_high_v"]),
                      preset=float(data["preset_vtune_v"]), preset_settle=float(data["preset_settle_ns"]) * 1e-9,
                      loop=loop)
-    except (KeyError, TypeError, json.JSONDecodeError, model.LoopError) as error:
+    except (OSError, KeyError, TypeError, json.JSONDecodeError, model.LoopError) as error:
         raise ModelError(f"{path}: not a band table ({error})") from None
 
 
