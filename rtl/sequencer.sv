@@ -6,7 +6,7 @@ module sequencer #(
     parameter int RAMP_CYCLES = 150,      // 600 ns: preset precharge to 1 mV takes 436 ns at ss
     parameter int RING_CYCLES = 64,       // 256 ns: ring start and VRING settling after START
     parameter int STEP_CYCLES = 416,      // 1.66 us: band bits 230 ns at ss, 7.2 time constants
-    parameter int PRESET_CYCLES = 150,    // precharge alone, when the preset band is already in force
+    parameter int PRESET_CYCLES = 150,    // precharge; the loop itself follows the last of a band change
     parameter int DIV_RST_CYCLES = 4,
     parameter int SEARCH_LENGTH = 256,    // 0.4 % a count against a 7 % band step at ss
     parameter int TOLERANCE = 12,         // counts: worst fine half-range less 3 % drift, less one count
@@ -138,7 +138,7 @@ module sequencer #(
           band_found <= preset_band;
           pulse      <= 4'(DIV_RST_CYCLES + 1);
           div_rst    <= 1'b1;
-          wait_count <= 16'(preset_band == band ? PRESET_CYCLES : STEP_CYCLES);
+          wait_count <= 16'(PRESET_CYCLES);
         end else begin
           state      <= RAMP;
           start      <= 1'b1;

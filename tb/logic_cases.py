@@ -133,6 +133,11 @@ class Bench:
     def ever(self, key, after=0.0):
         return any(state[key] for now, state, _ in self.history if now >= after)
 
+    def pump_off_violations(self):
+        """Cycles with the pump on while the filter is preset, the divider held or the ring held."""
+        return [now for now, state, _ in self.history
+                if state["cp_en"] and (state["preset"] or state["div_rst"] or state["start"])]
+
     def first(self, key, after=0.0):
         for now, state, _ in self.history:
             if now >= after and state[key]:
@@ -176,6 +181,7 @@ async def check_lock(bench, bands, label):
     assert count_error(bands, status["band"]) <= TOLERANCE_COUNTS, \
         f"band {status['band']} is {count_error(bands, status['band']):.1f} counts off"
     assert abs(status["band"] - best_band(bands)) <= 1, f"band {status['band']} against best {best_band(bands)}"
+    assert not bench.pump_off_violations(), f"pump on during preset or reset: {bench.pump_off_violations()[:3]}"
     rises = bench.lock_rises()
     assert rises, "LOCK never rose"
     assert not bench.lock_falls(rises[0]), f"LOCK fell at {bench.lock_falls(rises[0])}"
@@ -319,10 +325,14 @@ async def loss_of_lock_and_relock(dut):
     assert bench.history[-1][1]["lock"], "LOCK is low at the end"
 
 
-async def preset_lock(dut, corner):
+async def preset_lock(dut, corner, change=0):
     bands = table(corner)
     bench = await cold_start(dut, bands)
     status, _ = await check_lock(bench, bands, f"{corner} before the preset")
+    if change:
+        # the neighbour on the target's other side
+        change = 1 if bands.at_preset(status["band"]) > vco_model.TARGET else -1
+        status["band"] += change
     await bench.write(PRESET_BAND, status["band"])
     before = get_sim_time("ps") * 1e-12
     await bench.write(CONTROL, ENABLE | USE_PRESET | RESTART)
@@ -334,7 +344,7 @@ async def preset_lock(dut, corner):
     index = settled_index(oscillator.model_errors())
     assert index is not None, "the model did not settle after the preset"
     settled = oscillator.origin + (index + 16) * vco_model.TREF - command
-    dut._log.info(f"{corner} preset band {status['band']}: model locked {settled * 1e6:.3f} us after the command, "
+    dut._log.info(f"{corner} preset band {status['band']} ({change:+d}): model locked {settled * 1e6:.3f} us after the command, "
                   f"LOCK {[round((t - command) * 1e6, 3) for t in rises]} us after it")
     assert settled <= 2e-6, f"model lock {settled * 1e6:.3f} us after the command"
     assert rises and rises[0] - command <= 2e-6, "LOCK not within 2 us of the command"
@@ -349,3 +359,9 @@ async def preset_band_lock_time_tt(dut):
 @cocotb.test()
 async def preset_band_lock_time_ss(dut):
     await preset_lock(dut, "ss")
+
+
+@cocotb.test()
+async def preset_band_change_lock_time_ss(dut):
+    """The preset band next to the band in force, across the target: its bits settle through their filter."""
+    await preset_lock(dut, "ss", change=1)
