@@ -365,3 +365,26 @@ async def preset_band_lock_time_ss(dut):
 async def preset_band_change_lock_time_ss(dut):
     """The preset band next to the band in force, across the target: its bits settle through their filter."""
     await preset_lock(dut, "ss", change=1)
+
+
+@cocotb.test()
+async def registers_and_enable(dut):
+    bench = await cold_start(dut, table("tt"))
+    assert await bench.read(CONTROL) == ENABLE
+    assert await bench.read(PRESET_BAND) == 16
+    assert await bench.read(LOCK_WINDOW) == 4 << 8 | 64
+    assert await bench.read(LOCK_COUNT) == 64
+    await bench.write(PRESET_BAND, 0x1F7)
+    assert await bench.read(PRESET_BAND) == 0x17
+    await bench.write(LOCK_WINDOW, 6 << 8 | 100)
+    assert await bench.read(LOCK_WINDOW) == 6 << 8 | 100
+    await bench.write(LOCK_COUNT, 0x7FF)
+    assert await bench.read(LOCK_COUNT) == 0x3FF
+    await bench.write(STATUS, 0xFFFF)
+    assert await bench.read(STATUS) == 0, "status is read-only and clear during the bias wait"
+    await bench.write(CONTROL, ENABLE | RESTART | USE_PRESET)
+    assert await bench.read(CONTROL) == ENABLE | USE_PRESET, "restart reads back as zero"
+    await bench.write(CONTROL, 0)
+    await bench.run_us(1)
+    state = bench.outputs()
+    assert state == dict(band=0, preset=0, cp_en=0, div_rst=1, start=1, lock=0), f"disabled outputs {state}"
