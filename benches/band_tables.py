@@ -7,6 +7,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path[:0] = [str(ROOT), str(HERE)]
@@ -19,6 +21,27 @@ import vco  # noqa: E402
 import vreg  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+# VSET within 0.5 mV of its final value: about 0.1 % of the ring's frequency
+VSET_BAND = 0.5e-3
+BIAS_RUN = 150e-6
+SUPPLY_RAMP = 1e-6
+BIAS_DECK = """vsup vddl 0 pwl(0 0 {ramp:.4g} {{vdd}})
+xbias ibn0 ibn1 ibn2 ibn3 vset vddl 0 ibias
+np0 ibn0 ibn0 vddl vddl pmos_slvt l=40n nfin=8
+np2 ibn2 ibn2 vddl vddl pmos_slvt l=40n nfin=8
+np3 ibn3 ibn3 vddl vddl pmos_slvt l=40n nfin=8
+xreg vtune vset vring ibn1 vddl 0 vreg
+vtsrc vtsrc 0 {vtune:.6f}
+rtsrc vtsrc vtune 1k
+* stand-in for the ring on VRING: its running current at about 0.5 V
+rring_standin vring 0 1.6k
+.control
+* a 2 ns step: with 20 ns the bias loop's gate node stops the run during the ramp at ff
+tran 2n {stop:.4g} 0 2n
+write bias.raw v(vset)
+echo zebra_run_complete
+.endc
+"""
 CASES = ROOT / "tests" / "cases"
 COMMAND = "make band-tables (python3 benches/band_tables.py)"
 
@@ -47,6 +70,27 @@ def bands(folder):
     if [row["band"] for row in rows] != list(range(vco.BANDS)):
         raise TableError("the band table does not hold bands 0 to 31 in order")
     return rows
+
+
+def bias_settling(folder, vtune):
+    """Time from the supply's ramp until VSET stays within VSET_BAND of its final value."""
+    body = BIAS_DECK.format(ramp=SUPPLY_RAMP, vtune=vtune, stop=BIAS_RUN)
+    spice.run(body, folder, "bias", cells=["ibias", "vreg"])
+    wave = spice.read_raw(Path(folder) / "bias.raw")
+    return settle_time(wave["time"], wave["v(vset)"], SUPPLY_RAMP)
+
+
+def settle_time(time_axis, wave, begin, band=VSET_BAND, tail=10e-6):
+    """Last time the wave lies outside band of its final value, less begin; a wave still moving in its last
+    tail seconds, or one that never leaves the band, raises."""
+    final = float(wave[-1])
+    late = time_axis >= time_axis[-1] - tail
+    if np.count_nonzero(late) < 3 or np.ptp(wave[late]) > 0.1 * band:
+        raise TableError(f"the wave still moves {np.ptp(wave[late]) * 1e3:.3f} mV in its last {tail * 1e6:g} us")
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if outside.size == 0:
+        raise TableError("the wave never leaves its settling band")
+    return float(time_axis[outside[-1] + 1] - begin)
 
 
 def loop_figures(folder, vtune):
@@ -83,6 +127,7 @@ def corner_table(corner, folder):
              "vtune_low_v": vco.VTUNE_LOW, "vtune_high_v": vco.VTUNE_HIGH,
              "preset_vtune_v": vtune,
              "preset_settle_ns": finite("preset settling", preset["preset_settle_ns"]),
+             "vset_settle_us": finite("VSET settling", bias_settling(folder / "bias", vtune) * 1e6),
              "bands": bands(folder / "vco"),
              "loop": loop_figures(folder, vtune)}
     spent = cpu_seconds() - began

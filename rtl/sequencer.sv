@@ -2,7 +2,7 @@
 
 module sequencer #(
     parameter int WIDTH = 10,
-    parameter int BIAS_CYCLES = 12800,    // 51 us: VSET filter 250 k, 20 p (7.2 us at ss), seven time constants
+    parameter int BIAS_CYCLES = 14000,    // 56 us: VSET within 0.5 mV 51.7 us after the supply at ss
     parameter int RAMP_CYCLES = 150,      // 600 ns: preset precharge to 1 mV takes 436 ns at ss
     parameter int RING_CYCLES = 64,       // 256 ns: ring start and VRING settling after START
     parameter int STEP_CYCLES = 416,      // 1.66 us: band bits 230 ns at ss, 7.2 time constants

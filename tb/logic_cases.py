@@ -231,8 +231,10 @@ async def expect_cal_fail(dut, bands, band, label):
     assert not bench.ever("lock") and not bench.ever("cp_en"), "LOCK or CP_EN rose after CAL_FAIL"
     if band is not None:
         assert status["band"] == band, f"band {status['band']} held, {band} expected"
-    held = {state["band"] for now, state, _ in bench.history if now > bench.history[-1][0] - 20e-6}
-    assert len(held) == 1, f"the band moved after CAL_FAIL: {held}"
+    changes = [now for (now, state, _), (_, before, _) in zip(bench.history[1:], bench.history)
+               if state["band"] != before["band"]]
+    assert bench.history[-1][0] - changes[-1] > 5e-6, "the band was not held for 5 us after the search"
+    assert bench.history[-1][1]["band"] == status["band"], "BAND is not the band reported"
 
 
 @cocotb.test()

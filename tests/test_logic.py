@@ -273,3 +273,29 @@ def test_tolerance_counts_leave_one_count_for_the_measurement():
 def test_rtl_parameter_refuses_a_missing_name():
     with pytest.raises(vco_model.ModelError):
         vco_model.rtl_parameter("NO_SUCH_PARAMETER")
+
+
+def test_settle_time_of_an_exponential():
+    time_axis = np.linspace(0, 100e-6, 200001)
+    wave = 0.5 * (1 - np.exp(-time_axis / 5e-6))
+    expected = 5e-6 * math.log(0.5 / 0.5e-3)
+    assert band_tables.settle_time(time_axis, wave, 0.0) == pytest.approx(expected, abs=2e-9)
+    assert band_tables.settle_time(time_axis, wave, 1e-6) == pytest.approx(expected - 1e-6, abs=2e-9)
+
+
+def test_settle_time_refuses_a_moving_or_flat_wave():
+    time_axis = np.linspace(0, 100e-6, 20001)
+    with pytest.raises(band_tables.TableError):
+        band_tables.settle_time(time_axis, 0.5 * (1 - np.exp(-time_axis / 30e-6)), 0.0)
+    with pytest.raises(band_tables.TableError):
+        band_tables.settle_time(time_axis, np.full(time_axis.size, 0.5), 0.0)
+
+
+def test_waits_cover_the_measured_settling():
+    cycle = 4e-9
+    tables = [json.loads((ROOT / "tests" / "cases" / f"bands_{corner}.json").read_text())
+              for corner in ("tt", "ss", "ff")]
+    assert vco_model.rtl_parameter("BIAS_CYCLES") * cycle >= max(data["vset_settle_us"] for data in tables) * 1e-6
+    precharge = max(data["preset_settle_ns"] for data in tables) * 1e-9
+    assert vco_model.rtl_parameter("RAMP_CYCLES") * cycle >= precharge
+    assert vco_model.rtl_parameter("PRESET_CYCLES") * cycle >= precharge
