@@ -7,7 +7,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 HERE = Path(__file__).resolve().parent
@@ -47,7 +47,7 @@ class Bench:
         dut.REG_ADDR.value = 0
         dut.REG_WDATA.value = 0
         dut.REG_WE.value = 0
-        Clock(dut.REF, TREF_PS, unit="ps").start(start_high=False)
+        Clock(dut.REF, TREF_PS, unit="ps", impl="gpi").start(start_high=False)
         cocotb.start_soon(self.drive())
         for _ in range(4):
             await RisingEdge(dut.REF)
@@ -60,13 +60,20 @@ class Bench:
                     div_rst=int(dut.DIV_RST.value), start=int(dut.START.value), lock=int(dut.LOCK.value))
 
     async def drive(self):
-        """At each REF edge: the logic's outputs into the model, its FB edges and flags back out."""
+        """At each REF edge: the logic's outputs into the model, its FB edges and flags back out. While the
+        divider or the ring is held nothing moves, so the bench waits for the logic's next output change."""
         dut = self.dut
+        flags = {"ERRUP": 0, "ERRDN": 0}
+        quiet = False
         while True:
-            await RisingEdge(dut.REF)
+            if quiet and not self.events:
+                await First(*(Edge(signal) for signal in (dut.BAND, dut.PRESET, dut.CP_EN, dut.DIV_RST, dut.START)))
+            else:
+                await RisingEdge(dut.REF)
             await ReadOnly()
             now_ps = get_sim_time("ps")
             now = now_ps * 1e-12
+            quiet = False
             if int(dut.RST_N.value):
                 state = self.outputs()
                 edges, errup, errdn = self.oscillator.cycle(now, state["band"], state["preset"], state["cp_en"],
@@ -76,8 +83,11 @@ class Bench:
                     rise = max(round(edge * 1e12), now_ps + 1)
                     heapq.heappush(self.events, (rise, "FB", 1))
                     heapq.heappush(self.events, (rise + FB_HIGH_PS, "FB", 0))
-                heapq.heappush(self.events, (now_ps + TREF_PS // 4, "ERRUP", int(errup)))
-                heapq.heappush(self.events, (now_ps + TREF_PS // 4, "ERRDN", int(errdn)))
+                for name, value in (("ERRUP", int(errup)), ("ERRDN", int(errdn))):
+                    if value != flags[name]:
+                        flags[name] = value
+                        heapq.heappush(self.events, (now_ps + TREF_PS // 4, name, value))
+                quiet = (state["div_rst"] or state["start"]) and not state["cp_en"] and not (errup or errdn)
             await Timer(1, unit="ps")
             stop = now_ps + TREF_PS
             while self.events and self.events[0][0] < stop:
