@@ -635,7 +635,7 @@ echo zebra_run_complete
 """
 
 
-def gate_deck(band, gates, vring, name, temp=None):
+def gate_deck(band, gates, vring, name, temp=None, stop=FIRST_SEGMENT):
     """The running ring with the five switch gates held at the given voltages (the filters' outputs at
     one instant of a code step), VRING from a source: a quasi-static point of the step."""
     body = temperature_line(temp) + ring_circuit(band, False)
@@ -643,7 +643,7 @@ def gate_deck(band, gates, vring, name, temp=None):
         body += f"vgate{bit} xvco.bf{bit} 0 {level:.6g}\n"
     body += f"vtuning vring_drive 0 {vring:.6g}\n"
     body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
-    body += f""".tran {MAX_STEP} {FIRST_SEGMENT:.4g}
+    body += f""".tran {MAX_STEP} {stop:.4g}
 .control
 run
 write {name}.raw v(ph0) v(ph4) v(vring) i(vammeter)
@@ -671,7 +671,8 @@ def settle_to(times, values, final, tolerance):
     return float(times[last] + np.clip(share, 0, 1) * (times[last + 1] - times[last]))
 
 
-def band_step_settling(folder, start_code, end_code, vring, temp=None, hold=3e-6, samples=(0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0)):
+def band_step_settling(folder, start_code, end_code, vring, temp=None, hold=1.2e-6,
+                       samples=(0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.6, 1.0)):
     """Ring frequency after a band-code step through the real bit filters: the filter outputs from a
     transient under their switch loads, the frequency at chosen instants from quasi-static decks of the
     running ring with the gates held there. Returns (time to 0.1 % of the final frequency, rows)."""
@@ -686,8 +687,15 @@ def band_step_settling(folder, start_code, end_code, vring, temp=None, hold=3e-6
             raise BenchError("a sample lies beyond the filter transient")
         gates = [float(np.interp(at, data["time"], data[f"v(xvco.bf{bit})"])) for bit in range(5)]
         deck = f"step_{start_code:02d}_{end_code:02d}_{index:02d}"
-        simulate(gate_deck(end_code, gates, vring, deck, temp), folder, deck, cells(False))
-        figures = window_figures(spice.read_raw(Path(folder) / f"{deck}.raw"), FIRST_SEGMENT - WINDOW, FIRST_SEGMENT)
+        # a state slower than about 1.7 GHz shows too few edges in a window: run it again twice as long
+        for stretch in (1, 2):
+            stop = FIRST_SEGMENT * stretch
+            simulate(gate_deck(end_code, gates, vring, deck, temp, stop), folder, deck, cells(False))
+            figures = window_figures(spice.read_raw(Path(folder) / f"{deck}.raw"), stop - WINDOW * stretch, stop)
+            if figures["f_ghz"] > 0:
+                break
+        else:
+            raise BenchError(f"the ring does not oscillate {after * 1e9:.0f} ns after the step {start_code} to {end_code}")
         rows.append((after * 1e-6, gates, figures["f_ghz"]))
     final = rows[-1][2]
     settle = settle_to([row[0] for row in rows], [row[2] for row in rows], final, 1e-3)

@@ -1,11 +1,12 @@
 .subckt vco BAND0 BAND1 BAND2 BAND3 BAND4 START PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 VRING VSS
 
-* band bits low-passed against lane ripple: 100k with 1.6p is 1 MHz
-Rband0 BAND0 BF0 {100k*rfac}
-Rband1 BAND1 BF1 {100k*rfac}
-Rband2 BAND2 BF2 {100k*rfac}
-Rband3 BAND3 BF3 {100k*rfac}
-Rband4 BAND4 BF4 {100k*rfac}
+* band bits low-passed against lane ripple: 20k with 1.6p is 5 MHz. A fully-on switch hardly feels
+* what passes (12 MHz/V at its gate), and the frequency settles in about 0.2 us after a code step.
+Rband0 BAND0 BF0 {20k*rfac}
+Rband1 BAND1 BF1 {20k*rfac}
+Rband2 BAND2 BF2 {20k*rfac}
+Rband3 BAND3 BF3 {20k*rfac}
+Rband4 BAND4 BF4 {20k*rfac}
 Cband0 BF0 VSS {1.6p*cfac}
 Cband1 BF1 VSS {1.6p*cfac}
 Cband2 BF2 VSS {1.6p*cfac}
