@@ -23,7 +23,7 @@ import vreg  # noqa: E402
 CORNERS = ("tt", "ss", "ff")
 # VSET within 0.5 mV of its final value: about 0.1 % of the ring's frequency
 VSET_BAND = 0.5e-3
-BIAS_RUN = 150e-6
+BIAS_RUN = 250e-6
 SUPPLY_RAMP = 1e-6
 BIAS_DECK = """vsup vddl 0 pwl(0 0 {ramp:.4g} {{vdd}})
 xbias ibn0 ibn1 ibn2 ibn3 vset vddl 0 ibias
@@ -33,8 +33,8 @@ np3 ibn3 ibn3 vddl vddl pmos_slvt l=40n nfin=8
 xreg vtune vset vring ibn1 vddl 0 vreg
 vtsrc vtsrc 0 {vtune:.6f}
 rtsrc vtsrc vtune 1k
-* stand-in for the ring on VRING: its running current at about 0.5 V
-rring_standin vring 0 1.6k
+* stand-in for the ring on VRING: 5.6 mA at 0.49 V, the running ring at lock (tt)
+rring_standin vring 0 88
 .control
 * a 2 ns step: with 20 ns the bias loop's gate node stops the run during the ramp at ff
 tran 2n {stop:.4g} 0 2n

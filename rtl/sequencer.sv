@@ -2,14 +2,14 @@
 
 module sequencer #(
     parameter int WIDTH = 10,
-    parameter int BIAS_CYCLES = 14000,    // 56 us: VSET within 0.5 mV 51.7 us after the supply at ss
+    parameter int BIAS_CYCLES = 34000,    // 136 us: VSET within 0.5 mV 129 us after the supply at ss
     parameter int RAMP_CYCLES = 150,      // 600 ns: preset precharge to 1 mV takes 436 ns at ss
-    parameter int RING_CYCLES = 64,       // 256 ns: ring start and VRING settling after START
-    parameter int STEP_CYCLES = 416,      // 1.66 us: band bits 230 ns at ss, 7.2 time constants
+    parameter int RING_CYCLES = 64,       // 256 ns: VRING settles 1.85 ns after START at ss, buffers in 10 ns
+    parameter int STEP_CYCLES = 96,       // 384 ns: a code step settles to 0.1 % in 150 ns at ss
     parameter int PRESET_CYCLES = 150,    // precharge; the loop itself follows the last of a band change
     parameter int DIV_RST_CYCLES = 4,
-    parameter int SEARCH_LENGTH = 256,    // 0.4 % a count against a 7 % band step at ss
-    parameter int TOLERANCE = 12,         // counts: worst fine half-range less 3 % drift, less one count
+    parameter int SEARCH_LENGTH = 256,    // 0.4 % a count against an 8 % band step at ss
+    parameter int TOLERANCE = 15,         // counts: worst fine half-range less 3 % drift, less one count
     parameter int TRIES = 3
 ) (
     input  logic             ref_clk,

@@ -1,7 +1,6 @@
 """Self-checking cases of zebra_logic, its loops closed around the phase-domain model."""
 import heapq
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -18,14 +17,14 @@ CASES = HERE.parent / "tests" / "cases"
 TREF_PS = 4000
 CONTROL, PRESET_BAND, STATUS, LOCK_WINDOW, LOCK_COUNT = range(5)
 ENABLE, RESTART, USE_PRESET = 1, 2, 4
-# the lock window cell's measured window, and the band bits' filter time constant at ss
-WINDOW = float(os.environ.get("LOGIC_WINDOW_PS", "60")) * 1e-12
-BAND_TAU = float(os.environ.get("LOGIC_BAND_TAU_NS", "230")) * 1e-9
+# lockdet's measured windows (ERRUP, ERRDN) at each corner; the band bits' filter, 20 k and 1.6 p at ss
+WINDOWS = {"tt": (61e-12, 63e-12), "ss": (77e-12, 79e-12), "ff": (51e-12, 51e-12)}
+BAND_TAU = 20e3 * 1.6e-12 * 1.44
 SEARCH_LENGTH = vco_model.rtl_parameter("SEARCH_LENGTH")
 TOLERANCE_COUNTS = vco_model.rtl_parameter("TOLERANCE")
 # FB's high time: shorter than the fastest band's FB period (about 1.6 ns)
 FB_HIGH_PS = 500
-COLD_START_US = 90
+COLD_START_US = 160
 
 
 def table(corner="tt"):
@@ -165,7 +164,7 @@ def count_error(bands, band):
 
 
 async def cold_start(dut, bands, **options):
-    bench = Bench(dut, vco_model.Oscillator(bands, band_tau=BAND_TAU, window=WINDOW, **options))
+    bench = Bench(dut, vco_model.Oscillator(bands, band_tau=BAND_TAU, window=WINDOWS[bands.corner], **options))
     await bench.start()
     return bench
 
@@ -293,8 +292,8 @@ async def target_on_band_edge(dut):
     assert status["band"] in (lower, lower + 1)
 
 
-async def never_locks(dut, offset, label):
-    bench = await cold_start(dut, table("tt"), pinned=offset)
+async def never_locks(dut, offset, label, corner="tt"):
+    bench = await cold_start(dut, table(corner), pinned=offset)
     await bench.run_us(COLD_START_US + 20)
     closed = bench.first("cp_en")
     dut._log.info(f"{label}: CP_EN at {closed and closed * 1e6:.3f} us, LOCK rises {bench.lock_rises()}")
@@ -304,7 +303,8 @@ async def never_locks(dut, offset, label):
 
 @cocotb.test()
 async def vco_pinned_0p1_percent(dut):
-    await never_locks(dut, 1e-3, "pinned 0.1 %")
+    # at ss, whose lock window is the widest, a slow slip stays clear longest
+    await never_locks(dut, 1e-3, "pinned 0.1 %", "ss")
 
 
 @cocotb.test()

@@ -153,7 +153,8 @@ class Oscillator:
     """Ring, divider and lock-window cell around the logic. Times in seconds from the bench's start; the
     bench calls cycle() at each reference rising edge with the logic's outputs just after that edge."""
 
-    def __init__(self, bands, band_tau=230e-9, window=60e-12, pinned=None, jitter=0.0, seed=1, dead=False):
+    def __init__(self, bands, band_tau=46e-9, window=(60e-12, 60e-12), pinned=None, jitter=0.0, seed=1,
+                 dead=False):
         self.bands, self.band_tau, self.window = bands, band_tau, window
         self.pinned, self.jitter, self.dead = pinned, jitter, dead
         self.random = np.random.default_rng(seed)
@@ -261,7 +262,8 @@ class Oscillator:
         return [self.origin + edge + offset for edge, offset in zip(edges, self.offsets)]
 
     def _flags(self, error):
-        return error > self.window, error < -self.window
+        """ERRUP when FB is later than REF by more than its window, ERRDN when earlier by more than its own."""
+        return error > self.window[0], error < -self.window[1]
 
     # one reference cycle
 

@@ -160,11 +160,13 @@ def test_band_change_settles_with_the_filter():
 
 
 def test_lock_window_flags_by_sign():
-    oscillator = vco_model.Oscillator(flat_table(), window=60e-12)
+    oscillator = vco_model.Oscillator(flat_table(), window=(60e-12, 80e-12))
     assert oscillator._flags(100e-12) == (True, False)
     assert oscillator._flags(-100e-12) == (False, True)
     assert oscillator._flags(50e-12) == (False, False)
     assert oscillator._flags(-50e-12) == (False, False)
+    assert oscillator._flags(70e-12) == (True, False)
+    assert oscillator._flags(-70e-12) == (False, False)
 
 
 def test_pinned_ring_slips_at_its_offset():
