@@ -400,3 +400,23 @@ async def registers_and_enable(dut):
     await bench.run_us(1)
     state = bench.outputs()
     assert state == dict(band=0, preset=0, cp_en=0, div_rst=1, start=1, lock=0), f"disabled outputs {state}"
+
+
+@cocotb.test()
+async def count_guard_drops_lock(dut):
+    """Three extra FB pulses in lock, with the phase flags clear: the count alone must drop LOCK."""
+    bands = table("tt")
+    bench = await cold_start(dut, bands)
+    await check_lock(bench, bands, "before the extra pulses")
+    start = get_sim_time("ps")
+    start += TREF_PS - start % TREF_PS + TREF_PS // 4
+    for cycle in range(3):
+        heapq.heappush(bench.events, (start + cycle * TREF_PS, "FB", 1))
+        heapq.heappush(bench.events, (start + cycle * TREF_PS + 300, "FB", 0))
+    flagged = sum(errored for _, _, errored in bench.history)
+    await bench.run_us(2)
+    falls = bench.lock_falls(start * 1e-12)
+    dut._log.info(f"extra pulses at {start * 1e-6:.3f} us: LOCK falls {falls}, rises {bench.lock_rises(start * 1e-12)}")
+    assert sum(errored for _, _, errored in bench.history) == flagged, "the phase flags were set"
+    assert falls and falls[0] - start * 1e-12 < 64 * 2 * vco_model.TREF, "LOCK did not fall on the count"
+    assert bench.history[-1][1]["lock"], "LOCK did not rise again"
