@@ -169,7 +169,6 @@ class Oscillator:
         self.driven = 0
         self.offsets = []
         self.jumps = []
-        self.closed_at = None
 
     # open loop
 
@@ -219,7 +218,6 @@ class Oscillator:
         following = self.next_edge
         if self.pinned is not None:
             self.pinned_period = N / (TARGET * (1 + self.pinned))
-            self.closed_at = time
             return
         if not math.isfinite(following):
             return
@@ -234,7 +232,6 @@ class Oscillator:
                                            offset=self.bands.at_preset(self.band) / TARGET - 1,
                                            start_voltage=self.tune(time) - self.bands.preset,
                                            residual=residual, tau=self.band_tau)
-        self.closed_at = time
 
     def _open(self, time):
         if self.transient is not None:
@@ -255,11 +252,12 @@ class Oscillator:
             self.transient.jump(delta)
         self.transient.run(until - self.origin)
 
-    def _closed_edges(self):
+    def _closed_edge(self, index):
+        """The Transient's FB edge of that index in bench time, with its jitter drawn once."""
         edges = self.transient.fb_edges
         while len(self.offsets) < len(edges):
             self.offsets.append(float(self.random.uniform(-self.jitter, self.jitter)) if self.jitter else 0.0)
-        return [self.origin + edge + offset for edge, offset in zip(edges, self.offsets)]
+        return self.origin + edges[index] + self.offsets[index]
 
     def _flags(self, error):
         """ERRUP when FB is later than REF by more than its window, ERRDN when earlier by more than its own."""
@@ -286,16 +284,18 @@ class Oscillator:
         stop = time + TREF
         if self.transient is not None:
             self._advance(stop + 2 * TREF)
-            every = self._closed_edges()
+            count = len(self.transient.fb_edges)
             edges = []
-            while self.driven < len(every) and every[self.driven] < stop:
-                edges.append(every[self.driven])
+            while self.driven < count and self._closed_edge(self.driven) < stop:
+                edges.append(self._closed_edge(self.driven))
                 self.driven += 1
             if edges:
                 self.next_edge = edges[-1] + N / TARGET
-            reference = (time - self.origin) / TREF
-            if reference > -0.5 and every:
-                errup, errdn = self._flags(min(every, key=lambda edge: abs(edge - time)) - time)
+            if time - self.origin > -TREF / 2 and count:
+                # the nearest FB edge lies next to the last one driven
+                near = range(max(self.driven - 2, 0), min(self.driven + 2, count))
+                nearest = min((self._closed_edge(index) for index in near), key=lambda edge: abs(edge - time))
+                errup, errdn = self._flags(nearest - time)
                 return edges, errup, errdn
             return edges, False, False
         edges = []
