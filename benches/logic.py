@@ -18,7 +18,8 @@ CASES = ["cold_start_tt", "cold_start_ss", "cold_start_ff", "dead_ring", "no_ban
          "target_beyond_band_0", "target_beyond_band_31", "target_at_band_0", "target_at_band_31",
          "target_on_band_edge", "vco_pinned_0p1_percent", "vco_pinned_1_percent", "fb_jitter_50ps",
          "loss_of_lock_and_relock", "preset_band_lock_time_tt", "preset_band_lock_time_ss",
-         "preset_band_change_lock_time_ss", "registers_and_enable", "count_guard_drops_lock"]
+         "preset_band_change_lock_time_ss", "registers_and_enable", "count_guard_drops_lock",
+         "restart_during_bias_wait"]
 TABLES = [ROOT / "tests" / "cases" / f"bands_{corner}.json" for corner in ("tt", "ss", "ff")]
 
 

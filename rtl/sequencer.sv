@@ -62,7 +62,7 @@ module sequencer #(
   logic             faster;
   logic [WIDTH:0]   own_error, slow_error, chosen_error;
   logic [4:0]       kept, chosen;
-  logic             use_slow;
+  logic             use_slow, ring_running;
 
   window_counter #(.WIDTH(WIDTH)) window (
       .ref_clk(ref_clk),
@@ -75,6 +75,7 @@ module sequencer #(
   );
 
   assign window_start = (state == RING || state == STEP) && wait_count == '0;
+  assign ring_running = !(state == OFF || state == BIAS || state == RAMP || state == DEAD);
   assign faster = window_edges > WIDTH'(TARGET);
 
   function automatic logic [WIDTH:0] distance(input logic [WIDTH-1:0] edges);
@@ -124,14 +125,14 @@ module sequencer #(
         div_rst <= 1'b1;
         band    <= CHECK_BAND;
         pulse   <= '0;
-      end else if (restart && state != OFF) begin
+      end else if (restart && state != OFF && state != BIAS) begin
         cal_done  <= 1'b0;
         cal_fail  <= 1'b0;
         ring_dead <= 1'b0;
         cp_en     <= 1'b0;
         preset    <= 1'b1;
         tries     <= '0;
-        if (use_preset && state != DEAD && state != BIAS) begin
+        if (use_preset && ring_running) begin
           // the ring is running: precharge with the preset band and close the loop
           state      <= SETTLE;
           band       <= preset_band;

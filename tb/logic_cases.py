@@ -52,6 +52,9 @@ class Bench:
             await RisingEdge(dut.REF)
         await FallingEdge(dut.REF)
         dut.RST_N.value = 1
+        # the reset is released inside through two flip-flops on REF
+        for _ in range(3):
+            await RisingEdge(dut.REF)
 
     def outputs(self):
         dut = self.dut
@@ -420,3 +423,22 @@ async def count_guard_drops_lock(dut):
     assert sum(errored for _, _, errored in bench.history) == flagged, "the phase flags were set"
     assert falls and falls[0] - start * 1e-12 < 64 * 2 * vco_model.TREF, "LOCK did not fall on the count"
     assert bench.history[-1][1]["lock"], "LOCK did not rise again"
+
+
+@cocotb.test()
+async def restart_during_bias_wait(dut):
+    """A preset-band restart while the bias settles: the wait runs its full length, then the preset band locks."""
+    bands = table("tt")
+    bench = await cold_start(dut, bands)
+    begin = get_sim_time("ps") * 1e-12
+    await bench.write(PRESET_BAND, best_band(bands))
+    await bench.run_us(10)
+    await bench.write(CONTROL, ENABLE | USE_PRESET | RESTART)
+    await bench.run_us(COLD_START_US)
+    status = await bench.status()
+    release = next(now for now, state, _ in bench.history if not state["start"])
+    dut._log.info(f"restart in the bias wait: START released {(release - begin) * 1e6:.2f} us after reset, "
+                  f"status {status}")
+    assert release - begin >= vco_model.rtl_parameter("BIAS_CYCLES") * vco_model.TREF, "the bias wait was cut"
+    assert status["band"] == best_band(bands) and not status["cal_done"], f"search not skipped: {status}"
+    assert status["lock"] and not bench.pump_off_violations()
