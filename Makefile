@@ -36,3 +36,17 @@ clean:
 # README and datasheet tables from one finished run: make results RUN=build/signoff/zebra NAME="..."
 results:
 	$(PYTHON) zebra/results.py $(RUN) "$(NAME)"
+
+.PHONY: band-tables logic-bench logic-synth
+
+# band tables for the logic bench, generated into tests/cases/
+band-tables: netlists venv
+	$(VENV_PYTHON) benches/band_tables.py
+
+logic-bench: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python benches/logic.py
+
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p 'read_slang rtl/*.sv; synth -top zebra_logic; stat' >/dev/null
+	@grep -m1 -E '^ +[0-9]+ +cells$$' build/logic/synth.log

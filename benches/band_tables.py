@@ -1,0 +1,158 @@
+"""Band tables for the logic's bench: each band's frequency at the two ends of the tuning window, through
+the real regulator, and the loop figures the model takes, at tt, ss and ff."""
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path[:0] = [str(ROOT), str(HERE)]
+from zebra import spice  # noqa: E402
+import clock  # noqa: E402
+import lf_preset  # noqa: E402
+import loop  # noqa: E402
+import pump  # noqa: E402
+import vco  # noqa: E402
+import vreg  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+# VSET within 0.5 mV of its final value: about 0.1 % of the ring's frequency
+VSET_BAND = 0.5e-3
+BIAS_RUN = 250e-6
+SUPPLY_RAMP = 1e-6
+BIAS_DECK = """vsup vddl 0 pwl(0 0 {ramp:.4g} {{vdd}})
+xbias ibn0 ibn1 ibn2 ibn3 vset vddl 0 ibias
+np0 ibn0 ibn0 vddl vddl pmos_slvt l=40n nfin=8
+np2 ibn2 ibn2 vddl vddl pmos_slvt l=40n nfin=8
+np3 ibn3 ibn3 vddl vddl pmos_slvt l=40n nfin=8
+xreg vtune vset vring ibn1 vddl 0 vreg
+vtsrc vtsrc 0 {vtune:.6f}
+rtsrc vtsrc vtune 1k
+* stand-in for the ring on VRING: 5.6 mA at 0.49 V, the running ring at lock (tt)
+rring_standin vring 0 88
+.control
+* a 2 ns step: with 20 ns the bias loop's gate node stops the run during the ramp at ff
+tran 2n {stop:.4g} 0 2n
+write bias.raw v(vset)
+echo zebra_run_complete
+.endc
+"""
+CASES = ROOT / "tests" / "cases"
+COMMAND = "make band-tables (python3 benches/band_tables.py)"
+
+
+class TableError(RuntimeError):
+    pass
+
+
+def finite(name, value, positive=True):
+    value = float(value)
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise TableError(f"{name} is {value}, not a finite{' positive' if positive else ''} number")
+    return value
+
+
+def bands(folder):
+    """Rows of the VCO bench's band table, VRING set to the regulator's values at the window's ends."""
+    table = vco.band_table(folder, regulated=True)
+    rows = []
+    for band, low, high in table:
+        rows.append({"band": band,
+                     "f_low_ghz": finite(f"band {band} low", low["f_ghz"]),
+                     "f_high_ghz": finite(f"band {band} high", high["f_ghz"]),
+                     "vring_low_v": finite(f"band {band} VRING low", low["vring_v"]),
+                     "vring_high_v": finite(f"band {band} VRING high", high["vring_v"])})
+    if [row["band"] for row in rows] != list(range(vco.BANDS)):
+        raise TableError("the band table does not hold bands 0 to 31 in order")
+    return rows
+
+
+def bias_settling(folder, vtune):
+    """Time from the supply's ramp until VSET stays within VSET_BAND of its final value."""
+    body = BIAS_DECK.format(ramp=SUPPLY_RAMP, vtune=vtune, stop=BIAS_RUN)
+    spice.run(body, folder, "bias", cells=["ibias", "vreg"])
+    wave = spice.read_raw(Path(folder) / "bias.raw")
+    return settle_time(wave["time"], wave["v(vset)"], SUPPLY_RAMP)
+
+
+def settle_time(time_axis, wave, begin, band=VSET_BAND, tail=10e-6):
+    """Last time the wave lies outside band of its final value, less begin; a wave still moving in its last
+    tail seconds, or one that never leaves the band, raises."""
+    final = float(wave[-1])
+    late = time_axis >= time_axis[-1] - tail
+    if np.count_nonzero(late) < 3 or np.ptp(wave[late]) > 0.1 * band:
+        raise TableError(f"the wave still moves {np.ptp(wave[late]) * 1e3:.3f} mV in its last {tail * 1e6:g} us")
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if outside.size == 0:
+        raise TableError("the wave never leaves its settling band")
+    return float(time_axis[outside[-1] + 1] - begin)
+
+
+def loop_figures(folder, vtune):
+    """Pump currents, reset pulse, divider delay, regulator bandwidth and the filter, as the blocks bench
+    measures them; kvco is left to each band."""
+    currents = pump.pump_currents(vtune, folder=folder / "pump")
+    pulses = pump.zero_phase(vtune, folder=folder / "pump")
+    divider = clock.measure_divider(folder=folder / "clock")
+    vreg.FOLDER = folder / "vreg"
+    tune = vreg.bandwidth(*vreg.ac_response("tune"))
+    rfac, cfac = spice.corner_value("rfac"), spice.corner_value("cfac")
+    figures = dict(i_up=currents["up"], i_dn=currents["dn"], divider_delay=divider["div_delay_ps"] * 1e-12,
+                   regulator_pole=tune, reset_pulse=min(pulses["reset_up"], pulses["reset_dn"]),
+                   **loop.filter_values(spice.netlist_text(loop.CELLS), rfac, cfac))
+    return {key: finite(key, value) for key, value in figures.items()}
+
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def corner_table(corner, folder):
+    os.environ["SIGNOFF_CORNER"] = corner
+    folder = Path(folder) / corner
+    began = cpu_seconds()
+    lf_preset.FOLDER = folder / "lf"
+    preset = lf_preset.preset_settling()
+    vtune = finite("preset VTUNE", preset["preset_v"])
+    table = {"generated": f"generated by {COMMAND}; do not edit",
+             "corner": corner,
+             "from": "transistors: the VCO bench's band table through vreg and ibias, and the pump, detector, "
+                     "divider, regulator and filter preset benches",
+             "vtune_low_v": vco.VTUNE_LOW, "vtune_high_v": vco.VTUNE_HIGH,
+             "preset_vtune_v": vtune,
+             "preset_settle_ns": finite("preset settling", preset["preset_settle_ns"]),
+             "vset_settle_us": finite("VSET settling", bias_settling(folder / "bias", vtune) * 1e6),
+             "bands": bands(folder / "vco"),
+             "loop": loop_figures(folder, vtune)}
+    spent = cpu_seconds() - began
+    print(f"# {corner}: {len(table['bands'])} bands, band 0 {table['bands'][0]['f_high_ghz']:.3f} GHz, "
+          f"band 31 {table['bands'][-1]['f_low_ghz']:.3f} GHz, preset VTUNE {vtune:.4f} V "
+          f"({spent:.0f} s of CPU)", flush=True)
+    return table
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (repeatable); default all")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "run" / "band_tables"))
+    parser.add_argument("--out", default=str(CASES))
+    arguments = parser.parse_args(argv)
+    for corner in arguments.corner or CORNERS:
+        table = corner_table(corner, arguments.folder)
+        path = Path(arguments.out) / f"bands_{corner}.json"
+        path.write_text(json.dumps(table, indent=1) + "\n")
+        print(f"# wrote {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TableError, spice.SimulationError, vco.BenchError, loop.LoopBenchError, RuntimeError,
+            ValueError) as error:
+        sys.exit(f"band_tables.py: {error}")
