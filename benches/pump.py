@@ -19,6 +19,9 @@ WINDOW = (0.2, 0.35, 0.5)
 LOCK_VCTRL = 0.35
 SWEEP_NS = (-2.0, -1.0, -0.5, -0.1, -0.02, -0.005, 0.005, 0.02, 0.1, 0.5, 1.0, 2.0)
 DEADZONE_STEP = 5e-12
+ENABLE_AT = 7e-9
+TEMPERATURE_ENDS = (-40.0, 125.0)
+RERUNS = []
 
 
 class BenchError(RuntimeError):
@@ -37,6 +40,14 @@ def _source(name, node, edges, high_for, stop):
     points.append((max(stop, points[-1][0] + EDGE), 0.0))
     text = " ".join(f"{t:.6e} {{{v:g}*vdd}}" for t, v in points)
     return f"v{name} {node}_ideal 0 pwl({text})\nr{name} {node}_ideal {node} {SOURCE_OHM:g}\n"
+
+
+def _step(name, node, at, stop):
+    """A source that rises once at time at, with an EDGE transition, behind SOURCE_OHM."""
+    if not 0 < at < stop:
+        raise BenchError(f"source {name}: step at {at:.4e} s outside the run")
+    return (f"v{name} {node}_ideal 0 pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {{vdd}} {stop:.6e} {{vdd}})\n"
+            f"r{name} {node}_ideal {node} {SOURCE_OHM:g}\n")
 
 
 def _driver(name, node):
@@ -92,38 +103,46 @@ def _pump_bias(vctrl, corner, temp, vdd, folder):
     return {key.removeprefix("v(").removesuffix(")"): value for key, value in nodes.items()}
 
 
-def _nodeset(point, vdd):
-    """The idle detector and the pump's own operating point. From a blind start the operating point can
-    settle where the n2 keeper loops balance (UP and DN at half supply), or not converge at all."""
-    high = ["ref_m", "fb_m", "xpfd.a_u", "xpfd.n1_u", "xpfd.n2_u", "xpfd.u2_u", "xpfd.a_d", "xpfd.n1_d",
-            "xpfd.n2_d", "xpfd.u2_d", "UPB", "DNB", "xpfd.nd", "xpfd.r2"]
-    low = ["REF", "FB", "xpfd.b_u", "xpfd.u1_u", "xpfd.b1_u", "xpfd.k1_u", "xpfd.b_d", "xpfd.u1_d", "xpfd.b1_d",
-           "xpfd.k1_d", "UP", "DN", "xpfd.rs", "xpfd.r1", "xpfd.rst"]
-    values = [f"v({node})={vdd:g}" for node in high] + [f"v({node})=0" for node in low]
-    values += [f"v({node})={volt:.6g}" for node, volt in point.items()]
-    return ".nodeset " + " ".join(values) + "\n"
+def _nodeset(point):
+    """The pump's own operating point as hints: its subthreshold nodes are hard to reach from zero. The
+    detector gets none: CP_EN low holds its reset, so its operating point is unique."""
+    return ".nodeset " + " ".join(f"v({node})={volt:.6g}" for node, volt in point.items()) + "\n"
 
 
-def _deck(ref_edges, fb_edges, stop, vctrl, step, point, rail, temp, vdd):
-    """The detector driving the pump, its inputs from kit inverters; rail is the supply in volts."""
+def _deck(ref_edges, fb_edges, stop, vctrl, step, point, enable, temp, vdd):
+    """The detector driving the pump, its inputs and CP_EN from kit inverters; CP_EN rises at enable."""
     body = _common(vctrl, temp, vdd)
     body += _source("ref", "ref_src", ref_edges, PERIOD / 2, stop) + _driver("ref", "REF")
     body += _source("fb", "fb_src", fb_edges, PERIOD / 2, stop) + _driver("fb", "FB")
-    body += "xpfd REF FB UP UPB DN DNB VDDL 0 pfd\nxcp UP UPB DN DNB VCTRL IBN VDDL 0 cp\n"
-    body += _nodeset(point, rail)
+    body += _step("en", "en_src", enable, stop) + _driver("en", "CP_EN")
+    body += "xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd\nxcp UP UPB DN DNB VCTRL IBN VDDL 0 cp\n"
+    body += _nodeset(point)
     body += (f".tran {step:.3g} {stop:.6e} 0 {step:.3g}\n.control\nrun\n"
-             "write {raw} v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) i(vctrl) i(vddl)\necho zebra_run_complete\n.endc\n")
+             "write {raw} v(ref) v(fb) v(cp_en) v(up) v(upb) v(dn) v(dnb) i(vctrl) i(vddl)\n"
+             "echo zebra_run_complete\n.endc\n")
     return body
 
 
-def _simulate(name, ref_edges, fb_edges, stop, vctrl, step, corner, temp, vdd, folder):
+def _simulate(name, ref_edges, fb_edges, stop, vctrl, step, corner, temp, vdd, folder, enable=None):
+    """One run; CP_EN rises at enable, by default 0.15 ns before the first input edge."""
     folder = Path(folder)
     point = _pump_bias(vctrl, corner, temp, vdd, folder)
-    rail = supply(corner, vdd)
-    body = _deck(ref_edges, fb_edges, stop, vctrl, step, point, rail, temp, vdd).replace("{raw}", f"{name}.raw")
-    spice.run(body, folder, name, corner, cells=CELLS)
+    if enable is None:
+        enable = min(ref_edges + fb_edges) - 0.15e-9
+    try:
+        body = _deck(ref_edges, fb_edges, stop, vctrl, step, point, enable, temp, vdd)
+        spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, corner, cells=CELLS)
+    except spice.SimulationError as error:
+        # the kit's models can stop a run at an input edge; one rerun at half the step
+        log = folder / f"{name}.log"
+        said = str(error) + (log.read_text() if log.exists() else "")
+        if "timestep too small" not in said.lower():
+            raise
+        RERUNS.append(name)
+        body = _deck(ref_edges, fb_edges, stop, vctrl, step / 2, point, enable, temp, vdd)
+        spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, corner, cells=CELLS)
     wave = spice.read_raw(folder / f"{name}.raw")
-    for key in ("time", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vctrl)", "i(vddl)"):
+    for key in ("time", "v(cp_en)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vctrl)", "i(vddl)"):
         if key not in wave:
             raise BenchError(f"{name}: vector {key} missing from the raw file")
     if wave["time"][-1] < stop * 0.999:
@@ -159,6 +178,38 @@ def _high(wave, key, start, stop, level):
 
 def _low(wave, key, start, stop, level):
     return bool(np.all(_window(wave, key, start, stop, 1)[1] < level))
+
+
+def enable_check(vctrl=LOCK_VCTRL, corner=None, temp=None, vdd=None, folder=FOLDER):
+    """REF leading FB by 1 ns from the start, CP_EN low until ENABLE_AT: the largest UP and DN (V), the
+    lowest UPB and DNB (V) and the pump charge (C) while it is low, then the UP pulse widths (s) after
+    it rises. Raises unless the detector idles while CP_EN is low and works once it is high."""
+    ns = 1e-9
+    ref = [0.5 * ns + k * PERIOD for k in range(4)]
+    fb = [at + 1.0 * ns for at in ref]
+    stop = ref[-1] + 2.0 * ns
+    name = _tag("enable", vctrl, corner, temp, vdd)
+    wave = _simulate(name, ref, fb, stop, vctrl, 2e-12, corner, temp, vdd, folder, enable=ENABLE_AT)
+    rail = supply(corner, vdd)
+    held = (wave["time"] >= 0) & (wave["time"] <= ENABLE_AT)
+    if np.count_nonzero(held) < 10:
+        raise BenchError(f"{name}: too few points before CP_EN rises")
+    figures = {key: float(np.max(wave[f"v({key})"][held])) for key in ("up", "dn")}
+    figures.update({key: float(np.min(wave[f"v({key})"][held])) for key in ("upb", "dnb")})
+    figures["charge"] = _charge(wave, 0.0, ENABLE_AT)
+    if not all(np.isfinite(list(figures.values()))):
+        raise BenchError(f"{name}: detector outputs not finite while CP_EN is low")
+    if max(figures["up"], figures["dn"]) > 0.1 * rail or min(figures["upb"], figures["dnb"]) < 0.9 * rail:
+        raise BenchError(f"{name}: detector not idle while CP_EN is low (UP {figures['up']:.3f} V, "
+                         f"DN {figures['dn']:.3f} V, UPB {figures['upb']:.3f} V, DNB {figures['dnb']:.3f} V)")
+    pulses = _pulses(wave["time"], wave["v(up)"], rail / 2, ENABLE_AT)
+    enabled = [at for at in ref if at > ENABLE_AT]
+    if len(pulses) != len(enabled):
+        raise BenchError(f"{name}: {len(pulses)} UP pulses after CP_EN rose, {len(enabled)} expected")
+    figures["up_widths"] = [width for _, width in pulses]
+    if not all(1.0 * ns < width < 1.3 * ns for width in figures["up_widths"]):
+        raise BenchError(f"{name}: UP pulses of {figures['up_widths']} s for a 1 ns phase error")
+    return figures
 
 
 def pump_currents(vctrl, corner=None, temp=None, vdd=None, folder=FOLDER):
@@ -295,6 +346,16 @@ def main(argv):
     args = parser.parse_args(argv)
     where = dict(corner=args.corner, temp=args.temp, vdd=args.vdd)
 
+    for end in TEMPERATURE_ENDS:
+        held = enable_check(corner=args.corner, temp=end, vdd=args.vdd)
+        tag = f"{end:g}c".replace("-", "m")
+        print(f"idle_up_max_mv_{tag} = {held['up'] * 1e3:.2f}")
+        print(f"idle_dn_max_mv_{tag} = {held['dn'] * 1e3:.2f}")
+        print(f"idle_upb_min_mv_{tag} = {held['upb'] * 1e3:.2f}")
+        print(f"idle_dnb_min_mv_{tag} = {held['dnb'] * 1e3:.2f}")
+        print(f"idle_charge_fc_{tag} = {held['charge'] * 1e15:.4f}")
+        print(f"enabled_up_width_ps_{tag} = {min(held['up_widths']) * 1e12:.1f}")
+
     volts = (LOCK_VCTRL,) if args.quick else WINDOW
     currents = {volt: pump_currents(volt, **where) for volt in volts}
     mismatch = {volt: mismatch_pct(currents[volt]["up"], currents[volt]["dn"]) for volt in volts}
@@ -335,6 +396,7 @@ def main(argv):
     print(f"detector_sign_errors = {np.count_nonzero(np.sign(net) != np.sign(sweep['phase']))}")
     print(f"missing_fb_up_held = {int(sweep['up_held'])}")
     print(f"missing_ref_dn_held = {int(sweep['dn_held'])}")
+    print(f"reruns_at_half_step = {len(RERUNS)}{' (' + ', '.join(RERUNS) + ')' if RERUNS else ''}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,11 @@
-.subckt pll REF BAND0 BAND1 BAND2 BAND3 BAND4 PRESET START RSTB CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 FB VDDL VSS
+.subckt pll REF BAND0 BAND1 BAND2 BAND3 BAND4 PRESET CP_EN START RSTB CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 FB ERRUP ERRDN VDDL VSS
 
 * bias: IBN0 to the pump, IBN1 to the regulator, two spares parked on the supply
 Xibias IBN0 IBN1 VDDL VDDL VSET VDDL VSS ibias
 
-* detector, pump, filter
-Xpfd REF FB UP UPB DN DNB VDDL VSS pfd
+* detector, lock window, pump, filter
+Xpfd REF FB CP_EN UP UPB DN DNB VDDL VSS pfd
+Xlockdet REF FB UP DN ERRUP ERRDN VDDL VSS lockdet
 Xcp UP UPB DN DNB VCTRL IBN0 VDDL VSS cp
 Xlf VCTRL VTUNE PRESET VDDL VSS lf
 

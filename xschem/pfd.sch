@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=REF}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=FB}
+C {ipin.sym} -400 60 0 0 {name=p9 lab=CP_EN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=UP}
 C {opin.sym} -400 120 0 0 {name=p4 lab=UPB}
 C {opin.sym} -400 160 0 0 {name=p5 lab=DN}
@@ -375,15 +376,28 @@ C {lab_pin.sym} 500 2600 0 0 {name=l238 lab=R1}
 C {lab_pin.sym} 540 2630 0 0 {name=l239 lab=VSS}
 C {lab_pin.sym} 540 2600 0 0 {name=l240 lab=VSS}
 T {2 fins: reset delay} 610 2560 0 0 0.2 0.2 {}
+T {last reset driver: nand of R2 and CP_EN, so CP_EN low holds the reset} 1040 2480 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 2600 0 0 {name=NPRD3 model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 1060 2570 0 0 {name=l241 lab=VDDL}
 C {lab_pin.sym} 1020 2600 0 0 {name=l242 lab=R2}
 C {lab_pin.sym} 1060 2630 0 0 {name=l243 lab=RST}
 C {lab_pin.sym} 1060 2600 0 0 {name=l244 lab=VDDL}
 T {3 fins: drives the four reset gates} 1130 2560 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 2600 0 0 {name=NNRD3 model=nmos_slvt l=20n nfin=3}
+C {nfet.sym} 1560 2600 0 0 {name=NNRD3 model=nmos_slvt l=20n nfin=6}
 C {lab_pin.sym} 1580 2570 0 0 {name=l245 lab=RST}
 C {lab_pin.sym} 1540 2600 0 0 {name=l246 lab=R2}
-C {lab_pin.sym} 1580 2630 0 0 {name=l247 lab=VSS}
+C {lab_pin.sym} 1580 2630 0 0 {name=l247 lab=RE}
 C {lab_pin.sym} 1580 2600 0 0 {name=l248 lab=VSS}
-T {3 fins: drives the four reset gates} 1650 2560 0 0 0.2 0.2 {}
+T {6 fins: a stack of two releases as fast as 3 fins} 1650 2560 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 2600 0 0 {name=NPRE model=pmos_slvt l=20n nfin=1}
+C {lab_pin.sym} 2100 2570 0 0 {name=l249 lab=VDDL}
+C {lab_pin.sym} 2060 2600 0 0 {name=l250 lab=CP_EN}
+C {lab_pin.sym} 2100 2630 0 0 {name=l251 lab=RST}
+C {lab_pin.sym} 2100 2600 0 0 {name=l252 lab=VDDL}
+T {1 fin: static hold, little load on RST} 2170 2560 0 0 0.2 0.2 {}
+C {nfet.sym} 2600 2600 0 0 {name=NNRE model=nmos_slvt l=20n nfin=6}
+C {lab_pin.sym} 2620 2570 0 0 {name=l253 lab=RE}
+C {lab_pin.sym} 2580 2600 0 0 {name=l254 lab=CP_EN}
+C {lab_pin.sym} 2620 2630 0 0 {name=l255 lab=VSS}
+C {lab_pin.sym} 2620 2600 0 0 {name=l256 lab=VSS}
+T {6 fins: a stack of two releases as fast as 3 fins} 2690 2560 0 0 0.2 0.2 {}

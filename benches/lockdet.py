@@ -1,0 +1,190 @@
+"""Lock-window bench: lockdet beside the transistor detector, with the pump as the detector's load. Prints the
+window edges for each sign of phase error, the fixed cases (0, +-10 ps clear, +-100 ps set) and when ERRUP
+and ERRDN are valid after the edges that set them."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from zebra import measure, spice  # noqa: E402
+import pump  # noqa: E402
+
+FOLDER = spice.run_folder("lockdet")
+CELLS = ["pfd", "cp", "lockdet"]
+PERIOD = pump.PERIOD
+FIRST = 0.5e-9
+ENABLE_AT = 0.3e-9
+FIXED_PS = (0, 10, -10, 100, -100)
+COARSE_PS = (20, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120)
+FINE_STEP_PS = 1
+TEMPERATURE_ENDS = (-40.0, 125.0)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def schedule(phases_ps):
+    """REF and FB edge times for one cycle per phase error (FB edge minus REF edge), after a cycle at zero."""
+    ref, fb = [FIRST], [FIRST]
+    for index, phase in enumerate(phases_ps):
+        at = FIRST + (index + 1) * PERIOD
+        ref.append(at)
+        fb.append(at + phase * 1e-12)
+    return ref, fb
+
+
+def _deck(ref, fb, stop, step, point, temp, vdd):
+    body = pump._common(pump.LOCK_VCTRL, temp, vdd)
+    body += pump._source("ref", "ref_src", ref, PERIOD / 2, stop) + pump._driver("ref", "REF")
+    body += pump._source("fb", "fb_src", fb, PERIOD / 2, stop) + pump._driver("fb", "FB")
+    body += pump._step("en", "en_src", ENABLE_AT, stop) + pump._driver("en", "CP_EN")
+    body += ("xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd\n"
+             "xcp UP UPB DN DNB VCTRL IBN VDDL 0 cp\n"
+             "xlockdet REF FB UP DN ERRUP ERRDN VDDL 0 lockdet\n"
+             "* stand-in for the logic's input: one kit inverter on each flag\n"
+             "Nlup errup_in ERRUP VDDL VDDL pmos_slvt l=20n nfin=2\nNlun errup_in ERRUP 0 0 nmos_slvt l=20n nfin=2\n"
+             "Nldp errdn_in ERRDN VDDL VDDL pmos_slvt l=20n nfin=2\nNldn errdn_in ERRDN 0 0 nmos_slvt l=20n nfin=2\n")
+    body += pump._nodeset(point)
+    body += (f".tran {step:.3g} {stop:.6e} 0 {step:.3g}\n.control\nrun\n"
+             "write {raw} v(ref) v(fb) v(up) v(dn) v(errup) v(errdn)\necho zebra_run_complete\n.endc\n")
+    return body
+
+
+def simulate(name, phases_ps, corner=None, temp=None, vdd=None, folder=FOLDER, step=2e-12):
+    """One run with one reference cycle per phase error; the waves by name."""
+    folder = Path(folder)
+    ref, fb = schedule(phases_ps)
+    stop = ref[-1] + PERIOD
+    point = pump._pump_bias(pump.LOCK_VCTRL, corner, temp, vdd, folder)
+    try:
+        spice.run(_deck(ref, fb, stop, step, point, temp, vdd).replace("{raw}", f"{name}.raw"), folder, name,
+                  corner, cells=CELLS)
+    except spice.SimulationError as error:
+        # the kit's models can stop a run at an input edge; one rerun at half the step
+        log = folder / f"{name}.log"
+        if "timestep too small" not in (str(error) + (log.read_text() if log.exists() else "")).lower():
+            raise
+        pump.RERUNS.append(name)
+        spice.run(_deck(ref, fb, stop, step / 2, point, temp, vdd).replace("{raw}", f"{name}.raw"), folder, name,
+                  corner, cells=CELLS)
+    wave = spice.read_raw(folder / f"{name}.raw")
+    for key in ("time", "v(ref)", "v(fb)", "v(errup)", "v(errdn)"):
+        if key not in wave:
+            raise BenchError(f"{name}: vector {key} missing from the raw file")
+    if wave["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name}: run ended at {wave['time'][-1]:.3e} s, before {stop:.3e} s")
+    return wave
+
+
+def flags(wave, rail, cycles):
+    """ERRUP and ERRDN read at REF's falling edge of each cycle after the first, as the logic reads them;
+    a flag between the rails there raises."""
+    time = np.asarray(wave["time"], dtype=float)
+    falls = measure.crossings(time, np.asarray(wave["v(ref)"], dtype=float), rail / 2, "fall")
+    if falls.size < cycles + 1:
+        raise BenchError(f"REF fell {falls.size} times, {cycles + 1} expected")
+    read = {}
+    for key in ("errup", "errdn"):
+        level = np.interp(falls[1:cycles + 1], time, np.asarray(wave[f"v({key})"], dtype=float))
+        if not np.all(np.isfinite(level)) or np.any((level > 0.2 * rail) & (level < 0.8 * rail)):
+            raise BenchError(f"{key.upper()} between the rails at REF's falling edge: {level}")
+        read[key] = level > rail / 2
+    return read
+
+
+def window_edge(phases_ps, setting):
+    """Midpoint between the largest phase error that left the flag clear and the smallest that set it, both
+    taken in magnitude; the flag must be clear below and set above that edge."""
+    magnitude = np.abs(np.asarray(phases_ps, dtype=float))
+    setting = np.asarray(setting, dtype=bool)
+    if magnitude.size != setting.size or magnitude.size < 2 or not np.all(np.isfinite(magnitude)):
+        raise BenchError("window edge needs one finite phase error for each flag reading")
+    order = np.argsort(magnitude)
+    magnitude, setting = magnitude[order], setting[order]
+    if setting[0] or not setting[-1]:
+        raise BenchError("the flag is not clear at the smallest error and set at the largest")
+    first = np.argmax(setting)
+    if not np.all(setting[first:]):
+        raise BenchError("the flag is set at some error and clear at a larger one")
+    return (magnitude[first - 1] + magnitude[first]) / 2
+
+
+def output_timing(wave, rail):
+    """Latest and earliest time from the sampled edge (REF for ERRUP, FB for ERRDN) to each change of the flag."""
+    time = np.asarray(wave["time"], dtype=float)
+    delays = []
+    for key, clock in (("errup", "ref"), ("errdn", "fb")):
+        edges = measure.crossings(time, np.asarray(wave[f"v({clock})"], dtype=float), rail / 2, "rise")
+        for kind in ("rise", "fall"):
+            for at in measure.crossings(time, np.asarray(wave[f"v({key})"], dtype=float), rail / 2, kind):
+                before = edges[edges < at]
+                if before.size:
+                    delays.append(at - before[-1])
+    if not delays:
+        raise BenchError("neither flag changed in the run")
+    return max(delays), min(delays)
+
+
+def measure_window(corner=None, temp=None, vdd=None, folder=FOLDER):
+    """Fixed cases, window edges to FINE_STEP_PS and flag timing at one corner and temperature."""
+    rail = pump.supply(corner, vdd)
+    tag = pump._tag("window", pump.LOCK_VCTRL, corner, temp, vdd)
+
+    coarse = list(FIXED_PS) + [sign * phase for phase in COARSE_PS for sign in (1, -1)]
+    wave = simulate(f"{tag}_coarse", coarse, corner, temp, vdd, folder)
+    read = flags(wave, rail, len(coarse))
+    fixed = {phase: (bool(read["errup"][k]), bool(read["errdn"][k])) for k, phase in enumerate(FIXED_PS)}
+    expect = {0: (False, False), 10: (False, False), -10: (False, False), 100: (True, False), -100: (False, True)}
+    for phase, state in expect.items():
+        if fixed[phase] != state:
+            raise BenchError(f"{tag}: at {phase} ps ERRUP, ERRDN read {fixed[phase]}, {state} expected")
+    late, early = output_timing(wave, rail)
+
+    edges = {}
+    for key, sign in (("errup", 1), ("errdn", -1)):
+        mine = [(abs(p), bool(read[key][k])) for k, p in enumerate(coarse) if np.sign(p) == sign]
+        other = "errdn" if key == "errup" else "errup"
+        if any(read[other][k] for k, p in enumerate(coarse) if np.sign(p) == sign):
+            raise BenchError(f"{tag}: {other.upper()} set by a phase error of the other sign")
+        edges[key] = window_edge([p for p, _ in mine], [s for _, s in mine])
+    fine = []
+    for key, sign in (("errup", 1), ("errdn", -1)):
+        start = int(edges[key] - 5)
+        fine += [sign * phase for phase in range(start, start + 11, FINE_STEP_PS)]
+    wave = simulate(f"{tag}_fine", fine, corner, temp, vdd, folder)
+    read = flags(wave, rail, len(fine))
+    for key, sign in (("errup", 1), ("errdn", -1)):
+        chosen = [k for k, p in enumerate(fine) if np.sign(p) == sign]
+        edges[key] = window_edge([fine[k] for k in chosen], [bool(read[key][k]) for k in chosen])
+    return {"window_up_ps": edges["errup"], "window_dn_ps": edges["errdn"], "flag_valid_after_edge_ps": late * 1e12,
+            "flag_earliest_change_after_edge_ps": early * 1e12}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="tt, ss or ff (default: SIGNOFF_CORNER, else tt)")
+    parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    args = parser.parse_args(argv)
+    found = {}
+    for end in TEMPERATURE_ENDS:
+        figures = measure_window(corner=args.corner, temp=end, vdd=args.vdd)
+        found[end] = figures
+        tag = f"{end:g}c".replace("-", "m")
+        for key, value in figures.items():
+            print(f"{key}_{tag} = {value:.1f}")
+    print("fixed_cases_ok = 1")
+    widths = [found[end][key] for end in TEMPERATURE_ENDS for key in ("window_up_ps", "window_dn_ps")]
+    print(f"window_min_ps = {min(widths):.1f}")
+    print(f"window_max_ps = {max(widths):.1f}")
+    print(f"flag_valid_after_edge_ps = {max(found[end]['flag_valid_after_edge_ps'] for end in TEMPERATURE_ENDS):.1f}")
+    print(f"flag_earliest_change_after_edge_ps = "
+          f"{min(found[end]['flag_earliest_change_after_edge_ps'] for end in TEMPERATURE_ENDS):.1f}")
+    print(f"reruns_at_half_step = {len(pump.RERUNS)}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
