@@ -1,4 +1,5 @@
-"""Loop filter preset: settling of VTUNE from an empty filter, and leakage into VCTRL with PRESET low."""
+"""Loop filter preset: settling of VTUNE from an empty filter with the pump and detector on VCTRL (CP_EN low,
+REF running, FB held low), and leakage into VCTRL with PRESET low."""
 import argparse
 import sys
 from pathlib import Path
@@ -16,9 +17,11 @@ PRESET_EDGE = 10e-9
 RUN_LENGTH = 3e-6
 REFERENCE_PERIOD = 4e-9
 PUMP_CURRENT = 100e-6
+CELLS = ["lf", "pfd", "cp"]
 
-DRIVER = """
+PRESET_DRIVER = """
 vddl VDDL 0 {vdd}
+vdrv VDRV 0 {vdd}
 
 * preset driver: two kit inverters from a 20 ps edge
 vin preset_in 0 pulse(0 {vdd} %(edge)g 20p 20p 1 2)
@@ -28,22 +31,53 @@ Ndrv2p PRESET preset_mid VDDL VDDL pmos_lvt l=20n nfin=8
 Ndrv2n PRESET preset_mid 0 0 nmos_lvt l=20n nfin=8
 
 xlf VCTRL VTUNE PRESET VDDL 0 lf
-
-* next stages: pump output and regulator input
-cpump VCTRL 0 2f
-cvreg VTUNE 0 2f
 """
 
-SETTLE_DECK = DRIVER + """
+NEIGHBOURS = """
+* REF at 250 MHz with 30 ps edges, FB held low as by the divider's reset, CP_EN low: each through 100 ohm
+* and two kit inverters, as the logic and the clock buffers drive them
+vref ref_src 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
+rref ref_src ref_in 100
+vfb fb_in 0 0
+ven en_in 0 0
+Nrf1p ref_m ref_in VDRV VDRV pmos_slvt l=20n nfin=2
+Nrf1n ref_m ref_in 0 0 nmos_slvt l=20n nfin=2
+Nrf2p REF ref_m VDRV VDRV pmos_slvt l=20n nfin=4
+Nrf2n REF ref_m 0 0 nmos_slvt l=20n nfin=4
+Nfb1p fb_m fb_in VDRV VDRV pmos_slvt l=20n nfin=2
+Nfb1n fb_m fb_in 0 0 nmos_slvt l=20n nfin=2
+Nfb2p FB fb_m VDRV VDRV pmos_slvt l=20n nfin=4
+Nfb2n FB fb_m 0 0 nmos_slvt l=20n nfin=4
+Nen1p en_m en_in VDRV VDRV pmos_slvt l=20n nfin=2
+Nen1n en_m en_in 0 0 nmos_slvt l=20n nfin=2
+Nen2p CP_EN en_m VDRV VDRV pmos_slvt l=20n nfin=4
+Nen2n CP_EN en_m 0 0 nmos_slvt l=20n nfin=4
+
+* Ib stands in for the bias block: 10 uA/rfac through a kit nmos mirror
+ibias 0 bias_g {10u/rfac}
+Nbias1 bias_g bias_g 0 0 nmos_lvt l=80n nfin=4
+cbias bias_g 0 1p
+Nbias2 IBN bias_g 0 0 nmos_lvt l=80n nfin=4
+
+xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd
+xcp UP UPB DN DNB VCTRL IBN VDDL 0 cp
+
+* stand-in for the regulator's input on VTUNE (7 to 14 fF measured)
+cvreg VTUNE 0 14f
+"""
+
+# the filter starts empty: the .ic is on the filter's own nodes, the preset start this bench measures
+SETTLE_DECK = PRESET_DRIVER + NEIGHBOURS + """
 .ic v(VCTRL)=0 v(xlf.NZ)=0 v(VTUNE)=0
 .control
-tran 0.2n %(stop)g 0 1n
-write lf_preset.raw v(PRESET) v(VCTRL) v(VTUNE) v(xlf.NZ)
+tran 0.2n %(stop)g 0 0.2n
+write lf_preset.raw v(PRESET) v(VCTRL) v(VTUNE) v(xlf.NZ) v(UP) v(DN) i(vddl)
 echo zebra_run_complete
 .endc
 """
 
-LEAK_DECK = DRIVER + """
+LEAK_DECK = PRESET_DRIVER + """
+* the filter alone: the pump's own leakage is the pump bench's
 vforce VCTRL 0 0.2
 .control
 dc vforce 0.2 0.5 0.3
@@ -63,7 +97,7 @@ def preset_settling(temp=None, vdd=None):
     """Preset value of VTUNE, the time from PRESET's edge until VTUNE stays within 1 mV of it, and the
     time constant (the time to 1 - 1/e of the preset value)."""
     deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH}
-    spice.run(deck, FOLDER, "lf_preset", cells=["lf"])
+    spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
     wave = spice.read_raw(FOLDER / "lf_preset.raw")
     time, vtune = wave["time"], wave["v(vtune)"]
     vdd = vdd or spice.corner_value("vdd")
@@ -74,6 +108,10 @@ def preset_settling(temp=None, vdd=None):
     moved = np.interp(edge[0], time, vtune) - vtune[0]
     if abs(moved) > SETTLE_BAND:
         raise measure.MeasurementError(f"VTUNE moved {moved * 1e3:.3f} mV before PRESET rose")
+    for key in ("v(up)", "v(dn)"):
+        level = np.asarray(wave[key], dtype=float)
+        if not np.all(np.isfinite(level)) or np.max(level) > 0.1 * vdd:
+            raise measure.MeasurementError(f"{key[2:-1].upper()} left its idle level with CP_EN low")
     final = vtune[-1]
     tail = vtune[time > time[-1] - 0.5e-6]
     if np.ptp(tail) > 0.1 * SETTLE_BAND:

@@ -18,8 +18,9 @@ PERIOD = pump.PERIOD
 FIRST = 0.5e-9
 ENABLE_AT = 0.3e-9
 FIXED_PS = (0, 10, -10, 100, -100)
-COARSE_PS = (20, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120)
-FINE_STEP_PS = 1
+COARSE_STEP_PS = 10
+COARSE_PS = tuple(range(30, 111, COARSE_STEP_PS))
+FINE_STEP_PS = 2
 TEMPERATURE_ENDS = (-40.0, 125.0)
 
 
@@ -43,11 +44,8 @@ def _deck(ref, fb, stop, step, point, temp, vdd):
     body += pump._source("fb", "fb_src", fb, PERIOD / 2, stop) + pump._driver("fb", "FB")
     body += pump._step("en", "en_src", ENABLE_AT, stop) + pump._driver("en", "CP_EN")
     body += ("xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd\n"
-             "xcp UP UPB DN DNB VCTRL IBN VDDL 0 cp\n"
-             "xlockdet REF FB UP DN ERRUP ERRDN VDDL 0 lockdet\n"
-             "* stand-in for the logic's input: one kit inverter on each flag\n"
-             "Nlup errup_in ERRUP VDDL VDDL pmos_slvt l=20n nfin=2\nNlun errup_in ERRUP 0 0 nmos_slvt l=20n nfin=2\n"
-             "Nldp errdn_in ERRDN VDDL VDDL pmos_slvt l=20n nfin=2\nNldn errdn_in ERRDN 0 0 nmos_slvt l=20n nfin=2\n")
+             "xcp UP UPB DN DNB VCTRL IBN VDDL 0 cp\n")
+    body += pump.LOCK_WINDOW
     body += pump._nodeset(point)
     body += (f".tran {step:.3g} {stop:.6e} 0 {step:.3g}\n.control\nrun\n"
              "write {raw} v(ref) v(fb) v(up) v(dn) v(errup) v(errdn)\necho zebra_run_complete\n.endc\n")
@@ -130,7 +128,8 @@ def output_timing(wave, rail):
 
 
 def measure_window(corner=None, temp=None, vdd=None, folder=FOLDER):
-    """Fixed cases, window edges to FINE_STEP_PS and flag timing at one corner and temperature."""
+    """Fixed cases, window edges to FINE_STEP_PS and flag timing at one corner and temperature: a coarse run,
+    then a fine run inside the coarse step that holds each edge."""
     rail = pump.supply(corner, vdd)
     tag = pump._tag("window", pump.LOCK_VCTRL, corner, temp, vdd)
 
@@ -143,25 +142,26 @@ def measure_window(corner=None, temp=None, vdd=None, folder=FOLDER):
         if fixed[phase] != state:
             raise BenchError(f"{tag}: at {phase} ps ERRUP, ERRDN read {fixed[phase]}, {state} expected")
     late, early = output_timing(wave, rail)
+    readings = {phase: (bool(read["errup"][k]), bool(read["errdn"][k])) for k, phase in enumerate(coarse)}
 
-    edges = {}
-    for key, sign in (("errup", 1), ("errdn", -1)):
-        mine = [(abs(p), bool(read[key][k])) for k, p in enumerate(coarse) if np.sign(p) == sign]
-        other = "errdn" if key == "errup" else "errup"
-        if any(read[other][k] for k, p in enumerate(coarse) if np.sign(p) == sign):
-            raise BenchError(f"{tag}: {other.upper()} set by a phase error of the other sign")
-        edges[key] = window_edge([p for p, _ in mine], [s for _, s in mine])
     fine = []
-    for key, sign in (("errup", 1), ("errdn", -1)):
-        start = int(edges[key] - 5)
-        fine += [sign * phase for phase in range(start, start + 11, FINE_STEP_PS)]
+    for index, sign in ((0, 1), (1, -1)):
+        mine = sorted((abs(phase), state[index]) for phase, state in readings.items() if np.sign(phase) == sign)
+        edge = window_edge([phase for phase, _ in mine], [state for _, state in mine])
+        half = COARSE_STEP_PS / 2
+        fine += [sign * phase for phase in np.arange(edge - half + FINE_STEP_PS, edge + half, FINE_STEP_PS)]
     wave = simulate(f"{tag}_fine", fine, corner, temp, vdd, folder)
     read = flags(wave, rail, len(fine))
-    for key, sign in (("errup", 1), ("errdn", -1)):
-        chosen = [k for k, p in enumerate(fine) if np.sign(p) == sign]
-        edges[key] = window_edge([fine[k] for k in chosen], [bool(read[key][k]) for k in chosen])
-    return {"window_up_ps": edges["errup"], "window_dn_ps": edges["errdn"], "flag_valid_after_edge_ps": late * 1e12,
-            "flag_earliest_change_after_edge_ps": early * 1e12}
+    readings.update({phase: (bool(read["errup"][k]), bool(read["errdn"][k])) for k, phase in enumerate(fine)})
+    late, early = max(late, output_timing(wave, rail)[0]), min(early, output_timing(wave, rail)[1])
+
+    edges = {}
+    for index, sign, key in ((0, 1, "window_up_ps"), (1, -1, "window_dn_ps")):
+        if any(state[1 - index] for phase, state in readings.items() if np.sign(phase) == sign):
+            raise BenchError(f"{tag}: a flag set by a phase error of the other sign")
+        mine = [(abs(phase), state[index]) for phase, state in readings.items() if np.sign(phase) == sign]
+        edges[key] = window_edge([phase for phase, _ in mine], [state for _, state in mine])
+    return {**edges, "flag_valid_after_edge_ps": late * 1e12, "flag_earliest_change_after_edge_ps": early * 1e12}
 
 
 def main(argv):

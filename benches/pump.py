@@ -1,4 +1,5 @@
-"""Detector and charge pump bench: pump currents over the control window, reset pulse, static offset, leakage, detector range."""
+"""Detector and charge pump bench: the detector held by CP_EN, pump currents over the control window, reset pulse,
+static offset, leakage, detector range. The lock-window cell loads UP and DN as in the loop."""
 import argparse
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zebra import measure, spice  # noqa: E402
 
 FOLDER = spice.run_folder("pump")
-CELLS = ["pfd", "cp"]
+CELLS = ["pfd", "cp", "lockdet"]
 
 PERIOD = 4e-9
 EDGE = 30e-12
@@ -22,6 +23,12 @@ DEADZONE_STEP = 5e-12
 ENABLE_AT = 7e-9
 TEMPERATURE_ENDS = (-40.0, 125.0)
 RERUNS = []
+
+
+# the detector's other load; a kit inverter on each flag stands in for the logic's input
+LOCK_WINDOW = ("xlockdet REF FB UP DN ERRUP ERRDN VDDL 0 lockdet\n"
+               "Nlup errup_in ERRUP VDDL VDDL pmos_slvt l=20n nfin=2\nNlun errup_in ERRUP 0 0 nmos_slvt l=20n nfin=2\n"
+               "Nldp errdn_in ERRDN VDDL VDDL pmos_slvt l=20n nfin=2\nNldn errdn_in ERRDN 0 0 nmos_slvt l=20n nfin=2\n")
 
 
 class BenchError(RuntimeError):
@@ -116,6 +123,7 @@ def _deck(ref_edges, fb_edges, stop, vctrl, step, point, enable, temp, vdd):
     body += _source("fb", "fb_src", fb_edges, PERIOD / 2, stop) + _driver("fb", "FB")
     body += _step("en", "en_src", enable, stop) + _driver("en", "CP_EN")
     body += "xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd\nxcp UP UPB DN DNB VCTRL IBN VDDL 0 cp\n"
+    body += LOCK_WINDOW
     body += _nodeset(point)
     body += (f".tran {step:.3g} {stop:.6e} 0 {step:.3g}\n.control\nrun\n"
              "write {raw} v(ref) v(fb) v(cp_en) v(up) v(upb) v(dn) v(dnb) i(vctrl) i(vddl)\n"

@@ -22,8 +22,8 @@ i3 IBN3 VSS {10u/rfac}
 vset VSET VSS {vset}
 .ends
 
-* tri-state detector, reset through two 30 ps stages
-.subckt pfd_ref REF FB UP UPB DN DNB VDDL VSS
+* tri-state detector, reset through two 30 ps stages; CP_EN low holds the reset
+.subckt pfd_ref REF FB CP_EN UP UPB DN DNB VDDL VSS
 .param gm=1m
 bhalf half VSS v = v(VDDL,VSS)/2
 
@@ -36,7 +36,7 @@ rfb fbc fbd 1k
 cfb fbd VSS 20f
 
 * up and dn latches: reset wins, else set on an edge, else hold
-breset resetw VSS v = high(v(rst) - v(half))
+breset resetw VSS v = 1 - (1 - high(v(rst) - v(half)))*high(v(CP_EN, VSS) - v(half))
 bsetup setup VSS v = high(v(REF) - v(half))*(1 - high(v(refd) - v(half)))
 bsetdn setdn VSS v = high(v(FB) - v(half))*(1 - high(v(fbd) - v(half)))
 bup VSS upq i = gm*((1 - v(resetw))*(v(setup)*v(VDDL,VSS) + (1 - v(setup))*v(VDDL,VSS)*high(v(upq) - v(half)))
@@ -134,7 +134,11 @@ x4 q3 FB q4b RSTB VDDL VSS div2_ref
 
 * supplies and controls
 vddl VDDL 0 {vdd}
-vref REF 0 pulse(0 {vdd} {ref_first-10p} 20p 20p {tref/2-20p} {tref})
+vref refsrc 0 pulse(0 {vdd} {ref_first-10p} 20p 20p {tref/2-20p} {tref})
+rref refsrc REF 100
+* CP_EN rises 1 ns after the start, before the first REF edge
+ven ensrc 0 pwl(0 0 1n 0 1.02n {vdd})
+ren ensrc CP_EN 100
 vpreset PRESET 0 0
 vstart START 0 0
 vrstb RSTB 0 {vdd}
@@ -148,7 +152,7 @@ vband4 BAND4 0 0
 xibias IBN0 IBN1 IBN2 IBN3 VSET VDDL 0 ibias_ref
 rspare2 VDDL IBN2 20k
 rspare3 VDDL IBN3 20k
-xpfd REF FB UP UPB DN DNB VDDL 0 pfd_ref
+xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd_ref
 xcp UP UPB DN DNB VCTRL IBN0 VDDL 0 cp_ref
 xlf VCTRL VTUNE PRESET VDDL 0 lf_ref
 xvreg VTUNE VSET VRING IBN1 VDDL 0 vreg_ref
@@ -160,7 +164,7 @@ xdiv TAP0 FB RSTB VDDL 0 div16_ref
 .ic v(VCTRL)=0.35 v(xlf.NZ)=0.35 v(VTUNE)=0.35 v(xvreg.slow)=0.5 v(xvco.phase)=-0.25
 .ic v(xdiv.q1)={vdd} v(xdiv.q2)={vdd} v(xdiv.q3)={vdd} v(FB)={vdd}
 .ic v(xdiv.x1.m)=0 v(xdiv.x2.m)={vdd} v(xdiv.x3.m)={vdd} v(xdiv.x4.m)={vdd}
-.ic v(xtap0.mean)=0.25 v(xpfd.upq)=0 v(xpfd.dnq)=0 v(xpfd.rst)=0 v(xpfd.rsb)=0
+.ic v(xtap0.mean)=0.25
 
 .options trtol=1
 .save v(REF) v(FB) v(UP) v(DN) v(VCTRL) v(VTUNE) v(VRING) v(TAP0)

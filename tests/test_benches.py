@@ -661,7 +661,9 @@ def preset_run(tau=TAU, final=PRESET_V, early=0.0, twice=False, moving=0.0):
     preset = wave(time, rises, falls, 0.7, edge=0.2 * NS)
     since = np.clip(time - (EDGE - early), 0, None)
     vtune = final * (1 - np.exp(-since / tau)) + moving * time / lf_preset.RUN_LENGTH
-    return {"time": time, "v(preset)": preset, "v(vtune)": vtune, "v(vctrl)": vtune, "v(xlf.nz)": vtune}
+    idle = np.zeros(time.size)
+    return {"time": time, "v(preset)": preset, "v(vtune)": vtune, "v(vctrl)": vtune, "v(xlf.nz)": vtune,
+            "v(up)": idle, "v(dn)": idle.copy()}
 
 
 @pytest.fixture
@@ -712,7 +714,14 @@ def started_full():
     return run
 
 
+def pump_pushing():
+    run = preset_run()
+    run["v(up)"][2000:2030] = 0.7
+    return run
+
+
 WRONG_RUNS = {"PRESET rises twice": lambda: preset_run(twice=True),
+              "UP pulses while CP_EN is low": pump_pushing,
               "PRESET never rises": never_rises,
               "VTUNE still moving at the end": lambda: preset_run(moving=1e-3),
               "VTUNE moving before PRESET": lambda: preset_run(early=5 * NS),

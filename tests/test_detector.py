@@ -1,0 +1,191 @@
+"""Known-answer tests of the detector enable check and the lock-window bench's measurements (no ngspice)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import lockdet  # noqa: E402
+import pump  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+RAIL = 0.7
+
+
+def grid(stop, step=1 * PS):
+    return np.arange(0.0, stop + step / 2, step)
+
+
+def wave(time, rises, falls, high=RAIL, edge=20 * PS, start_high=False):
+    """Piecewise-linear logic wave whose edges cross mid-swing at the given times."""
+    events = sorted([(at, True) for at in rises] + [(at, False) for at in falls])
+    points_t, points_v = [time[0]], [high if start_high else 0.0]
+    for at, rising in events:
+        points_t += [at - edge / 2, at + edge / 2]
+        points_v += [0.0, high] if rising else [high, 0.0]
+    points_t.append(time[-1])
+    points_v.append(points_v[-1])
+    return np.interp(time, points_t, points_v)
+
+
+# pump.enable_check
+
+def enable_run(up_early=0.0, up_widths=(1.05 * NS, 1.05 * NS), upb_dip=0.0):
+    """What the detector gives in the enable run: idle until ENABLE_AT, then one UP pulse a REF edge."""
+    time = grid(14.5 * NS, 2 * PS)
+    ref = [0.5 * NS + k * pump.PERIOD for k in range(4)]
+    enabled = [at for at in ref if at > pump.ENABLE_AT]
+    up = wave(time, enabled, [at + width for at, width in zip(enabled, up_widths)])
+    up += up_early * (time < pump.ENABLE_AT)
+    upb = RAIL - up - upb_dip * (time < pump.ENABLE_AT)
+    idle = np.zeros(time.size)
+    return {"time": time, "v(up)": up, "v(upb)": upb, "v(dn)": idle, "v(dnb)": np.full(time.size, RAIL),
+            "i(vctrl)": np.zeros(time.size)}
+
+
+@pytest.fixture
+def enable_fake(monkeypatch):
+    runs = []
+    monkeypatch.setattr(pump, "_simulate", lambda *args, **kwargs: runs[-1])
+    monkeypatch.setattr(pump, "supply", lambda corner=None, vdd=None: RAIL)
+    return runs
+
+
+def test_enable_check_reads_an_idle_then_working_detector(enable_fake):
+    enable_fake.append(enable_run())
+    figures = pump.enable_check()
+    assert figures["up"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["upb"] == pytest.approx(RAIL, abs=1e-12)
+    assert figures["up_widths"] == pytest.approx([1.05 * NS, 1.05 * NS], abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("fault", [dict(up_early=0.2), dict(upb_dip=0.2), dict(up_widths=(2.0 * NS, 1.05 * NS)),
+                                   dict(up_widths=(0.5 * NS, 1.05 * NS))])
+def test_enable_check_refuses_a_detector_not_held_or_not_working(enable_fake, fault):
+    enable_fake.append(enable_run(**fault))
+    with pytest.raises(pump.BenchError):
+        pump.enable_check()
+
+
+def test_enable_check_refuses_a_missing_pulse(enable_fake):
+    run = enable_run()
+    run["v(up)"] = np.zeros(run["time"].size)
+    enable_fake.append(run)
+    with pytest.raises(pump.BenchError):
+        pump.enable_check()
+
+
+def test_enable_check_refuses_nan(enable_fake):
+    run = enable_run()
+    run["v(dn)"][100] = np.nan
+    enable_fake.append(run)
+    with pytest.raises(pump.BenchError):
+        pump.enable_check()
+
+
+# lockdet.window_edge
+
+def test_window_edge_is_the_midpoint_of_the_last_clear_and_first_set():
+    assert lockdet.window_edge([20, 30, 40, 50, 60, 70], [0, 0, 0, 1, 1, 1]) == pytest.approx(45)
+    # unsorted, negative errors taken in magnitude
+    assert lockdet.window_edge([-70, -20, -60, -30, -50, -40], [1, 0, 1, 0, 0, 0]) == pytest.approx(55)
+
+
+@pytest.mark.parametrize("phases, setting", [
+    ([20, 30, 40], [1, 1, 1]),
+    ([20, 30, 40], [0, 0, 0]),
+    ([20, 30, 40, 50], [0, 1, 0, 1]),
+    ([20, 30, 40], [1, 0, 0]),
+    ([20], [0]),
+    ([20, 30], [0]),
+    ([20, np.nan, 40], [0, 0, 1]),
+])
+def test_window_edge_refuses_a_flag_that_is_not_one_clean_step(phases, setting):
+    with pytest.raises(lockdet.BenchError):
+        lockdet.window_edge(phases, setting)
+
+
+# lockdet.flags and output_timing
+
+def flag_run(errup_cycles=(), errdn_cycles=(), delay=150 * PS, cycles=4, middle=None):
+    """REF at 0.5 ns + k*4 ns and FB with it; each listed cycle (1 = the first after the warm-up) sets its flag
+    delay after the edge, and the flag holds until the next cycle's edge plus delay."""
+    time = grid((cycles + 2) * 4 * NS, 2 * PS)
+    ref = [0.5 * NS + k * 4 * NS for k in range(cycles + 2)]
+    data = {"time": time, "v(ref)": wave(time, ref, [at + 2 * NS for at in ref]),
+            "v(fb)": wave(time, ref, [at + 2 * NS for at in ref])}
+    for key, chosen in (("errup", errup_cycles), ("errdn", errdn_cycles)):
+        rises = [ref[k] + delay for k in chosen if k - 1 not in chosen]
+        falls = [ref[k + 1] + delay for k in chosen if k + 1 not in chosen]
+        data[f"v({key})"] = wave(time, rises, falls)
+    if middle is not None:
+        data["v(errup)"][middle] = RAIL / 2
+    return data
+
+
+def test_flags_read_at_refs_falling_edge():
+    read = lockdet.flags(flag_run(errup_cycles=(2,), errdn_cycles=(3, 4)), RAIL, 4)
+    assert list(read["errup"]) == [False, True, False, False]
+    assert list(read["errdn"]) == [False, False, True, True]
+
+
+def test_flags_refuse_a_flag_between_the_rails_or_too_few_cycles():
+    run = flag_run(errup_cycles=(2,))
+    falls = 0.5 * NS + 2 * NS + 4 * NS
+    run["v(errup)"][np.abs(run["time"] - falls) < 50 * PS] = RAIL / 2
+    with pytest.raises(lockdet.BenchError):
+        lockdet.flags(run, RAIL, 4)
+    with pytest.raises(lockdet.BenchError):
+        lockdet.flags(flag_run(), RAIL, 8)
+
+
+def test_output_timing_is_latest_and_earliest_change_after_the_edge():
+    late, early = lockdet.output_timing(flag_run(errup_cycles=(2,), errdn_cycles=(3,), delay=150 * PS), RAIL)
+    assert late == pytest.approx(150 * PS, abs=0.1 * PS)
+    assert early == pytest.approx(150 * PS, abs=0.1 * PS)
+    run = flag_run(errup_cycles=(2,), delay=150 * PS)
+    run["v(errdn)"] = flag_run(errup_cycles=(3,), delay=210 * PS)["v(errup)"]
+    late, early = lockdet.output_timing(run, RAIL)
+    assert (late, early) == pytest.approx((210 * PS, 150 * PS), abs=0.1 * PS)
+    run["v(errdn)"], run["v(errup)"] = run["v(errup)"], run["v(errdn)"]
+    assert lockdet.output_timing(run, RAIL) == pytest.approx((210 * PS, 150 * PS), abs=0.1 * PS)
+
+
+def test_output_timing_refuses_flags_that_never_change():
+    with pytest.raises(lockdet.BenchError):
+        lockdet.output_timing(flag_run(), RAIL)
+
+
+def test_schedule_puts_fb_after_ref_by_the_phase_error():
+    ref, fb = lockdet.schedule([10, -100])
+    assert np.array(fb) - np.array(ref) == pytest.approx([0, 10 * PS, -100 * PS], abs=1e-18)
+    assert np.diff(ref) == pytest.approx([lockdet.PERIOD, lockdet.PERIOD])
+
+
+# reference_loop.py: the transistor detector in the behavioural loop
+
+def test_reference_deck_takes_the_transistor_detector_with_its_enable():
+    import reference_loop
+    text, cells = reference_loop.deck_text(["pfd"])
+    assert "xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd\n" in text
+    assert cells == ["pfd"]
+    behavioural, _ = reference_loop.deck_text()
+    assert "xpfd REF FB CP_EN UP UPB DN DNB VDDL 0 pfd_ref\n" in behavioural
+
+
+def test_reference_deck_forces_no_detector_node():
+    import reference_loop
+    text, _ = reference_loop.deck_text()
+    forced = [line for line in text.splitlines() if line.lower().startswith(".ic") and "xpfd" in line.lower()]
+    assert forced == []
+    assert any(line.startswith("ven ") for line in text.splitlines())
+
+
+def test_reference_deck_refuses_an_unknown_block():
+    import reference_loop
+    with pytest.raises(ValueError):
+        reference_loop.deck_text(["lockdet"])
