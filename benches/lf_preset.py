@@ -76,6 +76,17 @@ echo zebra_run_complete
 .endc
 """
 
+ALONE_DECK = PRESET_DRIVER + """
+* the filter alone, for the shift that its neighbours cause
+cvreg VTUNE 0 14f
+.ic v(VCTRL)=0 v(xlf.NZ)=0 v(VTUNE)=0
+.control
+tran 0.2n %(stop)g 0 1n
+write lf_alone.raw v(PRESET) v(VTUNE)
+echo zebra_run_complete
+.endc
+"""
+
 LEAK_DECK = PRESET_DRIVER + """
 * the filter alone: the pump's own leakage is the pump bench's
 vforce VCTRL 0 0.2
@@ -124,6 +135,16 @@ def preset_settling(temp=None, vdd=None):
             "preset_tau_ns": float((rise[0] - edge[0]) * 1e9)}
 
 
+def preset_alone(temp=None, vdd=None):
+    """Final VTUNE of the same preset with nothing but the regulator's stand-in on the filter."""
+    deck = crossing_lines(temp, vdd) + ALONE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH}
+    spice.run(deck, FOLDER, "lf_alone", cells=["lf"])
+    vtune = np.asarray(spice.read_raw(FOLDER / "lf_alone.raw")["v(vtune)"], dtype=float)
+    if not np.all(np.isfinite(vtune)) or vtune.size < 10:
+        raise measure.MeasurementError("the filter-alone run gave no usable VTUNE")
+    return float(vtune[-1])
+
+
 def leakage(temp=None, vdd=None):
     """Current into VCTRL with PRESET low, VCTRL held at 0.2 and 0.5 V, and the static phase offset it
     would cost against the pump."""
@@ -148,5 +169,6 @@ if __name__ == "__main__":
     if options.temp is not None or options.vdd is not None:
         print(f"crossing: temp = {options.temp}, vdd = {options.vdd}")
     figures = {**preset_settling(options.temp, options.vdd), **leakage(options.temp, options.vdd)}
+    figures["preset_shift_by_neighbours_mv"] = (figures["preset_v"] - preset_alone(options.temp, options.vdd)) * 1e3
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")

@@ -189,3 +189,15 @@ def test_reference_deck_refuses_an_unknown_block():
     import reference_loop
     with pytest.raises(ValueError):
         reference_loop.deck_text(["lockdet"])
+
+
+# lf_preset.preset_alone
+
+def test_preset_alone_is_the_last_vtune(monkeypatch, tmp_path):
+    import lf_preset
+    monkeypatch.setattr(lf_preset.spice, "run", lambda *args, **kwargs: "")
+    monkeypatch.setattr(lf_preset.spice, "read_raw", lambda path: {"v(vtune)": np.linspace(0.0, 0.33, 50)})
+    assert lf_preset.preset_alone() == pytest.approx(0.33)
+    monkeypatch.setattr(lf_preset.spice, "read_raw", lambda path: {"v(vtune)": np.array([0.1, np.nan] * 10)})
+    with pytest.raises(lf_preset.measure.MeasurementError):
+        lf_preset.preset_alone()
