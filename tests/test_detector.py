@@ -201,3 +201,49 @@ def test_preset_alone_is_the_last_vtune(monkeypatch, tmp_path):
     monkeypatch.setattr(lf_preset.spice, "read_raw", lambda path: {"v(vtune)": np.array([0.1, np.nan] * 10)})
     with pytest.raises(lf_preset.measure.MeasurementError):
         lf_preset.preset_alone()
+
+
+# lockdet.measure_window, the simulator stood down
+
+def window_run(phases, up_edge, dn_edge, delay=150 * PS, swapped=False):
+    """The waves of one lockdet run whose ERRUP sets above up_edge (ps, REF leading) and ERRDN above dn_edge."""
+    ref, fb = lockdet.schedule(phases)
+    ref, fb = ref + [ref[-1] + lockdet.PERIOD], fb + [fb[-1] + lockdet.PERIOD]
+    time = grid(ref[-1] + lockdet.PERIOD, 2 * PS)
+    data = {"time": time, "v(ref)": wave(time, ref, [at + 2 * NS for at in ref]),
+            "v(fb)": wave(time, fb, [at + 2 * NS for at in fb])}
+    errors = [0.0] + list(phases) + [0.0]
+    for key, clock, test in (("errup", ref, lambda p: p > up_edge), ("errdn", fb, lambda p: -p > dn_edge)):
+        state = [bool(test(-p if swapped else p)) for p in errors]
+        rises = [clock[k] + delay for k in range(len(state)) if state[k] and (k == 0 or not state[k - 1])]
+        falls = [clock[k] + delay for k in range(1, len(state)) if state[k - 1] and not state[k]]
+        data[f"v({key})"] = wave(time, rises, falls)
+    return data
+
+
+@pytest.fixture
+def window_fake(monkeypatch):
+    edges = {}
+
+    def fake(name, phases, *args, **kwargs):
+        return window_run(phases, edges["up"], edges["dn"], swapped=edges.get("swapped", False))
+    monkeypatch.setattr(lockdet, "simulate", fake)
+    monkeypatch.setattr(lockdet.pump, "supply", lambda corner=None, vdd=None: RAIL)
+    return edges
+
+
+@pytest.mark.parametrize("up, dn", [(57.3, 71.0), (71.0, 57.3)])
+def test_measure_window_finds_each_edge_to_a_fine_step(window_fake, up, dn):
+    window_fake.update(up=up, dn=dn)
+    figures = lockdet.measure_window(corner="tt", temp=25.0)
+    assert figures["window_up_ps"] == pytest.approx(up, abs=lockdet.FINE_STEP_PS / 2 + 1e-9)
+    assert figures["window_dn_ps"] == pytest.approx(dn, abs=lockdet.FINE_STEP_PS / 2 + 1e-9)
+    assert figures["flag_valid_after_edge_ps"] == pytest.approx(150, abs=0.1)
+
+
+@pytest.mark.parametrize("edges", [dict(up=57.3, dn=71.0, swapped=True), dict(up=5.0, dn=60.0),
+                                   dict(up=60.0, dn=120.0)])
+def test_measure_window_refuses_swapped_flags_or_a_fixed_case_missed(window_fake, edges):
+    window_fake.update(edges)
+    with pytest.raises(lockdet.BenchError):
+        lockdet.measure_window(corner="tt", temp=25.0)
