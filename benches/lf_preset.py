@@ -14,7 +14,8 @@ from zebra import measure, spice  # noqa: E402
 FOLDER = spice.run_folder("refdeck")
 SETTLE_BAND = 1e-3
 PRESET_EDGE = 10e-9
-RUN_LENGTH = 3e-6
+RUN_LENGTH = 2e-6
+FINE_STEP = "10p"
 REFERENCE_PERIOD = 4e-9
 PUMP_CURRENT = 100e-6
 CELLS = ["lf", "pfd", "cp"]
@@ -70,7 +71,7 @@ cvreg VTUNE 0 14f
 SETTLE_DECK = PRESET_DRIVER + NEIGHBOURS + """
 .ic v(VCTRL)=0 v(xlf.NZ)=0 v(VTUNE)=0
 .control
-tran 0.2n %(stop)g 0 0.2n
+tran 0.2n %(stop)g 0 %(step)s
 write lf_preset.raw v(PRESET) v(VCTRL) v(VTUNE) v(xlf.NZ) v(UP) v(DN) i(vddl)
 echo zebra_run_complete
 .endc
@@ -107,8 +108,18 @@ def crossing_lines(temp=None, vdd=None):
 def preset_settling(temp=None, vdd=None):
     """Preset value of VTUNE, the time from PRESET's edge until VTUNE stays within 1 mV of it, and the
     time constant (the time to 1 - 1/e of the preset value)."""
-    deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH}
-    spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
+    deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH,
+                                                     "step": "0.2n"}
+    try:
+        spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
+    except spice.SimulationError as error:
+        # with REF running into the held detector the kit's models can stop a run at a REF edge
+        log = Path(FOLDER) / "lf_preset.log"
+        if "timestep too small" not in (str(error) + (log.read_text() if log.exists() else "")).lower():
+            raise
+        deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH,
+                                                         "step": FINE_STEP}
+        spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
     wave = spice.read_raw(FOLDER / "lf_preset.raw")
     time, vtune = wave["time"], wave["v(vtune)"]
     vdd = vdd or spice.corner_value("vdd")
