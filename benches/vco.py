@@ -531,50 +531,35 @@ def path_held(data):
     return ok
 
 
-def bias_settle_time():
-    """Six time constants of VSET's filter in ibias at the corner's spread: the sequencer's bias wait."""
-    return 6 * 250e3 * spice.corner_value("rfac") * 50e-12 * spice.corner_value("cfac")
-
-
-def regulated_start_deck(ramp, band, vtune, temp=None):
-    """Power-up through ibias and vreg: VDDL (and START with it) ramps from 0 in ramp, VTUNE held, START
-    released once VSET has settled, then 4 ns run. Nothing is forced: the held ring follows VDDL's ramp
-    from zero."""
-    release = ramp + bias_settle_time()
-    stop = release + 4e-9
-    body = temperature_line(temp) + ring_circuit(band, True).replace(
-        "vddl vddl 0 {vdd}", f"vddl vddl 0 pwl(0 0 {ramp:.4g} {{vdd}})")
-    body += f"vtuning vtune_drive 0 {vtune:.6g}\n"
-    body += (f"vstart start_drive 0 pwl(0 0 {ramp:.4g} {{vdd}} {release:.6g} {{vdd}} "
-             f"{release + 20e-12:.6g} 0)\n")
+def regulated_start_failures(folder, band, vtune, temp=None):
+    """Start-up through ibias and vreg: VRING follows VSET's filter (tens of us) whatever the supply's
+    ramp, so the held path is the dc solution as VDDL (and START with it) rises from 0, judged where VRING
+    is 0.3 V or more; then START is released from the powered operating point and the ring judged."""
     nodes = " ".join(f"v({node})" for node in PHASES)
-    name = f"regstart_{ramp:.0e}".replace("-", "m").replace("+", "")
-    return name, release, stop, body + f""".control
-tran 2p {stop:.6g} 0 {release / 200:.4g} uic
-write {name}.raw {nodes} v(vring) v(vddl)
+    body = temperature_line(temp) + ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
+    path = body + f"""vstart start_drive vddl 0
+.control
+dc vddl 0 {spice.corner_value('vdd'):.4g} 0.005
+write regulated_path.raw {nodes} v(vring)
 echo zebra_run_complete
 .endc
 """
-
-
-def regulated_start_failures(folder, band, vtune, temp=None):
-    """Start-up through the regulator for a 10 ns and a 10 us supply ramp: the held path judged where
-    VRING is 0.3 V or more before the release, the ring judged after it."""
-    failures, notes = 0, []
-    for ramp in (10e-9, 10e-6):
-        name, release, stop, body = regulated_start_deck(ramp, band, vtune, temp)
-        simulate(body, folder, name, cells(True))
-        data = spice.read_raw(Path(folder) / f"{name}.raw")
-        ok, note = started(data, release, stop)
-        hold = data["time"] < release - 1e-9
-        path = {"v(v-sweep)": data["v(vring)"][hold]}
-        path.update({f"v({node})": data[f"v({node})"][hold] for node in PHASES})
-        held = path_held(path)
-        if not held:
-            note += ", START path not held"
-        failures += 0 if ok and held else 1
-        notes.append(f"{ramp * 1e9:g} ns supply ramp through vreg, released at {release * 1e6:.1f} us: {note}")
-    return failures, notes
+    spice.run(path, folder, "regulated_path", cells=cells(True))
+    data = spice.read_raw(Path(folder) / "regulated_path.raw")
+    held = path_held({"v(v-sweep)": data["v(vring)"], **{f"v({node})": data[f"v({node})"] for node in PHASES}})
+    stop = START_RELEASE + 4e-9
+    release = body + f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
+    release += f""".control
+tran {MAX_STEP} {stop:.4g}
+write regulated_start.raw {nodes} v(vring)
+echo zebra_run_complete
+.endc
+"""
+    simulate(release, folder, "regulated_start", cells(True))
+    ok, note = started(spice.read_raw(Path(folder) / "regulated_start.raw"), START_RELEASE, stop)
+    if not held:
+        note += ", START path not held"
+    return (0 if ok and held else 1), f"supply ramp through vreg: {note}"
 
 
 def start_failures(folder=FOLDER, vfinal=VSET_NOMINAL, band=MIDDLE_BAND, temp=None):
@@ -733,6 +718,10 @@ def main(argv=None):
     lock = lock_point(folder, table, regulated, temp)
     bank = bank_figures(folder, temp)
     failures, notes = start_failures(folder, lock["vring_lock_v"], lock["lock_band"], temp)
+    if regulated:
+        failed, note = regulated_start_failures(folder, lock["lock_band"], lock["vtune_lock_v"], temp)
+        failures += failed
+        notes.append(note)
     for note in notes:
         print(f"# start: {note}")
     even = even_state_holds(folder, lock["vring_lock_v"], lock["lock_band"], temp)
