@@ -17,7 +17,7 @@ BANDS = 32
 VTUNE_LOW, VTUNE_HIGH = 0.2, 0.5
 VMID = 0.35
 GAIN_NOMINAL = 0.25
-VSET_NOMINAL = 0.5
+VSET_NOMINAL = 0.465
 SOURCE_OHMS = 0.1
 MIDDLE_BAND = 12
 LOCK_STEP = 0.03
@@ -706,7 +706,7 @@ def main(argv=None):
         print("# drive: lock point with VTUNE through vreg (VSET from ibias); band ends from a VRING source "
               f"through {SOURCE_OHMS:g} ohm set to vreg's VRING at VTUNE 0.2 and 0.5 V, measured at band {MIDDLE_BAND}")
     else:
-        print(f"# drive: VRING from a source through {SOURCE_OHMS:g} ohm, VRING = 0.5 V + 0.25 (VTUNE - 0.35 V)")
+        print(f"# drive: VRING from a source through {SOURCE_OHMS:g} ohm, VRING = 0.465 V + 0.25 (VTUNE - 0.35 V)")
     print(f"# corner {spice.corner_name()}, temperature {temp if temp is not None else spice.corner_value('temp')}")
 
     table = band_table(folder, regulated, temp)

@@ -28,9 +28,9 @@ np2 ibn2 ibn2 vddl vddl pmos_slvt l=40n nfin=8
 va3 vddl a3 0
 np3 ibn3 ibn3 a3 a3 pmos_slvt l=40n nfin=8
 """
-RING_POINTS = (0.48, 0.52)
-RING_AT = 0.50
-TRIANGLE = (0.48, 0.52, 8e-9)
+RING_POINTS = (0.445, 0.485)
+RING_AT = 0.465
+TRIANGLE = (0.445, 0.485, 8e-9)
 RIPPLE = (10e-3, 50e6)
 _LOADS = {}
 

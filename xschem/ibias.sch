@@ -175,10 +175,10 @@ C {lab_pin.sym} 1180 720 0 0 {name=l106 lab=O2}
 C {lab_pin.sym} 1220 750 0 0 {name=l107 lab=VR}
 C {lab_pin.sym} 1220 720 0 0 {name=l108 lab=VDDL}
 T {pass, equal to npd: nnc runs at the density of nna} 1260 760 0 0 0.2 0.2 {}
-C {res.sym} 1600 720 0 0 {name=RA value="\{61.5k*rfac\}"}
+C {res.sym} 1600 720 0 0 {name=RA value="\{55.5k*rfac\}"}
 C {lab_pin.sym} 1600 690 0 0 {name=l109 lab=VR}
 C {lab_pin.sym} 1600 750 0 0 {name=l110 lab=F}
-T {vset = vx (1 + ra/rb) = 0.5 V} 1660 760 0 0 0.2 0.2 {}
+T {vset = vx (1 + ra/rb) = 0.465 V: the ring drifts 6 % from -40 to 125 C there, 10 % at 0.5 V} 1660 760 0 0 0.2 0.2 {}
 C {res.sym} 2000 720 0 0 {name=RB value="\{40k*rfac\}"}
 C {lab_pin.sym} 2000 690 0 0 {name=l111 lab=F}
 C {lab_pin.sym} 2000 750 0 0 {name=l112 lab=VSS}

@@ -34,10 +34,10 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=IBN}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VMR}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDDL}
 T {stacked against supply} 1260 40 0 0 0.2 0.2 {}
-C {res.sym} 1600 0 0 0 {name=RMID value="\{37k*rfac\}"}
+C {res.sym} 1600 0 0 0 {name=RMID value="\{35k*rfac\}"}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=VMR}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=VSS}
-T {vmid = 10 uA x 37k = 0.37 V: the window sits 5 mV low for the slow corner cold} 1660 40 0 0 0.2 0.2 {}
+T {vmid = 10 uA x 35k = 0.35 V, tracks vset's ratio} 1660 40 0 0 0.2 0.2 {}
 C {cap.sym} 2000 0 0 0 {name=CMR value="\{5p*cfac\}"}
 C {lab_pin.sym} 2000 -30 0 0 {name=l19 lab=VMR}
 C {lab_pin.sym} 2000 30 0 0 {name=l20 lab=VSS}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 1180 960 0 0 {name=l130 lab=DM}
 C {lab_pin.sym} 1220 990 0 0 {name=l131 lab=DM}
 C {lab_pin.sym} 1220 960 0 0 {name=l132 lab=VDDL}
 T {mirror diode at npg's density: dm sits at dp} 1260 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 960 0 0 {name=NPO model=pmos_slvt l=80n nfin=2350}
+C {pfet.sym} 1600 960 0 0 {name=NPO model=pmos_slvt l=80n nfin=2460}
 C {lab_pin.sym} 1620 930 0 0 {name=l133 lab=VDDL}
 C {lab_pin.sym} 1580 960 0 0 {name=l134 lab=DM}
 C {lab_pin.sym} 1620 990 0 0 {name=l135 lab=DP}
@@ -236,7 +236,7 @@ C {cap.sym} 2800 960 0 0 {name=CDEC value="\{150p*cfac\}"}
 C {lab_pin.sym} 2800 930 0 0 {name=l145 lab=VRING}
 C {lab_pin.sym} 2800 990 0 0 {name=l146 lab=VSS}
 T {dominant pole: 250-650 MHz with the ring as load} 2860 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1200 0 0 {name=NPOB model=pmos_slvt l=80n nfin=260}
+C {pfet.sym} 0 1200 0 0 {name=NPOB model=pmos_slvt l=80n nfin=150}
 C {lab_pin.sym} 20 1170 0 0 {name=l300 lab=VDDL}
 C {lab_pin.sym} -20 1200 0 0 {name=l301 lab=DM}
 C {lab_pin.sym} 20 1230 0 0 {name=l302 lab=ZC}
