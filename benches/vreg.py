@@ -140,7 +140,8 @@ def _run(body, name, corner):
 
 
 def tuning_curve(corner=None, temp=None, step=0.01):
-    """VRING against VTUNE over 0.15-0.55 V; returns (vtune, vring, supply current, load current)."""
+    """VRING against VTUNE over 0.15-0.55 V with the ring stand-in as load: VTUNE, VRING, supply current,
+    VSET, Ib and VMID by name."""
     body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "") + f"""
 .control
 dc vtsrc 0.15 0.55 {step}
