@@ -608,7 +608,7 @@ def filter_rise_deck(start_code, end_code, hold):
         lines.append(f"rband_drive{bit} band_drive{bit} band{bit} 200")
     phases = " ".join(PHASES)
     lines.append(f"xvco band0 band1 band2 band3 band4 start {phases} vring 0 vco")
-    lines.append("vring vring 0 {vdd*0.5/0.7}")
+    lines.append(f"vring vring 0 {VSET_NOMINAL}")
     lines.append("vstart start 0 {vdd}")
     nodes = " ".join(f"v(xvco.bf{bit})" for bit in range(5))
     return "\n".join(lines) + f"""
