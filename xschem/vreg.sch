@@ -220,18 +220,18 @@ C {lab_pin.sym} 1580 960 0 0 {name=l134 lab=DM}
 C {lab_pin.sym} 1620 990 0 0 {name=l135 lab=DP}
 C {lab_pin.sym} 1620 960 0 0 {name=l136 lab=VDDL}
 T {mirror to dp: leaves about 0.4 mA for npg} 1660 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 960 0 0 {name=NPG model=pmos_slvt l=80n nfin=427}
+C {pfet.sym} 2000 960 0 0 {name=NPG model=pmos_slvt l=80n nfin=380}
 C {lab_pin.sym} 2020 930 0 0 {name=l137 lab=VDDL}
 C {lab_pin.sym} 1980 960 0 0 {name=l138 lab=DP}
 C {lab_pin.sym} 2020 990 0 0 {name=l139 lab=DP}
 C {lab_pin.sym} 2020 960 0 0 {name=l140 lab=VDDL}
 T {header's diode, 1/15 of it} 2060 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 960 0 0 {name=NPH model=pmos_slvt l=80n nfin=6400}
+C {pfet.sym} 2400 960 0 0 {name=NPH model=pmos_slvt l=80n nfin=5700}
 C {lab_pin.sym} 2420 930 0 0 {name=l141 lab=VDDL}
 C {lab_pin.sym} 2380 960 0 0 {name=l142 lab=DP}
 C {lab_pin.sym} 2420 990 0 0 {name=l143 lab=VRING}
 C {lab_pin.sym} 2420 960 0 0 {name=l144 lab=VDDL}
-T {6 mA at vsg 0.22-0.29 V; 80 nm for gds} 2460 1000 0 0 0.2 0.2 {}
+T {vsg 0.2-0.29 V over the window; 80 nm for gds} 2460 1000 0 0 0.2 0.2 {}
 C {cap.sym} 2800 960 0 0 {name=CDEC value="\{150p*cfac\}"}
 C {lab_pin.sym} 2800 930 0 0 {name=l145 lab=VRING}
 C {lab_pin.sym} 2800 990 0 0 {name=l146 lab=VSS}
