@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VRING}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=INP}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VRING}
-T {204 fins: 3 mW ring at 4 GHz, white noise share} 60 -10 0 0 0.2 0.2 {}
+T {204 fins: 1.7-3 mW at 4 GHz, the white-noise share at ss} 60 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 0 150 0 0 {name=NN1 model=nmos_slvt l=20n nfin=136}
 C {lab_pin.sym} 20 120 0 0 {name=l5 lab=OUTN}
 C {lab_pin.sym} 20 180 0 0 {name=l6 lab=VSS}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 520 -30 0 0 {name=l9 lab=VRING}
 C {lab_pin.sym} 520 30 0 0 {name=l10 lab=OUTP}
 C {lab_pin.sym} 480 0 0 0 {name=l11 lab=INN}
 C {lab_pin.sym} 520 0 0 0 {name=l12 lab=VRING}
-T {204 fins: 3 mW ring at 4 GHz, white noise share} 560 -10 0 0 0.2 0.2 {}
+T {204 fins: 1.7-3 mW at 4 GHz, the white-noise share at ss} 560 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 500 150 0 0 {name=NN2 model=nmos_slvt l=20n nfin=136}
 C {lab_pin.sym} 520 120 0 0 {name=l13 lab=OUTP}
 C {lab_pin.sym} 520 180 0 0 {name=l14 lab=VSS}
