@@ -28,9 +28,9 @@ np2 ibn2 ibn2 vddl vddl pmos_slvt l=40n nfin=8
 va3 vddl a3 0
 np3 ibn3 ibn3 a3 a3 pmos_slvt l=40n nfin=8
 """
-RING_POINTS = (0.48, 0.52)
-RING_AT = 0.50
-TRIANGLE = (0.48, 0.52, 8e-9)
+RING_POINTS = (0.445, 0.485)
+RING_AT = 0.465
+TRIANGLE = (0.445, 0.485, 8e-9)
 RIPPLE = (10e-3, 50e6)
 _LOADS = {}
 
@@ -140,7 +140,8 @@ def _run(body, name, corner):
 
 
 def tuning_curve(corner=None, temp=None, step=0.01):
-    """VRING against VTUNE over 0.15-0.55 V; returns (vtune, vring, supply current, load current)."""
+    """VRING against VTUNE over 0.15-0.55 V with the ring stand-in as load: VTUNE, VRING, supply current,
+    VSET, Ib and VMID by name."""
     body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "") + f"""
 .control
 dc vtsrc 0.15 0.55 {step}
