@@ -209,7 +209,8 @@ def test_time_domain_needs_c2():
 
 
 def test_report_prints_judged_lines(monkeypatch):
-    worst = dict(lock_time=1.5e-6, offset=0.06, phase=-3.9e-9, vctrl_low=-0.1, vctrl_high=0.1)
+    worst = dict(lock_time=1.5e-6, settle=0.8e-6, wait=0.7e-6, offset=0.06, phase=-3.9e-9, vctrl_low=-0.1,
+                 vctrl_high=0.1)
     monkeypatch.setattr(loop, "lock_time", lambda *args, **kwargs: worst)
     lines = loop.report(dict(FIRST_CUT, precharge_time=0.7e-6, band_offset=0.06))
     judged = dict(line.split(" = ") for line in lines if " = " in line)
@@ -230,3 +231,81 @@ def test_command_line_rejects_garbled_file(tmp_path):
         assert done.returncode != 0
         assert word in done.stderr
         assert " = " not in done.stdout
+
+
+# control window and settling plan
+
+TABLE = dict(vctrl=[0.2, 0.35, 0.5], i_up=[104e-6, 100e-6, 88e-6], i_dn=[101e-6, 100e-6, 96e-6],
+             kvco=[2.2e9, 2.5e9, 2.9e9])
+
+
+def test_at_control_interpolates_the_measured_points():
+    model = loop.as_loop(FIRST_CUT)
+    top = loop.at_control(model, TABLE, 0.5)
+    assert (top.i_up, top.i_dn, top.kvco) == (88e-6, 96e-6, 2.9e9)
+    between = loop.at_control(model, TABLE, 0.425)
+    assert between.i_up == pytest.approx(94e-6) and between.kvco == pytest.approx(2.7e9)
+    assert between.r1 == model.r1 and between.c1 == model.c1
+
+
+@pytest.mark.parametrize("table, vctrl", [
+    (TABLE, 0.55), (TABLE, 0.15), (dict(TABLE, vctrl=[0.5, 0.35, 0.2]), 0.3),
+    (dict(TABLE, kvco=[2.2e9, float("nan"), 2.9e9]), 0.3), (dict(TABLE, i_up=[104e-6, 100e-6]), 0.3),
+    (dict(TABLE, i_dn=[101e-6, -1.0, 96e-6]), 0.3), ({k: v for k, v in TABLE.items() if k != "kvco"}, 0.3),
+])
+def test_at_control_refuses_garbled_tables(table, vctrl):
+    with pytest.raises(loop.LoopError):
+        loop.at_control(loop.as_loop(FIRST_CUT), table, vctrl)
+
+
+def test_window_dynamics_follow_the_loop_gain():
+    rows = loop.window_dynamics(loop.as_loop(FIRST_CUT), TABLE)
+    assert [row["vctrl"] for row in rows] == [0.2, 0.35, 0.5]
+    gains = [(row["i_up"] + row["i_dn"]) * row["kvco"] for row in rows]
+    order = np.argsort(gains)
+    assert list(np.argsort([row["crossover"] for row in rows])) == list(order)
+    for row in rows:
+        assert row["spread"]["phase_margin"]["phase_margin"] <= row["phase_margin"] + 1e-9
+
+
+def test_report_prints_the_window_ends(monkeypatch):
+    worst = dict(lock_time=1.5e-6, settle=0.8e-6, wait=0.7e-6, offset=0.06, phase=-3.9e-9, vctrl_low=-0.1,
+                 vctrl_high=0.1)
+    monkeypatch.setattr(loop, "lock_time", lambda *args, **kwargs: worst)
+    lines = loop.report(dict(FIRST_CUT, precharge_time=0.7e-6, band_offset=0.06, control=TABLE))
+    judged = dict(line.split(" = ") for line in lines if " = " in line)
+    low = loop.dynamics(loop.at_control(FIRST_CUT, TABLE, 0.2))
+    high = loop.dynamics(loop.at_control(FIRST_CUT, TABLE, 0.5))
+    assert float(judged["bandwidth_vctrl_low_mhz"]) == pytest.approx(low["bandwidth"] / 1e6, abs=1e-3)
+    assert float(judged["phase_margin_vctrl_high_deg"]) == pytest.approx(high["phase_margin"], abs=1e-2)
+    assert float(judged["bandwidth_vctrl_low_mhz"]) != float(judged["bandwidth_vctrl_high_mhz"])
+
+
+def test_lock_time_waits_for_the_longer_of_precharge_and_band_bits():
+    model = loop.as_loop(FIRST_CUT)
+    plain = loop.lock_time(model, 0.3e-6, 0.01, phases=2)
+    bits = loop.lock_time(model, 0.3e-6, 0.01, phases=2, band_settle=0.9e-6)
+    shorter = loop.lock_time(model, 0.3e-6, 0.01, phases=2, band_settle=0.1e-6)
+    assert bits["lock_time"] == pytest.approx(plain["lock_time"] + 0.6e-6, rel=1e-9)
+    assert shorter["lock_time"] == pytest.approx(plain["lock_time"], rel=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.lock_time(model, 0.3e-6, 0.01, band_settle=-1e-9)
+
+
+def test_settled_response_finds_the_tail_and_the_static_offset():
+    model = loop.as_loop(dict(FIRST_CUT, i_up=110e-6, reset_pulse=50e-12))
+    errors, final, needed = loop.settled_response(model, 75e-12, 0.0)
+    assert final == pytest.approx(-5e-12, abs=0.05e-12)
+    index = needed - loop.LOCK_CYCLES
+    assert np.all(np.abs(errors[index:] - final) <= 1e-12)
+    assert abs(errors[index - 1] - final) > 1e-12
+    # the R1-C1 tail keeps a 75 ps step outside 1 ps for well over the first loop's 40 cycles
+    assert index > 40
+    tighter = loop.settled_response(model, 75e-12, 0.0, tolerance=0.2e-12)[2]
+    assert tighter > needed
+
+
+def test_settled_response_refuses_a_loop_that_never_rests():
+    model = loop.as_loop(FIRST_CUT)
+    with pytest.raises(loop.LoopError):
+        loop.settled_response(model, 75e-12, 0.0, limit=0.3e-6)

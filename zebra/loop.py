@@ -459,23 +459,81 @@ def settling_time(params, phase, offset, start_voltage=0.0, limit=10e-6, confirm
     return math.inf, (transient.ctrl_low, transient.ctrl_high)
 
 
-def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance=PRESET_TOLERANCE):
-    """Worst lock time from the command: precharge plus settling, over both signs of the band's
-    frequency offset (share of N*fref) and initial phases across the detector's whole range (both
-    ends included); the preset starts preset_tolerance off in the direction that adds to the offset."""
+def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance=PRESET_TOLERANCE,
+              band_settle=0.0):
+    """Worst lock time from the command: the wait for the preset precharge and the band bits (which
+    start together, so the longer one counts) plus settling, over both signs of the band's frequency
+    offset (share of N*fref) and initial phases across the detector's whole range (both ends
+    included); the preset starts preset_tolerance off in the direction that adds to the offset."""
     loop = as_loop(params)
-    if precharge < 0 or offset < 0:
-        raise LoopError("precharge time and band offset cannot be negative")
+    if precharge < 0 or offset < 0 or band_settle < 0:
+        raise LoopError("precharge time, band-bit settling and band offset cannot be negative")
+    wait = max(precharge, band_settle)
     worst_case = None
     for sign in (1, -1):
         for share in np.clip(np.linspace(-1, 1, phases + 1), -0.999, 0.999):
             phase = share * loop.tref
             settle, swing = settling_time(loop, phase, sign * offset, sign * preset_tolerance, limit)
-            case = {"lock_time": precharge + settle, "offset": sign * offset, "phase": phase,
+            case = {"lock_time": wait + settle, "settle": settle, "wait": wait, "offset": sign * offset,
+                    "phase": phase, "start_voltage": sign * preset_tolerance,
                     "vctrl_low": swing[0], "vctrl_high": swing[1]}
             if worst_case is None or case["lock_time"] > worst_case["lock_time"]:
                 worst_case = case
     return worst_case
+
+
+def settled_response(params, phase, offset, start_voltage=0.0, tolerance=1e-12, cycles=LOCK_CYCLES,
+                     limit=20e-6, chunk=256):
+    """The model's phase error at each reference edge from a start (as Transient takes it), its final
+    value, and the reference cycles a run from the same start needs before its settled window can be
+    judged: the first edge from which the error stays within tolerance of its final value, plus cycles.
+    The final value is taken once the response has moved less than tolerance/20 over its last chunk
+    of cycles; LoopError if that does not happen within limit."""
+    loop = as_loop(params)
+    transient = Transient(loop, phase=phase, offset=offset, start_voltage=start_voltage)
+    while transient.time < limit + transient.start:
+        transient.run(transient.time + chunk * loop.tref)
+        errors = np.asarray(transient.errors()[:-1])
+        if errors.size > 2 * chunk and np.all(np.isfinite(errors[-chunk:])) \
+                and np.ptp(errors[-chunk:]) < tolerance / 20:
+            final = float(errors[-1])
+            outside = np.nonzero(np.abs(errors - final) > tolerance)[0]
+            index = int(outside[-1] + 1) if outside.size else 0
+            return errors, final, index + cycles
+    raise LoopError(f"the model's response does not come to rest within {limit * 1e6:g} us")
+
+
+# tuning over the control window
+
+def at_control(params, table, vctrl):
+    """The loop with the pump currents and VCO gain that the control voltage vctrl gives, interpolated
+    in a table of measured points: a mapping of equal-length lists vctrl (rising), i_up, i_dn and kvco.
+    A vctrl outside the table raises."""
+    loop = as_loop(params)
+    try:
+        points = np.asarray(table["vctrl"], dtype=float)
+        columns = {name: np.asarray(table[name], dtype=float) for name in ("i_up", "i_dn", "kvco")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"control table: {error}") from None
+    if points.ndim != 1 or points.size < 2 or np.any(np.diff(points) <= 0) or not np.all(np.isfinite(points)):
+        raise LoopError("control table: vctrl must be two or more finite, rising points")
+    for name, column in columns.items():
+        if column.shape != points.shape or not np.all(np.isfinite(column)) or np.any(column <= 0):
+            raise LoopError(f"control table: {name} must be one positive value a point")
+    if not points[0] - 1e-9 <= vctrl <= points[-1] + 1e-9:
+        raise LoopError(f"control table spans {points[0]:.3f}-{points[-1]:.3f} V, not {vctrl:.3f} V")
+    return replace(loop, **{name: float(np.interp(vctrl, points, column)) for name, column in columns.items()})
+
+
+def window_dynamics(params, table, about=(1.0, 1.0)):
+    """Crossover, margin and bandwidth at each point of the control table, nominal and the worst of
+    the four R/C cases."""
+    rows = []
+    for vctrl in np.asarray(table["vctrl"], dtype=float):
+        loop = at_control(params, table, vctrl)
+        rows.append(dict(vctrl=float(vctrl), i_up=loop.i_up, i_dn=loop.i_dn, kvco=loop.kvco, **dynamics(loop),
+                         spread=worst(spread_cases(loop, about=about))))
+    return rows
 
 
 # command line
@@ -491,15 +549,32 @@ def report(values):
     except KeyError as missing:
         raise LoopError(f"loop parameters: missing {missing}") from None
     about = (float(values.pop("rfac", 1.0)), float(values.pop("cfac", 1.0)))
+    band_settle = float(values.pop("band_settle_time", 0.0))
+    table = values.pop("control", None)
     loop = as_loop(values)
     figures = dynamics(loop)
-    lock = lock_time(loop, precharge, offset)
+    lock = lock_time(loop, precharge, offset, band_settle=band_settle)
     lines = [f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.3f}",
              f"phase_margin_deg = {figures['phase_margin']:.2f}",
              f"lock_time_us = {lock['lock_time'] * 1e6:.3f}",
              f"# crossover {figures['crossover'] / 1e6:.3f} MHz",
              f"# lock case: offset {lock['offset'] * 100:+.2f} %, phase {lock['phase'] * 1e12:+.0f} ps, "
-             f"VCTRL {lock['vctrl_low'] * 1e3:+.1f} to {lock['vctrl_high'] * 1e3:+.1f} mV about the preset"]
+             f"VCTRL {lock['vctrl_low'] * 1e3:+.1f} to {lock['vctrl_high'] * 1e3:+.1f} mV about the preset",
+             f"# lock time: wait {lock['wait'] * 1e9:.0f} ns (precharge {precharge * 1e9:.0f} ns, band bits "
+             f"{band_settle * 1e9:.0f} ns) and settling {lock['settle'] * 1e9:.0f} ns"]
+    if table is not None:
+        names = {0: "vctrl_low", len(table["vctrl"]) - 1: "vctrl_high"}
+        for index, row in enumerate(window_dynamics(loop, table, about)):
+            worst_case = row["spread"]
+            lines.append(f"# at VCTRL {row['vctrl']:.3f} V: Icp {row['i_up'] * 1e6:.1f}/{row['i_dn'] * 1e6:.1f} uA, "
+                         f"Kvco {row['kvco'] / 1e9:.3f} GHz/V, bandwidth {row['bandwidth'] / 1e6:.3f} MHz, "
+                         f"margin {row['phase_margin']:.2f} deg; spread bandwidth "
+                         f"{worst_case['bandwidth_low']['bandwidth'] / 1e6:.3f} to "
+                         f"{worst_case['bandwidth_high']['bandwidth'] / 1e6:.3f} MHz, margin "
+                         f"{worst_case['phase_margin']['phase_margin']:.2f} deg")
+            if index in names:
+                lines.append(f"bandwidth_{names[index]}_mhz = {row['bandwidth'] / 1e6:.3f}")
+                lines.append(f"phase_margin_{names[index]}_deg = {row['phase_margin']:.2f}")
     cases = spread_cases(loop, about=about)
     for case in cases:
         lines.append(f"# spread R x{case['resistor']:.1f} C x{case['capacitor']:.1f}: bandwidth "

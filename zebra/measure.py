@@ -161,3 +161,43 @@ def time_interval_error(edges, period=None):
         slope = _positive(period, "the period")
         offset = np.mean(edges - slope * count)
     return edges - (offset + slope * count)
+
+
+def model_settled_index(model_errors, final, tolerance):
+    """First entry from which the model's response stays within tolerance of its final value, or None
+    when its last entry is still outside."""
+    model = np.asarray(model_errors, dtype=float)
+    tolerance = _positive(tolerance, "the tolerance")
+    if model.ndim != 1 or model.size < 1 or not np.all(np.isfinite(model)) or not np.isfinite(final):
+        raise MeasurementError("the model's response must be a finite series with a finite final value")
+    outside = np.nonzero(np.abs(model - final) > tolerance)[0]
+    if outside.size and outside[-1] == model.size - 1:
+        return None
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def settled_window(errors, model_errors, final, window=20e-12, cycles=16, tolerance=1e-12):
+    """Judge the last `cycles` errors of a run against the settling rule: the run must be long enough
+    that the model's response from the same start (one entry per reference edge of the run) has come
+    within tolerance of its final value before the window begins, or the run is refused as too short.
+    Returns the window's peak and mean (the static offset), whether every error in it lies within
+    `window`, and where the model settled."""
+    errors = np.asarray(errors, dtype=float)
+    model = np.asarray(model_errors, dtype=float)
+    cycles = int(cycles)
+    if errors.ndim != 1 or cycles < 1 or errors.size < cycles:
+        raise MeasurementError(f"a settled window of {cycles} cycles needs that many errors, has {errors.size}")
+    if model.shape != errors.shape:
+        raise MeasurementError(f"the model gives {model.size} errors for the run's {errors.size}")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("an error of the run is not finite")
+    window = _positive(window, "the window")
+    start = errors.size - cycles
+    settled_at = model_settled_index(model, final, tolerance)
+    if settled_at is None or settled_at > start:
+        reached = "never" if settled_at is None else f"only at cycle {settled_at}"
+        raise MeasurementError(f"the run is too short: the model comes within {tolerance:.3g} of its final "
+                               f"value {reached}, after the window starts at cycle {start}")
+    judged = errors[start:]
+    return {"peak": float(np.max(np.abs(judged))), "mean": float(np.mean(judged)),
+            "settled": bool(np.all(np.abs(judged) <= window)), "model_index": settled_at, "start": start}
