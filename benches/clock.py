@@ -32,10 +32,12 @@ def corner_vdd(corner=None):
     return spice.corner_value("vdd")
 
 
-def ring_source(node="in", name="ring"):
-    period = 1 / F_CK
-    high = period / 2 - RING_EDGE
-    return (f"v{name} {name}_src 0 pulse(0 {RING_SWING} 0 {RING_EDGE:.4g} {RING_EDGE:.4g} {high:.4g} {period:.4g})\n"
+def ring_source(node="in", name="ring", frequency=F_CK, swing=RING_SWING):
+    """A ring phase: the given swing, edges a fixed share of the period (40 ps at 4 GHz), 1 kohm source."""
+    period = 1 / frequency
+    edge = RING_EDGE * F_CK / frequency
+    high = period / 2 - edge
+    return (f"v{name} {name}_src 0 pulse(0 {swing:.4g} 0 {edge:.4g} {edge:.4g} {high:.4g} {period:.4g})\n"
             f"r{name} {name}_src {node} {RING_SOURCE_OHM:g}\n")
 
 
@@ -144,9 +146,9 @@ def measure_buf_ripple(corner=None, folder=FOLDER, amplitude=0.01, frequency=50e
 
 # divider
 
-def div_body(stop, reset_until):
+def div_body(stop, reset_until, frequency=F_CK, swing=RING_SWING, temp=None, raw="div.raw"):
     """div16 fed by a buf from the ring source, FB loaded by a detector-like inverter."""
-    return (ring_source() +
+    return ((f".temp {temp:g}\n" if temp is not None else "") + ring_source(frequency=frequency, swing=swing) +
             "vbuf vddl_buf 0 {vdd}\n"
             "vdiv vddl_div 0 {vdd}\n"
             ".include \"@ROOT@/spice/div16.spice\"\n"
@@ -161,7 +163,7 @@ def div_body(stop, reset_until):
             "rreset rstb_src rstb 1k\n"
             ".control\n"
             f"tran 1p {stop:.4g} 0 2p\n"
-            "write div.raw v(ck) v(fb) v(xdiv.qb1) v(xdiv.qb2) v(xdiv.qb3) v(rstb) i(vdiv) i(vprobe)\n"
+            f"write {raw} v(ck) v(fb) v(xdiv.qb1) v(xdiv.qb2) v(xdiv.qb3) v(rstb) i(vdiv) i(vprobe)\n"
             "echo zebra_run_complete\n.endc\n")
 
 
@@ -235,6 +237,45 @@ def measure_divider(corner=None, folder=FOLDER, periods=4):
         "div_power_uw": power * 1e6,
         "div_cin_ff": np.mean(charges) / vdd * 1e15 if charges else float("nan"),
     }
+
+
+def count_errors(clock_edges, fb_edges, ratio=16):
+    """FB periods that do not hold exactly ratio clock edges; a train that is not a finite, increasing
+    series of times raises, and fewer than two FB edges count as one error."""
+    clock_edges, fb_edges = _times(clock_edges, "clock"), _times(fb_edges, "FB")
+    if fb_edges.size < 2:
+        return 1
+    counts = np.array([np.count_nonzero((clock_edges >= first) & (clock_edges < second))
+                       for first, second in zip(fb_edges[:-1], fb_edges[1:])])
+    return int(np.count_nonzero(counts != ratio))
+
+
+def divider_at(frequency, swing, temp=None, folder=FOLDER, periods=4, name="div_range"):
+    """div16 through its tap buffer at one ring frequency and swing: FB periods miscounted over the
+    periods after reset (a missing FB edge counts as a miscounted period)."""
+    reset_until = 4e-9
+    stop = reset_until + (periods + 1.5) * 16 / frequency
+    raw = f"{name}.raw"
+    spice.run(div_body(stop, reset_until, frequency, swing, temp, raw), folder, name, cells=CELLS)
+    wave = spice.read_raw(Path(folder) / raw)
+    level = corner_vdd() / 2
+    clock_edges = measure.crossings(wave["time"], wave["v(ck)"], level, "rise")
+    fb_edges = measure.crossings(wave["time"], wave["v(fb)"], level, "rise")
+    fb_edges = fb_edges[fb_edges > reset_until]
+    clock_edges = clock_edges[clock_edges > reset_until]
+    errors = count_errors(clock_edges, fb_edges)
+    return errors + max(0, periods + 1 - fb_edges.size)
+
+
+def divider_range(cases, folder=FOLDER):
+    """Miscounted FB periods at each (label, frequency, swing, temp) case, and their total."""
+    results = []
+    for index, (label, frequency, swing, temp) in enumerate(cases):
+        if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(swing) and swing > 0):
+            raise BenchError(f"divider case {label}: frequency {frequency} and swing {swing} must be positive")
+        errors = divider_at(frequency, swing, temp, folder, name=f"div_range{index}")
+        results.append(dict(label=label, frequency=frequency, swing=swing, temp=temp, errors=errors))
+    return results, sum(result["errors"] for result in results)
 
 
 def main(argv):

@@ -1,5 +1,8 @@
-"""Block figures and the phase-domain model (bench blocks); then the whole transistor loop from preset
-codes with a phase step, compared with the model (bench loop)."""
+"""Block figures and the phase-domain model (bench blocks); then the specification's split (bench loop):
+(a) a settling run from the PRESET release with transistor detector, pump, filter, regulator and bias
+and a behavioural ring and divider fitted at the corner, judged by the settling rule, and (b) the
+whole transistor loop started in lock with a phase step, compared with the model."""
+import json
 import re
 import resource
 import sys
@@ -18,6 +21,7 @@ import vco  # noqa: E402
 import vreg  # noqa: E402
 
 CELLS = ["ibias", "pfd", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "tapload"]
+SETTLE_CELLS = ["ibias", "pfd", "cp", "lf", "vreg"]
 REF_PERIOD = 4e-9
 PHASE_STEP = 75e-12
 START_RELEASE = 0.5e-9
@@ -130,6 +134,22 @@ def band_offset(rows, band, vtune):
     return step / 2 + DRIFT_ROOM
 
 
+def band_ends(folder):
+    """The slowest band (31 at the window's low end) and the fastest (0 at its high end) at both
+    temperature ends of the corner, from the VCO bench's sweep with VRING set to the regulator's
+    window ends: (label, frequency, VRING swing, temperature) for the divider."""
+    cases = []
+    for temp in vco.TEMPERATURE_ENDS:
+        tag = "cold" if temp < 0 else "hot"
+        window = vco.regulator_window(folder, True, temp, name=f"regulator_{tag}")
+        for band, end in ((vco.BANDS - 1, vco.VTUNE_LOW), (0, vco.VTUNE_HIGH)):
+            point = vco.sweep(band, [window[end]], folder, False, temp, f"end{band:02d}_{tag}")[0]
+            if not point["f_ghz"] > 0:
+                raise LoopBenchError(f"band {band} does not oscillate at {temp:g} C")
+            cases.append((f"band {band} at {temp:g} C", point["f_ghz"] * 1e9, point["vring_v"], temp))
+    return cases
+
+
 def block_figures(folder):
     """Everything the model takes, measured at the corner in force."""
     folder = Path(folder)
@@ -139,6 +159,7 @@ def block_figures(folder):
     currents = pump.pump_currents(vtune, folder=folder / "pump")
     pulses = pump.zero_phase(vtune, folder=folder / "pump")
     divider = clock.measure_divider(folder=folder / "clock")
+    divider_cases, divider_errors = clock.divider_range(band_ends(folder / "vco_ends"), folder / "clock")
     lf_preset.FOLDER = folder / "lf"
     preset = lf_preset.preset_settling()
     vreg.FOLDER = folder / "vreg"
@@ -149,7 +170,8 @@ def block_figures(folder):
                   reset_pulse=min(pulses["reset_up"], pulses["reset_dn"]),
                   **filter_values(spice.netlist_text(CELLS), rfac, cfac))
     extra = dict(room=room(rows[band]), precharge_time=preset["preset_settle_ns"] * 1e-9,
-                 band_offset=band_offset(rows, lock["lock_band"], vtune))
+                 band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows,
+                 divider_cases=divider_cases, divider_errors=divider_errors)
     return lock, params, extra
 
 
@@ -162,6 +184,10 @@ def print_blocks(lock, params, extra):
     print(f"icp_up_ua = {params['i_up'] * 1e6:.2f}")
     print(f"icp_dn_ua = {params['i_dn'] * 1e6:.2f}")
     print(f"div_delay_ps = {params['divider_delay'] * 1e12:.1f}")
+    for case in extra["divider_cases"]:
+        print(f"# div16 through its tap buffer at {case['label']}: {case['frequency'] / 1e9:.3f} GHz, "
+              f"{case['swing']:.3f} V swing, {case['errors']} miscounted FB periods")
+    print(f"div_count_errors = {extra['divider_errors']}")
     print(f"reset_pulse_ps = {params['reset_pulse'] * 1e12:.1f}")
     print(f"tune_bw_mhz = {params['regulator_pole'] / 1e6:.1f}")
     print(f"preset_settle_ns = {extra['precharge_time'] * 1e9:.1f}")
@@ -170,6 +196,173 @@ def print_blocks(lock, params, extra):
                   rfac=spice.corner_value("rfac"), cfac=spice.corner_value("cfac"))
     for line in model.report(values):
         print(line)
+
+
+# the split's settling run: transistor detector, pump, filter, regulator and bias with a fitted ring and divider
+
+SETTLE_DECK = HERE / "settle.sp"
+SETTLE_MAX_STEP = "5p"
+SETTLE_MARGIN_CYCLES = 8
+SETTLE_LEAD = 0.3e-9
+SETTLE_FIRST_REF = 20e-9
+FIT_TOLERANCE = 0.02
+# cost of the whole transistor deck beyond which a corner's settled run is split
+WHOLE_RUN_LIMIT_S = 30 * 60
+
+
+def ring_fit(rows, band, lock):
+    """F(VRING) of the lock band as the parabola through its two window ends and the lock point, the
+    ring's current as the line through the same points (least squares), both about the lock VRING.
+    The parabola's slope at lock is held against the VCO bench's dF/dVRING."""
+    _, low, high = rows[band]
+    vring = np.array([low["vring_v"], lock["vring_lock_v"], high["vring_v"]])
+    frequency = np.array([low["f_ghz"], vco.TARGET_GHZ, high["f_ghz"]]) * 1e9
+    current = np.array([low["current_ma"], lock["ring_current_ma"], high["current_ma"]]) * 1e-3
+    if not (np.all(np.isfinite(vring)) and np.all(np.isfinite(frequency)) and np.all(np.isfinite(current))):
+        raise LoopBenchError("a point of the lock band's fit is not finite")
+    if np.any(np.diff(vring) <= 0) or np.any(np.diff(frequency) <= 0) or np.any(current <= 0):
+        raise LoopBenchError(f"the lock band's points do not rise with VRING: {vring}, {frequency}, {current}")
+    centre = vring[1]
+    curve = np.polyfit(vring - centre, frequency, 2)
+    line = np.polyfit(vring - centre, current, 1)
+    slope = curve[1] / 1e9
+    if abs(slope / lock["dfdvring_ghz_per_v"] - 1) > 0.25:
+        raise LoopBenchError(f"the fitted dF/dVRING {slope:.2f} GHz/V is far from the bench's "
+                             f"{lock['dfdvring_ghz_per_v']:.2f} GHz/V")
+    return dict(vfit=centre, fa=curve[2], fb=curve[1], fc=curve[0], ia=line[1], ib=line[0],
+                residual=float(np.max(np.abs(np.polyval(line, vring - centre) - current))))
+
+
+def ring_capacitance(folder, band, vring):
+    """Small-signal capacitance of the ring on VRING (its loads in place, START held), from the
+    imaginary part of its admittance at 10 MHz; it falls by about a quarter toward 100 MHz."""
+    body = vco.ring_circuit(band, False)
+    body += f"vtuning vring_drive 0 dc {vring:.6f} ac 1\nvstart start_drive 0 {{vdd}}\n"
+    body += (".control\nop\nac dec 5 10meg 100meg\nwrite ringcap.raw i(vammeter)\n"
+             "echo zebra_run_complete\n.endc\n")
+    spice.run(body, folder, "ringcap", cells=vco.cells(False))
+    wave = spice.read_raw(Path(folder) / "ringcap.raw")
+    frequency = np.real(wave["frequency"])
+    capacitance = np.imag(wave["i(vammeter)"]) / (2 * np.pi * frequency)
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise LoopBenchError(f"the ring's capacitance on VRING is not positive: {capacitance}")
+    return float(capacitance[0])
+
+
+def settle_deck(values, stop, detector_ic=True):
+    """The settling deck with its .param values and run length set; every name must be found once."""
+    text = SETTLE_DECK.read_text()
+    for name, value in values.items():
+        pattern = re.compile(rf"(^\.param\b[^\n]*?\b{name}=)(\S+)", re.M)
+        text, found = pattern.subn(lambda match: f"{match.group(1)}{value:.9g}", text)
+        if found != 1:
+            raise LoopBenchError(f"settle.sp: .param {name} found {found} times")
+    text, found = re.subn(r"^\.tran .*$", f".tran {SETTLE_MAX_STEP} {stop:.6e} 0 {SETTLE_MAX_STEP}", text,
+                          flags=re.M)
+    if found != 1:
+        raise LoopBenchError("settle.sp: no single .tran line")
+    if detector_ic:
+        vdd = spice.corner_value("vdd")
+        text += ".ic " + " ".join([f"v(xpfd.{node.split('.')[-1]})={vdd:g}" for node in DETECTOR_HIGH]
+                                  + [f"v(xpfd.{node.split('.')[-1]})=0" for node in DETECTOR_LOW]) + "\n"
+    return text.replace("v(xpfd.upb)", "v(upb)").replace("v(xpfd.dnb)", "v(dnb)") \
+        .replace("v(xpfd.up)", "v(up)").replace("v(xpfd.dn)", "v(dn)")
+
+
+def nearest_errors(ref, fb):
+    """FB edge less REF edge for each REF edge, against the nearest FB edge, slips allowed."""
+    ref, fb = np.asarray(ref, dtype=float), np.asarray(fb, dtype=float)
+    if ref.size == 0 or fb.size == 0:
+        raise LoopBenchError("no REF or no FB edge in the run")
+    after = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    nearest = np.where(np.abs(fb[before] - ref) < np.abs(fb[after] - ref), fb[before], fb[after])
+    return nearest - ref
+
+
+def split_start(fit, vring, offset, phase):
+    """scale and the ring's phase at t = 0 so that the ring runs offset off 4 GHz at the operating
+    point's VRING and FB's first edge falls phase after the first REF edge (SETTLE_FIRST_REF)."""
+    fnom = vco.TARGET_GHZ * 1e9
+    dv = vring - fit["vfit"]
+    scale = fnom * (1 + offset) / (fit["fa"] + fit["fb"] * dv + fit["fc"] * dv * dv)
+    first = SETTLE_FIRST_REF + phase
+    # FB rises where fnom*(t - tdiv) + phase(t) is a multiple of 16, with phase(t) = phase0 + offset*fnom*t
+    turns = fnom * (first - fit["tdiv"]) + offset * fnom * first
+    phase0 = 16 * round(turns / 16) - turns
+    return scale, phase0
+
+
+def split_run(folder, params, fit, case, needed_cycles):
+    """The settling run from the filter's PRESET release, with the band offset and initial phase of
+    case, for needed_cycles reference cycles; errors at every REF edge after the release."""
+    folder = Path(folder)
+    values = {key: fit[key] for key in ("vfit", "fa", "fb", "fc", "ia", "ib", "cring", "tdiv")}
+    values.update(tref=REF_PERIOD, ref_first=SETTLE_FIRST_REF, release=SETTLE_FIRST_REF
+                  + min(0.0, case["phase"]) - SETTLE_LEAD, fnom=vco.TARGET_GHZ * 1e9, scale=1.0, phase0=0.0,
+                  fbgo=SETTLE_FIRST_REF + case["phase"] - REF_PERIOD / 4)
+
+    # the operating point's VRING with the filter at its preset sets the ring's scale
+    spice.run(settle_deck(values, 1e-9), folder, "settle_op", cells=SETTLE_CELLS)
+    start = spice.read_raw(folder / "settle.raw")
+    vring = float(start["v(vring)"][0])
+    values["scale"], values["phase0"] = split_start(fit, vring, case["offset"], case["phase"])
+
+    stop = SETTLE_FIRST_REF + (needed_cycles + 0.6) * REF_PERIOD
+    before = cpu_seconds()
+    body = settle_deck(values, stop)
+    try:
+        spice.run(body, folder, "settle", cells=SETTLE_CELLS)
+        method = "trap"
+    except spice.SimulationError as problem:
+        if "too small" not in str(problem).lower() and "too small" not in _log_text(folder, "settle"):
+            raise
+        spice.run(body.replace(".options method=trap", ".options method=gear"), folder, "settle",
+                  cells=SETTLE_CELLS)
+        method = "gear"
+    cost = cpu_seconds() - before
+    wave = spice.read_raw(folder / "settle.raw")
+    if wave["time"][-1] < stop * (1 - 1e-9):
+        raise LoopBenchError(f"the settling run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
+    level = spice.corner_value("vdd") / 2
+    ref = measure.edges(wave["time"], wave["v(ref)"], level)
+    fb = measure.edges(wave["time"], wave["v(fb)"], level, skip=values["release"])
+    ref = ref[ref < stop - REF_PERIOD / 2]
+    errors = nearest_errors(ref, fb)
+    fnom = vco.TARGET_GHZ * 1e9
+    dv = vring - fit["vfit"]
+    realised = values["scale"] * (fit["fa"] + fit["fb"] * dv + fit["fc"] * dv * dv) / fnom - 1
+    return dict(wave=wave, ref=ref, fb=fb, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
+                method=method, vring_start=vring, offset=realised, values=values)
+
+
+def _log_text(folder, name):
+    path = Path(folder) / f"{name}.log"
+    return path.read_text().lower() if path.exists() else ""
+
+
+def held_settle_time(times, errors):
+    """Time from the first REF edge to the end of the first 16-cycle run within the window after which
+    no error leaves it, or None."""
+    index = model.held_lock_index(errors, 0)
+    if index is None:
+        return None
+    return times[index] + (SETTLED_CYCLES - 1) * REF_PERIOD - times[0]
+
+
+def judge_split(run, params):
+    """The settling rule on the split's run: the model from the same start (the run's first error and
+    realised offset) must be within 1 ps of its final value before the last 16 cycles, whose errors
+    (strictly paired REF to FB) must lie within the lock window."""
+    errors = run["errors"]
+    predicted, final, needed = model.settled_response(params, errors[0], run["offset"], least=errors.size)
+    judged = measure.settled_window(errors, predicted[:errors.size], final, LOCK_WINDOW, SETTLED_CYCLES)
+    window_ref = run["ref"][judged["start"]:]
+    paired = run["fb"][(run["fb"] > window_ref[0] - REF_PERIOD / 2) & (run["fb"] < window_ref[-1] + REF_PERIOD / 2)]
+    _, strict = measure.phase_error(window_ref, paired, REF_PERIOD)
+    if not np.allclose(strict, errors[judged["start"]:], atol=1e-15):
+        raise LoopBenchError("the settled window's REF and FB edges do not pair one to one")
+    return judged, predicted[:errors.size], final, needed
 
 
 # the transistor loop
@@ -262,9 +455,10 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
     level = spice.corner_value("vdd") / 2
     ref = measure.edges(wave["time"], wave["v(ref)"], level)
     fb = measure.edges(wave["time"], wave["v(fb)"], level, skip=ref[0] - REF_PERIOD / 2)
+    inside = np.count_nonzero((fb >= ref[0] - REF_PERIOD / 2) & (fb <= ref[-1] + REF_PERIOD / 2))
     times, errors = measure.phase_error(ref, fb, REF_PERIOD)
     return dict(wave=wave, times=times, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
-                method=method, offset=offset, vtune=vtune)
+                method=method, offset=offset, vtune=vtune, count_errors=abs(inside - ref.size))
 
 
 def compare(params, errors, offset=0.0):
@@ -282,20 +476,29 @@ def compare(params, errors, offset=0.0):
     return predicted, 100 * mismatch
 
 
-def print_loop(run, params):
+def correction_sign(run):
+    """+1 when the loop corrects toward the reference: FB late (positive error) drives VCTRL up and the
+    error's magnitude falls over the first quarter of the run, and the same for FB early."""
+    errors, times, wave = run["errors"], run["times"], run["wave"]
+    span = max(4, errors.size // 4)
+    vctrl = np.interp([times[0], times[span]], wave["time"], wave["v(xpll.vctrl)"])
+    pushed = np.sign(vctrl[1] - vctrl[0]) == np.sign(errors[0])
+    shrinks = abs(errors[span]) < abs(errors[0])
+    return 1 if pushed and shrinks else -1
+
+
+def print_whole(run, params):
+    """Run (b) of the split: the whole transistor deck started in lock with a phase step."""
     errors, times = run["errors"], run["times"]
     wave = run["wave"]
     for at, error in zip(times, errors):
         print(f"# REF edge {at * 1e9:8.3f} ns: phase error {error * 1e12:+8.2f} ps")
     if errors.size < SETTLED_CYCLES + 1:
         raise LoopBenchError(f"only {errors.size} reference edges in the run")
-    print(f"phase_err_start_ps = {errors[0] * 1e12:.2f}")
-    print(f"phase_err_pk_ps = {measure.peak_error(errors, SETTLED_CYCLES) * 1e12:.3f}")
-    try:
-        settled = measure.settle_time(times, errors, LOCK_WINDOW, SETTLED_CYCLES) - times[0]
-        print(f"settle_ns = {settled * 1e9:.2f}")
-    except measure.MeasurementError as failure:
-        print(f"# not settled within {LOCK_WINDOW * 1e12:.0f} ps for {SETTLED_CYCLES} cycles: {failure}")
+    print(f"whole_phase_err_start_ps = {errors[0] * 1e12:.2f}")
+    print(f"whole_phase_err_last_ps = {errors[-1] * 1e12:.2f}")
+    print(f"whole_fb_count_errors = {run['count_errors']}")
+    print(f"whole_correction_sign = {correction_sign(run)}")
     window = times[-SETTLED_CYCLES], times[-1]
     power = measure.average_power(wave["time"], wave["i(vdd)"], spice.corner_value("vdd"), *window)
     print(f"power_mw = {power * 1e3:.3f}")
@@ -305,12 +508,88 @@ def print_loop(run, params):
     for error, guess in zip(errors, predicted):
         print(f"# transistors {error * 1e12:+8.2f} ps, model {guess * 1e12:+8.2f} ps")
     print(f"step_mismatch_pct = {mismatch:.2f}")
-    print(f"# run: whole transistor loop at {spice.corner_name()} ({run['method']} integration), "
-          f"{run['stop'] * 1e9:.1f} ns, "
-          f"{run['steps']} time points, {run['cost']:.0f} s of CPU, "
-          f"{run['cost'] / run['steps'] * 1e3:.1f} ms a point")
-    print(f"run_ns = {run['stop'] * 1e9:.1f}")
-    print(f"run_cpu_s = {run['cost']:.0f}")
+    print_cost(run, params)
+    return predicted
+
+
+def print_cost(run, params):
+    """What run (b) costs, and what the same deck would cost run on until the settling rule could judge it."""
+    errors = run["errors"]
+    span = run["stop"] - run["wave"]["time"][0]
+    print(f"# run (b): whole transistor loop at {spice.corner_name()} ({run['method']} integration), started in "
+          f"lock with a {PHASE_STEP * 1e12:.0f} ps step, {span * 1e9:.1f} ns, {run['steps']} time points, "
+          f"{run['cost']:.0f} s of CPU, {run['cost'] / run['steps'] * 1e3:.1f} ms a point, "
+          f"{run['steps'] / (span * 1e9):.0f} points a ns")
+    print(f"whole_run_ns = {span * 1e9:.1f}")
+    print(f"whole_run_cpu_s = {run['cost']:.0f}")
+
+    # cost of the same deck run on until the settling rule could judge it
+    _, _, needed = model.settled_response(params, errors[0], run["offset"])
+    needed_ns = (needed + 1) * REF_PERIOD * 1e9 + (run["times"][0] - run["wave"]["time"][0]) * 1e9
+    cost = needed_ns * run["steps"] / (span * 1e9) * run["cost"] / run["steps"]
+    print(f"whole_settled_run_ns = {needed_ns:.0f}")
+    print(f"whole_settled_run_cpu_min = {cost / 60:.0f}")
+    print(f"# a settled whole-transistor run from this start needs {needed} reference cycles: "
+          f"{'over' if cost > WHOLE_RUN_LIMIT_S else 'within'} {WHOLE_RUN_LIMIT_S / 60:.0f} minutes of CPU, "
+          f"so {'the split serves' if cost > WHOLE_RUN_LIMIT_S else 'the whole run could serve'}")
+    return cost
+
+
+def print_split(run, params, case, extra, fit):
+    """Run (a) of the split: the settling run, judged by the settling rule."""
+    errors, ref = run["errors"], run["ref"]
+    for at, error in zip(ref, errors):
+        print(f"# settling REF edge {at * 1e9:8.2f} ns: phase error {error * 1e12:+8.2f} ps")
+    judged, predicted, final, needed = judge_split(run, params)
+    print(f"phase_err_pk_ps = {judged['peak'] * 1e12:.3f}")
+    print(f"static_offset_ps = {judged['mean'] * 1e12:.3f}")
+    print(f"settled = {int(judged['settled'])}")
+    settle = held_settle_time(ref, errors)
+    model_settle = held_settle_time(ref, predicted)
+    wait = max(extra["precharge_time"], extra.get("band_settle_time", 0.0))
+    if settle is None:
+        print(f"# the settling run never holds the lock window for {SETTLED_CYCLES} cycles to its end")
+    else:
+        print(f"split_lock_time_us = {(wait + settle) * 1e6:.3f}")
+    if model_settle is not None:
+        print(f"model_lock_time_us = {(wait + model_settle) * 1e6:.3f}")
+    print(f"# lock time from the command: wait {wait * 1e9:.0f} ns for precharge and band bits, then settling "
+          f"{'none' if settle is None else f'{settle * 1e9:.0f} ns'} in the split's run against "
+          f"{'none' if model_settle is None else f'{model_settle * 1e9:.0f} ns'} in the model from the same start")
+    print(f"# model from the same start: final {final * 1e12:+.3f} ps, within 1 ps from cycle "
+          f"{judged['model_index']}, window from cycle {judged['start']} of {errors.size}")
+    print(f"# run (a): the split's settling run at {spice.corner_name()} ({run['method']} integration): detector, "
+          f"pump, filter, regulator and bias as transistors, ring and divider behavioural (fitted: F(VRING) "
+          f"{fit['fa'] / 1e9:.4f} GHz {fit['fb'] / 1e9:+.3f} GHz/V {fit['fc'] / 1e9:+.2f} GHz/V^2 about "
+          f"{fit['vfit']:.4f} V, ring current {fit['ia'] * 1e3:.4f} mA {fit['ib'] * 1e3:+.3f} mA/V, "
+          f"{fit['cring'] * 1e15:.1f} fF on VRING, divider {fit['tdiv'] * 1e12:.1f} ps); from the PRESET release "
+          f"with the band offset {run['offset'] * 100:+.2f} % (model's worst case {case['offset'] * 100:+.2f} %) "
+          f"and FB {errors[0] * 1e12:+.0f} ps from REF; VRING {run['vring_start']:.4f} V at the preset")
+    span = run["stop"]
+    print(f"# run (a): {span * 1e9:.0f} ns, {run['steps']} time points, {run['cost']:.0f} s of CPU, "
+          f"{run['cost'] / max(run['steps'], 1) * 1e3:.2f} ms a point")
+    print(f"split_run_ns = {span * 1e9:.0f}")
+    print(f"split_run_cpu_s = {run['cost']:.0f}")
+    return judged, predicted
+
+
+def split_fit(folder, lock, params, extra):
+    """The behavioural ring and divider of the settling run, fitted at the corner in force."""
+    fit = ring_fit(extra["rows"], lock["lock_band"], lock)
+    fit["cring"] = ring_capacitance(folder, lock["lock_band"], lock["vring_lock_v"])
+    fit["tdiv"] = params["divider_delay"]
+    return fit
+
+
+def settle_loop(folder, lock, params, extra):
+    """Run (a): the model's worst lock case from a preset band, run on the split's deck until the
+    settling rule can judge it."""
+    case = model.lock_time(params, extra["precharge_time"], extra["band_offset"],
+                           band_settle=extra.get("band_settle_time", 0.0))
+    _, _, needed = model.settled_response(params, case["phase"], case["offset"], case["start_voltage"])
+    fit = split_fit(Path(folder) / "fit", lock, params, extra)
+    run = split_run(Path(folder) / "settle", params, fit, case, needed + SETTLE_MARGIN_CYCLES)
+    return run, case, fit
 
 
 def main(mode):
@@ -318,8 +597,15 @@ def main(mode):
     lock, params, extra = block_figures(folder / "blocks")
     print_blocks(lock, params, extra)
     if mode == "loop":
+        split, case, fit = settle_loop(folder / "split", lock, params, extra)
+        _, split_model = print_split(split, params, case, extra, fit)
         run = run_loop(folder / "transistors", lock["lock_band"], lock["vtune_lock_v"], params["kvco"])
-        print_loop(run, params)
+        predicted = print_whole(run, params)
+        record = dict(corner=spice.corner_name(),
+                      settling=dict(times=list(split["ref"]), errors=list(split["errors"]),
+                                    model=list(split_model)),
+                      whole=dict(times=list(run["times"]), errors=list(run["errors"]), model=list(predicted)))
+        (folder / "lock_transient.json").write_text(json.dumps(record))
 
 
 if __name__ == "__main__":

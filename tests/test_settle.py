@@ -102,3 +102,93 @@ def test_settled_window_refuses_a_model_that_never_settles():
     model = np.linspace(50, 5, 40) * PS
     with pytest.raises(MeasurementError, match="never"):
         measure.settled_window(np.zeros(40), model, 0.0)
+
+
+# the split's bench: fit, start, deck and pairing
+
+import sys  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+sys.path[:0] = [str(Path(__file__).resolve().parent.parent / "benches")]
+import clock  # noqa: E402
+import loop as bench  # noqa: E402
+
+
+def band_row(vrings, freqs, currents, band=7):
+    ends = [dict(vring_v=v, f_ghz=f, current_ma=i) for v, f, i in zip(vrings, freqs, currents)]
+    return {band: (band, ends[0], ends[1])}
+
+
+LOCK = dict(vring_lock_v=0.50, ring_current_ma=0.34, dfdvring_ghz_per_v=10.0)
+
+
+def test_ring_fit_passes_through_its_points():
+    # F = 4 GHz + 10 GHz/V dv - 8 GHz/V^2 dv^2, I = 0.34 mA + 1.8 mA/V dv about 0.5 V
+    rows = band_row([0.46, 0.54], [4 - 0.4 - 0.0128, 4 + 0.4 - 0.0128], [0.34 - 0.072, 0.34 + 0.072])
+    fit = bench.ring_fit(rows, 7, LOCK)
+    assert fit["vfit"] == 0.5
+    assert fit["fa"] == pytest.approx(4e9) and fit["fb"] == pytest.approx(10e9) and fit["fc"] == pytest.approx(-8e9)
+    assert fit["ia"] == pytest.approx(0.34e-3) and fit["ib"] == pytest.approx(1.8e-3)
+    assert fit["residual"] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("rows, lock", [
+    (band_row([0.54, 0.46], [4.4, 3.6], [0.41, 0.27]), LOCK),
+    (band_row([0.46, 0.54], [3.6, np.nan], [0.27, 0.41]), LOCK),
+    (band_row([0.46, 0.54], [4.4, 3.6], [0.27, 0.41]), LOCK),
+    (band_row([0.46, 0.54], [3.6, 4.4], [0.27, 0.41]), dict(LOCK, dfdvring_ghz_per_v=20.0)),
+    (band_row([0.46, 0.54], [3.6, 4.4], [-0.27, 0.41]), LOCK),
+])
+def test_ring_fit_refuses_garbled_or_inconsistent_points(rows, lock):
+    with pytest.raises(bench.LoopBenchError):
+        bench.ring_fit(rows, 7, lock)
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.065])
+@pytest.mark.parametrize("phase", [3.9e-9, -1.2e-9, 0.0])
+def test_split_start_places_the_first_feedback_edge(offset, phase):
+    fit = dict(vfit=0.5, fa=4e9, fb=10e9, fc=-8e9, tdiv=52e-12)
+    vring = 0.49
+    scale, phase0 = bench.split_start(fit, vring, offset, phase)
+    assert scale * (4e9 - 0.1e9 - 8e9 * 1e-4) == pytest.approx(4e9 * (1 + offset))
+    assert -8 <= phase0 <= 8
+    first = bench.SETTLE_FIRST_REF + phase
+    total = 4e9 * (first - fit["tdiv"]) + phase0 + offset * 4e9 * first
+    assert total / 16 == pytest.approx(round(total / 16), abs=1e-9)
+
+
+def test_nearest_errors_allow_slips_and_sign():
+    ref = np.arange(6) * 4e-9
+    fb = np.array([0.1e-9, 3.7e-9, 7.5e-9, 11.2e-9, 15.3e-9, 19.9e-9])
+    errors = bench.nearest_errors(ref, fb)
+    assert errors / PS == pytest.approx([100, -300, -500, -800, -700, -100])
+    with pytest.raises(bench.LoopBenchError):
+        bench.nearest_errors(ref, [])
+
+
+def test_settle_deck_sets_every_parameter_once():
+    values = dict(vfit=0.5, fa=4e9, fb=1.1e10, fc=-7e9, ia=3.4e-4, ib=1.8e-3, cring=1.3e-13, tdiv=5.2e-11,
+                  tref=4e-9, ref_first=2e-8, release=1.97e-8, fnom=4e9, scale=1.03, phase0=-5.0, fbgo=2.3e-8)
+    text = bench.settle_deck(values, 1.2e-6, detector_ic=False)
+    assert ".param vfit=0.5 fa=4e+09 fb=1.1e+10 fc=-7e+09 scale=1.03" in text
+    assert "phase0=-5 " in text and "fbgo=2.3e-08" in text
+    assert f".tran {bench.SETTLE_MAX_STEP} 1.200000e-06 0 {bench.SETTLE_MAX_STEP}" in text
+    assert "Bring vring 0" in text and "Xvreg vtune vset vring ibn1 vddl 0 vreg" in text
+    with pytest.raises(bench.LoopBenchError):
+        bench.settle_deck(dict(values, unknown=1.0), 1e-6, detector_ic=False)
+
+
+# the divider's count
+
+def test_count_errors_finds_a_skipped_or_extra_clock_edge():
+    clock_edges = np.arange(16 * 5 + 1) * 100e-12
+    fb = clock_edges[::16] + 30e-12
+    assert clock.count_errors(clock_edges, fb) == 0
+    assert clock.count_errors(clock_edges, np.delete(fb, 2)) == 1
+    assert clock.count_errors(clock_edges, fb[::2]) == 2
+    assert clock.count_errors(np.delete(clock_edges, 20), fb) == 1
+    assert clock.count_errors(clock_edges, fb[:1]) == 1
+    with pytest.raises(clock.BenchError):
+        clock.count_errors(clock_edges, fb[::-1])
+    with pytest.raises(clock.BenchError):
+        clock.count_errors(np.append(clock_edges, np.nan), fb)

@@ -483,18 +483,18 @@ def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance
 
 
 def settled_response(params, phase, offset, start_voltage=0.0, tolerance=1e-12, cycles=LOCK_CYCLES,
-                     limit=20e-6, chunk=256):
+                     limit=20e-6, chunk=256, least=0):
     """The model's phase error at each reference edge from a start (as Transient takes it), its final
     value, and the reference cycles a run from the same start needs before its settled window can be
     judged: the first edge from which the error stays within tolerance of its final value, plus cycles.
     The final value is taken once the response has moved less than tolerance/20 over its last chunk
-    of cycles; LoopError if that does not happen within limit."""
+    of cycles (and least edges are in hand); LoopError if that does not happen within limit."""
     loop = as_loop(params)
     transient = Transient(loop, phase=phase, offset=offset, start_voltage=start_voltage)
     while transient.time < limit + transient.start:
         transient.run(transient.time + chunk * loop.tref)
         errors = np.asarray(transient.errors()[:-1])
-        if errors.size > 2 * chunk and np.all(np.isfinite(errors[-chunk:])) \
+        if errors.size > max(2 * chunk, least) and np.all(np.isfinite(errors[-chunk:])) \
                 and np.ptp(errors[-chunk:]) < tolerance / 20:
             final = float(errors[-1])
             outside = np.nonzero(np.abs(errors - final) > tolerance)[0]

@@ -1,0 +1,62 @@
+* zebra-octet settling run of the split: detector, pump, filter, regulator and bias as transistors, ring and divider behavioural
+
+* the ring and the divider are the only behavioural parts, and they exist only in this deck: the
+* bench fits them at the corner in force to the VCO and divider benches and sets every .param below
+.param tref=4n ref_first=20n release=19.7n
+.param vfit=0.5 fa=4g fb=10g fc=0 scale=1
+.param ia=0.3m ib=1.8m cring=50f
+.param fnom=4g phase0=0 tdiv=52p sharp=60 fbgo=18n
+
+* supply, reference and preset, each through a source resistance
+Vdd vddl 0 {vdd}
+Vref refsrc 0 pulse(0 {vdd} {ref_first-10p} 20p 20p {tref/2-20p} {tref})
+Rref refsrc ref 1k
+Cref ref 0 1f
+Vpreset presetsrc 0 pwl(0 {vdd} {release} {vdd} {release+20p} 0)
+Rpreset presetsrc preset 1k
+
+* transistor blocks, wired as in the top level
+Xibias ibn0 ibn1 vddl vddl vset vddl 0 ibias
+Xpfd ref fb up upb dn dnb vddl 0 pfd
+Xcp up upb dn dnb vctrl ibn0 vddl 0 cp
+Xlf vctrl vtune preset vddl 0 lf
+Xvreg vtune vset vring ibn1 vddl 0 vreg
+
+* behavioural ring: the lock band's F(VRING) times scale (the band's offset), its current and capacitance on VRING
+.func fring(v) {scale*(fa + fb*(v - vfit) + fc*(v - vfit)*(v - vfit))}
+Bring vring 0 i = ia + ib*(v(vring) - vfit)
+Cring vring 0 {cring}
+
+* excess phase against fnom, in VCO cycles (1 V a cycle)
+Bphase 0 phase i = 1p*(fring(v(vring)) - fnom)
+Cphase phase 0 1p
+Rphase phase 0 1e15
+
+* behavioural divider: one FB period every sixteen ring cycles, tdiv late, held low in reset until fbgo,
+* a quarter period ahead of its first rising edge
+Bdiv fbsrc 0 v = {vdd}*0.5*(1 + tanh(sharp*sin(2*pi*(fnom*(time - tdiv) + v(phase))/16)))*0.5*(1 + tanh((time - fbgo)/5p))
+Rdiv fbsrc fb 1k
+
+* wire load
+Cwire_ibn0 ibn0 0 {wire_c}
+Cwire_ibn1 ibn1 0 {wire_c}
+Cwire_vset vset 0 {wire_c}
+Cwire_up up 0 {wire_c}
+Cwire_upb upb 0 {wire_c}
+Cwire_dn dn 0 {wire_c}
+Cwire_dnb dnb 0 {wire_c}
+Cwire_vctrl vctrl 0 {wire_c}
+Cwire_vtune vtune 0 {wire_c}
+Cwire_vring vring 0 {wire_c}
+Cwire_fb fb 0 {wire_c}
+
+* start: the filter at its preset from the operating point, the ring's phase set for the first FB edge
+.ic v(phase)={phase0}
+
+.options method=trap
+.tran 20p 40n 0 20p
+.control
+run
+write settle.raw v(ref) v(fb) v(vctrl) v(vtune) v(vring) v(up) v(dn) v(phase) v(preset)
+echo zebra_run_complete
+.endc
