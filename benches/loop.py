@@ -33,6 +33,7 @@ LOCK_WINDOW = 20e-12
 RUN_CYCLES = 40
 MAX_STEP = "2p"
 DRIFT_ROOM = 0.03
+CONTROL_STEP = 0.03
 # the idle detector, held while the operating point is found: from a blind start its keeper loops can
 # balance with UP and DN at half supply, and at ss it settled with UP high
 DETECTOR_HIGH = ["xpfd.a_u", "xpfd.n1_u", "xpfd.n2_u", "xpfd.u2_u", "xpfd.a_d", "xpfd.n1_d", "xpfd.n2_d",
@@ -150,6 +151,37 @@ def band_ends(folder):
     return cases
 
 
+def window_slope(band, end, inward, folder):
+    """Kvco (Hz/V) at one end of the control window, from the band's frequency through the regulator at
+    that end and CONTROL_STEP inside it."""
+    levels = [end, end + inward * CONTROL_STEP]
+    points = vco.sweep(band, levels, folder, True, name=f"window{band:02d}_{end * 1000:.0f}mv")
+    if any(not point["f_ghz"] > 0 for point in points):
+        raise LoopBenchError(f"band {band} does not oscillate near VTUNE {end:.2f} V")
+    slope = (points[1]["f_ghz"] - points[0]["f_ghz"]) * 1e9 / (levels[1] - levels[0])
+    if not slope > 0:
+        raise LoopBenchError(f"band {band}: frequency does not rise with VTUNE at {end:.2f} V ({slope:.3g} Hz/V)")
+    return slope
+
+
+def control_table(folder, band, lock, currents):
+    """Pump currents and Kvco at the window's two ends and at the lock point: the model's loop gain as a
+    function of VCTRL (equal to VTUNE at dc)."""
+    vtune = lock["vtune_lock_v"]
+    table = dict(vctrl=[], i_up=[], i_dn=[], kvco=[])
+    for vctrl in (vco.VTUNE_LOW, vtune, vco.VTUNE_HIGH):
+        if vctrl == vtune:
+            pumped, kvco = currents, lock["kvco_ghz_per_v"] * 1e9
+        else:
+            pumped = pump.pump_currents(vctrl, folder=Path(folder) / "pump")
+            kvco = window_slope(band, vctrl, 1 if vctrl < vtune else -1, Path(folder) / "vco")
+        table["vctrl"].append(float(vctrl))
+        table["i_up"].append(float(pumped["up"]))
+        table["i_dn"].append(float(pumped["dn"]))
+        table["kvco"].append(float(kvco))
+    return table
+
+
 def block_figures(folder):
     """Everything the model takes, measured at the corner in force."""
     folder = Path(folder)
@@ -171,7 +203,8 @@ def block_figures(folder):
                   **filter_values(spice.netlist_text(CELLS), rfac, cfac))
     extra = dict(room=room(rows[band]), precharge_time=preset["preset_settle_ns"] * 1e-9,
                  band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows,
-                 divider_cases=divider_cases, divider_errors=divider_errors)
+                 divider_cases=divider_cases, divider_errors=divider_errors,
+                 control=control_table(folder / "window", band, lock, currents))
     return lock, params, extra
 
 
@@ -193,7 +226,8 @@ def print_blocks(lock, params, extra):
     print(f"preset_settle_ns = {extra['precharge_time'] * 1e9:.1f}")
     print(f"band_offset_pct = {extra['band_offset'] * 100:.2f}")
     values = dict(params, precharge_time=extra["precharge_time"], band_offset=extra["band_offset"],
-                  rfac=spice.corner_value("rfac"), cfac=spice.corner_value("cfac"))
+                  rfac=spice.corner_value("rfac"), cfac=spice.corner_value("cfac"), control=extra["control"],
+                  band_settle_time=extra.get("band_settle_time", 0.0))
     for line in model.report(values):
         print(line)
 
@@ -332,8 +366,11 @@ def split_run(folder, params, fit, case, needed_cycles):
     fnom = vco.TARGET_GHZ * 1e9
     dv = vring - fit["vfit"]
     realised = values["scale"] * (fit["fa"] + fit["fb"] * dv + fit["fc"] * dv * dv) / fnom - 1
+    start_phase = fb[0] - ref[0]
+    if not abs(start_phase) < REF_PERIOD:
+        raise LoopBenchError(f"the first FB edge lies {start_phase * 1e9:.3f} ns from the first REF edge")
     return dict(wave=wave, ref=ref, fb=fb, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
-                method=method, vring_start=vring, offset=realised, values=values)
+                method=method, vring_start=vring, offset=realised, values=values, start_phase=start_phase)
 
 
 def _log_text(folder, name):
@@ -351,11 +388,11 @@ def held_settle_time(times, errors):
 
 
 def judge_split(run, params):
-    """The settling rule on the split's run: the model from the same start (the run's first error and
-    realised offset) must be within 1 ps of its final value before the last 16 cycles, whose errors
+    """The settling rule on the split's run: the model from the same start (the run's first FB edge
+    against its first REF edge, and its realised offset) must be within 1 ps of its final value before the last 16 cycles, whose errors
     (strictly paired REF to FB) must lie within the lock window."""
     errors = run["errors"]
-    predicted, final, needed = model.settled_response(params, errors[0], run["offset"], least=errors.size)
+    predicted, final, needed = model.settled_response(params, run["start_phase"], run["offset"], least=errors.size)
     judged = measure.settled_window(errors, predicted[:errors.size], final, LOCK_WINDOW, SETTLED_CYCLES)
     window_ref = run["ref"][judged["start"]:]
     paired = run["fb"][(run["fb"] > window_ref[0] - REF_PERIOD / 2) & (run["fb"] < window_ref[-1] + REF_PERIOD / 2)]
@@ -564,7 +601,7 @@ def print_split(run, params, case, extra, fit):
           f"{fit['vfit']:.4f} V, ring current {fit['ia'] * 1e3:.4f} mA {fit['ib'] * 1e3:+.3f} mA/V, "
           f"{fit['cring'] * 1e15:.1f} fF on VRING, divider {fit['tdiv'] * 1e12:.1f} ps); from the PRESET release "
           f"with the band offset {run['offset'] * 100:+.2f} % (model's worst case {case['offset'] * 100:+.2f} %) "
-          f"and FB {errors[0] * 1e12:+.0f} ps from REF; VRING {run['vring_start']:.4f} V at the preset")
+          f"and FB {run['start_phase'] * 1e12:+.0f} ps from REF; VRING {run['vring_start']:.4f} V at the preset")
     span = run["stop"]
     print(f"# run (a): {span * 1e9:.0f} ns, {run['steps']} time points, {run['cost']:.0f} s of CPU, "
           f"{run['cost'] / max(run['steps'], 1) * 1e3:.2f} ms a point")
