@@ -20,8 +20,8 @@ import pump  # noqa: E402
 import vco  # noqa: E402
 import vreg  # noqa: E402
 
-CELLS = ["ibias", "pfd", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "tapload"]
-SETTLE_CELLS = ["ibias", "pfd", "cp", "lf", "vreg"]
+CELLS = ["ibias", "pfd", "lockdet", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "tapload"]
+SETTLE_CELLS = ["ibias", "pfd", "lockdet", "cp", "lf", "vreg"]
 REF_PERIOD = 4e-9
 PHASE_STEP = 75e-12
 START_RELEASE = 0.5e-9
@@ -34,12 +34,6 @@ RUN_CYCLES = 40
 MAX_STEP = "2p"
 DRIFT_ROOM = 0.03
 CONTROL_STEP = 0.03
-# the idle detector, held while the operating point is found: from a blind start its keeper loops can
-# balance with UP and DN at half supply, and at ss it settled with UP high
-DETECTOR_HIGH = ["xpfd.a_u", "xpfd.n1_u", "xpfd.n2_u", "xpfd.u2_u", "xpfd.a_d", "xpfd.n1_d", "xpfd.n2_d",
-                 "xpfd.u2_d", "upb", "dnb", "xpfd.nd", "xpfd.r2"]
-DETECTOR_LOW = ["xpfd.b_u", "xpfd.u1_u", "xpfd.b1_u", "xpfd.k1_u", "xpfd.b_d", "xpfd.u1_d", "xpfd.b1_d",
-                "xpfd.k1_d", "up", "dn", "xpfd.rs", "xpfd.r1", "xpfd.rst"]
 FILTER_PARTS = {"R1": "r1", "C1": "c1", "C2": "c2", "R3": "r3", "C3": "c3"}
 
 
@@ -283,7 +277,7 @@ def ring_capacitance(folder, band, vring):
     return float(capacitance[0])
 
 
-def settle_deck(values, stop, detector_ic=True):
+def settle_deck(values, stop):
     """The settling deck with its .param values and run length set; every name must be found once."""
     text = SETTLE_DECK.read_text()
     for name, value in values.items():
@@ -295,12 +289,7 @@ def settle_deck(values, stop, detector_ic=True):
                           flags=re.M)
     if found != 1:
         raise LoopBenchError("settle.sp: no single .tran line")
-    if detector_ic:
-        vdd = spice.corner_value("vdd")
-        text += ".ic " + " ".join([f"v(xpfd.{node.split('.')[-1]})={vdd:g}" for node in DETECTOR_HIGH]
-                                  + [f"v(xpfd.{node.split('.')[-1]})=0" for node in DETECTOR_LOW]) + "\n"
-    return text.replace("v(xpfd.upb)", "v(upb)").replace("v(xpfd.dnb)", "v(dnb)") \
-        .replace("v(xpfd.up)", "v(up)").replace("v(xpfd.dn)", "v(dn)")
+    return text
 
 
 def nearest_errors(ref, fb):
@@ -378,6 +367,14 @@ def _log_text(folder, name):
     return path.read_text().lower() if path.exists() else ""
 
 
+def errored_cycles(wave, ref):
+    """Reference cycles, of those starting at the given REF edges, whose ERRUP or ERRDN is set when the
+    logic samples them on REF's falling edge."""
+    level = spice.corner_value("vdd") / 2
+    samples = np.asarray(ref) + REF_PERIOD / 2
+    return int(np.count_nonzero(measure.flagged(wave["time"], [wave["v(errup)"], wave["v(errdn)"]], samples, level)))
+
+
 def held_settle_time(times, errors):
     """Time from the first REF edge to the end of the first 16-cycle run within the window after which
     no error leaves it, or None."""
@@ -406,8 +403,8 @@ def judge_split(run, params):
 
 def loop_body(band, vtune, ref_first, stop, raw):
     """The whole loop: the bench drives REF, the static band code and the controls through source
-    resistances, starts the filter at vtune, holds START while the ring starts and the divider in
-    reset until DIVIDER_RELEASE."""
+    resistances, starts the filter at vtune, holds START while the ring starts, and the divider in
+    reset and the detector by CP_EN until DIVIDER_RELEASE."""
     bits = [(band >> bit) & 1 for bit in range(5)]
     lines = ['.include "@ROOT@/spice/vco.spice"', '.include "@ROOT@/spice/div16.spice"',
              '.include "@ROOT@/spice/pll.spice"',
@@ -417,21 +414,26 @@ def loop_body(band, vtune, ref_first, stop, raw):
     for bit, value in enumerate(bits):
         lines += [f"Vband{bit} bandsrc{bit} 0 {{{value}*vdd}}", f"Rband{bit} bandsrc{bit} band{bit} 1k"]
     lines += ["Vpreset presetsrc 0 0", "Rpreset presetsrc preset 1k",
+              f"Venable enablesrc 0 pwl(0 0 {DIVIDER_RELEASE:.6e} 0 {DIVIDER_RELEASE + 20e-12:.6e} {{vdd}})",
+              "Renable enablesrc cp_en 1k",
               f"Vstart startsrc 0 pwl(0 {{vdd}} {START_RELEASE:.6e} {{vdd}} {START_RELEASE + 20e-12:.6e} 0)",
               "Rstart startsrc start 1k",
               f"Vrst rstsrc 0 pwl(0 0 {DIVIDER_RELEASE:.6e} 0 {DIVIDER_RELEASE + 20e-12:.6e} {{vdd}})",
               "Rrst rstsrc rstb 1k",
-              "Xpll ref band0 band1 band2 band3 band4 preset start rstb ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb vddl 0 pll"]
+              "Xpll ref band0 band1 band2 band3 band4 preset cp_en start rstb ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb "
+              "errup errdn vddl 0 pll",
+              "* stand-in for the logic's input: one kit inverter on each lock-window flag",
+              "Nlup errup_in errup vddl vddl pmos_slvt l=20n nfin=2", "Nlun errup_in errup 0 0 nmos_slvt l=20n nfin=2",
+              "Nldp errdn_in errdn vddl vddl pmos_slvt l=20n nfin=2", "Nldn errdn_in errdn 0 0 nmos_slvt l=20n nfin=2"]
     lines += [f"Cload{k} ck{k} 0 5f" for k in range(8)]
-    vdd = spice.corner_value("vdd")
-    lines += [".ic " + " ".join([f"v(xpll.{node})={vdd:g}" for node in DETECTOR_HIGH]
-                                + [f"v(xpll.{node})=0" for node in DETECTOR_LOW])]
-    lines += [f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.vtune)={vtune:.6f}",
+    lines += ["* the filter's preset, set by .ic at the measured lock point",
+              f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.vtune)={vtune:.6f}",
               ".control",
-              "save v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0) v(xpll.up) v(xpll.dn)",
+              "save v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0) v(xpll.up) v(xpll.dn) "
+              "v(errup) v(errdn)",
               f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
               f"write {raw} v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0) v(xpll.up) "
-              "v(xpll.dn)",
+              "v(xpll.dn) v(errup) v(errdn)",
               "echo zebra_run_complete", ".endc"]
     return "\n".join(lines)
 
@@ -536,6 +538,7 @@ def print_whole(run, params):
     print(f"whole_phase_err_last_ps = {errors[-1] * 1e12:.2f}")
     print(f"whole_fb_count_errors = {run['count_errors']}")
     print(f"whole_correction_sign = {correction_sign(run)}")
+    print(f"# errored cycles of run (b) from the lock window: {errored_cycles(wave, times[:-1])} of {times.size - 1}")
     window = times[-SETTLED_CYCLES], times[-1]
     power = measure.average_power(wave["time"], wave["i(vdd)"], spice.corner_value("vdd"), *window)
     print(f"power_mw = {power * 1e3:.3f}")
@@ -581,6 +584,7 @@ def print_split(run, params, case, extra, fit):
     print(f"phase_err_pk_ps = {judged['peak'] * 1e12:.3f}")
     print(f"static_offset_ps = {judged['mean'] * 1e12:.3f}")
     print(f"settled = {int(judged['settled'])}")
+    print(f"lock_errored_cycles = {errored_cycles(run['wave'], ref[judged['start']:])}")
     settle = held_settle_time(ref, errors)
     model_settle = held_settle_time(ref, predicted)
     wait = max(extra["precharge_time"], extra.get("band_settle_time", 0.0))

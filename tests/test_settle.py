@@ -169,13 +169,13 @@ def test_nearest_errors_allow_slips_and_sign():
 def test_settle_deck_sets_every_parameter_once():
     values = dict(vfit=0.5, fa=4e9, fb=1.1e10, fc=-7e9, ia=3.4e-4, ib=1.8e-3, cring=1.3e-13, tdiv=5.2e-11,
                   tref=4e-9, ref_first=2e-8, release=1.97e-8, fnom=4e9, scale=1.03, phase0=-5.0, fbgo=2.3e-8)
-    text = bench.settle_deck(values, 1.2e-6, detector_ic=False)
+    text = bench.settle_deck(values, 1.2e-6)
     assert ".param vfit=0.5 fa=4e+09 fb=1.1e+10 fc=-7e+09 scale=1.03" in text
     assert "phase0=-5 " in text and "fbgo=2.3e-08" in text
     assert f".tran {bench.SETTLE_MAX_STEP} 1.200000e-06 0 {bench.SETTLE_MAX_STEP}" in text
     assert "Bring vring 0" in text and "Xvreg vtune vset vring ibn1 vddl 0 vreg" in text
     with pytest.raises(bench.LoopBenchError):
-        bench.settle_deck(dict(values, unknown=1.0), 1e-6, detector_ic=False)
+        bench.settle_deck(dict(values, unknown=1.0), 1e-6)
 
 
 # the divider's count
@@ -192,3 +192,33 @@ def test_count_errors_finds_a_skipped_or_extra_clock_edge():
         clock.count_errors(clock_edges, fb[::-1])
     with pytest.raises(clock.BenchError):
         clock.count_errors(np.append(clock_edges, np.nan), fb)
+
+
+# errored cycles from the lock-window flags
+
+def test_flagged_samples_each_flag():
+    time = np.linspace(0, 40e-9, 4001)
+    up = np.where((time > 9e-9) & (time < 12e-9), 0.7, 0.0)
+    down = np.where((time > 29e-9) & (time < 31e-9), 0.7, 0.0)
+    samples = np.arange(10) * 4e-9 + 2e-9
+    hit = measure.flagged(time, [up, down], samples, 0.35)
+    assert list(np.nonzero(hit)[0]) == [2, 7]
+    assert list(np.nonzero(measure.flagged(time, [down, up], samples, 0.35))[0]) == [2, 7]
+    assert not measure.flagged(time, [up * 0.4], samples, 0.35).any()
+
+
+@pytest.mark.parametrize("change", ["outside", "nan", "short", "none"])
+def test_flagged_refuses_garbled_input(change):
+    time = np.linspace(0, 40e-9, 401)
+    flags = [np.zeros(401)]
+    samples = np.array([2e-9, 6e-9])
+    if change == "outside":
+        samples = np.array([2e-9, 41e-9])
+    elif change == "nan":
+        flags = [np.append(np.zeros(400), np.nan)]
+    elif change == "short":
+        flags = [np.zeros(400)]
+    else:
+        flags = []
+    with pytest.raises(MeasurementError):
+        measure.flagged(time, flags, samples, 0.35)

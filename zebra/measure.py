@@ -201,3 +201,23 @@ def settled_window(errors, model_errors, final, window=20e-12, cycles=16, tolera
     judged = errors[start:]
     return {"peak": float(np.max(np.abs(judged))), "mean": float(np.mean(judged)),
             "settled": bool(np.all(np.abs(judged) <= window)), "model_index": settled_at, "start": start}
+
+
+def flagged(time, flags, samples, level):
+    """For each sample time, whether any of the flag waveforms is above level there (by linear
+    interpolation); every sample must lie inside the record."""
+    time = np.asarray(time, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) < 0) or not np.all(np.isfinite(time)):
+        raise MeasurementError("flags need a rising, finite time grid")
+    if not flags:
+        raise MeasurementError("no flag waveform given")
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)) or np.any(samples < time[0]) or np.any(samples > time[-1]):
+        raise MeasurementError("a sample time lies outside the record")
+    hit = np.zeros(samples.size, dtype=bool)
+    for wave in flags:
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != time.shape or not np.all(np.isfinite(wave)):
+            raise MeasurementError("a flag waveform is garbled or not on the time grid")
+        hit |= np.interp(samples, time, wave) > level
+    return hit
