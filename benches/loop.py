@@ -229,10 +229,14 @@ def print_blocks(lock, params, extra):
 # the split's settling run: transistor detector, pump, filter, regulator and bias with a fitted ring and divider
 
 SETTLE_DECK = HERE / "settle.sp"
-SETTLE_MAX_STEP = "5p"
+# ASAP7's detector now and then stops the run with a time step too small at REF (seen at 5 ps steps,
+# never at 2 ps): the run is made again with the shorter step
+SETTLE_MAX_STEPS = ("4p", "2p")
 SETTLE_MARGIN_CYCLES = 8
 SETTLE_LEAD = 0.3e-9
 SETTLE_FIRST_REF = 20e-9
+# a first FB edge within a reset pulse of the next REF edge stops ngspice (time step too small at REF)
+SPLIT_PHASE_LIMIT = REF_PERIOD - 250e-12
 FIT_TOLERANCE = 0.02
 # cost of the whole transistor deck beyond which a corner's settled run is split
 WHOLE_RUN_LIMIT_S = 30 * 60
@@ -277,7 +281,7 @@ def ring_capacitance(folder, band, vring):
     return float(capacitance[0])
 
 
-def settle_deck(values, stop):
+def settle_deck(values, stop, step=None):
     """The settling deck with its .param values and run length set; every name must be found once."""
     text = SETTLE_DECK.read_text()
     for name, value in values.items():
@@ -285,8 +289,8 @@ def settle_deck(values, stop):
         text, found = pattern.subn(lambda match: f"{match.group(1)}{value:.9g}", text)
         if found != 1:
             raise LoopBenchError(f"settle.sp: .param {name} found {found} times")
-    text, found = re.subn(r"^\.tran .*$", f".tran {SETTLE_MAX_STEP} {stop:.6e} 0 {SETTLE_MAX_STEP}", text,
-                          flags=re.M)
+    step = step or SETTLE_MAX_STEPS[0]
+    text, found = re.subn(r"^\.tran .*$", f".tran {step} {stop:.6e} 0 {step}", text, flags=re.M)
     if found != 1:
         raise LoopBenchError("settle.sp: no single .tran line")
     return text
@@ -333,17 +337,16 @@ def split_run(folder, params, fit, case, needed_cycles):
 
     stop = SETTLE_FIRST_REF + (needed_cycles + 0.6) * REF_PERIOD
     before = cpu_seconds()
-    body = settle_deck(values, stop)
-    try:
-        spice.run(body, folder, "settle", cells=SETTLE_CELLS)
-        method = "trap"
-    except spice.SimulationError as problem:
-        if "too small" not in str(problem).lower() and "too small" not in _log_text(folder, "settle"):
-            raise
-        spice.run(body.replace(".options method=trap", ".options method=gear"), folder, "settle",
-                  cells=SETTLE_CELLS)
-        method = "gear"
+    for step in SETTLE_MAX_STEPS:
+        try:
+            spice.run(settle_deck(values, stop, step), folder, "settle", cells=SETTLE_CELLS)
+            break
+        except spice.SimulationError as problem:
+            if step == SETTLE_MAX_STEPS[-1] or ("too small" not in str(problem).lower()
+                                                 and "too small" not in _log_text(folder, "settle")):
+                raise
     cost = cpu_seconds() - before
+    method = f"trap, {step} steps at most"
     wave = spice.read_raw(folder / "settle.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the settling run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -627,6 +630,7 @@ def settle_loop(folder, lock, params, extra):
     settling rule can judge it."""
     case = model.lock_time(params, extra["precharge_time"], extra["band_offset"],
                            band_settle=extra.get("band_settle_time", 0.0))
+    case = dict(case, phase=float(np.clip(case["phase"], -SPLIT_PHASE_LIMIT, SPLIT_PHASE_LIMIT)))
     _, _, needed = model.settled_response(params, case["phase"], case["offset"], case["start_voltage"])
     fit = split_fit(Path(folder) / "fit", lock, params, extra)
     run = split_run(Path(folder) / "settle", params, fit, case, needed + SETTLE_MARGIN_CYCLES)

@@ -172,7 +172,8 @@ def test_settle_deck_sets_every_parameter_once():
     text = bench.settle_deck(values, 1.2e-6)
     assert ".param vfit=0.5 fa=4e+09 fb=1.1e+10 fc=-7e+09 scale=1.03" in text
     assert "phase0=-5 " in text and "fbgo=2.3e-08" in text
-    assert f".tran {bench.SETTLE_MAX_STEP} 1.200000e-06 0 {bench.SETTLE_MAX_STEP}" in text
+    assert ".tran 4p 1.200000e-06 0 4p" in text
+    assert ".tran 2p 1.200000e-06 0 2p" in bench.settle_deck(values, 1.2e-6, "2p")
     assert "Bring vring 0" in text and "Xvreg vtune vset vring ibn1 vddl 0 vreg" in text
     with pytest.raises(bench.LoopBenchError):
         bench.settle_deck(dict(values, unknown=1.0), 1e-6)

@@ -197,9 +197,11 @@ def worst(cases):
 # first cut of the filter
 
 def design(kvco, icp, fc=3.8e6, zero_ratio=6, c2_ratio=10, third_ratio=22, c3_share=1 / 3, n=16,
-           fref=250e6, regulator_ratio=40, divider_delay=0.0, reset_pulse=0.0):
+           fref=250e6, regulator_ratio=40, divider_delay=0.0, reset_pulse=0.0, regulator_pole=None):
     """R1, C1, C2, R3, C3 with the zero at fc/zero_ratio, the C2 pole at c2_ratio*fc, the R3-C3 pole
-    at third_ratio*fc (C3 = c3_share*C2), and R1 chosen so that |G| = 1 at fc on the full gain."""
+    at third_ratio*fc (C3 = c3_share*C2), and R1 chosen so that |G| = 1 at fc on the full gain; the
+    regulator's pole is the measured one when given, else regulator_ratio*fc."""
+    pole = regulator_ratio * fc if regulator_pole is None else regulator_pole
     zero = 1 / (2 * math.pi * fc / zero_ratio)
     c2_pole = 2 * math.pi * fc * c2_ratio
     third = 1 / (2 * math.pi * fc * third_ratio)
@@ -209,7 +211,7 @@ def design(kvco, icp, fc=3.8e6, zero_ratio=6, c2_ratio=10, third_ratio=22, c3_sh
         c2 = 1 / (r1 * (c2_pole - 1 / zero))
         c3 = c3_share * c2
         return Loop(i_up=icp, i_dn=icp, r1=r1, c1=c1, c2=c2, r3=third / c3, c3=c3, kvco=kvco,
-                    divider_delay=divider_delay, regulator_pole=regulator_ratio * fc,
+                    divider_delay=divider_delay, regulator_pole=pole,
                     reset_pulse=reset_pulse, n=n, fref=fref)
 
     r1 = brentq(lambda r1: math.log(abs(open_loop(loop(r1), fc))), 1.0, 1e8, rtol=1e-10)
