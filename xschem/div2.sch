@@ -124,3 +124,51 @@ C {lab_pin.sym} 1180 0 0 0 {name=l80 lab=QB}
 C {lab_pin.sym} 1220 30 0 0 {name=l81 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l82 lab=VSS}
 T {2 fins: Q to the detector} 1230 40 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 0 0 0 {name=NKZN model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1520 30 0 0 {name=l100 lab=ZS}
+C {lab_pin.sym} 1480 0 0 0 {name=l101 lab=QB}
+C {lab_pin.sym} 1520 -30 0 0 {name=l102 lab=Z}
+C {lab_pin.sym} 1520 0 0 0 {name=l103 lab=VSS}
+T {1 fin rvt: holds Z low, lets go as B falls} 1530 40 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 -200 0 0 {name=NKZP model=pmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1520 -170 0 0 {name=l104 lab=Z}
+C {lab_pin.sym} 1480 -200 0 0 {name=l105 lab=QB}
+C {lab_pin.sym} 1520 -230 0 0 {name=l106 lab=KZ}
+C {lab_pin.sym} 1520 -200 0 0 {name=l107 lab=VDDL}
+T {1 fin rvt: holds Z high} 1530 -160 0 0 0.2 0.2 {}
+C {pfet.sym} 1500 -400 0 0 {name=NKZL model=pmos_rvt l=80n nfin=1}
+C {lab_pin.sym} 1520 -370 0 0 {name=l108 lab=KZ}
+C {lab_pin.sym} 1480 -400 0 0 {name=l109 lab=VSS}
+C {lab_pin.sym} 1520 -430 0 0 {name=l110 lab=VDDL}
+C {lab_pin.sym} 1520 -400 0 0 {name=l111 lab=VDDL}
+T {80n limiter: keeper 50x the leak} 1530 -360 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 0 0 0 {name=NKA model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1820 30 0 0 {name=l112 lab=KA}
+C {lab_pin.sym} 1780 0 0 0 {name=l113 lab=B}
+C {lab_pin.sym} 1820 -30 0 0 {name=l114 lab=A}
+C {lab_pin.sym} 1820 0 0 0 {name=l115 lab=VSS}
+T {1 fin rvt: holds A low, off as B falls} 1830 40 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 200 0 0 {name=NKAC model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1820 230 0 0 {name=l116 lab=KA2}
+C {lab_pin.sym} 1780 200 0 0 {name=l117 lab=CK}
+C {lab_pin.sym} 1820 170 0 0 {name=l118 lab=KA}
+C {lab_pin.sym} 1820 200 0 0 {name=l119 lab=VSS}
+T {clocked: A free while CK low} 1830 240 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 400 0 0 {name=NKAL model=nmos_rvt l=80n nfin=1}
+C {lab_pin.sym} 1820 430 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 1780 400 0 0 {name=l121 lab=VDDL}
+C {lab_pin.sym} 1820 370 0 0 {name=l122 lab=KA2}
+C {lab_pin.sym} 1820 400 0 0 {name=l123 lab=VSS}
+T {80n limiter: small A droop on evaluation} 1830 440 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 0 0 0 {name=NKB model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 2120 30 0 0 {name=l124 lab=KB}
+C {lab_pin.sym} 2080 0 0 0 {name=l125 lab=Z}
+C {lab_pin.sym} 2120 -30 0 0 {name=l126 lab=B}
+C {lab_pin.sym} 2120 0 0 0 {name=l127 lab=VSS}
+T {1 fin rvt: holds B low} 2130 40 0 0 0.2 0.2 {}
+C {nfet.sym} 2100 200 0 0 {name=NKBL model=nmos_rvt l=80n nfin=1}
+C {lab_pin.sym} 2120 230 0 0 {name=l128 lab=NS}
+C {lab_pin.sym} 2080 200 0 0 {name=l129 lab=VDDL}
+C {lab_pin.sym} 2120 170 0 0 {name=l130 lab=KB}
+C {lab_pin.sym} 2120 200 0 0 {name=l131 lab=VSS}
+T {80n limiter: small B droop as Z falls} 2130 240 0 0 0.2 0.2 {}
