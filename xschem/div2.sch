@@ -69,7 +69,7 @@ C {lab_pin.sym} 520 -370 0 0 {name=l43 lab=B}
 C {lab_pin.sym} 480 -400 0 0 {name=l44 lab=Z}
 C {lab_pin.sym} 520 -430 0 0 {name=l45 lab=VDDL}
 C {lab_pin.sym} 520 -400 0 0 {name=l46 lab=VDDL}
-T {lvt keeper: B against leakage at 0.5 GHz, 125 C} 530 -360 0 0 0.2 0.2 {}
+T {lvt keeper: holds B high} 530 -360 0 0 0.2 0.2 {}
 C {nfet.sym} 300 0 0 0 {name=NN2 model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 320 -30 0 0 {name=l47 lab=B}
 C {lab_pin.sym} 280 0 0 0 {name=l48 lab=A}
@@ -82,30 +82,30 @@ C {lab_pin.sym} 280 150 0 0 {name=l52 lab=CK}
 C {lab_pin.sym} 320 180 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 320 150 0 0 {name=l54 lab=VSS}
 T {2 fins: clock foot of stage 2} 330 190 0 0 0.2 0.2 {}
-C {pfet.sym} 600 -200 0 0 {name=NP4 model=pmos_slvt l=20n nfin=2}
+C {pfet.sym} 600 -200 0 0 {name=NP4 model=pmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 620 -170 0 0 {name=l55 lab=Z}
 C {lab_pin.sym} 580 -200 0 0 {name=l56 lab=B}
 C {lab_pin.sym} 620 -230 0 0 {name=l57 lab=VDDL}
 C {lab_pin.sym} 620 -200 0 0 {name=l58 lab=VDDL}
-T {2 fins: toggles Z at 4 GHz, ss} 630 -160 0 0 0.2 0.2 {}
-C {nfet.sym} 600 0 0 0 {name=NN4 model=nmos_slvt l=20n nfin=2}
+T {3 fins: Z rises past its keeper} 630 -160 0 0 0.2 0.2 {}
+C {nfet.sym} 600 0 0 0 {name=NN4 model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 620 -30 0 0 {name=l59 lab=Z}
 C {lab_pin.sym} 580 0 0 0 {name=l60 lab=CK}
 C {lab_pin.sym} 620 30 0 0 {name=l61 lab=ZS}
 C {lab_pin.sym} 620 0 0 0 {name=l62 lab=VSS}
-T {2 fins: clock gate of stage 3} 630 40 0 0 0.2 0.2 {}
-C {nfet.sym} 600 150 0 0 {name=NN5 model=nmos_slvt l=20n nfin=2}
+T {3 fins: Z falls past its keeper} 630 40 0 0 0.2 0.2 {}
+C {nfet.sym} 600 150 0 0 {name=NN5 model=nmos_slvt l=20n nfin=3}
 C {lab_pin.sym} 620 120 0 0 {name=l63 lab=ZS}
 C {lab_pin.sym} 580 150 0 0 {name=l64 lab=B}
 C {lab_pin.sym} 620 180 0 0 {name=l65 lab=VSS}
 C {lab_pin.sym} 620 150 0 0 {name=l66 lab=VSS}
-T {2 fins: stacked pull-down of Z} 630 190 0 0 0.2 0.2 {}
-C {pfet.sym} 900 -200 0 0 {name=NPQB model=pmos_slvt l=20n nfin=3}
+T {3 fins: stacked pull-down of Z} 630 190 0 0 0.2 0.2 {}
+C {pfet.sym} 900 -200 0 0 {name=NPQB model=pmos_slvt l=20n nfin=4}
 C {lab_pin.sym} 920 -170 0 0 {name=l67 lab=QB}
 C {lab_pin.sym} 880 -200 0 0 {name=l68 lab=Z}
 C {lab_pin.sym} 920 -230 0 0 {name=l69 lab=VDDL}
 C {lab_pin.sym} 920 -200 0 0 {name=l70 lab=VDDL}
-T {3 fins: drives the next clock, 8 fins} 930 -160 0 0 0.2 0.2 {}
+T {4 fins: drives the next clock, 10 fins} 930 -160 0 0 0.2 0.2 {}
 C {nfet.sym} 900 0 0 0 {name=NNQB model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 920 -30 0 0 {name=l71 lab=QB}
 C {lab_pin.sym} 880 0 0 0 {name=l72 lab=Z}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1520 -370 0 0 {name=l108 lab=KZ}
 C {lab_pin.sym} 1480 -400 0 0 {name=l109 lab=VSS}
 C {lab_pin.sym} 1520 -430 0 0 {name=l110 lab=VDDL}
 C {lab_pin.sym} 1520 -400 0 0 {name=l111 lab=VDDL}
-T {80n limiter: keeper 50x the leak} 1530 -360 0 0 0.2 0.2 {}
+T {80n limiter: 5-15 uA, 140x the leak} 1530 -360 0 0 0.2 0.2 {}
 C {nfet.sym} 1800 0 0 0 {name=NKA model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 1820 30 0 0 {name=l112 lab=KA}
 C {lab_pin.sym} 1780 0 0 0 {name=l113 lab=B}
@@ -159,16 +159,16 @@ C {lab_pin.sym} 1820 430 0 0 {name=l120 lab=VSS}
 C {lab_pin.sym} 1780 400 0 0 {name=l121 lab=VDDL}
 C {lab_pin.sym} 1820 370 0 0 {name=l122 lab=KA2}
 C {lab_pin.sym} 1820 400 0 0 {name=l123 lab=VSS}
-T {80n limiter: small A droop on evaluation} 1830 440 0 0 0.2 0.2 {}
+T {80n limiter: 6-16 uA, 110x the leak} 1830 440 0 0 0.2 0.2 {}
 C {nfet.sym} 2100 0 0 0 {name=NKB model=nmos_rvt l=20n nfin=1}
 C {lab_pin.sym} 2120 30 0 0 {name=l124 lab=KB}
-C {lab_pin.sym} 2080 0 0 0 {name=l125 lab=Z}
+C {lab_pin.sym} 2080 0 0 0 {name=l125 lab=Q}
 C {lab_pin.sym} 2120 -30 0 0 {name=l126 lab=B}
 C {lab_pin.sym} 2120 0 0 0 {name=l127 lab=VSS}
-T {1 fin rvt: holds B low} 2130 40 0 0 0.2 0.2 {}
+T {1 fin rvt: holds B low; Q keeps it off Z} 2130 40 0 0 0.2 0.2 {}
 C {nfet.sym} 2100 200 0 0 {name=NKBL model=nmos_rvt l=80n nfin=1}
 C {lab_pin.sym} 2120 230 0 0 {name=l128 lab=NS}
 C {lab_pin.sym} 2080 200 0 0 {name=l129 lab=VDDL}
 C {lab_pin.sym} 2120 170 0 0 {name=l130 lab=KB}
 C {lab_pin.sym} 2120 200 0 0 {name=l131 lab=VSS}
-T {80n limiter: small B droop as Z falls} 2130 240 0 0 0.2 0.2 {}
+T {80n limiter: 7-18 uA, 80x the leak} 2130 240 0 0 0.2 0.2 {}
