@@ -208,3 +208,131 @@ the detector's reset node. The deck's start state sets the behavioural detector'
 transistor detector does not have, so it started in an undefined state. The swap was not pursued in
 that deck; the detector was proven in its own bench and in the whole transistor loop, which holds
 its idle state at the operating point. Open for the reference deck.
+
+## Ring power and regulator in the ring's load
+
+**The ring ran at a tenth of its noise budget.** It drew 0.17 mW at ss, and the Floquet budget put its
+white-noise line at 3.6 ps rms against a 1.2 ps share. It had been sized for speed, with the buffers
+as much of its load. Every stage device, band capacitor and switch was scaled by 17, with a fixed
+65 fF on each output in place of the buffers' share; the white line fell to 0.9 ps.
+
+**Rejection fell to −23 dB at ss, 125 °C with the larger ring.** The header ran at 0.18 V of dropout
+with a gm/gds of about 8, and a larger amplifier gained only 1 dB. A mirror share at the header's
+drain voltage (NPOB) now cancels the header's output conductance, with 60 nm lvt pairs and 80 nm
+mirrors: −41.3 dB is the worst case, with the ring as load.
+
+**Feedforward from VSET did not hold over corners.** Sized at ss it gave −46 dB at tt and −29 dB at ff,
+125 °C. It was replaced by NPOB.
+
+**Output noise reached 6.4 nV/√Hz at ff, 125 °C.** Once the mirror stopped cancelling them, the tail
+and VSET noise reached VRING. Larger filter capacitors on the tail bias (40 pF), VMID (30 pF) and VSET
+(50 pF) bring the worst case to 3.3 nV/√Hz.
+
+**The band chosen at one end of ss lost 4 GHz at the other.** At VRING 0.5 V the ring drifts 10–12 %
+from −40 to 125 °C, more than the fine range. Moving VMID helped one direction and hurt the other.
+VSET was lowered to 0.465 V, where the drift is about 6 %; the held band keeps 2.05 % and 1.03 %.
+
+**VCO windows drifted after START's release.** The held state draws more than the running ring, so
+VRING steps 8–12 mV at release. The decks run 7 ns and the bench fails any window where VRING moves
+faster than 0.05 mV/ns; VRING is within 0.2 mV of its final value 0.8–1.8 ns after release. The held
+state itself stays heavier than the running ring (listed in signoff/pending).
+
+**A 75 µs start deck died at START's edge.** Its PWL times were written with six digits and collapsed
+onto one point as the spread moved them. They are written with twelve digits.
+
+**Band changes took 0.77 µs at ss.** The 100 kΩ bit filters, loaded by the switch gates, settle with
+a time constant of about 280 ns. With 20 kΩ a code step settles to 0.1 % in 154 ns. A fully-on
+switch moves the frequency by 12 MHz per volt at its gate, so the extra lane ripple that passes is
+about 12 kHz of deviation.
+
+## Detector enable and lock window
+
+**ff runs stopped at CP_EN's edge.** ASAP7's models stopped the pump deck at ff, −40 °C with "timestep
+too small" at a 2 ps step. The pump and lockdet benches rerun once at half the step and print the
+count.
+
+**The lock flags were always set.** The first copy of the reset path used unloaded stages of about 3 ps
+each, so the sampling clock came 41 ps after REF while UP fell 66 ps after. The copy stages now carry
+the detector's own fan-out as gate loads.
+
+**ERRDN's window was 10 ps wider than ERRUP's.** FB's copy used the down half's 3-fin clock stack while
+the two halves are sized to equal delay. Both copies use the 5-fin stack, and the windows agree
+within 2–4 ps.
+
+**The window reached 80–90 ps at ss, 125 °C.** It scales like a gate delay (ss against ff about 1.55).
+6-fin window loads centre it at 51–79 ps over the corners and temperature ends.
+
+**The preset deck stopped at REF's falling edge at tt and ff.** With the held detector on VCTRL the
+run stopped at 0.2 ns and 50 ps steps, and gear and tolerance options did not help. It runs at a
+10 ps step over 2 µs.
+
+**The pump still sags at the top of the window at ss.** Icp is 77.3 µA at VCTRL 0.5 V against 88.0 µA
+at 0.35 V, because the up source has about 0.118 V left. Longer sources (160 nm) made it worse
+(−18 %), 32-fin sources gave −9.5 % with 0.67 % mismatch, and 32-fin sources with 40-fin switches
+−7.9 % with 0.75 % mismatch. None was adopted; the model takes Icp as measured over the window.
+
+## Divider
+
+**div16 divided by 8 at 125 °C in the slowest band.** At every corner the last stage, clocked at
+about 240 MHz, toggled on every edge: B floated low while CK was high and leaked up, and Z collapsed
+after about 1.2 ns; A and Z low also drifted. A weak rvt keeper now holds each of these states; the
+smallest keeper-to-leak ratio is 82 (B at ss, 125 °C).
+
+**Keepers sharing a foot drew static current.** The A and B keepers both went to NS, which made a path
+from VDDL to ground while CK was low (power 8 to 20 µW, no operating point at tt, −40 °C). The A
+keeper got its own clocked foot.
+
+**A 1-fin keeper stopped the divider.** At about 25 µA it discharged A before NN2 could pull B down.
+An 80 nm limiter in series sets it to 6–16 µA.
+
+**A clocked Z-high keeper had no operating point.** Its internal node floated at DC with CK at
+mid-rail from the self-biased tap buffer. The keeper is unclocked, with an 80 nm limiter.
+
+**The keepers slowed the divider to 62 ps at tt.** Their capacitance on Z and QB did it. NP4, NN4 and
+NN5 went to 3 fins and NPQB to 4, and the B keeper is gated by Q: 52.4 ps. The dummy tap load
+follows div2's new clock input.
+
+## Logic
+
+**The ring check reported a live ring dead.** A ring whose band 0 sits near 4 GHz runs below half the
+reference count in band 16. The check runs in band 0.
+
+**A VCO pinned 0.1 % off asserted LOCK.** At 4 ps a cycle the error stays inside a 60 ps window for
+about 30 cycles, so 16 clear cycles came at every slip. LOCK needs 64 clear cycles, more than the 40
+that the widest window (80 ps) allows.
+
+**128-cycle search windows were too coarse at ss.** The tolerance came to 5 counts while a healthy band
+could read 5.5. The windows are 256 cycles.
+
+**A preset-band change took 2.77 µs (model, ss).** The preset path waited a full band step before
+closing the loop. It now closes the loop after the precharge and lets the loop follow the band bits.
+
+**The bias wait was shorter than VSET's settling.** It was 51.2 µs against 51.7 µs measured at ss, and
+129 µs once the VSET filter grew. The wait is 136 µs and a test holds it to the band tables.
+
+**A restart during the bias wait cut the wait short.** A preset restart before START's release could
+also close the loop on a held ring. Restarts are ignored in the bias wait, and a preset restart
+needs a running ring.
+
+## Jitter budget
+
+**Tiny figures passed any test.** pytest.approx has an absolute tolerance of 1e-12 by default, so
+diffusion constants (about 1e-16 s) always compared equal, and a stage test passed 17 % off. Every
+such comparison sets abs=0.
+
+**Flicker read as white.** ngspice names the 1/f part of a device's noise `_1overf` and prints it cut
+short, so the first ring run counted flicker at 100 MHz as white (+2.5 % on c). The budget reads
+`_1overf` and fails a device with noise parts but no flicker part.
+
+**Per-device noise was missing.** Without its points-per-summary argument `noise` keeps only the
+totals. The argument is given.
+
+**Parallel runs lost the model.** Decks run in parallel in one folder raced on `.spiceinit`. Each deck
+runs in its own folder.
+
+**The LC check tank started at 1e9 V.** An `.ic` on the tank node drove a huge current into the inductor
+at the operating point. The tank starts from a current pulse.
+
+**Buffer edge variance was off by −8 to +4 %.** A plain average across the edge depended on where the
+edge fell between kicks. The trapezoid rule, carried on to the edge's phase, agrees within 1 % with
+kT/(C·slew²).
