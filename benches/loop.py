@@ -265,22 +265,6 @@ def ring_fit(rows, band, lock):
                 residual=float(np.max(np.abs(np.polyval(line, vring - centre) - current))))
 
 
-def ring_capacitance(folder, band, vring):
-    """Small-signal capacitance of the ring on VRING (its loads in place, START held), from the
-    imaginary part of its admittance at 10 MHz; it falls by about a quarter toward 100 MHz."""
-    body = vco.ring_circuit(band, False)
-    body += f"vtuning vring_drive 0 dc {vring:.6f} ac 1\nvstart start_drive 0 {{vdd}}\n"
-    body += (".control\nop\nac dec 5 10meg 100meg\nwrite ringcap.raw i(vammeter)\n"
-             "echo zebra_run_complete\n.endc\n")
-    spice.run(body, folder, "ringcap", cells=vco.cells(False))
-    wave = spice.read_raw(Path(folder) / "ringcap.raw")
-    frequency = np.real(wave["frequency"])
-    capacitance = np.imag(wave["i(vammeter)"]) / (2 * np.pi * frequency)
-    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
-        raise LoopBenchError(f"the ring's capacitance on VRING is not positive: {capacitance}")
-    return float(capacitance[0])
-
-
 def settle_deck(values, stop, step=None):
     """The settling deck with its .param values and run length set; every name must be found once."""
     text = SETTLE_DECK.read_text()
@@ -618,9 +602,10 @@ def print_split(run, params, case, extra, fit):
 
 
 def split_fit(folder, lock, params, extra):
-    """The behavioural ring and divider of the settling run, fitted at the corner in force."""
+    """The behavioural ring and divider of the settling run, fitted at the corner in force; the ring's
+    capacitance on VRING is the regulator bench's, from a triangle sweep of the running ring."""
     fit = ring_fit(extra["rows"], lock["lock_band"], lock)
-    fit["cring"] = ring_capacitance(folder, lock["lock_band"], lock["vring_lock_v"])
+    fit["cring"] = vreg.ring_load()["capacitance"]
     fit["tdiv"] = params["divider_delay"]
     return fit
 

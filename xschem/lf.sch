@@ -10,23 +10,23 @@ C {ipin.sym} -400 -120 0 0 {name=p3 lab=PRESET}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=VDDL}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=VSS}
 T {loop filter} 0 -260 0 0 0.3 0.3 {}
-C {res.sym} 0 0 0 0 {name=R1 value="\{1.31k*rfac\}"}
+C {res.sym} 0 0 0 0 {name=R1 value="\{1.23k*rfac\}"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=NZ}
-T {crossover 3.6 MHz at Kvco 2.69 GHz/V, Icp 104 uA} 40 -10 0 0 0.2 0.2 {}
-C {cap.sym} 0 200 0 0 {name=C1 value="\{135p*cfac\}"}
+T {crossover 3.55 MHz at Kvco 2.84 GHz/V, Icp 104 uA} 40 -10 0 0 0.2 0.2 {}
+C {cap.sym} 0 200 0 0 {name=C1 value="\{146p*cfac\}"}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=NZ}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=VSS}
 T {zero at 0.9 MHz, fc/4: lock within 2 us at ss} 40 190 0 0 0.2 0.2 {}
-C {cap.sym} 400 0 0 0 {name=C2 value="\{3.46p*cfac\}"}
+C {cap.sym} 400 0 0 0 {name=C2 value="\{3.75p*cfac\}"}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=VCTRL}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=VSS}
-T {pole at 36 MHz, 10 fc} 440 -10 0 0 0.2 0.2 {}
-C {res.sym} 400 200 0 0 {name=R3 value="\{1.74k*rfac\}"}
+T {pole at 35 MHz, 10 fc} 440 -10 0 0 0.2 0.2 {}
+C {res.sym} 400 200 0 0 {name=R3 value="\{1.63k*rfac\}"}
 C {lab_pin.sym} 400 170 0 0 {name=l7 lab=VCTRL}
 C {lab_pin.sym} 400 230 0 0 {name=l8 lab=VTUNE}
-T {third pole 79 MHz, 22 fc} 440 190 0 0 0.2 0.2 {}
-C {cap.sym} 400 400 0 0 {name=C3 value="\{1.16p*cfac\}"}
+T {third pole 78 MHz, 22 fc} 440 190 0 0 0.2 0.2 {}
+C {cap.sym} 400 400 0 0 {name=C3 value="\{1.25p*cfac\}"}
 C {lab_pin.sym} 400 370 0 0 {name=l9 lab=VTUNE}
 C {lab_pin.sym} 400 430 0 0 {name=l10 lab=VSS}
 T {with R3: -10 dB at 250 MHz} 440 390 0 0 0.2 0.2 {}
