@@ -36,3 +36,8 @@ clean:
 # README and datasheet tables from one finished run: make results RUN=build/signoff/zebra NAME="..."
 results:
 	$(PYTHON) zebra/results.py $(RUN) "$(NAME)"
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI: docs/crossings.md
+.PHONY: crossings
+crossings: netlists venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python benches/crossings.py
