@@ -89,29 +89,40 @@ def environment(crossing, folder, pdk=None):
 def parse_figures(text, wanted):
     """The wanted figures from a bench's printed `name = value` lines. A wanted figure that is missing,
     printed twice, or not a finite number raises; other lines are left alone."""
-    found = {}
+    found, problems = collect_figures(text, wanted)
+    if problems:
+        raise CrossingError("; ".join(problems))
+    return found
+
+
+def collect_figures(text, wanted):
+    """The wanted figures that a bench printed well, and a line for each one it did not."""
+    found, problems = {}, []
     for line in text.splitlines():
         if line.lstrip().startswith("#"):
             continue
         match = FIGURE.match(line)
         if not match or match.group(1) not in wanted:
             if any(re.match(rf"^\s*{name}\b", line) for name in wanted):
-                raise CrossingError(f"garbled figure line: {line.strip()!r}")
+                problems.append(f"garbled figure line: {line.strip()!r}")
             continue
         name, value = match.groups()
         if name in found:
-            raise CrossingError(f"figure {name} printed twice")
+            problems.append(f"figure {name} printed twice")
+            continue
         try:
             number = float(value)
         except ValueError:
-            raise CrossingError(f"figure {name} is not a number: {value!r}") from None
+            problems.append(f"figure {name} is not a number: {value!r}")
+            continue
         if not math.isfinite(number):
-            raise CrossingError(f"figure {name} is not finite: {value!r}")
+            problems.append(f"figure {name} is not finite: {value!r}")
+            continue
         found[name] = number
-    missing = [name for name in wanted if name not in found]
+    missing = [name for name in wanted if name not in found and not any(name in problem for problem in problems)]
     if missing:
-        raise CrossingError(f"figures missing: {', '.join(missing)}")
-    return found
+        problems.append(f"figures missing: {', '.join(missing)}")
+    return found, problems
 
 
 def best_band(rooms):
@@ -169,11 +180,6 @@ def short_vco():
 
     band = best_band({code: room(code) for code in (faster, slower)})
     lock = vco.lock_point(folder, rows, True, band=band)
-    failures, notes = vco.start_failures(folder, lock["vring_lock_v"], band)
-    regulated, regulated_notes = vco.regulated_start_failures(folder, band, lock["vtune_lock_v"])
-    release = vco.release_settling(folder, band, lock["vtune_lock_v"])
-    for note in notes + regulated_notes:
-        print(f"# start: {note}")
     searched = [f"{code} ({low['f_ghz']:.3f}-{high['f_ghz']:.3f} GHz)" for code, low, high in
                 (rows[key] for key in sorted(rows))]
     print(f"# bands searched: {', '.join(searched)}")
@@ -181,12 +187,30 @@ def short_vco():
     print(f"center_room_pct = {room(band):.4g}")
     for key in ("vtune_lock_v", "kvco_ghz_per_v", "vring_lock_v", "ring_current_ma"):
         print(f"{key} = {lock[key]:.4g}")
-    print(f"start_failures = {failures}")
-    print(f"regulated_start_failures = {regulated}")
-    print(f"vring_settle_ns = {release['settle_ns']:.4g}")
-    print(f"ring_power_mw = {release['running_current_ma'] * release['vring_final_v']:.4g}")
+
+    failed = []
+    try:
+        failures, notes = vco.start_failures(folder, lock["vring_lock_v"], band)
+        print("\n".join(f"# start: {note}" for note in notes))
+        print(f"start_failures = {failures}")
+    except Exception as error:
+        failed.append(f"VRING ramps: {error}")
+    try:
+        failures, notes = vco.regulated_start_failures(folder, band, lock["vtune_lock_v"])
+        print("\n".join(f"# start: {note}" for note in notes))
+        print(f"regulated_start_failures = {failures}")
+    except Exception as error:
+        failed.append(f"supply ramps through vreg: {error}")
+    try:
+        release = vco.release_settling(folder, band, lock["vtune_lock_v"])
+        print(f"vring_settle_ns = {release['settle_ns']:.4g}")
+        print(f"ring_power_mw = {release['running_current_ma'] * release['vring_final_v']:.4g}")
+    except Exception as error:
+        failed.append(f"START release: {error}")
     if vco.GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(vco.GEAR_RETRIES)}")
+    if failed:
+        sys.exit("stopped: " + "; ".join(failed))
 
 
 def short_pump():
@@ -383,13 +407,11 @@ def run_one(crossing, block, folder, python, pdk=None):
     cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text()
     wanted = [figure.name for figure in spec["figures"]]
+    found, problems = collect_figures(text, wanted)
     if child.returncode != 0:
         tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        return {}, f"crashed (exit {child.returncode}): {tail[0][:300]}", cpu, time.time() - began
-    try:
-        return parse_figures(text, wanted), None, cpu, time.time() - began
-    except CrossingError as error:
-        return {}, str(error), cpu, time.time() - began
+        problems.insert(0, f"crashed (exit {child.returncode}): {tail[0][:400]}")
+    return found, "; ".join(problems) or None, cpu, time.time() - began
 
 
 def write_report(results, crossings, blocks, cost, path=REPORT):
@@ -413,7 +435,7 @@ def write_report(results, crossings, blocks, cost, path=REPORT):
             cells = []
             for crossing in crossings:
                 figures, failure, _, _ = results[(crossing.name, block)]
-                if failure:
+                if figure.name not in figures:
                     cells.append("failed")
                     continue
                 value = figures[figure.name]

@@ -168,4 +168,4 @@ def test_a_bench_at_a_crossing_reports_its_figures(tmp_path, kit, stand_in):
 @pytest.mark.parametrize("mode", ["missing", "garbled", "crash"])
 def test_a_bench_that_crashes_or_misses_a_figure_fails(tmp_path, kit, stand_in, mode):
     figures, failure, _, _ = crossings.run_one(crossing("ff_hot_low"), stand_in(mode), tmp_path, sys.executable, kit)
-    assert figures == {} and failure
+    assert failure and "beta" not in figures
