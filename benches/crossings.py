@@ -267,7 +267,18 @@ def short_divider():
     print(f"div_ok = {divider['div_ok']}")
 
 
-SHORT = {"vco": short_vco, "pump": short_pump, "lockdet": short_lockdet, "divider": short_divider}
+def short_split():
+    """The split's settling run as benches/loop.py makes it (block figures, fitted ring and divider, run
+    from the PRESET release with the model's worst band offset), at the crossing."""
+    import loop
+    folder = Path(os.environ["SIGNOFF_DIR"]) / "loop"
+    lock, params, extra = loop.block_figures(folder / "blocks")
+    loop.print_blocks(lock, params, extra)
+    split, case, fit = loop.settle_loop(folder / "split", lock, params, extra)
+    loop.print_split(split, params, case, extra, fit)
+
+
+SHORT = {"vco": short_vco, "split": short_split, "pump": short_pump, "lockdet": short_lockdet, "divider": short_divider}
 
 
 @dataclass(frozen=True)
@@ -287,33 +298,33 @@ BLOCKS = {
         figures=[
             Figure("lock_band", "band that holds 4 GHz"),
             Figure("center_room_pct", "room for 4 GHz in that band (%)", 3, None,
-                   "specification, band drift room"),
-            Figure("vtune_lock_v", "VTUNE at 4 GHz (V)", 0.2, 0.5, "plan, control window"),
-            Figure("kvco_ghz_per_v", "Kvco at lock (GHz/V)", 2.0, 3.0, "plan, 2.5 GHz/V +-20 %"),
+                   "specification, band_drift_room"),
+            Figure("vtune_lock_v", "VTUNE at 4 GHz (V)", 0.2, 0.5, "architecture, Loop: control window"),
+            Figure("kvco_ghz_per_v", "Kvco at lock (GHz/V)", 2.0, 3.0, "architecture, Loop: 2.5 GHz/V +-20 %"),
             Figure("vring_lock_v", "VRING at lock (V)"),
             Figure("ring_current_ma", "ring current (mA)"),
             Figure("start_failures", "VRING ramps (10 ns, 10 us) without a start", None, 0,
-                   "specification, ring start-up"),
+                   "specification, ring_startup"),
             Figure("regulated_start_failures", "supply ramps through vreg without a start", None, 0,
-                   "specification, ring start-up"),
+                   "specification, ring_startup"),
             Figure("vring_settle_ns", "VRING within 0.2 mV after START's release (ns)"),
-            Figure("ring_power_mw", "ring power (mW)", None, 3.0 * 1.3, "plan, ring 3 mW (+30 %)"),
+            Figure("ring_power_mw", "ring power (mW)", None, 3.0 * 1.3, "architecture, Budgets: ring 3 mW, +30 %"),
         ]),
     "vreg": dict(
         about="regulator and bias with the ring fitted at its lock band as load",
         command=["benches/vreg.py", "--no-bias-sweep"], short="its own main at the header's temperature",
         figures=[
             Figure("vring_at_vmid_v", "VRING at VMID (V)"),
-            Figure("k_eff_mid", "tuning gain k at VMID", 0.25 * 0.8, 0.25 * 1.2, "plan, k = 0.25 +-20 %"),
+            Figure("k_eff_mid", "tuning gain k at VMID", 0.25 * 0.8, 0.25 * 1.2, "architecture, Loop: k 0.25 +-20 %"),
             Figure("k_eff_low", "k at VTUNE 0.2 V"),
             Figure("k_eff_high", "k at VTUNE 0.5 V"),
-            Figure("tune_bw_mhz", "tuning bandwidth (MHz)", 40 * 3.8, None, "plan, 40 x fc"),
+            Figure("tune_bw_mhz", "tuning bandwidth (MHz)", 40 * 3.8, None, "architecture, Blocks and ports: 40 fc"),
             Figure("psr_50mhz_ring_db", "VDDL to VRING at 50 MHz, running ring (dB)", None, -36,
-                   "plan, vreg supply rejection"),
+                   "architecture, Blocks and ports: vreg"),
             Figure("header_gate_margin_v", "header gate beyond 0.2 V below VDDL (V)", 0, None,
-                   "plan, header gate >= 0.2 V below VDDL"),
+                   "architecture, Blocks and ports: vreg"),
             Figure("header_vsd_min_v", "least header VSD (V)"),
-            Figure("noise_max_nv", "VRING noise, 1-100 MHz (nV/rtHz)", None, 5, "plan, vreg output noise"),
+            Figure("noise_max_nv", "VRING noise, 1-100 MHz (nV/rtHz)", None, 5, "architecture, Blocks and ports: vreg"),
             Figure("amplifier_current_ma", "amplifier current (mA)"),
             Figure("bias_startup_ua", "bias current after start-up (uA)"),
         ]),
@@ -326,22 +337,22 @@ BLOCKS = {
             Figure("idle_dn_max_mv", "DN while CP_EN is low (mV)"),
             Figure("idle_charge_fc", "pump charge while CP_EN is low (fC)"),
             Figure("enabled_up_width_ps", "UP pulse for 1 ns error after CP_EN (ps)", 1000, 1300,
-                   "bench's own bound"),
+                   "the bench's own bound"),
             Figure("icp_up_200mv_ua", "Icp up at VCTRL 0.2 V (uA)"),
             Figure("icp_dn_200mv_ua", "Icp down at VCTRL 0.2 V (uA)"),
             Figure("icp_up_350mv_ua", "Icp up at VCTRL 0.35 V (uA)"),
             Figure("icp_dn_350mv_ua", "Icp down at VCTRL 0.35 V (uA)"),
             Figure("icp_up_500mv_ua", "Icp up at VCTRL 0.5 V (uA)"),
             Figure("icp_dn_500mv_ua", "Icp down at VCTRL 0.5 V (uA)"),
-            Figure("icp_mismatch_pct", "worst up/down mismatch over 0.2-0.5 V (%)", None, 2, "plan, pump matching"),
+            Figure("icp_mismatch_pct", "worst up/down mismatch over 0.2-0.5 V (%)", None, 2, "architecture, Blocks and ports: cp"),
         ]),
     "lf_preset": dict(
         about="filter preset from empty and leakage with PRESET low",
         command=["benches/lf_preset.py"], short="its own main",
         figures=[
-            Figure("preset_v", "VTUNE after preset (V)", 0.2, 0.5, "plan, control window"),
-            Figure("preset_settle_ns", "preset to within 1 mV (ns)", None, 700, "plan, precharge <= 0.7 us"),
-            Figure("preset_tau_ns", "preset time constant (ns)", None, 250, "plan, tau <= 0.25 us"),
+            Figure("preset_v", "VTUNE after preset (V)", 0.2, 0.5, "architecture, Loop: control window"),
+            Figure("preset_settle_ns", "preset to within 1 mV (ns)", None, 700, "architecture, Budgets: precharge"),
+            Figure("preset_tau_ns", "preset time constant (ns)", None, 250, "architecture, Blocks and ports: lf"),
             Figure("leak_na_0v2", "leakage into VCTRL at 0.2 V (nA)"),
             Figure("leak_na_0v5", "leakage into VCTRL at 0.5 V (nA)"),
             Figure("leak_offset_ps", "static offset from leakage (ps)"),
@@ -351,26 +362,40 @@ BLOCKS = {
         command=["benches/crossings.py", "--short", "lockdet"], short="composed from benches/lockdet.py's "
         "measure_window (its own main runs both temperature ends)",
         figures=[
-            Figure("window_up_ps", "window, REF leading (ps)", 40, 80, "plan, tau_w 40-80 ps"),
-            Figure("window_dn_ps", "window, FB leading (ps)", 40, 80, "plan, tau_w 40-80 ps"),
+            Figure("window_up_ps", "window, REF leading (ps)", 40, 80, "architecture, Blocks and ports: lockdet"),
+            Figure("window_dn_ps", "window, FB leading (ps)", 40, 80, "architecture, Blocks and ports: lockdet"),
             Figure("flag_valid_after_edge_ps", "flag valid after its edge (ps)", None, 2000,
-                   "read at REF's falling edge, half a period"),
+                   "read at REF's falling edge"),
             Figure("flag_earliest_change_after_edge_ps", "earliest flag change after its edge (ps)"),
         ]),
     "divider": dict(
-        about="div16 through its tap buffer at the band ends and at 4 GHz",
+        about="the divider (div16) through its tap buffer at the band ends and at 4 GHz",
         command=["benches/crossings.py", "--short", "divider"], short="composed from benches/clock.py's "
         "divider_range and measure_divider (its own main runs the buffer too and prints no `=`)",
         figures=[
             Figure("f_band31_ghz", "slowest band end (GHz)", None, 3.6, "specification, band_low"),
             Figure("f_band00_ghz", "fastest band end (GHz)", 4.4, None, "specification, band_high"),
-            Figure("div_errors_band31", "miscounted FB periods, slowest end", None, 0, "plan, divider range"),
-            Figure("div_errors_band00", "miscounted FB periods, fastest end", None, 0, "plan, divider range"),
+            Figure("div_errors_band31", "miscounted FB periods, slowest end", None, 0, "design review, DR-17"),
+            Figure("div_errors_band00", "miscounted FB periods, fastest end", None, 0, "design review, DR-17"),
             Figure("div_delay_ps", "div16 delay at 4 GHz (ps)"),
-            Figure("div_ok", "ratio 16 and reset at 4 GHz", 1, 1, "plan, divide by 16"),
+            Figure("div_ok", "ratio 16 and reset at 4 GHz", 1, 1, "architecture, Loop: N = 16"),
         ]),
 }
+BLOCKS["split"] = dict(
+    about="the split's settling run: detector, lock window, pump, filter, regulator and bias as transistors, "
+          "ring and divider fitted at the crossing",
+    command=["benches/crossings.py", "--short", "split"], short="composed from benches/loop.py's block figures "
+    "and settling run (loop.py has no mode for the split alone); run only with --block split",
+    figures=[
+        Figure("phase_err_pk_ps", "largest phase error, settled window (ps)", None, 20, "specification, lock_all"),
+        Figure("settled", "settled by the settling rule", 1, 1, "architecture, Verification plan: settling rule"),
+        Figure("split_lock_time_us", "lock time from the command (us)", None, 2.0, "specification, lock_time"),
+        Figure("model_lock_time_us", "the model's lock time from the same start (us)"),
+        Figure("static_offset_ps", "static phase offset (ps)"),
+        Figure("split_run_cpu_s", "CPU time of the settling run (s)"),
+    ])
 ORDER = ("vco", "vreg", "divider", "pump", "lockdet", "lf_preset")
+ASKED_ONLY = ("split",)
 
 
 def judge(figure, value):
@@ -405,22 +430,43 @@ def run_one(crossing, block, folder, python, pdk=None):
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
-    text = log.read_text()
-    wanted = [figure.name for figure in spec["figures"]]
-    found, problems = collect_figures(text, wanted)
-    if child.returncode != 0:
+    (place / "cost.txt").write_text(f"{child.returncode} {cpu:.1f} {time.time() - began:.1f}\n")
+    return recall(crossing, block, folder)
+
+
+def recall(crossing, block, folder):
+    """The result of a run kept in its folder (its log and its exit code and cost), or None."""
+    place = Path(folder) / crossing.name / block
+    if not (place / "bench.log").exists() or not (place / "cost.txt").exists():
+        return None
+    code, cpu, wall = (place / "cost.txt").read_text().split()
+    text = (place / "bench.log").read_text()
+    found, problems = collect_figures(text, [figure.name for figure in BLOCKS[block]["figures"]])
+    if int(code) != 0:
         tail = [line for line in text.splitlines() if line.strip()][-1:] or ["no output"]
-        problems.insert(0, f"crashed (exit {child.returncode}): {tail[0][:400]}")
-    return found, "; ".join(problems) or None, cpu, time.time() - began
+        problems.insert(0, f"crashed (exit {code}): {tail[0][:400]}{simulator_cause(place)}")
+    return found, "; ".join(problems) or None, float(cpu), float(wall)
 
 
-def write_report(results, crossings, blocks, cost, path=REPORT):
+def simulator_cause(place):
+    """ngspice's own reason from the newest deck log below place that stopped on a time step."""
+    logs = sorted(Path(place).rglob("*.log"), key=lambda path: path.stat().st_mtime, reverse=True)
+    for log in logs:
+        match = re.search(r"timestep too small; time = (\S+), timestep = \S+: trouble with node \"([^\"]+)\"",
+                          log.read_text(errors="replace"), re.I)
+        if match:
+            return f" (ngspice: time step too small at node {match.group(2)}, {float(match.group(1)) * 1e9:.2f} ns)"
+    return ""
+
+
+def write_report(results, crossings, blocks, path=REPORT):
     lines = ["# Crossings of the specification's ranges", "",
              f"This page is written by `{COMMAND}` (benches/crossings.py); do not edit it by hand. Each "
              "block's shortest bench runs once, on transistors (schematic netlists), at the crossings of "
              "process, temperature, supply and passives that the signoff corners tt, ss and ff leave out. "
-             "A figure is shown beside its limit (the specification's) or its plan value (the architecture's); "
-             "a figure outside it is marked *miss*.", "",
+             "A figure is shown beside its limit (a row of the specification) or its plan value (a section "
+             "of the zebra-octet architecture or the design review); a figure outside it is marked *miss*. A cell "
+             "reads failed where the bench stopped before printing that figure.", "",
              "| crossing | devices | temperature | supply | passives |", "|---|---|---|---|---|"]
     for crossing in crossings:
         lines.append(f"| {crossing.name} | {crossing.process} | {crossing.temp:g} C | {crossing.vdd:g} V | "
@@ -434,6 +480,9 @@ def write_report(results, crossings, blocks, cost, path=REPORT):
         for figure in spec["figures"]:
             cells = []
             for crossing in crossings:
+                if (crossing.name, block) not in results:
+                    cells.append("not run")
+                    continue
                 figures, failure, _, _ = results[(crossing.name, block)]
                 if figure.name not in figures:
                     cells.append("failed")
@@ -446,16 +495,21 @@ def write_report(results, crossings, blocks, cost, path=REPORT):
                                     f"against {bound_text(figure)}.")
             lines.append(f"| {figure.about} | " + " | ".join(cells) + f" | {bound_text(figure)} |")
         for crossing in crossings:
-            failure = results[(crossing.name, block)][1]
+            failure = results.get((crossing.name, block), (None, None))[1]
             if failure:
-                problems.insert(0, f"{block} at {crossing.name} stopped: {failure}")
+                problems.insert(0, f"{block} at {crossing.name} stopped: {failure.replace(str(ROOT) + '/', '')}")
     lines += ["", "## What stopped or missed", ""]
     lines += [f"- {problem}" for problem in problems] or ["Nothing: every bench ran and every figure met its bound."]
-    lines += ["", "## Cost", "", f"{len(results)} runs took {cost['cpu'] / 60:.1f} CPU minutes "
-              f"({cost['wall'] / 60:.1f} minutes of wall time, {JOBS} at once).", "",
-              "| block | " + " | ".join(c.name for c in crossings) + " |", "|---|" + "---|" * len(crossings)]
+    default = sum(result[2] for (_, block), result in results.items() if block in ORDER)
+    asked = sum(result[2] for (_, block), result in results.items() if block not in ORDER)
+    lines += ["", "## Cost", "", f"The default set ({', '.join(ORDER)}) took {default / 60:.1f} CPU minutes, "
+              f"{JOBS} runs at once, each ngspice on one thread."
+              + (f" The runs asked for by name ({', '.join(ASKED_ONLY)}) took {asked / 60:.1f} more." if asked else ""),
+              "", "| block | " + " | ".join(c.name for c in crossings) + " |", "|---|" + "---|" * len(crossings)]
     for block in blocks:
-        lines.append(f"| {block} | " + " | ".join(f"{results[(c.name, block)][2] / 60:.1f} min" for c in crossings) + " |")
+        lines.append(f"| {block} | " + " | ".join(
+            f"{results[(c.name, block)][2] / 60:.1f} min" if (c.name, block) in results else "not run"
+            for c in crossings) + " |")
     path.write_text("\n".join(lines) + "\n")
     return problems
 
@@ -464,31 +518,42 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--short", choices=sorted(SHORT), help="run one composed short bench at the corner in force")
     parser.add_argument("--crossing", action="append", choices=[c.name for c in CROSSINGS])
-    parser.add_argument("--block", action="append", choices=list(ORDER))
+    parser.add_argument("--block", action="append", choices=list(ORDER + ASKED_ONLY))
     parser.add_argument("--folder", default=str(ROOT / "build" / "crossings"))
     parser.add_argument("--report", default=str(REPORT))
+    parser.add_argument("--report-only", action="store_true", help="write the page from the runs kept in the folder")
     args = parser.parse_args(argv)
     if args.short:
         SHORT[args.short]()
         return 0
 
     crossings = [c for c in CROSSINGS if not args.crossing or c.name in args.crossing]
-    blocks = [b for b in ORDER if not args.block or b in args.block]
-    jobs = [(crossing, block) for block in blocks for crossing in crossings]
+    blocks = [b for b in ORDER + ASKED_ONLY if b in (args.block or ORDER)]
+    jobs = [] if args.report_only else [(crossing, block) for block in blocks for crossing in crossings]
     began = time.time()
     with ThreadPoolExecutor(JOBS) as pool:
         futures = {job: pool.submit(run_one, *job, args.folder, sys.executable) for job in jobs}
         results = {(c.name, b): future.result() for (c, b), future in futures.items()}
-    cost = {"cpu": sum(result[2] for result in results.values()), "wall": time.time() - began}
-    problems = write_report(results, crossings, blocks, cost, Path(args.report))
     for (name, block), (figures, failure, cpu, _) in sorted(results.items()):
         print(f"# {block} at {name}: {failure or f'{len(figures)} figures'}, {cpu / 60:.1f} CPU min")
-    for problem in problems:
-        print(f"# {problem}")
+    print(f"cpu_min = {sum(result[2] for result in results.values()) / 60:.1f}")
+    print(f"wall_min = {(time.time() - began) / 60:.1f}")
     crashed = [key for key, result in results.items() if result[1]]
     print(f"runs_failed = {len(crashed)}")
-    print(f"rows_missed = {len(problems) - len(crashed)}")
-    print(f"cpu_min = {cost['cpu'] / 60:.1f}")
+
+    # the page holds every run kept in the folder, this one's and earlier ones'
+    kept = dict(results)
+    for crossing in CROSSINGS:
+        for block in ORDER + ASKED_ONLY:
+            if (crossing.name, block) not in kept:
+                earlier = recall(crossing, block, args.folder)
+                if earlier:
+                    kept[(crossing.name, block)] = earlier
+    shown = [block for block in ORDER + ASKED_ONLY if any(key[1] == block for key in kept)]
+    problems = write_report(kept, list(CROSSINGS), shown, Path(args.report))
+    for problem in problems:
+        print(f"# {problem}")
+    print(f"rows_missed = {len(problems) - sum(1 for result in kept.values() if result[1])}")
     return 1 if crashed else 0
 
 
