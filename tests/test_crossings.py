@@ -169,3 +169,29 @@ def test_a_bench_at_a_crossing_reports_its_figures(tmp_path, kit, stand_in):
 def test_a_bench_that_crashes_or_misses_a_figure_fails(tmp_path, kit, stand_in, mode):
     figures, failure, _, _ = crossings.run_one(crossing("ff_hot_low"), stand_in(mode), tmp_path, sys.executable, kit)
     assert failure and "beta" not in figures
+
+
+def test_the_simulator_cause_names_the_node_and_time(tmp_path):
+    (tmp_path / "deck").mkdir()
+    (tmp_path / "deck" / "run.log").write_text(
+        'doAnalyses: TRAN:  Timestep too small; time = 3.15132e-08, timestep = 6.75e-19: trouble with node "start"\n')
+    assert crossings.simulator_cause(tmp_path) == " (ngspice: time step too small at node start, 31.51 ns)"
+    (tmp_path / "deck" / "run.log").write_text("tran simulation(s) aborted\n")
+    assert crossings.simulator_cause(tmp_path) == ""
+
+
+def test_the_page_marks_a_miss_and_lists_a_stop(tmp_path, monkeypatch):
+    monkeypatch.setitem(crossings.BLOCKS, "stand_in", dict(
+        about="stand-in", short="none",
+        figures=[crossings.Figure("alpha", "alpha", None, 1.0, "limit"), crossings.Figure("beta", "beta")]))
+    cold, hot = crossing("ss_cold"), crossing("ff_hot_low")
+    results = {("ss_cold", "stand_in"): ({"alpha": 2.0, "beta": 5.0}, None, 60.0, 60.0),
+               ("ff_hot_low", "stand_in"): ({"alpha": 0.5}, "crashed (exit 1): boom", 30.0, 30.0)}
+    page = tmp_path / "page.md"
+    problems = crossings.write_report(results, [cold, hot], ["stand_in"], page)
+    text = page.read_text()
+    assert "| alpha | 2 *miss* | 0.5 | <= 1 (limit) |" in text
+    assert "| beta | 5 | failed |  |" in text
+    assert problems[0].startswith("stand_in at ff_hot_low stopped: crashed")
+    assert any("ss_cold" in problem and "alpha is 2" in problem for problem in problems)
+    assert "make crossings" in text
