@@ -387,9 +387,14 @@ BLOCKS["split"] = dict(
     command=["benches/crossings.py", "--short", "split"], short="composed from benches/loop.py's block figures "
     "and settling run (loop.py has no mode for the split alone); run only with --block split",
     figures=[
+        Figure("bandwidth_mhz", "closed-loop bandwidth, model from the block figures (MHz)", 4, 8,
+               "specification, bandwidth_low and bandwidth_high"),
+        Figure("phase_margin_deg", "phase margin, model (deg)", 55, None, "specification, phase_margin"),
+        Figure("lock_time_us", "lock time from a preset band, model (us)", None, 2.0, "specification, lock_time"),
         Figure("phase_err_pk_ps", "largest phase error, settled window (ps)", None, 20, "specification, lock_all"),
         Figure("settled", "settled by the settling rule", 1, 1, "architecture, Verification plan: settling rule"),
-        Figure("split_lock_time_us", "lock time from the command (us)", None, 2.0, "specification, lock_time"),
+        Figure("split_lock_time_us", "lock time from the command, split run (us)", None, 2.0,
+               "architecture, Budgets: lock"),
         Figure("model_lock_time_us", "the model's lock time from the same start (us)"),
         Figure("static_offset_ps", "static phase offset (ps)"),
         Figure("split_run_cpu_s", "CPU time of the settling run (s)"),
