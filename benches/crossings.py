@@ -471,7 +471,8 @@ def write_report(results, crossings, blocks, path=REPORT):
              "process, temperature, supply and passives that the signoff corners tt, ss and ff leave out. "
              "A figure is shown beside its limit (a row of the specification) or its plan value (a section "
              "of the zebra-octet architecture or the design review); a figure outside it is marked *miss*. A cell "
-             "reads failed where the bench stopped before printing that figure.", "",
+             "reads failed where the bench stopped before printing that figure, and not run where the block was not "
+             "asked for at that crossing.", "",
              "| crossing | devices | temperature | supply | passives |", "|---|---|---|---|---|"]
     for crossing in crossings:
         lines.append(f"| {crossing.name} | {crossing.process} | {crossing.temp:g} C | {crossing.vdd:g} V | "

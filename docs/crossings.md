@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-This page is written by `make crossings` (benches/crossings.py); do not edit it by hand. Each block's shortest bench runs once, on transistors (schematic netlists), at the crossings of process, temperature, supply and passives that the signoff corners tt, ss and ff leave out. A figure is shown beside its limit (a row of the specification) or its plan value (a section of the zebra-octet architecture or the design review); a figure outside it is marked *miss*. A cell reads failed where the bench stopped before printing that figure.
+This page is written by `make crossings` (benches/crossings.py); do not edit it by hand. Each block's shortest bench runs once, on transistors (schematic netlists), at the crossings of process, temperature, supply and passives that the signoff corners tt, ss and ff leave out. A figure is shown beside its limit (a row of the specification) or its plan value (a section of the zebra-octet architecture or the design review); a figure outside it is marked *miss*. A cell reads failed where the bench stopped before printing that figure, and not run where the block was not asked for at that crossing.
 
 | crossing | devices | temperature | supply | passives |
 |---|---|---|---|---|
@@ -99,6 +99,22 @@ Filter preset from empty and leakage with PRESET low. Bench: its own main.
 | leakage into VCTRL at 0.5 V (nA) | failed | failed | 34.11 | failed |  |
 | static offset from leakage (ps) | failed | failed | 1.654 | failed |  |
 
+## split
+
+The split's settling run: detector, lock window, pump, filter, regulator and bias as transistors, ring and divider fitted at the crossing. Bench: composed from benches/loop.py's block figures and settling run (loop.py has no mode for the split alone); run only with --block split.
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit or plan |
+|---|---|---|---|---|---|
+| closed-loop bandwidth, model from the block figures (MHz) | not run | not run | 6.715 | not run | 4 to 8 (specification, bandwidth_low and bandwidth_high) |
+| phase margin, model (deg) | not run | not run | 60.46 | not run | >= 55 (specification, phase_margin) |
+| lock time from a preset band, model (us) | not run | not run | 0.742 | not run | <= 2 (specification, lock_time) |
+| largest phase error, settled window (ps) | not run | not run | 2.859 | not run | <= 20 (specification, lock_all) |
+| settled by the settling rule | not run | not run | 1 | not run | 1 (architecture, Verification plan: settling rule) |
+| lock time from the command, split run (us) | not run | not run | 0.75 | not run | <= 2 (architecture, Budgets: lock) |
+| the model's lock time from the same start (us) | not run | not run | 0.734 | not run |  |
+| static phase offset (ps) | not run | not run | -2.782 | not run |  |
+| CPU time of the settling run (s) | not run | not run | 1534 | not run |  |
+
 ## What stopped or missed
 
 - lf_preset at ff_passives_high stopped: crashed (exit 1): zebra.spice.SimulationError: ngspice exited 1 on build/crossings/ff_passives_high/lf_preset/refdeck/lf_preset.sp; see lf_preset.log (ngspice: time step too small at node preset_mid, 3.02 ns); figures missing: preset_v, preset_settle_ns, preset_tau_ns, leak_na_0v2, leak_na_0v5, leak_offset_ps
@@ -119,7 +135,7 @@ Filter preset from empty and leakage with PRESET low. Bench: its own main.
 
 ## Cost
 
-The default set (vco, vreg, divider, pump, lockdet, lf_preset) took 59.2 CPU minutes, 2 runs at once, each ngspice on one thread.
+The default set (vco, vreg, divider, pump, lockdet, lf_preset) took 59.2 CPU minutes, 2 runs at once, each ngspice on one thread. The runs asked for by name (split) took 34.5 more.
 
 | block | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
@@ -129,3 +145,4 @@ The default set (vco, vreg, divider, pump, lockdet, lf_preset) took 59.2 CPU min
 | pump | 2.7 min | 1.4 min | 1.5 min | 3.7 min |
 | lockdet | 7.7 min | 3.6 min | 4.1 min | 8.9 min |
 | lf_preset | 0.0 min | 0.0 min | 1.2 min | 0.0 min |
+| split | not run | not run | 34.5 min | not run |
