@@ -50,3 +50,8 @@ logic-synth:
 	@mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p 'read_slang rtl/*.sv; synth -top zebra_logic; stat' >/dev/null
 	@grep -m1 -E '^ +[0-9]+ +cells$$' build/logic/synth.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI: the crossings section of docs/datasheet.md
+.PHONY: crossings
+crossings: netlists venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python benches/crossings.py
