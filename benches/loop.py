@@ -198,7 +198,8 @@ def block_figures(folder):
     extra = dict(room=room(rows[band]), precharge_time=preset["preset_settle_ns"] * 1e-9,
                  band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows,
                  divider_cases=divider_cases, divider_errors=divider_errors,
-                 control=control_table(folder / "window", band, lock, currents))
+                 control=control_table(folder / "window", band, lock, currents),
+                 band_settle_time=vco.band_step_settling(folder / "band_step", 0, band, lock["vring_lock_v"])[0])
     return lock, params, extra
 
 
@@ -218,6 +219,9 @@ def print_blocks(lock, params, extra):
     print(f"reset_pulse_ps = {params['reset_pulse'] * 1e12:.1f}")
     print(f"tune_bw_mhz = {params['regulator_pole'] / 1e6:.1f}")
     print(f"preset_settle_ns = {extra['precharge_time'] * 1e9:.1f}")
+    print(f"band_settle_ns = {extra['band_settle_time'] * 1e9:.1f}")
+    print(f"# band bits: ring within 0.1 % of its final frequency after the code steps from 0 (the logic's ring "
+          f"check) to band {lock['lock_band']} through the bit filters")
     print(f"band_offset_pct = {extra['band_offset'] * 100:.2f}")
     values = dict(params, precharge_time=extra["precharge_time"], band_offset=extra["band_offset"],
                   rfac=spice.corner_value("rfac"), cfac=spice.corner_value("cfac"), control=extra["control"],
