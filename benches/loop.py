@@ -517,7 +517,7 @@ def correction_sign(run):
     return 1 if pushed and shrinks else -1
 
 
-def print_whole(run, params):
+def print_whole(run, params, split_cycles=None):
     """Run (b) of the split: the whole transistor deck started in lock with a phase step."""
     errors, times = run["errors"], run["times"]
     wave = run["wave"]
@@ -539,11 +539,11 @@ def print_whole(run, params):
     for error, guess in zip(errors, predicted):
         print(f"# transistors {error * 1e12:+8.2f} ps, model {guess * 1e12:+8.2f} ps")
     print(f"step_mismatch_pct = {mismatch:.2f}")
-    print_cost(run, params)
+    print_cost(run, params, split_cycles)
     return predicted
 
 
-def print_cost(run, params):
+def print_cost(run, params, split_cycles=None):
     """What run (b) costs, and what the same deck would cost run on until the settling rule could judge it."""
     errors = run["errors"]
     span = run["stop"] - run["wave"]["time"][0]
@@ -563,6 +563,11 @@ def print_cost(run, params):
     print(f"# a settled whole-transistor run from this start needs {needed} reference cycles: "
           f"{'over' if cost > WHOLE_RUN_LIMIT_S else 'within'} {WHOLE_RUN_LIMIT_S / 60:.0f} minutes of CPU, "
           f"so {'the split serves' if cost > WHOLE_RUN_LIMIT_S else 'the whole run could serve'}")
+    if split_cycles is not None:
+        preset = split_cycles * REF_PERIOD * 1e9 * run["steps"] / (span * 1e9) * run["cost"] / run["steps"]
+        print(f"whole_preset_run_cpu_min = {preset / 60:.0f}")
+        print(f"# the whole transistor deck run from the PRESET release like run (a) ({split_cycles} cycles) "
+              f"would take {preset / 60:.0f} minutes of CPU at run (b)'s rate")
     return cost
 
 
@@ -634,7 +639,7 @@ def main(mode):
         split, case, fit = settle_loop(folder / "split", lock, params, extra)
         _, split_model = print_split(split, params, case, extra, fit)
         run = run_loop(folder / "transistors", lock["lock_band"], lock["vtune_lock_v"], params["kvco"])
-        predicted = print_whole(run, params)
+        predicted = print_whole(run, params, split["errors"].size)
         record = dict(corner=spice.corner_name(),
                       settling=dict(times=list(split["ref"]), errors=list(split["errors"]),
                                     model=list(split_model)),
