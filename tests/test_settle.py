@@ -223,3 +223,22 @@ def test_flagged_refuses_garbled_input(change):
         flags = []
     with pytest.raises(MeasurementError):
         measure.flagged(time, flags, samples, 0.35)
+
+
+# run (b): the correction's sign
+
+def step_run(first, decay, vctrl_slope):
+    times = np.arange(40) * 4e-9 + 20e-9
+    errors = first * np.exp(-np.arange(40) / decay)
+    time = np.linspace(0, 200e-9, 2001)
+    return dict(errors=errors, times=times, wave={"time": time, "v(xpll.vctrl)": 0.35 + vctrl_slope * time})
+
+
+@pytest.mark.parametrize("first, slope, sign", [
+    (75e-12, 1e5, 1), (-75e-12, -1e5, 1), (75e-12, -1e5, -1), (-75e-12, 1e5, -1)])
+def test_correction_sign_needs_vctrl_to_move_against_the_error(first, slope, sign):
+    assert bench.correction_sign(step_run(first, 8, slope)) == sign
+
+
+def test_correction_sign_needs_the_error_to_shrink():
+    assert bench.correction_sign(step_run(75e-12, -8, 1e5)) == -1
