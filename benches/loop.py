@@ -3,8 +3,8 @@
 and a behavioural ring and divider fitted at the corner, judged by the settling rule, and (b) the
 whole transistor loop started in lock with a phase step, compared with the model."""
 import json
+from concurrent.futures import ThreadPoolExecutor
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -15,6 +15,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 from zebra import loop as model  # noqa: E402
 from zebra import measure, spice  # noqa: E402
 import clock  # noqa: E402
+import jitter as jitter_bench  # noqa: E402
 import lf_preset  # noqa: E402
 import pump  # noqa: E402
 import vco  # noqa: E402
@@ -324,7 +325,7 @@ def split_run(folder, params, fit, case, needed_cycles):
     values["scale"], values["phase0"] = split_start(fit, vring, case["offset"], case["phase"])
 
     stop = SETTLE_FIRST_REF + (needed_cycles + 0.6) * REF_PERIOD
-    before = cpu_seconds()
+    before = spice.cpu_seconds(folder, "settle")
     for step in SETTLE_MAX_STEPS:
         try:
             spice.run(settle_deck(values, stop, step), folder, "settle", cells=SETTLE_CELLS)
@@ -333,7 +334,7 @@ def split_run(folder, params, fit, case, needed_cycles):
             if step == SETTLE_MAX_STEPS[-1] or ("too small" not in str(problem).lower()
                                                  and "too small" not in _log_text(folder, "settle")):
                 raise
-    cost = cpu_seconds() - before
+    cost = spice.cpu_seconds(folder, "settle") - before
     method = f"trap, {step} steps at most"
     wave = spice.read_raw(folder / "settle.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
@@ -462,10 +463,6 @@ def first_feedback_edge(folder, band, vtune):
     return found[0], offset
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
     """The transistor loop with REF's first edge PHASE_STEP ahead of FB's; phase error at each REF edge.
     The preset VTUNE is the VCO bench's lock point moved once by the frequency offset that the ring shows
@@ -476,9 +473,9 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
     fb_first, offset = first_feedback_edge(folder, band, vtune)
     ref_first = fb_first - PHASE_STEP - 10e-12
     stop = float(f"{ref_first + (cycles + 0.6) * REF_PERIOD:.6e}")
-    before = cpu_seconds()
+    before = spice.cpu_seconds(folder, "loop")
     method = simulate(loop_body(band, vtune, ref_first, stop, "loop.raw"), folder, "loop")
-    cost = cpu_seconds() - before
+    cost = spice.cpu_seconds(folder, "loop") - before
     wave = spice.read_raw(folder / "loop.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the loop run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -635,10 +632,17 @@ def main(mode):
     folder = spice.run_folder("loop")
     lock, params, extra = block_figures(folder / "blocks")
     print_blocks(lock, params, extra)
+    if mode == "blocks":
+        jitter_bench.print_budget(jitter_bench.budget(folder / "jitter", lock, params))
     if mode == "loop":
-        split, case, fit = settle_loop(folder / "split", lock, params, extra)
+        # the split's settling run and the whole transistor run side by side, one ngspice each
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(settle_loop, folder / "split", lock, params, extra)
+            whole = pool.submit(run_loop, folder / "transistors", lock["lock_band"], lock["vtune_lock_v"],
+                                params["kvco"])
+            split, case, fit = settling.result()
+            run = whole.result()
         _, split_model = print_split(split, params, case, extra, fit)
-        run = run_loop(folder / "transistors", lock["lock_band"], lock["vtune_lock_v"], params["kvco"])
         predicted = print_whole(run, params, split["errors"].size)
         record = dict(corner=spice.corner_name(),
                       settling=dict(times=list(split["ref"]), errors=list(split["errors"]),

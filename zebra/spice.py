@@ -15,6 +15,14 @@ DONE = "zebra_run_complete"
 FAILURES = ("timestep too small", "simulation(s) aborted", "simulation interrupted", "is not a valid")
 
 
+# CPU seconds of ngspice by deck path, over every run of that deck in this process
+CPU_SECONDS = {}
+
+
+def cpu_seconds(folder, name):
+    return CPU_SECONDS.get(str(Path(folder) / f"{name}.sp"), 0.0)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -98,11 +106,16 @@ def run(body, folder, name, corner=None, cells=None):
     deck.write_text(f"* zebra-octet {name}\n{header_text(corner)}{netlist_text(cells)}\n"
                     f"{body.replace('@ROOT@', str(ROOT))}\n.end\n")
     env = _startup(folder)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {name}.log")
+    # waited for by wait4, so each deck's own CPU is known even with other runs going at once
+    with open(folder / f"{name}.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=output,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[str(deck)] = CPU_SECONDS.get(str(deck), 0.0) + usage.ru_utime + usage.ru_stime
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {name}.log")
     if not any(line.strip() == DONE for line in log.splitlines()):
         raise SimulationError(f"ngspice stopped before the end of {deck}; see {name}.log")
     for line in log.splitlines():
