@@ -10,23 +10,23 @@ C {ipin.sym} -400 -120 0 0 {name=p3 lab=PRESET}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=VDDL}
 C {iopin.sym} -400 -40 0 0 {name=p5 lab=VSS}
 T {loop filter} 0 -260 0 0 0.3 0.3 {}
-C {res.sym} 0 0 0 0 {name=R1 value="\{1.23k*rfac\}"}
+C {res.sym} 0 0 0 0 {name=R1 value="\{1.024k*rfac\}"}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=NZ}
-T {crossover 3.55 MHz at Kvco 2.84 GHz/V, Icp 104 uA} 40 -10 0 0 0.2 0.2 {}
-C {cap.sym} 0 200 0 0 {name=C1 value="\{146p*cfac\}"}
+T {crossover 3.56 MHz at Kvco 3.41 GHz/V, Icp 104 uA (tt)} 40 -10 0 0 0.2 0.2 {}
+C {cap.sym} 0 200 0 0 {name=C1 value="\{174.6p*cfac\}"}
 C {lab_pin.sym} 0 170 0 0 {name=l3 lab=NZ}
 C {lab_pin.sym} 0 230 0 0 {name=l4 lab=VSS}
 T {zero at 0.9 MHz, fc/4: lock within 2 us at ss} 40 190 0 0 0.2 0.2 {}
-C {cap.sym} 400 0 0 0 {name=C2 value="\{3.75p*cfac\}"}
+C {cap.sym} 400 0 0 0 {name=C2 value="\{4.48p*cfac\}"}
 C {lab_pin.sym} 400 -30 0 0 {name=l5 lab=VCTRL}
 C {lab_pin.sym} 400 30 0 0 {name=l6 lab=VSS}
 T {pole at 35 MHz, 10 fc} 440 -10 0 0 0.2 0.2 {}
-C {res.sym} 400 200 0 0 {name=R3 value="\{1.63k*rfac\}"}
+C {res.sym} 400 200 0 0 {name=R3 value="\{1.362k*rfac\}"}
 C {lab_pin.sym} 400 170 0 0 {name=l7 lab=VCTRL}
 C {lab_pin.sym} 400 230 0 0 {name=l8 lab=VTUNE}
 T {third pole 78 MHz, 22 fc} 440 190 0 0 0.2 0.2 {}
-C {cap.sym} 400 400 0 0 {name=C3 value="\{1.25p*cfac\}"}
+C {cap.sym} 400 400 0 0 {name=C3 value="\{1.49p*cfac\}"}
 C {lab_pin.sym} 400 370 0 0 {name=l9 lab=VTUNE}
 C {lab_pin.sym} 400 430 0 0 {name=l10 lab=VSS}
 T {with R3: -10 dB at 250 MHz} 440 390 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 420 1070 0 0 {name=l23 lab=VCTRL}
 C {lab_pin.sym} 380 1100 0 0 {name=l24 lab=PRESET}
 C {lab_pin.sym} 420 1130 0 0 {name=l25 lab=NZ}
 C {lab_pin.sym} 420 1100 0 0 {name=l26 lab=VSS}
-T {64 fins: with NPTG 130 ohm at 0.35 V, ss; tau 90 ns} 480 1090 0 0 0.2 0.2 {}
+T {64 fins: with NPTG 130 ohm at 0.35 V, ss; tau about 110 ns on C1} 480 1090 0 0 0.2 0.2 {}
 C {pfet.sym} 400 1300 0 0 {name=NPTG model=pmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 420 1270 0 0 {name=l27 lab=NZ}
 C {lab_pin.sym} 380 1300 0 0 {name=l28 lab=PRESETB}
