@@ -1,10 +1,10 @@
 # zebra-octet datasheet
 
 zebra-octet multiplies a 250 MHz reference by 16 and delivers eight phases of 4 GHz, 45° apart. The
-ring oscillator runs from VRING, a regulated supply of about 0.5 V made from the lane supply VDDL by a
-PMOS header, and the loop tunes the ring by moving the regulator's set point. All figures here are
-from ngspice on schematic-level transistor netlists with 0.15 fF of estimated wire load on every net,
-unless they say model. Nothing has been drawn or extracted.
+ring oscillator runs from VRING, a regulated supply of about 0.47 V made from the lane supply VDDL by a
+PMOS header, and the loop tunes the ring by moving the regulator's set point. Figures are from ngspice
+on schematic-level transistor netlists with 0.15 fF of estimated wire load on every net, unless they
+say model. Nothing has been drawn or extracted.
 
 ## Operating conditions
 
@@ -24,69 +24,63 @@ unless they say model. Nothing has been drawn or extracted.
 | REF | in | 250 MHz reference |
 | BAND0..BAND4 | in | coarse band, static; code 0 is the fastest band |
 | PRESET | in | high: precharge the loop filter to about VDDL/2 through a low-impedance divider |
+| CP_EN | in | low: the detector is held in reset, so UP and DN stay low |
 | START | in | high: hold the ring's first stage differential while VRING comes up |
 | RSTB | in | low: hold the divider in reset (FB low) |
 | CK0..CK7 | out | the eight clock phases |
 | FB | out | divided clock, 250 MHz |
+| ERRUP, ERRDN | out | set for a reference cycle whose phase error exceeded the lock window (REF early, FB early) |
 | VDDL, VSS | supply | lane supply and ground |
 
 ## Blocks
 
+Figures are from the design runs of each block's bench at tt (ss, ff); the sign-off run's figures
+are in the results table below.
+
 | block | cell | what it is | key figures at tt (ss, ff) |
 |---|---|---|---|
-| bias | `ibias` | threshold difference of an sram and an slvt device across an ideal resistor, four 10 µA sinks, VSET held by its own regulator and filtered to 32 kHz | Ib 10.0 µA (8.47, 12.53); VSET 0.4947 V (0.4934, 0.4964), within 0.492–0.503 V over both temperature and supply ends |
-| detector | `pfd` | two dynamic flip-flops with keepers, reset from the outputs through four gates, aligned complements | reset pulse 43.9 ps (57.2, 35.7); UP/UPB skew 0.80 ps (1.20, 0.52) |
-| pump | `cp` | current steering, both sources always on, replica servo setting the sink | Icp 104 µA at 0.35 V (88, 130); up/down mismatch 0.35 % (0.34, 1.02) over 0.2–0.5 V |
-| filter | `lf` | R1 1.31 kΩ with C1 135 pF, C2 3.46 pF, R3 1.74 kΩ with C3 1.16 pF; preset divider of 400 Ω legs and a switch across R1 | preset to 1 mV in 325 ns (436 ns at ss, `blocks`) |
-| regulator | `vreg` | NMOS error pair referenced to VDDL, 2000-fin PMOS header at 40 nm, five threshold-offset tuning pairs, 100 pF decoupling | k 0.244 at VMID (0.302, 0.206); tuning bandwidth 682 MHz (211, 1483) with a 250 Ω stand-in load; VDDL to VRING −48 dB at 50 MHz (−32.7, −60.4) |
-| ring stage | `vco_stage` | SLVT pseudo-differential inverters (12P/8N fins), 8-fin latch, 5-bit VSS-side bank of 0.7 fF units, START devices | see the VCO table |
-| buffer | `buf` | 8 fF coupling, inverter self-biased by 300 kΩ, driver for 5 fF | delay 11.5 ps (14.6, 9.1); single-device offset sigma 0.48 ps |
-| divider stage | `div2` | TSPC divide-by-two with reset and keeper | div16 delay 52 ps (64.6, 43.0) |
-| tap load | `tapload` | the four clocked gates of a div2 input, on the seven unused taps | |
+| bias | `ibias` | threshold difference of an sram and an slvt device across an ideal resistor, four 10 µA sinks, VSET held by its own regulator and filtered (50 pF) | VSET about 0.466 V; within 0.5 mV of final 87 µs (129, 55) after the supply |
+| detector | `pfd` | two dynamic flip-flops with keepers, reset from the outputs, last reset driver a NAND with CP_EN, aligned complements | reset pulse 46.5 ps (60.6, 37.9); UP/UPB skew 1.07 ps (1.38, 1.04) |
+| lock window | `lockdet` | UP sampled a window after REF, DN a window after FB, by a copy of the reset path | window 61/63 ps (77/79 at 125 °C, 51/51 at −40 °C) |
+| pump | `cp` | current steering, both sources always on, replica servo setting the sink | Icp 104 µA at 0.35 V (88, 130); 98.5 µA at 0.5 V (77.3, 126); mismatch ≤ 0.35 % (0.34, 1.02) over 0.2–0.5 V |
+| filter | `lf` | R1 1.024 kΩ with C1 174.6 pF, C2 4.48 pF, R3 1.362 kΩ with C3 1.49 pF; preset divider of 400 Ω legs and a switch across R1 | crossover 3.56 MHz at tt (model) |
+| regulator | `vreg` | lvt 60 nm error pair referenced to VDDL, 5700-fin 80 nm PMOS header with mirror ratio 15, a mirror share cancelling the header's output conductance, tuning pairs, 150 pF decoupling | pole 653 MHz (252, 1379) with the ring as load; VDDL to VRING −47.0 dB at 50 MHz (−41.3, −48.9); noise ≤ 2.1 nV/√Hz (2.8, 2.0) over 1–100 MHz |
+| ring stage | `vco_stage` | SLVT pseudo-differential inverters (204P/136N fins), 136-fin latch, 5-bit VSS-side bank of 11.9 fF units, 65 fF fixed load, START devices | ring 2.14 mW (1.72, 2.92) at lock |
+| buffer | `buf` | AC-coupled inverter self-biased by 300 kΩ, driver for 5 fF | delay 11.5 ps (14.6, 9.1) |
+| divider stage | `div2` | TSPC divide-by-two with reset and weak rvt keepers on its dynamic nodes | div16 delay 52.4 ps (65.7, 44.1); counts exactly from 1.06 to 9.6 GHz |
+| tap load | `tapload` | the five clocked gates of a div2 input, on the seven unused taps | |
 
-## Oscillator (bench `vco`)
+The tuning curves at tt, 25 °C, are in `plots/vco_tuning_tt.png`; the lock transient of both runs of
+the split at tt in `plots/lock_transient_tt.png`; the phase noise by source at ss (an estimate from
+simulated sensitivities and device noise) in `plots/phase_noise_ss.png`.
 
-| figure | tt −40 °C | tt 125 °C | ss 125 °C | ss −40 °C | ff −40 °C | ff 125 °C |
-|---|---|---|---|---|---|---|
-| lowest frequency (GHz) | 2.065 | 1.954 | 1.334 | 1.428 | 3.016 | 2.872 |
-| highest frequency (GHz) | 8.783 | 8.073 | 6.837 | 7.526 | 10.12 | 9.458 |
-| least band overlap (%) | 72.6 | 74.9 | 61.0 | 61.8 | 83.2 | 73.5 |
-| room for 4 GHz in the best band (%) | 8.27 | 8.72 | 7.14 | 9.75 | 9.43 | 8.52 |
-| lock band | 13 | 11 | 6 | 7 | 23 | 21 |
-| Kvco at lock (GHz/V, VTUNE through vreg) | 2.35 | 2.62 | 2.69 | 2.40 | 2.40 | 2.61 |
-| dF/dVRING (GHz/V) | 11.3 | 8.7 | 8.5 | 12.0 | 11.6 | 8.4 |
-| VRING at lock (V) | 0.507 | 0.511 | 0.522 | 0.502 | 0.500 | 0.517 |
-| start-up failures (10 ns and 10 µs ramps) | 0 | 0 | 0 | 0 | 0 | 0 |
+## Start-up and calibration
 
-The tt columns and ss at 125 °C are from runs of `benches/vco.py` with the held-band case; the other
-three are from the oscillator's own runs before that case was added. The tuning curves at tt, 25 °C,
-are in `plots/vco_tuning_tt.png`.
+The logic (`rtl/`, top `zebra_logic`) runs from REF. After reset it waits for the bias (136 µs,
+covering VSET's 129 µs at ss), holds START while VRING comes up, precharges the filter with PRESET
+and CP_EN low (600 ns, covering 436 ns at ss), releases the divider and checks the ring in band 0:
+the FB count over 256 reference cycles must reach half the reference count, with three tries before
+RING_DEAD. The band search takes five binary steps and a sixth window that counts the final code
+against its neighbour; each step waits 384 ns for the band bits (154 ns measured at ss). CAL_FAIL is
+judged on the chosen band's own count (15 counts of 256); on CAL_FAIL the band is held and the pump
+never turns on. The loop then closes (PRESET low, CP_EN high). LOCK rises after 64 reference cycles
+with ERRUP and ERRDN clear and a 64-cycle count within ±1, and falls on 4 errored cycles out of 16
+or a count off by 2 or more. A preset band skips the search.
 
-## Loop
+## Registers
 
-Figures from the CI run of `signoff run signoff/zebra.toml`, bench `loop`, at each corner; bandwidth,
-margin and lock time are the phase-domain model's, fed with the block figures measured in the same
-run; the rest come from the whole transistor loop, started at the measured lock point with a 75 ps
-phase step and run for 40 reference cycles.
+| address | register | fields (reset value) |
+|---|---|---|
+| 0 | CONTROL | enable (1), restart (write 1, reads 0), use_preset (0) |
+| 1 | PRESET_BAND | band [4:0] (16) |
+| 2 | STATUS | LOCK, CAL_DONE, CAL_FAIL, RING_DEAD in bits 0 to 3; band found in bits 12:8 (read only) |
+| 3 | LOCK_WINDOW | clear cycles [7:0] (64), errored-of-16 limit [12:8] (4) |
+| 4 | LOCK_COUNT | count window [9:0] (64 cycles) |
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| lock band | 11 | 6 | 23 |
-| VTUNE at lock (V) | 0.321 | 0.393 | 0.339 |
-| Kvco (GHz/V) | 2.69 | 2.69 | 2.40 |
-| Icp up / down (µA) | 104.5 / 104.2 | 86.4 / 86.1 | 130.4 / 129.0 |
-| divider delay (ps) | 52.0 | 64.6 | 43.0 |
-| closed-loop bandwidth (MHz, model) | 5.60 | 5.73 | 5.11 |
-| phase margin (°, model) | 62.9 | 62.3 | 58.7 |
-| lock time from a preset band (µs, model, precharge included) | 1.06 | 1.65 | 0.84 |
-| peak phase error over the last 16 cycles (ps) | 9.79 | 132.7 | 14.9 |
-| settling to 20 ps (ns after the step) | 52 | not settled | 52 |
-| power in lock (mW) | 2.24 | 1.88 | 2.97 |
-| model against transistors, step response (%) | 10.2 | 338.6 | 6.3 |
+## Results
 
-At ss the loop had not settled in its run: the regulator was still bringing VRING up after the ring
-started, and the ring drifted 0.4 % fast. The lock transient at tt, from the same CI run, is in
-`plots/lock_transient_tt.png` (made by `benches/plots.py`).
+<!-- results: begin -->
+<!-- results: end -->
 
 ## Crossings of the ranges
 
