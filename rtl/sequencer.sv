@@ -9,7 +9,7 @@ module sequencer #(
     parameter int PRESET_CYCLES = 150,    // precharge; the loop itself follows the last of a band change
     parameter int DIV_RST_CYCLES = 4,
     parameter int SEARCH_LENGTH = 256,    // 0.4 % a count against an 8 % band step at ss
-    parameter int TOLERANCE = 15,         // counts: worst fine half-range less 3 % drift, less one count
+    parameter int TOLERANCE = 19,         // counts: worst fine half-range less 3 % drift, less one count
     parameter int TRIES = 3
 ) (
     input  logic             ref_clk,

@@ -62,7 +62,7 @@ and CP_EN low (600 ns, covering 436 ns at ss), releases the divider and checks t
 the FB count over 256 reference cycles must reach half the reference count, with three tries before
 RING_DEAD. The band search takes five binary steps and a sixth window that counts the final code
 against its neighbour; each step waits 384 ns for the band bits (154 ns measured at ss). CAL_FAIL is
-judged on the chosen band's own count (15 counts of 256); on CAL_FAIL the band is held and the pump
+judged on the chosen band's own count (19 counts of 256); on CAL_FAIL the band is held and the pump
 never turns on. The loop then closes (PRESET low, CP_EN high). LOCK rises after 64 reference cycles
 with ERRUP and ERRDN clear and a 64-cycle count within ±1, and falls on 4 errored cycles out of 16
 or a count off by 2 or more. A preset band skips the search.
