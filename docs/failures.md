@@ -336,3 +336,31 @@ at the operating point. The tank starts from a current pulse.
 **Buffer edge variance was off by −8 to +4 %.** A plain average across the edge depended on where the
 edge fell between kicks. The trapezoid rule, carried on to the edge's phase, agrees within 1 % with
 kT/(C·slew²).
+
+## Loop model and settling run
+
+**The settling run stopped at REF edges.** With the CP_EN detector in the deck ngspice gave "timestep
+too small" at REF with 5–20 ps steps. The run uses 4 ps steps with a retry at 2 ps, and the first FB
+edge is kept 250 ps clear of the next REF edge. At ff it still stops at 64 ns (listed in
+signoff/pending).
+
+**The model comparison started from the wrong phase.** When FB came first, the nearest-edge error lost
+the start. The model starts from the first FB edge less the first REF edge.
+
+**The ring's capacitance on VRING read −44 fF from a VRING step.** That is below what the step method
+resolves. The split takes the capacitance from the regulator bench's triangle-sweep fit (846 fF at
+tt).
+
+**The first lockdet flagged every cycle.** With 2.4 ps of phase error the settling run saw ERRUP and
+ERRDN high throughout. The copy of the reset path now carries the detector's fan-out (see Detector
+enable and lock window), and the settled window has no errored cycle.
+
+**The filter fitted to the first 3 mW ring was left with too much gain.** Lowering VSET to 0.465 V
+raised Kvco by about 20 % (3.41 GHz/V at tt, 3.63 at ss), which put the model's bandwidth at ss at
+7.7 MHz against the 8 MHz limit. The filter was fitted again at tt's measured Kvco: R1 1.024 kΩ,
+C1 174.6 pF.
+
+**The loop bench ran past the CI's time.** Its blocks, the settling run and the whole transistor run
+took 50–63 CPU minutes a corner one after another. The settling run and the whole transistor run now
+go side by side, each with its own ngspice, and the runner takes each deck's CPU from wait4 so the
+cost figures stay per run.
