@@ -47,3 +47,17 @@ def test_document_without_markers_fails(tmp_path):
     document.write_text(f"a\n{results.BEGIN}\nold\n{results.END}\nb\n")
     results.replace(document, "new")
     assert document.read_text() == f"a\n{results.BEGIN}\nnew\n{results.END}\nb\n"
+
+
+def test_row_without_values_reads_its_bench_logs(tmp_path):
+    folder = run_folder(tmp_path)
+    for corner, value in (("tt", "20.14"), ("ss", "30.94")):
+        (folder / "spec" / "loop" / corner).mkdir(parents=True)
+        (folder / "spec" / "loop" / corner / "command.log").write_text(f"other = 1\nstep_mismatch_pct = {value}\n")
+    (folder / "spec" / "loop" / "ff").mkdir()
+    (folder / "spec" / "loop" / "ff" / "command.log").write_text("Traceback: ngspice exited 1\n")
+    line = next(line for line in results.table(folder, "run X").splitlines() if line.startswith("| model_agreement "))
+    assert "30.94 (ss), 20.14 (tt)" in line and "(ff)" not in line
+    (folder / "spec" / "loop" / "tt" / "command.log").write_text("step_mismatch_pct = twenty\n")
+    with pytest.raises(results.ResultsError):
+        results.table(folder, "run X")

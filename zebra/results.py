@@ -51,6 +51,22 @@ def values(folder):
     return table
 
 
+def logged(folder, row):
+    """{where: (value, 'schematic')} of a row's figure as its bench printed it at each corner, for a row
+    that signoff left without values because one corner gave none."""
+    bench, _, figure = row["figure"].partition(".")
+    found = {}
+    for log in sorted((Path(folder) / "spec" / bench).glob("*/command.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.fullmatch(rf"{re.escape(figure)} = (\S+)", line.strip())
+            if match:
+                try:
+                    found[log.parent.name] = (float(match.group(1)), "schematic")
+                except ValueError:
+                    raise ResultsError(f"{log}: cannot read {line.strip()!r}") from None
+    return found
+
+
 def statuses(folder):
     """{row: (status, text)} and the verdict, from report.json."""
     path = Path(folder) / "report.json"
@@ -81,7 +97,8 @@ def limit_text(row):
 
 
 def source(netlists):
-    kinds = {"schematic": "transistors (schematic)", "extracted": "extracted netlist"}
+    kinds = {"schematic": "transistors (schematic)", "extracted": "extracted netlist",
+             "configured": "logic around the model"}
     return ", ".join(sorted({kinds.get(kind, kind) for kind in netlists}))
 
 
@@ -93,11 +110,14 @@ def table(folder, run):
     for row in rows():
         name = row["name"]
         status, text = items.get(name, ("not run", ""))
-        cells = measured.get(name, {})
+        cells = measured.get(name) or logged(folder, row)
         shown = ", ".join(f"{value:g} ({where})" for where, (value, _) in cells.items()) or "none"
-        state = {"pass": "met", "fail": "missed", "error": "could not run"}.get(status, status)
+        state = {"pass": "met", "fail": "missed", "error": "could not run at every corner"}.get(status, status)
         if row.get("stretch"):
-            state += " (stretch, gates nothing)"
+            inside = [("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+                      for value, _ in cells.values()]
+            state = ("met" if inside and all(inside) else "missed" if inside else "not measured") + \
+                " (stretch, gates nothing)"
         reason = open_rows.get(f"zebra:spec:{name}")
         if reason and status != "pass":
             state += f"; pending: {reason}"
