@@ -10,7 +10,7 @@ named, on the same netlists.
 |---|---|---|
 | DR-1 VCO gain | `vco` and `blocks` print Kvco at the lock point (VTUNE through vreg) and dF/dVRING; the model takes the measured Kvco | Kvco 3.01–3.63 GHz/V over the six corner and temperature cases of `vco` (dF/dVRING 9.9–14.2 GHz/V); the filter is fitted to the measured Kvco at tt (3.41 GHz/V) |
 | DR-2 ring near threshold | `vco` prints VRING at lock and dF/dVRING at each corner and temperature end | VRING at lock 0.452–0.477 V with SLVT devices (VSET 0.465 V) |
-| DR-3 bandwidth and margin over spread | `blocks` runs the model at each corner and prints the four R/C combinations and the control window's ends | model with the re-fitted filter: 5.5, 6.2, 5.0 MHz and 62.9°, 61.8°, 58.7° at tt, ss, ff from the `vco`, `pump` and `vreg` figures; the sign-off run's figures are in the README |
+| DR-3 bandwidth and margin over spread | `blocks` runs the model at each corner and prints the four R/C combinations and the control window's ends | model in the CI run of a1fdfa9: 5.53, 6.30, 5.01 MHz and 62.9°, 61.8°, 58.6° at tt, ss, ff; worst over the four R/C cases 59.7°, 59.7°, 58.6°; at the control window's ends 5.7–7.0 MHz and ≥ 62.6° at tt |
 | DR-4 band switches | `vco` prints the bank's Con/Coff and Ron·C | Con/Coff 9.8–20.2 and Ron·C 0.53–1.42 ps over the six cases |
 | DR-5 lock by phase | `lockdet` bench; the logic's cocotb cases | lock window 51–79 ps over every corner and temperature end, clear at ±10 ps, set at ±100 ps, never the other flag; cases vco_pinned_0p1_percent, vco_pinned_1_percent (never LOCK), fb_jitter_50ps (LOCK holds), loss_of_lock_and_relock and count_guard_drops_lock pass; LOCK needs 64 clear cycles (16 let a VCO 0.1 % off assert LOCK) |
 | DR-6 band search ends | the logic's cocotb cases | target_beyond_band_0, target_beyond_band_31 (CAL_FAIL, end band held), target_at_band_0, target_at_band_31, target_on_band_edge and no_band_reaches_target pass; the sixth window counts the final code |
@@ -18,13 +18,13 @@ named, on the same netlists.
 | DR-8 preset precharge | `lf_preset` (pump and detector on VCTRL, REF running, CP_EN low); `blocks` puts the preset time in the model's lock time; the logic's precharge wait | 436 ns to 1 mV at ss before the filter's re-fit (C1 +20 % since); the logic waits 600 ns |
 | DR-9 spacing statistic | the spacing bench with 20 fixed seeds | not built: pending |
 | DR-10 transistor run length | `loop` prints each run's kind, length and CPU, and what a settled whole transistor run would cost | a settled whole transistor run would take 52–61 CPU minutes from a phase step in lock and 112 from the preset release at tt, so the split serves: the settling run with the ring and divider fitted at the corner, and the whole transistor deck for 40 cycles |
-| DR-11 jitter budget terms | `blocks` prints the Floquet budget by source (`benches/jitter.py`), an estimate from simulated sensitivities and device noise | separate lines for ring white, ring flicker, regulator, R1/R3 and pump, VSET and bias, buffers; at ss 0.91, 0.28, 0.71, 0.77, 0.19, 0.05 ps, total 1.43 ps (design run on the 3 mW ring before VSET moved to 0.465 V) |
+| DR-11 jitter budget terms | `blocks` prints the Floquet budget by source (`benches/jitter.py`), an estimate from simulated sensitivities and device noise | separate lines for ring white, ring flicker, regulator, R1/R3 and pump, VSET and bias, buffers; total 1.63 ps rms at ss in the CI run of a1fdfa9 (limit 4, stretch 3); each line within its share in the design run on the first 3 mW ring (0.91, 0.28, 0.71, 0.77, 0.19, 0.05 ps) |
 | DR-12 regulator in its real load | `vreg` loads the regulator with the ring (a noiseless fit to the running ring at its lock band for AC and noise, named as a stand-in; the real running ring for the 50 MHz transient); `vco` fails on VRING drifting faster than 0.05 mV/ns and measures VRING after START's release | pole 252–1379 MHz, load regulation 1.2–3.9 Ω over every corner and temperature end; VRING within 0.2 mV 0.8–1.8 ns after START's release (0.099 mV at 2 ns at ss); the model takes the measured pole |
-| DR-13 lock judged on a settled run | `zebra/measure.py` settling rule against the model's own tail, tested on a decaying tail that the old check passed; `loop` prints the settled window's mean as `static_offset_ps` | split settling run at tt and ss: peak 0.22 and 2.95 ps, static offset +0.17 and −2.81 ps, 0 errored cycles (design runs before the filter re-fit); at ff the run stops in ngspice (pending) |
+| DR-13 lock judged on a settled run | `zebra/measure.py` settling rule against the model's own tail, tested on a decaying tail that the old check passed; `loop` prints the settled window's mean as `static_offset_ps` | split settling run in the CI run of a1fdfa9: peak 0.175 and 2.95 ps, static offset +0.13 and −2.82 ps at tt and ss, 0 errored cycles; at ff the run stops in ngspice (pending) |
 | DR-14 supply rejection | `vreg` at both temperature ends of every corner, by AC with the fitted ring and by transient with the running ring | −41.3 dB worst (ss, 125 °C) against −36 dB; the ripple bench of the whole loop is not built (pending) |
 | DR-15 detector power-up and pump enable | pfd's last reset driver is a NAND with CP_EN; `pump` shows UP and DN idle from the operating point at every corner and both temperature ends; `lf_preset` with pump and detector; no `.ic` on detector nodes in any bench | UP/DN ≤ 3.6 mV idle, UPB/DNB within 0.4 mV of VDDL; the preset moves by ≤ 0.0002 mV against the filter alone; the logic keeps CP_EN low during preset, search, CAL_FAIL and RING_DEAD |
 | DR-16 figures backed by their run | README and datasheet tables generated by `zebra/results.py` from one sign-off run; stand-ins named where used | the results table names its run |
-| DR-17 divider over the band range | `blocks` prints `div_count_errors` (div16 through its tap buffer at the slowest and fastest band of each corner and temperature end); `tests/test_divider.py` | 0 miscounts at the twelve band ends after keepers on A, B and Z (10 at every corner's hot end before); delay at 4 GHz 52.4, 65.7, 44.1 ps |
+| DR-17 divider over the band range | `blocks` prints `div_count_errors` (div16 through its tap buffer at the slowest and fastest band of each corner and temperature end); `tests/test_divider.py` | 0 miscounts at every corner in the CI run of a1fdfa9 (10 at every corner's hot end before keepers on A, B and Z); delay at 4 GHz 52.4, 65.7, 44.1 ps |
 | DR-18 band-bit settling | `vco --band-steps`; the model's lock time waits for the longer of the precharge and the band bits; the logic's step wait | 20 kΩ bit filters: a code step settles to 0.1 % in 154 ns at ss (771 ns with 100 kΩ); the logic waits 384 ns a step |
 | DR-19 pump sag at the window's top | `pump` prints Icp at 0.2, 0.35 and 0.5 V; the model takes Icp and Kvco over the window and prints bandwidth and margin at its ends | bandwidth and margin met at both ends in the model; the sag itself stays at −12 % at ss (pending, three attempts) |
-| DR-20 ring power | `vco` prints the ring's power; the Floquet budget prints the ring's white and flicker lines | ring 2.14, 1.72, 2.92 mW at tt, ss, ff (×17 in size); ring white 0.91 ps and flicker 0.28 ps at ss against 1.2 and 1.0 ps (design run before VSET moved to 0.465 V) |
+| DR-20 ring power | `vco` prints the ring's power; the Floquet budget prints the ring's white and flicker lines | ring 2.14, 1.72, 2.92 mW at tt, ss, ff (×17 in size); ring white 0.91 ps and flicker 0.28 ps at ss against 1.2 and 1.0 ps (design run before VSET moved to 0.465 V); whole budget 1.63 ps at ss in the CI run |
