@@ -116,4 +116,124 @@ Each block's shortest bench, run once outside CI at the crossings of process, te
 passive spread that the corners of the sign-off leave out.
 
 <!-- crossings: begin -->
+This section is written by `make crossings` (benches/crossings.py); do not edit it by hand. Each block's shortest bench runs once, on transistors (schematic netlists), at the crossings of process, temperature, supply and passives that the signoff corners tt, ss and ff leave out. A figure is shown beside its limit (a row of the specification) or its plan value (a section of the zebra-octet architecture or the design review); a figure outside it is marked *miss*. A cell reads failed where the bench stopped before printing that figure, and not run where the block was not asked for at that crossing.
+
+| crossing | devices | temperature | supply | passives |
+|---|---|---|---|---|
+| ss_cold | ss | -40 C | 0.665 V | R x1.2, C x1.2 |
+| ff_hot_low | ff | 125 C | 0.665 V | R x0.8, C x0.8 |
+| ss_passives_low | ss | 125 C | 0.665 V | R x0.8, C x0.8 |
+| ff_passives_high | ff | -40 C | 0.735 V | R x1.2, C x1.2 |
+
+### vco
+
+Ring through vreg and ibias: lock band, lock point and start-up. Bench: composed from benches/vco.py's functions (its own main sweeps all 32 bands and both temperature ends).
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit or plan |
+|---|---|---|---|---|---|
+| band that holds 4 GHz | 3 | 16 | 5 | 10 |  |
+| room for 4 GHz in that band (%) | 10.33 | 12.7 | 13.21 | 12.15 | >= 3 (specification, band_drift_room) |
+| VTUNE at 4 GHz (V) | 0.3793 | 0.3465 | 0.3357 | 0.3377 | 0.2 to 0.5 (architecture, Loop: control window) |
+| Kvco at lock (GHz/V) | 3.065 *miss* | 3.404 *miss* | 3.829 *miss* | 2.805 | 2 to 3 (architecture, Loop: 2.5 GHz/V +-20 %) |
+| VRING at lock (V) | 0.4771 | 0.4601 | 0.4594 | 0.4645 |  |
+| ring current (mA) | 3.996 | 6.533 | 3.961 | 6.059 |  |
+| VRING ramps (10 ns, 10 us) without a start | 0 | 0 | 0 | 0 | <= 0 (specification, ring_startup) |
+| supply ramps through vreg without a start | 0 | 0 | 0 | 0 | <= 0 (specification, ring_startup) |
+| VRING within 0.2 mV after START's release (ns) | 0.83 | 1.565 | 1.83 | 1.319 |  |
+| ring power (mW) | 1.909 | 3.005 | 1.818 | 2.813 | <= 3.9 (architecture, Budgets: ring 3 mW, +30 %) |
+
+### vreg
+
+Regulator and bias with the ring fitted at its lock band as load. Bench: its own main at the header's temperature.
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit or plan |
+|---|---|---|---|---|---|
+| VRING at VMID (V) | 0.4705 | 0.4612 | 0.4646 | 0.4669 |  |
+| tuning gain k at VMID | 0.2198 | 0.3315 *miss* | 0.3697 *miss* | 0.2024 | 0.2 to 0.3 (architecture, Loop: k 0.25 +-20 %) |
+| k at VTUNE 0.2 V | 0.2895 | 0.2727 | 0.3078 | 0.2499 |  |
+| k at VTUNE 0.5 V | 0.262 | 0.3382 | 0.3522 | 0.2857 |  |
+| tuning bandwidth (MHz) | 531.4 | 599.5 | 388.2 | 756.8 | >= 152 (architecture, Blocks and ports: 40 fc) |
+| VDDL to VRING at 50 MHz, running ring (dB) | -47.08 | -39.95 | -38.52 | -46.66 | <= -36 (architecture, Blocks and ports: vreg) |
+| header gate beyond 0.2 V below VDDL (V) | 0.06872 | 0.002978 | -0.001341 *miss* | 0.06899 | >= 0 (architecture, Blocks and ports: vreg) |
+| least header VSD (V) | 0.1548 | 0.1517 | 0.1422 | 0.2328 |  |
+| VRING noise, 1-100 MHz (nV/rtHz) | 1.536 | 3.119 | 3.196 | 1.449 | <= 5 (architecture, Blocks and ports: vreg) |
+| amplifier current (mA) | 4.789 | 8.243 | 7.208 | 5.429 |  |
+| bias current after start-up (uA) | 8.014 | 12.78 | 12.11 | 8.531 |  |
+
+### divider
+
+The divider (div16) through its tap buffer at the band ends and at 4 GHz. Bench: composed from benches/clock.py's divider_range and measure_divider (its own main runs the buffer too and prints no `=`).
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit or plan |
+|---|---|---|---|---|---|
+| slowest band end (GHz) | 1.139 | 2.38 | 1.492 | 1.798 | <= 3.6 (specification, band_low) |
+| fastest band end (GHz) | 5.539 | 8.718 | 6.124 | 7.963 | >= 4.4 (specification, band_high) |
+| miscounted FB periods, slowest end | 0 | 0 | 0 | 0 | <= 0 (design review, DR-17) |
+| miscounted FB periods, fastest end | 0 | 0 | 0 | 0 | <= 0 (design review, DR-17) |
+| div16 delay at 4 GHz (ps) | 57.61 | 52.15 | 65.73 | 44.09 |  |
+| ratio 16 and reset at 4 GHz | 1 | 1 | 1 | 1 | 1 (architecture, Loop: N = 16) |
+
+### pump
+
+Detector idle with CP_EN low, pump currents over the control window. Bench: composed from benches/pump.py's functions (--quick still runs both temperature ends and the lock voltage alone).
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit or plan |
+|---|---|---|---|---|---|
+| UP while CP_EN is low (mV) | 2.312 | 2.519 | 2.304 | 3.041 |  |
+| DN while CP_EN is low (mV) | 2.565 | 3.057 | 2.569 | 3.566 |  |
+| pump charge while CP_EN is low (fC) | -0 | 0.0033 | 0.0058 | -0 |  |
+| UP pulse for 1 ns error after CP_EN (ps) | 1052 | 1047 | 1061 | 1038 | 1000 to 1300 (the bench's own bound) |
+| Icp up at VCTRL 0.2 V (uA) | 85.06 | 137 | 131.2 | 89.28 |  |
+| Icp down at VCTRL 0.2 V (uA) | 84.94 | 135.8 | 130.3 | 89.09 |  |
+| Icp up at VCTRL 0.35 V (uA) | 83.74 | 133 | 126 | 88.11 |  |
+| Icp down at VCTRL 0.35 V (uA) | 83.55 | 131.8 | 125.3 | 87.8 |  |
+| Icp up at VCTRL 0.5 V (uA) | 78.88 | 117.8 | 104.2 | 85.48 |  |
+| Icp down at VCTRL 0.5 V (uA) | 78.76 | 117.6 | 104.6 | 85.15 |  |
+| worst up/down mismatch over 0.2-0.5 V (%) | 0.237 | 0.943 | 0.702 | 0.396 | <= 2 (architecture, Blocks and ports: cp) |
+
+### lockdet
+
+Lock window beside the detector, pump as load. Bench: composed from benches/lockdet.py's measure_window (its own main runs both temperature ends).
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit or plan |
+|---|---|---|---|---|---|
+| window, REF leading (ps) | 65 | 61 | 77 | 51 | 40 to 80 (architecture, Blocks and ports: lockdet) |
+| window, FB leading (ps) | 69 | 63 | 79 | 53 | 40 to 80 (architecture, Blocks and ports: lockdet) |
+| flag valid after its edge (ps) | 158.8 | 143.3 | 182.1 | 116.3 | <= 2000 (read at REF's falling edge) |
+| earliest flag change after its edge (ps) | 152.9 | 140.6 | 179.1 | 115 |  |
+
+### lf_preset
+
+Filter preset from empty and leakage with PRESET low. Bench: its own main.
+
+| figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | limit or plan |
+|---|---|---|---|---|---|
+| VTUNE after preset (V) | 0.3335 | 0.3345 | 0.328 | 0.3707 | 0.2 to 0.5 (architecture, Loop: control window) |
+| preset to within 1 mV (ns) | 510 | 244.2 | 321.3 | 425.7 | <= 700 (architecture, Budgets: precharge) |
+| preset time constant (ns) | 71.23 | 34.1 | 43.28 | 63.92 | <= 250 (architecture, Blocks and ports: lf) |
+| leakage into VCTRL at 0.2 V (nA) | 0.001266 | 79.78 | 51.7 | -0.0004351 |  |
+| leakage into VCTRL at 0.5 V (nA) | -0.2074 | 42.37 | 34.11 | -0.4142 |  |
+| static offset from leakage (ps) | 0.009953 | 2.553 | 1.654 | 0.01988 |  |
+
+### What stopped or missed
+
+- vco at ss_cold: Kvco at lock (GHz/V) is 3.065, against 2 to 3 (architecture, Loop: 2.5 GHz/V +-20 %).
+- vco at ff_hot_low: Kvco at lock (GHz/V) is 3.404, against 2 to 3 (architecture, Loop: 2.5 GHz/V +-20 %).
+- vco at ss_passives_low: Kvco at lock (GHz/V) is 3.829, against 2 to 3 (architecture, Loop: 2.5 GHz/V +-20 %).
+- vreg at ff_hot_low: tuning gain k at VMID is 0.3315, against 0.2 to 0.3 (architecture, Loop: k 0.25 +-20 %).
+- vreg at ss_passives_low: tuning gain k at VMID is 0.3697, against 0.2 to 0.3 (architecture, Loop: k 0.25 +-20 %).
+- vreg at ss_passives_low: header gate beyond 0.2 V below VDDL (V) is -0.001341, against >= 0 (architecture, Blocks and ports: vreg).
+
+### Cost
+
+The default set (vco, vreg, divider, pump, lockdet, lf_preset) took 75.8 CPU minutes, 2 runs at once, each ngspice on one thread.
+
+| block | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| vco | 2.8 min | 2.4 min | 2.2 min | 2.8 min |
+| vreg | 2.3 min | 2.2 min | 1.8 min | 2.5 min |
+| divider | 2.5 min | 1.8 min | 2.3 min | 2.2 min |
+| pump | 2.9 min | 1.6 min | 1.6 min | 2.8 min |
+| lockdet | 7.3 min | 4.2 min | 3.6 min | 8.9 min |
+| lf_preset | 4.8 min | 5.0 min | 0.7 min | 4.8 min |
 <!-- crossings: end -->
