@@ -35,6 +35,8 @@ RUN_CYCLES = 40
 MAX_STEP = "2p"
 DRIFT_ROOM = 0.03
 CONTROL_STEP = 0.03
+# block benches run beside the band search, one ngspice each
+BLOCK_WORKERS = 4
 FILTER_PARTS = {"R1": "r1", "C1": "c1", "C2": "c2", "R3": "r3", "C3": "c3"}
 
 
@@ -177,30 +179,43 @@ def control_table(folder, band, lock, currents):
     return table
 
 
+def divider_over_bands(folder, pool):
+    """div16 at the slowest and fastest band of both temperature ends, one ngspice a case."""
+    cases = band_ends(folder / "vco_ends")
+    runs = [pool.submit(clock.divider_range, [case], folder / "clock" / f"range{index}")
+            for index, case in enumerate(cases)]
+    results = [entry for run in runs for entry in run.result()[0]]
+    return results, sum(entry["errors"] for entry in results)
+
+
 def block_figures(folder):
-    """Everything the model takes, measured at the corner in force."""
+    """Everything the model takes, measured at the corner in force; the benches that need no band run
+    beside the band search."""
     folder = Path(folder)
-    band, rows = band_search(folder / "vco")
-    lock = vco.lock_point(folder / "vco", rows, True, band=band)
-    vtune = lock["vtune_lock_v"]
-    currents = pump.pump_currents(vtune, folder=folder / "pump")
-    pulses = pump.zero_phase(vtune, folder=folder / "pump")
-    divider = clock.measure_divider(folder=folder / "clock")
-    divider_cases, divider_errors = clock.divider_range(band_ends(folder / "vco_ends"), folder / "clock")
     lf_preset.FOLDER = folder / "lf"
-    preset = lf_preset.preset_settling()
     vreg.FOLDER = folder / "vreg"
-    tune = vreg.bandwidth(*vreg.ac_response("tune"))
-    rfac, cfac = spice.corner_value("rfac"), spice.corner_value("cfac")
-    params = dict(i_up=currents["up"], i_dn=currents["dn"], kvco=lock["kvco_ghz_per_v"] * 1e9,
-                  divider_delay=divider["div_delay_ps"] * 1e-12, regulator_pole=tune,
-                  reset_pulse=min(pulses["reset_up"], pulses["reset_dn"]),
-                  **filter_values(spice.netlist_text(CELLS), rfac, cfac))
-    extra = dict(room=room(rows[band]), precharge_time=preset["preset_settle_ns"] * 1e-9,
-                 band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows,
-                 divider_cases=divider_cases, divider_errors=divider_errors,
-                 control=control_table(folder / "window", band, lock, currents),
-                 band_settle_time=vco.band_step_settling(folder / "band_step", 0, band, lock["vring_lock_v"])[0])
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool, ThreadPoolExecutor(max_workers=4) as cases:
+        divider = pool.submit(clock.measure_divider, folder=folder / "clock")
+        divider_range = pool.submit(divider_over_bands, folder, cases)
+        preset = pool.submit(lf_preset.preset_settling)
+        tune = pool.submit(lambda: vreg.bandwidth(*vreg.ac_response("tune")))
+        band, rows = band_search(folder / "vco")
+        lock = vco.lock_point(folder / "vco", rows, True, band=band)
+        vtune = lock["vtune_lock_v"]
+        band_settle = pool.submit(vco.band_step_settling, folder / "band_step", 0, band, lock["vring_lock_v"])
+        currents = pump.pump_currents(vtune, folder=folder / "pump")
+        control = pool.submit(control_table, folder / "window", band, lock, currents)
+        pulses = pump.zero_phase(vtune, folder=folder / "pump")
+        divider_cases, divider_errors = divider_range.result()
+        rfac, cfac = spice.corner_value("rfac"), spice.corner_value("cfac")
+        params = dict(i_up=currents["up"], i_dn=currents["dn"], kvco=lock["kvco_ghz_per_v"] * 1e9,
+                      divider_delay=divider.result()["div_delay_ps"] * 1e-12, regulator_pole=tune.result(),
+                      reset_pulse=min(pulses["reset_up"], pulses["reset_dn"]),
+                      **filter_values(spice.netlist_text(CELLS), rfac, cfac))
+        extra = dict(room=room(rows[band]), precharge_time=preset.result()["preset_settle_ns"] * 1e-9,
+                     band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows,
+                     divider_cases=divider_cases, divider_errors=divider_errors,
+                     control=control.result(), band_settle_time=band_settle.result()[0])
     return lock, params, extra
 
 

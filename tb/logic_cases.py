@@ -172,16 +172,6 @@ async def cold_start(dut, bands, **options):
     return bench
 
 
-def settled_index(errors, window=20e-12, cycles=16):
-    """First reference edge after which the model's error has stayed within window for cycles edges."""
-    run = 0
-    for index, error in enumerate(errors):
-        run = run + 1 if abs(error) <= window else 0
-        if run == cycles:
-            return index - cycles + 1
-    return None
-
-
 async def check_lock(bench, bands, label):
     await bench.run_us(COLD_START_US)
     status = await bench.status()
@@ -356,7 +346,7 @@ async def preset_lock(dut, corner, change=0):
     await bench.run_us(4)
     rises = bench.lock_rises(command)
     oscillator = bench.oscillator
-    index = settled_index(oscillator.model_errors())
+    index = vco_model.model.lock_index(oscillator.model_errors())
     assert index is not None, "the model did not settle after the preset"
     settled = oscillator.origin + (index + 16) * vco_model.TREF - command
     dut._log.info(f"{corner} preset band {status['band']} ({change:+d}): model locked {settled * 1e6:.3f} us after the command, "
