@@ -234,9 +234,12 @@ def print_blocks(lock, params, extra):
 # the split's settling run: transistor detector, pump, filter, regulator and bias with a fitted ring and divider
 
 SETTLE_DECK = HERE / "settle.sp"
-# ASAP7's detector now and then stops the run with a time step too small at REF (seen at 5 ps steps,
-# never at 2 ps): the run is made again with the shorter step
-SETTLE_MAX_STEPS = ("4p", "2p")
+# (max step, integration, chgtol) in the order tried: a run that stops with a time step too small is made
+# again with the next. chgtol at its 1e-14 C default lies above every FinFET charge of the deck (0.01 to
+# 0.1 fC), so the truncation control never shortens a step and a fast edge at ff can be taken in one
+# step (the ff run stopped at 388 ns at 4 and 2 ps); at 1e-18 C it shortens the steps at every edge and
+# pump pulse, and the ff run goes through at 4 ps, at about twice the cost
+SETTLE_SETTINGS = (("4p", "trap", "1e-14"), ("4p", "trap", "1e-18"))
 SETTLE_MARGIN_CYCLES = 8
 SETTLE_LEAD = 0.3e-9
 SETTLE_FIRST_REF = 20e-9
@@ -270,18 +273,24 @@ def ring_fit(rows, band, lock):
                 residual=float(np.max(np.abs(np.polyval(line, vring - centre) - current))))
 
 
-def settle_deck(values, stop, step=None):
-    """The settling deck with its .param values and run length set; every name must be found once."""
+def settle_deck(values, stop, setting=None):
+    """The settling deck with its .param values, run length, max step, integration and chgtol set; every
+    name must be found once."""
     text = SETTLE_DECK.read_text()
     for name, value in values.items():
         pattern = re.compile(rf"(^\.param\b[^\n]*?\b{name}=)(\S+)", re.M)
         text, found = pattern.subn(lambda match: f"{match.group(1)}{value:.9g}", text)
         if found != 1:
             raise LoopBenchError(f"settle.sp: .param {name} found {found} times")
-    step = step or SETTLE_MAX_STEPS[0]
+    step, method, chgtol = setting or SETTLE_SETTINGS[0]
+    if method not in ("trap", "gear") or not re.fullmatch(r"[0-9.]+p", step) or not float(chgtol) > 0:
+        raise LoopBenchError(f"settle.sp: no such setting {setting}")
     text, found = re.subn(r"^\.tran .*$", f".tran {step} {stop:.6e} 0 {step}", text, flags=re.M)
     if found != 1:
         raise LoopBenchError("settle.sp: no single .tran line")
+    text, found = re.subn(r"^\.options .*$", f".options method={method} chgtol={chgtol}", text, flags=re.M)
+    if found != 1:
+        raise LoopBenchError("settle.sp: no single .options line")
     return text
 
 
@@ -326,16 +335,19 @@ def split_run(folder, params, fit, case, needed_cycles):
 
     stop = SETTLE_FIRST_REF + (needed_cycles + 0.6) * REF_PERIOD
     before = spice.cpu_seconds(folder, "settle")
-    for step in SETTLE_MAX_STEPS:
+    stopped = []
+    for setting in SETTLE_SETTINGS:
         try:
-            spice.run(settle_deck(values, stop, step), folder, "settle", cells=SETTLE_CELLS)
+            spice.run(settle_deck(values, stop, setting), folder, "settle", cells=SETTLE_CELLS)
             break
         except spice.SimulationError as problem:
-            if step == SETTLE_MAX_STEPS[-1] or ("too small" not in str(problem).lower()
-                                                 and "too small" not in _log_text(folder, "settle")):
+            if setting == SETTLE_SETTINGS[-1] or ("too small" not in str(problem).lower()
+                                                    and "too small" not in _log_text(folder, "settle")):
                 raise
+            stopped.append(f"{setting[1]} at {setting[0]} stopped at {_stop_time(folder, 'settle')}")
     cost = spice.cpu_seconds(folder, "settle") - before
-    method = f"trap, {step} steps at most"
+    step, method, chgtol = setting
+    method = f"{method}, {step} steps at most, chgtol {chgtol} C" + "".join(f"; {note}" for note in stopped)
     wave = spice.read_raw(folder / "settle.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the settling run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -357,6 +369,12 @@ def split_run(folder, params, fit, case, needed_cycles):
 def _log_text(folder, name):
     path = Path(folder) / f"{name}.log"
     return path.read_text().lower() if path.exists() else ""
+
+
+def _stop_time(folder, name):
+    """The time at which a run stopped, from ngspice's message, or 'an unknown time'."""
+    found = re.search(r"too small; time = ([0-9.eE+-]+)", _log_text(folder, name))
+    return f"{float(found.group(1)) * 1e9:.2f} ns" if found else "an unknown time"
 
 
 def errored_cycles(wave, ref):

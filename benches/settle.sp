@@ -66,7 +66,8 @@ Cwire_errdn errdn 0 {wire_c}
 * ring's phase set for the first FB edge
 .ic v(phase)={phase0}
 
-.options method=trap
+* max step, integration and charge tolerance are set by the bench
+.options method=trap chgtol=1e-14
 .tran 20p 40n 0 20p
 .control
 run

@@ -172,11 +172,34 @@ def test_settle_deck_sets_every_parameter_once():
     text = bench.settle_deck(values, 1.2e-6)
     assert ".param vfit=0.5 fa=4e+09 fb=1.1e+10 fc=-7e+09 scale=1.03" in text
     assert "phase0=-5 " in text and "fbgo=2.3e-08" in text
-    assert ".tran 4p 1.200000e-06 0 4p" in text
-    assert ".tran 2p 1.200000e-06 0 2p" in bench.settle_deck(values, 1.2e-6, "2p")
+    step, method, chgtol = bench.SETTLE_SETTINGS[0]
+    assert f".tran {step} 1.200000e-06 0 {step}\n" in text
+    assert f".options method={method} chgtol={chgtol}\n" in text
+    other = bench.settle_deck(values, 1.2e-6, ("2p", "gear", "1e-17"))
+    assert ".tran 2p 1.200000e-06 0 2p\n" in other and ".options method=gear chgtol=1e-17\n" in other
+    assert other.count(".options") == 1 and other.count(".tran") == 1
     assert "Bring vring 0" in text and "Xvreg vtune vset vring ibn1 vddl 0 vreg" in text
     with pytest.raises(bench.LoopBenchError):
         bench.settle_deck(dict(values, unknown=1.0), 1e-6)
+    for setting in [("2p", "euler", "1e-18"), ("2", "trap", "1e-18"), ("2p", "trap", "0")]:
+        with pytest.raises(bench.LoopBenchError):
+            bench.settle_deck(values, 1e-6, setting)
+
+
+def test_settle_settings_end_with_a_tight_charge_tolerance():
+    # the last setting lets the truncation control see a 0.05 fC gate charge
+    assert bench.SETTLE_SETTINGS and float(bench.SETTLE_SETTINGS[-1][2]) <= 1e-17
+    for step, method, chgtol in bench.SETTLE_SETTINGS:
+        assert method in ("trap", "gear") and float(step[:-1]) <= 4 and float(chgtol) > 0
+
+
+def test_stop_time_reads_ngspice_message(tmp_path):
+    (tmp_path / "settle.log").write_text('doAnalyses: TRAN:  Timestep too small; time = 3.88071e-07, '
+                                         'timestep = 2.5e-24: trouble with node "ref"\n')
+    assert bench._stop_time(tmp_path, "settle") == "388.07 ns"
+    (tmp_path / "settle.log").write_text("no message\n")
+    assert bench._stop_time(tmp_path, "settle") == "an unknown time"
+    assert bench._stop_time(tmp_path, "missing") == "an unknown time"
 
 
 # the divider's count
