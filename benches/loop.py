@@ -488,6 +488,71 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
                 method=method, offset=offset, vtune=vtune, count_errors=abs(inside - ref.size))
 
 
+# START's release kicks charge into the filter, whose tail moves the ring 100 to 300 ppm after the
+# preset's one-time correction: the model takes the offset of the same deck run on with the pump off
+IDLE_STOP = 52e-9
+IDLE_WINDOW = 8e-9
+IDLE_DRIFT_LIMIT = 10e-6
+
+
+def fitted_period(edges):
+    """Period of a train of like edges from the least-squares line through edge time against count."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise LoopBenchError("a fitted period needs three or more finite, rising edge times")
+    return float(np.polyfit(np.arange(edges.size), edges, 1)[0])
+
+
+def idle_body(deck, stop, raw):
+    """Run (b)'s deck as written, less the header and leaf cells, with CP_EN held low and the filter's C1
+    node saved, run to stop."""
+    start = re.search(r'^\.include "[^"\n]*/spice/vco\.spice"$', deck, re.M)
+    if not start:
+        raise LoopBenchError("run (b)'s deck has no include of the ring")
+    body = re.sub(r"\n\.end\s*$", "\n", deck[start.start():])
+    changes = ((r"^Venable enablesrc 0 .*$", "Venable enablesrc 0 0"),
+               (r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop:.6e} 0 \2"),
+               (r"^save (.*)$", r"save \1 v(xpll.xlf.nz)"),
+               (r"^write \S+ (.*)$", rf"write {raw} \1 v(xpll.xlf.nz)"))
+    for pattern, replacement in changes:
+        body, found = re.subn(pattern, replacement, body, flags=re.M)
+        if found != 1:
+            raise LoopBenchError(f"run (b)'s deck: {pattern} found {found} times")
+    return body
+
+
+def clock_offset(wave, start, stop):
+    """The ring's offset from 4 GHz (share) from CK0's rising edges between start and stop."""
+    level = spice.corner_value("vdd") / 2
+    found = measure.edges(wave["time"], wave["v(ck0)"], level, skip=start)
+    found = found[found <= stop]
+    if found.size < (stop - start) * vco.TARGET_GHZ * 1e9 / 2:
+        raise LoopBenchError(f"CK0 has {found.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return 1 / fitted_period(found) / (vco.TARGET_GHZ * 1e9) - 1
+
+
+def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW):
+    """Run (b)'s deck with the detector held idle by CP_EN: the ring's offset over the last window, its
+    change from the window before, and the filter's leakage into VCTRL (A) from the drop across R1."""
+    folder = Path(folder)
+    deck = folder / "loop.sp"
+    if not deck.exists():
+        raise LoopBenchError(f"no deck of run (b) in {folder}")
+    simulate(idle_body(deck.read_text(), stop, "idle.raw"), folder, "idle")
+    wave = spice.read_raw(folder / "idle.raw")
+    if wave["time"][-1] < stop * (1 - 1e-9):
+        raise LoopBenchError(f"the idle run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
+    level = spice.corner_value("vdd") / 2
+    if max(np.max(wave["v(xpll.up)"]), np.max(wave["v(xpll.dn)"])) > level:
+        raise LoopBenchError("the detector is not idle with CP_EN low")
+    last = clock_offset(wave, stop - window, stop)
+    before = clock_offset(wave, stop - 2 * window, stop - window)
+    inside = wave["time"] >= stop - window
+    drop = np.mean(wave["v(xpll.vctrl)"][inside] - wave["v(xpll.xlf.nz)"][inside])
+    return dict(offset=last, drift=last - before, leak=drop / r1,
+                cost=spice.cpu_seconds(folder, "idle"))
+
+
 def compare(params, errors, offset=0.0):
     """rms difference of the phase-step responses, model against transistors, as a share of the model's rms;
     the model starts from the transistors' first error and the ring's frequency offset at the preset."""
@@ -514,8 +579,9 @@ def correction_sign(run):
     return 1 if pushed and shrinks else -1
 
 
-def print_whole(run, params, split_cycles=None):
-    """Run (b) of the split: the whole transistor deck started in lock with a phase step."""
+def print_whole(run, params, split_cycles=None, folder=None):
+    """Run (b) of the split: the whole transistor deck started in lock with a phase step, compared with the
+    model from the same deck's settled offset."""
     errors, times = run["errors"], run["times"]
     wave = run["wave"]
     for at, error in zip(times, errors):
@@ -532,7 +598,18 @@ def print_whole(run, params, split_cycles=None):
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_preset_v = {run['vtune']:.5f}")
     print(f"vco_offset_ppm = {run['offset'] * 1e6:.1f}")
-    predicted, mismatch = compare(params, errors, run["offset"])
+    idle = settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"])
+    print(f"# run (b)'s deck with CP_EN low to {IDLE_STOP * 1e9:.0f} ns ({idle['cost']:.0f} s of CPU): ring offset "
+          f"{idle['offset'] * 1e6:+.1f} ppm over the last {IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
+          f"from the {IDLE_WINDOW * 1e9:.0f} ns before; VCTRL {idle['leak'] * params['r1'] * 1e6:+.1f} uV above C1, "
+          f"{idle['leak'] * 1e9:+.1f} nA of leakage into the filter")
+    print(f"whole_idle_offset_ppm = {idle['offset'] * 1e6:.1f}")
+    print(f"whole_idle_drift_ppm = {idle['drift'] * 1e6:.1f}")
+    print(f"whole_idle_leak_na = {idle['leak'] * 1e9:.2f}")
+    if not abs(idle["drift"]) <= IDLE_DRIFT_LIMIT:
+        raise LoopBenchError(f"the idle deck's ring still moves {idle['drift'] * 1e6:+.1f} ppm in "
+                             f"{IDLE_WINDOW * 1e9:.0f} ns at its end")
+    predicted, mismatch = compare(params, errors, idle["offset"])
     for error, guess in zip(errors, predicted):
         print(f"# transistors {error * 1e12:+8.2f} ps, model {guess * 1e12:+8.2f} ps")
     print(f"step_mismatch_pct = {mismatch:.2f}")

@@ -1,0 +1,123 @@
+"""Known-answer tests of the model comparison's own figures: the fitted period, the ring's offset from CK0,
+the idle deck made from run (b)'s deck, and the offset handed to the model (no ngspice)."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import loop  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+F_OUT = 4e9
+LOOP = dict(i_up=100e-6, i_dn=100e-6, r1=1.31e3, c1=135e-12, c2=3.46e-12, r3=1.74e3, c3=1.16e-12,
+            kvco=2.5e9, divider_delay=60e-12, regulator_pole=150e6, reset_pulse=30e-12)
+
+
+@pytest.fixture
+def tt(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+
+
+def clock_wave(offset, stop=20 * NS, step=1 * PS, vdd=0.7):
+    """CK0 as a sine from 0 to vdd whose frequency is 4 GHz times (1 + offset)."""
+    time = np.arange(0.0, stop, step)
+    return {"time": time, "v(ck0)": vdd / 2 * (1 + np.sin(2 * np.pi * F_OUT * (1 + offset) * time + 0.3))}
+
+
+# fitted period
+
+def test_fitted_period_of_an_even_train():
+    edges = 3 * NS + np.arange(40) * 250.1 * PS
+    assert loop.fitted_period(edges) == pytest.approx(250.1 * PS, rel=1e-9)
+    assert loop.fitted_period(edges[::2]) == pytest.approx(500.2 * PS, rel=1e-9)
+
+
+def test_fitted_period_averages_alternate_jitter():
+    edges = np.arange(41) * 250 * PS + np.where(np.arange(41) % 2, 0.2 * PS, -0.2 * PS)
+    assert loop.fitted_period(edges) == pytest.approx(250 * PS, rel=1e-5)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, np.nan, 3e-9], [3e-9, 2e-9, 1e-9],
+                                   [[1e-9, 2e-9, 3e-9]]])
+def test_fitted_period_refuses_garbled_trains(edges):
+    with pytest.raises(loop.LoopBenchError):
+        loop.fitted_period(edges)
+
+
+# the ring's offset from CK0
+
+@pytest.mark.parametrize("offset", [-150e-6, 280e-6])
+def test_clock_offset_reads_the_offset_and_its_sign(tt, offset):
+    assert loop.clock_offset(clock_wave(offset), 10 * NS, 18 * NS) == pytest.approx(offset, abs=1e-6)
+
+
+def test_clock_offset_of_a_clock_at_half_the_rate(tt):
+    wave = clock_wave(-0.5)
+    with pytest.raises(loop.LoopBenchError):
+        loop.clock_offset(wave, 10 * NS, 18 * NS)
+
+
+def test_clock_offset_refuses_a_window_without_edges(tt):
+    wave = clock_wave(0.0, stop=8 * NS)
+    with pytest.raises(loop.LoopBenchError):
+        loop.clock_offset(wave, 10 * NS, 18 * NS)
+
+
+def test_clock_offset_refuses_a_garbled_wave(tt):
+    wave = clock_wave(0.0)
+    wave["v(ck0)"][5000] = np.nan
+    with pytest.raises(Exception):
+        loop.clock_offset(wave, 2 * NS, 18 * NS)
+
+
+# the idle deck from run (b)'s deck
+
+def written_deck(stop=170e-9):
+    body = loop.loop_body(7, 0.3242, 14e-9, stop, "loop.raw").replace("@ROOT@", str(ROOT))
+    return f"* zebra-octet loop\n* tt\n.param vdd=0.7\n.subckt lf A B\n.ends lf\n{body}\n.end\n"
+
+
+def test_idle_body_holds_the_pump_off_and_runs_to_its_stop():
+    body = loop.idle_body(written_deck(), 52e-9, "idle.raw")
+    lines = body.splitlines()
+    assert lines[0].startswith(".include") and lines[0].endswith('/spice/vco.spice"')
+    assert "Venable enablesrc 0 0" in lines
+    assert not any(line.startswith("Venable") and "pwl" in line for line in lines)
+    assert "tran 2p 5.200000e-08 0 2p" in lines
+    assert any(line.startswith("write idle.raw ") and line.endswith(" v(xpll.xlf.nz)") for line in lines)
+    assert any(line.startswith("save ") and line.endswith(" v(xpll.xlf.nz)") for line in lines)
+    assert ".ic v(xpll.vctrl)=0.324200 v(xpll.vtune)=0.324200" in lines
+    assert ".subckt lf A B" not in body and ".end" not in lines
+
+
+def test_idle_body_refuses_a_deck_it_cannot_read():
+    deck = written_deck()
+    with pytest.raises(loop.LoopBenchError):
+        loop.idle_body(deck.replace("Venable", "Vother"), 52e-9, "idle.raw")
+    with pytest.raises(loop.LoopBenchError):
+        loop.idle_body(deck.replace("/spice/vco.spice", "/spice/ring.spice"), 52e-9, "idle.raw")
+    with pytest.raises(loop.LoopBenchError):
+        loop.idle_body(deck + deck, 52e-9, "idle.raw")
+
+
+def test_settled_offset_needs_run_b_deck(tmp_path):
+    with pytest.raises(loop.LoopBenchError):
+        loop.settled_offset(tmp_path, 1e3)
+
+
+# the offset handed to the model
+
+@pytest.mark.parametrize("offset", [-200e-6, 150e-6])
+def test_compare_takes_the_offset_the_transistors_ran_with(offset):
+    loop_model = loop.model.as_loop(LOOP)
+    drifting = loop.model.Transient(loop_model, phase=75 * PS, offset=offset).run(30.5 * loop_model.tref).errors()[:30]
+    assert loop.compare(LOOP, drifting, offset)[1] == pytest.approx(0.0, abs=1e-6)
+    assert loop.compare(LOOP, drifting, 0.0)[1] > 10
+    assert loop.compare(LOOP, drifting, -offset)[1] > 1.5 * loop.compare(LOOP, drifting, 0.0)[1]
