@@ -492,7 +492,9 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
 # preset's one-time correction: the model takes the offset of the same deck run on with the pump off
 IDLE_STOP = 52e-9
 IDLE_WINDOW = 8e-9
-IDLE_DRIFT_LIMIT = 10e-6
+# an 8 ns window reads the offset to about 5 ppm; 25 ppm of offset moves the mismatch by about 2.5 %,
+# an eighth of the specification's limit
+IDLE_DRIFT_LIMIT = 25e-6
 
 
 def fitted_period(edges):
