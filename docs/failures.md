@@ -340,9 +340,8 @@ kT/(C·slew²).
 ## Loop model and settling run
 
 **The settling run stopped at REF edges.** With the CP_EN detector in the deck ngspice gave "timestep
-too small" at REF with 5–20 ps steps. The run uses 4 ps steps with a retry at 2 ps, and the first FB
-edge is kept 250 ps clear of the next REF edge. At ff it still stops at 64 ns (listed in
-signoff/pending).
+too small" at REF with 5–20 ps steps. The run uses 4 ps steps, and the first FB
+edge is kept 250 ps clear of the next REF edge. At ff it still stopped (see below: the charge tolerance).
 
 **The model comparison started from the wrong phase.** When FB came first, the nearest-edge error lost
 the start. The model starts from the first FB edge less the first REF edge.
@@ -364,3 +363,32 @@ C1 174.6 pF.
 took 50–63 CPU minutes a corner one after another. The settling run and the whole transistor run now
 go side by side, each with its own ngspice, and the runner takes each deck's CPU from wait4 so the
 cost figures stay per run.
+
+**The whole transistor loop missed the model by 20 % (tt) and 31 % (ss).** The transistors corrected
+more slowly in the first cycles and undershot less (tt −6.8 against −12.1 ps; ss −1.0 against
+−9.6 ps). Read from the kept waveforms of the CI run of a1fdfa9: the detector's UP less DN width
+equals the error within 0.3 ps (tt) and 1.5 ps (ss), and the filter driven by the measured Icp through
+the run's own UP and DN gives its VCTRL within 1 µV, so neither the detector nor the pump lost gain.
+The cause was the start: START's release puts about 0.1 mV on VTUNE and VCTRL that takes about 8 ns to
+die away, and the bench read the ring's offset from 4 GHz at 8–12 ns, inside that tail (+6.9 ppm at
+tt). The same deck with the pump held off settles at −150 ppm (tt), −280 ppm (ss) and −58 ppm (ff).
+With that settled offset the model gives 3.73 % (tt, from a design run's waveforms), 1.61 % (ss) and
+4.92 % (ff) (from the CI run's waveforms). Fix: run (b)'s deck is run once more with CP_EN low to
+52 ns, and the model takes the offset of its last 8 ns (`whole_idle_offset_ppm`), with the drift
+between its last two 8 ns windows held within 25 ppm. A filter leakage term in the model was tried and
+dropped (ss 1.61 → 2.80 %). Run (b) still starts with the ring offset by that amount; moving the
+divider's release to 40 ns, after the tail, would start it in lock and make the extra run needless.
+
+**The settling run stopped at ff at 388 ns.** ngspice named node ref, but REF was quiet: the stop came
+just after the detector's reset pulse ended, as its internal nodes charge-shared back, with ERRDN
+falling. An inverter pair on REF moved the report to its input node at the same instant. The cause
+is ngspice's charge tolerance: at its 1e-14 C default it lies above every FinFET charge of the deck
+(0.01–0.1 fC), so the truncation control never shortens a step and a fast ff edge is taken in one
+4 ps step. Gear, KLU, itl4, rshunt, trtol and a driven REF all stopped too. With chgtol 1e-18 C the
+CI run's ff deck goes through at 4 ps (about 30 minutes of CPU on a loaded machine, twice the 4 ps
+run's cost). The bench now retries a stopped run with chgtol 1e-18 C; tt and ss keep the default.
+
+**The filter leaks 45 nA into VCTRL at ss, 125 °C.** The preset divider's devices, off, leak +45 nA
+(tt 0.4 nA, ff −0.1 nA; the pump 0.1 nA, the regulator's input 0.04 nA), which puts VCTRL 54 µV above
+C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
+lf_leak_ss).
