@@ -188,38 +188,44 @@ def divider_over_bands(folder, pool):
     return results, sum(entry["errors"] for entry in results)
 
 
-def block_figures(folder):
+def block_figures(folder, whole=True):
     """Everything the model takes, measured at the corner in force; the benches that need no band run
-    beside the band search."""
+    beside the band search. whole=False (bench loop) leaves out what only the blocks bench prints and
+    judges: the divider over the band ends, the filter's preset settling, the pump over the control
+    window and the band bits' settling, which set the lock time's wait and the model's report but
+    neither the split's start nor run (b)."""
     folder = Path(folder)
     lf_preset.FOLDER = folder / "lf"
     vreg.FOLDER = folder / "vreg"
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool, ThreadPoolExecutor(max_workers=4) as cases:
         divider = pool.submit(clock.measure_divider, folder=folder / "clock")
-        divider_range = pool.submit(divider_over_bands, folder, cases)
-        preset = pool.submit(lf_preset.preset_settling)
+        divider_range = pool.submit(divider_over_bands, folder, cases) if whole else None
+        preset = pool.submit(lf_preset.preset_settling) if whole else None
         tune = pool.submit(lambda: vreg.bandwidth(*vreg.ac_response("tune")))
         band, rows = band_search(folder / "vco")
         lock = vco.lock_point(folder / "vco", rows, True, band=band)
         vtune = lock["vtune_lock_v"]
-        band_settle = pool.submit(vco.band_step_settling, folder / "band_step", 0, band, lock["vring_lock_v"])
+        band_settle = pool.submit(vco.band_step_settling, folder / "band_step", 0, band,
+                                  lock["vring_lock_v"]) if whole else None
         currents = pump.pump_currents(vtune, folder=folder / "pump")
-        control = pool.submit(control_table, folder / "window", band, lock, currents)
+        control = pool.submit(control_table, folder / "window", band, lock, currents) if whole else None
         pulses = pump.zero_phase(vtune, folder=folder / "pump")
-        divider_cases, divider_errors = divider_range.result()
         rfac, cfac = spice.corner_value("rfac"), spice.corner_value("cfac")
         params = dict(i_up=currents["up"], i_dn=currents["dn"], kvco=lock["kvco_ghz_per_v"] * 1e9,
                       divider_delay=divider.result()["div_delay_ps"] * 1e-12, regulator_pole=tune.result(),
                       reset_pulse=min(pulses["reset_up"], pulses["reset_dn"]),
                       **filter_values(spice.netlist_text(CELLS), rfac, cfac))
-        extra = dict(room=room(rows[band]), precharge_time=preset.result()["preset_settle_ns"] * 1e-9,
-                     band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows,
-                     divider_cases=divider_cases, divider_errors=divider_errors,
-                     control=control.result(), band_settle_time=band_settle.result()[0])
+        extra = dict(room=room(rows[band]), band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows)
+        if whole:
+            divider_cases, divider_errors = divider_range.result()
+            extra.update(precharge_time=preset.result()["preset_settle_ns"] * 1e-9,
+                         divider_cases=divider_cases, divider_errors=divider_errors,
+                         control=control.result(), band_settle_time=band_settle.result()[0])
     return lock, params, extra
 
 
-def print_blocks(lock, params, extra):
+def print_inputs(lock, params, extra):
+    """The block figures that the split's runs and run (b)'s model take."""
     print(f"lock_band = {lock['lock_band']}")
     print(f"lock_band_room_pct = {extra['room'] * 100:.2f}")
     print(f"vtune_lock_v = {lock['vtune_lock_v']:.4f}")
@@ -228,17 +234,21 @@ def print_blocks(lock, params, extra):
     print(f"icp_up_ua = {params['i_up'] * 1e6:.2f}")
     print(f"icp_dn_ua = {params['i_dn'] * 1e6:.2f}")
     print(f"div_delay_ps = {params['divider_delay'] * 1e12:.1f}")
+    print(f"reset_pulse_ps = {params['reset_pulse'] * 1e12:.1f}")
+    print(f"tune_bw_mhz = {params['regulator_pole'] / 1e6:.1f}")
+    print(f"band_offset_pct = {extra['band_offset'] * 100:.2f}")
+
+
+def print_blocks(lock, params, extra):
+    print_inputs(lock, params, extra)
     for case in extra["divider_cases"]:
         print(f"# div16 through its tap buffer at {case['label']}: {case['frequency'] / 1e9:.3f} GHz, "
               f"{case['swing']:.3f} V swing, {case['errors']} miscounted FB periods")
     print(f"div_count_errors = {extra['divider_errors']}")
-    print(f"reset_pulse_ps = {params['reset_pulse'] * 1e12:.1f}")
-    print(f"tune_bw_mhz = {params['regulator_pole'] / 1e6:.1f}")
     print(f"preset_settle_ns = {extra['precharge_time'] * 1e9:.1f}")
     print(f"band_settle_ns = {extra['band_settle_time'] * 1e9:.1f}")
     print(f"# band bits: ring within 0.1 % of its final frequency after the code steps from 0 (the logic's ring "
           f"check) to band {lock['lock_band']} through the bit filters")
-    print(f"band_offset_pct = {extra['band_offset'] * 100:.2f}")
     values = dict(params, precharge_time=extra["precharge_time"], band_offset=extra["band_offset"],
                   rfac=spice.corner_value("rfac"), cfac=spice.corner_value("cfac"), control=extra["control"],
                   band_settle_time=extra.get("band_settle_time", 0.0))
@@ -496,18 +506,24 @@ def first_feedback_edge(folder, band, vtune):
     return found[0], offset
 
 
-def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
+def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES, r1=None):
     """The transistor loop with REF's first edge PHASE_STEP ahead of FB's; phase error at each REF edge.
     The preset VTUNE is the VCO bench's lock point moved once by the frequency offset that the ring shows
-    in the loop's own surroundings (its loads and the pump and filter on VTUNE) before the step."""
+    in the loop's own surroundings (its loads and the pump and filter on VTUNE) before the step. Given
+    the filter's R1, the same deck with the pump held off (settled_offset) runs beside it, in its own
+    folder, one ngspice each."""
     folder = Path(folder)
     _, offset = first_feedback_edge(folder, band, vtune)
     vtune -= offset * vco.TARGET_GHZ * 1e9 / kvco
     fb_first, offset = first_feedback_edge(folder, band, vtune)
     ref_first = fb_first - PHASE_STEP - 10e-12
     stop = float(f"{ref_first + (cycles + 0.6) * REF_PERIOD:.6e}")
+    body = loop_body(band, vtune, ref_first, stop, "loop.raw")
     before = spice.cpu_seconds(folder, "loop")
-    method = simulate(loop_body(band, vtune, ref_first, stop, "loop.raw"), folder, "loop")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        idle = None if r1 is None else pool.submit(settled_offset, folder / "idle", r1, body=body)
+        method = simulate(body, folder, "loop")
+        idle = None if idle is None else idle.result()
     cost = spice.cpu_seconds(folder, "loop") - before
     wave = spice.read_raw(folder / "loop.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
@@ -518,7 +534,7 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES):
     inside = np.count_nonzero((fb >= ref[0] - REF_PERIOD / 2) & (fb <= ref[-1] + REF_PERIOD / 2))
     times, errors = measure.phase_error(ref, fb, REF_PERIOD)
     return dict(wave=wave, times=times, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
-                method=method, offset=offset, vtune=vtune, count_errors=abs(inside - ref.size))
+                method=method, offset=offset, vtune=vtune, count_errors=abs(inside - ref.size), idle=idle)
 
 
 # START's release kicks charge into the filter, whose tail moves the ring 100 to 300 ppm after the
@@ -566,14 +582,17 @@ def clock_offset(wave, start, stop):
     return 1 / fitted_period(found) / (vco.TARGET_GHZ * 1e9) - 1
 
 
-def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW):
-    """Run (b)'s deck with the detector held idle by CP_EN: the ring's offset over the last window, its
-    change from the window before, and the filter's leakage into VCTRL (A) from the drop across R1."""
+def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None):
+    """Run (b)'s deck (its body as loop_body writes it, else folder's loop.sp) with the detector held idle
+    by CP_EN: the ring's offset over the last window, its change from the window before, and the filter's
+    leakage into VCTRL (A) from the drop across R1."""
     folder = Path(folder)
-    deck = folder / "loop.sp"
-    if not deck.exists():
-        raise LoopBenchError(f"no deck of run (b) in {folder}")
-    simulate(idle_body(deck.read_text(), stop, "idle.raw"), folder, "idle")
+    if body is None:
+        deck = folder / "loop.sp"
+        if not deck.exists():
+            raise LoopBenchError(f"no deck of run (b) in {folder}")
+        body = deck.read_text()
+    simulate(idle_body(body, stop, "idle.raw"), folder, "idle")
     wave = spice.read_raw(folder / "idle.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the idle run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -633,7 +652,7 @@ def print_whole(run, params, split_cycles=None, folder=None):
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_preset_v = {run['vtune']:.5f}")
     print(f"vco_offset_ppm = {run['offset'] * 1e6:.1f}")
-    idle = settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"])
+    idle = run.get("idle") or settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"])
     print(f"# run (b)'s deck with CP_EN low to {IDLE_STOP * 1e9:.0f} ns ({idle['cost']:.0f} s of CPU): ring offset "
           f"{idle['offset'] * 1e6:+.1f} ppm over the last {IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
           f"from the {IDLE_WINDOW * 1e9:.0f} ns before; VCTRL {idle['leak'] * params['r1'] * 1e6:+.1f} uV above C1, "
@@ -692,16 +711,26 @@ def print_split(run, params, case, extra, fit):
     print(f"lock_errored_cycles = {errored_cycles(run['wave'], ref[judged['start']:])}")
     settle = held_settle_time(ref, errors)
     model_settle = held_settle_time(ref, predicted)
-    wait = max(extra["precharge_time"], extra.get("band_settle_time", 0.0))
     if settle is None:
         print(f"# the settling run never holds the lock window for {SETTLED_CYCLES} cycles to its end")
     else:
-        print(f"split_lock_time_us = {(wait + settle) * 1e6:.3f}")
+        print(f"split_settle_ns = {settle * 1e9:.1f}")
     if model_settle is not None:
-        print(f"model_lock_time_us = {(wait + model_settle) * 1e6:.3f}")
-    print(f"# lock time from the command: wait {wait * 1e9:.0f} ns for precharge and band bits, then settling "
-          f"{'none' if settle is None else f'{settle * 1e9:.0f} ns'} in the split's run against "
-          f"{'none' if model_settle is None else f'{model_settle * 1e9:.0f} ns'} in the model from the same start")
+        print(f"model_settle_ns = {model_settle * 1e9:.1f}")
+    print(f"# settling from the PRESET release: {'none' if settle is None else f'{settle * 1e9:.0f} ns'} in the "
+          f"split's run against {'none' if model_settle is None else f'{model_settle * 1e9:.0f} ns'} in the model "
+          f"from the same start")
+    if "precharge_time" in extra:
+        wait = max(extra["precharge_time"], extra.get("band_settle_time", 0.0))
+        if settle is not None:
+            print(f"split_lock_time_us = {(wait + settle) * 1e6:.3f}")
+        if model_settle is not None:
+            print(f"model_lock_time_us = {(wait + model_settle) * 1e6:.3f}")
+        print(f"# lock time from the command: wait {wait * 1e9:.0f} ns for precharge and band bits, then the "
+              f"settling above")
+    else:
+        print("# the lock time from the command adds the wait for precharge and band bits, which the blocks "
+              "bench measures (its preset_settle_ns and band_settle_ns) and this bench leaves out")
     print(f"# model from the same start: final {final * 1e12:+.3f} ps, within 1 ps from cycle "
           f"{judged['model_index']}, window from cycle {judged['start']} of {errors.size}")
     print(f"# run (a): the split's settling run at {spice.corner_name()} ({run['method']} integration): detector, "
@@ -731,7 +760,8 @@ def split_fit(folder, lock, params, extra):
 def settle_loop(folder, lock, params, extra):
     """Run (a): the model's worst lock case from a preset band, run on the split's deck until the
     settling rule can judge it."""
-    case = model.lock_time(params, extra["precharge_time"], extra["band_offset"],
+    # the wait for precharge and band bits is the same for every case, so it does not choose the case
+    case = model.lock_time(params, extra.get("precharge_time", 0.0), extra["band_offset"],
                            band_settle=extra.get("band_settle_time", 0.0))
     case = dict(case, phase=float(np.clip(case["phase"], -SPLIT_PHASE_LIMIT, SPLIT_PHASE_LIMIT)))
     _, _, needed = model.settled_response(params, case["phase"], case["offset"], case["start_voltage"])
@@ -742,8 +772,8 @@ def settle_loop(folder, lock, params, extra):
 
 def main(mode):
     folder = spice.run_folder("loop")
-    lock, params, extra = block_figures(folder / "blocks")
-    print_blocks(lock, params, extra)
+    lock, params, extra = block_figures(folder / "blocks", whole=mode == "blocks")
+    (print_blocks if mode == "blocks" else print_inputs)(lock, params, extra)
     if mode == "blocks":
         jitter_bench.print_budget(jitter_bench.budget(folder / "jitter", lock, params))
     if mode == "loop":
@@ -751,7 +781,7 @@ def main(mode):
         with ThreadPoolExecutor(max_workers=2) as pool:
             settling = pool.submit(settle_loop, folder / "split", lock, params, extra)
             whole = pool.submit(run_loop, folder / "transistors", lock["lock_band"], lock["vtune_lock_v"],
-                                params["kvco"])
+                                params["kvco"], r1=params["r1"])
             split, case, fit = settling.result()
             run = whole.result()
         _, split_model = print_split(split, params, case, extra, fit)
