@@ -22,7 +22,7 @@ import vco  # noqa: E402
 import vreg  # noqa: E402
 
 CELLS = ["ibias", "pfd", "lockdet", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "tapload"]
-SETTLE_CELLS = ["ibias", "pfd", "lockdet", "cp", "lf", "vreg"]
+SETTLE_CELLS = ["ibias", "pfd", "cp", "lf", "vreg"]
 REF_PERIOD = 4e-9
 PHASE_STEP = 75e-12
 START_RELEASE = 0.5e-9
@@ -509,13 +509,14 @@ def first_feedback_edge(folder, band, vtune):
 def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES, r1=None):
     """The transistor loop with REF's first edge PHASE_STEP ahead of FB's; phase error at each REF edge.
     The preset VTUNE is the VCO bench's lock point moved once by the frequency offset that the ring shows
-    in the loop's own surroundings (its loads and the pump and filter on VTUNE) before the step. Given
-    the filter's R1, the same deck with the pump held off (settled_offset) runs beside it, in its own
-    folder, one ngspice each."""
+    in the loop's own surroundings (its loads and the pump and filter on VTUNE) before the step. REF's
+    first edge is placed from FB's first edge in that same run: the correction moves the ring's phase
+    at the divider's release by the offset times DIVIDER_RELEASE (under 4 ps for 300 ppm), and the model
+    starts from the first error as measured. Given the filter's R1, the same deck with the pump held off
+    (settled_offset) runs beside it, in its own folder, one ngspice each."""
     folder = Path(folder)
-    _, offset = first_feedback_edge(folder, band, vtune)
-    vtune -= offset * vco.TARGET_GHZ * 1e9 / kvco
     fb_first, offset = first_feedback_edge(folder, band, vtune)
+    vtune -= offset * vco.TARGET_GHZ * 1e9 / kvco
     ref_first = fb_first - PHASE_STEP - 10e-12
     stop = float(f"{ref_first + (cycles + 0.6) * REF_PERIOD:.6e}")
     body = loop_body(band, vtune, ref_first, stop, "loop.raw")
@@ -646,13 +647,21 @@ def print_whole(run, params, split_cycles=None, folder=None):
     print(f"whole_phase_err_last_ps = {errors[-1] * 1e12:.2f}")
     print(f"whole_fb_count_errors = {run['count_errors']}")
     print(f"whole_correction_sign = {correction_sign(run)}")
-    print(f"# errored cycles of run (b) from the lock window: {errored_cycles(wave, times[:-1])} of {times.size - 1}")
+    print(f"# errored cycles of run (b) from the lock window: {errored_cycles(wave, times[:1])} in the first cycle "
+          f"(the {PHASE_STEP * 1e12:.0f} ps step), {errored_cycles(wave, times[:-1])} of {times.size - 1} in all")
+    settled = times[-SETTLED_CYCLES - 1:-1]
+    print(f"# lock_errored_cycles: the lock detector's flags over run (b)'s last {SETTLED_CYCLES} cycles, errors "
+          f"{np.min(errors[-SETTLED_CYCLES - 1:-1]) * 1e12:+.2f} to {np.max(errors[-SETTLED_CYCLES - 1:-1]) * 1e12:+.2f} ps")
+    print(f"lock_errored_cycles = {errored_cycles(wave, settled)}")
     window = times[-SETTLED_CYCLES], times[-1]
     power = measure.average_power(wave["time"], wave["i(vdd)"], spice.corner_value("vdd"), *window)
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vtune_preset_v = {run['vtune']:.5f}")
     print(f"vco_offset_ppm = {run['offset'] * 1e6:.1f}")
+    print("# vco_offset_ppm: the ring's offset at the VCO bench's lock point in the loop's surroundings, "
+          "before the preset's one correction")
     idle = run.get("idle") or settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"])
+    run["idle"] = idle
     print(f"# run (b)'s deck with CP_EN low to {IDLE_STOP * 1e9:.0f} ns ({idle['cost']:.0f} s of CPU): ring offset "
           f"{idle['offset'] * 1e6:+.1f} ppm over the last {IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
           f"from the {IDLE_WINDOW * 1e9:.0f} ns before; VCTRL {idle['leak'] * params['r1'] * 1e6:+.1f} uV above C1, "
@@ -683,7 +692,8 @@ def print_cost(run, params, split_cycles=None):
     print(f"whole_run_cpu_s = {run['cost']:.0f}")
 
     # cost of the same deck run on until the settling rule could judge it
-    _, _, needed = model.settled_response(params, errors[0], run["offset"])
+    offset = run["idle"]["offset"] if run.get("idle") else run["offset"]
+    _, _, needed = model.settled_response(params, errors[0], offset)
     needed_ns = (needed + 1) * REF_PERIOD * 1e9 + (run["times"][0] - run["wave"]["time"][0]) * 1e9
     cost = needed_ns * run["steps"] / (span * 1e9) * run["cost"] / run["steps"]
     print(f"whole_settled_run_ns = {needed_ns:.0f}")
@@ -708,7 +718,6 @@ def print_split(run, params, case, extra, fit):
     print(f"phase_err_pk_ps = {judged['peak'] * 1e12:.3f}")
     print(f"static_offset_ps = {judged['mean'] * 1e12:.3f}")
     print(f"settled = {int(judged['settled'])}")
-    print(f"lock_errored_cycles = {errored_cycles(run['wave'], ref[judged['start']:])}")
     settle = held_settle_time(ref, errors)
     model_settle = held_settle_time(ref, predicted)
     if settle is None:

@@ -1,4 +1,8 @@
-* zebra-octet settling run of the split: detector, lock window, pump, filter, regulator and bias as transistors, ring and divider behavioural
+* zebra-octet settling run of the split: detector, pump, filter, regulator and bias as transistors, ring and divider behavioural
+* the lock detector is left out: with it the run cost 233 against 108 s of CPU for its first 100 ns at tt
+* (172 of 366 FinFETs); its flags are counted in run (b), the whole transistor loop, over that run's last
+* 16 cycles. Its load on REF, FB, UP and DN moves this run's settled mean by +0.49 ps at tt: +0.13 ps
+* with it (the CI run of commit 88346be), -0.36 ps without it (that run's deck less the detector)
 
 * the ring and the divider are the only behavioural parts, and they exist only in this deck: the
 * bench fits them at the corner in force to the VCO and divider benches and sets every .param below
@@ -20,7 +24,6 @@ Renable enablesrc cp_en 1k
 * transistor blocks, wired as in the top level
 Xibias ibn0 ibn1 vddl vddl vset vddl 0 ibias
 Xpfd ref fb cp_en up upb dn dnb vddl 0 pfd
-Xlockdet ref fb up dn errup errdn vddl 0 lockdet
 Xcp up upb dn dnb vctrl ibn0 vddl 0 cp
 Xlf vctrl vtune preset vddl 0 lf
 Xvreg vtune vset vring ibn1 vddl 0 vreg
@@ -40,12 +43,6 @@ Rphase phase 0 1e15
 Bdiv fbsrc 0 v = {vdd}*0.5*(1 + tanh(sharp*sin(2*pi*(fnom*(time - tdiv) + v(phase))/16)))*0.5*(1 + tanh((time - fbgo)/5p))
 Rdiv fbsrc fb 1k
 
-* stand-in for the logic's input: one kit inverter on each lock-window flag
-Nlup errup_in errup vddl vddl pmos_slvt l=20n nfin=2
-Nlun errup_in errup 0 0 nmos_slvt l=20n nfin=2
-Nldp errdn_in errdn vddl vddl pmos_slvt l=20n nfin=2
-Nldn errdn_in errdn 0 0 nmos_slvt l=20n nfin=2
-
 * wire load
 Cwire_ibn0 ibn0 0 {wire_c}
 Cwire_ibn1 ibn1 0 {wire_c}
@@ -59,8 +56,6 @@ Cwire_vtune vtune 0 {wire_c}
 Cwire_vring vring 0 {wire_c}
 Cwire_fb fb 0 {wire_c}
 Cwire_cp_en cp_en 0 {wire_c}
-Cwire_errup errup 0 {wire_c}
-Cwire_errdn errdn 0 {wire_c}
 
 * start: the filter at its preset and the detector held by CP_EN, both from the operating point; the
 * ring's phase set for the first FB edge
@@ -71,6 +66,6 @@ Cwire_errdn errdn 0 {wire_c}
 .tran 20p 40n 0 20p
 .control
 run
-write settle.raw v(ref) v(fb) v(vctrl) v(vtune) v(vring) v(up) v(dn) v(phase) v(preset) v(errup) v(errdn)
+write settle.raw v(ref) v(fb) v(vctrl) v(vtune) v(vring) v(up) v(dn) v(phase) v(preset)
 echo zebra_run_complete
 .endc
