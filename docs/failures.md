@@ -388,6 +388,19 @@ is ngspice's charge tolerance: at its 1e-14 C default it lies above every FinFET
 CI run's ff deck goes through at 4 ps (about 30 minutes of CPU on a loaded machine, twice the 4 ps
 run's cost). The bench now retries a stopped run with chgtol 1e-18 C; tt and ss keep the default.
 
+**CI took 61 minutes on 8 cores.** The CI run of commit 88346be passed in 3652 s, over the 45 minutes
+aimed at. Read from the same commit's CI run repeated on a shared machine: the loop bench at each corner
+measured again every block figure that only the blocks bench prints (the filter's 2 µs preset run, the
+divider over the band ends, the pump over the control window, the band bits' settling); the settling
+run carried the lock detector, 172 of its 366 FinFETs, which took 233 against 108 s of CPU for the
+first 100 ns at tt; run (b) was placed from two first-edge runs of the whole deck, and its idle run came
+after it; the tests ran before the sign-off; and signoff starts its jobs in the order of the
+specification's rows, so the loop bench at ss and ff waited for two of the VCO bench's six jobs. Fix:
+the loop bench measures only what its runs take; the settling run leaves the lock detector out (its
+load moves the settled mean by +0.49 ps at tt) and the flags are counted over run (b)'s last 16 cycles
+in the whole transistor loop; one first-edge run places REF; the idle run goes beside run (b); the
+tests run beside the sign-off; and CI gives signoff one and a half jobs a core.
+
 **The filter leaks 45 nA into VCTRL at ss, 125 °C.** The preset divider's devices, off, leak +45 nA
 (tt 0.4 nA, ff −0.1 nA; the pump 0.1 nA, the regulator's input 0.04 nA), which puts VCTRL 54 µV above
 C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
