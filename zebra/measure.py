@@ -221,3 +221,68 @@ def flagged(time, flags, samples, level):
             raise MeasurementError("a flag waveform is garbled or not on the time grid")
         hit |= np.interp(samples, time, wave) > level
     return hit
+
+
+def grid_residual(edges, period, start, stop):
+    """Edges inside [start, stop] and each one less its place in an ideal train of the given period at
+    the least-squares offset. The window's every period must hold exactly one edge."""
+    edges = _train(edges, "a clock train", least=2)
+    period = _positive(period, "the period")
+    if not stop - start >= 2 * period:
+        raise MeasurementError(f"the window {start:.6g} to {stop:.6g} s holds fewer than two periods")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"the window holds {inside.size} edges")
+    gaps = np.diff(inside) / period
+    if np.any(np.abs(gaps - 1) > 0.5):
+        raise MeasurementError(f"an edge is missing or extra in the window (a gap of {np.max(gaps):.2f} or "
+                               f"{np.min(gaps):.2f} periods)")
+    if inside[0] - start > 1.5 * period or stop - inside[-1] > 1.5 * period:
+        raise MeasurementError("the clock stops inside the window")
+    return inside, time_interval_error(inside, period)
+
+
+def grid_jitter_pp(trains, period, start, stop):
+    """Peak-to-peak residual of each edge train against its own fitted grid of the given period, in
+    the window."""
+    if len(trains) < 1:
+        raise MeasurementError("no edge train given")
+    figures = []
+    for index, train in enumerate(trains):
+        try:
+            _, residual = grid_residual(train, period, start, stop)
+        except MeasurementError as error:
+            raise MeasurementError(f"train {index}: {error}") from error
+        figures.append(float(np.ptp(residual)))
+    return figures
+
+
+def worst(values):
+    """Index and value of the largest entry; every entry must be finite."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 1 or not np.all(np.isfinite(values)):
+        raise MeasurementError("a worst case needs one or more finite values")
+    index = int(np.argmax(values))
+    return index, float(values[index])
+
+
+def sine_fit(time, value, frequency, start, stop, points_per_period=64):
+    """Amplitude and phase (radians, of sin) of one frequency in value over [start, stop], fitted by
+    least squares with an offset and a linear trend, on a uniform resampling of the record. The window
+    must lie inside the record and hold one or more whole periods."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    frequency = _positive(frequency, "the frequency")
+    if time.ndim != 1 or time.size < 4 or time.shape != value.shape:
+        raise MeasurementError("a sine fit needs four or more points and as many times as values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) < 0):
+        raise MeasurementError("a sine fit needs finite values on a rising time grid")
+    if start < time[0] or stop > time[-1] or (stop - start) * frequency < 1 - 1e-9:
+        raise MeasurementError(f"the window {start:.6g} to {stop:.6g} s is outside the record or shorter than "
+                               f"a period")
+    grid = np.linspace(start, stop, int(np.ceil((stop - start) * frequency * points_per_period)) + 1)
+    sampled = np.interp(grid, time, value)
+    angle = 2 * np.pi * frequency * (grid - start)
+    basis = np.column_stack([np.ones_like(grid), (grid - start) / (stop - start), np.sin(angle), np.cos(angle)])
+    weights, *_ = np.linalg.lstsq(basis, sampled, rcond=None)
+    return float(np.hypot(weights[2], weights[3])), float(np.arctan2(weights[3], weights[2]))
