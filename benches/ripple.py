@@ -61,14 +61,23 @@ def deck_values(band, vtune, ref_first, amplitude):
     return values
 
 
-def lock_start(folder, lock):
+def lock_start(folder, lock, r1):
     """The preset VTUNE, corrected for the ring's offset in the loop as run (b) of the loop bench does,
-    and REF's first edge placed on FB's first edge: the run starts in lock with no phase step."""
+    then once more by the offset that the same deck settles at with the pump held off, and REF's first
+    edge placed on FB's first edge: the run starts in lock with no phase step."""
     band, vtune, kvco = lock["lock_band"], lock["vtune_lock_v"], lock["kvco_ghz_per_v"] * 1e9
     _, offset = loop.first_feedback_edge(folder, band, vtune)
     vtune -= offset * vco.TARGET_GHZ * 1e9 / kvco
+
+    # START's release leaves a tail on the filter that the 8-12 ns window of the first correction reads,
+    # and the ring settles 150 to 280 ppm away once it has died (the loop bench's idle deck)
+    body = loop.loop_body(band, vtune, 1e-6, loop.IDLE_STOP, "loop.raw")
+    idle = loop.settled_offset(Path(folder) / "idle", r1, body=body)
+    if not abs(idle["drift"]) <= loop.IDLE_DRIFT_LIMIT:
+        raise RippleBenchError(f"the idle deck's ring still moves {idle['drift'] * 1e6:+.1f} ppm at its end")
+    vtune -= idle["offset"] * vco.TARGET_GHZ * 1e9 / kvco
     fb_first, offset = loop.first_feedback_edge(folder, band, vtune)
-    return dict(band=band, vtune=vtune, offset=offset, ref_first=fb_first - REF_HALF_RAMP)
+    return dict(band=band, vtune=vtune, offset=offset, idle=idle, ref_first=fb_first - REF_HALF_RAMP)
 
 
 def run_deck(folder, start, amplitude):
@@ -151,12 +160,17 @@ def difference_pp(rippled, quiet):
 def main():
     folder = spice.run_folder("ripple")
     lock, params, _ = loop.block_figures(folder / "blocks", whole=False)
-    start = lock_start(folder / "lock", lock)
+    start = lock_start(folder / "lock", lock, params["r1"])
     print(f"lock_band = {lock['lock_band']}")
     print(f"vtune_lock_v = {lock['vtune_lock_v']:.4f}")
     print(f"kvco_ghz_per_v = {lock['kvco_ghz_per_v']:.4f}")
     print(f"dfdvring_ghz_per_v = {lock['dfdvring_ghz_per_v']:.3f}")
     print(f"vtune_preset_v = {start['vtune']:.5f}")
+    idle = start["idle"]
+    print(f"# the deck with the pump held off to {loop.IDLE_STOP * 1e9:.0f} ns ({idle['cost']:.0f} s of CPU): ring offset "
+          f"{idle['offset'] * 1e6:+.1f} ppm over its last {loop.IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
+          f"from the window before; the preset moved by {-idle['offset'] * vco.TARGET_GHZ / lock['kvco_ghz_per_v'] * 1e3:+.3f} mV")
+    print(f"idle_offset_ppm = {idle['offset'] * 1e6:.1f}")
     print(f"vco_offset_ppm = {start['offset'] * 1e6:.1f}")
 
     # the ripple run and the quiet run side by side, one ngspice each
