@@ -220,7 +220,7 @@ def main():
     print(f"vring_rejection_db = {20 * np.log10(loud['vring_ripple'] / loud['vddl_ripple']):.1f}")
     print(f"vring_v = {loud['vring']:.4f}")
     for name, run in (("rippled", rippled), ("quiet", quiet)):
-        print(f"# {name} run: whole transistor loop at {spice.corner_name()} ({run['method']} integration, "
+        print(f"# {name} run: whole transistor loop at {spice.corner_name()}, {spice.corner_value('temp'):g} C ({run['method']} integration, "
               f"{MAX_STEP} steps at most), {run['stop'] * 1e9:.1f} ns, ripple {run['amplitude'] * 1e3:.0f} mV from "
               f"{run['start'] * 1e9:.1f} ns, {run['points']} time points, {run['cost']:.0f} s of CPU")
         print(f"{name}_run_ns = {run['stop'] * 1e9:.1f}")
