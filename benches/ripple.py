@@ -22,8 +22,10 @@ AMPLITUDE = 10e-3
 RIPPLE_HZ = 50e6
 # five ripple periods
 RIPPLE_WINDOW = 100e-9
-# REF cycles from the first REF edge to the ripple's start, and the last of them that judge the settling
-SETTLE_CYCLES = 24
+# REF cycles from the first REF edge to the ripple's start, and the last of them that judge the settling.
+# From the corrected start at ss, -40 C the error still moved 0.072 ps a cycle after 24 cycles (1.8 ps
+# over the window), its steps shrinking by about a tenth a cycle; 40 cycles is sized from that decay
+SETTLE_CYCLES = 40
 JUDGED_CYCLES = 8
 # settled: every judged error within the lock window, and the judged drift carried over the ripple
 # window moves the edges by at most a fifth of the specification's 5 ps

@@ -392,3 +392,15 @@ run's cost). The bench now retries a stopped run with chgtol 1e-18 C; tt and ss 
 (tt 0.4 nA, ff −0.1 nA; the pump 0.1 nA, the regulator's input 0.04 nA), which puts VCTRL 54 µV above
 C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
 lf_leak_ss).
+
+## Ripple bench
+
+**The ripple run started off lock.** With the preset corrected as run (b) of the loop bench corrects
+it (the ring's offset read over the 4 ns before the divider's release), the phase error at REF rose
+from −1.4 to +12.8 ps over the 24 cycles before the ripple (ss, −40 °C) and still moved 0.23 ps a
+cycle, 5.9 ps over the 100 ns window, so CK's pk-pk read about 3 ps with the ripple, mostly that
+ramp. The window before the release lies inside the tail that START's release leaves on the filter.
+The same deck with the pump held off to 52 ns settles 272 ppm slow at ss, −40 °C. The bench now
+moves the preset once more by that settled offset. From that start the error moved from −1.5 to
++0.7 ps in 24 cycles and still drifted 0.072 ps a cycle (1.8 ps over the window, above the bench's
+1 ps rule), so the ripple now starts after 40 cycles. The 40-cycle run has not been made yet.
