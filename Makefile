@@ -55,3 +55,14 @@ logic-synth:
 .PHONY: crossings
 crossings: netlists venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python benches/crossings.py
+
+# the ripple bench (row supply_jitter) at ss, tt and ff, outside CI: the whole transistor loop run to its
+# settled window and five ripple periods, with and without ripple, takes about an hour of CPU a corner
+.PHONY: ripple
+ripple: netlists venv
+	@mkdir -p build/ripple
+	for corner in ss tt ff; do \
+	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/ripple/$$corner PATH="$(CURDIR)/$(VENV)/bin:$$PATH" \
+	    python benches/ripple.py >build/ripple/$$corner.log 2>&1 || { tail -5 build/ripple/$$corner.log; exit 1; }; \
+	  grep -E '^(jitter_pp_ps|jitter_pp_quiet_ps|vring_ripple_mv) = ' build/ripple/$$corner.log; \
+	done
