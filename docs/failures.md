@@ -387,6 +387,9 @@ is ngspice's charge tolerance: at its 1e-14 C default it lies above every FinFET
 4 ps step. Gear, KLU, itl4, rshunt, trtol and a driven REF all stopped too. With chgtol 1e-18 C the
 CI run's ff deck goes through at 4 ps (about 30 minutes of CPU on a loaded machine, twice the 4 ps
 run's cost). The bench now retries a stopped run with chgtol 1e-18 C; tt and ss keep the default.
+Without the lock detector (see CI took 61 minutes) the ff deck stops at 23.7 ns with the default, so
+the failed first try costs seconds, and goes through with 1e-18 C in 932 s of CPU on a loaded machine;
+the ss deck goes through with the default (1313 s of CPU, loaded).
 
 **CI took 61 minutes on 8 cores.** The CI run of commit 88346be passed in 3652 s, over the 45 minutes
 aimed at. Read from the same commit's CI run repeated on a shared machine: the loop bench at each corner
