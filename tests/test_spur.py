@@ -1,0 +1,175 @@
+"""Known-answer tests of the spur bench's measurements (no ngspice)."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import spur  # noqa: E402
+from zebra.measure import MeasurementError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+UV = 1e-6
+T_REF = 4 * NS
+F_REF = 250e6
+
+
+def ripple(time, lines, phases=(0.3, -1.1, 2.0), level=0.35, slope=0.0):
+    """A dc level, a linear drift (V/s) and a sine of the given peak at each harmonic of 250 MHz."""
+    wave = level + slope * time
+    for order, (amplitude, phase) in enumerate(zip(lines, phases), start=1):
+        wave = wave + amplitude * np.sin(2 * np.pi * order * F_REF * time + phase)
+    return wave
+
+
+def uneven_grid(stop, seed=7):
+    """A rising grid of 0.5 to 4 ps steps, like ngspice's."""
+    steps = np.random.default_rng(seed).uniform(0.5 * PS, 4 * PS, int(stop / (0.5 * PS)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+# harmonic lines
+
+def test_a_single_line_reads_its_peak():
+    time = np.arange(0, 40 * NS, 1 * PS)
+    lines, drift = spur.harmonic_lines(time, ripple(time, [30 * UV]), 4 * NS, 36 * NS, T_REF)
+    assert lines[0] == pytest.approx(30 * UV, rel=1e-4)
+    assert lines[1] < 1e-3 * UV and lines[2] < 1e-3 * UV
+    assert abs(drift) < 1e-3 * UV
+
+
+def test_a_sum_of_harmonics_is_read_line_by_line_on_an_uneven_grid():
+    time = uneven_grid(60 * NS)
+    wave = ripple(time, [30 * UV, 10 * UV, 4 * UV])
+    lines, _ = spur.harmonic_lines(time, wave, 8 * NS, 56 * NS, T_REF)
+    assert lines == pytest.approx([30 * UV, 10 * UV, 4 * UV], rel=2e-3)
+
+
+def test_a_drift_is_taken_out_and_reported():
+    time = np.arange(0, 140 * NS, 2 * PS)
+    slope = 1e3  # 1 mV/us, 128 uV over the window: far above the lines
+    wave = ripple(time, [20 * UV, 5 * UV, 2 * UV], slope=slope)
+    lines, drift = spur.harmonic_lines(time, wave, 4 * NS, 132 * NS, T_REF)
+    assert drift == pytest.approx(slope * 128 * NS, rel=1e-3)
+    assert lines == pytest.approx([20 * UV, 5 * UV, 2 * UV], rel=2e-3)
+
+
+def test_a_line_at_another_frequency_is_not_taken_for_the_reference():
+    time = np.arange(0, 40 * NS, 1 * PS)
+    wave = 0.35 + 30 * UV * np.sin(2 * np.pi * 4 * F_REF * time)
+    lines, _ = spur.harmonic_lines(time, wave, 0.0, 32 * NS, T_REF)
+    assert max(lines) < 0.01 * UV
+
+
+@pytest.mark.parametrize("stop", [34 * NS, 35.9 * NS, 36.1 * NS])
+def test_a_window_of_part_cycles_fails(stop):
+    time = np.arange(0, 40 * NS, 1 * PS)
+    with pytest.raises(MeasurementError, match="whole number"):
+        spur.harmonic_lines(time, ripple(time, [30 * UV]), 4 * NS, stop, T_REF)
+
+
+def test_a_window_outside_the_record_fails():
+    time = np.arange(0, 40 * NS, 1 * PS)
+    with pytest.raises(MeasurementError, match="outside"):
+        spur.harmonic_lines(time, ripple(time, [30 * UV]), 12 * NS, 44 * NS, T_REF)
+
+
+@pytest.mark.parametrize("case", ["empty", "nan", "short", "falling", "period"])
+def test_missing_or_garbled_input_fails(case):
+    time = np.arange(0, 40 * NS, 1 * PS)
+    wave = ripple(time, [30 * UV])
+    period = T_REF
+    if case == "empty":
+        time, wave = np.array([]), np.array([])
+    elif case == "nan":
+        wave[5000] = np.nan
+    elif case == "short":
+        wave = wave[:-1]
+    elif case == "falling":
+        time = time[::-1].copy()
+    elif case == "period":
+        period = 0.0
+    with pytest.raises(MeasurementError):
+        spur.harmonic_lines(time, wave, 4 * NS, 36 * NS, period)
+
+
+def test_too_few_points_fail():
+    time = np.linspace(0, 40 * NS, 41)
+    with pytest.raises(MeasurementError, match="too few"):
+        spur.harmonic_lines(time, ripple(time, [30 * UV]), 4 * NS, 36 * NS, T_REF)
+
+
+# sidebands
+
+def test_sideband_of_a_known_ripple():
+    # 100 uV at 3 GHz/V moves the carrier 300 kHz; beta 1.2e-3 at 250 MHz, each sideband beta/2
+    assert spur.sideband_dbc(3e9, 100 * UV, 250e6) == pytest.approx(20 * math.log10(6e-4), abs=1e-9)
+    assert spur.sideband_dbc(3e9, 100 * UV, 250e6) == pytest.approx(-64.437, abs=1e-3)
+
+
+def test_harmonic_lines_take_their_own_offset():
+    lines = spur.spur_lines(3e9, [100 * UV, 100 * UV, 100 * UV], F_REF)
+    assert lines[1] - lines[0] == pytest.approx(-20 * math.log10(2), abs=1e-9)
+    assert lines[2] - lines[0] == pytest.approx(-20 * math.log10(3), abs=1e-9)
+
+
+def test_twice_the_ripple_is_six_db_up():
+    assert spur.sideband_dbc(3e9, 200 * UV, 250e6) - spur.sideband_dbc(3e9, 100 * UV, 250e6) == \
+        pytest.approx(6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("kvco, amplitude, offset", [(0, 1e-4, 250e6), (-3e9, 1e-4, 250e6), (3e9, 0.0, 250e6),
+                                                     (3e9, np.nan, 250e6), (3e9, 1e-4, 0.0)])
+def test_a_sideband_needs_positive_inputs(kvco, amplitude, offset):
+    with pytest.raises(MeasurementError):
+        spur.sideband_dbc(kvco, amplitude, offset)
+
+
+def test_no_lines_fail():
+    with pytest.raises(MeasurementError):
+        spur.spur_lines(3e9, [], F_REF)
+
+
+def test_known_sinusoid_to_dbc():
+    time = np.arange(0, 40 * NS, 1 * PS)
+    lines, _ = spur.harmonic_lines(time, ripple(time, [100 * UV, 50 * UV]), 4 * NS, 36 * NS, T_REF)
+    dbc = spur.spur_lines(3e9, lines, F_REF)
+    assert dbc[0] == pytest.approx(-64.437, abs=0.01)
+    assert dbc[1] == pytest.approx(-64.437 - 12.041, abs=0.01)
+
+
+# settled check
+
+def test_a_flat_error_is_settled_with_its_offset():
+    errors = -2.8 * PS + 0.01 * PS * np.sin(np.arange(100))
+    offset, drift = spur.settled_drift(errors, 32, 0.1 * PS)
+    assert offset == pytest.approx(-2.8 * PS, abs=0.01 * PS)
+    assert abs(drift) < 0.02 * PS
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_drifting_error_is_not_settled(sign):
+    errors = -2.8 * PS + sign * 0.2 * PS * np.arange(100) / 31
+    with pytest.raises(MeasurementError, match="not settled"):
+        spur.settled_drift(errors, 32, 0.1 * PS)
+
+
+def test_a_decaying_tail_is_not_settled_until_it_has_died():
+    k = np.arange(400)
+    errors = -2.8 * PS + 3 * PS * np.exp(-k / 45)
+    with pytest.raises(MeasurementError, match="not settled"):
+        spur.settled_drift(errors[:120], 32, 0.1 * PS)
+    offset, _ = spur.settled_drift(errors, 32, 0.1 * PS)
+    assert offset == pytest.approx(-2.8 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("errors, cycles", [(np.zeros(20), 32), (np.zeros(40), 8), (np.full(40, np.nan), 32)])
+def test_a_short_or_garbled_error_record_fails(errors, cycles):
+    with pytest.raises(MeasurementError):
+        spur.settled_drift(errors, cycles, 0.1 * PS)
