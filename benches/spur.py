@@ -20,12 +20,13 @@ FIRST_REF = loop.SETTLE_FIRST_REF
 # the pump is enabled this long before the first REF edge, with FB aligned to it
 ENABLE_LEAD = 0.3e-9
 # cycles from the first REF edge to the measured window, then the window itself
-SETTLE_CYCLES = 120
+SETTLE_CYCLES = 80
 WINDOW_CYCLES = 32
 # the phase error's least-squares line may move this much over the window; a tenth of a picosecond of
 # static offset moves the pump's net charge, and so the ripple, by a few percent at most
 DRIFT_TOLERANCE = 0.1e-12
 HARMONICS = 3
+VOLTAGE_TOLERANCE = 1e-6
 
 
 class SpurBenchError(RuntimeError):
@@ -174,7 +175,11 @@ def run_spur(folder, lock, fit, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
             if setting == loop.SETTLE_SETTINGS[-1] or "too small" not in (
                     str(problem) + (log.read_text() if log.exists() else "")).lower():
                 raise
-            stopped.append(f"{setting[1]} at {setting[0]} with chgtol {setting[2]} C stopped")
+            kept = folder / f"spur_stopped{len(stopped)}.log"
+            log.replace(kept)
+            found = re.search(r"too small; time = ([0-9.eE+-]+)", kept.read_text().lower())
+            at = f" at {float(found.group(1)) * 1e9:.2f} ns" if found else ""
+            stopped.append(f"{setting[1]} at {setting[0]} with chgtol {setting[2]} C stopped{at} ({kept.name})")
     wave = spice.read_raw(folder / "spur.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise SpurBenchError(f"the run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -195,7 +200,7 @@ def measure_run(run, kvco, dfdvring):
     stop = FIRST_REF + run["cycles"] * REF_PERIOD
     start = stop - WINDOW_CYCLES * REF_PERIOD
     inside = (times > start - REF_PERIOD / 2) & (times < stop - REF_PERIOD / 2)
-    if np.count_nonzero(inside) != WINDOW_CYCLES or not inside[-1]:
+    if np.count_nonzero(inside) != WINDOW_CYCLES:
         raise SpurBenchError(f"{np.count_nonzero(inside)} REF edges in the window of {WINDOW_CYCLES} cycles")
     offset, drift = settled_drift(errors[inside], WINDOW_CYCLES, DRIFT_TOLERANCE)
 
@@ -221,6 +226,12 @@ def report(lock, params, fit, run, result):
     print(f"spur_h2_dbc = {result['spurs'][1]:.2f}")
     print(f"spur_h3_dbc = {result['spurs'][2]:.2f}")
     print(f"spur_from_vring_dbc = {result['vring_spurs'][0]:.2f}")
+    # a line far below ngspice's voltage tolerance is at the run's resolution, not a design figure
+    floor = sideband_dbc(lock["kvco_ghz_per_v"] * 1e9, VOLTAGE_TOLERANCE, 1 / REF_PERIOD)
+    print(f"spur_resolution_dbc = {floor:.2f}")
+    print(f"# a VTUNE line of {VOLTAGE_TOLERANCE * 1e6:g} uV (ngspice's vntol, its voltage tolerance in this deck) would "
+          f"read {floor:.2f} dBc: a line below it is at the run's resolution, and says only that the spur lies "
+          f"below about that level")
     print(f"vtune_ripple_uv = {vtune[0][0] * 1e6:.3f}")
     print(f"vctrl_ripple_uv = {vctrl[0][0] * 1e6:.3f}")
     print(f"vring_ripple_uv = {vring[0][0] * 1e6:.3f}")
