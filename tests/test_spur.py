@@ -173,3 +173,49 @@ def test_a_decaying_tail_is_not_settled_until_it_has_died():
 def test_a_short_or_garbled_error_record_fails(errors, cycles):
     with pytest.raises(MeasurementError):
         spur.settled_drift(errors, cycles, 0.1 * PS)
+
+
+# the whole measurement on a synthetic run
+
+def square(time, rises, high, width):
+    """Logic wave rising through mid-swing at each of rises, high for width, with 10 ps edges."""
+    points, levels = [0.0], [0.0]
+    for rise in rises:
+        points += [rise - 5 * PS, rise + 5 * PS, rise + width - 5 * PS, rise + width + 5 * PS]
+        levels += [0.0, high, high, 0.0]
+    return np.interp(time, points, levels)
+
+
+def synthetic_run(offset, drift=0.0, cycles=40, line=2 * UV):
+    stop = spur.FIRST_REF + (cycles + 0.6) * T_REF
+    time = np.arange(0, stop + PS / 2, 1 * PS)
+    rises = spur.FIRST_REF + T_REF * np.arange(cycles + 1)
+    late = offset + drift * np.arange(cycles + 1) / 31
+    wave = {"time": time, "v(ref)": square(time, rises, 0.7, T_REF / 2),
+            "v(fb)": square(time, rises + late, 0.7, T_REF / 2),
+            "v(vtune)": ripple(time, [line, line / 4]), "v(vctrl)": ripple(time, [3 * line]),
+            "v(vring)": ripple(time, [line / 4])}
+    return dict(wave=wave, stop=stop, cycles=cycles, values={"release": spur.FIRST_REF - spur.ENABLE_LEAD})
+
+
+@pytest.mark.parametrize("late", [-1.5 * PS, 2.5 * PS])
+def test_a_synthetic_run_in_lock_gives_its_offset_and_lines(outside_signoff, late):
+    result = spur.measure_run(synthetic_run(late), 3e9, 12e9)
+    assert result["offset"] == pytest.approx(late, abs=0.01 * PS)
+    assert result["lines"]["vtune"][0] == pytest.approx([2 * UV, 0.5 * UV, 0.0], abs=0.005 * UV)
+    assert result["spurs"][0] == pytest.approx(20 * math.log10(3e9 * 2 * UV / (2 * F_REF)), abs=0.02)
+    assert result["vring_spurs"][0] == pytest.approx(20 * math.log10(12e9 * 0.5 * UV / (2 * F_REF)), abs=0.05)
+    assert result["stop"] - result["start"] == pytest.approx(spur.WINDOW_CYCLES * T_REF)
+
+
+@pytest.mark.parametrize("drift", [0.3 * PS, -0.3 * PS])
+def test_a_synthetic_run_still_drifting_fails(outside_signoff, drift):
+    with pytest.raises(MeasurementError, match="not settled"):
+        spur.measure_run(synthetic_run(-1.5 * PS, drift), 3e9, 12e9)
+
+
+def test_a_synthetic_run_cut_short_fails(outside_signoff):
+    run = synthetic_run(-1.5 * PS)
+    run["cycles"] = 20
+    with pytest.raises((MeasurementError, spur.SpurBenchError)):
+        spur.measure_run(run, 3e9, 12e9)
