@@ -392,3 +392,16 @@ run's cost). The bench now retries a stopped run with chgtol 1e-18 C; tt and ss 
 (tt 0.4 nA, ff −0.1 nA; the pump 0.1 nA, the regulator's input 0.04 nA), which puts VCTRL 54 µV above
 C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
 lf_leak_ss).
+
+## Reference spur
+
+**The first spur run at tt was refused after it had finished.** The window check also asked for the
+run's last REF edge to fall inside the 32-cycle window, but the run goes 0.6 of a cycle past the
+window, so that edge lies beyond it. The check now counts the window's edges only. The tt figures
+were read again from that run's raw file with the corrected code.
+
+**The spur deck stops at its first REF edge at the default charge tolerance.** At ff the run at
+chgtol 1e-14 C stopped at 20.12 ns ("timestep too small", node ref), the first REF edge after CP_EN
+rises, as the settling run did at ff. At tt the same setting stopped within its first minute of CPU,
+and its log was overwritten by the retry. The bench retries with chgtol 1e-18 C, as the settling
+run does, and keeps a stopped run's log beside the retry. At ss the run went through at 1e-14 C.
