@@ -420,3 +420,16 @@ The same deck with the pump held off to 52 ns settles 272 ppm slow at ss, −40 
 moves the preset once more by that settled offset. From that start the error moved from −1.5 to
 +0.7 ps in 24 cycles and still drifted 0.072 ps a cycle (1.8 ps over the window, above the bench's
 1 ps rule), so the ripple now starts after 40 cycles. The 40-cycle run has not been made yet.
+
+## Reference spur
+
+**The first spur run at tt was refused after it had finished.** The window check also asked for the
+run's last REF edge to fall inside the 32-cycle window, but the run goes 0.6 of a cycle past the
+window, so that edge lies beyond it. The check now counts the window's edges only. The tt figures
+were read again from that run's raw file with the corrected code.
+
+**The spur deck stops at its first REF edge at the default charge tolerance.** At ff the run at
+chgtol 1e-14 C stopped at 20.12 ns ("timestep too small", node ref), the first REF edge after CP_EN
+rises, as the settling run did at ff. At tt the same setting stopped within its first minute of CPU,
+and its log was overwritten by the retry. The bench retries with chgtol 1e-18 C, as the settling
+run does, and keeps a stopped run's log beside the retry. At ss the run went through at 1e-14 C.
