@@ -66,3 +66,13 @@ ripple: netlists venv
 	    python benches/ripple.py >build/ripple/$$corner.log 2>&1 || { tail -5 build/ripple/$$corner.log; exit 1; }; \
 	  grep -E '^(jitter_pp_ps|jitter_pp_quiet_ps|vring_ripple_mv) = ' build/ripple/$$corner.log; \
 	done
+
+# the reference spur bench (row ref_spur) at ss, tt and ff, outside CI for its time
+.PHONY: spur
+spur: netlists venv
+	@mkdir -p build/spur
+	for corner in ss tt ff; do \
+	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/spur/$$corner PATH="$(CURDIR)/$(VENV)/bin:$$PATH" \
+	    python benches/spur.py >build/spur/$$corner.log 2>&1 || { tail -5 build/spur/$$corner.log; exit 1; }; \
+	  grep -E '^(ref_spur_dbc|static_offset_ps|phase_drift_ps|spur_cpu_s) = ' build/spur/$$corner.log; \
+	done

@@ -1,4 +1,4 @@
-"""Reference spur: detector, lock window, pump, filter, regulator and bias as transistors, held in lock by
+"""Reference spur: detector, pump, filter, regulator and bias as transistors, held in lock by
 the ring and divider fitted at the corner; the VTUNE ripple at 250 MHz and its harmonics, turned into
 sidebands with the VCO gain."""
 import re
@@ -246,7 +246,7 @@ def report(lock, params, fit, run, result):
     print(f"# run at {spice.corner_name()}: {method}, {step} steps at most, chgtol {chgtol} C"
           + "".join(f"; {note}" for note in run["stopped"]) + f"; {run['steps']} time points, "
           f"{run['cost']:.0f} s of CPU for {run['stop'] * 1e9:.0f} ns")
-    print(f"# detector, lock window, pump, filter, regulator and bias as transistors; ring and divider behavioural, "
+    print(f"# detector, pump, filter, regulator and bias as transistors; ring and divider behavioural, "
           f"fitted at the corner: F(VRING) {fit['fa'] / 1e9:.4f} GHz {fit['fb'] / 1e9:+.3f} GHz/V "
           f"{fit['fc'] / 1e9:+.2f} GHz/V^2 about {fit['vfit']:.4f} V times {run['values']['scale']:.6f} (4 GHz at "
           f"the start's VRING {run['vring_start']:.4f} V), ring current {fit['ia'] * 1e3:.4f} mA "
