@@ -474,17 +474,21 @@ def loop_body(band, vtune, ref_first, stop, raw):
 
 
 def simulate(body, folder, name):
-    """Run with trap integration, and once more with gear where ASAP7's models stop the run with a time
-    step too small (seen at a different node each time); the method used is printed."""
-    try:
-        spice.run(body, folder, name, cells=CELLS)
-        return "trap"
-    except spice.SimulationError as problem:
-        log = Path(folder) / f"{name}.log"
-        if "too small" not in (str(problem) + (log.read_text() if log.exists() else "")).lower():
-            raise
-    spice.run(".options method=gear\n" + body, folder, name, cells=CELLS)
-    return "gear"
+    """Run with trap integration; where ASAP7's models stop the run with a time step too small (seen at a
+    different node each time), once more with trap and chgtol 1e-18 C (as the settling run), and only
+    then with gear, which damps the ring: the ff idle run of the CI run of 779ffcf read -1266 ppm with gear,
+    against -58 ppm with trap in the CI run of 5602e05. The method used is returned."""
+    settings = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\n"), ("gear", ".options method=gear\n"))
+    for method, options in settings:
+        try:
+            spice.run(options + body, folder, name, cells=CELLS)
+            return method
+        except spice.SimulationError as problem:
+            log = Path(folder) / f"{name}.log"
+            if method == settings[-1][0] or "too small" not in (
+                    str(problem) + (log.read_text() if log.exists() else "")).lower():
+                raise
+    raise LoopBenchError(f"{name}: no integration setting ran")
 
 
 def first_feedback_edge(folder, band, vtune):
@@ -593,7 +597,9 @@ def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None):
         if not deck.exists():
             raise LoopBenchError(f"no deck of run (b) in {folder}")
         body = deck.read_text()
-    simulate(idle_body(body, stop, "idle.raw"), folder, "idle")
+    method = simulate(idle_body(body, stop, "idle.raw"), folder, "idle")
+    if method == "gear":
+        raise LoopBenchError("the idle run went through only with gear, whose damping moves the ring's frequency")
     wave = spice.read_raw(folder / "idle.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the idle run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")

@@ -404,6 +404,17 @@ load moves the settled mean by +0.49 ps at tt) and the flags are counted over ru
 in the whole transistor loop; one first-edge run places REF; the idle run goes beside run (b); the
 tests run beside the sign-off; and CI gives signoff one and a half jobs a core.
 
+**The model agreement read 64.8 % at ff.** In the CI run of commit 779ffcf the idle run of run (b)'s
+deck stopped under trap at ff and went through with gear, which read the ring 1266 ppm slow, against
+58 ppm in the CI run of 5602e05 with trap; the model, given that offset, missed the transistors by
+64.8 % (tt 3.56 %, ss 1.74 %). Gear's numerical damping moves a ring's frequency. Fix: a run that
+stops is tried again with trap and chgtol 1e-18 C before gear, and the idle run fails rather than
+hand the model an offset read with gear. Not yet confirmed by a finished CI run.
+
+**The regulator and pump benches timed out.** In the same CI run, with one and a half signoff jobs a
+core, the vreg and pump benches at tt ran past their 15-minute limits. Their time-outs are now 45
+minutes, and those of the loop, VCO and blocks benches 120, 60 and 90.
+
 **The filter leaks 45 nA into VCTRL at ss, 125 °C.** The preset divider's devices, off, leak +45 nA
 (tt 0.4 nA, ff −0.1 nA; the pump 0.1 nA, the regulator's input 0.04 nA), which puts VCTRL 54 µV above
 C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
