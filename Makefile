@@ -56,23 +56,24 @@ logic-synth:
 crossings: netlists venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python benches/crossings.py
 
-# the ripple bench (row supply_jitter) at ss, tt and ff, outside CI: the whole transistor loop run to its
-# settled window and five ripple periods, with and without ripple, takes about an hour of CPU a corner
+# a bench at ss, tt and ff outside signoff, its log in build/NAME/CORNER.log and its main figures printed:
+# $(call at_corners,NAME,FIGURE|FIGURE...)
+define at_corners
+	@mkdir -p build/$(1)
+	for corner in ss tt ff; do \
+	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/$(1)/$$corner PATH="$(CURDIR)/$(VENV)/bin:$$PATH" \
+	    python benches/$(1).py >build/$(1)/$$corner.log 2>&1 || { tail -5 build/$(1)/$$corner.log; exit 1; }; \
+	  grep -E '^($(2)) = ' build/$(1)/$$corner.log; \
+	done
+endef
+
+# the ripple bench (row supply_jitter), outside CI: the whole transistor loop run to its settled window
+# and five ripple periods, with and without ripple, takes about an hour of CPU a corner
 .PHONY: ripple
 ripple: netlists venv
-	@mkdir -p build/ripple
-	for corner in ss tt ff; do \
-	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/ripple/$$corner PATH="$(CURDIR)/$(VENV)/bin:$$PATH" \
-	    python benches/ripple.py >build/ripple/$$corner.log 2>&1 || { tail -5 build/ripple/$$corner.log; exit 1; }; \
-	  grep -E '^(jitter_pp_ps|jitter_pp_quiet_ps|vring_ripple_mv) = ' build/ripple/$$corner.log; \
-	done
+	$(call at_corners,ripple,jitter_pp_ps|jitter_pp_quiet_ps|vring_ripple_mv)
 
-# the reference spur bench (row ref_spur) at ss, tt and ff, outside CI for its time
+# the reference spur bench (row ref_spur), outside CI for its time
 .PHONY: spur
 spur: netlists venv
-	@mkdir -p build/spur
-	for corner in ss tt ff; do \
-	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/spur/$$corner PATH="$(CURDIR)/$(VENV)/bin:$$PATH" \
-	    python benches/spur.py >build/spur/$$corner.log 2>&1 || { tail -5 build/spur/$$corner.log; exit 1; }; \
-	  grep -E '^(ref_spur_dbc|static_offset_ps|phase_drift_ps|spur_cpu_s) = ' build/spur/$$corner.log; \
-	done
+	$(call at_corners,spur,ref_spur_dbc|static_offset_ps|phase_drift_ps|spur_cpu_s)

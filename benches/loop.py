@@ -298,24 +298,25 @@ def ring_fit(rows, band, lock):
                 residual=float(np.max(np.abs(np.polyval(line, vring - centre) - current))))
 
 
-def settle_deck(values, stop, setting=None):
-    """The settling deck with its .param values, run length, max step, integration and chgtol set; every
-    name must be found once."""
-    text = SETTLE_DECK.read_text()
+def settle_deck(values, stop, setting=None, deck=None):
+    """The settling deck (or another deck of its form, such as the spur bench's) with its .param values, run
+    length, max step, integration and chgtol set; every name must be found once."""
+    deck = Path(deck or SETTLE_DECK)
+    text = deck.read_text()
     for name, value in values.items():
         pattern = re.compile(rf"(^\.param\b[^\n]*?\b{name}=)(\S+)", re.M)
         text, found = pattern.subn(lambda match: f"{match.group(1)}{value:.9g}", text)
         if found != 1:
-            raise LoopBenchError(f"settle.sp: .param {name} found {found} times")
+            raise LoopBenchError(f"{deck.name}: .param {name} found {found} times")
     step, method, chgtol = setting or SETTLE_SETTINGS[0]
     if method not in ("trap", "gear") or not re.fullmatch(r"[0-9.]+p", step) or not float(chgtol) > 0:
-        raise LoopBenchError(f"settle.sp: no such setting {setting}")
+        raise LoopBenchError(f"{deck.name}: no such setting {setting}")
     text, found = re.subn(r"^\.tran .*$", f".tran {step} {stop:.6e} 0 {step}", text, flags=re.M)
     if found != 1:
-        raise LoopBenchError("settle.sp: no single .tran line")
+        raise LoopBenchError(f"{deck.name}: no single .tran line")
     text, found = re.subn(r"^\.options .*$", f".options method={method} chgtol={chgtol}", text, flags=re.M)
     if found != 1:
-        raise LoopBenchError("settle.sp: no single .options line")
+        raise LoopBenchError(f"{deck.name}: no single .options line")
     return text
 
 

@@ -132,22 +132,12 @@ def settled_drift(errors, cycles=WINDOW_CYCLES, tolerance=DRIFT_TOLERANCE):
 # the deck
 
 def spur_deck(values, stop, setting):
-    """spur.sp with its .param values, run length, max step, integration and chgtol set; every name must
-    be found once."""
-    text = SPUR_DECK.read_text()
-    for name, value in values.items():
-        pattern = re.compile(rf"(^\.param\b[^\n]*?\b{name}=)(\S+)", re.M)
-        text, found = pattern.subn(lambda match: f"{match.group(1)}{value:.9g}", text)
-        if found != 1:
-            raise SpurBenchError(f"spur.sp: .param {name} found {found} times")
-    step, method, chgtol = setting
-    text, found = re.subn(r"^\.tran .*$", f".tran {step} {stop:.6e} 0 {step}", text, flags=re.M)
-    if found != 1:
-        raise SpurBenchError("spur.sp: no single .tran line")
-    text, found = re.subn(r"^\.options .*$", f".options method={method} chgtol={chgtol}", text, flags=re.M)
-    if found != 1:
-        raise SpurBenchError("spur.sp: no single .options line")
-    return text
+    """spur.sp with its .param values, run length, max step, integration and chgtol set, as the settling
+    deck is set; every name must be found once."""
+    try:
+        return loop.settle_deck(values, stop, setting, deck=SPUR_DECK)
+    except loop.LoopBenchError as problem:
+        raise SpurBenchError(str(problem)) from None
 
 
 def run_spur(folder, lock, fit, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
