@@ -404,6 +404,13 @@ load moves the settled mean by +0.49 ps at tt) and the flags are counted over ru
 in the whole transistor loop; one first-edge run places REF; the idle run goes beside run (b); the
 tests run beside the sign-off; and CI gives signoff one and a half jobs a core.
 
+**Longer steps in the settling run stopped it.** To cut its cost, the tt deck of the CI run of
+88346be was run with 8 ps steps at the default charge tolerance, and with 10 and 20 ps steps at chgtol
+1e-18 C. Each stopped with "timestep too small" at node ref: at 16.0 ns (8 ps, the PRESET release),
+68.9 ns (10 ps) and 16.3 ns (20 ps). REF and FB are driven through 1 kΩ into about 1 fF, a 1 ps node
+that trap integration cannot take in long steps. The run keeps 4 ps steps; the cost was cut by leaving
+the lock detector out instead.
+
 **The model agreement read 64.8 % at ff.** In the CI run of commit 779ffcf the idle run of run (b)'s
 deck stopped under trap at ff and went through with gear, which read the ring 1266 ppm slow, against
 58 ppm in the CI run of 5602e05 with trap; the model, given that offset, missed the transistors by
