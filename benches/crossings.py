@@ -240,7 +240,7 @@ def short_lockdet():
     figures = lockdet.measure_window()
     for key, value in figures.items():
         print(f"{key} = {value:.1f}")
-    print(f"reruns_at_half_step = {len(pump.RERUNS)}")
+    print(f"reruns = {len(pump.RERUNS)}")
 
 
 def short_divider():

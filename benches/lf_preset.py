@@ -15,7 +15,12 @@ FOLDER = spice.run_folder("refdeck")
 SETTLE_BAND = 1e-3
 PRESET_EDGE = 10e-9
 RUN_LENGTH = 2e-6
-FINE_STEP = "10p"
+# (integration, max step) in the order tried: where a run stops at a REF edge with a time step too small,
+# the next. Gear has no oscillator here to slow: the filter's settling is an RC tail, and at tt gear at 0.2 ns
+# put the 1 mV settling 0.2 ns from trap's at 10 ps steps (365.3 against 365.5 ns, the final VTUNE equal to
+# 1 nV) for 76 s of CPU against about 15 minutes. At ff gear stops too (at 73 ns, at 0.2 ns and at 50 ps,
+# also with chgtol 1e-18 C), and trap at 10 ps goes through
+SETTINGS = (("trap", "0.2n"), ("gear", "0.2n"), ("trap", "10p"))
 REFERENCE_PERIOD = 4e-9
 PUMP_CURRENT = 100e-6
 CELLS = ["lf", "pfd", "cp"]
@@ -71,6 +76,7 @@ cvreg VTUNE 0 14f
 SETTLE_DECK = PRESET_DRIVER + NEIGHBOURS + """
 .ic v(VCTRL)=0 v(xlf.NZ)=0 v(VTUNE)=0
 .control
+option method=%(method)s
 tran 0.2n %(stop)g 0 %(step)s
 write lf_preset.raw v(PRESET) v(VCTRL) v(VTUNE) v(xlf.NZ) v(UP) v(DN) i(vddl)
 echo zebra_run_complete
@@ -108,18 +114,18 @@ def crossing_lines(temp=None, vdd=None):
 def preset_settling(temp=None, vdd=None):
     """Preset value of VTUNE, the time from PRESET's edge until VTUNE stays within 1 mV of it, and the
     time constant (the time to 1 - 1/e of the preset value)."""
-    deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH,
-                                                     "step": "0.2n"}
-    try:
-        spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
-    except spice.SimulationError as error:
-        # with REF running into the held detector the kit's models can stop a run at a REF edge
-        log = Path(FOLDER) / "lf_preset.log"
-        if "timestep too small" not in (str(error) + (log.read_text() if log.exists() else "")).lower():
-            raise
+    for method, step in SETTINGS:
         deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH,
-                                                         "step": FINE_STEP}
-        spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
+                                                         "method": method, "step": step}
+        try:
+            spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
+            break
+        except spice.SimulationError as error:
+            # with REF running into the held detector the kit's models can stop a run at a REF edge
+            log = Path(FOLDER) / "lf_preset.log"
+            if (method, step) == SETTINGS[-1] or "timestep too small" not in (
+                    str(error) + (log.read_text() if log.exists() else "")).lower():
+                raise
     wave = spice.read_raw(FOLDER / "lf_preset.raw")
     time, vtune = wave["time"], wave["v(vtune)"]
     vdd = vdd or spice.corner_value("vdd")

@@ -22,6 +22,13 @@ COARSE_STEP_PS = 10
 COARSE_PS = tuple(range(30, 111, COARSE_STEP_PS))
 FINE_STEP_PS = 2
 TEMPERATURE_ENDS = (-40.0, 125.0)
+# (name, options) in the order tried at the same 2 ps step: where the kit's models stop a run at an edge with
+# a time step too small (tt and ff at -40 C stop within 17 ns), the next. chgtol 1e-18 C shortens the steps
+# at every edge and went through at tt and ff, -40 C (395 and 426 s of CPU for the coarse run), where the
+# earlier rerun at 1 ps had not finished after 40 minutes at ff; gear went through at ff (317 s) with the
+# same flags in every cycle and the flags' delay 3 ps later
+SETTINGS = (("trap", ""), ("trap with chgtol 1e-18 C", ".options chgtol=1e-18\n"),
+            ("gear", ".options method=gear\n"))
 
 
 class BenchError(RuntimeError):
@@ -38,7 +45,7 @@ def schedule(phases_ps):
     return ref, fb
 
 
-def _deck(ref, fb, stop, step, point, temp, vdd):
+def _deck(ref, fb, stop, step, point, temp, vdd, options=""):
     body = pump._common(pump.LOCK_VCTRL, temp, vdd)
     body += pump._source("ref", "ref_src", ref, PERIOD / 2, stop) + pump._driver("ref", "REF")
     body += pump._source("fb", "fb_src", fb, PERIOD / 2, stop) + pump._driver("fb", "FB")
@@ -47,7 +54,7 @@ def _deck(ref, fb, stop, step, point, temp, vdd):
              "xcp UP UPB DN DNB VCTRL IBN VDDL 0 cp\n")
     body += pump.LOCK_WINDOW
     body += pump._nodeset(point)
-    body += (f".tran {step:.3g} {stop:.6e} 0 {step:.3g}\n.control\nrun\n"
+    body += options + (f".tran {step:.3g} {stop:.6e} 0 {step:.3g}\n.control\nrun\n"
              "write {raw} v(ref) v(fb) v(up) v(dn) v(errup) v(errdn)\necho zebra_run_complete\n.endc\n")
     return body
 
@@ -58,17 +65,17 @@ def simulate(name, phases_ps, corner=None, temp=None, vdd=None, folder=FOLDER, s
     ref, fb = schedule(phases_ps)
     stop = ref[-1] + PERIOD
     point = pump._pump_bias(pump.LOCK_VCTRL, corner, temp, vdd, folder)
-    try:
-        spice.run(_deck(ref, fb, stop, step, point, temp, vdd).replace("{raw}", f"{name}.raw"), folder, name,
-                  corner, cells=CELLS)
-    except spice.SimulationError as error:
-        # the kit's models can stop a run at an input edge; one rerun at half the step
-        log = folder / f"{name}.log"
-        if "timestep too small" not in (str(error) + (log.read_text() if log.exists() else "")).lower():
-            raise
-        pump.RERUNS.append(name)
-        spice.run(_deck(ref, fb, stop, step / 2, point, temp, vdd).replace("{raw}", f"{name}.raw"), folder, name,
-                  corner, cells=CELLS)
+    for label, options in SETTINGS:
+        try:
+            spice.run(_deck(ref, fb, stop, step, point, temp, vdd, options).replace("{raw}", f"{name}.raw"), folder,
+                      name, corner, cells=CELLS)
+            break
+        except spice.SimulationError as error:
+            log = folder / f"{name}.log"
+            if (label, options) == SETTINGS[-1] or "timestep too small" not in (
+                    str(error) + (log.read_text() if log.exists() else "")).lower():
+                raise
+            pump.RERUNS.append(f"{name} after {label}")
     wave = spice.read_raw(folder / f"{name}.raw")
     for key in ("time", "v(ref)", "v(fb)", "v(errup)", "v(errdn)"):
         if key not in wave:
@@ -183,7 +190,9 @@ def main(argv):
     print(f"flag_valid_after_edge_ps = {max(found[end]['flag_valid_after_edge_ps'] for end in TEMPERATURE_ENDS):.1f}")
     print(f"flag_earliest_change_after_edge_ps = "
           f"{min(found[end]['flag_earliest_change_after_edge_ps'] for end in TEMPERATURE_ENDS):.1f}")
-    print(f"reruns_at_half_step = {len(pump.RERUNS)}")
+    print(f"reruns = {len(pump.RERUNS)}")
+    for rerun in pump.RERUNS:
+        print(f"# run again: {rerun}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 import os
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -17,6 +18,10 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "simulation interrupt
 
 # CPU seconds of ngspice by deck path, over every run of that deck in this process
 CPU_SECONDS = {}
+# every run's CPU seconds and deck, one line a run, appended to this file in the bench's run folder
+# (zebra/cost.py sums them for a sign-off run)
+LEDGER = "ngspice_cpu.tsv"
+_LEDGER_LOCK = threading.Lock()
 
 
 def cpu_seconds(folder, name):
@@ -112,7 +117,12 @@ def run(body, folder, name, corner=None, cells=None):
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    CPU_SECONDS[str(deck)] = CPU_SECONDS.get(str(deck), 0.0) + usage.ru_utime + usage.ru_stime
+    seconds = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS[str(deck)] = CPU_SECONDS.get(str(deck), 0.0) + seconds
+    ledger = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / LEDGER
+    ledger.parent.mkdir(parents=True, exist_ok=True)
+    with _LEDGER_LOCK, open(ledger, "a") as record:
+        record.write(f"{seconds:.2f}\t{deck}\n")
     log = (folder / f"{name}.log").read_text(errors="replace")
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {name}.log")

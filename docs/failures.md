@@ -427,6 +427,23 @@ minutes, and those of the loop, VCO and blocks benches 120, 60 and 90.
 C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
 lf_leak_ss).
 
+**The lock-window bench at ff ran past its 45 minutes.** In the CI run of commit 16dc65b the bench at ff
+had not finished after 45 minutes. In a CI run of ab3bbd2 on this machine, stopped unfinished, the
+coarse run at ff, −40 °C had stopped under trap at 2 ps ("timestep too small" at 16.6 ns, node bias_g
+of the bias stand-in) and its rerun at 1 ps was still running 24 minutes later; at tt, −40 °C the 2 ps
+run had stopped too. On this machine, one run at a time, the
+coarse deck at tt, −40 °C stopped under trap at 2 ps with itl4 100, with rshunt 1e12 Ω and with gear
+(16.6 to 92.5 ns); with chgtol 1e-18 C it went through in 395 s of CPU (tt) and 426 s (ff), and gear went
+through at ff in 317 s with the same flags in all 23 cycles and the flags' delay 3 ps later. Fix: the
+bench tries trap, then trap with chgtol 1e-18 C, then gear, all at 2 ps, and names every rerun.
+
+**The filter's preset run cost 15 minutes at tt and ff.** Trap at 0.2 ns stops at a REF edge there
+(within 2 s), and the rerun at 10 ps steps took about 18 minutes in the unfinished CI run of ab3bbd2. With gear at
+0.2 ns the tt run went through in 76 s and put the 1 mV settling 0.2 ns from trap's at 10 ps (365.3
+against 365.5 ns; final VTUNE equal to 1 nV). At ff gear stopped too (73 ns; also at 50 ps and with
+chgtol 1e-18 C), as did trap at 20 and 50 ps. Fix: trap at 0.2 ns, then gear at 0.2 ns, then trap at
+10 ps.
+
 ## Ripple bench
 
 **The ripple run started off lock.** With the preset corrected as run (b) of the loop bench corrects
