@@ -474,12 +474,18 @@ def loop_body(band, vtune, ref_first, stop, raw):
     return "\n".join(lines)
 
 
-def simulate(body, folder, name):
-    """Run with trap integration; where ASAP7's models stop the run with a time step too small (seen at a
-    different node each time), once more with trap and chgtol 1e-18 C (as the settling run), and only
-    then with gear, which damps the ring: the ff idle run of the CI run of 779ffcf read -1266 ppm with gear,
-    against -58 ppm with trap in the CI run of 5602e05. The method used is returned."""
-    settings = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\n"), ("gear", ".options method=gear\n"))
+# integration settings of the whole transistor deck, in the order tried: (name, options). They do not give
+# the ring the same frequency: at 2 ps steps trap with the default chgtol takes every step at the cap, and
+# the ff idle deck read the ring +371.5 ppm with chgtol 1e-18 C against about -58 ppm with the default
+# (CI run of 5602e05), and -1266 ppm with gear (CI run of 779ffcf). Run (b) and its idle run therefore
+# use one setting.
+WHOLE_SETTINGS = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\n"),
+                  ("gear", ".options method=gear\n"))
+
+
+def simulate(body, folder, name, settings=WHOLE_SETTINGS):
+    """Run with the first of settings; where ASAP7's models stop the run with a time step too small (seen at
+    a different node each time), with the next. The name of the setting used is returned."""
     for method, options in settings:
         try:
             spice.run(options + body, folder, name, cells=CELLS)
@@ -527,10 +533,14 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES, r1=None):
     body = loop_body(band, vtune, ref_first, stop, "loop.raw")
     before = spice.cpu_seconds(folder, "loop")
     with ThreadPoolExecutor(max_workers=1) as pool:
-        idle = None if r1 is None else pool.submit(settled_offset, folder / "idle", r1, body=body)
+        # the idle run starts beside run (b) with the first setting; it must end with run (b)'s own
+        idle = None if r1 is None else pool.submit(_idle_attempt, folder / "idle", r1, body, WHOLE_SETTINGS[0])
         method = simulate(body, folder, "loop")
         idle = None if idle is None else idle.result()
     cost = spice.cpu_seconds(folder, "loop") - before
+    if idle is not None:
+        idle = matched_idle(method, idle, lambda setting: settled_offset(folder / "idle", r1, body=body,
+                                                                         setting=setting))
     wave = spice.read_raw(folder / "loop.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the loop run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -561,13 +571,16 @@ def fitted_period(edges):
 
 
 def idle_body(deck, stop, raw):
-    """Run (b)'s deck as written, less the header and leaf cells, with CP_EN held low and the filter's C1
-    node saved, run to stop."""
+    """Run (b)'s deck as written, less the header and leaf cells, with CP_EN and REF held low and the
+    filter's C1 node saved, run to stop."""
     start = re.search(r'^\.include "[^"\n]*/spice/vco\.spice"$', deck, re.M)
     if not start:
         raise LoopBenchError("run (b)'s deck has no include of the ring")
     body = re.sub(r"\n\.end\s*$", "\n", deck[start.start():])
     changes = ((r"^Venable enablesrc 0 .*$", "Venable enablesrc 0 0"),
+               # REF held low: the held detector does not need it, and at ff the kit's models stopped the
+               # deck at REF's first edge into the held detector
+               (r"^Vref refsrc 0 .*$", "Vref refsrc 0 0"),
                (r"^tran (\S+) \S+ 0 (\S+)$", rf"tran \1 {stop:.6e} 0 \2"),
                (r"^save (.*)$", r"save \1 v(xpll.xlf.nz)"),
                (r"^write \S+ (.*)$", rf"write {raw} \1 v(xpll.xlf.nz)"))
@@ -588,19 +601,17 @@ def clock_offset(wave, start, stop):
     return 1 / fitted_period(found) / (vco.TARGET_GHZ * 1e9) - 1
 
 
-def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None):
+def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None, setting=WHOLE_SETTINGS[0]):
     """Run (b)'s deck (its body as loop_body writes it, else folder's loop.sp) with the detector held idle
-    by CP_EN: the ring's offset over the last window, its change from the window before, and the filter's
-    leakage into VCTRL (A) from the drop across R1."""
+    by CP_EN and REF held low, under one integration setting: the ring's offset over the last window, its
+    change from the window before, and the filter's leakage into VCTRL (A) from the drop across R1."""
     folder = Path(folder)
     if body is None:
         deck = folder / "loop.sp"
         if not deck.exists():
             raise LoopBenchError(f"no deck of run (b) in {folder}")
         body = deck.read_text()
-    method = simulate(idle_body(body, stop, "idle.raw"), folder, "idle")
-    if method == "gear":
-        raise LoopBenchError("the idle run went through only with gear, whose damping moves the ring's frequency")
+    method = simulate(idle_body(body, stop, "idle.raw"), folder, "idle", settings=(setting,))
     wave = spice.read_raw(folder / "idle.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the idle run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -611,8 +622,36 @@ def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None):
     before = clock_offset(wave, stop - 2 * window, stop - window)
     inside = wave["time"] >= stop - window
     drop = np.mean(wave["v(xpll.vctrl)"][inside] - wave["v(xpll.xlf.nz)"][inside])
-    return dict(offset=last, drift=last - before, leak=drop / r1,
+    return dict(offset=last, drift=last - before, leak=drop / r1, method=method,
                 cost=spice.cpu_seconds(folder, "idle"))
+
+
+def matched_idle(method, attempt, rerun):
+    """The idle run under run (b)'s setting (method): the attempt made beside run (b) where it ran under that
+    setting, else rerun(setting). An attempt that stopped under the very setting run (b) went through with
+    raises: an offset read with another setting would not be run (b)'s."""
+    setting = next((entry for entry in WHOLE_SETTINGS if entry[0] == method), None)
+    if setting is None:
+        raise LoopBenchError(f"run (b) ran under no known setting: {method!r}")
+    if attempt.get("method") == method:
+        return attempt
+    if attempt.get("method") is None and attempt.get("tried") == method:
+        raise LoopBenchError(f"the idle run stopped under {method}, the setting of run (b) ({attempt['problem']})")
+    found = rerun(setting)
+    if found.get("method") != method:
+        raise LoopBenchError(f"the idle run went through under {found.get('method')}, not run (b)'s {method}")
+    return found
+
+
+def _idle_attempt(folder, r1, body, setting):
+    """settled_offset under one setting, or, where the run stopped with a time step too small, what stopped it
+    (method None) for run_loop to judge once run (b)'s own setting is known."""
+    try:
+        return settled_offset(folder, r1, body=body, setting=setting)
+    except spice.SimulationError as problem:
+        if "too small" not in (str(problem) + _log_text(folder, "idle")).lower():
+            raise
+        return dict(method=None, tried=setting[0], problem=f"stopped at {_stop_time(folder, 'idle')}")
 
 
 def compare(params, errors, offset=0.0):
@@ -667,9 +706,11 @@ def print_whole(run, params, split_cycles=None, folder=None):
     print(f"vco_offset_ppm = {run['offset'] * 1e6:.1f}")
     print("# vco_offset_ppm: the ring's offset at the VCO bench's lock point in the loop's surroundings, "
           "before the preset's one correction")
-    idle = run.get("idle") or settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"])
+    idle = run.get("idle") or settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"],
+                                             setting=next(entry for entry in WHOLE_SETTINGS if entry[0] == run["method"]))
     run["idle"] = idle
-    print(f"# run (b)'s deck with CP_EN low to {IDLE_STOP * 1e9:.0f} ns ({idle['cost']:.0f} s of CPU): ring offset "
+    print(f"# run (b)'s deck with CP_EN and REF low to {IDLE_STOP * 1e9:.0f} ns ({idle['method']}, as run (b); "
+          f"{idle['cost']:.0f} s of CPU): ring offset "
           f"{idle['offset'] * 1e6:+.1f} ppm over the last {IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
           f"from the {IDLE_WINDOW * 1e9:.0f} ns before; VCTRL {idle['leak'] * params['r1'] * 1e6:+.1f} uV above C1, "
           f"{idle['leak'] * 1e9:+.1f} nA of leakage into the filter")

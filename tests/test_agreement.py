@@ -121,3 +121,41 @@ def test_compare_takes_the_offset_the_transistors_ran_with(offset):
     assert loop.compare(LOOP, drifting, offset)[1] == pytest.approx(0.0, abs=1e-6)
     assert loop.compare(LOOP, drifting, 0.0)[1] > 10
     assert loop.compare(LOOP, drifting, -offset)[1] > 1.5 * loop.compare(LOOP, drifting, 0.0)[1]
+
+
+def test_idle_body_holds_ref_low():
+    lines = loop.idle_body(written_deck(), 52e-9, "idle.raw").splitlines()
+    assert "Vref refsrc 0 0" in lines
+    assert not any(line.startswith("Vref") and "pulse" in line for line in lines)
+
+
+# the idle run must share run (b)'s integration setting
+
+def test_matched_idle_keeps_an_attempt_under_run_b_setting():
+    attempt = dict(method="trap", offset=-58e-6)
+    assert loop.matched_idle("trap", attempt, lambda setting: pytest.fail("no rerun expected")) is attempt
+
+
+@pytest.mark.parametrize("attempt", [dict(method="trap", offset=-58e-6),
+                                     dict(method=None, tried="trap", problem="stopped at 14.18 ns")])
+def test_matched_idle_reruns_under_run_b_setting(attempt):
+    asked = []
+
+    def rerun(setting):
+        asked.append(setting)
+        return dict(method=setting[0], offset=371.5e-6)
+    found = loop.matched_idle("trap, chgtol 1e-18 C", attempt, rerun)
+    assert asked == [loop.WHOLE_SETTINGS[1]] and found["offset"] == 371.5e-6
+
+
+def test_matched_idle_refuses_a_stop_under_run_b_setting():
+    attempt = dict(method=None, tried="trap", problem="stopped at 14.18 ns")
+    with pytest.raises(loop.LoopBenchError):
+        loop.matched_idle("trap", attempt, lambda setting: dict(method="gear", offset=0.0))
+
+
+def test_matched_idle_refuses_another_setting_or_an_unknown_one():
+    with pytest.raises(loop.LoopBenchError):
+        loop.matched_idle("gear", dict(method="trap"), lambda setting: dict(method="trap", offset=0.0))
+    with pytest.raises(loop.LoopBenchError):
+        loop.matched_idle("euler", dict(method="trap"), lambda setting: dict(method="euler", offset=0.0))

@@ -427,6 +427,17 @@ minutes, and those of the loop, VCO and blocks benches 120, 60 and 90.
 C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
 lf_leak_ss).
 
+**The model agreement read 41.5 % at ff.** In the CI run of commit 16dc65b, and again on this machine
+(`signoff sim signoff/zebra.toml loop --corner ff`, 41.51 %), the idle run stopped under trap at REF's
+first edge into the held detector (14.2 ns) and went through with chgtol 1e-18 C, which read the ring
++371.5 ppm off 4 GHz, while run (b) went through with the default chgtol. The two settings do not give
+the ring the same frequency: at the default every step is taken at the 2 ps cap. From run (b)'s errors,
+the model given 0 ppm misses by 9.8 % and given +371.5 ppm by 41.5 %. Fix: run (b) and its idle run
+share one setting (the idle run is made again under run (b)'s and fails if it stops there), and the
+idle deck holds REF low, as the detector is held. With REF low the ff idle deck went through with the
+default chgtol (547 s of CPU) and read −57.9 ppm, drifting −2.6 ppm over its last 8 ns; the model given
+that offset misses the same run (b) errors by 4.66 %.
+
 **The lock-window bench at ff ran past its 45 minutes.** In the CI run of commit 16dc65b the bench at ff
 had not finished after 45 minutes. In a CI run of ab3bbd2 on this machine, stopped unfinished, the
 coarse run at ff, −40 °C had stopped under trap at 2 ps ("timestep too small" at 16.6 ns, node bias_g
