@@ -61,3 +61,11 @@ def test_row_without_values_reads_its_bench_logs(tmp_path):
     (folder / "spec" / "loop" / "tt" / "command.log").write_text("step_mismatch_pct = twenty\n")
     with pytest.raises(results.ResultsError):
         results.table(folder, "run X")
+
+
+def test_limit_of_a_row_with_both_bounds():
+    assert results.limit_text({"name": "window", "min": 40, "max": 80, "unit": "ps"}) == "40 to 80 ps"
+    assert results.limit_text({"name": "low", "min": 4, "unit": "MHz"}) == "≥ 4 MHz"
+    assert results.limit_text({"name": "high", "max": 8, "unit": "MHz"}) == "≤ 8 MHz"
+    with pytest.raises(results.ResultsError):
+        results.limit_text({"name": "none"})

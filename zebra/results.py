@@ -89,6 +89,8 @@ def pending():
 
 
 def limit_text(row):
+    if "max" in row and "min" in row:
+        return f"{row['min']:g} to {row['max']:g} {row.get('unit', '')}".strip()
     if "max" in row:
         return f"≤ {row['max']:g} {row.get('unit', '')}".strip()
     if "min" in row:

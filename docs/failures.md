@@ -427,6 +427,16 @@ minutes, and those of the loop, VCO and blocks benches 120, 60 and 90.
 C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
 lf_leak_ss).
 
+**CI took 66 minutes and 497 CPU minutes.** The CI run of commit 3bd7ae1 passed (verdict OPEN on the
+pending rows alone) in 66 minutes on 8 cores, over the 45 aimed at; a 2-core machine would need about
+four hours against CI's 120 minutes. Its ledger of ngspice CPU (`zebra/cost.py`, 489 of the 497
+minutes): loop 64 to 72 minutes a corner, blocks 33 to 43, lock window 17 to 21, VCO 9 to 13 a case,
+regulator and pump 8 to 13. With the shorter benches niced, the VCO bench had used about 3 CPU minutes
+a case after 35 minutes and finished after the loop benches, so CI's length is set by the sum of the
+CPU, not by the loop bench alone. Not mended: the CPU itself has to fall (the loop bench's block
+figures repeat the blocks bench's; run (b), its idle run and the settling run take about 55 minutes a
+corner).
+
 **The model agreement read 41.5 % at ff.** In the CI run of commit 16dc65b, and again on this machine
 (`signoff sim signoff/zebra.toml loop --corner ff`, 41.51 %), the idle run stopped under trap at REF's
 first edge into the held detector (14.2 ns) and went through with chgtol 1e-18 C, which read the ring

@@ -10,17 +10,17 @@ named, on the same netlists.
 |---|---|---|
 | DR-1 VCO gain | `vco` and `blocks` print Kvco at the lock point (VTUNE through vreg) and dF/dVRING; the model takes the measured Kvco | Kvco 3.01–3.63 GHz/V over the six corner and temperature cases of `vco` (dF/dVRING 9.9–14.2 GHz/V); the filter is fitted to the measured Kvco at tt (3.41 GHz/V) |
 | DR-2 ring near threshold | `vco` prints VRING at lock and dF/dVRING at each corner and temperature end | VRING at lock 0.452–0.477 V with SLVT devices (VSET 0.465 V) |
-| DR-3 bandwidth and margin over spread | `blocks` runs the model at each corner and prints the four R/C combinations and the control window's ends | model in the CI run of a1fdfa9: 5.53, 6.30, 5.01 MHz and 62.9°, 61.8°, 58.6° at tt, ss, ff; worst over the four R/C cases 59.7°, 59.7°, 58.6°; at the control window's ends 5.7–7.0 MHz and ≥ 62.6° at tt |
+| DR-3 bandwidth and margin over spread | `blocks` runs the model at each corner and prints the four R/C combinations and the control window's ends | model in the CI runs of a1fdfa9 and 3bd7ae1: 5.53, 6.30, 5.01 MHz and 62.9°, 61.8°, 58.6° at tt, ss, ff; worst over the four R/C cases 59.7°, 59.7°, 58.6°; at the control window's ends 5.7–7.0 MHz and ≥ 62.6° at tt |
 | DR-4 band switches | `vco` prints the bank's Con/Coff and Ron·C | Con/Coff 9.8–20.2 and Ron·C 0.53–1.42 ps over the six cases |
 | DR-5 lock by phase | `lockdet` bench; the logic's cocotb cases | lock window 51–79 ps over every corner and temperature end, clear at ±10 ps, set at ±100 ps, never the other flag; cases vco_pinned_0p1_percent, vco_pinned_1_percent (never LOCK), fb_jitter_50ps (LOCK holds), loss_of_lock_and_relock and count_guard_drops_lock pass; LOCK needs 64 clear cycles (16 let a VCO 0.1 % off assert LOCK) |
 | DR-6 band search ends | the logic's cocotb cases | target_beyond_band_0, target_beyond_band_31 (CAL_FAIL, end band held), target_at_band_0, target_at_band_31, target_on_band_edge and no_band_reaches_target pass; the sixth window counts the final code |
 | DR-7 even mode at start | `vco` start-up ramps (10 ns and 10 µs), the start through vreg and ibias, and the even-state case; the logic's dead_ring case | no start failure in the six cases, the even state does not hold; dead_ring gives RING_DEAD after three tries and no LOCK. No mismatch seeds yet |
 | DR-8 preset precharge | `lf_preset` (pump and detector on VCTRL, REF running, CP_EN low); `blocks` puts the preset time in the model's lock time; the logic's precharge wait | 436 ns to 1 mV at ss before the filter's re-fit (C1 +20 % since); the logic waits 600 ns |
 | DR-9 spacing statistic | the spacing bench with 20 fixed seeds | not built: pending |
-| DR-10 transistor run length | `loop` prints each run's kind, length and CPU, and what a settled whole transistor run would cost | a settled whole transistor run would take 52–61 CPU minutes from a phase step in lock and 112 from the preset release at tt, so the split serves: the settling run with the ring and divider fitted at the corner, and the whole transistor deck for 40 cycles; in the CI run of 779ffcf (loaded machine) run (b) took 1787, 1705 and 1888 s of CPU and the settling run 1070, 1677 and 1216 s at tt, ss and ff |
+| DR-10 transistor run length | `loop` prints each run's kind, length and CPU, and what a settled whole transistor run would cost | a settled whole transistor run would take 52–61 CPU minutes from a phase step in lock and 112 from the preset release at tt, so the split serves: the settling run with the ring and divider fitted at the corner, and the whole transistor deck for 40 cycles; in the CI run of 3bd7ae1 (8 cores shared by every bench) run (b) took 1774, 1776 and 1936 s of CPU and the settling run 951, 1529 and 1161 s at tt, ss and ff; run (b)'s deck run on until settled would take 98, 53 and 85 CPU minutes, and from the preset release 194, 320 and 185 |
 | DR-11 jitter budget terms | `blocks` prints the Floquet budget by source (`benches/jitter.py`), an estimate from simulated sensitivities and device noise | separate lines for ring white, ring flicker, regulator, R1/R3 and pump, VSET and bias, buffers; total 1.63 ps rms at ss in the CI run of a1fdfa9 (limit 4, stretch 3); each line within its share in the design run on the first 3 mW ring (0.91, 0.28, 0.71, 0.77, 0.19, 0.05 ps) |
 | DR-12 regulator in its real load | `vreg` loads the regulator with the ring (a noiseless fit to the running ring at its lock band for AC and noise, named as a stand-in; the real running ring for the 50 MHz transient); `vco` fails on VRING drifting faster than 0.05 mV/ns and measures VRING after START's release | pole 252–1379 MHz, load regulation 1.2–3.9 Ω over every corner and temperature end; VRING within 0.2 mV 0.8–1.8 ns after START's release (0.099 mV at 2 ns at ss); the model takes the measured pole |
-| DR-13 lock judged on a settled run | `zebra/measure.py` settling rule against the model's own tail, tested on a decaying tail that the old check passed; `loop` prints the settled window's mean as `static_offset_ps`, and the lock detector's flags over run (b)'s last 16 cycles (the settling run leaves the detector out for its cost; its load moved the settled mean by +0.49 ps at tt) | CI run of 779ffcf (verdict FAIL on other rows): peak 0.528, 3.242 and 2.157 ps at tt, ss and ff, 0 errored cycles at each; the ff settling run went through with chgtol 1e-18 C |
+| DR-13 lock judged on a settled run | `zebra/measure.py` settling rule against the model's own tail, tested on a decaying tail that the old check passed; `loop` prints the settled window's mean as `static_offset_ps`, and the lock detector's flags over run (b)'s last 16 cycles (the settling run leaves the detector out for its cost; its load moved the settled mean by +0.49 ps at tt) | CI run of 3bd7ae1 (verdict OPEN, on the pending rows alone): peak 0.528, 3.242 and 2.157 ps at tt, ss and ff, settled mean −0.356, −3.155 and −2.029 ps, 0 errored cycles at each; settling 768, 1200 and 640 ns against the model's 784, 1232 and 668 ns from the same start; the ff settling run went through with chgtol 1e-18 C; model agreement 4.17, 1.63 and 4.67 % |
 | DR-14 supply rejection | `vreg` at both temperature ends of every corner, by AC with the fitted ring and by transient with the running ring; `ripple`, the whole transistor loop in lock with 10 mV of 50 MHz on VDDL beside the same deck without ripple | −41.3 dB worst (ss, 125 °C) against −36 dB in `vreg`. A design run of `ripple` at ss, −40 °C (schematic, started before the preset took the idle offset, so it missed the bench's settling rule and gives no row figure) read VDDL to VRING −49.7 dB in the loop, a 50 MHz edge amplitude of 0.40 ps on every CK (about 0.8 ps pk-pk from the ripple), 0.69 ps pk-pk expected from VRING's ripple times dF/dVRING (13.2 GHz/V) and 0.41–0.46 ps pk-pk of buffer delay; tt and ff not run |
 | DR-15 detector power-up and pump enable | pfd's last reset driver is a NAND with CP_EN; `pump` shows UP and DN idle from the operating point at every corner and both temperature ends; `lf_preset` with pump and detector; no `.ic` on detector nodes in any bench | UP/DN ≤ 3.6 mV idle, UPB/DNB within 0.4 mV of VDDL; the preset moves by ≤ 0.0002 mV against the filter alone; the logic keeps CP_EN low during preset, search, CAL_FAIL and RING_DEAD |
 | DR-16 figures backed by their run | README and datasheet tables generated by `zebra/results.py` from one sign-off run; stand-ins named where used | the results table names its run |
