@@ -117,8 +117,7 @@ configuration in `signoff/`.
 | `rtl/` | the control logic in SystemVerilog, one module a file (top `zebra_logic`) |
 | `tb/` | the logic's cocotb bench around the phase-domain model, and its Icarus reset test |
 | `benches/` | ngspice benches driven by short Python; `settle.sp` is the split's settling deck, `reference_loop.sp` the behavioural loop the blocks were swapped into |
-| `zebra/` | the ngspice runner, waveform measurements, the wire-load step, the phase-domain loop model, the Floquet budget and jitter integration, and the results tables |
+| `zebra/` | the ngspice runner, waveform measurements, the wire-load step, the phase-domain loop model, the Floquet budget and jitter integration, the results tables and the CPU ledger's summary |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurements and the model |
-| `docs/` | the datasheet, the review table, the design failures and plots |
-| `doc/` | the design review of the plan |
+| `docs/` | the datasheet, the design review of the plan, the review table, the design failures and plots |
