@@ -140,12 +140,13 @@ def spacing_figures(data, vdd):
 
 
 def worst_seed(seeds, figures):
-    """The seed with the largest figure, that figure, the mean and the spread (sample standard deviation)."""
-    if len(seeds) != len(figures) or len(seeds) < 2:
-        raise BenchError("a worst seed needs two or more seeds, one figure each")
+    """The seed with the largest figure, that figure, the mean and the spread (sample standard deviation,
+    not a number for one seed)."""
+    if len(seeds) != len(figures) or not seeds:
+        raise BenchError("a worst seed needs one figure a seed")
     index, value = measure.worst(figures)
     values = np.asarray(figures, dtype=float)
-    return seeds[index], value, float(values.mean()), float(values.std(ddof=1))
+    return seeds[index], value, float(values.mean()), float(values.std(ddof=1)) if values.size > 1 else float("nan")
 
 
 def run_case(folder, band, vtune, alters, name, vdd):

@@ -104,6 +104,8 @@ def test_worst_seed_refuses_a_missing_figure():
         spacing.worst_seed([1, 2], [1 * PS, float("nan")])
     with pytest.raises(spacing.BenchError):
         spacing.worst_seed([1, 2, 3], [1 * PS, 2 * PS])
+    with pytest.raises(spacing.BenchError):
+        spacing.worst_seed([], [])
 
 
 def test_offsets_are_reproducible_and_have_the_sigma():
