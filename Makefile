@@ -82,4 +82,4 @@ spur: netlists venv
 # point, nominal and 20 fixed seeds of 10 mV threshold offsets, six runs at once
 .PHONY: spacing
 spacing: netlists venv
-	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|spacing_cpu_s)
+	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|spacing_cpu_s)

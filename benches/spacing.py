@@ -15,10 +15,15 @@ device_names(); alter lines in the .control block set them before tran. The regu
 offsets get none: they move VRING, which all phases share, so they shift the frequency (the loop takes
 it back) and not the spacing.
 
+Frequency: the ring's offsets move its frequency too (by up to about 2.5 % in the first runs); as the
+loop would, each case is run again with VTUNE moved, first by the lock point's Kvco, then by the secant
+through its last two runs, until it runs within FREQUENCY_TOLERANCE of 4 GHz (at most RETUNES times, or
+it fails). The figure is taken there; the lock point's VTUNE figure is printed beside it.
+
 Measurement: rising crossings of CK0..CK7 (the output buffers' outputs) at VDD/2. A run is settled when
 the last SETTLE_CYCLES periods of CK0 each lie within PERIOD_TOLERANCE of their mean and the spacing
 figure of each of the last FIGURE_CYCLES cycles lies within FIGURE_TOLERANCE of the last one; otherwise
-the seed fails. The figure is zebra/measure.py's spacing_error_rms (the eight spacings of the last
+the case fails. The figure is zebra/measure.py's spacing_error_rms (the eight spacings of the last
 complete cycle against the mean period of the settled cycles over eight). The row's figure err_rms_ps
 is the worst seed.
 """
@@ -45,6 +50,10 @@ PERIOD_TOLERANCE = 1e-3
 FIGURE_CYCLES = 4
 FIGURE_TOLERANCE = 0.2e-12
 WORKERS = 6
+TARGET_HZ = 4e9
+FREQUENCY_TOLERANCE = 2e-3
+RETUNES = 3
+MAX_RETUNE_V = 0.05
 GROUPS = ("all", "ring", "buffers")
 OUTPUTS = [f"ck{index}" for index in range(8)]
 
@@ -149,33 +158,68 @@ def worst_seed(seeds, figures):
     return seeds[index], value, float(values.mean()), float(values.std(ddof=1)) if values.size > 1 else float("nan")
 
 
-def run_case(folder, band, vtune, alters, name, vdd):
+def next_vtune(tries, kvco, target=TARGET_HZ):
+    """VTUNE for the next run from the runs so far, each (VTUNE, frequency in Hz): one step by the lock
+    point's Kvco (Hz/V) from the first, then the secant through the last two."""
+    if not tries or not kvco > 0:
+        raise BenchError("retuning needs a run and a positive Kvco")
+    vtune, frequency = tries[-1]
+    if len(tries) > 1:
+        (before, slower), slope = tries[-2], None
+        if frequency != slower and vtune != before:
+            slope = (frequency - slower) / (vtune - before)
+        kvco = slope if slope and slope > 0 else kvco
+    step = (target - frequency) / kvco
+    if not np.isfinite(step) or abs(step) > MAX_RETUNE_V:
+        raise BenchError(f"retuning would move VTUNE by {step * 1e3:.1f} mV (limit {MAX_RETUNE_V * 1e3:g} mV)")
+    return vtune + step
+
+
+def run_case(folder, band, vtune, kvco, alters, name, vdd):
+    """One case at the lock point's VTUNE, then run again with VTUNE moved (next_vtune) until the ring
+    runs within FREQUENCY_TOLERANCE of 4 GHz, at most RETUNES times; the case's figures are those of the
+    run at 4 GHz, with the lock point's run kept as 'at_lock'."""
     case = Path(folder) / name
-    vco.simulate(spacing_deck(band, vtune, alters, name), case, name, vco.cells(True))
-    figures = spacing_figures(spice.read_raw(case / f"{name}.raw"), vdd)
-    figures["cpu"] = spice.cpu_seconds(case, name)
-    return figures
+    tries, runs = [], []
+    for attempt in range(RETUNES + 1):
+        deck = name if attempt == 0 else f"{name}_retune{attempt}"
+        vco.simulate(spacing_deck(band, vtune, alters, deck), case, deck, vco.cells(True))
+        figures = spacing_figures(spice.read_raw(case / f"{deck}.raw"), vdd)
+        figures["vtune"] = vtune
+        runs.append(figures)
+        tries.append((vtune, 1 / figures["period"]))
+        if abs(tries[-1][1] / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
+            break
+        if attempt == RETUNES:
+            raise BenchError(f"{name}: {tries[-1][1] / 1e9:.4f} GHz after {RETUNES} retuning runs")
+        vtune = next_vtune(tries, kvco)
+    result = dict(runs[-1], at_lock=runs[0], retunes=len(runs) - 1)
+    result["cpu"] = sum(spice.cpu_seconds(case, name if index == 0 else f"{name}_retune{index}")
+                        for index in range(len(runs)))
+    return result
 
 
 def lock(folder, given):
     if given:
-        band, vtune = given.split(":")
-        print(f"# lock point given on the command line: band {int(band)}, VTUNE {float(vtune):.5f} V "
-              "(from the loop bench's band search and the VCO bench's lock_point at this corner)")
-        return int(band), float(vtune), 0.0
+        band, vtune, kvco = given.split(":")
+        print(f"# lock point given on the command line: band {int(band)}, VTUNE {float(vtune):.5f} V, "
+              f"Kvco {float(kvco):.4g} GHz/V (from the loop bench's band search and the VCO bench's lock_point "
+              "at this corner)")
+        return int(band), float(vtune), float(kvco) * 1e9, 0.0
     import loop
     band, rows = loop.band_search(folder / "vco")
     point = vco.lock_point(folder / "vco", rows, True, band=band)
     seconds = sum(value for key, value in spice.CPU_SECONDS.items() if Path(key).parent == folder / "vco")
     print(f"# lock point: the loop bench's band search and the VCO bench's lock_point: band {band}, "
-          f"VTUNE {point['vtune_lock_v']:.5f} V, VRING {point['vring_lock_v']:.4f} V")
-    return band, point["vtune_lock_v"], seconds
+          f"VTUNE {point['vtune_lock_v']:.5f} V, VRING {point['vring_lock_v']:.4f} V, "
+          f"Kvco {point['kvco_ghz_per_v']:.4g} GHz/V")
+    return band, point["vtune_lock_v"], point["kvco_ghz_per_v"] * 1e9, seconds
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=str(FOLDER))
-    parser.add_argument("--lock", help="BAND:VTUNE from an earlier search at this corner, instead of searching")
+    parser.add_argument("--lock", help="BAND:VTUNE:KVCO_GHZ_PER_V from an earlier search at this corner, instead of searching")
     parser.add_argument("--seeds", default=f"{SEEDS[0]}-{SEEDS[-1]}", help="seeds as FIRST-LAST or a list A,B")
     parser.add_argument("--group", choices=GROUPS, default="all",
                         help="offsets on every device, or the ring stages' only, or the buffers' only")
@@ -192,7 +236,7 @@ def main(argv=None):
     vdd = spice.corner_value("vdd")
     print(f"# corner {spice.corner_name()}, {spice.corner_value('temp'):g} C, VDD {vdd:g} V; transistors "
           "(schematic): ring and sixteen buffers through vreg and ibias")
-    band, vtune, search_cpu = lock(folder, arguments.lock)
+    band, vtune, kvco, search_cpu = lock(folder, arguments.lock)
     ring, buffers = device_names(band)
     devices = ring + buffers
     print(f"# offsets: delvtrand from N(0, {SIGMA_V * 1e3:g} mV) by default_rng(seed) on {len(ring)} ring "
@@ -200,7 +244,8 @@ def main(argv=None):
           f"all phases); seeds {', '.join(str(seed) for seed in seeds)}")
     print(f"# settled: last {SETTLE_CYCLES} periods of CK0 within {PERIOD_TOLERANCE * 100:g} % of their mean, "
           f"figure over the last {FIGURE_CYCLES} cycles within {FIGURE_TOLERANCE * 1e12:g} ps; run {STOP * 1e9:g} ns, "
-          f"START released at {vco.START_RELEASE * 1e9:g} ns, no node forced")
+          f"START released at {vco.START_RELEASE * 1e9:g} ns, no node forced; each case retuned to within "
+          f"{FREQUENCY_TOLERANCE * 100:g} % of 4 GHz by VTUNE")
     keep = np.array([arguments.group != "buffers"] * len(ring) + [arguments.group != "ring"] * len(buffers))
     cases = [("nominal", [])]
     for seed in seeds:
@@ -208,7 +253,7 @@ def main(argv=None):
         cases.append((f"seed{seed:02d}", alter_lines(devices, values)))
     began = time.time()
     with ThreadPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
-        futures = {name: pool.submit(run_case, folder, band, vtune, alters, name, vdd) for name, alters in cases}
+        futures = {name: pool.submit(run_case, folder, band, vtune, kvco, alters, name, vdd) for name, alters in cases}
         results, failed = {}, []
         for name, future in futures.items():
             try:
@@ -217,9 +262,11 @@ def main(argv=None):
                 failed.append(name)
                 print(f"# {name}: FAILED: {problem}")
     for name, figures in results.items():
-        print(f"# {name}: {figures['err_rms'] * 1e12:.3f} ps rms, {1e-9 / figures['period']:.4f} GHz, periods within "
-              f"{figures['steadiness'] * 100:.4f} %, figure within {figures['wander'] * 1e12:.3f} ps, "
-              f"{figures['cpu']:.0f} CPU s")
+        first = figures["at_lock"]
+        print(f"# {name}: {figures['err_rms'] * 1e12:.3f} ps rms at {1e-9 / figures['period']:.4f} GHz (VTUNE "
+              f"{figures['vtune']:.5f} V, {figures['retunes']} retuning runs; at the lock point "
+              f"{first['err_rms'] * 1e12:.3f} ps rms at {1e-9 / first['period']:.4f} GHz), periods within "
+              f"{figures['steadiness'] * 100:.4f} %, figure within {figures['wander'] * 1e12:.3f} ps, {figures['cpu']:.0f} CPU s")
     if vco.GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(vco.GEAR_RETRIES)}")
     cpu = search_cpu + sum(figures["cpu"] for figures in results.values())
@@ -228,11 +275,14 @@ def main(argv=None):
         print(f"spacing_cpu_s = {cpu:.0f}")
         raise SystemExit(f"spacing bench: {len(failed)} run(s) failed: {', '.join(failed)}")
     seed, worst, mean, spread = worst_seed(seeds, [results[f"seed{seed:02d}"]["err_rms"] for seed in seeds])
+    at_lock = worst_seed(seeds, [results[f"seed{seed:02d}"]["at_lock"]["err_rms"] for seed in seeds])
     print(f"err_rms_ps = {worst * 1e12:.3f}")
     print(f"err_rms_worst_seed = {seed}")
     print(f"err_rms_mean_ps = {mean * 1e12:.3f}")
     print(f"err_rms_spread_ps = {spread * 1e12:.3f}")
     print(f"err_rms_nominal_ps = {results['nominal']['err_rms'] * 1e12:.3f}")
+    print(f"err_rms_at_lock_vtune_ps = {at_lock[1] * 1e12:.3f}")
+    print(f"err_rms_at_lock_vtune_worst_seed = {at_lock[0]}")
     print(f"sigma_mv = {SIGMA_V * 1e3:g}")
     print(f"spacing_cpu_s = {cpu:.0f}")
 

@@ -130,3 +130,24 @@ def test_every_ring_and_buffer_finfet_gets_an_offset():
     assert len(set(ring)) == len(ring) == 4 * 22
     assert len(set(buffers)) == len(buffers) == 16 * 4
     assert "n.xvco.xstage3.ns1" in ring and "n.xtap7.np2" in buffers
+
+
+def test_retuning_steps_by_kvco_then_by_the_secant():
+    kvco = 3e9
+    # the first step uses the lock point's Kvco: 3.94 GHz at 0.35 V asks for 20 mV more
+    assert spacing.next_vtune([(0.35, 3.94e9)], kvco) == pytest.approx(0.37)
+    # the ring's own slope here is 1.5 GHz/V: the secant lands on 4 GHz where Kvco alone would stop short
+    ring = lambda vtune: 3.94e9 + 1.5e9 * (vtune - 0.35)  # noqa: E731
+    tries = [(0.35, ring(0.35)), (0.37, ring(0.37))]
+    assert ring(spacing.next_vtune(tries, kvco)) == pytest.approx(4e9, rel=1e-9)
+    # a ring above 4 GHz is moved down
+    assert spacing.next_vtune([(0.35, 4.06e9)], kvco) == pytest.approx(0.33)
+
+
+def test_retuning_refuses_a_wild_step():
+    with pytest.raises(spacing.BenchError):
+        spacing.next_vtune([(0.35, 3.5e9)], 3e9)
+    with pytest.raises(spacing.BenchError):
+        spacing.next_vtune([], 3e9)
+    with pytest.raises(spacing.BenchError):
+        spacing.next_vtune([(0.35, 3.94e9)], 0.0)
