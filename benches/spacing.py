@@ -15,10 +15,11 @@ device_names(); alter lines in the .control block set them before tran. The regu
 offsets get none: they move VRING, which all phases share, so they shift the frequency (the loop takes
 it back) and not the spacing.
 
-Frequency: the ring's offsets move its frequency too (by up to about 2.5 % in the first runs); as the
-loop would, each case is run again with VTUNE moved, first by the lock point's Kvco, then by the secant
-through its last two runs, until it runs within FREQUENCY_TOLERANCE of 4 GHz (at most RETUNES times, or
-it fails). The figure is taken there; the lock point's VTUNE figure is printed beside it.
+Frequency: the ring's offsets move its frequency too (3.88 to 4.05 GHz at the lock point over the
+seeds at ss, tt and ff in the first runs); as the loop would, each case is run again with VTUNE moved,
+first by the lock point's Kvco, then by the secant through its last two runs, until it runs within
+FREQUENCY_TOLERANCE of 4 GHz (at most RETUNES times, or it
+fails). The figure is taken there; the lock point's VTUNE figure is printed beside it.
 
 Measurement: rising crossings of CK0..CK7 (the output buffers' outputs) at VDD/2. A run is settled when
 the last SETTLE_CYCLES periods of CK0 each lie within PERIOD_TOLERANCE of their mean and the spacing
