@@ -98,7 +98,8 @@ Both commands create the project's venv in `build/venv` and install `requirement
 Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the
 crossings of the ranges, written into the datasheet), `make ripple` (the ripple bench of the row
 supply_jitter at ss, tt and ff, about an hour of CPU a corner), `make spur` (the reference spur bench
-of the row ref_spur), `make band-tables` (the VCO band tables that
+of the row ref_spur), `make spacing` (the phase spacing bench of the row phase_spacing: 20 fixed seeds
+of 10 mV threshold offsets at ss, tt and ff, about 27 CPU minutes a corner), `make band-tables` (the VCO band tables that
 the logic bench takes, in `tests/cases/`), `make logic-bench` and `make logic-synth` (Yosys cell count).
 
 The project needs these tools on the PATH: xschem, ngspice (with the BSIM-CMG OSDI model that the kit

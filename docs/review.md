@@ -16,7 +16,7 @@ named, on the same netlists.
 | DR-6 band search ends | the logic's cocotb cases | target_beyond_band_0, target_beyond_band_31 (CAL_FAIL, end band held), target_at_band_0, target_at_band_31, target_on_band_edge and no_band_reaches_target pass; the sixth window counts the final code |
 | DR-7 even mode at start | `vco` start-up ramps (10 ns and 10 µs), the start through vreg and ibias, and the even-state case; the logic's dead_ring case | no start failure in the six cases, the even state does not hold; dead_ring gives RING_DEAD after three tries and no LOCK. No mismatch seeds yet |
 | DR-8 preset precharge | `lf_preset` (pump and detector on VCTRL, REF running, CP_EN low); `blocks` puts the preset time in the model's lock time; the logic's precharge wait | 436 ns to 1 mV at ss before the filter's re-fit (C1 +20 % since); the logic waits 600 ns |
-| DR-9 spacing statistic | the spacing bench with 20 fixed seeds | not built: pending |
+| DR-9 spacing statistic | `spacing` (benches/spacing.py, `make spacing`, outside CI): the ring and its sixteen buffers through vreg at the lock point, 20 fixed seeds of 10 mV threshold offsets on every ring and buffer FinFET, each case retuned to 4 GHz as the loop holds it; `tests/test_spacing.py` | design runs (schematic): worst seed 1.753, 1.602 and 1.864 ps rms at tt, ss and ff against 2.0 (mean 1.17, 1.13, 1.19; nominal 0.03 to 0.12 ps); at ff, seed 17, the ring stages alone give 1.422 ps and the buffers alone 0.510 ps against the plan's lines of 0.7 and 0.6 ps: the ring's share is over its line, the row is met; not judged in CI (pending) |
 | DR-10 transistor run length | `loop` prints each run's kind, length and CPU, and what a settled whole transistor run would cost | a settled whole transistor run would take 52–61 CPU minutes from a phase step in lock and 112 from the preset release at tt, so the split serves: the settling run with the ring and divider fitted at the corner, and the whole transistor deck for 40 cycles; in the CI run of 3bd7ae1 (8 cores shared by every bench) run (b) took 1774, 1776 and 1936 s of CPU and the settling run 951, 1529 and 1161 s at tt, ss and ff; run (b)'s deck run on until settled would take 98, 53 and 85 CPU minutes, and from the preset release 194, 320 and 185 |
 | DR-11 jitter budget terms | `blocks` prints the Floquet budget by source (`benches/jitter.py`), an estimate from simulated sensitivities and device noise | separate lines for ring white, ring flicker, regulator, R1/R3 and pump, VSET and bias, buffers; total 1.63 ps rms at ss in the CI run of a1fdfa9 (limit 4, stretch 3); each line within its share in the design run on the first 3 mW ring (0.91, 0.28, 0.71, 0.77, 0.19, 0.05 ps) |
 | DR-12 regulator in its real load | `vreg` loads the regulator with the ring (a noiseless fit to the running ring at its lock band for AC and noise, named as a stand-in; the real running ring for the 50 MHz transient); `vco` fails on VRING drifting faster than 0.05 mV/ns and measures VRING after START's release | pole 252–1379 MHz, load regulation 1.2–3.9 Ω over every corner and temperature end; VRING within 0.2 mV 0.8–1.8 ns after START's release (0.099 mV at 2 ns at ss); the model takes the measured pole |
