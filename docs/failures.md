@@ -437,6 +437,15 @@ CPU, not by the loop bench alone. Not mended: the CPU itself has to fall (the lo
 figures repeat the blocks bench's; run (b), its idle run and the settling run take about 55 minutes a
 corner).
 
+**A 3 ps step in run (b) stopped it at tt.** To cut run (b)'s CPU, its deck's largest step went from
+2 to 3 ps. The first-edge run at tt took 88 s of CPU against 119 s at 2 ps (76 s at 4 ps). At fixed
+steps trap's error moves the ring's frequency: at tt it read +723 ppm at 2 ps, +196 ppm at 3 ps and
+−499 ppm at 4 ps, all before the preset's correction. That alone would not matter, since the correction and the
+idle run share the step. But run (b) itself stopped under trap at 34.1 ns at 3 ps, and its retry with
+chgtol 1e-18 C had used 19 CPU minutes when it was stopped, more than twice the 8 minutes that 3 ps
+would save on the 30-minute run. Not adopted; run (b) stays at 2 ps. (KLU in place of the sparse solver made no
+difference: 117 against 119 s on the same run, so the solver is not where the time goes.)
+
 **The model agreement read 41.5 % at ff.** In the CI run of commit 16dc65b, and again on this machine
 (`signoff sim signoff/zebra.toml loop --corner ff`, 41.51 %), the idle run stopped under trap at REF's
 first edge into the held detector (14.2 ns) and went through with chgtol 1e-18 C, which read the ring
