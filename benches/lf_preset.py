@@ -114,18 +114,11 @@ def crossing_lines(temp=None, vdd=None):
 def preset_settling(temp=None, vdd=None):
     """Preset value of VTUNE, the time from PRESET's edge until VTUNE stays within 1 mV of it, and the
     time constant (the time to 1 - 1/e of the preset value)."""
-    for method, step in SETTINGS:
-        deck = crossing_lines(temp, vdd) + SETTLE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH,
-                                                         "method": method, "step": step}
-        try:
-            spice.run(deck, FOLDER, "lf_preset", cells=CELLS)
-            break
-        except spice.SimulationError as error:
-            # with REF running into the held detector the kit's models can stop a run at a REF edge
-            log = Path(FOLDER) / "lf_preset.log"
-            if (method, step) == SETTINGS[-1] or "timestep too small" not in (
-                    str(error) + (log.read_text() if log.exists() else "")).lower():
-                raise
+    # with REF running into the held detector the kit's models can stop a run at a REF edge
+    decks = [(f"{method} at {step}", crossing_lines(temp, vdd) + SETTLE_DECK % {
+        "edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH, "method": method, "step": step})
+        for method, step in SETTINGS]
+    spice.run_first(decks, FOLDER, "lf_preset", cells=CELLS)
     wave = spice.read_raw(FOLDER / "lf_preset.raw")
     time, vtune = wave["time"], wave["v(vtune)"]
     vdd = vdd or spice.corner_value("vdd")

@@ -65,17 +65,10 @@ def simulate(name, phases_ps, corner=None, temp=None, vdd=None, folder=FOLDER, s
     ref, fb = schedule(phases_ps)
     stop = ref[-1] + PERIOD
     point = pump._pump_bias(pump.LOCK_VCTRL, corner, temp, vdd, folder)
-    for label, options in SETTINGS:
-        try:
-            spice.run(_deck(ref, fb, stop, step, point, temp, vdd, options).replace("{raw}", f"{name}.raw"), folder,
-                      name, corner, cells=CELLS)
-            break
-        except spice.SimulationError as error:
-            log = folder / f"{name}.log"
-            if (label, options) == SETTINGS[-1] or "timestep too small" not in (
-                    str(error) + (log.read_text() if log.exists() else "")).lower():
-                raise
-            pump.RERUNS.append(f"{name} after {label}")
+    decks = [(label, _deck(ref, fb, stop, step, point, temp, vdd, options).replace("{raw}", f"{name}.raw"))
+             for label, options in SETTINGS]
+    _, stopped = spice.run_first(decks, folder, name, corner, cells=CELLS)
+    pump.RERUNS.extend(f"{name} after {label}" for label in stopped)
     wave = spice.read_raw(folder / f"{name}.raw")
     for key in ("time", "v(ref)", "v(fb)", "v(errup)", "v(errdn)"):
         if key not in wave:

@@ -486,16 +486,16 @@ WHOLE_SETTINGS = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\
 def simulate(body, folder, name, settings=WHOLE_SETTINGS):
     """Run with the first of settings; where ASAP7's models stop the run with a time step too small (seen at
     a different node each time), with the next. The name of the setting used is returned."""
-    for method, options in settings:
-        try:
-            spice.run(options + body, folder, name, cells=CELLS)
-            return method
-        except spice.SimulationError as problem:
-            log = Path(folder) / f"{name}.log"
-            if method == settings[-1][0] or "too small" not in (
-                    str(problem) + (log.read_text() if log.exists() else "")).lower():
-                raise
-    raise LoopBenchError(f"{name}: no integration setting ran")
+    return spice.run_first([(method, options + body) for method, options in settings], folder, name,
+                           cells=CELLS)[0]
+
+
+def setting_named(method):
+    """The entry of WHOLE_SETTINGS of that name."""
+    found = [entry for entry in WHOLE_SETTINGS if entry[0] == method]
+    if not found:
+        raise LoopBenchError(f"no integration setting named {method!r}")
+    return found[0]
 
 
 def first_feedback_edge(folder, band, vtune):
@@ -630,9 +630,7 @@ def matched_idle(method, attempt, rerun):
     """The idle run under run (b)'s setting (method): the attempt made beside run (b) where it ran under that
     setting, else rerun(setting). An attempt that stopped under the very setting run (b) went through with
     raises: an offset read with another setting would not be run (b)'s."""
-    setting = next((entry for entry in WHOLE_SETTINGS if entry[0] == method), None)
-    if setting is None:
-        raise LoopBenchError(f"run (b) ran under no known setting: {method!r}")
+    setting = setting_named(method)
     if attempt.get("method") == method:
         return attempt
     if attempt.get("method") is None and attempt.get("tried") == method:
@@ -649,7 +647,7 @@ def _idle_attempt(folder, r1, body, setting):
     try:
         return settled_offset(folder, r1, body=body, setting=setting)
     except spice.SimulationError as problem:
-        if "too small" not in (str(problem) + _log_text(folder, "idle")).lower():
+        if not spice.stopped_too_small(problem, folder, "idle"):
             raise
         return dict(method=None, tried=setting[0], problem=f"stopped at {_stop_time(folder, 'idle')}")
 
@@ -707,7 +705,7 @@ def print_whole(run, params, split_cycles=None, folder=None):
     print("# vco_offset_ppm: the ring's offset at the VCO bench's lock point in the loop's surroundings, "
           "before the preset's one correction")
     idle = run.get("idle") or settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"],
-                                             setting=next(entry for entry in WHOLE_SETTINGS if entry[0] == run["method"]))
+                                             setting=setting_named(run["method"]))
     run["idle"] = idle
     print(f"# run (b)'s deck with CP_EN and REF low to {IDLE_STOP * 1e9:.0f} ns ({idle['method']}, as run (b); "
           f"{idle['cost']:.0f} s of CPU): ring offset "

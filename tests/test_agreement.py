@@ -159,3 +159,10 @@ def test_matched_idle_refuses_another_setting_or_an_unknown_one():
         loop.matched_idle("gear", dict(method="trap"), lambda setting: dict(method="trap", offset=0.0))
     with pytest.raises(loop.LoopBenchError):
         loop.matched_idle("euler", dict(method="trap"), lambda setting: dict(method="euler", offset=0.0))
+
+
+def test_setting_named():
+    assert loop.setting_named("trap") == loop.WHOLE_SETTINGS[0]
+    assert loop.setting_named("gear") == loop.WHOLE_SETTINGS[2]
+    with pytest.raises(loop.LoopBenchError):
+        loop.setting_named("euler")

@@ -173,3 +173,45 @@ def test_netlists_named_or_none(outside_signoff):
     assert spice.netlist_text([]) == ""
     with pytest.raises(SimulationError):
         spice.netlist_text(["nocell"])
+
+
+# the first deck that goes through, of several settings
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run replaced: each call takes the next outcome (None goes through, else the error's text)."""
+    calls = []
+
+    def fake(body, folder, name, corner=None, cells=None):
+        calls.append(body)
+        outcome = outcomes[len(calls) - 1]
+        if outcome is not None:
+            raise spice.SimulationError(outcome)
+        return "zebra_run_complete"
+    monkeypatch.setattr(spice, "run", fake)
+    return calls
+
+
+def test_run_first_goes_on_after_a_stop_too_small(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["ngspice reported 'Timestep too small' on x.sp", None, None])
+    label, stopped = spice.run_first([("trap", "A"), ("gear", "B"), ("euler", "C")], tmp_path, "x")
+    assert (label, stopped, calls) == ("gear", ["trap"], ["A", "B"])
+
+
+def test_run_first_reads_the_stop_from_the_log(monkeypatch, tmp_path):
+    (tmp_path / "x.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    calls = fake_runs(monkeypatch, ["ngspice exited 1 on x.sp; see x.log", None])
+    assert spice.run_first([("trap", "A"), ("gear", "B")], tmp_path, "x") == ("gear", ["trap"])
+    assert calls == ["A", "B"]
+
+
+def test_run_first_raises_another_failure_or_the_last_stop(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, ["ngspice reported 'Error: unknown model' on x.sp", None])
+    with pytest.raises(spice.SimulationError):
+        spice.run_first([("trap", "A"), ("gear", "B")], tmp_path, "x")
+    assert calls == ["A"]
+    calls = fake_runs(monkeypatch, ["timestep too small", "timestep too small"])
+    with pytest.raises(spice.SimulationError):
+        spice.run_first([("trap", "A"), ("gear", "B")], tmp_path, "x")
+    assert calls == ["A", "B"]
+    with pytest.raises(spice.SimulationError):
+        spice.run_first([], tmp_path, "x")

@@ -135,6 +135,31 @@ def run(body, folder, name, corner=None, cells=None):
     return log
 
 
+def stopped_too_small(problem, folder, name):
+    """True when a run failed because ngspice cut its time step below its least (ASAP7's models do this at
+    an edge, at a different node each time), by the error or by the deck's log."""
+    log = Path(folder) / f"{name}.log"
+    return "too small" in (str(problem) + (log.read_text(errors="replace") if log.exists() else "")).lower()
+
+
+def run_first(decks, folder, name, corner=None, cells=None):
+    """Run the first of decks, a sequence of (label, body); where a run stops with a time step too small,
+    the next. Returns the label of the deck that went through and the labels of those that stopped. Any
+    other failure, or a stop of the last deck, raises."""
+    decks = list(decks)
+    if not decks:
+        raise SimulationError(f"{name}: no deck to run")
+    stopped = []
+    for index, (label, body) in enumerate(decks):
+        try:
+            run(body, folder, name, corner, cells)
+            return label, stopped
+        except SimulationError as problem:
+            if index == len(decks) - 1 or not stopped_too_small(problem, folder, name):
+                raise
+            stopped.append(label)
+
+
 def read_raw(path):
     """Vectors of an ngspice raw file (binary or ascii, real or complex), by lower-case name."""
     path = Path(path)
