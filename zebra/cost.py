@@ -1,14 +1,21 @@
 """CPU of a sign-off run's ngspice runs, by bench and corner, from the ledger that zebra/spice.py appends
-to in each bench's run folder (one line a run: CPU seconds, a tab, the deck's path).
+to in each bench's run folder (one line a run: CPU seconds, a tab, the deck's path), each bench and
+corner beside its line of the budget (zebra/budget.toml; docs/budget.md explains the lines).
 
     python zebra/cost.py RUN_FOLDER [TOP]
 
 RUN_FOLDER is the run's build/signoff/zebra; TOP (default 10) is how many of the costliest decks to list.
+A corner's temperature-end jobs (tt_temp_-40, tt_temp_125) are summed under the corner (tt). A bench and
+corner in the ledger with no budget line is an error; a budget line with nothing in the ledger is printed
+as such. Over-budget lines and a total over the bar are marked OVER, not failed: CPU seconds differ from
+machine to machine, and the bar is judged on CI's run in docs/budget.md.
 Python's own CPU and that of the logic bench's simulators are not in the ledger: CI's total is the whole."""
 import sys
+import tomllib
 from pathlib import Path
 
 LEDGER = "ngspice_cpu.tsv"
+BUDGET = Path(__file__).with_name("budget.toml")
 
 
 class CostError(RuntimeError):
@@ -44,15 +51,58 @@ def costs(folder):
     return found
 
 
-def report(found, top=10):
-    """Lines: minutes by bench and corner, the total, and the costliest decks."""
-    lines = ["ngspice CPU by bench and corner (minutes):"]
+def read_budget(path=BUDGET):
+    """(total, {(bench, corner): minutes}) of a budget file; a missing file, a missing or non-positive total
+    or a line that is not a non-negative number raises."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise CostError(f"budget {path}: {problem}") from None
+    total = data.pop("total", None)
+    if isinstance(total, bool) or not isinstance(total, (int, float)) or not 0 < total < float("inf"):
+        raise CostError(f"budget {path}: no positive 'total'")
+    lines = {}
+    for bench, corners in data.items():
+        if not isinstance(corners, dict) or not corners:
+            raise CostError(f"budget {path}: [{bench}] is not a table of corners")
+        for corner, minutes in corners.items():
+            if isinstance(minutes, bool) or not isinstance(minutes, (int, float)) or not 0 <= minutes < float("inf"):
+                raise CostError(f"budget {path}: {bench}.{corner} = {minutes!r} is not a number of minutes")
+            lines[(bench, corner)] = float(minutes)
+    return float(total), lines
+
+
+def by_corner(found):
+    """{(bench, corner): (minutes, runs)}, a corner's temperature-end jobs summed under its name."""
+    summed = {}
+    for (bench, job), entries in found.items():
+        key = (bench, job.split("_", 1)[0])
+        minutes, runs = summed.get(key, (0.0, 0))
+        summed[key] = (minutes + sum(seconds for seconds, _ in entries) / 60, runs + len(entries))
+    return summed
+
+
+def report(found, top=10, budget=None):
+    """Lines: minutes by bench and corner beside the budget's line, the total against the bar, and the
+    costliest decks."""
+    total_bar, lines_budget = budget if budget is not None else read_budget()
+    summed = by_corner(found)
+    unbudgeted = sorted(set(summed) - set(lines_budget))
+    if unbudgeted:
+        raise CostError("no budget line for " + ", ".join(f"{bench} at {corner}" for bench, corner in unbudgeted))
+    lines = ["ngspice CPU by bench and corner against the budget (minutes):"]
     total = 0.0
-    for (bench, corner), entries in sorted(found.items()):
-        minutes = sum(seconds for seconds, _ in entries) / 60
+    for key in sorted(set(summed) | set(lines_budget)):
+        bench, corner = key
+        allowed = lines_budget[key]
+        if key not in summed:
+            lines.append(f"  {bench:10s} {corner:6s} {'-':>7s} of {allowed:5.1f}  (none in the ledger)")
+            continue
+        minutes, runs = summed[key]
         total += minutes
-        lines.append(f"  {bench:10s} {corner:14s} {minutes:7.1f}  ({len(entries)} runs)")
-    lines.append(f"  {'all':25s} {total:7.1f}")
+        mark = "  OVER" if minutes > allowed else ""
+        lines.append(f"  {bench:10s} {corner:6s} {minutes:7.1f} of {allowed:5.1f}  ({runs} runs){mark}")
+    lines.append(f"  {'all':17s} {total:7.1f} of {total_bar:5.1f}{'  OVER' if total > total_bar else ''}")
     decks = sorted(((seconds, f"{bench}/{corner}: {Path(deck).name}") for (bench, corner), entries in found.items()
                     for seconds, deck in entries), reverse=True)[:top]
     lines.append(f"the {len(decks)} costliest runs (minutes):")

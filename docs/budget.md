@@ -1,0 +1,66 @@
+# CPU budget of the sign-off
+
+The whole `signoff run signoff/zebra.toml`, every row of the specification in it at tt, ss and ff
+(ripple, spacing and spur included), may take at most **300 ngspice CPU-minutes** (the sum that
+`zebra/cost.py` prints from each ngspice run's own CPU) and **45 minutes** of wall time on 8 cores. The
+lines below are zebra/budget.toml, which `zebra/cost.py` prints each bench's CPU beside (summed over a
+corner's temperature-end jobs). A 2-core machine is not served at 300: that is about 2.5 hours against
+CI's 120 minutes; the levers toward 200 close this page.
+
+Rates used for the arithmetic, measured at tt on the decks of c1e7baf, one ngspice thread each:
+the whole loop deck (657 FinFETs, lock detector 172 of them) costs about 8 CPU-seconds a simulated
+nanosecond at the 2 ps step it needs (3, 4 and 5 ps stop with "timestep too small" at default chgtol; 4 ps
+at chgtol 1e-18 costs 2.26 times the CPU of 2 ps and drifts 4.5 ps by cycle 12); without the lock
+detector 12 cycles of run (b) cost 0.67 to 0.73 of the CPU; a lock detector of about 60 FinFETs keeps
+about 0.8 of it.
+
+## By bench
+
+"Now" is the ledger of the clean-clone CI run of c1e7baf (tt / ss / ff; ripple, spacing and spur from
+their design runs, outside that run). "Budget" is zebra/budget.toml. "Run" is the CI run this page's
+last column comes from (see the end).
+
+| bench | runs a corner (length, step) | now tt / ss / ff | cut | arithmetic | budget tt / ss / ff |
+|---|---|---|---|---|---|
+| loop | block figures for the model; (a) settling run from the preset, pump, filter, regulator, bias as transistors, behavioural ring (to 1.2 x the model's settling time plus the 16-cycle window, 4 ps); (b) whole deck in lock with a phase step (was 40 cycles, 2 ps); idle run for the preset's offset (was 52 ns) | 48 / 54 / 53 (b 23 / 22 / 24, a 12 / 19 / 14, idle 7 / 7 / 8, block figures 6 / 6 / 7) | run (b) 20 cycles, lean lock detector; settling run lengthened by DR-29; idle run shortened | b: 23 x (32 / 172 ns) x 0.8 = 3.4, say 10 with its start; a: 12-19 x 1.1 = 13-21; idle 3; figures 6 | 28 / 32 / 28 |
+| blocks | block benches, the model, the Floquet kick runs (20 kicks, 200 steps a cycle) | 24 / 24 / 31 (Floquet 12 a corner) | Floquet budget at ss only; tt and ff to `make jitter` | 24 - 12 = 12 at tt, 31 - 12 = 19 at ff, cut toward 9 by sharing runs with the loop bench's figures | 9 / 20 / 9 |
+| lockdet | window edges, fixed cases, flag timing, both temperature ends | 15 / 13 / 17 | lean lock detector (172 to about 60 FinFETs of a 295-FinFET deck); -40 C runs start at chgtol 1e-18 (each stopped under trap and reran, about 2 a corner) | (15 - 2) x (183 / 295) = 8 | 7 / 7 / 7 |
+| vco | band decks of 3.6 ns at each temperature end | 16 / 16 / 16 (7-9 each end, 32 decks) | the two end bands and the bands that can reach 3.6-4.4 GHz; real loads (DR-31) add div16 and tapload | 16 x 10 / 32 = 5, x 1.3 for the loads | 7 / 7 / 7 |
+| pump | detector and pump at both temperature ends (DR-30: both kept) | 6-11 a corner | lean lock detector in its deck | 8.5 x 0.7 | 6 / 6 / 6 |
+| vreg | regulator with the running ring as load, both temperature ends (DR-30: both kept) | 6-7 a corner | none planned; the real tap loads add a little | 6.5 | 6 / 6 / 6 |
+| ripple | was two runs of about 274 ns (with and without ripple), whole deck | about 46 (ss, design run) | one run started in lock: pre-roll by the settling rule (25 cycles at ss, -40 C), quiet figure from its last 15 cycles, three ripple periods (60 ns) | (100 + 60) ns x 8 s/ns x 0.7 (no lock detector) = 15 | 15 / 15 / 15 |
+| spacing | 20 fixed seeds of ring and buffers, each retuned to 4 GHz | about 27 | one run a seed at the lock point; retune only the seeds above 4 GHz or within 5 % of the limit (DR-28) | 20 x 0.35 + retunes | 9 / 9 / 9 |
+| spur | detector, pump and filter held in lock with the block figures it needs | about 14 | only the block figures it uses; settle with margin | 5 | 5 / 5 / 5 |
+| logic | zero-delay logic bench, no ngspice | 0 | | | (none) |
+| **all** | | **365 in CI + about 87 a corner outside it (about 620)** | | | **291 of 300** |
+
+The four planted faults that close the specification each rerun their row's bench at every corner: they
+aim at the shortest benches that can show them. A circuit fault on the pump bench's detector_sign row
+costs a pump run (about 18 at the budget above); the model-row fault reruns blocks (about 38); the logic
+fault reruns the logic bench and the layout fault a test of the wire-load step (no ngspice). That line,
+about 56, is not inside the 291: the release needs the levers below to carry it within 300.
+
+## Levers toward 200
+
+| lever | what it saves | tried |
+|---|---|---|
+| lean lock detector (about 60 FinFETs) | about 0.2 of every whole-deck run, 0.4 of the lock-window and pump decks | yes (see the cut checks) |
+| run (b) 20 cycles once the agreement takes its tail from the settling run (DR-21) | half of run (b) | yes |
+| Floquet kick runs at ss only | 24 | yes |
+| VCO bench on the end bands and the bands that reach 3.6-4.4 GHz | about two thirds of the VCO bench | yes |
+| larger steps | none: 3-5 ps stop the whole deck and the band decks, and 4 ps at chgtol 1e-18 costs more and moves the figures | yes, rejected |
+| blocks and loop share one set of block figures (one bench, or the loop bench reading the blocks bench's figures) | about 6-7 a corner (20) | no: signoff runs benches independently and in parallel |
+| pfd (64 FinFETs) and cp (59) leaner, as the lock detector | about 0.15 of every whole-deck run | no |
+| the ripple run's pre-roll started from a preset closer to lock (the filter's preset is the one allowed .ic) | up to half of the ripple bench (about 20) | no |
+| the idle run replaced by the settling run's own offset | 3 a corner | no |
+
+## Cut checks
+
+Each cut was checked once at one corner against the old setting; the tolerance and the result are
+recorded in the bench's docstring and below.
+
+(Filled in from the benches' design runs.)
+
+## Run
+
+(Filled in from the CI run that this page's figures come from.)
