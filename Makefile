@@ -83,3 +83,32 @@ spur: netlists venv
 .PHONY: spacing
 spacing: netlists venv
 	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|spacing_cpu_s)
+
+# the whole sign-off at the default wire load (0.15 fF a net) and at twice it (0.3 fF on every local net:
+# -D wires=2x), then docs/margins.md from the two runs' reports, outside CI; or from finished runs:
+# make margins RUN1=build/signoff/zebra RUN2=build/signoff/zebra-2x (each with run.txt: 'commit SHA')
+RUN1 ?=
+RUN2 ?=
+
+# a whole sign-off into FOLDER, its log beside it, stamped with the commit and start (run.txt): $(call stamped_signoff,FOLDER,OPTIONS)
+define stamped_signoff
+	@mkdir -p $(dir $(1))
+	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ', with uncommitted changes')"; \
+	started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	echo "signoff run signoff/zebra.toml $(2) --out $(1) (log in $(1).log)"; \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/zebra.toml $(2) --out $(1) >$(1).log 2>&1; \
+	status=$$?; tail -1 $(1).log; \
+	test -s $(1)/report.json || { echo "$(1) has no report.json"; exit 1; }; \
+	printf 'commit %s\nstarted %s\ncommand signoff run signoff/zebra.toml %s --out %s\nexit %s\n' \
+	  "$$commit" "$$started" "$(2)" "$(1)" "$$status" >$(1)/run.txt
+endef
+
+.PHONY: margins
+margins: netlists venv
+ifeq ($(strip $(RUN1)),)
+	$(call stamped_signoff,build/signoff/zebra,)
+endif
+ifeq ($(strip $(RUN2)),)
+	$(call stamped_signoff,build/signoff/zebra-2x,-D wires=2x)
+endif
+	$(VENV_PYTHON) zebra/margins.py $(or $(strip $(RUN1)),build/signoff/zebra) $(or $(strip $(RUN2)),build/signoff/zebra-2x) docs/margins.md
