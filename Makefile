@@ -86,7 +86,8 @@ spacing: netlists venv
 
 # the whole sign-off at the default wire load (0.15 fF a net) and at twice it (0.3 fF on every local net:
 # -D wires=2x), then docs/margins.md from the two runs' reports, outside CI; or from finished runs:
-# make margins RUN1=build/signoff/zebra RUN2=build/signoff/zebra-2x (each with run.txt: 'commit SHA')
+# make margins RUN1=build/signoff/zebra RUN2=build/signoff/zebra-2x (each with run.txt: 'commit SHA').
+# Each run is as long as CI's (c1e7baf: 70 minutes of wall time, 365 ngspice CPU-minutes on 8 cores).
 RUN1 ?=
 RUN2 ?=
 

@@ -15,7 +15,12 @@ max - value for an upper bound, positive when met. report.json's figure for a ro
 which gives the margin of a row with one bound; a row with both bounds takes its least and greatest
 values from values.csv and its margin from the nearer bound. The band section scales the default
 run's band table (the top of the bands, row band_high, at each corner and temperature end) by the
-share of the schematic's frequency that an extracted ring might keep."""
+share of the schematic's frequency that an extracted ring might keep.
+
+Run so far: the tests on synthetic runs (tests/cases/margins); no pair of whole sign-offs yet. The variant
+itself was run on the VCO bench at tt (signoff sim signoff/zebra.toml -D wires=2x vco --corner tt on
+c1e7baf with the variant of 6685cd8, schematic): the top of the bands 7.262 and 6.642 GHz at -40 and 125 C against 7.311 and 6.686 GHz
+at the default load (-0.67 and -0.66 %)."""
 import csv
 import json
 import math
