@@ -172,3 +172,12 @@ def test_main_writes_the_document(tmp_path, monkeypatch):
     assert target.read_text().startswith("# Margins at doubled wire load")
     with pytest.raises(SystemExit):
         margins.main([str(CASES / "default")])
+
+
+def test_a_stretch_row_is_read_from_its_note_and_must_be_there(tmp_path):
+    text, _ = margins.document(*runs(), ROWS)
+    assert table_line(text, "jitter_stretch (stretch)")[2:] == ["1.5 (met)", "+0.3", "2 (missed)", "-0.2", "-0.5"]
+    default, doubled = runs(tmp_path)
+    spoil_report(doubled, lambda report: report["checks"]["spec"].update({"notes": []}))
+    with pytest.raises(margins.MarginsError, match="jitter_stretch"):
+        margins.Run(doubled)

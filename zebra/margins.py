@@ -19,8 +19,8 @@ share of the schematic's frequency that an extracted ring might keep.
 
 Run so far: the tests on synthetic runs (tests/cases/margins); no pair of whole sign-offs yet. The variant
 itself was run on the VCO bench at tt (signoff sim signoff/zebra.toml -D wires=2x vco --corner tt on
-c1e7baf with the variant of 6685cd8, schematic): the top of the bands 7.262 and 6.642 GHz at -40 and 125 C against 7.311 and 6.686 GHz
-at the default load (-0.67 and -0.66 %)."""
+c1e7baf with the variant of 6685cd8, schematic): the top of the bands 7.262 and 6.642 GHz at -40 and
+125 C against 7.311 and 6.686 GHz at the default load (-0.67 and -0.66 %)."""
 import csv
 import json
 import math
@@ -137,11 +137,17 @@ class Run:
                                f"({error!r})") from None
         if not isinstance(figures, dict) or not self.items:
             raise MarginsError(f"{self.report}: no spec items or no figures table")
+        # a stretch row gates nothing: signoff reports it as a note ('stretch row NAME, met: TEXT'), not an item
+        self.stretch = {}
+        for note in report["checks"]["spec"].get("notes", []):
+            match = re.fullmatch(r"stretch row (\S+), ([^:]+): (.*)", str(note), re.S)
+            if match:
+                self.stretch[match.group(1)] = (match.group(2), match.group(3))
         self.figures = {}
         for key, value in figures.items():
             if key.startswith("spec."):
                 self.figures[key[len("spec."):]] = number(value, f"{self.report} figure {key}")
-        unknown = set(self.figures) - set(self.items)
+        unknown = set(self.figures) - set(self.items) - set(self.stretch)
         if unknown:
             raise MarginsError(f"{self.report}: figures of rows with no item: {', '.join(sorted(unknown))}")
         self.values = read_values(self.folder / "spec" / "values.csv")
@@ -156,9 +162,12 @@ class Run:
         return self.figures.get(name)
 
     def status(self, name):
-        if name not in self.items:
-            raise MarginsError(f"row {name} is missing from {self.report}")
-        return self.items[name]
+        """(status, text) of a row: pass, fail or error for a row, met, missed or not measured for a stretch row."""
+        if name in self.items:
+            return self.items[name]
+        if name in self.stretch:
+            return self.stretch[name]
+        raise MarginsError(f"row {name} is missing from {self.report}")
 
 
 def read_values(path):
@@ -238,8 +247,8 @@ def margin_table(default, doubled, spec):
     """The rows' table, the rows not met at the doubled load (a stretch row aside) and the rows that
     neither run measured."""
     for run in (default, doubled):
-        missing = [name for name in spec if name not in run.items]
-        extra = [name for name in run.items if name not in spec]
+        missing = [name for name, row in spec.items() if name not in (run.stretch if row.get("stretch") else run.items)]
+        extra = [name for name in list(run.items) + list(run.stretch) if name not in spec]
         if missing or extra:
             raise MarginsError(f"{run.report}: rows missing ({', '.join(missing) or 'none'}) or not in the "
                                f"configuration ({', '.join(extra) or 'none'})")
