@@ -73,10 +73,10 @@ endef
 ripple: netlists venv
 	$(call at_corners,ripple,jitter_pp_ps|jitter_pp_quiet_ps|vring_ripple_mv)
 
-# the reference spur bench (row ref_spur), outside CI for its time
+# the reference spur bench (row ref_spur, a sign-off bench) at ss, tt and ff outside signoff, while designing
 .PHONY: spur
 spur: netlists venv
-	$(call at_corners,spur,ref_spur_dbc|static_offset_ps|phase_drift_ps|spur_cpu_s)
+	$(call at_corners,spur,ref_spur_dbc|ref_spur_is_bound|static_offset_ps|phase_drift_ps|spur_bench_cpu_s)
 
 # the phase spacing bench (row phase_spacing), outside CI: the ring and its sixteen buffers at the lock
 # point, nominal and 20 fixed seeds of 10 mV threshold offsets, six runs at once

@@ -1,11 +1,17 @@
-* zebra-octet reference spur: detector, pump, filter, regulator and bias as transistors in lock, ring and divider behavioural
-* the lock detector is left out, as in the settling run (it more than doubles the cost); its load on REF, FB,
-* UP and DN moved the settling run's settled mean by +0.49 ps at tt
+* zebra-octet reference spur: detector (pfd), pump (cp), filter (lf), regulator (vreg) and bias (ibias) as
+* transistors in lock, ring and divider behavioural
+* the lock detector (lockdet) is left out, as in the settling run: it loads REF, FB, UP and DN with 172
+* FinFETs and about doubles the cost. It bears on nothing this deck judges: the spur is set by the net charge
+* the pump returns each cycle (the filter's leak and the pump's own), which the detector does not draw from
+* VCTRL; design runs of the former start at ss read -95.98 dBc with it and -95.92 dBc without it
+* the filter's preset divider stays as built, PRESET low: its leak into VCTRL at ss and 125 C is in the run
 
 * the ring and the divider are the only behavioural parts, and they exist only in this deck: the
-* bench fits them at the corner in force to the VCO and divider benches (as for the settling run) and
-* sets every .param below; vstart is the VCO bench's lock VTUNE
-.param tref=4n ref_first=20n release=19.7n vstart=0.35
+* bench fits the ring at the corner in force to the VCO bench's figures (as for the settling run) and
+* sets every .param below; vstart is the VCO bench's lock VTUNE. The divider's delay tdiv is a constant
+* shift of FB here (it does not delay the phase's modulation): the bench sets it to 0 and the ring's start
+* takes it up
+.param tref=4n ref_first=2n release=1.7n vstart=0.35 rhold=1e15
 .param vfit=0.5 fa=4g fb=10g fc=0 scale=1
 .param ia=0.3m ib=1.8m cring=50f
 .param fnom=4g phase0=0 tdiv=52p sharp=60 fbgo=18n
@@ -57,8 +63,14 @@ Cwire_vring vring 0 {wire_c}
 Cwire_fb fb 0 {wire_c}
 Cwire_cp_en cp_en 0 {wire_c}
 
+* VCTRL's hold, a measurement source: open in the spur run (rhold 1e15 ohm, 0.35 fA at most); the probe runs
+* close it (1 mohm) and read the charge the pump and the filter's leak put into VCTRL each cycle at a set phase
+Rhold vctrl vhold {rhold}
+Vhold vhold 0 {vstart}
+
 * start in lock: the filter's preset by .ic at the lock VTUNE (the one IP node set so), the detector
-* held by CP_EN from the operating point; the ring's phase set for the first FB edge
+* held by CP_EN from the operating point; the ring's start (its phase) set for the first FB edge at the
+* static offset the probe runs read, so that the pump returns the leak from the first cycle
 .ic v(vctrl)={vstart} v(vtune)={vstart} v(xlf.nz)={vstart} v(phase)={phase0}
 
 * max step, integration and charge tolerance are set by the bench
@@ -66,6 +78,6 @@ Cwire_cp_en cp_en 0 {wire_c}
 .tran 20p 40n 0 20p
 .control
 run
-write spur.raw v(ref) v(fb) v(vctrl) v(vtune) v(vring) v(up) v(dn) v(xlf.nz)
+write spur.raw v(ref) v(fb) v(vctrl) v(vtune) v(vring) v(up) v(dn) v(xlf.nz) i(vhold)
 echo zebra_run_complete
 .endc

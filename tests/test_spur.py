@@ -136,6 +136,50 @@ def test_no_lines_fail():
         spur.spur_lines(3e9, [], F_REF)
 
 
+def test_a_known_sinusoid_at_the_reference_gives_its_sideband_within_half_a_db():
+    # 2.2 uV at 3.1 GHz/V, as the leak at ss gives: 20 log10(3.1e9 * 2.2e-6 / 5e8) = -97.33 dBc
+    time = uneven_grid(140 * NS, seed=3)
+    wave = ripple(time, [2.2 * UV, 0.6 * UV, 0.3 * UV], slope=20.0)
+    lines, _ = spur.harmonic_lines(time, wave, 4 * NS, 132 * NS, T_REF)
+    dbc, bound = spur.bounded_sideband(3.1e9, lines[0], F_REF)
+    assert not bound
+    assert dbc == pytest.approx(20 * math.log10(3.1e9 * 2.2 * UV / (2 * F_REF)), abs=0.5)
+    assert dbc == pytest.approx(-97.33, abs=0.5)
+
+
+def test_twice_the_amplitude_reads_six_db_higher():
+    time = uneven_grid(140 * NS, seed=5)
+    once, _ = spur.harmonic_lines(time, ripple(time, [2.2 * UV]), 4 * NS, 132 * NS, T_REF)
+    twice, _ = spur.harmonic_lines(time, ripple(time, [4.4 * UV]), 4 * NS, 132 * NS, T_REF)
+    step = spur.bounded_sideband(3.1e9, twice[0], F_REF)[0] - spur.bounded_sideband(3.1e9, once[0], F_REF)[0]
+    assert step == pytest.approx(6.02, abs=0.1)
+    assert abs(step) > 5.5
+
+
+# the run's resolution
+
+def test_a_line_below_the_resolution_reports_the_bound_and_says_so():
+    floor = 20 * math.log10(3.1e9 * 1 * UV / (2 * F_REF))
+    assert spur.bounded_sideband(3.1e9, 0.08 * UV, F_REF) == (pytest.approx(floor, abs=1e-9), True)
+    # a line that reads nothing at all is still the bound, never a zero or a pass by default
+    assert spur.bounded_sideband(3.1e9, 0.0, F_REF) == (pytest.approx(floor, abs=1e-9), True)
+
+
+def test_a_line_above_the_resolution_is_the_measured_figure():
+    measured = 20 * math.log10(3.1e9 * 2.2 * UV / (2 * F_REF))
+    floor = 20 * math.log10(3.1e9 * 1 * UV / (2 * F_REF))
+    assert spur.bounded_sideband(3.1e9, 2.2 * UV, F_REF) == (pytest.approx(measured, abs=1e-9), False)
+    assert spur.bounded_sideband(3.1e9, 0.5 * UV, F_REF) == (pytest.approx(floor, abs=1e-9), True)
+    assert measured - floor == pytest.approx(20 * math.log10(2.2), abs=1e-9)
+
+
+@pytest.mark.parametrize("amplitude, resolution", [(np.nan, 1 * UV), (-1 * UV, 1 * UV), (1 * UV, 0.0),
+                                                   (1 * UV, np.nan)])
+def test_a_garbled_line_or_resolution_fails(amplitude, resolution):
+    with pytest.raises(MeasurementError):
+        spur.bounded_sideband(3.1e9, amplitude, F_REF, resolution)
+
+
 def test_known_sinusoid_to_dbc():
     time = np.arange(0, 40 * NS, 1 * PS)
     lines, _ = spur.harmonic_lines(time, ripple(time, [100 * UV, 50 * UV]), 4 * NS, 36 * NS, T_REF)
@@ -175,6 +219,71 @@ def test_a_short_or_garbled_error_record_fails(errors, cycles):
         spur.settled_drift(errors, cycles, 0.1 * PS)
 
 
+# the probes' charge and the static offset
+
+def test_the_charge_of_a_known_current_a_cycle():
+    time = uneven_grid(12.5 * NS, seed=11)
+    # 45 nA of leak and a 60 ps pulse of -80 uA (10 ps edges) at each REF edge: 0.18 fC less 4.8 fC a cycle
+    points, levels = [0.0], [0.0]
+    for edge in (2 * NS, 6 * NS, 10 * NS):
+        points += [edge - 5 * PS, edge + 5 * PS, edge + 55 * PS, edge + 65 * PS]
+        levels += [0.0, -80e-6, -80e-6, 0.0]
+    current = 45e-9 + np.interp(time, points + [13 * NS], levels + [0.0])
+    charge = spur.cycle_charge(time, current, 4 * NS, 12 * NS, T_REF)
+    assert charge == pytest.approx(0.18e-15 - 4.8e-15, abs=0.02e-15)
+    assert spur.cycle_charge(time, current, 4 * NS, 8 * NS, T_REF) == pytest.approx(charge, abs=0.02e-15)
+
+
+@pytest.mark.parametrize("start, stop", [(4 * NS, 10 * NS), (4 * NS, 4 * NS), (2 * NS, 14 * NS)])
+def test_a_charge_window_of_part_cycles_or_outside_the_record_fails(start, stop):
+    time = uneven_grid(12.5 * NS, seed=11)
+    with pytest.raises(MeasurementError):
+        spur.cycle_charge(time, np.full(time.size, 45e-9), start, stop, T_REF)
+
+
+def test_a_garbled_current_record_fails():
+    time = uneven_grid(12.5 * NS, seed=11)
+    current = np.full(time.size, 45e-9)
+    current[100] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.cycle_charge(time, current, 4 * NS, 12 * NS, T_REF)
+    with pytest.raises(MeasurementError):
+        spur.cycle_charge(time[:-1], current, 4 * NS, 12 * NS, T_REF)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_static_offset_is_the_zero_of_the_charge_line(order):
+    # 0.18 fC a cycle of leak, 80 uA of pump: the pump returns it 2.25 ps early
+    phases = np.array([-10 * PS, 10 * PS])[::order]
+    charges = 0.18e-15 + 80e-6 * phases
+    start, icp, at_zero = spur.static_phase(phases, charges)
+    assert start == pytest.approx(-2.25 * PS, abs=1e-4 * PS)
+    assert icp == pytest.approx(80e-6, rel=1e-9)
+    assert at_zero == pytest.approx(0.18e-15, rel=1e-9)
+    # a leak out of VCTRL is returned late
+    assert spur.static_phase(phases, -0.18e-15 + 80e-6 * phases)[0] == pytest.approx(2.25 * PS, abs=1e-4 * PS)
+
+
+@pytest.mark.parametrize("phases, charges", [([-10 * PS, 10 * PS], [0.98e-15, -0.62e-15]),  # the sign swapped
+                                             ([10 * PS, 10 * PS], [0.98e-15, 0.98e-15]),
+                                             ([10 * PS], [0.98e-15]),
+                                             ([-10 * PS, np.nan], [-0.62e-15, 0.98e-15])])
+def test_a_swapped_or_short_probe_fails(phases, charges):
+    with pytest.raises(MeasurementError):
+        spur.static_phase(phases, charges)
+
+
+def test_the_ring_start_puts_the_first_fb_edge_at_the_phase():
+    fit = dict(vfit=0.45, fa=4.1e9, fb=10e9, fc=-2e9, tdiv=65e-12)
+    for phase in (-2.25 * PS, 3 * PS):
+        scale, phase0 = spur.ring_start(fit, 0.44, phase)
+        assert scale * (4.1e9 - 0.1e9 - 2e9 * 1e-4) == pytest.approx(4e9, rel=1e-12)
+        # FB rises where 4 GHz (t - tdiv) + phase0 is a multiple of 16
+        turns = 4e9 * (spur.FIRST_REF + phase - fit["tdiv"]) + phase0
+        assert turns / 16 == pytest.approx(round(turns / 16), abs=1e-9)
+        assert abs(phase0) <= 8
+
+
 # the whole measurement on a synthetic run
 
 def square(time, rises, high, width):
@@ -203,8 +312,10 @@ def test_a_synthetic_run_in_lock_gives_its_offset_and_lines(outside_signoff, lat
     result = spur.measure_run(synthetic_run(late), 3e9, 12e9)
     assert result["offset"] == pytest.approx(late, abs=0.01 * PS)
     assert result["lines"]["vtune"][0] == pytest.approx([2 * UV, 0.5 * UV, 0.0], abs=0.005 * UV)
-    assert result["spurs"][0] == pytest.approx(20 * math.log10(3e9 * 2 * UV / (2 * F_REF)), abs=0.02)
-    assert result["vring_spurs"][0] == pytest.approx(20 * math.log10(12e9 * 0.5 * UV / (2 * F_REF)), abs=0.05)
+    assert result["spurs"][0] == (pytest.approx(20 * math.log10(3e9 * 2 * UV / (2 * F_REF)), abs=0.02), False)
+    # the second harmonic's 0.5 uV and VRING's 0.5 uV lie below the 1 uV resolution: bounds, said so
+    assert result["spurs"][1] == (pytest.approx(20 * math.log10(3e9 * 1 * UV / (2 * 2 * F_REF)), abs=1e-9), True)
+    assert result["vring_spur"] == (pytest.approx(20 * math.log10(12e9 * 1 * UV / (2 * F_REF)), abs=1e-9), True)
     assert result["stop"] - result["start"] == pytest.approx(spur.WINDOW_CYCLES * T_REF)
 
 
@@ -219,3 +330,9 @@ def test_a_synthetic_run_cut_short_fails(outside_signoff):
     run["cycles"] = 20
     with pytest.raises((MeasurementError, spur.SpurBenchError)):
         spur.measure_run(run, 3e9, 12e9)
+
+
+def test_a_synthetic_run_below_the_resolution_reports_the_bound(outside_signoff):
+    result = spur.measure_run(synthetic_run(-0.4 * PS, line=0.3 * UV), 3e9, 12e9)
+    assert result["lines"]["vtune"][0][0] == pytest.approx(0.3 * UV, abs=0.005 * UV)
+    assert result["spurs"][0] == (pytest.approx(20 * math.log10(3e9 * 1 * UV / (2 * F_REF)), abs=1e-9), True)
