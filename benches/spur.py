@@ -2,13 +2,13 @@
 sidebands with the VCO gain.
 
 Deck (benches/spur.sp): bias (ibias), detector (pfd), pump (cp), filter (lf) and regulator (vreg) as
-transistors from the corner's netlist; the ring and the divider behavioural, fitted at the corner to the
-VCO and divider benches' figures, as in the settling run. The lock detector (lockdet) is left out: it
-loads REF, FB, UP and DN and about doubles the cost, and bears on nothing this bench judges, since the
-spur is set by the net charge the pump returns each cycle (the filter's leak and the pump's own), which
-the detector does not draw from VCTRL (design runs of the former start at ss read -95.98 dBc with it in
-the deck and -95.92 dBc without it, 0.06 dB apart). The filter's preset divider is in the deck as built with PRESET low, so its leak into VCTRL at ss
-and 125 C, the cause of the ss figure, is in the run.
+transistors from the corner's netlist; the ring and the divider behavioural, the ring fitted at the corner
+to the VCO bench's figures as in the settling run. The lock detector (lockdet) is left out: it loads REF,
+FB, UP and DN and about doubles the cost, and bears on nothing this bench judges, since the spur is set by
+the net charge the pump returns each cycle (the filter's leak and the pump's own), which the detector does
+not draw from VCTRL (design runs of the former start at ss read -95.98 dBc with it in the deck and -95.92
+dBc without it, 0.06 dB apart). The filter's preset divider is in the deck as built, PRESET low, so its
+leak into VCTRL at ss and 125 C, the cause of the ss figure, is in the run.
 
 Runs, at the corner in force, at one integration setting (the first of the settling run's settings
 that goes through every run; chgtol moves settled means, so the runs never mix settings):
@@ -24,7 +24,13 @@ that goes through every run; chgtol moves settled means, so the runs never mix s
   cycle; SETTLE_CYCLES cycles, then the WINDOW_CYCLES window. The window must pass the drift rule (the
   phase error's line moves at most DRIFT_TOLERANCE over it), else the bench fails.
 A line below ngspice's voltage tolerance (1 uV) is below the run's resolution: the figure is then that
-bound, said so, and the row judges the bound."""
+bound, said so, and the row judges the bound.
+
+Design runs (signoff sim, schematic, 2026-12-23): ss -96.40 dBc measured (VTUNE line 2.09 uV; drift
+-0.003 ps), tt -103.33 dBc and ff -104.41 dBc as resolution bounds (lines 0.03 and 0.11 uV; drifts -0.015
+and +0.002 ps); 4.3, 4.5 and 5.9 CPU-minutes (ff's spur run went through at chgtol 1e-18 C after the
+1e-14 C run stopped at 46 ns)."""
+import re
 import sys
 from pathlib import Path
 
@@ -257,7 +263,10 @@ def _run(body, folder, name):
             raise
         kept = Path(folder) / f"{name}_stopped.log"
         (Path(folder) / f"{name}.log").replace(kept)
-        raise Stopped(f"{name} stopped with the time step too small ({kept.name})") from None
+        found = re.search(r"too small; time = ([0-9.eE+-]+)", kept.read_text(errors="replace").lower())
+        at = f" at {float(found.group(1)) * 1e9:.2f} ns" if found else ""
+        raise Stopped(f"the {Path(folder).name} run stopped with the time step too small{at} "
+                      f"({Path(folder).name}/{kept.name})") from None
     return spice.read_raw(Path(folder) / "spur.raw")
 
 
@@ -416,6 +425,7 @@ def report(lock, params, fit, run, result):
     print(f"phase_err_pk_ps = {result['peak'] * 1e12:.3f}")
     print(f"spur_run_ns = {run['stop'] * 1e9:.1f}")
     print(f"spur_cycles = {run['cycles']}")
+    # the spur run's CPU, a stopped attempt at an earlier setting included; then every run of the bench
     print(f"spur_cpu_s = {run['cost']:.0f}")
     print(f"spur_bench_cpu_s = {sum(spice.CPU_SECONDS.values()):.0f}")
 

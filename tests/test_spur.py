@@ -1,5 +1,6 @@
 """Known-answer tests of the spur bench's measurements (no ngspice)."""
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -336,3 +337,58 @@ def test_a_synthetic_run_below_the_resolution_reports_the_bound(outside_signoff)
     result = spur.measure_run(synthetic_run(-0.4 * PS, line=0.3 * UV), 3e9, 12e9)
     assert result["lines"]["vtune"][0][0] == pytest.approx(0.3 * UV, abs=0.005 * UV)
     assert result["spurs"][0] == (pytest.approx(20 * math.log10(3e9 * 1 * UV / (2 * F_REF)), abs=1e-9), True)
+
+
+# settings: a stop moves every run of the bench to the next setting, and a stop at the last fails
+
+FIT = dict(vfit=0.45, fa=4e9, fb=10e9, fc=0.0, ia=4e-3, ib=20e-3, cring=0.7e-12, tdiv=0.0)
+
+
+def fake_runs(monkeypatch, stops):
+    """The bench's runs without ngspice: each records its deck's chgtol; a (run, chgtol) in stops stops."""
+    made = []
+
+    def run(body, folder, name):
+        chgtol = re.search(r"chgtol=(\S+)", body).group(1)
+        made.append((Path(folder).name, chgtol))
+        if (Path(folder).name, chgtol) in stops:
+            raise spur.Stopped(f"{Path(folder).name} stopped")
+        stop = float(re.search(r"^\.tran \S+ (\S+)", body, re.M).group(1))
+        return {"time": np.array([0.0, stop]), "v(vring)": np.array([0.45, 0.45])}
+
+    def probe(folder, values, fit, vring, phase, setting, name):
+        run("chgtol=" + setting[2] + "\n.tran 4p 1e-8", folder, name)
+        return phase - 0.9 * PS, 0.3e-15 + 90e-6 * phase
+
+    monkeypatch.setattr(spur, "_run", run)
+    monkeypatch.setattr(spur, "probe", probe)
+    return made
+
+
+def test_a_stop_moves_every_run_to_the_next_setting(monkeypatch):
+    made = fake_runs(monkeypatch, {("run", "1e-14")})
+    run = spur.run_spur(Path("/nonexistent"), {"vtune_lock_v": 0.33}, FIT, cycles=40)
+    after = made[made.index(("run", "1e-14")) + 1:]
+    assert [name for name, _ in after] == ["op", "probe-1", "probe+1", "run"]
+    assert {chgtol for _, chgtol in after} == {"1e-18"}
+    assert run["setting"][2] == "1e-18" and len(run["stopped"]) == 1
+    assert run["start"] == pytest.approx(-0.3e-15 / 90e-6, rel=1e-9)
+    assert run["lag"] == pytest.approx(-0.9 * PS, abs=1e-6 * PS)
+
+
+def test_a_stop_at_the_last_setting_fails(monkeypatch):
+    fake_runs(monkeypatch, {("run", "1e-14"), ("run", "1e-18")})
+    with pytest.raises(spur.Stopped):
+        spur.run_spur(Path("/nonexistent"), {"vtune_lock_v": 0.33}, FIT, cycles=40)
+
+
+def test_a_run_cut_short_without_a_stop_fails(monkeypatch):
+    made = fake_runs(monkeypatch, set())
+
+    def short(body, folder, name):
+        made.append((Path(folder).name, "-"))
+        return {"time": np.array([0.0, 100 * NS]), "v(vring)": np.array([0.45, 0.45])}
+
+    monkeypatch.setattr(spur, "_run", short)
+    with pytest.raises(spur.SpurBenchError, match="stopped at"):
+        spur.run_spur(Path("/nonexistent"), {"vtune_lock_v": 0.33}, FIT, cycles=40)
