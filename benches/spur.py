@@ -26,10 +26,11 @@ that goes through every run; chgtol moves settled means, so the runs never mix s
 A line below ngspice's voltage tolerance (1 uV) is below the run's resolution: the figure is then that
 bound, said so, and the row judges the bound.
 
-Design runs (signoff sim, schematic, 2026-12-23): ss -96.40 dBc measured (VTUNE line 2.09 uV; drift
--0.003 ps), tt -103.33 dBc and ff -104.41 dBc as resolution bounds (lines 0.03 and 0.11 uV; drifts -0.015
-and +0.002 ps); 4.3, 4.5 and 5.9 CPU-minutes (ff's spur run went through at chgtol 1e-18 C after the
-1e-14 C run stopped at 46 ns)."""
+Design runs (signoff sim of commit 41864da, schematic, 2026-12-23, one corner at a time on a shared
+machine): ss -96.40 dBc measured (VTUNE line 2.09 uV; drift -0.003 ps), tt -103.33 dBc and ff -104.41 dBc
+as resolution bounds (lines 0.03 and 0.11 uV; drifts -0.015 and +0.002 ps); 4.4, 5.3 and 6.1 CPU-minutes
+(4.3, 4.5 and 5.9 in a first set of runs at a lighter load); ff's runs went through at chgtol 1e-18 C
+after its 1e-14 C spur run stopped at 46 ns, tt's and ss's at 1e-14 C."""
 import re
 import sys
 from pathlib import Path
