@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from zebra import measure, spice  # noqa: E402
 import pump  # noqa: E402
 
-FOLDER = spice.run_folder("lockdet")
 CELLS = ["pfd", "cp", "lockdet"]
 PERIOD = pump.PERIOD
 FIRST = 0.5e-9
@@ -23,12 +22,29 @@ COARSE_PS = tuple(range(30, 111, COARSE_STEP_PS))
 FINE_STEP_PS = 2
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # (name, options) in the order tried at the same 2 ps step: where the kit's models stop a run at an edge with
-# a time step too small (tt and ff at -40 C stop within 17 ns), the next. chgtol 1e-18 C shortens the steps
-# at every edge and went through at tt and ff, -40 C (395 and 426 s of CPU for the coarse run), where the
-# earlier rerun at 1 ps had not finished after 40 minutes at ff; gear went through at ff (317 s) with the
-# same flags in every cycle and the flags' delay 3 ps later
-SETTINGS = (("trap", ""), ("trap with chgtol 1e-18 C", ".options chgtol=1e-18\n"),
-            ("gear", ".options method=gear\n"))
+# a time step too small, the next. chgtol 1e-18 C shortens the steps at every edge; gear went through at ff,
+# -40 C (317 s of CPU for the coarse run of the old cell) with the same flags in every cycle and the flags'
+# delay 3 ps later. Below COLD_BELOW_C the runs start at chgtol 1e-18 C: there trap stopped the coarse run
+# at every corner (tt and ff, -40 C, within 17 ns, node bias_g of the bias stand-in) and the rerun came after
+# 146 s of CPU spent (tt, -40 C, old cell, this machine)
+TRAP = ("trap", "")
+CHGTOL = ("trap with chgtol 1e-18 C", ".options chgtol=1e-18\n")
+GEAR = ("gear", ".options method=gear\n")
+COLD_BELOW_C = 0.0
+
+
+def settings(temp):
+    """The integration settings in the order tried at that temperature (C): chgtol 1e-18 C first when cold."""
+    if temp is None or not np.isfinite(temp):
+        raise BenchError(f"no temperature to choose the integration settings by: {temp!r}")
+    return (CHGTOL, GEAR) if temp < COLD_BELOW_C else (TRAP, CHGTOL, GEAR)
+
+
+def temperature(corner=None, temp=None):
+    """The temperature in force: an override, else the corner's."""
+    if temp is not None:
+        return float(temp)
+    return spice.corner_value("temp") if corner is None else float(spice.corner(corner)["temp"])
 
 
 class BenchError(RuntimeError):
@@ -59,14 +75,14 @@ def _deck(ref, fb, stop, step, point, temp, vdd, options=""):
     return body
 
 
-def simulate(name, phases_ps, corner=None, temp=None, vdd=None, folder=FOLDER, step=2e-12):
+def simulate(name, phases_ps, folder, corner=None, temp=None, vdd=None, step=2e-12):
     """One run with one reference cycle per phase error; the waves by name."""
     folder = Path(folder)
     ref, fb = schedule(phases_ps)
     stop = ref[-1] + PERIOD
     point = pump._pump_bias(pump.LOCK_VCTRL, corner, temp, vdd, folder)
     decks = [(label, _deck(ref, fb, stop, step, point, temp, vdd, options).replace("{raw}", f"{name}.raw"))
-             for label, options in SETTINGS]
+             for label, options in settings(temperature(corner, temp))]
     _, stopped = spice.run_first(decks, folder, name, corner, cells=CELLS)
     pump.RERUNS.extend(f"{name} after {label}" for label in stopped)
     wave = spice.read_raw(folder / f"{name}.raw")
@@ -127,14 +143,16 @@ def output_timing(wave, rail):
     return max(delays), min(delays)
 
 
-def measure_window(corner=None, temp=None, vdd=None, folder=FOLDER):
+def measure_window(corner=None, temp=None, vdd=None, folder=None):
     """Fixed cases, window edges to FINE_STEP_PS and flag timing at one corner and temperature: a coarse run,
-    then a fine run inside the coarse step that holds each edge."""
+    then a fine run inside the coarse step that holds each edge. The runs go in folder (default: the bench's
+    run folder)."""
+    folder = spice.run_folder("lockdet") if folder is None else Path(folder)
     rail = pump.supply(corner, vdd)
     tag = pump._tag("window", pump.LOCK_VCTRL, corner, temp, vdd)
 
     coarse = list(FIXED_PS) + [sign * phase for phase in COARSE_PS for sign in (1, -1)]
-    wave = simulate(f"{tag}_coarse", coarse, corner, temp, vdd, folder)
+    wave = simulate(f"{tag}_coarse", coarse, folder, corner, temp, vdd)
     read = flags(wave, rail, len(coarse))
     fixed = {phase: (bool(read["errup"][k]), bool(read["errdn"][k])) for k, phase in enumerate(FIXED_PS)}
     expect = {0: (False, False), 10: (False, False), -10: (False, False), 100: (True, False), -100: (False, True)}
@@ -150,7 +168,7 @@ def measure_window(corner=None, temp=None, vdd=None, folder=FOLDER):
         edge = window_edge([phase for phase, _ in mine], [state for _, state in mine])
         half = COARSE_STEP_PS / 2
         fine += [sign * phase for phase in np.arange(edge - half + FINE_STEP_PS, edge + half, FINE_STEP_PS)]
-    wave = simulate(f"{tag}_fine", fine, corner, temp, vdd, folder)
+    wave = simulate(f"{tag}_fine", fine, folder, corner, temp, vdd)
     read = flags(wave, rail, len(fine))
     readings.update({phase: (bool(read["errup"][k]), bool(read["errdn"][k])) for k, phase in enumerate(fine)})
     late, early = max(late, output_timing(wave, rail)[0]), min(early, output_timing(wave, rail)[1])
@@ -169,9 +187,10 @@ def main(argv):
     parser.add_argument("--corner", help="tt, ss or ff (default: SIGNOFF_CORNER, else tt)")
     parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
     args = parser.parse_args(argv)
+    folder = spice.run_folder("lockdet")
     found = {}
     for end in TEMPERATURE_ENDS:
-        figures = measure_window(corner=args.corner, temp=end, vdd=args.vdd)
+        figures = measure_window(corner=args.corner, temp=end, vdd=args.vdd, folder=folder)
         found[end] = figures
         tag = f"{end:g}c".replace("-", "m")
         for key, value in figures.items():
