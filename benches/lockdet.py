@@ -24,9 +24,11 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 # (name, options) in the order tried at the same 2 ps step: where the kit's models stop a run at an edge with
 # a time step too small, the next. chgtol 1e-18 C shortens the steps at every edge; gear went through at ff,
 # -40 C (317 s of CPU for the coarse run of the old cell) with the same flags in every cycle and the flags'
-# delay 3 ps later. Below COLD_BELOW_C the runs start at chgtol 1e-18 C: there trap stopped the coarse run
-# at every corner (tt and ff, -40 C, within 17 ns, node bias_g of the bias stand-in) and the rerun came after
-# 146 s of CPU spent (tt, -40 C, old cell, this machine)
+# delay 3 ps later. Below COLD_BELOW_C the runs start at chgtol 1e-18 C: with the 172-FinFET lock detector
+# trap stopped the coarse run at -40 C at every corner (node bias_g of the bias stand-in) after 146, 33 and
+# 25 s of CPU at tt, ss and ff (signoff sim on this machine, December 2026), and at ff the fine run at -40 C
+# and the coarse run at 125 C too. With the 56-FinFET cell every run went through at its first setting:
+# the cold coarse runs at chgtol in 102, 104 and 120 s, the hot ones at trap in 84, 83 and 95 s
 TRAP = ("trap", "")
 CHGTOL = ("trap with chgtol 1e-18 C", ".options chgtol=1e-18\n")
 GEAR = ("gear", ".options method=gear\n")
