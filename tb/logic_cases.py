@@ -17,8 +17,9 @@ CASES = HERE.parent / "tests" / "cases"
 TREF_PS = 4000
 CONTROL, PRESET_BAND, STATUS, LOCK_WINDOW, LOCK_COUNT = range(5)
 ENABLE, RESTART, USE_PRESET = 1, 2, 4
-# lockdet's measured windows (ERRUP, ERRDN) at each corner; the band bits' filter, 20 k and 1.6 p at ss
-WINDOWS = {"tt": (61e-12, 63e-12), "ss": (77e-12, 79e-12), "ff": (51e-12, 51e-12)}
+# lockdet's measured windows (ERRUP, ERRDN) at each corner's own temperature (the 56-FinFET cell, lockdet
+# bench's measure_window: tt 25 C, ss 125 C, ff -40 C); the band bits' filter, 20 k and 1.6 p at ss
+WINDOWS = {"tt": (59e-12, 61e-12), "ss": (69e-12, 71e-12), "ff": (53e-12, 55e-12)}
 BAND_TAU = 20e3 * 1.6e-12 * 1.44
 SEARCH_LENGTH = vco_model.rtl_parameter("SEARCH_LENGTH")
 TOLERANCE_COUNTS = vco_model.rtl_parameter("TOLERANCE")
