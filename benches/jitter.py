@@ -2,6 +2,7 @@
 the loop's transfers, 100 kHz to 100 MHz. Every figure is an estimate from simulated sensitivities and
 device noise."""
 import argparse
+import json
 import math
 import re
 import resource
@@ -26,6 +27,39 @@ ESTIMATE = "estimate from simulated sensitivities and device noise"
 
 class JitterBenchError(RuntimeError):
     pass
+
+
+# what the budget reads of the lock point (vco.lock_point's figures) and of the loop (zebra.loop's Loop)
+LOCK_KEYS = ("lock_band", "vtune_lock_v", "vring_lock_v", "ring_current_ma", "dfdvring_ghz_per_v")
+PARAM_KEYS = ("i_up", "i_dn", "r1", "c1", "c2", "r3", "c3", "kvco", "divider_delay", "regulator_pole", "reset_pulse")
+
+
+def read_block_figures(path):
+    """The lock point and the loop's parameters from a block figures file (JSON: an object with "lock"
+    and "params", as the blocks bench writes it); a missing file, key or number raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise JitterBenchError(f"no block figures at {path}")
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as problem:
+        raise JitterBenchError(f"{path.name} is not JSON: {problem}") from None
+    if not isinstance(figures, dict) or not isinstance(figures.get("lock"), dict) \
+            or not isinstance(figures.get("params"), dict):
+        raise JitterBenchError(f"{path.name} holds no \"lock\" and \"params\" objects")
+    lock, params = figures["lock"], figures["params"]
+    for group, keys in ((lock, LOCK_KEYS), (params, PARAM_KEYS)):
+        missing = [key for key in keys if key not in group]
+        if missing:
+            raise JitterBenchError(f"{path.name} lacks {', '.join(missing)}")
+        for key in keys:
+            value = group[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise JitterBenchError(f"{path.name}: {key} is {value!r}, not a number")
+    if lock["lock_band"] != int(lock["lock_band"]):
+        raise JitterBenchError(f"{path.name}: lock_band {lock['lock_band']} is not a band")
+    jitter.model.as_loop(params)
+    return lock, params
 
 
 def ring_charge(lock):
@@ -221,6 +255,7 @@ def budget(folder, lock, params, oscillator=None):
             "flicker_groups": ring["flicker_groups"],
             "ring_groups": ring["groups"], "period": ring["period"], "moving": ring["moving"],
             "edges": {name: stage["variance"] for name, stage in ring["stages"].items()},
+            "cuts": {name: (stage["cut"], stage["expected_cut"]) for name, stage in ring["stages"].items()},
             "corner": spice.corner_name(), "cpu_s": cpu_seconds() - began, "duty": blocks["duty"],
             "ring": ring, "grid": f}
 
@@ -263,6 +298,9 @@ def print_budget(figures):
         print(f"# ring noise from {group}: {share:.2f} % of c, {flicker_share:.2f} % of K")
     for name, variance in figures["edges"].items():
         print(f"# {name}: white edge jitter {math.sqrt(variance) * 1e15:.1f} fs rms a rising edge")
+    for name, (cut, expected) in figures.get("cuts", {}).items():
+        print(f"# {name}: its weights jump at {cut * 1e12:.2f} ps after the ring's rising crossing "
+              f"(the cycle run's edge puts it at {expected * 1e12:.2f} ps)")
     missing = [key for key in SHARES if key not in figures["lines"]]
     if missing:
         print(f"# not in the total: {', '.join(LABELS[key] for key in missing)}")
@@ -273,13 +311,13 @@ def print_budget(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figures", help="block figures (block_figures.json in the blocks bench's run folder)")
     parser.add_argument("--plot", help="write the phase noise by source to this PNG")
     arguments = parser.parse_args(argv)
-    import loop as loop_bench
+    lock, params = read_block_figures(arguments.figures)
     folder = spice.run_folder("jitter")
-    lock, params, _ = loop_bench.block_figures(folder / "blocks")
-    print(f"# lock point: band {lock['lock_band']}, VTUNE {lock['vtune_lock_v']:.4f} V, VRING "
-          f"{lock['vring_lock_v']:.4f} V, ring {lock['ring_current_ma']:.3f} mA, dF/dVRING "
+    print(f"# lock point from {arguments.figures}: band {int(lock['lock_band'])}, VTUNE {lock['vtune_lock_v']:.4f} V, "
+          f"VRING {lock['vring_lock_v']:.4f} V, ring {lock['ring_current_ma']:.3f} mA, dF/dVRING "
           f"{lock['dfdvring_ghz_per_v']:.3f} GHz/V (vco bench through vreg and ibias)")
     figures = budget(folder / "budget", lock, params)
     print_budget(figures)

@@ -194,3 +194,36 @@ def test_budget_lines_are_printed_as_estimates(capsys):
 def test_ring_kick_is_one_percent_of_a_node_swing():
     # 0.32 mA at 4 GHz is 80 fC a period over eight nodes
     assert bench.ring_charge(LOCK) == pytest.approx(0.01 * 0.32e-3 / (8 * 4e9), rel=1e-9, abs=0)
+
+
+PARAMS = {"i_up": 89e-6, "i_dn": 88.8e-6, "r1": 1228.8, "c1": 209.5e-12, "c2": 5.376e-12, "r3": 1634.4,
+          "c3": 1.788e-12, "kvco": 3.63e9, "divider_delay": 65.7e-12, "regulator_pole": 251.7e6,
+          "reset_pulse": 60.7e-12}
+
+
+def test_block_figures_are_read_from_their_file(tmp_path):
+    import json
+    path = tmp_path / "block_figures.json"
+    path.write_text(json.dumps({"lock": dict(LOCK, kvco_ghz_per_v=3.6, extrapolated=False), "params": PARAMS}))
+    lock, params = bench.read_block_figures(path)
+    assert lock["vring_lock_v"] == 0.52 and params["r1"] == 1228.8
+    with pytest.raises(bench.JitterBenchError):
+        bench.read_block_figures(tmp_path / "absent.json")
+    for broken in ({"lock": LOCK}, {"lock": {k: v for k, v in LOCK.items() if k != "ring_current_ma"}, "params": PARAMS},
+                   {"lock": dict(LOCK, vtune_lock_v="0.39"), "params": PARAMS},
+                   {"lock": dict(LOCK, lock_band=6.5), "params": PARAMS},
+                   {"lock": LOCK, "params": dict(PARAMS, r1=float("nan"))}):
+        path.write_text(json.dumps(broken))
+        with pytest.raises(bench.JitterBenchError):
+            bench.read_block_figures(path)
+    path.write_text(json.dumps({"lock": LOCK, "params": dict(PARAMS, c1=-1.0)}))
+    with pytest.raises(model.LoopError):
+        bench.read_block_figures(path)
+    path.write_text("{lock: 1")
+    with pytest.raises(bench.JitterBenchError):
+        bench.read_block_figures(path)
+
+
+def test_the_budget_bench_does_not_import_the_loop_bench():
+    text = (ROOT / "benches" / "jitter.py").read_text()
+    assert "import loop" not in text and "loop_bench" not in text

@@ -18,6 +18,14 @@ only the mean of its weight over the period counts, K = sum_m (1/T int g_m(t) dt
 weighted 1/f intensity times f (one-sided PSD of d(alpha)/dt = K/f); the cycle average of g_m^2, an
 upper bound on that, is kept beside it.
 
+The two kick runs take opposite signs, and in each the kicks alternate in sign from one to the next,
+so that neither run drifts from the other by the sum of its kicks' shifts; each kick's own shift is
+judged small. A deck may declare slow modes ('*@ slow NODE SECONDS', a bias node and its time constant):
+the settled cycle is judged over a span that holds the slowest mode twice, and a slow node is held at
+its level over the cycle in the noise decks. c so holds the modes that die within the kicks' spacing (a
+few periods); a slow node's noise reaches the phase through dF/dV and is a line of its own (the ring's
+VRING is held by a source, and the regulator's noise is its own line of the budget).
+
 A driven stage (a buffer on one of the cycle's nodes) is kicked in the same runs; its weights are the
 shifts of its output's next rising edge, and 1/T int S/2 dt through them times T is the white variance
 of each such edge. Random jitter and phase noise built from these are estimates from simulated
@@ -35,6 +43,9 @@ from zebra import measure, spice
 
 NOISE_FREQUENCY = 100e6
 MIN_STEPS = 200
+# periods between kicks into a driven stage's nodes: the stage's next edge, which the kick moves, must
+# pass, and the last edge before the next kick be one that it no longer moves
+STAGE_GAP = 2
 
 
 class FloquetError(RuntimeError):
@@ -58,7 +69,7 @@ class Oscillator:
     cells: tuple = None
     settle: int = 40
     kicks: int = 32
-    gap: int = 3
+    gap: float = 3
     steps: int = 400
     width: float = 0.01
     options: str = ""
@@ -66,6 +77,7 @@ class Oscillator:
     jobs: int = 2
     groups: dict = field(default_factory=dict)
     stages: tuple = ()
+    slow: tuple = ()
 
     def __post_init__(self):
         if not self.nodes or len(set(self.kicked)) != len(self.kicked):
@@ -73,6 +85,10 @@ class Oscillator:
         for stage in self.stages:
             if len(stage) != 4 or not stage[2] or not stage[3] > 0:
                 raise FloquetError(f"a driven stage is (name, output node, nodes, kick charge), not {stage!r}")
+        for mode in self.slow:
+            if len(mode) != 2 or mode[0] in self.kicked or not (isinstance(mode[1], (int, float))
+                                                                and math.isfinite(mode[1]) and mode[1] > 0):
+                raise FloquetError(f"a slow mode is (node not kicked, time constant in s), not {mode!r}")
         if len(self.output) != 2:
             raise FloquetError("the output is a pair of nodes (the second may be 0)")
         for name in ("period", "charge", "width"):
@@ -83,13 +99,20 @@ class Oscillator:
             raise FloquetError(f"a jitter run needs {MIN_STEPS} or more steps a cycle, not {self.steps}")
         if not 20 <= self.kicks <= 50:
             raise FloquetError(f"the impulse sensitivity takes 20 to 50 kicks a node, not {self.kicks}")
-        if self.gap < 2 or self.settle < 5:
-            raise FloquetError("kicks need two or more periods apart and five or more periods of settling")
+        steps = self.gap * self.kicks
+        if self.gap < 1.5 or steps != int(steps) or math.gcd(int(steps) + 1, self.kicks) != 1 or self.settle < 5:
+            raise FloquetError("kicks need 1.5 or more periods apart, a whole number of periods every kicks kicks, "
+                               "each kick a new phase, and five or more periods of settling")
 
     @property
     def kicked(self):
         """The cycle's own nodes, then the nodes of each driven stage."""
         return tuple(self.nodes) + tuple(node for stage in self.stages for node in stage[2])
+
+    @property
+    def slowest(self):
+        """The time constant of the deck's slowest declared mode (s), 0 where it declares none."""
+        return max((float(mode[1]) for mode in self.slow), default=0.0)
 
     @property
     def charges(self):
@@ -102,13 +125,22 @@ SECTIONS = ("circuit", "running", "held")
 
 def read_sections(path):
     """The circuit, running and held parts of an oscillator deck file, each begun by a line
-    '*@ NAME'; lines before the first are its title and notes."""
+    '*@ NAME'; lines before the first are its title and notes. A line '*@ slow NODE SECONDS' declares a
+    slow mode of the deck (a bias node and its time constant) and begins no section."""
     path = Path(path)
     if not path.is_file():
         raise FloquetError(f"no oscillator deck at {path}")
-    parts, current = {}, None
+    parts, current, slow = {}, None, []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("*@"):
+        words = line[2:].split()
+        if line.startswith("*@") and words and words[0].lower() == "slow":
+            try:
+                slow.append((words[1], float(words[2])))
+            except (IndexError, ValueError):
+                raise FloquetError(f"{path.name} line {number}: a slow mode is '*@ slow NODE SECONDS'") from None
+            if len(words) != 3:
+                raise FloquetError(f"{path.name} line {number}: a slow mode is '*@ slow NODE SECONDS'")
+        elif line.startswith("*@"):
             current = line[2:].strip().lower()
             if current not in SECTIONS or current in parts:
                 raise FloquetError(f"{path.name} line {number}: unknown or repeated section {current!r}")
@@ -118,11 +150,14 @@ def read_sections(path):
     missing = [name for name in SECTIONS if name not in parts]
     if missing or not parts["circuit"].strip():
         raise FloquetError(f"{path.name} lacks the sections {missing or ['circuit']}")
+    if slow:
+        parts["slow"] = tuple(slow)
     return parts
 
 
 def _vectors(oscillator):
     nodes = set(oscillator.kicked) | {node for node in oscillator.output if node != "0"}
+    nodes |= {node for node, _ in oscillator.slow}
     names = {f"v({node})" for node in nodes | {stage[1] for stage in oscillator.stages}}
     return " ".join(sorted(names))
 
@@ -146,18 +181,39 @@ def _run(oscillator, folder, name, body):
     return spice.read_raw(folder / f"{name}.raw")
 
 
-def _settled_cycle(time, value, least):
-    """Period and mid level of the last cycles; raises unless the cycle has settled."""
-    level = (value[time > time[-1] / 2].max() + value[time > time[-1] / 2].min()) / 2
+# the last four periods agree within SPREAD, and the period drifts by no more than DRIFT over the run's
+# second half (a line fitted to its periods), of the period
+SPREAD = 2e-4
+DRIFT = 5e-4
+JUDGED_PERIODS = 8
+
+
+def _settled_cycle(time, value, least, slowest=0.0):
+    """Period and mid level of the last cycles; raises unless the cycle has settled. The period's own
+    drift is judged over the run's second half, into which the deck's slowest declared mode must fit
+    twice: a mode slower than the span judged moves the period too little within it to be seen (a bias
+    RC of 7 us moved a 1 ns cycle by 0.77 % after 3,000 periods while its last twelve periods agreed
+    within 5e-4). A mode the deck does not declare is judged by what it moves over that half."""
+    end = float(time[-1])
+    half = end / 2
+    if 2 * slowest > half:
+        raise FloquetError(f"the run ({end:.4g} s) is shorter than four times the deck's slowest mode "
+                           f"({slowest:.4g} s): its drift cannot be judged")
+    level = (value[time > half].max() + value[time > half].min()) / 2
     rises = measure.crossings(time, value, level, "rise")
     if rises.size < least:
         raise FloquetError(f"the output crossed its mid level {rises.size} times, fewer than {least}")
     periods = np.diff(rises)
+    judged = rises[:-1] >= end - half
+    if np.count_nonzero(judged) < JUDGED_PERIODS:
+        raise FloquetError(f"{np.count_nonzero(judged)} periods in the run's second half, fewer than {JUDGED_PERIODS}")
     last = periods[-4:]
-    before = periods[-12:-4]
     period = float(np.mean(last))
-    if np.ptp(last) > 2e-4 * period or abs(np.mean(before) - period) > 5e-4 * period:
-        raise FloquetError(f"the cycle has not settled: periods {before.min():.6g} to {last.max():.6g} s")
+    slope = float(np.polyfit(rises[:-1][judged] - end, periods[judged], 1)[0])
+    drift = abs(slope) * half
+    if np.ptp(last) > SPREAD * period or drift > DRIFT * period:
+        raise FloquetError(f"the cycle has not settled: the last periods spread {np.ptp(last) / period:.2e} of "
+                           f"{period:.6g} s and drift {drift / period:.2e} of it over {half:.4g} s")
     return period, float(level), rises
 
 
@@ -168,7 +224,8 @@ def limit_cycle(oscillator, folder):
     data = _run(oscillator, folder, f"{oscillator.name}_cycle",
                 oscillator.circuit + oscillator.running + _tran(oscillator, stop, oscillator.period))
     time = data["time"]
-    period, level, rises = _settled_cycle(time, _difference(data, oscillator), oscillator.settle // 2)
+    period, level, rises = _settled_cycle(time, _difference(data, oscillator), oscillator.settle // 2,
+                                          oscillator.slowest)
     inside = (time >= rises[-2]) & (time <= rises[-1])
     points = int(np.count_nonzero(inside))
     if points < MIN_STEPS:
@@ -188,27 +245,45 @@ def limit_cycle(oscillator, folder):
         if not found.size:
             raise FloquetError(f"the output of {name} has no rising edge in the last periods")
         edges[name] = float((found[0] - rises[-2]) % period)
+    # a slow node is held at its mean over the last period in the noise decks
+    slow_levels = {node: float(np.mean(data[f"v({node.lower()})"][inside])) for node, _ in oscillator.slow}
     return {"period": period, "level": level, "start": float(rises[-2]), "time": time, "waves": waves,
-            "points": points, "stage_levels": levels, "stage_edges": edges}
+            "points": points, "stage_levels": levels, "stage_edges": edges, "slow_levels": slow_levels}
 
 
 def kick_schedule(oscillator, period):
     """Kick centres of each node in turn: after the settling, one every gap periods plus 1/kicks of a
-    period, so each node's kicks step once round the cycle; the run ends a period after the last
+    period (a driven stage's nodes at least every STAGE_GAP), so each node's kicks fall once on each of
+    kicks phases a period apart, the same phases for every node; the run ends a period after the last
     window. Row n holds node n's centres."""
-    spacing = oscillator.gap * period + period / oscillator.kicks
-    first = (oscillator.settle + 0.5) * period
-    count = len(oscillator.kicked) * oscillator.kicks
-    centres = first + spacing * np.arange(count)
-    return centres.reshape(len(oscillator.kicked), oscillator.kicks), first + spacing * count + period
+    gaps = [oscillator.gap] * len(oscillator.nodes) + [max(oscillator.gap, STAGE_GAP)] * (
+        len(oscillator.kicked) - len(oscillator.nodes))
+    rows, start = [], (oscillator.settle + 0.5) * period
+    for gap in gaps:
+        spacing = gap * period + period / oscillator.kicks
+        rows.append(start + spacing * np.arange(oscillator.kicks))
+        start += spacing * oscillator.kicks
+    return np.array(rows), start + period
+
+
+def kick_signs(centres):
+    """The sign of each kick in the first run (the second takes the other): alternating in time, so that
+    neither run drifts from the other by the sum of its kicks' shifts, and a slow bias node takes no
+    charge that grows with the kick count."""
+    order = np.argsort(np.asarray(centres).ravel(), kind="stable")
+    signs = np.empty(order.size)
+    signs[order] = np.where(np.arange(order.size) % 2 == 0, 1.0, -1.0)
+    return signs.reshape(np.shape(centres))
 
 
 def kick_source(node, centres, charge, width, index):
-    """A current source that puts charge into node at each centre, as a trapezoid of the given width."""
+    """A current source that puts charge into node at each centre, as a trapezoid of the given width;
+    charge is one value for every kick or one a centre."""
+    charges = np.broadcast_to(np.asarray(charge, dtype=float), np.shape(centres))
     rise = width / 5
-    amplitude = charge / (width - rise)
     points = ["0 0"]
-    for centre in centres:
+    for centre, each in zip(centres, charges):
+        amplitude = each / (width - rise)
         for offset, level in ((-width / 2, 0), (-width / 2 + rise, amplitude), (width / 2 - rise, amplitude),
                               (width / 2, 0)):
             points.append(f"{centre + offset:.12e} {level:.9e}")
@@ -216,35 +291,61 @@ def kick_source(node, centres, charge, width, index):
     return f"ikick{index} 0 {node} pwl(\n+ {body})\n"
 
 
-def _window_shift(time_plus, plus, time_minus, minus, level, start, stop, period):
-    """Mean of (t+ - t-) over the crossings, up and down, between start and stop."""
-    up = measure.crossings(time_plus, plus, level, "both")
-    down = measure.crossings(time_minus, minus, level, "both")
-    chosen = up[(up > start) & (up <= stop)]
+def paired_crossings(first, second, first_kick, period):
+    """Crossings of the two kick runs paired by their order, as (times in the first run, first less
+    second). The runs are one deck until the first kick, so the pairs must agree before it; a crossing
+    gained or lost after it shows as a jump that the per-kick guard refuses."""
+    count = min(first.size, second.size)
+    if count < 2:
+        raise FloquetError("the kick runs hold fewer than two crossings")
+    times, difference = first[:count], first[:count] - second[:count]
+    early = times < first_kick - period
+    if not np.any(early) or np.max(np.abs(difference[early])) > 1e-3 * period:
+        raise FloquetError("the two kick runs differ before the first kick: their crossings cannot be paired")
+    return times, difference
+
+
+def _window_shift(times, difference, start, stop, period):
+    """Mean of (t+ - t-) over the paired crossings between start and stop; the crossings of one window
+    must agree within an eighth of a period."""
+    chosen = difference[(times > start) & (times <= stop)]
     if chosen.size < 2:
         raise FloquetError(f"fewer than two crossings between {start:.4g} and {stop:.4g} s")
-    nearest = down[np.clip(np.searchsorted(down, chosen), 1, down.size - 1) - 1]
-    after = down[np.clip(np.searchsorted(down, chosen), 0, down.size - 1)]
-    nearest = np.where(np.abs(after - chosen) < np.abs(nearest - chosen), after, nearest)
-    differences = chosen - nearest
-    if np.any(np.abs(differences) > period / 8):
-        raise FloquetError("a kick moved a crossing by more than an eighth of a period: the kick is not small")
-    return float(np.mean(differences))
+    if np.ptp(chosen) > period / 8:
+        raise FloquetError("the crossings of one window disagree by more than an eighth of a period: "
+                           "a crossing was gained or lost")
+    return float(np.mean(chosen))
+
+
+def kick_shifts(times, difference, ends, period):
+    """Window means of (t+ - t-) in the period before each end (each kick's start, then the run's end)
+    and each kick's own shift, the change from one window to the next. Each shift is judged against an
+    eighth of a period, not the sum of every earlier kick's: that sum grows with the kick count though
+    each kick is small."""
+    before = np.array([_window_shift(times, difference, end - period, end, period) for end in ends])
+    shifts = np.diff(before)
+    if np.any(np.abs(shifts) > period / 8):
+        raise FloquetError("a kick moved the cycle by more than an eighth of a period: the kick is not small")
+    return before, shifts
 
 
 def impulse_sensitivity(oscillator, folder, cycle):
     """gamma(t) of every node (s/C) on a uniform grid of phases, from two runs whose kicks (every node
-    in turn, kicks a node) carry +charge and -charge, the rising-edge sensitivity of each driven stage's
-    nodes, and the largest share of a shift still moving in the last period before the next kick
-    (its window against one half a period earlier)."""
+    in turn, kicks a node) carry +charge and -charge, alternating in sign from kick to kick, the
+    rising-edge sensitivity of each driven stage's nodes, and the largest share of a shift still moving
+    in the last period before the next kick (its window against one started halfway from the kick to
+    its start, half a period earlier at a gap of two periods). Each
+    kick's own shift is judged small (an eighth of a period); the runs' crossings are paired by order."""
     period = cycle["period"]
     centres, stop = kick_schedule(oscillator, period)
+    signs = kick_signs(centres)
     width = oscillator.width * period
 
     def one(sign):
         tag = "plus" if sign > 0 else "minus"
-        kicks = "".join(kick_source(node, row, sign * charge, width, index) for index, (node, row, charge)
-                        in enumerate(zip(oscillator.kicked, centres, oscillator.charges)))
+        kicks = "".join(kick_source(node, row, sign * charge * row_signs, width, index)
+                        for index, (node, row, row_signs, charge)
+                        in enumerate(zip(oscillator.kicked, centres, signs, oscillator.charges)))
         body = oscillator.circuit + oscillator.running + kicks + _tran(oscillator, stop, period)
         return _run(oscillator, folder, f"{oscillator.name}_kick_{tag}", body)
 
@@ -255,13 +356,17 @@ def impulse_sensitivity(oscillator, folder, cycle):
     level = cycle["level"]
     guard = width
     order = np.sort(centres.ravel())
+    first_kick = order[0] - width / 2
+    times, difference = paired_crossings(measure.crossings(time_plus, plus, level, "both"),
+                                         measure.crossings(time_minus, minus, level, "both"), first_kick, period)
 
     ends = list(order - guard) + [stop - period / 2]
-    before = [_window_shift(time_plus, plus, time_minus, minus, level, end - period, end, period) for end in ends]
-    earlier = [_window_shift(time_plus, plus, time_minus, minus, level, end - 1.5 * period, end - 0.5 * period,
-                             period) for end in ends[1:]]
-    shifts = np.diff(before)
-    moving = np.abs(np.asarray(before[1:]) - np.asarray(earlier))
+    before, shifts = kick_shifts(times, difference, ends, period)
+    # the window against one as long, started halfway from the kick to the window's start
+    offsets = (np.asarray(ends[1:]) - period - order) / 2
+    earlier = [_window_shift(times, difference, end - period - offset, end - offset, period)
+               for end, offset in zip(ends[1:], offsets)]
+    moving = np.abs(before[1:] - np.asarray(earlier))
     largest = np.max(np.abs(shifts))
     if not largest > 0:
         raise FloquetError("the kicks moved no crossing")
@@ -279,8 +384,9 @@ def impulse_sensitivity(oscillator, folder, cycle):
         phases.append((centre - last[-1]) % period)
     phases = np.asarray(phases)
 
-    # a kick that advances the cycle makes the crossings of the + run early
-    gamma_sorted = -shifts / (2 * np.repeat(oscillator.charges, oscillator.kicks))
+    # a kick that advances the cycle makes the crossings of the run it is positive in early
+    sign_sorted = signs.ravel()[np.argsort(centres.ravel(), kind="stable")]
+    gamma_sorted = -shifts * sign_sorted / (2 * np.repeat(oscillator.charges, oscillator.kicks))
     # every node's kicks fall at the same phases (the rows start whole periods apart), so the first
     # node's phases are the grid and the sensitivities are used where they were measured
     grid = np.sort(phases[np.isin(order, centres[0])])
@@ -291,34 +397,32 @@ def impulse_sensitivity(oscillator, folder, cycle):
 
     # driven stages: the shift of the stage's next rising edge, against its last edge before the kick
     edges = {}
-    row_of = dict(zip(oscillator.kicked, centres))
+    row_of = dict(zip(oscillator.kicked, zip(centres, signs)))
     for name, output, nodes, charge in oscillator.stages:
         level = cycle["stage_levels"][name]
-        up = measure.crossings(runs[0]["time"], runs[0][f"v({output.lower()})"], level, "rise")
-        down = measure.crossings(runs[1]["time"], runs[1][f"v({output.lower()})"], level, "rise")
+        up, difference = paired_crossings(
+            measure.crossings(runs[0]["time"], runs[0][f"v({output.lower()})"], level, "rise"),
+            measure.crossings(runs[1]["time"], runs[1][f"v({output.lower()})"], level, "rise"), first_kick, period)
         rows = []
         for node in nodes:
-            row = row_of[node]
-            shifts_edge = [_edge_shift(up, down, centre, width, period) for centre in row]
+            row, row_signs = row_of[node]
+            shifts_edge = [_edge_shift(up, difference, centre, width, period) for centre in row]
             chosen = np.isin(order, row)
-            rows.append(_periodic(phases[chosen], -np.asarray(shifts_edge) / (2 * charge), grid, period))
+            rows.append(_periodic(phases[chosen], -np.asarray(shifts_edge) * row_signs / (2 * charge), grid, period))
         edges[name] = np.array(rows)
     return grid, np.array(gamma), edges, float(np.max(moving) / largest)
 
 
-def _edge_shift(up, down, centre, width, period):
-    """(t+ - t-) of the first rising edge from the kick's start, less that of the last edge a period before."""
-    def paired(index):
-        nearest = down[np.argmin(np.abs(down - up[index]))]
-        if abs(up[index] - nearest) > period / 8:
-            raise FloquetError("a kick moved a stage's edge by more than an eighth of a period")
-        return up[index] - nearest
-
+def _edge_shift(up, difference, centre, width, period):
+    """(t+ - t-) of the first rising edge from the kick's start, less that of the last edge before it;
+    the kick's own shift of the edge must be under an eighth of a period."""
     after = np.nonzero(up > centre - width / 2)[0]
-    before = np.nonzero(up <= centre - width / 2)[0]
-    if not after.size or not before.size or up[after[0]] - centre > period:
+    if not after.size or not after[0] or up[after[0]] - centre > period:
         raise FloquetError("a stage has no rising edge on each side of a kick")
-    return paired(after[0]) - paired(before[-1])
+    shift = difference[after[0]] - difference[after[0] - 1]
+    if abs(shift) > period / 8:
+        raise FloquetError("a kick moved a stage's edge by more than an eighth of a period")
+    return float(shift)
 
 
 def _periodic(phases, values, grid, period):
@@ -328,11 +432,17 @@ def _periodic(phases, values, grid, period):
     return np.interp(grid, np.concatenate([x - period, x, x + period]), np.concatenate([y, y, y]))
 
 
-def held_deck(oscillator, voltages, weights, frequency=NOISE_FREQUENCY):
+def held_deck(oscillator, voltages, weights, frequency=NOISE_FREQUENCY, slow_levels=None):
     """The noise deck at one point of the cycle: every kicked node held at its voltage, and the output
     the sum of weight_k times the current hold k takes (a device's noise current into node k leaves
-    through hold k), so .noise gives each device's intensity seen through the weights."""
+    through hold k), so .noise gives each device's intensity seen through the weights. A slow node is
+    held at its level over the cycle: the kicks' windows see none of its mode, so its noise is a line
+    of its own, outside c."""
     lines = [oscillator.circuit, oscillator.held]
+    for index, (node, _) in enumerate(oscillator.slow):
+        if slow_levels is None or node not in slow_levels:
+            raise FloquetError(f"no cycle level for the slow node {node}")
+        lines.append(f"vslow{index} {node} 0 dc {slow_levels[node]:.9g}")
     previous = "0"
     for index, (node, voltage, weight) in enumerate(zip(oscillator.kicked, voltages, weights)):
         lines.append(f"vhold{index} {node} 0 dc {voltage:.9g}")
@@ -401,7 +511,8 @@ def intensities(oscillator, folder, cycle, grid, weight_sets):
         for index, weights in enumerate(sets):
             name = f"{oscillator.name}_noise{point:02d}_{index}"
             found.append(device_intensities(_run(oscillator, folder, name,
-                                                 held_deck(oscillator, voltages, weights[:, point]))))
+                                                 held_deck(oscillator, voltages, weights[:, point],
+                                                           slow_levels=cycle.get("slow_levels")))))
         return found
 
     with ThreadPoolExecutor(max_workers=oscillator.jobs) as pool:
@@ -411,25 +522,27 @@ def intensities(oscillator, folder, cycle, grid, weight_sets):
     return weighted, per_node
 
 
-def _extrapolated(x0, y0, x1, y1, at):
-    """The integral from x1 to at of the line (geometric where both values are positive) through two
-    samples; at lies beyond x1, on the side away from x0."""
-    if y0 > 0 and y1 > 0:
-        rate = math.log(y1 / y0) / (x1 - x0)
-        if abs(rate * (at - x1)) > 1e-9:
-            return y1 * math.expm1(rate * (at - x1)) / rate
-        return y1 * (at - x1)
-    slope = (y1 - y0) / (x1 - x0)
-    end = max(y1 + slope * (at - x1), 0.0)
+def _carried(x0, y0, x1, y1, at):
+    """The integral from x1 to at of the line through two samples, carried on beyond x1 (away from x0)
+    and held at zero where both samples are non-negative. A line, not an exponential: two samples on
+    either side of a weight's zero (an intensity is a weight squared) give an exponential's rate without
+    bound, and one grid step of it made the buffers' 83 fs an edge read 2.10 ps."""
+    end = y1 + (y1 - y0) / (x1 - x0) * (at - x1)
+    if y0 >= 0 and y1 >= 0:
+        end = max(end, 0.0)
     return (y1 + end) / 2 * (at - x1)
 
 
 def period_mean(grid, values, period, cut=None):
-    """Mean over the period of samples on a uniform periodic grid: the trapezoid rule, except across a
-    jump at phase cut (a driven stage's edge), where each side is carried on from its own two
-    nearest samples."""
+    """Mean over the period of samples on a uniform periodic grid: the trapezoid rule, except in the grid
+    step that holds a jump at phase cut (a driven stage's edge), where each side is carried on to the
+    cut as a line from its own two nearest samples. A line carried less than a step reaches at most
+    twice its sample less the one before, so a cut that sits a step from the edge the kicks found costs
+    at most about the jump's height times a step, never more."""
     grid = np.asarray(grid, dtype=float)
     values = np.asarray(values, dtype=float)
+    if grid.shape != values.shape or not np.all(np.isfinite(values)):
+        raise FloquetError("one finite value is needed at each point of the grid")
     if cut is None or grid.size < 4:
         return float(values.mean())
     size = grid.size
@@ -443,10 +556,35 @@ def period_mean(grid, values, period, cut=None):
             total += (y[index] + y[index + 1]) / 2 * (x[index + 1] - x[index])
     before = (jump - 1) % size
     after = (jump + 2) % size
-    total += _extrapolated(x[jump] - (x[jump] - grid[before]) % period, values[before], x[jump], y[jump], cut)
-    total += _extrapolated(x[jump + 1] + (grid[after] - x[jump + 1]) % period, values[after], x[jump + 1],
-                           y[jump + 1], cut) * -1
+    total += _carried(x[jump] - (x[jump] - grid[before]) % period, values[before], x[jump], y[jump], cut)
+    total -= _carried(x[jump + 1] + (grid[after] - x[jump + 1]) % period, values[after], x[jump + 1],
+                      y[jump + 1], cut)
     return total / period
+
+
+def jump_phase(grid, weights, period, cut):
+    """The phase of a driven stage's edge in its weights (rows of node weights on a uniform periodic
+    grid), near the expected phase cut. Each node's change over a grid step is taken as a share of that
+    node's whole range; the step that holds cut holds the jump unless a step beside it changes some node
+    by more than twice as large a share (the kicks then found the edge a step from where the cycle run
+    put it). Returns cut where its own step holds the jump, else the middle of the step beside, the
+    nearest the samples can place it. A weight's steep rise just before the edge is no jump: it shares
+    a node with the jump, which keeps its step."""
+    grid = np.asarray(grid, dtype=float)
+    weights = np.atleast_2d(np.asarray(weights, dtype=float))
+    if weights.shape[1] != grid.size or grid.size < 4 or not np.all(np.isfinite(weights)):
+        raise FloquetError("one finite weight is needed at each point of the grid")
+    size = grid.size
+    x = np.concatenate([grid, [grid[0] + period]])
+    cut = grid[0] + (cut - grid[0]) % period
+    holding = int(np.searchsorted(x, cut, side="right") - 1)
+    ranges = np.maximum(np.ptp(weights, axis=1), 1e-300)
+    changes = np.abs(np.diff(np.concatenate([weights, weights[:, :1]], axis=1), axis=1)) / ranges[:, None]
+    score = changes.max(axis=0)
+    beside = max(((holding - 1) % size, (holding + 1) % size), key=lambda index: score[index])
+    if not score[beside] > 2 * score[holding]:
+        return float(cut % period)
+    return float((x[beside] + x[beside + 1]) / 2 % period)
 
 
 def diffusion(grid, period, found, groups=None, cut=None):
@@ -527,7 +665,11 @@ def analyse(oscillator, folder):
     period = cycle["period"]
     result["stages"] = {}
     for (name, _, _, _), stage_found in zip(oscillator.stages, found[1:]):
-        stage = diffusion(grid, period, stage_found, cut=cycle["stage_edges"][name] + oscillator.width * period / 2)
+        # a kick whose start is past the edge moves the next edge: the weights jump there
+        expected = cycle["stage_edges"][name] + oscillator.width * period / 2
+        cut = jump_phase(grid, edges[name], period, expected)
+        stage = diffusion(grid, period, stage_found, cut=cut)
+        stage.update(cut=cut, expected_cut=expected)
         # white: variance of each rising edge, T c; flicker: bound T^2 K / f on the edge's PSD
         stage.update(variance=period * stage["c"], edge_flicker=period ** 2 * stage["flicker"], weights=edges[name])
         result["stages"][name] = stage
