@@ -1,6 +1,11 @@
 """Random jitter budget: the ring's Floquet diffusion and flicker lines, and every block's noise through
 the loop's transfers, 100 kHz to 100 MHz. Every figure is an estimate from simulated sensitivities and
-device noise."""
+device noise.
+
+The blocks bench (benches/loop.py blocks) prints the budget at its corner; alone, this bench takes the
+block figures from a file, `python3 benches/jitter.py RUN/block_figures.json`, as the blocks bench
+writes them in its run folder: an object with "lock" (LOCK_KEYS, from vco.lock_point) and "params"
+(PARAM_KEYS, zebra.loop's Loop fields)."""
 import argparse
 import json
 import math

@@ -227,3 +227,10 @@ def test_block_figures_are_read_from_their_file(tmp_path):
 def test_the_budget_bench_does_not_import_the_loop_bench():
     text = (ROOT / "benches" / "jitter.py").read_text()
     assert "import loop" not in text and "loop_bench" not in text
+
+
+def test_the_budget_bench_stops_without_its_block_figures(tmp_path):
+    with pytest.raises(bench.JitterBenchError):
+        bench.main([str(tmp_path / "block_figures.json")])
+    with pytest.raises(SystemExit):
+        bench.main([])

@@ -305,12 +305,14 @@ def paired_crossings(first, second, first_kick, period):
     return times, difference
 
 
-def _window_shift(times, difference, start, stop, period):
-    """Mean of (t+ - t-) over the paired crossings between start and stop; the crossings of one window
-    must agree within an eighth of a period."""
-    chosen = difference[(times > start) & (times <= stop)]
-    if chosen.size < 2:
-        raise FloquetError(f"fewer than two crossings between {start:.4g} and {stop:.4g} s")
+def _window_shift(times, difference, stop, period):
+    """Mean of (t+ - t-) over the last period's paired crossings before stop, one up and one down (the
+    last two: a window of a period's length can hold one where the crossings sit at its ends); they
+    must lie within a period and agree within an eighth of one."""
+    last = int(np.searchsorted(times, stop, side="right"))
+    if last < 2 or times[last - 2] <= stop - 1.1 * period:
+        raise FloquetError(f"no two crossings in the period before {stop:.4g} s")
+    chosen = difference[last - 2:last]
     if np.ptp(chosen) > period / 8:
         raise FloquetError("the crossings of one window disagree by more than an eighth of a period: "
                            "a crossing was gained or lost")
@@ -322,7 +324,7 @@ def kick_shifts(times, difference, ends, period):
     and each kick's own shift, the change from one window to the next. Each shift is judged against an
     eighth of a period, not the sum of every earlier kick's: that sum grows with the kick count though
     each kick is small."""
-    before = np.array([_window_shift(times, difference, end - period, end, period) for end in ends])
+    before = np.array([_window_shift(times, difference, end, period) for end in ends])
     shifts = np.diff(before)
     if np.any(np.abs(shifts) > period / 8):
         raise FloquetError("a kick moved the cycle by more than an eighth of a period: the kick is not small")
@@ -364,8 +366,7 @@ def impulse_sensitivity(oscillator, folder, cycle):
     before, shifts = kick_shifts(times, difference, ends, period)
     # the window against one as long, started halfway from the kick to the window's start
     offsets = (np.asarray(ends[1:]) - period - order) / 2
-    earlier = [_window_shift(times, difference, end - period - offset, end - offset, period)
-               for end, offset in zip(ends[1:], offsets)]
+    earlier = [_window_shift(times, difference, end - offset, period) for end, offset in zip(ends[1:], offsets)]
     moving = np.abs(before[1:] - np.asarray(earlier))
     largest = np.max(np.abs(shifts))
     if not largest > 0:
