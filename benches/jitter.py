@@ -23,6 +23,13 @@ import vco  # noqa: E402
 
 PHASES = vco.PHASES
 RING_PERIOD = 250e-12
+# kicks into the ring's nodes 1.55 periods apart (its buffers' 2.05, floquet.STAGE_GAP): a kick's shift
+# was within 0.14 % of the largest shift 0.3 of a period on and within 0.09 % 0.5 on (ss, design run of
+# 242f217), and the windows start 0.54 of a period on. Against 2.05 periods (design runs of 519a652,
+# schematic, block figures of the unchanged blocks code): c +0.7 % and +1.1 %, total 1.630 -> 1.632 and
+# 0.900 -> 0.903 ps at ss and ff, every line within 1 % or 0.002 ps, the kick runs' CPU 8.1 -> 7.3 and
+# 9.4 -> 7.3 minutes; c moved 1.1 % at ff between two sign patterns of the same 2.05-period schedule
+RING_GAP = 1.5
 # kicks of about 1 % of a node's swing charge: the ring's current over 4 GHz is the charge that its
 # eight nodes swing each period
 KICK_SHARE = 0.01
@@ -83,7 +90,7 @@ def ring_oscillator(lock, **changes):
     settings = dict(
         name="ring", circuit=circuit, nodes=tuple(PHASES), output=("ph0", "ph4"), period=RING_PERIOD,
         charge=ring_charge(lock), running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
-        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=20, gap=2, steps=200,
+        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=20, gap=RING_GAP, steps=200,
         groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"},
         stages=(("output buffer", "ck0", ("xout0.x", "xout0.y", "ck0"), BUFFER_CHARGE),
                 ("tap buffer", "tap0", ("xtap0.x", "xtap0.y", "tap0"), BUFFER_CHARGE)))
