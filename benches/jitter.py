@@ -1,7 +1,13 @@
 """Random jitter budget: the ring's Floquet diffusion and flicker lines, and every block's noise through
 the loop's transfers, 100 kHz to 100 MHz. Every figure is an estimate from simulated sensitivities and
-device noise."""
+device noise.
+
+The blocks bench (benches/loop.py blocks) prints the budget at its corner; alone, this bench takes the
+block figures from a file, `python3 benches/jitter.py RUN/block_figures.json`, as the blocks bench
+writes them in its run folder: an object with "lock" (LOCK_KEYS, from vco.lock_point) and "params"
+(PARAM_KEYS, zebra.loop's Loop fields)."""
 import argparse
+import json
 import math
 import re
 import resource
@@ -17,6 +23,13 @@ import vco  # noqa: E402
 
 PHASES = vco.PHASES
 RING_PERIOD = 250e-12
+# kicks into the ring's nodes 1.55 periods apart (its buffers' 2.05, floquet.STAGE_GAP): a kick's shift
+# was within 0.14 % of the largest shift 0.3 of a period on and within 0.09 % 0.5 on (ss, design run of
+# 242f217), and the windows start 0.54 of a period on. Against 2.05 periods (design runs of 519a652,
+# schematic, block figures of the unchanged blocks code): c +0.7 % and +1.1 %, total 1.630 -> 1.632 and
+# 0.900 -> 0.903 ps at ss and ff, every line within 1 % or 0.002 ps, the kick runs' CPU 8.1 -> 7.3 and
+# 9.4 -> 7.3 minutes; c moved 1.1 % at ff between two sign patterns of the same 2.05-period schedule
+RING_GAP = 1.5
 # kicks of about 1 % of a node's swing charge: the ring's current over 4 GHz is the charge that its
 # eight nodes swing each period
 KICK_SHARE = 0.01
@@ -26,6 +39,39 @@ ESTIMATE = "estimate from simulated sensitivities and device noise"
 
 class JitterBenchError(RuntimeError):
     pass
+
+
+# what the budget reads of the lock point (vco.lock_point's figures) and of the loop (zebra.loop's Loop)
+LOCK_KEYS = ("lock_band", "vtune_lock_v", "vring_lock_v", "ring_current_ma", "dfdvring_ghz_per_v")
+PARAM_KEYS = ("i_up", "i_dn", "r1", "c1", "c2", "r3", "c3", "kvco", "divider_delay", "regulator_pole", "reset_pulse")
+
+
+def read_block_figures(path):
+    """The lock point and the loop's parameters from a block figures file (JSON: an object with "lock"
+    and "params", as the blocks bench writes it); a missing file, key or number raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise JitterBenchError(f"no block figures at {path}")
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as problem:
+        raise JitterBenchError(f"{path.name} is not JSON: {problem}") from None
+    if not isinstance(figures, dict) or not isinstance(figures.get("lock"), dict) \
+            or not isinstance(figures.get("params"), dict):
+        raise JitterBenchError(f"{path.name} holds no \"lock\" and \"params\" objects")
+    lock, params = figures["lock"], figures["params"]
+    for group, keys in ((lock, LOCK_KEYS), (params, PARAM_KEYS)):
+        missing = [key for key in keys if key not in group]
+        if missing:
+            raise JitterBenchError(f"{path.name} lacks {', '.join(missing)}")
+        for key in keys:
+            value = group[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise JitterBenchError(f"{path.name}: {key} is {value!r}, not a number")
+    if lock["lock_band"] != int(lock["lock_band"]):
+        raise JitterBenchError(f"{path.name}: lock_band {lock['lock_band']} is not a band")
+    jitter.model.as_loop(params)
+    return lock, params
 
 
 def ring_charge(lock):
@@ -44,7 +90,7 @@ def ring_oscillator(lock, **changes):
     settings = dict(
         name="ring", circuit=circuit, nodes=tuple(PHASES), output=("ph0", "ph4"), period=RING_PERIOD,
         charge=ring_charge(lock), running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
-        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=20, gap=2, steps=200,
+        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=20, gap=RING_GAP, steps=200,
         groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"},
         stages=(("output buffer", "ck0", ("xout0.x", "xout0.y", "ck0"), BUFFER_CHARGE),
                 ("tap buffer", "tap0", ("xtap0.x", "xtap0.y", "tap0"), BUFFER_CHARGE)))
@@ -221,6 +267,7 @@ def budget(folder, lock, params, oscillator=None):
             "flicker_groups": ring["flicker_groups"],
             "ring_groups": ring["groups"], "period": ring["period"], "moving": ring["moving"],
             "edges": {name: stage["variance"] for name, stage in ring["stages"].items()},
+            "cuts": {name: (stage["cut"], stage["expected_cut"]) for name, stage in ring["stages"].items()},
             "corner": spice.corner_name(), "cpu_s": cpu_seconds() - began, "duty": blocks["duty"],
             "ring": ring, "grid": f}
 
@@ -263,6 +310,9 @@ def print_budget(figures):
         print(f"# ring noise from {group}: {share:.2f} % of c, {flicker_share:.2f} % of K")
     for name, variance in figures["edges"].items():
         print(f"# {name}: white edge jitter {math.sqrt(variance) * 1e15:.1f} fs rms a rising edge")
+    for name, (cut, expected) in figures.get("cuts", {}).items():
+        print(f"# {name}: its weights jump at {cut * 1e12:.2f} ps after the ring's rising crossing "
+              f"(the cycle run's edge puts it at {expected * 1e12:.2f} ps)")
     missing = [key for key in SHARES if key not in figures["lines"]]
     if missing:
         print(f"# not in the total: {', '.join(LABELS[key] for key in missing)}")
@@ -273,13 +323,13 @@ def print_budget(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("figures", help="block figures (block_figures.json in the blocks bench's run folder)")
     parser.add_argument("--plot", help="write the phase noise by source to this PNG")
     arguments = parser.parse_args(argv)
-    import loop as loop_bench
+    lock, params = read_block_figures(arguments.figures)
     folder = spice.run_folder("jitter")
-    lock, params, _ = loop_bench.block_figures(folder / "blocks")
-    print(f"# lock point: band {lock['lock_band']}, VTUNE {lock['vtune_lock_v']:.4f} V, VRING "
-          f"{lock['vring_lock_v']:.4f} V, ring {lock['ring_current_ma']:.3f} mA, dF/dVRING "
+    print(f"# lock point from {arguments.figures}: band {int(lock['lock_band'])}, VTUNE {lock['vtune_lock_v']:.4f} V, "
+          f"VRING {lock['vring_lock_v']:.4f} V, ring {lock['ring_current_ma']:.3f} mA, dF/dVRING "
           f"{lock['dfdvring_ghz_per_v']:.3f} GHz/V (vco bench through vreg and ibias)")
     figures = budget(folder / "budget", lock, params)
     print_budget(figures)
