@@ -24,6 +24,10 @@ first recorded time or later; the measurement still refuses windows outside the 
 wire capacitor, since names were compared with case and SPICE ignores it. Names are now compared
 without case.
 
+**margins.py read every row from the report's items.** A stretch row is reported by signoff as a note
+('stretch row NAME, met: ...'), not as an item, so it was missing. Stretch rows are read from the
+notes; a missing note raises.
+
 ## Bias and regulator
 
 **VSET rose to 0.59 V hot at high supply.** The reference amplifier's output could not rise far
@@ -271,6 +275,21 @@ at 0.35 V, because the up source has about 0.118 V left. Longer sources (160 nm)
 (−18 %), 32-fin sources gave −9.5 % with 0.67 % mismatch, and 32-fin sources with 40-fin switches
 −7.9 % with 0.75 % mismatch. None was adopted; the model takes Icp as measured over the window.
 
+**The lock detector cost most of the whole deck.** The whole loop deck held 657 FinFETs and ngspice
+evaluates every one at every 2 ps step; the detector was 172 of them and idles between edges (without
+it 12 cycles of run (b) took 0.67 to 0.73 of the CPU). Cause: its window was matched by copying the
+phase detector's reset path stage by stage, 22 stages with their gate loads, where only the total delay
+counts. Fix: 56 FinFETs, four 1-fin inverters each into 50 fins of gate load, then a static
+master-slave latch on UP (DN) clocked by REF (FB). The chain tracks the detector over the corners better
+than the copy did: windows 53 to 71 ps over every corner and temperature end against 51 to 79; the
+lockdet bench fell to 4.3 to 4.8 CPU-minutes a corner from 8.2 to 10.3, the pump bench at tt from 3.85
+to 2.29, and 12 cycles of run (b) at tt to 0.77 of their CPU with the phase errors within 0.03 ps
+(design runs of commits ca01884 and 35c0bcc, schematic).
+
+**The lock-window bench's cold runs stopped under trap at every corner.** At −40 °C trap stopped the
+coarse run at tt, ss and ff (146 s of CPU lost at tt before the rerun). Runs below 0 °C now start at
+chgtol 1e-18 C, then gear; with the new cell no run stopped.
+
 ## Divider
 
 **div16 divided by 8 at 125 °C in the slowest band.** At every corner the last stage, clocked at
@@ -336,6 +355,27 @@ at the operating point. The tank starts from a current pulse.
 **Buffer edge variance was off by −8 to +4 %.** A plain average across the edge depended on where the
 edge fell between kicks. The trapezoid rule, carried on to the edge's phase, agrees within 1 % with
 kT/(C·slew²).
+
+**The buffers' jitter line read 0.846 ps at ff** (2.10 and 1.58 ps an edge, against about 0.1 ps at
+tt and ss). The period mean carried the pre-edge intensity to the edge as an exponential through two
+samples 61 times apart; and both kick runs kicked with one sign, so they drifted apart by the sum of
+their shifts and smeared the weights beside the edge. Fix: each side is carried as a line, which
+reaches at most about twice its nearest sample; the cut is kept unless a step beside it changes a node's
+weight by more than twice that node's share of its range; kicks alternate in sign. The ff line is now
+0.020 ps and the ff total 0.903 ps against 1.237 (design runs of cf74ed4, schematic; estimates from
+simulated sensitivities and device noise).
+
+**The Floquet budget accepted a cycle still drifting on a slow bias mode.** On an oscillator with a
+7 µs bias mode it accepted a cycle 0.77 % slow after 3,000 periods, and same-signed kicks into the bias
+network tripped the kick-size guard, which compared the sum of all earlier kicks' shifts with T/8.
+Only the last twelve periods were judged, and crossings were paired by nearness. Fix: the period's
+drift over the run's second half must be within 5e-4, and that half must hold the deck's declared
+slowest mode (`*@ slow NODE SECONDS`) twice; crossings are paired by order; each kick's own shift is
+judged; slow nodes are held at their cycle level in the noise decks.
+
+**A kick window held one crossing.** At a 1.55-period kick spacing a one-period time span before a kick
+sometimes held only one crossing, and the run stopped. Each kick's window is now the last two paired
+crossings before it.
 
 ## Loop model and settling run
 
@@ -498,3 +538,19 @@ chgtol 1e-14 C stopped at 20.12 ns ("timestep too small", node ref), the first R
 rises, as the settling run did at ff. At tt the same setting stopped within its first minute of CPU,
 and its log was overwritten by the retry. The bench retries with chgtol 1e-18 C, as the settling
 run does, and keeps a stopped run's log beside the retry. At ss the run went through at 1e-14 C.
+
+**The spur run's settled check sat at 0.092 ps against its 0.10 ps rule at ss.** The run started at
+zero phase with 20 ns of unanswered filter leak, so the loop still walked to the −3.2 ps static offset
+that returns the leak, along a tail of about R1·C1 (the phase-domain model with a 45 nA leak gives
+0.10 ps). Fix: two 3-cycle probe runs with VCTRL held read the charge a cycle at FB 10 ps early and
+late, and the run starts at that charge's zero, 2 ns after the preset; drift is now −0.003, −0.015 and
++0.002 ps at ss, tt and ff after 48 cycles. The unsettled window had read 0.48 dB high at ss.
+
+**A probe-started run began 0.9 ps off its aim** (−4.23 against −3.33 ps): REF reaches the detector
+later than FB, through 1 kΩ into 1 fF. The start is set in the phases the probes measured.
+
+**A recorded spur figure named a deck not in the tree.** The −95.98 dBc at ss "with the lock detector
+in the deck" came from a design run whose deck was not committed; the committed deck leaves the
+detector out. The bench's docstring, deck header and printed `# deck`, `# run` and `# start` lines now
+name the cells, the setting and the run length, and a figure below the run's resolution is printed as
+a bound and says so.
