@@ -78,8 +78,9 @@ ripple: netlists venv
 spur: netlists venv
 	$(call at_corners,spur,ref_spur_dbc|static_offset_ps|phase_drift_ps|spur_cpu_s)
 
-# the phase spacing bench (row phase_spacing), outside CI: the ring and its sixteen buffers at the lock
-# point, nominal and 20 fixed seeds of 10 mV threshold offsets, six runs at once
+# the phase spacing bench (row phase_spacing, also a bench of the sign-off) at ss, tt and ff with its log kept:
+# the ring and its sixteen buffers at the lock point, nominal and 20 fixed seeds of 10 mV threshold offsets,
+# each seed above 4 GHz or within 5 % of the limit retuned to 4 GHz, two runs at once
 .PHONY: spacing
 spacing: netlists venv
-	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|spacing_cpu_s)
+	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|retuned_seeds|spacing_cpu_s)

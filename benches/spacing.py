@@ -1,13 +1,21 @@
-"""Phase spacing bench (row phase_spacing): the ring with its real loads, tuned through vreg and ibias to
-4 GHz at the corner in force, with fixed-seed threshold offsets on its FinFETs.
+"""Phase spacing bench (row phase_spacing): the ring with its loads as benches/vco.py's ring_circuit
+gives them, tuned through vreg and ibias to 4 GHz at the corner in force, with fixed-seed threshold
+offsets on its FinFETs.
 
 Circuit: benches/vco.py's ring_circuit(band, True), the VCO bench's own deck: the four ring stages,
 sixteen buffers (an output buffer into 5 fF and a tap buffer into the divider's input on each phase),
-VTUNE held at the lock point through vreg, VSET from ibias. The lock point is the loop bench's band
-search (benches/loop.py band_search) followed by the VCO bench's lock_point at that band, or a band and
-VTUNE given on the command line from an earlier search at the same corner (the run says which).
-START is released at 0.1 ns as in the VCO bench; the deck starts from its operating point with START
-held and forces no node (no .ic).
+VTUNE held through vreg, VSET from ibias. The lock point is the loop bench's band search (benches/loop.py
+band_search) followed by the VCO bench's lock_point at that band, or a band, VTUNE, Kvco and VRING given
+on the command line from an earlier search at the same corner (the run says which).
+
+The ring's start: START is held low (the ring free) and the ring is started by .ic on its eight phases,
+VRING/2 (the lock point's VRING) plus a 5 mV pattern sin(2 pi k / 8) on phase k; no other node is forced.
+Why not START's release: in its held state the phases sit at the rails, and each buffer's input stage
+(8 fF coupling into an inverter self-biased by 300 kohm) takes its bias there; once the ring runs, the
+bias is half a swing off and settles with a time constant of about 1.8 ns (7 periods at 4 GHz), the
+buffers' duty cycle with it. From START's release the figure read 8 ps at 1.3 ns and was still 0.01 to
+0.03 ps from its end at 11 ns (run at tt, 2026-12-23, the previous 12 ns setting); from the ring's start
+at mid-level the nominal ring read 0.17 ps at 1.1 ns and 0.022 ps at 6 ns, within 0.002 ps of 8 ns.
 
 Mismatch: for each seed 1..20, numpy's default_rng(seed) draws one threshold offset (delvtrand) from
 N(0, 10 mV) for every FinFET of the four ring stages and of the sixteen buffers, in the fixed order of
@@ -15,23 +23,38 @@ device_names(); alter lines in the .control block set them before tran. The regu
 offsets get none: they move VRING, which all phases share, so they shift the frequency (the loop takes
 it back) and not the spacing.
 
-Frequency: the ring's offsets move its frequency too (3.88 to 4.05 GHz at the lock point over the
-seeds at ss, tt and ff in the first runs); as the loop would, each case is run again with VTUNE moved,
-first by the lock point's Kvco, then by the secant through its last two runs, until it runs within
-FREQUENCY_TOLERANCE of 4 GHz (at most RETUNES times, or it
-fails). The figure is taken there; the lock point's VTUNE figure is printed beside it.
+Frequency (design review DR-28): each seed is run once at the lock point's VTUNE. The offsets move the
+ring's frequency (3.89 to 4.05 GHz at tt in the first runs). A seed running fast reads its spacing
+against its own shorter period and reads low there, so every seed that runs above 4 GHz, or reads
+within NEAR_LIMIT (5 %) of the row's limit, is run again with VTUNE moved by the lock point's measured
+Kvco (one step; the secant through its last two runs if that step lands outside FREQUENCY_TOLERANCE of
+4 GHz, at most RETUNES runs, else the seed fails) and its figure at 4 GHz replaces the lock point's. A
+seed at or below 4 GHz reads high at the lock point (its delays are longer than at 4 GHz) and keeps that
+figure. The row's figure err_rms_ps is the worst over the twenty seeds of the retuned figure where
+retuned, else the lock point's figure; no seed is dropped. The nominal ring (no offsets) runs at the lock
+point as a check and is not retuned.
 
 Measurement: rising crossings of CK0..CK7 (the output buffers' outputs) at VDD/2. A run is settled when
 the last SETTLE_CYCLES periods of CK0 each lie within PERIOD_TOLERANCE of their mean and the spacing
 figure of each of the last FIGURE_CYCLES cycles lies within FIGURE_TOLERANCE of the last one; otherwise
 the case fails. The figure is zebra/measure.py's spacing_error_rms (the eight spacings of the last
-complete cycle against the mean period of the settled cycles over eight). The row's figure err_rms_ps
-is the worst seed.
+complete cycle against the mean period of the settled cycles over eight).
+
+Run length and cost, checked at tt against the previous setting (START's release, 12 ns, every case
+retuned; transistors, schematic, 2026-12-23, lock point band 7, VTUNE 0.32503 V): STOP = 6 ns from the
+ring's start gave every seed's lock-point figure within 0.029 ps of the 12 ns setting (mean difference
+-0.0004 ps over the twenty seeds at 8 ns, largest 0.019 ps; the 6 ns and 8 ns figures within 0.022 ps),
+frequencies 0.5 MHz lower (the 12 ns runs were still drifting); tolerance 0.03 ps. A run costs about
+1.42 CPU-s a simulated ns at tt (213 FinFETs), with no measurable fixed cost (3 ns 4.3 s, 12 ns 17 s),
+so decks are run one a seed: several seeds in one ngspice run would save nothing. The step stays at
+vco.MAX_STEP (2 ps): larger steps stop ASAP7 ring decks with a time step too small.
 """
 import argparse
+import math
 import re
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -43,15 +66,18 @@ from zebra import measure, spice  # noqa: E402
 import vco  # noqa: E402
 
 FOLDER = spice.run_folder("spacing")
+ROW = "phase_spacing"
 SEEDS = list(range(1, 21))
 SIGMA_V = 0.010
-STOP = 12e-9
+STOP = 6e-9
+KICK_V = 0.005
 SETTLE_CYCLES = 8
 PERIOD_TOLERANCE = 1e-3
-FIGURE_CYCLES = 4
-FIGURE_TOLERANCE = 0.2e-12
-WORKERS = 6
+FIGURE_CYCLES = 8
+FIGURE_TOLERANCE = 0.06e-12
+WORKERS = 2
 TARGET_HZ = 4e9
+NEAR_LIMIT = 0.05
 FREQUENCY_TOLERANCE = 2e-3
 RETUNES = 3
 MAX_RETUNE_V = 0.05
@@ -105,14 +131,23 @@ def alter_lines(devices, values):
     return [f"alter @{device}[delvtrand] = {value:.6g}" for device, value in zip(devices, values)]
 
 
-def spacing_deck(band, vtune, alters, name):
-    """The ring deck at the lock point with the alter lines before tran."""
+def start_line(vring, kick=KICK_V):
+    """The ring's start: .ic of its eight phases at VRING/2 plus kick * sin(2 pi k / 8) on phase k (so
+    phase k + 4 mirrors phase k about mid-level, as the stage's two outputs do)."""
+    if not (np.isfinite(vring) and vring > 0 and 0 < kick < vring / 2):
+        raise BenchError(f"the ring's start needs 0 < kick < VRING/2, has VRING {vring} V, kick {kick} V")
+    values = [vring / 2 + kick * math.sin(2 * math.pi * index / 8) for index in range(8)]
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in zip(vco.PHASES, values)) + "\n"
+
+
+def spacing_deck(band, vtune, vring, alters, name, stop=STOP):
+    """The ring deck at one VTUNE, START held low, the ring started by .ic (start_line), the alter lines
+    before tran."""
     body = vco.ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
-    body += (f"vstart start_drive 0 pwl(0 {{vdd}} {vco.START_RELEASE:.4g} {{vdd}} "
-             f"{vco.START_RELEASE + 20e-12:.4g} 0)\n")
+    body += "vstart start_drive 0 0\n" + start_line(vring)
     nodes = " ".join(f"v({node})" for node in OUTPUTS)
     control = "\n".join(alters + ["run", f"write {name}.raw {nodes} v(vring)", "echo zebra_run_complete"])
-    return body + f".tran {vco.MAX_STEP} {STOP:.4g}\n.control\n{control}\n.endc\n"
+    return body + f".tran {vco.MAX_STEP} {stop:.4g}\n.control\n{control}\n.endc\n"
 
 
 def spacing_figures(data, vdd):
@@ -125,8 +160,9 @@ def spacing_figures(data, vdd):
         trains = [measure.crossings(data["time"], data[f"v({node})"], vdd / 2, "rise") for node in OUTPUTS]
     except measure.MeasurementError as problem:
         raise BenchError(f"a clock wave is garbled: {problem}") from problem
-    if min(train.size for train in trains) < SETTLE_CYCLES + 2:
-        raise BenchError(f"a clock shows fewer than {SETTLE_CYCLES + 2} rising edges")
+    least = max(SETTLE_CYCLES, FIGURE_CYCLES) + 2
+    if min(train.size for train in trains) < least:
+        raise BenchError(f"a clock shows fewer than {least} rising edges")
     last = trains[0][-(SETTLE_CYCLES + 1):]
     periods = np.diff(last)
     period = float(np.mean(periods))
@@ -147,6 +183,43 @@ def spacing_figures(data, vdd):
         raise BenchError(f"not settled: the spacing figure moves {wander * 1e12:.3f} ps over the last "
                          f"{FIGURE_CYCLES} cycles (tolerance {FIGURE_TOLERANCE * 1e12:g} ps)")
     return {"err_rms": figures[0], "period": period, "steadiness": steadiness, "wander": wander}
+
+
+def row_limit(path=spice.LIMITS, row=ROW):
+    """The row's maximum (seconds) from the locked limits."""
+    for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+        if spec.get("name") == row:
+            if spec.get("unit", "").split()[0] != "ps" or not float(spec.get("max", "nan")) > 0:
+                raise BenchError(f"row {row} has no positive maximum in ps")
+            return float(spec["max"]) * 1e-12
+    raise BenchError(f"row {row} is not in {Path(path).name}")
+
+
+def _checked(frequency, figure):
+    frequency, figure = float(frequency), float(figure)
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(figure) and figure >= 0):
+        raise BenchError(f"a seed's run reads {frequency} Hz and {figure} s: not a measurement")
+    return frequency, figure
+
+
+def needs_retune(frequency, figure, limit, target=TARGET_HZ, near=NEAR_LIMIT):
+    """Design review DR-28: a seed is retuned to 4 GHz when its lock-point run is above 4 GHz (it reads
+    low there) or its figure lies within `near` of the limit."""
+    frequency, figure = _checked(frequency, figure)
+    if not (np.isfinite(limit) and limit > 0):
+        raise BenchError(f"the limit {limit} is not a positive number")
+    return frequency > target or figure >= (1 - near) * limit
+
+
+def seed_figure(result):
+    """A seed's figure for the row: the retuned run's where it was retuned, else the lock point's."""
+    first = result["at_lock"]
+    _checked(1 / first["period"], first["err_rms"])
+    if result.get("retuned") is None:
+        return first["err_rms"]
+    retuned = result["retuned"]
+    _checked(1 / retuned["period"], retuned["err_rms"])
+    return retuned["err_rms"]
 
 
 def worst_seed(seeds, figures):
@@ -176,37 +249,41 @@ def next_vtune(tries, kvco, target=TARGET_HZ):
     return vtune + step
 
 
-def run_case(folder, band, vtune, kvco, alters, name, vdd):
-    """One case at the lock point's VTUNE, then run again with VTUNE moved (next_vtune) until the ring
-    runs within FREQUENCY_TOLERANCE of 4 GHz, at most RETUNES times; the case's figures are those of the
-    run at 4 GHz, with the lock point's run kept as 'at_lock'."""
+def _run(folder, band, vtune, vring, alters, deck, vdd):
+    vco.simulate(spacing_deck(band, vtune, vring, alters, deck), folder, deck, vco.cells(True))
+    figures = spacing_figures(spice.read_raw(Path(folder) / f"{deck}.raw"), vdd)
+    figures["vtune"] = vtune
+    figures["cpu"] = spice.cpu_seconds(folder, deck)
+    return figures
+
+
+def run_case(folder, band, vtune, vring, kvco, alters, name, vdd, limit):
+    """One case at the lock point's VTUNE; a seed that needs_retune is run again with VTUNE moved
+    (next_vtune) until it runs within FREQUENCY_TOLERANCE of 4 GHz, at most RETUNES times. limit None
+    (the nominal ring) runs at the lock point only."""
     case = Path(folder) / name
-    tries, runs = [], []
-    for attempt in range(RETUNES + 1):
-        deck = name if attempt == 0 else f"{name}_retune{attempt}"
-        vco.simulate(spacing_deck(band, vtune, alters, deck), case, deck, vco.cells(True))
-        figures = spacing_figures(spice.read_raw(case / f"{deck}.raw"), vdd)
-        figures["vtune"] = vtune
-        runs.append(figures)
-        tries.append((vtune, 1 / figures["period"]))
+    first = _run(case, band, vtune, vring, alters, name, vdd)
+    result = {"at_lock": first, "retuned": None, "retunes": 0, "cpu": first["cpu"]}
+    if limit is None or not needs_retune(1 / first["period"], first["err_rms"], limit):
+        return result
+    tries = [(vtune, 1 / first["period"])]
+    for attempt in range(1, RETUNES + 1):
+        run = _run(case, band, next_vtune(tries, kvco), vring, alters, f"{name}_retune{attempt}", vdd)
+        result["cpu"] += run["cpu"]
+        tries.append((run["vtune"], 1 / run["period"]))
         if abs(tries[-1][1] / TARGET_HZ - 1) <= FREQUENCY_TOLERANCE:
-            break
-        if attempt == RETUNES:
-            raise BenchError(f"{name}: {tries[-1][1] / 1e9:.4f} GHz after {RETUNES} retuning runs")
-        vtune = next_vtune(tries, kvco)
-    result = dict(runs[-1], at_lock=runs[0], retunes=len(runs) - 1)
-    result["cpu"] = sum(spice.cpu_seconds(case, name if index == 0 else f"{name}_retune{index}")
-                        for index in range(len(runs)))
-    return result
+            result.update(retuned=run, retunes=attempt)
+            return result
+    raise BenchError(f"{name}: {tries[-1][1] / 1e9:.4f} GHz after {RETUNES} retuning runs")
 
 
 def lock(folder, given):
     if given:
-        band, vtune, kvco = given.split(":")
+        band, vtune, kvco, vring = given.split(":")
         print(f"# lock point given on the command line: band {int(band)}, VTUNE {float(vtune):.5f} V, "
-              f"Kvco {float(kvco):.4g} GHz/V (from the loop bench's band search and the VCO bench's lock_point "
-              "at this corner)")
-        return int(band), float(vtune), float(kvco) * 1e9, 0.0
+              f"Kvco {float(kvco):.4g} GHz/V, VRING {float(vring):.4f} V (from the loop bench's band search and "
+              "the VCO bench's lock_point at this corner)")
+        return int(band), float(vtune), float(kvco) * 1e9, float(vring), 0.0
     import loop
     band, rows = loop.band_search(folder / "vco")
     point = vco.lock_point(folder / "vco", rows, True, band=band)
@@ -214,13 +291,14 @@ def lock(folder, given):
     print(f"# lock point: the loop bench's band search and the VCO bench's lock_point: band {band}, "
           f"VTUNE {point['vtune_lock_v']:.5f} V, VRING {point['vring_lock_v']:.4f} V, "
           f"Kvco {point['kvco_ghz_per_v']:.4g} GHz/V")
-    return band, point["vtune_lock_v"], point["kvco_ghz_per_v"] * 1e9, seconds
+    return band, point["vtune_lock_v"], point["kvco_ghz_per_v"] * 1e9, point["vring_lock_v"], seconds
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--folder", default=str(FOLDER))
-    parser.add_argument("--lock", help="BAND:VTUNE:KVCO_GHZ_PER_V from an earlier search at this corner, instead of searching")
+    parser.add_argument("--lock", help="BAND:VTUNE:KVCO_GHZ_PER_V:VRING from an earlier search at this corner, "
+                                       "instead of searching")
     parser.add_argument("--seeds", default=f"{SEEDS[0]}-{SEEDS[-1]}", help="seeds as FIRST-LAST or a list A,B")
     parser.add_argument("--group", choices=GROUPS, default="all",
                         help="offsets on every device, or the ring stages' only, or the buffers' only")
@@ -235,26 +313,31 @@ def main(argv=None):
     if not vco.regulator_built():
         raise BenchError("vreg and ibias are not built: the spacing bench tunes through them")
     vdd = spice.corner_value("vdd")
+    limit = row_limit()
     print(f"# corner {spice.corner_name()}, {spice.corner_value('temp'):g} C, VDD {vdd:g} V; transistors "
           "(schematic): ring and sixteen buffers through vreg and ibias")
-    band, vtune, kvco, search_cpu = lock(folder, arguments.lock)
+    band, vtune, kvco, vring, search_cpu = lock(folder, arguments.lock)
     ring, buffers = device_names(band)
     devices = ring + buffers
     print(f"# offsets: delvtrand from N(0, {SIGMA_V * 1e3:g} mV) by default_rng(seed) on {len(ring)} ring "
           f"and {len(buffers)} buffer FinFETs, group '{arguments.group}'; none on vreg and ibias (common to "
           f"all phases); seeds {', '.join(str(seed) for seed in seeds)}")
-    print(f"# settled: last {SETTLE_CYCLES} periods of CK0 within {PERIOD_TOLERANCE * 100:g} % of their mean, "
-          f"figure over the last {FIGURE_CYCLES} cycles within {FIGURE_TOLERANCE * 1e12:g} ps; run {STOP * 1e9:g} ns, "
-          f"START released at {vco.START_RELEASE * 1e9:g} ns, no node forced; each case retuned to within "
-          f"{FREQUENCY_TOLERANCE * 100:g} % of 4 GHz by VTUNE")
+    print(f"# run {STOP * 1e9:g} ns at a {vco.MAX_STEP} step; START held low, the ring started by .ic on its eight "
+          f"phases (VRING/2 = {vring / 2:.4f} V plus {KICK_V * 1e3:g} mV sin(2 pi k/8)), no other node forced; "
+          f"settled: last {SETTLE_CYCLES} periods of CK0 within {PERIOD_TOLERANCE * 100:g} % of their mean, "
+          f"figure over the last {FIGURE_CYCLES} cycles within {FIGURE_TOLERANCE * 1e12:g} ps")
+    print(f"# DR-28: one run a seed at the lock point; a seed above {TARGET_HZ / 1e9:g} GHz or at or above "
+          f"{(1 - NEAR_LIMIT) * limit * 1e12:.3f} ps ({NEAR_LIMIT * 100:g} % inside the {limit * 1e12:g} ps limit) "
+          f"is retuned to within {FREQUENCY_TOLERANCE * 100:g} % of 4 GHz by VTUNE and reported there")
     keep = np.array([arguments.group != "buffers"] * len(ring) + [arguments.group != "ring"] * len(buffers))
-    cases = [("nominal", [])]
+    cases = [("nominal", [], None)]
     for seed in seeds:
         values = offsets(seed, len(devices)) * keep
-        cases.append((f"seed{seed:02d}", alter_lines(devices, values)))
+        cases.append((f"seed{seed:02d}", alter_lines(devices, values), limit))
     began = time.time()
     with ThreadPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
-        futures = {name: pool.submit(run_case, folder, band, vtune, kvco, alters, name, vdd) for name, alters in cases}
+        futures = {name: pool.submit(run_case, folder, band, vtune, vring, kvco, alters, name, vdd, bound)
+                   for name, alters, bound in cases}
         results, failed = {}, []
         for name, future in futures.items():
             try:
@@ -262,28 +345,38 @@ def main(argv=None):
             except (BenchError, spice.SimulationError, measure.MeasurementError) as problem:
                 failed.append(name)
                 print(f"# {name}: FAILED: {problem}")
-    for name, figures in results.items():
-        first = figures["at_lock"]
-        print(f"# {name}: {figures['err_rms'] * 1e12:.3f} ps rms at {1e-9 / figures['period']:.4f} GHz (VTUNE "
-              f"{figures['vtune']:.5f} V, {figures['retunes']} retuning runs; at the lock point "
-              f"{first['err_rms'] * 1e12:.3f} ps rms at {1e-9 / first['period']:.4f} GHz), periods within "
-              f"{figures['steadiness'] * 100:.4f} %, figure within {figures['wander'] * 1e12:.3f} ps, {figures['cpu']:.0f} CPU s")
+    for name, result in results.items():
+        first, retuned = result["at_lock"], result["retuned"]
+        line = (f"# {name}: at the lock point {first['err_rms'] * 1e12:.3f} ps rms at {1e-9 / first['period']:.4f} GHz "
+                f"(periods within {first['steadiness'] * 100:.4f} %, figure within {first['wander'] * 1e12:.3f} ps)")
+        if retuned is not None:
+            line += (f"; retuned ({result['retunes']} run{'s' if result['retunes'] > 1 else ''}) "
+                     f"{retuned['err_rms'] * 1e12:.3f} ps rms at {1e-9 / retuned['period']:.4f} GHz, VTUNE "
+                     f"{retuned['vtune']:.5f} V (figure within {retuned['wander'] * 1e12:.3f} ps)")
+        elif name != "nominal":
+            line += "; not retuned"
+        print(line + f"; {result['cpu']:.0f} CPU s")
     if vco.GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(vco.GEAR_RETRIES)}")
-    cpu = search_cpu + sum(figures["cpu"] for figures in results.values())
+    cpu = search_cpu + sum(result["cpu"] for result in results.values())
     print(f"# wall {time.time() - began:.0f} s for the seeds; CPU includes the lock-point search ({search_cpu:.0f} s)")
     if failed:
         print(f"spacing_cpu_s = {cpu:.0f}")
         raise SystemExit(f"spacing bench: {len(failed)} run(s) failed: {', '.join(failed)}")
-    seed, worst, mean, spread = worst_seed(seeds, [results[f"seed{seed:02d}"]["err_rms"] for seed in seeds])
-    at_lock = worst_seed(seeds, [results[f"seed{seed:02d}"]["at_lock"]["err_rms"] for seed in seeds])
+    names = [f"seed{seed:02d}" for seed in seeds]
+    seed, worst, mean, spread = worst_seed(seeds, [seed_figure(results[name]) for name in names])
+    at_lock = worst_seed(seeds, [results[name]["at_lock"]["err_rms"] for name in names])
+    frequencies = [1 / results[name]["at_lock"]["period"] for name in names]
     print(f"err_rms_ps = {worst * 1e12:.3f}")
     print(f"err_rms_worst_seed = {seed}")
     print(f"err_rms_mean_ps = {mean * 1e12:.3f}")
     print(f"err_rms_spread_ps = {spread * 1e12:.3f}")
-    print(f"err_rms_nominal_ps = {results['nominal']['err_rms'] * 1e12:.3f}")
+    print(f"err_rms_nominal_ps = {results['nominal']['at_lock']['err_rms'] * 1e12:.3f}")
     print(f"err_rms_at_lock_vtune_ps = {at_lock[1] * 1e12:.3f}")
     print(f"err_rms_at_lock_vtune_worst_seed = {at_lock[0]}")
+    print(f"retuned_seeds = {sum(results[name]['retuned'] is not None for name in names)}")
+    print(f"f_at_lock_min_ghz = {min(frequencies) / 1e9:.4f}")
+    print(f"f_at_lock_max_ghz = {max(frequencies) / 1e9:.4f}")
     print(f"sigma_mv = {SIGMA_V * 1e3:g}")
     print(f"spacing_cpu_s = {cpu:.0f}")
 

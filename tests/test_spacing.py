@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -151,3 +152,140 @@ def test_retuning_refuses_a_wild_step():
         spacing.next_vtune([], 3e9)
     with pytest.raises(spacing.BenchError):
         spacing.next_vtune([(0.35, 3.94e9)], 0.0)
+
+
+LIMIT = 2.0 * PS
+
+
+def run(frequency, figure):
+    """A run's figures as spacing_figures gives them, from a frequency (Hz) and a figure (s)."""
+    return {"err_rms": figure, "period": 1 / frequency, "steadiness": 0.0, "wander": 0.0}
+
+
+def test_the_row_limit_comes_from_the_locked_file():
+    assert spacing.row_limit() == pytest.approx(2.0 * PS)
+
+
+def test_a_seed_above_4_ghz_is_retuned():
+    # 4.05 GHz reading 1.2 ps, far inside the limit: it reads low at the lock point, so it is retuned
+    assert spacing.needs_retune(4.05e9, 1.2 * PS, LIMIT)
+    assert spacing.needs_retune(4.0001e9, 0.5 * PS, LIMIT)
+
+
+def test_a_seed_within_5_per_cent_of_the_limit_is_retuned():
+    # 1.9 ps is 5 % inside 2 ps: retuned even when slow
+    assert spacing.needs_retune(3.93e9, 1.90 * PS, LIMIT)
+    assert spacing.needs_retune(3.93e9, 1.95 * PS, LIMIT)
+    assert spacing.needs_retune(3.93e9, 2.10 * PS, LIMIT)
+
+
+def test_a_slow_seed_well_inside_is_not_retuned():
+    assert not spacing.needs_retune(3.93e9, 1.85 * PS, LIMIT)
+    # exactly 4 GHz is not above it
+    assert not spacing.needs_retune(4.0e9, 1.2 * PS, LIMIT)
+
+
+@pytest.mark.parametrize("frequency, figure, limit", [
+    (float("nan"), 1 * PS, LIMIT), (4.0e9, float("nan"), LIMIT), (-4.0e9, 1 * PS, LIMIT), (0.0, 1 * PS, LIMIT),
+    (4.0e9, -1 * PS, LIMIT), (4.0e9, 1 * PS, 0.0), (4.0e9, 1 * PS, float("nan")), ("garbled", 1 * PS, LIMIT)])
+def test_garbled_input_to_the_rule_raises(frequency, figure, limit):
+    with pytest.raises((spacing.BenchError, ValueError)):
+        spacing.needs_retune(frequency, figure, limit)
+
+
+def test_a_seed_reports_its_retuned_figure_where_retuned():
+    fast = {"at_lock": run(4.05e9, 1.95 * PS), "retuned": run(4.0e9, 2.02 * PS)}
+    assert spacing.seed_figure(fast) == pytest.approx(2.02 * PS)
+    # retuned because it read near the limit, and reads lower at 4 GHz: the retuned figure still stands
+    near = {"at_lock": run(3.95e9, 1.93 * PS), "retuned": run(4.0e9, 1.88 * PS)}
+    assert spacing.seed_figure(near) == pytest.approx(1.88 * PS)
+    slow = {"at_lock": run(3.93e9, 1.5 * PS), "retuned": None}
+    assert spacing.seed_figure(slow) == pytest.approx(1.5 * PS)
+
+
+def test_a_garbled_seed_result_raises():
+    with pytest.raises(spacing.BenchError):
+        spacing.seed_figure({"at_lock": run(4.0e9, float("nan")), "retuned": None})
+    with pytest.raises(spacing.BenchError):
+        spacing.seed_figure({"at_lock": run(4.05e9, 1.0 * PS), "retuned": run(4.0e9, float("inf"))})
+    with pytest.raises(KeyError):
+        spacing.seed_figure({"retuned": None})
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_row_takes_the_worst_of_retuned_and_lock_figures_in_either_order(order):
+    # a fast seed reading 1.8 ps at the lock point and 2.02 ps at 4 GHz, against a slow seed reading 1.85 ps
+    # at the lock point and not retuned: the fast seed's retuned figure is the row's, whichever comes first
+    cases = [(3, {"at_lock": run(4.05e9, 1.80 * PS), "retuned": run(4.0e9, 2.02 * PS)}),
+             (9, {"at_lock": run(3.93e9, 1.85 * PS), "retuned": None})]
+    cases = [cases[index] for index in order]
+    seed, worst, _, _ = spacing.worst_seed([seed for seed, _ in cases],
+                                           [spacing.seed_figure(result) for _, result in cases])
+    assert (seed, worst) == (3, pytest.approx(2.02 * PS))
+    # and the lock point alone would have picked the other seed, under the limit
+    seed, worst, _, _ = spacing.worst_seed([seed for seed, _ in cases],
+                                           [result["at_lock"]["err_rms"] for _, result in cases])
+    assert (seed, worst) == (9, pytest.approx(1.85 * PS))
+
+
+def fake_runs(monkeypatch, frequencies, figure=1.0 * PS):
+    """run_case with the deck replaced by a ring whose frequency rises with VTUNE at 3 GHz/V from the
+    first run's frequency at 0.35 V; returns the VTUNEs run."""
+    runs = []
+
+    def one(folder, band, vtune, vring, alters, deck, vdd):
+        runs.append(vtune)
+        frequency = frequencies + 3e9 * (vtune - 0.35)
+        return dict(run(frequency, figure), vtune=vtune, cpu=1.0)
+
+    monkeypatch.setattr(spacing, "_run", one)
+    return runs
+
+
+def test_run_case_retunes_a_fast_seed_once_by_kvco(monkeypatch):
+    runs = fake_runs(monkeypatch, 4.03e9)
+    result = spacing.run_case("x", 7, 0.35, 0.46, 3e9, [], "seed01", 0.7, LIMIT)
+    assert runs == [0.35, pytest.approx(0.34)]
+    assert result["retunes"] == 1
+    assert 1 / result["retuned"]["period"] == pytest.approx(4e9)
+
+
+def test_run_case_keeps_a_slow_seed_at_the_lock_point(monkeypatch):
+    runs = fake_runs(monkeypatch, 3.95e9)
+    result = spacing.run_case("x", 7, 0.35, 0.46, 3e9, [], "seed01", 0.7, LIMIT)
+    assert runs == [0.35] and result["retuned"] is None
+
+
+def test_run_case_retunes_a_slow_seed_near_the_limit(monkeypatch):
+    runs = fake_runs(monkeypatch, 3.95e9, figure=1.93 * PS)
+    result = spacing.run_case("x", 7, 0.35, 0.46, 3e9, [], "seed01", 0.7, LIMIT)
+    assert runs == [0.35, pytest.approx(0.35 + 0.05 / 3)] and result["retuned"] is not None
+
+
+def test_run_case_does_not_retune_the_nominal_ring(monkeypatch):
+    runs = fake_runs(monkeypatch, 4.03e9)
+    assert spacing.run_case("x", 7, 0.35, 0.46, 3e9, [], "nominal", 0.7, None)["retuned"] is None
+    assert runs == [0.35]
+
+
+def test_the_ring_start_sits_at_mid_level_with_a_small_pattern():
+    line = spacing.start_line(0.46, 0.005)
+    values = dict(re.findall(r"v\((ph\d)\)=([-\d.e]+)", line))
+    values = {node: float(value) for node, value in values.items()}
+    assert sorted(values) == [f"ph{index}" for index in range(8)]
+    assert values["ph0"] == pytest.approx(0.23) and values["ph4"] == pytest.approx(0.23)
+    assert values["ph2"] == pytest.approx(0.235) and values["ph6"] == pytest.approx(0.225)
+    for index in range(4):
+        # a stage's two outputs mirror each other about mid-level
+        assert values[f"ph{index}"] + values[f"ph{index + 4}"] == pytest.approx(0.46)
+    with pytest.raises(spacing.BenchError):
+        spacing.start_line(float("nan"))
+    with pytest.raises(spacing.BenchError):
+        spacing.start_line(0.46, 0.3)
+
+
+def test_the_deck_starts_the_ring_by_ic_with_start_held_low():
+    deck = spacing.spacing_deck(7, 0.325, 0.46, ["alter @n.xout0.nn1[delvtrand] = 0.001"], "seed01")
+    assert "vstart start_drive 0 0\n" in deck and ".ic v(ph0)=" in deck
+    assert deck.index("alter @n.xout0.nn1") < deck.index("\nrun\n")
+    assert f".tran {spacing.vco.MAX_STEP} 6e-09" in deck
