@@ -34,20 +34,35 @@ figure. The row's figure err_rms_ps is the worst over the twenty seeds of the re
 retuned, else the lock point's figure; no seed is dropped. The nominal ring (no offsets) runs at the lock
 point as a check and is not retuned.
 
-Measurement: rising crossings of CK0..CK7 (the output buffers' outputs) at VDD/2. A run is settled when
-the last SETTLE_CYCLES periods of CK0 each lie within PERIOD_TOLERANCE of their mean and the spacing
-figure of each of the last FIGURE_CYCLES cycles lies within FIGURE_TOLERANCE of the last one; otherwise
-the case fails. The figure is zebra/measure.py's spacing_error_rms (the eight spacings of the last
-complete cycle against the mean period of the settled cycles over eight).
+Measurement: rising crossings of CK0..CK7 (the output buffers' outputs) at VDD/2. A cycle's figure is
+zebra/measure.py's spacing_error_rms (the eight spacings of a complete cycle against the mean period of
+the settled cycles over eight); a run's figure is the mean of its last FIGURE_CYCLES (4) cycles'. The
+mean, not the last cycle alone: at ff each cycle's figure wanders +-0.035 ps with a beat of about 12
+cycles between the edges and the 2 ps time grid (seed 12 at ff failed the earlier rule of each of the
+last 8 cycles within 0.06 ps of the last one at 0.068 ps). A run is settled when the last SETTLE_CYCLES
+periods of CK0 each lie within PERIOD_TOLERANCE of their mean, the figure moves by at most
+FIGURE_TOLERANCE (0.04 ps) from the FIGURE_CYCLES cycles before, and each of those eight cycles' figures
+lies within FIGURE_SCATTER (0.1 ps) of the figure; otherwise the case fails. A tail decaying with the
+buffers' 1.8 ns moves the figure by three quarters of what is left of it from one four-cycle window to
+the next, so the rule fails a run with more than about 0.05 ps of tail left.
 
-Run length and cost, checked at tt against the previous setting (START's release, 12 ns, every case
-retuned; transistors, schematic, 2026-12-23, lock point band 7, VTUNE 0.32503 V): STOP = 6 ns from the
-ring's start gave every seed's lock-point figure within 0.029 ps of the 12 ns setting (mean difference
--0.0004 ps over the twenty seeds at 8 ns, largest 0.019 ps; the 6 ns and 8 ns figures within 0.022 ps),
-frequencies 0.5 MHz lower (the 12 ns runs were still drifting); tolerance 0.03 ps. A run costs about
-1.42 CPU-s a simulated ns at tt (213 FinFETs), with no measurable fixed cost (3 ns 4.3 s, 12 ns 17 s),
-so decks are run one a seed: several seeds in one ngspice run would save nothing. The step stays at
-vco.MAX_STEP (2 ps): larger steps stop ASAP7 ring decks with a time step too small.
+Run length and cost (transistors, schematic, design runs of 2026-12-23, lock point band 7, VTUNE
+0.32503 V at tt; band 1, 0.31101 V at ss; band 19, 0.35243 V at ff). STOP = 6 ns from the ring's start:
+the figure (the mean of the last four of about 24 cycles) lies within 0.013 ps of the same runs' figure at 8 ns (mean of the
+last 8 cycles) for the nominal ring and all twenty seeds at tt, within 0.011 ps of 12 ns at ff (seeds 12
+and 18) and 0.008 ps at ss (seed 17). Against the previous setting (START's release, 12 ns, the last
+cycle's figure) at tt every lock-point figure lies within 0.034 ps (mean difference -0.0003 ps,
+frequencies 0.5 MHz lower); tolerance 0.04 ps, as the previous setting was itself 0.01 to 0.04 ps from
+its end: at ss seed 17 read 1.658 ps there, still rising 0.024 ps a ns, against 1.701 at 6 ns and 1.6935
+at 12 ns from the ring's start (the buffers' bias settles 1.44 times slower at ss, rfac and cfac 1.2).
+A run costs about 1.42 CPU-s a simulated ns at tt (213 FinFETs), with no measurable fixed cost (3 ns
+4.3 s, 12 ns 17 s), so decks are run one a seed: several seeds in one ngspice run would save nothing.
+The step stays at vco.MAX_STEP (2 ps): larger steps stop ASAP7 ring decks with a time step too small,
+and the step's beat already sets the figure's scatter at ff. Retuning takes one run a retuned seed
+(the first step by the measured Kvco landed within 0.2 % of 4 GHz for every seed run so far). Whole
+bench by signoff sim (two runs at once, the lock-point search included, on a loaded machine): 5.3, 4.9
+and 6.0 CPU-minutes at tt, ss and ff with the capacitor stand-ins on the taps, against about 14 at tt for
+the previous setting.
 """
 import argparse
 import math
@@ -73,8 +88,9 @@ STOP = 6e-9
 KICK_V = 0.005
 SETTLE_CYCLES = 8
 PERIOD_TOLERANCE = 1e-3
-FIGURE_CYCLES = 8
-FIGURE_TOLERANCE = 0.06e-12
+FIGURE_CYCLES = 4
+FIGURE_TOLERANCE = 0.04e-12
+FIGURE_SCATTER = 0.1e-12
 WORKERS = 2
 TARGET_HZ = 4e9
 NEAR_LIMIT = 0.05
@@ -151,8 +167,9 @@ def spacing_deck(band, vtune, vring, alters, name, stop=STOP):
 
 
 def spacing_figures(data, vdd):
-    """Spacing figure of one run from its CK0..CK7 waves: settledness is measured, and a run that is not
-    settled, or a wave that is missing or garbled, raises."""
+    """Spacing figure of one run from its CK0..CK7 waves: the mean of the last FIGURE_CYCLES cycles'
+    figures. Settledness is measured, and a run that is not settled, or a wave that is missing or
+    garbled, raises."""
     missing = [node for node in OUTPUTS if f"v({node})" not in data]
     if "time" not in data or missing:
         raise BenchError(f"the run lacks {', '.join(missing) or 'its time axis'}")
@@ -160,7 +177,7 @@ def spacing_figures(data, vdd):
         trains = [measure.crossings(data["time"], data[f"v({node})"], vdd / 2, "rise") for node in OUTPUTS]
     except measure.MeasurementError as problem:
         raise BenchError(f"a clock wave is garbled: {problem}") from problem
-    least = max(SETTLE_CYCLES, FIGURE_CYCLES) + 2
+    least = max(SETTLE_CYCLES, 2 * FIGURE_CYCLES) + 2
     if min(train.size for train in trains) < least:
         raise BenchError(f"a clock shows fewer than {least} rising edges")
     last = trains[0][-(SETTLE_CYCLES + 1):]
@@ -171,18 +188,24 @@ def spacing_figures(data, vdd):
         raise BenchError(f"not settled: a period of the last {SETTLE_CYCLES} cycles is {steadiness * 100:.3f} % off "
                          f"their mean (tolerance {PERIOD_TOLERANCE * 100:g} %)")
     figures = []
-    for back in range(FIGURE_CYCLES):
+    for back in range(2 * FIGURE_CYCLES):
         # the trains cut after CK0's edge `back` cycles from the end: the last complete cycle moves back
         end = trains[0][-1 - back] + 1e-15
         try:
             figures.append(measure.spacing_error_rms([train[train <= end] for train in trains], period))
         except measure.MeasurementError as problem:
             raise BenchError(f"the phases are garbled: {problem}") from problem
-    wander = float(np.max(np.abs(np.array(figures) - figures[0])))
-    if wander > FIGURE_TOLERANCE:
-        raise BenchError(f"not settled: the spacing figure moves {wander * 1e12:.3f} ps over the last "
-                         f"{FIGURE_CYCLES} cycles (tolerance {FIGURE_TOLERANCE * 1e12:g} ps)")
-    return {"err_rms": figures[0], "period": period, "steadiness": steadiness, "wander": wander}
+    figures = np.array(figures)
+    figure = float(np.mean(figures[:FIGURE_CYCLES]))
+    drift = figure - float(np.mean(figures[FIGURE_CYCLES:]))
+    scatter = float(np.max(np.abs(figures - figure)))
+    if abs(drift) > FIGURE_TOLERANCE:
+        raise BenchError(f"not settled: the spacing figure moves {drift * 1e12:+.3f} ps from the {FIGURE_CYCLES} cycles "
+                         f"before the last {FIGURE_CYCLES} (tolerance {FIGURE_TOLERANCE * 1e12:g} ps)")
+    if scatter > FIGURE_SCATTER:
+        raise BenchError(f"not settled: a cycle's spacing figure lies {scatter * 1e12:.3f} ps from the mean of the last "
+                         f"{FIGURE_CYCLES} (tolerance {FIGURE_SCATTER * 1e12:g} ps)")
+    return {"err_rms": figure, "period": period, "steadiness": steadiness, "wander": abs(drift), "scatter": scatter}
 
 
 def row_limit(path=spice.LIMITS, row=ROW):
@@ -324,8 +347,9 @@ def main(argv=None):
           f"all phases); seeds {', '.join(str(seed) for seed in seeds)}")
     print(f"# run {STOP * 1e9:g} ns at a {vco.MAX_STEP} step; START held low, the ring started by .ic on its eight "
           f"phases (VRING/2 = {vring / 2:.4f} V plus {KICK_V * 1e3:g} mV sin(2 pi k/8)), no other node forced; "
-          f"settled: last {SETTLE_CYCLES} periods of CK0 within {PERIOD_TOLERANCE * 100:g} % of their mean, "
-          f"figure over the last {FIGURE_CYCLES} cycles within {FIGURE_TOLERANCE * 1e12:g} ps")
+          f"settled: last {SETTLE_CYCLES} periods of CK0 within {PERIOD_TOLERANCE * 100:g} % of their mean; figure the "
+          f"mean of the last {FIGURE_CYCLES} cycles', within {FIGURE_TOLERANCE * 1e12:g} ps of the {FIGURE_CYCLES} before "
+          f"and each cycle's within {FIGURE_SCATTER * 1e12:g} ps of it")
     print(f"# DR-28: one run a seed at the lock point; a seed above {TARGET_HZ / 1e9:g} GHz or at or above "
           f"{(1 - NEAR_LIMIT) * limit * 1e12:.3f} ps ({NEAR_LIMIT * 100:g} % inside the {limit * 1e12:g} ps limit) "
           f"is retuned to within {FREQUENCY_TOLERANCE * 100:g} % of 4 GHz by VTUNE and reported there")
@@ -348,11 +372,12 @@ def main(argv=None):
     for name, result in results.items():
         first, retuned = result["at_lock"], result["retuned"]
         line = (f"# {name}: at the lock point {first['err_rms'] * 1e12:.3f} ps rms at {1e-9 / first['period']:.4f} GHz "
-                f"(periods within {first['steadiness'] * 100:.4f} %, figure within {first['wander'] * 1e12:.3f} ps)")
+                f"(periods within {first['steadiness'] * 100:.4f} %, figure moves {first['wander'] * 1e12:.3f} ps, cycles "
+                f"within {first['scatter'] * 1e12:.3f} ps)")
         if retuned is not None:
             line += (f"; retuned ({result['retunes']} run{'s' if result['retunes'] > 1 else ''}) "
                      f"{retuned['err_rms'] * 1e12:.3f} ps rms at {1e-9 / retuned['period']:.4f} GHz, VTUNE "
-                     f"{retuned['vtune']:.5f} V (figure within {retuned['wander'] * 1e12:.3f} ps)")
+                     f"{retuned['vtune']:.5f} V (figure moves {retuned['wander'] * 1e12:.3f} ps)")
         elif name != "nominal":
             line += "; not retuned"
         print(line + f"; {result['cpu']:.0f} CPU s")

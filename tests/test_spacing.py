@@ -289,3 +289,36 @@ def test_the_deck_starts_the_ring_by_ic_with_start_held_low():
     assert "vstart start_drive 0 0\n" in deck and ".ic v(ph0)=" in deck
     assert deck.index("alter @n.xout0.nn1") < deck.index("\nrun\n")
     assert f".tran {spacing.vco.MAX_STEP} 6e-09" in deck
+
+
+@pytest.mark.parametrize("residual, settled", [(0.2 * PS, False), (0.01 * PS, True)])
+def test_a_decaying_start_is_judged_by_what_is_left(residual, settled):
+    # CK3 late by 1 ps plus a tail that decays with the buffers' 1.8 ns time constant and is `residual`
+    # at the run's end: a large tail is not settled, a small one reads the 1 ps offset's figure
+    data = clocks(cycles=24)
+    time = data["time"]
+    late = 1 * PS + residual * np.exp(-(time - time[-1]) / 1.8e-9)
+    data["v(ck3)"] = np.interp(time - late, time, data["v(ck3)"])
+    if settled:
+        assert spacing.spacing_figures(data, VDD)["err_rms"] == pytest.approx(0.5 * PS, abs=0.02 * PS)
+    else:
+        with pytest.raises(spacing.BenchError, match="not settled"):
+            spacing.spacing_figures(data, VDD)
+
+
+@pytest.mark.parametrize("swing, settled", [(0.03 * PS, True), (0.3 * PS, False)])
+def test_the_figure_is_the_mean_of_the_last_cycles(swing, settled):
+    # CK3 late by 1 ps, plus or minus `swing` in alternate cycles (the step grid's beat): the mean of the last
+    # four cycles reads the 1 ps offset's 0.5 ps, where one cycle alone would read 0.5 ps +- swing/2;
+    # a swing of 0.3 ps puts a cycle 0.15 ps off the mean, beyond the scatter allowed
+    data = clocks(cycles=24)
+    time = data["time"]
+    late = 1 * PS + swing * (-1.0) ** np.floor((time - 1e-9) / T)
+    data["v(ck3)"] = np.interp(time - late, time, data["v(ck3)"])
+    if settled:
+        figures = spacing.spacing_figures(data, VDD)
+        assert figures["err_rms"] == pytest.approx(0.5 * PS, abs=0.002 * PS)
+        assert figures["scatter"] == pytest.approx(swing / 2, rel=0.1)
+    else:
+        with pytest.raises(spacing.BenchError, match="not settled"):
+            spacing.spacing_figures(data, VDD)
