@@ -13,9 +13,15 @@ VRING/2 (the lock point's VRING) plus a 5 mV pattern sin(2 pi k / 8) on phase k;
 Why not START's release: in its held state the phases sit at the rails, and each buffer's input stage
 (8 fF coupling into an inverter self-biased by 300 kohm) takes its bias there; once the ring runs, the
 bias is half a swing off and settles with a time constant of about 1.8 ns (7 periods at 4 GHz), the
-buffers' duty cycle with it. From START's release the figure read 8 ps at 1.3 ns and was still 0.01 to
-0.03 ps from its end at 11 ns (run at tt, 2026-12-23, the previous 12 ns setting); from the ring's start
-at mid-level the nominal ring read 0.17 ps at 1.1 ns and 0.022 ps at 6 ns, within 0.002 ps of 8 ns.
+buffers' duty cycle with it (the nominal ring restarted from its own end state read 0.025 ps from the
+first cycle with every node set, 7.9 ps with the ring's nodes alone and 0.022 ps with all but the
+regulator's and the bias's). Where the operating point with the phases held does not converge (seed
+15 at ff with the ring's real loads: a singular matrix at a tapload device's inner node), the deck is
+run again with 1 Tohm from every node to ground (ngspice's rshunt, a solver aid of at most 0.74 pA a
+node), then with gear integration (start_decks). From START's release the figure read 8 ps at 1.3 ns
+and was still 0.01 to 0.03 ps from its end at 11 ns (run at tt, 2026-12-23, the previous 12 ns
+setting); from the ring's start at mid-level the nominal ring read 0.17 ps at 1.1 ns and 0.022 ps at
+6 ns, within 0.002 ps of 8 ns.
 
 Mismatch: for each seed 1..20, numpy's default_rng(seed) draws one threshold offset (delvtrand) from
 N(0, 10 mV) for every FinFET of the four ring stages and of the sixteen buffers, in the fixed order of
@@ -48,12 +54,12 @@ the next, so the rule fails a run with more than about 0.05 ps of tail left.
 
 Run length and cost (transistors, schematic, design runs of 2026-12-23, lock point band 7, VTUNE
 0.32503 V at tt; band 1, 0.31101 V at ss; band 19, 0.35243 V at ff). STOP = 6 ns from the ring's start:
-the figure (the mean of the last four of about 24 cycles) lies within 0.013 ps of the same runs' figure at 8 ns (mean of the
-last 8 cycles) for the nominal ring and all twenty seeds at tt, within 0.011 ps of 12 ns at ff (seeds 12
-and 18) and 0.008 ps at ss (seed 17). Against the previous setting (START's release, 12 ns, the last
-cycle's figure) at tt every lock-point figure lies within 0.034 ps (mean difference -0.0003 ps,
-frequencies 0.5 MHz lower); tolerance 0.04 ps, as the previous setting was itself 0.01 to 0.04 ps from
-its end: at ss seed 17 read 1.658 ps there, still rising 0.024 ps a ns, against 1.701 at 6 ns and 1.6935
+the figure (the mean of the last four of about 24 cycles) lies within 0.013 ps of the same runs' figure
+at 8 ns (mean of the last 8 cycles) for the nominal ring and all twenty seeds at tt, within 0.011 ps of
+12 ns at ff (seeds 12 and 18) and 0.008 ps at ss (seed 17). Against the previous setting (START's
+release, 12 ns, the last cycle's figure) at tt every lock-point figure lies within 0.034 ps (mean
+difference -0.0003 ps, frequencies 0.5 MHz lower); tolerance 0.04 ps, as the previous setting was
+itself 0.01 to 0.04 ps from its end: at ss seed 17 read 1.658 ps there, still rising 0.024 ps a ns, against 1.701 at 6 ns and 1.6935
 at 12 ns from the ring's start (the buffers' bias settles 1.44 times slower at ss, rfac and cfac 1.2).
 A run costs about 1.42 CPU-s a simulated ns at tt (213 FinFETs), with no measurable fixed cost (3 ns
 4.3 s, 12 ns 17 s), so decks are run one a seed: several seeds in one ngspice run would save nothing.
@@ -62,7 +68,9 @@ and the step's beat already sets the figure's scatter at ff. Retuning takes one 
 (the first step by the measured Kvco landed within 0.2 % of 4 GHz for every seed run so far). Whole
 bench by signoff sim (two runs at once, the lock-point search included, on a loaded machine): 5.3, 4.9
 and 6.0 CPU-minutes at tt, ss and ff with the capacitor stand-ins on the taps, against about 14 at tt for
-the previous setting.
+the previous setting. With the ring's real loads of design review DR-31 (div16 on TAP0, tapload on
+TAP1..7, the pump's bias input on IBN0: 415 FinFETs a deck in place of 213) and the VCO bench's shorter
+search decks, tt took 8.8 CPU-minutes (1.824 ps, the same figure); ss and ff scale to about 8.1 and 10.
 """
 import argparse
 import math
@@ -86,6 +94,10 @@ SEEDS = list(range(1, 21))
 SIGMA_V = 0.010
 STOP = 6e-9
 KICK_V = 0.005
+# a solver aid for a start whose operating point does not converge (seed 15 at ff with the ring's real
+# loads: a singular matrix at a tapload device's inner node): 1 Tohm from every node to ground, at most
+# 0.74 pA a node
+RSHUNT_OHMS = 1e12
 SETTLE_CYCLES = 8
 PERIOD_TOLERANCE = 1e-3
 FIGURE_CYCLES = 4
@@ -156,14 +168,25 @@ def start_line(vring, kick=KICK_V):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in zip(vco.PHASES, values)) + "\n"
 
 
-def spacing_deck(band, vtune, vring, alters, name, stop=STOP):
+def spacing_deck(band, vtune, vring, alters, name, stop=STOP, kick=KICK_V):
     """The ring deck at one VTUNE, START held low, the ring started by .ic (start_line), the alter lines
     before tran."""
     body = vco.ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
-    body += "vstart start_drive 0 0\n" + start_line(vring)
+    body += "vstart start_drive 0 0\n" + start_line(vring, kick)
     nodes = " ".join(f"v({node})" for node in OUTPUTS)
     control = "\n".join(alters + ["run", f"write {name}.raw {nodes} v(vring)", "echo zebra_run_complete"])
     return body + f".tran {vco.MAX_STEP} {stop:.4g}\n.control\n{control}\n.endc\n"
+
+
+def start_decks(band, vtune, vring, alters, name):
+    """The decks to try in turn, each (label, deck): where ngspice stops with a time step too small (at the
+    operating point or in the run), the next. Trap; trap with RSHUNT_OHMS on every node; then gear, and
+    gear at a 1 ps step, with it (as the VCO bench retries its ring decks)."""
+    first = spacing_deck(band, vtune, vring, alters, name)
+    shunted = f".options rshunt={RSHUNT_OHMS:g}\n" + first
+    gear = ".options method=gear\n" + shunted
+    return [("trap", first), ("trap, rshunt", shunted), ("gear, rshunt", gear),
+            ("gear at 1 ps, rshunt", gear.replace(f".tran {vco.MAX_STEP} ", ".tran 1p "))]
 
 
 def spacing_figures(data, vdd):
@@ -272,8 +295,14 @@ def next_vtune(tries, kvco, target=TARGET_HZ):
     return vtune + step
 
 
+# runs that went through on a later deck of start_decks: (run, label)
+RETRIED = []
+
+
 def _run(folder, band, vtune, vring, alters, deck, vdd):
-    vco.simulate(spacing_deck(band, vtune, vring, alters, deck), folder, deck, vco.cells(True))
+    label, stopped = spice.run_first(start_decks(band, vtune, vring, alters, deck), folder, deck, cells=vco.cells(True))
+    if stopped:
+        RETRIED.append((deck, label))
     figures = spacing_figures(spice.read_raw(Path(folder) / f"{deck}.raw"), vdd)
     figures["vtune"] = vtune
     figures["cpu"] = spice.cpu_seconds(folder, deck)
@@ -381,8 +410,8 @@ def main(argv=None):
         elif name != "nominal":
             line += "; not retuned"
         print(line + f"; {result['cpu']:.0f} CPU s")
-    if vco.GEAR_RETRIES:
-        print(f"# run again with gear integration: {', '.join(vco.GEAR_RETRIES)}")
+    if RETRIED:
+        print(f"# run again after a time step too small: {', '.join(f'{run} ({label})' for run, label in RETRIED)}")
     cpu = search_cpu + sum(result["cpu"] for result in results.values())
     print(f"# wall {time.time() - began:.0f} s for the seeds; CPU includes the lock-point search ({search_cpu:.0f} s)")
     if failed:

@@ -322,3 +322,15 @@ def test_the_figure_is_the_mean_of_the_last_cycles(swing, settled):
     else:
         with pytest.raises(spacing.BenchError, match="not settled"):
             spacing.spacing_figures(data, VDD)
+
+
+def test_the_decks_tried_in_turn():
+    decks = spacing.start_decks(7, 0.325, 0.46, [], "seed01")
+    labels = [label for label, _ in decks]
+    assert labels == ["trap", "trap, rshunt", "gear, rshunt", "gear at 1 ps, rshunt"]
+    first, shunted, gear, fine = (deck for _, deck in decks)
+    assert "rshunt" not in first and "method=gear" not in first + shunted
+    assert all(".options rshunt=1e+12\n" in deck for deck in (shunted, gear, fine))
+    assert "method=gear" in gear and "method=gear" in fine
+    assert f".tran {spacing.vco.MAX_STEP} 6e-09" in gear and ".tran 1p 6e-09" in fine
+    assert all(deck.count(".ic v(ph0)=0.23 ") == 1 for deck in (first, shunted, gear, fine))
