@@ -70,7 +70,9 @@ bench by signoff sim (two runs at once, the lock-point search included, on a loa
 and 6.0 CPU-minutes at tt, ss and ff with the capacitor stand-ins on the taps, against about 14 at tt for
 the previous setting. With the ring's real loads of design review DR-31 (div16 on TAP0, tapload on
 TAP1..7, the pump's bias input on IBN0: 415 FinFETs a deck in place of 213) and the VCO bench's shorter
-search decks, tt took 8.8 CPU-minutes (1.824 ps, the same figure); ss and ff scale to about 8.1 and 10.
+search decks (tried from the VCO bench's branch), tt took 8.8 CPU-minutes (1.824 ps, the same figure)
+and ff 10.4 (1.844 ps, seed 17 retuned from 1.927 at the lock point; seed 15's two runs needed rshunt);
+ss scales to about 8.1.
 """
 import argparse
 import math
