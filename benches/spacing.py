@@ -72,7 +72,8 @@ the previous setting. With the ring's real loads of design review DR-31 (div16 o
 TAP1..7, the pump's bias input on IBN0: 415 FinFETs a deck in place of 213) and the VCO bench's shorter
 search decks (tried from the VCO bench's branch), tt took 8.8 CPU-minutes (1.824 ps, the same figure)
 and ff 10.4 (1.844 ps, seed 17 retuned from 1.927 at the lock point; seed 15's two runs needed rshunt);
-ss scales to about 8.1.
+ss was not measured with them (the search's regulated deck at the middle band, 4.5 ns there, stopped on
+VRING still moving 0.173 mV/ns) and scales to about 8 CPU-minutes.
 """
 import argparse
 import math
