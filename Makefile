@@ -83,3 +83,15 @@ spur: netlists venv
 .PHONY: spacing
 spacing: netlists venv
 	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|spacing_cpu_s)
+
+# the Floquet jitter budget at tt and ff, outside CI (the sign-off runs it at ss alone, where the jitter
+# rows are judged): the block figures and the budget (benches/loop.py budget), one folder and log a corner;
+# the datasheet cites the figures this target records in build/jitter/CORNER.log
+.PHONY: jitter
+jitter: netlists venv
+	@mkdir -p build/jitter
+	for corner in tt ff; do \
+	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$(CURDIR)/build/jitter/$$corner PATH="$(CURDIR)/$(VENV)/bin:$$PATH" \
+	    python benches/loop.py budget >build/jitter/$$corner.log 2>&1 || { tail -5 build/jitter/$$corner.log; exit 1; }; \
+	  grep -E '^(jitter_rms_ps|bandwidth_mhz|phase_margin_deg) = ' build/jitter/$$corner.log; \
+	done

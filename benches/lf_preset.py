@@ -111,15 +111,15 @@ def crossing_lines(temp=None, vdd=None):
     return "\n".join(lines + ([f".param vdd={vdd:g}"] if vdd is not None else [])) + "\n"
 
 
-def preset_settling(temp=None, vdd=None):
+def preset_settling(temp=None, vdd=None, folder=FOLDER):
     """Preset value of VTUNE, the time from PRESET's edge until VTUNE stays within 1 mV of it, and the
     time constant (the time to 1 - 1/e of the preset value)."""
     # with REF running into the held detector the kit's models can stop a run at a REF edge
     decks = [(f"{method} at {step}", crossing_lines(temp, vdd) + SETTLE_DECK % {
         "edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH, "method": method, "step": step})
         for method, step in SETTINGS]
-    spice.run_first(decks, FOLDER, "lf_preset", cells=CELLS)
-    wave = spice.read_raw(FOLDER / "lf_preset.raw")
+    spice.run_first(decks, folder, "lf_preset", cells=CELLS)
+    wave = spice.read_raw(Path(folder) / "lf_preset.raw")
     time, vtune = wave["time"], wave["v(vtune)"]
     vdd = vdd or spice.corner_value("vdd")
 
@@ -145,21 +145,21 @@ def preset_settling(temp=None, vdd=None):
             "preset_tau_ns": float((rise[0] - edge[0]) * 1e9)}
 
 
-def preset_alone(temp=None, vdd=None):
+def preset_alone(temp=None, vdd=None, folder=FOLDER):
     """Final VTUNE of the same preset with nothing but the regulator's stand-in on the filter."""
     deck = crossing_lines(temp, vdd) + ALONE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH}
-    spice.run(deck, FOLDER, "lf_alone", cells=["lf"])
-    vtune = np.asarray(spice.read_raw(FOLDER / "lf_alone.raw")["v(vtune)"], dtype=float)
+    spice.run(deck, folder, "lf_alone", cells=["lf"])
+    vtune = np.asarray(spice.read_raw(Path(folder) / "lf_alone.raw")["v(vtune)"], dtype=float)
     if not np.all(np.isfinite(vtune)) or vtune.size < 10:
         raise measure.MeasurementError("the filter-alone run gave no usable VTUNE")
     return float(vtune[-1])
 
 
-def leakage(temp=None, vdd=None):
+def leakage(temp=None, vdd=None, folder=FOLDER):
     """Current into VCTRL with PRESET low, VCTRL held at 0.2 and 0.5 V, and the static phase offset it
     would cost against the pump."""
-    spice.run(crossing_lines(temp, vdd) + LEAK_DECK % {"edge": PRESET_EDGE}, FOLDER, "lf_leak", cells=["lf"])
-    wave = spice.read_raw(FOLDER / "lf_leak.raw")
+    spice.run(crossing_lines(temp, vdd) + LEAK_DECK % {"edge": PRESET_EDGE}, folder, "lf_leak", cells=["lf"])
+    wave = spice.read_raw(Path(folder) / "lf_leak.raw")
     sweep = wave.get("v(v-sweep)", wave.get("v-sweep"))
     current = wave["i(vforce)"]
     if sweep is None or current.size != 2 or not np.allclose(sweep, [0.2, 0.5]):

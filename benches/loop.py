@@ -1,11 +1,18 @@
-"""Block figures and the phase-domain model (bench blocks); then the specification's split (bench loop):
-(a) a settling run from the PRESET release with transistor detector, pump, filter, regulator and bias
-and a behavioural ring and divider fitted at the corner, judged by the settling rule, and (b) the
-whole transistor loop started in lock with a phase step, compared with the model."""
+"""Block figures and the phase-domain model (bench blocks, with the Floquet jitter budget at ss alone; mode
+budget runs the block figures and the budget at any corner, for make jitter); then the specification's
+split (bench loop): (a) a settling run from the PRESET release with transistor detector, pump, filter,
+regulator and bias and a behavioural ring and divider fitted at the corner, run to 1.2 times the model's
+settling time from the same start plus the window, judged by the settling rule (peak, drift and
+alternation of its last 16 cycles), and (b) the whole transistor loop started in lock with a 75 ps phase
+step for 20 cycles. model_agreement is judged by features of both runs against the model from the same
+starts (agreement): run (b)'s initial slope, and the settling run's undershoot depth and cycle, decay to
+a tenth of the undershoot and settling time to 5 ps; step_mismatch_pct is the largest deviation."""
 import json
+import math
 from concurrent.futures import ThreadPoolExecutor
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +38,18 @@ DIVIDER_RELEASE = 12e-9
 FREQUENCY_WINDOW = 4e-9
 SETTLED_CYCLES = 16
 LOCK_WINDOW = 20e-12
-RUN_CYCLES = 40
+# the lower end of the lock detector's window rows (lock_window_up and _dn, 40 to 80 ps)
+DETECTOR_WINDOW_LOW = 40e-12
+# run (b) runs 20 reference cycles from its phase step: the count, the correction's sign, the power window
+# (its last 16 cycles) and the initial slope of the agreement all fit; the tail of the response is judged
+# on the settling run. Checked at tt on the 40-cycle run (b) of c1e7baf's deck (transistors, 2026-12-23):
+# its first 20 cycles give power 8.214 mW over cycles 4 to 20 against 8.208 mW over 24 to 40 (+0.07 %,
+# within the 1 % allowed), the same correction sign (+1), no miscounted FB period and no flag over the
+# cycles within 40 ps (10 of 20 against 30 of 40); the initial slope takes the first 5 cycles of either
+RUN_CYCLES = 20
+# at most this many ngspice runs of the split and run (b) at once: the settling run, run (b) and its idle
+# run share them, the idle run taking the first that frees
+RUN_SLOTS = threading.BoundedSemaphore(2)
 MAX_STEP = "2p"
 DRIFT_ROOM = 0.03
 CONTROL_STEP = 0.03
@@ -195,13 +213,11 @@ def block_figures(folder, whole=True):
     window and the band bits' settling, which set the lock time's wait and the model's report but
     neither the split's start nor run (b)."""
     folder = Path(folder)
-    lf_preset.FOLDER = folder / "lf"
-    vreg.FOLDER = folder / "vreg"
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool, ThreadPoolExecutor(max_workers=4) as cases:
         divider = pool.submit(clock.measure_divider, folder=folder / "clock")
         divider_range = pool.submit(divider_over_bands, folder, cases) if whole else None
-        preset = pool.submit(lf_preset.preset_settling) if whole else None
-        tune = pool.submit(lambda: vreg.bandwidth(*vreg.ac_response("tune")))
+        preset = pool.submit(lf_preset.preset_settling, folder=folder / "lf") if whole else None
+        tune = pool.submit(lambda: vreg.bandwidth(*vreg.ac_response("tune", folder=folder / "vreg")))
         band, rows = band_search(folder / "vco")
         lock = vco.lock_point(folder / "vco", rows, True, band=band)
         vtune = lock["vtune_lock_v"]
@@ -265,7 +281,6 @@ SETTLE_DECK = HERE / "settle.sp"
 # step (the ff run stopped at 388 ns at 4 and 2 ps); at 1e-18 C it shortens the steps at every edge and
 # pump pulse, and the ff run goes through at 4 ps, at about twice the cost
 SETTLE_SETTINGS = (("4p", "trap", "1e-14"), ("4p", "trap", "1e-18"))
-SETTLE_MARGIN_CYCLES = 8
 SETTLE_LEAD = 0.3e-9
 SETTLE_FIRST_REF = 20e-9
 # a first FB edge within a reset pulse of the next REF edge stops ngspice (time step too small at REF)
@@ -354,7 +369,8 @@ def split_run(folder, params, fit, case, needed_cycles):
                   fbgo=SETTLE_FIRST_REF + case["phase"] - REF_PERIOD / 4)
 
     # the operating point's VRING with the filter at its preset sets the ring's scale
-    spice.run(settle_deck(values, 1e-9), folder, "settle_op", cells=SETTLE_CELLS)
+    with RUN_SLOTS:
+        spice.run(settle_deck(values, 1e-9), folder, "settle_op", cells=SETTLE_CELLS)
     start = spice.read_raw(folder / "settle.raw")
     vring = float(start["v(vring)"][0])
     values["scale"], values["phase0"] = split_start(fit, vring, case["offset"], case["phase"])
@@ -364,7 +380,8 @@ def split_run(folder, params, fit, case, needed_cycles):
     stopped = []
     for setting in SETTLE_SETTINGS:
         try:
-            spice.run(settle_deck(values, stop, setting), folder, "settle", cells=SETTLE_CELLS)
+            with RUN_SLOTS:
+                spice.run(settle_deck(values, stop, setting), folder, "settle", cells=SETTLE_CELLS)
             break
         except spice.SimulationError as problem:
             if setting == SETTLE_SETTINGS[-1] or ("too small" not in str(problem).lower()
@@ -486,8 +503,9 @@ WHOLE_SETTINGS = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\
 def simulate(body, folder, name, settings=WHOLE_SETTINGS):
     """Run with the first of settings; where ASAP7's models stop the run with a time step too small (seen at
     a different node each time), with the next. The name of the setting used is returned."""
-    return spice.run_first([(method, options + body) for method, options in settings], folder, name,
-                           cells=CELLS)[0]
+    with RUN_SLOTS:
+        return spice.run_first([(method, options + body) for method, options in settings], folder, name,
+                               cells=CELLS)[0]
 
 
 def setting_named(method):
@@ -539,7 +557,8 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES, r1=None):
         idle = None if idle is None else idle.result()
     cost = spice.cpu_seconds(folder, "loop") - before
     if idle is not None:
-        idle = matched_idle(method, idle, lambda setting: settled_offset(folder / "idle", r1, body=body,
+        idle = matched_idle(method, idle, lambda setting: settled_offset(folder / "idle", r1, stop=RUN_B_IDLE_STOP,
+                                                                         body=body,
                                                                          setting=setting))
     wave = spice.read_raw(folder / "loop.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
@@ -556,6 +575,12 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES, r1=None):
 # START's release kicks charge into the filter, whose tail moves the ring 100 to 300 ppm after the
 # preset's one-time correction: the model takes the offset of the same deck run on with the pump off
 IDLE_STOP = 52e-9
+# run (b)'s own idle run is shorter: the model takes its offset only in run (b)'s first cycles (the initial
+# slope of the agreement), where 25 ppm moves the slope by about 2 %. At tt (2026-12-23, deck of c1e7baf, the
+# 52 ns idle run) the offset over the last 8 ns read -145.5 ppm at 52 ns, -146.7 at 48, -149.8 at 44,
+# -142.0 at 40 and -138.2 at 36 ns (drift -2.6 ppm at 40 ns): 40 ns reads it within 4 ppm, 0.3 % of the
+# initial slope
+RUN_B_IDLE_STOP = 40e-9
 IDLE_WINDOW = 8e-9
 # an 8 ns window reads the offset to about 5 ppm; 25 ppm of offset moves the mismatch by about 2.5 %,
 # an eighth of the specification's limit
@@ -622,7 +647,7 @@ def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None, se
     before = clock_offset(wave, stop - 2 * window, stop - window)
     inside = wave["time"] >= stop - window
     drop = np.mean(wave["v(xpll.vctrl)"][inside] - wave["v(xpll.xlf.nz)"][inside])
-    return dict(offset=last, drift=last - before, leak=drop / r1, method=method,
+    return dict(offset=last, drift=last - before, leak=drop / r1, method=method, stop=stop,
                 cost=spice.cpu_seconds(folder, "idle"))
 
 
@@ -645,16 +670,51 @@ def _idle_attempt(folder, r1, body, setting):
     """settled_offset under one setting, or, where the run stopped with a time step too small, what stopped it
     (method None) for run_loop to judge once run (b)'s own setting is known."""
     try:
-        return settled_offset(folder, r1, body=body, setting=setting)
+        return settled_offset(folder, r1, stop=RUN_B_IDLE_STOP, body=body, setting=setting)
     except spice.SimulationError as problem:
         if not spice.stopped_too_small(problem, folder, "idle"):
             raise
         return dict(method=None, tried=setting[0], problem=f"stopped at {_stop_time(folder, 'idle')}")
 
 
+# The model's agreement with the transistors (model_agreement), judged by features of two responses, each
+# against the model from the same start: run (b)'s initial slope over its first AGREEMENT_SLOPE_CYCLES
+# cycles (the proportional response, every block as transistors), and of the settling run's whole
+# trajectory from the PRESET release (a frequency step; detector, pump, filter, regulator and bias as
+# transistors) its undershoot depth and cycle (the largest excursion past its final value), the cycle by
+# which it stays within a tenth of the model's undershoot depth (the decay of the R1-C1 tail) and the cycle
+# by which it stays within AGREEMENT_SETTLE_TOLERANCE (the settling time to a few ps). Each feature's
+# deviation is its difference from the model's as a share of the model's; step_mismatch_pct is the largest.
+# With the model as the "transistors" (tests/test_agreement.py, the tt filter): C1 x 0.6, C1 x 2, R1 x 0.7
+# and a 26 MHz regulator pole each read over 20 %, the nominal loop 0 %.
+AGREEMENT_SLOPE_CYCLES = 5
+AGREEMENT_DECAY_SHARE = 0.1
+AGREEMENT_SETTLE_TOLERANCE = 5e-12
+# the settling run goes on to this many times the model's settling time from the same start (to within
+# 1 ps of its final value), plus the settled window: a transistor loop slower than the model by less than
+# the 20 % row is still settled, and judged, inside the run
+SETTLE_RUN_SHARE = 1.2
+AGREEMENT_FEATURES = ("initial_slope", "undershoot_depth", "undershoot_cycle", "decay_cycle", "settle_cycle")
+
+
+def step_model(params, errors, offset=0.0):
+    """The model's phase-step response over as many reference edges as errors, started from the first
+    error and the ring's frequency offset (share) that the transistors ran with."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < AGREEMENT_SLOPE_CYCLES or not np.all(np.isfinite(errors)):
+        raise LoopBenchError(f"run (b) needs {AGREEMENT_SLOPE_CYCLES} or more finite errors")
+    loop = model.as_loop(params)
+    predicted = np.array(model.Transient(loop, phase=errors[0], offset=offset)
+                         .run(errors.size * loop.tref + loop.tref / 2).errors()[:errors.size])
+    if predicted.size != errors.size or not np.any(predicted) or not np.all(np.isfinite(predicted)):
+        raise LoopBenchError("the model's step response is short, zero or not finite")
+    return predicted
+
+
 def compare(params, errors, offset=0.0):
-    """rms difference of the phase-step responses, model against transistors, as a share of the model's rms;
-    the model starts from the transistors' first error and the ring's frequency offset at the preset."""
+    """rms difference of run (b)'s phase-step response from the model's, as a share of the model's rms (the
+    figure model_agreement took before it was judged by features; printed beside it as step_rms_pct, judged
+    by no row); the model starts from the transistors' first error and the ring's frequency offset."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 2 or not np.all(np.isfinite(errors)):
         raise LoopBenchError("the transistor response needs two or more finite errors")
@@ -665,6 +725,55 @@ def compare(params, errors, offset=0.0):
         raise LoopBenchError("the model's step response is zero or not finite")
     mismatch = np.sqrt(np.mean((errors - predicted) ** 2)) / np.sqrt(np.mean(predicted ** 2))
     return predicted, 100 * mismatch
+
+
+def settle_features(errors, final, threshold):
+    """Undershoot depth and cycle, and the cycles by which a settling response stays within threshold and
+    within AGREEMENT_SETTLE_TOLERANCE of its final value for good, on the errors made continuous across
+    cycle slips; the undershoot cycle is None when the response never passes its final value."""
+    errors = measure.deslipped(errors, REF_PERIOD)
+    depth, cycle = measure.undershoot(errors, final)
+    return dict(undershoot_depth=depth, undershoot_cycle=cycle,
+                decay_cycle=measure.last_outside(errors, final, threshold),
+                settle_cycle=measure.last_outside(errors, final, AGREEMENT_SETTLE_TOLERANCE))
+
+
+def agreement(params, step_errors, step_offset, settle_errors, settle_phase, settle_offset):
+    """model_agreement by features: run (b)'s errors (from its phase step, the ring at step_offset) and the
+    settling run's (from the first FB edge settle_phase after the first REF edge, the ring at
+    settle_offset), each against the model from the same start. Returns each feature as (transistors,
+    model, deviation), the largest deviation in %, and the model's two responses. A feature that the
+    transistors do not show within the run (no undershoot, not settled at its end) is taken at the run's
+    end, a lower bound of its deviation."""
+    step_errors = np.asarray(step_errors, dtype=float)
+    settle_errors = np.asarray(settle_errors, dtype=float)
+    if settle_errors.ndim != 1 or settle_errors.size < 2 * SETTLED_CYCLES or not np.all(np.isfinite(settle_errors)):
+        raise LoopBenchError(f"the settling run needs {2 * SETTLED_CYCLES} or more finite errors")
+    step_predicted = step_model(params, step_errors, step_offset)
+    settle_predicted, final, _ = model.settled_response(params, settle_phase, settle_offset,
+                                                        least=settle_errors.size)
+    settle_predicted = settle_predicted[:settle_errors.size]
+    modelled = settle_features(settle_predicted, final, AGREEMENT_SETTLE_TOLERANCE)
+    if modelled["undershoot_cycle"] is None or modelled["undershoot_depth"] < 4 * AGREEMENT_SETTLE_TOLERANCE:
+        raise LoopBenchError(f"the model's settling response from this start has no undershoot to compare "
+                             f"({modelled['undershoot_depth'] * 1e12:.1f} ps)")
+    if modelled["settle_cycle"] >= settle_errors.size - SETTLED_CYCLES:
+        raise LoopBenchError("the settling run ends before the model has settled and held its window")
+    threshold = AGREEMENT_DECAY_SHARE * modelled["undershoot_depth"]
+    modelled = settle_features(settle_predicted, final, threshold)
+    own_final = float(np.mean(measure.deslipped(settle_errors, REF_PERIOD)[-SETTLED_CYCLES:]))
+    measured = settle_features(settle_errors, own_final, threshold)
+    if measured["undershoot_cycle"] is None:
+        measured["undershoot_cycle"] = settle_errors.size
+    measured["initial_slope"] = measure.initial_slope(step_errors, AGREEMENT_SLOPE_CYCLES)
+    modelled["initial_slope"] = measure.initial_slope(step_predicted, AGREEMENT_SLOPE_CYCLES)
+    if not modelled["initial_slope"] * step_errors[0] < 0 or modelled["decay_cycle"] < 1:
+        raise LoopBenchError("the model's responses do not fall from their start")
+    features = {name: (measured[name], modelled[name], measured[name] / modelled[name] - 1)
+                for name in AGREEMENT_FEATURES}
+    worst = max(abs(entry[2]) for entry in features.values())
+    return dict(features=features, mismatch=100 * worst, step=step_predicted, settle=settle_predicted,
+                final=final, own_final=own_final)
 
 
 def correction_sign(run):
@@ -679,8 +788,9 @@ def correction_sign(run):
 
 
 def print_whole(run, params, split_cycles=None, folder=None):
-    """Run (b) of the split: the whole transistor deck started in lock with a phase step, compared with the
-    model from the same deck's settled offset."""
+    """Run (b) of the split: the whole transistor deck started in lock with a phase step: its count, the
+    correction's sign, the power, the lock detector's flags and the ring's idle offset, which the model
+    takes in the agreement (print_agreement)."""
     errors, times = run["errors"], run["times"]
     wave = run["wave"]
     for at, error in zip(times, errors):
@@ -693,10 +803,14 @@ def print_whole(run, params, split_cycles=None, folder=None):
     print(f"whole_correction_sign = {correction_sign(run)}")
     print(f"# errored cycles of run (b) from the lock window: {errored_cycles(wave, times[:1])} in the first cycle "
           f"(the {PHASE_STEP * 1e12:.0f} ps step), {errored_cycles(wave, times[:-1])} of {times.size - 1} in all")
-    settled = times[-SETTLED_CYCLES - 1:-1]
-    print(f"# lock_errored_cycles: the lock detector's flags over run (b)'s last {SETTLED_CYCLES} cycles, errors "
-          f"{np.min(errors[-SETTLED_CYCLES - 1:-1]) * 1e12:+.2f} to {np.max(errors[-SETTLED_CYCLES - 1:-1]) * 1e12:+.2f} ps")
-    print(f"lock_errored_cycles = {errored_cycles(wave, settled)}")
+    # the lock detector's window rows lie from 40 to 80 ps: no cycle whose error lies within 40 ps may be flagged
+    inside = np.abs(errors[:-1]) <= DETECTOR_WINDOW_LOW
+    if np.count_nonzero(inside) < 4:
+        raise LoopBenchError(f"only {np.count_nonzero(inside)} cycles of run (b) lie within the lock window")
+    print(f"# lock_errored_cycles: the lock detector's flags over the {np.count_nonzero(inside)} cycles of run (b) "
+          f"whose error lies within {DETECTOR_WINDOW_LOW * 1e12:.0f} ps, errors {np.min(errors[:-1][inside]) * 1e12:+.2f} to "
+          f"{np.max(errors[:-1][inside]) * 1e12:+.2f} ps")
+    print(f"lock_errored_cycles = {errored_cycles(wave, times[:-1][inside])}")
     window = times[-SETTLED_CYCLES], times[-1]
     power = measure.average_power(wave["time"], wave["i(vdd)"], spice.corner_value("vdd"), *window)
     print(f"power_mw = {power * 1e3:.3f}")
@@ -705,9 +819,10 @@ def print_whole(run, params, split_cycles=None, folder=None):
     print("# vco_offset_ppm: the ring's offset at the VCO bench's lock point in the loop's surroundings, "
           "before the preset's one correction")
     idle = run.get("idle") or settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"],
+                                             stop=RUN_B_IDLE_STOP,
                                              setting=setting_named(run["method"]))
     run["idle"] = idle
-    print(f"# run (b)'s deck with CP_EN and REF low to {IDLE_STOP * 1e9:.0f} ns ({idle['method']}, as run (b); "
+    print(f"# run (b)'s deck with CP_EN and REF low to {idle['stop'] * 1e9:.0f} ns ({idle['method']}, as run (b); "
           f"{idle['cost']:.0f} s of CPU): ring offset "
           f"{idle['offset'] * 1e6:+.1f} ppm over the last {IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
           f"from the {IDLE_WINDOW * 1e9:.0f} ns before; VCTRL {idle['leak'] * params['r1'] * 1e6:+.1f} uV above C1, "
@@ -718,12 +833,7 @@ def print_whole(run, params, split_cycles=None, folder=None):
     if not abs(idle["drift"]) <= IDLE_DRIFT_LIMIT:
         raise LoopBenchError(f"the idle deck's ring still moves {idle['drift'] * 1e6:+.1f} ppm in "
                              f"{IDLE_WINDOW * 1e9:.0f} ns at its end")
-    predicted, mismatch = compare(params, errors, idle["offset"])
-    for error, guess in zip(errors, predicted):
-        print(f"# transistors {error * 1e12:+8.2f} ps, model {guess * 1e12:+8.2f} ps")
-    print(f"step_mismatch_pct = {mismatch:.2f}")
     print_cost(run, params, split_cycles)
-    return predicted
 
 
 def print_cost(run, params, split_cycles=None):
@@ -755,6 +865,37 @@ def print_cost(run, params, split_cycles=None):
     return cost
 
 
+def print_agreement(params, split, run):
+    """model_agreement (step_mismatch_pct) by features of the settling run and run (b), each against the
+    model from the same start (agreement); the model's two responses are returned."""
+    found = agreement(params, run["errors"], run["idle"]["offset"], split["errors"], split["start_phase"],
+                      split["offset"])
+    for error, guess in zip(run["errors"], found["step"]):
+        print(f"# run (b): transistors {error * 1e12:+8.2f} ps, model {guess * 1e12:+8.2f} ps")
+    units = dict(initial_slope=("ps a cycle", 1e12), undershoot_depth=("ps", 1e12), undershoot_cycle=("cycles", 1),
+                 decay_cycle=("cycles", 1), settle_cycle=("cycles", 1))
+    where = dict(initial_slope=f"run (b), its first {AGREEMENT_SLOPE_CYCLES} cycles",
+                 undershoot_depth="settling run, past its final value",
+                 undershoot_cycle="settling run, from the first REF edge",
+                 decay_cycle=f"settling run, last cycle beyond {AGREEMENT_DECAY_SHARE:g} of the model's undershoot",
+                 settle_cycle=f"settling run, last cycle beyond {AGREEMENT_SETTLE_TOLERANCE * 1e12:g} ps of its final value")
+    for name, (measured, modelled, deviation) in found["features"].items():
+        unit, scale = units[name]
+        print(f"# agreement {name} ({where[name]}): transistors {measured * scale:.2f}, model {modelled * scale:.2f} "
+              f"{unit}: {deviation * 100:+.1f} %")
+        print(f"agreement_{name}_pct = {deviation * 100:.2f}")
+    _, rms = compare(params, run["errors"], run["idle"]["offset"])
+    print(f"# run (b)'s rms difference from the model over its {run['errors'].size} cycles, as a share of the "
+          f"model's rms (judged by no row): {rms:.2f} %")
+    print(f"step_rms_pct = {rms:.2f}")
+    print(f"# settling run's final value: transistors {found['own_final'] * 1e12:+.3f} ps (its last {SETTLED_CYCLES} "
+          f"cycles), model {found['final'] * 1e12:+.3f} ps")
+    print("# step_mismatch_pct: the largest deviation of the features above, each as a share of the model's "
+          "(features, not an rms difference)")
+    print(f"step_mismatch_pct = {found['mismatch']:.2f}")
+    return found
+
+
 def print_split(run, params, case, extra, fit):
     """Run (a) of the split: the settling run, judged by the settling rule."""
     errors, ref = run["errors"], run["ref"]
@@ -763,6 +904,12 @@ def print_split(run, params, case, extra, fit):
     judged, predicted, final, needed = judge_split(run, params)
     print(f"phase_err_pk_ps = {judged['peak'] * 1e12:.3f}")
     print(f"static_offset_ps = {judged['mean'] * 1e12:.3f}")
+    print(f"window_drift_ps = {judged['drift'] * 1e12:.4f}")
+    print(f"window_alternation_ps = {judged['alternation'] * 1e12:.4f}")
+    print(f"# the last {SETTLED_CYCLES} cycles: drift {judged['drift'] * 1e12:+.4f} ps a cycle (least squares; "
+          f"{measure.DRIFT_LIMIT * 1e12:g} ps allowed), alternation {judged['alternation'] * 1e12:.4f} ps "
+          f"({measure.ALTERNATION_LIMIT * 1e12:g} ps allowed), {'all' if judged['inside'] else 'not all'} within "
+          f"{LOCK_WINDOW * 1e12:.0f} ps")
     print(f"settled = {int(judged['settled'])}")
     settle = held_settle_time(ref, errors)
     model_settle = held_settle_time(ref, predicted)
@@ -807,48 +954,105 @@ def split_fit(folder, lock, params, extra):
     """The behavioural ring and divider of the settling run, fitted at the corner in force; the ring's
     capacitance on VRING is the regulator bench's, from a triangle sweep of the running ring."""
     fit = ring_fit(extra["rows"], lock["lock_band"], lock)
-    fit["cring"] = vreg.ring_load()["capacitance"]
+    # the same ring load the block figures' regulator run measured at this corner (kept by vreg), else its own run
+    fit["cring"] = vreg.ring_load(folder=Path(folder) / "vreg")["capacitance"]
     fit["tdiv"] = params["divider_delay"]
     return fit
 
 
+def settle_cycles(needed):
+    """Reference cycles of the settling run: SETTLE_RUN_SHARE times the model's settling time from the
+    same start (needed, from model.settled_response, less its window), plus the window."""
+    if needed < SETTLED_CYCLES:
+        raise LoopBenchError(f"the model's settling needs {needed} cycles, fewer than its window")
+    return math.ceil(SETTLE_RUN_SHARE * (needed - SETTLED_CYCLES)) + SETTLED_CYCLES
+
+
 def settle_loop(folder, lock, params, extra):
-    """Run (a): the model's worst lock case from a preset band, run on the split's deck until the
-    settling rule can judge it."""
+    """Run (a): the model's worst lock case from a preset band, run on the split's deck to
+    SETTLE_RUN_SHARE times the model's settling time from the same start, plus the window."""
     # the wait for precharge and band bits is the same for every case, so it does not choose the case
     case = model.lock_time(params, extra.get("precharge_time", 0.0), extra["band_offset"],
                            band_settle=extra.get("band_settle_time", 0.0))
     case = dict(case, phase=float(np.clip(case["phase"], -SPLIT_PHASE_LIMIT, SPLIT_PHASE_LIMIT)))
     _, _, needed = model.settled_response(params, case["phase"], case["offset"], case["start_voltage"])
     fit = split_fit(Path(folder) / "fit", lock, params, extra)
-    run = split_run(Path(folder) / "settle", params, fit, case, needed + SETTLE_MARGIN_CYCLES)
+    run = split_run(Path(folder) / "settle", params, fit, case, settle_cycles(needed))
     return run, case, fit
 
 
+# the jitter rows are judged at ss alone: the blocks bench runs the Floquet budget there and nowhere else;
+# `loop.py budget` (make jitter) runs the block figures and the budget at any corner, outside the sign-off
+BUDGET_CORNERS = ("ss",)
+MODES = ("blocks", "loop", "budget")
+
+
+def block_record(lock, params):
+    """The block figures the jitter budget takes, as plain numbers by name: the corner, the VCO bench's lock
+    point (lock) and the model's loop parameters (params, SI units)."""
+    def plain(value):
+        if isinstance(value, (bool, np.bool_)):
+            return bool(value)
+        if isinstance(value, (int, np.integer)):
+            return int(value)
+        if not isinstance(value, (float, np.floating)) or math.isnan(value):
+            raise LoopBenchError(f"a block figure is not a number: {value!r}")
+        return float(value)
+    return dict(corner=spice.corner_name(), lock={key: plain(value) for key, value in lock.items()},
+                params={key: plain(value) for key, value in params.items()})
+
+
+def write_block_figures(folder, lock, params):
+    """block_figures.json in the run folder: the corner, lock and params (block_record), which the jitter
+    bench's own main reads."""
+    path = Path(folder) / "block_figures.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(block_record(lock, params), indent=1, sort_keys=True) + "\n")
+    print(f"# block figures for the jitter budget written to {path}")
+    return path
+
+
 def main(mode):
+    """blocks: the block figures and the model's rows, with the Floquet budget at ss alone (the jitter rows'
+    corner); budget: the block figures and the budget at the corner in force; loop: the split's settling run
+    and run (b) (RUN_CYCLES cycles) with its idle run, at most two ngspice at once, and the model's
+    agreement by features.
+
+    The cuts, checked at tt: run (b) from 40 to 20 cycles and its idle run from 52 to 40 ns; the comments at
+    RUN_CYCLES and RUN_B_IDLE_STOP give what each moved."""
     folder = spice.run_folder("loop")
-    lock, params, extra = block_figures(folder / "blocks", whole=mode == "blocks")
-    (print_blocks if mode == "blocks" else print_inputs)(lock, params, extra)
-    if mode == "blocks":
+    lock, params, extra = block_figures(folder / "blocks", whole=mode != "loop")
+    (print_inputs if mode == "loop" else print_blocks)(lock, params, extra)
+    write_block_figures(folder, lock, params)
+    if mode == "budget" or (mode == "blocks" and spice.corner_name() in BUDGET_CORNERS):
         jitter_bench.print_budget(jitter_bench.budget(folder / "jitter", lock, params))
+    elif mode == "blocks":
+        print(f"# the Floquet jitter budget is not run at {spice.corner_name()}: the jitter rows are judged at "
+              f"{', '.join(BUDGET_CORNERS)}; make jitter runs it at tt and ff")
     if mode == "loop":
-        # the split's settling run and the whole transistor run side by side, one ngspice each
+        # the split's settling run and run (b) side by side; run (b)'s idle run takes the first of the two
+        # ngspice slots (RUN_SLOTS) that frees
         with ThreadPoolExecutor(max_workers=2) as pool:
             settling = pool.submit(settle_loop, folder / "split", lock, params, extra)
             whole = pool.submit(run_loop, folder / "transistors", lock["lock_band"], lock["vtune_lock_v"],
                                 params["kvco"], r1=params["r1"])
             split, case, fit = settling.result()
             run = whole.result()
-        _, split_model = print_split(split, params, case, extra, fit)
-        predicted = print_whole(run, params, split["errors"].size)
+        judged, _ = print_split(split, params, case, extra, fit)
+        print_whole(run, params, split["errors"].size)
+        found = print_agreement(params, split, run)
         record = dict(corner=spice.corner_name(),
                       settling=dict(times=list(split["ref"]), errors=list(split["errors"]),
-                                    model=list(split_model)),
-                      whole=dict(times=list(run["times"]), errors=list(run["errors"]), model=list(predicted)))
+                                    model=list(found["settle"])),
+                      whole=dict(times=list(run["times"]), errors=list(run["errors"]), model=list(found["step"])))
         (folder / "lock_transient.json").write_text(json.dumps(record))
+        if not judged["steady"]:
+            raise LoopBenchError(f"the settling run's last {SETTLED_CYCLES} cycles are not settled: drift "
+                                 f"{judged['drift'] * 1e12:+.4f} ps a cycle, alternation "
+                                 f"{judged['alternation'] * 1e12:.4f} ps")
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] not in (["blocks"], ["loop"]):
-        sys.exit("usage: loop.py blocks|loop")
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        sys.exit(f"usage: loop.py {'|'.join(MODES)}")
     main(sys.argv[1])

@@ -69,9 +69,10 @@ def capacitance_from_sweeps(v_up, i_up, v_down, i_down, slope, at):
     return float(capacitance)
 
 
-def lock_band(temp=None):
-    """The band whose frequency at VRING = RING_AT (from a source) lies nearest 4 GHz, by bisection."""
-    folder = FOLDER / "ring"
+def lock_band(temp=None, folder=FOLDER):
+    """The band whose frequency at VRING = RING_AT (from a source) lies nearest 4 GHz, by bisection; the
+    runs go below folder."""
+    folder = Path(folder) / "ring"
     cache = {}
 
     def frequency(band):
@@ -91,14 +92,14 @@ def lock_band(temp=None):
     return min((faster, slower), key=lambda band: abs(frequency(band) - vco.TARGET_GHZ))
 
 
-def ring_load(corner=None, temp=None):
+def ring_load(corner=None, temp=None, folder=FOLDER):
     """The running ring at its lock band, as the regulator sees it: current and dI/dVRING at RING_AT
     (VRING from a source), and its capacitance on VRING from a triangle sweep of VRING."""
     key = (spice.corner_name() if corner is None else corner, temp)
     if key in _LOADS:
         return _LOADS[key]
-    folder = FOLDER / "ring"
-    band = lock_band(temp)
+    band = lock_band(temp, folder)
+    folder = Path(folder) / "ring"
     points = vco.sweep(band, list(RING_POINTS), folder, False, temp, "ring_points")
     if any(point["f_ghz"] <= 0 for point in points):
         raise spice.SimulationError(f"the ring stops in band {band} near {RING_AT} V")
@@ -127,22 +128,22 @@ echo zebra_run_complete
     return load
 
 
-def circuit(vtune=VMID, supply_ac=0, tune_ac=0, load=None, corner=None, temp=None):
+def circuit(vtune=VMID, supply_ac=0, tune_ac=0, load=None, corner=None, temp=None, folder=FOLDER):
     """The regulator with ibias, loaded by the ring's fitted line at the corner (or the load lines given)."""
     if load is None:
-        load = ring_load_text(ring_load(corner, temp))
+        load = ring_load_text(ring_load(corner, temp, folder))
     return CIRCUIT.format(vtune=vtune, supply_ac=supply_ac, tune_ac=tune_ac, load=load)
 
 
-def _run(body, name, corner):
-    spice.run(body, FOLDER, name, corner, cells=CELLS)
-    return spice.read_raw(FOLDER / f"{name}.raw")
+def _run(body, name, corner, folder=FOLDER):
+    spice.run(body, folder, name, corner, cells=CELLS)
+    return spice.read_raw(Path(folder) / f"{name}.raw")
 
 
-def tuning_curve(corner=None, temp=None, step=0.01):
+def tuning_curve(corner=None, temp=None, step=0.01, folder=FOLDER):
     """VRING against VTUNE over 0.15-0.55 V with the ring stand-in as load: VTUNE, VRING, supply current,
     VSET, Ib and VMID by name."""
-    body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "") + f"""
+    body = circuit(corner=corner, temp=temp, folder=folder) + (f".temp {temp}\n" if temp is not None else "") + f"""
 .control
 dc vtsrc 0.15 0.55 {step}
 let isup = -i(vsup)
@@ -150,7 +151,7 @@ write tune.raw v(vtune) v(vring) isup v(vset) i(va3) v(xreg.vmid) v(xreg.dp)
 echo zebra_run_complete
 .endc
 """
-    data = _run(body, "tune", corner)
+    data = _run(body, "tune", corner, folder)
     return data
 
 
@@ -171,7 +172,7 @@ def slope(x, y, at):
                  + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
 
 
-def bias_current(corner=None, temp=None):
+def bias_current(corner=None, temp=None, folder=FOLDER):
     """ibias's own supply current with its four outputs loaded."""
     body = """vsup vddl 0 {vdd}
 xbias ibn0 ibn1 ibn2 ibn3 vset vddl 0 ibias
@@ -186,14 +187,14 @@ echo bias_supply $&i(vsup)
 echo zebra_run_complete
 .endc
 """
-    log = spice.run(body, FOLDER, "bias_supply", corner, cells=["ibias"])
+    log = spice.run(body, folder, "bias_supply", corner, cells=["ibias"])
     values = [float(line.split()[1]) for line in log.splitlines() if line.startswith("bias_supply ")]
     if len(values) != 1:
         raise spice.SimulationError("bias supply current missing from the log")
     return -values[0]
 
 
-def bias_startup(corner=None, temp=None):
+def bias_startup(corner=None, temp=None, folder=FOLDER):
     """Ib 3 us after the supply ramps from 0 in 1 us: the reference must leave its zero-current state."""
     body = """vsup vddl 0 pwl(0 0 1u {vdd})
 xbias ibn0 ibn1 ibn2 ibn3 vset vddl 0 ibias
@@ -209,22 +210,22 @@ write startup.raw i(va3)
 echo zebra_run_complete
 .endc
 """
-    spice.run(body, FOLDER, "startup", corner, cells=["ibias"])
-    data = spice.read_raw(FOLDER / "startup.raw")
+    spice.run(body, folder, "startup", corner, cells=["ibias"])
+    data = spice.read_raw(Path(folder) / "startup.raw")
     return float(np.interp(4e-6, data["time"], data["i(va3)"]))
 
 
-def ac_response(source, corner=None, temp=None):
+def ac_response(source, corner=None, temp=None, folder=FOLDER):
     """Small-signal VRING from the supply or from VTUNE, 1 MHz to 10 GHz; returns (freq, complex gain)."""
     kwargs = {"supply_ac": 1} if source == "supply" else {"tune_ac": 1}
-    body = circuit(corner=corner, temp=temp, **kwargs) + (f".temp {temp}\n" if temp is not None else "") + f"""
+    body = circuit(corner=corner, temp=temp, folder=folder, **kwargs) + (f".temp {temp}\n" if temp is not None else "") + f"""
 .control
 ac dec 40 1e5 1e10
 write ac_{source}.raw v(vring) v(vtune)
 echo zebra_run_complete
 .endc
 """
-    data = _run(body, f"ac_{source}", corner)
+    data = _run(body, f"ac_{source}", corner, folder)
     freq = np.real(data["frequency"])
     gain = data["v(vring)"] / (data["v(vtune)"] if source == "tune" else 1.0)
     return freq, gain
@@ -263,9 +264,9 @@ def at_frequency(freq, gain, f):
                    + 1j * np.interp(np.log(f), np.log(freq), np.imag(gain)))
 
 
-def output_noise(corner=None, temp=None):
+def output_noise(corner=None, temp=None, folder=FOLDER):
     """Noise density at VRING (V/sqrt(Hz)) from 1 to 100 MHz; returns (freq, density)."""
-    body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "") + """
+    body = circuit(corner=corner, temp=temp, folder=folder) + (f".temp {temp}\n" if temp is not None else "") + """
 .control
 noise v(vring) vtsrc dec 10 1e6 1e8
 setplot noise1
@@ -273,19 +274,19 @@ write noise.raw onoise_spectrum
 echo zebra_run_complete
 .endc
 """
-    data = _run(body, "noise", corner)
+    data = _run(body, "noise", corner, folder)
     return np.real(data["frequency"]), np.abs(data["onoise_spectrum"])
 
 
-def bias_points(corner=None, temps=(-40, 125), supplies=(0.665, 0.735)):
+def bias_points(corner=None, temps=(-40, 125), supplies=(0.665, 0.735), folder=FOLDER):
     """VSET and Ib (through a diode load on IBN3) at each temperature and supply; returns rows."""
     lines = []
     for temp in temps:
         for supply in supplies:
             lines += [f"option temp={temp}", f"alter vsup = {supply}", "op",
                       f"echo bias_point {temp} {supply} $&v(vset) $&i(va3)"]
-    body = circuit(corner=corner) + "\n.control\n" + "\n".join(lines) + "\necho zebra_run_complete\n.endc\n"
-    log = spice.run(body, FOLDER, "bias", corner, cells=CELLS)
+    body = circuit(corner=corner, folder=folder) + "\n.control\n" + "\n".join(lines) + "\necho zebra_run_complete\n.endc\n"
+    log = spice.run(body, folder, "bias", corner, cells=CELLS)
     rows = []
     for line in log.splitlines():
         words = line.split()
@@ -296,7 +297,7 @@ def bias_points(corner=None, temps=(-40, 125), supplies=(0.665, 0.735)):
     return rows
 
 
-def header_points(corner=None, temp=None, step=0.5e-3):
+def header_points(corner=None, temp=None, step=0.5e-3, folder=FOLDER):
     """The header at the window's ends and at VMID: gate below VDDL, drain-to-source voltage and its
     gain gm/gds; and the load regulation at VMID from a step of the ring stand-in's current."""
     rows = []
@@ -306,12 +307,12 @@ def header_points(corner=None, temp=None, step=0.5e-3):
                   f"echo header {vtune} $&v(vddl) $&v(xreg.dp) $&v(vring) $&@n.xreg.nph[gm] $&@n.xreg.nph[gds]"]
     lines += [f"alter vtsrc dc = {VMID}", f"alter iring_standin dc = {{{{current}}}}", "op",
               "echo stepped $&v(vring)"]
-    load = ring_load(corner, temp)
+    load = ring_load(corner, temp, folder)
     base = load["current"] - load["conductance"] * load["at"]
     control = "\n".join(lines).replace("{{current}}", f"{base + step:.6g}")
-    body = circuit(corner=corner, temp=temp) + (f".temp {temp}\n" if temp is not None else "")
+    body = circuit(corner=corner, temp=temp, folder=folder) + (f".temp {temp}\n" if temp is not None else "")
     body += "\n.control\n" + control + "\necho zebra_run_complete\n.endc\n"
-    log = spice.run(body, FOLDER, "header", corner, cells=CELLS)
+    log = spice.run(body, folder, "header", corner, cells=CELLS)
     stepped = None
     for line in log.splitlines():
         words = line.split()
@@ -341,11 +342,11 @@ def sine_fit(time_axis, value, frequency):
     return float(np.hypot(coefficients[2], coefficients[3]))
 
 
-def ring_rejection(corner=None, temp=None, periods=2, settle=4e-9):
+def ring_rejection(corner=None, temp=None, periods=2, settle=4e-9, folder=FOLDER):
     """VDDL to VRING at RIPPLE's frequency with the running ring at its lock band through vreg and
     ibias, VTUNE at VMID: a transient with RIPPLE's sine on VDDL, VRING's cycle means fitted."""
     amplitude, frequency = RIPPLE
-    band = ring_load(corner, temp)["band"]
+    band = ring_load(corner, temp, folder)["band"]
     stop = settle + periods / frequency
     body = vco.temperature_line(temp) + vco.ring_circuit(band, True).replace(
         "vddl vddl 0 {vdd}", f"vddl vddl 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {frequency:g} {settle:g} 0)")
@@ -358,7 +359,7 @@ write ripple.raw v(ph0) v(vring)
 echo zebra_run_complete
 .endc
 """
-    folder = FOLDER / "ring"
+    folder = Path(folder) / "ring"
     vco.simulate(body, folder, "ripple", ["vco_stage", "buf"] + CELLS)
     data = spice.read_raw(folder / "ripple.raw")
     late = data["time"] > settle
@@ -368,14 +369,14 @@ echo zebra_run_complete
     return sine_fit(centres[keep], means[keep], frequency) / amplitude
 
 
-def figures(corner, temp):
+def figures(corner, temp, folder=FOLDER):
     """Every figure of the regulator at one temperature (None: the corner's), with the ring as its
     load: (figures by name, comment lines)."""
     notes, values = [], {}
-    data = tuning_curve(corner, temp)
+    data = tuning_curve(corner, temp, folder=folder)
     vtune, vring = data["v(vtune)"], data["v(vring)"]
     at_mid = int(np.argmin(np.abs(vtune - VMID)))
-    load = ring_load(corner, temp)
+    load = ring_load(corner, temp, folder)
     notes.append(f"load: ring stand-in fitted to the running ring, band {load['band']} ({load['f_ghz']:.3f} GHz "
                  f"at {load['at']:g} V from a source): {load['current'] * 1e3:.3f} mA, dI/dVRING "
                  f"{load['conductance'] * 1e3:.2f} mS, {load['capacitance'] * 1e12:.3f} pF on VRING")
@@ -388,19 +389,19 @@ def figures(corner, temp):
     supply = data["i(isup)"][at_mid]
     ring = load["current"] + load["conductance"] * (vring[at_mid] - load["at"])
     values["ring_current_ma"] = ring * 1e3
-    values["amplifier_current_ma"] = (supply - ring - bias_current(corner, temp)) * 1e3
+    values["amplifier_current_ma"] = (supply - ring - bias_current(corner, temp, folder)) * 1e3
     values["vset_v"] = float(data["v(vset)"][at_mid])
     values["vmid_v"] = float(data["v(xreg.vmid)"][at_mid])
 
-    freq, gain = ac_response("tune", corner, temp)
+    freq, gain = ac_response("tune", corner, temp, folder)
     values["tune_bw_mhz"] = bandwidth(freq, gain) / 1e6
     values["tune_peaking_db"] = float(20 * np.log10(np.max(np.abs(gain)) / np.abs(gain[0])))
-    freq, gain = ac_response("supply", corner, temp)
+    freq, gain = ac_response("supply", corner, temp, folder)
     values["psr_50mhz_db"] = float(20 * np.log10(abs(at_frequency(freq, gain, 50e6))))
     values["psr_worst_db"] = float(20 * np.log10(np.max(np.abs(gain))))
-    values["psr_50mhz_ring_db"] = float(20 * np.log10(ring_rejection(corner, temp)))
+    values["psr_50mhz_ring_db"] = float(20 * np.log10(ring_rejection(corner, temp, folder=folder)))
 
-    rows, regulation = header_points(corner, temp)
+    rows, regulation = header_points(corner, temp, folder=folder)
     for row in rows:
         notes.append(f"header at VTUNE {row['vtune']:.2f} V: gate {row['gate_below_vddl']:.3f} V below VDDL, "
                      f"VSD {row['vsd']:.3f} V, gm/gds {row['gain']:.2f}")
@@ -409,10 +410,10 @@ def figures(corner, temp):
     values["header_gain_min"] = min(row["gain"] for row in rows)
     values["load_regulation_ohm"] = regulation
 
-    freq, density = output_noise(corner, temp)
+    freq, density = output_noise(corner, temp, folder)
     band = (freq >= 1e6) & (freq <= 1e8)
     values["noise_max_nv"] = float(np.max(density[band]) * 1e9)
-    values["bias_startup_ua"] = bias_startup(corner, temp) * 1e6
+    values["bias_startup_ua"] = bias_startup(corner, temp, folder) * 1e6
     return values, notes
 
 

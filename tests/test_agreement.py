@@ -3,6 +3,8 @@ the idle deck made from run (b)'s deck, and the offset handed to the model (no n
 import sys
 from pathlib import Path
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -115,12 +117,114 @@ def test_settled_offset_needs_run_b_deck(tmp_path):
 # the offset handed to the model
 
 @pytest.mark.parametrize("offset", [-200e-6, 150e-6])
-def test_compare_takes_the_offset_the_transistors_ran_with(offset):
+def test_step_model_takes_the_offset_the_transistors_ran_with(offset):
     loop_model = loop.model.as_loop(LOOP)
-    drifting = loop.model.Transient(loop_model, phase=75 * PS, offset=offset).run(30.5 * loop_model.tref).errors()[:30]
-    assert loop.compare(LOOP, drifting, offset)[1] == pytest.approx(0.0, abs=1e-6)
-    assert loop.compare(LOOP, drifting, 0.0)[1] > 10
-    assert loop.compare(LOOP, drifting, -offset)[1] > 1.5 * loop.compare(LOOP, drifting, 0.0)[1]
+    drifting = loop.model.Transient(loop_model, phase=75 * PS, offset=offset).run(20.5 * loop_model.tref).errors()[:20]
+    assert loop.step_model(LOOP, drifting, offset) == pytest.approx(drifting, abs=1e-16)
+    assert np.max(np.abs(loop.step_model(LOOP, drifting, 0.0) - drifting)) > 1 * PS
+
+
+# model_agreement by features, with the model itself as the "transistors"
+
+START = dict(phase=-3.75e-9, offset=-0.02)
+
+
+def responses(params, cycles=None):
+    """Run (b)'s 20 errors from the 75 ps step and the settling run's errors from START, of the loop given,
+    the settling run as long as the bench makes it for the nominal loop (cycles) unless given."""
+    loop_model = loop.model.as_loop(params)
+    step = loop.model.Transient(loop_model, phase=75 * PS).run(20.5 * loop_model.tref).errors()[:20]
+    if cycles is None:
+        _, _, needed = loop.model.settled_response(LOOP, START["phase"], START["offset"])
+        cycles = loop.settle_cycles(needed)
+    settle, _, _ = loop.model.settled_response(loop_model, START["phase"], START["offset"], least=cycles)
+    return step, settle[:cycles]
+
+
+def mismatch(params, **change):
+    step, settle = responses(replace(loop.model.as_loop(params), **change))
+    return loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"])
+
+
+def test_the_nominal_loop_agrees():
+    found = mismatch(LOOP)
+    assert found["mismatch"] < 1.5
+    assert set(found["features"]) == set(loop.AGREEMENT_FEATURES)
+
+
+@pytest.mark.parametrize("change", [dict(c1=0.6 * LOOP["c1"]), dict(c1=2 * LOOP["c1"]), dict(r1=0.7 * LOOP["r1"]),
+                                    dict(regulator_pole=26e6)])
+def test_a_loop_with_another_damping_fails_the_row(change):
+    assert mismatch(LOOP, **change)["mismatch"] > 25
+
+
+def test_the_margin_of_the_smaller_c1_is_below_the_row():
+    assert 52 < loop.model.phase_margin(replace(loop.model.as_loop(LOOP), c1=0.6 * LOOP["c1"])) < 55
+
+
+@pytest.mark.parametrize("factor", [0.92, 1.08])
+def test_a_loop_a_little_slower_or_faster_passes_inside_the_run(factor):
+    found = mismatch(LOOP, kvco=factor * LOOP["kvco"])
+    assert 3 < found["mismatch"] < 15
+    measured, modelled, _ = found["features"]["settle_cycle"]
+    _, settle = responses(replace(loop.model.as_loop(LOOP), kvco=factor * LOOP["kvco"]))
+    assert measured < settle.size - loop.SETTLED_CYCLES
+
+
+def test_a_run_that_ends_before_the_transistors_settle_reads_over_the_row():
+    # C1 x 2 settles about 1.5 times later than the model: the run ends first, and the figure is a lower bound
+    step, settle = responses(replace(loop.model.as_loop(LOOP), c1=2 * LOOP["c1"]))
+    found = loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"])
+    assert found["features"]["settle_cycle"][0] >= settle.size - 2 * loop.SETTLED_CYCLES
+    assert found["mismatch"] > 20
+
+
+def test_a_doubled_or_reversed_initial_slope_reads_its_share():
+    step, settle = responses(LOOP)
+    steeper = step[0] + 2 * (step - step[0])
+    found = loop.agreement(LOOP, steeper, 0.0, settle, START["phase"], START["offset"])
+    assert found["features"]["initial_slope"][2] == pytest.approx(1.0, abs=0.02)
+    reversed_step = step[0] - (step - step[0])
+    found = loop.agreement(LOOP, reversed_step, 0.0, settle, START["phase"], START["offset"])
+    assert found["features"]["initial_slope"][2] == pytest.approx(-2.0, abs=0.02) and found["mismatch"] > 190
+
+
+def test_cycle_slips_of_the_transistors_do_not_move_the_features():
+    step, settle = responses(LOOP)
+    slipped = settle.copy()
+    slipped[40:90] -= loop.REF_PERIOD
+    found = loop.agreement(LOOP, step, 0.0, slipped, START["phase"], START["offset"])
+    assert found["mismatch"] == pytest.approx(mismatch(LOOP)["mismatch"], abs=1e-9)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "step_nan", "step_short"])
+def test_agreement_refuses_garbled_runs(change):
+    step, settle = responses(LOOP)
+    if change == "short":
+        settle = settle[:20]
+    elif change == "nan":
+        settle = settle.copy()
+        settle[100] = np.nan
+    elif change == "step_nan":
+        step = step.copy()
+        step[2] = np.nan
+    else:
+        step = step[:3]
+    with pytest.raises(loop.LoopBenchError):
+        loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"])
+
+
+def test_agreement_refuses_a_run_shorter_than_the_models_settling():
+    step, settle = responses(LOOP, cycles=150)
+    with pytest.raises(loop.LoopBenchError):
+        loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"])
+
+
+def test_settle_cycles_is_the_share_of_the_models_settling_plus_the_window():
+    assert loop.settle_cycles(216) == 256
+    assert loop.settle_cycles(16) == 16
+    with pytest.raises(loop.LoopBenchError):
+        loop.settle_cycles(10)
 
 
 def test_idle_body_holds_ref_low():
@@ -166,3 +270,28 @@ def test_setting_named():
     assert loop.setting_named("gear") == loop.WHOLE_SETTINGS[2]
     with pytest.raises(loop.LoopBenchError):
         loop.setting_named("euler")
+
+
+# the block figures handed to the jitter bench
+
+def test_block_figures_json_holds_corner_lock_and_params(tt, tmp_path, capsys):
+    import json
+    lock = dict(lock_band=np.int64(7), vtune_lock_v=np.float64(0.325), kvco_ghz_per_v=3.409, dfdvring_ghz_per_v=12.65,
+                vring_lock_v=0.4609, ring_current_ma=4.689, extrapolated=np.bool_(False))
+    path = loop.write_block_figures(tmp_path, lock, LOOP)
+    record = json.loads(path.read_text())
+    assert path.name == "block_figures.json" and set(record) == {"corner", "lock", "params"}
+    assert record["corner"] == "tt" and record["lock"]["lock_band"] == 7 and record["lock"]["extrapolated"] is False
+    assert record["params"] == pytest.approx(LOOP) and record["lock"]["vtune_lock_v"] == 0.325
+    assert loop.model.as_loop(record["params"]) == loop.model.as_loop(LOOP)
+
+
+def test_block_figures_refuse_a_figure_that_is_not_a_number(tt):
+    with pytest.raises(loop.LoopBenchError):
+        loop.block_record(dict(lock_band=7, vtune_lock_v=np.nan), LOOP)
+    with pytest.raises(loop.LoopBenchError):
+        loop.block_record(dict(lock_band=7, vtune_lock_v="0.3"), LOOP)
+
+
+def test_the_jitter_budget_runs_in_the_sign_off_at_ss_alone():
+    assert loop.BUDGET_CORNERS == ("ss",) and "budget" in loop.MODES

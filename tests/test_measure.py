@@ -291,3 +291,53 @@ def test_time_interval_error_refuses_a_short_train():
         measure.time_interval_error([1e-9])
     with pytest.raises(MeasurementError):
         measure.time_interval_error([1e-9, 2e-9], -T_VCO)
+
+
+# features of a response for the model's agreement
+
+def test_deslipped_joins_slips_and_ends_near_zero():
+    period = 4e-9
+    smooth = np.linspace(-3.5e-9, 0.2e-9, 30)
+    wrapped = (smooth + period / 2) % period - period / 2
+    wrapped[10:20] -= period
+    assert measure.deslipped(wrapped, period) == pytest.approx(smooth, abs=1e-18)
+    assert measure.deslipped(smooth + period, period) == pytest.approx(smooth, abs=1e-18)
+    for garbled in ([1e-12], [1e-12, np.nan], np.zeros((2, 3))):
+        with pytest.raises(MeasurementError):
+            measure.deslipped(garbled, period)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_undershoot_depth_and_index(sign):
+    errors = sign * np.array([-30, -10, 5, 12, 7, 2, -1, 0.5, 0.0]) * 1e-12
+    depth, index = measure.undershoot(errors, 0.0)
+    assert depth == pytest.approx(12e-12) and index == 3
+    depth, index = measure.undershoot(errors + sign * 2e-12, sign * 2e-12)
+    assert depth == pytest.approx(12e-12) and index == 3
+    assert measure.undershoot(sign * np.array([-30, -10, -3, -1.0]) * 1e-12, 0.0) == (0.0, None)
+    with pytest.raises(MeasurementError):
+        measure.undershoot([0.0, 1e-12, 0.0], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.undershoot([1e-12, np.nan], 0.0)
+
+
+def test_last_outside_counts_to_the_last_entry_beyond_the_tolerance():
+    errors = np.array([40, -20, 8, -6, 4, 1, -2, 0.5]) * 1e-12
+    assert measure.last_outside(errors, 0.0, 5e-12) == 4
+    assert measure.last_outside(errors, 0.0, 50e-12) == 0
+    assert measure.last_outside(errors, -2e-12, 5e-12) == 5
+    assert measure.last_outside(-errors, 2e-12, 5e-12) == 5
+    with pytest.raises(MeasurementError):
+        measure.last_outside(errors, np.nan, 5e-12)
+    with pytest.raises(MeasurementError):
+        measure.last_outside(errors, 0.0, 0.0)
+
+
+def test_initial_slope_over_the_first_cycles():
+    errors = np.concatenate((75 - 4 * np.arange(5), [0, 0, 0])) * 1e-12
+    assert measure.initial_slope(errors, 5) == pytest.approx(-4e-12)
+    assert measure.initial_slope(-2 * errors, 5) == pytest.approx(8e-12)
+    with pytest.raises(MeasurementError):
+        measure.initial_slope(errors[:4], 5)
+    with pytest.raises(MeasurementError):
+        measure.initial_slope(np.append([np.nan], errors), 5)

@@ -57,11 +57,58 @@ def test_an_error_outside_the_window_is_not_settled(outlier, place):
     assert judged["peak"] == pytest.approx(25 * PS)
 
 
-def test_the_window_and_tolerance_count_their_edges_as_inside():
-    errors = np.array([-20, 20] * 8) * PS
+@pytest.mark.parametrize("edge", [20, -20])
+def test_the_window_and_tolerance_count_their_edges_as_inside(edge):
+    errors = np.full(16, edge * PS)
     model = np.concatenate(([1.0], np.zeros(15))) * PS
     judged = measure.settled_window(errors, model, 0.0, cycles=16)
-    assert judged["settled"] and judged["model_index"] == 0 and judged["mean"] == pytest.approx(0)
+    assert judged["settled"] and judged["model_index"] == 0 and judged["mean"] == pytest.approx(edge * PS)
+
+
+# the run's own settledness: drift and alternation as well as peak
+
+def test_a_ramp_through_the_window_is_not_settled():
+    errors = np.concatenate((np.zeros(24), np.linspace(-19, 19, 16))) * PS
+    judged = measure.settled_window(errors, np.zeros(40), 0.0)
+    assert judged["inside"] and judged["peak"] == pytest.approx(19 * PS)
+    assert judged["drift"] == pytest.approx(38 / 15 * PS) and not judged["steady"] and not judged["settled"]
+    falling = measure.settled_window(-errors, np.zeros(40), 0.0)
+    assert falling["drift"] == pytest.approx(-38 / 15 * PS) and not falling["settled"]
+
+
+@pytest.mark.parametrize("first", [15, -15])
+def test_an_alternation_within_the_window_is_not_settled(first):
+    errors = np.concatenate((np.zeros(24), first * np.array([1, -1] * 8))) * PS
+    judged = measure.settled_window(errors, np.zeros(40), 0.0)
+    assert judged["inside"] and judged["alternation"] == pytest.approx(15 * PS, rel=0.02)
+    assert abs(judged["drift"]) < 2 * PS and not judged["settled"]
+
+
+def test_a_settled_decaying_tail_is_settled():
+    # the R1-C1 tail 44 cycles long, 2 ps off its final value as the window starts, a -0.4 ps static offset
+    k = np.arange(300)
+    errors = (-0.4 + 2.0 * np.exp(-(k - 284) / 44)) * PS
+    model = (2.0 * np.exp(-(k - 284) / 44)) * PS
+    judged = measure.settled_window(errors, model, 0.0, tolerance=3 * PS)
+    assert judged["settled"] and judged["steady"] and judged["inside"]
+    assert -0.06 * PS < judged["drift"] < -0.02 * PS and judged["alternation"] < 0.01 * PS
+
+
+@pytest.mark.parametrize("slope, steady", [(0.15, False), (-0.15, False), (0.05, True), (-0.05, True)])
+def test_the_drift_limit_is_about_a_tenth_of_a_picosecond_a_cycle(slope, steady):
+    errors = np.concatenate((np.zeros(24), slope * np.arange(16))) * PS
+    assert measure.settled_window(errors, np.zeros(40), 0.0)["settled"] is steady
+
+
+def test_drift_and_alternation_known_answers():
+    k = np.arange(16)
+    drift, alternation = measure.drift_and_alternation((3 + 0.5 * k + 2 * (-1.0) ** k) * PS)
+    assert drift == pytest.approx(0.5 * PS, rel=0.05) and alternation == pytest.approx(2 * PS, rel=0.05)
+    drift, alternation = measure.drift_and_alternation((1 - 0.25 * np.arange(15)) * PS)
+    assert drift == pytest.approx(-0.25 * PS) and alternation == pytest.approx(0, abs=1e-18)
+    for garbled in ([1e-12, 2e-12], [1e-12, np.nan, 0, 1e-12], np.zeros((2, 8))):
+        with pytest.raises(MeasurementError):
+            measure.drift_and_alternation(garbled)
 
 
 # the model's own settling

@@ -176,22 +176,48 @@ def model_settled_index(model_errors, final, tolerance):
     return int(outside[-1] + 1) if outside.size else 0
 
 
-def settled_window(errors, model_errors, final, window=20e-12, cycles=16, tolerance=1e-12):
+# a settled window drifts by no more than this a cycle (least-squares slope) and alternates by no more than
+# this (the amplitude of its cycle-to-cycle sign change about that line): a ramp from -19 to +19 ps over 16
+# cycles (2.5 ps a cycle) or a +-15 ps alternation lies within a 20 ps window and is not settled
+DRIFT_LIMIT = 0.1e-12
+ALTERNATION_LIMIT = 1e-12
+
+
+def drift_and_alternation(errors):
+    """Least-squares slope of a series (per entry) and the amplitude of its alternating component about
+    that line: the mean of (-1)^k times the residual, taken over an even count of entries (the last ones)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 3 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("drift and alternation need three or more finite errors")
+    count = np.arange(errors.size)
+    slope, offset = np.polyfit(count, errors, 1)
+    residual = (errors - (offset + slope * count))[errors.size % 2:]
+    signs = np.where(np.arange(residual.size) % 2, -1.0, 1.0)
+    return float(slope), float(abs(np.mean(signs * residual)))
+
+
+def settled_window(errors, model_errors, final, window=20e-12, cycles=16, tolerance=1e-12,
+                   drift_limit=DRIFT_LIMIT, alternation_limit=ALTERNATION_LIMIT):
     """Judge the last `cycles` errors of a run against the settling rule: the run must be long enough
     that the model's response from the same start (one entry per reference edge of the run) has come
     within tolerance of its final value before the window begins, or the run is refused as too short.
-    Returns the window's peak and mean (the static offset), whether every error in it lies within
-    `window`, and where the model settled."""
+    The window is settled when every error in it lies within `window`, its least-squares drift is within
+    drift_limit a cycle and its alternation within alternation_limit. Returns the window's peak, mean
+    (the static offset), drift (per cycle) and alternation, whether it is settled, and where the model
+    settled."""
     errors = np.asarray(errors, dtype=float)
     model = np.asarray(model_errors, dtype=float)
     cycles = int(cycles)
-    if errors.ndim != 1 or cycles < 1 or errors.size < cycles:
-        raise MeasurementError(f"a settled window of {cycles} cycles needs that many errors, has {errors.size}")
+    if errors.ndim != 1 or cycles < 3 or errors.size < cycles:
+        raise MeasurementError(f"a settled window of {cycles} cycles needs that many errors (three or more), "
+                               f"has {errors.size}")
     if model.shape != errors.shape:
         raise MeasurementError(f"the model gives {model.size} errors for the run's {errors.size}")
     if not np.all(np.isfinite(errors)):
         raise MeasurementError("an error of the run is not finite")
     window = _positive(window, "the window")
+    drift_limit = _positive(drift_limit, "the drift limit")
+    alternation_limit = _positive(alternation_limit, "the alternation limit")
     start = errors.size - cycles
     settled_at = model_settled_index(model, final, tolerance)
     if settled_at is None or settled_at > start:
@@ -199,8 +225,62 @@ def settled_window(errors, model_errors, final, window=20e-12, cycles=16, tolera
         raise MeasurementError(f"the run is too short: the model comes within {tolerance:.3g} of its final "
                                f"value {reached}, after the window starts at cycle {start}")
     judged = errors[start:]
-    return {"peak": float(np.max(np.abs(judged))), "mean": float(np.mean(judged)),
-            "settled": bool(np.all(np.abs(judged) <= window)), "model_index": settled_at, "start": start}
+    drift, alternation = drift_and_alternation(judged)
+    inside = bool(np.all(np.abs(judged) <= window))
+    steady = abs(drift) <= drift_limit and alternation <= alternation_limit
+    return {"peak": float(np.max(np.abs(judged))), "mean": float(np.mean(judged)), "drift": drift,
+            "alternation": alternation, "inside": inside, "steady": steady, "settled": inside and steady,
+            "model_index": settled_at, "start": start}
+
+
+# features of a response, for the model's agreement with the transistors
+
+def deslipped(errors, period):
+    """Phase errors made continuous across cycle slips (a step of more than half a period between
+    neighbours is a slip) and shifted by whole periods so that the last lies within half a period of zero."""
+    errors = np.asarray(errors, dtype=float)
+    period = _positive(period, "the period")
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("a response needs two or more finite errors")
+    joined = np.unwrap(errors, period=period)
+    return joined - period * np.round(joined[-1] / period)
+
+
+def initial_slope(errors, cycles):
+    """Least-squares slope (per cycle) of the first `cycles` errors of a response."""
+    errors = np.asarray(errors, dtype=float)
+    cycles = int(cycles)
+    if errors.ndim != 1 or cycles < 2 or errors.size < cycles or not np.all(np.isfinite(errors[:cycles])):
+        raise MeasurementError(f"an initial slope over {cycles} cycles needs that many finite errors")
+    return float(np.polyfit(np.arange(cycles), errors[:cycles], 1)[0])
+
+
+def undershoot(errors, final):
+    """The largest excursion about final of the sign opposite to the first error's, after the response
+    first crosses final: (depth, always positive or zero, and its index); (0.0, None) when it never
+    crosses."""
+    excursion = np.asarray(errors, dtype=float) - final
+    if excursion.ndim != 1 or excursion.size < 2 or not np.all(np.isfinite(excursion)):
+        raise MeasurementError("an undershoot needs two or more finite errors and a finite final value")
+    sign = np.sign(excursion[0])
+    if sign == 0:
+        raise MeasurementError("a response that starts at its final value has no undershoot")
+    crossed = np.nonzero(sign * excursion < 0)[0]
+    if not crossed.size:
+        return 0.0, None
+    index = int(crossed[0] + np.argmax(-sign * excursion[crossed[0]:]))
+    return float(-sign * excursion[index]), index
+
+
+def last_outside(errors, final, tolerance):
+    """Count of entries up to and including the last whose distance from final exceeds tolerance (0 when
+    none does): the settling index to that tolerance."""
+    excursion = np.abs(np.asarray(errors, dtype=float) - final)
+    tolerance = _positive(tolerance, "the tolerance")
+    if excursion.ndim != 1 or excursion.size < 1 or not np.all(np.isfinite(excursion)):
+        raise MeasurementError("settling needs finite errors and a finite final value")
+    outside = np.nonzero(excursion > tolerance)[0]
+    return int(outside[-1] + 1) if outside.size else 0
 
 
 def flagged(time, flags, samples, level):
