@@ -500,10 +500,13 @@ WHOLE_SETTINGS = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\
                   ("gear", ".options method=gear\n"))
 
 
-def simulate(body, folder, name, settings=WHOLE_SETTINGS):
+def simulate(body, folder, name, settings=WHOLE_SETTINGS, started=None):
     """Run with the first of settings; where ASAP7's models stop the run with a time step too small (seen at
-    a different node each time), with the next. The name of the setting used is returned."""
+    a different node each time), with the next. The name of the setting used is returned; started (an
+    Event) is set once the run holds one of RUN_SLOTS."""
     with RUN_SLOTS:
+        if started is not None:
+            started.set()
         return spice.run_first([(method, options + body) for method, options in settings], folder, name,
                                cells=CELLS)[0]
 
@@ -550,10 +553,18 @@ def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES, r1=None):
     stop = float(f"{ref_first + (cycles + 0.6) * REF_PERIOD:.6e}")
     body = loop_body(band, vtune, ref_first, stop, "loop.raw")
     before = spice.cpu_seconds(folder, "loop")
+    started = threading.Event()
+
+    def idle_attempt():
+        # run (b) takes its slot first; the idle run takes the next that frees (beside run (b) once the
+        # settling run has ended)
+        started.wait()
+        return _idle_attempt(folder / "idle", r1, body, WHOLE_SETTINGS[0])
+
     with ThreadPoolExecutor(max_workers=1) as pool:
-        # the idle run starts beside run (b) with the first setting; it must end with run (b)'s own
-        idle = None if r1 is None else pool.submit(_idle_attempt, folder / "idle", r1, body, WHOLE_SETTINGS[0])
-        method = simulate(body, folder, "loop")
+        # the idle run starts with the first setting; it must end with run (b)'s own
+        idle = None if r1 is None else pool.submit(idle_attempt)
+        method = simulate(body, folder, "loop", started=started)
         idle = None if idle is None else idle.result()
     cost = spice.cpu_seconds(folder, "loop") - before
     if idle is not None:
