@@ -311,9 +311,12 @@ def test_deslipped_joins_slips_and_ends_near_zero():
 def test_undershoot_depth_and_index(sign):
     errors = sign * np.array([-30, -10, 5, 12, 7, 2, -1, 0.5, 0.0]) * 1e-12
     depth, index = measure.undershoot(errors, 0.0)
-    assert depth == pytest.approx(12e-12) and index == 3
+    # the parabola through 5, 12 and 7 peaks a twelfth of an entry after the largest entry
+    assert depth == pytest.approx(12e-12) and index == pytest.approx(3 + 1 / 12)
     depth, index = measure.undershoot(errors + sign * 2e-12, sign * 2e-12)
-    assert depth == pytest.approx(12e-12) and index == 3
+    assert depth == pytest.approx(12e-12) and index == pytest.approx(3 + 1 / 12)
+    even = sign * np.array([-30, -10, 5, 12, 5, 2.0]) * 1e-12
+    assert measure.undershoot(even, 0.0)[1] == pytest.approx(3.0)
     assert measure.undershoot(sign * np.array([-30, -10, -3, -1.0]) * 1e-12, 0.0) == (0.0, None)
     with pytest.raises(MeasurementError):
         measure.undershoot([0.0, 1e-12, 0.0], 0.0)

@@ -257,8 +257,8 @@ def initial_slope(errors, cycles):
 
 def undershoot(errors, final):
     """The largest excursion about final of the sign opposite to the first error's, after the response
-    first crosses final: (depth, always positive or zero, and its index); (0.0, None) when it never
-    crosses."""
+    first crosses final: (depth, always positive or zero, and where it lies, in entries, by a parabola
+    through the largest entry and its neighbours); (0.0, None) when it never crosses."""
     excursion = np.asarray(errors, dtype=float) - final
     if excursion.ndim != 1 or excursion.size < 2 or not np.all(np.isfinite(excursion)):
         raise MeasurementError("an undershoot needs two or more finite errors and a finite final value")
@@ -269,7 +269,13 @@ def undershoot(errors, final):
     if not crossed.size:
         return 0.0, None
     index = int(crossed[0] + np.argmax(-sign * excursion[crossed[0]:]))
-    return float(-sign * excursion[index]), index
+    depth = float(-sign * excursion[index])
+    if 0 < index < excursion.size - 1:
+        before, after = -sign * excursion[index - 1], -sign * excursion[index + 1]
+        curve = before - 2 * depth + after
+        if curve < 0:
+            return depth, float(index + 0.5 * (before - after) / curve)
+    return depth, float(index)
 
 
 def last_outside(errors, final, tolerance):
