@@ -699,7 +699,8 @@ def _idle_attempt(folder, r1, body, setting):
 # With the model itself as the "transistors" (the agreement tests: R1 1.31 kohm, C1 135 pF, a 2 % band offset
 # from -3.75 ns): C1 x 0.6 reads 33 %, C1 x 2 63 %, R1 x 0.7 29 % and a 26 MHz regulator pole 37 %, the nominal
 # loop 0.5 %, Kvco x 0.92 or x 1.08 about 8 %. Design runs (schematic, 2026-12-23, this bench's decks):
-# tt 9.99 % (undershoot depth +10.0 %), ss 16.60 % (undershoot 30.19 against 25.89 cycles); ff not run.
+# tt 9.99 % (undershoot depth +10.0 %), ss 16.60 % (undershoot 30.19 against 25.89 cycles), ff 5.39 % (initial
+# slope -5.4 %).
 AGREEMENT_SLOPE_CYCLES = 5
 AGREEMENT_DECAY_SHARE = 0.1
 AGREEMENT_SETTLE_TOLERANCE = 5e-12
