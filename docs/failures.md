@@ -514,6 +514,38 @@ against 365.5 ns; final VTUNE equal to 1 nV). At ff gear stopped too (73 ns; als
 chgtol 1e-18 C), as did trap at 20 and 50 ps. Fix: trap at 0.2 ns, then gear at 0.2 ns, then trap at
 10 ps.
 
+**model_agreement could not see damping.** With the project's own model as the "transistors", C1 × 0.6
+(54.3° margin), a 26 MHz regulator pole, R1 × 0.7 and C2 × 2.5 read 11.5 to 19.6 % and passed the 20 %
+row. Cause: the rms difference over run (b)'s 40 cycles ends in the undershoot and never sees the R1·C1
+tail. Fix: agreement by features, the largest deviation as the figure: run (b)'s initial slope over 5
+cycles (all transistors) and, from the whole settling run from the preset, the undershoot's depth and
+cycle (the cycle placed by a parabola through the largest excursion and its neighbours), the decay to a
+tenth of the undershoot and the settling to 5 ps. The four perturbed loops now read 28.6 to 62.9 %, the
+nominal 0.5 %, a loop with Kvco 8 % off passes (tests/test_agreement.py).
+
+**The lock window passed a ramp and an alternation.** The settled window checked only that the run's
+last 16 errors lay within ±20 ps, so a ramp from −19 to +19 ps and a ±15 ps alternation both passed. It
+now also asks for a least-squares drift of at most 0.1 ps a cycle and an alternation of at most 1 ps;
+a run that fails prints its figures, then fails.
+
+**The settling run stopped at the model's settling time.** Stopped 16 cycles after the model settles, a
+transistor loop a few per cent slower than the model had no settling time inside the run. The run now
+goes to 1.2 times the model's settling time plus the 16-cycle window (tt 290 to 335 cycles, ss 559).
+
+**The spacing runs of 12 ns were not settled.** At ss seed 17 read 1.658 ps at 12 ns, still rising
+0.024 ps a ns, and the old rule (last four cycles within 0.2 ps) passed it. The buffers' self-bias
+settles with a 1.8 ns time constant after START's release (1.44 times slower at ss). Fix: the ring starts
+by `.ic` on its eight phases (VRING/2 and a 5 mV pattern; the ring's start is the one node a bench may
+force besides the filter's preset), the run is 6 ns, and the figure is the mean of the last four cycles,
+at most 0.04 ps from the four before, no cycle 0.1 ps off. Seed 12 at ff had failed the old rule from a
+±0.035 ps beat between its edges and the 2 ps step; the four-cycle mean takes it. Seed 15 at ff failed
+its operating point with the real tap loads (a singular matrix at a tapload inner node): the run is tried
+again with ngspice's rshunt (1 TΩ on every node, a solver aid), then gear.
+
+**A spacing seed running fast read low at the lock point.** A seed at 4.05 GHz reads its spacing against
+its own shorter period; retuned to 4 GHz its delays lengthen. The bench now retunes every seed above
+4 GHz or within 5 % of the limit to 4 GHz by one step from its measured Kvco and reports it there.
+
 ## Ripple bench
 
 **The ripple run started off lock.** With the preset corrected as run (b) of the loop bench corrects
