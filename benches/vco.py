@@ -13,6 +13,7 @@ from zebra import measure, spice  # noqa: E402
 
 FOLDER = spice.run_folder("vco")
 TARGET_GHZ = 4.0
+REACH_GHZ = (3.6, 4.4)
 BANDS = 32
 VTUNE_LOW, VTUNE_HIGH = 0.2, 0.5
 VMID = 0.35
@@ -24,18 +25,23 @@ LOCK_STEP = 0.03
 PHASES = [f"ph{index}" for index in range(8)]
 GEAR_RETRIES = []
 
-# segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 2 ns and every
-# later one lasts 1.6 ns; each is measured over its last 1.2 ns (two periods of the slowest band).
-# A deck through the regulator runs 7 ns and fails when VRING still moves in its window.
+# segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 1.2 ns and every
+# later one lasts 1 ns; each is measured over its last 0.75 ns (two periods at 2.7 GHz, the slowest a band
+# beside 3.6-4.4 GHz reaches). A slower band is run again at twice and four times the length. A deck
+# through the regulator runs 4.5 ns and fails when VRING still moves in its window.
 START_RELEASE = 0.1e-9
-FIRST_SEGMENT = 2.0e-9
-SEGMENT = 1.6e-9
-WINDOW = 1.2e-9
-REGULATED_RUN = 7.0e-9
+FIRST_SEGMENT = 1.2e-9
+SEGMENT = 1.0e-9
+WINDOW = 0.75e-9
+STRETCHES = (1, 2, 4)
+REGULATED_RUN = 4.5e-9
 DRIFT_LIMIT = 0.05e-3 / 1e-9
 SETTLE_BAND = 0.2e-3
-SETTLE_RUN = 12e-9
-SETTLE_TAIL = 4e-9
+SETTLE_RUN = 6e-9
+SETTLE_TAIL = 2.5e-9
+# the held path's dc sweep starts at 0.1 V of VDDL: below it the loads' floating nodes (div16's dynamic
+# nodes, the pump's mirrors) stop ngspice's sweep, and from 0.1 V the path is that of a sweep from 0
+PATH_START = 0.1
 MAX_STEP = "2p"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = (0.665, 0.735)
@@ -51,6 +57,7 @@ def regulator_built():
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
         if ".subckt vreg " not in text or ".subckt ibias " not in text:
             raise BenchError("the signoff netlist lacks vreg or ibias: the VCO bench tunes through them")
+        loads_built(text, True)
         return True
     folder = spice.ROOT / "build" / "xschem"
     return all((folder / f"{cell}.spice").exists() for cell in ("vreg", "ibias")) and \
@@ -58,7 +65,25 @@ def regulator_built():
 
 
 def cells(regulated):
-    return ["vco_stage", "buf"] + (["vreg", "ibias"] if regulated else [])
+    return ["vco_stage", "buf", "div2", "tapload"] + (["vreg", "ibias", "cp"] if regulated else [])
+
+
+# leaf cells of the ring's loads, by the subcircuit a deck instantiates
+LOAD_CELLS = {"div16": ["div2"], "tapload": ["tapload"], "cp": ["cp"]}
+
+
+def load_cells(body):
+    """Leaf cells that the loads instantiated in body need (div16 is a SPICE file of div2 stages)."""
+    used = {line.split()[-1].lower() for line in body.splitlines() if line[:1].lower() == "x" and len(line.split()) > 1}
+    return [cell for name, leaves in LOAD_CELLS.items() if name in used for cell in leaves]
+
+
+def loads_built(text, regulated):
+    """Raises when the leaf netlist lacks a cell of the ring's loads."""
+    lacking = [cell for cell in cells(regulated) if f".subckt {cell} " not in text.lower()]
+    if lacking:
+        raise BenchError(f"the netlist lacks {', '.join(lacking)}: the ring's decks load TAP0 with div16, "
+                         "TAP1..7 with tapload and IBN0 with the pump")
 
 
 def vring_nominal(vtune):
@@ -71,9 +96,12 @@ def temperature_line(temp, vdd=None):
 
 
 def ring_circuit(band, regulated):
-    """The ring with its real loads: two buffers a phase (output buffer into 5 fF, tap buffer into the
-    divider's input), START driven through 200 ohm, band bits from the lane supply level."""
-    lines = ['.include "@ROOT@/spice/vco.spice"', "vddl vddl 0 {vdd}"]
+    """The ring with its real loads, as the top level has them: on each phase an output buffer into the
+    sampler's 5 fF and a tap buffer, div16 on TAP0 and tapload on TAP1..7; START and RSTB driven through
+    200 ohm, band bits from the lane supply level. div16 is held in reset through the operating point and
+    released with START. Through the regulator, ibias's IBN0 feeds the pump's bias input, the pump held
+    off with VCTRL on VTUNE."""
+    lines = ['.include "@ROOT@/spice/vco.spice"', '.include "@ROOT@/spice/div16.spice"', "vddl vddl 0 {vdd}"]
     for bit in range(5):
         level = "{vdd}" if band >> bit & 1 else "0"
         lines.append(f"vband{bit} band{bit} 0 {level}")
@@ -85,12 +113,24 @@ def ring_circuit(band, regulated):
         lines.append(f"xout{index} {node} ck{index} vddl 0 buf")
         lines.append(f"cck{index} ck{index} 0 {{5f*cfac}}")
         lines.append(f"xtap{index} {node} tap{index} vddl 0 buf")
-        lines.append(f"ctap{index} tap{index} 0 {{1f*cfac}}" if index == 0 else f"ctap{index} tap{index} 0 {{0.3f*cfac}}")
+        lines.append("xdiv tap0 fb rstb vddl 0 div16" if index == 0 else f"xdummy{index} tap{index} vddl 0 tapload")
         for net in (node, f"ck{index}", f"tap{index}"):
             lines.append(f"cwire_{net} {net} 0 {{wire_c}}")
+
+    # divider reset: RSTB rises with START's fall
+    release = f"{START_RELEASE:.4g} 0 {START_RELEASE + 20e-12:.4g} {{vdd}}"
+    lines.append(f"vrstb rstb_drive 0 pwl(0 0 {release})")
+    lines.append("rrstb rstb_drive rstb 200")
+    # FB's own next stages (detector and lock window) are left out, four divider stages from the ring:
+    # FB carries its wire load alone
+    lines.append("cwire_fb fb 0 {wire_c}")
+
     if regulated:
         lines.append("xibias ibn0 ibn1 vddl vddl vset vddl 0 ibias")
-        lines.append("rbias_pump ibn0 vddl 10k")
+        # pump held off (UP and DN low, as the detector leaves them between edges): its bias input
+        # is IBN0's load, and VCTRL sits on VTUNE in place of the filter
+        lines.append("xpump 0 vddl 0 vddl vtune ibn0 vddl 0 cp")
+        lines.append("cwire_ibn0 ibn0 0 {wire_c}")
         lines.append("xvreg vtune vset vring ibn1 vddl 0 vreg")
         lines.append("rtune vtune_drive vtune 1k")
         lines.append("cwire_vtune vtune 0 {wire_c}")
@@ -108,6 +148,7 @@ def simulate(body, folder, name, cell_names):
     """Run a deck with trap integration; ASAP7 in ngspice now and then stops a ring deck with a time step
     too small (a different node each time), and then the deck is run again with gear integration, and
     once more with gear at half the largest step."""
+    cell_names = list(cell_names) + [cell for cell in load_cells(body) if cell not in cell_names]
     attempts = [body, ".options method=gear\n" + body,
                 ".options method=gear\n" + body.replace(f".tran {MAX_STEP} ", ".tran 1p ").replace(
                     f"tran {MAX_STEP} ", "tran 1p ")]
@@ -256,8 +297,9 @@ def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
 
 
 def _run(band, levels, folder, regulated, temp, name, vdd=None):
-    """A band below about 1.7 GHz shows too few edges in a window: its deck is run again twice as long."""
-    for stretch in (1, 2):
+    """A band below about 2.7 GHz may show too few edges in a window: its deck is run again twice, then
+    four times as long."""
+    for stretch in STRETCHES:
         body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd)
         simulate(body, folder, name, cells(regulated))
         data = spice.read_raw(Path(folder) / f"{name}.raw")
@@ -270,22 +312,35 @@ def _run(band, levels, folder, regulated, temp, name, vdd=None):
     return points
 
 
-def release_settling(folder, band, vtune, temp=None, name="release"):
-    """VRING after START's release through vreg and ibias, VTUNE held: the time after release to enter
-    SETTLE_BAND about the final value (the mean of the cycle means over the last SETTLE_TAIL), and the
-    largest distance from it from 2 ns after release on. The deck starts from its operating point with
-    START held; no node is forced."""
-    body = ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
-    body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
-    body = temperature_line(temp) + body + f""".tran {MAX_STEP} {SETTLE_RUN:.4g}
+RELEASE_RUNS = {}
+
+
+def release_run(folder, band, vtune, temp=None, name="release"):
+    """The ring through vreg and ibias, VTUNE held, START released from the operating point (no node
+    forced), run for SETTLE_RUN: the waveforms, of one run a folder, band, VTUNE and temperature, which
+    both the start-up judgement and the settling figures read."""
+    key = (str(folder), band, float(vtune), temp, name)
+    if key not in RELEASE_RUNS:
+        nodes = " ".join(f"v({node})" for node in PHASES)
+        body = ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
+        body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
+        body = temperature_line(temp) + body + f""".tran {MAX_STEP} {SETTLE_RUN:.4g}
 .control
 run
-write {name}.raw v(ph0) v(ph4) v(vring) i(vammeter)
+write {name}.raw {nodes} v(vring) i(vammeter)
 echo zebra_run_complete
 .endc
 """
-    simulate(body, folder, name, cells(True))
-    data = spice.read_raw(Path(folder) / f"{name}.raw")
+        simulate(body, folder, name, cells(True))
+        RELEASE_RUNS[key] = spice.read_raw(Path(folder) / f"{name}.raw")
+    return RELEASE_RUNS[key]
+
+
+def release_settling(folder, band, vtune, temp=None, name="release"):
+    """VRING after START's release (release_run): the time after release to enter SETTLE_BAND about the
+    final value (the mean of the cycle means over the last SETTLE_TAIL), and the largest distance from it
+    from 2 ns after release on."""
+    data = release_run(folder, band, vtune, temp, name)
     late = data["time"] > SETTLE_RUN - SETTLE_TAIL
     vring = float(np.mean(data["v(vring)"][late]))
     edges = measure.crossings(data["time"], data["v(ph0)"], vring / 2, "rise")
@@ -327,6 +382,48 @@ def band_table(folder, regulated, temp=None):
     return table
 
 
+def reach_table(folder, regulated, temp=None):
+    """Rows of the bands the range rows need, in rising code: bands 0 and 31, and every band between a
+    band wholly above 4.4 GHz and one wholly below 3.6 GHz (or the end band) that holds the band predicted
+    nearest 4 GHz. The prediction takes the period as linear in the code between the two end bands (the
+    bank's capacitance is); it only picks where the walk starts, and the walk goes on until it meets a
+    measured band wholly outside 3.6-4.4 GHz on each side, so the table holds every band that reaches
+    that span as long as the frequency falls with the code (range_figures checks it on the rows)."""
+    window = regulator_window(folder, regulated, temp)
+    rows = {}
+
+    def row(band):
+        if band not in rows:
+            low, high = sweep(band, [window[VTUNE_LOW], window[VTUNE_HIGH]], folder, False, temp)
+            low["vtune"], high["vtune"] = VTUNE_LOW, VTUNE_HIGH
+            rows[band] = (band, low, high)
+        return rows[band]
+
+    start = predicted_band(row(0), row(BANDS - 1))
+    band = start
+    while band > 0 and not row(band)[1]["f_ghz"] > REACH_GHZ[1]:
+        band -= 1
+    band = start
+    while band < BANDS - 1 and not row(band)[2]["f_ghz"] < REACH_GHZ[0]:
+        band += 1
+    return [rows[code] for code in sorted(rows)]
+
+
+def predicted_band(first, last):
+    """The band whose mid-window period, taken as linear in the code between rows first and last (the end
+    bands), lies nearest 4 GHz's."""
+    periods = []
+    for _, low, high in (first, last):
+        middle = (low["f_ghz"] + high["f_ghz"]) / 2
+        if not np.isfinite(middle) or middle <= 0:
+            raise BenchError(f"band {first[0] if not periods else last[0]} has no frequency to predict from")
+        periods.append(1 / middle)
+    if last[0] <= first[0] or periods[1] <= periods[0]:
+        raise BenchError("the end bands do not slow with the code")
+    share = (1 / TARGET_GHZ - periods[0]) / (periods[1] - periods[0])
+    return int(np.clip(round(first[0] + share * (last[0] - first[0])), first[0], last[0]))
+
+
 def held_band_room(folder, band, temp, supplies=SUPPLY_ENDS):
     """Room for 4 GHz (share of 4 GHz, negative when outside) in a band kept from the other temperature
     end, at temp and at each supply end, through vreg and ibias: the worst, with each end's room."""
@@ -344,10 +441,12 @@ def held_band_room(folder, band, temp, supplies=SUPPLY_ENDS):
 
 def range_figures(table):
     """f_low, f_high, the least adjacent overlap in 3.6-4.4 GHz and the best band's room for 4 GHz, from
-    rows (band, low end, high end) of bands 0, 1, 2, ... in order."""
+    rows (band, low end, high end) in rising code from band 0: every band in turn, or a reach table
+    (reach_table) whose gaps each lie between two bands wholly above 4.4 GHz or wholly below 3.6 GHz, and
+    whose frequencies fall with the code."""
     codes = [row[0] for row in table]
-    if not codes or codes != list(range(len(codes))):
-        raise BenchError(f"the table holds bands {codes}, not 0 to {len(codes) - 1} in order")
+    if not codes or codes[0] != 0 or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise BenchError(f"the table holds bands {codes}, not bands in rising order from 0")
     low = np.array([row[1]["f_ghz"] for row in table], dtype=float)
     high = np.array([row[2]["f_ghz"] for row in table], dtype=float)
     if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
@@ -357,19 +456,31 @@ def range_figures(table):
         raise BenchError(f"the ring does not oscillate in bands {dead}")
     if np.any(high <= low):
         raise BenchError("a band's frequency does not rise with VTUNE")
+    gaps = [index for index in range(len(codes) - 1) if codes[index + 1] != codes[index] + 1]
+    if gaps:
+        if np.any(np.diff(low) >= 0) or np.any(np.diff(high) >= 0):
+            raise BenchError("the bands' frequencies do not fall with the code: no band may be left out")
+        for index in gaps:
+            above = low[index] > REACH_GHZ[1] and low[index + 1] > REACH_GHZ[1]
+            below = high[index] < REACH_GHZ[0] and high[index + 1] < REACH_GHZ[0]
+            if not (above or below):
+                raise BenchError(f"bands {codes[index] + 1} to {codes[index + 1] - 1} are left out beside "
+                                 f"3.6-4.4 GHz")
     overlaps = []
-    for band in range(len(table) - 1):
-        faster_low, slower_high = low[band], high[band + 1]
-        span = (min(faster_low, slower_high), max(faster_low, slower_high))
-        if span[1] < 3.6 or span[0] > 4.4:
+    for index in range(len(table) - 1):
+        if codes[index + 1] != codes[index] + 1:
             continue
-        narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        faster_low, slower_high = low[index], high[index + 1]
+        span = (min(faster_low, slower_high), max(faster_low, slower_high))
+        if span[1] < REACH_GHZ[0] or span[0] > REACH_GHZ[1]:
+            continue
+        narrower = min(high[index] - low[index], high[index + 1] - low[index + 1])
         overlaps.append(100 * (slower_high - faster_low) / narrower)
     room = np.minimum(TARGET_GHZ - low, high - TARGET_GHZ) / TARGET_GHZ * 100
     best = int(np.argmax(room))
     return {"f_low_ghz": float(low.min()), "f_high_ghz": float(high.max()),
             "overlap_min_pct": float(min(overlaps)) if overlaps else float("nan"),
-            "center_room_pct": float(room[best]), "lock_band": best}
+            "center_room_pct": float(room[best]), "lock_band": codes[best]}
 
 
 def lock_point(folder=FOLDER, table=None, regulated=None, temp=None, band=None):
@@ -378,10 +489,13 @@ def lock_point(folder=FOLDER, table=None, regulated=None, temp=None, band=None):
     segment from a source), fitted by a parabola."""
     regulated = regulator_built() if regulated is None else regulated
     if table is None:
-        table = band_table(folder, regulated, temp)
+        table = reach_table(folder, regulated, temp)
     if band is None:
         band = range_figures(table)["lock_band"]
-    _, low, high = table[band]
+    rows = {row[0]: row for row in (table.values() if isinstance(table, dict) else table)}
+    if band not in rows:
+        raise BenchError(f"the table holds no row of band {band}")
+    _, low, high = rows[band]
     guess = VTUNE_LOW + (TARGET_GHZ - low["f_ghz"]) / (high["f_ghz"] - low["f_ghz"]) * (VTUNE_HIGH - VTUNE_LOW)
     vtunes = np.clip(guess + LOCK_STEP * np.array([-1.0, 0.0, 1.0]), VTUNE_LOW, VTUNE_HIGH)
     if regulated:
@@ -533,13 +647,14 @@ def path_held(data):
 
 def regulated_start_failures(folder, band, vtune, temp=None):
     """Start-up through ibias and vreg: VRING follows VSET's filter (tens of us) whatever the supply's
-    ramp, so the held path is the dc solution as VDDL (and START with it) rises from 0, judged where VRING
-    is 0.3 V or more; then START is released from the powered operating point and the ring judged."""
+    ramp, so the held path is the dc solution as VDDL (and START with it) rises from PATH_START, judged where VRING
+    is 0.3 V or more; then START is released from the powered operating point (release_run) and the ring
+    judged over the run's last 2 ns."""
     nodes = " ".join(f"v({node})" for node in PHASES)
     body = temperature_line(temp) + ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
     path = body + f"""vstart start_drive vddl 0
 .control
-dc vddl 0 {spice.corner_value('vdd'):.4g} 0.005
+dc vddl {PATH_START:g} {spice.corner_value('vdd'):.4g} 0.005
 write regulated_path.raw {nodes} v(vring)
 echo zebra_run_complete
 .endc
@@ -547,16 +662,7 @@ echo zebra_run_complete
     spice.run(path, folder, "regulated_path", cells=cells(True))
     data = spice.read_raw(Path(folder) / "regulated_path.raw")
     held = path_held({"v(v-sweep)": data["v(vring)"], **{f"v({node})": data[f"v({node})"] for node in PHASES}})
-    stop = START_RELEASE + 4e-9
-    release = body + f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
-    release += f""".control
-tran {MAX_STEP} {stop:.4g}
-write regulated_start.raw {nodes} v(vring)
-echo zebra_run_complete
-.endc
-"""
-    simulate(release, folder, "regulated_start", cells(True))
-    ok, note = started(spice.read_raw(Path(folder) / "regulated_start.raw"), START_RELEASE, stop)
+    ok, note = started(release_run(folder, band, vtune, temp), START_RELEASE, SETTLE_RUN)
     if not held:
         note += ", START path not held"
     return (0 if ok and held else 1), f"supply ramp through vreg: {note}"
@@ -672,8 +778,8 @@ def band_step_settling(folder, start_code, end_code, vring, temp=None, hold=1.2e
             raise BenchError("a sample lies beyond the filter transient")
         gates = [float(np.interp(at, data["time"], data[f"v(xvco.bf{bit})"])) for bit in range(5)]
         deck = f"step_{start_code:02d}_{end_code:02d}_{index:02d}"
-        # a state slower than about 1.7 GHz shows too few edges in a window: run it again twice as long
-        for stretch in (1, 2):
+        # a slow state shows too few edges in a window: run it again longer
+        for stretch in STRETCHES:
             stop = FIRST_SEGMENT * stretch
             simulate(gate_deck(end_code, gates, vring, deck, temp, stop), folder, deck, cells(False))
             figures = window_figures(spice.read_raw(Path(folder) / f"{deck}.raw"), stop - WINDOW * stretch, stop)
@@ -695,6 +801,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="run at this temperature instead of the corner's")
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    parser.add_argument("--all-bands", action="store_true",
+                        help="measure every band, not only those the range rows need")
     parser.add_argument("--band-steps", action="store_true",
                         help="also measure the frequency settling after band-code steps through the bit filters")
     arguments = parser.parse_args(argv)
@@ -709,7 +817,8 @@ def main(argv=None):
         print(f"# drive: VRING from a source through {SOURCE_OHMS:g} ohm, VRING = 0.465 V + 0.25 (VTUNE - 0.35 V)")
     print(f"# corner {spice.corner_name()}, temperature {temp if temp is not None else spice.corner_value('temp')}")
 
-    table = band_table(folder, regulated, temp)
+    table = band_table(folder, regulated, temp) if arguments.all_bands else reach_table(folder, regulated, temp)
+    print(f"# bands measured: {', '.join(str(row[0]) for row in table)}")
     for band, low, high in table:
         print(f"# band {band:2d}: {low['f_ghz']:.3f} to {high['f_ghz']:.3f} GHz, "
               f"VRING {low['vring_v']:.4f} to {high['vring_v']:.4f} V")

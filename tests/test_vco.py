@@ -1,0 +1,195 @@
+"""Tests of the VCO bench's loads and its choice of bands (no ngspice)."""
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import vco  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# loads
+
+def instances(text):
+    return {line.split()[0].lower(): line.split()[-1].lower() for line in text.splitlines()
+            if line[:1].lower() == "x"}
+
+
+@pytest.mark.parametrize("regulated", [False, True])
+def test_ring_circuit_loads_the_taps_as_the_top_level_does(regulated):
+    text = vco.ring_circuit(5, regulated)
+    found = instances(text)
+    assert found["xdiv"] == "div16"
+    assert [name for name, cell in found.items() if cell == "tapload"] == [f"xdummy{index}" for index in range(1, 8)]
+    assert sum(cell == "buf" for cell in found.values()) == 16
+    assert "xdiv tap0 fb rstb vddl 0 div16" in text
+    assert not any(line.lower().startswith("ctap") for line in text.splitlines())
+    assert ("xpump" in found) == regulated
+    assert "rbias_pump" not in text
+
+
+def test_divider_is_held_in_reset_until_start_falls():
+    line = next(line for line in vco.ring_circuit(0, False).splitlines() if line.startswith("vrstb"))
+    points = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    assert points[:4] == ["0", "0", f"{vco.START_RELEASE:.4g}", "0"]
+    assert float(points[4]) == pytest.approx(vco.START_RELEASE + 20e-12)
+    assert points[5] == "{vdd}"
+
+
+@pytest.mark.parametrize("regulated", [False, True])
+def test_cells_list_every_leaf_the_deck_instantiates(regulated):
+    text = vco.ring_circuit(3, regulated)
+    leaves = set(vco.cells(regulated))
+    assert set(vco.load_cells(text)) <= leaves
+    used = set(instances(text).values()) - {"vco", "div16"}
+    assert used <= leaves
+    assert ("cp" in leaves) == regulated
+
+
+def test_load_cells_of_a_deck_without_loads_is_empty():
+    assert vco.load_cells("xvco a b vco\nr1 a b 1k\n") == []
+    assert vco.load_cells("xdiv tap0 fb rstb vddl 0 div16\nxdummy1 tap1 vddl 0 tapload\n") == ["div2", "tapload"]
+
+
+def test_a_netlist_without_the_loads_is_refused():
+    whole = "".join(f".subckt {cell} a b\n.ends\n" for cell in vco.cells(True))
+    vco.loads_built(whole, True)
+    for cell in ("div2", "tapload", "cp"):
+        with pytest.raises(vco.BenchError, match=cell):
+            vco.loads_built(whole.replace(f".subckt {cell} ", ".subckt other "), True)
+    vco.loads_built(whole.replace(".subckt cp ", ".subckt other "), False)
+
+
+# choice of bands
+
+def table_of(corner):
+    bands = json.loads((CASES / f"bands_{corner}.json").read_text())["bands"]
+    return [(row["band"], {"f_ghz": row["f_low_ghz"]}, {"f_ghz": row["f_high_ghz"]}) for row in bands]
+
+
+def fake_bench(monkeypatch, table):
+    """vco.sweep and vco.regulator_window replaced by a band table; returns the list of bands swept."""
+    swept = []
+    levels = {vco.VTUNE_LOW: 0.42, vco.VTUNE_HIGH: 0.51}
+
+    def sweep(band, points, folder, regulated, temp=None, name=None, vdd=None):
+        swept.append(band)
+        row = table[band]
+        return [dict(row[1]), dict(row[2])] if points == [levels[vco.VTUNE_LOW], levels[vco.VTUNE_HIGH]] else None
+
+    monkeypatch.setattr(vco, "sweep", sweep)
+    monkeypatch.setattr(vco, "regulator_window", lambda *arguments, **keywords: dict(levels))
+    return swept
+
+
+def reaching(table):
+    """Bands of a whole table whose fine range meets 3.6-4.4 GHz (brute force)."""
+    return [band for band, low, high in table if low["f_ghz"] <= 4.4 and high["f_ghz"] >= 3.6]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_reach_table_gives_the_whole_table_figures(monkeypatch, corner):
+    table = table_of(corner)
+    swept = fake_bench(monkeypatch, table)
+    rows = vco.reach_table("unused", True)
+    codes = [row[0] for row in rows]
+    assert set(reaching(table)) | {0, vco.BANDS - 1} <= set(codes)
+    assert len(swept) == len(set(swept)) == len(codes)
+    assert len(codes) <= len(reaching(table)) + 4
+    whole, reach = vco.range_figures(table), vco.range_figures(rows)
+    for key in ("f_low_ghz", "f_high_ghz", "overlap_min_pct", "center_room_pct", "lock_band"):
+        assert reach[key] == pytest.approx(whole[key]), key
+
+
+def warped(power):
+    """Bands whose period runs from 0.15 to 0.6 ns as (code / 31) ** power, each band +-12 % about it."""
+    rows = []
+    for band in range(vco.BANDS):
+        middle = 1 / (0.15 + 0.45 * (band / (vco.BANDS - 1)) ** power)
+        rows.append((band, {"f_ghz": middle * 0.88}, {"f_ghz": middle * 1.12}))
+    return rows
+
+
+@pytest.mark.parametrize("power", [0.3, 0.6, 1.0, 1.8, 3.0])
+def test_reach_table_walks_past_a_poor_prediction(monkeypatch, power):
+    # the period far from linear in the code, so the walk may start off the reaching bands
+    table = warped(power)
+    fake_bench(monkeypatch, table)
+    codes = [row[0] for row in vco.reach_table("unused", True)]
+    assert set(reaching(table)) <= set(codes)
+    assert vco.range_figures([table[code] for code in codes]) == pytest.approx(vco.range_figures(table))
+
+
+def test_predicted_band_of_a_linear_period():
+    # periods 0.2 and 0.5 ns at bands 0 and 31: 0.25 ns lies at a sixth of the way, band 5.17
+    first = (0, {"f_ghz": 5.0}, {"f_ghz": 5.0})
+    last = (31, {"f_ghz": 2.0}, {"f_ghz": 2.0})
+    assert vco.predicted_band(first, last) == 5
+    assert vco.predicted_band(first, (31, {"f_ghz": 4.5}, {"f_ghz": 4.5})) == 31
+    assert vco.predicted_band((0, {"f_ghz": 3.5}, {"f_ghz": 3.5}), last) == 0
+
+
+@pytest.mark.parametrize("first, last", [
+    ((0, {"f_ghz": 0.0}, {"f_ghz": 0.0}), (31, {"f_ghz": 2.0}, {"f_ghz": 2.0})),
+    ((0, {"f_ghz": 5.0}, {"f_ghz": 5.0}), (31, {"f_ghz": np.nan}, {"f_ghz": 2.0})),
+    ((0, {"f_ghz": 2.0}, {"f_ghz": 2.0}), (31, {"f_ghz": 5.0}, {"f_ghz": 5.0})),
+])
+def test_predicted_band_refuses_dead_garbled_or_backwards_ends(first, last):
+    with pytest.raises(vco.BenchError):
+        vco.predicted_band(first, last)
+
+
+def rows_of(*bands):
+    return [(code, {"f_ghz": low}, {"f_ghz": high}) for code, low, high in bands]
+
+
+# bands 0, 2, 3, 4 and 31: the gap 0-2 lies above 4.4 GHz, 4-31 below 3.6 GHz
+REACH = rows_of((0, 5.0, 5.6), (2, 4.5, 5.0), (3, 4.0, 4.6), (4, 3.7, 4.2), (5, 3.0, 3.5), (31, 1.5, 2.0))
+
+
+def test_range_figures_of_a_reach_table():
+    figures = vco.range_figures(REACH)
+    assert figures["f_low_ghz"] == pytest.approx(1.5)
+    assert figures["f_high_ghz"] == pytest.approx(5.6)
+    # bands 2-3: 4.6 over 4.5, 0.1 of 0.5 GHz; 3-4: 4.2 over 4.0, 0.2 of 0.5 GHz; 4-5: a 0.2 GHz gap of 0.5
+    assert figures["overlap_min_pct"] == pytest.approx(-40.0)
+    # band 4 leaves 0.2 GHz above 4 GHz, band 3 none below
+    assert figures["lock_band"] == 4
+    assert figures["center_room_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("rows", [
+    # a gap beside the span: band 4 is left out with band 3 reaching 4.0 GHz
+    rows_of((0, 5.0, 5.6), (2, 4.5, 5.0), (3, 4.0, 4.6), (5, 3.0, 3.5), (31, 1.5, 2.0)),
+    # a gap from a band above 4.4 GHz to one below 3.6 GHz
+    rows_of((0, 5.0, 5.6), (2, 4.5, 5.0), (31, 1.5, 2.0)),
+    # a band faster than its lower neighbour, across a gap
+    rows_of((0, 5.0, 5.6), (2, 4.5, 5.0), (3, 4.0, 4.6), (4, 3.7, 4.2), (5, 3.0, 3.5), (31, 3.1, 3.55)),
+    # not from band 0, or not in rising order
+    REACH[1:],
+    [REACH[0], REACH[2], REACH[1]] + REACH[3:],
+])
+def test_range_figures_refuse_a_reach_table_that_leaves_out_a_needed_band(rows):
+    with pytest.raises(vco.BenchError):
+        vco.range_figures(rows)
+
+
+def test_lock_point_finds_its_band_by_code_in_a_reach_table(monkeypatch):
+    # frequency 3.6 + 2 (VTUNE - 0.2) GHz in band 3: 4 GHz at 0.4 V, Kvco 2 GHz/V
+    def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
+        assert band == 3 and regulated
+        return [{"f_ghz": 3.6 + 2 * (level - 0.2), "vring_v": 0.4 + 0.2 * level, "current_ma": 5.0} for level in levels]
+
+    monkeypatch.setattr(vco, "sweep", sweep)
+    rows = rows_of((0, 5.0, 5.6), (2, 4.5, 5.0), (3, 3.6, 4.2), (4, 3.7, 4.2), (31, 1.5, 2.0))
+    point = vco.lock_point("unused", rows, True, band=3)
+    assert point["vtune_lock_v"] == pytest.approx(0.4)
+    assert point["kvco_ghz_per_v"] == pytest.approx(2.0)
+    with pytest.raises(vco.BenchError):
+        vco.lock_point("unused", rows, True, band=1)
