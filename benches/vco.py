@@ -1,4 +1,34 @@
-"""Ring oscillator bench: tuning curves of the 32 bands, the lock point and start-up, at the corner in force."""
+"""Ring oscillator bench: tuning curves of the bands, the lock point and start-up, at the corner in force.
+
+Loads. ring_circuit is the ring as the top level has it: an output buffer into the sampler's 5 fF and a
+tap buffer on each phase, div16 on TAP0 (held in reset through the operating point, RSTB released as
+START falls) and tapload on TAP1..7; through the regulator, ibias's IBN0 feeds the pump, held off with
+VCTRL on VTUNE. FB's own loads (detector and lock window) are left out and FB carries its wire load. The
+loads add 143 FinFETs to a deck from a VRING source (152 to 295) and 202 to a deck through the regulator
+(213 to 415, the pump's 59 among them), about twice the CPU of a deck. Against the capacitor stand-ins
+they replaced (1 fF on TAP0, 0.3 fF on TAP1..7, 10 kohm on IBN0) they moved the 64 band frequencies at
+tt, -40 C by -0.0004 to 0 % and the ring current by less than 0.001 %, and the lock point's VTUNE by
+less than 0.1 mV (3.6 ns band decks and 7 ns regulated decks, both loads).
+
+Bands. The range rows need bands 0 and 31 and every band whose fine range meets 3.6-4.4 GHz. reach_table
+measures the end bands, predicts the band nearest 4 GHz from a period linear in the code, and walks from
+it to a measured band wholly above 4.4 GHz and one wholly below 3.6 GHz (or an end band); range_figures
+refuses a table whose gaps could hide such a band or whose frequencies do not fall with the code.
+--all-bands measures all 32.
+
+Run lengths, each checked once at tt, -40 C with the real loads against the old setting (tolerance
+0.1 % of frequency, 0.05 mV of VRING, the drift check passed):
+- tuning deck 3.6 to 2.2 ns (first segment 2 to 1.2 ns, later ones 1.6 to 1 ns, window 1.2 to
+  0.75 ns): the 14 bands measured moved 0.003 to 0.032 %; f_high 7.311 to 7.312 GHz, overlap 81.04
+  to 81.0 %, room 11.90 to 11.87 %;
+- regulated deck 7 to 4.5 ns: 0.003 % and 0.006 mV at most over the nine regulated decks, drift
+  0.027 mV/ns at most (limit 0.05; at 4 ns two decks failed it); Kvco 3.133 to 3.135 GHz/V, lock
+  VTUNE 0.3205 to 0.3204 V, band_hold 5.665 to 5.679 %;
+- release run 12 to 6 ns (tail 4 to 2.5 ns), one run for the regulated start-up and the settling
+  figures: settling 1.316 ns and final VRING unchanged, error after 2 ns 0.0152 to 0.0155 mV.
+Bench at tt, -40 C: 4.70 CPU-minutes with the stand-ins at the old lengths (32 band decks, 2.2 min of
+them), 4.72 with the real loads and the cuts before the release runs were merged.
+"""
 import argparse
 import os
 import re
@@ -24,17 +54,20 @@ MIDDLE_BAND = 12
 LOCK_STEP = 0.03
 PHASES = [f"ph{index}" for index in range(8)]
 GEAR_RETRIES = []
+REGULATED_RETRIES = []
 
 # segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 1.2 ns and every
 # later one lasts 1 ns; each is measured over its last 0.75 ns (two periods at 2.7 GHz, the slowest a band
 # beside 3.6-4.4 GHz reaches). A slower band is run again at twice and four times the length. A deck
-# through the regulator runs 4.5 ns and fails when VRING still moves in its window.
+# through the regulator runs 4.5 ns, then 7 ns where VRING still moves in its window, and fails when it
+# still moves there.
 START_RELEASE = 0.1e-9
 FIRST_SEGMENT = 1.2e-9
 SEGMENT = 1.0e-9
 WINDOW = 0.75e-9
 STRETCHES = (1, 2, 4)
 REGULATED_RUN = 4.5e-9
+REGULATED_RETRY = 7e-9
 DRIFT_LIMIT = 0.05e-3 / 1e-9
 SETTLE_BAND = 0.2e-3
 SETTLE_RUN = 6e-9
@@ -298,18 +331,33 @@ def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
 
 def _run(band, levels, folder, regulated, temp, name, vdd=None):
     """A band below about 2.7 GHz may show too few edges in a window: its deck is run again twice, then
-    four times as long."""
+    four times as long. A deck through the regulator whose window still drifts is run again at
+    REGULATED_RETRY (the regulator settles slowest at ss and 125 C) and judged again."""
     for stretch in STRETCHES:
-        body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd)
-        simulate(body, folder, name, cells(regulated))
-        data = spice.read_raw(Path(folder) / f"{name}.raw")
-        points = [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)]
+        points, data, windows = _deck(band, levels, folder, regulated, temp, name, stretch, vdd)
         if all(point["f_ghz"] > 0 for point in points):
             break
     if regulated and all(point["f_ghz"] > 0 for point in points):
-        for point, window in zip(points, windows):
-            point["drift_mv_per_ns"] = regulated_window_check(data, *window) * 1e-6
+        try:
+            _drift_figures(points, data, windows)
+        except BenchError:
+            REGULATED_RETRIES.append(name)
+            points, data, windows = _deck(band, levels, folder, regulated, temp, name,
+                                          stretch * REGULATED_RETRY / REGULATED_RUN, vdd)
+            _drift_figures(points, data, windows)
     return points
+
+
+def _deck(band, levels, folder, regulated, temp, name, stretch, vdd):
+    body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd)
+    simulate(body, folder, name, cells(regulated))
+    data = spice.read_raw(Path(folder) / f"{name}.raw")
+    return [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)], data, windows
+
+
+def _drift_figures(points, data, windows):
+    for point, window in zip(points, windows):
+        point["drift_mv_per_ns"] = regulated_window_check(data, *window) * 1e-6
 
 
 RELEASE_RUNS = {}
@@ -873,6 +921,8 @@ def main(argv=None):
         print(f"band_step_settle_ns = {worst * 1e9:.4g}")
     if GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(GEAR_RETRIES)}")
+    if REGULATED_RETRIES:
+        print(f"# run again at {REGULATED_RETRY * 1e9:g} ns, VRING still moving: {', '.join(REGULATED_RETRIES)}")
     print(f"# run time {time.time() - began:.0f} s")
     if arguments.plot:
         plot(table, arguments.plot, temp if temp is not None else spice.corner_value('temp'))

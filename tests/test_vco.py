@@ -193,3 +193,60 @@ def test_lock_point_finds_its_band_by_code_in_a_reach_table(monkeypatch):
     assert point["kvco_ghz_per_v"] == pytest.approx(2.0)
     with pytest.raises(vco.BenchError):
         vco.lock_point("unused", rows, True, band=1)
+
+
+def test_release_run_runs_once_for_start_up_and_settling(monkeypatch):
+    decks = []
+    monkeypatch.setattr(vco, "RELEASE_RUNS", {})
+    monkeypatch.setattr(vco, "simulate", lambda body, folder, name, cell_names: decks.append((body, cell_names)))
+    monkeypatch.setattr(vco.spice, "read_raw", lambda path: {"deck": len(decks)})
+    first = vco.release_run("folder", 8, 0.32, -40.0)
+    assert vco.release_run("folder", 8, 0.32, -40.0) is first
+    assert len(decks) == 1
+    body, cell_names = decks[0]
+    assert "xpump" in body and "write release.raw v(ph0) v(ph1)" in body and "i(vammeter)" in body
+    assert f".tran {vco.MAX_STEP} {vco.SETTLE_RUN:.4g}" in body
+    assert "cp" in cell_names
+    vco.release_run("folder", 8, 0.33, -40.0)
+    vco.release_run("folder", 8, 0.32, 125.0)
+    assert len(decks) == 3
+
+
+def fake_decks(monkeypatch, drifting):
+    """vco._deck and the drift check replaced: a deck of stretch s drifts when drifting(s)."""
+    runs = []
+
+    def deck(band, levels, folder, regulated, temp, name, stretch, vdd):
+        runs.append(stretch)
+        return [{"level": level, "f_ghz": 4.0} for level in levels], {"stretch": stretch}, [(0.0, 1.0)] * len(levels)
+
+    def check(data, start, stop):
+        if drifting(data["stretch"]):
+            raise vco.BenchError("VRING moves")
+        return 1e3
+
+    monkeypatch.setattr(vco, "_deck", deck)
+    monkeypatch.setattr(vco, "regulated_window_check", check)
+    monkeypatch.setattr(vco, "REGULATED_RETRIES", [])
+    return runs
+
+
+def test_a_drifting_regulated_deck_is_run_again_longer(monkeypatch):
+    runs = fake_decks(monkeypatch, lambda stretch: stretch < 1.5)
+    points = vco._run(12, [0.2], "folder", True, 125.0, "regulator_0")
+    assert runs == [1, pytest.approx(7 / 4.5)]
+    assert points[0]["drift_mv_per_ns"] == pytest.approx(1e-3)
+    assert vco.REGULATED_RETRIES == ["regulator_0"]
+
+
+def test_a_settled_regulated_deck_runs_once(monkeypatch):
+    runs = fake_decks(monkeypatch, lambda stretch: False)
+    vco._run(12, [0.2], "folder", True, 25.0, "regulator_0")
+    assert runs == [1]
+
+
+def test_a_regulated_deck_still_drifting_at_its_retry_fails(monkeypatch):
+    runs = fake_decks(monkeypatch, lambda stretch: True)
+    with pytest.raises(vco.BenchError):
+        vco._run(12, [0.2], "folder", True, 125.0, "regulator_0")
+    assert len(runs) == 2
