@@ -72,9 +72,10 @@ DRIFT_LIMIT = 0.05e-3 / 1e-9
 SETTLE_BAND = 0.2e-3
 SETTLE_RUN = 6e-9
 SETTLE_TAIL = 2.5e-9
-# the held path's dc sweep starts at 0.1 V of VDDL: below it the loads' floating nodes (div16's dynamic
-# nodes, the pump's mirrors) stop ngspice's sweep, and from 0.1 V the path is that of a sweep from 0
-PATH_START = 0.1
+# the held path's dc sweep starts at 0.2 V of VDDL: below it div16's floating dynamic nodes stop ngspice's
+# sweep (at 0.1 V at ss, -40 C). The tap buffers are AC-coupled, so the loads carry no dc current from the
+# ring: from 0.2 V the path lies within 0.03 mV of the stand-ins' path from 0 V (ss, -40 C)
+PATH_START = 0.2
 MAX_STEP = "2p"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = (0.665, 0.735)
