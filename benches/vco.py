@@ -60,7 +60,8 @@ REGULATED_RETRIES = []
 # later one lasts 1 ns; each is measured over its last 0.75 ns (two periods at 2.7 GHz, the slowest a band
 # beside 3.6-4.4 GHz reaches). A slower band is run again at twice and four times the length. A deck
 # through the regulator runs 4.5 ns, then 7 ns where VRING still moves in its window, and fails when it
-# still moves there.
+# still moves there; its window is 1.2 ns (two periods at 1.7 GHz: the middle band at ss, 125 C runs
+# at 1.9 GHz).
 START_RELEASE = 0.1e-9
 FIRST_SEGMENT = 1.2e-9
 SEGMENT = 1.0e-9
@@ -68,6 +69,7 @@ WINDOW = 0.75e-9
 STRETCHES = (1, 2, 4)
 REGULATED_RUN = 4.5e-9
 REGULATED_RETRY = 7e-9
+REGULATED_WINDOW = 1.2e-9
 DRIFT_LIMIT = 0.05e-3 / 1e-9
 SETTLE_BAND = 0.2e-3
 SETTLE_RUN = 6e-9
@@ -210,7 +212,7 @@ def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1, vdd=
         raise BenchError("a deck through the regulator holds one VTUNE value")
     times, values = [], []
     stop = (REGULATED_RUN if regulated else FIRST_SEGMENT) * stretch
-    window, segment = WINDOW * stretch, SEGMENT * stretch
+    window, segment = (REGULATED_WINDOW if regulated else WINDOW) * stretch, SEGMENT * stretch
     windows = [(stop - window, stop)]
     for index, level in enumerate(levels):
         if index:
