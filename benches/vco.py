@@ -78,6 +78,7 @@ SETTLE_TAIL = 2.5e-9
 # sweep (at 0.1 V at ss, -40 C). The tap buffers are AC-coupled, so the loads carry no dc current from the
 # ring: from 0.2 V the path lies within 0.03 mV of the stand-ins' path from 0 V (ss, -40 C)
 PATH_START = 0.2
+SHUNT = ".options rshunt=1e15\n"
 MAX_STEP = "2p"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = (0.665, 0.735)
@@ -183,19 +184,30 @@ def pwl(points):
 def simulate(body, folder, name, cell_names):
     """Run a deck with trap integration; ASAP7 in ngspice now and then stops a ring deck with a time step
     too small (a different node each time), and then the deck is run again with gear integration, and
-    once more with gear at half the largest step."""
+    once more with gear at half the largest step. A deck that stops at its initial time point (the
+    operating point, as the even state's .ic deck with the loads did at ss, -40 C) is first run again
+    with SHUNT, a conductance of 1e-15 S from every node to ground (1 fA at 1 V)."""
     cell_names = list(cell_names) + [cell for cell in load_cells(body) if cell not in cell_names]
     attempts = [body, ".options method=gear\n" + body,
                 ".options method=gear\n" + body.replace(f".tran {MAX_STEP} ", ".tran 1p ").replace(
                     f"tran {MAX_STEP} ", "tran 1p ")]
-    for index, deck in enumerate(attempts):
+    index, shunted = 0, False
+    while True:
         try:
-            return spice.run(deck, folder, name, cells=cell_names)
+            return spice.run(attempts[index], folder, name, cells=cell_names)
         except spice.SimulationError as problem:
-            too_small = "too small" in str(problem).lower() or "too small" in _log(folder, name)
-            if not too_small or index == len(attempts) - 1:
+            log = _log(folder, name)
+            if "too small" not in str(problem).lower() + log:
                 raise
-        GEAR_RETRIES.append(name if index == 0 else f"{name} (1 ps)")
+            if "initial timepoint" in log and not shunted:
+                shunted = True
+                attempts = [SHUNT + deck for deck in attempts]
+                GEAR_RETRIES.append(f"{name} (shunt)")
+                continue
+            if index == len(attempts) - 1:
+                raise
+            index += 1
+        GEAR_RETRIES.append(name if index == 1 else f"{name} (1 ps)")
 
 
 def _log(folder, name):

@@ -250,3 +250,46 @@ def test_a_regulated_deck_still_drifting_at_its_retry_fails(monkeypatch):
     with pytest.raises(vco.BenchError):
         vco._run(12, [0.2], "folder", True, 125.0, "regulator_0")
     assert len(runs) == 2
+
+
+def fake_runs(monkeypatch, tmp_path, failures):
+    """spice.run replaced: the first len(failures) runs stop with the given log lines; returns the decks."""
+    decks = []
+
+    def run(body, folder, name, cells=None):
+        decks.append(body)
+        if len(decks) <= len(failures):
+            (tmp_path / f"{name}.log").write_text(failures[len(decks) - 1])
+            raise vco.spice.SimulationError("ngspice exited 1")
+        return "zebra_run_complete"
+
+    monkeypatch.setattr(vco.spice, "run", run)
+    monkeypatch.setattr(vco, "GEAR_RETRIES", [])
+    return decks
+
+
+OP_STOP = 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "start"'
+RUN_STOP = 'doAnalyses: TRAN:  Timestep too small; trouble with node "ph3"'
+DECK = ".tran 2p 4n\n"
+
+
+def test_a_deck_stopped_at_its_operating_point_is_run_again_with_the_shunt(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [OP_STOP])
+    vco.simulate(DECK, tmp_path, "even", ["vco_stage"])
+    assert decks == [DECK, vco.SHUNT + DECK]
+    assert vco.GEAR_RETRIES == ["even (shunt)"]
+
+
+def test_a_deck_stopped_in_its_run_goes_to_gear_then_1_ps_with_the_shunt_kept(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [OP_STOP, RUN_STOP, RUN_STOP])
+    vco.simulate(DECK, tmp_path, "even", ["vco_stage"])
+    gear = ".options method=gear\n"
+    assert decks == [DECK, vco.SHUNT + DECK, vco.SHUNT + gear + DECK, vco.SHUNT + gear + ".tran 1p 4n\n"]
+
+
+@pytest.mark.parametrize("failures", [[OP_STOP, OP_STOP, OP_STOP, OP_STOP], [RUN_STOP] * 3, ["Error: unknown subckt"]])
+def test_a_deck_that_never_goes_through_raises(monkeypatch, tmp_path, failures):
+    decks = fake_runs(monkeypatch, tmp_path, failures)
+    with pytest.raises(vco.spice.SimulationError):
+        vco.simulate(DECK, tmp_path, "even", ["vco_stage"])
+    assert len(decks) == len(failures)
