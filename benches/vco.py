@@ -5,29 +5,35 @@ tap buffer on each phase, div16 on TAP0 (held in reset through the operating poi
 START falls) and tapload on TAP1..7; through the regulator, ibias's IBN0 feeds the pump, held off with
 VCTRL on VTUNE. FB's own loads (detector and lock window) are left out and FB carries its wire load. The
 loads add 143 FinFETs to a deck from a VRING source (152 to 295) and 202 to a deck through the regulator
-(213 to 415, the pump's 59 among them), about twice the CPU of a deck. Against the capacitor stand-ins
-they replaced (1 fF on TAP0, 0.3 fF on TAP1..7, 10 kohm on IBN0) they moved the 64 band frequencies at
-tt, -40 C by -0.0004 to 0 % and the ring current by less than 0.001 %, and the lock point's VTUNE by
-less than 0.1 mV (3.6 ns band decks and 7 ns regulated decks, both loads).
+(213 to 415, the pump's 59 among them), twice the CPU of a deck (band deck 4.1 to 8.3 s, the regulator
+bench's ripple deck 68 to 135 s; the pump is 1.5 s of a 13.5 s regulated deck). Against the capacitor
+stand-ins they replaced (1 fF on TAP0, 0.3 fF on TAP1..7, 10 kohm on IBN0) they moved the band
+frequencies by -0.0004 to 0 % (64 points, tt, -40 C), -0.0011 to -0.0001 % (ff, -40 C) and 0 to
++0.0019 % (ss, 125 C), the ring current by less than 0.001 %, and the lock point's VTUNE at tt, -40 C
+by less than 0.1 mV (0.3205 V both, Kvco 3.133 against 3.133 GHz/V, 7 ns regulated decks).
 
 Bands. The range rows need bands 0 and 31 and every band whose fine range meets 3.6-4.4 GHz. reach_table
 measures the end bands, predicts the band nearest 4 GHz from a period linear in the code, and walks from
 it to a measured band wholly above 4.4 GHz and one wholly below 3.6 GHz (or an end band); range_figures
 refuses a table whose gaps could hide such a band or whose frequencies do not fall with the code.
---all-bands measures all 32.
+--all-bands measures all 32. In all-band runs with the real loads the bands fell with the code at every
+corner and end, 5 to 16 bands reached the span (bands 0-4 at ss, 125 C; 12-27 at ff, -40 C), the rule
+measured 7 to 20 bands, and its range figures equal the whole table's.
 
 Run lengths, each checked once at tt, -40 C with the real loads against the old setting (tolerance
 0.1 % of frequency, 0.05 mV of VRING, the drift check passed):
 - tuning deck 3.6 to 2.2 ns (first segment 2 to 1.2 ns, later ones 1.6 to 1 ns, window 1.2 to
   0.75 ns): the 14 bands measured moved 0.003 to 0.032 %; f_high 7.311 to 7.312 GHz, overlap 81.04
   to 81.0 %, room 11.90 to 11.87 %;
-- regulated deck 7 to 4.5 ns: 0.003 % and 0.006 mV at most over the nine regulated decks, drift
-  0.027 mV/ns at most (limit 0.05; at 4 ns two decks failed it); Kvco 3.133 to 3.135 GHz/V, lock
-  VTUNE 0.3205 to 0.3204 V, band_hold 5.665 to 5.679 %;
+- regulated deck 7 to 4.5 ns, window kept at 1.2 ns: 0.003 % and 0.006 mV at most over the nine
+  regulated decks, drift 0.027 mV/ns at most (limit 0.05; at 4 ns two decks failed it); Kvco 3.133
+  to 3.135 GHz/V, lock VTUNE 0.3205 to 0.3204 V, band_hold 5.665 to 5.679 %. At ss, 125 C the middle
+  band's decks (1.9 and 2.5 GHz) still drift 0.15 and 0.17 mV/ns at 4.5 ns and pass at 7 ns, so a
+  deck that drifts is run again at 7 ns;
 - release run 12 to 6 ns (tail 4 to 2.5 ns), one run for the regulated start-up and the settling
   figures: settling 1.316 ns and final VRING unchanged, error after 2 ns 0.0152 to 0.0155 mV.
 Bench at tt, -40 C: 4.70 CPU-minutes with the stand-ins at the old lengths (32 band decks, 2.2 min of
-them), 4.72 with the real loads and the cuts before the release runs were merged.
+them), 4.30 with the real loads, 14 bands and these lengths.
 """
 import argparse
 import os
