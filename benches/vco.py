@@ -81,8 +81,8 @@ SETTLE_BAND = 0.2e-3
 SETTLE_RUN = 6e-9
 SETTLE_TAIL = 2.5e-9
 # the held path's dc sweep starts at 0.2 V of VDDL: below it div16's floating dynamic nodes stop ngspice's
-# sweep (at 0.1 V at ss, -40 C). The tap buffers are AC-coupled, so the loads carry no dc current from the
-# ring: from 0.2 V the path lies within 0.03 mV of the stand-ins' path from 0 V (ss, -40 C)
+# sweep (at 0.1 V at ss, -40 C), even with SHUNT. The tap buffers are AC-coupled, so the loads carry no dc
+# current from the ring: from 0.2 V the path lies within 0.03 mV of the stand-ins' path from 0 V (ss, -40 C)
 PATH_START = 0.2
 SHUNT = ".options rshunt=1e15\n"
 MAX_STEP = "2p"
@@ -190,9 +190,10 @@ def pwl(points):
 def simulate(body, folder, name, cell_names):
     """Run a deck with trap integration; ASAP7 in ngspice now and then stops a ring deck with a time step
     too small (a different node each time), and then the deck is run again with gear integration, and
-    once more with gear at half the largest step. A deck that stops at its initial time point (the
-    operating point, as the even state's .ic deck with the loads did at ss, -40 C) is first run again
-    with SHUNT, a conductance of 1e-15 S from every node to ground (1 fA at 1 V)."""
+    once more with gear at half the largest step. A deck that stops at its operating point (the even
+    state's .ic deck with the loads at ss, -40 C; the held path's dc sweep from 0.2 V at ff, -40 C) is
+    first run again with SHUNT, a conductance of 1e-15 S from every node to ground (1 fA at 1 V): at ff,
+    -40 C the path so found lies within 0.006 mV of the unshunted path from 0.1 V."""
     cell_names = list(cell_names) + [cell for cell in load_cells(body) if cell not in cell_names]
     attempts = [body, ".options method=gear\n" + body,
                 ".options method=gear\n" + body.replace(f".tran {MAX_STEP} ", ".tran 1p ").replace(
@@ -205,7 +206,7 @@ def simulate(body, folder, name, cell_names):
             log = _log(folder, name)
             if "too small" not in str(problem).lower() + log:
                 raise
-            if "initial timepoint" in log and not shunted:
+            if ("initial timepoint" in log or "operating point could not" in log) and not shunted:
                 shunted = True
                 attempts = [SHUNT + deck for deck in attempts]
                 GEAR_RETRIES.append(f"{name} (shunt)")
@@ -728,7 +729,7 @@ write regulated_path.raw {nodes} v(vring)
 echo zebra_run_complete
 .endc
 """
-    spice.run(path, folder, "regulated_path", cells=cells(True))
+    simulate(path, folder, "regulated_path", cells(True))
     data = spice.read_raw(Path(folder) / "regulated_path.raw")
     held = path_held({"v(v-sweep)": data["v(vring)"], **{f"v({node})": data[f"v({node})"] for node in PHASES}})
     ok, note = started(release_run(folder, band, vtune, temp), START_RELEASE, SETTLE_RUN)

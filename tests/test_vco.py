@@ -293,3 +293,12 @@ def test_a_deck_that_never_goes_through_raises(monkeypatch, tmp_path, failures):
     with pytest.raises(vco.spice.SimulationError):
         vco.simulate(DECK, tmp_path, "even", ["vco_stage"])
     assert len(decks) == len(failures)
+
+
+def test_a_dc_sweep_stopped_at_its_operating_point_is_run_again_with_the_shunt(monkeypatch, tmp_path):
+    log = ('Error: The operating point could not be simulated successfully.\n'
+           'doAnalyses: DC:  Timestep too small;  vddl = 0.2: trouble with node "xvco.bf2"')
+    deck = ".control\ndc vddl 0.2 0.735 0.005\n.endc\n"
+    decks = fake_runs(monkeypatch, tmp_path, [log])
+    vco.simulate(deck, tmp_path, "regulated_path", ["vco_stage"])
+    assert decks == [deck, vco.SHUNT + deck]
