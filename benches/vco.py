@@ -80,9 +80,11 @@ DRIFT_LIMIT = 0.05e-3 / 1e-9
 SETTLE_BAND = 0.2e-3
 SETTLE_RUN = 6e-9
 SETTLE_TAIL = 2.5e-9
-# the held path's dc sweep starts at 0.2 V of VDDL: below it div16's floating dynamic nodes stop ngspice's
-# sweep (at 0.1 V at ss, -40 C), even with SHUNT. The tap buffers are AC-coupled, so the loads carry no dc
-# current from the ring: from 0.2 V the path lies within 0.03 mV of the stand-ins' path from 0 V (ss, -40 C)
+# the held path's dc sweep starts at 0.2 V of VDDL and carries SHUNT: below 0.2 V div16's floating dynamic
+# nodes stop ngspice's sweep (at 0.1 V at ss, -40 C, even with SHUNT), and without SHUNT the sweep from
+# 0.2 V stops at ff, -40 C. The tap buffers are AC-coupled, so the loads carry no dc current from the ring:
+# from 0.2 V the path lies within 0.03 mV of the stand-ins' path from 0 V (ss, -40 C), and with SHUNT
+# within 0.015 mV of the unshunted paths at tt, ss and ff
 PATH_START = 0.2
 SHUNT = ".options rshunt=1e15\n"
 MAX_STEP = "2p"
@@ -722,7 +724,7 @@ def regulated_start_failures(folder, band, vtune, temp=None):
     judged over the run's last 2 ns."""
     nodes = " ".join(f"v({node})" for node in PHASES)
     body = temperature_line(temp) + ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
-    path = body + f"""vstart start_drive vddl 0
+    path = SHUNT + body + f"""vstart start_drive vddl 0
 .control
 dc vddl {PATH_START:g} {spice.corner_value('vdd'):.4g} 0.005
 write regulated_path.raw {nodes} v(vring)

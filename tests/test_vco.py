@@ -302,3 +302,22 @@ def test_a_dc_sweep_stopped_at_its_operating_point_is_run_again_with_the_shunt(m
     decks = fake_runs(monkeypatch, tmp_path, [log])
     vco.simulate(deck, tmp_path, "regulated_path", ["vco_stage"])
     assert decks == [deck, vco.SHUNT + deck]
+
+
+def test_the_held_path_sweeps_from_0_2_v_with_the_shunt(monkeypatch):
+    decks = []
+
+    class Stop(Exception):
+        pass
+
+    def simulate(body, folder, name, cell_names):
+        decks.append((body, name, cell_names))
+        raise Stop
+
+    monkeypatch.setattr(vco, "simulate", simulate)
+    with pytest.raises(Stop):
+        vco.regulated_start_failures("folder", 8, 0.32, -40.0)
+    body, name, cell_names = decks[0]
+    assert name == "regulated_path" and body.startswith(vco.SHUNT)
+    assert f"dc vddl 0.2 {vco.spice.corner_value('vdd'):.4g} 0.005" in body
+    assert "xdiv" in body and "cp" in cell_names
