@@ -33,7 +33,10 @@ Run lengths, each checked once at tt, -40 C with the real loads against the old 
 - release run 12 to 6 ns (tail 4 to 2.5 ns), one run for the regulated start-up and the settling
   figures: settling 1.316 ns and final VRING unchanged, error after 2 ns 0.0152 to 0.0155 mV.
 Bench at tt, -40 C: 4.70 CPU-minutes with the stand-ins at the old lengths (32 band decks, 2.2 min of
-them), 4.30 with the real loads, 14 bands and these lengths.
+them), 4.30 with the real loads, 14 bands and these lengths, and 4.35 at 125 C (13 bands). With the
+real loads (design runs on a shared machine, 7 to 20 bands): ss 5.67 and 4.70 at -40 and 125 C (regulated decks of the hot end run
+again at 7 ns, band 31 at four times the length), ff 5.87 (6.94 less 1.07 of a held-path sweep that
+stopped before the shunt) and 6.15 (20 and 19 bands).
 """
 import argparse
 import os
