@@ -1,4 +1,43 @@
-"""Ring oscillator bench: tuning curves of the 32 bands, the lock point and start-up, at the corner in force."""
+"""Ring oscillator bench: tuning curves of the bands, the lock point and start-up, at the corner in force.
+
+Loads. ring_circuit is the ring as the top level has it: an output buffer into the sampler's 5 fF and a
+tap buffer on each phase, div16 on TAP0 (held in reset through the operating point, RSTB released as
+START falls) and tapload on TAP1..7; through the regulator, ibias's IBN0 feeds the pump, held off with
+VCTRL on VTUNE. FB's own loads (detector and lock window) are left out and FB carries its wire load. The
+loads add 143 FinFETs to a deck from a VRING source (152 to 295) and 202 to a deck through the regulator
+(213 to 415, the pump's 59 among them), twice the CPU of a deck (band deck 4.1 to 8.3 s, the regulator
+bench's ripple deck 68 to 135 s; the pump is 1.5 s of a 13.5 s regulated deck). Against the capacitor
+stand-ins they replaced (1 fF on TAP0, 0.3 fF on TAP1..7, 10 kohm on IBN0) they moved the band
+frequencies by -0.0004 to 0 % (64 points, tt, -40 C), -0.0011 to -0.0001 % (ff, -40 C) and 0 to
++0.0019 % (ss, 125 C), the ring current by less than 0.001 %, and the lock point's VTUNE at tt, -40 C
+by less than 0.1 mV (0.3205 V both, Kvco 3.133 against 3.133 GHz/V, 7 ns regulated decks).
+
+Bands. The range rows need bands 0 and 31 and every band whose fine range meets 3.6-4.4 GHz. reach_table
+measures the end bands, predicts the band nearest 4 GHz from a period linear in the code, and walks from
+it to a measured band wholly above 4.4 GHz and one wholly below 3.6 GHz (or an end band); range_figures
+refuses a table whose gaps could hide such a band or whose frequencies do not fall with the code.
+--all-bands measures all 32. In all-band runs with the real loads the bands fell with the code at every
+corner and end, 5 to 16 bands reached the span (bands 0-4 at ss, 125 C; 12-27 at ff, -40 C), the rule
+measured 7 to 20 bands, and its range figures equal the whole table's.
+
+Run lengths, each checked once at tt, -40 C with the real loads against the old setting (tolerance
+0.1 % of frequency, 0.05 mV of VRING, the drift check passed):
+- tuning deck 3.6 to 2.2 ns (first segment 2 to 1.2 ns, later ones 1.6 to 1 ns, window 1.2 to
+  0.75 ns): the 14 bands measured moved 0.003 to 0.032 %; f_high 7.311 to 7.312 GHz, overlap 81.04
+  to 81.0 %, room 11.90 to 11.87 %;
+- regulated deck 7 to 4.5 ns, window kept at 1.2 ns: 0.003 % and 0.006 mV at most over the nine
+  regulated decks, drift 0.027 mV/ns at most (limit 0.05; at 4 ns two decks failed it); Kvco 3.133
+  to 3.135 GHz/V, lock VTUNE 0.3205 to 0.3204 V, band_hold 5.665 to 5.679 %. At ss, 125 C the middle
+  band's decks (1.9 and 2.5 GHz) still drift 0.15 and 0.17 mV/ns at 4.5 ns and pass at 7 ns, so a
+  deck that drifts is run again at 7 ns;
+- release run 12 to 6 ns (tail 4 to 2.5 ns), one run for the regulated start-up and the settling
+  figures: settling 1.316 ns and final VRING unchanged, error after 2 ns 0.0152 to 0.0155 mV.
+Bench at tt, -40 C: 4.70 CPU-minutes with the stand-ins at the old lengths (32 band decks, 2.2 min of
+them), 4.30 with the real loads, 14 bands and these lengths, and 4.35 at 125 C (13 bands). With the
+real loads (design runs on a shared machine, 7 to 20 bands): ss 5.67 and 4.70 at -40 and 125 C (regulated decks of the hot end run
+again at 7 ns, band 31 at four times the length), ff 5.87 (6.94 less 1.07 of a held-path sweep that
+stopped before the shunt) and 6.15 (20 and 19 bands).
+"""
 import argparse
 import os
 import re
@@ -13,6 +52,7 @@ from zebra import measure, spice  # noqa: E402
 
 FOLDER = spice.run_folder("vco")
 TARGET_GHZ = 4.0
+REACH_GHZ = (3.6, 4.4)
 BANDS = 32
 VTUNE_LOW, VTUNE_HIGH = 0.2, 0.5
 VMID = 0.35
@@ -23,19 +63,33 @@ MIDDLE_BAND = 12
 LOCK_STEP = 0.03
 PHASES = [f"ph{index}" for index in range(8)]
 GEAR_RETRIES = []
+REGULATED_RETRIES = []
 
-# segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 2 ns and every
-# later one lasts 1.6 ns; each is measured over its last 1.2 ns (two periods of the slowest band).
-# A deck through the regulator runs 7 ns and fails when VRING still moves in its window.
+# segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 1.2 ns and every
+# later one lasts 1 ns; each is measured over its last 0.75 ns (two periods at 2.7 GHz, the slowest a band
+# beside 3.6-4.4 GHz reaches). A slower band is run again at twice and four times the length. A deck
+# through the regulator runs 4.5 ns, then 7 ns where VRING still moves in its window, and fails when it
+# still moves there; its window is 1.2 ns (two periods at 1.7 GHz: the middle band at ss, 125 C runs
+# at 1.9 GHz).
 START_RELEASE = 0.1e-9
-FIRST_SEGMENT = 2.0e-9
-SEGMENT = 1.6e-9
-WINDOW = 1.2e-9
-REGULATED_RUN = 7.0e-9
+FIRST_SEGMENT = 1.2e-9
+SEGMENT = 1.0e-9
+WINDOW = 0.75e-9
+STRETCHES = (1, 2, 4)
+REGULATED_RUN = 4.5e-9
+REGULATED_RETRY = 7e-9
+REGULATED_WINDOW = 1.2e-9
 DRIFT_LIMIT = 0.05e-3 / 1e-9
 SETTLE_BAND = 0.2e-3
-SETTLE_RUN = 12e-9
-SETTLE_TAIL = 4e-9
+SETTLE_RUN = 6e-9
+SETTLE_TAIL = 2.5e-9
+# the held path's dc sweep starts at 0.2 V of VDDL and carries SHUNT: below 0.2 V div16's floating dynamic
+# nodes stop ngspice's sweep (at 0.1 V at ss, -40 C, even with SHUNT), and without SHUNT the sweep from
+# 0.2 V stops at ff, -40 C. The tap buffers are AC-coupled, so the loads carry no dc current from the ring:
+# from 0.2 V the path lies within 0.03 mV of the stand-ins' path from 0 V (ss, -40 C), and with SHUNT
+# within 0.015 mV of the unshunted paths at tt, ss and ff
+PATH_START = 0.2
+SHUNT = ".options rshunt=1e15\n"
 MAX_STEP = "2p"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = (0.665, 0.735)
@@ -51,6 +105,7 @@ def regulator_built():
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text().lower()
         if ".subckt vreg " not in text or ".subckt ibias " not in text:
             raise BenchError("the signoff netlist lacks vreg or ibias: the VCO bench tunes through them")
+        loads_built(text, True)
         return True
     folder = spice.ROOT / "build" / "xschem"
     return all((folder / f"{cell}.spice").exists() for cell in ("vreg", "ibias")) and \
@@ -58,7 +113,25 @@ def regulator_built():
 
 
 def cells(regulated):
-    return ["vco_stage", "buf"] + (["vreg", "ibias"] if regulated else [])
+    return ["vco_stage", "buf", "div2", "tapload"] + (["vreg", "ibias", "cp"] if regulated else [])
+
+
+# leaf cells of the ring's loads, by the subcircuit a deck instantiates
+LOAD_CELLS = {"div16": ["div2"], "tapload": ["tapload"], "cp": ["cp"]}
+
+
+def load_cells(body):
+    """Leaf cells that the loads instantiated in body need (div16 is a SPICE file of div2 stages)."""
+    used = {line.split()[-1].lower() for line in body.splitlines() if line[:1].lower() == "x" and len(line.split()) > 1}
+    return [cell for name, leaves in LOAD_CELLS.items() if name in used for cell in leaves]
+
+
+def loads_built(text, regulated):
+    """Raises when the leaf netlist lacks a cell of the ring's loads."""
+    lacking = [cell for cell in cells(regulated) if f".subckt {cell} " not in text.lower()]
+    if lacking:
+        raise BenchError(f"the netlist lacks {', '.join(lacking)}: the ring's decks load TAP0 with div16, "
+                         "TAP1..7 with tapload and IBN0 with the pump")
 
 
 def vring_nominal(vtune):
@@ -71,9 +144,12 @@ def temperature_line(temp, vdd=None):
 
 
 def ring_circuit(band, regulated):
-    """The ring with its real loads: two buffers a phase (output buffer into 5 fF, tap buffer into the
-    divider's input), START driven through 200 ohm, band bits from the lane supply level."""
-    lines = ['.include "@ROOT@/spice/vco.spice"', "vddl vddl 0 {vdd}"]
+    """The ring with its real loads, as the top level has them: on each phase an output buffer into the
+    sampler's 5 fF and a tap buffer, div16 on TAP0 and tapload on TAP1..7; START and RSTB driven through
+    200 ohm, band bits from the lane supply level. div16 is held in reset through the operating point and
+    released with START. Through the regulator, ibias's IBN0 feeds the pump's bias input, the pump held
+    off with VCTRL on VTUNE."""
+    lines = ['.include "@ROOT@/spice/vco.spice"', '.include "@ROOT@/spice/div16.spice"', "vddl vddl 0 {vdd}"]
     for bit in range(5):
         level = "{vdd}" if band >> bit & 1 else "0"
         lines.append(f"vband{bit} band{bit} 0 {level}")
@@ -85,12 +161,24 @@ def ring_circuit(band, regulated):
         lines.append(f"xout{index} {node} ck{index} vddl 0 buf")
         lines.append(f"cck{index} ck{index} 0 {{5f*cfac}}")
         lines.append(f"xtap{index} {node} tap{index} vddl 0 buf")
-        lines.append(f"ctap{index} tap{index} 0 {{1f*cfac}}" if index == 0 else f"ctap{index} tap{index} 0 {{0.3f*cfac}}")
+        lines.append("xdiv tap0 fb rstb vddl 0 div16" if index == 0 else f"xdummy{index} tap{index} vddl 0 tapload")
         for net in (node, f"ck{index}", f"tap{index}"):
             lines.append(f"cwire_{net} {net} 0 {{wire_c}}")
+
+    # divider reset: RSTB rises with START's fall
+    release = f"{START_RELEASE:.4g} 0 {START_RELEASE + 20e-12:.4g} {{vdd}}"
+    lines.append(f"vrstb rstb_drive 0 pwl(0 0 {release})")
+    lines.append("rrstb rstb_drive rstb 200")
+    # FB's own next stages (detector and lock window) are left out, four divider stages from the ring:
+    # FB carries its wire load alone
+    lines.append("cwire_fb fb 0 {wire_c}")
+
     if regulated:
         lines.append("xibias ibn0 ibn1 vddl vddl vset vddl 0 ibias")
-        lines.append("rbias_pump ibn0 vddl 10k")
+        # pump held off (UP and DN low, as the detector leaves them between edges): its bias input
+        # is IBN0's load, and VCTRL sits on VTUNE in place of the filter
+        lines.append("xpump 0 vddl 0 vddl vtune ibn0 vddl 0 cp")
+        lines.append("cwire_ibn0 ibn0 0 {wire_c}")
         lines.append("xvreg vtune vset vring ibn1 vddl 0 vreg")
         lines.append("rtune vtune_drive vtune 1k")
         lines.append("cwire_vtune vtune 0 {wire_c}")
@@ -107,18 +195,31 @@ def pwl(points):
 def simulate(body, folder, name, cell_names):
     """Run a deck with trap integration; ASAP7 in ngspice now and then stops a ring deck with a time step
     too small (a different node each time), and then the deck is run again with gear integration, and
-    once more with gear at half the largest step."""
+    once more with gear at half the largest step. A deck that stops at its operating point (the even
+    state's .ic deck with the loads at ss, -40 C; the held path's dc sweep from 0.2 V at ff, -40 C) is
+    first run again with SHUNT, a conductance of 1e-15 S from every node to ground (1 fA at 1 V): at ff,
+    -40 C the path so found lies within 0.006 mV of the unshunted path from 0.1 V."""
+    cell_names = list(cell_names) + [cell for cell in load_cells(body) if cell not in cell_names]
     attempts = [body, ".options method=gear\n" + body,
                 ".options method=gear\n" + body.replace(f".tran {MAX_STEP} ", ".tran 1p ").replace(
                     f"tran {MAX_STEP} ", "tran 1p ")]
-    for index, deck in enumerate(attempts):
+    index, shunted = 0, False
+    while True:
         try:
-            return spice.run(deck, folder, name, cells=cell_names)
+            return spice.run(attempts[index], folder, name, cells=cell_names)
         except spice.SimulationError as problem:
-            too_small = "too small" in str(problem).lower() or "too small" in _log(folder, name)
-            if not too_small or index == len(attempts) - 1:
+            log = _log(folder, name)
+            if "too small" not in str(problem).lower() + log:
                 raise
-        GEAR_RETRIES.append(name if index == 0 else f"{name} (1 ps)")
+            if ("initial timepoint" in log or "operating point could not" in log) and not shunted:
+                shunted = True
+                attempts = [SHUNT + deck for deck in attempts]
+                GEAR_RETRIES.append(f"{name} (shunt)")
+                continue
+            if index == len(attempts) - 1:
+                raise
+            index += 1
+        GEAR_RETRIES.append(name if index == 1 else f"{name} (1 ps)")
 
 
 def _log(folder, name):
@@ -135,7 +236,7 @@ def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1, vdd=
         raise BenchError("a deck through the regulator holds one VTUNE value")
     times, values = [], []
     stop = (REGULATED_RUN if regulated else FIRST_SEGMENT) * stretch
-    window, segment = WINDOW * stretch, SEGMENT * stretch
+    window, segment = (REGULATED_WINDOW if regulated else WINDOW) * stretch, SEGMENT * stretch
     windows = [(stop - window, stop)]
     for index, level in enumerate(levels):
         if index:
@@ -256,36 +357,65 @@ def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
 
 
 def _run(band, levels, folder, regulated, temp, name, vdd=None):
-    """A band below about 1.7 GHz shows too few edges in a window: its deck is run again twice as long."""
-    for stretch in (1, 2):
-        body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd)
-        simulate(body, folder, name, cells(regulated))
-        data = spice.read_raw(Path(folder) / f"{name}.raw")
-        points = [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)]
+    """A band below about 2.7 GHz may show too few edges in a window: its deck is run again twice, then
+    four times as long. A deck through the regulator whose window still drifts is run again at
+    REGULATED_RETRY (the regulator settles slowest at ss and 125 C) and judged again."""
+    for stretch in STRETCHES:
+        points, data, windows = _deck(band, levels, folder, regulated, temp, name, stretch, vdd)
         if all(point["f_ghz"] > 0 for point in points):
             break
     if regulated and all(point["f_ghz"] > 0 for point in points):
-        for point, window in zip(points, windows):
-            point["drift_mv_per_ns"] = regulated_window_check(data, *window) * 1e-6
+        try:
+            _drift_figures(points, data, windows)
+        except BenchError:
+            REGULATED_RETRIES.append(name)
+            points, data, windows = _deck(band, levels, folder, regulated, temp, name,
+                                          stretch * REGULATED_RETRY / REGULATED_RUN, vdd)
+            _drift_figures(points, data, windows)
     return points
 
 
-def release_settling(folder, band, vtune, temp=None, name="release"):
-    """VRING after START's release through vreg and ibias, VTUNE held: the time after release to enter
-    SETTLE_BAND about the final value (the mean of the cycle means over the last SETTLE_TAIL), and the
-    largest distance from it from 2 ns after release on. The deck starts from its operating point with
-    START held; no node is forced."""
-    body = ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
-    body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
-    body = temperature_line(temp) + body + f""".tran {MAX_STEP} {SETTLE_RUN:.4g}
+def _deck(band, levels, folder, regulated, temp, name, stretch, vdd):
+    body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd)
+    simulate(body, folder, name, cells(regulated))
+    data = spice.read_raw(Path(folder) / f"{name}.raw")
+    return [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)], data, windows
+
+
+def _drift_figures(points, data, windows):
+    for point, window in zip(points, windows):
+        point["drift_mv_per_ns"] = regulated_window_check(data, *window) * 1e-6
+
+
+RELEASE_RUNS = {}
+
+
+def release_run(folder, band, vtune, temp=None, name="release"):
+    """The ring through vreg and ibias, VTUNE held, START released from the operating point (no node
+    forced), run for SETTLE_RUN: the waveforms, of one run a folder, band, VTUNE and temperature, which
+    both the start-up judgement and the settling figures read."""
+    key = (str(folder), band, float(vtune), temp, name)
+    if key not in RELEASE_RUNS:
+        nodes = " ".join(f"v({node})" for node in PHASES)
+        body = ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
+        body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
+        body = temperature_line(temp) + body + f""".tran {MAX_STEP} {SETTLE_RUN:.4g}
 .control
 run
-write {name}.raw v(ph0) v(ph4) v(vring) i(vammeter)
+write {name}.raw {nodes} v(vring) i(vammeter)
 echo zebra_run_complete
 .endc
 """
-    simulate(body, folder, name, cells(True))
-    data = spice.read_raw(Path(folder) / f"{name}.raw")
+        simulate(body, folder, name, cells(True))
+        RELEASE_RUNS[key] = spice.read_raw(Path(folder) / f"{name}.raw")
+    return RELEASE_RUNS[key]
+
+
+def release_settling(folder, band, vtune, temp=None, name="release"):
+    """VRING after START's release (release_run): the time after release to enter SETTLE_BAND about the
+    final value (the mean of the cycle means over the last SETTLE_TAIL), and the largest distance from it
+    from 2 ns after release on."""
+    data = release_run(folder, band, vtune, temp, name)
     late = data["time"] > SETTLE_RUN - SETTLE_TAIL
     vring = float(np.mean(data["v(vring)"][late]))
     edges = measure.crossings(data["time"], data["v(ph0)"], vring / 2, "rise")
@@ -327,6 +457,48 @@ def band_table(folder, regulated, temp=None):
     return table
 
 
+def reach_table(folder, regulated, temp=None):
+    """Rows of the bands the range rows need, in rising code: bands 0 and 31, and every band between a
+    band wholly above 4.4 GHz and one wholly below 3.6 GHz (or the end band) that holds the band predicted
+    nearest 4 GHz. The prediction takes the period as linear in the code between the two end bands (the
+    bank's capacitance is); it only picks where the walk starts, and the walk goes on until it meets a
+    measured band wholly outside 3.6-4.4 GHz on each side, so the table holds every band that reaches
+    that span as long as the frequency falls with the code (range_figures checks it on the rows)."""
+    window = regulator_window(folder, regulated, temp)
+    rows = {}
+
+    def row(band):
+        if band not in rows:
+            low, high = sweep(band, [window[VTUNE_LOW], window[VTUNE_HIGH]], folder, False, temp)
+            low["vtune"], high["vtune"] = VTUNE_LOW, VTUNE_HIGH
+            rows[band] = (band, low, high)
+        return rows[band]
+
+    start = predicted_band(row(0), row(BANDS - 1))
+    band = start
+    while band > 0 and not row(band)[1]["f_ghz"] > REACH_GHZ[1]:
+        band -= 1
+    band = start
+    while band < BANDS - 1 and not row(band)[2]["f_ghz"] < REACH_GHZ[0]:
+        band += 1
+    return [rows[code] for code in sorted(rows)]
+
+
+def predicted_band(first, last):
+    """The band whose mid-window period, taken as linear in the code between rows first and last (the end
+    bands), lies nearest 4 GHz's."""
+    periods = []
+    for _, low, high in (first, last):
+        middle = (low["f_ghz"] + high["f_ghz"]) / 2
+        if not np.isfinite(middle) or middle <= 0:
+            raise BenchError(f"band {first[0] if not periods else last[0]} has no frequency to predict from")
+        periods.append(1 / middle)
+    if last[0] <= first[0] or periods[1] <= periods[0]:
+        raise BenchError("the end bands do not slow with the code")
+    share = (1 / TARGET_GHZ - periods[0]) / (periods[1] - periods[0])
+    return int(np.clip(round(first[0] + share * (last[0] - first[0])), first[0], last[0]))
+
+
 def held_band_room(folder, band, temp, supplies=SUPPLY_ENDS):
     """Room for 4 GHz (share of 4 GHz, negative when outside) in a band kept from the other temperature
     end, at temp and at each supply end, through vreg and ibias: the worst, with each end's room."""
@@ -344,10 +516,12 @@ def held_band_room(folder, band, temp, supplies=SUPPLY_ENDS):
 
 def range_figures(table):
     """f_low, f_high, the least adjacent overlap in 3.6-4.4 GHz and the best band's room for 4 GHz, from
-    rows (band, low end, high end) of bands 0, 1, 2, ... in order."""
+    rows (band, low end, high end) in rising code from band 0: every band in turn, or a reach table
+    (reach_table) whose gaps each lie between two bands wholly above 4.4 GHz or wholly below 3.6 GHz, and
+    whose frequencies fall with the code."""
     codes = [row[0] for row in table]
-    if not codes or codes != list(range(len(codes))):
-        raise BenchError(f"the table holds bands {codes}, not 0 to {len(codes) - 1} in order")
+    if not codes or codes[0] != 0 or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise BenchError(f"the table holds bands {codes}, not bands in rising order from 0")
     low = np.array([row[1]["f_ghz"] for row in table], dtype=float)
     high = np.array([row[2]["f_ghz"] for row in table], dtype=float)
     if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
@@ -357,19 +531,31 @@ def range_figures(table):
         raise BenchError(f"the ring does not oscillate in bands {dead}")
     if np.any(high <= low):
         raise BenchError("a band's frequency does not rise with VTUNE")
+    gaps = [index for index in range(len(codes) - 1) if codes[index + 1] != codes[index] + 1]
+    if gaps:
+        if np.any(np.diff(low) >= 0) or np.any(np.diff(high) >= 0):
+            raise BenchError("the bands' frequencies do not fall with the code: no band may be left out")
+        for index in gaps:
+            above = low[index] > REACH_GHZ[1] and low[index + 1] > REACH_GHZ[1]
+            below = high[index] < REACH_GHZ[0] and high[index + 1] < REACH_GHZ[0]
+            if not (above or below):
+                raise BenchError(f"bands {codes[index] + 1} to {codes[index + 1] - 1} are left out beside "
+                                 f"3.6-4.4 GHz")
     overlaps = []
-    for band in range(len(table) - 1):
-        faster_low, slower_high = low[band], high[band + 1]
-        span = (min(faster_low, slower_high), max(faster_low, slower_high))
-        if span[1] < 3.6 or span[0] > 4.4:
+    for index in range(len(table) - 1):
+        if codes[index + 1] != codes[index] + 1:
             continue
-        narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        faster_low, slower_high = low[index], high[index + 1]
+        span = (min(faster_low, slower_high), max(faster_low, slower_high))
+        if span[1] < REACH_GHZ[0] or span[0] > REACH_GHZ[1]:
+            continue
+        narrower = min(high[index] - low[index], high[index + 1] - low[index + 1])
         overlaps.append(100 * (slower_high - faster_low) / narrower)
     room = np.minimum(TARGET_GHZ - low, high - TARGET_GHZ) / TARGET_GHZ * 100
     best = int(np.argmax(room))
     return {"f_low_ghz": float(low.min()), "f_high_ghz": float(high.max()),
             "overlap_min_pct": float(min(overlaps)) if overlaps else float("nan"),
-            "center_room_pct": float(room[best]), "lock_band": best}
+            "center_room_pct": float(room[best]), "lock_band": codes[best]}
 
 
 def lock_point(folder=FOLDER, table=None, regulated=None, temp=None, band=None):
@@ -378,10 +564,13 @@ def lock_point(folder=FOLDER, table=None, regulated=None, temp=None, band=None):
     segment from a source), fitted by a parabola."""
     regulated = regulator_built() if regulated is None else regulated
     if table is None:
-        table = band_table(folder, regulated, temp)
+        table = reach_table(folder, regulated, temp)
     if band is None:
         band = range_figures(table)["lock_band"]
-    _, low, high = table[band]
+    rows = {row[0]: row for row in (table.values() if isinstance(table, dict) else table)}
+    if band not in rows:
+        raise BenchError(f"the table holds no row of band {band}")
+    _, low, high = rows[band]
     guess = VTUNE_LOW + (TARGET_GHZ - low["f_ghz"]) / (high["f_ghz"] - low["f_ghz"]) * (VTUNE_HIGH - VTUNE_LOW)
     vtunes = np.clip(guess + LOCK_STEP * np.array([-1.0, 0.0, 1.0]), VTUNE_LOW, VTUNE_HIGH)
     if regulated:
@@ -533,30 +722,22 @@ def path_held(data):
 
 def regulated_start_failures(folder, band, vtune, temp=None):
     """Start-up through ibias and vreg: VRING follows VSET's filter (tens of us) whatever the supply's
-    ramp, so the held path is the dc solution as VDDL (and START with it) rises from 0, judged where VRING
-    is 0.3 V or more; then START is released from the powered operating point and the ring judged."""
+    ramp, so the held path is the dc solution as VDDL (and START with it) rises from PATH_START, judged where VRING
+    is 0.3 V or more; then START is released from the powered operating point (release_run) and the ring
+    judged over the run's last 2 ns."""
     nodes = " ".join(f"v({node})" for node in PHASES)
     body = temperature_line(temp) + ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
-    path = body + f"""vstart start_drive vddl 0
+    path = SHUNT + body + f"""vstart start_drive vddl 0
 .control
-dc vddl 0 {spice.corner_value('vdd'):.4g} 0.005
+dc vddl {PATH_START:g} {spice.corner_value('vdd'):.4g} 0.005
 write regulated_path.raw {nodes} v(vring)
 echo zebra_run_complete
 .endc
 """
-    spice.run(path, folder, "regulated_path", cells=cells(True))
+    simulate(path, folder, "regulated_path", cells(True))
     data = spice.read_raw(Path(folder) / "regulated_path.raw")
     held = path_held({"v(v-sweep)": data["v(vring)"], **{f"v({node})": data[f"v({node})"] for node in PHASES}})
-    stop = START_RELEASE + 4e-9
-    release = body + f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
-    release += f""".control
-tran {MAX_STEP} {stop:.4g}
-write regulated_start.raw {nodes} v(vring)
-echo zebra_run_complete
-.endc
-"""
-    simulate(release, folder, "regulated_start", cells(True))
-    ok, note = started(spice.read_raw(Path(folder) / "regulated_start.raw"), START_RELEASE, stop)
+    ok, note = started(release_run(folder, band, vtune, temp), START_RELEASE, SETTLE_RUN)
     if not held:
         note += ", START path not held"
     return (0 if ok and held else 1), f"supply ramp through vreg: {note}"
@@ -672,8 +853,8 @@ def band_step_settling(folder, start_code, end_code, vring, temp=None, hold=1.2e
             raise BenchError("a sample lies beyond the filter transient")
         gates = [float(np.interp(at, data["time"], data[f"v(xvco.bf{bit})"])) for bit in range(5)]
         deck = f"step_{start_code:02d}_{end_code:02d}_{index:02d}"
-        # a state slower than about 1.7 GHz shows too few edges in a window: run it again twice as long
-        for stretch in (1, 2):
+        # a slow state shows too few edges in a window: run it again longer
+        for stretch in STRETCHES:
             stop = FIRST_SEGMENT * stretch
             simulate(gate_deck(end_code, gates, vring, deck, temp, stop), folder, deck, cells(False))
             figures = window_figures(spice.read_raw(Path(folder) / f"{deck}.raw"), stop - WINDOW * stretch, stop)
@@ -695,6 +876,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="run at this temperature instead of the corner's")
     parser.add_argument("--folder", default=str(FOLDER))
     parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    parser.add_argument("--all-bands", action="store_true",
+                        help="measure every band, not only those the range rows need")
     parser.add_argument("--band-steps", action="store_true",
                         help="also measure the frequency settling after band-code steps through the bit filters")
     arguments = parser.parse_args(argv)
@@ -709,7 +892,8 @@ def main(argv=None):
         print(f"# drive: VRING from a source through {SOURCE_OHMS:g} ohm, VRING = 0.465 V + 0.25 (VTUNE - 0.35 V)")
     print(f"# corner {spice.corner_name()}, temperature {temp if temp is not None else spice.corner_value('temp')}")
 
-    table = band_table(folder, regulated, temp)
+    table = band_table(folder, regulated, temp) if arguments.all_bands else reach_table(folder, regulated, temp)
+    print(f"# bands measured: {', '.join(str(row[0]) for row in table)}")
     for band, low, high in table:
         print(f"# band {band:2d}: {low['f_ghz']:.3f} to {high['f_ghz']:.3f} GHz, "
               f"VRING {low['vring_v']:.4f} to {high['vring_v']:.4f} V")
@@ -764,6 +948,8 @@ def main(argv=None):
         print(f"band_step_settle_ns = {worst * 1e9:.4g}")
     if GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(GEAR_RETRIES)}")
+    if REGULATED_RETRIES:
+        print(f"# run again at {REGULATED_RETRY * 1e9:g} ns, VRING still moving: {', '.join(REGULATED_RETRIES)}")
     print(f"# run time {time.time() - began:.0f} s")
     if arguments.plot:
         plot(table, arguments.plot, temp if temp is not None else spice.corner_value('temp'))
