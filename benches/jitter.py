@@ -90,7 +90,7 @@ def ring_oscillator(lock, **changes):
     settings = dict(
         name="ring", circuit=circuit, nodes=tuple(PHASES), output=("ph0", "ph4"), period=RING_PERIOD,
         charge=ring_charge(lock), running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
-        held="vstart start_drive 0 0\n", cells=("vco_stage", "buf"), settle=60, kicks=20, gap=RING_GAP, steps=200,
+        held="vstart start_drive 0 0\n", cells=tuple(vco.cells(False)), settle=60, kicks=20, gap=RING_GAP, steps=200,
         groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"},
         stages=(("output buffer", "ck0", ("xout0.x", "xout0.y", "ck0"), BUFFER_CHARGE),
                 ("tap buffer", "tap0", ("xtap0.x", "xtap0.y", "tap0"), BUFFER_CHARGE)))
