@@ -67,11 +67,11 @@ define at_corners
 	done
 endef
 
-# the ripple bench (row supply_jitter), outside CI: the whole transistor loop run to its settled window
-# and five ripple periods, with and without ripple, takes about an hour of CPU a corner
+# the ripple bench (row supply_jitter) at ss, tt and ff at each corner's own temperature, as the sign-off runs
+# it: one run a corner of the whole transistor loop, settled by the bench's rule, then three ripple periods
 .PHONY: ripple
 ripple: netlists venv
-	$(call at_corners,ripple,jitter_pp_ps|jitter_pp_quiet_ps|vring_ripple_mv)
+	$(call at_corners,ripple,jitter_pp_ps|jitter_pp_quiet_ps|settle_first_cycle|vring_rejection_db|ripple_cpu_s)
 
 # the reference spur bench (row ref_spur), outside CI for its time
 .PHONY: spur
@@ -83,3 +83,17 @@ spur: netlists venv
 .PHONY: spacing
 spacing: netlists venv
 	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|spacing_cpu_s)
+
+# the ripple bench at both temperature ends of each corner, outside CI for its CPU (six runs of about 20 CPU
+# minutes; make -j2 ripple-ends runs two at once): each run's report in build/ripple_ends/CORNER_TEMP
+RIPPLE_ENDS := $(foreach corner,ss tt ff,$(foreach temp,-40 125,ripple-end-$(corner)_$(temp)))
+.PHONY: ripple-ends $(RIPPLE_ENDS)
+ripple-ends: $(RIPPLE_ENDS)
+
+$(RIPPLE_ENDS): ripple-end-%: netlists venv
+	@mkdir -p build/ripple_ends
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/zebra.toml ripple --corner $(word 1,$(subst _, ,$*)) \
+	  --at temp=$(word 2,$(subst _, ,$*)) --out build/ripple_ends/$* -j 1 >build/ripple_ends/$*.log 2>&1 \
+	  || { tail -5 build/ripple_ends/$*.log; exit 1; }
+	@grep -h -E '^(jitter_pp_ps|jitter_pp_quiet_ps|settle_first_cycle|vring_rejection_db|ripple_cpu_s) = ' \
+	  build/ripple_ends/$*/spec/ripple/*/command.log | sed 's/^/$*: /'

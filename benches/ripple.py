@@ -1,9 +1,24 @@
-"""Supply-induced jitter: the whole transistor loop started in lock, settled, then 10 mV peak of 50 MHz on
-the lane supply; the same deck without ripple over the same window gives the loop's own deterministic
-jitter."""
+"""Supply-induced jitter (row supply_jitter): the whole transistor loop started in lock as the loop bench's
+run (b) is, run on until its own drift meets the settling rule, then 10 mV peak of 50 MHz on the lane
+supply for three ripple periods; one run a corner.
+
+The deck is benches/ripple.sp: the loop as the top level wires it, less the lock detector, whose flags
+feed only the logic and bear on no clock edge; a stand-in of the detector's first devices keeps its load
+on REF, FB, UP and DN. The samplers on CK0..CK7 are a 5 fF stand-in.
+
+Before the run, the same deck with the pump held off (the loop bench's idle run) gives the ring's
+offset once START's tail on the filter has died; the preset moves by it, and REF's first edge is put
+on FB's first edge as that run shows it, moved by the offset's share of the time since START's release.
+
+The pre-roll is a fixed count of REF cycles (SETTLE_CYCLES), set at the worst case, ss at -40 C, where
+START's release leaves the slowest tail: the fifteen REF edges before the ripple must each lie within
+the lock window, their least-squares drift carried over the ripple window must stay within a fifth of
+the row's limit, and so must their alternation. A run that misses the rule fails. The quiet figure is
+CK's pk-pk over those fifteen cycles; the row's figure is CK's pk-pk over the three ripple periods,
+each against a fitted 250 ps grid, worst of the eight phases, the loop's own deterministic jitter in it.
+"""
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,30 +30,40 @@ import loop  # noqa: E402
 import vco  # noqa: E402
 
 DECK = HERE / "ripple.sp"
+# leaf cells of the deck outside a signoff run (the lock detector is not among them)
+CELLS = ["ibias", "pfd", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "tapload"]
 REF_PERIOD = loop.REF_PERIOD
 CLOCK_PERIOD = REF_PERIOD / 16
 PHASES = 8
+# the specification: 10 mV peak of 50 MHz on the lane supply
 AMPLITUDE = 10e-3
 RIPPLE_HZ = 50e6
-# five ripple periods
-RIPPLE_WINDOW = 100e-9
-# REF cycles from the first REF edge to the ripple's start, and the last of them that judge the settling.
-# From the corrected start at ss, -40 C the error still moved 0.072 ps a cycle after 24 cycles (1.8 ps
-# over the window), its steps shrinking by about a tenth a cycle; 40 cycles is sized from that decay
-SETTLE_CYCLES = 40
-JUDGED_CYCLES = 8
-# settled: every judged error within the lock window, and the judged drift carried over the ripple
-# window moves the edges by at most a fifth of the specification's 5 ps
+RIPPLE_PERIODS = 3
+RIPPLE_WINDOW = RIPPLE_PERIODS / RIPPLE_HZ
+# REF cycles from REF's first edge to the ripple's start, set at the worst case: at ss, -40 C (START's
+# release kicks charge into the filter, and the error creeps from -1.8 to +0.3 ps over 30 cycles) the rule
+# below first holds on the window ending at REF edge 32, at tt on the one ending at edge 30 (design runs of
+# 2026-12-23, schematic); 36 leaves four cycles to spare at the worst case
+SETTLE_CYCLES = 36
+# the rule's window: the REF edges before the ripple over as long a span as the ripple window
+JUDGED_CYCLES = int(round(RIPPLE_WINDOW / REF_PERIOD))
 LOCK_WINDOW = loop.LOCK_WINDOW
+# a fifth of the row's 5 ps: the judged drift carried over the ripple window, and the alternation's
+# pk-pk (twice the amplitude of the part of the errors that changes sign every cycle)
 DRIFT_LIMIT = 1e-12
+ALTERNATION_LIMIT = 1e-12
 # REF's source starts its 20 ps ramp half a ramp before the crossing
 REF_HALF_RAMP = 10e-12
 MAX_STEP = loop.MAX_STEP
+SAVED = (["time", "v(ref)", "v(fb)", "v(vddl)", "v(xpll.vring)"] + [f"v(ck{k})" for k in range(PHASES)]
+         + [f"v(xpll.ph{k})" for k in range(PHASES)])
 
 
 class RippleBenchError(RuntimeError):
     pass
 
+
+# the deck
 
 def deck_text(values, stop):
     """ripple.sp with its .param values and run length set; every name must be found once."""
@@ -55,178 +80,296 @@ def deck_text(values, stop):
 
 
 def deck_values(band, vtune, ref_first, amplitude):
-    ripple_start = ref_first + SETTLE_CYCLES * REF_PERIOD
     values = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     values.update(vpreset=vtune, tref=REF_PERIOD, ref_first=ref_first, start_release=loop.START_RELEASE,
                   divider_release=loop.DIVIDER_RELEASE, ripple=amplitude, fripple=RIPPLE_HZ,
-                  ripple_start=ripple_start)
+                  ripple_start=ripple_start(ref_first))
     return values
 
 
-def lock_start(folder, lock, r1):
-    """The preset VTUNE, corrected for the ring's offset in the loop as run (b) of the loop bench does,
-    then once more by the offset that the same deck settles at with the pump held off, and REF's first
-    edge placed on FB's first edge: the run starts in lock with no phase step."""
+def ripple_start(ref_first):
+    """The ripple starts SETTLE_CYCLES REF periods after REF's first edge, on a REF edge."""
+    return ref_first + SETTLE_CYCLES * REF_PERIOD
+
+
+def run_stop(ref_first):
+    """The run ends one clock period after the ripple window, as the deck's tran line writes it."""
+    return float(f"{ripple_start(ref_first) + RIPPLE_WINDOW + CLOCK_PERIOD:.6e}")
+
+
+def record(wave, stop, names=SAVED):
+    """The raw file's vectors, checked: every name present, finite, on a rising time grid from 0 to stop."""
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise RippleBenchError(f"the record lacks {', '.join(missing)}")
+    time = np.asarray(wave["time"], dtype=float)
+    if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0) or not np.all(np.isfinite(time)):
+        raise RippleBenchError("the record's time is not a rising, finite grid")
+    if time[-1] < stop * (1 - 1e-9):
+        raise RippleBenchError(f"the record stops at {time[-1]:.4e} s of {stop:.4e} s")
+    for name in names:
+        value = np.asarray(wave[name], dtype=float)
+        if value.shape != time.shape or not np.all(np.isfinite(value)):
+            raise RippleBenchError(f"{name} is garbled (not finite or not on the time grid)")
+    return wave
+
+
+# the start in lock
+
+def first_feedback_edge(wave):
+    """FB's first rising edge after the divider's release, with the pump still idle before it."""
+    level = spice.corner_value("vdd") / 2
+    found = measure.edges(wave["time"], wave["v(fb)"], level, skip=loop.DIVIDER_RELEASE)
+    if found.size == 0:
+        raise RippleBenchError("no FB edge after the divider's release")
+    before = wave["time"] < found[0]
+    if np.any(wave["v(xpll.up)"][before] > level) or np.any(wave["v(xpll.dn)"][before] > level):
+        raise RippleBenchError("the detector is not idle before the first FB edge")
+    return float(found[0])
+
+
+def lock_start(folder, lock, r1, setting):
+    """The preset and REF's first edge, under one integration setting. The deck with the pump held off
+    (the loop bench's idle run) from the VCO bench's lock point gives the ring's offset once START's tail
+    on the filter has died; the preset moves by it. FB's first edge in that run moves by the offset's
+    share of the time since START's release (the ring at 4 GHz from the moved preset runs that much
+    slower or faster throughout), and REF's first edge is put on it: the run starts in lock."""
     band, vtune, kvco = lock["lock_band"], lock["vtune_lock_v"], lock["kvco_ghz_per_v"] * 1e9
-    _, offset = loop.first_feedback_edge(folder, band, vtune)
-    vtune -= offset * vco.TARGET_GHZ * 1e9 / kvco
-
-    # START's release leaves a tail on the filter that the 8-12 ns window of the first correction reads,
-    # and the ring settles 150 to 280 ppm away once it has died (the loop bench's idle deck)
-    body = loop.loop_body(band, vtune, 1e-6, loop.IDLE_STOP, "loop.raw")
-    idle = loop.settled_offset(Path(folder) / "idle", r1, body=body)
+    values = deck_values(band, vtune, 1e-6, 0.0)
+    idle = loop.settled_offset(Path(folder), r1, body=deck_text(values, loop.IDLE_STOP), setting=setting)
     if not abs(idle["drift"]) <= loop.IDLE_DRIFT_LIMIT:
-        raise RippleBenchError(f"the idle deck's ring still moves {idle['drift'] * 1e6:+.1f} ppm at its end")
+        raise RippleBenchError(f"the idle run's ring still moves {idle['drift'] * 1e6:+.1f} ppm at its end")
+    wave = spice.read_raw(Path(folder) / "idle.raw")
+    fb_idle = first_feedback_edge(wave)
+    fb_first = fb_idle + idle["offset"] * (fb_idle - loop.START_RELEASE)
     vtune -= idle["offset"] * vco.TARGET_GHZ * 1e9 / kvco
-    fb_first, offset = loop.first_feedback_edge(folder, band, vtune)
-    return dict(band=band, vtune=vtune, offset=offset, idle=idle, ref_first=fb_first - REF_HALF_RAMP)
+    return dict(band=band, vtune=vtune, idle=idle, fb_idle=fb_idle, fb_first=fb_first,
+                ref_first=fb_first - REF_HALF_RAMP)
 
 
-def run_deck(folder, start, amplitude):
-    """One run of the deck, to the end of the ripple window and one clock period beyond."""
-    values = deck_values(start["band"], start["vtune"], start["ref_first"], amplitude)
-    stop = values["ripple_start"] + RIPPLE_WINDOW + CLOCK_PERIOD
-    method = loop.simulate(deck_text(values, stop), folder, "ripple")
-    wave = spice.read_raw(Path(folder) / "ripple.raw")
-    if wave["time"][-1] < stop * (1 - 1e-9):
-        raise RippleBenchError(f"the run in {folder} stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
-    return dict(wave=wave, method=method, stop=stop, start=values["ripple_start"], amplitude=amplitude,
+def run_deck(folder, start, setting):
+    """The ripple run under one integration setting."""
+    values = deck_values(start["band"], start["vtune"], start["ref_first"], AMPLITUDE)
+    stop = run_stop(start["ref_first"])
+    name, options = setting
+    spice.run_first([(name, options + deck_text(values, stop))], folder, "ripple", cells=CELLS)
+    wave = record(spice.read_raw(Path(folder) / "ripple.raw"), stop)
+    return dict(wave=wave, method=name, stop=stop, start=values["ripple_start"],
                 cost=spice.cpu_seconds(folder, "ripple"), points=wave["time"].size)
 
 
-def settling(wave, ripple_start):
-    """Phase error (FB less REF) at every REF edge before the ripple, and the settling rule on the last
-    JUDGED_CYCLES of them: each within the lock window, and their least-squares drift carried over the
-    ripple window within DRIFT_LIMIT."""
-    level = spice.corner_value("vdd") / 2
-    ref = measure.edges(wave["time"], wave["v(ref)"], level)
-    ref = ref[ref < ripple_start]
-    fb = measure.edges(wave["time"], wave["v(fb)"], level, skip=ref[0] - REF_PERIOD / 2)
-    fb = fb[fb < ripple_start]
-    times, errors = measure.phase_error(ref, fb, REF_PERIOD)
-    if errors.size < JUDGED_CYCLES:
-        raise RippleBenchError(f"only {errors.size} REF edges before the ripple")
-    judged = errors[-JUDGED_CYCLES:]
-    drift = float(np.polyfit(np.arange(JUDGED_CYCLES), judged, 1)[0])
-    carried = drift * RIPPLE_WINDOW / REF_PERIOD
-    settled = bool(np.all(np.abs(judged) <= LOCK_WINDOW) and abs(carried) <= DRIFT_LIMIT)
-    return dict(times=times, errors=errors, mean=float(np.mean(judged)), peak=float(np.max(np.abs(judged))),
-                drift=drift, carried=carried, settled=settled)
+def start_and_run(folder, lock, r1):
+    """The idle run and the ripple run under the same integration setting (settings move the ring's
+    frequency by up to 400 ppm, so the preset must come from the setting of the run), the first of
+    the loop bench's settings that carries both through."""
+    folder = Path(folder)
+    stopped = []
+    for setting in loop.WHOLE_SETTINGS:
+        where, name = folder / "idle", "idle"
+        try:
+            start = lock_start(where, lock, r1, setting)
+            where, name = folder / "run", "ripple"
+            run = run_deck(where, start, setting)
+            return start, run, stopped
+        except spice.SimulationError as problem:
+            if setting is loop.WHOLE_SETTINGS[-1] or not spice.stopped_too_small(problem, where, name):
+                raise
+            stopped.append(f"{setting[0]} ({name} run)")
+            log = where / f"{name}.log"
+            if log.exists():
+                log.rename(where / f"{name}.stopped{len(stopped)}.log")
+    raise RippleBenchError("no integration setting carried the runs through")
 
+
+# the settling rule
+
+def drift_and_alternation(errors):
+    """Least-squares slope (s a cycle) of a run of errors, and the pk-pk of their alternation: twice the
+    amplitude of the part of the residual from that line that changes sign every cycle."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise RippleBenchError(f"the settling rule needs four or more finite errors, has {errors.size}")
+    count = np.arange(errors.size)
+    slope, offset = np.polyfit(count, errors, 1)
+    residual = errors - (offset + slope * count)
+    sign = (-1.0) ** count
+    alternation = 2 * abs(np.dot(residual, sign)) / errors.size
+    return float(slope), float(alternation)
+
+
+def judge(errors, window_cycles=JUDGED_CYCLES):
+    """The settling rule on a window of REF-edge errors: each within the lock window, the least-squares
+    drift carried over window_cycles within DRIFT_LIMIT, the alternation within ALTERNATION_LIMIT. A line
+    through the whole window is blind at the bottom of an undershoot (its two sides cancel), so the
+    drift is judged on the window's later half as well, and the larger counts."""
+    errors = np.asarray(errors, dtype=float)
+    drift, alternation = drift_and_alternation(errors)
+    late, _ = drift_and_alternation(errors[-((errors.size + 1) // 2):])
+    carried = max(drift, late, key=abs) * window_cycles
+    peak = float(np.max(np.abs(errors)))
+    settled = bool(peak <= LOCK_WINDOW and abs(carried) <= DRIFT_LIMIT and alternation <= ALTERNATION_LIMIT)
+    return dict(mean=float(np.mean(errors)), peak=peak, drift=drift, late_drift=late, carried=carried,
+                alternation=alternation, settled=settled)
+
+
+def first_settled(errors, cycles=JUDGED_CYCLES):
+    """The first count of REF edges whose last `cycles` errors meet the rule, or None."""
+    errors = np.asarray(errors, dtype=float)
+    for end in range(cycles, errors.size + 1):
+        if judge(errors[end - cycles:end])["settled"]:
+            return end
+    return None
+
+
+def loop_errors(wave, stop):
+    """Phase error (FB less REF) at every REF edge before stop."""
+    level = spice.corner_value("vdd") / 2
+    try:
+        ref = measure.edges(wave["time"], wave["v(ref)"], level)
+        ref = ref[ref < stop]
+        if ref.size == 0:
+            raise RippleBenchError("no REF edge in the record")
+        fb = measure.edges(wave["time"], wave["v(fb)"], level, skip=ref[0] - REF_PERIOD / 2)
+        fb = fb[fb < stop]
+        return measure.phase_error(ref, fb, REF_PERIOD)
+    except measure.MeasurementError as problem:
+        raise RippleBenchError(f"REF and FB do not pair: {problem}") from problem
+
+
+def settling(wave, start):
+    """The rule on the JUDGED_CYCLES REF edges before the ripple's start, and the first edge count from
+    which it holds."""
+    times, errors = loop_errors(wave, start)
+    if errors.size < JUDGED_CYCLES:
+        raise RippleBenchError(f"only {errors.size} REF edges before the ripple, {JUDGED_CYCLES} judged")
+    judged = judge(errors[-JUDGED_CYCLES:])
+    judged.update(times=times, errors=errors, first=first_settled(errors))
+    return judged
+
+
+# the clock edges
 
 def clock_trains(wave, names, level):
     return [measure.edges(wave["time"], wave[name], level) for name in names]
 
 
-def window_figures(run, dfdvring):
-    """Per phase: peak-to-peak residual of CK and of the ring's own phase (PH, at half VRING) against
-    fitted 250 ps grids, and of the buffer's delay (CK's residual less PH's at the same time); VRING's
-    50 MHz amplitude and the edges' 50 MHz amplitude."""
-    wave, start = run["wave"], run["start"]
-    stop = start + RIPPLE_WINDOW
+def window_figures(wave, start, stop, dfdvring):
+    """Over [start, stop], per phase: pk-pk residual of CK and of the ring's own phase (PH, at half VRING)
+    against fitted 250 ps grids, and of the buffer's delay (CK's residual less PH's at the same time),
+    and CK's 50 MHz edge amplitude; VRING's mean and 50 MHz amplitude, VDDL's 50 MHz amplitude, and
+    dF/dVRING times VRING's amplitude as edge time pk-pk."""
     inside = (wave["time"] >= start) & (wave["time"] <= stop)
     vring = float(np.mean(wave["v(xpll.vring)"][inside]))
     clocks = clock_trains(wave, [f"v(ck{k})" for k in range(PHASES)], spice.corner_value("vdd") / 2)
     phases = clock_trains(wave, [f"v(xpll.ph{k})" for k in range(PHASES)], vring / 2)
-    figures = dict(clock=[], ring=[], buffer=[], clock_edges=[], clock_sine=[])
-    for clock, phase in zip(clocks, phases):
-        clock_at, clock_residual = measure.grid_residual(clock, CLOCK_PERIOD, start, stop)
-        phase_at, phase_residual = measure.grid_residual(phase, CLOCK_PERIOD, start - CLOCK_PERIOD,
-                                                         stop + CLOCK_PERIOD)
-        delay = clock_residual - np.interp(clock_at, phase_at, phase_residual)
-        figures["clock"].append(float(np.ptp(clock_residual)))
-        figures["ring"].append(float(np.ptp(phase_residual[(phase_at >= start) & (phase_at <= stop)])))
-        figures["buffer"].append(float(np.ptp(delay)))
-        figures["clock_edges"].append(clock_at)
-        figures["clock_sine"].append(measure.sine_fit(clock_at, clock_residual, RIPPLE_HZ, clock_at[0],
-                                                      clock_at[-1])[0])
+    figures = dict(clock=[], ring=[], buffer=[], clock_sine=[])
+    try:
+        for clock, phase in zip(clocks, phases):
+            clock_at, clock_residual = measure.grid_residual(clock, CLOCK_PERIOD, start, stop)
+            phase_at, phase_residual = measure.grid_residual(phase, CLOCK_PERIOD, start - CLOCK_PERIOD,
+                                                             stop + CLOCK_PERIOD)
+            delay = clock_residual - np.interp(clock_at, phase_at, phase_residual)
+            figures["clock"].append(float(np.ptp(clock_residual)))
+            figures["ring"].append(float(np.ptp(phase_residual[(phase_at >= start) & (phase_at <= stop)])))
+            figures["buffer"].append(float(np.ptp(delay)))
+            figures["clock_sine"].append(measure.sine_fit(clock_at, clock_residual, RIPPLE_HZ, clock_at[0],
+                                                          clock_at[-1])[0])
+        figures["vring_ripple"] = measure.sine_fit(wave["time"], wave["v(xpll.vring)"], RIPPLE_HZ, start, stop)[0]
+        figures["vddl_ripple"] = measure.sine_fit(wave["time"], wave["v(vddl)"], RIPPLE_HZ, start, stop)[0]
+    except measure.MeasurementError as problem:
+        raise RippleBenchError(f"the window {start * 1e9:.2f} to {stop * 1e9:.2f} ns: {problem}") from problem
     figures["vring"] = vring
-    figures["vring_ripple"] = measure.sine_fit(wave["time"], wave["v(xpll.vring)"], RIPPLE_HZ, start, stop)[0]
-    figures["vddl_ripple"] = measure.sine_fit(wave["time"], wave["v(vddl)"], RIPPLE_HZ, start, stop)[0]
-    # frequency deviation dF/dVRING times VRING's amplitude, as edge time pk-pk at 50 MHz
     figures["ring_estimate"] = dfdvring * figures["vring_ripple"] / (np.pi * vco.TARGET_GHZ * 1e9 * RIPPLE_HZ)
     return figures
 
 
-def difference_pp(rippled, quiet):
-    """Per phase, peak-to-peak of the ripple run's CK edges less the quiet run's, edge by edge: what the
-    ripple alone moves, the loop's own deterministic jitter removed."""
-    figures = []
-    for index, (first, second) in enumerate(zip(rippled["clock_edges"], quiet["clock_edges"])):
-        if first.size != second.size or np.any(np.abs(first - second) > CLOCK_PERIOD / 2):
-            raise RippleBenchError(f"CK{index}: the two runs' edges in the window do not pair one to one")
-        figures.append(float(np.ptp(first - second)))
-    return figures
+# the bench
+
+def lock_point(folder):
+    """Band, VTUNE for 4 GHz and the gains there through vreg, as the loop bench finds them."""
+    band, rows = loop.band_search(Path(folder))
+    return vco.lock_point(Path(folder), rows, True, band=band)
 
 
 def main():
     folder = spice.run_folder("ripple")
-    lock, params, _ = loop.block_figures(folder / "blocks", whole=False)
-    start = lock_start(folder / "lock", lock, params["r1"])
+    lock = lock_point(folder / "vco")
+    r1 = loop.filter_values(spice.netlist_text(loop.CELLS), spice.corner_value("rfac"),
+                            spice.corner_value("cfac"))["r1"]
+    start, run, stopped = start_and_run(folder, lock, r1)
+    corner = f"{spice.corner_name()}, {spice.corner_value('temp'):g} C"
     print(f"lock_band = {lock['lock_band']}")
     print(f"vtune_lock_v = {lock['vtune_lock_v']:.4f}")
     print(f"kvco_ghz_per_v = {lock['kvco_ghz_per_v']:.4f}")
     print(f"dfdvring_ghz_per_v = {lock['dfdvring_ghz_per_v']:.3f}")
     print(f"vtune_preset_v = {start['vtune']:.5f}")
     idle = start["idle"]
-    print(f"# the deck with the pump held off to {loop.IDLE_STOP * 1e9:.0f} ns ({idle['cost']:.0f} s of CPU): ring offset "
-          f"{idle['offset'] * 1e6:+.1f} ppm over its last {loop.IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
-          f"from the window before; the preset moved by {-idle['offset'] * vco.TARGET_GHZ / lock['kvco_ghz_per_v'] * 1e3:+.3f} mV")
+    print(f"# idle run (ripple.sp, pump held off, {loop.IDLE_STOP * 1e9:.0f} ns, {idle['method']}, {idle['cost']:.0f} s "
+          f"of CPU): ring offset {idle['offset'] * 1e6:+.1f} ppm over its last {loop.IDLE_WINDOW * 1e9:.0f} ns, "
+          f"{idle['drift'] * 1e6:+.1f} ppm from the window before; the preset moved by "
+          f"{-idle['offset'] * vco.TARGET_GHZ / lock['kvco_ghz_per_v'] * 1e3:+.3f} mV and FB's first edge from "
+          f"{start['fb_idle'] * 1e9:.4f} to {start['fb_first'] * 1e9:.4f} ns")
     print(f"idle_offset_ppm = {idle['offset'] * 1e6:.1f}")
-    print(f"vco_offset_ppm = {start['offset'] * 1e6:.1f}")
+    if stopped:
+        print(f"# stopped with a time step too small under: {', '.join(stopped)}")
 
-    # the ripple run and the quiet run side by side, one ngspice each
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        rippled = pool.submit(run_deck, folder / "rippled", start, AMPLITUDE)
-        quiet = pool.submit(run_deck, folder / "quiet", start, 0.0)
-        rippled, quiet = rippled.result(), quiet.result()
+    wave, begin = run["wave"], run["start"]
+    judged = settling(wave, begin)
+    first_at = judged["times"][0]
+    for at, error in zip(judged["times"], judged["errors"]):
+        print(f"# REF edge {round((at - first_at) / REF_PERIOD):2d} at {at * 1e9:8.3f} ns: phase error "
+              f"{error * 1e12:+7.3f} ps")
+    print(f"# the {JUDGED_CYCLES} REF edges before the ripple: {judged['mean'] * 1e12:+.3f} ps mean, "
+          f"{judged['peak'] * 1e12:.3f} ps peak, drift {judged['drift'] * 1e12:+.4f} ps a cycle "
+          f"({judged['late_drift'] * 1e12:+.4f} over the later half; {judged['carried'] * 1e12:+.3f} ps carried over "
+          f"the {RIPPLE_WINDOW * 1e9:.0f} ns window), alternation "
+          f"{judged['alternation'] * 1e12:.3f} ps pk-pk; the rule (each within {LOCK_WINDOW * 1e12:.0f} ps, drift and "
+          f"alternation within {DRIFT_LIMIT * 1e12:.0f} ps) first holds on the window ending at REF edge "
+          f"{judged['first']} of {judged['errors'].size} before the ripple")
+    print(f"settle_err_ps = {judged['mean'] * 1e12:.3f}")
+    print(f"settle_drift_ps = {judged['carried'] * 1e12:.3f}")
+    print(f"settle_alternation_ps = {judged['alternation'] * 1e12:.3f}")
+    print(f"settle_first_cycle = {judged['first'] if judged['first'] is not None else -1}")
+    if not judged["settled"]:
+        raise RippleBenchError(f"the run has not settled before the ripple ({corner}): the last {JUDGED_CYCLES} "
+                               f"errors must lie within {LOCK_WINDOW * 1e12:.0f} ps with drift over the window and "
+                               f"alternation within {DRIFT_LIMIT * 1e12:.0f} ps")
 
-    failures = []
-    for name, run in (("rippled", rippled), ("quiet", quiet)):
-        judged = settling(run["wave"], run["start"])
-        for at, error in zip(judged["times"][-JUDGED_CYCLES:], judged["errors"][-JUDGED_CYCLES:]):
-            print(f"# {name} run, REF edge {at * 1e9:8.3f} ns: phase error {error * 1e12:+7.3f} ps")
-        print(f"# {name} run before the ripple: the last {JUDGED_CYCLES} REF edges' error {judged['mean'] * 1e12:+.3f} "
-              f"ps mean, {judged['peak'] * 1e12:.3f} ps peak, drift {judged['drift'] * 1e12:+.4f} ps a cycle, "
-              f"{judged['carried'] * 1e12:+.3f} ps over the {RIPPLE_WINDOW * 1e9:.0f} ns window")
-        print(f"{name}_settle_err_ps = {judged['mean'] * 1e12:.3f}")
-        print(f"{name}_settle_drift_ps = {judged['carried'] * 1e12:.3f}")
-        if not judged["settled"]:
-            failures.append(f"the {name} run has not settled before the ripple (last {JUDGED_CYCLES} errors within "
-                            f"{LOCK_WINDOW * 1e12:.0f} ps and drift over the window within {DRIFT_LIMIT * 1e12:.0f} ps)")
+    # the ripple window's own REF errors, for the record
+    _, during = loop_errors(wave, begin + RIPPLE_WINDOW + REF_PERIOD / 2)
+    during = during[-JUDGED_CYCLES:]
+    ripple_drift, _ = drift_and_alternation(during)
 
     dfdvring = lock["dfdvring_ghz_per_v"] * 1e9
-    loud, calm = window_figures(rippled, dfdvring), window_figures(quiet, dfdvring)
-    alone = difference_pp(loud, calm)
+    loud = window_figures(wave, begin, begin + RIPPLE_WINDOW, dfdvring)
+    calm = window_figures(wave, begin - RIPPLE_WINDOW, begin, dfdvring)
     for k in range(PHASES):
-        print(f"# CK{k}: {loud['clock'][k] * 1e12:.3f} ps pk-pk with ripple, {calm['clock'][k] * 1e12:.3f} ps quiet, "
-              f"{alone[k] * 1e12:.3f} ps ripple alone; ring (PH{k}) {loud['ring'][k] * 1e12:.3f} ps, buffer delay "
+        print(f"# CK{k}: {loud['clock'][k] * 1e12:.3f} ps pk-pk with ripple, {calm['clock'][k] * 1e12:.3f} ps in the "
+              f"{JUDGED_CYCLES} cycles before; ring (PH{k}) {loud['ring'][k] * 1e12:.3f} ps, buffer delay "
               f"{loud['buffer'][k] * 1e12:.3f} ps; 50 MHz edge amplitude {loud['clock_sine'][k] * 1e12:.3f} ps")
     print(f"# VRING {loud['vring']:.4f} V, its 50 MHz amplitude {loud['vring_ripple'] * 1e3:.4f} mV with ripple and "
-          f"{calm['vring_ripple'] * 1e3:.4f} mV quiet; dF/dVRING times that amplitude gives "
-          f"{loud['ring_estimate'] * 1e12:.3f} ps pk-pk")
-    if failures:
-        raise RippleBenchError("; ".join(failures))
+          f"{calm['vring_ripple'] * 1e3:.4f} mV before; dF/dVRING times that amplitude gives "
+          f"{loud['ring_estimate'] * 1e12:.3f} ps pk-pk; REF-edge errors during the ripple "
+          f"{np.min(during) * 1e12:+.3f} to {np.max(during) * 1e12:+.3f} ps, drift {ripple_drift * 1e12:+.4f} ps a cycle")
 
     phase, worst = measure.worst(loud["clock"])
     print(f"worst_phase = {phase}")
     print(f"jitter_pp_ps = {worst * 1e12:.3f}")
     print(f"jitter_pp_quiet_ps = {measure.worst(calm['clock'])[1] * 1e12:.3f}")
-    print(f"jitter_pp_ripple_alone_ps = {measure.worst(alone)[1] * 1e12:.3f}")
+    print(f"ripple_edge_pp_ps = {2 * measure.worst(loud['clock_sine'])[1] * 1e12:.3f}")
     print(f"ring_pp_ps = {measure.worst(loud['ring'])[1] * 1e12:.3f}")
     print(f"buffer_pp_ps = {measure.worst(loud['buffer'])[1] * 1e12:.3f}")
     print(f"ring_estimate_pp_ps = {loud['ring_estimate'] * 1e12:.3f}")
     print(f"vddl_ripple_mv = {loud['vddl_ripple'] * 1e3:.3f}")
     print(f"vring_ripple_mv = {loud['vring_ripple'] * 1e3:.4f}")
-    print(f"vring_ripple_quiet_mv = {calm['vring_ripple'] * 1e3:.4f}")
     print(f"vring_rejection_db = {20 * np.log10(loud['vring_ripple'] / loud['vddl_ripple']):.1f}")
     print(f"vring_v = {loud['vring']:.4f}")
-    for name, run in (("rippled", rippled), ("quiet", quiet)):
-        print(f"# {name} run: whole transistor loop at {spice.corner_name()}, {spice.corner_value('temp'):g} C ({run['method']} integration, "
-              f"{MAX_STEP} steps at most), {run['stop'] * 1e9:.1f} ns, ripple {run['amplitude'] * 1e3:.0f} mV from "
-              f"{run['start'] * 1e9:.1f} ns, {run['points']} time points, {run['cost']:.0f} s of CPU")
-        print(f"{name}_run_ns = {run['stop'] * 1e9:.1f}")
-        print(f"{name}_cpu_s = {run['cost']:.0f}")
+    print(f"# ripple run: ripple.sp, whole transistor loop less the lock detector at {corner} ({run['method']} "
+          f"integration, {MAX_STEP} steps at most), {run['stop'] * 1e9:.1f} ns, ripple {AMPLITUDE * 1e3:.0f} mV from "
+          f"{begin * 1e9:.1f} ns (REF edge {SETTLE_CYCLES}), {run['points']} time points, {run['cost']:.0f} s of CPU")
+    print(f"ripple_run_ns = {run['stop'] * 1e9:.1f}")
+    print(f"ripple_cpu_s = {run['cost']:.0f}")
+    print(f"idle_cpu_s = {idle['cost']:.0f}")
 
 
 if __name__ == "__main__":

@@ -8,11 +8,13 @@ from zebra import measure
 from zebra.measure import MeasurementError
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
 import ripple  # noqa: E402
 
 PS = 1e-12
 T = 250 * PS
 FM = 50e6
+CASES = Path(__file__).resolve().parent / "cases"
 START, STOP = 20e-9, 120e-9
 
 
@@ -134,7 +136,7 @@ def test_sine_fit_refuses_garbled_or_short_records(time, value, start, stop):
         measure.sine_fit(time, value, FM, start, stop)
 
 
-# the bench's deck and its settling rule
+# the bench's deck
 
 def test_deck_sets_every_parameter_once():
     values = ripple.deck_values(13, 0.3312, 16.1e-9, 0.01)
@@ -149,6 +151,122 @@ def test_deck_sets_every_parameter_once():
         ripple.deck_text(dict(values, unknown=1.0), 213e-9)
 
 
+def test_run_is_the_pre_roll_and_three_ripple_periods():
+    assert ripple.RIPPLE_WINDOW == pytest.approx(60e-9)
+    assert ripple.JUDGED_CYCLES == 15
+    assert ripple.run_stop(16e-9) == pytest.approx(16e-9 + ripple.SETTLE_CYCLES * 4e-9 + 60e-9 + 250e-12)
+
+
+def _instances(lines):
+    return [line for line in lines if line.strip() and not line.startswith("*")]
+
+
+def test_deck_wires_the_top_level_less_the_lock_detector():
+    root = Path(__file__).resolve().parent.parent
+    top = (root / "spice" / "pll.spice").read_text().splitlines()
+    deck = ripple.DECK.read_text()
+    lean = deck[deck.index(".subckt pll_ripple"):deck.index(".ends pll_ripple")].splitlines()
+    expected = [line for line in _instances(top) if not line.startswith(("Xlockdet", ".subckt", ".ends"))]
+    found = [line for line in _instances(lean) if not line.startswith((".subckt", "Nstandin_"))]
+    assert found == expected
+    ports = top[0].split()[2:]
+    assert lean[0].split()[2:] == [port for port in ports if port not in ("ERRUP", "ERRDN")]
+    # the stand-in loads the detector's four inputs and nothing else
+    standin = [line.split() for line in lean if line.startswith("Nstandin_")]
+    assert {words[2] for words in standin if words[2] in ("REF", "FB")} == {"REF", "FB"}
+    assert {words[3] for words in standin if words[3] in ("UP", "DN")} == {"UP", "DN"}
+    assert "lockdet" not in ripple.CELLS and "lockdet" not in deck.split(".subckt pll_ripple")[1].split(".ends")[0]
+
+
+def test_idle_run_rewrites_the_deck():
+    body = ripple.deck_text(ripple.deck_values(13, 0.3312, 1e-6, 0.0), 52e-9)
+    idle = loop.idle_body(body, 52e-9, "idle.raw")
+    assert "Venable enablesrc 0 0" in idle and "Vref refsrc 0 0" in idle
+    assert ".param vpreset=0.3312" in idle
+    assert "v(xpll.up)" in idle and "v(xpll.xlf.nz)" in idle
+
+
+# the settling rule
+
+def tail(first, count, start=10.0, decay=0.8, final=-1.5):
+    """A settled loop's decaying tail: errors (s) of REF edges first .. first+count-1."""
+    return (final + start * decay ** np.arange(first, first + count)) * PS
+
+
+def test_ramp_across_the_lock_window_fails():
+    judged = ripple.judge(np.linspace(-19, 19, 15) * PS)
+    assert not judged["settled"]
+    assert judged["drift"] == pytest.approx(38 / 14 * PS, rel=1e-6)
+    assert judged["peak"] <= ripple.LOCK_WINDOW
+
+
+def test_alternation_within_the_lock_window_fails():
+    errors = 15 * PS * (-1.0) ** np.arange(15)
+    judged = ripple.judge(errors)
+    assert not judged["settled"]
+    assert judged["alternation"] == pytest.approx(30 * PS, rel=0.08)
+    assert abs(judged["drift"]) < 0.2 * PS
+
+
+def test_decaying_tail_passes():
+    judged = ripple.judge(tail(21, 15))
+    assert judged["settled"]
+    assert judged["drift"] < 0 and abs(judged["carried"]) < 0.5 * PS
+    assert judged["alternation"] < 0.01 * PS
+    # the same tail fifteen cycles earlier still moves too fast
+    assert not ripple.judge(tail(6, 15))["settled"]
+
+
+@pytest.mark.parametrize("slope, settled", [(0.05, True), (0.08, False), (-0.05, True), (-0.08, False)])
+def test_drift_is_carried_over_the_ripple_window(slope, settled):
+    errors = (3 + slope * np.arange(15)) * PS
+    judged = ripple.judge(errors)
+    assert judged["carried"] == pytest.approx(15 * slope * PS, rel=1e-6)
+    assert judged["settled"] == settled
+
+
+@pytest.mark.parametrize("amplitude, settled", [(0.3, True), (0.6, False)])
+def test_alternation_limit(amplitude, settled):
+    errors = (2 + amplitude * (-1.0) ** np.arange(15)) * PS
+    judged = ripple.judge(errors)
+    assert judged["alternation"] == pytest.approx(2 * amplitude * PS, rel=0.08)
+    assert judged["settled"] == settled
+
+
+def test_error_outside_the_lock_window_fails():
+    assert not ripple.judge(np.full(15, 21 * PS))["settled"]
+    assert not ripple.judge(np.full(15, -21 * PS))["settled"]
+    assert ripple.judge(np.full(15, 19 * PS))["settled"]
+
+
+def test_first_settled_window():
+    errors = tail(0, 40)
+    found = ripple.first_settled(errors)
+    assert ripple.judge(errors[found - 15:found])["settled"]
+    assert not ripple.judge(errors[found - 16:found - 1])["settled"]
+    assert ripple.first_settled(np.linspace(-19, 19, 40) * PS) is None
+
+
+def test_bottom_of_an_undershoot_is_not_settled():
+    # the design run at ss, -40 C: a line through edges 0..14 carries 0.92 ps over the window (the two
+    # sides of the dip cancel), the later half 1.33 ps; the rule first holds at edge 32
+    errors = np.loadtxt(CASES / "ripple_errors_ss_m40.txt") * PS
+    assert errors.size == 36
+    early = ripple.judge(errors[:15])
+    assert abs(early["drift"] * 15) < ripple.DRIFT_LIMIT and not early["settled"]
+    assert early["carried"] == pytest.approx(1.332 * PS, abs=0.01 * PS)
+    assert ripple.first_settled(errors) == 32
+    assert ripple.first_settled(errors[:31]) is None
+    assert ripple.first_settled(errors) <= ripple.SETTLE_CYCLES
+    assert ripple.judge(errors[-15:])["settled"]
+
+
+@pytest.mark.parametrize("errors", [np.array([1.0, 2.0, 3.0]) * PS, np.r_[np.zeros(14), np.nan] * PS])
+def test_short_or_garbled_errors_raise(errors):
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.judge(errors)
+
+
 def loop_wave(errors, first=16e-9):
     ref = first + np.arange(len(errors)) * 4e-9
     fb = ref + np.asarray(errors)
@@ -160,25 +278,97 @@ def loop_wave(errors, first=16e-9):
 
 
 @pytest.mark.usefixtures("outside_signoff")
-@pytest.mark.parametrize("errors, settled, drift", [
-    (np.full(24, 3 * PS), True, 0.0),
-    (np.r_[np.zeros(16), np.arange(8) * 0.1] * PS, False, 0.1 * PS),
-    (np.r_[np.zeros(16), -np.arange(8) * 0.1] * PS, False, -0.1 * PS),
-    (np.r_[np.zeros(16), np.arange(8) * 0.02] * PS, True, 0.02 * PS),
-    (np.r_[np.zeros(16), np.full(8, 25.0)] * PS, False, 0.0),
-])
-def test_settling_rule(errors, settled, drift):
-    wave = loop_wave(errors)
-    judged = ripple.settling(wave, 16e-9 + 24 * 4e-9 - 2e-9)
-    assert judged["settled"] == settled
-    assert judged["drift"] == pytest.approx(drift, abs=1e-3 * PS)
-    assert judged["carried"] == pytest.approx(drift * 25, abs=0.03 * PS)
-    assert judged["mean"] == pytest.approx(np.mean(errors[-8:]), abs=1e-3 * PS)
-
-
-def test_difference_pairs_edges_one_to_one():
-    loud = {"clock_edges": [clock(2 * PS), clock(1 * PS)]}
-    calm = {"clock_edges": [clock(), clock()]}
-    assert ripple.difference_pp(loud, calm) == pytest.approx([4 * PS, 2 * PS], rel=0.01)
+def test_settling_reads_the_edges_before_the_ripple():
+    errors = np.r_[tail(0, 36), np.full(4, 30 * PS)]
+    start = 16e-9 + 36 * 4e-9 - 2e-9
+    judged = ripple.settling(loop_wave(errors), start)
+    assert judged["errors"].size == 36
+    assert judged["settled"]
+    assert judged["mean"] == pytest.approx(np.mean(errors[21:36]), abs=1e-3 * PS)
+    assert judged["first"] == ripple.first_settled(errors[:36])
+    # FB early and late are told apart
+    flipped = ripple.settling(loop_wave(-errors), start)
+    assert flipped["mean"] == pytest.approx(-judged["mean"], abs=1e-3 * PS)
     with pytest.raises(ripple.RippleBenchError):
-        ripple.difference_pp({"clock_edges": [clock(drop=5)]}, {"clock_edges": [clock()]})
+        ripple.settling(loop_wave(errors[:10]), 16e-9 + 10 * 4e-9)
+
+
+@pytest.mark.usefixtures("outside_signoff")
+def test_settling_refuses_unpaired_edges():
+    wave = loop_wave(np.r_[tail(0, 20), [2.5e-9], tail(21, 15)])
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.settling(wave, 16e-9 + 36 * 4e-9 - 2e-9)
+
+
+# the window's figures from a synthetic record
+
+def whole_loop_wave(ring=(1.0,) * 8, buffer=(0.5,) * 8, begin=80e-9, stop=150e-9, vring=0.45):
+    """Eight PH trains (crossing vring/2) whose edges move by ring[k] ps and eight CK trains 20 ps later
+    whose edges move by ring[k] + buffer[k] ps, each at 50 MHz from begin, quiet before; VRING and VDDL
+    with 50 MHz from begin."""
+    columns = {}
+    grid = 10e-9 + np.arange(int((stop - 10e-9) / T)) * T
+    times = []
+    for k in range(8):
+        at = grid + k * T / 8
+        wobble = np.where(at >= begin, np.sin(2 * np.pi * FM * (at - begin)), 0.0)
+        ph = at + ring[k] * PS * wobble
+        ck = at + 20 * PS + (ring[k] + buffer[k]) * PS * wobble
+        columns[f"v(xpll.ph{k})"] = square(ph, ph + T / 2, vdd=vring)
+        columns[f"v(ck{k})"] = square(ck, ck + T / 2)
+        times += [columns[f"v(xpll.ph{k})"][0], columns[f"v(ck{k})"][0]]
+    time = np.unique(np.concatenate(times + [np.linspace(0, stop + 2e-9, 20001)]))
+    wave = {"time": time}
+    for name, (at, value) in columns.items():
+        wave[name] = np.interp(time, at, value)
+    sine = np.where(time >= begin, np.sin(2 * np.pi * FM * (time - begin)), 0.0)
+    wave["v(xpll.vring)"] = vring + 0.03e-3 * sine
+    wave["v(vddl)"] = 0.7 + 10e-3 * sine
+    wave["v(ref)"] = wave["v(fb)"] = np.zeros_like(time)
+    return wave
+
+
+@pytest.mark.usefixtures("outside_signoff")
+def test_window_figures_from_known_edges():
+    wave = whole_loop_wave(ring=(1.0, 1.0, 1.0, 2.0, 1.0, 1.0, 1.0, 1.0), buffer=(0.5,) * 8)
+    loud = ripple.window_figures(wave, 80e-9, 140e-9, 12e9)
+    assert loud["clock"][3] == pytest.approx(5.0 * PS, rel=0.02)
+    assert loud["clock"][0] == pytest.approx(3.0 * PS, rel=0.02)
+    assert loud["ring"][3] == pytest.approx(4.0 * PS, rel=0.02)
+    assert loud["buffer"][3] == pytest.approx(1.0 * PS, rel=0.05)
+    assert loud["clock_sine"][3] == pytest.approx(2.5 * PS, rel=0.02)
+    assert measure.worst(loud["clock"]) == (3, pytest.approx(5.0 * PS, rel=0.02))
+    assert loud["vddl_ripple"] == pytest.approx(10e-3, rel=0.01)
+    assert loud["vring_ripple"] == pytest.approx(0.03e-3, rel=0.01)
+    # dF/dVRING times VRING's amplitude: 12 GHz/V * 30 uV = 360 kHz, pk-pk 360k / (pi 4G 50M)
+    assert loud["ring_estimate"] == pytest.approx(360e3 / (np.pi * 4e9 * 50e6), rel=0.01)
+    calm = ripple.window_figures(wave, 20e-9, 80e-9, 12e9)
+    assert max(calm["clock"]) < 0.05 * PS
+
+
+@pytest.mark.usefixtures("outside_signoff")
+def test_window_figures_worst_phase_in_either_order():
+    first = ripple.window_figures(whole_loop_wave(ring=(2.0,) + (1.0,) * 7), 80e-9, 140e-9, 12e9)
+    last = ripple.window_figures(whole_loop_wave(ring=(1.0,) * 7 + (2.0,)), 80e-9, 140e-9, 12e9)
+    assert measure.worst(first["clock"])[0] == 0 and measure.worst(last["clock"])[0] == 7
+    assert measure.worst(first["clock"])[1] == pytest.approx(5.0 * PS, rel=0.02)
+
+
+@pytest.mark.usefixtures("outside_signoff")
+def test_window_past_the_record_raises():
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.window_figures(whole_loop_wave(stop=120e-9), 80e-9, 140e-9, 12e9)
+
+
+def test_record_refuses_short_garbled_or_missing():
+    wave = whole_loop_wave()
+    assert ripple.record(wave, 150e-9) is wave
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.record(wave, 200e-9)
+    broken = dict(wave, **{"v(ck5)": np.where(np.arange(wave["time"].size) == 777, np.nan, wave["v(ck5)"])})
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.record(broken, 150e-9)
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.record({name: value for name, value in wave.items() if name != "v(xpll.ph2)"}, 150e-9)
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.record(dict(wave, **{"v(vddl)": wave["v(vddl)"][:-1]}), 150e-9)
