@@ -1,7 +1,8 @@
 * zebra-octet ripple bench: the whole transistor loop in lock with a sine on the lane supply
 * The lock detector is left out of this deck: its flags feed only the logic, which no part of this run
 * has, and the row judges the clock edges alone. Its load on REF, FB, UP and DN is kept by a stand-in
-* (the detector's own first devices on those nets); it would cost about 0.4 of the deck's CPU.
+* (the detector's own first devices on those nets). The detector is 172 of the deck's 657 FinFETs: without it
+* 12 cycles of the loop bench's run (b) took 0.67 to 0.73 of the CPU at tt.
 
 .include "@ROOT@/spice/vco.spice"
 .include "@ROOT@/spice/div16.spice"
