@@ -16,6 +16,11 @@ the lock window, their least-squares drift carried over the ripple window must s
 the row's limit, and so must their alternation. A run that misses the rule fails. The quiet figure is
 CK's pk-pk over those fifteen cycles; the row's figure is CK's pk-pk over the three ripple periods,
 each against a fitted 250 ps grid, worst of the eight phases, the loop's own deterministic jitter in it.
+
+Runs of 2026-12-23 (signoff sim, schematic, trap at 2 ps, 218 ns a run; figures from transistors): ss at
+-40 C 0.988 ps pk-pk (0.546 ps before the ripple, VDDL to VRING -49.5 dB, 17.7 CPU minutes); ss at 125 C
+1.411 ps (0.268, -43.3 dB, 17.9); tt 1.077 ps (0.450, -47.0 dB, 18.9); tt at 125 C 1.785 ps (0.425, -39.2 dB,
+16.7). The deck with the lock detector in it was not run against this one.
 """
 import re
 import sys
