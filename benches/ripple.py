@@ -20,7 +20,10 @@ each against a fitted 250 ps grid, worst of the eight phases, the loop's own det
 Runs of 2026-12-23 (signoff sim, schematic, trap at 2 ps, 218 ns a run; figures from transistors): ss at
 -40 C 0.988 ps pk-pk (0.546 ps before the ripple, VDDL to VRING -49.5 dB, 17.7 CPU minutes); ss at 125 C
 1.411 ps (0.268, -43.3 dB, 17.9); tt 1.077 ps (0.450, -47.0 dB, 18.9); tt at 125 C 1.785 ps (0.425, -39.2 dB,
-16.7). The deck with the lock detector in it was not run against this one.
+16.7). ff at -40 C failed the rule: the idle run stopped under trap, and under chgtol 1e-18 C the error
+still rose 0.097 ps a cycle at edge 35 (1.66 ps carried, -2.47 ps at the ripple), 42.7 CPU minutes; the
+ring was still drifting in the idle run (-43 ppm in 8 ns). tt at -40 C was stopped unfinished. The deck
+with the lock detector in it was not run against this one.
 """
 import re
 import sys
