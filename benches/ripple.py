@@ -2,9 +2,9 @@
 run (b) is, run on until its own drift meets the settling rule, then 10 mV peak of 50 MHz on the lane
 supply for three ripple periods; one run a corner.
 
-The deck is benches/ripple.sp: the loop as the top level wires it, less the lock detector, whose flags
-feed only the logic and bear on no clock edge; a stand-in of the detector's first devices keeps its load
-on REF, FB, UP and DN. The samplers on CK0..CK7 are a 5 fF stand-in.
+The deck is benches/ripple.sp: the loop as the top level wires it, every block as transistors, the lock
+detector included (its flags go to the logic, which is not in the deck). The samplers on CK0..CK7 are a
+5 fF stand-in, the load the specification gives for each output.
 
 Before the run, the same deck with the pump held off (the loop bench's idle run) gives the ring's
 offset once START's tail on the filter has died; the preset moves by it, and REF's first edge is put
@@ -39,7 +39,7 @@ import vco  # noqa: E402
 
 DECK = HERE / "ripple.sp"
 # leaf cells of the deck outside a signoff run (the lock detector is not among them)
-CELLS = ["ibias", "pfd", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "tapload"]
+CELLS = ["ibias", "pfd", "lockdet", "cp", "lf", "vreg", "vco_stage", "buf", "div2", "tapload"]
 REF_PERIOD = loop.REF_PERIOD
 CLOCK_PERIOD = REF_PERIOD / 16
 PHASES = 8
@@ -375,7 +375,7 @@ def main():
     print(f"vring_ripple_mv = {loud['vring_ripple'] * 1e3:.4f}")
     print(f"vring_rejection_db = {20 * np.log10(loud['vring_ripple'] / loud['vddl_ripple']):.1f}")
     print(f"vring_v = {loud['vring']:.4f}")
-    print(f"# ripple run: ripple.sp, whole transistor loop less the lock detector at {corner} ({run['method']} "
+    print(f"# ripple run: ripple.sp, whole transistor loop at {corner} ({run['method']} "
           f"integration, {MAX_STEP} steps at most), {run['stop'] * 1e9:.1f} ns, ripple {AMPLITUDE * 1e3:.0f} mV from "
           f"{begin * 1e9:.1f} ns (REF edge {SETTLE_CYCLES}), {run['points']} time points, {run['cost']:.0f} s of CPU")
     print(f"ripple_run_ns = {run['stop'] * 1e9:.1f}")

@@ -1,8 +1,6 @@
 * zebra-octet ripple bench: the whole transistor loop in lock with a sine on the lane supply
-* The lock detector is left out of this deck: its flags feed only the logic, which no part of this run
-* has, and the row judges the clock edges alone. Its load on REF, FB, UP and DN is kept by a stand-in
-* (the detector's own first devices on those nets). The detector is 172 of the deck's 657 FinFETs: without it
-* 12 cycles of the loop bench's run (b) took 0.67 to 0.73 of the CPU at tt.
+* The deck is the top level's loop (spice/pll.spice) with every block as transistors, the lock detector
+* (56 FinFETs) included; its flags ERRUP and ERRDN feed the logic, which is not in this deck.
 
 .include "@ROOT@/spice/vco.spice"
 .include "@ROOT@/spice/div16.spice"
@@ -20,22 +18,12 @@
 * bias: IBN0 to the pump, IBN1 to the regulator, two spares parked on the supply
 Xibias IBN0 IBN1 VDDL VDDL VSET VDDL VSS ibias
 
-* detector, pump, filter
+* detector, lock window (its flags ERRUP and ERRDN go to the logic, which is not in this deck, and are
+* left unloaded here), pump, filter
 Xpfd REF FB CP_EN UP UPB DN DNB VDDL VSS pfd
+Xlockdet REF FB UP DN ERRUP ERRDN VDDL VSS lockdet
 Xcp UP UPB DN DNB VCTRL IBN0 VDDL VSS cp
 Xlf VCTRL VTUNE PRESET VDDL VSS lf
-
-* stand-in for the lock detector's load: its input inverter on REF and on FB (one fin each) and its
-* sampling transmission gate on UP and on DN (one fin each), held open, so each net sees the detector's
-* gates or diffusion and nothing of its sampling
-Nstandin_refp standin_ref REF VDDL VDDL pmos_slvt l=20n nfin=1
-Nstandin_refn standin_ref REF VSS VSS nmos_slvt l=20n nfin=1
-Nstandin_fbp standin_fb FB VDDL VDDL pmos_slvt l=20n nfin=1
-Nstandin_fbn standin_fb FB VSS VSS nmos_slvt l=20n nfin=1
-Nstandin_upn standin_up VSS UP VSS nmos_slvt l=20n nfin=1
-Nstandin_upp standin_up VDDL UP VDDL pmos_slvt l=20n nfin=1
-Nstandin_dnn standin_dn VSS DN VSS nmos_slvt l=20n nfin=1
-Nstandin_dnp standin_dn VDDL DN VDDL pmos_slvt l=20n nfin=1
 
 * regulator and ring
 Xvreg VTUNE VSET VRING IBN1 VDDL VSS vreg

@@ -225,6 +225,23 @@ def test_coherent_flicker_finds_the_sign_between_two_nodes():
         floquet.coherent_flicker(gamma, garbled, per_node)
 
 
+def test_a_small_unresolved_device_is_counted_at_its_bound_and_a_large_one_raises():
+    # device m as above (4.0); device q's intensity through the weights fits no signs of its node
+    # intensities: at 0.0005 of m's bound it is counted at its bound, at 0.5 it stops the budget
+    grid = np.arange(8) / 8
+    gamma = np.array([np.full(8, 3.0), np.full(8, 1.0)])
+    per_node = [[({}, {"m": 1.0, "q": 1.0}), ({}, {"m": 1.0, "q": 1.0})] for _ in grid]
+    for small, raises in ((0.0005 * 4.0, False), (0.5 * 4.0, True)):
+        weighted = [({}, {"m": 4.0, "q": small}) for _ in grid]
+        if raises:
+            with pytest.raises(floquet.FloquetError, match="q"):
+                floquet.coherent_flicker(gamma, weighted, per_node)
+            continue
+        total, devices = floquet.coherent_flicker(gamma, weighted, per_node)
+        assert devices["q"] == pytest.approx(small, rel=1e-9) and devices["m"] == pytest.approx(4.0, rel=1e-9)
+        assert total == pytest.approx(4.0 + small, rel=1e-9)
+
+
 # a weight's jump at a driven stage's edge (DR-25)
 
 def squared_weight(t, edge, step):

@@ -161,21 +161,18 @@ def _instances(lines):
     return [line for line in lines if line.strip() and not line.startswith("*")]
 
 
-def test_deck_wires_the_top_level_less_the_lock_detector():
+def test_deck_wires_the_top_level_with_the_lock_detector():
     root = Path(__file__).resolve().parent.parent
     top = (root / "spice" / "pll.spice").read_text().splitlines()
     deck = ripple.DECK.read_text()
     lean = deck[deck.index(".subckt pll_ripple"):deck.index(".ends pll_ripple")].splitlines()
-    expected = [line for line in _instances(top) if not line.startswith(("Xlockdet", ".subckt", ".ends"))]
-    found = [line for line in _instances(lean) if not line.startswith((".subckt", "Nstandin_"))]
+    expected = [line for line in _instances(top) if not line.startswith((".subckt", ".ends"))]
+    found = [line for line in _instances(lean) if not line.startswith(".subckt")]
     assert found == expected
     ports = top[0].split()[2:]
+    # the flags are the only ports of the top level that the deck keeps inside
     assert lean[0].split()[2:] == [port for port in ports if port not in ("ERRUP", "ERRDN")]
-    # the stand-in loads the detector's four inputs and nothing else
-    standin = [line.split() for line in lean if line.startswith("Nstandin_")]
-    assert {words[2] for words in standin if words[2] in ("REF", "FB")} == {"REF", "FB"}
-    assert {words[3] for words in standin if words[3] in ("UP", "DN")} == {"UP", "DN"}
-    assert "lockdet" not in ripple.CELLS and "lockdet" not in deck.split(".subckt pll_ripple")[1].split(".ends")[0]
+    assert "lockdet" in ripple.CELLS and not any(line.startswith("Nstandin_") for line in lean)
 
 
 def test_idle_run_rewrites_the_deck():

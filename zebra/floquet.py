@@ -610,14 +610,25 @@ def diffusion(grid, period, found, groups=None, cut=None):
     return {"c": c, "flicker": k, "groups": shares, "devices": by_device}
 
 
+# a device whose flicker bound through the weights is at most this share of all devices' bounds, and whose
+# signs do not resolve it, is counted at its bound (the larger figure) rather than stopping the budget: the
+# gates of the ring's loads (div16, tapload, the pump's bias input) reach the ring's nodes only through the
+# buffers' Miller capacitance, too weakly for their node intensities to resolve their signs
+SMALL_BOUND = 1e-3
+
+
 def coherent_flicker(gamma, weighted, per_node, limit=4):
     """Flicker weighted as a slow stationary source modulated along the cycle: for device m,
     K_m = mean_t(g_m(t))^2 with g_m(t) = sum_k s_mk gamma_k(t) sqrt(K_mk(t)), K_mk its flicker into node
     k alone. The relative signs s_mk of the nodes a device feeds are those that best give its
     intensity through the weights, mean_t(g_m^2), which is also the bound that the cycle average
-    gives (Cauchy-Schwarz). Returns the total and each device's value."""
+    gives (Cauchy-Schwarz). A device whose signs do not give its intensity through the weights raises,
+    unless its bound is at most SMALL_BOUND of all devices' bounds: then it is counted at its bound.
+    Returns the total and each device's value."""
     devices = sorted(set().union(*(flicker.keys() for _, flicker in weighted)))
     nodes = gamma.shape[0]
+    bounds = {device: float(np.mean([point[1].get(device, 0.0) for point in weighted])) for device in devices}
+    all_bounds = sum(bounds.values())
     result = {}
     for device in devices:
         into = np.array([[point[node][1].get(device, 0.0) for node in range(nodes)] for point in per_node])
@@ -638,6 +649,9 @@ def coherent_flicker(gamma, weighted, per_node, limit=4):
                 best = (miss, trial)
         miss, trial = best
         scale = max(np.sum(through ** 2), 1e-300)
+        if miss > 0.05 * scale and bounds[device] <= SMALL_BOUND * all_bounds:
+            result[device] = bounds[device]
+            continue
         if miss > 0.05 * scale:
             raise FloquetError(f"{device}: its flicker through the weights does not match its flicker into the nodes")
         result[device] = float(np.mean(trial) ** 2)

@@ -28,3 +28,14 @@ named, on the same netlists.
 | DR-18 band-bit settling | `vco --band-steps`; the model's lock time waits for the longer of the precharge and the band bits; the logic's step wait | 20 kΩ bit filters: a code step settles to 0.1 % in 154 ns at ss (771 ns with 100 kΩ); the logic waits 384 ns a step |
 | DR-19 pump sag at the window's top | `pump` prints Icp at 0.2, 0.35 and 0.5 V; the model takes Icp and Kvco over the window and prints bandwidth and margin at its ends | bandwidth and margin met at both ends in the model; the sag itself stays at −12 % at ss (pending, three attempts) |
 | DR-20 ring power | `vco` prints the ring's power; the Floquet budget prints the ring's white and flicker lines | ring 2.14, 1.72, 2.92 mW at tt, ss, ff (×17 in size); ring white 0.91 ps and flicker 0.28 ps at ss against 1.2 and 1.0 ps (design run before VSET moved to 0.465 V); whole budget 1.63 ps at ss in the CI run |
+| DR-21 agreement that sees damping | `loop`: model_agreement by features, the largest deviation as the figure: run (b)'s initial slope over 5 cycles (whole transistor deck) and, from the whole settling run from the preset (detector, pump, filter, regulator and bias as transistors), the undershoot's depth and cycle, the decay to a tenth of the undershoot and the settling to 5 ps; `tests/test_agreement.py` with the model as the "transistors" | perturbed loops fail: C1 × 0.6 32.8 %, C1 × 2 62.9 %, R1 × 0.7 28.6 %, a 26 MHz regulator pole 36.8 %; nominal 0.5 %; Kvco ± 8 % passes. Design runs (schematic, 2026-12-23): 9.99, 16.60, 5.39 % at tt, ss, ff against 20 % |
+| DR-22 the run's own settledness | `measure.settled_window`: peak within ±20 ps, least-squares drift at most 0.1 ps a cycle, alternation at most 1 ps; `tests/test_settle.py`; the ripple bench's rule (`tests/test_ripple.py`) | the −19 to +19 ps ramp and the ±15 ps alternation fail, a decaying tail passes; design runs: drift −0.024, −0.0018, +0.0012 ps a cycle at tt, ss, ff, alternation 0.000 ps |
+| DR-23 named decks | `spur` prints `# deck`, `# run` and `# start` lines and says when a figure is a resolution bound; `ripple` names its deck (the top level's loop, lock detector in); the results table names its run | spur (signoff sim of 41864da): −96.40 dBc measured at ss, ≤ −103.33 and ≤ −104.41 dBc (bounds) at tt and ff; the earlier −95.98 dBc "with the lock detector" is named in docs/failures.md as a design run of the former start |
+| DR-24 CPU budget | docs/budget.md (the table, the cut checks, the levers toward 200) and zebra/budget.toml, which `zebra/cost.py` prints each bench's CPU beside; `tests/test_cost.py` | see docs/budget.md for the CI run's ledger against the 300-minute bar |
+| DR-25 the buffers' line at ff | `floquet.period_mean` carries no exponential across a weight's jump; `jump_phase`; kicks alternate in sign; `tests/test_floquet.py` (a jump beside the cut, the cut on either side) | buffers' line at ff 0.846 to 0.020 ps, ff total 1.237 to 0.903 ps; ss 0.038 to 0.026, total 1.632 ps (design runs of cf74ed4, schematic; estimates from simulated sensitivities and device noise) |
+| DR-26 the budget on other oscillators | `floquet._settled_cycle`: the period's drift over the run's second half, which must hold the deck's declared slowest mode twice; each kick judged alone; `tests/cases/ring_rc_bias.spice` and its tests | RC-biased ring: settled period within 1e-4 of a 24 µs transient's, c within 3 % of the ring with its bias held; a 150-period run (0.24 % slow) refused |
+| DR-27 ripple after the loop settled | `ripple`: one run a corner from lock, ripple after 36 REF cycles once the bench's settling rule (least-squares drift over the window and its later half, alternation) holds, three ripple periods, quiet figure from the 15 cycles before; a run that fails the rule fails; `tests/test_ripple.py` | design runs (schematic): 0.988 ps pk-pk at ss −40 °C, 1.411 at ss, 1.077 at tt, 1.785 at tt 125 °C against 5 ps; refused at ff (−40 °C): 0.097 ps a cycle still after 36 cycles (the ring drifts −43 ppm in 8 ns with the pump off); pending |
+| DR-28 spacing at the lock point | `spacing`: one run a seed at the lock point, every seed above 4 GHz or within 5 % of the limit retuned to 4 GHz by its measured Kvco and reported there; `tests/test_spacing.py` | design runs (signoff sim, capacitor stand-ins): 1.824, 1.701, 1.846 ps at tt, ss, ff (seed 17; ff retuned from 1.919); with the real loads 1.824 (tt) and 1.844 (ff) |
+| DR-29 the settling run's length | `loop.settle_cycles`: 1.2 times the model's settling time from the same start plus the 16-cycle window | 335, 559, 291 cycles at tt, ss, ff; the transistors settle at 214 and 362 cycles against the model's 220 and 366 (tt, ss) |
+| DR-30 temperature ends kept | `pump`, `vreg` and `lockdet` keep both temperature ends at every corner; no row moved into blocks or loop | twelve rejection results and twelve lock-window results a run |
+| DR-31 real loads | `vco.ring_circuit`: div16 on TAP0 (reset through the operating point, released with START), tapload on TAP1..7 and the pump on IBN0, as spice/pll.spice has them, in the VCO, regulator, spacing and Floquet decks and the band searches; `tests/test_vco.py` | against the capacitor stand-ins: band frequencies moved −0.0011 to +0.0019 %, ring current under 0.001 %, lock VTUNE under 0.1 mV (tt, ss, ff; the buffers' inputs are AC-coupled); every ring deck costs about twice the CPU |
