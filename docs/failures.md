@@ -161,6 +161,26 @@ that is not measured and points 30 mV apart fixed it.
 discharges the decoupling capacitor. The VCO bench runs each VTUNE value as its own deck from the
 operating point; in the loop the tuning steps are far smaller.
 
+**With div16 on TAP0 the held ring's dc supply sweep stopped** ("timestep too small"): from 0 V at tt,
+from 0.1 V at ss, −40 °C and from 0.2 V at ff, −40 °C, from div16's floating dynamic nodes at low VDDL.
+The sweep starts at 0.2 V with 1e-15 S from every node to ground; its path lies within 0.03 mV of the
+stand-ins' path from 0 V. A ring deck that stops at its operating point is run again with the same
+shunt. At ss, 125 °C the regulated decks still drifted 0.15 to 0.17 mV/ns at 4.5 ns and are run again
+at 7 ns; a 0.75 ns window held too few edges there, so they keep 1.2 ns.
+
+**The ring's real loads doubled the cost of every ring deck.** div16, tapload and the pump add 143
+FinFETs to a deck driven from a VRING source (152 to 295) and 202 to one through the regulator (213 to
+415): a 3.6 ns band deck went from 4.1 to 8.3 s and the regulator bench's ripple deck from 68 to 135 s,
+while the band frequencies moved by 0.002 % or less. The VCO bench now measures the two end bands and
+the bands that can reach 3.6 to 4.4 GHz (7 to 20 of 32, by a rule it applies at each corner) on 2.2 ns
+decks, which gave the same range figures as full tables at all six corner and temperature cases.
+
+**The Floquet budget stopped on a tapload device.** With the real loads in its deck the budget raised
+"n.xdummy1.np2: its flicker through the weights does not match its flicker into the nodes": the loads'
+devices reach the ring's nodes only through the buffers' Miller capacitance, too weakly for the signs
+of their node intensities to resolve. A device whose bound is at most 1e-3 of all devices' bounds is
+now counted at its bound, the larger figure; a larger one still stops the budget.
+
 ## Bench measurements
 
 **The regulator's gain at the window ends was off by about 3 %.** Its slope took the step before or
@@ -547,6 +567,29 @@ its own shorter period; retuned to 4 GHz its delays lengthen. The bench now retu
 4 GHz or within 5 % of the limit to 4 GHz by one step from its measured Kvco and reports it there.
 
 ## Ripple bench
+
+**The ripple bench never met its settling rule, and at ff it still does not.** The former bench ran two
+runs of about 274 ns a corner (with and without ripple) with the ripple on a few ns after a start in
+lock; from the corrected start at ss, −40 °C the error still moved 0.072 ps a cycle after 24 cycles, as
+START's release kicks charge into the filter (attempt 1). The bench now runs once a corner from lock and
+switches the ripple on after 36 REF cycles, once a least-squares line over the 15-cycle window and over
+its later half and the alternation meet the rule; a line through the whole window alone had passed the
+bottom of an undershoot at ss, −40 °C from edge 15, so the later half is judged too and the rule first
+holds at edge 32 there (attempt 2). Met at ss −40 °C, ss, tt and tt 125 °C (0.988 to 1.785 ps pk-pk
+against 5 ps). At ff, −40 °C the run is refused: the error rose 0.097 ps a cycle before the ripple,
+1.66 ps over the window against 1 ps (attempt 3, signoff sim of 3127a85). Cause, not yet shown: with the
+pump held off the ring drifts −43 ppm in 8 ns at ff and −61 ppm at tt, −40 °C with VTUNE and VRING flat
+to a microvolt and the same under chgtol 1e-18 C, so a slow mode inside the ring (the off band
+capacitors' floating plates are the first suspect) which the loop tracks as a frequency ramp. Open: find
+the mode in the ring; the bench's pre-roll is not lengthened for one corner.
+
+**The first tt ripple run was refused after it finished** ("the record stops at 2.1831e-07 s of
+2.1831e-07 s"): the deck's tran line keeps six digits. The stop is rounded as the deck writes it.
+
+**The ripple deck carried a stand-in of the lock detector.** Its flags bear on no clock edge, so the
+first deck kept only the detector's input devices. The detector exists (56 FinFETs), so the deck now
+carries it as the top level does.
+
 
 **The ripple run started off lock.** With the preset corrected as run (b) of the loop bench corrects
 it (the ring's offset read over the 4 ns before the divider's release), the phase error at REF rose
