@@ -96,12 +96,18 @@ make test       # sets up the venv, netlists, then the tests of the measurements
 ```
 
 Both commands create the project's venv in `build/venv` and install `requirements.txt` themselves.
-Longer runs are make targets outside CI: `make crossings` (each block's shortest bench at the
-crossings of the ranges, written into the datasheet), `make ripple` (the ripple bench of the row
-supply_jitter at ss, tt and ff, about an hour of CPU a corner), `make spur` (the reference spur bench
-of the row ref_spur), `make spacing` (the phase spacing bench of the row phase_spacing: 20 fixed seeds
-of 10 mV threshold offsets at ss, tt and ff, about 27 CPU minutes a corner), `make band-tables` (the VCO band tables that
-the logic bench takes, in `tests/cases/`), `make logic-bench` and `make logic-synth` (Yosys cell count).
+Every row of the specification but the three flow rows is judged by `make signoff`; the ripple, spacing
+and spur benches are sign-off benches. Longer or extra runs are make targets outside CI: `make crossings`
+(each block's shortest bench at the crossings of the ranges, written into the datasheet), `make jitter`
+(the Floquet jitter budget at tt and ff; the sign-off runs it at ss, where the jitter rows are judged),
+`make ripple-ends` (the ripple bench at both temperature ends of every corner), `make margins` (the
+whole sign-off at the default wire load and at twice it, `signoff run signoff/zebra.toml -D wires=2x`,
+0.3 fF on every local net, then docs/margins.md from the two runs; `make margins RUN1=… RUN2=…` takes two
+finished runs, each with a run.txt naming its commit), `make ripple`, `make spur` and `make spacing`
+(those benches at ss, tt and ff with their logs kept), `make band-tables` (the VCO band tables that the
+logic bench takes, in `tests/cases/`), `make logic-bench` and `make logic-synth` (Yosys cell count).
+`python3 zebra/cost.py build/signoff/zebra` prints each bench's ngspice CPU beside its line of the
+budget (docs/budget.md).
 
 The project needs these tools on the PATH: xschem, ngspice (with the BSIM-CMG OSDI model that the kit
 ships), Icarus Verilog, Yosys, GNU make, Python 3.11 (the packages in `requirements.txt`, cocotb among
