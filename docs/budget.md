@@ -59,7 +59,24 @@ about 56, is not inside the 291: the release needs the levers below to carry it 
 Each cut was checked once at one corner against the old setting; the tolerance and the result are
 recorded in the bench's docstring and below.
 
-(Filled in from the benches' design runs.)
+| cut | checked at | old setting | new setting | figures | tolerance |
+|---|---|---|---|---|---|
+| lean lock detector (172 to 56 FinFETs) | tt, 12 cycles of run (b) (design run, schematic) | 364.2 s of CPU | 279.9 s (0.77) | the 12 phase errors within 0.03 ps; windows 53–71 ps against 51–79 over every corner and end | 0.5 ps |
+| lock-window cold runs start at chgtol 1e-18 C | tt, ss, ff (signoff sim) | 9.96, 8.15, 10.28 CPU-min (1 to 3 runs stopped under trap) | 4.27, 4.28, 4.76 with the new cell, none stopped | windows as above | — |
+| run (b) 20 cycles | tt, c1e7baf's 40-cycle run | power over the last 16 of 40 cycles 8.208 mW | last 16 of 20: 8.214 mW | correction sign, miscounted FB periods and flags unchanged | 1 % |
+| idle run 52 to 40 ns | tt | −145.5 ppm | −142.0 ppm | | 5 ppm |
+| Floquet ring kicks 2.05 to 1.55 periods apart | ss, ff | c 3.4929e-17 s at ss | +0.7 % at ss, +1.1 % at ff | totals 1.630 to 1.632 ps (ss), 0.900 to 0.903 (ff) | 0.5 % of the total |
+| VCO tuning decks 3.6 to 2.2 ns | tt, −40 °C | | | band frequencies within 0.032 % | 0.1 % |
+| VCO regulated decks 7 to 4.5 ns (7 ns kept where still drifting) | tt, −40 °C | | | within 0.003 % and 0.006 mV | 0.1 %, 0.05 mV |
+| VCO bands: the end bands and those that reach 3.6–4.4 GHz | all six corner and temperature cases against full 32-band tables | 32 bands | 7 to 20 | the same range figures | equal |
+| spacing runs 12 to 6 ns from a ring started by `.ic` | tt (every seed), ss, ff | | | lock-point figures within 0.034 ps (mean −0.0003 ps); the 12 ns runs were not settled | 0.04 ps |
+| spur run started at its static offset from two probe runs, 80 cycles | ss | −95.92 dBc, 470 ns, 207 s | −96.40 dBc, 324 ns, 137 s | 0.48 dB (the old window was still settling) | 1 dB |
+| ripple: one run from lock, quiet figure from the 15 cycles before the ripple | ss, −40 °C against the former two-run design run | edge amplitude 0.40 ps, −49.7 dB | 0.372–0.405 ps, −49.5 dB | | 0.05 ps, 0.5 dB |
+| ripple deck: the lock detector in place of its stand-in | tt (signoff sim) | 1.077 ps pk-pk | 1.080 ps pk-pk, 18.8 CPU-min | | 0.05 ps |
+
+Moves that are not cuts, with their cost: the ring's real loads (DR-31) moved the band frequencies by
+0.002 % or less and doubled the CPU of every ring deck (a 3.6 ns band deck 4.1 to 8.3 s, the
+regulator bench's ripple deck 68 to 135 s); the settling run's length by DR-29 adds about 12 % to it.
 
 ## Run
 

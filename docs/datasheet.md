@@ -41,7 +41,7 @@ are in the results table below.
 |---|---|---|---|
 | bias | `ibias` | threshold difference of an sram and an slvt device across an ideal resistor, four 10 µA sinks, VSET held by its own regulator and filtered (50 pF) | VSET about 0.466 V; within 0.5 mV of final 87 µs (129, 55) after the supply |
 | detector | `pfd` | two dynamic flip-flops with keepers, reset from the outputs, last reset driver a NAND with CP_EN, aligned complements | reset pulse 46.5 ps (60.6, 37.9); UP/UPB skew 1.07 ps (1.38, 1.04) |
-| lock window | `lockdet` | UP sampled a window after REF, DN a window after FB, by a copy of the reset path | window 61/63 ps (77/79 at 125 °C, 51/51 at −40 °C) |
+| lock window | `lockdet` | UP sampled a window after REF, DN a window after FB, by a static master-slave latch clocked through four loaded inverters (56 FinFETs) | window 59/61 ps at tt, 25 °C (69/71 at ss, 125 °C; 53/55 at ff, −40 °C; lockdet bench and measure_window, schematic) |
 | pump | `cp` | current steering, both sources always on, replica servo setting the sink | Icp 104 µA at 0.35 V (88, 130); 98.5 µA at 0.5 V (77.3, 126); mismatch ≤ 0.35 % (0.34, 1.02) over 0.2–0.5 V |
 | filter | `lf` | R1 1.024 kΩ with C1 174.6 pF, C2 4.48 pF, R3 1.362 kΩ with C3 1.49 pF; preset divider of 400 Ω legs and a switch across R1 | crossover 3.56 MHz at tt (model) |
 | regulator | `vreg` | lvt 60 nm error pair referenced to VDDL, 5700-fin 80 nm PMOS header with mirror ratio 15, a mirror share cancelling the header's output conductance, tuning pairs, 150 pF decoupling | pole 653 MHz (252, 1379) with the ring as load; VDDL to VRING −47.0 dB at 50 MHz (−41.3, −48.9); noise ≤ 2.1 nV/√Hz (2.8, 2.0) over 1–100 MHz |
