@@ -495,9 +495,14 @@ def loop_body(band, vtune, ref_first, stop, raw):
 # the ring the same frequency: at 2 ps steps trap with the default chgtol takes every step at the cap, and
 # the ff idle deck read the ring +371.5 ppm with chgtol 1e-18 C against about -58 ppm with the default
 # (CI run of 5602e05), and -1266 ppm with gear (CI run of 779ffcf). Run (b) and its idle run therefore
-# use one setting.
+# use one setting. The last two add ngspice's rshunt, 1e15 ohm (1e-15 S) from every node to ground, a
+# solver aid: at ff, -40 C the whole deck with the 56-FinFET lock detector found no operating point under
+# the first three ("timestep too small; initial timepoint", every node NaN; CI run of d84b87c) and goes
+# through with it (the first-edge deck in 57 s of CPU).
 WHOLE_SETTINGS = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\n"),
-                  ("gear", ".options method=gear\n"))
+                  ("gear", ".options method=gear\n"),
+                  ("trap, rshunt 1e15 ohm", ".options rshunt=1e15\n"),
+                  ("trap, chgtol 1e-18 C, rshunt 1e15 ohm", ".options chgtol=1e-18 rshunt=1e15\n"))
 
 
 def simulate(body, folder, name, settings=WHOLE_SETTINGS, started=None):
