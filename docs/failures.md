@@ -233,6 +233,13 @@ transistor detector does not have, so it started in an undefined state. The swap
 that deck; the detector was proven in its own bench and in the whole transistor loop, which holds
 its idle state at the operating point. Open for the reference deck.
 
+**The whole deck found no operating point at ff, −40 °C.** In the CI run of d84b87c the loop bench's
+first-edge deck at ff stopped at its initial time point ("timestep too small", every node NaN, div16's
+and the lock detector's internal nodes among them) under trap, chgtol 1e-18 C and gear alike; the
+design runs of the lean lock detector had run the whole deck at tt only. The whole deck's settings now
+go on to trap with rshunt 1e15 ohm (1e-15 S from every node to ground, a solver aid), then that with
+chgtol 1e-18 C; the first-edge deck goes through with it in 57 s of CPU.
+
 ## Ring power and regulator in the ring's load
 
 **The ring ran at a tenth of its noise budget.** It drew 0.17 mW at ss, and the Floquet budget put its
@@ -568,20 +575,20 @@ its own shorter period; retuned to 4 GHz its delays lengthen. The bench now retu
 
 ## Ripple bench
 
-**The ripple bench never met its settling rule, and at ff it still does not.** The former bench ran two
-runs of about 274 ns a corner (with and without ripple) with the ripple on a few ns after a start in
-lock; from the corrected start at ss, −40 °C the error still moved 0.072 ps a cycle after 24 cycles, as
-START's release kicks charge into the filter (attempt 1). The bench now runs once a corner from lock and
-switches the ripple on after 36 REF cycles, once a least-squares line over the 15-cycle window and over
-its later half and the alternation meet the rule; a line through the whole window alone had passed the
-bottom of an undershoot at ss, −40 °C from edge 15, so the later half is judged too and the rule first
-holds at edge 32 there (attempt 2). Met at ss −40 °C, ss, tt and tt 125 °C (0.988 to 1.785 ps pk-pk
-against 5 ps). At ff, −40 °C the run is refused: the error rose 0.097 ps a cycle before the ripple,
-1.66 ps over the window against 1 ps (attempt 3, signoff sim of 3127a85). Cause, not yet shown: with the
-pump held off the ring drifts −43 ppm in 8 ns at ff and −61 ppm at tt, −40 °C with VTUNE and VRING flat
-to a microvolt and the same under chgtol 1e-18 C, so a slow mode inside the ring (the off band
-capacitors' floating plates are the first suspect) which the loop tracks as a frequency ramp. Open: find
-the mode in the ring; the bench's pre-roll is not lengthened for one corner.
+**The ripple bench did not meet its settling rule.** The former bench ran two runs of about 274 ns a
+corner (with and without ripple) with the ripple on a few ns after a start in lock; from the corrected
+start at ss, −40 °C the error still moved 0.072 ps a cycle after 24 cycles, as START's release kicks
+charge into the filter (attempt 1). The bench now runs once a corner from lock and switches the ripple
+on after 36 REF cycles, once a least-squares line over the 15-cycle window and over its later half and
+the alternation meet the rule; a line through the whole window alone had passed the bottom of an
+undershoot at ss, −40 °C from edge 15, so the later half is judged too (attempt 2). With a stand-in of
+the lock detector's input devices in the deck, the ff (−40 °C) run was refused: the error rose
+0.097 ps a cycle before the ripple, 1.66 ps over the window against 1 ps (attempt 3, signoff sim of
+3127a85); with the pump held off the ring drifted −43 ppm in 8 ns at ff and −61 ppm at tt, −40 °C with
+VTUNE and VRING flat. With the real detector in the deck (attempt 4, CI run of d84b87c) the ff run meets
+the rule (0.596 ps over the window) and the row: 1.086 ps pk-pk at ff, 1.080 at tt, 1.402 at ss. The
+ring's slow drift with the pump off is not explained, nor is why the detector in place of its stand-in
+changes the ff outcome; the stand-in is gone, and the rule, not the pre-roll, decides each run.
 
 **The first tt ripple run was refused after it finished** ("the record stops at 2.1831e-07 s of
 2.1831e-07 s"): the deck's tran line keeps six digits. The stop is rounded as the deck writes it.
