@@ -12,16 +12,16 @@ named, on the same netlists.
 | DR-2 ring near threshold | `vco` prints VRING at lock and dF/dVRING at each corner and temperature end | VRING at lock 0.452–0.477 V with SLVT devices (VSET 0.465 V) |
 | DR-3 bandwidth and margin over spread | `blocks` runs the model at each corner and prints the four R/C combinations and the control window's ends | model in the CI runs of a1fdfa9 and 3bd7ae1: 5.53, 6.30, 5.01 MHz and 62.9°, 61.8°, 58.6° at tt, ss, ff; worst over the four R/C cases 59.7°, 59.7°, 58.6°; at the control window's ends 5.7–7.0 MHz and ≥ 62.6° at tt |
 | DR-4 band switches | `vco` prints the bank's Con/Coff and Ron·C | Con/Coff 9.8–20.2 and Ron·C 0.53–1.42 ps over the six cases |
-| DR-5 lock by phase | `lockdet` bench; the logic's cocotb cases | lock window 51–79 ps over every corner and temperature end, clear at ±10 ps, set at ±100 ps, never the other flag; cases vco_pinned_0p1_percent, vco_pinned_1_percent (never LOCK), fb_jitter_50ps (LOCK holds), loss_of_lock_and_relock and count_guard_drops_lock pass; LOCK needs 64 clear cycles (16 let a VCO 0.1 % off assert LOCK) |
+| DR-5 lock by phase | `lockdet` bench; the logic's cocotb cases | lock window 53–71 ps over every corner and temperature end with the 56-FinFET detector (51–79 with the former 172-FinFET one), clear at ±10 ps, set at ±100 ps, never the other flag; cases vco_pinned_0p1_percent, vco_pinned_1_percent (never LOCK), fb_jitter_50ps (LOCK holds), loss_of_lock_and_relock and count_guard_drops_lock pass; LOCK needs 64 clear cycles (16 let a VCO 0.1 % off assert LOCK) |
 | DR-6 band search ends | the logic's cocotb cases | target_beyond_band_0, target_beyond_band_31 (CAL_FAIL, end band held), target_at_band_0, target_at_band_31, target_on_band_edge and no_band_reaches_target pass; the sixth window counts the final code |
 | DR-7 even mode at start | `vco` start-up ramps (10 ns and 10 µs), the start through vreg and ibias, and the even-state case; the logic's dead_ring case | no start failure in the six cases, the even state does not hold; dead_ring gives RING_DEAD after three tries and no LOCK. No mismatch seeds yet |
 | DR-8 preset precharge | `lf_preset` (pump and detector on VCTRL, REF running, CP_EN low); `blocks` puts the preset time in the model's lock time; the logic's precharge wait | 436 ns to 1 mV at ss before the filter's re-fit (C1 +20 % since); the logic waits 600 ns |
-| DR-9 spacing statistic | `spacing` (benches/spacing.py, `make spacing`, outside CI): the ring and its sixteen buffers through vreg at the lock point, 20 fixed seeds of 10 mV threshold offsets on every ring and buffer FinFET, each case retuned to 4 GHz as the loop holds it; `tests/test_spacing.py` | design runs (schematic): worst seed 1.753, 1.602 and 1.864 ps rms at tt, ss and ff against 2.0 (mean 1.17, 1.13, 1.19; nominal 0.03 to 0.12 ps); at ff, seed 17, the ring stages alone give 1.422 ps and the buffers alone 0.510 ps against the plan's lines of 0.7 and 0.6 ps: the ring's share is over its line, the row is met; not judged in CI (pending) |
+| DR-9 spacing statistic | `spacing`, a sign-off bench at tt, ss and ff: the ring with its real loads and its sixteen buffers through vreg at the lock point, 20 fixed seeds of 10 mV threshold offsets on every ring and buffer FinFET, one run a seed at the lock point and every seed above 4 GHz or within 5 % of the limit retuned to 4 GHz (DR-28); `tests/test_spacing.py` | see the results table of the README (CI run); design runs before the real loads: worst seed 1.824, 1.701, 1.846 ps rms at tt, ss, ff against 2.0 (seed 17); the ring's share is over the plan's 0.7 ps line at ff (1.422 ps for seed 17), the row is met |
 | DR-10 transistor run length | `loop` prints each run's kind, length and CPU, and what a settled whole transistor run would cost | a settled whole transistor run would take 52–61 CPU minutes from a phase step in lock and 112 from the preset release at tt, so the split serves: the settling run with the ring and divider fitted at the corner, and the whole transistor deck for 40 cycles; in the CI run of 3bd7ae1 (8 cores shared by every bench) run (b) took 1774, 1776 and 1936 s of CPU and the settling run 951, 1529 and 1161 s at tt, ss and ff; run (b)'s deck run on until settled would take 98, 53 and 85 CPU minutes, and from the preset release 194, 320 and 185 |
 | DR-11 jitter budget terms | `blocks` prints the Floquet budget by source (`benches/jitter.py`), an estimate from simulated sensitivities and device noise | separate lines for ring white, ring flicker, regulator, R1/R3 and pump, VSET and bias, buffers; total 1.63 ps rms at ss in the CI run of a1fdfa9 (limit 4, stretch 3); each line within its share in the design run on the first 3 mW ring (0.91, 0.28, 0.71, 0.77, 0.19, 0.05 ps) |
 | DR-12 regulator in its real load | `vreg` loads the regulator with the ring (a noiseless fit to the running ring at its lock band for AC and noise, named as a stand-in; the real running ring for the 50 MHz transient); `vco` fails on VRING drifting faster than 0.05 mV/ns and measures VRING after START's release | pole 252–1379 MHz, load regulation 1.2–3.9 Ω over every corner and temperature end; VRING within 0.2 mV 0.8–1.8 ns after START's release (0.099 mV at 2 ns at ss); the model takes the measured pole |
 | DR-13 lock judged on a settled run | `zebra/measure.py` settling rule against the model's own tail, tested on a decaying tail that the old check passed; `loop` prints the settled window's mean as `static_offset_ps`, and the lock detector's flags over run (b)'s last 16 cycles (the settling run leaves the detector out for its cost; its load moved the settled mean by +0.49 ps at tt) | CI run of 3bd7ae1 (verdict OPEN, on the pending rows alone): peak 0.528, 3.242 and 2.157 ps at tt, ss and ff, settled mean −0.356, −3.155 and −2.029 ps, 0 errored cycles at each; settling 768, 1200 and 640 ns against the model's 784, 1232 and 668 ns from the same start; the ff settling run went through with chgtol 1e-18 C; model agreement 4.17, 1.63 and 4.67 % |
-| DR-14 supply rejection | `vreg` at both temperature ends of every corner, by AC with the fitted ring and by transient with the running ring; `ripple`, the whole transistor loop in lock with 10 mV of 50 MHz on VDDL beside the same deck without ripple | −41.3 dB worst (ss, 125 °C) against −36 dB in `vreg`. A design run of `ripple` at ss, −40 °C (schematic, started before the preset took the idle offset, so it missed the bench's settling rule and gives no row figure) read VDDL to VRING −49.7 dB in the loop, a 50 MHz edge amplitude of 0.40 ps on every CK (about 0.8 ps pk-pk from the ripple), 0.69 ps pk-pk expected from VRING's ripple times dF/dVRING (13.2 GHz/V) and 0.41–0.46 ps pk-pk of buffer delay; tt and ff not run |
+| DR-14 supply rejection | `vreg` at both temperature ends of every corner, by AC with the fitted ring and by transient with the running ring; `ripple`, a sign-off bench: the whole transistor loop in lock with 10 mV of 50 MHz on VDDL after the bench's settling rule holds; `make ripple-ends` for both temperature ends | −41.3 dB worst (ss, 125 °C) against −36 dB in `vreg`; `ripple` design runs: ss −40 °C first, 0.988 ps pk-pk and VDDL to VRING −49.5 dB in the loop; worst rejection in the loop −39.2 dB at tt 125 °C; the row in the CI run: see the README |
 | DR-15 detector power-up and pump enable | pfd's last reset driver is a NAND with CP_EN; `pump` shows UP and DN idle from the operating point at every corner and both temperature ends; `lf_preset` with pump and detector; no `.ic` on detector nodes in any bench | UP/DN ≤ 3.6 mV idle, UPB/DNB within 0.4 mV of VDDL; the preset moves by ≤ 0.0002 mV against the filter alone; the logic keeps CP_EN low during preset, search, CAL_FAIL and RING_DEAD |
 | DR-16 figures backed by their run | README and datasheet tables generated by `zebra/results.py` from one sign-off run; stand-ins named where used | the results table names its run |
 | DR-17 divider over the band range | `blocks` prints `div_count_errors` (div16 through its tap buffer at the slowest and fastest band of each corner and temperature end); `tests/test_divider.py` | 0 miscounts at every corner in the CI run of a1fdfa9 (10 at every corner's hot end before keepers on A, B and Z); delay at 4 GHz 52.4, 65.7, 44.1 ps |
@@ -34,7 +34,7 @@ named, on the same netlists.
 | DR-24 CPU budget | docs/budget.md (the table, the cut checks, the levers toward 200) and zebra/budget.toml, which `zebra/cost.py` prints each bench's CPU beside; `tests/test_cost.py` | see docs/budget.md for the CI run's ledger against the 300-minute bar |
 | DR-25 the buffers' line at ff | `floquet.period_mean` carries no exponential across a weight's jump; `jump_phase`; kicks alternate in sign; `tests/test_floquet.py` (a jump beside the cut, the cut on either side) | buffers' line at ff 0.846 to 0.020 ps, ff total 1.237 to 0.903 ps; ss 0.038 to 0.026, total 1.632 ps (design runs of cf74ed4, schematic; estimates from simulated sensitivities and device noise) |
 | DR-26 the budget on other oscillators | `floquet._settled_cycle`: the period's drift over the run's second half, which must hold the deck's declared slowest mode twice; each kick judged alone; `tests/cases/ring_rc_bias.spice` and its tests | RC-biased ring: settled period within 1e-4 of a 24 µs transient's, c within 3 % of the ring with its bias held; a 150-period run (0.24 % slow) refused |
-| DR-27 ripple after the loop settled | `ripple`: one run a corner from lock, ripple after 36 REF cycles once the bench's settling rule (least-squares drift over the window and its later half, alternation) holds, three ripple periods, quiet figure from the 15 cycles before; a run that fails the rule fails; `tests/test_ripple.py` | design runs (schematic): 0.988 ps pk-pk at ss −40 °C, 1.411 at ss, 1.077 at tt, 1.785 at tt 125 °C against 5 ps; refused at ff (−40 °C): 0.097 ps a cycle still after 36 cycles (the ring drifts −43 ppm in 8 ns with the pump off); pending |
+| DR-27 ripple after the loop settled | `ripple`: one run a corner from lock, ripple after 36 REF cycles once the bench's settling rule (least-squares drift over the window and its later half, alternation) holds, three ripple periods, quiet figure from the 15 cycles before; a run that fails the rule fails; `tests/test_ripple.py` | design runs (schematic): 0.988 ps pk-pk at ss −40 °C, 1.411 at ss, 1.077 at tt, 1.785 at tt 125 °C against 5 ps; the ff run with a stand-in of the lock detector was refused by the rule (0.097 ps a cycle after 36 cycles); with the detector in the deck the CI run of d84b87c met the rule and the row at ff (1.086 ps) as at tt (1.080) and ss (1.402) |
 | DR-28 spacing at the lock point | `spacing`: one run a seed at the lock point, every seed above 4 GHz or within 5 % of the limit retuned to 4 GHz by its measured Kvco and reported there; `tests/test_spacing.py` | design runs (signoff sim, capacitor stand-ins): 1.824, 1.701, 1.846 ps at tt, ss, ff (seed 17; ff retuned from 1.919); with the real loads 1.824 (tt) and 1.844 (ff) |
 | DR-29 the settling run's length | `loop.settle_cycles`: 1.2 times the model's settling time from the same start plus the 16-cycle window | 335, 559, 291 cycles at tt, ss, ff; the transistors settle at 214 and 362 cycles against the model's 220 and 366 (tt, ss) |
 | DR-30 temperature ends kept | `pump`, `vreg` and `lockdet` keep both temperature ends at every corner; no row moved into blocks or loop | twelve rejection results and twelve lock-window results a run |
