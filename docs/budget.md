@@ -80,4 +80,47 @@ regulator bench's ripple deck 68 to 135 s); the settling run's length by DR-29 a
 
 ## Run
 
-(Filled in from the CI run that this page's figures come from.)
+The clean-clone CI run of b36a4b7 (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a
+core): green, SIGNOFF OPEN, 27 of 30 specification items met, every row judged but the three flow rows
+(ripple, spacing and spur at tt, ss and ff among them, all met); 43 minutes of wall time, 318.9 CPU
+minutes of every process, **314.7 ngspice CPU-minutes against the 300 bar: over by 14.7**. The wall
+time meets 45 minutes; the CPU bar is missed. `zebra/cost.py`'s lines from that run:
+
+```
+ngspice CPU by bench and corner against the budget (minutes):
+  blocks     ff        13.3 of   9.0  (68 runs)  OVER
+  blocks     ss        27.3 of  20.0  (303 runs)  OVER
+  blocks     tt         9.3 of   9.0  (64 runs)  OVER
+  lockdet    ff         4.8 of   7.0  (8 runs)
+  lockdet    ss         4.7 of   7.0  (8 runs)
+  lockdet    tt         4.7 of   7.0  (8 runs)
+  loop       ff        27.0 of  28.0  (37 runs)
+  loop       ss        31.1 of  32.0  (38 runs)
+  loop       tt        23.5 of  28.0  (33 runs)
+  pump       ff         4.1 of   6.0  (19 runs)
+  pump       ss         2.4 of   6.0  (14 runs)
+  pump       tt         2.5 of   6.0  (14 runs)
+  ripple     ff        19.5 of  15.0  (15 runs)  OVER
+  ripple     ss        19.3 of  15.0  (19 runs)  OVER
+  ripple     tt        18.7 of  15.0  (15 runs)  OVER
+  spacing    ff        10.3 of   9.0  (40 runs)  OVER
+  spacing    ss        10.1 of   9.0  (41 runs)  OVER
+  spacing    tt         9.6 of   9.0  (37 runs)  OVER
+  spur       ff         7.4 of   5.0  (30 runs)  OVER
+  spur       ss         6.7 of   5.0  (31 runs)  OVER
+  spur       tt         5.4 of   5.0  (26 runs)  OVER
+  vco        ff        10.5 of   7.0  (76 runs)  OVER
+  vco        ss         9.8 of   7.0  (62 runs)  OVER
+  vco        tt         8.4 of   7.0  (63 runs)  OVER
+  vreg       ff         7.9 of   6.0  (44 runs)  OVER
+  vreg       ss         8.1 of   6.0  (48 runs)  OVER
+  vreg       tt         8.1 of   6.0  (45 runs)  OVER
+  all                 314.7 of 300.0  OVER
+```
+
+Where it went over: the ring's real loads (DR-31) doubled every ring deck (vco 8.4 to 10.8 a corner
+against 7, vreg 7.2 to 7.4 against 6, blocks at ss 27 with the Floquet kicks on the loaded ring), and the
+ripple run (about 13.5 of its 19 a corner). The next levers, not tried: the idle runs of the loop and
+ripple benches replaced by the settling run's own offset (about 6 a corner), blocks and loop sharing
+one set of block figures (about 4 a corner), a leaner pfd and cp (about 0.15 of every whole-deck run).
+The 2-core machine (about 2.6 hours at this sum) is not served.
