@@ -195,16 +195,12 @@ def start_and_run(folder, lock, r1):
 
 def drift_and_alternation(errors):
     """Least-squares slope (s a cycle) of a run of errors, and the pk-pk of their alternation: twice the
-    amplitude of the part of the residual from that line that changes sign every cycle."""
+    amplitude that measure.drift_and_alternation gives (the loop bench's settled window uses the same)."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
         raise RippleBenchError(f"the settling rule needs four or more finite errors, has {errors.size}")
-    count = np.arange(errors.size)
-    slope, offset = np.polyfit(count, errors, 1)
-    residual = errors - (offset + slope * count)
-    sign = (-1.0) ** count
-    alternation = 2 * abs(np.dot(residual, sign)) / errors.size
-    return float(slope), float(alternation)
+    slope, amplitude = measure.drift_and_alternation(errors)
+    return slope, 2 * amplitude
 
 
 def judge(errors, window_cycles=JUDGED_CYCLES):
