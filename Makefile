@@ -37,6 +37,11 @@ clean:
 results:
 	$(PYTHON) zebra/results.py $(RUN) "$(NAME)"
 
+# the datasheet's plots (docs/plots) from the same finished run: make plots RUN=build/signoff/zebra
+.PHONY: plots
+plots:
+	$(PYTHON) benches/plots.py $(RUN)
+
 .PHONY: band-tables logic-bench logic-synth
 
 # band tables for the logic bench, generated into tests/cases/

@@ -262,6 +262,7 @@ def budget(folder, lock, params, oscillator=None):
                                                                         tap_buffer["edge_flicker"], loop.tref, f), f))
     lines = {key: jitter.rms(f, value) for key, value in psd.items()}
     bound = jitter.rms(f, jitter.ring_flicker(params, ring["flicker_bound"], f))
+    write_record(folder / RECORD, f, psd, lines, jitter.combine(lines), ring["period"], spice.corner_name())
     return {"lines": lines, "psd": psd, "total": jitter.combine(lines), "c": ring["c"], "flicker": ring["flicker"],
             "flicker_bound": ring["flicker_bound"], "flicker_bound_line": bound,
             "flicker_groups": ring["flicker_groups"],
@@ -270,6 +271,37 @@ def budget(folder, lock, params, oscillator=None):
             "cuts": {name: (stage["cut"], stage["expected_cut"]) for name, stage in ring["stages"].items()},
             "corner": spice.corner_name(), "cpu_s": cpu_seconds() - began, "duty": blocks["duty"],
             "ring": ring, "grid": f}
+
+
+# the phase noise by source that the budget integrates, kept in its folder for the datasheet's plot
+# (benches/plots.py reads it from a sign-off run's blocks bench at ss)
+RECORD = "phase_noise.json"
+
+
+def write_record(path, grid, psd, lines, total, period, corner):
+    """The budget's spectra (one-sided S_alpha in s^2/Hz on its grid), lines and total (s rms)."""
+    Path(path).write_text(json.dumps({
+        "corner": corner, "period": float(period), "total": float(total), "grid": [float(x) for x in grid],
+        "lines": {key: float(value) for key, value in lines.items()},
+        "psd": {key: [float(x) for x in value] for key, value in psd.items()}}))
+
+
+def read_record(path):
+    """A record as write_record wrote it, its spectra as arrays on the grid; a missing key, an empty or
+    unequal spectrum fails."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        grid = np.array(record["grid"], dtype=float)
+        psd = {key: np.array(value, dtype=float) for key, value in record["psd"].items()}
+        lines = {key: float(record["lines"][key]) for key in psd}
+        figures = dict(grid=grid, psd=psd, lines=lines, total=float(record["total"]),
+                       period=float(record["period"]), corner=str(record["corner"]))
+    except (OSError, ValueError, KeyError, TypeError) as problem:
+        raise JitterBenchError(f"{path}: not a phase noise record ({problem})") from None
+    if grid.size < 2 or not psd or any(value.shape != grid.shape for value in psd.values()):
+        raise JitterBenchError(f"{path}: empty or unequal spectra")
+    return figures
 
 
 SHARES = {"ring_white": 1.2, "ring_flicker": 1.0, "regulator": 1.2, "filter_pump": 1.0, "vset_bias": 0.3,

@@ -21,7 +21,7 @@ def run_folder(tmp_path, value="5.6", status="pass"):
 def test_values_by_corner_and_source(tmp_path):
     text = results.table(run_folder(tmp_path), "run X")
     line = next(line for line in text.splitlines() if line.startswith("| bandwidth_low "))
-    assert "5.6 (tt), 4.9 (ss)" in line and "| met |" in line and line.endswith("| model |")
+    assert "| 5.6 (+1.6) | 4.9 (+0.9) | — | +0.9 |" in line and "| met |" in line and line.endswith("| model |")
     power = next(line for line in text.splitlines() if line.startswith("| power "))
     assert "transistors (schematic)" in power and "≤ 20 mW" in power
     assert "run X" in text and "verdict OPEN" in text
@@ -57,7 +57,7 @@ def test_row_without_values_reads_its_bench_logs(tmp_path):
     (folder / "spec" / "loop" / "ff").mkdir()
     (folder / "spec" / "loop" / "ff" / "command.log").write_text("Traceback: ngspice exited 1\n")
     line = next(line for line in results.table(folder, "run X").splitlines() if line.startswith("| model_agreement "))
-    assert "30.94 (ss), 20.14 (tt)" in line and "(ff)" not in line
+    assert "| 20.14 (-0.14) | 30.94 (-10.9) | — | -10.9 |" in line
     (folder / "spec" / "loop" / "tt" / "command.log").write_text("step_mismatch_pct = twenty\n")
     with pytest.raises(results.ResultsError):
         results.table(folder, "run X")
@@ -69,3 +69,26 @@ def test_limit_of_a_row_with_both_bounds():
     assert results.limit_text({"name": "high", "max": 8, "unit": "MHz"}) == "≤ 8 MHz"
     with pytest.raises(results.ResultsError):
         results.limit_text({"name": "none"})
+
+
+def test_margin_of_each_bound_and_both_orders():
+    low = {"name": "bandwidth_low", "min": 4}
+    high = {"name": "bandwidth_high", "max": 8}
+    both = {"name": "window", "min": 40, "max": 80}
+    assert results.margin(low, [5.5, 4.5]) == pytest.approx(0.5)
+    assert results.margin(low, [4.5, 5.5]) == pytest.approx(0.5)
+    assert results.margin(high, [5.0, 9.0]) == pytest.approx(-1.0)
+    assert results.margin(high, [9.0, 5.0]) == pytest.approx(-1.0)
+    assert results.margin(both, [45, 78]) == pytest.approx(2)
+    assert results.margin(both, [78, 45]) == pytest.approx(2)
+    with pytest.raises(results.ResultsError):
+        results.margin(low, [])
+    with pytest.raises(results.ResultsError):
+        results.margin({"name": "unbound"}, [1.0])
+
+
+def test_temperature_ends_colder_first_with_the_worse_margin():
+    row = {"name": "band_high", "min": 4.4}
+    for order in ((("tt temp=125", 6.69), ("tt temp=-40", 7.31)), (("tt temp=-40", 7.31), ("tt temp=125", 6.69))):
+        cells = {where: (value, "schematic") for where, value in order}
+        assert results.corner_cells(row, cells) == {"tt": "7.31 / 6.69 (+2.29)"}
