@@ -92,3 +92,51 @@ def test_temperature_ends_colder_first_with_the_worse_margin():
     for order in ((("tt temp=125", 6.69), ("tt temp=-40", 7.31)), (("tt temp=-40", 7.31), ("tt temp=125", 6.69))):
         cells = {where: (value, "schematic") for where, value in order}
         assert results.corner_cells(row, cells) == {"tt": "7.31 / 6.69 (+2.29)"}
+
+
+def power_run(tmp_path, amplifier_hot="7"):
+    spec = tmp_path / "spec"
+    for bench in ("loop", "vreg", "pump"):
+        (spec / bench / "tt").mkdir(parents=True)
+    (spec / "loop" / "tt" / "command.log").write_text("power_mw = 10.0\n")
+    (spec / "loop" / "tt" / "loop").mkdir()
+    (spec / "loop" / "tt" / "loop" / "block_figures.json").write_text(
+        json.dumps({"lock": {"ring_current_ma": 4.0, "vring_lock_v": 0.5}}))
+    (spec / "vreg" / "tt" / "command.log").write_text(
+        f"amplifier_current_ma_cold = 5\namplifier_current_ma_hot = {amplifier_hot}\n")
+    (spec / "pump" / "tt" / "command.log").write_text("power_uw = 200\n")
+    return tmp_path
+
+
+def test_power_by_block_shares_and_difference(tmp_path):
+    text = results.power_table(power_run(tmp_path), "run X")
+    # ring 4 mA x 0.5 V = 2.0; header 4 mA x 0.2 V = 0.8; amplifier (5 + 7) / 2 x 0.7 = 4.2; pump 0.2
+    assert "| ring at VRING (ring current x VRING) | 2.000 |" in text
+    assert "| regulator header (ring current x (VDDL - VRING)) | 0.800 |" in text
+    assert "| 4.200 (3.500 at -40 °C, 4.900 at 125 °C) |" in text
+    assert "| detector and pump | 0.200 |" in text
+    assert "(by difference) | 2.800 |" in text
+
+
+def test_power_by_block_fails_on_missing_or_garbled(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.power_table(tmp_path, "run X")
+    with pytest.raises(results.ResultsError):
+        results.power_table(power_run(tmp_path, amplifier_hot="seven"), "run X")
+
+
+def test_block_table_takes_temperature_ends_cold_first_and_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    spec = tmp_path / "spec" / "vco"
+    for corner in results.CORNERS:
+        for temp, value in (("125", "2.5"), ("-40", "2.1")):
+            (spec / f"{corner}_temp_{temp}").mkdir(parents=True)
+            (spec / f"{corner}_temp_{temp}" / "command.log").write_text(f"ring_power_mw = {value}\n")
+    monkeypatch.setattr(results, "BLOCK_FIGURES", [("ring", "ring power (mW)", "vco", ["ring_power_mw"])])
+    line = results.block_table(tmp_path, "run X").splitlines()[-1]
+    assert line == "| ring | ring power (mW) | vco | 2.1 / 2.5 | 2.1 / 2.5 | 2.1 / 2.5 |"
+    monkeypatch.setattr(results, "BLOCK_FIGURES", [("ring", "ring power (mW)", "vco", ["ring_current_ma"])])
+    with pytest.raises(results.ResultsError):
+        results.block_table(tmp_path, "run X")
+    monkeypatch.setattr(results, "BLOCK_FIGURES", [("pump", "Icp (uA)", "pump", ["icp_up_ua"])])
+    with pytest.raises(results.ResultsError):
+        results.block_table(tmp_path, "run X")
