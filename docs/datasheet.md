@@ -173,6 +173,15 @@ Each cell is a corner's value and, in brackets, its margin in the row's unit (po
 | detector_sign | ≤ 0 | 0 (+0) | 0 (+0) | 0 (+0) | +0 | met | transistors (schematic) |
 <!-- results: end -->
 
+## Doubled wire load
+
+Every row at 0.3 fF of wire load on every local net against the default 0.15 fF, from two whole sign-off
+runs (`make margins`).
+
+<!-- margins: begin -->
+Not yet written: `make margins` has not been run on a pair of whole sign-offs.
+<!-- margins: end -->
+
 ## Crossings of the ranges
 
 Each block's shortest bench, run once outside CI at the crossings of process, temperature, supply and
