@@ -140,3 +140,12 @@ $(RIPPLE_ENDS): ripple-end-%: netlists venv
 	  || { tail -5 build/ripple_ends/$*.log; exit 1; }
 	@grep -h -E '^(jitter_pp_ps|jitter_pp_quiet_ps|settle_first_cycle|vring_rejection_db|ripple_cpu_s) = ' \
 	  build/ripple_ends/$*/spec/ripple/*/command.log | sed 's/^/$*: /'
+
+# the logic through the stock OpenROAD flow of the asap7 platform (flow/run.sh, outputs in build/flow/), then
+# its figures (benches/flow.py, the sign-off's bench flow); flow-plot redraws docs/plots/flow_routed.png from it
+.PHONY: flow flow-plot
+flow: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python benches/flow.py
+
+flow-plot:
+	$(VENV_PYTHON) flow/plot_routed.py
