@@ -6,7 +6,11 @@ final extraction with the SDC's 5 % derate, in the flow's final-report session w
 (flow/corners.tcl, the flow's final-report hook, writes reports/.../6_corners.rpt; the SDC has no generated
 clock, so no latency mixes the corners). The same hook lists any data path between REF and FB that does not
 end in the synchroniser's first stage; the SDC's clock groups would hide it, so one fails the bench.
-A missing report, corner or figure, or a line it cannot read, stops the bench with an error."""
+A missing report, corner or figure, or a line it cannot read, stops the bench with an error.
+Checked once (flow of 9cf2a37, 2026-12-23) against OpenSTA with one corner loaded at a time on the same final ODB,
+SPEF and SDC: slow equal (setup 539.25, hold 43.85 ps); fast setup 922.4 against 934.2 ps and fast hold 19.7
+against 18.1 ps here, so the figures read here are within 12 ps of the one-corner figures, and lower at the
+binding hold."""
 import argparse
 import json
 import math
