@@ -106,8 +106,11 @@ def room(row):
 
 
 def band_search(folder):
-    """The band for 4 GHz by a binary search on each band's mid-window frequency (which falls as the
-    code rises), then the best of its neighbours by room; rows of the bands visited, by code."""
+    """The band for 4 GHz: the end bands, a walk from the band predicted between them (vco.predicted_band,
+    the period linear in the code) to the adjacent pair whose mid-window frequencies straddle 4 GHz (it
+    falls as the code rises), then the best of that pair's neighbours by room; rows of the bands visited,
+    by code. The walk (vco.straddle) finds the pair the former binary search from the middle found, on the
+    same rows, in about two band decks fewer (six in all where the prediction lands on the pair)."""
     window = vco.regulator_window(folder, True)
     rows = {}
 
@@ -120,16 +123,10 @@ def band_search(folder):
     def middle(band):
         return (row(band)[1]["f_ghz"] + row(band)[2]["f_ghz"]) / 2
 
-    faster, slower = 0, vco.BANDS - 1
-    if not middle(faster) > vco.TARGET_GHZ > middle(slower):
+    if not middle(0) > vco.TARGET_GHZ > middle(vco.BANDS - 1):
         raise LoopBenchError(f"4 GHz is outside the bands' mid-window range "
-                             f"{middle(slower):.3f}-{middle(faster):.3f} GHz")
-    while slower - faster > 1:
-        half = (faster + slower) // 2
-        if middle(half) > vco.TARGET_GHZ:
-            faster = half
-        else:
-            slower = half
+                             f"{middle(vco.BANDS - 1):.3f}-{middle(0):.3f} GHz")
+    faster, slower = vco.straddle(middle, vco.predicted_band(row(0), row(vco.BANDS - 1)))
     candidates = [band for band in (faster - 1, faster, slower, slower + 1) if 0 <= band < vco.BANDS]
     best = max(candidates, key=lambda band: room(row(band)))
     for band in (best - 1, best + 1):

@@ -12,6 +12,16 @@ frequencies by -0.0004 to 0 % (64 points, tt, -40 C), -0.0011 to -0.0001 % (ff, 
 +0.0019 % (ss, 125 C), the ring current by less than 0.001 %, and the lock point's VTUNE at tt, -40 C
 by less than 0.1 mV (0.3205 V both, Kvco 3.133 against 3.133 GHz/V, 7 ns regulated decks).
 
+Divider cut. The ring's own decks here (and in the benches that call sweep, lock_point and the decks
+below) take div16 cut after its second stage (DIVIDER_CUT, named in each deck as a stand-in): the ring sees
+the first stage's clock input, with the second stage as that stage's load; no ring deck reads FB. The
+default of ring_circuit stays the whole divider. Checked against the whole div16 on the CI run's decks of
+b36a4b7 (ff, -40 C; the two decks of each pair side by side): band 16's two windows and the regulated lock
+deck equal to every printed digit (frequency within 1e-6 %, tolerance 0.01 %; VRING within 0.1 uV), CPU of
+the band deck 4.91 to 3.98 s and of the regulated deck 13.6 to 12.0 s. The first stage alone (its output
+on its wire load) gave the same figures at 3.48 s; it is not taken, the second stage being the first's
+real load.
+
 Bands. The range rows need bands 0 and 31 and every band whose fine range meets 3.6-4.4 GHz. reach_table
 measures the end bands, predicts the band nearest 4 GHz from a period linear in the code, and walks from
 it to a measured band wholly above 4.4 GHz and one wholly below 3.6 GHz (or an end band); range_figures
@@ -117,7 +127,21 @@ def cells(regulated):
 
 
 # leaf cells of the ring's loads, by the subcircuit a deck instantiates
-LOAD_CELLS = {"div16": ["div2"], "tapload": ["tapload"], "cp": ["cp"]}
+LOAD_CELLS = {"div16": ["div2"], "div2": ["div2"], "tapload": ["tapload"], "cp": ["cp"]}
+
+# div16 cut after its second stage, a truncation named in the deck: what the ring sees of the divider is
+# its first stage's clock input (TAP0), and that stage's own load is the second stage as div16 has it; the
+# third and fourth stages load only QB2 and QB3, which the ring never sees, and no ring deck reads FB.
+# QB2 carries its wire load alone where the third stage's clock input was. Checked once against the whole
+# div16 (ff, -40 C, the CI run's decks, one ngspice each side by side): band 16's two windows 3.74701 and
+# 4.90044 GHz, VRING and the ring current equal to every printed digit (within 1e-6 %, tolerance 0.01 %),
+# the regulated lock deck 4.02724 GHz and 471.1980 mV both; CPU 4.91 to 3.98 s (band deck) and 13.6 to
+# 12.0 s (regulated deck)
+DIVIDER_CUT = ["* stand-in: div16 cut after its second stage (the ring sees only the first stage's input)",
+               "xdiv1 tap0 div_q1 div_qb1 rstb vddl 0 div2",
+               "xdiv2 div_qb1 div_q2 div_qb2 rstb vddl 0 div2",
+               "cwire_div_q1 div_q1 0 {wire_c}", "cwire_div_qb1 div_qb1 0 {wire_c}",
+               "cwire_div_q2 div_q2 0 {wire_c}", "cwire_div_qb2 div_qb2 0 {wire_c}"]
 
 
 def load_cells(body):
@@ -143,13 +167,16 @@ def temperature_line(temp, vdd=None):
     return (f".temp {temp}\n" if temp is not None else "") + (f".param vdd={vdd:g}\n" if vdd is not None else "")
 
 
-def ring_circuit(band, regulated):
+def ring_circuit(band, regulated, whole_divider=True):
     """The ring with its real loads, as the top level has them: on each phase an output buffer into the
     sampler's 5 fF and a tap buffer, div16 on TAP0 and tapload on TAP1..7; START and RSTB driven through
     200 ohm, band bits from the lane supply level. div16 is held in reset through the operating point and
     released with START. Through the regulator, ibias's IBN0 feeds the pump's bias input, the pump held
-    off with VCTRL on VTUNE."""
-    lines = ['.include "@ROOT@/spice/vco.spice"', '.include "@ROOT@/spice/div16.spice"', "vddl vddl 0 {vdd}"]
+    off with VCTRL on VTUNE. whole_divider=False cuts div16 after its second stage (DIVIDER_CUT): the
+    ring's own decks, which read no FB, take the cut; the whole divider is the default."""
+    lines = ['.include "@ROOT@/spice/vco.spice"', "vddl vddl 0 {vdd}"]
+    if whole_divider:
+        lines.insert(1, '.include "@ROOT@/spice/div16.spice"')
     for bit in range(5):
         level = "{vdd}" if band >> bit & 1 else "0"
         lines.append(f"vband{bit} band{bit} 0 {level}")
@@ -161,7 +188,12 @@ def ring_circuit(band, regulated):
         lines.append(f"xout{index} {node} ck{index} vddl 0 buf")
         lines.append(f"cck{index} ck{index} 0 {{5f*cfac}}")
         lines.append(f"xtap{index} {node} tap{index} vddl 0 buf")
-        lines.append("xdiv tap0 fb rstb vddl 0 div16" if index == 0 else f"xdummy{index} tap{index} vddl 0 tapload")
+        if index:
+            lines.append(f"xdummy{index} tap{index} vddl 0 tapload")
+        elif whole_divider:
+            lines.append("xdiv tap0 fb rstb vddl 0 div16")
+        else:
+            lines += DIVIDER_CUT
         for net in (node, f"ck{index}", f"tap{index}"):
             lines.append(f"cwire_{net} {net} 0 {{wire_c}}")
 
@@ -171,7 +203,8 @@ def ring_circuit(band, regulated):
     lines.append("rrstb rstb_drive rstb 200")
     # FB's own next stages (detector and lock window) are left out, four divider stages from the ring:
     # FB carries its wire load alone
-    lines.append("cwire_fb fb 0 {wire_c}")
+    if whole_divider:
+        lines.append("cwire_fb fb 0 {wire_c}")
 
     if regulated:
         lines.append("xibias ibn0 ibn1 vddl vddl vset vddl 0 ibias")
@@ -248,7 +281,7 @@ def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1, vdd=
         times.append(stop)
         values += [level, level]
     source = "vtune_drive" if regulated else "vring_drive"
-    body = temperature_line(temp, vdd) + ring_circuit(band, regulated)
+    body = temperature_line(temp, vdd) + ring_circuit(band, regulated, whole_divider=False)
     body += f"vtuning {source} 0 {pwl(zip(times, values))}\n"
     body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
     body += f""".tran {MAX_STEP} {stop:.4g}
@@ -397,7 +430,7 @@ def release_run(folder, band, vtune, temp=None, name="release"):
     key = (str(folder), band, float(vtune), temp, name)
     if key not in RELEASE_RUNS:
         nodes = " ".join(f"v({node})" for node in PHASES)
-        body = ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
+        body = ring_circuit(band, True, whole_divider=False) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
         body += f"vstart start_drive 0 pwl(0 {{vdd}} {START_RELEASE:.4g} {{vdd}} {START_RELEASE + 20e-12:.4g} 0)\n"
         body = temperature_line(temp) + body + f""".tran {MAX_STEP} {SETTLE_RUN:.4g}
 .control
@@ -482,6 +515,23 @@ def reach_table(folder, regulated, temp=None):
     while band < BANDS - 1 and not row(band)[2]["f_ghz"] < REACH_GHZ[0]:
         band += 1
     return [rows[code] for code in sorted(rows)]
+
+
+def straddle(frequency, start, first=0, last=BANDS - 1):
+    """Adjacent codes (faster, slower) with frequency(faster) > 4 GHz >= frequency(slower), found by a walk
+    of one code at a time from start, for a frequency that falls as the code rises: the pair a binary search
+    between first and last finds, in fewer calls where start lies near it (frequency is called once a code
+    by its callers' caches). 4 GHz outside frequency(first) > 4 GHz >= frequency(last) raises."""
+    if not frequency(first) > TARGET_GHZ >= frequency(last):
+        raise BenchError(f"4 GHz lies outside bands {first} to {last}")
+    code = int(np.clip(start, first, last))
+    if frequency(code) > TARGET_GHZ:
+        while frequency(code + 1) > TARGET_GHZ:
+            code += 1
+        return code, code + 1
+    while not frequency(code - 1) > TARGET_GHZ:
+        code -= 1
+    return code - 1, code
 
 
 def predicted_band(first, last):
@@ -658,7 +708,7 @@ def start_deck(ramp, vfinal, band, temp=None):
     begin = vfinal - slope * shown
     release = shown + 0.5e-9
     stop = release + 4e-9
-    body = temperature_line(temp) + ring_circuit(band, False)
+    body = temperature_line(temp) + ring_circuit(band, False, whole_divider=False)
     body += f"vtuning vring_drive 0 {pwl([(0, begin), (shown, vfinal)])}\n"
     body += f"vstart start_drive 0 pwl(0 {{vdd}} {release:.4g} {{vdd}} {release + 20e-12:.4g} 0)\n"
     nodes = " ".join(f"v({node})" for node in PHASES)
@@ -726,7 +776,8 @@ def regulated_start_failures(folder, band, vtune, temp=None):
     is 0.3 V or more; then START is released from the powered operating point (release_run) and the ring
     judged over the run's last 2 ns."""
     nodes = " ".join(f"v({node})" for node in PHASES)
-    body = temperature_line(temp) + ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
+    body = temperature_line(temp) + ring_circuit(band, True, whole_divider=False)
+    body += f"vtuning vtune_drive 0 {vtune:.6g}\n"
     path = SHUNT + body + f"""vstart start_drive vddl 0
 .control
 dc vddl {PATH_START:g} {spice.corner_value('vdd'):.4g} 0.005
@@ -763,7 +814,7 @@ def even_state_holds(folder=FOLDER, vring=VSET_NOMINAL, band=MIDDLE_BAND, temp=N
     the one node of the IP a bench may force."""
     high = f"{vring:.4g}"
     pattern = {"ph0": "0", "ph4": "0", "ph1": high, "ph5": high, "ph2": "0", "ph6": "0", "ph3": high, "ph7": high}
-    body = temperature_line(temp) + ring_circuit(band, False)
+    body = temperature_line(temp) + ring_circuit(band, False, whole_divider=False)
     body += f"vtuning vring_drive 0 {vring:.4g}\nvstart start_drive 0 0\n"
     body += ".ic " + " ".join(f"v({node})={value}" for node, value in pattern.items()) + "\n"
     nodes = " ".join(f"v({node})" for node in PHASES)
@@ -804,7 +855,7 @@ echo zebra_run_complete
 def gate_deck(band, gates, vring, name, temp=None, stop=FIRST_SEGMENT):
     """The running ring with the five switch gates held at the given voltages (the filters' outputs at
     one instant of a code step), VRING from a source: a quasi-static point of the step."""
-    body = temperature_line(temp) + ring_circuit(band, False)
+    body = temperature_line(temp) + ring_circuit(band, False, whole_divider=False)
     for bit, level in enumerate(gates):
         body += f"vgate{bit} xvco.bf{bit} 0 {level:.6g}\n"
     body += f"vtuning vring_drive 0 {vring:.6g}\n"

@@ -1,4 +1,21 @@
-"""Regulator and bias bench: tuning gain k, tuning bandwidth, supply rejection, noise, VSET and Ib."""
+"""Regulator and bias bench: tuning gain k, tuning bandwidth, supply rejection, noise, VSET and Ib.
+
+Ring decks (folder ring), nearly all of the bench's CPU: at each temperature the band search (lock_band),
+the ring's line (ring_points), its capacitance (triangle, 18 ns) and the rejection through the running
+ring (ripple, 44 ns: 4 ns to settle and two periods of 50 MHz). They load the ring as vco.ring_circuit
+does, with div16 cut after its second stage (vco.DIVIDER_CUT, checked there against the whole divider).
+The band search starts from the band predicted between the end bands and walks to the pair that straddles
+4 GHz (vco.straddle), the pair the former binary search found, in four to five decks instead of seven.
+The bias sweep's operating points take the ring's line at the corner's own temperature, without the
+capacitance they do not see: at ss and ff that is the line of one of the two ends already run, at tt
+one more band search and ring_points deck and no triangle deck.
+Checked once at tt with --ends, old and new side by side on the loaded machine (signoff sim, 2026-12-23):
+every printed figure equal to its last digit (psr_50mhz_ring_db -49.05 and -42.36 dB, tune_bw_mhz 868.7
+and 407.8, the bias points), 7.84 to 5.62 ngspice CPU-minutes (45 to 35 runs; ripple decks 266.8 to
+228.0 s, triangle decks 118.9 to 62.2 s). Not taken: the ripple deck cut to 1.5 periods (about 50 s a
+corner) moves psr_50mhz_ring_db by -0.08 to -0.13 dB at tt, ss and ff (the CI run's 125 C decks of
+b36a4b7, the record cut short), every one toward more rejection.
+"""
 import argparse
 import sys
 from pathlib import Path
@@ -33,29 +50,37 @@ RING_AT = 0.465
 TRIANGLE = (0.445, 0.485, 8e-9)
 RIPPLE = (10e-3, 50e6)
 _LOADS = {}
+_LINES = {}
 
 
 def ring_load_from(points, capacitance, at):
-    """The ring's line I = current + conductance (V - at), from (VRING, current) points in rising order."""
+    """The ring's line I = current + conductance (V - at), from (VRING, current) points in rising order;
+    capacitance None gives a load for operating points only (ring_load_text writes no capacitor)."""
     points = [(float(v), float(i)) for v, i in points]
-    if len(points) < 2 or not np.all(np.isfinite(points)) or not np.isfinite(capacitance):
+    dc_only = capacitance is None
+    if len(points) < 2 or not np.all(np.isfinite(points)) or not (dc_only or np.isfinite(capacitance)):
         raise ValueError("a ring load needs two or more finite points and a capacitance")
     volts, amps = np.array(points).T
     if np.any(np.diff(volts) <= 0):
         raise ValueError("ring points must rise in VRING")
     conductance, offset = np.polyfit(volts, amps, 1)
-    if conductance <= 0 or capacitance <= 0:
+    if conductance <= 0 or not (dc_only or capacitance > 0):
         raise ValueError("the ring's current must rise with VRING and its capacitance be positive")
+    if dc_only:
+        return {"conductance": float(conductance), "current": float(offset + conductance * at), "at": at,
+                "capacitance": None}
     return {"conductance": float(conductance), "current": float(offset + conductance * at), "at": at,
             "capacitance": float(capacitance)}
 
 
 def ring_load_text(load):
     """The fitted ring as deck lines: a noiseless conductance, a current and the capacitance on VRING."""
-    return (f"* ring stand-in for ac and noise: fitted to the running ring at its lock band\n"
+    text = (f"* ring stand-in for ac and noise: fitted to the running ring at its lock band\n"
             f"gring_standin vring 0 vring 0 {load['conductance']:.6g}\n"
-            f"iring_standin vring 0 dc {load['current'] - load['conductance'] * load['at']:.6g}\n"
-            f"cring_standin vring 0 {load['capacitance']:.6g}\n")
+            f"iring_standin vring 0 dc {load['current'] - load['conductance'] * load['at']:.6g}\n")
+    if load["capacitance"] is None:
+        return text + "* no capacitance: this stand-in serves operating points only\n"
+    return text + f"cring_standin vring 0 {load['capacitance']:.6g}\n"
 
 
 def capacitance_from_sweeps(v_up, i_up, v_down, i_down, slope, at):
@@ -70,8 +95,10 @@ def capacitance_from_sweeps(v_up, i_up, v_down, i_down, slope, at):
 
 
 def lock_band(temp=None, folder=FOLDER):
-    """The band whose frequency at VRING = RING_AT (from a source) lies nearest 4 GHz, by bisection; the
-    runs go below folder."""
+    """The band whose frequency at VRING = RING_AT (from a source) lies nearest 4 GHz: the end bands, then a
+    walk from the band predicted between them (the period linear in the code) to the adjacent pair that
+    straddles 4 GHz (vco.straddle: the pair the former binary search found, in fewer decks); the runs go
+    below folder."""
     folder = Path(folder) / "ring"
     cache = {}
 
@@ -80,31 +107,55 @@ def lock_band(temp=None, folder=FOLDER):
             cache[band] = vco.sweep(band, [RING_AT], folder, False, temp, f"search{band:02d}")[0]["f_ghz"]
         return cache[band]
 
-    faster, slower = 0, vco.BANDS - 1
-    if not frequency(faster) > vco.TARGET_GHZ > frequency(slower) > 0:
+    first, last = 0, vco.BANDS - 1
+    if not frequency(first) > vco.TARGET_GHZ > frequency(last) > 0:
         raise spice.SimulationError("4 GHz lies outside the bands at the regulator's VRING")
-    while slower - faster > 1:
-        half = (faster + slower) // 2
-        if frequency(half) > vco.TARGET_GHZ:
-            faster = half
-        else:
-            slower = half
+    ends = [(code, {"f_ghz": frequency(code)}, {"f_ghz": frequency(code)}) for code in (first, last)]
+    faster, slower = vco.straddle(frequency, vco.predicted_band(*ends), first, last)
     return min((faster, slower), key=lambda band: abs(frequency(band) - vco.TARGET_GHZ))
+
+
+def ring_line(corner=None, temp=None, folder=FOLDER):
+    """The running ring at its lock band as a dc load: its band, its current and dI/dVRING at RING_AT (VRING
+    from a source). Kept by corner and temperature, the corner's own temperature under either name."""
+    key = _load_key(corner, temp)
+    if key not in _LINES:
+        band = lock_band(temp, folder)
+        points = vco.sweep(band, list(RING_POINTS), Path(folder) / "ring", False, temp, "ring_points")
+        if any(point["f_ghz"] <= 0 for point in points):
+            raise spice.SimulationError(f"the ring stops in band {band} near {RING_AT} V")
+        _LINES[key] = (band, points)
+    return _LINES[key]
+
+
+def _load_key(corner, temp):
+    """(corner, temperature): no temperature is the corner's own, whose decks equal those run at it."""
+    name = spice.corner_name() if corner is None else corner
+    if temp is None:
+        temp = spice.corner_value("temp") if name == spice.corner_name() else spice.corner(name)["temp"]
+    return name, float(temp)
+
+
+def dc_load_text(corner=None, temp=None, folder=FOLDER):
+    """The ring stand-in for operating points only: the fitted line (ring_line) without the capacitance,
+    which an operating point does not see, so no triangle deck; the full load where ring_load has run."""
+    key = _load_key(corner, temp)
+    if key in _LOADS:
+        return ring_load_text(_LOADS[key])
+    _, points = ring_line(corner, temp, folder)
+    return ring_load_text(ring_load_from([(p["vring_v"], p["current_ma"] * 1e-3) for p in points], None, RING_AT))
 
 
 def ring_load(corner=None, temp=None, folder=FOLDER):
     """The running ring at its lock band, as the regulator sees it: current and dI/dVRING at RING_AT
-    (VRING from a source), and its capacitance on VRING from a triangle sweep of VRING."""
-    key = (spice.corner_name() if corner is None else corner, temp)
+    (VRING from a source, ring_line), and its capacitance on VRING from a triangle sweep of VRING."""
+    key = _load_key(corner, temp)
     if key in _LOADS:
         return _LOADS[key]
-    band = lock_band(temp, folder)
+    band, points = ring_line(corner, temp, folder)
     folder = Path(folder) / "ring"
-    points = vco.sweep(band, list(RING_POINTS), folder, False, temp, "ring_points")
-    if any(point["f_ghz"] <= 0 for point in points):
-        raise spice.SimulationError(f"the ring stops in band {band} near {RING_AT} V")
     low, high, ramp = TRIANGLE
-    body = vco.temperature_line(temp) + vco.ring_circuit(band, False)
+    body = vco.temperature_line(temp) + vco.ring_circuit(band, False, whole_divider=False)
     body += f"vtuning vring_drive 0 pwl(0 {low} 2n {low} {2e-9 + ramp:.4g} {high} {2e-9 + 2 * ramp:.4g} {low})\n"
     body += "vstart start_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"
     body += f""".tran {vco.MAX_STEP} {2e-9 + 2 * ramp:.4g}
@@ -285,7 +336,9 @@ def bias_points(corner=None, temps=(-40, 125), supplies=(0.665, 0.735), folder=F
         for supply in supplies:
             lines += [f"option temp={temp}", f"alter vsup = {supply}", "op",
                       f"echo bias_point {temp} {supply} $&v(vset) $&i(va3)"]
-    body = circuit(corner=corner, folder=folder) + "\n.control\n" + "\n".join(lines) + "\necho zebra_run_complete\n.endc\n"
+    # an operating point: the ring's line at the corner's temperature, no triangle deck for its capacitance
+    body = circuit(load=dc_load_text(corner, None, folder), corner=corner, folder=folder)
+    body += "\n.control\n" + "\n".join(lines) + "\necho zebra_run_complete\n.endc\n"
     log = spice.run(body, folder, "bias", corner, cells=CELLS)
     rows = []
     for line in log.splitlines():
@@ -348,7 +401,7 @@ def ring_rejection(corner=None, temp=None, periods=2, settle=4e-9, folder=FOLDER
     amplitude, frequency = RIPPLE
     band = ring_load(corner, temp, folder)["band"]
     stop = settle + periods / frequency
-    body = vco.temperature_line(temp) + vco.ring_circuit(band, True).replace(
+    body = vco.temperature_line(temp) + vco.ring_circuit(band, True, whole_divider=False).replace(
         "vddl vddl 0 {vdd}", f"vddl vddl 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {frequency:g} {settle:g} 0)")
     body += f"vtuning vtune_drive 0 {VMID}\n"
     body += "vstart start_drive 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0)\n"

@@ -190,3 +190,82 @@ def test_settle_to_takes_the_last_exit():
 def test_settle_to_refuses_garbled_or_unsettled_records(values, final):
     with pytest.raises(vco.BenchError):
         vco.settle_to([0, 1e-7, 2e-7], values, final, 1e-3)
+
+
+# the regulator bench's ring decks: band search, the dc-only load and the load kept by temperature
+
+def test_ring_load_for_operating_points_has_no_capacitor():
+    load = vreg.ring_load_from([(0.49, 5.0e-3), (0.51, 5.6e-3)], capacitance=None, at=0.50)
+    assert load["conductance"] == pytest.approx(0.03) and load["current"] == pytest.approx(5.3e-3)
+    text = vreg.ring_load_text(load)
+    assert "gring_standin" in text and "iring_standin" in text
+    assert "cring_standin" not in text and "operating points only" in text
+    assert "cring_standin vring 0 8e-13" in vreg.ring_load_text(dict(load, capacitance=0.8e-12))
+
+
+@pytest.mark.parametrize("capacitance", [np.nan, 0.0, -1e-12])
+def test_ring_load_still_refuses_a_garbled_capacitance(capacitance):
+    with pytest.raises(ValueError):
+        vreg.ring_load_from([(0.49, 5.0e-3), (0.51, 5.6e-3)], capacitance=capacitance, at=0.5)
+
+
+def fake_ring(monkeypatch, frequencies):
+    """vco.sweep replaced by one frequency a band (the ring's line 5 mA at 0.465 V, 30 mS); returns the
+    (band, deck name) of every sweep."""
+    swept = []
+
+    def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
+        swept.append((band, name))
+        return [{"f_ghz": frequencies[band], "vring_v": level, "current_ma": 5.0 + 30 * (level - 0.465)}
+                for level in levels]
+
+    monkeypatch.setattr(vco, "sweep", sweep)
+    monkeypatch.setattr(vreg, "_LINES", {})
+    monkeypatch.setattr(vreg, "_LOADS", {})
+    return swept
+
+
+@pytest.mark.parametrize("power", [0.3, 1.0, 3.0])
+def test_lock_band_is_the_bisections_band_in_fewer_decks(monkeypatch, power):
+    frequencies = [1 / (0.15 + 0.45 * (band / 31) ** power) for band in range(32)]
+    swept = fake_ring(monkeypatch, frequencies)
+    band = vreg.lock_band(folder="unused")
+    faster, slower = 0, 31
+    while slower - faster > 1:
+        half = (faster + slower) // 2
+        faster, slower = (half, slower) if frequencies[half] > 4.0 else (faster, half)
+    assert band == min((faster, slower), key=lambda code: abs(frequencies[code] - 4.0))
+    assert len(swept) == len({code for code, _ in swept})
+    if power == 1.0:
+        assert len(swept) <= 5
+
+
+def test_bias_points_take_the_line_at_the_corners_temperature_and_no_triangle(monkeypatch):
+    frequencies = [5.0 - 0.1 * band for band in range(32)]
+    swept = fake_ring(monkeypatch, frequencies)
+    decks = []
+
+    def run(body, folder, name, corner=None, cells=None):
+        decks.append((name, body))
+        return "\n".join(f"bias_point {t} {s} 0.466 1e-5" for t in (-40, 125) for s in (0.665, 0.735))
+
+    monkeypatch.setattr(vreg.spice, "run", run)
+    monkeypatch.setattr(vco, "simulate", lambda *arguments, **keywords: pytest.fail("no ring transient"))
+    rows = vreg.bias_points("tt", folder="unused")
+    assert len(rows) == 4
+    assert [name for name, _ in decks] == ["bias"]
+    assert "gring_standin" in decks[0][1] and "cring_standin" not in decks[0][1]
+    assert {name for _, name in swept} >= {"ring_points"}
+    # asked again, at the corner's temperature by number, the line is not run again
+    count = len(swept)
+    vreg.ring_line("tt", 25.0, "unused")
+    assert len(swept) == count
+
+
+def test_a_load_kept_from_an_end_serves_the_corners_own_temperature(monkeypatch):
+    fake_ring(monkeypatch, [5.0 - 0.1 * band for band in range(32)])
+    full = {"conductance": 0.03, "current": 5e-3, "at": 0.465, "capacitance": 0.7e-12}
+    monkeypatch.setitem(vreg._LOADS, ("ss", 125.0), full)
+    assert vreg.ring_load("ss", None, "unused") is full
+    assert "cring_standin vring 0 7e-13" in vreg.dc_load_text("ss", None, "unused")
+    assert vreg._load_key("ff", None) == ("ff", -40.0)

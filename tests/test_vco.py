@@ -321,3 +321,89 @@ def test_the_held_path_sweeps_from_0_2_v_with_the_shunt(monkeypatch):
     assert name == "regulated_path" and body.startswith(vco.SHUNT)
     assert f"dc vddl 0.2 {vco.spice.corner_value('vdd'):.4g} 0.005" in body
     assert "xdiv" in body and "cp" in cell_names
+
+
+# the divider cut of the ring's own decks and the walk to the band pair that straddles 4 GHz
+
+@pytest.mark.parametrize("regulated", [False, True])
+def test_divider_cut_keeps_the_first_stage_and_its_load(regulated):
+    text = vco.ring_circuit(5, regulated, whole_divider=False)
+    found = instances(text)
+    lines = {line.split()[0].lower(): line.split() for line in text.splitlines() if line[:1].lower() == "x"}
+    assert "div16" not in found.values() and "div16.spice" not in text
+    assert [name for name, cell in found.items() if cell == "div2"] == ["xdiv1", "xdiv2"]
+    # the first stage clocked by TAP0, the second by the first's QB, both released by RSTB
+    assert lines["xdiv1"][1:5] == ["tap0", "div_q1", "div_qb1", "rstb"]
+    assert lines["xdiv2"][1:5] == ["div_qb1", "div_q2", "div_qb2", "rstb"]
+    assert "stand-in: div16 cut after its second stage" in text
+    assert [name for name, cell in found.items() if cell == "tapload"] == [f"xdummy{index}" for index in range(1, 8)]
+    assert sum(cell == "buf" for cell in found.values()) == 16
+    assert ("xpump" in found) == regulated
+    assert vco.load_cells(text) == ["div2", "tapload"] + (["cp"] if regulated else [])
+    # the whole divider stays the default
+    assert instances(vco.ring_circuit(5, regulated))["xdiv"] == "div16"
+
+
+def test_the_ring_decks_take_the_divider_cut():
+    body, _ = vco.tuning_deck(7, [0.45], False)
+    assert "xdiv1 tap0" in body and "div16.spice" not in body and " div16\n" not in body
+    body, _ = vco.tuning_deck(7, [0.35], True)
+    assert "xdiv1 tap0" in body and "div16.spice" not in body and " div16\n" not in body
+
+
+def bisection(frequency, first=0, last=vco.BANDS - 1):
+    """The binary search the walk replaced, for reference."""
+    faster, slower = first, last
+    while slower - faster > 1:
+        half = (faster + slower) // 2
+        if frequency(half) > vco.TARGET_GHZ:
+            faster = half
+        else:
+            slower = half
+    return faster, slower
+
+
+@pytest.mark.parametrize("power", [0.3, 1.0, 3.0])
+def test_straddle_finds_the_binary_search_pair_from_any_start(power):
+    middles = [(low["f_ghz"] + high["f_ghz"]) / 2 for _, low, high in warped(power)]
+    expected = bisection(middles.__getitem__)
+    assert middles[expected[0]] > vco.TARGET_GHZ >= middles[expected[1]]
+    for start in range(-3, vco.BANDS + 3):
+        asked = []
+        pair = vco.straddle(lambda code: asked.append(code) or middles[code], start)
+        assert pair == expected
+        # every code asked lies between the start and the pair
+        inner = min(max(start, 0), vco.BANDS - 1)
+        assert all(min(inner, expected[0]) - 1 <= code <= max(inner, expected[1]) + 1 or code in (0, vco.BANDS - 1)
+                   for code in asked)
+
+
+def test_straddle_takes_a_band_at_4_ghz_as_the_slower():
+    middles = [5.0 - 0.1 * code for code in range(vco.BANDS)]
+    assert middles[10] == pytest.approx(4.0)
+    middles[10] = 4.0
+    assert vco.straddle(middles.__getitem__, 3) == (9, 10) == bisection(middles.__getitem__)
+    assert vco.straddle(middles.__getitem__, 25) == (9, 10)
+
+
+@pytest.mark.parametrize("middles", [[5.0 - 0.01 * code for code in range(32)], [3.9 - 0.01 * code for code in range(32)]])
+def test_straddle_refuses_4_ghz_outside_the_bands(middles):
+    with pytest.raises(vco.BenchError):
+        vco.straddle(middles.__getitem__, 10)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_band_search_gives_the_binary_search_band_and_rows_in_fewer_decks(monkeypatch, corner):
+    import loop
+    table = table_of(corner)
+    swept = fake_bench(monkeypatch, table)
+    band, rows = loop.band_search("unused")
+    middles = [(low["f_ghz"] + high["f_ghz"]) / 2 for _, low, high in table]
+    faster, slower = bisection(middles.__getitem__)
+    candidates = [code for code in (faster - 1, faster, slower, slower + 1) if 0 <= code < vco.BANDS]
+    assert band == max(candidates, key=lambda code: loop.room(table[code]))
+    assert {band - 1, band, band + 1} & set(range(vco.BANDS)) <= set(rows)
+    for code in rows:
+        assert rows[code][1]["f_ghz"] == table[code][1]["f_ghz"]
+    # the two end bands, the pair, its outer neighbours: about six, against eight or nine of the bisection
+    assert len(swept) == len(set(swept)) <= 7
