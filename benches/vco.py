@@ -20,7 +20,11 @@ b36a4b7 (ff, -40 C; the two decks of each pair side by side): band 16's two wind
 deck equal to every printed digit (frequency within 1e-6 %, tolerance 0.01 %; VRING within 0.1 uV), CPU of
 the band deck 4.91 to 3.98 s and of the regulated deck 13.6 to 12.0 s. The first stage alone (its output
 on its wire load) gave the same figures at 3.48 s; it is not taken, the second stage being the first's
-real load.
+real load. The bench at tt, -40 C, old and new side by side (2026-12-23, a loaded machine): every printed
+figure equal, 5.00 to 3.90 CPU-minutes (32 runs each); at ss, 125 C every figure equals the CI run of
+b36a4b7's, 3.98 CPU-minutes against that run's 4.54. Weighed and not taken: a lock point from two
+regulated decks (a line) in place of the parabola's three moves Kvco by up to 1.0 % (the outer pair) or
+2.4 % (the pair about 4 GHz) and VTUNE by up to 0.8 mV on the CI run's lock decks, beyond 0.5 % of Kvco.
 
 Bands. The range rows need bands 0 and 31 and every band whose fine range meets 3.6-4.4 GHz. reach_table
 measures the end bands, predicts the band nearest 4 GHz from a period linear in the code, and walks from

@@ -12,8 +12,11 @@ one more band search and ring_points deck and no triangle deck.
 Checked once at tt with --ends, old and new side by side on the loaded machine (signoff sim, 2026-12-23):
 every printed figure equal to its last digit (psr_50mhz_ring_db -49.05 and -42.36 dB, tune_bw_mhz 868.7
 and 407.8, the bias points), 7.84 to 5.62 ngspice CPU-minutes (45 to 35 runs; ripple decks 266.8 to
-228.0 s, triangle decks 118.9 to 62.2 s). Not taken: the ripple deck cut to 1.5 periods (about 50 s a
-corner) moves psr_50mhz_ring_db by -0.08 to -0.13 dB at tt, ss and ff (the CI run's 125 C decks of
+228.0 s, triangle decks 118.9 to 62.2 s). At ss (signoff sim, the same day, a loaded machine) every
+printed figure and note equals the CI run of b36a4b7's; 5.78 CPU-minutes against that run's 8.10 (31
+runs against 48). Not taken: the triangle's ramps 8 to 4 ns (tt, 125 C: 1.154 to 0.854 pF, the
+capacitance depends on the ramp), and the ripple deck cut to 1.5 periods (about 50 s a corner),
+which moves psr_50mhz_ring_db by -0.08 to -0.13 dB at tt, ss and ff (the CI run's 125 C decks of
 b36a4b7, the record cut short), every one toward more rejection.
 """
 import argparse
