@@ -636,3 +636,8 @@ in the deck" came from a design run whose deck was not committed; the committed 
 detector out. The bench's docstring, deck header and printed `# deck`, `# run` and `# start` lines now
 name the cells, the setting and the run length, and a figure below the run's resolution is printed as
 a bound and says so.
+
+**The first cut of the divider stopped its deck at the operating point.** Symptom: "timestep too small;
+initial timepoint" on the band deck with div16 cut after its second stage. Cause: FB was left with only
+its wire capacitor once stages 3 and 4 were gone. Fix: the cut drives its own nets (`div_q1` to
+`div_qb2`), and FB's wire load goes only with the whole divider.

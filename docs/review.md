@@ -38,4 +38,4 @@ named, on the same netlists.
 | DR-28 spacing at the lock point | `spacing`: one run a seed at the lock point, every seed above 4 GHz or within 5 % of the limit retuned to 4 GHz by its measured Kvco and reported there; `tests/test_spacing.py` | design runs (signoff sim, capacitor stand-ins): 1.824, 1.701, 1.846 ps at tt, ss, ff (seed 17; ff retuned from 1.919); with the real loads 1.824 (tt) and 1.844 (ff) |
 | DR-29 the settling run's length | `loop.settle_cycles`: 1.2 times the model's settling time from the same start plus the 16-cycle window | 335, 559, 291 cycles at tt, ss, ff; the transistors settle at 214 and 362 cycles against the model's 220 and 366 (tt, ss) |
 | DR-30 temperature ends kept | `pump`, `vreg` and `lockdet` keep both temperature ends at every corner; no row moved into blocks or loop | twelve rejection results and twelve lock-window results a run |
-| DR-31 real loads | `vco.ring_circuit`: div16 on TAP0 (reset through the operating point, released with START), tapload on TAP1..7 and the pump on IBN0, as spice/pll.spice has them, in the VCO, regulator, spacing and Floquet decks and the band searches; `tests/test_vco.py` | against the capacitor stand-ins: band frequencies moved −0.0011 to +0.0019 %, ring current under 0.001 %, lock VTUNE under 0.1 mV (tt, ss, ff; the buffers' inputs are AC-coupled); every ring deck costs about twice the CPU |
+| DR-31 real loads | `vco.ring_circuit`: div16 on TAP0 (reset through the operating point, released with START), tapload on TAP1..7 and the pump on IBN0, as spice/pll.spice has them, in the VCO, regulator, spacing and Floquet decks and the band searches; `tests/test_vco.py`; the ring decks of the VCO and regulator benches and the band searches take div16 cut after its second stage (`vco.DIVIDER_CUT`, stages 3 and 4 named in the deck as left out: they load nothing the ring sees), checked against the whole divider at ff, −40 °C: band and lock frequencies within 1e-6 % (`tests/test_vco.py::test_divider_cut_keeps_the_first_stage_and_its_load`); the spacing and Floquet decks keep the whole divider | against the capacitor stand-ins: band frequencies moved −0.0011 to +0.0019 %, ring current under 0.001 %, lock VTUNE under 0.1 mV (tt, ss, ff; the buffers' inputs are AC-coupled); every ring deck costs about twice the CPU |
