@@ -6,24 +6,29 @@ The deck is benches/ripple.sp: the loop as the top level wires it, every block a
 detector included (its flags go to the logic, which is not in the deck). The samplers on CK0..CK7 are a
 5 fF stand-in, the load the specification gives for each output.
 
-Before the run, the same deck with the pump held off (the loop bench's idle run) gives the ring's
-offset once START's tail on the filter has died; the preset moves by it, and REF's first edge is put
-on FB's first edge as that run shows it, moved by the offset's share of the time since START's release.
+Before the run, the same deck with the pump held off (the loop bench's idle run, here 32 ns) gives the
+ring's offset once most of START's tail on the filter has died; the preset moves by it, and REF's first
+edge is put REF_LEAD (2 ps) ahead of FB's first edge as that run shows it, moved by the offset's share of
+the time since START's release, so that the run starts near its settled error.
 
-The pre-roll is a fixed count of REF cycles (SETTLE_CYCLES), set at the worst case, ss at -40 C, where
-START's release leaves the slowest tail: the fifteen REF edges before the ripple must each lie within
-the lock window, their least-squares drift carried over the ripple window must stay within a fifth of
-the row's limit, and so must their alternation. A run that misses the rule fails. The quiet figure is
-CK's pk-pk over those fifteen cycles; the row's figure is CK's pk-pk over the three ripple periods,
-each against a fitted 250 ps grid, worst of the eight phases, the loop's own deterministic jitter in it.
+The pre-roll is a fixed count of REF cycles (SETTLE_CYCLES, 26): the fifteen REF edges before the ripple
+must each lie within the lock window, their least-squares drift carried over the ripple window must stay
+within a fifth of the row's limit, and so must their alternation. A run that misses the rule fails. The
+quiet figure is CK's pk-pk over those fifteen cycles; the row's figure is CK's pk-pk over the three
+ripple periods, each against a fitted 250 ps grid, worst of the eight phases, the loop's own
+deterministic jitter in it.
 
-Runs of 2026-12-23 (signoff sim, schematic, trap at 2 ps, 218 ns a run; figures from transistors): ss at
--40 C 0.988 ps pk-pk (0.546 ps before the ripple, VDDL to VRING -49.5 dB, 17.7 CPU minutes); ss at 125 C
-1.411 ps (0.268, -43.3 dB, 17.9); tt 1.077 ps (0.450, -47.0 dB, 18.9); tt at 125 C 1.785 ps (0.425, -39.2 dB,
-16.7). ff at -40 C failed the rule: the idle run stopped under trap, and under chgtol 1e-18 C the error
-still rose 0.097 ps a cycle at edge 35 (1.66 ps carried, -2.47 ps at the ripple), 42.7 CPU minutes; the
-ring was still drifting in the idle run (-43 ppm in 8 ns). tt at -40 C was stopped unfinished. The deck
-with the lock detector in it was not run against this one.
+Runs of 2026-12-23 (schematic, trap at 2 ps; figures from transistors). With the former start (52 ns idle
+run, no lead, 36 cycles, 218 ns a run), the CI run of b36a4b7: tt 1.080 ps pk-pk (0.513 ps before the
+ripple, -47.0 dB, rule from edge 29, 0.44 ps carried; 831 s of CPU for the run and 188 s for the idle
+run); ss at 125 C 1.402 ps (edge 29); ff at -40 C 1.086 ps (edge 21); design runs: ss at -40 C 0.988 ps
+(edge 32, -49.5 dB), tt at 125 C 1.785 ps (-39.2 dB). The cut to the present start and pre-roll, checked
+once at tt (signoff sim, 2026-12-23, the machine loaded) against that CI run, within 0.05 ps on the row's
+figure: 1.063 ps pk-pk (0.484 ps before the ripple, edge amplitude 0.909 against 0.908 ps pk-pk, -47.0 dB),
+rule from edge 15, 0.417 ps carried; 178.3 ns, 89672 time points (109793 before), 779 s of CPU for the run
+and 127 s for the 32 ns idle run, whose 52 ns form took 222 s beside it. ss and ff were not run with the
+present start; the model's response to the changed start laid on their CI errors (SETTLE_CYCLES) has them
+settle from edge 15 or 16, within 0.65 ps carried.
 """
 import re
 import sys
@@ -48,11 +53,16 @@ AMPLITUDE = 10e-3
 RIPPLE_HZ = 50e6
 RIPPLE_PERIODS = 3
 RIPPLE_WINDOW = RIPPLE_PERIODS / RIPPLE_HZ
-# REF cycles from REF's first edge to the ripple's start, set at the worst case: at ss, -40 C (START's
-# release kicks charge into the filter, and the error creeps from -1.8 to +0.3 ps over 30 cycles) the rule
-# below first holds on the window ending at REF edge 32, at tt on the one ending at edge 30 (design runs of
-# 2026-12-23, schematic); 36 leaves four cycles to spare at the worst case
-SETTLE_CYCLES = 36
+# REF cycles from REF's first edge to the ripple's start. With REF's first edge on FB's as the idle run
+# predicts it (no lead), the error started near -1.4 ps and crept to its settled +0.4 to +0.9 ps through the
+# loop's integrating tail: the rule first held on the window ending at REF edge 29 (tt), 29 (ss, 125 C), 21
+# (ff, -40 C) in the CI run of b36a4b7 and at edge 32 at ss, -40 C (design run of 2026-12-23), so 36 cycles
+# were run. With REF_LEAD and the 32 ns idle run, the model's response to the changed start laid on those
+# four runs' errors (the loop's phase-domain model with each corner's block figures) has the rule hold from
+# edge 15 or 16 in each, and the drift carried over the window ending at edge 26 is +0.53, +0.62, -0.34 and
+# +0.63 ps against the 1 ps allowed (the old runs carried +0.44, +0.26, +0.60 ps at edge 36): 26 cycles. The
+# tt run with this start (signoff sim, 2026-12-23): the rule from edge 15, +0.417 ps carried at edge 26
+SETTLE_CYCLES = 26
 # the rule's window: the REF edges before the ripple over as long a span as the ripple window
 JUDGED_CYCLES = int(round(RIPPLE_WINDOW / REF_PERIOD))
 LOCK_WINDOW = loop.LOCK_WINDOW
@@ -62,6 +72,16 @@ DRIFT_LIMIT = 1e-12
 ALTERNATION_LIMIT = 1e-12
 # REF's source starts its 20 ps ramp half a ramp before the crossing
 REF_HALF_RAMP = 10e-12
+# REF's first edge leads FB's first edge as the idle run predicts it by this much: in the run FB's first
+# edge came 1.10 to 1.54 ps earlier than that prediction (tt, ss, ff in the CI run of b36a4b7: the detector
+# enabled and REF running), and the loop settles with FB 0.4 to 0.9 ps late, so a start with no lead has a
+# 2 ps gap for the loop's integrating path to close; the lead closes most of it at the start
+REF_LEAD = 2e-12
+# the idle run's length: the ring's offset over its last 8 ns read at 32 ns lies +13.5 (tt), +21.7 (ss, 125 C)
+# and +0.7 ppm (ff, -40 C) from the same run's reading at 52 ns (CI run of b36a4b7, the 52 ns idle runs,
+# whose first 32 ns are the shorter run), and the pre-roll absorbs that (see SETTLE_CYCLES); FB's first
+# edge falls near 14 ns
+IDLE_STOP = 32e-9
 MAX_STEP = loop.MAX_STEP
 SAVED = (["time", "v(ref)", "v(fb)", "v(vddl)", "v(xpll.vring)"] + [f"v(ck{k})" for k in range(PHASES)]
          + [f"v(xpll.ph{k})" for k in range(PHASES)])
@@ -139,22 +159,23 @@ def first_feedback_edge(wave):
 def lock_start(folder, lock, r1, setting):
     """The preset and REF's first edge, under one integration setting. The deck with the pump held off
     (the loop bench's idle run) from the VCO bench's lock point gives the ring's offset once START's tail
-    on the filter has died; the preset moves by it. FB's first edge in that run moves by the offset's
-    share of the time since START's release (the ring at 4 GHz from the moved preset runs that much
-    slower or faster throughout), and REF's first edge is put on it: the run starts in lock."""
+    on the filter has mostly died (IDLE_STOP); the preset moves by it. FB's first edge in that run moves by
+    the offset's share of the time since START's release (the ring at 4 GHz from the moved preset runs
+    that much slower or faster throughout), and REF's first edge is put REF_LEAD ahead of it: the run
+    starts in lock, near its settled error."""
     band, vtune, kvco = lock["lock_band"], lock["vtune_lock_v"], lock["kvco_ghz_per_v"] * 1e9
     values = deck_values(band, vtune, 1e-6, 0.0)
     # The loop bench refuses an idle run whose ring still moves by more than loop.IDLE_DRIFT_LIMIT, since its
     # model takes that offset. Here the offset only sets the start: at ff (-40 C) the ring still moved -43 ppm
     # between the idle run's last two 8 ns windows with VTUNE and VRING flat to a microvolt (the same under
     # chgtol 1e-18 C), and what the row needs, a run settled before the ripple, is judged on the run itself.
-    idle = loop.settled_offset(Path(folder), r1, body=deck_text(values, loop.IDLE_STOP), setting=setting)
+    idle = loop.settled_offset(Path(folder), r1, stop=IDLE_STOP, body=deck_text(values, IDLE_STOP), setting=setting)
     wave = spice.read_raw(Path(folder) / "idle.raw")
     fb_idle = first_feedback_edge(wave)
     fb_first = fb_idle + idle["offset"] * (fb_idle - loop.START_RELEASE)
     vtune -= idle["offset"] * vco.TARGET_GHZ * 1e9 / kvco
     return dict(band=band, vtune=vtune, idle=idle, fb_idle=fb_idle, fb_first=fb_first,
-                ref_first=fb_first - REF_HALF_RAMP)
+                ref_first=fb_first - REF_LEAD - REF_HALF_RAMP)
 
 
 def run_deck(folder, start, setting):
@@ -310,7 +331,7 @@ def main():
     print(f"dfdvring_ghz_per_v = {lock['dfdvring_ghz_per_v']:.3f}")
     print(f"vtune_preset_v = {start['vtune']:.5f}")
     idle = start["idle"]
-    print(f"# idle run (ripple.sp, pump held off, {loop.IDLE_STOP * 1e9:.0f} ns, {idle['method']}, {idle['cost']:.0f} s "
+    print(f"# idle run (ripple.sp, pump held off, {IDLE_STOP * 1e9:.0f} ns, {idle['method']}, {idle['cost']:.0f} s "
           f"of CPU): ring offset {idle['offset'] * 1e6:+.1f} ppm over its last {loop.IDLE_WINDOW * 1e9:.0f} ns, "
           f"{idle['drift'] * 1e6:+.1f} ppm from the window before; the preset moved by "
           f"{-idle['offset'] * vco.TARGET_GHZ / lock['kvco_ghz_per_v'] * 1e3:+.3f} mV and FB's first edge from "

@@ -183,6 +183,54 @@ def test_idle_run_rewrites_the_deck():
     assert "v(xpll.up)" in idle and "v(xpll.xlf.nz)" in idle
 
 
+# the start in lock
+
+def idle_wave(fb_first, vdd=0.7):
+    """The idle run's record: FB rising every 4 ns from fb_first, the detector held idle."""
+    time, fb = square(fb_first + np.arange(5) * 4e-9, fb_first + 2e-9 + np.arange(5) * 4e-9, vdd)
+    return {"time": time, "v(fb)": fb, "v(xpll.up)": np.zeros(time.size), "v(xpll.dn)": np.zeros(time.size)}
+
+
+@pytest.mark.usefixtures("outside_signoff")
+@pytest.mark.parametrize("offset", [300e-6, -500e-6])
+def test_lock_start_moves_the_preset_and_leads_fb(monkeypatch, offset):
+    decks = []
+
+    def settled_offset(folder, r1, stop, body, setting):
+        decks.append((stop, body))
+        return dict(offset=offset, drift=0.0, method=setting[0], cost=1.0)
+
+    monkeypatch.setattr(ripple.loop, "settled_offset", settled_offset)
+    monkeypatch.setattr(ripple.spice, "read_raw", lambda path: idle_wave(14e-9))
+    lock = dict(lock_band=13, vtune_lock_v=0.33, kvco_ghz_per_v=3.0)
+    start = ripple.lock_start("unused", lock, 1e3, loop.WHOLE_SETTINGS[0])
+    # the ring runs offset fast: the preset falls by offset * 4 GHz / Kvco
+    assert start["vtune"] == pytest.approx(0.33 - offset * 4 / 3.0, abs=1e-9)
+    assert start["fb_idle"] == pytest.approx(14e-9, abs=0.1 * PS)
+    assert start["fb_first"] == pytest.approx(14e-9 + offset * 13.5e-9, abs=0.1 * PS)
+    # REF's crossing leads FB's predicted first edge by REF_LEAD (2 ps), not lags it
+    assert start["ref_first"] + ripple.REF_HALF_RAMP == pytest.approx(start["fb_first"] - 2 * PS, abs=0.01 * PS)
+    # the idle run stops at IDLE_STOP (32 ns), the deck it rewrites too
+    assert decks[0][0] == ripple.IDLE_STOP == pytest.approx(32e-9)
+    assert f"tran 2p {ripple.IDLE_STOP:.6e} 0 2p" in decks[0][1]
+
+
+@pytest.mark.usefixtures("outside_signoff")
+def test_lock_start_refuses_a_busy_detector_or_no_fb(monkeypatch):
+    monkeypatch.setattr(ripple.loop, "settled_offset",
+                        lambda folder, r1, stop, body, setting: dict(offset=0.0, drift=0.0, method="trap", cost=1.0))
+    lock = dict(lock_band=13, vtune_lock_v=0.33, kvco_ghz_per_v=3.0)
+    busy = idle_wave(14e-9)
+    busy["v(xpll.dn)"] = np.where(busy["time"] > 13e-9, 0.7, 0.0)
+    monkeypatch.setattr(ripple.spice, "read_raw", lambda path: busy)
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.lock_start("unused", lock, 1e3, loop.WHOLE_SETTINGS[0])
+    silent = dict(idle_wave(14e-9), **{"v(fb)": np.zeros(idle_wave(14e-9)["time"].size)})
+    monkeypatch.setattr(ripple.spice, "read_raw", lambda path: silent)
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.lock_start("unused", lock, 1e3, loop.WHOLE_SETTINGS[0])
+
+
 # the settling rule
 
 def tail(first, count, start=10.0, decay=0.8, final=-1.5):
@@ -245,8 +293,8 @@ def test_first_settled_window():
 
 
 def test_bottom_of_an_undershoot_is_not_settled():
-    # the design run at ss, -40 C: a line through edges 0..14 carries 0.92 ps over the window (the two
-    # sides of the dip cancel), the later half 1.33 ps; the rule first holds at edge 32
+    # the design run at ss, -40 C, started with no REF lead: a line through edges 0..14 carries 0.92 ps over
+    # the window (the two sides of the dip cancel), the later half 1.33 ps; the rule first holds at edge 32
     errors = np.loadtxt(CASES / "ripple_errors_ss_m40.txt") * PS
     assert errors.size == 36
     early = ripple.judge(errors[:15])
@@ -254,8 +302,19 @@ def test_bottom_of_an_undershoot_is_not_settled():
     assert early["carried"] == pytest.approx(1.332 * PS, abs=0.01 * PS)
     assert ripple.first_settled(errors) == 32
     assert ripple.first_settled(errors[:31]) is None
-    assert ripple.first_settled(errors) <= ripple.SETTLE_CYCLES
     assert ripple.judge(errors[-15:])["settled"]
+
+
+def test_the_start_with_a_lead_settles_within_the_pre_roll():
+    # the tt run with REF_LEAD and the 32 ns idle run: the rule holds from the first full window (edge 15),
+    # and the window before the ripple carries +0.417 ps
+    errors = np.loadtxt(CASES / "ripple_errors_tt_lead.txt") * PS
+    assert errors.size == ripple.SETTLE_CYCLES == 26
+    assert ripple.first_settled(errors) == 15
+    judged = ripple.judge(errors[-15:])
+    assert judged["settled"] and judged["carried"] == pytest.approx(0.417 * PS, abs=0.005 * PS)
+    # the same errors read backwards fall at the same rate: carried the other way, still settled
+    assert ripple.judge(errors[::-1][:15])["carried"] < 0
 
 
 @pytest.mark.parametrize("errors", [np.array([1.0, 2.0, 3.0]) * PS, np.r_[np.zeros(14), np.nan] * PS])
