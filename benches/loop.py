@@ -47,8 +47,8 @@ DETECTOR_WINDOW_LOW = 40e-12
 # within the 1 % allowed), the same correction sign (+1), no miscounted FB period and no flag over the
 # cycles within 40 ps (10 of 20 against 30 of 40); the initial slope takes the first 5 cycles of either
 RUN_CYCLES = 20
-# at most this many ngspice runs of the split and run (b) at once: the settling run, run (b) and its idle
-# run share them, the idle run taking the first that frees
+# at most this many ngspice runs of the split and run (b) at once: the settling run beside run (b) (after
+# its first-edge deck); run (b) takes its ring offset from its own idle segment
 RUN_SLOTS = threading.BoundedSemaphore(2)
 MAX_STEP = "2p"
 DRIFT_ROOM = 0.03
@@ -454,10 +454,10 @@ def judge_split(run, params):
 
 # the transistor loop
 
-def loop_body(band, vtune, ref_first, stop, raw):
+def loop_body(band, vtune, ref_first, stop, raw, enable=DIVIDER_RELEASE):
     """The whole loop: the bench drives REF, the static band code and the controls through source
-    resistances, starts the filter at vtune, holds START while the ring starts, and the divider in
-    reset and the detector by CP_EN until DIVIDER_RELEASE."""
+    resistances, starts the filter at vtune, holds START while the ring starts, the divider in reset
+    until DIVIDER_RELEASE and the detector by CP_EN until enable; the filter's C1 node is saved."""
     bits = [(band >> bit) & 1 for bit in range(5)]
     lines = ['.include "@ROOT@/spice/vco.spice"', '.include "@ROOT@/spice/div16.spice"',
              '.include "@ROOT@/spice/pll.spice"',
@@ -467,7 +467,7 @@ def loop_body(band, vtune, ref_first, stop, raw):
     for bit, value in enumerate(bits):
         lines += [f"Vband{bit} bandsrc{bit} 0 {{{value}*vdd}}", f"Rband{bit} bandsrc{bit} band{bit} 1k"]
     lines += ["Vpreset presetsrc 0 0", "Rpreset presetsrc preset 1k",
-              f"Venable enablesrc 0 pwl(0 0 {DIVIDER_RELEASE:.6e} 0 {DIVIDER_RELEASE + 20e-12:.6e} {{vdd}})",
+              f"Venable enablesrc 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {{vdd}})",
               "Renable enablesrc cp_en 1k",
               f"Vstart startsrc 0 pwl(0 {{vdd}} {START_RELEASE:.6e} {{vdd}} {START_RELEASE + 20e-12:.6e} 0)",
               "Rstart startsrc start 1k",
@@ -483,10 +483,10 @@ def loop_body(band, vtune, ref_first, stop, raw):
               f".ic v(xpll.vctrl)={vtune:.6f} v(xpll.vtune)={vtune:.6f}",
               ".control",
               "save v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0) v(xpll.up) v(xpll.dn) "
-              "v(errup) v(errdn)",
+              "v(errup) v(errdn) v(xpll.xlf.nz)",
               f"tran {MAX_STEP} {stop:.6e} 0 {MAX_STEP}",
               f"write {raw} v(ref) v(fb) v(xpll.vtune) v(xpll.vctrl) v(xpll.vring) i(vdd) v(ck0) v(xpll.up) "
-              "v(xpll.dn) v(errup) v(errdn)",
+              "v(xpll.dn) v(errup) v(errdn) v(xpll.xlf.nz)",
               "echo zebra_run_complete", ".endc"]
     return "\n".join(lines)
 
@@ -494,8 +494,8 @@ def loop_body(band, vtune, ref_first, stop, raw):
 # integration settings of the whole transistor deck, in the order tried: (name, options). They do not give
 # the ring the same frequency: at 2 ps steps trap with the default chgtol takes every step at the cap, and
 # the ff idle deck read the ring +371.5 ppm with chgtol 1e-18 C against about -58 ppm with the default
-# (CI run of 5602e05), and -1266 ppm with gear (CI run of 779ffcf). Run (b) and its idle run therefore
-# use one setting. The last two add ngspice's rshunt, 1e15 ohm (1e-15 S) from every node to ground, a
+# (CI run of 5602e05), and -1266 ppm with gear (CI run of 779ffcf). Run (b) therefore takes the offset
+# from its own idle segment, under its own setting. The last two add ngspice's rshunt, 1e15 ohm (1e-15 S) from every node to ground, a
 # solver aid: at ff, -40 C the whole deck with the 56-FinFET lock detector found no operating point under
 # the first three ("timestep too small; initial timepoint", every node NaN; CI run of d84b87c) and goes
 # through with it (the first-edge deck in 57 s of CPU).
@@ -505,13 +505,11 @@ WHOLE_SETTINGS = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\
                   ("trap, chgtol 1e-18 C, rshunt 1e15 ohm", ".options chgtol=1e-18 rshunt=1e15\n"))
 
 
-def simulate(body, folder, name, settings=WHOLE_SETTINGS, started=None):
+def simulate(body, folder, name, settings=WHOLE_SETTINGS):
     """Run with the first of settings; where ASAP7's models stop the run with a time step too small (seen at
-    a different node each time), with the next. The name of the setting used is returned; started (an
-    Event) is set once the run holds one of RUN_SLOTS."""
+    a different node each time), with the next. The name of the setting used is returned; the run holds
+    one of RUN_SLOTS."""
     with RUN_SLOTS:
-        if started is not None:
-            started.set()
         return spice.run_first([(method, options + body) for method, options in settings], folder, name,
                                cells=CELLS)[0]
 
@@ -543,64 +541,102 @@ def first_feedback_edge(folder, band, vtune):
     return found[0], offset
 
 
+# START's release kicks charge into the filter, whose tail moves the ring 100 to 300 ppm after the
+# preset's one-time correction: the model takes the offset of the same deck with the pump off (the ripple
+# bench's idle run has its own length)
+IDLE_STOP = 52e-9
+# run (b)'s idle segment: its deck holds CP_EN and REF low to this time, and the model takes the ring's
+# offset over its last 8 ns. The model takes it only in run (b)'s first cycles (the initial slope of the
+# agreement), where 25 ppm moves the slope by about 2 %. At tt (2026-12-23, deck of c1e7baf, a 52 ns idle
+# run) the offset over the last 8 ns read -145.5 ppm at 52 ns, -146.7 at 48, -149.8 at 44, -142.0 at 40 and
+# -138.2 at 36 ns (drift -2.6 ppm at 40 ns): 40 ns reads it within 4 ppm, 0.3 % of the initial slope. Run (b)
+# was a separate idle run of 40 ns beside run (b) until the segment took its place in run (b)'s own deck
+# (the same deck and sources to 40 ns, so the same offset; 28 ns more of run (b) against the 40 ns run).
+# That cut, checked once at tt (run (b) alone with the block figures of the CI run of b36a4b7, schematic,
+# 2026-12-23, the machine loaded) against that CI run: offset -142.0 ppm, drift -2.6 ppm, leakage 1.88 nA,
+# all as the idle run read them; power 8.212 mW both (1 % allowed); correction sign +1, no miscounted FB
+# period, no flag over the 11 cycles within 40 ps (10 before); first error 77.09 ps (82.91: the old start
+# left out the preset's correction of FB's phase); the agreement's initial slope -7.56 % (-5.10 %; the
+# step now falls after the START tail's fast part), step_rms_pct 3.84 (3.24); 124.4 ns, 62471 points and
+# 610 s of CPU against 96.4 ns and 384 s plus 176 s for the idle run in CI
+RUN_B_IDLE_STOP = 40e-9
+IDLE_WINDOW = 8e-9
+# an 8 ns window reads the offset to about 5 ppm; 25 ppm of offset moves the mismatch by about 2.5 %,
+# an eighth of the specification's limit
+IDLE_DRIFT_LIMIT = 25e-6
+# CP_EN is released this long before the FB edge that REF's first edge is put on: as at the divider's
+# release (12 ns) before FB's first edge (about 14 ns) in the first-edge deck, with FB low
+ENABLE_LEAD = 2e-9
+
+
+def step_start(fb_first, offset):
+    """REF's first edge, CP_EN's release and FB's predicted edge for run (b). The first-edge deck ran the
+    ring offset by offset; run (b)'s preset corrects that, so its first FB edge falls later by offset times
+    the time since START's release, and the ring, now at 4 GHz, puts the next ones a REF period apart (the
+    offset's tail, which the idle segment measures, is left out: at tt, 2026-12-23, FB came 8 ps early on
+    42 ns). CP_EN is released ENABLE_LEAD before the first such edge that leaves the idle segment its full
+    length (to RUN_B_IDLE_STOP), and REF's crossing leads that edge by PHASE_STEP (its source starts its
+    20 ps ramp half a ramp before)."""
+    if not (np.isfinite(fb_first) and np.isfinite(offset) and DIVIDER_RELEASE < fb_first < RUN_B_IDLE_STOP):
+        raise LoopBenchError(f"FB's first edge at {fb_first * 1e9:.3f} ns or the offset {offset} cannot place run (b)")
+    count = 0
+    while True:
+        edge = fb_first + offset * (fb_first - START_RELEASE) + count * REF_PERIOD
+        if edge - ENABLE_LEAD >= RUN_B_IDLE_STOP:
+            return edge - PHASE_STEP - 10e-12, edge - ENABLE_LEAD, edge
+        count += 1
+
+
+def idle_segment(wave, enable, r1, stop=RUN_B_IDLE_STOP, window=IDLE_WINDOW):
+    """The ring's offset over run (b)'s idle segment's last window (to stop, with CP_EN and REF low), its
+    change from the window before, and the filter's leakage into VCTRL (A) from the drop across R1; the
+    detector must be idle and REF low until CP_EN's release at enable, after stop."""
+    if not enable >= stop:
+        raise LoopBenchError(f"CP_EN is released at {enable * 1e9:.3f} ns, inside the idle segment to {stop * 1e9:.0f} ns")
+    level = spice.corner_value("vdd") / 2
+    held = wave["time"] <= enable
+    if not np.any(held) or wave["time"][0] > stop - 2 * window:
+        raise LoopBenchError("the record does not cover the idle segment")
+    for name in ("v(xpll.up)", "v(xpll.dn)", "v(ref)"):
+        if not np.all(np.isfinite(wave[name][held])) or np.max(wave[name][held]) > level:
+            raise LoopBenchError(f"{name} is not low with CP_EN low")
+    last = clock_offset(wave, stop - window, stop)
+    before = clock_offset(wave, stop - 2 * window, stop - window)
+    inside = (wave["time"] >= stop - window) & (wave["time"] <= stop)
+    drop = float(np.mean(wave["v(xpll.vctrl)"][inside] - wave["v(xpll.xlf.nz)"][inside]))
+    if not np.isfinite(drop):
+        raise LoopBenchError("VCTRL or the filter's C1 node is garbled in the idle segment")
+    return dict(offset=last, drift=last - before, leak=drop / r1, stop=stop, enable=enable)
+
+
 def run_loop(folder, band, vtune, kvco, cycles=RUN_CYCLES, r1=None):
     """The transistor loop with REF's first edge PHASE_STEP ahead of FB's; phase error at each REF edge.
     The preset VTUNE is the VCO bench's lock point moved once by the frequency offset that the ring shows
-    in the loop's own surroundings (its loads and the pump and filter on VTUNE) before the step. REF's
-    first edge is placed from FB's first edge in that same run: the correction moves the ring's phase
-    at the divider's release by the offset times DIVIDER_RELEASE (under 4 ps for 300 ppm), and the model
-    starts from the first error as measured. Given the filter's R1, the same deck with the pump held off
-    (settled_offset) runs beside it, in its own folder, one ngspice each."""
+    in the loop's own surroundings (its loads and the pump and filter on VTUNE) before the divider's
+    release, in a first-edge deck. Run (b) then holds CP_EN and REF low to RUN_B_IDLE_STOP (its idle
+    segment, from which the model takes the ring's offset, given the filter's R1) and places the step on
+    FB's edge as step_start predicts it; the model starts from the first error as measured."""
     folder = Path(folder)
     fb_first, offset = first_feedback_edge(folder, band, vtune)
     vtune -= offset * vco.TARGET_GHZ * 1e9 / kvco
-    ref_first = fb_first - PHASE_STEP - 10e-12
+    ref_first, enable, fb_predicted = step_start(fb_first, offset)
     stop = float(f"{ref_first + (cycles + 0.6) * REF_PERIOD:.6e}")
-    body = loop_body(band, vtune, ref_first, stop, "loop.raw")
+    body = loop_body(band, vtune, ref_first, stop, "loop.raw", enable=enable)
     before = spice.cpu_seconds(folder, "loop")
-    started = threading.Event()
-
-    def idle_attempt():
-        # run (b) takes its slot first; the idle run takes the next that frees (beside run (b) once the
-        # settling run has ended)
-        started.wait()
-        return _idle_attempt(folder / "idle", r1, body, WHOLE_SETTINGS[0])
-
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        # the idle run starts with the first setting; it must end with run (b)'s own
-        idle = None if r1 is None else pool.submit(idle_attempt)
-        method = simulate(body, folder, "loop", started=started)
-        idle = None if idle is None else idle.result()
+    method = simulate(body, folder, "loop")
     cost = spice.cpu_seconds(folder, "loop") - before
-    if idle is not None:
-        idle = matched_idle(method, idle, lambda setting: settled_offset(folder / "idle", r1, stop=RUN_B_IDLE_STOP,
-                                                                         body=body,
-                                                                         setting=setting))
     wave = spice.read_raw(folder / "loop.raw")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise LoopBenchError(f"the loop run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
+    idle = None if r1 is None else dict(idle_segment(wave, enable, r1), method=method, cost=0.0)
     level = spice.corner_value("vdd") / 2
     ref = measure.edges(wave["time"], wave["v(ref)"], level)
     fb = measure.edges(wave["time"], wave["v(fb)"], level, skip=ref[0] - REF_PERIOD / 2)
     inside = np.count_nonzero((fb >= ref[0] - REF_PERIOD / 2) & (fb <= ref[-1] + REF_PERIOD / 2))
     times, errors = measure.phase_error(ref, fb, REF_PERIOD)
     return dict(wave=wave, times=times, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
-                method=method, offset=offset, vtune=vtune, count_errors=abs(inside - ref.size), idle=idle)
-
-
-# START's release kicks charge into the filter, whose tail moves the ring 100 to 300 ppm after the
-# preset's one-time correction: the model takes the offset of the same deck run on with the pump off
-IDLE_STOP = 52e-9
-# run (b)'s own idle run is shorter: the model takes its offset only in run (b)'s first cycles (the initial
-# slope of the agreement), where 25 ppm moves the slope by about 2 %. At tt (2026-12-23, deck of c1e7baf, the
-# 52 ns idle run) the offset over the last 8 ns read -145.5 ppm at 52 ns, -146.7 at 48, -149.8 at 44,
-# -142.0 at 40 and -138.2 at 36 ns (drift -2.6 ppm at 40 ns): 40 ns reads it within 4 ppm, 0.3 % of the
-# initial slope
-RUN_B_IDLE_STOP = 40e-9
-IDLE_WINDOW = 8e-9
-# an 8 ns window reads the offset to about 5 ppm; 25 ppm of offset moves the mismatch by about 2.5 %,
-# an eighth of the specification's limit
-IDLE_DRIFT_LIMIT = 25e-6
+                method=method, offset=offset, vtune=vtune, count_errors=abs(inside - ref.size), idle=idle,
+                fb_predicted=fb_predicted, enable=enable)
 
 
 def fitted_period(edges):
@@ -665,32 +701,6 @@ def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None, se
     drop = np.mean(wave["v(xpll.vctrl)"][inside] - wave["v(xpll.xlf.nz)"][inside])
     return dict(offset=last, drift=last - before, leak=drop / r1, method=method, stop=stop,
                 cost=spice.cpu_seconds(folder, "idle"))
-
-
-def matched_idle(method, attempt, rerun):
-    """The idle run under run (b)'s setting (method): the attempt made beside run (b) where it ran under that
-    setting, else rerun(setting). An attempt that stopped under the very setting run (b) went through with
-    raises: an offset read with another setting would not be run (b)'s."""
-    setting = setting_named(method)
-    if attempt.get("method") == method:
-        return attempt
-    if attempt.get("method") is None and attempt.get("tried") == method:
-        raise LoopBenchError(f"the idle run stopped under {method}, the setting of run (b) ({attempt['problem']})")
-    found = rerun(setting)
-    if found.get("method") != method:
-        raise LoopBenchError(f"the idle run went through under {found.get('method')}, not run (b)'s {method}")
-    return found
-
-
-def _idle_attempt(folder, r1, body, setting):
-    """settled_offset under one setting, or, where the run stopped with a time step too small, what stopped it
-    (method None) for run_loop to judge once run (b)'s own setting is known."""
-    try:
-        return settled_offset(folder, r1, stop=RUN_B_IDLE_STOP, body=body, setting=setting)
-    except spice.SimulationError as problem:
-        if not spice.stopped_too_small(problem, folder, "idle"):
-            raise
-        return dict(method=None, tried=setting[0], problem=f"stopped at {_stop_time(folder, 'idle')}")
 
 
 # The model's agreement with the transistors (model_agreement), judged by features of two responses, each
@@ -837,12 +847,11 @@ def print_whole(run, params, split_cycles=None, folder=None):
     print(f"vco_offset_ppm = {run['offset'] * 1e6:.1f}")
     print("# vco_offset_ppm: the ring's offset at the VCO bench's lock point in the loop's surroundings, "
           "before the preset's one correction")
-    idle = run.get("idle") or settled_offset(folder or spice.run_folder("loop") / "transistors", params["r1"],
-                                             stop=RUN_B_IDLE_STOP,
-                                             setting=setting_named(run["method"]))
+    idle = run.get("idle") or dict(idle_segment(wave, run["enable"], params["r1"]), method=run["method"], cost=0.0)
     run["idle"] = idle
-    print(f"# run (b)'s deck with CP_EN and REF low to {idle['stop'] * 1e9:.0f} ns ({idle['method']}, as run (b); "
-          f"{idle['cost']:.0f} s of CPU): ring offset "
+    print(f"# run (b)'s idle segment, CP_EN and REF low to {idle['stop'] * 1e9:.0f} ns (CP_EN released at "
+          f"{idle['enable'] * 1e9:.3f} ns, REF's first edge {PHASE_STEP * 1e12:.0f} ps before FB's predicted "
+          f"{run['fb_predicted'] * 1e9:.3f} ns): ring offset "
           f"{idle['offset'] * 1e6:+.1f} ppm over the last {IDLE_WINDOW * 1e9:.0f} ns, {idle['drift'] * 1e6:+.1f} ppm "
           f"from the {IDLE_WINDOW * 1e9:.0f} ns before; VCTRL {idle['leak'] * params['r1'] * 1e6:+.1f} uV above C1, "
           f"{idle['leak'] * 1e9:+.1f} nA of leakage into the filter")
@@ -1034,11 +1043,12 @@ def write_block_figures(folder, lock, params):
 def main(mode):
     """blocks: the block figures and the model's rows, with the Floquet budget at ss alone (the jitter rows'
     corner); budget: the block figures and the budget at the corner in force; loop: the split's settling run
-    and run (b) (RUN_CYCLES cycles) with its idle run, at most two ngspice at once, and the model's
+    and run (b) (RUN_CYCLES cycles after its idle segment), at most two ngspice at once, and the model's
     agreement by features.
 
-    The cuts, checked at tt: run (b) from 40 to 20 cycles and its idle run from 52 to 40 ns; the comments at
-    RUN_CYCLES and RUN_B_IDLE_STOP give what each moved."""
+    The cuts, checked at tt: run (b) from 40 to 20 cycles, its idle run from 52 to 40 ns, and that run
+    folded into run (b) as its idle segment; the comments at RUN_CYCLES and RUN_B_IDLE_STOP give what
+    each moved."""
     folder = spice.run_folder("loop")
     lock, params, extra = block_figures(folder / "blocks", whole=mode != "loop")
     (print_inputs if mode == "loop" else print_blocks)(lock, params, extra)
@@ -1049,8 +1059,7 @@ def main(mode):
         print(f"# the Floquet jitter budget is not run at {spice.corner_name()}: the jitter rows are judged at "
               f"{', '.join(BUDGET_CORNERS)}; make jitter runs it at tt and ff")
     if mode == "loop":
-        # the split's settling run and run (b) side by side; run (b)'s idle run takes the first of the two
-        # ngspice slots (RUN_SLOTS) that frees
+        # the split's settling run and run (b) side by side, one ngspice slot (RUN_SLOTS) each
         with ThreadPoolExecutor(max_workers=2) as pool:
             settling = pool.submit(settle_loop, folder / "split", lock, params, extra)
             whole = pool.submit(run_loop, folder / "transistors", lock["lock_band"], lock["vtune_lock_v"],

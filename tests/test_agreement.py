@@ -1,5 +1,6 @@
 """Known-answer tests of the model comparison's own figures: the fitted period, the ring's offset from CK0,
-the idle deck made from run (b)'s deck, and the offset handed to the model (no ngspice)."""
+the idle deck made from run (b)'s deck (the ripple bench's idle run), run (b)'s idle segment and step, and
+the offset handed to the model (no ngspice)."""
 import sys
 from pathlib import Path
 
@@ -233,36 +234,85 @@ def test_idle_body_holds_ref_low():
     assert not any(line.startswith("Vref") and "pulse" in line for line in lines)
 
 
-# the idle run must share run (b)'s integration setting
+# run (b)'s idle segment and its step
 
-def test_matched_idle_keeps_an_attempt_under_run_b_setting():
-    attempt = dict(method="trap", offset=-58e-6)
-    assert loop.matched_idle("trap", attempt, lambda setting: pytest.fail("no rerun expected")) is attempt
-
-
-@pytest.mark.parametrize("attempt", [dict(method="trap", offset=-58e-6),
-                                     dict(method=None, tried="trap", problem="stopped at 14.18 ns")])
-def test_matched_idle_reruns_under_run_b_setting(attempt):
-    asked = []
-
-    def rerun(setting):
-        asked.append(setting)
-        return dict(method=setting[0], offset=371.5e-6)
-    found = loop.matched_idle("trap, chgtol 1e-18 C", attempt, rerun)
-    assert asked == [loop.WHOLE_SETTINGS[1]] and found["offset"] == 371.5e-6
+def idle_wave(offset, enable=41 * NS, stop=46 * NS, drop=2e-6, vdd=0.7):
+    """Run (b)'s record: CK0 at 4 GHz times (1 + offset), VCTRL drop above C1, the detector and REF low
+    until enable, then REF's first edge."""
+    wave = clock_wave(offset, stop=stop, step=2 * PS, vdd=vdd)
+    time = wave["time"]
+    low = np.zeros(time.size)
+    wave.update({"v(xpll.up)": low.copy(), "v(xpll.dn)": low.copy(), "v(ref)": np.where(time > enable + 1.9 * NS, vdd, 0.0),
+                 "v(xpll.vctrl)": np.full(time.size, 0.33 + drop), "v(xpll.xlf.nz)": np.full(time.size, 0.33)})
+    return wave
 
 
-def test_matched_idle_refuses_a_stop_under_run_b_setting():
-    attempt = dict(method=None, tried="trap", problem="stopped at 14.18 ns")
+@pytest.mark.parametrize("offset", [-142e-6, 280e-6])
+def test_idle_segment_reads_offset_drift_and_leak(tt, offset):
+    found = loop.idle_segment(idle_wave(offset), 41 * NS, 1.31e3)
+    assert found["offset"] == pytest.approx(offset, abs=1e-6)
+    assert found["drift"] == pytest.approx(0.0, abs=1e-6)
+    assert found["leak"] == pytest.approx(2e-6 / 1.31e3, rel=1e-6)
+    assert found["stop"] == loop.RUN_B_IDLE_STOP and found["enable"] == 41 * NS
+
+
+def test_idle_segment_sees_a_moving_ring(tt):
+    # the ring 30 ppm faster over 32-40 ns than over 24-32 ns
+    time = np.arange(0.0, 46 * NS, 2 * PS)
+    frequency = F_OUT * (1 + np.where(time < 32 * NS, 0.0, 30e-6))
+    phase = np.cumsum(frequency) * 2 * PS
+    wave = idle_wave(0.0)
+    wave["v(ck0)"] = 0.35 * (1 + np.sin(2 * np.pi * phase + 0.3))
+    found = loop.idle_segment(wave, 41 * NS, 1.31e3)
+    assert found["drift"] == pytest.approx(30e-6, abs=2e-6) and found["offset"] == pytest.approx(30e-6, abs=2e-6)
+
+
+def test_idle_segment_refuses_an_early_enable_a_busy_detector_or_garbled_nodes(tt):
     with pytest.raises(loop.LoopBenchError):
-        loop.matched_idle("trap", attempt, lambda setting: dict(method="gear", offset=0.0))
+        loop.idle_segment(idle_wave(0.0, enable=39 * NS), 39 * NS, 1.31e3)
+    for name in ("v(xpll.up)", "v(xpll.dn)", "v(ref)"):
+        wave = idle_wave(0.0)
+        wave[name] = np.where(wave["time"] > 30 * NS, 0.7, 0.0)
+        with pytest.raises(loop.LoopBenchError):
+            loop.idle_segment(wave, 41 * NS, 1.31e3)
+    wave = idle_wave(0.0)
+    wave["v(xpll.xlf.nz)"][wave["time"] > 35 * NS] = np.nan
+    with pytest.raises(loop.LoopBenchError):
+        loop.idle_segment(wave, 41 * NS, 1.31e3)
+    with pytest.raises(KeyError):
+        loop.idle_segment({key: value for key, value in idle_wave(0.0).items() if key != "v(xpll.xlf.nz)"},
+                          41 * NS, 1.31e3)
 
 
-def test_matched_idle_refuses_another_setting_or_an_unknown_one():
+@pytest.mark.parametrize("offset", [698e-6, -375e-6])
+def test_step_start_puts_ref_ahead_of_the_corrected_fb_edge(offset):
+    ref_first, enable, edge = loop.step_start(14.0625 * NS, offset)
+    # the first-edge deck's FB edge moved later by the offset the preset took out of the ring, over the time
+    # since START's release, then a whole number of REF periods of the ring at 4 GHz
+    count = round((edge - 14.0625 * NS) / (4 * NS))
+    assert edge == pytest.approx(14.0625 * NS + offset * (14.0625 * NS - 0.5 * NS) + count * 4 * NS, abs=1e-3 * PS)
+    assert enable >= loop.RUN_B_IDLE_STOP and enable - 4 * NS < loop.RUN_B_IDLE_STOP
+    assert edge - enable == pytest.approx(2 * NS) and edge - ref_first == pytest.approx(85 * PS)
+
+
+def test_step_start_of_a_fast_ring_is_later_than_of_a_slow_one():
+    fast, slow = loop.step_start(14.5 * NS, 500e-6)[2], loop.step_start(14.5 * NS, -500e-6)[2]
+    assert fast - slow == pytest.approx(2 * 500e-6 * (14.5 * NS - 0.5 * NS), rel=1e-3)
+
+
+@pytest.mark.parametrize("fb_first, offset", [(np.nan, 0.0), (14 * NS, np.nan), (5 * NS, 0.0), (45 * NS, 0.0)])
+def test_step_start_refuses_garbled_starts(fb_first, offset):
     with pytest.raises(loop.LoopBenchError):
-        loop.matched_idle("gear", dict(method="trap"), lambda setting: dict(method="trap", offset=0.0))
-    with pytest.raises(loop.LoopBenchError):
-        loop.matched_idle("euler", dict(method="trap"), lambda setting: dict(method="euler", offset=0.0))
+        loop.step_start(fb_first, offset)
+
+
+def test_run_b_deck_releases_cp_en_late_and_saves_c1():
+    body = loop.loop_body(7, 0.3242, 41.9 * NS, 125 * NS, "loop.raw", enable=40.1 * NS)
+    assert "Venable enablesrc 0 pwl(0 0 4.010000e-08 0 4.012000e-08 {vdd})" in body
+    assert "Vrst rstsrc 0 pwl(0 0 1.200000e-08 0 1.202000e-08 {vdd})" in body
+    assert "Vref refsrc 0 pulse(0 {vdd} 4.190000e-08 " in body
+    assert any(line.startswith("save ") and "v(xpll.xlf.nz)" in line for line in body.splitlines())
+    assert any(line.startswith("write loop.raw ") and "v(xpll.xlf.nz)" in line for line in body.splitlines())
 
 
 def test_setting_named():
