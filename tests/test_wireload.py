@@ -116,3 +116,22 @@ def test_the_params_file_sets_the_wire_load_in_ngspice(tmp_path, params, farad):
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)), stdin=subprocess.DEVNULL)
     line = next(line for line in done.stdout.splitlines() if "cwire_mid[capacitance] =" in line)
     assert float(line.split("=")[1]) == pytest.approx(farad, rel=1e-6)
+
+
+# a level above whose local nets each appear once, at a different place on its line: an instance's first
+# node, an instance's last node before the subcircuit's name, a two-terminal element's second node
+LEVEL_ABOVE = """.subckt top IN OUT VDDL VSS
+Xa n_first IN VDDL VSS buf
+Xb IN OUT VDDL n_last inv
+R1 OUT n_r {1k*rfac}
+.ends top
+"""
+
+
+def test_a_local_net_at_any_node_of_a_level_above_is_found():
+    assert wireload.unloaded_nets(LEVEL_ABOVE) == ["top:n_first", "top:n_last", "top:n_r"]
+    loads = {net: f"Cwire_{net} {net} VSS {{wire_c}}\n" for net in ("n_first", "n_last", "n_r")}
+    for net in loads:
+        others = "".join(line for other, line in loads.items() if other != net)
+        assert wireload.unloaded_nets(LEVEL_ABOVE.replace(".ends", others + ".ends")) == [f"top:{net}"]
+    assert wireload.unloaded_nets(LEVEL_ABOVE.replace(".ends", "".join(loads.values()) + ".ends")) == []
