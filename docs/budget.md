@@ -73,6 +73,12 @@ recorded in the bench's docstring and below.
 | spur run started at its static offset from two probe runs, 80 cycles | ss | −95.92 dBc, 470 ns, 207 s | −96.40 dBc, 324 ns, 137 s | 0.48 dB (the old window was still settling) | 1 dB |
 | ripple: one run from lock, quiet figure from the 15 cycles before the ripple | ss, −40 °C against the former two-run design run | edge amplitude 0.40 ps, −49.7 dB | 0.372–0.405 ps, −49.5 dB | | 0.05 ps, 0.5 dB |
 | ripple deck: the lock detector in place of its stand-in | tt (signoff sim) | 1.077 ps pk-pk | 1.080 ps pk-pk, 18.8 CPU-min | | 0.05 ps |
+| div16 cut after its second stage in the ring's own decks (VCO and regulator benches, band searches; stages 3 and 4 load nothing the ring sees and are named in the deck as left out) | ff, −40 °C, side by side on the decks of b36a4b7 | band deck 4.91 s, regulated lock deck 13.6 s | 3.98 s, 12.0 s | band 16 at 3.74701 / 4.90044 GHz and the lock deck at 4.02724 GHz, 471.1980 mV, equal | 0.01 % |
+| band search walks from the band predicted by the two end bands (was a bisection from the middle) | tt, side by side | 110.1 s, 8 band decks | 85.0 s, 6 | the same band 7, VTUNE 0.3249994 V, Kvco 3.40952 GHz/V | equal |
+| regulator bench: bias points reuse the ring load of the corner's own temperature end, no triangle deck (an operating point ignores its capacitance); band search walks | tt side by side; ss against b36a4b7 | 7.84 CPU-min (45 runs) at tt; 8.10 at ss (CI) | 5.62 (35 runs); 5.78 | every figure equal (rejection −49.05 / −42.36 dB at tt) | equal |
+| VCO bench with the two cuts above | tt, −40 °C side by side; ss 125 °C and ff −40 °C against b36a4b7 | 5.00 CPU-min; 4.54, 4.96 (CI) | 3.90; 3.98, 4.70 | every printed figure equal | equal |
+| loop: run (b) takes the ring's offset from its own idle segment (CP_EN and REF low to 40 ns) in place of a separate 40 ns idle run | tt, run (b) alone on b36a4b7's tt block figures, against that CI run | 384 s plus the idle run's 176 s | 610 s for 124.4 ns | offset −142.0 ppm, drift −2.6 ppm, power 8.212 mW both; sign +1, no miscounted FB period; agreement initial slope −7.56 % (−5.10 %), step rms 3.84 % (3.24) | 5 ppm; features within 3 points |
+| ripple: idle run 52 to 32 ns, REF's first edge 2 ps ahead of FB's predicted edge, pre-roll 36 to 26 cycles | tt (signoff sim) against b36a4b7 | 1.080 ps pk-pk, quiet 0.513 ps; run 218.3 ns | 1.063 ps pk-pk, quiet 0.484 ps, −47.0 dB both; run 178.3 ns, 779 s; idle run 127 s against 222 s | the settling rule holds from edge 15 (was 29) | 0.05 ps |
 
 Moves that are not cuts, with their cost: the ring's real loads (DR-31) moved the band frequencies by
 0.002 % or less and doubled the CPU of every ring deck (a 3.6 ns band deck 4.1 to 8.3 s, the

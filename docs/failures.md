@@ -641,3 +641,9 @@ a bound and says so.
 initial timepoint" on the band deck with div16 cut after its second stage. Cause: FB was left with only
 its wire capacitor once stages 3 and 4 were gone. Fix: the cut drives its own nets (`div_q1` to
 `div_qb2`), and FB's wire load goes only with the whole divider.
+
+**The wire-load check of the levels above passed a slip that skipped each instance's first node.**
+Symptom: a planted slip in zebra/wireload.py that skips the first node of every instance line passed
+every wire-load test. Cause: every net in `spice/` also appears at a later position on some line, so
+no test net sat only at the first position. Fix: a test with one net at each node position of a small
+level above (`tests/test_wireload.py`); the slip is kept as the planted layout fault.
