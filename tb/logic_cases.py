@@ -290,7 +290,8 @@ async def never_locks(dut, offset, label, corner="tt"):
     bench = await cold_start(dut, table(corner), pinned=offset)
     await bench.run_us(COLD_START_US + 20)
     closed = bench.first("cp_en")
-    dut._log.info(f"{label}: CP_EN at {closed and closed * 1e6:.3f} us, LOCK rises {bench.lock_rises()}")
+    shown = "never" if closed is None else f"{closed * 1e6:.3f} us"
+    dut._log.info(f"{label}: CP_EN at {shown}, LOCK rises {bench.lock_rises()}")
     assert closed is not None and bench.history[-1][0] - closed > 16e-6, "the loop was not closed long enough"
     assert not bench.ever("lock"), f"LOCK rose at {bench.lock_rises()}"
 
