@@ -558,7 +558,10 @@ IDLE_STOP = 52e-9
 # period, no flag over the 11 cycles within 40 ps (10 before); first error 77.09 ps (82.91: the old start
 # left out the preset's correction of FB's phase); the agreement's initial slope -7.56 % (-5.10 %; the
 # step now falls after the START tail's fast part), step_rms_pct 3.84 (3.24); 124.4 ns, 62471 points and
-# 610 s of CPU against 96.4 ns and 384 s plus 176 s for the idle run in CI
+# 610 s of CPU against 96.4 ns and 384 s plus 176 s for the idle run in CI. Also run alone: ff (-40 C) offset
+# -58.8 ppm as before, power 11.124 mW (11.125), initial slope -5.67 % (-5.3 %); ss (125 C, CP_EN at 43.9 ns)
+# offset -278.3 ppm as before, power 6.644 mW (6.645), initial slope -9.23 % (-2.2 %: a move beyond the
+# offset's reading, not explained), step_rms 2.49 % (1.59)
 RUN_B_IDLE_STOP = 40e-9
 IDLE_WINDOW = 8e-9
 # an 8 ns window reads the offset to about 5 ppm; 25 ppm of offset moves the mismatch by about 2.5 %,

@@ -26,9 +26,11 @@ run); ss at 125 C 1.402 ps (edge 29); ff at -40 C 1.086 ps (edge 21); design run
 once at tt (signoff sim, 2026-12-23, the machine loaded) against that CI run, within 0.05 ps on the row's
 figure: 1.063 ps pk-pk (0.484 ps before the ripple, edge amplitude 0.909 against 0.908 ps pk-pk, -47.0 dB),
 rule from edge 15, 0.417 ps carried; 178.3 ns, 89672 time points (109793 before), 779 s of CPU for the run
-and 127 s for the 32 ns idle run, whose 52 ns form took 222 s beside it. ss and ff were not run with the
-present start; the model's response to the changed start laid on their CI errors (SETTLE_CYCLES) has them
-settle from edge 15 or 16, within 0.65 ps carried.
+and 127 s for the 32 ns idle run, whose 52 ns form took 222 s beside it. Also run with the present start
+(signoff sim, 2026-12-23): ss at 125 C 1.360 ps (1.402 in CI; quiet 0.484 against 0.288, -43.2 dB, rule from
+edge 15, 0.478 ps carried, 772 s and 150 s of CPU); ff at -40 C 1.007 ps (1.086 in CI, outside the 0.05 ps:
+the window carries 0.023 ps of drift against 0.596 before, quiet 0.067 against 0.697 ps; -47.1 dB, rule
+from edge 15, 736 s and 149 s). ss at -40 C was not run with it.
 """
 import re
 import sys
