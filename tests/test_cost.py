@@ -92,3 +92,16 @@ def test_garbled_budget_fails(tmp_path, text):
 def test_missing_budget_fails(tmp_path):
     with pytest.raises(cost.CostError):
         cost.read_budget(tmp_path / "none.toml")
+
+
+def test_planted_faults_runs_are_a_line_of_their_own(tmp_path):
+    ledger(tmp_path, "loop", "ss", "60.00\t/x/loop.sp\n")
+    for name, seconds in (("one", "120.00"), ("two", "60.00")):
+        path = tmp_path / "faults" / name / "run" / "spec" / "lockdet" / "ss"
+        path.mkdir(parents=True)
+        (path / cost.LEDGER).write_text(f"{seconds}\t/x/window.sp\n")
+    found = cost.costs(tmp_path)
+    assert sum(seconds for seconds, _ in found[("faults", "ss")]) == 180.0
+    lines = cost.report(found, budget=(40.0, {("loop", "ss"): 25.0, ("faults", "ss"): 2.0}))
+    assert line_of(lines, "faults", "ss")[2:5] == ["3.0", "of", "2.0"] and line_of(lines, "faults", "ss")[-1] == "OVER"
+    assert line_of(lines, "all", "4.0")[2:4] == ["of", "40.0"]

@@ -9,6 +9,7 @@ A corner's temperature-end jobs (tt_temp_-40, tt_temp_125) are summed under the 
 corner in the ledger with no budget line is an error; a budget line with nothing in the ledger is printed
 as such. Over-budget lines and a total over the bar are marked OVER, not failed: CPU seconds differ from
 machine to machine, and the bar is judged on CI's run in docs/budget.md.
+The planted faults' reruns (signoff's faults check, in RUN_FOLDER/faults) are a line of their own, 'faults'.
 Python's own CPU and that of the logic bench's simulators are not in the ledger: CI's total is the whole."""
 import sys
 import tomllib
@@ -39,13 +40,16 @@ def read_ledger(path):
 
 
 def costs(folder):
-    """{(bench, corner): [(seconds, deck)]} of every ledger below folder/spec."""
+    """{(bench, corner): [(seconds, deck)]} of every ledger below folder/spec, and the planted faults' runs
+    (folder/faults/NAME/run/spec/BENCH/CORNER) summed under the bench 'faults'."""
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise CostError(f"{spec} is missing: not a sign-off run folder")
     found = {}
     for ledger in sorted(spec.glob(f"*/*/{LEDGER}")):
         found[(ledger.parent.parent.name, ledger.parent.name)] = read_ledger(ledger)
+    for ledger in sorted((Path(folder) / "faults").glob(f"*/run/spec/*/*/{LEDGER}")):
+        found.setdefault(("faults", ledger.parent.name), []).extend(read_ledger(ledger))
     if not found:
         raise CostError(f"no {LEDGER} below {spec}: no bench ran ngspice through zebra/spice.py")
     return found
