@@ -11,7 +11,8 @@
 - ripple_edges.png: CK0's edge error against an ideal 250 ps train before and during the 50 MHz ripple,
   at tt, ss and ff, from the ripple bench's run (ripple.raw) and its log.
 Every plot is from schematic netlists (0.15 fF wire load unless the run's params file says otherwise) and
-names the run folder it came from. A missing file, a log without its lines or a garbled line fails."""
+names the run folder it came from in its footer, the phase noise plot aside (benches/jitter.py draws it;
+the datasheet names its run). A missing file, a log without its lines or a garbled line fails."""
 import argparse
 import json
 import re

@@ -140,3 +140,11 @@ def test_block_table_takes_temperature_ends_cold_first_and_fails_on_a_missing_fi
     monkeypatch.setattr(results, "BLOCK_FIGURES", [("pump", "Icp (uA)", "pump", ["icp_up_ua"])])
     with pytest.raises(results.ResultsError):
         results.block_table(tmp_path, "run X")
+
+
+def test_flow_rows_name_the_routed_logic(tmp_path):
+    folder = run_folder(tmp_path)
+    with (folder / "spec" / "values.csv").open("a") as handle:
+        handle.write("flow_hold,tt,0.018,ns,configured\n")
+    line = next(line for line in results.table(folder, "run X").splitlines() if line.startswith("| flow_hold "))
+    assert line.endswith("| routed logic (OpenROAD, the kit's slow and fast Liberty) |")

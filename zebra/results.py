@@ -176,7 +176,12 @@ def table(folder, run):
             state += f"; pending: {reason}"
         elif status != "pass" and text:
             state += f"; {text}"
-        kind = "model" if row["figure"].startswith("blocks.") else source(netlist for _, netlist in cells.values())
+        if row["figure"].startswith("blocks."):
+            kind = "model"
+        elif row["figure"].startswith("flow."):
+            kind = "routed logic (OpenROAD, the kit's slow and fast Liberty)"
+        else:
+            kind = source(netlist for _, netlist in cells.values())
         lines.append(f"| {name} | {limit_text(row)} | {' | '.join(shown)} | {least} | {state} | {kind or 'none'} |")
     return "\n".join(lines)
 
