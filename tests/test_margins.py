@@ -193,3 +193,29 @@ def test_datasheet_section_between_markers(tmp_path):
     page.write_text("no markers\n")
     with pytest.raises(module.MarginsError):
         module.datasheet_section("# t\n\nx\n", page)
+
+
+def test_a_row_whose_run_stopped_takes_its_bench_logs_and_is_listed(tmp_path):
+    from zebra import margins as module
+
+    class Stub:
+        pass
+
+    run = Stub()
+    run.folder = tmp_path
+    run.items = {"band_high": ("error", "1 of 2 runs gave no value"), "power": ("pass", "")}
+    run.values = {"power": {"tt": 8.0}}
+    for job, text in (("tt_temp_-40", "f_high_ghz = 7.3\n"), ("tt_temp_125", "Traceback: ngspice exited 1\n")):
+        (tmp_path / "spec" / "vco" / job).mkdir(parents=True)
+        (tmp_path / "spec" / "vco" / job / "command.log").write_text(text)
+    spec = {"band_high": {"name": "band_high", "figure": "vco.f_high_ghz", "min": 4.4},
+            "power": {"name": "power", "figure": "loop.power_mw", "max": 20}}
+    module.Run.fill_from_logs(run, spec)
+    assert run.values["band_high"] == {"tt temp=-40": 7.3} and run.logged == {"band_high": ["tt temp=125"]}
+    run.status = lambda name: run.items[name]
+    text, found, bound = module.row_margin(run, spec["band_high"])
+    assert found == pytest.approx(2.9) and "none at tt temp=125" in text
+    (tmp_path / "spec" / "vco" / "tt_temp_-40" / "command.log").write_text("f_high_ghz = seven\n")
+    run.values = {"power": {"tt": 8.0}}
+    with pytest.raises(module.MarginsError):
+        module.Run.fill_from_logs(run, spec)

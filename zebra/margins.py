@@ -160,6 +160,30 @@ class Run:
         self.stamp = read_stamp(self.folder / "run.txt")
         self.finished = datetime.fromtimestamp(self.report.stat().st_mtime, timezone.utc)
 
+    def fill_from_logs(self, spec):
+        """A row that signoff left without values because a run of its bench stopped (status error) takes
+        the figures its bench printed ('NAME = VALUE') in the jobs that finished, from
+        spec/BENCH/JOB/command.log (JOB tt or tt_temp_-40, read as 'tt' or 'tt temp=-40'); the rows so
+        filled are in self.logged, with the jobs that printed nothing."""
+        self.logged = {}
+        for name, row in spec.items():
+            status = self.items.get(name, ("", ""))[0]
+            if status != "error" or self.values.get(name):
+                continue
+            bench, _, figure = row["figure"].partition(".")
+            found, silent = {}, []
+            for log in sorted((self.folder / "spec" / bench).glob("*/command.log")):
+                where = log.parent.name.replace("_temp_", " temp=")
+                lines = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                         if re.fullmatch(rf"{re.escape(figure)} = \S+", line.strip())]
+                if lines:
+                    found[where] = number(lines[-1].split(" = ", 1)[1], f"{log} {figure}")
+                else:
+                    silent.append(where)
+            if found:
+                self.values[name] = found
+                self.logged[name] = silent
+
     def value(self, name):
         return self.figures.get(name)
 
@@ -216,6 +240,12 @@ def row_margin(run, row):
     """(value text, margin, bound) of a row in one run; margin None when the run gave no value."""
     name = row["name"]
     run.status(name)
+    if name in getattr(run, "logged", {}):
+        values = list(run.values[name].values())
+        least, greatest = min(values), max(values)
+        text = f"{least:.4g} to {greatest:.4g}" if least != greatest else f"{least:.4g}"
+        text += f" (bench logs; none at {', '.join(run.logged[name]) or 'no job'})"
+        return text, *margin(row, least, greatest)
     if "min" in row and "max" in row:
         values = list(run.values.get(name, {}).values())
         if not values:
@@ -276,6 +306,8 @@ def margin_table(default, doubled, spec):
             unmeasured.append(name)
         elif not row.get("stretch") and (margins[1] is None or margins[1] < 0):
             unmet.append(name)
+        elif name in getattr(doubled, "logged", {}):
+            unmet.append(f"{name} (not measured at {', '.join(doubled.logged[name])}: its run stopped)")
     return "\n".join(lines), unmet, unmeasured
 
 
@@ -296,7 +328,8 @@ def carry(default, doubled, shares=SHARES, target=TARGET_GHZ):
     and the wire load a net at which the top band would fall to the target, with the period taken as
     linear in the wire load between the two runs."""
     low, high = top_of_bands(default), top_of_bands(doubled)
-    if set(low) != set(high):
+    partial = TOP_ROW in getattr(default, "logged", {}) or TOP_ROW in getattr(doubled, "logged", {})
+    if set(low) != set(high) and not (partial and set(high) <= set(low)):
         raise MarginsError(f"the runs' {TOP_ROW} values are at different corners: {sorted(low)} and {sorted(high)}")
     header = " | ".join(f"× {share:g}" for share in shares)
     lines = [f"| corner | top at {default.wire_ff:g} fF | least share for {target:g} GHz | top at "
@@ -305,7 +338,13 @@ def carry(default, doubled, shares=SHARES, target=TARGET_GHZ):
              "|---|---|---|---|---|---|" + "---|" * len(shares)]
     worst = {}
     for where in low:
-        f1, f2 = low[where], high[where]
+        f1, f2 = low[where], high.get(where)
+        if f2 is None:
+            lines.append(f"| {where} | {f1:.4g} GHz | {target / f1:.3f} | no value (its run stopped) | — | — | "
+                         + " | ".join(f"{share * f1:.2f}" + ("" if share * f1 >= target * (1 - 1e-9) else " (short)")
+                                      for share in shares) + " |")
+            worst[where.split()[0]] = max(worst.get(where.split()[0], 0.0), target / f1)
+            continue
         need1, need2 = target / f1, target / f2
         slope = (1 / f2 - 1 / f1) / (doubled.wire_ff - default.wire_ff)
         if slope > 0:
@@ -409,7 +448,10 @@ def main(argv):
     if len(argv) not in (2, 3):
         sys.exit(__doc__)
     default, doubled = Run(argv[0]), Run(argv[1])
-    text, unmet = document(default, doubled, rows())
+    spec = rows()
+    default.fill_from_logs(spec)
+    doubled.fill_from_logs(spec)
+    text, unmet = document(default, doubled, spec)
     target = Path(argv[2]) if len(argv) == 3 else DOCUMENT
     target.write_text(text)
     if target.resolve() == DOCUMENT.resolve():
