@@ -34,8 +34,11 @@ last column comes from (see the end).
 | logic | zero-delay logic bench, no ngspice | 0 | | | (none) |
 | **all** | | **365 in CI + about 87 a corner outside it (about 620)** | | | **291 of 300** |
 
-The four planted faults that close the specification each rerun their row's bench at every corner: they
-aim at the shortest benches that can show them. A circuit fault on the pump bench's detector_sign row
+The four planted faults each rerun their row's bench at every corner, aimed at the shortest benches that
+show them: the lock detector fault reruns the lockdet bench (13.5 in the CI run of 56f258f, the faults
+line of budget.toml), the logic and layout faults run no ngspice, and the model-row fault reruns blocks
+(58.7, measured on its patched copy) and is planted only at a release (`release = true`), outside the bar.
+The paragraph that follows is the plan written before they were built. A circuit fault on the pump bench's detector_sign row
 costs a pump run (about 18 at the budget above); the model-row fault reruns blocks (about 38); the logic
 fault reruns the logic bench and the layout fault a test of the wire-load step (no ngspice). That line,
 about 56, is not inside the 291: the release needs the levers below to carry it within 300.
@@ -52,7 +55,9 @@ about 56, is not inside the 291: the release needs the levers below to carry it 
 | blocks and loop share one set of block figures (one bench, or the loop bench reading the blocks bench's figures) | about 6-7 a corner (20) | no: signoff runs benches independently and in parallel |
 | pfd (64 FinFETs) and cp (59) leaner, as the lock detector | about 0.15 of every whole-deck run | no |
 | the ripple run's pre-roll started from a preset closer to lock (the filter's preset is the one allowed .ic) | up to half of the ripple bench (about 20) | no |
-| the idle run replaced by the settling run's own offset | 3 a corner | no |
+| the loop bench's idle run folded into run (b) (its own CP_EN-low segment); the ripple bench's idle run 52 to 32 ns and pre-roll 36 to 26 cycles | about 14 in all (CI of 56f258f: ripple 16.1-16.6 a corner, from 18.7-19.5) | yes |
+| div16 cut after its second stage in the ring's own decks; band searches from the predicted band; the regulator bench without its triangle deck | about 20 in all (regulator 5.5-5.7 a corner, from 7.9-8.1) | yes |
+| the spacing and Floquet decks on the same divider cut | about a sixth of their ring decks (5-7) | no |
 
 ## Cut checks
 
@@ -86,47 +91,59 @@ regulator bench's ripple deck 68 to 135 s); the settling run's length by DR-29 a
 
 ## Run
 
-The clean-clone CI run of b36a4b7 (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a
-core): green, SIGNOFF OPEN, 27 of 30 specification items met, every row judged but the three flow rows
-(ripple, spacing and spur at tt, ss and ff among them, all met); 43 minutes of wall time, 318.9 CPU
-minutes of every process, **314.7 ngspice CPU-minutes against the 300 bar: over by 14.7**. The wall
-time meets 45 minutes; the CPU bar is missed. `zebra/cost.py`'s lines from that run:
+The clean-clone CI run of 56f258f (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a core):
+green, **SIGNOFF PASS**, 30 of 30 specification items met and the faults check 3 of 3 (the model-row
+fault is planted only at a release); 50 minutes of wall time (the spec check 2438 s, then the faults
+check 559 s), 319.0 CPU minutes of every process. ngspice CPU: **293.4 minutes for the benches, 306.8
+with the planted lock detector fault's reruns** (zebra/cost.py's sum, which counts the faults' reruns
+since this run). **Both bars are missed**: 306.8 against 300 CPU-minutes (by 6.8) and 50 against 45
+minutes of wall time (by 5, the faults check running after the spec check). The bench lines below
+were rebalanced to the measured lockdet, pump and loop figures and given a faults line; the bar stays
+300. `zebra/cost.py`'s lines from that run (today's budget.toml):
 
 ```
 ngspice CPU by bench and corner against the budget (minutes):
-  blocks     ff        13.3 of   9.0  (68 runs)  OVER
-  blocks     ss        27.3 of  20.0  (303 runs)  OVER
-  blocks     tt         9.3 of   9.0  (64 runs)  OVER
-  lockdet    ff         4.8 of   7.0  (8 runs)
-  lockdet    ss         4.7 of   7.0  (8 runs)
-  lockdet    tt         4.7 of   7.0  (8 runs)
-  loop       ff        27.0 of  28.0  (37 runs)
-  loop       ss        31.1 of  32.0  (38 runs)
-  loop       tt        23.5 of  28.0  (33 runs)
-  pump       ff         4.1 of   6.0  (19 runs)
-  pump       ss         2.4 of   6.0  (14 runs)
-  pump       tt         2.5 of   6.0  (14 runs)
-  ripple     ff        19.5 of  15.0  (15 runs)  OVER
-  ripple     ss        19.3 of  15.0  (19 runs)  OVER
-  ripple     tt        18.7 of  15.0  (15 runs)  OVER
-  spacing    ff        10.3 of   9.0  (40 runs)  OVER
-  spacing    ss        10.1 of   9.0  (41 runs)  OVER
-  spacing    tt         9.6 of   9.0  (37 runs)  OVER
-  spur       ff         7.4 of   5.0  (30 runs)  OVER
-  spur       ss         6.7 of   5.0  (31 runs)  OVER
-  spur       tt         5.4 of   5.0  (26 runs)  OVER
-  vco        ff        10.5 of   7.0  (76 runs)  OVER
-  vco        ss         9.8 of   7.0  (62 runs)  OVER
-  vco        tt         8.4 of   7.0  (63 runs)  OVER
-  vreg       ff         7.9 of   6.0  (44 runs)  OVER
-  vreg       ss         8.1 of   6.0  (48 runs)  OVER
-  vreg       tt         8.1 of   6.0  (45 runs)  OVER
-  all                 314.7 of 300.0  OVER
+  blocks     ff        13.2 of   9.0  (63 runs)  OVER
+  blocks     ss        28.8 of  20.0  (297 runs)  OVER
+  blocks     tt         7.9 of   9.0  (59 runs)
+  faults     ff         5.1 of   5.0  (9 runs)  OVER
+  faults     ss         4.2 of   5.0  (8 runs)
+  faults     tt         4.2 of   5.0  (8 runs)
+  lockdet    ff         4.5 of   5.0  (8 runs)
+  lockdet    ss         4.6 of   5.0  (8 runs)
+  lockdet    tt         4.7 of   5.0  (8 runs)
+  loop       ff        26.0 of  27.0  (31 runs)
+  loop       ss        30.9 of  32.0  (31 runs)
+  loop       tt        24.0 of  25.0  (27 runs)
+  pump       ff         4.1 of   4.5  (19 runs)
+  pump       ss         2.3 of   4.0  (14 runs)
+  pump       tt         2.3 of   4.0  (14 runs)
+  ripple     ff        16.6 of  15.0  (13 runs)  OVER
+  ripple     ss        16.1 of  15.0  (16 runs)  OVER
+  ripple     tt        16.1 of  15.0  (13 runs)  OVER
+  spacing    ff        11.0 of   9.0  (38 runs)  OVER
+  spacing    ss        10.4 of   9.0  (38 runs)  OVER
+  spacing    tt        10.2 of   9.0  (35 runs)  OVER
+  spur       ff         6.4 of   5.0  (25 runs)  OVER
+  spur       ss         5.9 of   5.0  (25 runs)  OVER
+  spur       tt         5.2 of   5.0  (21 runs)  OVER
+  vco        ff         9.0 of   7.0  (76 runs)  OVER
+  vco        ss         9.0 of   7.0  (61 runs)  OVER
+  vco        tt         7.7 of   7.0  (64 runs)  OVER
+  vreg       ff         5.5 of   6.0  (29 runs)
+  vreg       ss         5.5 of   6.0  (31 runs)
+  vreg       tt         5.7 of   6.0  (35 runs)
+  all                 306.8 of 300.0  OVER
 ```
 
-Where it went over: the ring's real loads (DR-31) doubled every ring deck (vco 8.4 to 10.8 a corner
-against 7, vreg 7.2 to 7.4 against 6, blocks at ss 27 with the Floquet kicks on the loaded ring), and the
-ripple run (about 13.5 of its 19 a corner). The next levers, not tried: the idle runs of the loop and
-ripple benches replaced by the settling run's own offset (about 6 a corner), blocks and loop sharing
-one set of block figures (about 4 a corner), a leaner pfd and cp (about 0.15 of every whole-deck run).
-The 2-core machine (about 2.6 hours at this sum) is not served.
+What the cuts of this run bought against b36a4b7 (314.7 without faults): the regulator bench 7.9-8.1 to
+5.5-5.7 a corner, the ripple bench 18.7-19.5 to 16.1-16.6, the VCO bench 8.4-10.5 to 7.7-9.0, the loop
+bench 23.5-31.1 to 24.0-30.9 (run (b)'s own idle segment; the band search walks), blocks unchanged
+(7.9-28.8). Over their lines still: blocks at ss and ff (the Floquet kick runs on the loaded ring at ss,
+the filter's preset deck at ff), ripple, spacing, spur and vco.
+
+Next levers, not tried: the spacing and Floquet decks on the divider cut after its second stage (about
+a sixth of their ring decks, 5-7 minutes), the ripple pre-roll 26 to 20 cycles (about 4.6 minutes; its
+drift margin at ss is 0.29 ps), a leaner pfd (64 FinFETs) and cp (59) in every whole deck, and the
+faults check beside the spec check rather than after it (signoff runs it after; a shorter fault bench
+is the lever the project holds). The 2-core machine (about 2.6 hours at this sum) is not served.
