@@ -647,3 +647,15 @@ Symptom: a planted slip in zebra/wireload.py that skips the first node of every 
 every wire-load test. Cause: every net in `spice/` also appears at a later position on some line, so
 no test net sat only at the first position. Fix: a test with one net at each node position of a small
 level above (`tests/test_wireload.py`); the slip is kept as the planted layout fault.
+
+**The ripple bench's 32 ns idle run ran for 52 ns.** Symptom: the shortened idle run cost as much as
+before. Cause: `loop.settled_offset` sets the run's length from its own `stop` argument (default 52 ns),
+not from the deck. Fix: the ripple bench passes `stop=IDLE_STOP`.
+
+**Run (b)'s first error read 57.5 ps instead of about 80 ps once its idle segment was folded in.**
+Cause: the preset's correction of FB's phase was added to every later FB edge as well as the first, so it
+was counted twice. Fix: move the first edge by the correction, then add whole REF periods.
+
+**Run (b)'s initial slope at ss moved from −2.2 % to −9.23 % with its own idle segment** (offsets and
+power equal to the separate idle run's). Not explained; model_agreement at ss is set by the settling run
+(16.57 %) and stays within its 20 % limit.

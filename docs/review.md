@@ -34,7 +34,7 @@ named, on the same netlists.
 | DR-24 CPU budget | docs/budget.md (the table, the cut checks, the levers toward 200) and zebra/budget.toml, which `zebra/cost.py` prints each bench's CPU beside, the planted faults' reruns on a line of their own; `tests/test_cost.py` | CI run of 56f258f: 293.4 ngspice CPU-minutes for the benches, 306.8 with the planted fault's reruns, against the 300 bar (missed by 6.8); 50 minutes of wall time against 45 (missed by 5); levers tried and next in docs/budget.md |
 | DR-25 the buffers' line at ff | `floquet.period_mean` carries no exponential across a weight's jump; `jump_phase`; kicks alternate in sign; `tests/test_floquet.py` (a jump beside the cut, the cut on either side) | buffers' line at ff 0.846 to 0.020 ps, ff total 1.237 to 0.903 ps; ss 0.038 to 0.026, total 1.632 ps (design runs of cf74ed4, schematic; estimates from simulated sensitivities and device noise) |
 | DR-26 the budget on other oscillators | `floquet._settled_cycle`: the period's drift over the run's second half, which must hold the deck's declared slowest mode twice; each kick judged alone; `tests/cases/ring_rc_bias.spice` and its tests | RC-biased ring: settled period within 1e-4 of a 24 µs transient's, c within 3 % of the ring with its bias held; a 150-period run (0.24 % slow) refused |
-| DR-27 ripple after the loop settled | `ripple`: one run a corner from lock, ripple after 26 REF cycles (36 until 56f258f; REF's first edge 2 ps ahead of FB's predicted edge, a 32 ns idle run) once the bench's settling rule (least-squares drift over the window and its later half, alternation) holds, three ripple periods, quiet figure from the 15 cycles before; a run that fails the rule fails; `tests/test_ripple.py` | design runs (schematic): 0.988 ps pk-pk at ss −40 °C, 1.411 at ss, 1.077 at tt, 1.785 at tt 125 °C against 5 ps; the ff run with a stand-in of the lock detector was refused by the rule (0.097 ps a cycle after 36 cycles); with the detector in the deck the CI run of d84b87c met the rule and the row at ff (1.086 ps) as at tt (1.080) and ss (1.402); CI run of 56f258f with the 26-cycle pre-roll: 1.062 / 1.361 / 1.007 ps pk-pk at tt / ss / ff, every run passing the rule (the ss, −40 °C end not rerun with the new start) |
+| DR-27 ripple after the loop settled | `ripple`: one run a corner from lock, ripple after 26 REF cycles (36 before the CI run of 56f258f; REF's first edge 2 ps ahead of FB's predicted edge, a 32 ns idle run) once the bench's settling rule (least-squares drift over the window and its later half, alternation) holds, three ripple periods, quiet figure from the 15 cycles before; a run that fails the rule fails; `tests/test_ripple.py` | design runs (schematic): 0.988 ps pk-pk at ss −40 °C, 1.411 at ss, 1.077 at tt, 1.785 at tt 125 °C against 5 ps; the ff run with a stand-in of the lock detector was refused by the rule (0.097 ps a cycle after 36 cycles); with the detector in the deck the CI run of d84b87c met the rule and the row at ff (1.086 ps) as at tt (1.080) and ss (1.402); CI run of 56f258f with the 26-cycle pre-roll: 1.062 / 1.361 / 1.007 ps pk-pk at tt / ss / ff, every run passing the rule (the ss, −40 °C end not rerun with the new start) |
 | DR-28 spacing at the lock point | `spacing`: one run a seed at the lock point, every seed above 4 GHz or within 5 % of the limit retuned to 4 GHz by its measured Kvco and reported there; `tests/test_spacing.py` | design runs (signoff sim, capacitor stand-ins): 1.824, 1.701, 1.846 ps at tt, ss, ff (seed 17; ff retuned from 1.919); with the real loads 1.824 (tt) and 1.844 (ff) |
 | DR-29 the settling run's length | `loop.settle_cycles`: 1.2 times the model's settling time from the same start plus the 16-cycle window | 335, 559, 291 cycles at tt, ss, ff; the transistors settle at 214 and 362 cycles against the model's 220 and 366 (tt, ss) |
 | DR-30 temperature ends kept | `pump`, `vreg` and `lockdet` keep both temperature ends at every corner; no row moved into blocks or loop | twelve rejection results and twelve lock-window results a run |
