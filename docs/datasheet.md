@@ -4,7 +4,10 @@ zebra-octet multiplies a 250 MHz reference by 16 and delivers eight phases of 4 
 ring oscillator runs from VRING, a regulated supply of about 0.47 V made from the lane supply VDDL by a
 PMOS header, and the loop tunes the ring by moving the regulator's set point. Figures are from ngspice
 on schematic-level transistor netlists with 0.15 fF of estimated wire load on every net, unless they
-say model. Nothing has been drawn or extracted.
+say model or routed logic. No analog cell has been drawn or extracted; the control logic is routed by the
+kit's stock OpenROAD flow (`flow/`). The results, block figures, power and plots are generated from the
+CI run of commit 56f258f (2026-12-23, `.ci/run` on a clean clone: SIGNOFF PASS) by `zebra/results.py`
+and `benches/plots.py`; the doubled-wire-load section and the crossings name their own runs.
 
 ## Operating conditions
 
