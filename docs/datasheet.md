@@ -258,7 +258,9 @@ An extracted ring at 0.45 of the schematic's frequency would not reach 4 GHz at:
 ## Crossings of the ranges
 
 Each block's shortest bench, run once outside CI at the crossings of process, temperature, supply and
-passive spread that the corners of the sign-off leave out.
+passive spread that the corners of the sign-off leave out. The tables below are from the `make crossings`
+run recorded in commit 92c934e (2026-12-22, schematic netlists), on the decks of that day: the ring's real
+loads (DR-31), the lean lock detector and the cuts since then are not in them.
 
 <!-- crossings: begin -->
 This section is written by `make crossings` (benches/crossings.py); do not edit it by hand. Each block's shortest bench runs once, on transistors (schematic netlists), at the crossings of process, temperature, supply and passives that the signoff corners tt, ss and ff leave out. A figure is shown beside its limit (a row of the specification) or its plan value (a section of the zebra-octet architecture or the design review); a figure outside it is marked *miss*. A cell reads failed where the bench stopped before printing that figure, and not run where the block was not asked for at that crossing.
