@@ -40,7 +40,9 @@ the slow and fast Liberty with a 5 % derate.
 
 The table is from the CI run of commit 56f258f on this machine (`.ci/run` on a clean clone with an
 empty HOME). It ended **`SIGNOFF PASS`**: all 30 rows met, and the faults check passed 3 of 3 (the
-fourth planted fault, which reruns the blocks bench, is planted only by `signoff run --release`). CI
+fourth planted fault, which reruns the blocks bench, is planted only by `signoff run --release`; the
+release run on a clean clone of 91cc06a, which changes no deck of 56f258f, ended `SIGNOFF PASS` with 30 of
+30 rows and the faults check 4 of 4). CI
 took 50 minutes of wall time and 293.4 ngspice CPU-minutes for the benches, 306.8 with the planted
 fault's reruns, on 8 cores: over the 300 CPU-minute and 45-minute budgets (docs/budget.md gives the
 ledger by bench, the cuts and the levers toward 200); a 2-core machine is not yet served. The datasheet
@@ -88,8 +90,8 @@ Each cell is a corner's value and, in brackets, its margin in the row's unit (po
 <!-- results: end -->
 
 Design concerns still open (the pump's sag at ss, the regulator's start-up step and headroom, the loop
-gain at the crossings of the ranges, the filter's preset leak at ss), the model-row fault that only a
-release plants and the whole 0.3 fF run on the final decks are listed in `signoff/pending`, which CI
+gain at the crossings of the ranges, the filter's preset leak at ss) and the whole 0.3 fF run on the
+final decks are listed in `signoff/pending`, which CI
 prints, each with its figure.
 
 ## Use

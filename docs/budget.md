@@ -147,3 +147,10 @@ a sixth of their ring decks, 5-7 minutes), the ripple pre-roll 26 to 20 cycles (
 drift margin at ss is 0.29 ps), a leaner pfd (64 FinFETs) and cp (59) in every whole deck, and the
 faults check beside the spec check rather than after it (signoff runs it after; a shorter fault bench
 is the lever the project holds). The 2-core machine (about 2.6 hours at this sum) is not served.
+
+The release run (`signoff run signoff/zebra.toml --release -j 8` on a clean clone of 91cc06a, which changes
+no deck of 56f258f; 2026-12-23, beside a 3-minute `make test` of the main tree): SIGNOFF PASS, spec 30 of
+30 in 3078 s, faults 4 of 4 in 1016 s (the model-row fault reruns blocks at tt, ss and ff). zebra/cost.py:
+448.2 ngspice CPU-minutes, of which the faults' reruns 77.4 (tt 16.4, ss 40.1, ff 20.9). The benches'
+370.8 against the CI run's 293.4 on the same decks is the CPU inflation of a loaded machine that the
+opening of this page names; the CI run above is the one the bar is judged on.
