@@ -145,7 +145,7 @@ def worst_magnitude(values):
 
 def short_vco():
     """The ring through vreg and ibias at the crossing: the regulator's window, the band that holds 4 GHz
-    (bisection over the band codes at the window's ends), the lock point there, start-up from VRING
+    (vco.straddle: a walk from the band the end bands predict, over the middles of the window's ends), the lock point there, start-up from VRING
     ramps and from supply ramps through the regulator, and VRING's settling after START's release."""
     import vco
     if not vco.regulator_built():
@@ -168,12 +168,7 @@ def short_vco():
     faster, slower = 0, vco.BANDS - 1
     if not middle(faster) > vco.TARGET_GHZ > middle(slower) > 0:
         raise CrossingError(f"4 GHz lies outside the bands' middles ({middle(faster):.3f} to {middle(slower):.3f} GHz)")
-    while slower - faster > 1:
-        half = (faster + slower) // 2
-        if middle(half) > vco.TARGET_GHZ:
-            faster = half
-        else:
-            slower = half
+    faster, slower = vco.straddle(middle, vco.predicted_band(row(faster), row(slower)), faster, slower)
 
     def room(band):
         _, low, high = row(band)

@@ -88,12 +88,17 @@ def worst_slacks(found, corners=CORNERS):
     return worst
 
 
+def metrics_json(text, which):
+    """A stage's metrics JSON; text that is not JSON fails."""
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise BenchError(f"the {which} metrics are not JSON: {error}") from None
+
+
 def route_violations(text):
     """DRC errors plus antenna-violating nets after detailed routing, from the route stage's metrics JSON."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise BenchError(f"the route metrics are not JSON: {error}") from None
+    metrics = metrics_json(text, "route")
     total = 0
     for key in ROUTE_METRICS:
         value = metrics.get(key) if isinstance(metrics, dict) else None
@@ -105,10 +110,7 @@ def route_violations(text):
 
 def cell_count(text):
     """Standard cells of the finished block (fill and tap cells aside) from the final report's metrics JSON."""
-    try:
-        metrics = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise BenchError(f"the final metrics are not JSON: {error}") from None
+    metrics = metrics_json(text, "final")
     try:
         total = metrics["finish__design__instance__count__stdcell"]
         taps = metrics.get("finish__design__instance__count__class:tap_cell", 0)
