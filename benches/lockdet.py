@@ -3,6 +3,7 @@ window edges for each sign of phase error, the fixed cases (0, +-10 ps clear, +-
 and ERRDN are valid after the edges that set them."""
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +19,11 @@ FIRST = 0.5e-9
 ENABLE_AT = 0.3e-9
 FIXED_PS = (0, 10, -10, 100, -100)
 COARSE_STEP_PS = 10
-COARSE_PS = tuple(range(30, 111, COARSE_STEP_PS))
+# the coarse run's errors besides the fixed cases (which hold 10 and 100 ps): 40 to 90 ps, where the rows'
+# 40 to 80 ps lie; a window outside 10 to 100 ps fails the bench. Was 30 to 110: at tt (signoff sim,
+# 2026-12-23, a loaded machine) every figure equal (the fine run's errors are the same), coarse runs 17
+# cycles in place of 23, 97 and 108 s of CPU against 102 and 129 s
+COARSE_PS = tuple(range(40, 91, COARSE_STEP_PS))
 FINE_STEP_PS = 2
 TEMPERATURE_ENDS = (-40.0, 125.0)
 # (name, options) in the order tried at the same 2 ps step: where the kit's models stop a run at an edge with
@@ -190,13 +195,16 @@ def main(argv):
     parser.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
     args = parser.parse_args(argv)
     folder = spice.run_folder("lockdet")
-    found = {}
+    # the two temperature ends run side by side, one ngspice each, each in a folder of its own (each run
+    # writes its folder's start-up file): the bench's wall time is its longer end's, its CPU unchanged
+    tags = {end: f"{end:g}c".replace("-", "m") for end in TEMPERATURE_ENDS}
+    with ThreadPoolExecutor(max_workers=len(TEMPERATURE_ENDS)) as pool:
+        running = {end: pool.submit(measure_window, corner=args.corner, temp=end, vdd=args.vdd,
+                                    folder=folder / tags[end]) for end in TEMPERATURE_ENDS}
+        found = {end: running[end].result() for end in TEMPERATURE_ENDS}
     for end in TEMPERATURE_ENDS:
-        figures = measure_window(corner=args.corner, temp=end, vdd=args.vdd, folder=folder)
-        found[end] = figures
-        tag = f"{end:g}c".replace("-", "m")
-        for key, value in figures.items():
-            print(f"{key}_{tag} = {value:.1f}")
+        for key, value in found[end].items():
+            print(f"{key}_{tags[end]} = {value:.1f}")
     print("fixed_cases_ok = 1")
     widths = [found[end][key] for end in TEMPERATURE_ENDS for key in ("window_up_ps", "window_dn_ps")]
     print(f"window_min_ps = {min(widths):.1f}")

@@ -55,8 +55,10 @@ ENABLE_LEAD = 0.3e-9
 # cycles from the first REF edge to the measured window, then the window itself. From the static offset,
 # the phase-domain model with a 45 nA leak at ss drifts 0.025 ps over the window after 48 cycles with the
 # start 20 % off and 0.006 ps with 1 uV left on the filter; from phase zero (the former start) it drifted
-# 0.10 ps after 80 cycles, as the transistor run did (0.092 ps), the tail decaying with about R1 C1
-SETTLE_CYCLES = 48
+# 0.10 ps after 80 cycles, as the transistor run did (0.092 ps), the tail decaying with about R1 C1. 48 to
+# 32 cycles, checked at ss (signoff sim, 2026-12-23, a loaded machine): -96.41 dBc against -96.40 at 48,
+# drift +0.0012 ps against -0.003 (rule 0.1 ps), the spur run 260.4 ns, 157 s of CPU (tolerance 1 dB)
+SETTLE_CYCLES = 32
 WINDOW_CYCLES = 32
 # the phase error's least-squares line may move this much over the window; a tenth of a picosecond of
 # static offset moves the pump's net charge, and so the ripple, by a few percent at most
