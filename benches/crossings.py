@@ -225,7 +225,7 @@ def short_pump():
         print(f"icp_up_{tag}_ua = {currents['up'] * 1e6:.2f}")
         print(f"icp_dn_{tag}_ua = {currents['dn'] * 1e6:.2f}")
     print(f"icp_mismatch_pct = {worst_magnitude(mismatches):.3f}")
-    print(f"reruns_at_half_step = {len(pump.RERUNS)}")
+    print(f"reruns = {len(pump.RERUNS)}")
 
 
 def short_lockdet():

@@ -23,6 +23,12 @@ DEADZONE_STEP = 5e-12
 ENABLE_AT = 7e-9
 TEMPERATURE_ENDS = (-40.0, 125.0)
 RERUNS = []
+# the first retry of a run stopped with its time step too small. Checked at ff (signoff sim, 2026-12-23, a
+# loaded machine) against the half step: the same five runs stopped, each went through at the step with
+# chgtol; 3.44 against 4.76 CPU-minutes (the sweep 87.7 against 139.3 s); pump currents within 0.01 uA,
+# mismatch within 0.001 points, detector gain 1.071 / 1.008 (largest, at 5 ps) against 1.077 / 1.010,
+# idle UP and DN within 0.03 mV, sign errors 0 both (tolerance 1 % and 0.1 mV)
+CHGTOL_RERUN = ".options chgtol=1e-18\n"
 
 
 # the detector's other load; a kit inverter on each flag stands in for the logic's input
@@ -137,18 +143,22 @@ def _simulate(name, ref_edges, fb_edges, stop, vctrl, step, corner, temp, vdd, f
     point = _pump_bias(vctrl, corner, temp, vdd, folder)
     if enable is None:
         enable = min(ref_edges + fb_edges) - 0.15e-9
-    try:
-        body = _deck(ref_edges, fb_edges, stop, vctrl, step, point, enable, temp, vdd)
-        spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, corner, cells=CELLS)
-    except spice.SimulationError as error:
-        # the kit's models can stop a run at an input edge; one rerun at half the step
-        log = folder / f"{name}.log"
-        said = str(error) + (log.read_text() if log.exists() else "")
-        if "timestep too small" not in said.lower():
-            raise
-        RERUNS.append(name)
-        body = _deck(ref_edges, fb_edges, stop, vctrl, step / 2, point, enable, temp, vdd)
-        spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, corner, cells=CELLS)
+    # the kit's models can stop a run at an input edge: the run is tried again at the same step with chgtol
+    # 1e-18 C (shorter steps at each edge only), then at half the step. At ff, -40 C every run stopped within
+    # its first 1.6 s of CPU and went through at half the step, at twice tt's CPU (the sweep 139 s against
+    # 72; signoff sim, 2026-12-23); see CHGTOL_RERUN for the check of the first retry
+    attempts = ((step, "", None), (step, CHGTOL_RERUN, "chgtol 1e-18 C"), (step / 2, "", "half step"))
+    for index, (size, options, label) in enumerate(attempts):
+        body = _deck(ref_edges, fb_edges, stop, vctrl, size, point, enable, temp, vdd) + options
+        try:
+            spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, corner, cells=CELLS)
+            break
+        except spice.SimulationError as error:
+            log = folder / f"{name}.log"
+            said = str(error) + (log.read_text() if log.exists() else "")
+            if "timestep too small" not in said.lower() or index == len(attempts) - 1:
+                raise
+            RERUNS.append(f"{name} at {attempts[index + 1][2]}")
     wave = spice.read_raw(folder / f"{name}.raw")
     for key in ("time", "v(cp_en)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vctrl)", "i(vddl)"):
         if key not in wave:
@@ -404,7 +414,7 @@ def main(argv):
     print(f"detector_sign_errors = {np.count_nonzero(np.sign(net) != np.sign(sweep['phase']))}")
     print(f"missing_fb_up_held = {int(sweep['up_held'])}")
     print(f"missing_ref_dn_held = {int(sweep['dn_held'])}")
-    print(f"reruns_at_half_step = {len(RERUNS)}{' (' + ', '.join(RERUNS) + ')' if RERUNS else ''}")
+    print(f"reruns = {len(RERUNS)}{' (' + ', '.join(RERUNS) + ')' if RERUNS else ''}")
 
 
 if __name__ == "__main__":

@@ -247,3 +247,60 @@ def test_measure_window_refuses_swapped_flags_or_a_fixed_case_missed(window_fake
     window_fake.update(edges)
     with pytest.raises(lockdet.BenchError):
         lockdet.measure_window(corner="tt", temp=25.0)
+
+
+# pump._simulate, the simulator stood down: a run stopped with its time step too small is tried again at
+# the same step with chgtol 1e-18 C, then at half the step; any other failure, or a third stop, raises
+
+@pytest.fixture
+def pump_fake(monkeypatch):
+    seen = dict(bodies=[], stops=[])
+
+    def run(body, folder, name, corner=None, cells=None):
+        seen["bodies"].append(body)
+        if len(seen["bodies"]) <= seen["stops"].count(True) and seen["stops"][len(seen["bodies"]) - 1]:
+            raise pump.spice.SimulationError(seen.get("error", "ngspice reported 'timestep too small'"))
+        return ""
+
+    def read_raw(path):
+        time = np.linspace(0.0, seen["stop"], 50)
+        return {key: np.zeros(time.size) if key != "time" else time
+                for key in ("time", "v(cp_en)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vctrl)", "i(vddl)")}
+
+    monkeypatch.setattr(pump.spice, "run", run)
+    monkeypatch.setattr(pump.spice, "read_raw", read_raw)
+    monkeypatch.setattr(pump, "_pump_bias", lambda *args: {"xcp.vbn": 0.3})
+    monkeypatch.setattr(pump, "RERUNS", [])
+    seen["stop"] = 5 * NS
+    return seen
+
+
+def _pump_run(tmp_path):
+    return pump._simulate("case", [1 * NS], [1 * NS], 5 * NS, 0.35, 2 * PS, "ff", None, None, tmp_path)
+
+
+def _steps(body):
+    return body.split(".tran ")[1].split()[0]
+
+
+@pytest.mark.parametrize("stops, runs, reruns", [([], 1, []), ([True], 2, ["case at chgtol 1e-18 C"]),
+                                                 ([True, True], 3, ["case at chgtol 1e-18 C", "case at half step"])])
+def test_pump_run_retries_at_chgtol_then_at_half_the_step(pump_fake, tmp_path, stops, runs, reruns):
+    pump_fake["stops"] = stops
+    _pump_run(tmp_path)
+    bodies = pump_fake["bodies"]
+    assert len(bodies) == runs and pump.RERUNS == reruns
+    assert [".options chgtol=1e-18" in body for body in bodies] == [False, True, False][:runs]
+    assert [_steps(body) for body in bodies] == ["2e-12", "2e-12", "1e-12"][:runs]
+
+
+def test_pump_run_raises_on_a_third_stop_or_another_failure(pump_fake, tmp_path):
+    pump_fake["stops"] = [True, True, True]
+    with pytest.raises(pump.spice.SimulationError):
+        _pump_run(tmp_path)
+    assert len(pump_fake["bodies"]) == 3
+    pump_fake.update(bodies=[], stops=[True], error="ngspice exited 1")
+    pump.RERUNS.clear()
+    with pytest.raises(pump.spice.SimulationError):
+        _pump_run(tmp_path)
+    assert len(pump_fake["bodies"]) == 1 and pump.RERUNS == []
