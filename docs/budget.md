@@ -58,6 +58,11 @@ about 56, is not inside the 291: the release needs the levers below to carry it 
 | the loop bench's idle run folded into run (b) (its own CP_EN-low segment); the ripple bench's idle run 52 to 32 ns and pre-roll 36 to 26 cycles | about 14 in all (CI of 56f258f: ripple 16.1-16.6 a corner, from 18.7-19.5) | yes |
 | div16 cut after its second stage in the ring's own decks; band searches from the predicted band; the regulator bench without its triangle deck | about 20 in all (regulator 5.5-5.7 a corner, from 7.9-8.1) | yes |
 | the spacing and Floquet decks on the same divider cut | about a sixth of their ring decks (5-7) | no |
+| the ripple pre-roll 26 to 20 cycles | about 4.6 | yes, rejected: at ss (signoff sim, 2026-12-23) the row's figure read 1.256 against 1.361 ps pk-pk (CI of 56f258f), outside the 0.05 ps tolerance, the window carrying 0.709 ps of the loop's drift against 1 ps allowed |
+| the lock detector bench's two temperature ends side by side (one ngspice each) | no CPU; half the bench's wall time, and so half the planted lock detector fault's, which signoff's faults check runs two corners at a time (its `-j 2`): 274 s against the 559 s of the whole faults check in CI | yes |
+| the lock window's coarse run 40 to 90 ps (was 30 to 110), beside the fixed 10 and 100 ps cases | about a quarter of each coarse run (spec check and planted fault) | yes |
+| the spur run's settling 48 to 32 cycles | about a fifth of the spur run | yes |
+| the pump's runs that stop at ff, -40 C tried again at chgtol 1e-18 C at the same step before half the step (every pump deck at ff: pump, loop and blocks benches) | about a quarter of the pump bench at ff | yes |
 
 ## Cut checks
 
@@ -84,6 +89,9 @@ recorded in the bench's docstring and below.
 | VCO bench with the two cuts above | tt, −40 °C side by side; ss 125 °C and ff −40 °C against b36a4b7 | 5.00 CPU-min; 4.54, 4.96 (CI) | 3.90; 3.98, 4.70 | every printed figure equal | equal |
 | loop: run (b) takes the ring's offset from its own idle segment (CP_EN and REF low to 40 ns) in place of a separate 40 ns idle run | tt, run (b) alone on b36a4b7's tt block figures, against that CI run | 384 s plus the idle run's 176 s | 610 s for 124.4 ns | offset −142.0 ppm, drift −2.6 ppm, power 8.212 mW both; sign +1, no miscounted FB period; agreement initial slope −7.56 % (−5.10 %), step rms 3.84 % (3.24) | 5 ppm; features within 3 points |
 | ripple: idle run 52 to 32 ns, REF's first edge 2 ps ahead of FB's predicted edge, pre-roll 36 to 26 cycles | tt (signoff sim) against b36a4b7 | 1.080 ps pk-pk, quiet 0.513 ps; run 218.3 ns | 1.063 ps pk-pk, quiet 0.484 ps, −47.0 dB both; run 178.3 ns, 779 s; idle run 127 s against 222 s | the settling rule holds from edge 15 (was 29) | 0.05 ps |
+| lock window coarse run 40 to 90 ps (was 30 to 110) beside the fixed cases | tt (signoff sim, loaded machine) | coarse runs 102 / 129 s (125 / -40 C) | 97 / 108 s, 17 cycles in place of 23 | every figure equal (the fine runs' errors are the same) | equal |
+| spur: 32 cycles to settle (was 48) | ss (signoff sim, loaded machine) | -96.40 dBc, drift -0.003 ps | -96.41 dBc, drift +0.0012 ps, run 260.4 ns, 157 s | 0.01 dB | 1 dB |
+| pump: a stopped run retried at chgtol 1e-18 C before half the step | ff (signoff sim, loaded machine) | 4.76 CPU-min (five runs at half the step, the sweep 139.3 s) | 3.44 (the same five at chgtol, the sweep 87.7 s) | currents within 0.01 uA, detector gain 1.071 against 1.077, idle UP/DN within 0.03 mV, no sign error | 1 %, 0.1 mV |
 
 Moves that are not cuts, with their cost: the ring's real loads (DR-31) moved the band frequencies by
 0.002 % or less and doubled the CPU of every ring deck (a 3.6 ns band deck 4.1 to 8.3 s, the
