@@ -19,8 +19,12 @@ RUN_LENGTH = 2e-6
 # the next. Gear has no oscillator here to slow: the filter's settling is an RC tail, and at tt gear at 0.2 ns
 # put the 1 mV settling 0.2 ns from trap's at 10 ps steps (365.3 against 365.5 ns, the final VTUNE equal to
 # 1 nV) for 76 s of CPU against about 15 minutes. At ff gear stops too (at 73 ns, at 0.2 ns and at 50 ps,
-# also with chgtol 1e-18 C), and trap at 10 ps goes through
-SETTINGS = (("trap", "0.2n"), ("gear", "0.2n"), ("trap", "10p"))
+# also with chgtol 1e-18 C), and trap at 10 ps goes through. Trap at 15 ps goes through at ff as well and is
+# tried before 10 ps: on the ff deck (-40 C, 2026-12-23, one ngspice each, a loaded machine) it gave the
+# settling 216.9033 against 216.9030 ns, the preset VTUNE equal within 1 nV and the time constant 30.6614
+# against 30.6611 ns (tolerance 0.5 %), for 204 s of CPU against 321 s (219 s in the blocks bench at ff, the same day); 20 ps and 50 ps stop at REF edges
+# (27 and 3 ns), as do trap at 0.2 ns with rshunt 1e15 ohm or xmu 0.45 and gear with rshunt
+SETTINGS = (("trap", "0.2n"), ("gear", "0.2n"), ("trap", "15p"), ("trap", "10p"))
 REFERENCE_PERIOD = 4e-9
 PUMP_CURRENT = 100e-6
 CELLS = ["lf", "pfd", "cp"]

@@ -6,7 +6,19 @@ settling time from the same start plus the window, judged by the settling rule (
 alternation of its last 16 cycles), and (b) the whole transistor loop started in lock with a 75 ps phase
 step for 20 cycles. model_agreement is judged by features of both runs against the model from the same
 starts (agreement): run (b)'s initial slope, and the settling run's undershoot depth and cycle, decay to
-a tenth of the undershoot and settling time to 5 ps; step_mismatch_pct is the largest deviation."""
+a tenth of the undershoot and settling time to 5 ps; step_mismatch_pct is the largest deviation.
+
+The blocks path runs the regulator's window at the corner's own temperature once (CornerWindow) for the
+band search and for the divider's band ends at that temperature end (ss at 125 C, ff at -40 C), where it
+ran the same deck twice (a repeated .temp line apart). Checked with `signoff sim signoff/zebra.toml blocks`
+at ss and ff (schematic, 2026-12-23, a machine shared by four such runs) against the same command on
+c20a257: every printed figure of the bench equal (the divider's band-end cases, the model's rows and, at
+ss, the jitter lines within 4e-5 of each, from the ring deck's own cut: benches/jitter.py at RING_GAP;
+tolerance 0.5 %); it drops the two to four regulated decks of 104 s of CPU at ss (a drift retry ran
+each twice) and 57 s at ff. At ff the filter's preset deck takes trap at 15 ps (benches/lf_preset.py's
+SETTINGS): 219 s against 321 s of CPU, its settling 216.9 ns both. The bench's ledger: ss 36.4 to 28.3,
+ff 17.5 to 13.9 CPU-minutes, of which a large share is the machine's load (the decks left unchanged ran
+10 to 35 % cheaper in the later runs); CI's run of 56f258f charged 28.8 and 13.2."""
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -105,13 +117,32 @@ def room(row):
     return min(vco.TARGET_GHZ - low["f_ghz"], high["f_ghz"] - vco.TARGET_GHZ) / vco.TARGET_GHZ
 
 
-def band_search(folder):
+class CornerWindow:
+    """The regulator's window at the corner's own temperature (vco.regulator_window through vreg and ibias),
+    run once for the band search and for the divider's band ends at the temperature end that is the
+    corner's own (ss at 125 C, ff at -40 C): the two decks were the same but for a repeated .temp line.
+    The first caller runs it, the others wait for it."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.lock = threading.Lock()
+        self.window = None
+
+    def __call__(self):
+        with self.lock:
+            if self.window is None:
+                self.window = vco.regulator_window(self.folder, True)
+            return self.window
+
+
+def band_search(folder, window=None):
     """The band for 4 GHz: the end bands, a walk from the band predicted between them (vco.predicted_band,
     the period linear in the code) to the adjacent pair whose mid-window frequencies straddle 4 GHz (it
     falls as the code rises), then the best of that pair's neighbours by room; rows of the bands visited,
     by code. The walk (vco.straddle) finds the pair the former binary search from the middle found, on the
-    same rows, in about two band decks fewer (six in all where the prediction lands on the pair)."""
-    window = vco.regulator_window(folder, True)
+    same rows, in about two band decks fewer (six in all where the prediction lands on the pair). window
+    (a CornerWindow of this folder) gives the regulator's window, else it is run here."""
+    window = window() if window is not None else vco.regulator_window(folder, True)
     rows = {}
 
     def row(band):
@@ -147,14 +178,18 @@ def band_offset(rows, band, vtune):
     return step / 2 + DRIFT_ROOM
 
 
-def band_ends(folder):
+def band_ends(folder, corner_window=None):
     """The slowest band (31 at the window's low end) and the fastest (0 at its high end) at both
     temperature ends of the corner, from the VCO bench's sweep with VRING set to the regulator's
-    window ends: (label, frequency, VRING swing, temperature) for the divider."""
+    window ends: (label, frequency, VRING swing, temperature) for the divider. At the end that is the
+    corner's own temperature the window is corner_window's (the band search's) where one is given."""
     cases = []
     for temp in vco.TEMPERATURE_ENDS:
         tag = "cold" if temp < 0 else "hot"
-        window = vco.regulator_window(folder, True, temp, name=f"regulator_{tag}")
+        if corner_window is not None and temp == spice.corner_value("temp"):
+            window = corner_window()
+        else:
+            window = vco.regulator_window(folder, True, temp, name=f"regulator_{tag}")
         for band, end in ((vco.BANDS - 1, vco.VTUNE_LOW), (0, vco.VTUNE_HIGH)):
             point = vco.sweep(band, [window[end]], folder, False, temp, f"end{band:02d}_{tag}")[0]
             if not point["f_ghz"] > 0:
@@ -194,9 +229,9 @@ def control_table(folder, band, lock, currents):
     return table
 
 
-def divider_over_bands(folder, pool):
+def divider_over_bands(folder, pool, corner_window=None):
     """div16 at the slowest and fastest band of both temperature ends, one ngspice a case."""
-    cases = band_ends(folder / "vco_ends")
+    cases = band_ends(folder / "vco_ends", corner_window)
     runs = [pool.submit(clock.divider_range, [case], folder / "clock" / f"range{index}")
             for index, case in enumerate(cases)]
     results = [entry for run in runs for entry in run.result()[0]]
@@ -211,11 +246,13 @@ def block_figures(folder, whole=True):
     neither the split's start nor run (b)."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool, ThreadPoolExecutor(max_workers=4) as cases:
+        # the regulator's window at the corner's temperature, once for the band search and the band ends
+        window = CornerWindow(folder / "vco")
         divider = pool.submit(clock.measure_divider, folder=folder / "clock")
-        divider_range = pool.submit(divider_over_bands, folder, cases) if whole else None
+        divider_range = pool.submit(divider_over_bands, folder, cases, window) if whole else None
         preset = pool.submit(lf_preset.preset_settling, folder=folder / "lf") if whole else None
         tune = pool.submit(lambda: vreg.bandwidth(*vreg.ac_response("tune", folder=folder / "vreg")))
-        band, rows = band_search(folder / "vco")
+        band, rows = band_search(folder / "vco", window)
         lock = vco.lock_point(folder / "vco", rows, True, band=band)
         vtune = lock["vtune_lock_v"]
         band_settle = pool.submit(vco.band_step_settling, folder / "band_step", 0, band,

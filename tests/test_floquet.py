@@ -481,3 +481,28 @@ def test_kicks_fall_on_the_same_phases_for_every_node():
     for gap, kicks in ((1.0, 20), (1.5, 22), (1.25, 20)):
         with pytest.raises(floquet.FloquetError):
             lc_oscillator(gap=gap, kicks=kicks)
+
+
+def test_one_deck_of_several_weight_sets_gives_each_set_its_resistors_noise(tmp_path, outside_signoff):
+    # tank and out held: rloss's 4kT/R leaves through the tank's hold, rstage's through both holds in opposite
+    # directions, so through weights (w_tank, w_out) they read w_tank^2 4kT/R_loss and (w_tank - w_out)^2 4kT/R_stage
+    parts = floquet.read_sections(CASES / "lc_stage.spice")
+    oscillator = lc_oscillator(stages=(("rc", "out", ("out",), 1e-16),), **parts)
+    sets = [np.array([1.0, 0.0]), np.array([0.5, 2.0]), np.array([0.0, 1.0])]
+    raws = [f"set{index}.raw" for index in range(len(sets))]
+    deck = floquet.held_sets_deck(oscillator, [0.01, -0.02], sets, raws)
+    spice.run(deck, tmp_path, "sets", oscillator.corner, oscillator.cells)
+    four_kt = 4 * BOLTZMANN * (spice.corner("tt")["temp"] + 273.15)
+    for (tank, out), raw in zip(sets, raws):
+        white, flicker = floquet.device_intensities(spice.read_raw(tmp_path / raw))
+        assert white["rloss"] == pytest.approx(tank ** 2 * four_kt / LOSS, rel=1e-3, abs=1e-30)
+        assert white["rstage"] == pytest.approx((tank - out) ** 2 * four_kt / 4e3, rel=1e-3, abs=1e-30)
+        assert sum(flicker.values()) == 0
+    # the one-set deck is the same deck with one set
+    assert floquet.held_deck(oscillator, [0.01, -0.02], sets[1]).count("noise v(") == 1
+    with pytest.raises(floquet.FloquetError):
+        floquet.held_sets_deck(oscillator, [0.01, -0.02], sets, raws[:2])
+    with pytest.raises(floquet.FloquetError):
+        floquet.held_sets_deck(oscillator, [0.01, -0.02], [np.zeros(2)], ["zero.raw"])
+    with pytest.raises(floquet.FloquetError):
+        floquet.held_sets_deck(oscillator, [0.01, -0.02], [np.ones(3)], ["three.raw"])

@@ -407,3 +407,38 @@ def test_band_search_gives_the_binary_search_band_and_rows_in_fewer_decks(monkey
         assert rows[code][1]["f_ghz"] == table[code][1]["f_ghz"]
     # the two end bands, the pair, its outer neighbours: about six, against eight or nine of the bisection
     assert len(swept) == len(set(swept)) <= 7
+
+
+@pytest.mark.parametrize("corner, shared", [("ss", 125.0), ("ff", -40.0), ("tt", None)])
+def test_band_ends_take_the_band_search_window_at_the_corner_temperature(monkeypatch, corner, shared):
+    # the window at the corner's own temperature end is run once, for the band search and the band ends
+    import loop
+    windows, levels = [], {vco.VTUNE_LOW: 0.42, vco.VTUNE_HIGH: 0.51}
+
+    def regulator_window(folder, regulated, temp=None, vdd=None, name="regulator"):
+        windows.append(temp)
+        return {key: value + (0.01 if temp is not None else 0.0) for key, value in levels.items()}
+
+    swept = []
+
+    def sweep(band, points, folder, regulated, temp=None, name=None, vdd=None):
+        swept.append((band, temp, tuple(points)))
+        return [dict(f_ghz=3.0 + band / 10, vring_v=points[0])]
+
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.setattr(vco, "regulator_window", regulator_window)
+    monkeypatch.setattr(vco, "sweep", sweep)
+    window = loop.CornerWindow("unused")
+    assert window() == levels and window() == levels
+    cases = loop.band_ends("unused", window)
+    assert windows == [None] + [temp for temp in vco.TEMPERATURE_ENDS if temp != shared]
+    assert len(cases) == 4
+    for band, temp, points in swept:
+        own = temp == shared
+        end = vco.VTUNE_LOW if band == vco.BANDS - 1 else vco.VTUNE_HIGH
+        assert points == (levels[end] + (0.0 if own else 0.01),)
+    # without a shared window both ends run their own
+    windows.clear()
+    loop.band_ends("unused")
+    assert windows == list(vco.TEMPERATURE_ENDS)

@@ -439,22 +439,46 @@ def held_deck(oscillator, voltages, weights, frequency=NOISE_FREQUENCY, slow_lev
     through hold k), so .noise gives each device's intensity seen through the weights. A slow node is
     held at its level over the cycle: the kicks' windows see none of its mode, so its noise is a line
     of its own, outside c."""
+    return held_sets_deck(oscillator, voltages, [weights], ["{raw}"], frequency, slow_levels)
+
+
+def held_sets_deck(oscillator, voltages, weight_sets, raws, frequency=NOISE_FREQUENCY, slow_levels=None):
+    """One noise deck at one point of the cycle for several sets of weights: the holds of held_deck once,
+    a chain of weighted current senses for each set (noiseless controlled sources on nodes of their
+    own, which load no node of the circuit), and one .noise of each chain's output in turn, each written
+    to its own raw file (raws, in the order of the sets) with the plots cleared between them, so each
+    file holds its own analysis as the one-set deck's does. What the sets share (the start, the models
+    and the netlist) is read once."""
+    if len(weight_sets) != len(raws) or not raws:
+        raise FloquetError("one raw file is needed for each set of weights")
     lines = [oscillator.circuit, oscillator.held]
     for index, (node, _) in enumerate(oscillator.slow):
         if slow_levels is None or node not in slow_levels:
             raise FloquetError(f"no cycle level for the slow node {node}")
         lines.append(f"vslow{index} {node} 0 dc {slow_levels[node]:.9g}")
-    previous = "0"
-    for index, (node, voltage, weight) in enumerate(zip(oscillator.kicked, voltages, weights)):
+    for index, (node, voltage) in enumerate(zip(oscillator.kicked, voltages)):
         lines.append(f"vhold{index} {node} 0 dc {voltage:.9g}")
-        if weight != 0:
-            lines.append(f"hweight{index} weight{index} {previous} vhold{index} {weight:.9g}")
-            previous = f"weight{index}"
-    if previous == "0":
-        raise FloquetError("every weight is zero")
-    lines += ["vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1k noisy=0",
-              f".control\nnoise v({previous}) vnoise_input lin 1 {frequency:.6g} {frequency:.6g} 1",
-              "setplot noise1\nwrite {raw}\necho zebra_run_complete\n.endc\n"]
+    outputs = []
+    for number, weights in enumerate(weight_sets):
+        if len(weights) != len(oscillator.kicked):
+            raise FloquetError("one weight is needed for each kicked node")
+        # the one-set deck keeps its former names (weightK); a set of several is marked by its number
+        tag = "" if len(weight_sets) == 1 else f"s{number}_"
+        previous = "0"
+        for index, weight in enumerate(weights):
+            if weight != 0:
+                lines.append(f"hweight{tag}{index} weight{tag}{index} {previous} vhold{index} {weight:.9g}")
+                previous = f"weight{tag}{index}"
+        if previous == "0":
+            raise FloquetError("every weight is zero")
+        outputs.append(previous)
+    lines += ["vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1k noisy=0", ".control"]
+    for output, raw in zip(outputs, raws):
+        lines += [f"noise v({output}) vnoise_input lin 1 {frequency:.6g} {frequency:.6g} 1",
+                  f"setplot noise1\nwrite {raw}"]
+        if len(raws) > 1:
+            lines.append("destroy all")
+    lines += ["echo zebra_run_complete\n.endc\n"]
     return "\n".join(lines)
 
 
@@ -498,7 +522,11 @@ def intensities(oscillator, folder, cycle, grid, weight_sets):
     """Device intensities through each set of weights (rows of node weights on the grid) at each grid
     phase: for each set, a list over the grid of (white, flicker); and, for the flicker's coherent
     weighting, each device's intensity into each of the cycle's own nodes alone, as a list over the
-    grid of lists over the nodes."""
+    grid of lists over the nodes. Each grid phase is one deck holding every set (held_sets_deck), one
+    .noise a set, in place of a deck a set: the holds and the operating point are the same for every set
+    at a phase. Each .noise still solves its own operating point, which is most of a set's CPU: on the ss
+    ring's first phase (2026-12-23) the one deck gave the eleven sets' intensities of the eleven decks
+    within 1e-11 for 5.0 s of CPU against 5.8 s."""
     start, time = cycle["start"], cycle["time"]
 
     count = len(oscillator.kicked)
@@ -506,15 +534,17 @@ def intensities(oscillator, folder, cycle, grid, weight_sets):
     sets = list(weight_sets) + units
 
     def one(point):
+        # every set of weights at this point in one deck (held_sets_deck), one raw file a set
         at = start + grid[point]
         voltages = [float(np.interp(at, time, cycle["waves"][node])) for node in oscillator.kicked]
-        found = []
-        for index, weights in enumerate(sets):
-            name = f"{oscillator.name}_noise{point:02d}_{index}"
-            found.append(device_intensities(_run(oscillator, folder, name,
-                                                 held_deck(oscillator, voltages, weights[:, point],
-                                                           slow_levels=cycle.get("slow_levels")))))
-        return found
+        name = f"{oscillator.name}_noise{point:02d}"
+        raws = [f"{name}_{index}.raw" for index in range(len(sets))]
+        body = held_sets_deck(oscillator, voltages, [weights[:, point] for weights in sets], raws,
+                              slow_levels=cycle.get("slow_levels"))
+        for raw in raws:
+            (Path(folder) / name / raw).unlink(missing_ok=True)
+        spice.run(body, Path(folder) / name, name, oscillator.corner, oscillator.cells)
+        return [device_intensities(spice.read_raw(Path(folder) / name / raw)) for raw in raws]
 
     with ThreadPoolExecutor(max_workers=oscillator.jobs) as pool:
         found = list(pool.map(one, range(len(grid))))
