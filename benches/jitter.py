@@ -30,14 +30,14 @@ RING_PERIOD = 250e-12
 # 0.900 -> 0.903 ps at ss and ff, every line within 1 % or 0.002 ps, the kick runs' CPU 8.1 -> 7.3 and
 # 9.4 -> 7.3 minutes; c moved 1.1 % at ff between two sign patterns of the same 2.05-period schedule
 RING_GAP = 1.5
-# the ring's decks take div16 cut after its second stage (vco.DIVIDER_CUT, as the VCO bench's ring decks),
-# and every weight set of a grid phase shares one noise deck (floquet.held_sets_deck). Checked at ss with
+# every weight set of a grid phase shares one noise deck (floquet.held_sets_deck). Checked at ss with
 # `signoff sim signoff/zebra.toml blocks --corner ss` (schematic, 2026-12-23, a machine shared by four such
-# runs) against the same command on c20a257 (whole div16, a deck a set): total 1.632737 against 1.632737 ps
-# (-2.5e-7 of it), ring white -8.7e-7, ring flicker +2.6e-6, buffers +4.0e-5 of their lines, the other
-# lines and every printed figure of the bench equal (c 3.5190e-17 both, period 250.22 ps; tolerance 0.5 %
-# of the total); ngspice CPU of the kick runs 1024 to 835 s, the cycle run 65 to 47 s, the noise decks
-# 118.5 s (220 decks) to 114.7 s (20), the budget 1247 to 1019 s
+# runs) against the same command on c20a257 (a deck a set), in a run that also took div16 cut after its
+# second stage in the ring's decks: total 1.632737 against 1.632737 ps (-2.5e-7 of it), every line within
+# 4e-5 of itself, every other printed figure equal; the noise decks 118.5 s (220 decks) against 114.7 s
+# (20). The cut divider is not taken here: the ring's decks keep the whole div16, its real load (the cut
+# saved the kick runs about 190 s of CPU at ss, 1024 to 835 s, and is the stand-in the VCO bench's decks
+# still carry)
 # kicks of about 1 % of a node's swing charge: the ring's current over 4 GHz is the charge that its
 # eight nodes swing each period
 KICK_SHARE = 0.01
@@ -89,13 +89,11 @@ def ring_charge(lock):
 
 def ring_oscillator(lock, **changes):
     """The ring at its lock band with its real loads (an output and a tap buffer on each phase, tapload on
-    TAP1..7), div16 on TAP0 cut after its second stage as the VCO bench's ring decks take it (the stand-in
-    vco.DIVIDER_CUT, named in the deck: the ring and the tap buffer see the first stage's input with the
-    second stage as its load; no deck here reads FB), VRING held at the regulator's measured lock-point
-    output through 1 ohm; the regulator's own noise is its own line. START is pulsed to start the
-    transient and held low in the noise decks."""
+    TAP1..7, the whole div16 on TAP0), VRING held at the regulator's measured lock-point output through 1
+    ohm; the regulator's own noise is its own line. START is pulsed to start the transient and held low in
+    the noise decks."""
     vdd = spice.corner_value("vdd")
-    circuit = vco.ring_circuit(int(lock["lock_band"]), False, whole_divider=False)
+    circuit = vco.ring_circuit(int(lock["lock_band"]), False)
     circuit += f"vtuning vring_drive 0 {lock['vring_lock_v']:.6f}\n"
     start = vco.START_RELEASE
     settings = dict(
