@@ -74,6 +74,28 @@ search decks (tried from the VCO bench's branch), tt took 8.8 CPU-minutes (1.824
 and ff 10.4 (1.844 ps, seed 17 retuned from 1.927 at the lock point; seed 15's two runs needed rshunt);
 ss was not measured with them (the search's regulated deck at the middle band, 4.5 ns there, stopped on
 VRING still moving 0.173 mV/ns) and scales to about 8 CPU-minutes.
+
+Where the CPU goes, and cuts measured and not taken (transistors, schematic, signoff sim of this deck on
+c20a257, 2026-12-23, a machine shared with three other sign-off jobs; the CI run of 56f258f charged 10.2 /
+10.4 / 11.0 CPU-minutes at tt / ss / ff). tt: 711 CPU-s in 35 runs, 1.824 ps (seed 17); the search 113
+(the regulator window's two 4.5 ns decks 37, six band decks 33, the lock point's three decks 43), the
+nominal ring and twenty seeds 517 (22 to 30 s a 6 ns run: 3014 time points, every one at the 2 ps step,
+3.5 Newton iterations each, 92 % of it device evaluation), three retunes 81. ss: 770 CPU-s in 38 runs,
+1.702 ps; the search 188 (both regulator decks drifted at 4.5 ns and ran again at 7: 83; band 31 shows too
+few edges at the window's low end and ran at stretch 1, 2 and 4: 34), seeds 517, three retunes 65. The
+seed runs are at their shortest: the figures of those same runs cut at an earlier stop (the first part of
+a longer run is the shorter run: the step is 2 ps either way) fail the settling rule at 4.5 ns at tt
+(seeds 6 and 18) and at 5 ns at ss (seed 18); at 5.5 ns seed 18 at ss moves 0.038 ps against the rule's
+0.04 (0.024 at 6 ns), and at 5 ns at tt 0.034. The ring's start kick is near its best (the nominal deck of
+the tt run above, run by hand with its .ic changed): it read 0.284, 0.414 and 1.441 ps at 0.6 ns with
+kicks of 1, 20 and 50 mV against 0.154 ps at 5 mV, and 0.021, 0.028 and 0.068 ps at 5.9 ns against 0.019
+ps; the ring's own operating point (an op of the same deck without .ic) is no start either: with offsets
+it latches (seed 18 at tt: phases at 0.29 to 0.31 V and 0.12 to 0.15 V). A retune that goes on from the
+lock point's run (ngspice halted at 6 ns by `stop when`, VTUNE's source altered, resumed for 4 ns; run at
+ss): the lock-point figures are equal to the digit, but after the VTUNE step the regulator settles slowly:
+seed 16's periods were still 0.078 % off their mean 4 ns after it (0.1 % allowed; 3 ns fails the rule for
+seeds 15 and 16), its figure 0.859 ps against 0.835 from a fresh run (seeds 15 and 3: +0.012 and -0.007
+ps), and the three retunes took 129 CPU-s against 136: not taken.
 """
 import argparse
 import math
