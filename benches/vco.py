@@ -51,6 +51,43 @@ them), 4.30 with the real loads, 14 bands and these lengths, and 4.35 at 125 C (
 real loads (design runs on a shared machine, 7 to 20 bands): ss 5.67 and 4.70 at -40 and 125 C (regulated decks of the hot end run
 again at 7 ns, band 31 at four times the length), ff 5.87 (6.94 less 1.07 of a held-path sweep that
 stopped before the shunt) and 6.15 (20 and 19 bands).
+
+The bench's own plan, three cuts that leave the other benches' decks as they were (sweep, lock_point,
+reach_table and start_failures keep their defaults; main passes WALK_LENGTHS and SLOW_RAMP_SHOWN and
+sets LEARN_RETRY). Where the CPU went (one job each, old plan, 2026-12-23, this machine): regulated
+decks 48-56 % of a job (the held path's four 22-27 %, the lock point's three 15 %, the window's two 9-11 %,
+the release run 6-8 %), band decks 21-33 % (32 % at ff, 20 bands), start decks 10-11 %, even deck 3-4 %;
+at ss the held path's four regulated decks at 125 C are each run twice (4.5 and 7 ns) and band 31 three
+times (1, 2 and 4 times the length).
+- the walk's bands and the held band (all but bands 0 and 31) on 1.9 ns decks: first segment 1.2 to
+  1 ns, later ones 1 to 0.9 ns, the 0.75 ns window kept (the two end bands keep 2.2 ns: band 31's window
+  holds the fewest edges, and at tt, 125 C it showed none at any shorter length on the old waveforms);
+- the 10 us ramp's transient from its dc path 1 ns before the ramp's end, not 5 ns (the held ring
+  follows its dc solution: VRING moves 0.05 mV in the last 1 ns), the 10 ns ramp as before;
+- once a regulated deck of a band at a temperature has needed the 7 ns retry, the later ones of that
+  band there are run once at 7 ns and judged first on the waveform cut at 4.5 ns, which is the 4.5 ns
+  deck's (the level is held from the operating point on), as the pair of decks would be judged.
+Checked once against the old plan, each side by side with it (one job each at once, `signoff sim ...
+--at temp=X`, 2026-12-23, on the schematic; tolerance 0.1 % of a band frequency, 0.05 mV of a
+regulated VRING, 0.5 % of Kvco):
+- tt, -40 C: CPU 269.3 to 257.5 s (32 runs each: walk band decks 4.2-5.0 to 3.8-4.3 s, the 10 us
+  ramp 15.4 to 11.0 s). Band frequencies +0.016 to +0.029 % at the low end (the window nearer START's
+  release), +0.002 to +0.007 % at the high end, bands 0 and 31 equal; overlap 81 to 81.02 %, room
+  11.87 to 11.85 %, held_band_room 5.679 to 5.683 %; the lock decks' VTUNE 0.17 mV lower from band 8's
+  row, Kvco 3.135 to 3.134 GHz/V, dfdvring 14.17 to 14.16, vring_error_2ns 0.0156 to 0.0155 mV; start
+  failures 0 and the start notes, lock VTUNE and VRING, settling, power and bank figures equal;
+- tt, 125 C: CPU 296.4 to 285.2 s (32 runs each; the 10 us ramp 20.8 to 11.2 s, the walk's 11 band
+  decks 55.2 to 52.5 s). Band frequencies +0.015 to +0.031 % (low end), +0.003 to +0.010 % (high end),
+  bands 0 and 31 equal; overlap 78.88 to 78.87 %, room 11.46 to 11.47 %, held_band_room 7.05 to
+  7.028 %, dfdvring 9.89 to 9.889, the rest equal (Kvco, lock VTUNE and VRING, start notes, settling);
+- ss, -40 C (its costlier end): CPU 332.6 to 307.1 s (32 to 30 runs): the held path's regulated decks at
+  125 C 111.7 to 94.9 s (the first two of its four still drift at 4.5 ns, as before; the fourth, which
+  settles at 4.5 ns, now runs 7 ns) and their VRING levels equal to every written digit (0.415042 and
+  0.516582 V at 0.665 V, 0.417876 and 0.521237 V at 0.735 V); band frequencies +0.016 to +0.047 % (the
+  held band's low end the largest); overlap 71.46 to 71.51 %, held_band_room 0.768 to 0.7732 %, ring
+  current 3.997 to 3.998 mA, the rest equal.
+Not run with this plan: ss at 125 C and ff (the old plan's jobs there: ss, 125 C 298.1 s with both
+window decks retried; ff 296.2 and 305.4 s, no retry, 20 and 19 bands).
 """
 import argparse
 import os
@@ -78,6 +115,13 @@ LOCK_STEP = 0.03
 PHASES = [f"ph{index}" for index in range(8)]
 GEAR_RETRIES = []
 REGULATED_RETRIES = []
+# the VCO bench's own plan (main sets LEARN_RETRY): once a regulated deck of a band at a temperature has
+# needed REGULATED_RETRY, the later ones of that band there (the regulator window's other end, the other
+# supply end) run at that length from the first (_run_retry_first); the other benches that call sweep and
+# lock_point keep the pair of decks
+LEARN_RETRY = False
+RETRY_NEEDED = set()
+RETRY_FIRST = []
 
 # segment timing of a tuning deck: START released at 0.1 ns, the first segment runs to 1.2 ns and every
 # later one lasts 1 ns; each is measured over its last 0.75 ns (two periods at 2.7 GHz, the slowest a band
@@ -88,6 +132,12 @@ REGULATED_RETRIES = []
 START_RELEASE = 0.1e-9
 FIRST_SEGMENT = 1.2e-9
 SEGMENT = 1.0e-9
+# the VCO bench's own band decks other than the two end bands (reach_table's walk and the held band):
+# the first segment to 1 ns and the second to 0.9 ns, the 0.75 ns window kept; the end bands, where band
+# 31's window holds the fewest edges, keep FIRST_SEGMENT and SEGMENT, as do the other benches' decks
+WALK_LENGTHS = (1.0e-9, 0.9e-9)
+# the 10 us ramp's transient starts from its dc path this long before the ramp's end (was 5 ns)
+SLOW_RAMP_SHOWN = 1e-9
 WINDOW = 0.75e-9
 STRETCHES = (1, 2, 4)
 REGULATED_RUN = 4.5e-9
@@ -264,16 +314,23 @@ def _log(folder, name):
     return path.read_text().lower() if path.exists() else ""
 
 
-def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1, vdd=None):
+def tuning_deck(band, levels, regulated, temp=None, name="tune", stretch=1, vdd=None, lengths=None):
     """One deck: the ring started by a START pulse, then stepped through levels. From a source the levels
     are VRING values, each a segment of one deck. Through the regulator a level is one VTUNE value and a
     deck holds one level, starting from the operating point with START held; its window is checked for
-    drift (regulated_window_check)."""
+    drift (regulated_window_check). lengths, (first segment, later segments) of a deck from a source,
+    replaces (FIRST_SEGMENT, SEGMENT)."""
     if regulated and len(levels) != 1:
         raise BenchError("a deck through the regulator holds one VTUNE value")
     times, values = [], []
-    stop = (REGULATED_RUN if regulated else FIRST_SEGMENT) * stretch
-    window, segment = (REGULATED_WINDOW if regulated else WINDOW) * stretch, SEGMENT * stretch
+    first, later = (FIRST_SEGMENT, SEGMENT) if lengths is None else lengths
+    if regulated and lengths is not None:
+        raise BenchError("a deck through the regulator runs REGULATED_RUN")
+    if not first > WINDOW + START_RELEASE or not later > WINDOW + 100e-12:
+        raise BenchError(f"segments of {first:.3g} and {later:.3g} s do not hold a {WINDOW:.3g} s window "
+                         "after START's release and after a step")
+    stop = (REGULATED_RUN if regulated else first) * stretch
+    window, segment = (REGULATED_WINDOW if regulated else WINDOW) * stretch, later * stretch
     windows = [(stop - window, stop)]
     for index, level in enumerate(levels):
         if index:
@@ -381,24 +438,30 @@ def regulated_window_check(data, start, stop):
     return rate
 
 
-def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None):
+def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None, lengths=None):
     """Frequency, VRING and ring current at each level (VRING from a source, or VTUNE through the
-    regulator) of one band."""
+    regulator) of one band; lengths as tuning_deck's, for a deck from a source."""
     name = name or f"band{band:02d}"
     if regulated:
         points = []
         for index, level in enumerate(levels):
             points += _run(band, [level], folder, True, temp, f"{name}_{index}", vdd)
         return points
-    return _run(band, levels, folder, False, temp, name, vdd)
+    return _run(band, levels, folder, False, temp, name, vdd, lengths)
 
 
-def _run(band, levels, folder, regulated, temp, name, vdd=None):
+def _run(band, levels, folder, regulated, temp, name, vdd=None, lengths=None):
     """A band below about 2.7 GHz may show too few edges in a window: its deck is run again twice, then
     four times as long. A deck through the regulator whose window still drifts is run again at
-    REGULATED_RETRY (the regulator settles slowest at ss and 125 C) and judged again."""
+    REGULATED_RETRY (the regulator settles slowest at ss and 125 C) and judged again. Where LEARN_RETRY
+    holds and a regulated deck of the same band at the same temperature has already needed
+    REGULATED_RETRY, the deck goes to _run_retry_first."""
+    if regulated and LEARN_RETRY and (temp, band) in RETRY_NEEDED:
+        points = _run_retry_first(band, levels, folder, temp, name, vdd)
+        if points is not None:
+            return points
     for stretch in STRETCHES:
-        points, data, windows = _deck(band, levels, folder, regulated, temp, name, stretch, vdd)
+        points, data, windows = _deck(band, levels, folder, regulated, temp, name, stretch, vdd, lengths)
         if all(point["f_ghz"] > 0 for point in points):
             break
     if regulated and all(point["f_ghz"] > 0 for point in points):
@@ -406,14 +469,36 @@ def _run(band, levels, folder, regulated, temp, name, vdd=None):
             _drift_figures(points, data, windows)
         except BenchError:
             REGULATED_RETRIES.append(name)
+            RETRY_NEEDED.add((temp, band))
             points, data, windows = _deck(band, levels, folder, regulated, temp, name,
                                           stretch * REGULATED_RETRY / REGULATED_RUN, vdd)
             _drift_figures(points, data, windows)
     return points
 
 
-def _deck(band, levels, folder, regulated, temp, name, stretch, vdd):
-    body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd)
+def _run_retry_first(band, levels, folder, temp, name, vdd=None):
+    """The regulated deck run once at REGULATED_RETRY and judged as _run judges the pair of decks: first
+    on its REGULATED_RUN windows (the waveform cut at REGULATED_RUN is that deck's, the level being held
+    from the operating point on), and where those drift on its own windows, which must not. None when the
+    ring shows no frequency in a window cut at REGULATED_RUN: _run then takes the deck from its start."""
+    points, data, windows = _deck(band, levels, folder, True, temp, name, REGULATED_RETRY / REGULATED_RUN, vdd)
+    RETRY_FIRST.append(name)
+    cut = {key: values[data["time"] <= REGULATED_RUN * (1 + 1e-9)] for key, values in data.items()}
+    short_windows = [(REGULATED_RUN - REGULATED_WINDOW, REGULATED_RUN)]
+    short = [dict(level=level, **window_figures(cut, *window)) for level, window in zip(levels, short_windows)]
+    if not all(point["f_ghz"] > 0 for point in short):
+        return None
+    try:
+        _drift_figures(short, cut, short_windows)
+        return short
+    except BenchError:
+        REGULATED_RETRIES.append(name)
+    _drift_figures(points, data, windows)
+    return points
+
+
+def _deck(band, levels, folder, regulated, temp, name, stretch, vdd, lengths=None):
+    body, windows = tuning_deck(band, levels, regulated, temp, name, stretch, vdd, lengths)
     simulate(body, folder, name, cells(regulated))
     data = spice.read_raw(Path(folder) / f"{name}.raw")
     return [dict(level=level, **window_figures(data, *window)) for level, window in zip(levels, windows)], data, windows
@@ -494,19 +579,22 @@ def band_table(folder, regulated, temp=None):
     return table
 
 
-def reach_table(folder, regulated, temp=None):
+def reach_table(folder, regulated, temp=None, walk_lengths=None):
     """Rows of the bands the range rows need, in rising code: bands 0 and 31, and every band between a
     band wholly above 4.4 GHz and one wholly below 3.6 GHz (or the end band) that holds the band predicted
     nearest 4 GHz. The prediction takes the period as linear in the code between the two end bands (the
     bank's capacitance is); it only picks where the walk starts, and the walk goes on until it meets a
     measured band wholly outside 3.6-4.4 GHz on each side, so the table holds every band that reaches
-    that span as long as the frequency falls with the code (range_figures checks it on the rows)."""
+    that span as long as the frequency falls with the code (range_figures checks it on the rows).
+    walk_lengths, tuning_deck's lengths, are taken by every band but the two end bands."""
     window = regulator_window(folder, regulated, temp)
     rows = {}
 
     def row(band):
         if band not in rows:
-            low, high = sweep(band, [window[VTUNE_LOW], window[VTUNE_HIGH]], folder, False, temp)
+            lengths = None if band in (0, BANDS - 1) else walk_lengths
+            low, high = sweep(band, [window[VTUNE_LOW], window[VTUNE_HIGH]], folder, False, temp,
+                              lengths=lengths)
             low["vtune"], high["vtune"] = VTUNE_LOW, VTUNE_HIGH
             rows[band] = (band, low, high)
         return rows[band]
@@ -553,15 +641,16 @@ def predicted_band(first, last):
     return int(np.clip(round(first[0] + share * (last[0] - first[0])), first[0], last[0]))
 
 
-def held_band_room(folder, band, temp, supplies=SUPPLY_ENDS):
+def held_band_room(folder, band, temp, supplies=SUPPLY_ENDS, walk_lengths=None):
     """Room for 4 GHz (share of 4 GHz, negative when outside) in a band kept from the other temperature
-    end, at temp and at each supply end, through vreg and ibias: the worst, with each end's room."""
+    end, at temp and at each supply end, through vreg and ibias: the worst, with each end's room.
+    walk_lengths as reach_table's (not taken by the end bands)."""
     rooms = {}
     for vdd in supplies:
         tag = f"held_{'cold' if temp < 42.5 else 'hot'}_{vdd * 1000:.0f}mv"
         window = regulator_window(folder, True, temp, vdd, f"{tag}_regulator")
         low, high = sweep(band, [window[VTUNE_LOW], window[VTUNE_HIGH]], folder, False, temp,
-                          f"{tag}_band{band:02d}", vdd)
+                          f"{tag}_band{band:02d}", vdd, None if band in (0, BANDS - 1) else walk_lengths)
         if low["f_ghz"] <= 0 or high["f_ghz"] <= 0:
             raise BenchError(f"band {band} does not oscillate at {temp} C and {vdd} V")
         rooms[vdd] = min(TARGET_GHZ - low["f_ghz"], high["f_ghz"] - TARGET_GHZ) / TARGET_GHZ * 100
@@ -701,14 +790,14 @@ def bank_figures(folder=FOLDER, temp=None):
             "bank_on_ff": result[1][0] * 1e15, "bank_off_ff": result[0][0] * 1e15}
 
 
-def start_deck(ramp, vfinal, band, temp=None):
+def start_deck(ramp, vfinal, band, temp=None, shown=None):
     """START held while VRING ramps from 0 to vfinal, released 0.5 ns after the ramp, then 4 ns run.
-    A 10 ns ramp runs whole. A 10 us ramp is 10^5 times slower than any node of the held ring, so the
-    ring follows its dc solution: the deck first sweeps VRING from 0 to vfinal at dc with START held
-    (the path), then starts the transient from the dc point 5 ns before the ramp's end and runs the
-    last 5 ns of the ramp at its true slope."""
+    The deck first sweeps VRING from 0 to vfinal at dc with START held (the path), then starts the
+    transient from the dc point shown (default 5 ns, or the whole of a shorter ramp) before the ramp's
+    end and runs the rest of the ramp at its true slope: the 10 ns ramp's last 5 ns. A 10 us ramp is
+    10^5 times slower than any node of the held ring, so the ring follows its dc solution there."""
     slope = vfinal / ramp
-    shown = min(ramp, 5e-9)
+    shown = min(ramp, 5e-9 if shown is None else shown)
     begin = vfinal - slope * shown
     release = shown + 0.5e-9
     stop = release + 4e-9
@@ -798,10 +887,12 @@ echo zebra_run_complete
     return (0 if ok and held else 1), f"supply ramp through vreg: {note}"
 
 
-def start_failures(folder=FOLDER, vfinal=VSET_NOMINAL, band=MIDDLE_BAND, temp=None):
+def start_failures(folder=FOLDER, vfinal=VSET_NOMINAL, band=MIDDLE_BAND, temp=None, slow_shown=None):
+    """Start failures after the 10 ns and the 10 us ramp (start_deck), the 10 us ramp's transient from
+    slow_shown before its end (default 5 ns), with their notes."""
     failures, notes = 0, []
     for ramp in (10e-9, 10e-6):
-        name, release, stop, body = start_deck(ramp, vfinal, band, temp)
+        name, release, stop, body = start_deck(ramp, vfinal, band, temp, slow_shown if ramp > 1e-6 else None)
         simulate(body, folder, name, cells(False))
         ok, note = started(spice.read_raw(Path(folder) / f"{name}.raw"), release, stop)
         held = path_held(spice.read_raw(Path(folder) / f"{name}_path.raw"))
@@ -939,6 +1030,8 @@ def main(argv=None):
     folder = Path(arguments.folder)
     temp = arguments.temp
     regulated = regulator_built()
+    global LEARN_RETRY
+    LEARN_RETRY = True
     began = time.time()
     if regulated:
         print("# drive: lock point with VTUNE through vreg (VSET from ibias); band ends from a VRING source "
@@ -947,7 +1040,8 @@ def main(argv=None):
         print(f"# drive: VRING from a source through {SOURCE_OHMS:g} ohm, VRING = 0.465 V + 0.25 (VTUNE - 0.35 V)")
     print(f"# corner {spice.corner_name()}, temperature {temp if temp is not None else spice.corner_value('temp')}")
 
-    table = band_table(folder, regulated, temp) if arguments.all_bands else reach_table(folder, regulated, temp)
+    table = band_table(folder, regulated, temp) if arguments.all_bands else \
+        reach_table(folder, regulated, temp, WALK_LENGTHS)
     print(f"# bands measured: {', '.join(str(row[0]) for row in table)}")
     for band, low, high in table:
         print(f"# band {band:2d}: {low['f_ghz']:.3f} to {high['f_ghz']:.3f} GHz, "
@@ -956,7 +1050,7 @@ def main(argv=None):
     figures = range_figures(table)
     lock = lock_point(folder, table, regulated, temp)
     bank = bank_figures(folder, temp)
-    failures, notes = start_failures(folder, lock["vring_lock_v"], lock["lock_band"], temp)
+    failures, notes = start_failures(folder, lock["vring_lock_v"], lock["lock_band"], temp, SLOW_RAMP_SHOWN)
     if regulated:
         failed, note = regulated_start_failures(folder, lock["lock_band"], lock["vtune_lock_v"], temp)
         failures += failed
@@ -966,7 +1060,7 @@ def main(argv=None):
     even = even_state_holds(folder, lock["vring_lock_v"], lock["lock_band"], temp)
     here = temp if temp is not None else spice.corner_value("temp")
     other = max(TEMPERATURE_ENDS, key=lambda end: abs(end - here))
-    held, held_rooms = held_band_room(folder, lock["lock_band"], other)
+    held, held_rooms = held_band_room(folder, lock["lock_band"], other, walk_lengths=WALK_LENGTHS)
     release = release_settling(folder, lock["lock_band"], lock["vtune_lock_v"], temp) if regulated else None
     if lock["extrapolated"]:
         print("# lock point extrapolated beyond the three fitted points")
@@ -1004,7 +1098,11 @@ def main(argv=None):
     if GEAR_RETRIES:
         print(f"# run again with gear integration: {', '.join(GEAR_RETRIES)}")
     if REGULATED_RETRIES:
-        print(f"# run again at {REGULATED_RETRY * 1e9:g} ns, VRING still moving: {', '.join(REGULATED_RETRIES)}")
+        print(f"# figures from {REGULATED_RETRY * 1e9:g} ns, VRING still moving at {REGULATED_RUN * 1e9:g} ns: "
+              f"{', '.join(REGULATED_RETRIES)}")
+    if RETRY_FIRST:
+        print(f"# run at {REGULATED_RETRY * 1e9:g} ns from the first and judged at {REGULATED_RUN * 1e9:g} ns "
+              f"first (an earlier deck of the band at that temperature needed it): {', '.join(RETRY_FIRST)}")
     print(f"# run time {time.time() - began:.0f} s")
     if arguments.plot:
         plot(table, arguments.plot, temp if temp is not None else spice.corner_value('temp'))

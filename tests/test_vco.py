@@ -73,19 +73,35 @@ def table_of(corner):
     return [(row["band"], {"f_ghz": row["f_low_ghz"]}, {"f_ghz": row["f_high_ghz"]}) for row in bands]
 
 
+# the deck lengths each band of the last fake_bench was swept with
+LENGTHS = {}
+
+
 def fake_bench(monkeypatch, table):
     """vco.sweep and vco.regulator_window replaced by a band table; returns the list of bands swept."""
     swept = []
     levels = {vco.VTUNE_LOW: 0.42, vco.VTUNE_HIGH: 0.51}
 
-    def sweep(band, points, folder, regulated, temp=None, name=None, vdd=None):
+    def sweep(band, points, folder, regulated, temp=None, name=None, vdd=None, lengths=None):
         swept.append(band)
+        LENGTHS[band] = lengths
         row = table[band]
         return [dict(row[1]), dict(row[2])] if points == [levels[vco.VTUNE_LOW], levels[vco.VTUNE_HIGH]] else None
 
     monkeypatch.setattr(vco, "sweep", sweep)
     monkeypatch.setattr(vco, "regulator_window", lambda *arguments, **keywords: dict(levels))
     return swept
+
+
+def test_reach_table_gives_the_walk_lengths_to_all_but_the_end_bands(monkeypatch):
+    table = table_of("tt")
+    fake_bench(monkeypatch, table)
+    LENGTHS.clear()
+    codes = [row[0] for row in vco.reach_table("unused", True, walk_lengths=vco.WALK_LENGTHS)]
+    assert LENGTHS == {code: None if code in (0, vco.BANDS - 1) else vco.WALK_LENGTHS for code in codes}
+    LENGTHS.clear()
+    vco.reach_table("unused", True)
+    assert set(LENGTHS.values()) == {None}
 
 
 def reaching(table):
@@ -216,7 +232,7 @@ def fake_decks(monkeypatch, drifting):
     """vco._deck and the drift check replaced: a deck of stretch s drifts when drifting(s)."""
     runs = []
 
-    def deck(band, levels, folder, regulated, temp, name, stretch, vdd):
+    def deck(band, levels, folder, regulated, temp, name, stretch, vdd, lengths=None):
         runs.append(stretch)
         return [{"level": level, "f_ghz": 4.0} for level in levels], {"stretch": stretch}, [(0.0, 1.0)] * len(levels)
 
@@ -250,6 +266,99 @@ def test_a_regulated_deck_still_drifting_at_its_retry_fails(monkeypatch):
     with pytest.raises(vco.BenchError):
         vco._run(12, [0.2], "folder", True, 125.0, "regulator_0")
     assert len(runs) == 2
+
+
+def learning_decks(monkeypatch, settled_by):
+    """vco._deck, window_figures and the drift check replaced for the learned retry: a deck's waveform runs
+    to its length, a window reads 4 GHz plus its stop in ns / 100, and a window drifts when it ends
+    before settled_by(band) seconds; returns the lengths of the decks run."""
+    runs = []
+
+    def deck(band, levels, folder, regulated, temp, name, stretch, vdd, lengths=None):
+        stop = vco.REGULATED_RUN * stretch
+        runs.append(round(stop * 1e9, 3))
+        data = {"time": np.linspace(0, stop, 1401), "band": np.full(1401, band)}
+        windows = [(stop - vco.REGULATED_WINDOW * stretch, stop)]
+        return [dict(level=level, **window(data, *windows[0])) for level in levels], data, windows
+
+    def window(data, start, stop):
+        if stop > data["time"][-1] * (1 + 1e-9):
+            raise vco.BenchError("window beyond the waveform")
+        return {"f_ghz": 4.0 + stop * 1e9 / 100, "vring_v": 0.46, "current_ma": 5.0}
+
+    def check(data, start, stop):
+        if stop < settled_by(int(data["band"][0])):
+            raise vco.BenchError("VRING moves")
+        return 1e3
+
+    monkeypatch.setattr(vco, "_deck", deck)
+    monkeypatch.setattr(vco, "window_figures", window)
+    monkeypatch.setattr(vco, "regulated_window_check", check)
+    for name, value in (("REGULATED_RETRIES", []), ("RETRY_NEEDED", set()), ("RETRY_FIRST", [])):
+        monkeypatch.setattr(vco, name, value)
+    monkeypatch.setattr(vco, "LEARN_RETRY", True)
+    return runs
+
+
+def test_after_a_retry_the_bands_next_deck_runs_long_and_is_judged_short_first(monkeypatch):
+    # band 12 settles by 4.5 ns at VTUNE 0.5 only (its deck named _1), band 8 by 4.5 ns always
+    runs = learning_decks(monkeypatch, lambda band: 4.5e-9 if band == 8 else 6e-9)
+    first = vco._run(12, [0.2], "folder", True, 125.0, "regulator_0")
+    assert runs == [4.5, 7.0] and first[0]["f_ghz"] == pytest.approx(4.07)
+    # the same band and temperature: one deck of 7 ns; its 4.5 ns cut drifts, so its own figures
+    second = vco._run(12, [0.5], "folder", True, 125.0, "regulator_1")
+    assert runs[2:] == [7.0] and second[0]["f_ghz"] == pytest.approx(4.07)
+    assert vco.REGULATED_RETRIES == ["regulator_0", "regulator_1"] and vco.RETRY_FIRST == ["regulator_1"]
+    # another band, or the same band at the other temperature, keeps the short deck
+    assert vco._run(8, [0.3], "folder", True, 125.0, "lock_0")[0]["f_ghz"] == pytest.approx(4.045)
+    vco._run(12, [0.2], "folder", True, -40.0, "held_regulator_0")
+    assert runs[3:] == [4.5, 4.5, 7.0]
+
+
+def test_a_long_deck_whose_cut_settles_gives_the_short_decks_figures(monkeypatch):
+    runs = learning_decks(monkeypatch, lambda band: 4.5e-9)
+    vco.RETRY_NEEDED.add((125.0, 12))
+    points = vco._run(12, [0.5], "folder", True, 125.0, "regulator_1")
+    assert runs == [7.0] and points[0]["f_ghz"] == pytest.approx(4.045)
+    assert vco.REGULATED_RETRIES == [] and vco.RETRY_FIRST == ["regulator_1"]
+
+
+def test_a_long_deck_still_drifting_fails(monkeypatch):
+    runs = learning_decks(monkeypatch, lambda band: 8e-9)
+    vco.RETRY_NEEDED.add((125.0, 12))
+    with pytest.raises(vco.BenchError):
+        vco._run(12, [0.5], "folder", True, 125.0, "regulator_1")
+    assert runs == [7.0]
+
+
+def test_without_the_learned_retry_every_deck_is_a_pair(monkeypatch):
+    runs = learning_decks(monkeypatch, lambda band: 6e-9)
+    monkeypatch.setattr(vco, "LEARN_RETRY", False)
+    vco._run(12, [0.2], "folder", True, 125.0, "regulator_0")
+    vco._run(12, [0.5], "folder", True, 125.0, "regulator_1")
+    assert runs == [4.5, 7.0, 4.5, 7.0]
+
+
+def test_walk_lengths_shorten_a_deck_from_a_source_and_keep_its_window():
+    body, windows = vco.tuning_deck(9, [0.43, 0.51], False, lengths=vco.WALK_LENGTHS)
+    assert f".tran {vco.MAX_STEP} 1.9e-09" in body
+    assert windows == [pytest.approx((0.25e-9, 1.0e-9)), pytest.approx((1.15e-9, 1.9e-9))]
+    body, windows = vco.tuning_deck(9, [0.43, 0.51], False)
+    assert f".tran {vco.MAX_STEP} 2.2e-09" in body and windows[1] == pytest.approx((1.45e-9, 2.2e-9))
+    with pytest.raises(vco.BenchError):
+        vco.tuning_deck(9, [0.43, 0.51], False, lengths=(1.0e-9, 0.8e-9))
+    with pytest.raises(vco.BenchError):
+        vco.tuning_deck(9, [0.45], True, lengths=vco.WALK_LENGTHS)
+
+
+def test_the_slow_ramp_starts_its_transient_where_asked():
+    name, release, stop, body = vco.start_deck(10e-6, 0.46, 8, shown=1e-9)
+    assert (release, stop) == (pytest.approx(1.5e-9), pytest.approx(5.5e-9))
+    assert "pwl(0 0.459954 1e-09 0.46)" in body and "dc vtuning 0 0.46 0.01" in body
+    name, release, stop, body = vco.start_deck(10e-6, 0.46, 8)
+    assert (release, stop) == (pytest.approx(5.5e-9), pytest.approx(9.5e-9))
+    name, release, stop, body = vco.start_deck(10e-9, 0.46, 8, shown=1e-9)
+    assert "pwl(0 0.414 1e-09 0.46)" in body
 
 
 def fake_runs(monkeypatch, tmp_path, failures):
@@ -442,3 +551,16 @@ def test_band_ends_take_the_band_search_window_at_the_corner_temperature(monkeyp
     windows.clear()
     loop.band_ends("unused")
     assert windows == list(vco.TEMPERATURE_ENDS)
+
+
+def test_start_failures_shortens_only_the_slow_ramps_transient(monkeypatch):
+    bodies = {}
+    monkeypatch.setattr(vco, "simulate", lambda body, folder, name, cell_names: bodies.setdefault(name, body))
+    monkeypatch.setattr(vco.spice, "read_raw", lambda path: {})
+    monkeypatch.setattr(vco, "started", lambda data, release, stop: (True, f"released at {release * 1e9:.1f} ns"))
+    monkeypatch.setattr(vco, "path_held", lambda data: True)
+    failures, notes = vco.start_failures("folder", 0.46, 8, None, vco.SLOW_RAMP_SHOWN)
+    assert failures == 0 and notes == ["10 ns ramp: released at 5.5 ns", "10000 ns ramp: released at 1.5 ns"]
+    assert "tran 2p 9.5e-09" in bodies["start_1em08"] and "tran 2p 5.5e-09" in bodies["start_1em05"]
+    bodies.clear()
+    assert vco.start_failures("folder", 0.46, 8)[1][1] == "10000 ns ramp: released at 5.5 ns"
