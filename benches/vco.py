@@ -85,9 +85,14 @@ regulated VRING, 0.5 % of Kvco):
   settles at 4.5 ns, now runs 7 ns) and their VRING levels equal to every written digit (0.415042 and
   0.516582 V at 0.665 V, 0.417876 and 0.521237 V at 0.735 V); band frequencies +0.016 to +0.047 % (the
   held band's low end the largest); overlap 71.46 to 71.51 %, held_band_room 0.768 to 0.7732 %, ring
-  current 3.997 to 3.998 mA, the rest equal.
-Not run with this plan: ss at 125 C and ff (the old plan's jobs there: ss, 125 C 298.1 s with both
-window decks retried; ff 296.2 and 305.4 s, no retry, 20 and 19 bands).
+  current 3.997 to 3.998 mA, the rest equal;
+- ss, 125 C: CPU 367.0 to 330.2 s (29 to 28 runs): the window's VTUNE 0.5 V deck runs once at 7 ns after
+  the 0.2 V deck's retry (its figures from 7 ns, as before; VRING 0.415042 and 0.516582 V both); band
+  frequencies within +0.047 %; room 10.17 to 10.13 % (band 1's low end 3.593 to 3.595 GHz), overlap
+  71.28 to 71.38 %, held_band_room 2.033 to 2.015 %, the rest equal.
+The low ends read 0.015 to 0.047 % higher in every case (the first window 0.2 ns nearer START's release),
+so room and held room read a little smaller and overlap a little larger. Not run with this plan: ff (the
+old plan's jobs there: 296.2 and 305.4 s at -40 and 125 C, no retry, 20 and 19 bands, band decks 32 %).
 """
 import argparse
 import os
