@@ -13,12 +13,12 @@ band search and for the divider's band ends at that temperature end (ss at 125 C
 ran the same deck twice (a repeated .temp line apart). Checked with `signoff sim signoff/zebra.toml blocks`
 at ss and ff (schematic, 2026-12-23, a machine shared by four such runs) against the same command on
 c20a257: every printed figure of the bench equal (the divider's band-end cases, the model's rows and, at
-ss, the jitter lines within 4e-5 of each, from the ring deck's own cut: benches/jitter.py at RING_GAP;
-tolerance 0.5 %); it drops the two to four regulated decks of 104 s of CPU at ss (a drift retry ran
+ss, the jitter lines within 4e-5 of each in a run that also took a divider cut in the ring's Floquet decks,
+since not kept: benches/jitter.py at RING_GAP; tolerance 0.5 %); it drops the two to four regulated decks of 104 s of CPU at ss (a drift retry ran
 each twice) and 57 s at ff. At ff the filter's preset deck takes trap at 15 ps (benches/lf_preset.py's
 SETTINGS): 219 s against 321 s of CPU, its settling 216.9 ns both. The bench's ledger: ss 36.4 to 28.3,
-ff 17.5 to 13.9 CPU-minutes, of which a large share is the machine's load (the decks left unchanged ran
-10 to 35 % cheaper in the later runs); CI's run of 56f258f charged 28.8 and 13.2."""
+ff 17.5 to 13.9 CPU-minutes with that divider cut, of which a large share is the machine's load (the
+decks left unchanged ran 10 to 35 % cheaper in the later runs); CI's run of 56f258f charged 28.8 and 13.2."""
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
