@@ -91,8 +91,12 @@ regulated VRING, 0.5 % of Kvco):
   frequencies within +0.047 %; room 10.17 to 10.13 % (band 1's low end 3.593 to 3.595 GHz), overlap
   71.28 to 71.38 %, held_band_room 2.033 to 2.015 %, the rest equal.
 The low ends read 0.015 to 0.047 % higher in every case (the first window 0.2 ns nearer START's release),
-so room and held room read a little smaller and overlap a little larger. Not run with this plan: ff (the
-old plan's jobs there: 296.2 and 305.4 s at -40 and 125 C, no retry, 20 and 19 bands, band decks 32 %).
+so room and held room read a little smaller and overlap a little larger. At ff this plan was run alone
+(signoff sim vco --corner ff, 2026-12-23, on a loaded host: 412 and 403 CPU-s, 38 runs an end, against the
+old plan's 296.2 and 305.4 s on another hour's load, which says nothing of the cut) against the CI run of
+56f258f: band_low 2.554 / 2.394 GHz and band_high 9.586 / 8.774 GHz equal, overlap 88.52 / 87.38 against
+88.5 / 87.34 %, drift room 12.26 / 12.54 against 12.25 / 12.56 %, band_hold 3.356 / 5.643 against 3.354 /
+5.662 %, start failures 0.
 """
 import argparse
 import os
