@@ -58,7 +58,7 @@ about 56, is not inside the 291: the release needs the levers below to carry it 
 | the loop bench's idle run folded into run (b) (its own CP_EN-low segment); the ripple bench's idle run 52 to 32 ns and pre-roll 36 to 26 cycles | about 14 in all (CI of 56f258f: ripple 16.1-16.6 a corner, from 18.7-19.5) | yes |
 | div16 cut after its second stage in the ring's own decks; band searches from the predicted band; the regulator bench without its triangle deck | about 20 in all (regulator 5.5-5.7 a corner, from 7.9-8.1) | yes |
 | the spacing and Floquet decks on the same divider cut | about a sixth of their ring decks (5-7) | no |
-| a machine-wide cap of one ngspice a core (CI's benches start up to 16 at once) | none measured: the same deck run alone, 6 and 14 at once beside two others (2026-12-23, 8 cores) took 14.0-16.1 / 15.6-18.6 / 15.4-15.5 CPU-s (a pump deck) and 25.0 / 21.5 / 22.6 CPU-s (a ring deck of the VCO bench), so more runs than cores cost no CPU here; a run's CPU moved 10 to 50 % between hours on unchanged decks, with the host's load | yes, rejected |
+| a machine-wide cap of one ngspice a core (CI's benches start up to 16 at once) | none measured: the same deck run alone, 6 and 14 at once beside two others (2026-12-23, 8 cores) took 14.0-16.1 / 15.6-18.6 / 15.4-15.5 CPU-s (a pump deck) and 25.0 / 21.5 / 22.6 CPU-s (a ring deck of the VCO bench; 17.7 s alone on an idle machine nine minutes later), so more runs than cores cost no CPU here; a run's CPU moved 10 to 50 % between hours on unchanged decks, with the host's load | yes, rejected |
 | the ripple pre-roll 26 to 20 cycles | about 4.6 | yes, rejected: at ss (signoff sim, 2026-12-23) the row's figure read 1.256 against 1.361 ps pk-pk (CI of 56f258f), outside the 0.05 ps tolerance, the window carrying 0.709 ps of the loop's drift against 1 ps allowed |
 | the lock detector bench's two temperature ends side by side (one ngspice each) | no CPU; half the bench's wall time, and so half the planted lock detector fault's, which signoff's faults check runs two corners at a time (its `-j 2`): 274 s against the 559 s of the whole faults check in CI | yes |
 | the lock window's coarse run 40 to 90 ps (was 30 to 110), beside the fixed 10 and 100 ps cases | about a quarter of each coarse run (spec check and planted fault) | yes |
@@ -100,7 +100,65 @@ regulator bench's ripple deck 68 to 135 s); the settling run's length by DR-29 a
 
 ## Run
 
-The clean-clone CI run of 56f258f (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a core):
+The clean-clone CI run of 2a88058 (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a core):
+green, **SIGNOFF PASS**, 30 of 30 specification items met, the faults check 3 of 3 (497 s), `make test`
+947 passed; **63 minutes** of wall time (the spec check 3304 s), 428.5 CPU minutes of every process,
+ngspice CPU **399.7 minutes for the benches, 412.5 with the planted lock detector fault's reruns**. Both
+bars are missed, by more than in the run of 56f258f below, though this run carries every cut of the
+tables above since that one (the lock detector's coarse run and its two ends side by side, the spur's
+settling, the pump's retry at chgtol, the blocks bench's shared regulator window, noise decks and ff
+preset setting, the VCO bench's plan; no cut adds a run).
+
+Why: the same decks cost more CPU on this day's machine. The benches whose decks did not change between
+the two runs took 1.41 to 1.53 times their CPU of the 56f258f run: ripple 24.6 / 23.3 / 23.8 against
+16.1 / 16.1 / 16.6, spacing 14.4 / 14.8 / 15.3 against 10.2 / 10.4 / 11.0, the regulator 8.2 / 7.9 / 8.2
+against 5.7 / 5.5 / 5.5, the pump at tt and ss 3.3 / 3.3 against 2.3 / 2.3 (tt / ss / ff). The same
+ring deck of the VCO bench took 17.7 CPU-s alone on an idle machine at 22:23, and 25.0 s alone at 22:14
+beside the loop bench's two runs, where six and fourteen copies at once took 21.5 and 22.6 s each: the
+host's speed moves a run's CPU far more than the number of runs at once (see the levers). Scaled by 1.45, this run's 412.5 would be about
+285 at the speed of the 56f258f run: an estimate, not a measurement, and the bar is judged on the run as
+it was. The wall time also depends on the order in which signoff starts the jobs, which the project does
+not set: here the VCO, blocks (ss first), ripple, spacing and spur jobs started in the first ten minutes,
+the loop jobs 23 to 30 minutes in (the loop bench at ss alone then took 41.6 CPU-minutes, its settling run
+21.5 of them) and the lock detector, pump and regulator jobs last; the spec check ended 55 minutes in.
+`zebra/cost.py`'s lines from that run:
+
+```
+ngspice CPU by bench and corner against the budget (minutes):
+  blocks     ff        14.6 of   9.0  (61 runs)  OVER
+  blocks     ss        39.6 of  20.0  (93 runs)  OVER
+  blocks     tt        11.1 of   9.0  (59 runs)  OVER
+  faults     ff         4.4 of   5.0  (8 runs)
+  faults     ss         4.2 of   5.0  (8 runs)
+  faults     tt         4.2 of   5.0  (8 runs)
+  lockdet    ff         5.4 of   5.0  (8 runs)  OVER
+  lockdet    ss         5.4 of   5.0  (8 runs)  OVER
+  lockdet    tt         5.4 of   5.0  (8 runs)  OVER
+  loop       ff        35.9 of  27.0  (31 runs)  OVER
+  loop       ss        41.6 of  32.0  (31 runs)  OVER
+  loop       tt        32.1 of  25.0  (27 runs)  OVER
+  pump       ff         3.9 of   4.5  (19 runs)
+  pump       ss         3.3 of   4.0  (14 runs)
+  pump       tt         3.3 of   4.0  (14 runs)
+  ripple     ff        23.8 of  15.0  (13 runs)  OVER
+  ripple     ss        23.3 of  15.0  (16 runs)  OVER
+  ripple     tt        24.6 of  15.0  (13 runs)  OVER
+  spacing    ff        15.3 of   9.0  (38 runs)  OVER
+  spacing    ss        14.8 of   9.0  (38 runs)  OVER
+  spacing    tt        14.4 of   9.0  (35 runs)  OVER
+  spur       ff         8.1 of   5.0  (25 runs)  OVER
+  spur       ss         7.3 of   5.0  (25 runs)  OVER
+  spur       tt         6.2 of   5.0  (21 runs)  OVER
+  vco        ff        12.9 of   7.0  (76 runs)  OVER
+  vco        ss        12.4 of   7.0  (58 runs)  OVER
+  vco        tt        11.1 of   7.0  (64 runs)  OVER
+  vreg       ff         8.2 of   6.0  (29 runs)  OVER
+  vreg       ss         7.9 of   6.0  (31 runs)  OVER
+  vreg       tt         8.2 of   6.0  (35 runs)  OVER
+  all                 412.5 of 300.0  OVER
+```
+
+The previous clean-clone CI run, of 56f258f (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a core):
 green, **SIGNOFF PASS**, 30 of 30 specification items met and the faults check 3 of 3 (the model-row
 fault is planted only at a release); 50 minutes of wall time (the spec check 2438 s, then the faults
 check 559 s), 319.0 CPU minutes of every process. ngspice CPU: **293.4 minutes for the benches, 306.8
