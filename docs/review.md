@@ -31,7 +31,7 @@ named, on the same netlists.
 | DR-21 agreement that sees damping | `loop`: model_agreement by features, the largest deviation as the figure: run (b)'s initial slope over 5 cycles (whole transistor deck) and, from the whole settling run from the preset (detector, pump, filter, regulator and bias as transistors), the undershoot's depth and cycle, the decay to a tenth of the undershoot and the settling to 5 ps; `tests/test_agreement.py` with the model as the "transistors" | perturbed loops fail: C1 × 0.6 32.8 %, C1 × 2 62.9 %, R1 × 0.7 28.6 %, a 26 MHz regulator pole 36.8 %; nominal 0.5 %; Kvco ± 8 % passes. Design runs (schematic, 2026-12-23): 9.99, 16.60, 5.39 % at tt, ss, ff against 20 % |
 | DR-22 the run's own settledness | `measure.settled_window`: peak within ±20 ps, least-squares drift at most 0.1 ps a cycle, alternation at most 1 ps; `tests/test_settle.py`; the ripple bench's rule (`tests/test_ripple.py`) | the −19 to +19 ps ramp and the ±15 ps alternation fail, a decaying tail passes; design runs: drift −0.024, −0.0018, +0.0012 ps a cycle at tt, ss, ff, alternation 0.000 ps |
 | DR-23 named decks | `spur` prints `# deck`, `# run` and `# start` lines and says when a figure is a resolution bound; `ripple` names its deck (the top level's loop, lock detector in); the results table names its run | spur (signoff sim of 41864da): −96.40 dBc measured at ss, ≤ −103.33 and ≤ −104.41 dBc (bounds) at tt and ff; the earlier −95.98 dBc "with the lock detector" is named in docs/failures.md as a design run of the former start |
-| DR-24 CPU budget | docs/budget.md (the table, the cut checks, the levers toward 200) and zebra/budget.toml, which `zebra/cost.py` prints each bench's CPU beside, the planted faults' reruns on a line of their own; `tests/test_cost.py` | CI run of 56f258f: 293.4 ngspice CPU-minutes for the benches, 306.8 with the planted fault's reruns, against the 300 bar (missed by 6.8); 50 minutes of wall time against 45 (missed by 5); levers tried and next in docs/budget.md |
+| DR-24 CPU budget | docs/budget.md (the table, the cut checks, the levers toward 200) and zebra/budget.toml, which `zebra/cost.py` prints each bench's CPU beside, the planted faults' reruns on a line of their own; `tests/test_cost.py` | CI run of 2a88058: 399.7 ngspice CPU-minutes for the benches, 412.5 with the planted fault's reruns, against the 300 bar, and 63 minutes of wall time against 45: both missed; the decks unchanged since the CI run of 56f258f (293.4 and 306.8, 50 minutes) cost 1.41 to 1.53 times their CPU there; levers tried and next in docs/budget.md |
 | DR-25 the buffers' line at ff | `floquet.period_mean` carries no exponential across a weight's jump; `jump_phase`; kicks alternate in sign; `tests/test_floquet.py` (a jump beside the cut, the cut on either side) | buffers' line at ff 0.846 to 0.020 ps, ff total 1.237 to 0.903 ps; ss 0.038 to 0.026, total 1.632 ps (design runs of cf74ed4, schematic; estimates from simulated sensitivities and device noise) |
 | DR-26 the budget on other oscillators | `floquet._settled_cycle`: the period's drift over the run's second half, which must hold the deck's declared slowest mode twice; each kick judged alone; `tests/cases/ring_rc_bias.spice` and its tests | RC-biased ring: settled period within 1e-4 of a 24 µs transient's, c within 3 % of the ring with its bias held; a 150-period run (0.24 % slow) refused |
 | DR-27 ripple after the loop settled | `ripple`: one run a corner from lock, ripple after 26 REF cycles (36 before the CI run of 56f258f; REF's first edge 2 ps ahead of FB's predicted edge, a 32 ns idle run) once the bench's settling rule (least-squares drift over the window and its later half, alternation) holds, three ripple periods, quiet figure from the 15 cycles before; a run that fails the rule fails; `tests/test_ripple.py` | design runs (schematic): 0.988 ps pk-pk at ss −40 °C, 1.411 at ss, 1.077 at tt, 1.785 at tt 125 °C against 5 ps; the ff run with a stand-in of the lock detector was refused by the rule (0.097 ps a cycle after 36 cycles); with the detector in the deck the CI run of d84b87c met the rule and the row at ff (1.086 ps) as at tt (1.080) and ss (1.402); CI run of 56f258f with the 26-cycle pre-roll: 1.062 / 1.361 / 1.007 ps pk-pk at tt / ss / ff, every run passing the rule (the ss, −40 °C end not rerun with the new start) |
