@@ -92,9 +92,9 @@ Each cell is a corner's value and, in brackets, its margin in the row's unit (po
 <!-- results: end -->
 
 Design concerns still open (the pump's sag at ss, the regulator's start-up step and headroom, the loop
-gain at the crossings of the ranges, the filter's preset leak at ss) and the whole 0.3 fF run on the
-final decks are listed in `signoff/pending`, which CI
-prints, each with its figure.
+gain at the crossings of the ranges, the filter's preset leak at ss), the CPU and wall-time budget and the
+divider stand-in in the ring decks are listed in `signoff/pending`, which CI prints, each with its figure.
+At twice the wire load (0.3 fF a net, a whole sign-off of 2a88058) every row is met (docs/margins.md).
 
 ## Use
 
