@@ -121,8 +121,8 @@ it was. The wall time also depends on the order in which signoff starts the jobs
 not set: here the VCO, blocks (ss first), ripple, spacing and spur jobs started in the first ten minutes,
 the loop jobs 23 to 30 minutes in (the loop bench at ss alone then took 41.6 CPU-minutes, its settling run
 21.5 of them) and the lock detector, pump and regulator jobs last; the spec check ended 55 minutes in.
-The same commit's whole sign-off at twice the wire load (`make margins`, started 23:17 as CI ended, the
-machine otherwise idle; outside CI, not the bar's run): SIGNOFF PASS in 2808 s of spec check and 281 s of
+The same commit's whole sign-off at twice the wire load (`make margins`, started 23:17, beside the last ten minutes of CI and then
+alone on the machine; outside CI, not the bar's run): SIGNOFF PASS in 2808 s of spec check and 281 s of
 faults check, 324.2 ngspice CPU-minutes (ripple 18.8 / 18.2 / 18.6, spacing 11.8 / 11.9 / 12.3): the same
 decks, a fifth cheaper an hour later, with 0.3 fF in place of 0.15 fF on every net.
 `zebra/cost.py`'s lines from the CI run:
