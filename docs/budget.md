@@ -60,7 +60,7 @@ about 56, is not inside the 291: the release needs the levers below to carry it 
 | the spacing and Floquet decks on the same divider cut | about a sixth of their ring decks (5-7) | no |
 | a machine-wide cap of one ngspice a core (CI's benches start up to 16 at once) | none measured: the same deck run alone, 6 and 14 at once beside two others (2026-12-23, 8 cores) took 14.0-16.1 / 15.6-18.6 / 15.4-15.5 CPU-s (a pump deck) and 25.0 / 21.5 / 22.6 CPU-s (a ring deck of the VCO bench; 17.7 s alone on an idle machine nine minutes later), so more runs than cores cost no CPU here; a run's CPU moved 10 to 50 % between hours on unchanged decks, with the host's load | yes, rejected |
 | the ripple pre-roll 26 to 20 cycles | about 4.6 | yes, rejected: at ss (signoff sim, 2026-12-23) the row's figure read 1.256 against 1.361 ps pk-pk (CI of 56f258f), outside the 0.05 ps tolerance, the window carrying 0.709 ps of the loop's drift against 1 ps allowed |
-| the lock detector bench's two temperature ends side by side (one ngspice each) | no CPU; half the bench's wall time, and so half the planted lock detector fault's, which signoff's faults check runs two corners at a time (its `-j 2`): 274 s against the 559 s of the whole faults check in CI | yes |
+| the lock detector bench's two temperature ends side by side (one ngspice each) | no CPU; half the bench's wall time, and so half the planted lock detector fault's, which signoff's faults check runs two corners at a time (its `-j 2`): 274 s alone against the 559 s of the whole faults check in the CI run of 56f258f; 497 s in the CI run of 2a88058, on that day's slower machine | yes |
 | the lock window's coarse run 40 to 90 ps (was 30 to 110), beside the fixed 10 and 100 ps cases | about a quarter of each coarse run (spec check and planted fault) | yes |
 | the spur run's settling 48 to 32 cycles | about a fifth of the spur run | yes |
 | the pump's runs that stop at ff, -40 C tried again at chgtol 1e-18 C at the same step before half the step (every pump deck at ff: pump, loop and blocks benches) | about a quarter of the pump bench at ff | yes |
