@@ -144,21 +144,15 @@ def _simulate(name, ref_edges, fb_edges, stop, vctrl, step, corner, temp, vdd, f
     if enable is None:
         enable = min(ref_edges + fb_edges) - 0.15e-9
     # the kit's models can stop a run at an input edge: the run is tried again at the same step with chgtol
-    # 1e-18 C (shorter steps at each edge only), then at half the step. At ff, -40 C every run stopped within
-    # its first 1.6 s of CPU and went through at half the step, at twice tt's CPU (the sweep 139 s against
-    # 72; signoff sim, 2026-12-23); see CHGTOL_RERUN for the check of the first retry
-    attempts = ((step, "", None), (step, CHGTOL_RERUN, "chgtol 1e-18 C"), (step / 2, "", "half step"))
-    for index, (size, options, label) in enumerate(attempts):
-        body = _deck(ref_edges, fb_edges, stop, vctrl, size, point, enable, temp, vdd) + options
-        try:
-            spice.run(body.replace("{raw}", f"{name}.raw"), folder, name, corner, cells=CELLS)
-            break
-        except spice.SimulationError as error:
-            log = folder / f"{name}.log"
-            said = str(error) + (log.read_text() if log.exists() else "")
-            if "timestep too small" not in said.lower() or index == len(attempts) - 1:
-                raise
-            RERUNS.append(f"{name} at {attempts[index + 1][2]}")
+    # 1e-18 C (shorter steps at each edge only), then at half the step (spice.run_first). At ff, -40 C every
+    # run stopped within its first 1.6 s of CPU and went through at half the step, at twice tt's CPU (the
+    # sweep 139 s against 72; signoff sim, 2026-12-23); see CHGTOL_RERUN for the check of the first retry
+    decks = [(label, (_deck(ref_edges, fb_edges, stop, vctrl, size, point, enable, temp, vdd) + options)
+              .replace("{raw}", f"{name}.raw"))
+             for label, size, options in (("the step", step, ""), ("chgtol 1e-18 C", step, CHGTOL_RERUN),
+                                          ("half step", step / 2, ""))]
+    _, stopped = spice.run_first(decks, folder, name, corner, cells=CELLS)
+    RERUNS.extend(f"{name} at {label}" for label, _ in decks[1:len(stopped) + 1])
     wave = spice.read_raw(folder / f"{name}.raw")
     for key in ("time", "v(cp_en)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vctrl)", "i(vddl)"):
         if key not in wave:

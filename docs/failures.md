@@ -659,3 +659,21 @@ was counted twice. Fix: move the first edge by the correction, then add whole RE
 **Run (b)'s initial slope at ss moved from −2.2 % to −9.23 % with its own idle segment** (offsets and
 power equal to the separate idle run's). Not explained; model_agreement at ss is set by the settling run
 (16.57 %) and stays within its 20 % limit.
+
+**The ripple pre-roll cut to 20 cycles moved the row's figure.** Symptom: at ss (signoff sim, 2026-12-23)
+supply_jitter read 1.256 against 1.361 ps pk-pk at 26 cycles, outside the cut's 0.05 ps tolerance.
+Cause: the loop still drifts through the window at 20 cycles (0.709 ps carried of the 1 ps the rule
+allows), so the window sees a different part of the settling. Fix: none taken; the pre-roll stays at 26.
+
+**The faults check run alone started a whole sign-off.** Symptom: `signoff run --only faults` ran the
+lockdet fault (274 s), then began every bench at every corner in a `clean-spec` folder. Cause: with no spec
+results to hand, the check runs the clean copy's items itself; its command line there gave `--items=` with
+nothing after it, and every bench began. Fix: that
+run was stopped; a fault's cost is read from its own `run.log`, and the faults check is judged in CI's
+whole run.
+
+**The CPU and wall bars were missed by more after the cuts.** Symptom: the CI run of 2a88058 took 412.5
+ngspice CPU-minutes and 63 minutes against 306.8 and 50 for 56f258f, with every cut since in it. Cause:
+the machine was slower that day; the benches whose decks did not change cost 1.41 to 1.53 times their
+CPU of the earlier run, and the loop jobs started 23 to 30 minutes in. Fix: not yet; cuts of a third or
+more are needed (docs/budget.md, levers), and cpu_budget stays in signoff/pending.
