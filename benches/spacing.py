@@ -1,101 +1,38 @@
-"""Phase spacing bench (row phase_spacing): the ring with its loads as benches/vco.py's ring_circuit
-gives them, tuned through vreg and ibias to 4 GHz at the corner in force, with fixed-seed threshold
-offsets on its FinFETs.
+"""Phase spacing bench (rows phase_spacing and phase_spacing_yield): the ring with its loads as
+benches/vco.py's ring_circuit(band, True) gives them (the VCO bench's own deck: four stages, an output
+buffer into 5 fF and a tap buffer on each phase, div16, tapload and the pump's bias input), tuned
+through vreg and ibias to 4 GHz at the corner in force, nominal and with fixed-seed threshold offsets.
 
-Circuit: benches/vco.py's ring_circuit(band, True), the VCO bench's own deck: the four ring stages,
-sixteen buffers (an output buffer into 5 fF and a tap buffer into the divider's input on each phase),
-VTUNE held through vreg, VSET from ibias. The lock point is the loop bench's band search (benches/loop.py
-band_search) followed by the VCO bench's lock_point at that band, or a band, VTUNE, Kvco and VRING given
-on the command line from an earlier search at the same corner (the run says which).
+Lock point: the loop bench's band search and the VCO bench's lock_point at that band, or a band, VTUNE,
+Kvco and VRING given on the command line from an earlier search at the same corner (the run says which).
 
-The ring's start: START is held low (the ring free) and the ring is started by .ic on its eight phases,
-VRING/2 (the lock point's VRING) plus a 5 mV pattern sin(2 pi k / 8) on phase k; no other node is forced.
-Why not START's release: in its held state the phases sit at the rails, and each buffer's input stage
-(8 fF coupling into an inverter self-biased by 300 kohm) takes its bias there; once the ring runs, the
-bias is half a swing off and settles with a time constant of about 1.8 ns (7 periods at 4 GHz), the
-buffers' duty cycle with it (the nominal ring restarted from its own end state read 0.025 ps from the
-first cycle with every node set, 7.9 ps with the ring's nodes alone and 0.022 ps with all but the
-regulator's and the bias's). Where the operating point with the phases held does not converge (seed
-15 at ff with the ring's real loads: a singular matrix at a tapload device's inner node), the deck is
-run again with 1 Tohm from every node to ground (ngspice's rshunt, a solver aid of at most 0.74 pA a
-node), then with gear integration (start_decks). From START's release the figure read 8 ps at 1.3 ns
-and was still 0.01 to 0.03 ps from its end at 11 ns (run at tt, 2026-12-23, the previous 12 ns
-setting); from the ring's start at mid-level the nominal ring read 0.17 ps at 1.1 ns and 0.022 ps at
-6 ns, within 0.002 ps of 8 ns.
+Start: START held low, the ring started by .ic on its eight phases at VRING/2 plus KICK_V sin(2 pi k/8)
+on phase k, no other node forced; a deck whose operating point or run stops is tried again with
+RSHUNT_OHMS on every node, then with gear (start_decks). Each run is STOP long at vco.MAX_STEP.
 
-Mismatch: for each seed 1..20, numpy's default_rng(seed) draws one threshold offset (delvtrand) from
-N(0, 10 mV) for every FinFET of the four ring stages and of the sixteen buffers, in the fixed order of
-device_names(); alter lines in the .control block set them before tran. The regulator's and the bias's
-offsets get none: they move VRING, which all phases share, so they shift the frequency (the loop takes
-it back) and not the spacing.
+Mismatch: for each seed, numpy's default_rng(seed) draws one delvtrand offset from N(0, SIGMA_V) for
+every FinFET of the ring stages and the sixteen buffers, in device_names' order. The regulator and the
+bias get none: they move VRING, which all phases share, so they move the frequency, not the spacing.
 
-Frequency (design review DR-28): each seed is run once at the lock point's VTUNE. The offsets move the
-ring's frequency (3.89 to 4.05 GHz at tt in the first runs). A seed running fast reads its spacing
-against its own shorter period and reads low there, so every seed that runs above 4 GHz, or reads
-within NEAR_LIMIT (5 %) of the row's limit, is run again with VTUNE moved by the lock point's measured
-Kvco (one step; the secant through its last two runs if that step lands outside FREQUENCY_TOLERANCE of
-4 GHz, at most RETUNES runs, else the seed fails) and its figure at 4 GHz replaces the lock point's. A
-seed at or below 4 GHz reads high at the lock point (its delays are longer than at 4 GHz) and keeps that
-figure. The row's figure err_rms_ps is the worst over the twenty seeds of the retuned figure where
-retuned, else the lock point's figure; no seed is dropped. The nominal ring (no offsets) runs at the lock
-point as a check and is not retuned.
+Frequency (design review DR-28): each seed runs once at the lock point's VTUNE. A seed above 4 GHz
+(it reads low against its own shorter period) or within NEAR_LIMIT of the row's limit is run again with
+VTUNE moved by the lock point's Kvco, then by the secant, to within FREQUENCY_TOLERANCE of 4 GHz in at
+most RETUNES runs (else it fails), and reports that run. The nominal ring runs at the lock point only.
 
-Measurement: rising crossings of CK0..CK7 (the output buffers' outputs) at VDD/2. A cycle's figure is
-zebra/measure.py's spacing_error_rms (the eight spacings of a complete cycle against the mean period of
-the settled cycles over eight); a run's figure is the mean of its last FIGURE_CYCLES (4) cycles'. The
-mean, not the last cycle alone: at ff each cycle's figure wanders +-0.035 ps with a beat of about 12
-cycles between the edges and the 2 ps time grid (seed 12 at ff failed the earlier rule of each of the
-last 8 cycles within 0.06 ps of the last one at 0.068 ps). A run is settled when the last SETTLE_CYCLES
-periods of CK0 each lie within PERIOD_TOLERANCE of their mean, the figure moves by at most
-FIGURE_TOLERANCE (0.04 ps) from the FIGURE_CYCLES cycles before, and each of those eight cycles' figures
-lies within FIGURE_SCATTER (0.1 ps) of the figure; otherwise the case fails. A tail decaying with the
-buffers' 1.8 ns moves the figure by three quarters of what is left of it from one four-cycle window to
-the next, so the rule fails a run with more than about 0.05 ps of tail left.
+Measurement: rising crossings of CK0..CK7 at VDD/2. A cycle's eight spacing errors are
+zebra/measure.py's spacing_errors against the mean of the last SETTLE_CYCLES periods; a run's figure is
+the mean of its last FIGURE_CYCLES cycles' rms, and its error vector the mean of the same cycles'
+vectors. A run is settled when those periods of CK0 lie within PERIOD_TOLERANCE of their mean, the
+figure within FIGURE_TOLERANCE of the FIGURE_CYCLES cycles before and each cycle's within FIGURE_SCATTER
+of it; else the case fails. err_rms_ps is the worst seed's reported figure, no seed dropped;
+err_rms_3sigma_ps (design review DR-32) is the rms at the 99.87 % point over parts from the seeds'
+error vectors, the larger of a chi2 and a covariance estimate (zebra/spacing_yield.py).
 
-Run length and cost (transistors, schematic, design runs of 2026-12-23, lock point band 7, VTUNE
-0.32503 V at tt; band 1, 0.31101 V at ss; band 19, 0.35243 V at ff). STOP = 6 ns from the ring's start:
-the figure (the mean of the last four of about 24 cycles) lies within 0.013 ps of the same runs' figure
-at 8 ns (mean of the last 8 cycles) for the nominal ring and all twenty seeds at tt, within 0.011 ps of
-12 ns at ff (seeds 12 and 18) and 0.008 ps at ss (seed 17). Against the previous setting (START's
-release, 12 ns, the last cycle's figure) at tt every lock-point figure lies within 0.034 ps (mean
-difference -0.0003 ps, frequencies 0.5 MHz lower); tolerance 0.04 ps, as the previous setting was
-itself 0.01 to 0.04 ps from its end: at ss seed 17 read 1.658 ps there, still rising 0.024 ps a ns, against 1.701 at 6 ns and 1.6935
-at 12 ns from the ring's start (the buffers' bias settles 1.44 times slower at ss, rfac and cfac 1.2).
-A run costs about 1.42 CPU-s a simulated ns at tt (213 FinFETs), with no measurable fixed cost (3 ns
-4.3 s, 12 ns 17 s), so decks are run one a seed: several seeds in one ngspice run would save nothing.
-The step stays at vco.MAX_STEP (2 ps): larger steps stop ASAP7 ring decks with a time step too small,
-and the step's beat already sets the figure's scatter at ff. Retuning takes one run a retuned seed
-(the first step by the measured Kvco landed within 0.2 % of 4 GHz for every seed run so far). Whole
-bench by signoff sim (two runs at once, the lock-point search included, on a loaded machine): 5.3, 4.9
-and 6.0 CPU-minutes at tt, ss and ff with the capacitor stand-ins on the taps, against about 14 at tt for
-the previous setting. With the ring's real loads of design review DR-31 (div16 on TAP0, tapload on
-TAP1..7, the pump's bias input on IBN0: 415 FinFETs a deck in place of 213) and the VCO bench's shorter
-search decks (tried from the VCO bench's branch), tt took 8.8 CPU-minutes (1.824 ps, the same figure)
-and ff 10.4 (1.844 ps, seed 17 retuned from 1.927 at the lock point; seed 15's two runs needed rshunt);
-ss was not measured with them (the search's regulated deck at the middle band, 4.5 ns there, stopped on
-VRING still moving 0.173 mV/ns) and scales to about 8 CPU-minutes.
-
-Where the CPU goes, and cuts measured and not taken (transistors, schematic, signoff sim of this deck on
-c20a257, 2026-12-23, a machine shared with three other sign-off jobs; the CI run of 56f258f charged 10.2 /
-10.4 / 11.0 CPU-minutes at tt / ss / ff). tt: 711 CPU-s in 35 runs, 1.824 ps (seed 17); the search 113
-(the regulator window's two 4.5 ns decks 37, six band decks 33, the lock point's three decks 43), the
-nominal ring and twenty seeds 517 (22 to 30 s a 6 ns run: 3014 time points, every one at the 2 ps step,
-3.5 Newton iterations each, 92 % of it device evaluation), three retunes 81. ss: 770 CPU-s in 38 runs,
-1.702 ps; the search 188 (both regulator decks drifted at 4.5 ns and ran again at 7: 83; band 31 shows too
-few edges at the window's low end and ran at stretch 1, 2 and 4: 34), seeds 517, three retunes 65. The
-seed runs are at their shortest: the figures of those same runs cut at an earlier stop (the first part of
-a longer run is the shorter run: the step is 2 ps either way) fail the settling rule at 4.5 ns at tt
-(seeds 6 and 18) and at 5 ns at ss (seed 18); at 5.5 ns seed 18 at ss moves 0.038 ps against the rule's
-0.04 (0.024 at 6 ns), and at 5 ns at tt 0.034. The ring's start kick is near its best (the nominal deck of
-the tt run above, run by hand with its .ic changed): it read 0.284, 0.414 and 1.441 ps at 0.6 ns with
-kicks of 1, 20 and 50 mV against 0.154 ps at 5 mV, and 0.021, 0.028 and 0.068 ps at 5.9 ns against 0.019
-ps; the ring's own operating point (an op of the same deck without .ic) is no start either: with offsets
-it latches (seed 18 at tt: phases at 0.29 to 0.31 V and 0.12 to 0.15 V). A retune that goes on from the
-lock point's run (ngspice halted at 6 ns by `stop when`, VTUNE's source altered, resumed for 4 ns; run at
-ss): the lock-point figures are equal to the digit, but after the VTUNE step the regulator settles slowly:
-seed 16's periods were still 0.078 % off their mean 4 ns after it (0.1 % allowed; 3 ns fails the rule for
-seeds 15 and 16), its figure 0.859 ps against 0.835 from a fresh run (seeds 15 and 3: +0.012 and -0.007
-ps), and the three retunes took 129 CPU-s against 136: not taken.
+Hazard: each buffer's input is self-biased through 300 kohm and settles with about 1.8 ns (seven
+periods, 1.44 times slower at ss) from wherever the phases start. A start from START's release (the
+phases at the rails) or a shorter run leaves that tail in the figure. The tail moves the figure by
+three quarters of what is left of it from one window to the next, so the settling rule refuses only a
+run with more than about 0.05 ps of tail left.
 """
 import argparse
 import math
@@ -110,7 +47,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from zebra import measure, spice  # noqa: E402
+from zebra import measure, spacing_yield, spice  # noqa: E402
 import vco  # noqa: E402
 
 FOLDER = spice.run_folder("spacing")
@@ -216,8 +153,8 @@ def start_decks(band, vtune, vring, alters, name):
 
 def spacing_figures(data, vdd):
     """Spacing figure of one run from its CK0..CK7 waves: the mean of the last FIGURE_CYCLES cycles'
-    figures. Settledness is measured, and a run that is not settled, or a wave that is missing or
-    garbled, raises."""
+    figures, and beside it (errors) the eight spacing errors of the same cycles, averaged. Settledness
+    is measured, and a run that is not settled, or a wave that is missing or garbled, raises."""
     missing = [node for node in OUTPUTS if f"v({node})" not in data]
     if "time" not in data or missing:
         raise BenchError(f"the run lacks {', '.join(missing) or 'its time axis'}")
@@ -235,15 +172,16 @@ def spacing_figures(data, vdd):
     if steadiness > PERIOD_TOLERANCE:
         raise BenchError(f"not settled: a period of the last {SETTLE_CYCLES} cycles is {steadiness * 100:.3f} % off "
                          f"their mean (tolerance {PERIOD_TOLERANCE * 100:g} %)")
-    figures = []
+    vectors = []
     for back in range(2 * FIGURE_CYCLES):
         # the trains cut after CK0's edge `back` cycles from the end: the last complete cycle moves back
         end = trains[0][-1 - back] + 1e-15
         try:
-            figures.append(measure.spacing_error_rms([train[train <= end] for train in trains], period))
+            vectors.append(measure.spacing_errors([train[train <= end] for train in trains], period))
         except measure.MeasurementError as problem:
             raise BenchError(f"the phases are garbled: {problem}") from problem
-    figures = np.array(figures)
+    vectors = np.array(vectors)
+    figures = np.sqrt(np.mean(vectors ** 2, axis=1))
     figure = float(np.mean(figures[:FIGURE_CYCLES]))
     drift = figure - float(np.mean(figures[FIGURE_CYCLES:]))
     scatter = float(np.max(np.abs(figures - figure)))
@@ -253,7 +191,8 @@ def spacing_figures(data, vdd):
     if scatter > FIGURE_SCATTER:
         raise BenchError(f"not settled: a cycle's spacing figure lies {scatter * 1e12:.3f} ps from the mean of the last "
                          f"{FIGURE_CYCLES} (tolerance {FIGURE_SCATTER * 1e12:g} ps)")
-    return {"err_rms": figure, "period": period, "steadiness": steadiness, "wander": abs(drift), "scatter": scatter}
+    return {"err_rms": figure, "errors": vectors[:FIGURE_CYCLES].mean(axis=0), "period": period,
+            "steadiness": steadiness, "wander": abs(drift), "scatter": scatter}
 
 
 def row_limit(path=spice.LIMITS, row=ROW):
@@ -291,6 +230,49 @@ def seed_figure(result):
     retuned = result["retuned"]
     _checked(1 / retuned["period"], retuned["err_rms"])
     return retuned["err_rms"]
+
+
+def seed_errors(result):
+    """A seed's eight spacing errors and period, from the run whose figure the seed reports (seed_figure's)."""
+    seed_figure(result)
+    run = result["at_lock"] if result.get("retuned") is None else result["retuned"]
+    return np.asarray(run["errors"], dtype=float), float(run["period"])
+
+
+def yield_estimate(results, names):
+    """Design review DR-32: the 3-sigma point over parts of the rms spacing error (zebra/spacing_yield.py)
+    from the seeds' error vectors. A vector may sum to PERIOD_TOLERANCE of its run's period: its cycles'
+    errors sum to their lengths less the mean period, which the settling rule holds that close."""
+    vectors, jitter = [], []
+    for name in names:
+        errors, period = seed_errors(results[name])
+        vectors.append(errors)
+        jitter.append(PERIOD_TOLERANCE * period)
+    return spacing_yield.estimate(vectors, jitter)
+
+
+def yield_lines(estimate):
+    """The yield's printed lines: a comment stating the method, then the figures (ps)."""
+    chi2, covariance = estimate["chi2"], estimate["covariance"]
+    ps = 1e12
+    return [
+        f"# DR-32 yield over parts: rms spacing error at the {estimate['point'] * 100:g} % point from the "
+        f"{estimate['seeds']} seeds' error vectors (each the mean of its reported run's last {FIGURE_CYCLES} cycles); "
+        f"chi2: sigma {chi2['sigma'] * ps:.3f} ps pooled with {chi2['freedom']} degrees of freedom "
+        f"({estimate['confidence'] * 100:g} % interval {chi2['sigma_low'] * ps:.3f} to {chi2['sigma_high'] * ps:.3f}), "
+        f"point {chi2['quantile'] * ps:.3f} ps ({chi2['quantile_low'] * ps:.3f} to {chi2['quantile_high'] * ps:.3f}); "
+        f"covariance (the seeds' mean and 8 x 8 covariance, {spacing_yield.DRAWS} fixed-seed draws): point "
+        f"{covariance['quantile'] * ps:.3f} ps; the larger is the figure, set by the {estimate['method']} method",
+        f"err_rms_3sigma_ps = {estimate['figure'] * ps:.3f}",
+        f"err_rms_3sigma_by_covariance = {int(estimate['method'] == 'covariance')}",
+        f"err_rms_3sigma_chi2_ps = {chi2['quantile'] * ps:.3f}",
+        f"err_rms_3sigma_chi2_low_ps = {chi2['quantile_low'] * ps:.3f}",
+        f"err_rms_3sigma_chi2_high_ps = {chi2['quantile_high'] * ps:.3f}",
+        f"err_rms_3sigma_cov_ps = {covariance['quantile'] * ps:.3f}",
+        f"spacing_sigma_ps = {chi2['sigma'] * ps:.3f}",
+        f"spacing_sigma_low_ps = {chi2['sigma_low'] * ps:.3f}",
+        f"spacing_sigma_high_ps = {chi2['sigma_high'] * ps:.3f}",
+    ]
 
 
 def worst_seed(seeds, figures):
@@ -453,6 +435,7 @@ def main(argv=None):
     print(f"err_rms_nominal_ps = {results['nominal']['at_lock']['err_rms'] * 1e12:.3f}")
     print(f"err_rms_at_lock_vtune_ps = {at_lock[1] * 1e12:.3f}")
     print(f"err_rms_at_lock_vtune_worst_seed = {at_lock[0]}")
+    print("\n".join(yield_lines(yield_estimate(results, names))))
     print(f"retuned_seeds = {sum(results[name]['retuned'] is not None for name in names)}")
     print(f"f_at_lock_min_ghz = {min(frequencies) / 1e9:.4f}")
     print(f"f_at_lock_max_ghz = {max(frequencies) / 1e9:.4f}")

@@ -270,6 +270,40 @@ def test_spacing_error_refuses_missing_or_misordered_phases(kind):
         measure.spacing_error_rms(garbled(kind), T_VCO)
 
 
+def test_spacing_errors_of_a_late_phase_by_sign_and_place():
+    trains = phases()
+    trains[3] = trains[3] + 1 * PS
+    # PH2 to PH3 is 1 ps long, PH3 to PH4 1 ps short
+    expected = np.array([0, 0, 1, -1, 0, 0, 0, 0]) * PS
+    assert measure.spacing_errors(trains, T_VCO) == pytest.approx(expected, abs=1e-6 * PS)
+    trains = phases()
+    trains[0] = trains[0] + 2 * PS
+    # a late PH0 shortens PH0 to PH1 and lengthens PH7 to the next PH0
+    expected = np.array([-2, 0, 0, 0, 0, 0, 0, 2]) * PS
+    assert measure.spacing_errors(trains, T_VCO) == pytest.approx(expected, abs=1e-6 * PS)
+    # the rms is built on them: sqrt((4 + 4) / 8) ps
+    assert measure.spacing_error_rms(trains, T_VCO) == pytest.approx(1 * PS, rel=1e-6)
+
+
+def test_spacing_errors_sum_to_the_cycle_less_the_period():
+    errors = measure.spacing_errors(phases(), 1.001 * T_VCO)
+    assert errors == pytest.approx(np.full(8, -0.001 * T_VCO / 8), abs=1e-9 * PS)
+    assert errors.sum() == pytest.approx(-0.001 * T_VCO, rel=1e-6)
+
+
+@pytest.mark.parametrize("kind", ["swapped", "seven", "empty", "doubled", "reversed", "no cycle"])
+def test_spacing_errors_refuse_missing_or_misordered_phases(kind):
+    with pytest.raises(MeasurementError):
+        measure.spacing_errors(garbled(kind), T_VCO)
+
+
+def test_spacing_errors_refuse_two_neighbouring_phases_swapped():
+    trains = phases()
+    trains[3], trains[4] = trains[4], trains[3]
+    with pytest.raises(MeasurementError, match="out of order"):
+        measure.spacing_errors(trains, T_VCO)
+
+
 # time interval error
 
 def test_time_interval_error_of_sinusoidal_jitter():

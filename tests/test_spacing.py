@@ -334,3 +334,110 @@ def test_the_decks_tried_in_turn():
     assert "method=gear" in gear and "method=gear" in fine
     assert f".tran {spacing.vco.MAX_STEP} 6e-09" in gear and ".tran 1p 6e-09" in fine
     assert all(deck.count(".ic v(ph0)=0.23 ") == 1 for deck in (first, shunted, gear, fine))
+
+
+# the yield over parts (design review DR-32), from finished runs' numbers
+
+@pytest.mark.parametrize("shift", [2 * PS, -1 * PS])
+def test_a_run_gives_its_error_vector_beside_its_figure(shift):
+    delays = np.zeros(8)
+    delays[3] = shift
+    figures = spacing.spacing_figures(clocks(delays), VDD)
+    expected = np.array([0, 0, 1, -1, 0, 0, 0, 0]) * shift
+    assert figures["errors"] == pytest.approx(expected, abs=0.02 * abs(shift))
+    assert figures["err_rms"] == pytest.approx(np.sqrt(np.mean(figures["errors"] ** 2)), rel=0.01)
+
+
+def test_the_error_vector_is_the_mean_of_the_figure_cycles():
+    # CK3 late by 1 ps plus or minus 0.06 ps in alternate cycles: the last four cycles' vectors average out
+    # the swing, and the errors sum to zero within the period's wander
+    data = clocks(cycles=24)
+    time = data["time"]
+    late = 1 * PS + 0.06 * PS * (-1.0) ** np.floor((time - 1e-9) / T)
+    data["v(ck3)"] = np.interp(time - late, time, data["v(ck3)"])
+    errors = spacing.spacing_figures(data, VDD)["errors"]
+    assert errors == pytest.approx(np.array([0, 0, 1, -1, 0, 0, 0, 0]) * PS, abs=0.01 * PS)
+    assert abs(errors.sum()) < spacing.PERIOD_TOLERANCE * T
+
+
+def seeded(errors, frequency=3.95e9, retuned=None):
+    result = {"at_lock": dict(run(frequency, np.sqrt(np.mean(errors ** 2))), errors=errors), "retuned": None}
+    if retuned is not None:
+        result["retuned"] = dict(run(4.0e9, np.sqrt(np.mean(retuned ** 2))), errors=retuned)
+    return result
+
+
+def test_a_seed_gives_the_vector_of_the_run_it_reports():
+    lock_errors = np.array([1, -1, 0, 0, 0, 0, 0, 0]) * PS
+    retuned_errors = np.array([2, -2, 0, 0, 0, 0, 0, 0]) * PS
+    errors, period = spacing.seed_errors(seeded(lock_errors, 4.05e9, retuned_errors))
+    assert errors == pytest.approx(retuned_errors) and period == pytest.approx(250 * PS)
+    errors, period = spacing.seed_errors(seeded(lock_errors))
+    assert errors == pytest.approx(lock_errors) and period == pytest.approx(1 / 3.95e9)
+    with pytest.raises(KeyError):
+        spacing.seed_errors({"at_lock": run(3.95e9, 1 * PS), "retuned": None})
+
+
+def finished(sigma, seed=5, count=20):
+    """Finished seeds' results with error vectors of a per-spacing sigma, every third one retuned."""
+    normals = np.random.default_rng(seed).standard_normal((count, 8))
+    vectors = (normals - normals.mean(axis=1, keepdims=True)) * sigma
+    results = {}
+    for index, vector in enumerate(vectors):
+        retuned = vector if index % 3 == 0 else None
+        results[f"seed{index + 1:02d}"] = seeded(vector * 0.5 if retuned is not None else vector, 4.05e9, retuned)
+    return results, [f"seed{index + 1:02d}" for index in range(count)], vectors
+
+
+def printed(lines):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in lines if not line.startswith("#"))}
+
+
+def test_the_bench_prints_the_yield_from_the_seeds_it_ran():
+    results, names, vectors = finished(1.0 * PS)
+    estimate = spacing.yield_estimate(results, names)
+    lines = spacing.yield_lines(estimate)
+    assert lines[0].startswith("# DR-32 yield over parts")
+    figures = printed(lines)
+    assert list(figures) == ["err_rms_3sigma_ps", "err_rms_3sigma_by_covariance", "err_rms_3sigma_chi2_ps",
+                             "err_rms_3sigma_chi2_low_ps", "err_rms_3sigma_chi2_high_ps", "err_rms_3sigma_cov_ps",
+                             "spacing_sigma_ps", "spacing_sigma_low_ps", "spacing_sigma_high_ps"]
+    # the seeds' own vectors, each the one of the run it reports, in ps
+    direct = spacing.spacing_yield.estimate(vectors, 0.0)
+    assert figures["spacing_sigma_ps"] == pytest.approx(direct["chi2"]["sigma"] / PS, abs=5e-4)
+    assert figures["spacing_sigma_low_ps"] == pytest.approx(direct["chi2"]["sigma_low"] / PS, abs=5e-4)
+    assert figures["err_rms_3sigma_chi2_high_ps"] == pytest.approx(direct["chi2"]["quantile_high"] / PS, abs=5e-4)
+    assert figures["err_rms_3sigma_cov_ps"] == pytest.approx(direct["covariance"]["quantile"] / PS, abs=5e-4)
+    assert figures["spacing_sigma_ps"] == pytest.approx(1.0, rel=0.15)
+    assert figures["err_rms_3sigma_ps"] == max(figures["err_rms_3sigma_chi2_ps"], figures["err_rms_3sigma_cov_ps"])
+    assert figures["err_rms_3sigma_by_covariance"] == int(estimate["method"] == "covariance")
+    # the retuned seeds enter with their retuned vectors, not the lock point's halves
+    halves = {name: dict(result, retuned=None) for name, result in results.items()}
+    assert spacing.yield_estimate(halves, names)["chi2"]["sigma"] < 0.95 * estimate["chi2"]["sigma"]
+
+
+def test_a_set_at_twice_the_sigma_prints_twice_the_point():
+    once = printed(spacing.yield_lines(spacing.yield_estimate(*finished(1.0 * PS)[:2])))
+    twice = printed(spacing.yield_lines(spacing.yield_estimate(*finished(2.0 * PS)[:2])))
+    assert twice["err_rms_3sigma_chi2_ps"] == pytest.approx(2 * once["err_rms_3sigma_chi2_ps"], abs=0.002)
+    assert twice["spacing_sigma_low_ps"] > once["spacing_sigma_high_ps"]
+
+
+def test_the_yield_refuses_a_vector_off_its_period_or_one_seed():
+    results, names, _ = finished(1.0 * PS)
+    # the settling rule lets a cycle's length lie 0.1 % (0.25 ps) off the mean period: 0.2 ps is taken
+    results["seed02"]["at_lock"]["errors"] = results["seed02"]["at_lock"]["errors"] + np.eye(8)[4] * 0.2 * PS
+    spacing.yield_estimate(results, names)
+    results["seed02"]["at_lock"]["errors"] = results["seed02"]["at_lock"]["errors"] + np.eye(8)[4] * 0.1 * PS
+    with pytest.raises(spacing.spacing_yield.YieldError, match="sum"):
+        spacing.yield_estimate(results, names)
+    results, names, _ = finished(1.0 * PS)
+    with pytest.raises(spacing.spacing_yield.YieldError, match="two or more"):
+        spacing.yield_estimate(results, names[:1])
+    results["seed05"]["at_lock"]["errors"] = np.full(8, np.nan)
+    with pytest.raises(spacing.spacing_yield.YieldError):
+        spacing.yield_estimate(results, names)
+    results["seed05"]["at_lock"]["errors"] = np.zeros(7)
+    with pytest.raises(spacing.spacing_yield.YieldError):
+        spacing.yield_estimate(results, names)

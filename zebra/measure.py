@@ -126,9 +126,9 @@ def average_power(time, supply_current, vdd, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
-def spacing_error_rms(phase_edges, period):
-    """Rms over the eight adjacent spacings (PH0 to PH1, ..., PH7 to the next PH0) of spacing less
-    period/8, in the last cycle that holds an edge of every phase."""
+def spacing_errors(phase_edges, period):
+    """The eight adjacent spacings (PH0 to PH1, ..., PH7 to the next PH0) less period/8, in the last cycle
+    of phase 0 that holds an edge of every phase. They sum to that cycle's length less period."""
     if len(phase_edges) != 8:
         raise MeasurementError(f"spacing needs eight phases, has {len(phase_edges)}")
     trains = [_train(train, f"phase {index}") for index, train in enumerate(phase_edges)]
@@ -147,7 +147,12 @@ def spacing_error_rms(phase_edges, period):
     spacing = np.diff(cycle)
     if np.any(spacing <= 0):
         raise MeasurementError("the phases are out of order")
-    return float(np.sqrt(np.mean((spacing - period / 8) ** 2)))
+    return spacing - period / 8
+
+
+def spacing_error_rms(phase_edges, period):
+    """Rms of spacing_errors: the eight adjacent spacings' errors from period/8 in the last complete cycle."""
+    return float(np.sqrt(np.mean(spacing_errors(phase_edges, period) ** 2)))
 
 
 def time_interval_error(edges, period=None):
