@@ -88,7 +88,7 @@ spur: netlists venv
 # each seed above 4 GHz or within 5 % of the limit retuned to 4 GHz, two runs at once
 .PHONY: spacing
 spacing: netlists venv
-	$(call at_corners,spacing,err_rms_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|retuned_seeds|spacing_cpu_s)
+	$(call at_corners,spacing,err_rms_ps|err_rms_3sigma_ps|err_rms_3sigma_chi2_ps|err_rms_3sigma_cov_ps|spacing_sigma_ps|err_rms_worst_seed|err_rms_mean_ps|err_rms_spread_ps|err_rms_nominal_ps|err_rms_at_lock_vtune_ps|retuned_seeds|spacing_cpu_s)
 
 # the whole sign-off at the default wire load (0.15 fF a net) and at twice it (0.3 fF on every local net:
 # -D wires=2x), then docs/margins.md from the two runs' reports, outside CI; or from finished runs:

@@ -1,16 +1,10 @@
 """The logic's flow bench: rtl/ through the stock OpenROAD flow of the asap7 platform (flow/run.sh, into
-build/flow/), then the routed block's figures from the flow's own reports: route_violations (detailed
-routing's DRC errors and antenna violations, logs/.../5_2_route.json), and setup_slack_ns and hold_slack_ns,
-the worst over the slow and fast corners: each corner's own worst slack (OpenSTA's worst_slack -corner) on the
-final extraction with the SDC's 5 % derate, in the flow's final-report session with both corners loaded
-(flow/corners.tcl, the flow's final-report hook, writes reports/.../6_corners.rpt; the SDC has no generated
-clock, so no latency mixes the corners). The same hook lists any data path between REF and FB that does not
-end in the synchroniser's first stage; the SDC's clock groups would hide it, so one fails the bench.
-A missing report, corner or figure, or a line it cannot read, stops the bench with an error.
-Checked once (flow of 9cf2a37, 2026-12-23) against OpenSTA with one corner loaded at a time on the same final ODB,
-SPEF and SDC: slow equal (setup 539.25, hold 43.85 ps); fast setup 922.4 against 934.2 ps and fast hold 19.7
-against 18.1 ps here, so the figures read here are within 12 ps of the one-corner figures, and lower at the
-binding hold."""
+build/flow/), then the routed block's figures from the flow's reports: route_violations (DRC errors and
+antenna nets after detailed routing), and setup_slack_ns and hold_slack_ns, the worst of each corner's own
+worst slack over slow and fast on the final extraction (flow/corners.tcl writes 6_corners.rpt). The SDC
+times no path between REF and FB or from ERRUP and ERRDN, so a data path that reaches a register other than
+a synchroniser's first stage would pass unseen: the same report lists each, and one fails the bench.
+A missing report, corner or figure, or a line it cannot read, stops the bench with an error."""
 import argparse
 import json
 import math
@@ -125,8 +119,7 @@ def figures(work=WORK):
     text = read(reports / "6_corners.rpt")
     hidden = crossings(text)
     if hidden:
-        raise BenchError("paths cross between REF and FB outside the synchroniser, untimed under the clock groups: "
-                         + "; ".join(hidden))
+        raise BenchError("asynchronous paths reach registers outside the synchroniser, untimed: " + "; ".join(hidden))
     worst = worst_slacks(corner_slacks(text))
     return dict(route_violations=route_violations(read(logs / "5_2_route.json")),
                 setup_ps=worst["setup"], hold_ps=worst["hold"], cells=cell_count(read(logs / "6_report.json")))

@@ -1,5 +1,6 @@
-"""The logic's bench: the self-checking cocotb cases around the phase-domain model, and the Icarus reset
-test; prints one line a case, failures and reset_unknown_bits."""
+"""The logic's bench: the cocotb cases of tb/logic_cases.py around the phase-domain model, then the Icarus
+reset test; prints a line a case, failures and reset_unknown_bits. The model runs on the committed band
+tables (tests/cases/bands_*.json), which make band-tables must regenerate after a change to the blocks."""
 import argparse
 import os
 import re
@@ -19,7 +20,7 @@ CASES = ["cold_start_tt", "cold_start_ss", "cold_start_ff", "dead_ring", "no_ban
          "target_on_band_edge", "vco_pinned_0p1_percent", "vco_pinned_1_percent", "fb_jitter_50ps",
          "loss_of_lock_and_relock", "preset_band_lock_time_tt", "preset_band_lock_time_ss",
          "preset_band_change_lock_time_ss", "registers_and_enable", "count_guard_drops_lock",
-         "restart_during_bias_wait"]
+         "restart_during_bias_wait", "restart_alone_keeps_enable"]
 TABLES = [ROOT / "tests" / "cases" / f"bands_{corner}.json" for corner in ("tt", "ss", "ff")]
 
 

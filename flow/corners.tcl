@@ -1,7 +1,8 @@
 # The flow's final-report hook (POST_FINAL_REPORT_TCL), after the final extraction, with both corners of
 # CORNERS loaded. Writes REPORTS_DIR/6_corners.rpt, which benches/flow.py reads:
 #   "corner NAME setup|hold SLACK ps"   each corner's own worst slack (worst_slack -corner)
-#   "crossings outside the synchroniser N", then one "crossing FROM -> TO" line for each
+#   "crossings outside the synchroniser N", then one "crossing FROM -> TO" line for each (FB's registers
+#   and the ports ERRUP and ERRDN)
 # and then each corner's worst setup and hold paths.
 set report $::env(REPORTS_DIR)/6_corners.rpt
 set out [open $report w]
@@ -33,6 +34,19 @@ foreach start [get_fanin -to $fb_data -startpoints_only -flat] {
   }
   if {[lsearch -exact $fb_registers [$start instance]] >= 0} continue
   lappend crossings "[get_full_name $start] -> FB counter"
+}
+# ERRUP and ERRDN, timed by no clock, must reach the lock detector's synchroniser alone (lock_detect.flags_meta)
+foreach port {ERRUP ERRDN} {
+  foreach end [get_fanout -from [get_ports $port] -endpoints_only -flat] {
+    set name [get_full_name $end]
+    if {[$end is_top_level_port]} {
+      if {$name ne $port} { lappend crossings "$port -> $name" }
+      continue
+    }
+    if {[get_property $end direction] ne "input"} continue
+    if {[string match {lock_detect.flags_meta\[*\]*/D} $name]} continue
+    lappend crossings "$port -> $name"
+  }
 }
 puts $out "crossings outside the synchroniser [llength $crossings]"
 foreach crossing $crossings { puts $out "crossing $crossing" }

@@ -33,9 +33,6 @@ set at_ref [at_mean_arrival REF]
 # the register port: a REF-domain register outside, 20 % of the period for its launch and wire
 set_input_delay {*}$at_ref -max 800 [get_ports {REG_ADDR[*] REG_WDATA[*] REG_WE}]
 set_input_delay {*}$at_ref -min 50 [get_ports {REG_ADDR[*] REG_WDATA[*] REG_WE}]
-# ERRUP and ERRDN, sampled on REF's falling edge: the lock detector's flags settle within a quarter period
-set_input_delay {*}$at_ref -max 1000 [get_ports {ERRUP ERRDN}]
-set_input_delay {*}$at_ref -min 50 [get_ports {ERRUP ERRDN}]
 # outputs to the analog blocks and the register port's reader: 20 % of the period outside
 set_output_delay {*}$at_ref -max 800 [all_outputs]
 set_output_delay {*}$at_ref -min 0 [all_outputs]
@@ -45,3 +42,10 @@ set_output_delay {*}$at_ref -min 0 [all_outputs]
 set_input_delay {*}$at_ref 0 [get_ports RST_N]
 set_max_delay 4000 -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
+
+# ERRUP and ERRDN are asynchronous too: ERRDN is launched from FB, and both enter a two-register
+# synchroniser on REF's falling edge (rtl/lock_detector.sv), so no clock times them. In lock they move
+# about 60 ps after REF rises: a bound of a quarter period keeps that cycle's flag ahead of REF's fall
+set_input_delay {*}$at_ref 0 [get_ports {ERRUP ERRDN}]
+set_max_delay 1000 -ignore_clock_latency -from [get_ports {ERRUP ERRDN}]
+set_false_path -hold -from [get_ports {ERRUP ERRDN}]

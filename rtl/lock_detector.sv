@@ -15,6 +15,7 @@ module lock_detector #(
     output logic             lock
 );
 
+  logic [1:0]       flags_meta, flags;
   logic             error_flag;
   logic [15:0]      history;
   logic [4:0]       errored;
@@ -22,11 +23,18 @@ module lock_detector #(
   logic             window_start, window_done, window_valid, count_good;
   logic [WIDTH-1:0] window_edges, difference;
 
-  // lockdet flags are valid around REF's falling edge
+  // ERRDN is launched from FB, asynchronous to REF while the loop acquires, so each flag passes two
+  // registers on REF's falling edge, where it is steady in lock; the rule sees a cycle's flag one cycle late
   always_ff @(negedge ref_clk or negedge rst_n) begin
-    if (!rst_n) error_flag <= 1'b0;
-    else error_flag <= errup | errdn;
+    if (!rst_n) begin
+      flags_meta <= '0;
+      flags      <= '0;
+    end else begin
+      flags_meta <= {errup, errdn};
+      flags      <= flags_meta;
+    end
   end
+  assign error_flag = |flags;
 
   always_comb begin
     errored = '0;

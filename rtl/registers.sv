@@ -11,6 +11,7 @@ module registers (
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        ring_dead,
+    input  logic        restart_pending,
     input  logic [4:0]  band_found,
     output logic        enable,
     output logic        restart,
@@ -41,9 +42,11 @@ module registers (
       restart <= 1'b0;
       if (write_strobe) begin
         case (address)
-          CONTROL: begin
+          // a restart is a strobe: that write changes no other field
+          CONTROL:
+          if (write_data[1]) restart <= 1'b1;
+          else begin
             enable     <= write_data[0];
-            restart    <= write_data[1];
             use_preset <= write_data[2];
           end
           PRESET_BAND: preset_band <= write_data[4:0];
@@ -59,7 +62,7 @@ module registers (
       case (address)
         CONTROL:     read_data <= {13'd0, use_preset, 1'b0, enable};
         PRESET_BAND: read_data <= {11'd0, preset_band};
-        STATUS:      read_data <= {3'd0, band_found, 4'd0, ring_dead, cal_fail, cal_done, lock};
+        STATUS:      read_data <= {3'd0, band_found, 3'd0, restart_pending, ring_dead, cal_fail, cal_done, lock};
         LOCK_WINDOW: read_data <= {3'd0, error_limit, clear_cycles};
         LOCK_COUNT:  read_data <= {6'd0, count_length};
         default:     read_data <= '0;

@@ -27,6 +27,7 @@ module sequencer #(
     output logic             cal_done,
     output logic             cal_fail,
     output logic             ring_dead,
+    output logic             restart_pending,
     output logic [4:0]       band_found
 );
 
@@ -110,12 +111,17 @@ module sequencer #(
       cal_done    <= 1'b0;
       cal_fail    <= 1'b0;
       ring_dead   <= 1'b0;
+      restart_pending <= 1'b0;
       band_found  <= '0;
     end else begin
       if (wait_count != '0) wait_count <= wait_count - 1'b1;
       if (pulse != '0) pulse <= pulse - 1'b1;
       div_rst <= (pulse > 4'd1) || state == OFF || state == BIAS || state == RAMP || state == DEAD
                  || (state == RING && wait_count != '0);
+
+      // the bias wait is never cut short: a restart while disabled or waiting is held until the wait
+      // ends, where the sequence it asks for begins anyway
+      if (restart && (!enable || state == OFF || state == BIAS)) restart_pending <= 1'b1;
 
       if (!enable) begin
         state   <= OFF;
@@ -160,6 +166,7 @@ module sequencer #(
 
           BIAS:
           if (wait_count == '0) begin
+            restart_pending <= 1'b0;
             state      <= RAMP;
             preset     <= 1'b1;
             wait_count <= 16'(RAMP_CYCLES);

@@ -26,7 +26,7 @@ module zebra_logic (
   logic [4:0]       preset_band, band_found, error_limit;
   logic [7:0]       clear_cycles;
   logic [9:0]       count_length;
-  logic             cal_done, cal_fail, ring_dead;
+  logic             cal_done, cal_fail, ring_dead, restart_pending;
 
   // reset asserted at once, released on REF
   always_ff @(posedge REF or negedge RST_N) begin
@@ -63,6 +63,7 @@ module zebra_logic (
       .cal_done    (cal_done),
       .cal_fail    (cal_fail),
       .ring_dead   (ring_dead),
+      .restart_pending(restart_pending),
       .band_found  (band_found),
       .enable      (enable),
       .restart     (restart),
@@ -89,6 +90,7 @@ module zebra_logic (
       .cal_done   (cal_done),
       .cal_fail   (cal_fail),
       .ring_dead  (ring_dead),
+      .restart_pending(restart_pending),
       .band_found (band_found)
   );
 

@@ -26,6 +26,8 @@ TOLERANCE_COUNTS = vco_model.rtl_parameter("TOLERANCE")
 # FB's high time: shorter than the fastest band's FB period (about 1.6 ns)
 FB_HIGH_PS = 500
 COLD_START_US = 160
+# a restart's search and lock, with no bias wait
+RESTART_US = 30
 
 
 def table(corner="tt"):
@@ -120,7 +122,7 @@ class Bench:
     async def status(self):
         word = await self.read(STATUS)
         return dict(lock=word & 1, cal_done=word >> 1 & 1, cal_fail=word >> 2 & 1, ring_dead=word >> 3 & 1,
-                    band=word >> 8 & 31)
+                    restart_pending=word >> 4 & 1, band=word >> 8 & 31)
 
     async def run_us(self, microseconds):
         await Timer(round(microseconds * 1e6), unit="ps")
@@ -341,8 +343,9 @@ async def preset_lock(dut, corner, change=0):
         change = 1 if bands.at_preset(status["band"]) > vco_model.TARGET else -1
         status["band"] += change
     await bench.write(PRESET_BAND, status["band"])
+    await bench.write(CONTROL, ENABLE | USE_PRESET)
     before = get_sim_time("ps") * 1e-12
-    await bench.write(CONTROL, ENABLE | USE_PRESET | RESTART)
+    await bench.write(CONTROL, RESTART)
     # the command takes effect on the rising edge between the two falling edges of the write
     command = (before + get_sim_time("ps") * 1e-12) / 2
     await bench.run_us(4)
@@ -389,12 +392,20 @@ async def registers_and_enable(dut):
     assert await bench.read(LOCK_COUNT) == 0x3FF
     await bench.write(STATUS, 0xFFFF)
     assert await bench.read(STATUS) == 0, "status is read-only and clear during the bias wait"
-    await bench.write(CONTROL, ENABLE | RESTART | USE_PRESET)
-    assert await bench.read(CONTROL) == ENABLE | USE_PRESET, "restart reads back as zero"
+    await bench.write(CONTROL, ENABLE | USE_PRESET)
+    assert await bench.read(CONTROL) == ENABLE | USE_PRESET
+    await bench.write(CONTROL, RESTART)
+    assert await bench.read(CONTROL) == ENABLE | USE_PRESET, "a restart changed CONTROL or read back as one"
+    assert (await bench.status())["restart_pending"], "a restart in the bias wait is not shown pending"
     await bench.write(CONTROL, 0)
     await bench.run_us(1)
-    state = bench.outputs()
-    assert state == dict(band=0, preset=0, cp_en=0, div_rst=1, start=1, lock=0), f"disabled outputs {state}"
+    disabled = dict(band=0, preset=0, cp_en=0, div_rst=1, start=1, lock=0)
+    assert bench.outputs() == disabled, f"disabled outputs {bench.outputs()}"
+    await bench.write(CONTROL, RESTART)
+    await bench.run_us(1)
+    assert await bench.read(CONTROL) == 0, "a restart enabled the loop"
+    assert bench.outputs() == disabled, f"outputs after a restart while disabled {bench.outputs()}"
+    assert (await bench.status())["restart_pending"], "a restart while disabled is not shown pending"
 
 
 @cocotb.test()
@@ -419,18 +430,54 @@ async def count_guard_drops_lock(dut):
 
 @cocotb.test()
 async def restart_during_bias_wait(dut):
-    """A preset-band restart while the bias settles: the wait runs its full length, then the preset band locks."""
+    """A restart while the bias settles: shown pending until the wait has run its full length, then the
+    preset band locks."""
     bands = table("tt")
     bench = await cold_start(dut, bands)
     begin = get_sim_time("ps") * 1e-12
+    bias_wait = vco_model.rtl_parameter("BIAS_CYCLES") * vco_model.TREF
     await bench.write(PRESET_BAND, best_band(bands))
+    await bench.write(CONTROL, ENABLE | USE_PRESET)
     await bench.run_us(10)
-    await bench.write(CONTROL, ENABLE | USE_PRESET | RESTART)
+    assert not (await bench.status())["restart_pending"], "a restart shown pending before one was written"
+    await bench.write(CONTROL, RESTART)
+    assert await bench.read(CONTROL) == ENABLE | USE_PRESET, "the restart changed CONTROL"
+    await bench.run_us((begin + bias_wait) * 1e6 - get_sim_time("ps") * 1e-6 - 2)
+    waiting = await bench.status()
     await bench.run_us(COLD_START_US)
     status = await bench.status()
     release = next(now for now, state, _ in bench.history if not state["start"])
-    dut._log.info(f"restart in the bias wait: START released {(release - begin) * 1e6:.2f} us after reset, "
-                  f"status {status}")
-    assert release - begin >= vco_model.rtl_parameter("BIAS_CYCLES") * vco_model.TREF, "the bias wait was cut"
+    dut._log.info(f"restart in the bias wait: status 2 us before the wait's end {waiting}, START released "
+                  f"{(release - begin) * 1e6:.2f} us after reset, status {status}")
+    assert waiting["restart_pending"], "the restart left no trace in STATUS during the bias wait"
+    assert release - begin >= bias_wait, "the bias wait was cut"
+    assert not status["restart_pending"], "the restart is still pending after the bias wait"
     assert status["band"] == best_band(bands) and not status["cal_done"], f"search not skipped: {status}"
     assert status["lock"] and not bench.pump_off_violations()
+
+
+@cocotb.test()
+async def restart_alone_keeps_enable(dut):
+    """A write of RESTART alone in lock: enable stays set, and the search runs again at once, with no bias wait."""
+    bands = table("tt")
+    bench = await cold_start(dut, bands)
+    await check_lock(bench, bands, "before the restart")
+    before = get_sim_time("ps") * 1e-12
+    await bench.write(CONTROL, RESTART)
+    command = (before + get_sim_time("ps") * 1e-12) / 2
+    assert await bench.read(CONTROL) == ENABLE, "a restart alone changed CONTROL"
+    await bench.run_us(RESTART_US)
+    status = await bench.status()
+    ramp = bench.first("start", command)
+    release = next((now for now, state, _ in bench.history if ramp and now > ramp and not state["start"]), None)
+    falls, rises = bench.lock_falls(command), bench.lock_rises(command)
+    after = lambda moments: [round((moment - command) * 1e6, 3) for moment in moments if moment is not None]
+    dut._log.info(f"restart alone: START high {after([ramp, release])} us after the command, LOCK falls {after(falls)}, "
+                  f"rises {after(rises)} us after it, status {status}")
+    assert ramp is not None and ramp - command <= 3 * vco_model.TREF, "no ramp followed the restart"
+    limit = (vco_model.rtl_parameter("RAMP_CYCLES") + 4) * vco_model.TREF
+    assert release is not None and release - ramp <= limit, "START was held longer than the ramp"
+    assert falls and rises and rises[0] > falls[0], "LOCK did not fall and rise again"
+    assert status["cal_done"] and not status["cal_fail"] and not status["restart_pending"], f"status {status}"
+    assert abs(status["band"] - best_band(bands)) <= 1 and status["lock"]
+    assert not bench.pump_off_violations()

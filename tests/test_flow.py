@@ -113,3 +113,12 @@ def test_crossing_outside_the_synchroniser_fails_the_bench(tmp_path):
 def test_crossing_line_missing_or_inconsistent_fails(name, message):
     with pytest.raises(flow.BenchError, match=message):
         flow.crossings((CASES / name).read_text())
+
+
+def test_flag_reaching_a_register_past_the_synchroniser_fails_the_bench(tmp_path):
+    work = finished_flow(tmp_path)
+    report = work / "reports" / flow.STAGE / "6_corners.rpt"
+    crossing = "crossings outside the synchroniser 1\ncrossing ERRDN -> lock_detect.history[0]$_DFF_PN0_/D"
+    report.write_text(report.read_text().replace("crossings outside the synchroniser 0", crossing))
+    with pytest.raises(flow.BenchError, match=r"outside the synchroniser.*ERRDN -> lock_detect\.history"):
+        flow.figures(work)
