@@ -1,24 +1,16 @@
-"""Block figures and the phase-domain model (bench blocks, with the Floquet jitter budget at ss alone; mode
-budget runs the block figures and the budget at any corner, for make jitter); then the specification's
-split (bench loop): (a) a settling run from the PRESET release with transistor detector, pump, filter,
-regulator and bias and a behavioural ring and divider fitted at the corner, run to 1.2 times the model's
-settling time from the same start plus the window, judged by the settling rule (peak, drift and
-alternation of its last 16 cycles), and (b) the whole transistor loop started in lock with a 75 ps phase
-step for 20 cycles. model_agreement is judged by features of both runs against the model from the same
-starts (agreement): run (b)'s initial slope, and the settling run's undershoot depth and cycle, decay to
-a tenth of the undershoot and settling time to 5 ps; step_mismatch_pct is the largest deviation.
+"""Block figures and the phase-domain model (mode blocks, with the Floquet jitter budget at ss alone; mode
+budget: the block figures and the budget at any corner, for make jitter), then the specification's split
+(mode loop): (a) a settling run from the PRESET release with transistor detector, pump, filter, regulator
+and bias and a behavioural ring and divider fitted at the corner, run to 1.2 times the model's settling
+time from the same start plus the window and judged by the settling rule, and (b) the whole transistor
+loop started in lock with a 75 ps phase step for 20 cycles. model_agreement (step_mismatch_pct) is the
+larger of the largest feature deviation of both runs (run (b)'s initial slope; the settling run's
+undershoot depth and cycle, decay to a tenth of the undershoot and settling to 5 ps) and run (b)'s rms
+difference (step_rms_pct), each against the model from the same start.
 
-The blocks path runs the regulator's window at the corner's own temperature once (CornerWindow) for the
-band search and for the divider's band ends at that temperature end (ss at 125 C, ff at -40 C), where it
-ran the same deck twice (a repeated .temp line apart). Checked with `signoff sim signoff/zebra.toml blocks`
-at ss and ff (schematic, 2026-12-23, a machine shared by four such runs) against the same command on
-c20a257: every printed figure of the bench equal (the divider's band-end cases, the model's rows and, at
-ss, the jitter lines within 4e-5 of each in a run that also took a divider cut in the ring's Floquet decks,
-since not kept: benches/jitter.py at RING_GAP; tolerance 0.5 %); it drops the two to four regulated decks of 104 s of CPU at ss (a drift retry ran
-each twice) and 57 s at ff. At ff the filter's preset deck takes trap at 15 ps (benches/lf_preset.py's
-SETTINGS): 219 s against 321 s of CPU, its settling 216.9 ns both. The bench's ledger: ss 36.4 to 28.3,
-ff 17.5 to 13.9 CPU-minutes with that divider cut, of which a large share is the machine's load (the
-decks left unchanged ran 10 to 35 % cheaper in the later runs); CI's run of 56f258f charged 28.8 and 13.2."""
+Hazard: an integration setting of the whole deck moves the ring's frequency by hundreds of ppm, so the
+offset the model takes must come from run (b)'s own deck under run (b)'s own setting (its idle segment).
+"""
 import json
 import math
 from concurrent.futures import ThreadPoolExecutor
@@ -242,8 +234,8 @@ def block_figures(folder, whole=True):
     """Everything the model takes, measured at the corner in force; the benches that need no band run
     beside the band search. whole=False (bench loop) leaves out what only the blocks bench prints and
     judges: the divider over the band ends, the filter's preset settling, the pump over the control
-    window and the band bits' settling, which set the lock time's wait and the model's report but
-    neither the split's start nor run (b)."""
+    window and the band bits' settling, which the logic's wait to CP_EN must cover and the model's report
+    prints, but which set neither the split's start nor run (b)."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool, ThreadPoolExecutor(max_workers=4) as cases:
         # the regulator's window at the corner's temperature, once for the band search and the band ends
@@ -740,19 +732,12 @@ def settled_offset(folder, r1, stop=IDLE_STOP, window=IDLE_WINDOW, body=None, se
                 cost=spice.cpu_seconds(folder, "idle"))
 
 
-# The model's agreement with the transistors (model_agreement), judged by features of two responses, each
-# against the model from the same start: run (b)'s initial slope over its first AGREEMENT_SLOPE_CYCLES
-# cycles (the proportional response, every block as transistors), and of the settling run's whole
-# trajectory from the PRESET release (a frequency step; detector, pump, filter, regulator and bias as
-# transistors) its undershoot depth and cycle (the largest excursion past its final value), the cycle by
-# which it stays within a tenth of the model's undershoot depth (the decay of the R1-C1 tail) and the cycle
-# by which it stays within AGREEMENT_SETTLE_TOLERANCE (the settling time to a few ps). Each feature's
-# deviation is its difference from the model's as a share of the model's; step_mismatch_pct is the largest.
-# With the model itself as the "transistors" (the agreement tests: R1 1.31 kohm, C1 135 pF, a 2 % band offset
-# from -3.75 ns): C1 x 0.6 reads 33 %, C1 x 2 63 %, R1 x 0.7 29 % and a 26 MHz regulator pole 37 %, the nominal
-# loop 0.5 %, Kvco x 0.92 or x 1.08 about 8 %. Design runs (schematic, 2026-12-23, this bench's decks):
-# tt 9.99 % (undershoot depth +10.0 %), ss 16.60 % (undershoot 30.19 against 25.89 cycles), ff 5.39 % (initial
-# slope -5.4 %).
+# model_agreement: the features of two responses, each against the model from the same start, and run (b)'s
+# rms difference. Run (b) (every block as transistors) gives the initial slope over AGREEMENT_SLOPE_CYCLES;
+# the settling run from the PRESET release (a frequency step) gives the undershoot's depth and cycle, the
+# cycle by which it stays within a tenth of the model's undershoot (the R1-C1 tail) and the cycle by which
+# it stays within AGREEMENT_SETTLE_TOLERANCE. A feature's deviation is its difference from the model's as
+# a share of the model's; the rms difference is a share of the model's rms
 AGREEMENT_SLOPE_CYCLES = 5
 AGREEMENT_DECAY_SHARE = 0.1
 AGREEMENT_SETTLE_TOLERANCE = 5e-12
@@ -777,20 +762,26 @@ def step_model(params, errors, offset=0.0):
     return predicted
 
 
+def rms_share(errors, predicted):
+    """rms difference of a response from the model's, in % of the model's rms."""
+    errors, predicted = np.asarray(errors, dtype=float), np.asarray(predicted, dtype=float)
+    if errors.shape != predicted.shape or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise LoopBenchError("the transistor and model responses need two or more finite errors each, as many")
+    if not np.any(predicted) or not np.all(np.isfinite(predicted)):
+        raise LoopBenchError("the model's step response is zero or not finite")
+    return 100 * float(np.sqrt(np.mean((errors - predicted) ** 2)) / np.sqrt(np.mean(predicted ** 2)))
+
+
 def compare(params, errors, offset=0.0):
-    """rms difference of run (b)'s phase-step response from the model's, as a share of the model's rms (the
-    figure model_agreement took before it was judged by features; printed beside it as step_rms_pct, judged
-    by no row); the model starts from the transistors' first error and the ring's frequency offset."""
+    """run (b)'s phase-step response against the model's from its first error and the ring's frequency
+    offset: the model's response and their rms difference in % of the model's rms (step_rms_pct)."""
     errors = np.asarray(errors, dtype=float)
     if errors.size < 2 or not np.all(np.isfinite(errors)):
         raise LoopBenchError("the transistor response needs two or more finite errors")
     loop = model.as_loop(params)
     predicted = np.array(model.Transient(loop, phase=errors[0], offset=offset)
                          .run(errors.size * loop.tref + loop.tref / 2).errors()[:errors.size])
-    if not np.any(predicted) or not np.all(np.isfinite(predicted)):
-        raise LoopBenchError("the model's step response is zero or not finite")
-    mismatch = np.sqrt(np.mean((errors - predicted) ** 2)) / np.sqrt(np.mean(predicted ** 2))
-    return predicted, 100 * mismatch
+    return predicted, rms_share(errors, predicted)
 
 
 def settle_features(errors, final, threshold):
@@ -805,12 +796,13 @@ def settle_features(errors, final, threshold):
 
 
 def agreement(params, step_errors, step_offset, settle_errors, settle_phase, settle_offset):
-    """model_agreement by features: run (b)'s errors (from its phase step, the ring at step_offset) and the
-    settling run's (from the first FB edge settle_phase after the first REF edge, the ring at
-    settle_offset), each against the model from the same start. Returns each feature as (transistors,
-    model, deviation), the largest deviation in %, and the model's two responses. A feature that the
-    transistors do not show within the run (no undershoot, not settled at its end) is taken at the run's
-    end, a lower bound of its deviation."""
+    """model_agreement from run (b)'s errors (from its phase step, the ring at step_offset) and the settling
+    run's (from the first FB edge settle_phase after the first REF edge, the ring at settle_offset), each
+    against the model from the same start. Returns each feature as (transistors, model, deviation), the
+    largest deviation in % (features_pct), run (b)'s rms difference in % (step_rms), the larger of the two
+    (mismatch, the row's figure) and the model's two responses. A feature that the transistors do not show
+    within the run (no undershoot, not settled at its end) is taken at the run's end, a lower bound of its
+    deviation."""
     step_errors = np.asarray(step_errors, dtype=float)
     settle_errors = np.asarray(settle_errors, dtype=float)
     if settle_errors.ndim != 1 or settle_errors.size < 2 * SETTLED_CYCLES or not np.all(np.isfinite(settle_errors)):
@@ -837,9 +829,10 @@ def agreement(params, step_errors, step_offset, settle_errors, settle_phase, set
         raise LoopBenchError("the model's responses do not fall from their start")
     features = {name: (measured[name], modelled[name], measured[name] / modelled[name] - 1)
                 for name in AGREEMENT_FEATURES}
-    worst = max(abs(entry[2]) for entry in features.values())
-    return dict(features=features, mismatch=100 * worst, step=step_predicted, settle=settle_predicted,
-                final=final, own_final=own_final)
+    worst = 100 * max(abs(entry[2]) for entry in features.values())
+    rms = rms_share(step_errors, step_predicted)
+    return dict(features=features, features_pct=worst, step_rms=rms, mismatch=max(worst, rms),
+                step=step_predicted, settle=settle_predicted, final=final, own_final=own_final)
 
 
 def correction_sign(run):
@@ -931,8 +924,8 @@ def print_cost(run, params, split_cycles=None):
 
 
 def print_agreement(params, split, run):
-    """model_agreement (step_mismatch_pct) by features of the settling run and run (b), each against the
-    model from the same start (agreement); the model's two responses are returned."""
+    """model_agreement (step_mismatch_pct) from the settling run and run (b), each against the model from
+    the same start (agreement); the model's two responses are returned."""
     found = agreement(params, run["errors"], run["idle"]["offset"], split["errors"], split["start_phase"],
                       split["offset"])
     for error, guess in zip(run["errors"], found["step"]):
@@ -949,14 +942,15 @@ def print_agreement(params, split, run):
         print(f"# agreement {name} ({where[name]}): transistors {measured * scale:.2f}, model {modelled * scale:.2f} "
               f"{unit}: {deviation * 100:+.1f} %")
         print(f"agreement_{name}_pct = {deviation * 100:.2f}")
-    _, rms = compare(params, run["errors"], run["idle"]["offset"])
+    print(f"agreement_features_pct = {found['features_pct']:.2f}")
     print(f"# run (b)'s rms difference from the model over its {run['errors'].size} cycles, as a share of the "
-          f"model's rms (judged by no row): {rms:.2f} %")
-    print(f"step_rms_pct = {rms:.2f}")
+          f"model's rms: {found['step_rms']:.2f} %")
+    print(f"step_rms_pct = {found['step_rms']:.2f}")
     print(f"# settling run's final value: transistors {found['own_final'] * 1e12:+.3f} ps (its last {SETTLED_CYCLES} "
           f"cycles), model {found['final'] * 1e12:+.3f} ps")
-    print("# step_mismatch_pct: the largest deviation of the features above, each as a share of the model's "
-          "(features, not an rms difference)")
+    larger = "the rms difference" if found["step_rms"] > found["features_pct"] else "the largest feature deviation"
+    print(f"# step_mismatch_pct: the larger of the largest feature deviation ({found['features_pct']:.2f} %) and "
+          f"run (b)'s rms difference ({found['step_rms']:.2f} %): {larger}")
     print(f"step_mismatch_pct = {found['mismatch']:.2f}")
     return found
 
@@ -988,16 +982,19 @@ def print_split(run, params, case, extra, fit):
           f"split's run against {'none' if model_settle is None else f'{model_settle * 1e9:.0f} ns'} in the model "
           f"from the same start")
     if "precharge_time" in extra:
-        wait = max(extra["precharge_time"], extra.get("band_settle_time", 0.0))
+        sequence = model.preset_wait(extra["precharge_time"], extra.get("band_settle_time", 0.0))
+        wait = sequence["wait"]
         if settle is not None:
             print(f"split_lock_time_us = {(wait + settle) * 1e6:.3f}")
         if model_settle is not None:
             print(f"model_lock_time_us = {(wait + model_settle) * 1e6:.3f}")
-        print(f"# lock time from the command: wait {wait * 1e9:.0f} ns for precharge and band bits, then the "
-              f"settling above")
+        print(f"# lock time from the command: CP_EN {sequence['edges']} reference cycles after it ({wait * 1e9:.0f} ns, "
+              f"PRESET_CYCLES {sequence['preset_cycles']} of the sequencer; precharge and band bits within its "
+              f"{sequence['ready'] * 1e9:.0f} ns), then the settling above")
     else:
-        print("# the lock time from the command adds the wait for precharge and band bits, which the blocks "
-              "bench measures (its preset_settle_ns and band_settle_ns) and this bench leaves out")
+        print("# the lock time from the command adds the logic's wait to CP_EN, held against the precharge and "
+              "band bits that the blocks bench measures (its preset_settle_ns and band_settle_ns) and this "
+              "bench leaves out")
     print(f"# model from the same start: final {final * 1e12:+.3f} ps, within 1 ps from cycle "
           f"{judged['model_index']}, window from cycle {judged['start']} of {errors.size}")
     print(f"# run (a): the split's settling run at {spice.corner_name()} ({run['method']} integration): detector, "
@@ -1036,7 +1033,7 @@ def settle_cycles(needed):
 def settle_loop(folder, lock, params, extra):
     """Run (a): the model's worst lock case from a preset band, run on the split's deck to
     SETTLE_RUN_SHARE times the model's settling time from the same start, plus the window."""
-    # the wait for precharge and band bits is the same for every case, so it does not choose the case
+    # the logic's wait to CP_EN is the same for every case, so it does not choose the case
     case = model.lock_time(params, extra.get("precharge_time", 0.0), extra["band_offset"],
                            band_settle=extra.get("band_settle_time", 0.0))
     case = dict(case, phase=float(np.clip(case["phase"], -SPLIT_PHASE_LIMIT, SPLIT_PHASE_LIMIT)))

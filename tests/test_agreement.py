@@ -198,6 +198,41 @@ def test_cycle_slips_of_the_transistors_do_not_move_the_features():
     assert found["mismatch"] == pytest.approx(mismatch(LOOP)["mismatch"], abs=1e-9)
 
 
+def test_the_figure_is_the_rms_where_it_exceeds_every_feature():
+    # run (b) moved 10 ps after its slope window: the features hold, the rms difference grows
+    step, settle = responses(LOOP)
+    late = step.copy()
+    late[loop.AGREEMENT_SLOPE_CYCLES:] += 10 * PS
+    found = loop.agreement(LOOP, late, 0.0, settle, START["phase"], START["offset"])
+    expected = 100 * np.sqrt((late.size - loop.AGREEMENT_SLOPE_CYCLES) / late.size) * 10 * PS / np.sqrt(np.mean(step ** 2))
+    assert found["step_rms"] == pytest.approx(expected, rel=1e-6)
+    assert found["features_pct"] < 1.5 < found["step_rms"]
+    assert found["mismatch"] == found["step_rms"]
+    assert found["step_rms"] == pytest.approx(loop.compare(LOOP, late)[1], rel=1e-9)
+
+
+def test_the_figure_is_the_largest_feature_where_it_exceeds_the_rms():
+    # the settling run of a loop with C1 x 2 beside run (b) of the model itself
+    step, _ = responses(LOOP)
+    _, settle = responses(replace(loop.model.as_loop(LOOP), c1=2 * LOOP["c1"]))
+    found = loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"])
+    assert found["step_rms"] == pytest.approx(0.0, abs=1e-6)
+    assert found["mismatch"] == found["features_pct"] > 20
+    assert found["features_pct"] == pytest.approx(100 * max(abs(entry[2]) for entry in found["features"].values()))
+
+
+def test_rms_share_of_known_responses_in_either_order():
+    model_response = np.array([4.0, 2.0, -1.0, 0.5]) * PS
+    doubled = 2 * model_response
+    assert loop.rms_share(doubled, model_response) == pytest.approx(100.0, rel=1e-12)
+    assert loop.rms_share(model_response, doubled) == pytest.approx(50.0, rel=1e-12)
+    assert loop.rms_share(-model_response, model_response) == pytest.approx(200.0, rel=1e-12)
+    for errors, predicted in ((model_response[:3], model_response), (model_response, np.zeros(4)),
+                              (np.array([np.nan, 1, 2, 3]) * PS, model_response), (model_response[:1], model_response[:1])):
+        with pytest.raises(loop.LoopBenchError):
+            loop.rms_share(errors, predicted)
+
+
 @pytest.mark.parametrize("change", ["short", "nan", "step_nan", "step_short"])
 def test_agreement_refuses_garbled_runs(change):
     step, settle = responses(LOOP)

@@ -1,5 +1,7 @@
 import json
 import math
+import re
+import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -173,12 +175,15 @@ def test_held_lock_waits_out_a_relapse():
     assert loop.held_lock_index(np.full(30, 2e-12), confirm=14) == 0
 
 
-def test_lock_time_counts_precharge_and_the_run():
+def test_lock_time_is_the_logics_wait_plus_the_run():
     model = loop.as_loop(FIRST_CUT)
     settle, _ = loop.settling_time(model, 10e-12, 0.0)
     assert 16 * model.tref <= settle < 0.5e-6
-    worst = loop.lock_time(model, 0.7e-6, 0.01, phases=2)
-    assert worst["lock_time"] > 0.7e-6 + settle
+    cycles = loop.rtl_parameters(["PRESET_CYCLES"])["PRESET_CYCLES"]
+    worst = loop.lock_time(model, 0.3e-6, 0.01, phases=2)
+    assert worst["wait"] == pytest.approx((cycles + 2) * model.tref, rel=1e-12)
+    assert worst["lock_time"] == pytest.approx(worst["wait"] + worst["settle"], rel=1e-12)
+    assert worst["settle"] >= settle
     assert abs(worst["offset"]) == 0.01
 
 
@@ -210,14 +215,22 @@ def test_time_domain_needs_c2():
 
 def test_report_prints_judged_lines(monkeypatch):
     worst = dict(lock_time=1.5e-6, settle=0.8e-6, wait=0.7e-6, offset=0.06, phase=-3.9e-9, vctrl_low=-0.1,
-                 vctrl_high=0.1)
+                 vctrl_high=0.1, sequence=loop.preset_wait(0.5e-6))
     monkeypatch.setattr(loop, "lock_time", lambda *args, **kwargs: worst)
-    lines = loop.report(dict(FIRST_CUT, precharge_time=0.7e-6, band_offset=0.06))
+    lines = loop.report(dict(FIRST_CUT, precharge_time=0.5e-6, band_offset=0.06))
     judged = dict(line.split(" = ") for line in lines if " = " in line)
     assert sorted(judged) == ["bandwidth_mhz", "lock_time_us", "phase_margin_deg"]
     assert float(judged["lock_time_us"]) == pytest.approx(1.5)
     assert float(judged["bandwidth_mhz"]) == pytest.approx(loop.bandwidth(loop.as_loop(FIRST_CUT)) / 1e6, rel=1e-3)
     assert all(line.startswith("#") for line in lines if " = " not in line)
+    cycles = loop.rtl_parameters(["PRESET_CYCLES"])["PRESET_CYCLES"]
+    assert any(f"CP_EN {cycles + 2} reference cycles after the command" in line for line in lines)
+
+
+def test_report_refuses_a_precharge_longer_than_the_logics_wait():
+    ready = loop.preset_wait()["ready"]
+    with pytest.raises(loop.LoopError, match="precharge"):
+        loop.report(dict(FIRST_CUT, precharge_time=ready + 1e-9, band_offset=0.06))
 
 
 def test_command_line_rejects_garbled_file(tmp_path):
@@ -270,9 +283,9 @@ def test_window_dynamics_follow_the_loop_gain():
 
 def test_report_prints_the_window_ends(monkeypatch):
     worst = dict(lock_time=1.5e-6, settle=0.8e-6, wait=0.7e-6, offset=0.06, phase=-3.9e-9, vctrl_low=-0.1,
-                 vctrl_high=0.1)
+                 vctrl_high=0.1, sequence=loop.preset_wait(0.5e-6))
     monkeypatch.setattr(loop, "lock_time", lambda *args, **kwargs: worst)
-    lines = loop.report(dict(FIRST_CUT, precharge_time=0.7e-6, band_offset=0.06, control=TABLE))
+    lines = loop.report(dict(FIRST_CUT, precharge_time=0.5e-6, band_offset=0.06, control=TABLE))
     judged = dict(line.split(" = ") for line in lines if " = " in line)
     low = loop.dynamics(loop.at_control(FIRST_CUT, TABLE, 0.2))
     high = loop.dynamics(loop.at_control(FIRST_CUT, TABLE, 0.5))
@@ -281,15 +294,83 @@ def test_report_prints_the_window_ends(monkeypatch):
     assert float(judged["bandwidth_vctrl_low_mhz"]) != float(judged["bandwidth_vctrl_high_mhz"])
 
 
-def test_lock_time_waits_for_the_longer_of_precharge_and_band_bits():
+def rtl_copy(tmp_path, old, new):
+    """rtl/ copied to tmp_path with one piece of the sequencer's text replaced (it must be there once)."""
+    folder = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", folder)
+    sequencer = folder / "sequencer.sv"
+    text = sequencer.read_text()
+    assert len(re.findall(old, text)) == 1
+    sequencer.write_text(re.sub(old, new, text))
+    return folder
+
+
+PRESET_LINE = r"parameter int PRESET_CYCLES = \d+"
+
+
+def test_lock_time_moves_with_the_logics_preset_wait(tmp_path):
     model = loop.as_loop(FIRST_CUT)
+    cycles = loop.rtl_parameters(["PRESET_CYCLES"])["PRESET_CYCLES"]
+    longer = rtl_copy(tmp_path / "longer", PRESET_LINE, f"parameter int PRESET_CYCLES = {cycles + 37}")
+    shorter = rtl_copy(tmp_path / "shorter", PRESET_LINE, f"parameter int PRESET_CYCLES = {cycles - 20}")
     plain = loop.lock_time(model, 0.3e-6, 0.01, phases=2)
-    bits = loop.lock_time(model, 0.3e-6, 0.01, phases=2, band_settle=0.9e-6)
-    shorter = loop.lock_time(model, 0.3e-6, 0.01, phases=2, band_settle=0.1e-6)
-    assert bits["lock_time"] == pytest.approx(plain["lock_time"] + 0.6e-6, rel=1e-9)
-    assert shorter["lock_time"] == pytest.approx(plain["lock_time"], rel=1e-9)
+    assert loop.lock_time(model, 0.3e-6, 0.01, phases=2, rtl=longer)["lock_time"] - plain["lock_time"] == \
+        pytest.approx(37 * model.tref, abs=1e-15)
+    assert loop.lock_time(model, 0.3e-6, 0.01, phases=2, rtl=shorter)["lock_time"] - plain["lock_time"] == \
+        pytest.approx(-20 * model.tref, abs=1e-15)
+    # the measured precharge and band bits are held against the wait, not added to it
+    other = loop.lock_time(model, 0.1e-6, 0.01, phases=2, band_settle=0.5e-6)
+    assert other["lock_time"] == pytest.approx(plain["lock_time"], rel=1e-12)
+
+
+def test_preset_wait_counts_the_commands_edges_and_holds_the_precharge(tmp_path):
+    cycles = loop.rtl_parameters(["PRESET_CYCLES"])["PRESET_CYCLES"]
+    sequence = loop.preset_wait(0.3e-6, 0.05e-6)
+    assert sequence["edges"] == cycles + 2 and sequence["preset_cycles"] == cycles
+    assert sequence["wait"] == pytest.approx((cycles + 2) * 4e-9, rel=1e-12)
+    assert sequence["ready"] == pytest.approx((cycles + 1) * 4e-9, rel=1e-12)
+    assert loop.preset_wait(sequence["ready"], sequence["ready"])["edges"] == cycles + 2
+    for precharge, bits in ((sequence["ready"] + 1e-9, 0.0), (0.0, sequence["ready"] + 1e-9)):
+        with pytest.raises(loop.LoopError, match="beyond"):
+            loop.preset_wait(precharge, bits)
+    # a wait cut below the measured precharge (561 ns at ss) fails the model's lock time
+    short = rtl_copy(tmp_path, PRESET_LINE, "parameter int PRESET_CYCLES = 100")
+    with pytest.raises(loop.LoopError, match="precharge"):
+        loop.lock_time(loop.as_loop(FIRST_CUT), 561e-9, 0.01, phases=2, rtl=short)
+    for bad in (-1e-9, float("nan"), float("inf")):
+        with pytest.raises(loop.LoopError):
+            loop.preset_wait(bad, 0.0)
+        with pytest.raises(loop.LoopError):
+            loop.preset_wait(0.0, bad)
+
+
+def test_rtl_parameters_read_the_sequencers_list():
+    found = loop.rtl_parameters(["PRESET_CYCLES", "RAMP_CYCLES", "STEP_CYCLES", "RING_CYCLES"])
+    assert sorted(found) == ["PRESET_CYCLES", "RAMP_CYCLES", "RING_CYCLES", "STEP_CYCLES"]
+    assert all(isinstance(value, int) and value > 0 for value in found.values())
+
+
+@pytest.mark.parametrize("old, new", [
+    (PRESET_LINE + r",[^\n]*\n", ""),
+    (PRESET_LINE + r",[^\n]*\n", "// parameter int PRESET_CYCLES = 150,\n"),
+    (PRESET_LINE, "parameter int PRESET_CYCLES = 150 + 2"),
+    (PRESET_LINE, "parameter int PRESET_CYCLES = 16'd150"),
+    (PRESET_LINE, "parameter int PRESET_CYCLES = "),
+    (PRESET_LINE, "parameter PRESET_CYCLES = 150"),
+    (PRESET_LINE, "parameter int PRESET_CYCLES = 150, parameter int PRESET_CYCLES = 150"),
+    (r"module\s+sequencer", "module other_sequencer"),
+])
+def test_a_missing_or_garbled_preset_parameter_fails(tmp_path, old, new):
+    folder = rtl_copy(tmp_path, old, new)
+    with pytest.raises(loop.LoopError, match="PRESET_CYCLES|sequencer"):
+        loop.rtl_parameters(["PRESET_CYCLES"], folder)
     with pytest.raises(loop.LoopError):
-        loop.lock_time(model, 0.3e-6, 0.01, band_settle=-1e-9)
+        loop.lock_time(loop.as_loop(FIRST_CUT), 0.3e-6, 0.01, phases=2, rtl=folder)
+
+
+def test_a_missing_sequencer_fails(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.preset_wait(0.3e-6, 0.0, rtl=tmp_path)
 
 
 def test_settled_response_finds_the_tail_and_the_static_offset():

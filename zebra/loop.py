@@ -1,8 +1,10 @@
 """Phase-domain model of the charge-pump loop: open-loop gain, margin, bandwidth, step response and lock."""
 import json
 import math
+import re
 import sys
 from dataclasses import MISSING, dataclass, fields, replace
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -11,6 +13,13 @@ LOCK_WINDOW = 20e-12
 LOCK_CYCLES = 16
 SPREAD = (0.8, 1.2)
 PRESET_TOLERANCE = 1e-3
+RTL = Path(__file__).resolve().parent.parent / "rtl"
+# REF edges of the preset-band command beyond the sequencer's PRESET_CYCLES: the edge that samples the
+# CONTROL write sets restart (registers); the next puts the sequencer in SETTLE with the preset band,
+# PRESET high and its wait at PRESET_CYCLES, which that many edges count to zero; the next sets CP_EN
+COMMAND_EDGES = 2
+# the edges from the command to PRESET's rise and the band's change (the same edge)
+PRESET_EDGES = 1
 
 
 class LoopError(ValueError):
@@ -461,16 +470,65 @@ def settling_time(params, phase, offset, start_voltage=0.0, limit=10e-6, confirm
     return math.inf, (transient.ctrl_low, transient.ctrl_high)
 
 
+def rtl_parameters(names, folder=RTL):
+    """Integer defaults of the named parameters in the sequencer's parameter list (sequencer.sv in the
+    folder of the logic's source); a name missing, given twice or not a plain decimal number raises."""
+    path = Path(folder) / "sequencer.sv"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LoopError(f"the logic's sequencer: {error}") from None
+    text = re.sub(r"/\*.*?\*/", " ", re.sub(r"//[^\n]*", " ", text), flags=re.S)
+    header = re.search(r"\bmodule\s+sequencer\s*#\s*\((.*?)\)\s*\(", text, re.S)
+    if not header:
+        raise LoopError(f"{path}: no parameter list of module sequencer")
+    found = {}
+    for entry in header.group(1).split(","):
+        declared = re.fullmatch(r"\s*parameter\s+(.*?)\b(\w+)\s*=\s*(.*?)\s*", entry, re.S)
+        if not declared or declared.group(2) not in names:
+            continue
+        name, kind, value = declared.group(2), declared.group(1).split(), declared.group(3)
+        if kind != ["int"] or not re.fullmatch(r"[0-9]+", value):
+            raise LoopError(f"{path}: parameter {name} is not a plain int ({entry.strip()!r})")
+        if name in found:
+            raise LoopError(f"{path}: parameter {name} is given twice")
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LoopError(f"{path}: no parameter {', '.join(missing)}")
+    return found
+
+
+def preset_wait(precharge=0.0, band_settle=0.0, fref=250e6, rtl=RTL):
+    """The preset-band command with the ring running as the logic runs it: CP_EN rises PRESET_CYCLES
+    (read from the sequencer) plus COMMAND_EDGES reference edges after the edge that samples the write,
+    and PRESET and the band change PRESET_EDGES after it, so the precharge and the band bits have the
+    edges between. Raises if the measured precharge or band-bit settling (s) is longer than that."""
+    if not (0 <= precharge < math.inf and 0 <= band_settle < math.inf and 0 < fref < math.inf):
+        raise LoopError(f"precharge {precharge}, band-bit settling {band_settle} and fref {fref}: not a time "
+                        f"of zero or more and a positive frequency")
+    cycles = rtl_parameters(["PRESET_CYCLES"], rtl)["PRESET_CYCLES"]
+    edges = cycles + COMMAND_EDGES
+    ready = (edges - PRESET_EDGES) / fref
+    for what, value in (("precharge", precharge), ("band bits' settling", band_settle)):
+        if value > ready:
+            raise LoopError(f"the {what} takes {value * 1e9:.1f} ns, beyond the {ready * 1e9:.1f} ns the logic "
+                            f"gives it before CP_EN (PRESET_CYCLES {cycles})")
+    return {"preset_cycles": cycles, "edges": edges, "wait": edges / fref, "ready": ready,
+            "precharge": precharge, "band_settle": band_settle}
+
+
 def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance=PRESET_TOLERANCE,
-              band_settle=0.0):
-    """Worst lock time from the command: the wait for the preset precharge and the band bits (which
-    start together, so the longer one counts) plus settling, over both signs of the band's frequency
-    offset (share of N*fref) and initial phases across the detector's whole range (both ends
+              band_settle=0.0, rtl=RTL):
+    """Worst lock time from the preset-band command: the logic's wait to CP_EN (preset_wait, which holds
+    it against the measured precharge and band-bit settling) plus settling, over both signs of the band's
+    frequency offset (share of N*fref) and initial phases across the detector's whole range (both ends
     included); the preset starts preset_tolerance off in the direction that adds to the offset."""
     loop = as_loop(params)
-    if precharge < 0 or offset < 0 or band_settle < 0:
-        raise LoopError("precharge time, band-bit settling and band offset cannot be negative")
-    wait = max(precharge, band_settle)
+    if offset < 0:
+        raise LoopError("the band offset cannot be negative")
+    sequence = preset_wait(precharge, band_settle, loop.fref, rtl)
+    wait = sequence["wait"]
     worst_case = None
     for sign in (1, -1):
         for share in np.clip(np.linspace(-1, 1, phases + 1), -0.999, 0.999):
@@ -478,7 +536,7 @@ def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance
             settle, swing = settling_time(loop, phase, sign * offset, sign * preset_tolerance, limit)
             case = {"lock_time": wait + settle, "settle": settle, "wait": wait, "offset": sign * offset,
                     "phase": phase, "start_voltage": sign * preset_tolerance,
-                    "vctrl_low": swing[0], "vctrl_high": swing[1]}
+                    "vctrl_low": swing[0], "vctrl_high": swing[1], "sequence": sequence}
             if worst_case is None or case["lock_time"] > worst_case["lock_time"]:
                 worst_case = case
     return worst_case
@@ -562,8 +620,10 @@ def report(values):
              f"# crossover {figures['crossover'] / 1e6:.3f} MHz",
              f"# lock case: offset {lock['offset'] * 100:+.2f} %, phase {lock['phase'] * 1e12:+.0f} ps, "
              f"VCTRL {lock['vctrl_low'] * 1e3:+.1f} to {lock['vctrl_high'] * 1e3:+.1f} mV about the preset",
-             f"# lock time: wait {lock['wait'] * 1e9:.0f} ns (precharge {precharge * 1e9:.0f} ns, band bits "
-             f"{band_settle * 1e9:.0f} ns) and settling {lock['settle'] * 1e9:.0f} ns"]
+             f"# lock time: CP_EN {lock['sequence']['edges']} reference cycles after the command (PRESET_CYCLES "
+             f"{lock['sequence']['preset_cycles']} of the sequencer), {lock['wait'] * 1e9:.0f} ns, and settling "
+             f"{lock['settle'] * 1e9:.0f} ns; precharge {precharge * 1e9:.0f} ns and band bits "
+             f"{band_settle * 1e9:.0f} ns within the {lock['sequence']['ready'] * 1e9:.0f} ns before CP_EN"]
     if table is not None:
         names = {0: "vctrl_low", len(table["vctrl"]) - 1: "vctrl_high"}
         for index, row in enumerate(window_dynamics(loop, table, about)):
