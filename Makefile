@@ -37,10 +37,10 @@ clean:
 results:
 	$(PYTHON) zebra/results.py $(RUN) "$(NAME)"
 
-# the datasheet's plots (docs/plots) from the same finished run: make plots RUN=build/signoff/zebra
+# the datasheet's plots (docs/plots) from the same finished run: make plots RUN=build/signoff/zebra NAME="..." (or the run's run.txt)
 .PHONY: plots
 plots:
-	$(PYTHON) benches/plots.py $(RUN)
+	$(PYTHON) benches/plots.py $(RUN) $(if $(strip $(NAME)),--name "$(NAME)")
 
 .PHONY: band-tables logic-bench logic-synth
 

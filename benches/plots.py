@@ -1,6 +1,6 @@
 """The datasheet's plots, all from one finished sign-off run (its build/signoff/zebra folder):
 
-    python benches/plots.py RUN_FOLDER [OUT_DIR]        (make plots RUN=... ; OUT_DIR defaults to docs/plots)
+    python benches/plots.py RUN_FOLDER [OUT_DIR] [--name "RUN NAME"]   (make plots RUN=...; OUT_DIR docs/plots)
 
 - vco_tuning.png: each band's frequency at the two ends of the tuning window, at tt, ss and ff and both
   temperature ends, from the VCO bench's band lines (the bands its rows need; straight between the ends);
@@ -11,8 +11,10 @@
 - ripple_edges.png: CK0's edge error against an ideal 250 ps train before and during the 50 MHz ripple,
   at tt, ss and ff, from the ripple bench's run (ripple.raw) and its log.
 Every plot is from schematic netlists (0.15 fF wire load unless the run's params file says otherwise) and
-names the run folder it came from in its footer, the phase noise plot aside (benches/jitter.py draws it;
-the datasheet names its run). A missing file, a log without its lines or a garbled line fails."""
+names the run it came from in its footer by commit, date and kind (the name given, else the run's stamp,
+run.txt; zebra/results.py run_name), never by its folder; the phase noise plot aside (benches/jitter.py
+draws it; the datasheet names its run). A run that cannot be so named is refused before any plot is
+drawn. A missing file, a log without its lines or a garbled line fails."""
 import argparse
 import json
 import re
@@ -23,6 +25,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
+from zebra import results  # noqa: E402
 
 RECORD = "lock_transient.json"
 CORNERS = ("tt", "ss", "ff")
@@ -107,8 +110,20 @@ def first_ref_edge(text, where="the ripple bench's log"):
     raise PlotError(f"{where}: no line for REF edge 0")
 
 
-def _figure_footer(figure, run, what):
-    figure.text(0.01, 0.003, f"benches/plots.py from {run}: {what}", fontsize=5.5)
+def run_name(run, name=None):
+    """The run's name for the footers: the name given, else its stamp's; a run with neither fails."""
+    try:
+        return results.run_name(run, name)
+    except results.ResultsError as problem:
+        raise PlotError(str(problem)) from None
+
+
+def footer_text(name, what):
+    return f"benches/plots.py from {name}: {what}"
+
+
+def _figure_footer(figure, name, what):
+    figure.text(0.01, 0.003, footer_text(name, what), fontsize=5.5)
 
 
 def _pyplot():
@@ -120,7 +135,7 @@ def _pyplot():
 
 # the plots
 
-def tuning(run, path):
+def tuning(run, path, name):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(1, 3, figsize=(8.5, 3.2), dpi=100, sharey=True)
     for axis, corner in zip(axes, CORNERS):
@@ -140,7 +155,7 @@ def tuning(run, path):
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("frequency (GHz)")
     axes[0].legend(fontsize=7)
-    _figure_footer(figure, run, "VCO bench, schematic; the bands its rows need, at the window's ends")
+    _figure_footer(figure, name, "VCO bench, schematic; the bands its rows need, at the window's ends")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
@@ -160,7 +175,7 @@ def read_transient(folder):
     return record
 
 
-def lock_transient(run, path, corner="tt"):
+def lock_transient(run, path, name, corner="tt"):
     pyplot = _pyplot()
     record = read_transient(Path(run) / "spec" / "loop" / corner / "loop")
     settling, whole = record["settling"], record["whole"]
@@ -185,13 +200,13 @@ def lock_transient(run, path, corner="tt"):
     step.set_ylabel("phase error (ps)")
     step.set_xlabel("time (ns)")
     step.legend(fontsize=7)
-    _figure_footer(figure, run, "loop bench, schematic, and the model")
+    _figure_footer(figure, name, "loop bench, schematic, and the model")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
 
 
-def phase_noise(run, path, corner="ss"):
+def phase_noise(run, path, name, corner="ss"):
     import jitter
     try:
         figures = jitter.read_record(Path(run) / "spec" / "blocks" / corner / "loop" / "jitter" / jitter.RECORD)
@@ -200,7 +215,7 @@ def phase_noise(run, path, corner="ss"):
     jitter.plot(figures, path)
 
 
-def spacing(run, path):
+def spacing(run, path, name):
     pyplot = _pyplot()
     figure, axis = pyplot.subplots(figsize=(6, 3.2), dpi=100)
     for offset, corner in zip((-0.25, 0, 0.25), CORNERS):
@@ -213,7 +228,7 @@ def spacing(run, path):
     axis.set_ylabel("spacing error (ps rms)")
     axis.set_xticks(range(1, 21))
     axis.legend(fontsize=7)
-    _figure_footer(figure, run, "spacing bench, schematic; retuned seeds at 4 GHz (DR-28)")
+    _figure_footer(figure, name, "spacing bench, schematic; retuned seeds at 4 GHz (DR-28)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
@@ -243,7 +258,7 @@ def ripple_errors(run, corner):
     return (at - start) * 1e9, residual * 1e12
 
 
-def ripple_edges(run, path):
+def ripple_edges(run, path, name):
     pyplot = _pyplot()
     figure, axis = pyplot.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
@@ -254,7 +269,7 @@ def ripple_edges(run, path):
     axis.set_ylabel("CK0 edge error (ps)")
     axis.legend(fontsize=7)
     axis.grid(True, linewidth=0.3)
-    _figure_footer(figure, run, "ripple bench, whole transistor loop, schematic")
+    _figure_footer(figure, name, "ripple bench, whole transistor loop, schematic")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path)
     pyplot.close(figure)
@@ -268,13 +283,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("run", help="a finished sign-off run's folder (build/signoff/zebra)")
     parser.add_argument("out", nargs="?", default=str(HERE.parent / "docs" / "plots"))
+    parser.add_argument("--name", default="", help="the run's commit, date and kind; else its run.txt gives them")
     arguments = parser.parse_args(argv)
     if not (Path(arguments.run) / "report.json").is_file():
         raise PlotError(f"{arguments.run} holds no report.json: not a finished sign-off run")
+    name = run_name(arguments.run, arguments.name)
     Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    for name, make in PLOTS.items():
-        make(arguments.run, Path(arguments.out) / name)
-        print(f"wrote {Path(arguments.out) / name}")
+    for plot, make in PLOTS.items():
+        make(arguments.run, Path(arguments.out) / plot, name)
+        print(f"wrote {Path(arguments.out) / plot}")
 
 
 if __name__ == "__main__":

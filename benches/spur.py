@@ -2,35 +2,21 @@
 sidebands with the VCO gain.
 
 Deck (benches/spur.sp): bias (ibias), detector (pfd), pump (cp), filter (lf) and regulator (vreg) as
-transistors from the corner's netlist; the ring and the divider behavioural, the ring fitted at the corner
-to the VCO bench's figures as in the settling run. The lock detector (lockdet) is left out: it loads REF,
-FB, UP and DN and about doubles the cost, and bears on nothing this bench judges, since the spur is set by
-the net charge the pump returns each cycle (the filter's leak and the pump's own), which the detector does
-not draw from VCTRL (design runs of the former start at ss read -95.98 dBc with it in the deck and -95.92
-dBc without it, 0.06 dB apart). The filter's preset divider is in the deck as built, PRESET low, so its
-leak into VCTRL at ss and 125 C, the cause of the ss figure, is in the run.
+transistors from the corner's netlist; the ring and the divider behavioural, fitted at the corner to the
+VCO bench's figures as in the settling run. The lock detector is left out: it about doubles the cost and
+draws nothing from VCTRL, and the spur is set by the net charge the pump returns each cycle (the filter's
+leak and the pump's own). The filter's preset divider is in, PRESET low, leaking into VCTRL as built (the
+cause of the ss figure).
 
-Runs, at the corner in force, at one integration setting (the first of the settling run's settings
-that goes through every run; chgtol moves settled means, so the runs never mix settings):
-- the blocks it uses, and no others: the band search and lock point (VCO bench), the ring's fit and its
-  capacitance on VRING (the regulator bench's triangle sweep), the filter's values (read from the
-  netlist); the divider's delay is a constant shift of FB here, taken up by the ring's start, and is
-  not measured;
-- the deck's operating point at the lock VTUNE (VRING, which sets the ring's scale for 4 GHz);
-- two probe runs of three cycles with VCTRL held at the lock VTUNE and FB 10 ps early and late: the
-  charge the pump and the leaks put into VCTRL each cycle, whose zero is the static offset;
-- the spur run: the filter preset by .ic at the lock VTUNE (the one IP node set so) and the ring's start
-  set for FB's first edge at that static offset, so that the pump returns the leak from its first
-  cycle; SETTLE_CYCLES cycles, then the WINDOW_CYCLES window. The window must pass the drift rule (the
-  phase error's line moves at most DRIFT_TOLERANCE over it), else the bench fails.
-A line below ngspice's voltage tolerance (1 uV) is below the run's resolution: the figure is then that
-bound, said so, and the row judges the bound.
+Runs, at the corner in force and one integration setting (the first of the settling run's settings that
+takes every run through; chgtol moves settled means, so the runs never mix settings): the block figures
+it uses (band search and lock point, the ring's fit, the filter's values); the operating point at the
+lock VTUNE; two probe runs with VCTRL held and FB 10 ps early and late, whose zero of the charge a cycle
+is the static offset; then the spur run, preset at the lock VTUNE and started at that offset,
+SETTLE_CYCLES cycles and the WINDOW_CYCLES window, which must pass the drift rule.
 
-Design runs (signoff sim of commit 41864da, schematic, 2026-12-23, one corner at a time on a shared
-machine): ss -96.40 dBc measured (VTUNE line 2.09 uV; drift -0.003 ps), tt -103.33 dBc and ff -104.41 dBc
-as resolution bounds (lines 0.03 and 0.11 uV; drifts -0.015 and +0.002 ps); 4.4, 5.3 and 6.1 CPU-minutes
-(4.3, 4.5 and 5.9 in a first set of runs at a lighter load); ff's runs went through at chgtol 1e-18 C
-after its 1e-14 C spur run stopped at 46 ns, tt's and ss's at 1e-14 C."""
+Hazard: the run resolves no line finer than its deck's tolerances, 4/pi (reltol |V| + vntol) (resolution();
+reltol 1e-5 in the deck). A line below that is reported as the bound, and the row judges the bound."""
 import re
 import sys
 from pathlib import Path
@@ -52,20 +38,17 @@ SETTINGS = loop.SETTLE_SETTINGS
 FIRST_REF = 2e-9
 # the pump is enabled this long before the first REF edge, with FB aligned to it
 ENABLE_LEAD = 0.3e-9
-# cycles from the first REF edge to the measured window, then the window itself. From the static offset,
-# the phase-domain model with a 45 nA leak at ss drifts 0.025 ps over the window after 48 cycles with the
-# start 20 % off and 0.006 ps with 1 uV left on the filter; from phase zero (the former start) it drifted
-# 0.10 ps after 80 cycles, as the transistor run did (0.092 ps), the tail decaying with about R1 C1. 48 to
-# 32 cycles, checked at ss (signoff sim, 2026-12-23, a loaded machine): -96.41 dBc against -96.40 at 48,
-# drift +0.0012 ps against -0.003 (rule 0.1 ps), the spur run 260.4 ns, 157 s of CPU (tolerance 1 dB)
+# cycles from the first REF edge to the measured window, then the window itself; from the static offset
+# the phase-domain model with a 45 nA leak at ss drifts 0.025 ps over the window after 48 cycles (the 32
+# kept are a cut check of the CPU budget of the sign-off)
 SETTLE_CYCLES = 32
 WINDOW_CYCLES = 32
 # the phase error's least-squares line may move this much over the window; a tenth of a picosecond of
 # static offset moves the pump's net charge, and so the ripple, by a few percent at most
 DRIFT_TOLERANCE = 0.1e-12
 HARMONICS = 3
-# ngspice's vntol in this deck: a line below it is below the run's resolution
-VOLTAGE_TOLERANCE = 1e-6
+# ngspice's defaults, in force where no option line of the deck as run sets them
+DEFAULT_TOLERANCES = {"reltol": 1e-3, "vntol": 1e-6}
 # the probe runs: FB this early and late, the charge read over the cycles after the first
 PROBE_PHASE = 10e-12
 PROBE_CYCLES = 2
@@ -163,8 +146,38 @@ def spur_lines(kvco, amplitudes, fref):
     return [sideband_dbc(kvco, amplitude, order * fref) for order, amplitude in enumerate(amplitudes, start=1)]
 
 
-def bounded_sideband(kvco, amplitude, offset, resolution=VOLTAGE_TOLERANCE):
-    """The sideband of a line, or, for a line below the run's voltage resolution, the sideband of a line at
+def deck_tolerances(text):
+    """reltol and vntol in force in a deck as ngspice reads it: the last option line (.option, .options, or
+    option in a .control block) that sets each, else ngspice's default. A value that is not a positive
+    number raises."""
+    found = dict(DEFAULT_TOLERANCES)
+    for line in str(text).splitlines():
+        if not re.match(r"\s*\.?options?\s", line, re.I):
+            continue
+        for key, value in re.findall(r"\b(reltol|vntol)\s*=\s*(\S+)", line, re.I):
+            match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", value.lower())
+            scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+            number = float(match.group(1)) * scale.get(match.group(2) or "", 1.0) if match else float("nan")
+            if not (np.isfinite(number) and number > 0):
+                raise measure.MeasurementError(f"the deck's {key.lower()} {value!r} is not a positive number")
+            found[key.lower()] = number
+    return found
+
+
+def resolution(tolerances, level):
+    """The least line a run resolves at a node whose magnitude reaches level (V): ngspice accepts a time
+    point with the node within reltol*|V| + vntol of its converged value, and an error within e at every
+    point moves a Fourier line's peak by up to 4e/pi (a square wave of e in phase with the line)."""
+    reltol, vntol, level = float(tolerances["reltol"]), float(tolerances["vntol"]), float(level)
+    if not all(np.isfinite(value) and value > 0 for value in (reltol, vntol)):
+        raise measure.MeasurementError("reltol and vntol must be positive")
+    if not (np.isfinite(level) and level >= 0):
+        raise measure.MeasurementError(f"a node level of {level:.3g} V is not a magnitude")
+    return float(4 / np.pi * (reltol * level + vntol))
+
+
+def bounded_sideband(kvco, amplitude, offset, resolution):
+    """The sideband of a line, or, for a line below the run's resolution (V), the sideband of a line at
     that resolution: (dBc, True when the figure is that bound). A line that is not a finite number, or is
     negative, raises; a zero line gives the bound, never a zero."""
     amplitude, resolution = float(amplitude), float(resolution)
@@ -321,8 +334,10 @@ def run_spur(folder, lock, fit, cycles=SETTLE_CYCLES + WINDOW_CYCLES):
             stopped.append(f"{setting[1]} at {setting[0]} with chgtol {setting[2]} C: {problem}")
     if wave["time"][-1] < stop * (1 - 1e-9):
         raise SpurBenchError(f"the run stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
+    # the tolerances of the spur run's deck as written, its header and netlist included
+    tolerances = deck_tolerances((folder / "run" / "spur.sp").read_text())
     return dict(wave=wave, stop=stop, cycles=cycles, values=run_values, vring_start=vring, setting=setting,
-                stopped=stopped, probes=points, start=start, lag=lag, icp=icp, charge=charge,
+                stopped=stopped, probes=points, start=start, lag=lag, icp=icp, charge=charge, tolerances=tolerances,
                 cost=spice.cpu_seconds(folder / "run", "spur"), steps=wave["time"].size)
 
 
@@ -343,13 +358,21 @@ def measure_run(run, kvco, dfdvring):
         raise SpurBenchError(f"{np.count_nonzero(inside)} REF edges in the window of {WINDOW_CYCLES} cycles")
     offset, drift = settled_drift(errors[inside], WINDOW_CYCLES, DRIFT_TOLERANCE)
 
-    lines = {}
+    tolerances = run.get("tolerances")
+    if not tolerances:
+        raise SpurBenchError("the run names no tolerances: its resolution is unknown")
+    lines, levels, resolved = {}, {}, {}
+    window = (wave["time"] >= start) & (wave["time"] <= stop)
     for node in ("vtune", "vctrl", "vring"):
         lines[node] = harmonic_lines(wave["time"], wave[f"v({node})"], start, stop, REF_PERIOD)
+        levels[node] = float(np.max(np.abs(wave[f"v({node})"][window])))
+        resolved[node] = resolution(tolerances, levels[node])
     fref = 1 / REF_PERIOD
-    spurs = [bounded_sideband(kvco, line, order * fref) for order, line in enumerate(lines["vtune"][0], start=1)]
+    spurs = [bounded_sideband(kvco, line, order * fref, resolved["vtune"])
+             for order, line in enumerate(lines["vtune"][0], start=1)]
     return dict(times=times, errors=errors, offset=offset, drift=drift, start=start, stop=stop, lines=lines,
-                spurs=spurs, vring_spur=bounded_sideband(dfdvring, lines["vring"][0][0], fref),
+                levels=levels, resolution=resolved, spurs=spurs,
+                vring_spur=bounded_sideband(dfdvring, lines["vring"][0][0], fref, resolved["vring"]),
                 peak=float(np.max(np.abs(errors[inside]))))
 
 
@@ -401,23 +424,30 @@ def report(lock, params, fit, run, result):
               f"VRING {vring[0][order] * 1e6:.3f} uV; sideband {_sideband_text(*result['spurs'][order])} from "
               f"VTUNE with Kvco")
     spur, bound = result["spurs"][0]
-    floor = sideband_dbc(lock["kvco_ghz_per_v"] * 1e9, VOLTAGE_TOLERANCE, 1 / REF_PERIOD)
+    kvco, fref = lock["kvco_ghz_per_v"] * 1e9, 1 / REF_PERIOD
+    resolved, tolerances = result["resolution"]["vtune"], run["tolerances"]
+    floor = sideband_dbc(kvco, resolved, fref)
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"ref_spur_is_bound = {int(bound)}")
     print(f"spur_h2_dbc = {result['spurs'][1][0]:.2f}")
     print(f"spur_h3_dbc = {result['spurs'][2][0]:.2f}")
     print(f"spur_from_vring_dbc = {result['vring_spur'][0]:.2f}")
     print(f"spur_from_vring_is_bound = {int(result['vring_spur'][1])}")
+    print(f"spur_resolution_uv = {resolved * 1e6:.3f}")
     print(f"spur_resolution_dbc = {floor:.2f}")
+    print(f"# resolution: 4/pi (reltol |V| + vntol) with reltol {tolerances['reltol']:g} and vntol "
+          f"{tolerances['vntol'] * 1e6:g} uV as the deck runs them, |V(VTUNE)| up to "
+          f"{result['levels']['vtune']:.4f} V over the window: {resolved * 1e6:.3f} uV; VCTRL "
+          f"{result['resolution']['vctrl'] * 1e6:.3f} uV, VRING {result['resolution']['vring'] * 1e6:.3f} uV")
     if bound:
-        line = sideband_dbc(lock["kvco_ghz_per_v"] * 1e9, vtune[0][0], 1 / REF_PERIOD) if vtune[0][0] > 0 else None
+        line = sideband_dbc(kvco, vtune[0][0], fref) if vtune[0][0] > 0 else None
         print(f"# ref_spur_dbc is a bound, not a measured line: VTUNE's 250 MHz line read {vtune[0][0] * 1e6:.3f} uV, "
-              f"below the run's resolution of {VOLTAGE_TOLERANCE * 1e6:g} uV (ngspice's vntol in this deck)"
+              f"below the run's resolution of {resolved * 1e6:.3f} uV"
               + (f" ({line:.2f} dBc as read, not a design figure)" if line is not None else "")
               + f"; the spur lies below about {floor:.2f} dBc, and that bound is the figure the row judges")
     else:
         print(f"# ref_spur_dbc is the measured line: VTUNE's 250 MHz line {vtune[0][0] * 1e6:.3f} uV lies above the "
-              f"run's resolution of {VOLTAGE_TOLERANCE * 1e6:g} uV ({floor:.2f} dBc)")
+              f"run's resolution of {resolved * 1e6:.3f} uV ({floor:.2f} dBc)")
     print(f"vtune_ripple_uv = {vtune[0][0] * 1e6:.3f}")
     print(f"vctrl_ripple_uv = {vctrl[0][0] * 1e6:.3f}")
     print(f"vring_ripple_uv = {vring[0][0] * 1e6:.3f}")

@@ -75,6 +75,9 @@ Vhold vhold 0 {vstart}
 
 * max step, integration and charge tolerance are set by the bench
 .options method=trap chgtol=1e-14
+* reltol 1e-5: ngspice's 1e-3 leaves VTUNE's points 0.33 mV loose, a -51 dBc resolution; the bench's
+* bound is 4/pi (reltol |V| + vntol), about 5.4 uV at tt; a line of its own, as the bench rewrites .options
+.option reltol=1e-5
 .tran 20p 40n 0 20p
 .control
 run

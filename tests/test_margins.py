@@ -41,14 +41,41 @@ def test_margins_of_rows_with_a_lower_an_upper_and_both_bounds():
     assert "Rows that neither run measured: flow_setup." in text
 
 
-def test_both_runs_are_named_with_folder_wire_load_commit_and_date():
+def test_both_runs_are_named_by_their_stamps_never_by_a_folder():
     text, _ = margins.document(*runs(), ROWS)
     default = table_line(text, "default")
     doubled = table_line(text, "doubled (-D wires=2x)")
-    assert default[1].endswith("tests/cases/margins/default`") and doubled[1].endswith("tests/cases/margins/doubled`")
-    assert default[2] == "0.15 fF a net (`signoff/params.spice`)" and doubled[2] == "0.3 fF a net (`signoff/params2x.spice`)"
-    assert default[3] == "1234abc" and "started 2026-12-20 06:00 UTC" in default[4]
-    assert default[5] == "OPEN" and doubled[5] == "FAIL"
+    # the stamps of make margins: commit, start and the command, a whole signoff run outside CI
+    assert default[1] == "design run of 1234abc, started 2026-12-20 06:00 UTC"
+    assert doubled[1] == "design run of 1234abc, started 2026-12-20 08:00 UTC"
+    assert default[2] == "0.15 fF a net (`signoff/params.spice`)"
+    assert doubled[2] == "0.3 fF a net (`signoff/params2x.spice`)"
+    assert default[4] == "OPEN" and doubled[4] == "FAIL"
+    assert "tests/cases" not in text and "`/" not in text
+
+
+def test_a_stamp_with_its_kind_names_the_run(tmp_path):
+    default, doubled = runs(tmp_path)
+    (default / "run.txt").write_text("commit 2a88058\nstarted 2026-12-23 22:24 UTC\nkind CI on a clean clone\n")
+    text, _ = margins.document(margins.Run(default), margins.Run(doubled), ROWS)
+    assert table_line(text, "default")[1] == "CI on a clean clone of 2a88058, started 2026-12-23 22:24 UTC"
+
+
+@pytest.mark.parametrize("stamp", [
+    "started 2026-12-23 22:24 UTC\nkind CI on a clean clone\n",
+    "commit 2a88058\nkind CI on a clean clone\n",
+    "commit 2a88058\nstarted 2026-12-23 22:24 UTC\n",
+    "commit 2a88058\nstarted 2026-12-23 22:24 UTC\ncommand make margins\n",
+    "commit 2a88058\nstarted 2026-12-23 22:24 UTC\nkind CI in /tmp/ci-check/build/signoff/zebra\n",
+    "commit 2a88058\nstarted 2026-12-23 22:24 UTC\nkind nightly\n",
+    "commit main\nstarted 2026-12-23 22:24 UTC\nkind CI on a clean clone\n",
+    "",
+])
+def test_a_run_without_a_whole_stamp_is_refused(tmp_path, stamp):
+    default, _ = runs(tmp_path)
+    (default / "run.txt").write_text(stamp)
+    with pytest.raises(margins.MarginsError):
+        margins.Run(default)
 
 
 @pytest.mark.parametrize("row, least, greatest, expected", [

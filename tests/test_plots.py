@@ -53,7 +53,36 @@ def test_first_ref_edge_in_seconds():
 def test_missing_run_files_fail(tmp_path):
     for make in plots.PLOTS.values():
         with pytest.raises(plots.PlotError):
-            make(tmp_path, tmp_path / "out.png")
+            make(tmp_path, tmp_path / "out.png", "CI on a clean clone of 2a88058, 2026-12-23")
+
+
+# the footers name the run by its stamp (commit, date, kind), never by its folder
+
+def test_a_stamp_gives_the_footer(tmp_path):
+    (tmp_path / "run.txt").write_text("commit 2a88058\nstarted 2026-12-23 22:24 UTC\nkind CI on a clean clone\n")
+    name = plots.run_name(tmp_path)
+    assert plots.footer_text(name, "VCO bench, schematic") == \
+        "benches/plots.py from CI on a clean clone of 2a88058, started 2026-12-23 22:24 UTC: VCO bench, schematic"
+    assert str(tmp_path) not in plots.footer_text(name, "x")
+    # a name given stands in for the stamp
+    assert plots.run_name(tmp_path, "signoff sim of 41864da, 2026-12-23") == "signoff sim of 41864da, 2026-12-23"
+
+
+def test_a_run_without_a_stamp_or_name_is_refused(tmp_path):
+    with pytest.raises(plots.PlotError, match="run.txt"):
+        plots.run_name(tmp_path)
+    with pytest.raises(plots.PlotError, match="folder"):
+        plots.run_name(tmp_path, f"CI of 2a88058, 2026-12-23, {tmp_path}")
+    (tmp_path / "run.txt").write_text("started 2026-12-23 22:24 UTC\n")
+    with pytest.raises(plots.PlotError, match="commit"):
+        plots.run_name(tmp_path)
+
+
+def test_main_refuses_an_unnamed_run_before_drawing(tmp_path):
+    (tmp_path / "report.json").write_text("{}")
+    with pytest.raises(plots.PlotError, match="run.txt"):
+        plots.main([str(tmp_path), str(tmp_path / "out")])
+    assert not (tmp_path / "out").exists()
 
 
 def test_phase_noise_record_round_trip_and_garbled(tmp_path):

@@ -148,3 +148,46 @@ def test_flow_rows_name_the_routed_logic(tmp_path):
         handle.write("flow_hold,tt,0.018,ns,configured\n")
     line = next(line for line in results.table(folder, "run X").splitlines() if line.startswith("| flow_hold "))
     assert line.endswith("| routed logic (OpenROAD, the kit's slow and fast Liberty) |")
+
+
+# the run's name: commit, date and kind, from the NAME given or the run's stamp, never a folder
+
+def test_a_stamp_names_the_run(tmp_path):
+    (tmp_path / "run.txt").write_text("commit 2a88058\nstarted 2026-12-23 23:17 UTC\ncommand signoff run "
+                                      "signoff/zebra.toml -D wires=2x --out build/signoff/zebra-2x\n")
+    assert results.run_name(tmp_path) == "design run of 2a88058, started 2026-12-23 23:17 UTC"
+    (tmp_path / "run.txt").write_text("commit 2a88058\nstarted 2026-12-23 22:24 UTC\nkind CI on a clean clone\n")
+    assert results.run_name(tmp_path) == "CI on a clean clone of 2a88058, started 2026-12-23 22:24 UTC"
+    # a name given takes the place of the stamp
+    assert results.run_name(tmp_path, "signoff sim of 41864da, 2026-12-23") == "signoff sim of 41864da, 2026-12-23"
+
+
+def test_a_run_without_a_name_or_stamp_is_refused(tmp_path):
+    with pytest.raises(results.ResultsError, match="run.txt"):
+        results.run_name(tmp_path)
+    with pytest.raises(results.ResultsError, match="run.txt"):
+        results.run_name(tmp_path, "  ")
+    (tmp_path / "run.txt").write_text("started 2026-12-23 23:17 UTC\nkind design run\n")
+    with pytest.raises(results.ResultsError, match="commit"):
+        results.run_name(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["run X", "/tmp/ci-check/build/signoff/zebra", "build/signoff/zebra",
+                                  "CI on a clean clone of 2a88058, 2026-12-23, in /tmp/ci-check",
+                                  "design run of 2a88058 (build/signoff/zebra-2x), 2026-12-23",
+                                  "CI on a clean clone, 2026-12-23", "CI on a clean clone of 2a88058",
+                                  "a run of 2a88058 on 2026-12-23"])
+def test_a_name_without_commit_date_and_kind_or_with_a_folder_is_refused(tmp_path, name):
+    with pytest.raises(results.ResultsError):
+        results.run_name(tmp_path, name)
+
+
+def test_main_refuses_a_run_it_cannot_name(tmp_path, monkeypatch):
+    folder = run_folder(tmp_path)
+    written = []
+    monkeypatch.setattr(results, "replace", lambda *arguments: written.append(arguments))
+    with pytest.raises(results.ResultsError):
+        results.main([str(folder), ""])
+    with pytest.raises(results.ResultsError):
+        results.main([str(folder), str(folder)])
+    assert written == []

@@ -142,7 +142,7 @@ def test_a_known_sinusoid_at_the_reference_gives_its_sideband_within_half_a_db()
     time = uneven_grid(140 * NS, seed=3)
     wave = ripple(time, [2.2 * UV, 0.6 * UV, 0.3 * UV], slope=20.0)
     lines, _ = spur.harmonic_lines(time, wave, 4 * NS, 132 * NS, T_REF)
-    dbc, bound = spur.bounded_sideband(3.1e9, lines[0], F_REF)
+    dbc, bound = spur.bounded_sideband(3.1e9, lines[0], F_REF, 1 * UV)
     assert not bound
     assert dbc == pytest.approx(20 * math.log10(3.1e9 * 2.2 * UV / (2 * F_REF)), abs=0.5)
     assert dbc == pytest.approx(-97.33, abs=0.5)
@@ -152,7 +152,8 @@ def test_twice_the_amplitude_reads_six_db_higher():
     time = uneven_grid(140 * NS, seed=5)
     once, _ = spur.harmonic_lines(time, ripple(time, [2.2 * UV]), 4 * NS, 132 * NS, T_REF)
     twice, _ = spur.harmonic_lines(time, ripple(time, [4.4 * UV]), 4 * NS, 132 * NS, T_REF)
-    step = spur.bounded_sideband(3.1e9, twice[0], F_REF)[0] - spur.bounded_sideband(3.1e9, once[0], F_REF)[0]
+    step = (spur.bounded_sideband(3.1e9, twice[0], F_REF, 1 * UV)[0]
+            - spur.bounded_sideband(3.1e9, once[0], F_REF, 1 * UV)[0])
     assert step == pytest.approx(6.02, abs=0.1)
     assert abs(step) > 5.5
 
@@ -161,17 +162,65 @@ def test_twice_the_amplitude_reads_six_db_higher():
 
 def test_a_line_below_the_resolution_reports_the_bound_and_says_so():
     floor = 20 * math.log10(3.1e9 * 1 * UV / (2 * F_REF))
-    assert spur.bounded_sideband(3.1e9, 0.08 * UV, F_REF) == (pytest.approx(floor, abs=1e-9), True)
+    assert spur.bounded_sideband(3.1e9, 0.08 * UV, F_REF, 1 * UV) == (pytest.approx(floor, abs=1e-9), True)
     # a line that reads nothing at all is still the bound, never a zero or a pass by default
-    assert spur.bounded_sideband(3.1e9, 0.0, F_REF) == (pytest.approx(floor, abs=1e-9), True)
+    assert spur.bounded_sideband(3.1e9, 0.0, F_REF, 1 * UV) == (pytest.approx(floor, abs=1e-9), True)
 
 
 def test_a_line_above_the_resolution_is_the_measured_figure():
     measured = 20 * math.log10(3.1e9 * 2.2 * UV / (2 * F_REF))
     floor = 20 * math.log10(3.1e9 * 1 * UV / (2 * F_REF))
-    assert spur.bounded_sideband(3.1e9, 2.2 * UV, F_REF) == (pytest.approx(measured, abs=1e-9), False)
-    assert spur.bounded_sideband(3.1e9, 0.5 * UV, F_REF) == (pytest.approx(floor, abs=1e-9), True)
+    assert spur.bounded_sideband(3.1e9, 2.2 * UV, F_REF, 1 * UV) == (pytest.approx(measured, abs=1e-9), False)
+    assert spur.bounded_sideband(3.1e9, 0.5 * UV, F_REF, 1 * UV) == (pytest.approx(floor, abs=1e-9), True)
     assert measured - floor == pytest.approx(20 * math.log10(2.2), abs=1e-9)
+
+
+def test_the_resolution_follows_the_tolerances_in_force():
+    # the deck as it stood: ngspice's reltol 1e-3 and vntol 1 uV at VTUNE 0.35 V give 4/pi x 351 uV
+    known = 4 / math.pi * (1e-3 * 0.35 + 1 * UV)
+    assert spur.resolution(spur.DEFAULT_TOLERANCES, 0.35) == pytest.approx(446.9 * UV, abs=0.05 * UV)
+    assert spur.resolution(spur.DEFAULT_TOLERANCES, 0.35) == pytest.approx(known, rel=1e-12)
+    # reltol, not vntol, sets it: a tenth of the reltol, or of the level, is about a tenth of the bound
+    assert spur.resolution({"reltol": 1e-4, "vntol": 1 * UV}, 0.35) == pytest.approx(4 / math.pi * 36 * UV)
+    assert spur.resolution(spur.DEFAULT_TOLERANCES, 0.035) == pytest.approx(4 / math.pi * 36 * UV)
+    assert spur.resolution({"reltol": 1e-3, "vntol": 2 * UV}, 0.35) == pytest.approx(4 / math.pi * 352 * UV)
+
+
+def test_a_line_either_side_of_the_resolution_in_force():
+    # 0.33 mV read at 0.35 V under reltol 1e-3 is below the 446.9 uV resolution: a bound; 0.46 mV is a line
+    resolved = spur.resolution(spur.DEFAULT_TOLERANCES, 0.35)
+    floor = 20 * math.log10(3.4e9 * resolved / (2 * F_REF))
+    assert floor == pytest.approx(-50.35, abs=0.01)
+    assert spur.bounded_sideband(3.4e9, 330 * UV, F_REF, resolved) == (pytest.approx(floor, abs=1e-9), True)
+    line = 20 * math.log10(3.4e9 * 460 * UV / (2 * F_REF))
+    assert spur.bounded_sideband(3.4e9, 460 * UV, F_REF, resolved) == (pytest.approx(line, abs=1e-9), False)
+    # under reltol 1e-4 the same 330 uV is a measured line
+    tighter = spur.resolution({"reltol": 1e-4, "vntol": 1 * UV}, 0.35)
+    assert spur.bounded_sideband(3.4e9, 330 * UV, F_REF, tighter)[1] is False
+
+
+def test_the_tolerances_are_read_from_the_deck_as_run():
+    assert spur.deck_tolerances("* no options\n.options method=trap chgtol=1e-14\n") == spur.DEFAULT_TOLERANCES
+    deck = ".options method=trap chgtol=1e-14 reltol=1e-4\n.control\noption vntol=0.1u\nrun\n.endc\n"
+    assert spur.deck_tolerances(deck) == {"reltol": pytest.approx(1e-4), "vntol": pytest.approx(1e-7)}
+    # the last line that sets one wins; a comment sets nothing
+    deck = ".option reltol=1e-4\n* .option reltol=1e-9\n.OPTIONS RELTOL=2e-4\n"
+    assert spur.deck_tolerances(deck)["reltol"] == pytest.approx(2e-4)
+
+
+@pytest.mark.parametrize("deck", [".options reltol=fast\n", ".option vntol=0\n", ".options reltol=-1e-3\n"])
+def test_a_garbled_tolerance_fails(deck):
+    with pytest.raises(MeasurementError):
+        spur.deck_tolerances(deck)
+
+
+@pytest.mark.parametrize("tolerances, level", [({"reltol": 0.0, "vntol": 1 * UV}, 0.35),
+                                               ({"reltol": 1e-3, "vntol": np.nan}, 0.35),
+                                               ({"reltol": 1e-3, "vntol": 1 * UV}, np.nan),
+                                               ({"reltol": 1e-3, "vntol": 1 * UV}, -0.35)])
+def test_a_garbled_resolution_fails(tolerances, level):
+    with pytest.raises(MeasurementError):
+        spur.resolution(tolerances, level)
 
 
 @pytest.mark.parametrize("amplitude, resolution", [(np.nan, 1 * UV), (-1 * UV, 1 * UV), (1 * UV, 0.0),
@@ -305,7 +354,13 @@ def synthetic_run(offset, drift=0.0, cycles=40, line=2 * UV):
             "v(fb)": square(time, rises + late, 0.7, T_REF / 2),
             "v(vtune)": ripple(time, [line, line / 4]), "v(vctrl)": ripple(time, [3 * line]),
             "v(vring)": ripple(time, [line / 4])}
-    return dict(wave=wave, stop=stop, cycles=cycles, values={"release": spur.FIRST_REF - spur.ENABLE_LEAD})
+    return dict(wave=wave, stop=stop, cycles=cycles, values={"release": spur.FIRST_REF - spur.ENABLE_LEAD},
+                tolerances=TIGHT)
+
+
+# tolerances that resolve 4/pi (0.35 + 0.1) uV = 0.573 uV at the synthetic run's 0.35 V
+TIGHT = {"reltol": 1e-6, "vntol": 0.1 * UV}
+TIGHT_RESOLUTION = 4 / math.pi * (1e-6 * 0.35 + 0.1 * UV)
 
 
 @pytest.mark.parametrize("late", [-1.5 * PS, 2.5 * PS])
@@ -314,9 +369,12 @@ def test_a_synthetic_run_in_lock_gives_its_offset_and_lines(outside_signoff, lat
     assert result["offset"] == pytest.approx(late, abs=0.01 * PS)
     assert result["lines"]["vtune"][0] == pytest.approx([2 * UV, 0.5 * UV, 0.0], abs=0.005 * UV)
     assert result["spurs"][0] == (pytest.approx(20 * math.log10(3e9 * 2 * UV / (2 * F_REF)), abs=0.02), False)
-    # the second harmonic's 0.5 uV and VRING's 0.5 uV lie below the 1 uV resolution: bounds, said so
-    assert result["spurs"][1] == (pytest.approx(20 * math.log10(3e9 * 1 * UV / (2 * 2 * F_REF)), abs=1e-9), True)
-    assert result["vring_spur"] == (pytest.approx(20 * math.log10(12e9 * 1 * UV / (2 * F_REF)), abs=1e-9), True)
+    # the second harmonic's 0.5 uV and VRING's 0.5 uV lie below the 0.573 uV resolution: bounds, said so
+    assert result["resolution"]["vtune"] == pytest.approx(TIGHT_RESOLUTION, rel=1e-4)
+    bound = 20 * math.log10(3e9 * TIGHT_RESOLUTION / (2 * 2 * F_REF))
+    assert result["spurs"][1] == (pytest.approx(bound, abs=1e-3), True)
+    bound = 20 * math.log10(12e9 * TIGHT_RESOLUTION / (2 * F_REF))
+    assert result["vring_spur"] == (pytest.approx(bound, abs=1e-3), True)
     assert result["stop"] - result["start"] == pytest.approx(spur.WINDOW_CYCLES * T_REF)
 
 
@@ -336,7 +394,20 @@ def test_a_synthetic_run_cut_short_fails(outside_signoff):
 def test_a_synthetic_run_below_the_resolution_reports_the_bound(outside_signoff):
     result = spur.measure_run(synthetic_run(-0.4 * PS, line=0.3 * UV), 3e9, 12e9)
     assert result["lines"]["vtune"][0][0] == pytest.approx(0.3 * UV, abs=0.005 * UV)
-    assert result["spurs"][0] == (pytest.approx(20 * math.log10(3e9 * 1 * UV / (2 * F_REF)), abs=1e-9), True)
+    bound = 20 * math.log10(3e9 * TIGHT_RESOLUTION / (2 * F_REF))
+    assert result["spurs"][0] == (pytest.approx(bound, abs=1e-3), True)
+
+
+def test_a_synthetic_run_takes_its_bound_from_its_tolerances(outside_signoff):
+    # the 2 uV line that tight tolerances resolve is a bound under ngspice's defaults (447 uV at 0.35 V)
+    run = synthetic_run(-0.4 * PS)
+    run["tolerances"] = dict(spur.DEFAULT_TOLERANCES)
+    result = spur.measure_run(run, 3e9, 12e9)
+    assert result["resolution"]["vtune"] == pytest.approx(4 / math.pi * 351 * UV, rel=1e-4)
+    assert result["spurs"][0] == (pytest.approx(20 * math.log10(3e9 * 446.9 * UV / (2 * F_REF)), abs=0.01), True)
+    del run["tolerances"]
+    with pytest.raises(spur.SpurBenchError, match="tolerances"):
+        spur.measure_run(run, 3e9, 12e9)
 
 
 # settings: a stop moves every run of the bench to the next setting, and a stop at the last fails
@@ -353,6 +424,8 @@ def fake_runs(monkeypatch, stops):
         made.append((Path(folder).name, chgtol))
         if (Path(folder).name, chgtol) in stops:
             raise spur.Stopped(f"{Path(folder).name} stopped")
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / f"{name}.sp").write_text(body)
         stop = float(re.search(r"^\.tran \S+ (\S+)", body, re.M).group(1))
         return {"time": np.array([0.0, stop]), "v(vring)": np.array([0.45, 0.45])}
 
@@ -365,24 +438,26 @@ def fake_runs(monkeypatch, stops):
     return made
 
 
-def test_a_stop_moves_every_run_to_the_next_setting(monkeypatch):
+def test_a_stop_moves_every_run_to_the_next_setting(monkeypatch, tmp_path):
     made = fake_runs(monkeypatch, {("run", "1e-14")})
-    run = spur.run_spur(Path("/nonexistent"), {"vtune_lock_v": 0.33}, FIT, cycles=40)
+    run = spur.run_spur(tmp_path, {"vtune_lock_v": 0.33}, FIT, cycles=40)
     after = made[made.index(("run", "1e-14")) + 1:]
     assert [name for name, _ in after] == ["op", "probe-1", "probe+1", "run"]
     assert {chgtol for _, chgtol in after} == {"1e-18"}
     assert run["setting"][2] == "1e-18" and len(run["stopped"]) == 1
     assert run["start"] == pytest.approx(-0.3e-15 / 90e-6, rel=1e-9)
     assert run["lag"] == pytest.approx(-0.9 * PS, abs=1e-6 * PS)
+    # the spur run's deck as written sets reltol 1e-5 and leaves vntol at ngspice's 1 uV
+    assert run["tolerances"] == {"reltol": pytest.approx(1e-5), "vntol": pytest.approx(1e-6)}
 
 
-def test_a_stop_at_the_last_setting_fails(monkeypatch):
+def test_a_stop_at_the_last_setting_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, {("run", "1e-14"), ("run", "1e-18")})
     with pytest.raises(spur.Stopped):
-        spur.run_spur(Path("/nonexistent"), {"vtune_lock_v": 0.33}, FIT, cycles=40)
+        spur.run_spur(tmp_path, {"vtune_lock_v": 0.33}, FIT, cycles=40)
 
 
-def test_a_run_cut_short_without_a_stop_fails(monkeypatch):
+def test_a_run_cut_short_without_a_stop_fails(monkeypatch, tmp_path):
     made = fake_runs(monkeypatch, set())
 
     def short(body, folder, name):
@@ -391,4 +466,4 @@ def test_a_run_cut_short_without_a_stop_fails(monkeypatch):
 
     monkeypatch.setattr(spur, "_run", short)
     with pytest.raises(spur.SpurBenchError, match="stopped at"):
-        spur.run_spur(Path("/nonexistent"), {"vtune_lock_v": 0.33}, FIT, cycles=40)
+        spur.run_spur(tmp_path, {"vtune_lock_v": 0.33}, FIT, cycles=40)

@@ -6,21 +6,18 @@ make margins runs `signoff run signoff/zebra.toml` into build/signoff/zebra and 
 `signoff run signoff/zebra.toml -D wires=2x` into build/signoff/zebra-2x, then this script. Each RUN
 folder is a finished run's: report.json (each row's status, text and worst figure), spec/values.csv
 (each row's value at each corner and temperature end), the header that signoff gave each bench
-(spec/BENCH/WHERE/header.spice, which names the params file and so the wire load) and run.txt, which
-make margins writes beside them ('commit SHA' and 'started DATE'). DOCUMENT defaults to docs/margins.md.
-The wire load of each run is read from the params file its headers name, as that file stands now.
+(spec/BENCH/WHERE/header.spice, which names the params file and so the wire load) and its stamp, run.txt
+('commit SHA', 'started DATE' and the kind or the command it ran; make margins writes it), which names the
+run in the document: by kind, commit and date, never by its folder. A run without a stamp is refused.
+DOCUMENT defaults to docs/margins.md. The wire load of each run is read from the params file its headers
+name, as that file stands now.
 
 A row's margin is its distance inside its limit in the row's unit: value - min for a lower bound,
 max - value for an upper bound, positive when met. report.json's figure for a row is its worst value,
 which gives the margin of a row with one bound; a row with both bounds takes its least and greatest
 values from values.csv and its margin from the nearer bound. The band section scales the default
 run's band table (the top of the bands, row band_high, at each corner and temperature end) by the
-share of the schematic's frequency that an extracted ring might keep.
-
-Run so far: the tests on synthetic runs (tests/cases/margins); no pair of whole sign-offs yet. The variant
-itself was run on the VCO bench at tt (signoff sim signoff/zebra.toml -D wires=2x vco --corner tt on
-c1e7baf with the variant of 6685cd8, schematic): the top of the bands 7.262 and 6.642 GHz at -40 and
-125 C against 7.311 and 6.686 GHz at the default load (-0.67 and -0.66 %)."""
+share of the schematic's frequency that an extracted ring might keep."""
 import csv
 import json
 import math
@@ -31,6 +28,9 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT)]
+from zebra import results  # noqa: E402
+
 CONFIGS = [ROOT / "signoff" / "zebra.limits.toml", ROOT / "signoff" / "zebra.toml"]
 DOCUMENT = ROOT / "docs" / "margins.md"
 DATASHEET = ROOT / "docs" / "datasheet.md"
@@ -157,7 +157,11 @@ class Run:
         self.wire_ff = (wire_c(Path(root) / self.params) or 0.0) * 1e15
         if self.wire_ff <= 0:
             raise MarginsError(f"{self.params} sets no wire_c")
-        self.stamp = read_stamp(self.folder / "run.txt")
+        try:
+            self.stamp = results.read_stamp(self.folder)
+            self.name = results.stamp_name(self.stamp)
+        except results.ResultsError as problem:
+            raise MarginsError(str(problem)) from None
         self.finished = datetime.fromtimestamp(self.report.stat().st_mtime, timezone.utc)
 
     def fill_from_logs(self, spec):
@@ -208,21 +212,6 @@ def read_values(path):
         for record in reader:
             table.setdefault(record["row"], {})[record["where"]] = number(record["value"], f"{path} {record['row']}")
     return table
-
-
-def read_stamp(path):
-    """{'commit': ..., 'started': ...} from run.txt, which make margins writes into each run it makes."""
-    if not path.exists():
-        raise MarginsError(f"{path} is missing: write the run's commit into it ('commit SHA'); "
-                           "make margins writes it for the runs it makes")
-    stamp = {}
-    for line in path.read_text().splitlines():
-        key, _, value = line.strip().partition(" ")
-        if key:
-            stamp[key] = value.strip()
-    if not stamp.get("commit"):
-        raise MarginsError(f"{path} names no commit")
-    return stamp
 
 
 def margin(row, least, greatest):
@@ -363,14 +352,9 @@ def carry(default, doubled, shares=SHARES, target=TARGET_GHZ):
 
 
 def describe(run, label):
-    folder = run.folder.resolve()
-    try:
-        shown = folder.relative_to(ROOT)
-    except ValueError:
-        shown = folder
-    started = f", started {run.stamp['started']}" if run.stamp.get("started") else ""
-    return (f"| {label} | `{shown}` | {run.wire_ff:g} fF a net (`{run.params}`) | {run.stamp['commit']} | "
-            f"{run.finished:%Y-%m-%d %H:%M} UTC{started} | {run.verdict} |")
+    """A run's line of the runs' table: named by its stamp (kind, commit, start), never by its folder."""
+    return (f"| {label} | {run.name} | {run.wire_ff:g} fF a net (`{run.params}`) | {run.finished:%Y-%m-%d %H:%M} UTC | "
+            f"{run.verdict} |")
 
 
 def document(default, doubled, spec, shares=SHARES, target=TARGET_GHZ):
@@ -389,8 +373,8 @@ def document(default, doubled, spec, shares=SHARES, target=TARGET_GHZ):
         "levels above and the benches' own nets), or the phase-domain model where the row says model "
         "(the README's results table). None is from an extracted layout; nothing is drawn.",
         "",
-        "| run | folder | wire load | commit | finished | verdict |",
-        "|---|---|---|---|---|---|",
+        "| run | name | wire load | finished | verdict |",
+        "|---|---|---|---|---|",
         describe(default, "default"),
         describe(doubled, "doubled (-D wires=2x)"),
         "",

@@ -1,11 +1,16 @@
 """Results tables for README.md and docs/datasheet.md, generated from one signoff run's report.
 
-    python zebra/results.py RUN_FOLDER "RUN NAME"
+    python zebra/results.py RUN_FOLDER ["RUN NAME"]
 
 RUN_FOLDER is that run's build/signoff/zebra; the tables replace the text between the markers
 '<!-- results: begin -->' and '<!-- results: end -->' in each document, and the power by block the text
 between '<!-- power: begin -->' and '<!-- power: end -->' and the block figures the text between
-'<!-- blocks: begin -->' and '<!-- blocks: end -->' in the datasheet."""
+'<!-- blocks: begin -->' and '<!-- blocks: end -->' in the datasheet.
+
+A run is named by its commit, date and kind (CI on a clean clone, signoff sim, design run), never by a
+folder: RUN NAME gives it, else the run's own stamp (RUN_FOLDER/run.txt, 'commit SHA' and 'started DATE'
+lines, as make margins writes, with a 'kind' line or the 'command' it ran); a run with neither is
+refused."""
 import csv
 import json
 import re
@@ -22,6 +27,74 @@ OWN = ROOT / "signoff" / "zebra.toml"
 
 class ResultsError(RuntimeError):
     pass
+
+
+STAMP = "run.txt"
+# a run's kind, as its name must say it
+KINDS = ((r"\bCI\b", 0), (r"\bsignoff sim\b", re.I), (r"\bdesign run\b", re.I))
+# the kind of a stamped run without a 'kind' line, from the command it ran
+COMMAND_KINDS = (("signoff sim ", "signoff sim"), ("signoff run ", "design run"))
+COMMIT = re.compile(r"\b[0-9a-f]{7,40}\b")
+DATE = re.compile(r"\b\d{4}-\d{2}-\d{2}\b")
+# a folder of the machine: an absolute or home path, or one under the tree's build/
+FOLDER = re.compile(r"(?:^|[\s(`'\"=])(?:~?/\S|build/)")
+
+
+def check_name(name):
+    """A run's name as given: it must say the commit, the date and the kind, and name no folder."""
+    name = " ".join(str(name or "").split())
+    if not name:
+        raise ResultsError("the run has no name: give its commit, date and kind, or a folder with its run.txt")
+    kind = any(re.search(pattern, name, flags) for pattern, flags in KINDS)
+    said = (("a commit", COMMIT.search(name)), ("a date (YYYY-MM-DD)", DATE.search(name)),
+            ("a kind (CI, signoff sim, design run)", kind))
+    missing = [what for what, found in said if not found]
+    if missing:
+        raise ResultsError(f"the run's name {name!r} lacks {', '.join(missing)}")
+    if FOLDER.search(name):
+        raise ResultsError(f"the run's name {name!r} names a folder of the machine: name it by commit, date and kind")
+    return name
+
+
+def read_stamp(folder):
+    """{key: value} of a run's stamp (run.txt in its folder, one 'key value' a line); a missing stamp, or one
+    without a commit or a start, is refused."""
+    path = Path(folder) / STAMP
+    if not path.is_file():
+        raise ResultsError(f"{path} is missing: the run has no stamp ('commit SHA', 'started DATE'; make margins "
+                           "writes it), so give its name")
+    stamp = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.strip().partition(" ")
+        if key:
+            stamp[key] = value.strip()
+    for key in ("commit", "started"):
+        if not stamp.get(key):
+            raise ResultsError(f"{path} names no {key}")
+    return stamp
+
+
+def stamp_kind(stamp):
+    """A stamped run's kind: its 'kind' line, else from the command it ran."""
+    if stamp.get("kind"):
+        return stamp["kind"]
+    command = stamp.get("command", "") + " "
+    for start, kind in COMMAND_KINDS:
+        if command.startswith(start):
+            return kind
+    raise ResultsError(f"the stamp names no kind and no command it can be told from ({command.strip() or 'none'})")
+
+
+def stamp_name(stamp):
+    """'KIND of COMMIT, started DATE' from a stamp, checked as a name."""
+    return check_name(f"{stamp_kind(stamp)} of {stamp['commit']}, started {stamp['started']}")
+
+
+def run_name(folder, name=None):
+    """The name given, checked; else the one the run's stamp gives."""
+    if str(name or "").strip():
+        return check_name(name)
+    return stamp_name(read_stamp(folder))
 
 
 def rows():
@@ -299,14 +372,17 @@ def replace(document, text, begin=BEGIN, end=END):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (1, 2):
         sys.exit(__doc__)
-    text = table(Path(argv[0]), argv[1])
-    power = power_table(Path(argv[0]), argv[1])
+    folder = Path(argv[0])
+    name = run_name(folder, argv[1] if len(argv) == 2 else None)
+    text = table(folder, name)
+    power = power_table(folder, name)
+    blocks = block_table(folder, name)
     for document in DOCUMENTS:
         replace(document, text)
     replace(DOCUMENTS[1], power, POWER_BEGIN, POWER_END)
-    replace(DOCUMENTS[1], block_table(Path(argv[0]), argv[1]), BLOCKS_BEGIN, BLOCKS_END)
+    replace(DOCUMENTS[1], blocks, BLOCKS_BEGIN, BLOCKS_END)
 
 
 if __name__ == "__main__":

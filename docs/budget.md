@@ -98,6 +98,37 @@ Moves that are not cuts, with their cost: the ring's real loads (DR-31) moved th
 0.002 % or less and doubled the CPU of every ring deck (a 3.6 ns band deck 4.1 to 8.3 s, the
 regulator bench's ripple deck 68 to 135 s); the settling run's length by DR-29 adds about 12 % to it.
 
+## Spur bench
+
+Design runs of the bench (signoff sim of commit 41864da, schematic, 2026-12-23, one corner at a time on a
+shared machine) took 4.4, 5.3 and 6.1 CPU-minutes at ss, tt and ff (4.3, 4.5 and 5.9 in a first set at a
+lighter load). ff's runs went through at chgtol 1e-18 C after its 1e-14 C spur run stopped at 46 ns; tt's
+and ss's went through at 1e-14 C. Their VTUNE lines were 2.09 µV at ss (−96.40 dBc, drift −0.003 ps), and
+0.03 and 0.11 µV at tt and ff (drifts −0.015 and +0.002 ps), then judged against vntol alone (design
+review DR-37). At ss, design runs of the former zero-phase start read −95.98 dBc with the lock detector in
+the deck and −95.92 dBc without it.
+
+The spur deck's reltol (design runs at tt on the decks of 0a82529, only reltol changed, 2026-12-24, two
+benches at once on a loaded machine). The spur deck's CPU is the sum of its operating point, both probes
+and the spur run. The bench's CPU also holds the block figures, which reltol does not touch; they moved by
+about 10 s between runs. The resolution is 4/π (reltol·|V(VTUNE)| + vntol) at 0.325 V, with Kvco 3.41
+GHz/V:
+
+| reltol | spur deck CPU-s | spur run time points | bench CPU-min | VTUNE line | static offset | resolution |
+|---|---|---|---|---|---|---|
+| 1e-3 (before) | 162.8 | 65 893 | 5.8 | 0.045 µV | −1.225 ps | 415 µV, −50.96 dBc |
+| 1e-4 | 165.0 | 65 893 | 6.0 | 0.044 µV | −1.226 ps | 42.7 µV, −70.73 dBc |
+| 1e-5 (kept) | 172.7 | 66 933 | 6.2 | 0.021 µV | −1.103 ps | 5.41 µV, −88.66 dBc |
+| 1e-6 | 198.2 | 72 351 | 6.5 | 0.092 µV | −1.736 ps | 1.69 µV, −98.78 dBc |
+
+At 1e-5 the spur deck costs 6 % more at tt: about 10 s a corner, or 0.5 CPU-minutes over the three corners
+if ss and ff scale alike. The bench as it now stands, run alone at tt just after, printed ref_spur_dbc
+−88.66 (a bound: resolution 5.411 µV, line 0.021 µV); its spur run took 144 s and the bench 5.7
+CPU-minutes, so the cost is within the machine's noise. ss and ff were not run at 1e-5. Every tt line lies
+far below every resolution, and the row judges the bound at every setting. From the CI run of 2a88058
+(lock VTUNE and Kvco), the bounds at 1e-5 come to about −88.7, −88.4 and −89.2 dBc at tt, ss and ff; at
+1e-3 they would be −51.0, −50.8 and −51.4 dBc. ss's 2.09 µV line lies below 5.2 µV, so ss is a bound too.
+
 ## Run
 
 The clean-clone CI run of 2a88058 (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a core):
@@ -225,3 +256,54 @@ no deck of 56f258f; 2026-12-23, beside a 3-minute `make test` of the main tree):
 448.2 ngspice CPU-minutes, of which the faults' reruns 77.4 (tt 16.4, ss 40.1, ff 20.9). The benches'
 370.8 against the CI run's 293.4 on the same decks is the CPU inflation of a loaded machine that the
 opening of this page names; the CI run above is the one the bar is judged on.
+
+## Spacing bench
+
+Design runs of the spacing bench (transistors, schematic, 2026-12-23; lock point band 7 at VTUNE
+0.32503 V at tt, band 1 at 0.31101 V at ss, band 19 at 0.35243 V at ff). A run costs about 1.42 CPU-s a
+simulated ns at tt with capacitor stand-ins on the taps (213 FinFETs) and no measurable fixed cost
+(3 ns 4.3 s, 12 ns 17 s), so each seed is its own deck: several seeds in one ngspice run would save
+nothing. The step stays at 2 ps: larger steps stop ASAP7 ring decks with a time step too small, and the
+step's beat with the edges already sets the figure's scatter at ff. A retune costs one run (the first
+step by the measured Kvco landed within 0.2 % of 4 GHz for every seed). The whole bench by signoff sim
+(two runs at once, the lock-point search included, loaded machine) took 5.3, 4.9 and 6.0 CPU-minutes at
+tt, ss and ff with the stand-ins, against about 14 at tt for the former setting (START's release,
+12 ns). With the ring's real loads (DR-31, 415 FinFETs a deck) and the VCO bench's shorter search
+decks, tt took 8.8 CPU-minutes (1.824 ps) and ff 10.4 (1.844 ps, seed 17 retuned from 1.927; seed 15's
+two runs needed rshunt); ss was not measured (the search's regulated deck at the middle band, 4.5 ns,
+stopped on VRING still moving 0.173 mV/ns) and scales to about 8.
+
+The run length was checked on the same runs: the figure at 6 ns from the ring's start (the mean of the
+last four of about 24 cycles) lies within 0.013 ps of the figure at 8 ns (the mean of the last eight)
+for the nominal ring and all twenty seeds at tt, within 0.011 ps of 12 ns at ff (seeds 12 and 18) and
+0.008 ps at ss (seed 17: 1.701 ps at 6 ns, 1.6935 at 12 ns, against 1.658 at 12 ns from START's
+release). Against the former setting (the cut-check table) the frequencies read 0.5 MHz lower.
+
+Where the CPU goes (signoff sim of the spacing deck on c20a257, 2026-12-23, beside three other sign-off
+jobs): at tt 711 CPU-s in 35 runs (1.824 ps, seed 17): the search 113 (the regulator window's two 4.5 ns
+decks 37, six band decks 33, the lock point's three decks 43), the nominal ring and twenty seeds 517
+(22 to 30 s a 6 ns run: 3014 time points, all at the 2 ps step, 3.5 Newton iterations each, 92 % of it
+device evaluation), three retunes 81. At ss 770 CPU-s in 38 runs (1.702 ps): the search 188 (both
+regulator decks drifted at 4.5 ns and ran again at 7 ns: 83; band 31 showed too few edges at the
+window's low end and ran at stretch 1, 2 and 4: 34), the seeds 517, three retunes 65.
+
+Cuts measured on those runs and not taken:
+
+| cut | result |
+|---|---|
+| a shorter run (the first part of a longer run, at the same 2 ps step) | fails the settling rule at 4.5 ns at tt (seeds 6 and 18) and 5 ns at ss (seed 18); at 5.5 ns seed 18 at ss moves 0.038 ps against the rule's 0.04 (0.024 at 6 ns), at 5 ns at tt 0.034 |
+| a larger start kick (the nominal tt deck with its `.ic` changed) | 0.284, 0.414 and 1.441 ps at 0.6 ns with kicks of 1, 20 and 50 mV against 0.154 ps at 5 mV; 0.021, 0.028 and 0.068 ps at 5.9 ns against 0.019 |
+| a retune that goes on from the lock point's run (halted at 6 ns by `stop when`, VTUNE altered, resumed for 4 ns; ss) | lock-point figures equal to the digit, but the regulator settles slowly after the VTUNE step: seed 16's periods still 0.078 % off their mean 4 ns after it (0.1 % allowed; 3 ns fails the rule for seeds 15 and 16), its figure 0.859 ps against 0.835 from a fresh run (seeds 15 and 3: +0.012 and -0.007 ps); the three retunes took 129 CPU-s against 136 |
+
+## Blocks bench
+
+The blocks path runs the regulator's window at the corner's own temperature once, for the band search
+and for the divider's band ends at that temperature end (ss at 125 °C, ff at −40 °C), where it ran the
+same deck twice. Checked with `signoff sim signoff/zebra.toml blocks` at ss and ff (schematic,
+2026-12-23, a machine shared by four such runs) against the same command on c20a257: every printed
+figure equal (the divider's band-end cases, the model's rows and, at ss, the jitter lines within 4e-5 of
+each, tolerance 0.5 %; that run also took a divider cut in the ring's Floquet decks, since not kept). It
+drops 104 CPU-s of regulated decks at ss and 57 at ff. At ff the filter's preset deck takes trap at
+15 ps: 219 against 321 CPU-s, its settling 216.9 ns both. The bench went from 36.4 to 28.3 CPU-minutes at
+ss and from 17.5 to 13.9 at ff, much of the difference the machine's load; the CI run of 56f258f charged
+28.8 and 13.2.

@@ -360,6 +360,19 @@ closing the loop. It now closes the loop after the precharge and lets the loop f
 also close the loop on a held ring. Restarts are ignored in the bias wait, and a preset restart
 needs a running ring.
 
+**Writing restart alone turned the loop off.** Symptom: a write of 0x2 to CONTROL cleared enable, so the
+loop stayed off until enable was written again and then waited 136 µs for the bias, and a restart in
+the bias wait left nothing in STATUS. Cause: enable and restart were written from one word, and the
+sequencer ignored restarts in the bias wait. Fix: a write with restart set changes no other field, and
+a restart while disabled or in the bias wait sets RESTART_PENDING until the wait ends.
+
+**ERRDN was timed from REF through one register.** Symptom: the SDC gave ERRDN an input delay from REF,
+and one register on REF's falling edge sampled it. Cause: the lock detector launches ERRDN from FB,
+which is asynchronous to REF while the loop acquires, so that register can go metastable with half a
+period to settle. Fix: ERRUP and ERRDN each pass two registers on REF's falling edge, the SDC bounds
+them as asynchronous inputs with no clock, and the flow's corner report lists any register they reach
+outside the synchroniser.
+
 ## Jitter budget
 
 **Tiny figures passed any test.** pytest.approx has an absolute tolerance of 1e-12 by default, so
@@ -572,6 +585,17 @@ again with ngspice's rshunt (1 TΩ on every node, a solver aid), then gear.
 **A spacing seed running fast read low at the lock point.** A seed at 4.05 GHz reads its spacing against
 its own shorter period; retuned to 4 GHz its delays lengthen. The bench now retunes every seed above
 4 GHz or within 5 % of the limit to 4 GHz by one step from its measured Kvco and reports it there.
+The first runs at tt spread from 3.89 to 4.05 GHz at the lock point.
+
+**A spacing run started from the ring's own operating point latched.** With offsets, an operating
+point of the ring deck without `.ic` settles latched (seed 18 at tt: phases at 0.29 to 0.31 V and 0.12
+to 0.15 V), so the ring is started by `.ic` on its phases. Set at the phases' levels of a running ring,
+the ring's nodes alone are no start either: the nominal ring at tt restarted from its own end state
+read 0.025 ps in its first cycle with every node set, 0.022 ps with all but the regulator's and the
+bias's, and 7.9 ps with the ring's nodes alone. Started at VRING/2 with the 5 mV pattern, no other node
+set, it read 0.17 ps at 1.1 ns and 0.022 ps at 6 ns, within 0.002 ps of 8 ns, where START's release
+read 8 ps at 1.3 ns and was still 0.01 to 0.03 ps from its end at 11 ns (design runs at tt, 2026-12-23,
+schematic).
 
 ## Ripple bench
 
@@ -677,3 +701,41 @@ ngspice CPU-minutes and 63 minutes against 306.8 and 50 for 56f258f, with every 
 the machine was slower that day; the benches whose decks did not change cost 1.41 to 1.53 times their
 CPU of the earlier run, and the loop jobs started 23 to 30 minutes in. Fix: not yet; cuts of a third or
 more are needed (docs/budget.md, levers), and cpu_budget stays in signoff/pending.
+
+## Loop model: lock time and agreement figure
+
+**The model's lock time counted the measured precharge, not the logic's wait.** Symptom: the model put
+the lock time from a preset band at 1.805 µs at ss (CI run of 2a88058, model): the measured precharge,
+561 ns, plus the settling. The sequencer raises CP_EN 152 reference cycles (608 ns) after the command,
+so the loop as the logic runs it locks about 47 ns later (design review DR-33). Cause: the model waited
+for the longer of the measured precharge and band-bit settling; the logic's own wait (PRESET_CYCLES,
+150 cycles, and the edges of the register and of the sequencer's state change) was in no part of it.
+Fix: the model reads PRESET_CYCLES from the sequencer's parameter list (a missing or garbled value
+fails), adds the command's two further edges (checked by an Icarus run of the logic,
+tests/test_preset_sequence.py), and fails if the measured precharge or band-bit settling is longer than
+the 151 cycles (604 ns) between PRESET's rise and CP_EN. From that run's block figures the lock time
+becomes about 1.40, 1.85 and 1.28 µs at tt, ss and ff (arithmetic, not yet a run).
+
+**model_agreement was judged on the features alone.** Symptom: the row asks for the rms difference of
+the phase-step responses, but the judged figure was the largest feature deviation, and run (b)'s rms
+difference (step_rms_pct) was printed and judged by nothing (design review DR-34). Fix:
+step_mismatch_pct is the larger of the two (tests/test_agreement.py: run (b) moved 10 ps after its slope
+window reads the rms; a settling run of a loop with C1 × 2 reads the features). The last recorded rms
+figures lie below the features: 3.24 % at tt and 1.59 % at ss in the CI run of b36a4b7, 3.84 and 2.49 %
+in the single runs of run (b) with its own idle segment (schematic, 2026-12-23), against 10.02, 16.57
+and 5.67 % by features at tt, ss and ff in the CI run of 2a88058; no rms figure at ff is recorded. Not
+yet confirmed by a run.
+
+**The spur bench's resolution was vntol alone.** Symptom: the bench quoted tt's and ff's figures as bounds
+at 1 µV (−103.33 and −104.41 dBc) and ss's 2.09 µV as a measured line. Its deck ran at ngspice's reltol of
+1e-3, which accepts each point of VTUNE within about 0.33 mV (design review DR-37). Cause: the bound took
+vntol for the deck's voltage resolution and left out reltol·|V|. Fix: the bench reads reltol and vntol from
+the spur run's deck as written. It bounds a line by 4/π (reltol·max|V| + vntol) over the window, at VTUNE
+for the row and at VRING for its own figure. The deck runs at reltol 1e-5: about 5.4 µV, −88.7 dBc at tt,
+for 6 % more CPU in the spur deck (CPU budget of the sign-off, Spur bench).
+
+**Generated documents named a run by a folder of the machine.** Symptom: the runs table of the margins page
+named both runs by their folders on the machine that ran them, and the plots' footers name the folder
+given to `benches/plots.py`. Cause: the generators printed the folder they read. Fix: margins,
+plots and results name a run by kind, commit and date. They take these from the name given or the run's
+stamp (run.txt), and they refuse a run with neither, or a name that holds a folder.
