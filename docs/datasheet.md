@@ -202,6 +202,19 @@ it. With 20 seeds the covariance method reads about 10 % above the χ² one on s
 uncorrelated errors (the sampling spread of its eigenvalues), so it sets the figure unless the seeds
 share a fixed pattern.
 
+The spacing σ splits by ring and buffers as below: a linear estimate from single-device sensitivities
+(+10 mV on each FinFET of stage 0 and of output buffer 0, scaled by the four stages and eight buffers),
+which gives 1.34 ps at ff against 1.335 ps from the 20 seeds. Design runs of 2026-12-24 on the circuits
+of 0a82529, schematic, at each corner's lock point. The plan's shares are 0.6 ps for the ring and
+0.71 ps for the buffers (0.5 ps counted √2 times), so the ring carries twice its share. The row
+phase_spacing_yield is not met and stays pending; the attempts are in the design failures.
+
+| corner | ring stages (ps) | buffers (ps) | all (ps) | ring's share of the variance |
+|---|---|---|---|---|
+| tt | 1.102 | 0.644 | 1.277 | 75 % |
+| ss | 1.027 | 0.736 | 1.264 | 66 % |
+| ff | 1.213 | 0.574 | 1.342 | 82 % |
+
 ## Doubled wire load
 
 Every row at 0.3 fF of wire load on every local net against the default 0.15 fF, from two whole sign-off

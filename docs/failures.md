@@ -739,3 +739,51 @@ named both runs by their folders on the machine that ran them, and the plots' fo
 given to `benches/plots.py`. Cause: the generators printed the folder they read. Fix: margins,
 plots and results name a run by kind, commit and date. They take these from the name given or the run's
 stamp (run.txt), and they refuse a run with neither, or a name that holds a folder.
+
+## Phase spacing over parts
+
+The per-spacing σ has to fall from about 1.3 ps to 1.05 ps or less for the 3σ point of a part's rms
+to stay within 2 ps, and with 20 seeds the covariance estimate reads about 10 % above the χ² one, so
+about 0.95 ps is needed. Each attempt below was judged first by a linear estimate: +10 mV on one
+device at a time (the eight drive and latch FinFETs of stage 0, the four of output buffer 0), each
+change of the eight spacing errors scaled by the ring's symmetry (four stages, eight buffers) into a
+per-spacing σ. On the present design at ff the estimate gives 1.34 ps against 1.335 from the 20
+seeds, and on attempt 1 1.377 against 1.372, so it stands for a seed run. The START and band-switch
+devices move the spacings by less than 0.02 ps and are left out. Design runs at ff, −40 °C, lock
+point band 19 at VTUNE 0.35243 V, on the circuits of 0a82529 (unchanged since), schematic, 2026-12-24.
+
+| design | f (GHz) | ring σ (ps) | buffers σ (ps) | σ (ps) |
+|---|---|---|---|---|
+| present ring and buffers | 4.000 | 1.213 | 0.574 | 1.342 |
+| 1: neighbours averaged at the buffer's input (4, 2, 2 fF) | 3.972 | 1.051 | 0.890 | 1.377 (seeds 1.372) |
+| 2a: as 1 with 25 kohm from the averaging node to the inverter | 3.987 | 0.647 | 1.213 | 1.375 |
+| 2b: as 1 with 8, 4, 4 fF and 12 kohm | 3.945 | 0.826 | 0.979 | 1.281 |
+| 3: first stages' outputs averaged (4, 2, 2 fF, 8 kohm) into a self-biased driver | 4.000 | 0.902 | 0.839 | 1.232 (seeds 1.254) |
+
+**Averaging of neighbouring phases is undone by the comparator after it.** Symptom: attempt 1 moved
+the ring's worst device (stage 0's drive PMOS) from 0.92 to 0.79 ps only, and the buffers' share
+grew. Cause: the ring's edges are sharp against the 31.25 ps between neighbours, so the sum of three
+phases is a staircase whose middle step is the own phase's edge. Filtering the sum into a near sine
+(2a, 2b) does average: the drive PMOS moves 0.44 ps with 25 kohm. But a self-biased inverter after
+a slow input shifts its edge by its trip offset over (A + VDD/π)·ω, and at the 0.2 V that reaches it
+the buffers' first stage moved 0.69 and 0.77 ps for its NMOS and PMOS against 0.44 and 0.27 today.
+Averaging the first stages' full-swing outputs (3) leaves the same floor in the driver (0.58 and
+0.38 ps). Every split of the filtering traded the ring's share against the buffers'; the best (3)
+gave σ 1.254 ps from the 20 seeds (χ² 3σ point 2.15 ps, covariance 2.47 ps). Not adopted: it misses
+the row and would cost the buffers' power, jitter and supply rejection.
+
+**A stronger or weaker latch does not help.** Symptom: with the drive PMOS at 136 fins and the latch
+PMOS at 204, the ring ran at 3.08 GHz and σ was 1.755 ps (1.35 ps scaled to 4 GHz). With the latch at
+68 fins it ran at 4.33 GHz and σ was 1.48 ps. Cause: the switching instant is a race between the drive
+device and the latch, so the drive device stays the most sensitive whatever their ratio. Resistive
+coupling between adjacent phases (10 and 4 kohm) moved no device by more than 0.1 ps: the ring's nodes
+are far stiffer.
+
+**Overdrive is the lever, and the regulator holds it.** A ring at VRING 0.524 V (VTUNE 0.60 V, 4.68
+GHz) moved the drive PMOS 0.64 and NMOS 0.34 ps, 0.75 and 0.40 at a 4 GHz period against 0.92 and
+0.56. Its per-spacing σ falls about 20 % for 50 mV. The header must stay saturated with 0.125 V of
+dropout at ss and 0.665 V across the control window, so VRING can rise by about 30 mV (σ about 10 %
+lower). By scaling (not simulated) the ring's and header's power rise by about 1 mW, more than a tenth
+of the PLL's 8.2 mW. The ring's share
+needs about a quarter less σ, or a part of its delay that no threshold moves. Both of these are
+larger changes than a sizing.
