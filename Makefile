@@ -39,8 +39,8 @@ results:
 
 # the datasheet's plots (docs/plots) from the same finished run: make plots RUN=build/signoff/zebra NAME="..." (or the run's run.txt)
 .PHONY: plots
-plots:
-	$(PYTHON) benches/plots.py $(RUN) $(if $(strip $(NAME)),--name "$(NAME)")
+plots: venv
+	$(VENV_PYTHON) benches/plots.py $(RUN) $(if $(strip $(NAME)),--name "$(NAME)")
 
 .PHONY: band-tables logic-bench logic-synth
 

@@ -131,6 +131,65 @@ far below every resolution, and the row judges the bound at every setting. From 
 
 ## Run
 
+The clean-clone CI run of 1d42e64 (2026-12-24, `.ci/run` with an empty HOME, 8 cores, one job a core):
+green, **SIGNOFF OPEN**, 30 of 31 specification items met (phase_spacing_yield pending), the faults check
+3 of 3 (350 s), `make test` 1045 passed; **59 minutes** of wall time (the spec check 3212 s), 415.4 CPU
+minutes of every process, ngspice CPU **395.8 minutes with the planted lock detector fault's reruns**
+(16.2 of them). Both bars are missed. Its decks are those of 2a88058 but for the spur deck's reltol
+(1e-5, 6 % more CPU in that deck at tt, see Spur bench). The benches whose decks did not change took
+0.81 to 1.05 times their CPU of the run of 2a88058 (ripple 19.9 / 20.7 / 21.1, spacing 12.0 / 12.9 /
+13.3, the regulator 8.6 / 8.0 / 8.6 at tt / ss / ff), so the machine's speed sets the difference again.
+No bench's CPU grew by design but the spur bench's; the spacing bench's yield estimate adds a few
+seconds of Python a corner and no ngspice run. `zebra/cost.py`'s lines from the CI run:
+
+```
+ngspice CPU by bench and corner against the budget (minutes):
+  blocks     ff        14.1 of   9.0  (61 runs)  OVER
+  blocks     ss        33.3 of  20.0  (93 runs)  OVER
+  blocks     tt        11.7 of   9.0  (59 runs)  OVER
+  faults     ff         5.0 of   5.0  (8 runs)  OVER
+  faults     ss         5.7 of   5.0  (8 runs)  OVER
+  faults     tt         5.5 of   5.0  (8 runs)  OVER
+  lockdet    ff         5.6 of   5.0  (8 runs)  OVER
+  lockdet    ss         5.8 of   5.0  (8 runs)  OVER
+  lockdet    tt         5.8 of   5.0  (8 runs)  OVER
+  loop       ff        38.0 of  27.0  (31 runs)  OVER
+  loop       ss        44.3 of  32.0  (31 runs)  OVER
+  loop       tt        34.1 of  25.0  (27 runs)  OVER
+  pump       ff         4.1 of   4.5  (19 runs)
+  pump       ss         3.5 of   4.0  (14 runs)
+  pump       tt         3.4 of   4.0  (14 runs)
+  ripple     ff        21.1 of  15.0  (13 runs)  OVER
+  ripple     ss        20.7 of  15.0  (16 runs)  OVER
+  ripple     tt        19.9 of  15.0  (13 runs)  OVER
+  spacing    ff        13.3 of   9.0  (38 runs)  OVER
+  spacing    ss        12.9 of   9.0  (38 runs)  OVER
+  spacing    tt        12.0 of   9.0  (35 runs)  OVER
+  spur       ff         7.0 of   5.0  (21 runs)  OVER
+  spur       ss         7.7 of   5.0  (25 runs)  OVER
+  spur       tt         5.3 of   5.0  (21 runs)  OVER
+  vco        ff        10.9 of   7.0  (76 runs)  OVER
+  vco        ss        10.6 of   7.0  (58 runs)  OVER
+  vco        tt         9.6 of   7.0  (64 runs)  OVER
+  vreg       ff         8.6 of   6.0  (29 runs)  OVER
+  vreg       ss         8.0 of   6.0  (31 runs)  OVER
+  vreg       tt         8.6 of   6.0  (35 runs)  OVER
+  all                 395.8 of 300.0  OVER
+the 12 costliest runs (minutes):
+     23.8  loop/ss: settle.sp
+     17.1  ripple/ff: ripple.sp
+     17.0  loop/ff: settle.sp
+     16.0  ripple/ss: ripple.sp
+     14.8  ripple/tt: ripple.sp
+     14.5  loop/tt: settle.sp
+     13.7  loop/ff: loop.sp
+     13.7  loop/tt: loop.sp
+     13.3  loop/ss: loop.sp
+      8.6  blocks/ss: ring_kick_minus.sp
+      8.5  blocks/ss: ring_kick_plus.sp
+      4.1  blocks/ff: lf_preset.sp
+```
+
 The clean-clone CI run of 2a88058 (2026-12-23, `.ci/run` with an empty HOME, 8 cores, one job a core):
 green, **SIGNOFF PASS**, 30 of 30 specification items met, the faults check 3 of 3 (497 s), `make test`
 947 passed; **63 minutes** of wall time (the spec check 3304 s), 428.5 CPU minutes of every process,

@@ -772,6 +772,12 @@ Averaging the first stages' full-swing outputs (3) leaves the same floor in the 
 gave σ 1.254 ps from the 20 seeds (χ² 3σ point 2.15 ps, covariance 2.47 ps). Not adopted: it misses
 the row and would cost the buffers' power, jitter and supply rejection.
 
+Bound on averaging: to average two phases 31.25 ps apart, the waveform must stay smooth over that
+interval, so the comparator after it sees at most about 0.7 V in 50 ps. Its two devices' offsets (σ
+about 7 mV together) then move each edge by about 0.45 ps, which is about 0.7 ps of per-spacing σ on
+their own. The ring's 1.21 ps through an ideal (0.25, 0.5, 0.25) average of positions falls to about
+0.65 ps. Together these give about 1.0 ps, against the 0.95 ps that the covariance estimate needs.
+
 **A stronger or weaker latch does not help.** Symptom: with the drive PMOS at 136 fins and the latch
 PMOS at 204, the ring ran at 3.08 GHz and σ was 1.755 ps (1.35 ps scaled to 4 GHz). With the latch at
 68 fins it ran at 4.33 GHz and σ was 1.48 ps. Cause: the switching instant is a race between the drive
