@@ -714,7 +714,8 @@ Fix: the model reads PRESET_CYCLES from the sequencer's parameter list (a missin
 fails), adds the command's two further edges (checked by an Icarus run of the logic,
 tests/test_preset_sequence.py), and fails if the measured precharge or band-bit settling is longer than
 the 151 cycles (604 ns) between PRESET's rise and CP_EN. From that run's block figures the lock time
-becomes about 1.40, 1.85 and 1.28 µs at tt, ss and ff (arithmetic, not yet a run).
+becomes about 1.40, 1.85 and 1.28 µs at tt, ss and ff by arithmetic; the CI run of 1d42e64 read
+1.404, 1.852 and 1.284 µs (model).
 
 **model_agreement was judged on the features alone.** Symptom: the row asks for the rms difference of
 the phase-step responses, but the judged figure was the largest feature deviation, and run (b)'s rms
@@ -723,8 +724,8 @@ step_mismatch_pct is the larger of the two (tests/test_agreement.py: run (b) mov
 window reads the rms; a settling run of a loop with C1 × 2 reads the features). The last recorded rms
 figures lie below the features: 3.24 % at tt and 1.59 % at ss in the CI run of b36a4b7, 3.84 and 2.49 %
 in the single runs of run (b) with its own idle segment (schematic, 2026-12-23), against 10.02, 16.57
-and 5.67 % by features at tt, ss and ff in the CI run of 2a88058; no rms figure at ff is recorded. Not
-yet confirmed by a run.
+and 5.67 % by features at tt, ss and ff in the CI run of 2a88058; no rms figure at ff is recorded. The
+CI run of 1d42e64 judged the new figure at the same 10.02, 16.57 and 5.67 %.
 
 **The spur bench's resolution was vntol alone.** Symptom: the bench quoted tt's and ff's figures as bounds
 at 1 µV (−103.33 and −104.41 dBc) and ss's 2.09 µV as a measured line. Its deck ran at ngspice's reltol of

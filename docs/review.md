@@ -40,11 +40,11 @@ named, on the same netlists.
 | DR-30 temperature ends kept | `pump`, `vreg` and `lockdet` keep both temperature ends at every corner; no row moved into blocks or loop | twelve rejection results and twelve lock-window results a run |
 | DR-31 real loads | `vco.ring_circuit`: div16 on TAP0 (reset through the operating point, released with START), tapload on TAP1..7 and the pump on IBN0, as spice/pll.spice has them, in the VCO, regulator, spacing and Floquet decks and the band searches; `tests/test_vco.py`; the ring decks of the VCO and regulator benches and the band searches take div16 cut after its second stage (`vco.DIVIDER_CUT`, stages 3 and 4 named in the deck as left out: they load nothing the ring sees), checked against the whole divider at ff, −40 °C: band and lock frequencies within 1e-6 % (`tests/test_vco.py::test_divider_cut_keeps_the_first_stage_and_its_load`); the spacing and Floquet decks keep the whole divider | against the capacitor stand-ins: band frequencies moved −0.0011 to +0.0019 %, ring current under 0.001 %, lock VTUNE under 0.1 mV (tt, ss, ff; the buffers' inputs are AC-coupled); every ring deck costs about twice the CPU |
 | DR-32 spacing for the parts | row phase_spacing_yield: `spacing` prints err_rms_3sigma_ps from the seeds it runs, the larger of the χ² and covariance estimates (`zebra/spacing_yield.py`, datasheet, Results); `tests/test_spacing_yield.py` (a known σ back within its interval, twice the σ told apart, correlated spacings, the larger in either order, a vector not summing to zero, one seed, a missing value) | not met, pending: three design attempts recorded with their split and σ (design failures, Phase spacing over parts), the best at 1.254 ps per-spacing σ at ff against 1.335 today; the present split at ff is 1.21 ps ring and 0.57 ps buffers (linear estimate, design runs of 2026-12-24) |
-| DR-33 lock time and the logic's wait | `zebra/loop.py` reads PRESET_CYCLES from rtl/sequencer.sv and counts the sequencer's edges to CP_EN; `tests/test_loop.py::test_lock_time_moves_with_the_logics_preset_wait` (a copy of rtl/ with the wait changed), `tests/test_preset_sequence.py` (Icarus counts the same edges) | the model fails if the measured precharge outlasts the wait; lock times in the results table of the README (model) |
-| DR-34 agreement figure | model_agreement is the larger of the feature deviations and the rms difference (`benches/loop.py`); `tests/test_agreement.py::test_the_figure_is_the_rms_where_it_exceeds_every_feature` and the reverse; the perturbed-loop tests stand | results table of the README |
-| DR-35 restart alone | CONTROL's restart is a strobe that leaves enable and use_preset alone, flagged in STATUS (RESTART_PENDING) while the bias wait runs; cocotb cases restart_alone_keeps_enable and restart_during_bias_wait | logic_bench 0 failures (logic bench, 21 cases, design run) |
-| DR-36 ERRUP and ERRDN crossing | two flops on REF's falling edge in `lock_detector`; the SDC takes both as asynchronous inputs and the flow's corner report lists any other register they reach, which fails the flow bench (`tests/test_flow.py`) | flow design run: 0 violations, setup +0.576 ns, hold +0.016 ns; each input reaches its first flop only |
-| DR-37 spur bench resolution | the bound is 4/π (reltol·max\|V\| + vntol) from the tolerances the deck ran with; the deck at reltol 1e-5 (6 % more CPU at tt, CPU budget of the sign-off, Spur bench); `tests/test_spur.py` | −88.7 dBc resolution at tt (design run); a line below it is reported as the bound |
+| DR-33 lock time and the logic's wait | `zebra/loop.py` reads PRESET_CYCLES from rtl/sequencer.sv and counts the sequencer's edges to CP_EN; `tests/test_loop.py::test_lock_time_moves_with_the_logics_preset_wait` (a copy of rtl/ with the wait changed), `tests/test_preset_sequence.py` (Icarus counts the same edges) | the model fails if the measured precharge outlasts the wait; lock time 1.404, 1.852, 1.284 µs at tt, ss, ff in the CI run of 1d42e64 (model) |
+| DR-34 agreement figure | model_agreement is the larger of the feature deviations and the rms difference (`benches/loop.py`); `tests/test_agreement.py::test_the_figure_is_the_rms_where_it_exceeds_every_feature` and the reverse; the perturbed-loop tests stand | CI run of 1d42e64: 10.02, 16.57, 5.67 % at tt, ss, ff, set by the features |
+| DR-35 restart alone | CONTROL's restart is a strobe that leaves enable and use_preset alone, flagged in STATUS (RESTART_PENDING) while the bias wait runs; cocotb cases restart_alone_keeps_enable and restart_during_bias_wait | logic_bench 0 failures and logic_reset 0 in the CI run of 1d42e64 |
+| DR-36 ERRUP and ERRDN crossing | two flops on REF's falling edge in `lock_detector`; the SDC takes both as asynchronous inputs and the flow's corner report lists any other register they reach, which fails the flow bench (`tests/test_flow.py`) | CI run of 1d42e64: 0 violations, setup +0.576 ns, hold +0.016 ns; each input reaches its first flop only (design run of the flow) |
+| DR-37 spur bench resolution | the bound is 4/π (reltol·max\|V\| + vntol) from the tolerances the deck ran with; the deck at reltol 1e-5 (6 % more CPU at tt, CPU budget of the sign-off, Spur bench); `tests/test_spur.py` | CI run of 1d42e64: resolution −88.66, −88.42 and −89.20 dBc at tt, ss and ff, every line below it and reported as that bound |
 | DR-38 two-tap switch | open: the phsel cell and its bench (spread-spectrum mode), one-tap switches only | not built |
 | DR-39 tap mismatch in the steps | open: the phsel bench against the measured taps, and a tap-mismatch line in the model's jitter | not built |
 | DR-40 lock rule in the mode | open: the model and the logic's cases with the modulator's displacement taken off | not built |
