@@ -31,24 +31,13 @@ BLOCKS = {
     "div16": (["div2"], "spice/div16.spice"),
 }
 
-SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def number(text):
-    """A SPICE number with its scale suffix (1.5k, 150meg, 2.8p)."""
-    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
-    if not found:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
-
-
 def deck_parameters(text=None):
     """The deck's top-level numeric .param values, by name."""
     values = {}
     for line in (text or DECK.read_text()).splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)=([^\s{}]+)(?=\s|$)", line):
-                values[name.lower()] = number(value)
+                values[name.lower()] = spice.number(value)
     return values
 
 

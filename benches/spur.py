@@ -155,9 +155,10 @@ def deck_tolerances(text):
         if not re.match(r"\s*\.?options?\s", line, re.I):
             continue
         for key, value in re.findall(r"\b(reltol|vntol)\s*=\s*(\S+)", line, re.I):
-            match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?", value.lower())
-            scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-            number = float(match.group(1)) * scale.get(match.group(2) or "", 1.0) if match else float("nan")
+            try:
+                number = spice.number(value)
+            except ValueError:
+                number = float("nan")
             if not (np.isfinite(number) and number > 0):
                 raise measure.MeasurementError(f"the deck's {key.lower()} {value!r} is not a positive number")
             found[key.lower()] = number

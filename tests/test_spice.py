@@ -215,3 +215,15 @@ def test_run_first_raises_another_failure_or_the_last_stop(monkeypatch, tmp_path
     assert calls == ["A", "B"]
     with pytest.raises(spice.SimulationError):
         spice.run_first([], tmp_path, "x")
+
+
+@pytest.mark.parametrize("text, value", [("1.5k", 1.5e3), ("150meg", 150e6), ("2.8p", 2.8e-12), ("1e-5", 1e-5),
+                                         ("3M", 3e-3), ("-4u", -4e-6)])
+def test_a_spice_number_reads_its_suffix(text, value):
+    assert spice.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "k", "1.5x", "1e-5 2", "abc"])
+def test_a_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        spice.number(text)

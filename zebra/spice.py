@@ -1,5 +1,6 @@
 """Run ngspice on a deck with the corner's header and the leaf netlists, and read its raw file."""
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -30,6 +31,17 @@ def cpu_seconds(folder, name):
 
 class SimulationError(RuntimeError):
     pass
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    """A SPICE number with its scale suffix (1.5k, 150meg, 2.8p); anything else raises ValueError."""
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", str(text).strip().lower())
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
 
 
 def corner(name):
