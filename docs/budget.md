@@ -131,6 +131,66 @@ far below every resolution, and the row judges the bound at every setting. From 
 
 ## Run
 
+The clean-clone CI run of 4a71c75 (2026-12-24, `.ci/run` with an empty HOME, 8 cores): green, **SIGNOFF
+OPEN**, 30 of 31 specification items met (phase_spacing_yield pending), every figure equal to the CI run of
+1d42e64, the faults check 3 of 3 (279 s), `make test` 1056 passed; **56 minutes** of wall time (the spec
+check 3078 s), ngspice CPU **380.4 minutes with the planted fault's reruns**. Both bars are missed. The
+spur bench now runs at normal priority. `zebra/cost.py`'s lines from that run:
+
+```
+ngspice CPU by bench and corner against the budget (minutes):
+  blocks     ff        13.4 of   9.0  (61 runs)  OVER
+  blocks     ss        38.5 of  20.0  (93 runs)  OVER
+  blocks     tt        10.7 of   9.0  (59 runs)  OVER
+  faults     ff         4.3 of   5.0  (8 runs)
+  faults     ss         4.1 of   5.0  (8 runs)
+  faults     tt         4.1 of   5.0  (8 runs)
+  lockdet    ff         4.2 of   5.0  (8 runs)
+  lockdet    ss         4.3 of   5.0  (8 runs)
+  lockdet    tt         4.3 of   5.0  (8 runs)
+  loop       ff        28.9 of  27.0  (31 runs)  OVER
+  loop       ss        34.5 of  32.0  (31 runs)  OVER
+  loop       tt        28.5 of  25.0  (27 runs)  OVER
+  pump       ff         3.4 of   4.5  (19 runs)
+  pump       ss         2.7 of   4.0  (14 runs)
+  pump       tt         2.7 of   4.0  (14 runs)
+  ripple     ff        23.2 of  15.0  (13 runs)  OVER
+  ripple     ss        23.2 of  15.0  (16 runs)  OVER
+  ripple     tt        23.7 of  15.0  (13 runs)  OVER
+  spacing    ff        15.3 of   9.0  (38 runs)  OVER
+  spacing    ss        14.7 of   9.0  (38 runs)  OVER
+  spacing    tt        14.5 of   9.0  (35 runs)  OVER
+  spur       ff         6.6 of   5.0  (21 runs)  OVER
+  spur       ss         7.6 of   5.0  (25 runs)  OVER
+  spur       tt         6.3 of   5.0  (21 runs)  OVER
+  vco        ff        13.0 of   7.0  (76 runs)  OVER
+  vco        ss        13.1 of   7.0  (58 runs)  OVER
+  vco        tt        11.4 of   7.0  (64 runs)  OVER
+  vreg       ff         6.5 of   6.0  (29 runs)  OVER
+  vreg       ss         6.2 of   6.0  (31 runs)  OVER
+  vreg       tt         6.6 of   6.0  (35 runs)  OVER
+  all                 380.4 of 300.0  OVER
+the 12 costliest runs (minutes):
+     18.4  ripple/tt: ripple.sp
+     18.4  loop/ss: settle.sp
+     17.7  ripple/ff: ripple.sp
+     16.7  ripple/ss: ripple.sp
+     12.9  loop/ff: settle.sp
+     12.0  loop/tt: settle.sp
+     10.9  loop/tt: loop.sp
+     10.4  blocks/ss: ring_kick_minus.sp
+     10.4  blocks/ss: ring_kick_plus.sp
+     10.1  loop/ff: loop.sp
+      9.8  loop/ss: loop.sp
+      3.9  blocks/ff: lf_preset.sp
+```
+
+The clean-clone CI run of 5948ebe (2026-12-24, the decks of 1d42e64 but for one shared SPICE-number
+reader) ended **SIGNOFF FAIL**: the spur bench at ss ran past its 30-minute time-out, starved under nice 10
+(design failures, Reference spur). It took 68 minutes of wall time and 462.9 ngspice CPU-minutes, the
+unchanged decks at 1.0 to 1.5 times their CPU of the run below (spacing 18.1 / 18.3 / 19.2, ripple 28.1 /
+27.8 / 28.1 at tt / ss / ff): the same host, an hour later.
+
 The clean-clone CI run of 1d42e64 (2026-12-24, `.ci/run` with an empty HOME, 8 cores, one job a core):
 green, **SIGNOFF OPEN**, 30 of 31 specification items met (phase_spacing_yield pending), the faults check
 3 of 3 (350 s), `make test` 1045 passed; **59 minutes** of wall time (the spec check 3212 s), 415.4 CPU

@@ -702,6 +702,13 @@ the machine was slower that day; the benches whose decks did not change cost 1.4
 CPU of the earlier run, and the loop jobs started 23 to 30 minutes in. Fix: not yet; cuts of a third or
 more are needed (docs/budget.md, levers), and cpu_budget stays in signoff/pending.
 
+**The spur bench timed out at ss under load.** Symptom: in the CI run of 5948ebe the spur bench at ss had
+not finished after its 30 minutes, with 5.7 CPU-minutes spent (its block figures took 21 minutes of wall
+time for about 4 CPU-minutes); every other row was judged as in the CI run of 1d42e64, on a machine that
+charged the unchanged decks 1.0 to 1.5 times their CPU there (462.9 ngspice CPU-minutes in all). Cause: the bench ran under nice 10 while the
+loop, blocks and ripple jobs kept more than eight ngspice runs busy at normal priority, so it was starved.
+Fix: the spur bench runs at normal priority (its time-out unchanged); it costs 6 to 8 CPU-minutes a corner.
+
 ## Loop model: lock time and agreement figure
 
 **The model's lock time counted the measured precharge, not the logic's wait.** Symptom: the model put
@@ -794,10 +801,3 @@ lower). By scaling (not simulated) the ring's and header's power rise by about 1
 of the PLL's 8.2 mW. The ring's share
 needs about a quarter less σ, or a part of its delay that no threshold moves. Both of these are
 larger changes than a sizing.
-
-**The spur bench timed out at ss under load.** Symptom: in the CI run of 5948ebe the spur bench at ss had
-not finished after its 30 minutes, with 5.7 CPU-minutes spent (its block figures took 21 minutes of wall
-time for about 4 CPU-minutes); every other row was judged as in the CI run of 1d42e64, on a machine that
-charged the unchanged decks 1.2 to 1.5 times their CPU there. Cause: the bench ran under nice 10 while the
-loop, blocks and ripple jobs kept more than eight ngspice runs busy at normal priority, so it was starved.
-Fix: the spur bench runs at normal priority (its time-out unchanged); it costs 6 to 8 CPU-minutes a corner.
