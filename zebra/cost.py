@@ -1,6 +1,9 @@
-"""CPU of a sign-off run's ngspice runs, by bench and corner, from the ledger that zebra/spice.py appends
-to in each bench's run folder (one line a run: CPU seconds, a tab, the deck's path), each bench and
-corner beside its line of the budget (zebra/budget.toml; docs/budget.md explains the lines).
+"""Cost of a sign-off run's ngspice runs, by bench and corner, from the ledger that zebra/spice.py appends
+to in each bench's run folder (one line a run, tab-separated: CPU seconds, the deck's path, its FinFET
+count, and the run's own counts from `rusage all`: Newton iterations, accepted and rejected time points),
+each bench and corner beside its line of the budget (zebra/budget.toml; docs/budget.md explains the lines).
+Beside the CPU it prints the device evaluations (FinFETs times Newton iterations), a cost that does not
+move with the host's speed: a cut is judged on them, the bar on the CPU.
 
     python zebra/cost.py RUN_FOLDER [TOP]
 
@@ -23,19 +26,26 @@ class CostError(RuntimeError):
     pass
 
 
+FIELDS = "seconds<TAB>deck<TAB>finfets<TAB>iterations<TAB>accepted<TAB>rejected"
+
+
 def read_ledger(path):
-    """[(seconds, deck)] of one ledger; a line that is not a finite, non-negative number, a tab and a path
-    raises."""
+    """[(seconds, deck, evaluations, accepted, rejected)] of one ledger, evaluations the FinFETs times the
+    Newton iterations; a line that is not a finite, non-negative number of seconds, a path and four whole
+    counts (a run whose log held no counts, or a deck whose FinFETs were not counted, writes '-') raises."""
     entries = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        seconds, tab, deck = line.partition("\t")
+        fields = line.split("\t")
         try:
-            value = float(seconds)
+            if len(fields) != 6 or not fields[1].strip():
+                raise ValueError
+            seconds = float(fields[0])
+            finfets, iterations, accepted, rejected = (int(field) for field in fields[2:])
+            if not 0 <= seconds < float("inf") or min(finfets, iterations, accepted, rejected) < 0:
+                raise ValueError
         except ValueError:
-            value = None
-        if not tab or not deck.strip() or value is None or not 0 <= value < float("inf"):
-            raise CostError(f"{path}:{number}: not 'seconds<TAB>deck': {line!r}")
-        entries.append((value, deck.strip()))
+            raise CostError(f"{path}:{number}: not '{FIELDS}' with every count: {line!r}") from None
+        entries.append((seconds, fields[1].strip(), finfets * iterations, accepted, rejected))
     return entries
 
 
@@ -77,12 +87,14 @@ def read_budget(path=BUDGET):
 
 
 def by_corner(found):
-    """{(bench, corner): (minutes, runs)}, a corner's temperature-end jobs summed under its name."""
+    """{(bench, corner): (minutes, runs, evaluations, accepted points)}, a corner's temperature-end jobs
+    summed under its name."""
     summed = {}
     for (bench, job), entries in found.items():
         key = (bench, job.split("_", 1)[0])
-        minutes, runs = summed.get(key, (0.0, 0))
-        summed[key] = (minutes + sum(seconds for seconds, _ in entries) / 60, runs + len(entries))
+        minutes, runs, evaluations, points = summed.get(key, (0.0, 0, 0, 0))
+        summed[key] = (minutes + sum(entry[0] for entry in entries) / 60, runs + len(entries),
+                       evaluations + sum(entry[2] for entry in entries), points + sum(entry[3] for entry in entries))
     return summed
 
 
@@ -94,23 +106,30 @@ def report(found, top=10, budget=None):
     unbudgeted = sorted(set(summed) - set(lines_budget))
     if unbudgeted:
         raise CostError("no budget line for " + ", ".join(f"{bench} at {corner}" for bench, corner in unbudgeted))
-    lines = ["ngspice CPU by bench and corner against the budget (minutes):"]
-    total = 0.0
+    lines = ["ngspice CPU by bench and corner against the budget (minutes), with the device evaluations "
+             "(FinFETs x Newton iterations, 1e9) and accepted time points (1e3):"]
+    total = evaluations_total = 0.0
     for key in sorted(set(summed) | set(lines_budget)):
         bench, corner = key
         allowed = lines_budget[key]
         if key not in summed:
             lines.append(f"  {bench:10s} {corner:6s} {'-':>7s} of {allowed:5.1f}  (none in the ledger)")
             continue
-        minutes, runs = summed[key]
+        minutes, runs, evaluations, points = summed[key]
         total += minutes
+        evaluations_total += evaluations
         mark = "  OVER" if minutes > allowed else ""
-        lines.append(f"  {bench:10s} {corner:6s} {minutes:7.1f} of {allowed:5.1f}  ({runs} runs){mark}")
-    lines.append(f"  {'all':17s} {total:7.1f} of {total_bar:5.1f}{'  OVER' if total > total_bar else ''}")
-    decks = sorted(((seconds, f"{bench}/{corner}: {Path(deck).name}") for (bench, corner), entries in found.items()
-                    for seconds, deck in entries), reverse=True)[:top]
-    lines.append(f"the {len(decks)} costliest runs (minutes):")
-    lines += [f"  {seconds / 60:7.1f}  {name}" for seconds, name in decks]
+        lines.append(f"  {bench:10s} {corner:6s} {minutes:7.1f} of {allowed:5.1f}  {evaluations / 1e9:7.3f} G "
+                     f"{points / 1e3:8.1f} k  ({runs} runs){mark}")
+    lines.append(f"  {'all':17s} {total:7.1f} of {total_bar:5.1f}  {evaluations_total / 1e9:7.3f} G"
+                 f"{'  OVER' if total > total_bar else ''}")
+    if evaluations_total > 0:
+        lines.append(f"the host's rate in this run: {total * 60 / evaluations_total * 1e6:.2f} CPU-us a device "
+                     f"evaluation; on 2 cores the CPU alone would take at least {total / 2:.0f} minutes")
+    decks = sorted(((entry[0], entry[2], f"{bench}/{corner}: {Path(entry[1]).name}")
+                    for (bench, corner), entries in found.items() for entry in entries), reverse=True)[:top]
+    lines.append(f"the {len(decks)} costliest runs (minutes, device evaluations 1e9):")
+    lines += [f"  {seconds / 60:7.1f}  {evaluations / 1e9:7.3f} G  {name}" for seconds, evaluations, name in decks]
     return lines
 
 

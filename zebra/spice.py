@@ -19,9 +19,12 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "simulation interrupt
 
 # CPU seconds of ngspice by deck path, over every run of that deck in this process
 CPU_SECONDS = {}
-# every run's CPU seconds and deck, one line a run, appended to this file in the bench's run folder
-# (zebra/cost.py sums them for a sign-off run)
+# every run's CPU seconds, deck, FinFET count and its own counts (Newton iterations, accepted and rejected
+# time points, from `rusage all` after the run), one line a run, tab-separated, appended to this file in
+# the bench's run folder (zebra/cost.py sums them for a sign-off run); '-' where a count is missing
 LEDGER = "ngspice_cpu.tsv"
+# the counts that `rusage all` prints, by the ledger's name for each
+COUNTS = {"iterations": "Total iterations", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
 _LEDGER_LOCK = threading.Lock()
 
 
@@ -85,6 +88,90 @@ def netlist_text(cells=None):
     return "\n".join(path.read_text() for path in built)
 
 
+def _logical_lines(text):
+    """A netlist's lines with '+' continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    return lines
+
+
+def _netlist_lines(path, seen=None):
+    """The lines of a netlist file and of the netlists it .includes (model files, which hold no instance,
+    are not read); a missing include raises."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    lines = []
+    in_control = False
+    for line in _logical_lines(path.read_text(errors="replace")):
+        low = line.lower()
+        if low.startswith(".control"):
+            in_control = True
+        elif low.startswith(".endc"):
+            in_control = False
+        elif in_control:
+            continue
+        elif low.startswith((".include", ".inc ")):
+            target = line.split(None, 1)[1].strip().strip("'\"")
+            target = Path(target) if Path(target).is_absolute() else path.parent / target
+            if target.suffix.lower() != ".pm":
+                lines += _netlist_lines(target, seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def finfet_count(deck):
+    """FinFET instances (lines starting with N) of a deck, its subcircuits flattened, its includes read.
+    A subcircuit called but not defined raises SimulationError."""
+    definitions, top, current = {}, [], None
+    for line in _netlist_lines(deck):
+        words = line.split()
+        low = words[0].lower()
+        if low == ".subckt":
+            current = definitions.setdefault(words[1].lower(), [])
+        elif low == ".ends":
+            current = None
+        elif low[0] in "nx":
+            (top if current is None else current).append(words)
+    memo = {}
+
+    def count(instances, stack):
+        total = 0
+        for words in instances:
+            if words[0][0] in "nN":
+                total += 1
+                continue
+            name = [word for word in words[1:] if "=" not in word][-1].lower()
+            if name not in definitions:
+                raise SimulationError(f"{deck}: subcircuit {name} is called but not defined")
+            if name in stack:
+                raise SimulationError(f"{deck}: subcircuit {name} calls itself")
+            if name not in memo:
+                memo[name] = count(definitions[name], stack | {name})
+            total += memo[name]
+        return total
+    return count(top, frozenset())
+
+
+def run_counts(log):
+    """{name: count} of COUNTS from the last `rusage all` in a log's text; a count that is missing is
+    left out."""
+    found = {}
+    for key, label in COUNTS.items():
+        values = re.findall(rf"^{label} = (\d+)\s*$", log, flags=re.MULTILINE)
+        if values:
+            found[key] = int(values[-1])
+    return found
+
+
 def run_folder(name):
     """A bench's working folder: below $SIGNOFF_DIR inside a signoff run, else build/run/NAME."""
     if os.environ.get("SIGNOFF_DIR"):
@@ -120,8 +207,14 @@ def run(body, folder, name, corner=None, cells=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
+    # the run's own counts, printed before the end mark (run_counts reads them for the ledger)
+    body = body.replace(f"echo {DONE}", f"rusage all\necho {DONE}")
     deck.write_text(f"* zebra-octet {name}\n{header_text(corner)}{netlist_text(cells)}\n"
                     f"{body.replace('@ROOT@', str(ROOT))}\n.end\n")
+    try:
+        finfets = str(finfet_count(deck))
+    except (OSError, SimulationError, IndexError):
+        finfets = "-"
     env = _startup(folder)
     # waited for by wait4, so each deck's own CPU is known even with other runs going at once
     with open(folder / f"{name}.log", "w") as output:
@@ -133,9 +226,11 @@ def run(body, folder, name, corner=None, cells=None):
     CPU_SECONDS[str(deck)] = CPU_SECONDS.get(str(deck), 0.0) + seconds
     ledger = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run") / LEDGER
     ledger.parent.mkdir(parents=True, exist_ok=True)
-    with _LEDGER_LOCK, open(ledger, "a") as record:
-        record.write(f"{seconds:.2f}\t{deck}\n")
     log = (folder / f"{name}.log").read_text(errors="replace")
+    counts = run_counts(log)
+    fields = [f"{seconds:.2f}", str(deck), finfets] + [str(counts.get(key, "-")) for key in COUNTS]
+    with _LEDGER_LOCK, open(ledger, "a") as record:
+        record.write("\t".join(fields) + "\n")
     if process.returncode != 0:
         raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {name}.log")
     if not any(line.strip() == DONE for line in log.splitlines()):
