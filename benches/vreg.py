@@ -2,22 +2,30 @@
 
 Ring decks (folder ring), nearly all of the bench's CPU: at each temperature the band search (lock_band),
 the ring's line (ring_points), its capacitance (triangle, 18 ns) and the rejection through the running
-ring (ripple, 44 ns: 4 ns to settle and two periods of 50 MHz). They load the ring as vco.ring_circuit
-does, with div16 cut after its second stage (vco.DIVIDER_CUT, checked there against the whole divider).
-The band search starts from the band predicted between the end bands and walks to the pair that straddles
-4 GHz (vco.straddle), the pair the former binary search found, in four to five decks instead of seven.
-The bias sweep's operating points take the ring's line at the corner's own temperature, without the
-capacitance they do not see: at ss and ff that is the line of one of the two ends already run, at tt
-one more band search and ring_points deck and no triangle deck.
+ring (ripple, 30 ns: 4 ns to settle, the ripple's onset, then 1.2 periods of 50 MHz fitted from 2 ns after
+it). They load the ring as vco.ring_circuit does, with div16 cut after its second stage (vco.DIVIDER_CUT,
+checked there against the whole divider). The band search starts from the band last found (the other
+temperature end), else GUESS_BAND, steps on the period taken as linear in the code and walks to the pair
+that straddles 4 GHz: the pair a bisection finds, without the end bands (band 31 ran twice where it shows
+too few edges). The bias sweep's operating points take the ring's line at the corner's own temperature,
+without the capacitance they do not see: at ss and ff that is the line of one of the two ends already run,
+at tt one more band search and ring_points deck and no triangle deck.
 Checked once at tt with --ends, old and new side by side on the loaded machine (signoff sim, 2026-12-23):
 every printed figure equal to its last digit (psr_50mhz_ring_db -49.05 and -42.36 dB, tune_bw_mhz 868.7
 and 407.8, the bias points), 7.84 to 5.62 ngspice CPU-minutes (45 to 35 runs; ripple decks 266.8 to
 228.0 s, triangle decks 118.9 to 62.2 s). At ss (signoff sim, the same day, a loaded machine) every
 printed figure and note equals the CI run of b36a4b7's; 5.78 CPU-minutes against that run's 8.10 (31
-runs against 48). Not taken: the triangle's ramps 8 to 4 ns (tt, 125 C: 1.154 to 0.854 pF, the
-capacitance depends on the ramp), and the ripple deck cut to 1.5 periods (about 50 s a corner),
-which moves psr_50mhz_ring_db by -0.08 to -0.13 dB at tt, ss and ff (the CI run's 125 C decks of
-b36a4b7, the record cut short), every one toward more rejection.
+runs against 48).
+Ripple deck 44 to 30 ns and the search from a guess: checked at tt with --ends against the CI run of
+4a71c75 (design run, schematic, 2026-12-24; tolerance 0.2 dB on psr_50mhz_ring_db, every other printed
+figure equal): psr_50mhz_ring_db -48.91 / -42.35 dB against -49.05 / -42.36, every other figure and the
+bands (8, 7; 7 at 25 C) equal; ripple decks 28.8 / 27.3 to 19.7 / 18.6 M device evaluations (361 FinFETs
+x 79866 / 75499 to 54681 / 51596 iterations), search decks 13 to 7 (about 8.9 to 4.3 M); 393 to 304
+CPU-s (35 to 29 runs). The cold end's 0.14 dB is the onset left out of the fit: the old 44 ns record
+fitted from 6 ns reads +0.16 dB; on the CI run's 125 C records the new fit moves tt, ss and ff by
++0.01, +0.01 and +0.05 dB. Not taken: the triangle's ramps 8 to 4 ns (tt, 125 C: 1.154 to 0.854 pF,
+the capacitance depends on the ramp), its lead 2 to 1.2 ns (0.725 to 0.743 pF in band 7 at -40 C, 1.153 to
+1.167 at 125 C, tt), and the ripple fit from the onset over 1.5 periods (-0.08 to -0.13 dB).
 """
 import argparse
 import sys
@@ -52,6 +60,15 @@ RING_POINTS = (0.445, 0.485)
 RING_AT = 0.465
 TRIANGLE = (0.445, 0.485, 8e-9)
 RIPPLE = (10e-3, 50e6)
+# the ripple fit starts this long after the sine's onset: VRING takes about 1.5 ns to catch up with its
+# steady ripple (tt, cycle means of the CI run of 4a71c75)
+ONSET = 2e-9
+# the band search's first deck: the band last found in this process (another temperature end), else
+# GUESS_BAND (tt's); the next from the period taken as P0 (1 + PERIOD_RATE code), PERIOD_RATE 0.059-0.084
+# a code at ff, tt and ss (the CI run of 4a71c75, VRING 0.465 V), then secant steps on measured periods
+GUESS_BAND = 8
+PERIOD_RATE = 0.07
+_FOUND = []
 _LOADS = {}
 _LINES = {}
 
@@ -98,24 +115,58 @@ def capacitance_from_sweeps(v_up, i_up, v_down, i_down, slope, at):
 
 
 def lock_band(temp=None, folder=FOLDER):
-    """The band whose frequency at VRING = RING_AT (from a source) lies nearest 4 GHz: the end bands, then a
-    walk from the band predicted between them (the period linear in the code) to the adjacent pair that
-    straddles 4 GHz (vco.straddle: the pair the former binary search found, in fewer decks); the runs go
-    below folder."""
+    """The band whose frequency at VRING = RING_AT (from a source) lies nearest 4 GHz, of the adjacent pair
+    that straddles 4 GHz (the pair a bisection of the 32 bands finds, for a frequency that falls as the
+    code rises): a first guess (_FOUND, else GUESS_BAND), steps on the period taken as linear in the code
+    (next_band), then a walk of one code at a time to the pair. Hazard: 4 GHz beyond band 0 or band 31
+    raises; the runs go below folder."""
     folder = Path(folder) / "ring"
     cache = {}
 
     def frequency(band):
+        if not 0 <= band < vco.BANDS:
+            raise spice.SimulationError("4 GHz lies outside the bands at the regulator's VRING")
         if band not in cache:
             cache[band] = vco.sweep(band, [RING_AT], folder, False, temp, f"search{band:02d}")[0]["f_ghz"]
         return cache[band]
 
-    first, last = 0, vco.BANDS - 1
-    if not frequency(first) > vco.TARGET_GHZ > frequency(last) > 0:
-        raise spice.SimulationError("4 GHz lies outside the bands at the regulator's VRING")
-    ends = [(code, {"f_ghz": frequency(code)}, {"f_ghz": frequency(code)}) for code in (first, last)]
-    faster, slower = vco.straddle(frequency, vco.predicted_band(*ends), first, last)
-    return min((faster, slower), key=lambda band: abs(frequency(band) - vco.TARGET_GHZ))
+    code = _FOUND[-1] if _FOUND else GUESS_BAND
+    frequency(code)
+    while True:
+        guess = next_band(cache, code)
+        if guess in cache:
+            break
+        frequency(guess)
+        code = guess
+    if frequency(code) > vco.TARGET_GHZ:
+        while frequency(code + 1) > vco.TARGET_GHZ:
+            code += 1
+        faster, slower = code, code + 1
+    else:
+        while not frequency(code - 1) > vco.TARGET_GHZ:
+            code -= 1
+        faster, slower = code - 1, code
+    band = min((faster, slower), key=lambda band: abs(frequency(band) - vco.TARGET_GHZ))
+    _FOUND.append(band)
+    return band
+
+
+def next_band(measured, last):
+    """The band whose period lies nearest 4 GHz's, from {band: GHz} measured: on the line through last and
+    the measured band nearest it (both with a frequency), else through last with the period taken as
+    P0 (1 + PERIOD_RATE code); last without a frequency (too slow to show edges) gives half its code."""
+    if not measured.get(last, 0) > 0:
+        return last // 2
+    others = [band for band, ghz in measured.items() if band != last and ghz > 0]
+    period = 1 / measured[last]
+    if others:
+        other = min(others, key=lambda band: abs(band - last))
+        rate = (1 / measured[other] - period) / (other - last)
+    else:
+        rate = period * PERIOD_RATE / (1 + PERIOD_RATE * last)
+    if not np.isfinite(rate) or rate <= 0:
+        return last + (1 if measured[last] > vco.TARGET_GHZ else -1)
+    return int(np.clip(round(last + (1 / vco.TARGET_GHZ - period) / rate), 0, vco.BANDS - 1))
 
 
 def ring_line(corner=None, temp=None, folder=FOLDER):
@@ -398,12 +449,15 @@ def sine_fit(time_axis, value, frequency):
     return float(np.hypot(coefficients[2], coefficients[3]))
 
 
-def ring_rejection(corner=None, temp=None, periods=2, settle=4e-9, folder=FOLDER):
+def ring_rejection(corner=None, temp=None, periods=1.2, settle=4e-9, folder=FOLDER):
     """VDDL to VRING at RIPPLE's frequency with the running ring at its lock band through vreg and
-    ibias, VTUNE at VMID: a transient with RIPPLE's sine on VDDL, VRING's cycle means fitted."""
+    ibias, VTUNE at VMID: a transient with RIPPLE's sine on VDDL from settle on, VRING's cycle means
+    fitted over periods of it from ONSET after the sine's start. Hazard: a fit that takes in the onset
+    carries VRING's catch-up to its steady ripple (0.03-0.15 dB)."""
     amplitude, frequency = RIPPLE
     band = ring_load(corner, temp, folder)["band"]
-    stop = settle + periods / frequency
+    start = settle + ONSET
+    stop = start + periods / frequency
     body = vco.temperature_line(temp) + vco.ring_circuit(band, True, whole_divider=False).replace(
         "vddl vddl 0 {vdd}", f"vddl vddl 0 dc {{vdd}} sin({{vdd}} {amplitude:g} {frequency:g} {settle:g} 0)")
     body += f"vtuning vtune_drive 0 {VMID}\n"
@@ -421,7 +475,7 @@ echo zebra_run_complete
     late = data["time"] > settle
     edges = measure.crossings(data["time"], data["v(ph0)"], float(np.mean(data["v(vring)"][late])) / 2, "rise")
     centres, means = vco.cycle_means(data["time"], data["v(vring)"], edges)
-    keep = centres > settle
+    keep = centres > start
     return sine_fit(centres[keep], means[keep], frequency) / amplitude
 
 

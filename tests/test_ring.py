@@ -143,9 +143,10 @@ def test_ring_capacitance_from_a_triangle():
         vreg.capacitance_from_sweeps(rising, down, rising, up, slope, 0.5)
 
 
-@pytest.mark.parametrize("amplitude,phase", [(0.2e-3, 0.0), (0.4e-3, 1.0)])
-def test_sine_fit_finds_the_amplitude_under_a_drift(amplitude, phase):
-    time = np.linspace(4 * NS, 44 * NS, 160)
+@pytest.mark.parametrize("amplitude,phase,start,stop", [(0.2e-3, 0.0, 4, 44), (0.4e-3, 1.0, 4, 44),
+                                                        (0.2e-3, 1.0, 6, 30), (0.4e-3, 0.0, 6, 30)])
+def test_sine_fit_finds_the_amplitude_under_a_drift(amplitude, phase, start, stop):
+    time = np.linspace(start * NS, stop * NS, 4 * (stop - start))
     value = 0.5 + 1e4 * time + amplitude * np.sin(2 * np.pi * 50e6 * time + phase)
     assert vreg.sine_fit(time, value, 50e6) == pytest.approx(amplitude, rel=1e-6)
     assert vreg.sine_fit(time, value, 100e6) < 0.2 * amplitude
@@ -220,6 +221,7 @@ def fake_ring(monkeypatch, frequencies):
                 for level in levels]
 
     monkeypatch.setattr(vco, "sweep", sweep)
+    monkeypatch.setattr(vreg, "_FOUND", [])
     monkeypatch.setattr(vreg, "_LINES", {})
     monkeypatch.setattr(vreg, "_LOADS", {})
     return swept
@@ -238,6 +240,51 @@ def test_lock_band_is_the_bisections_band_in_fewer_decks(monkeypatch, power):
     assert len(swept) == len({code for code, _ in swept})
     if power == 1.0:
         assert len(swept) <= 5
+
+
+@pytest.mark.parametrize("guess", [0, 8, 31])
+def test_lock_band_from_any_first_guess_and_the_next_from_the_last_found(monkeypatch, guess):
+    frequencies = [1 / (0.2 + 0.02 * band) for band in range(32)]
+    swept = fake_ring(monkeypatch, frequencies)
+    monkeypatch.setattr(vreg, "GUESS_BAND", guess)
+    assert vreg.lock_band(folder="unused") == 3
+    assert len(swept) <= 4 and len(swept) == len({code for code, _ in swept})
+    # the next search starts at the band found
+    del swept[:]
+    assert vreg.lock_band(folder="unused") == 3 and swept[0][0] == 3 and len(swept) == 2
+
+
+@pytest.mark.parametrize("frequencies", [[3.9 - 0.01 * band for band in range(32)],
+                                         [4.6 - 0.01 * band for band in range(32)]])
+def test_lock_band_refuses_4_ghz_beyond_the_end_bands(monkeypatch, frequencies):
+    fake_ring(monkeypatch, frequencies)
+    with pytest.raises(vreg.spice.SimulationError):
+        vreg.lock_band(folder="unused")
+
+
+def test_next_band_on_the_period_line_and_past_a_slow_band():
+    # period 0.19 ns + 0.02 ns a code: 4 GHz at code 3, from either end of the line
+    ghz = {band: 1 / (0.19 + 0.02 * band) for band in (9, 20)}
+    assert vreg.next_band(ghz, 9) == 3 and vreg.next_band(ghz, 20) == 3
+    # from one band alone, the nominal rate: a slow band steps down, a fast one up
+    assert vreg.next_band({10: 4.0}, 10) == 10
+    assert vreg.next_band({10: 3.5}, 10) == 7
+    assert vreg.next_band({10: 2.0}, 10) == 0
+    assert vreg.next_band({10: 8.0}, 10) == 31
+    assert vreg.next_band({24: 0.0}, 24) == 12
+
+
+def test_ring_rejection_fits_one_point_two_periods_past_the_onset(monkeypatch):
+    # a 4 GHz ring; VRING's ripple 40 uV from 6 ns, a 30 uV step inside the onset that the fit leaves out
+    decks = []
+    monkeypatch.setattr(vreg, "ring_load", lambda *arguments: {"band": 7})
+    monkeypatch.setattr(vco, "simulate", lambda body, *arguments: decks.append(body))
+    time = np.arange(0, 30 * NS + 1e-15, 2e-12)
+    ripple = 40e-6 * np.sin(2 * np.pi * 50e6 * (time - 4 * NS)) + np.where(time < 6 * NS, 30e-6, 0.0)
+    data = {"time": time, "v(ph0)": 0.23 + 0.23 * np.sin(2 * np.pi * 4e9 * time), "v(vring)": 0.465 + ripple}
+    monkeypatch.setattr(vreg.spice, "read_raw", lambda path: data)
+    assert vreg.ring_rejection("tt", 125.0, folder="unused") == pytest.approx(40e-6 / 10e-3, rel=2e-3)
+    assert ".tran 2p 3e-08" in decks[0] and "sin({vdd} 0.01 5e+07 4e-09 0)" in decks[0]
 
 
 def test_bias_points_take_the_line_at_the_corners_temperature_and_no_triangle(monkeypatch):
