@@ -14,7 +14,17 @@ from zebra import measure, spice  # noqa: E402
 import pump  # noqa: E402
 
 CELLS = ["pfd", "cp", "lockdet"]
-PERIOD = pump.PERIOD
+# one reference cycle of the bench's runs, REF high for half of it: 1 ns in place of the loop's 4 ns. At tt
+# K rises 130 / 149 ps after its edge (-40 / 125 C) and the flags settle by 165 ps (188 ps at ss, 125 C),
+# well before REF falls at 0.5 ns; each cycle's UP and DN pulses and K delay lie within 0.1 ps of the 4 ns
+# run's, as a 2 ns run's do (the scatter of the 2 ps step). Checked at tt, both ends, against the CI run of
+# 4a71c75 (design run, schematic, 2026-12-24; tolerance: windows equal to their 1 ps print, flag timing
+# within 0.5 ps): windows 55 / 57 and 63 / 65 ps equal, flag valid 144.2 against 143.9 ps at -40 C (the
+# cycle 1 ps past the UP edge, where the latch resolves slowly) and 163.9 at 125 C, earliest change 140.1
+# and 160.4 equal; Newton iterations of the 197-FinFET decks 97563 / 49091 to 43537 / 22222 (coarse / fine,
+# -40 C) and 80719 / 40881 to 26715 / 13876 (125 C), 52.8 to 21.0 M device evaluations, 257 to 108 s of
+# CPU. At ss every figure equal but the earliest change at 125 C, 183.6 against 183.7 ps
+PERIOD = 1e-9
 FIRST = 0.5e-9
 ENABLE_AT = 0.3e-9
 FIXED_PS = (0, 10, -10, 100, -100)
@@ -78,7 +88,7 @@ def _deck(ref, fb, stop, step, point, temp, vdd, options=""):
     body += pump.LOCK_WINDOW
     body += pump._nodeset(point)
     body += options + (f".tran {step:.3g} {stop:.6e} 0 {step:.3g}\n.control\nrun\n"
-             "write {raw} v(ref) v(fb) v(up) v(dn) v(errup) v(errdn)\necho zebra_run_complete\n.endc\n")
+             "write {raw} v(ref) v(fb) v(errup) v(errdn)\necho zebra_run_complete\n.endc\n")
     return body
 
 

@@ -210,8 +210,8 @@ def window_run(phases, up_edge, dn_edge, delay=150 * PS, swapped=False):
     ref, fb = lockdet.schedule(phases)
     ref, fb = ref + [ref[-1] + lockdet.PERIOD], fb + [fb[-1] + lockdet.PERIOD]
     time = grid(ref[-1] + lockdet.PERIOD, 2 * PS)
-    data = {"time": time, "v(ref)": wave(time, ref, [at + 2 * NS for at in ref]),
-            "v(fb)": wave(time, fb, [at + 2 * NS for at in fb])}
+    data = {"time": time, "v(ref)": wave(time, ref, [at + lockdet.PERIOD / 2 for at in ref]),
+            "v(fb)": wave(time, fb, [at + lockdet.PERIOD / 2 for at in fb])}
     errors = [0.0] + list(phases) + [0.0]
     for key, clock, test in (("errup", ref, lambda p: p > up_edge), ("errdn", fb, lambda p: -p > dn_edge)):
         state = [bool(test(-p if swapped else p)) for p in errors]

@@ -85,6 +85,36 @@ def test_simulate_refuses_a_run_that_ends_early(run_fake, tmp_path):
         lockdet.simulate("case", [0, 10], tmp_path, "tt", 125.0)
 
 
+def source_edges(body, name):
+    """(rise, fall) start times of a PWL source of the deck, from its 0-to-1 and 1-to-0 segments."""
+    line = next(line for line in body.splitlines() if line.startswith(f"v{name} "))
+    words = re.search(r"pwl\((.*)\)", line).group(1).split()
+    points = [(float(at), value.startswith("{1")) for at, value in zip(words[::2], words[1::2])]
+    rises = [a for (a, low), (_, high) in zip(points, points[1:]) if not low and high]
+    falls = [a for (a, high), (_, low) in zip(points, points[1:]) if high and not low]
+    return np.array(rises), np.array(falls)
+
+
+def test_deck_runs_one_bench_cycle_a_phase_error_ref_high_half_of_it(run_fake, tmp_path):
+    run_fake["stop"] = lockdet.schedule([0, 10, -100])[0][-1] + lockdet.PERIOD
+    lockdet.simulate("case", [0, 10, -100], tmp_path, "tt", 125.0)
+    body = run_fake["bodies"][0]
+    rises, falls = source_edges(body, "ref")
+    assert np.diff(rises) == pytest.approx([lockdet.PERIOD] * 3, abs=1e-15)
+    assert falls - rises == pytest.approx([lockdet.PERIOD / 2 + lockdet.pump.EDGE] * 4, abs=1e-15)
+    fb_rises, _ = source_edges(body, "fb")
+    assert (fb_rises - rises) * 1e12 == pytest.approx([0, 0, 10, -100], abs=1e-3)
+    # the run ends a whole cycle after the last edge, so the last reading is inside it
+    assert f"{rises[-1] + lockdet.PERIOD:.6e}" in re.search(r"^\.tran .*$", body, re.MULTILINE).group(0)
+
+
+def test_deck_writes_only_the_vectors_measured(run_fake, tmp_path):
+    lockdet.simulate("case", [0, 10], tmp_path, "tt", -40.0)
+    for body in run_fake["bodies"]:
+        assert [line for line in body.splitlines() if line.startswith("write ")] == [
+            "write case.raw v(ref) v(fb) v(errup) v(errdn)"]
+
+
 def test_measure_window_uses_the_folder_given_else_the_benchs(monkeypatch, tmp_path):
     folders = []
 
