@@ -1,7 +1,15 @@
 """Phase spacing bench (rows phase_spacing and phase_spacing_yield): the ring with its loads as
-benches/vco.py's ring_circuit(band, True) gives them (the VCO bench's own deck: four stages, an output
-buffer into 5 fF and a tap buffer on each phase, div16, tapload and the pump's bias input), tuned
-through vreg and ibias to 4 GHz at the corner in force, nominal and with fixed-seed threshold offsets.
+benches/vco.py's ring_circuit(band, True, whole_divider=False) gives them (the VCO bench's own deck: four
+stages, an output buffer into 5 fF and a tap buffer on each phase, div16 cut after its second stage,
+tapload and the pump's bias input), tuned through vreg and ibias to 4 GHz at the corner in force,
+nominal and with fixed-seed threshold offsets.
+
+Divider cut (vco.DIVIDER_CUT): the ring sees div16's first stage, loaded by the second; the third and
+fourth stages load nothing the ring sees and no spacing deck reads FB. Checked against the whole div16
+on seed 17's deck of the CI run of 4a71c75 (tt, design run, schematic, 2026-12-24; tolerance 0.005 ps,
+0.01 %): 1.82378 against 1.82376 ps at 3.92985 GHz both, each spacing error within 0.0001 ps; 361
+against 415 FinFETs, 11148 against 11199 Newton iterations, device evaluations 0.87 of the whole
+divider's.
 
 Lock point: the loop bench's band search and the VCO bench's lock_point at that band, or a band, VTUNE,
 Kvco and VRING given on the command line from an earlier search at the same corner (the run says which).
@@ -9,6 +17,16 @@ Kvco and VRING given on the command line from an earlier search at the same corn
 Start: START held low, the ring started by .ic on its eight phases at VRING/2 plus KICK_V sin(2 pi k/8)
 on phase k, no other node forced; a deck whose operating point or run stops is tried again with
 RSHUNT_OHMS on every node, then with gear (start_decks). Each run is STOP long at vco.MAX_STEP.
+
+Run length 6 to 5.5 ns, checked on the raw files of the CI run of 4a71c75 at tt, ss and ff, each run
+cut at 5.5 ns (tolerance 0.02 ps on every run's figure and on the yield, every run settled): the
+lock-point and retuned figures within 0.0094 ps of 6 ns at tt, 0.0098 at ss and 0.0155 at ff, the yield
+2.611 / 2.506 / 2.632 against 2.613 / 2.510 / 2.642 ps (tt / ss / ff). Every run settled, the tightest
+seed 18 at ss (figure moves 0.038 ps against the rule's 0.04; 5.25 ns fails it there, and seeds 6 and
+18 fail at 4.5 ns at tt). Both cuts by signoff sim at tt (design run, schematic, 2026-12-24) against
+that CI run: 1.823 against 1.824 ps (seed 17), yield 2.611 against 2.613 ps, every seed within 0.009 ps,
+the same three seeds retuned; seed 17's deck 361 FinFETs x 10260 iterations (2764 time points) against
+415 x 11199 (3014), 0.80 of the device evaluations; the bench 617 against 869 CPU-s.
 
 Mismatch: for each seed, numpy's default_rng(seed) draws one delvtrand offset from N(0, SIGMA_V) for
 every FinFET of the ring stages and the sixteen buffers, in device_names' order. The regulator and the
@@ -54,7 +72,7 @@ FOLDER = spice.run_folder("spacing")
 ROW = "phase_spacing"
 SEEDS = list(range(1, 21))
 SIGMA_V = 0.010
-STOP = 6e-9
+STOP = 5.5e-9
 KICK_V = 0.005
 # a solver aid for a start whose operating point does not converge (seed 15 at ff with the ring's real
 # loads: a singular matrix at a tapload device's inner node): 1 Tohm from every node to ground, at most
@@ -104,7 +122,7 @@ def device_names(band=0):
     vco_text = (spice.ROOT / "spice" / "vco.spice").read_text()
     stages = [line.split()[0].lower() for line in _subckt(vco_text, "vco").splitlines()
               if re.match(r"^X\w+\s.*\svco_stage\s*$", line, re.I)]
-    buffers = [line.split()[0].lower() for line in vco.ring_circuit(band, True).splitlines()
+    buffers = [line.split()[0].lower() for line in vco.ring_circuit(band, True, whole_divider=False).splitlines()
                if re.match(r"^x\w+\s.*\sbuf\s*$", line, re.I)]
     if len(stages) != 4 or len(buffers) != 16:
         raise BenchError(f"the deck holds {len(stages)} ring stages and {len(buffers)} buffers, not 4 and 16")
@@ -131,9 +149,9 @@ def start_line(vring, kick=KICK_V):
 
 
 def spacing_deck(band, vtune, vring, alters, name, stop=STOP, kick=KICK_V):
-    """The ring deck at one VTUNE, START held low, the ring started by .ic (start_line), the alter lines
-    before tran."""
-    body = vco.ring_circuit(band, True) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
+    """The ring deck at one VTUNE, div16 cut after its second stage, START held low, the ring started by
+    .ic (start_line), the alter lines before tran."""
+    body = vco.ring_circuit(band, True, whole_divider=False) + f"vtuning vtune_drive 0 {vtune:.6g}\n"
     body += "vstart start_drive 0 0\n" + start_line(vring, kick)
     nodes = " ".join(f"v({node})" for node in OUTPUTS)
     control = "\n".join(alters + ["run", f"write {name}.raw {nodes} v(vring)", "echo zebra_run_complete"])

@@ -288,7 +288,18 @@ def test_the_deck_starts_the_ring_by_ic_with_start_held_low():
     deck = spacing.spacing_deck(7, 0.325, 0.46, ["alter @n.xout0.nn1[delvtrand] = 0.001"], "seed01")
     assert "vstart start_drive 0 0\n" in deck and ".ic v(ph0)=" in deck
     assert deck.index("alter @n.xout0.nn1") < deck.index("\nrun\n")
-    assert f".tran {spacing.vco.MAX_STEP} 6e-09" in deck
+    assert f".tran {spacing.vco.MAX_STEP} 5.5e-09" in deck
+
+
+def test_the_deck_takes_div16_cut_after_its_second_stage():
+    deck = spacing.spacing_deck(7, 0.325, 0.46, [], "seed01")
+    # the ring sees the first stage, loaded by the second; stages 3 and 4 and FB are left out
+    assert "xdiv1 tap0 " in deck and "xdiv2 div_qb1 " in deck and "stand-in: div16 cut" in deck
+    assert "div16.spice" not in deck and " div16\n" not in deck and "xdiv3" not in deck and " fb " not in deck
+    # the offsets still land on the sixteen buffers of that deck
+    ring, buffers = spacing.device_names(7)
+    assert {name.split(".")[1] for name in buffers} == {f"x{kind}{index}" for kind in ("out", "tap")
+                                                        for index in range(8)}
 
 
 @pytest.mark.parametrize("residual, settled", [(0.2 * PS, False), (0.01 * PS, True)])
@@ -332,7 +343,7 @@ def test_the_decks_tried_in_turn():
     assert "rshunt" not in first and "method=gear" not in first + shunted
     assert all(".options rshunt=1e+12\n" in deck for deck in (shunted, gear, fine))
     assert "method=gear" in gear and "method=gear" in fine
-    assert f".tran {spacing.vco.MAX_STEP} 6e-09" in gear and ".tran 1p 6e-09" in fine
+    assert f".tran {spacing.vco.MAX_STEP} 5.5e-09" in gear and ".tran 1p 5.5e-09" in fine
     assert all(deck.count(".ic v(ph0)=0.23 ") == 1 for deck in (first, shunted, gear, fine))
 
 
