@@ -205,7 +205,14 @@ def divide_ratio_ok(clock_edges, fb_edges, ratio=16, minimum=3):
     return all(count == ratio for count in counts)
 
 
-def measure_divider(corner=None, folder=FOLDER, periods=4):
+# FB periods after reset in the 4 GHz run (was 4): four FB edges, the fewest the ratio check takes.
+# Checked at ss against the CI run of 4a71c75's deck (design run, schematic, 2026-12-24): delay 65.730
+# against 65.733 ps (printed 65.7 both; tolerance equal at 0.1 ps), ratio and reset good; 114 FinFETs,
+# 35 600 against 42 604 Newton iterations, 21.9 against 23.5 CPU-s
+DIVIDER_PERIODS = 3
+
+
+def measure_divider(corner=None, folder=FOLDER, periods=DIVIDER_PERIODS):
     """div16 delay (clock rising edge to FB rising edge), ratio, reset, power and input load."""
     reset_until = 4e-9
     stop = reset_until + (periods + 1.2) * 16 / F_CK
@@ -250,7 +257,16 @@ def count_errors(clock_edges, fb_edges, ratio=16):
     return int(np.count_nonzero(counts != ratio))
 
 
-def divider_at(frequency, swing, temp=None, folder=FOLDER, periods=4, name="div_range"):
+# FB periods counted after reset at each band-end case (was 4): the deck runs to periods + 1.5 of them,
+# and a missing FB edge counts as a miscounted period. Checked at ss on the four cases of the CI run of
+# 4a71c75 (design run, schematic, 2026-12-24; band 31 and band 0 at -40 and 125 C): 0 miscounted
+# periods each, as before (tolerance equal); 114 FinFETs, Newton iterations 113 888 / 37 295 / 124 314
+# / 38 466 against 74 805 / 26 214 / 81 199 / 26 807, CPU 62.7 / 20.5 / 67.4 / 20.5 against 48.0 / 19.9
+# / 54.9 / 15.1 s
+RANGE_PERIODS = 2
+
+
+def divider_at(frequency, swing, temp=None, folder=FOLDER, periods=RANGE_PERIODS, name="div_range"):
     """div16 through its tap buffer at one ring frequency and swing: FB periods miscounted over the
     periods after reset (a missing FB edge counts as a miscounted period)."""
     reset_until = 4e-9

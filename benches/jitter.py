@@ -30,14 +30,24 @@ RING_PERIOD = 250e-12
 # 0.900 -> 0.903 ps at ss and ff, every line within 1 % or 0.002 ps, the kick runs' CPU 8.1 -> 7.3 and
 # 9.4 -> 7.3 minutes; c moved 1.1 % at ff between two sign patterns of the same 2.05-period schedule
 RING_GAP = 1.5
+# periods of running before the cycle is judged and before the first kick. The ring's period is within
+# 1e-4 after 12 periods, but its buffers' edges settle far more slowly (TAP0's edge 11.39 ps after the
+# ring's crossing at period 30, 10.62 at 60; ss, cycle run of the CI run of 4a71c75), and the buffers
+# line follows them: at 30 (cut divider, design run, schematic, 2026-12-24) it read 0.02580 against
+# 0.02708 ps (-4.7 %, tolerance 1 %), the total -0.05 %, the kick runs 2 x 420 CPU-s against 2 x 458 s
+RING_SETTLE = 60
 # every weight set of a grid phase shares one noise deck (floquet.held_sets_deck). Checked at ss with
 # `signoff sim signoff/zebra.toml blocks --corner ss` (schematic, 2026-12-23, a machine shared by four such
 # runs) against the same command on c20a257 (a deck a set), in a run that also took div16 cut after its
 # second stage in the ring's decks: total 1.632737 against 1.632737 ps (-2.5e-7 of it), every line within
 # 4e-5 of itself, every other printed figure equal; the noise decks 118.5 s (220 decks) against 114.7 s
-# (20). The cut divider is not taken here: the ring's decks keep the whole div16, its real load (the cut
-# saved the kick runs about 190 s of CPU at ss, 1024 to 835 s, and is the stand-in the VCO bench's decks
-# still carry)
+# (20). The ring's decks take div16 cut after its second stage (vco.DIVIDER_CUT, as the VCO bench's ring
+# decks). Checked at ss with `signoff sim signoff/zebra.toml blocks --corner ss` (design run, schematic,
+# 2026-12-24) against the CI run of 4a71c75 (whole div16): every printed line equal, total 1.632737 ps
+# both (-3.0e-7 of it), ring white -9.2e-7, ring flicker +2.6e-6, buffers +3.9e-5 (tolerance 0.5 % of the
+# total, 1 % a line); 295 to 241 FinFETs, each kick run 364 894 to 364 073 Newton iterations (107.6 to
+# 87.7 million device evaluations) and 545 (by hand) to 457 CPU-s, the cycle run 11.7 to 9.5 million and
+# 61 to 41 s, the twenty noise decks 129 to 112 s
 # kicks of about 1 % of a node's swing charge: the ring's current over 4 GHz is the charge that its
 # eight nodes swing each period
 KICK_SHARE = 0.01
@@ -89,17 +99,19 @@ def ring_charge(lock):
 
 def ring_oscillator(lock, **changes):
     """The ring at its lock band with its real loads (an output and a tap buffer on each phase, tapload on
-    TAP1..7, the whole div16 on TAP0), VRING held at the regulator's measured lock-point output through 1
-    ohm; the regulator's own noise is its own line. START is pulsed to start the transient and held low in
-    the noise decks."""
+    TAP1..7), div16 on TAP0 cut after its second stage as the VCO bench's ring decks take it (the stand-in
+    vco.DIVIDER_CUT, named in the deck: the ring and the tap buffer see the first stage's input with the
+    second stage as its load; no deck here reads FB), VRING held at the regulator's measured lock-point
+    output through 1 ohm; the regulator's own noise is its own line. START is pulsed to start the
+    transient and held low in the noise decks."""
     vdd = spice.corner_value("vdd")
-    circuit = vco.ring_circuit(int(lock["lock_band"]), False)
+    circuit = vco.ring_circuit(int(lock["lock_band"]), False, whole_divider=False)
     circuit += f"vtuning vring_drive 0 {lock['vring_lock_v']:.6f}\n"
     start = vco.START_RELEASE
     settings = dict(
         name="ring", circuit=circuit, nodes=tuple(PHASES), output=("ph0", "ph4"), period=RING_PERIOD,
         charge=ring_charge(lock), running=f"vstart start_drive 0 pwl(0 {vdd:g} {start:.4g} {vdd:g} {start + 20e-12:.4g} 0)\n",
-        held="vstart start_drive 0 0\n", cells=tuple(vco.cells(False)), settle=60, kicks=20, gap=RING_GAP, steps=200,
+        held="vstart start_drive 0 0\n", cells=tuple(vco.cells(False)), settle=RING_SETTLE, kicks=20, gap=RING_GAP, steps=200,
         groups={"ring stages": r"xvco\.", "buffers": r"\.x(out|tap)\d"},
         stages=(("output buffer", "ck0", ("xout0.x", "xout0.y", "ck0"), BUFFER_CHARGE),
                 ("tap buffer", "tap0", ("xtap0.x", "xtap0.y", "tap0"), BUFFER_CHARGE)))

@@ -236,7 +236,17 @@ def test_the_budget_bench_stops_without_its_block_figures(tmp_path):
         bench.main([])
 
 
-def test_the_ring_deck_keeps_the_whole_divider():
+def test_the_ring_deck_takes_the_divider_cut_and_names_it():
+    import vco
     circuit = bench.ring_oscillator(LOCK).circuit
-    assert "stand-in: div16 cut after its second stage" not in circuit
-    assert sum(line.split()[-1] == "div16" for line in circuit.splitlines() if line[:1] == "x") == 1
+    assert "stand-in: div16 cut after its second stage" in circuit
+    assert "div16" not in [line.split()[-1] for line in circuit.splitlines() if line[:1] == "x"]
+    assert sum(line.startswith("xdiv") for line in circuit.splitlines()) == 2
+    assert "xdiv1 tap0 " in circuit and vco.DIVIDER_CUT[1] in circuit
+
+
+def test_the_ring_settles_for_its_own_setting_before_the_first_kick():
+    ring = bench.ring_oscillator(LOCK)
+    assert ring.settle == bench.RING_SETTLE
+    centres, _ = floquet.kick_schedule(ring, bench.RING_PERIOD)
+    assert centres.min() == pytest.approx((bench.RING_SETTLE + 0.5) * bench.RING_PERIOD)
