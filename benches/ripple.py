@@ -7,11 +7,15 @@ detector included (its flags go to the logic, which is not in the deck). The sam
 5 fF stand-in, the load the specification gives for each output.
 
 Before the run, the same deck with the pump held off (the loop bench's idle run, here 32 ns) gives the
-ring's offset once most of START's tail on the filter has died; the preset moves by it, and REF's first
-edge is put REF_LEAD (2 ps) ahead of FB's first edge as that run shows it, moved by the offset's share of
-the time since START's release, so that the run starts near its settled error.
+ring's offset once most of START's tail on the filter has died, read at VTUNE's mean over the same window.
+The run's preset, the filter's one .ic (C1, C2 and C3 alike), is that mean moved by the offset, less the
+part of it that START's kick puts on C1, which the run's own start puts there again: the idle run's preset
+plus VTUNE's height above C1 at the window (the filter's leakage, which the pump carries once locked:
++7.5 uV at tt, +70 uV at ss, 125 C, +0.9 uV at ff, -40 C), moved by the offset. REF's first edge is put
+REF_LEAD (2 ps) ahead of FB's first edge as that run shows it, moved by the ring's change of speed between
+the two presets over the time since START's release, so that the run starts near its settled error.
 
-The pre-roll is a fixed count of REF cycles (SETTLE_CYCLES, 26): the fifteen REF edges before the ripple
+The pre-roll is a fixed count of REF cycles (SETTLE_CYCLES, 20): the fifteen REF edges before the ripple
 must each lie within the lock window, their least-squares drift carried over the ripple window must stay
 within a fifth of the row's limit, and so must their alternation. A run that misses the rule fails. The
 quiet figure is CK's pk-pk over those fifteen cycles; the row's figure is CK's pk-pk over the three
@@ -31,6 +35,18 @@ and 127 s for the 32 ns idle run, whose 52 ns form took 222 s beside it. Also ru
 edge 15, 0.478 ps carried, 772 s and 150 s of CPU); ff at -40 C 1.007 ps (1.086 in CI, outside the 0.05 ps:
 the window carries 0.023 ps of drift against 0.596 before, quiet 0.067 against 0.697 ps; -47.1 dB, rule
 from edge 15, 736 s and 149 s). ss at -40 C was not run with it.
+
+The preset from VTUNE in the idle run's window and the pre-roll 26 to 20 cycles, checked once at tt
+(design run, schematic, 2026-12-24, signoff sim) against the CI run of 4a71c75 (1.062 ps pk-pk), within
+0.05 ps on the row's figure: 1.018 ps pk-pk (edge amplitude 0.904 against 0.909 ps, quiet 0.370 against
+0.484, -47.0 dB), rule from edge 15, +0.395 ps carried (+0.417); 154.3 ns, 77600 time points (89672),
+278548 Newton iterations of 541 FinFETs, 150.7 M device evaluations against 174.0 M for the CI deck rerun
+by hand (321534 iterations, 89672 time points); 763 s of CPU against 930 s for that rerun. The idle run
+is the same deck as before (56937 iterations, 30.8 M). Also at ss, 125 C (same day): 1.389 ps pk-pk
+(1.361 in CI), edge amplitude 1.101 against 1.105, -43.3 dB; the start now runs the ring fast, the error
+falls from +0.91 to -1.45 ps by edge 14 and turns, and the rule first holds at edge 19 of 20, -0.500 ps
+carried; 263568 iterations, 142.6 M, 730 s of CPU. At ff, -40 C: 1.004 ps pk-pk (1.007 in CI), edge
+amplitude 0.965 against 0.967, rule from edge 15, -0.092 ps carried; 280326 iterations, 151.7 M, 794 s.
 """
 import re
 import sys
@@ -63,8 +79,10 @@ RIPPLE_WINDOW = RIPPLE_PERIODS / RIPPLE_HZ
 # four runs' errors (the loop's phase-domain model with each corner's block figures) has the rule hold from
 # edge 15 or 16 in each, and the drift carried over the window ending at edge 26 is +0.53, +0.62, -0.34 and
 # +0.63 ps against the 1 ps allowed (the old runs carried +0.44, +0.26, +0.60 ps at edge 36): 26 cycles. The
-# tt run with this start (signoff sim, 2026-12-23): the rule from edge 15, +0.417 ps carried at edge 26
-SETTLE_CYCLES = 26
+# tt run with this start (signoff sim, 2026-12-23): the rule from edge 15, +0.417 ps carried at edge 26.
+# With the preset taken from VTUNE in the idle run's window (2026-12-24, see the docstring), 20 cycles: the
+# rule from edge 15 at tt and 19 at ss, 125 C (a margin of one cycle there)
+SETTLE_CYCLES = 20
 # the rule's window: the REF edges before the ripple over as long a span as the ripple window
 JUDGED_CYCLES = int(round(RIPPLE_WINDOW / REF_PERIOD))
 LOCK_WINDOW = loop.LOCK_WINDOW
@@ -161,10 +179,10 @@ def first_feedback_edge(wave):
 def lock_start(folder, lock, r1, setting):
     """The preset and REF's first edge, under one integration setting. The deck with the pump held off
     (the loop bench's idle run) from the VCO bench's lock point gives the ring's offset once START's tail
-    on the filter has mostly died (IDLE_STOP); the preset moves by it. FB's first edge in that run moves by
-    the offset's share of the time since START's release (the ring at 4 GHz from the moved preset runs
-    that much slower or faster throughout), and REF's first edge is put REF_LEAD ahead of it: the run
-    starts in lock, near its settled error."""
+    on the filter has mostly died (IDLE_STOP), at VTUNE's mean over the window; the preset is that mean
+    moved by the offset, less START's share of C1 (filter_state). FB's first edge in that run moves by the
+    ring's change of speed between the two presets times the time since START's release, and REF's first
+    edge is put REF_LEAD ahead of it: the run starts in lock, near its settled error."""
     band, vtune, kvco = lock["lock_band"], lock["vtune_lock_v"], lock["kvco_ghz_per_v"] * 1e9
     values = deck_values(band, vtune, 1e-6, 0.0)
     # The loop bench refuses an idle run whose ring still moves by more than loop.IDLE_DRIFT_LIMIT, since its
@@ -174,10 +192,34 @@ def lock_start(folder, lock, r1, setting):
     idle = loop.settled_offset(Path(folder), r1, stop=IDLE_STOP, body=deck_text(values, IDLE_STOP), setting=setting)
     wave = spice.read_raw(Path(folder) / "idle.raw")
     fb_idle = first_feedback_edge(wave)
-    fb_first = fb_idle + idle["offset"] * (fb_idle - loop.START_RELEASE)
-    vtune -= idle["offset"] * vco.TARGET_GHZ * 1e9 / kvco
-    return dict(band=band, vtune=vtune, idle=idle, fb_idle=fb_idle, fb_first=fb_first,
+    held = filter_state(wave, IDLE_STOP - loop.IDLE_WINDOW, IDLE_STOP)
+    preset = vtune + held["above_c1"] - idle["offset"] * vco.TARGET_GHZ * 1e9 / kvco
+    # the run's ring runs this share slower than the idle run's from START's release on
+    slower = (vtune - preset) * kvco / (vco.TARGET_GHZ * 1e9)
+    fb_first = fb_idle + slower * (fb_idle - loop.START_RELEASE)
+    return dict(band=band, vtune=preset, idle=idle, held=held, fb_idle=fb_idle, fb_first=fb_first,
                 ref_first=fb_first - REF_LEAD - REF_HALF_RAMP)
+
+
+def filter_state(wave, start, stop):
+    """VTUNE's mean over [start, stop] of the idle run, less C1's voltage at stop (above_c1), and C1's rise
+    from the record's start (kick). With the pump held off, the filter's leakage holds VTUNE above C1
+    (60 uV at ss, 125 C) and START's tail decays into C1; locked, the pump carries the leakage and VTUNE's
+    mean is C1's. The ring's offset was read at that mean, so the run's preset is that mean moved by the
+    offset, less START's share of C1: the idle run's preset plus above_c1, moved by the offset."""
+    names = ("time", "v(xpll.vtune)", "v(xpll.xlf.nz)")
+    if any(name not in wave for name in names):
+        raise RippleBenchError("the idle record lacks VTUNE or the filter's C1 node")
+    time, tune, c1 = (np.asarray(wave[name], dtype=float) for name in names)
+    inside = (time >= start) & (time <= stop)
+    if (time.shape != tune.shape or time.shape != c1.shape or np.count_nonzero(inside) < 2
+            or time[0] > 0 or time[-1] < stop * (1 - 1e-9)):
+        raise RippleBenchError("the idle record does not cover the offset's window")
+    if not (np.all(np.isfinite(tune[inside])) and np.all(np.isfinite(c1)) and np.all(np.isfinite(time))):
+        raise RippleBenchError("VTUNE or the filter's C1 node is garbled in the idle record")
+    mean = float(np.trapezoid(tune[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    end = float(np.interp(stop, time, c1))
+    return dict(above_c1=mean - end, kick=end - float(c1[0]), vtune=mean, c1=end)
 
 
 def run_deck(folder, start, setting):
@@ -332,12 +374,14 @@ def main():
     print(f"kvco_ghz_per_v = {lock['kvco_ghz_per_v']:.4f}")
     print(f"dfdvring_ghz_per_v = {lock['dfdvring_ghz_per_v']:.3f}")
     print(f"vtune_preset_v = {start['vtune']:.5f}")
-    idle = start["idle"]
+    idle, held = start["idle"], start["held"]
     print(f"# idle run (ripple.sp, pump held off, {IDLE_STOP * 1e9:.0f} ns, {idle['method']}, {idle['cost']:.0f} s "
           f"of CPU): ring offset {idle['offset'] * 1e6:+.1f} ppm over its last {loop.IDLE_WINDOW * 1e9:.0f} ns, "
-          f"{idle['drift'] * 1e6:+.1f} ppm from the window before; the preset moved by "
-          f"{-idle['offset'] * vco.TARGET_GHZ / lock['kvco_ghz_per_v'] * 1e3:+.3f} mV and FB's first edge from "
+          f"{idle['drift'] * 1e6:+.1f} ppm from the window before; VTUNE {held['above_c1'] * 1e6:+.1f} uV above C1 "
+          f"there, C1 {held['kick'] * 1e6:+.1f} uV from START's kick; the preset moved by "
+          f"{(start['vtune'] - lock['vtune_lock_v']) * 1e3:+.4f} mV and FB's first edge from "
           f"{start['fb_idle'] * 1e9:.4f} to {start['fb_first'] * 1e9:.4f} ns")
+    print(f"idle_vtune_above_c1_uv = {held['above_c1'] * 1e6:.1f}")
     print(f"idle_offset_ppm = {idle['offset'] * 1e6:.1f}")
     print(f"idle_drift_ppm = {idle['drift'] * 1e6:.1f}")
     if stopped:

@@ -185,10 +185,14 @@ def test_idle_run_rewrites_the_deck():
 
 # the start in lock
 
-def idle_wave(fb_first, vdd=0.7):
-    """The idle run's record: FB rising every 4 ns from fb_first, the detector held idle."""
+def idle_wave(fb_first, vdd=0.7, preset=0.33, above=0.0, kick=0.0, stop=32e-9):
+    """The idle run's record to stop: FB rising every 4 ns from fb_first, the detector held idle, C1 risen
+    by kick from preset and VTUNE above it by above."""
     time, fb = square(fb_first + np.arange(5) * 4e-9, fb_first + 2e-9 + np.arange(5) * 4e-9, vdd)
-    return {"time": time, "v(fb)": fb, "v(xpll.up)": np.zeros(time.size), "v(xpll.dn)": np.zeros(time.size)}
+    time[-1] = max(time[-1], stop)
+    c1 = preset + kick * time / time[-1]
+    return {"time": time, "v(fb)": fb, "v(xpll.up)": np.zeros(time.size), "v(xpll.dn)": np.zeros(time.size),
+            "v(xpll.xlf.nz)": c1, "v(xpll.vtune)": c1 + above}
 
 
 @pytest.mark.usefixtures("outside_signoff")
@@ -206,6 +210,7 @@ def test_lock_start_moves_the_preset_and_leads_fb(monkeypatch, offset):
     start = ripple.lock_start("unused", lock, 1e3, loop.WHOLE_SETTINGS[0])
     # the ring runs offset fast: the preset falls by offset * 4 GHz / Kvco
     assert start["vtune"] == pytest.approx(0.33 - offset * 4 / 3.0, abs=1e-9)
+    assert start["held"]["above_c1"] == pytest.approx(0.0, abs=1e-12)
     assert start["fb_idle"] == pytest.approx(14e-9, abs=0.1 * PS)
     assert start["fb_first"] == pytest.approx(14e-9 + offset * 13.5e-9, abs=0.1 * PS)
     # REF's crossing leads FB's predicted first edge by REF_LEAD (2 ps), not lags it
@@ -213,6 +218,51 @@ def test_lock_start_moves_the_preset_and_leads_fb(monkeypatch, offset):
     # the idle run stops at IDLE_STOP (32 ns), the deck it rewrites too
     assert decks[0][0] == ripple.IDLE_STOP == pytest.approx(32e-9)
     assert f"tran 2p {ripple.IDLE_STOP:.6e} 0 2p" in decks[0][1]
+
+
+@pytest.mark.usefixtures("outside_signoff")
+@pytest.mark.parametrize("above", [60e-6, -20e-6])
+def test_lock_start_takes_the_preset_from_vtune_in_the_window(monkeypatch, above):
+    # VTUNE held above C1 by the leakage (not C1's kick, which the run's C1 gets again): the ring's offset was
+    # read there, so the preset rises by it, and the run's ring, faster than the idle run's, puts FB earlier
+    monkeypatch.setattr(ripple.loop, "settled_offset",
+                        lambda folder, r1, stop, body, setting: dict(offset=300e-6, drift=0.0, method="trap", cost=1.0))
+    monkeypatch.setattr(ripple.spice, "read_raw", lambda path: idle_wave(14e-9, above=above, kick=8e-6, stop=1e-6))
+    lock = dict(lock_band=13, vtune_lock_v=0.33, kvco_ghz_per_v=3.0)
+    start = ripple.lock_start("unused", lock, 1e3, loop.WHOLE_SETTINGS[0])
+    # C1 still rising 8 uV a microsecond: the window's mean lies 4 ns of it below C1's end
+    above -= 8e-6 * 4e-9 / 1e-6
+    assert start["vtune"] == pytest.approx(0.33 + above - 300e-6 * 4 / 3.0, abs=1e-10)
+    assert start["held"]["kick"] == pytest.approx(8e-6 * 32e-9 / 1e-6, rel=1e-6)
+    slower = 300e-6 - above * 3.0 / 4
+    assert start["fb_first"] == pytest.approx(14e-9 + slower * 13.5e-9, abs=0.01 * PS)
+
+
+def test_filter_state_known_answer():
+    # C1 rises 10 uV over the record, VTUNE 70 uV above it: the window's mean less C1 at the window's end
+    wave = idle_wave(14e-9, preset=0.31, above=70e-6, kick=10e-6)
+    held = ripple.filter_state(wave, 24e-9, 32e-9)
+    assert held["above_c1"] == pytest.approx(70e-6 - 10e-6 * 4e-9 / wave["time"][-1], rel=1e-3)
+    assert held["kick"] == pytest.approx(10e-6 * 32e-9 / wave["time"][-1], rel=1e-6)
+    # below C1 reads negative: a swapped sign would move the preset the wrong way
+    below = ripple.filter_state(idle_wave(14e-9, preset=0.31, above=-70e-6), 24e-9, 32e-9)
+    assert below["above_c1"] == pytest.approx(-70e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", ["no c1", "nan", "short", "empty window"])
+def test_filter_state_refuses_missing_or_garbled_records(change):
+    wave = idle_wave(14e-9, above=5e-6)
+    start, stop = 24e-9, 32e-9
+    if change == "no c1":
+        del wave["v(xpll.xlf.nz)"]
+    elif change == "nan":
+        wave["v(xpll.vtune)"] = np.where(wave["time"] > 25e-9, np.nan, wave["v(xpll.vtune)"])
+    elif change == "short":
+        stop = 40e-9
+    else:
+        start, stop = 30.5e-9, 30.6e-9
+    with pytest.raises(ripple.RippleBenchError):
+        ripple.filter_state(wave, start, stop)
 
 
 @pytest.mark.usefixtures("outside_signoff")
@@ -309,7 +359,7 @@ def test_the_start_with_a_lead_settles_within_the_pre_roll():
     # the tt run with REF_LEAD and the 32 ns idle run: the rule holds from the first full window (edge 15),
     # and the window before the ripple carries +0.417 ps
     errors = np.loadtxt(CASES / "ripple_errors_tt_lead.txt") * PS
-    assert errors.size == ripple.SETTLE_CYCLES == 26
+    assert errors.size == 26
     assert ripple.first_settled(errors) == 15
     judged = ripple.judge(errors[-15:])
     assert judged["settled"] and judged["carried"] == pytest.approx(0.417 * PS, abs=0.005 * PS)
