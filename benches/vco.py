@@ -52,9 +52,9 @@ real loads (design runs on a shared machine, 7 to 20 bands): ss 5.67 and 4.70 at
 again at 7 ns, band 31 at four times the length), ff 5.87 (6.94 less 1.07 of a held-path sweep that
 stopped before the shunt) and 6.15 (20 and 19 bands).
 
-The bench's own plan, three cuts that leave the other benches' decks as they were (sweep, lock_point,
-reach_table and start_failures keep their defaults; main passes WALK_LENGTHS and SLOW_RAMP_SHOWN and
-sets LEARN_RETRY). Where the CPU went (one job each, old plan, 2026-12-23, this machine): regulated
+The bench's own plan, three cuts that left the other benches' decks as they were (sweep, lock_point,
+reach_table and start_failures keep their defaults; main passes WALK_LENGTHS and SLOW_RAMP_SHOWN; the
+learned retry, LEARN_RETRY, was the bench's own and is now every caller's). Where the CPU went (one job each, old plan, 2026-12-23, this machine): regulated
 decks 48-56 % of a job (the held path's four 22-27 %, the lock point's three 15 %, the window's two 9-11 %,
 the release run 6-8 %), band decks 21-33 % (32 % at ff, 20 bands), start decks 10-11 %, even deck 3-4 %;
 at ss the held path's four regulated decks at 125 C are each run twice (4.5 and 7 ns) and band 31 three
@@ -124,11 +124,12 @@ LOCK_STEP = 0.03
 PHASES = [f"ph{index}" for index in range(8)]
 GEAR_RETRIES = []
 REGULATED_RETRIES = []
-# the VCO bench's own plan (main sets LEARN_RETRY): once a regulated deck of a band at a temperature has
-# needed REGULATED_RETRY, the later ones of that band there (the regulator window's other end, the other
-# supply end) run at that length from the first (_run_retry_first); the other benches that call sweep and
-# lock_point keep the pair of decks
-LEARN_RETRY = False
+# once a regulated deck of a band at a temperature has needed REGULATED_RETRY, the later ones of that band
+# there (the regulator window's other end, the other supply end) run at that length from the first and are
+# judged on its cut at REGULATED_RUN first (_run_retry_first), which gives the pair's figures; every bench
+# that calls sweep and lock_point takes it (was the VCO bench's alone): at ss, 125 C the regulator window's
+# second deck drifted at 4.5 ns in every bench of the CI run of 4a71c75 and ran twice
+LEARN_RETRY = True
 RETRY_NEEDED = set()
 RETRY_FIRST = []
 
@@ -1039,8 +1040,6 @@ def main(argv=None):
     folder = Path(arguments.folder)
     temp = arguments.temp
     regulated = regulator_built()
-    global LEARN_RETRY
-    LEARN_RETRY = True
     began = time.time()
     if regulated:
         print("# drive: lock point with VTUNE through vreg (VSET from ibias); band ends from a VRING source "

@@ -243,7 +243,8 @@ def fake_decks(monkeypatch, drifting):
 
     monkeypatch.setattr(vco, "_deck", deck)
     monkeypatch.setattr(vco, "regulated_window_check", check)
-    monkeypatch.setattr(vco, "REGULATED_RETRIES", [])
+    for name, value in (("REGULATED_RETRIES", []), ("RETRY_NEEDED", set()), ("RETRY_FIRST", [])):
+        monkeypatch.setattr(vco, name, value)
     return runs
 
 
@@ -329,6 +330,17 @@ def test_a_long_deck_still_drifting_fails(monkeypatch):
     with pytest.raises(vco.BenchError):
         vco._run(12, [0.5], "folder", True, 125.0, "regulator_1")
     assert runs == [7.0]
+
+
+def test_every_caller_of_the_regulator_window_learns_the_retry(monkeypatch):
+    # the window's two decks at ss, 125 C as any bench runs them, with the module's own setting: both drift
+    # at 4.5 ns, and the second runs once, at 7 ns
+    assert vco.LEARN_RETRY is True
+    runs = learning_decks(monkeypatch, lambda band: 6e-9)
+    window = vco.regulator_window("folder", True, 125.0)
+    assert set(window) == {vco.VTUNE_LOW, vco.VTUNE_HIGH}
+    assert runs == [4.5, 7.0, 7.0]
+    assert vco.REGULATED_RETRIES == ["regulator_0", "regulator_1"] and vco.RETRY_FIRST == ["regulator_1"]
 
 
 def test_without_the_learned_retry_every_deck_is_a_pair(monkeypatch):
