@@ -8,8 +8,8 @@ draws nothing from VCTRL, and the spur is set by the net charge the pump returns
 leak and the pump's own). The filter's preset divider is in, PRESET low, leaking into VCTRL as built (the
 cause of the ss figure).
 
-Runs, at the corner in force and one integration setting (the first of the settling run's settings that
-takes every run through; chgtol moves settled means, so the runs never mix settings): the block figures
+Runs, at the corner in force and one integration setting (the first of SETTINGS that takes every run
+through; chgtol moves settled means, so the runs never mix settings): the block figures
 it uses (band search and lock point, the ring's fit, the filter's values); the operating point at the
 lock VTUNE; two probe runs with VCTRL held and FB 10 ps early and late, whose zero of the charge a cycle
 is the static offset; then the spur run, preset at the lock VTUNE and started at that offset,
@@ -32,7 +32,25 @@ import vco  # noqa: E402
 SPUR_DECK = HERE / "spur.sp"
 CELLS = loop.SETTLE_CELLS
 REF_PERIOD = loop.REF_PERIOD
-SETTINGS = loop.SETTLE_SETTINGS
+# (max step, integration, chgtol) in the order tried, as the settling run's: a stop moves every run to the
+# next. At chgtol's 1e-14 C default the truncation control never shortens a step and the run is not
+# converged (DR-43); chgtol 1e-16 C at this deck's reltol 1e-5 puts the control's charge floor (reltol x
+# chgtol) where 1e-18 C puts it at ngspice's 1e-3. Checked at every corner against the CI run of 4a71c75
+# (design run, schematic, 2026-12-24; tolerance 0.01 ps on the static offset between 1e-16 and 1e-18 C,
+# the spread of the converged settings in DR-43; every bound equal): 50 ps at 1e-16 C against 4 ps at
+# 1e-14 C reads the offset -1.841 / -3.795 / -1.921 ps against -1.103 / -3.732 / -1.558 (tt / ss / ff;
+# 1e-18 C at 50 ps: -1.847 / -3.805 / -1.924 in 1.9 / 1.9 / 2.2 times the CPU), the bound -88.66 /
+# -88.42 / -89.20 dBc unchanged, VTUNE's 250 MHz line 0.188 / 2.132 / 0.241 uV against 0.035 / 2.123 /
+# 0.160 (the CI runs read as now; they printed 0.021 / 2.134 / 0.139); Newton iterations of 190 FinFETs
+# 110017 / 98786 / 123509 against 152650 / 149442 / 154711, CPU 102 / 87 / 108 s against 148 / 120 / 123 s
+# (the spur run alone)
+# At 50 ps the probe with FB 10 ps early stopped at tt before REF's edge (signoff sim, 2026-12-24), as
+# the settling run stops at an FB edge at long steps: 8 ps at 1e-16 C is tried next (the settling run's
+# first setting, its charge floor), then 4 ps at 1e-18 C. That signoff sim at tt (2026-12-24, the block
+# figures unchanged) ran every run at 8 ps: static offset -1.775 ps (-1.841 at 50 ps), the bound -88.66
+# dBc and the resolution 5.411 uV equal to the CI run of 4a71c75, the spur run 135 CPU-s (167 s in that
+# run), the bench 4.7 CPU-minutes against 6.3
+SETTINGS = (("50p", "trap", "1e-16"), ("8p", "trap", "1e-16"), ("4p", "trap", "1e-18"))
 # the first REF edge; the filter leaks unanswered from the .ic to the pump's first pulse, so this is kept
 # short (45 nA over 2 ns is 0.09 fC, 0.4 uV on C1 at ss)
 FIRST_REF = 2e-9
@@ -119,9 +137,12 @@ def harmonic_lines(time, value, start, stop, period, harmonics=HARMONICS):
         means.append(np.trapezoid(np.interp(times, grid, wave), times) / period)
     centres = (bounds[:-1] + bounds[1:]) / 2
     slope = np.polyfit(centres, means, 1)[0]
-    flat = wave - slope * (grid - (start + stop) / 2)
-
     span = stop - start
+    flat = wave - slope * (grid - (start + stop) / 2)
+    # the mean is taken out too: on an uneven grid the trapezoid rule leaks a dc level into every line
+    # (0.325 V read as 180 uV at 500 MHz on ngspice's grid at a 50 ps max step)
+    flat = flat - np.trapezoid(flat, grid) / span
+
     amplitudes = []
     for order in range(1, int(harmonics) + 1):
         turn = np.exp(-2j * np.pi * order * (grid - start) / period)

@@ -52,6 +52,32 @@ def test_a_sum_of_harmonics_is_read_line_by_line_on_an_uneven_grid():
     assert lines == pytest.approx([30 * UV, 10 * UV, 4 * UV], rel=2e-3)
 
 
+def long_step_grid(stop, step=50 * PS, seed=11):
+    """ngspice's grid at a long max step: the step at its cap between edges, runs of 0.1 to 3 ps steps
+    at each REF edge."""
+    rng = np.random.default_rng(seed)
+    points, now = [0.0], 0.0
+    while now < stop:
+        near = (now % T_REF) < 100 * PS
+        now += rng.uniform(0.1 * PS, 3 * PS) if near else rng.uniform(0.6 * step, step)
+        points.append(now)
+    time = np.array(points)
+    return time[time <= stop]
+
+
+def test_a_dc_level_reads_no_line_on_a_long_step_grid():
+    time = long_step_grid(140 * NS)
+    lines, _ = spur.harmonic_lines(time, np.full(time.size, 0.325), 4 * NS, 132 * NS, T_REF)
+    assert max(lines) < 1e-3 * UV
+
+
+def test_small_lines_under_a_dc_level_are_read_on_a_long_step_grid():
+    time = long_step_grid(140 * NS, seed=12)
+    wave = ripple(time, [2 * UV, 0.5 * UV, 0.2 * UV], level=0.325)
+    lines, _ = spur.harmonic_lines(time, wave, 4 * NS, 132 * NS, T_REF)
+    assert lines == pytest.approx([2 * UV, 0.5 * UV, 0.2 * UV], rel=0.05)
+
+
 def test_a_drift_is_taken_out_and_reported():
     time = np.arange(0, 140 * NS, 2 * PS)
     slope = 1e3  # 1 mV/us, 128 uV over the window: far above the lines
@@ -438,13 +464,23 @@ def fake_runs(monkeypatch, stops):
     return made
 
 
+FIRST, SECOND = spur.SETTINGS[0][2], spur.SETTINGS[1][2]
+
+
+def test_the_settings_keep_the_truncation_control_working():
+    # chgtol at 1e-16 C or below, two settings of unequal chgtol (the fake runs below tell them apart)
+    assert len(spur.SETTINGS) >= 2 and FIRST != SECOND
+    for step, method, chgtol in spur.SETTINGS:
+        assert method == "trap" and float(chgtol) <= 1e-16 and float(step[:-1]) <= 50
+
+
 def test_a_stop_moves_every_run_to_the_next_setting(monkeypatch, tmp_path):
-    made = fake_runs(monkeypatch, {("run", "1e-14")})
+    made = fake_runs(monkeypatch, {("run", FIRST)})
     run = spur.run_spur(tmp_path, {"vtune_lock_v": 0.33}, FIT, cycles=40)
-    after = made[made.index(("run", "1e-14")) + 1:]
+    after = made[made.index(("run", FIRST)) + 1:]
     assert [name for name, _ in after] == ["op", "probe-1", "probe+1", "run"]
-    assert {chgtol for _, chgtol in after} == {"1e-18"}
-    assert run["setting"][2] == "1e-18" and len(run["stopped"]) == 1
+    assert {chgtol for _, chgtol in after} == {SECOND}
+    assert run["setting"][2] == SECOND and len(run["stopped"]) == 1
     assert run["start"] == pytest.approx(-0.3e-15 / 90e-6, rel=1e-9)
     assert run["lag"] == pytest.approx(-0.9 * PS, abs=1e-6 * PS)
     # the spur run's deck as written sets reltol 1e-5 and leaves vntol at ngspice's 1 uV
@@ -452,7 +488,7 @@ def test_a_stop_moves_every_run_to_the_next_setting(monkeypatch, tmp_path):
 
 
 def test_a_stop_at_the_last_setting_fails(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, {("run", "1e-14"), ("run", "1e-18")})
+    fake_runs(monkeypatch, {("run", FIRST), ("run", SECOND)})
     with pytest.raises(spur.Stopped):
         spur.run_spur(tmp_path, {"vtune_lock_v": 0.33}, FIT, cycles=40)
 
