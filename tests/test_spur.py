@@ -442,11 +442,13 @@ FIT = dict(vfit=0.45, fa=4e9, fb=10e9, fc=0.0, ia=4e-3, ib=20e-3, cring=0.7e-12,
 
 
 def fake_runs(monkeypatch, stops):
-    """The bench's runs without ngspice: each records its deck's chgtol; a (run, chgtol) in stops stops."""
+    """The bench's runs without ngspice: each records its deck's setting as 'step chgtol'; a (run, setting)
+    in stops stops."""
     made = []
 
     def run(body, folder, name):
         chgtol = re.search(r"chgtol=(\S+)", body).group(1)
+        chgtol = re.search(r"^\.tran (\S+)", body, re.M).group(1) + " " + chgtol
         made.append((Path(folder).name, chgtol))
         if (Path(folder).name, chgtol) in stops:
             raise spur.Stopped(f"{Path(folder).name} stopped")
@@ -456,7 +458,7 @@ def fake_runs(monkeypatch, stops):
         return {"time": np.array([0.0, stop]), "v(vring)": np.array([0.45, 0.45])}
 
     def probe(folder, values, fit, vring, phase, setting, name):
-        run("chgtol=" + setting[2] + "\n.tran 4p 1e-8", folder, name)
+        run("chgtol=" + setting[2] + f"\n.tran {setting[0]} 1e-8", folder, name)
         return phase - 0.9 * PS, 0.3e-15 + 90e-6 * phase
 
     monkeypatch.setattr(spur, "_run", run)
@@ -464,12 +466,13 @@ def fake_runs(monkeypatch, stops):
     return made
 
 
-FIRST, SECOND = spur.SETTINGS[0][2], spur.SETTINGS[1][2]
+LABELS = [f"{step} {chgtol}" for step, _, chgtol in spur.SETTINGS]
+FIRST, SECOND = LABELS[0], LABELS[1]
 
 
 def test_the_settings_keep_the_truncation_control_working():
-    # chgtol at 1e-16 C or below, two settings of unequal chgtol (the fake runs below tell them apart)
-    assert len(spur.SETTINGS) >= 2 and FIRST != SECOND
+    # chgtol at 1e-16 C or below, settings that differ (the fake runs below tell them apart)
+    assert len(spur.SETTINGS) >= 2 and len(set(LABELS)) == len(LABELS)
     for step, method, chgtol in spur.SETTINGS:
         assert method == "trap" and float(chgtol) <= 1e-16 and float(step[:-1]) <= 50
 
@@ -480,7 +483,7 @@ def test_a_stop_moves_every_run_to_the_next_setting(monkeypatch, tmp_path):
     after = made[made.index(("run", FIRST)) + 1:]
     assert [name for name, _ in after] == ["op", "probe-1", "probe+1", "run"]
     assert {chgtol for _, chgtol in after} == {SECOND}
-    assert run["setting"][2] == SECOND and len(run["stopped"]) == 1
+    assert f"{run['setting'][0]} {run['setting'][2]}" == SECOND and len(run["stopped"]) == 1
     assert run["start"] == pytest.approx(-0.3e-15 / 90e-6, rel=1e-9)
     assert run["lag"] == pytest.approx(-0.9 * PS, abs=1e-6 * PS)
     # the spur run's deck as written sets reltol 1e-5 and leaves vntol at ngspice's 1 uV
@@ -488,7 +491,7 @@ def test_a_stop_moves_every_run_to_the_next_setting(monkeypatch, tmp_path):
 
 
 def test_a_stop_at_the_last_setting_fails(monkeypatch, tmp_path):
-    fake_runs(monkeypatch, {("run", FIRST), ("run", SECOND)})
+    fake_runs(monkeypatch, {("run", label) for label in LABELS})
     with pytest.raises(spur.Stopped):
         spur.run_spur(tmp_path, {"vtune_lock_v": 0.33}, FIT, cycles=40)
 
