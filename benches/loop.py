@@ -302,11 +302,25 @@ def print_blocks(lock, params, extra):
 
 SETTLE_DECK = HERE / "settle.sp"
 # (max step, integration, chgtol) in the order tried: a run that stops with a time step too small is made
-# again with the next. chgtol at its 1e-14 C default lies above every FinFET charge of the deck (0.01 to
-# 0.1 fC), so the truncation control never shortens a step and a fast edge at ff can be taken in one
-# step (the ff run stopped at 388 ns at 4 and 2 ps); at 1e-18 C it shortens the steps at every edge and
-# pump pulse, and the ff run goes through at 4 ps, at about twice the cost
-SETTLE_SETTINGS = (("4p", "trap", "1e-14"), ("4p", "trap", "1e-18"))
+# again with the next. At chgtol's 1e-14 C default the truncation control never shortens a step (it lies
+# above every FinFET charge of the deck, 0.01 to 0.1 fC), so a run takes its max step throughout and is not
+# converged (DR-43); at 1e-18 C it shortens the steps at every edge and pump pulse. Longer max steps stop
+# at an FB edge that falls between REF edges (the first one after the release at every corner at 20 and
+# 50 ps, a falling one at 29 ns at ff at 10 ps): the control takes FB's edge in one step, the detector
+# switches inside it and the step is cut to nothing. A softer FB edge (sharp 30), REF or FB driven without
+# its source resistance, a capacitor across FB's source, gear or trtol 1 at 50 ps all stop there too.
+# Checked against the CI run of 4a71c75 (design run, schematic, 2026-12-24; tolerance 1 point on each
+# agreement feature; the settled mean moves toward the converged figure, as on the spur deck, and is
+# reported): tt, 8 ps against 4 ps at 1e-14 C: 633508 Newton iterations of 190 FinFETs, 560 against 718
+# CPU-s; mean -1.817 against -1.298 ps, features within 0.5 points (settle cycle 213 against 214), lock
+# 768 against 772 ns, edges within 1.42 ps. ss, 10 ps against 4 ps at 1e-14 C: 877696 iterations, 851
+# against 1105 CPU-s; mean -3.620 against -3.593 ps, features within 0.6 points (settle cycle 360 against
+# 362), lock 1200 ns both, edges within 0.50 ps. ff, 8 ps against 4 ps at 1e-18 C (after 4 ps at 1e-14 C
+# stopped at 23.7 ns): 570325 iterations, 541 against 786 CPU-s; mean -1.783 against -1.785 ps, features
+# within 0.03 points, lock 640 ns both. 10 ps stops at tt (93.9 ns) and ff (29.2 ns). The loop bench at tt by
+# signoff sim (2026-12-24): the settling run at 8 ps in 518 CPU-s (633554 iterations), lock_tt 1.827 ps
+# against 1.485 (the converged mean, -1.811 against -1.298 ps), model_agreement 10.02 % equal, power equal
+SETTLE_SETTINGS = (("8p", "trap", "1e-18"), ("4p", "trap", "1e-18"))
 SETTLE_LEAD = 0.3e-9
 SETTLE_FIRST_REF = 20e-9
 # a first FB edge within a reset pulse of the next REF edge stops ngspice (time step too small at REF)

@@ -233,11 +233,14 @@ def test_settle_deck_sets_every_parameter_once():
             bench.settle_deck(values, 1e-6, setting)
 
 
-def test_settle_settings_end_with_a_tight_charge_tolerance():
-    # the last setting lets the truncation control see a 0.05 fC gate charge
-    assert bench.SETTLE_SETTINGS and float(bench.SETTLE_SETTINGS[-1][2]) <= 1e-17
+def test_settle_settings_keep_the_truncation_control_working():
+    # every setting lets the truncation control see a 0.05 fC gate charge (DR-43); the last is the 4 ps
+    # that every corner took, and the max step falls from one setting to the next
+    assert bench.SETTLE_SETTINGS and bench.SETTLE_SETTINGS[-1][0] == "4p"
+    steps = [float(step[:-1]) for step, _, _ in bench.SETTLE_SETTINGS]
+    assert steps == sorted(steps, reverse=True) and len(set(steps)) == len(steps)
     for step, method, chgtol in bench.SETTLE_SETTINGS:
-        assert method in ("trap", "gear") and float(step[:-1]) <= 4 and float(chgtol) > 0
+        assert method == "trap" and float(step[:-1]) <= 10 and 0 < float(chgtol) <= 1e-17
 
 
 def test_stop_time_reads_ngspice_message(tmp_path):
