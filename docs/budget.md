@@ -1,11 +1,19 @@
 # CPU budget of the sign-off
 
 The whole `signoff run signoff/zebra.toml`, every row of the specification in it at tt, ss and ff
-(ripple, spacing and spur included), may take at most **300 ngspice CPU-minutes** (the sum that
-`zebra/cost.py` prints from each ngspice run's own CPU) and **45 minutes** of wall time on 8 cores. The
+(ripple, spacing and spur included) and the planted faults' reruns, may take at most **200 ngspice
+CPU-minutes** (the sum that `zebra/cost.py` prints) and **30 minutes** of wall time on 8 cores. The
+project's machines are rated at 2 cores, where 200 CPU-minutes is about 100 minutes of CI's 120. The
 lines below are zebra/budget.toml, which `zebra/cost.py` prints each bench's CPU beside (summed over a
-corner's temperature-end jobs). A 2-core machine is not served at 300: that is about 2.5 hours against
-CI's 120 minutes; the levers toward 200 close this page.
+corner's temperature-end jobs).
+
+A run's CPU moves 1.0 to 1.5 times with the host's speed and load on unchanged decks (the runs below), so
+each ngspice run also prints its own counts (`rusage all` before the deck's end mark): Newton
+iterations, accepted and rejected time points. `zebra/cost.py` multiplies the iterations by the deck's
+FinFET count (device evaluations, the work ngspice does: loading the BSIM-CMG devices is about 92 % of a
+ring deck's time) and prints them beside the CPU, with the host's rate in CPU-µs a device evaluation. A
+cut is judged on the device evaluations of the same deck before and after; the bar is judged on the CPU
+of the CI run.
 
 Rates used for the arithmetic, measured at tt on the decks of c1e7baf, one ngspice thread each:
 the whole loop deck (657 FinFETs, lock detector 172 of them) costs about 8 CPU-seconds a simulated
@@ -64,6 +72,17 @@ about 56, is not inside the 291: the release needs the levers below to carry it 
 | the lock window's coarse run 40 to 90 ps (was 30 to 110), beside the fixed 10 and 100 ps cases | about a quarter of each coarse run (spec check and planted fault) | yes |
 | the spur run's settling 48 to 32 cycles | about a fifth of the spur run | yes |
 | the pump's runs that stop at ff, -40 C tried again at chgtol 1e-18 C at the same step before half the step (every pump deck at ff: pump, loop and blocks benches) | about a quarter of the pump bench at ff | yes |
+| the settling and spur decks with the truncation control working (DR-43) | a fifth to a third of each such run, and converged figures | yes (the cut checks); their longest steps are set by FB's edge (failures, Sign-off cost) |
+| the spacing and Floquet decks on the divider cut after its second stage | 0.87 of a spacing seed deck, 0.82 of a kick run | yes |
+| the lock window's bench cycle 4 to 1 ns | 0.40 of the bench and of the planted fault's reruns | yes |
+| the regulator's ripple deck 44 to 30 ns; its band search by secant steps | about a quarter of the bench | yes |
+| the ripple run's preset with C1 at the locked VTUNE, pre-roll 26 to 20 cycles | 0.87 of the run | yes |
+| the lock-point search's learned retry in every bench | one regulated deck a search at ss | yes |
+| the held-off pump cut to its input in the VCO bench's regulated decks | 0.84 of each such deck | yes, not taken: a new stand-in for a built block, moving the 125 C decks by up to 0.0067 % |
+| two lock decks in place of three in the lock-point search | a third of the lock decks | yes, rejected: the tuning curve's curvature (-4.6 to +5.2 GHz/V^2) puts a two-point Kvco up to 1.9 % off, against 0.5 % |
+| the Floquet decks' settling 60 to 30 periods | about a fifth of a kick run | yes, rejected (failures, Sign-off cost) |
+| KLU in place of the sparse solver | 5 % of a ring deck | yes, rejected (failures, Sign-off cost) |
+| the vreg triangle deck's lead 2 to 1.2 ns | about 4 % of the deck | yes, rejected: the ring's capacitance moved 1.153 to 1.167 pF |
 
 ## Cut checks
 
@@ -93,6 +112,16 @@ recorded in the bench's docstring and below.
 | lock window coarse run 40 to 90 ps (was 30 to 110) beside the fixed cases | tt (signoff sim, loaded machine) | coarse runs 102 / 129 s (125 / -40 C) | 97 / 108 s, 17 cycles in place of 23 | every figure equal (the fine runs' errors are the same) | equal |
 | spur: 32 cycles to settle (was 48) | ss (signoff sim, loaded machine) | -96.40 dBc, drift -0.003 ps | -96.41 dBc, drift +0.0012 ps, run 260.4 ns, 157 s | 0.01 dB | 1 dB |
 | pump: a stopped run retried at chgtol 1e-18 C before half the step | ff (signoff sim, loaded machine) | 4.76 CPU-min (five runs at half the step, the sweep 139.3 s) | 3.44 (the same five at chgtol, the sweep 87.7 s) | currents within 0.01 uA, detector gain 1.071 against 1.077, idle UP/DN within 0.03 mV, no sign error | 1 %, 0.1 mV |
+| regulator bench: the running ring's ripple deck 44 to 30 ns (fit from 2 ns past the sine's onset over 1.2 periods); the ring-load band search from the last band found (secant steps, no end-band decks) | tt, both ends (signoff sim, 2026-12-24, against the CI run of 4a71c75) | 393 CPU-s, 35 runs; ripple decks 28.8 / 27.3 M device evaluations; 13 search decks | 304 CPU-s, 29 runs; 19.7 / 18.6 M; 7 search decks | rejection -48.91 / -42.35 dB against -49.05 / -42.36 (the old fit took in VRING's onset), every other figure equal | 0.2 dB; others equal |
+| lock window: one 1 ns bench cycle a phase error (was 4 ns), only the measured vectors written | tt, both ends; ss (signoff sim, 2026-12-24, against the CI run of 4a71c75) | 268,254 Newton iterations, 52.8 M device evaluations, 257 CPU-s (old decks rerun with their counts) | 106,350, 21.0 M (0.40), 108 CPU-s | windows equal; flag valid 144.2 against 143.9 ps at -40 C, else equal; ss equal but the earliest change at 125 C 183.6 against 183.7 ps | windows equal, flag timing 0.5 ps |
+| div16 cut after its second stage in the spacing decks | tt, seed 17's deck of the CI run of 4a71c75 (design run, schematic, 2026-12-24) | whole div16: 415 FinFETs x 11,199 iterations (4.65 M) | 361 x 11,148 (4.02 M, 0.87) | 1.82376 against 1.82378 ps, 3.92985 GHz both | 0.005 ps, 0.01 % |
+| spacing runs 6 to 5.5 ns | tt, ss, ff: the CI run's raw files cut at 5.5 ns, then signoff sim (2026-12-24) | 6 ns, 3,014 time points; 869 / 882 / 921 CPU-s | 5.5 ns, 2,764 points; with the divider cut 617 / 591 / 654 CPU-s, seed decks 90.6 / 84.5 / 96.9 M | every run within 0.016 ps, worst 1.823 / 1.705 / 1.841 ps, yield 2.611 / 2.506 / 2.631 ps, the same seeds retuned; seed 18 at ss moves 0.038 ps against the rule's 0.04 | 0.02 ps |
+| div16 cut after its second stage in the Floquet decks | ss (signoff sim, 2026-12-24) | whole div16, kick runs 622 / 625 CPU-s (CI), 107.6 M device evaluations a kick run | 457 / 460 CPU-s, 87.7 M | total 1.632737 ps both, every printed line equal | 0.5 % of the total, 1 % a line |
+| divider decks: band ends 2 FB periods after reset (was 4), the 4 GHz run 3 (was 4) | ss, the CI run's cases by hand (2026-12-24) | 314 k iterations over the four band-end decks, div.sp 42.6 k | 209 k, 35.6 k | no miscount in either; delay 65.730 against 65.733 ps | equal at the printed precision |
+| ripple: the preset takes C1 at the locked VTUNE (the idle run's VTUNE less C1), pre-roll 26 to 20 cycles | tt; also ss, ff (signoff sim, 2026-12-24) | 26 cycles; 1.062 ps pk-pk; 174.0 M device evaluations | 20 cycles; 1.018 ps (ss 1.389 against 1.361, ff 1.004 against 1.007); 150.7 M | edge amplitude 0.904 against 0.909 ps; the rule from edge 15 (ss: 19 of 20) | 0.05 ps |
+| the lock-point search's learned retry for every bench (was the VCO bench's alone) | ss, the loop bench's search side by side (design run, schematic, 2026-12-24) | regulator decks 4 runs, 13.83 M device evaluations | 3 runs, 9.29 M | lock point equal (VTUNE +0.2 uV, Kvco -0.001 %) | equal |
+| settling run at trap, chgtol 1e-18 C, 8 ps (4 ps behind it) | tt, ss (10 ps), ff, the CI run's decks by hand (design runs, schematic, 2026-12-24); the loop bench at tt by signoff sim | 4 ps at 1e-14 C (ff: 4 ps at 1e-18 C after a stop); 718 / 1105 / 786 CPU-s | tt 8 ps: 560 s, 633,508 iterations of 190 FinFETs (120 M); ss 10 ps: 851 s, 877,696; ff 8 ps: 541 s, 570,325 | settled means -1.817 / -3.620 / -1.783 against -1.298 / -3.593 / -1.785 ps (toward the converged figure at tt); features within 0.6 points; lock 768 / 1200 / 640 against 772 / 1200 / 640 ns; signoff sim at tt: lock_tt 1.827 against 1.485 ps, agreement 10.02 % both | 1 point on each feature |
+| spur runs at trap, chgtol 1e-16 C: 50 ps, then 8 ps, then 4 ps at 1e-18 C | tt, ss, ff, the CI run's spur decks by hand; the bench at tt by signoff sim (2026-12-24) | 4 ps at 1e-14 C; 152,650 / 149,442 / 154,711 iterations; 148 / 120 / 123 CPU-s | 50 ps: 110,017 / 98,786 / 123,509 iterations, 102 / 87 / 108 s; in the bench at tt a probe stopped at 50 ps and every run went at 8 ps: spur run 135 s, bench 4.7 CPU-minutes against 6.3 | offsets at 50 ps -1.841 / -3.795 / -1.921 against -1.103 / -3.732 / -1.558 ps, within 0.010 ps of 1e-18 C; at 8 ps (tt) -1.775 ps; bounds -88.66 / -88.42 / -89.20 dBc equal | 0.01 ps between converged settings (DR-43's spread); bounds equal |
 
 Moves that are not cuts, with their cost: the ring's real loads (DR-31) moved the band frequencies by
 0.002 % or less and doubled the CPU of every ring deck (a 3.6 ns band deck 4.1 to 8.3 s, the

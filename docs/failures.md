@@ -801,3 +801,36 @@ lower). By scaling (not simulated) the ring's and header's power rise by about 1
 of the PLL's 8.2 mW. The ring's share
 needs about a quarter less σ, or a part of its delay that no threshold moves. Both of these are
 larger changes than a sizing.
+
+## Sign-off cost
+
+**The settling deck stops at long steps at an FB edge.** With the truncation control working (chgtol
+1e-18 C) the settling deck stops with "timestep too small" at 20 and 50 ps max steps at every corner, at
+10 ps at tt (93.9 ns) and ff (29.2 ns); ngspice names node ref (or preset, with REF driven directly), the
+first node of its list. Cause: FB, the behavioural divider's output, has no breakpoint, so the step
+control takes its whole edge in one step; the detector switches inside that step and the step is cut to
+nothing. A softer FB edge, REF or FB without their source resistances, a capacitor across FB's source,
+gear or trtol 1 at 50 ps all stopped there too (design runs, schematic, 2026-12-24). Fix: 8 ps at
+1e-18 C, the longest step that went through at tt, ss and ff, with 4 ps at 1e-18 C behind it.
+
+**The spur probes stopped at 50 ps.** The spur run itself goes through at 50 ps and chgtol 1e-16 C at
+every corner, but in a signoff sim at tt the probe with FB 10 ps early stopped at 3.95 ns, just before
+REF's edge, for the same cause; the bench then ran every run at its last setting (4 ps, 1e-18 C), at
+about twice the old CPU. Fix: 8 ps at 1e-16 C between the two.
+
+**Spur lines read from DC at long steps.** At a 50 ps max step the spur bench read 180 µV at 500 MHz on
+VTUNE (about −64 dBc, reported as a line where the deck's resolution is 5 µV). Cause: the harmonic
+integral took the uncentred wave by the trapezoid rule on ngspice's uneven grid, which leaks the DC
+level (0.325 V) into every line. Fix: the mean is taken out first; two tests fail on the old code.
+
+**The Floquet decks' settling cut to 30 periods moved the buffers' line by −4.7 %.** The ring's period
+settles within about 12 periods of START's release, but the buffers' edges do not: TAP0's edge sat
+11.39 ps after the ring's crossing at period 30 and 10.62 ps at 60, with the whole divider and with the
+cut. At 30 periods the buffers' line read 0.02580 against 0.02708 ps (1 % allowed; the total −0.05 %),
+ss, design run, 2026-12-24. Fix: settling kept at 60 periods; the settling check judges the ring's
+output alone, which is why it passed.
+
+**KLU saves nothing here.** A spacing seed deck (415 FinFETs, 6 ns at 2 ps) took 19.2 CPU-s with
+`.options klu` against 20.2 s without, with singular-matrix warnings at the operating point: ngspice
+spends 92 % of such a run loading the BSIM-CMG devices (its own `rusage all`: load 19.7 of 21.3 s), so
+the solver is not the lever. Not taken.

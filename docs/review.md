@@ -50,6 +50,6 @@ named, on the same netlists.
 | DR-40 lock rule in the mode | open: the model and the logic's cases with the modulator's displacement taken off | not built |
 | DR-41 phase step at the mode's exit | open: the logic keeps SEL at the exit; cocotb and model cases | not built |
 | DR-42 the mode's CPU | open: a budget line for the phsel bench (a directed walk) and the mode's loop run as a make target | not built |
-| DR-43 behavioural-ring decks not converged | open: the settling and spur decks with the truncation control working (chgtol) at their longest step | not built |
+| DR-43 behavioural-ring decks not converged | `benches/loop.py` SETTLE_SETTINGS (8 ps at chgtol 1e-18 C, 4 ps behind it) and `benches/spur.py` SETTINGS (50 and 8 ps at 1e-16 C, 4 ps at 1e-18 C), each corner checked against the CI run of 4a71c75 (docs/budget.md, cut checks); longer steps stop at FB's edge (docs/failures.md, Sign-off cost); `tests/test_settle.py`, `tests/test_spur.py` (settings, a stop moves every run on, a stop at the last fails) | design runs of 2026-12-24: settled means -1.817 / -3.620 / -1.783 ps, spur offsets -1.841 / -3.795 / -1.921 ps at 50 ps; signoff sim at tt: lock_tt 1.827 ps, agreement 10.02 %, spur bound -88.66 dBc |
 | DR-44 SEL as a binary word | open: SEL Gray-coded and sampled a checked delay after FB; the phsel bench sweeps its change across the sampling edge | not built |
 | DR-45 the model's time-domain loop linear | open: Icp(VCTRL) and Kvco(VTUNE) from the control table in the time-domain model | not built |
