@@ -36,25 +36,32 @@ COARSE_STEP_PS = 10
 COARSE_PS = tuple(range(40, 91, COARSE_STEP_PS))
 FINE_STEP_PS = 2
 TEMPERATURE_ENDS = (-40.0, 125.0)
-# (name, options) in the order tried at the same 2 ps step: where the kit's models stop a run at an edge with
-# a time step too small, the next. chgtol 1e-18 C shortens the steps at every edge; gear went through at ff,
+# (name, options, step scale) in the order tried: where the kit's models stop a run at an edge with a time
+# step too small, the next. chgtol 1e-18 C shortens the steps at every edge; gear went through at ff,
 # -40 C (317 s of CPU for the coarse run of the old cell) with the same flags in every cycle and the flags'
 # delay 3 ps later. Below COLD_BELOW_C the runs start at chgtol 1e-18 C: with the 172-FinFET lock detector
 # trap stopped the coarse run at -40 C at every corner (node bias_g of the bias stand-in) after 146, 33 and
 # 25 s of CPU at tt, ss and ff (signoff sim on this machine, December 2026), and at ff the fine run at -40 C
 # and the coarse run at 125 C too. With the 56-FinFET cell every run went through at its first setting:
-# the cold coarse runs at chgtol in 102, 104 and 120 s, the hot ones at trap in 84, 83 and 95 s
-TRAP = ("trap", "")
-CHGTOL = ("trap with chgtol 1e-18 C", ".options chgtol=1e-18\n")
-GEAR = ("gear", ".options method=gear\n")
+# the cold coarse runs at chgtol in 102, 104 and 120 s, the hot ones at trap in 84, 83 and 95 s.
+# The last setting halves the step: with the 1 ns bench cycle the fine run at ff, -40 C stopped at chgtol
+# (2.65 ns, node bias_g) and under gear (6.60 ns, node ibn, singular at the detector's inner node) and the
+# sign-off's lock window rows at ff went unmeasured; at 1 ps it went through in 41 s of CPU with every flag
+# reading and both flag delays (129.6 and 128.8 ps) equal to those of the same deck at 2 ps with gmin
+# 1e-15 S or rshunt 1e12 ohm, which also went through but change the circuit
+TRAP = ("trap", "", 1.0)
+CHGTOL = ("trap with chgtol 1e-18 C", ".options chgtol=1e-18\n", 1.0)
+GEAR = ("gear", ".options method=gear\n", 1.0)
+HALF = ("trap with chgtol 1e-18 C at half the step", ".options chgtol=1e-18\n", 0.5)
 COLD_BELOW_C = 0.0
 
 
 def settings(temp):
-    """The integration settings in the order tried at that temperature (C): chgtol 1e-18 C first when cold."""
+    """The integration settings in the order tried at that temperature (C): chgtol 1e-18 C first when cold,
+    half the step last."""
     if temp is None or not np.isfinite(temp):
         raise BenchError(f"no temperature to choose the integration settings by: {temp!r}")
-    return (CHGTOL, GEAR) if temp < COLD_BELOW_C else (TRAP, CHGTOL, GEAR)
+    return (CHGTOL, GEAR, HALF) if temp < COLD_BELOW_C else (TRAP, CHGTOL, GEAR, HALF)
 
 
 def temperature(corner=None, temp=None):
@@ -98,8 +105,9 @@ def simulate(name, phases_ps, folder, corner=None, temp=None, vdd=None, step=2e-
     ref, fb = schedule(phases_ps)
     stop = ref[-1] + PERIOD
     point = pump._pump_bias(pump.LOCK_VCTRL, corner, temp, vdd, folder)
-    decks = [(label, _deck(ref, fb, stop, step, point, temp, vdd, options).replace("{raw}", f"{name}.raw"))
-             for label, options in settings(temperature(corner, temp))]
+    decks = [(label, _deck(ref, fb, stop, step * scale, point, temp, vdd, options)
+                      .replace("{raw}", f"{name}.raw"))
+             for label, options, scale in settings(temperature(corner, temp))]
     _, stopped = spice.run_first(decks, folder, name, corner, cells=CELLS)
     pump.RERUNS.extend(f"{name} after {label}" for label in stopped)
     wave = spice.read_raw(folder / f"{name}.raw")

@@ -19,12 +19,12 @@ PORTS = ["REF", "FB", "UP", "DN", "ERRUP", "ERRDN", "VDDL", "VSS"]
 # lockdet.settings and lockdet.temperature
 
 def labels(chosen):
-    return [label for label, _ in chosen]
+    return [label for label, _, _ in chosen]
 
 
 def test_cold_runs_start_at_chgtol_and_hot_runs_at_trap():
-    assert labels(lockdet.settings(-40.0)) == [lockdet.CHGTOL[0], lockdet.GEAR[0]]
-    assert labels(lockdet.settings(125.0)) == [lockdet.TRAP[0], lockdet.CHGTOL[0], lockdet.GEAR[0]]
+    assert labels(lockdet.settings(-40.0)) == [lockdet.CHGTOL[0], lockdet.GEAR[0], lockdet.HALF[0]]
+    assert labels(lockdet.settings(125.0)) == [lockdet.TRAP[0], lockdet.CHGTOL[0], lockdet.GEAR[0], lockdet.HALF[0]]
     assert labels(lockdet.settings(25.0))[0] == lockdet.TRAP[0]
     assert "chgtol=1e-18" in lockdet.settings(-40.0)[0][1]
 
@@ -72,7 +72,10 @@ def run_fake(monkeypatch):
 def test_simulate_starts_at_the_temperatures_setting(run_fake, tmp_path, corner, temp, first):
     lockdet.simulate("case", [0, 10], tmp_path, corner, temp)
     assert run_fake["labels"][0] == first[0]
-    assert run_fake["labels"][-1] == lockdet.GEAR[0]
+    assert run_fake["labels"][-1] == lockdet.HALF[0]
+    # every setting runs at the bench's 2 ps step but the last, which runs at 1 ps
+    steps = [re.search(r"^\.tran (\S+) ", body, re.MULTILINE).group(1) for body in run_fake["bodies"]]
+    assert steps == ["2e-12"] * (len(steps) - 1) + ["1e-12"]
     assert (".options chgtol=1e-18" in run_fake["bodies"][0]) == (first is lockdet.CHGTOL)
     assert run_fake["folder"] == tmp_path
     # every setting that stopped is named as a rerun

@@ -834,3 +834,14 @@ output alone, which is why it passed.
 `.options klu` against 20.2 s without, with singular-matrix warnings at the operating point: ngspice
 spends 92 % of such a run loading the BSIM-CMG devices (its own `rusage all`: load 19.7 of 21.3 s), so
 the solver is not the lever. Not taken.
+
+**The lock window's fine run at ff, −40 °C, stopped at every setting.** In the CI run of d5723a1 the
+four lock window rows at ff went unmeasured, and the faults check's lock detector fault reported that the
+bench fails without the fault too: the fine run at −40 °C (1 ns bench cycle) stopped at chgtol 1e-18 C
+(2.65 ns, node bias_g) and under gear (6.60 ns, node ibn, singular matrix at the detector's inner node
+nld4d). Cause: the kit's models stop a run at an edge at a different node each time; the shorter cycle
+put an edge where both settings stop. The run went through at 1 ps (41 CPU-s), and at 2 ps with gmin
+1e-15 S (31 s) or rshunt 1e12 Ω (39 s), all three with the same flags in every cycle and flag delays
+129.6 / 128.8 ps (design runs by hand on the CI deck, 2026-12-24). Fix: a last setting at half the step
+(chgtol 1e-18 C, 1 ps), which changes no device; gmin and rshunt change the circuit and were not taken.
+signoff sim at ff: windows 53 / 59 / 55 / 61 ps, equal to the CI run of 4a71c75, two reruns.
