@@ -160,6 +160,24 @@ far below every resolution, and the row judges the bound at every setting. From 
 
 ## Run
 
+The clean-clone CI run of 30c312b (2026-12-24, `.ci/run` with an empty HOME, 8 cores) shared the machine
+with design runs of other blocks from about 40 minutes in (load 15 to 26 on 8 cores) and ended **SIGNOFF
+FAIL**: 18 of 31 specification items passed, the rest ran past their benches' time-outs (spacing at ss 40
+minutes, logic 10, flow 30, lockdet at ff 60, vreg at tt 45); no row read a failing figure. `make test`
+passed 1095. It is no measure of the bar's CPU, but it shows why the bar counts device evaluations:
+`zebra/cost.py` read 533.6 ngspice CPU-minutes for 3.337 G device evaluations, a host rate of 9.59
+CPU-µs an evaluation against 4.45 in the CI run of d5723a1 (3.486 G, 258.5 CPU-minutes, on a quiet
+machine), the same decks within 5 % of evaluations at twice the CPU each.
+
+The clean-clone CI run of d5723a1 (2026-12-24, quiet machine) ended **SIGNOFF FAIL** on the lock
+window's fine run at ff, −40 °C, which stopped at every integration setting (design failures, Sign-off
+cost); the four lock window rows at ff went unmeasured and the faults check's lock detector fault read
+"fails without the fault too". It took 38 minutes of wall time and 258.5 ngspice CPU-minutes (3.486 G
+device evaluations, 4.45 CPU-µs an evaluation; on 2 cores the CPU alone would take at least 129
+minutes): both bars, 200 CPU-minutes and 30 minutes on 8 cores, missed. By bench (tt / ss / ff,
+CPU-minutes): blocks 8.1 / 25.9 / 10.3, loop 21.8 / 26.3 / 21.0, ripple 15.8 / 15.2 / 15.5, spacing 8.7
+/ 9.0 / 9.4, spur 4.9 / 4.4 / 4.3, vco 8.7 / 9.7 / 10.1, vreg 4.2 / 4.0 / 4.3.
+
 The clean-clone CI run of 4a71c75 (2026-12-24, `.ci/run` with an empty HOME, 8 cores): green, **SIGNOFF
 OPEN**, 30 of 31 specification items met (phase_spacing_yield pending), every figure equal to the CI run of
 1d42e64, the faults check 3 of 3 (279 s), `make test` 1056 passed; **56 minutes** of wall time (the spec

@@ -845,3 +845,10 @@ put an edge where both settings stop. The run went through at 1 ps (41 CPU-s), a
 129.6 / 128.8 ps (design runs by hand on the CI deck, 2026-12-24). Fix: a last setting at half the step
 (chgtol 1e-18 C, 1 ps), which changes no device; gmin and rshunt change the circuit and were not taken.
 signoff sim at ff: windows 53 / 59 / 55 / 61 ps, equal to the CI run of 4a71c75, two reruns.
+
+**CI on a shared machine ran past its time-outs.** The clean-clone CI run of 30c312b ended SIGNOFF FAIL
+with 13 of 31 items unmeasured: spacing at ss, logic, flow, lockdet at ff and vreg at tt had not finished
+within their benches' minutes. Cause: design runs of other blocks started on the same 8 cores about 40
+minutes in (load 15 to 26); each ngspice then took 2 to 4 times its wall time, and the niced benches
+longer, at twice the CPU a device evaluation (9.59 against 4.45 CPU-µs). Fix: none in the design; CI
+runs on a machine with nothing else on it, as the budget assumes.
