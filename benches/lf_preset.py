@@ -24,7 +24,16 @@ RUN_LENGTH = 2e-6
 # settling 216.9033 against 216.9030 ns, the preset VTUNE equal within 1 nV and the time constant 30.6614
 # against 30.6611 ns (tolerance 0.5 %), for 204 s of CPU against 321 s (219 s in the blocks bench at ff, the same day); 20 ps and 50 ps stop at REF edges
 # (27 and 3 ns), as do trap at 0.2 ns with rshunt 1e15 ohm or xmu 0.45 and gear with rshunt
+# With the divider's arms held at their middles while off (design runs, schematic, 2026-12-24, a loaded machine)
+# ss goes through at trap 0.2 ns (86.5 s of CPU; 88.3 s before), tt at gear (91.7 s) and ff only at trap 10 ps
+# (603.6 s): at ff trap 15 ps stops at PRESET's edge, and trap 15 ps with chgtol 1e-18 C at 139 ns
 SETTINGS = (("trap", "0.2n"), ("gear", "0.2n"), ("trap", "15p"), ("trap", "10p"))
+# the filter-alone run, in the same way: with the preset divider's arms held at their middles while off it
+# stopped under trap at 1 ns at PRESET's edge at tt, -40 C ("timestep too small", node preset_mid; at ss and
+# ff too with a 6-fin PRESETB inverter; design runs, schematic, 2026-12-24), and gear went through. It reads
+# only the final VTUNE, which gear gives as trap does: 0.330580 against 0.330578 V at ss, 0.3517345 against
+# 0.3517343 V at tt (same day)
+ALONE_SETTINGS = (("trap", "1n"), ("gear", "1n"))
 REFERENCE_PERIOD = 4e-9
 PUMP_CURRENT = 100e-6
 CELLS = ["lf", "pfd", "cp"]
@@ -92,7 +101,8 @@ ALONE_DECK = PRESET_DRIVER + """
 cvreg VTUNE 0 14f
 .ic v(VCTRL)=0 v(xlf.NZ)=0 v(VTUNE)=0
 .control
-tran 0.2n %(stop)g 0 1n
+option method=%(method)s
+tran 0.2n %(stop)g 0 %(step)s
 write lf_alone.raw v(PRESET) v(VTUNE)
 echo zebra_run_complete
 .endc
@@ -151,8 +161,10 @@ def preset_settling(temp=None, vdd=None, folder=FOLDER):
 
 def preset_alone(temp=None, vdd=None, folder=FOLDER):
     """Final VTUNE of the same preset with nothing but the regulator's stand-in on the filter."""
-    deck = crossing_lines(temp, vdd) + ALONE_DECK % {"edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH}
-    spice.run(deck, folder, "lf_alone", cells=["lf"])
+    decks = [(f"{method} at {step}", crossing_lines(temp, vdd) + ALONE_DECK % {
+        "edge": PRESET_EDGE - 10e-12, "stop": RUN_LENGTH, "method": method, "step": step})
+        for method, step in ALONE_SETTINGS]
+    spice.run_first(decks, folder, "lf_alone", cells=["lf"])
     vtune = np.asarray(spice.read_raw(Path(folder) / "lf_alone.raw")["v(vtune)"], dtype=float)
     if not np.all(np.isfinite(vtune)) or vtune.size < 10:
         raise measure.MeasurementError("the filter-alone run gave no usable VTUNE")

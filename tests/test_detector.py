@@ -203,6 +203,32 @@ def test_preset_alone_is_the_last_vtune(monkeypatch, tmp_path):
         lf_preset.preset_alone()
 
 
+def test_preset_alone_goes_on_to_gear_after_a_stop(monkeypatch, tmp_path):
+    import lf_preset
+    decks = []
+
+    def run(body, folder, name, corner=None, cells=None):
+        decks.append(body)
+        if "method=trap" in body:
+            raise lf_preset.spice.SimulationError("ngspice reported 'Timestep too small' on lf_alone.sp")
+        return ""
+    monkeypatch.setattr(lf_preset.spice, "run", run)
+    monkeypatch.setattr(lf_preset.spice, "read_raw", lambda path: {"v(vtune)": np.linspace(0.0, 0.33, 50)})
+    assert lf_preset.preset_alone(folder=tmp_path) == pytest.approx(0.33)
+    assert ["option method=trap" in deck for deck in decks] == [True, False]
+    assert "option method=gear" in decks[1] and "tran 0.2n 2e-06 0 1n" in decks[1]
+    # any other failure is not a stop, and is not run again
+    decks.clear()
+
+    def fails(body, folder, name, corner=None, cells=None):
+        decks.append(body)
+        raise lf_preset.spice.SimulationError("ngspice exited 1 on lf_alone.sp")
+    monkeypatch.setattr(lf_preset.spice, "run", fails)
+    with pytest.raises(lf_preset.spice.SimulationError):
+        lf_preset.preset_alone(folder=tmp_path)
+    assert len(decks) == 1
+
+
 # lockdet.measure_window, the simulator stood down
 
 def window_run(phases, up_edge, dn_edge, delay=150 * PS, swapped=False):

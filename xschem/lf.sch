@@ -31,26 +31,52 @@ C {lab_pin.sym} 400 370 0 0 {name=l9 lab=VTUNE}
 C {lab_pin.sym} 400 430 0 0 {name=l10 lab=VSS}
 T {with R3: -10 dB at 250 MHz} 440 390 0 0 0.2 0.2 {}
 T {preset} 0 560 0 0 0.3 0.3 {}
-C {res.sym} 0 700 0 0 {name=RTOP value="\{400*rfac\}"}
+C {res.sym} 0 700 0 0 {name=RTOP value="\{340*rfac\}"}
 C {lab_pin.sym} 0 670 0 0 {name=l11 lab=NTOP}
 C {lab_pin.sym} 0 730 0 0 {name=l12 lab=VCTRL}
-T {330 ohm Thevenin at ss with switches} 40 690 0 0 0.2 0.2 {}
-C {res.sym} 0 900 0 0 {name=RBOT value="\{400*rfac\}"}
+T {288 ohm Thevenin at ss with the arms' switches: within 1 mV in 469 ns, the logic waits 604} 40 690 0 0 0.2 0.2 {}
+C {res.sym} 0 900 0 0 {name=RBOT value="\{340*rfac\}"}
 C {lab_pin.sym} 0 870 0 0 {name=l13 lab=VCTRL}
 C {lab_pin.sym} 0 930 0 0 {name=l14 lab=NBOT}
 T {equal halves: preset at VDDL/2} 40 890 0 0 0.2 0.2 {}
-C {pfet.sym} 400 700 0 0 {name=NPDIV model=pmos_rvt l=20n nfin=68}
+T {each arm a rail switch and a pass switch in series; off, their middle is held at the far rail,} 400 600 0 0 0.2 0.2 {}
+T {so each pass switch sits with its gate 0.17 to 0.5 V beyond its source: under 1.5 nA into VCTRL} 400 620 0 0 0.2 0.2 {}
+C {pfet.sym} 400 700 0 0 {name=NPDIV model=pmos_rvt l=20n nfin=204}
 C {lab_pin.sym} 420 670 0 0 {name=l15 lab=VDDL}
 C {lab_pin.sym} 380 700 0 0 {name=l16 lab=PRESETB}
-C {lab_pin.sym} 420 730 0 0 {name=l17 lab=NTOP}
+C {lab_pin.sym} 420 730 0 0 {name=l17 lab=XT}
 C {lab_pin.sym} 420 700 0 0 {name=l18 lab=VDDL}
-T {68 fins: 190 ohm at ss, as NNDIV; rvt: 60 nA off at 125 C} 480 690 0 0 0.2 0.2 {}
-C {nfet.sym} 400 900 0 0 {name=NNDIV model=nmos_rvt l=20n nfin=48}
-C {lab_pin.sym} 420 870 0 0 {name=l19 lab=NBOT}
+T {204 fins: with NPPASS 167 ohm at ss, as the lower arm; its leak goes to NNHT} 480 690 0 0 0.2 0.2 {}
+C {pfet.sym} 800 700 0 0 {name=NPPASS model=pmos_sram l=20n nfin=204}
+C {lab_pin.sym} 820 670 0 0 {name=l39 lab=XT}
+C {lab_pin.sym} 780 700 0 0 {name=l40 lab=PRESETB}
+C {lab_pin.sym} 820 730 0 0 {name=l41 lab=NTOP}
+C {lab_pin.sym} 820 700 0 0 {name=l42 lab=VDDL}
+T {204 fins as NPDIV; sram: 0.4 of rvt's leak into VCTRL for 3 % more Thevenin} 880 690 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 700 0 0 {name=NNHT model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 670 0 0 {name=l43 lab=XT}
+C {lab_pin.sym} 1180 700 0 0 {name=l44 lab=PRESETB}
+C {lab_pin.sym} 1220 730 0 0 {name=l45 lab=VSS}
+C {lab_pin.sym} 1220 700 0 0 {name=l46 lab=VSS}
+T {2 fins: holds XT within 1 mV of VSS against NPDIV's leak at 125 C} 1280 690 0 0 0.2 0.2 {}
+C {nfet.sym} 400 900 0 0 {name=NNDIV model=nmos_rvt l=20n nfin=144}
+C {lab_pin.sym} 420 870 0 0 {name=l19 lab=XB}
 C {lab_pin.sym} 380 900 0 0 {name=l20 lab=PRESET}
 C {lab_pin.sym} 420 930 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 420 900 0 0 {name=l22 lab=VSS}
-T {48 fins: 180 ohm at ss; rvt: 14 nA off at 125 C} 480 890 0 0 0.2 0.2 {}
+T {144 fins: with NNPASS about as strong as the upper arm; its leak comes from NNHB} 480 890 0 0 0.2 0.2 {}
+C {nfet.sym} 800 900 0 0 {name=NNPASS model=nmos_sram l=20n nfin=144}
+C {lab_pin.sym} 820 870 0 0 {name=l47 lab=NBOT}
+C {lab_pin.sym} 780 900 0 0 {name=l48 lab=PRESET}
+C {lab_pin.sym} 820 930 0 0 {name=l49 lab=XB}
+C {lab_pin.sym} 820 900 0 0 {name=l50 lab=VSS}
+T {144 fins as NNDIV; sram as NPPASS} 880 890 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 900 0 0 {name=NNHB model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 870 0 0 {name=l51 lab=VDDL}
+C {lab_pin.sym} 1180 900 0 0 {name=l52 lab=PRESETB}
+C {lab_pin.sym} 1220 930 0 0 {name=l53 lab=XB}
+C {lab_pin.sym} 1220 900 0 0 {name=l54 lab=VSS}
+T {2 fins: a follower holding XB 0.1 V below VDDL (a pmos here stopped the preset decks)} 1280 890 0 0 0.2 0.2 {}
 C {nfet.sym} 400 1100 0 0 {name=NNTG model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} 420 1070 0 0 {name=l23 lab=VCTRL}
 C {lab_pin.sym} 380 1100 0 0 {name=l24 lab=PRESET}
@@ -68,7 +94,7 @@ C {lab_pin.sym} 420 1470 0 0 {name=l31 lab=VDDL}
 C {lab_pin.sym} 380 1500 0 0 {name=l32 lab=PRESET}
 C {lab_pin.sym} 420 1530 0 0 {name=l33 lab=PRESETB}
 C {lab_pin.sym} 420 1500 0 0 {name=l34 lab=VDDL}
-T {2 fins: static, slow edge is fine} 480 1490 0 0 0.2 0.2 {}
+T {2 fins: static; at the release the upper arm lags, 0.4 to 0.7 mV on C1} 480 1490 0 0 0.2 0.2 {}
 C {nfet.sym} 400 1700 0 0 {name=NNINV model=nmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 420 1670 0 0 {name=l35 lab=PRESETB}
 C {lab_pin.sym} 380 1700 0 0 {name=l36 lab=PRESET}
