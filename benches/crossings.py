@@ -1,6 +1,8 @@
 """Each block's shortest bench at the crossings of the specification's ranges that the three signoff
 corners leave out: slow devices cold, fast devices hot at the low supply, and the passives' spread
-against the devices' corner. Writes the crossings section of docs/datasheet.md."""
+against the devices' corner; then the phase-domain model (zebra/loop.py) on those block figures at each
+crossing: bandwidth, phase margin over the four R/C cases and lock time beside their rows' limits. Writes
+the crossings section of docs/datasheet.md."""
 import argparse
 import math
 import os
@@ -11,6 +13,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
@@ -184,6 +188,14 @@ def short_vco():
     for key in ("vtune_lock_v", "kvco_ghz_per_v", "vring_lock_v", "ring_current_ma"):
         print(f"{key} = {lock[key]:.4g}")
 
+    # what the model takes beside the lock point (as benches/loop.py's block figures measure it): the
+    # band's worst start offset, from its searched neighbour, and Kvco at the control window's ends
+    import loop
+    print(f"band_offset_pct = {loop.band_offset(rows, band, lock['vtune_lock_v']) * 100:.5g}")
+    for end in (vco.VTUNE_LOW, vco.VTUNE_HIGH):
+        slope = loop.window_slope(band, end, 1 if end < lock["vtune_lock_v"] else -1, folder)
+        print(f"kvco_{round(end * 1000)}mv_ghz_per_v = {slope / 1e9:.5g}")
+
     failed = []
     try:
         failures, notes = vco.start_failures(folder, lock["vring_lock_v"], band)
@@ -225,6 +237,9 @@ def short_pump():
         print(f"icp_up_{tag}_ua = {currents['up'] * 1e6:.2f}")
         print(f"icp_dn_{tag}_ua = {currents['dn'] * 1e6:.2f}")
     print(f"icp_mismatch_pct = {worst_magnitude(mismatches):.3f}")
+    # the detector's reset pulse on coincident edges, mid-window, which the model takes
+    pulses = pump.zero_phase(pump.WINDOW[1])
+    print(f"reset_pulse_ps = {min(pulses['reset_up'], pulses['reset_dn']) * 1e12:.4g}")
     print(f"reruns = {len(pump.RERUNS)}")
 
 
@@ -274,7 +289,120 @@ def short_split():
     loop.print_split(split, params, case, extra, fit)
 
 
-SHORT = {"vco": short_vco, "split": short_split, "pump": short_pump, "lockdet": short_lockdet, "divider": short_divider}
+# the model on the block figures at a crossing
+
+# the block figures the model takes, by block, each from that block's kept run at the same crossing
+MODEL_INPUTS = {
+    "vco": ["vtune_lock_v", "kvco_ghz_per_v", "kvco_200mv_ghz_per_v", "kvco_500mv_ghz_per_v", "band_offset_pct"],
+    "pump": ["icp_up_200mv_ua", "icp_dn_200mv_ua", "icp_up_350mv_ua", "icp_dn_350mv_ua", "icp_up_500mv_ua",
+             "icp_dn_500mv_ua", "reset_pulse_ps"],
+    "divider": ["div_delay_ps"],
+    "vreg": ["tune_bw_mhz"],
+    "lf_preset": ["preset_v", "preset_settle_ns"],
+}
+PUMP_POINTS = (0.2, 0.35, 0.5)
+WINDOW_ENDS = (0.2, 0.5)
+
+
+def model_values(figures, crossing, netlist):
+    """The model's inputs at a crossing, as zebra/loop.py's report takes them, from the block figures of
+    its kept runs ({block: {figure: value}}) and the filter as netlisted (benches/loop.py's filter_values,
+    times the crossing's rfac and cfac): Icp at the lock point (the pump's window points, a straight line
+    between them), Kvco at lock, the divider's delay, the regulator's tuning bandwidth as its pole and the
+    reset pulse; the control table over the points of the pump and of Kvco (the lock point and the window's
+    ends), each column a straight line between its own points; the precharge, the band offset and the
+    preset voltage. A missing figure raises, naming its block."""
+    import loop as bench
+    missing = [f"{block} {name}" for block, names in MODEL_INPUTS.items() for name in names
+               if name not in figures.get(block, {})]
+    if missing:
+        raise CrossingError(f"the model at {crossing.name} lacks block figures: {', '.join(missing)}")
+    vco, pump, preset = figures["vco"], figures["pump"], figures["lf_preset"]
+    vtune = vco["vtune_lock_v"]
+    if not WINDOW_ENDS[0] < vtune < WINDOW_ENDS[1]:
+        raise CrossingError(f"the lock point {vtune:.4f} V lies outside the control window")
+    currents = {way: [pump[f"icp_{way}_{round(point * 1000)}mv_ua"] * 1e-6 for point in PUMP_POINTS]
+                for way in ("up", "dn")}
+    gains = [vco["kvco_200mv_ghz_per_v"] * 1e9, vco["kvco_ghz_per_v"] * 1e9, vco["kvco_500mv_ghz_per_v"] * 1e9]
+    kvco_points = [WINDOW_ENDS[0], vtune, WINDOW_ENDS[1]]
+    points = sorted(set(PUMP_POINTS) | ({vtune} if min(abs(vtune - point) for point in PUMP_POINTS) > 1e-4 else set()))
+    control = dict(vctrl=points, i_up=[float(np.interp(point, PUMP_POINTS, currents["up"])) for point in points],
+                   i_dn=[float(np.interp(point, PUMP_POINTS, currents["dn"])) for point in points],
+                   kvco=[float(np.interp(point, kvco_points, gains)) for point in points])
+    params = dict(i_up=float(np.interp(vtune, PUMP_POINTS, currents["up"])),
+                  i_dn=float(np.interp(vtune, PUMP_POINTS, currents["dn"])), kvco=vco["kvco_ghz_per_v"] * 1e9,
+                  divider_delay=figures["divider"]["div_delay_ps"] * 1e-12,
+                  regulator_pole=figures["vreg"]["tune_bw_mhz"] * 1e6, reset_pulse=pump["reset_pulse_ps"] * 1e-12,
+                  **bench.filter_values(netlist, crossing.rfac, crossing.cfac))
+    return dict(params, precharge_time=preset["preset_settle_ns"] * 1e-9, band_offset=vco["band_offset_pct"] / 100,
+                preset_voltage=preset["preset_v"], rfac=crossing.rfac, cfac=crossing.cfac, control=control)
+
+
+def model_figures(values):
+    """The model's figures from model_values: bandwidth and phase margin at the lock point, their worst over
+    the four R/C cases (x0.8 and x1.2 each, about the crossing's own spread) and at the control window's
+    ends, and the lock time at large signal over the control table (and, for comparison, with Icp and
+    Kvco at the lock point alone); the lock case as notes."""
+    from zebra import loop as model
+    values = dict(values)
+    precharge, offset = values.pop("precharge_time"), values.pop("band_offset")
+    about = (values.pop("rfac"), values.pop("cfac"))
+    table, preset = values.pop("control"), values.pop("preset_voltage")
+    loop = model.as_loop(values)
+    nominal = model.dynamics(loop)
+    extremes = model.worst(model.spread_cases(loop, about=about))
+    ends = {row["vctrl"]: row for row in model.window_dynamics(loop, table, about)}
+    control = model.Control(table, preset)
+    lock = model.lock_time(loop, precharge, offset, control=control)
+    point = model.lock_time(loop, precharge, offset)
+    figures = dict(bandwidth_mhz=nominal["bandwidth"] / 1e6, phase_margin_deg=nominal["phase_margin"],
+                   bandwidth_spread_low_mhz=extremes["bandwidth_low"]["bandwidth"] / 1e6,
+                   bandwidth_spread_high_mhz=extremes["bandwidth_high"]["bandwidth"] / 1e6,
+                   phase_margin_spread_deg=extremes["phase_margin"]["phase_margin"],
+                   lock_time_us=lock["lock_time"] * 1e6, lock_time_point_us=point["lock_time"] * 1e6)
+    for name, end in zip(("low", "high"), WINDOW_ENDS):
+        figures[f"bandwidth_vctrl_{name}_mhz"] = ends[end]["bandwidth"] / 1e6
+        figures[f"phase_margin_vctrl_{name}_deg"] = ends[end]["phase_margin"]
+    notes = [f"lock case: offset {lock['offset'] * 100:+.2f} %, phase {lock['phase'] * 1e12:+.0f} ps, VCTRL "
+             f"{preset + lock['vctrl_low']:.3f} to {preset + lock['vctrl_high']:.3f} V from the preset's "
+             f"{preset:.3f} V; "
+             f"CP_EN {lock['wait'] * 1e9:.0f} ns after the command, settling {lock['settle'] * 1e9:.0f} ns",
+             f"least margin of the R/C cases at R x{extremes['phase_margin']['resistor']:.1f}, "
+             f"C x{extremes['phase_margin']['capacitor']:.1f}",
+             "control table: " + ", ".join(f"{vctrl:.3f} V {up * 1e6:.1f}/{dn * 1e6:.1f} uA {kvco / 1e9:.3f} GHz/V"
+                                          for vctrl, up, dn, kvco in zip(table["vctrl"], table["i_up"], table["i_dn"],
+                                                                         table["kvco"]))]
+    return figures, notes
+
+
+def kept_figures(crossing, folder):
+    """{block: figures} of the model's input blocks, from their runs kept in folder at the crossing (a block
+    with no kept run gives none)."""
+    found = {}
+    for block in MODEL_INPUTS:
+        kept = recall(crossing, block, folder)
+        found[block] = kept[0] if kept else {}
+    return found
+
+
+def short_model():
+    """The model on the block figures of the runs kept beside this one at the same crossing."""
+    from zebra import spice
+    import loop as bench
+    place = Path(os.environ["SIGNOFF_DIR"])
+    crossing = next((entry for entry in CROSSINGS if entry.name == os.environ.get("SIGNOFF_CORNER")), None)
+    if crossing is None:
+        raise CrossingError(f"no crossing named {os.environ.get('SIGNOFF_CORNER')!r}")
+    values = model_values(kept_figures(crossing, place.parent.parent), crossing, spice.netlist_text(bench.CELLS))
+    figures, notes = model_figures(values)
+    for note in notes:
+        print(f"# {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+SHORT = {"vco": short_vco, "split": short_split, "pump": short_pump, "lockdet": short_lockdet, "divider": short_divider,
+         "model": short_model}
 
 
 @dataclass(frozen=True)
@@ -305,6 +433,9 @@ BLOCKS = {
                    "specification, ring_startup"),
             Figure("vring_settle_ns", "VRING within 0.2 mV after START's release (ns)"),
             Figure("ring_power_mw", "ring power (mW)", None, 3.0 * 1.3, "architecture, Budgets: ring 3 mW, +30 %"),
+            Figure("band_offset_pct", "worst start offset of the band: half its step plus the drift room (%)"),
+            Figure("kvco_200mv_ghz_per_v", "Kvco at VTUNE 0.2 V (GHz/V)"),
+            Figure("kvco_500mv_ghz_per_v", "Kvco at VTUNE 0.5 V (GHz/V)"),
         ]),
     "vreg": dict(
         about="regulator and bias with the ring fitted at its lock band as load",
@@ -341,6 +472,7 @@ BLOCKS = {
             Figure("icp_up_500mv_ua", "Icp up at VCTRL 0.5 V (uA)"),
             Figure("icp_dn_500mv_ua", "Icp down at VCTRL 0.5 V (uA)"),
             Figure("icp_mismatch_pct", "worst up/down mismatch over 0.2-0.5 V (%)", None, 2, "architecture, Blocks and ports: cp"),
+            Figure("reset_pulse_ps", "reset pulse on coincident edges, VCTRL 0.35 V (ps)"),
         ]),
     "lf_preset": dict(
         about="filter preset from empty and leakage with PRESET low",
@@ -395,8 +527,38 @@ BLOCKS["split"] = dict(
         Figure("static_offset_ps", "static phase offset (ps)"),
         Figure("split_run_cpu_s", "CPU time of the settling run (s)"),
     ])
-ORDER = ("vco", "vreg", "divider", "pump", "lockdet", "lf_preset")
+BLOCKS["model"] = dict(
+    about="the phase-domain model (zebra/loop.py) on the block figures of the runs above at the same crossing, "
+          "no simulator of its own",
+    command=["benches/crossings.py", "--short", "model"], short="the model as benches/loop.py's blocks mode takes "
+    "it, on the vco, pump, divider, vreg and lf_preset figures (Icp at lock interpolated in the pump's window "
+    "points; the band bits' settling is not measured here); run after them, or alone on their kept runs",
+    figures=[
+        Figure("bandwidth_mhz", "closed-loop bandwidth at the lock point (MHz)", 4, 8,
+               "specification, bandwidth_low and bandwidth_high"),
+        Figure("bandwidth_spread_low_mhz", "least bandwidth of the four R/C cases (MHz)", 4, None,
+               "specification, bandwidth_low"),
+        Figure("bandwidth_spread_high_mhz", "largest bandwidth of the four R/C cases (MHz)", None, 8,
+               "specification, bandwidth_high"),
+        Figure("bandwidth_vctrl_low_mhz", "bandwidth at VCTRL 0.2 V (MHz)", 4, 8,
+               "specification, bandwidth_low and bandwidth_high"),
+        Figure("bandwidth_vctrl_high_mhz", "bandwidth at VCTRL 0.5 V (MHz)", 4, 8,
+               "specification, bandwidth_low and bandwidth_high"),
+        Figure("phase_margin_deg", "phase margin at the lock point (deg)", 55, None, "specification, phase_margin"),
+        Figure("phase_margin_spread_deg", "least phase margin of the four R/C cases (deg)", 55, None,
+               "specification, phase_margin"),
+        Figure("phase_margin_vctrl_low_deg", "phase margin at VCTRL 0.2 V (deg)", 55, None,
+               "specification, phase_margin"),
+        Figure("phase_margin_vctrl_high_deg", "phase margin at VCTRL 0.5 V (deg)", 55, None,
+               "specification, phase_margin"),
+        Figure("lock_time_us", "lock time from a preset band, Icp and Kvco over the control window (us)", None, 2.0,
+               "specification, lock_time"),
+        Figure("lock_time_point_us", "the same with Icp and Kvco at the lock point alone (us)"),
+    ])
+ORDER = ("vco", "vreg", "divider", "pump", "lockdet", "lf_preset", "model")
 ASKED_ONLY = ("split",)
+# blocks that run no simulator and take the figures of the others' kept runs: they start when those are done
+DERIVED = ("model",)
 
 
 def judge(figure, value):
@@ -467,7 +629,8 @@ def write_report(results, crossings, blocks, path=REPORT):
              "A figure is shown beside its limit (a row of the specification) or its plan value (a section "
              "of the zebra-octet architecture or the design review); a figure outside it is marked *miss*. A cell "
              "reads failed where the bench stopped before printing that figure, and not run where the block was not "
-             "asked for at that crossing.", "",
+             "asked for at that crossing. The model block runs no simulator: it is the phase-domain model on the "
+             "other blocks' figures at the same crossing.", "",
              "| crossing | devices | temperature | supply | passives |", "|---|---|---|---|---|"]
     for crossing in crossings:
         lines.append(f"| {crossing.name} | {crossing.process} | {crossing.temp:g} C | {crossing.vdd:g} V | "
@@ -536,9 +699,11 @@ def main(argv=None):
     blocks = [b for b in ORDER + ASKED_ONLY if b in (args.block or ORDER)]
     jobs = [] if args.report_only else [(crossing, block) for block in blocks for crossing in crossings]
     began = time.time()
-    with ThreadPoolExecutor(JOBS) as pool:
-        futures = {job: pool.submit(run_one, *job, args.folder, sys.executable) for job in jobs}
-        results = {(c.name, b): future.result() for (c, b), future in futures.items()}
+    results = {}
+    for stage in ([job for job in jobs if job[1] not in DERIVED], [job for job in jobs if job[1] in DERIVED]):
+        with ThreadPoolExecutor(JOBS) as pool:
+            futures = {job: pool.submit(run_one, *job, args.folder, sys.executable) for job in stage}
+            results.update({(c.name, b): future.result() for (c, b), future in futures.items()})
     for (name, block), (figures, failure, cpu, _) in sorted(results.items()):
         print(f"# {block} at {name}: {failure or f'{len(figures)} figures'}, {cpu / 60:.1f} CPU min")
     print(f"cpu_min = {sum(result[2] for result in results.values()) / 60:.1f}")

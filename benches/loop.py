@@ -233,9 +233,10 @@ def divider_over_bands(folder, pool, corner_window=None):
 def block_figures(folder, whole=True):
     """Everything the model takes, measured at the corner in force; the benches that need no band run
     beside the band search. whole=False (bench loop) leaves out what only the blocks bench prints and
-    judges: the divider over the band ends, the filter's preset settling, the pump over the control
-    window and the band bits' settling, which the logic's wait to CP_EN must cover and the model's report
-    prints, but which set neither the split's start nor run (b)."""
+    judges: the divider over the band ends, the filter's preset settling and the band bits' settling,
+    which the logic's wait to CP_EN must cover and the model's report prints, but which set neither the
+    split's start nor run (b). The pump and Kvco over the control window (control_table) are measured in
+    both: the model's time-domain loop takes them at large signal (design review DR-45)."""
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool, ThreadPoolExecutor(max_workers=4) as cases:
         # the regulator's window at the corner's temperature, once for the band search and the band ends
@@ -250,19 +251,21 @@ def block_figures(folder, whole=True):
         band_settle = pool.submit(vco.band_step_settling, folder / "band_step", 0, band,
                                   lock["vring_lock_v"]) if whole else None
         currents = pump.pump_currents(vtune, folder=folder / "pump")
-        control = pool.submit(control_table, folder / "window", band, lock, currents) if whole else None
+        control = pool.submit(control_table, folder / "window", band, lock, currents)
         pulses = pump.zero_phase(vtune, folder=folder / "pump")
         rfac, cfac = spice.corner_value("rfac"), spice.corner_value("cfac")
         params = dict(i_up=currents["up"], i_dn=currents["dn"], kvco=lock["kvco_ghz_per_v"] * 1e9,
                       divider_delay=divider.result()["div_delay_ps"] * 1e-12, regulator_pole=tune.result(),
                       reset_pulse=min(pulses["reset_up"], pulses["reset_dn"]),
                       **filter_values(spice.netlist_text(CELLS), rfac, cfac))
-        extra = dict(room=room(rows[band]), band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows)
+        extra = dict(room=room(rows[band]), band_offset=band_offset(rows, lock["lock_band"], vtune), rows=rows,
+                     control=control.result())
         if whole:
             divider_cases, divider_errors = divider_range.result()
             extra.update(precharge_time=preset.result()["preset_settle_ns"] * 1e-9,
+                         preset_voltage=preset.result()["preset_v"],
                          divider_cases=divider_cases, divider_errors=divider_errors,
-                         control=control.result(), band_settle_time=band_settle.result()[0])
+                         band_settle_time=band_settle.result()[0])
     return lock, params, extra
 
 
@@ -279,6 +282,10 @@ def print_inputs(lock, params, extra):
     print(f"reset_pulse_ps = {params['reset_pulse'] * 1e12:.1f}")
     print(f"tune_bw_mhz = {params['regulator_pole'] / 1e6:.1f}")
     print(f"band_offset_pct = {extra['band_offset'] * 100:.2f}")
+    table = extra["control"]
+    for index, vctrl in enumerate(table["vctrl"]):
+        print(f"# control table at VCTRL {vctrl:.4f} V: Icp {table['i_up'][index] * 1e6:.2f}/"
+              f"{table['i_dn'][index] * 1e6:.2f} uA, Kvco {table['kvco'][index] / 1e9:.4f} GHz/V")
 
 
 def print_blocks(lock, params, extra):
@@ -293,7 +300,7 @@ def print_blocks(lock, params, extra):
           f"check) to band {lock['lock_band']} through the bit filters")
     values = dict(params, precharge_time=extra["precharge_time"], band_offset=extra["band_offset"],
                   rfac=spice.corner_value("rfac"), cfac=spice.corner_value("cfac"), control=extra["control"],
-                  band_settle_time=extra.get("band_settle_time", 0.0))
+                  preset_voltage=extra["preset_voltage"], band_settle_time=extra.get("band_settle_time", 0.0))
     for line in model.report(values):
         print(line)
 
@@ -399,20 +406,39 @@ def split_start(fit, vring, offset, phase):
     return scale, phase0
 
 
-def split_run(folder, params, fit, case, needed_cycles):
-    """The settling run from the filter's PRESET release, with the band offset and initial phase of
-    case, for needed_cycles reference cycles; errors at every REF edge after the release."""
-    folder = Path(folder)
+def split_values(fit, phase):
+    """The settling deck's .param values for a first FB edge phase after the first REF edge."""
     values = {key: fit[key] for key in ("vfit", "fa", "fb", "fc", "ia", "ib", "cring", "tdiv")}
     values.update(tref=REF_PERIOD, ref_first=SETTLE_FIRST_REF, release=SETTLE_FIRST_REF
-                  + min(0.0, case["phase"]) - SETTLE_LEAD, fnom=vco.TARGET_GHZ * 1e9, scale=1.0, phase0=0.0,
-                  fbgo=SETTLE_FIRST_REF + case["phase"] - REF_PERIOD / 4)
+                  + min(0.0, phase) - SETTLE_LEAD, fnom=vco.TARGET_GHZ * 1e9, scale=1.0, phase0=0.0,
+                  fbgo=SETTLE_FIRST_REF + phase - REF_PERIOD / 4)
+    return values
+
+
+def split_preset(folder, fit):
+    """The settling deck's operating point with the filter at its preset: VCTRL (the model's preset at
+    large signal) and VRING (the ring's scale). PRESET and CP_EN hold the filter and the detector, and
+    FB is held low, until the release, so the point does not depend on the case's phase."""
+    folder = Path(folder)
+    with RUN_SLOTS:
+        spice.run(settle_deck(split_values(fit, 0.0), 1e-9), folder, "settle_op", cells=SETTLE_CELLS)
+    start = spice.read_raw(folder / "settle.raw")
+    found = dict(vctrl=float(start["v(vctrl)"][0]), vring=float(start["v(vring)"][0]))
+    if not all(np.isfinite(list(found.values()))):
+        raise LoopBenchError(f"the settling deck's operating point is not finite: {found}")
+    return found
+
+
+def split_run(folder, params, fit, case, needed_cycles, start=None):
+    """The settling run from the filter's PRESET release, with the band offset and initial phase of
+    case, for needed_cycles reference cycles, from the operating point start (split_preset, run here if
+    not given); errors at every REF edge after the release."""
+    folder = Path(folder)
+    values = split_values(fit, case["phase"])
 
     # the operating point's VRING with the filter at its preset sets the ring's scale
-    with RUN_SLOTS:
-        spice.run(settle_deck(values, 1e-9), folder, "settle_op", cells=SETTLE_CELLS)
-    start = spice.read_raw(folder / "settle.raw")
-    vring = float(start["v(vring)"][0])
+    start = start or split_preset(folder, fit)
+    vring = start["vring"]
     values["scale"], values["phase0"] = split_start(fit, vring, case["offset"], case["phase"])
 
     stop = SETTLE_FIRST_REF + (needed_cycles + 0.6) * REF_PERIOD
@@ -446,7 +472,8 @@ def split_run(folder, params, fit, case, needed_cycles):
     if not abs(start_phase) < REF_PERIOD:
         raise LoopBenchError(f"the first FB edge lies {start_phase * 1e9:.3f} ns from the first REF edge")
     return dict(wave=wave, ref=ref, fb=fb, errors=errors, cost=cost, stop=stop, steps=wave["time"].size,
-                method=method, vring_start=vring, offset=realised, values=values, start_phase=start_phase)
+                method=method, vring_start=vring, offset=realised, values=values, start_phase=start_phase,
+                preset_vctrl=start["vctrl"])
 
 
 def _log_text(folder, name):
@@ -477,12 +504,14 @@ def held_settle_time(times, errors):
     return times[index] + (SETTLED_CYCLES - 1) * REF_PERIOD - times[0]
 
 
-def judge_split(run, params):
+def judge_split(run, params, control=None):
     """The settling rule on the split's run: the model from the same start (the run's first FB edge
-    against its first REF edge, and its realised offset) must be within 1 ps of its final value before the last 16 cycles, whose errors
-    (strictly paired REF to FB) must lie within the lock window."""
+    against its first REF edge, and its realised offset; at large signal with control) must be within 1 ps
+    of its final value before the last 16 cycles, whose errors (strictly paired REF to FB) must lie within
+    the lock window."""
     errors = run["errors"]
-    predicted, final, needed = model.settled_response(params, run["start_phase"], run["offset"], least=errors.size)
+    predicted, final, needed = model.settled_response(params, run["start_phase"], run["offset"], least=errors.size,
+                                                      control=control)
     judged = measure.settled_window(errors, predicted[:errors.size], final, LOCK_WINDOW, SETTLED_CYCLES)
     window_ref = run["ref"][judged["start"]:]
     paired = run["fb"][(run["fb"] > window_ref[0] - REF_PERIOD / 2) & (run["fb"] < window_ref[-1] + REF_PERIOD / 2)]
@@ -762,14 +791,15 @@ SETTLE_RUN_SHARE = 1.2
 AGREEMENT_FEATURES = ("initial_slope", "undershoot_depth", "undershoot_cycle", "decay_cycle", "settle_cycle")
 
 
-def step_model(params, errors, offset=0.0):
+def step_model(params, errors, offset=0.0, control=None):
     """The model's phase-step response over as many reference edges as errors, started from the first
-    error and the ring's frequency offset (share) that the transistors ran with."""
+    error and the ring's frequency offset (share) that the transistors ran with; at large signal with
+    control (a model.Control about run (b)'s preset)."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < AGREEMENT_SLOPE_CYCLES or not np.all(np.isfinite(errors)):
         raise LoopBenchError(f"run (b) needs {AGREEMENT_SLOPE_CYCLES} or more finite errors")
     loop = model.as_loop(params)
-    predicted = np.array(model.Transient(loop, phase=errors[0], offset=offset)
+    predicted = np.array(model.Transient(loop, phase=errors[0], offset=offset, control=control)
                          .run(errors.size * loop.tref + loop.tref / 2).errors()[:errors.size])
     if predicted.size != errors.size or not np.any(predicted) or not np.all(np.isfinite(predicted)):
         raise LoopBenchError("the model's step response is short, zero or not finite")
@@ -809,10 +839,12 @@ def settle_features(errors, final, threshold):
                 settle_cycle=measure.last_outside(errors, final, AGREEMENT_SETTLE_TOLERANCE))
 
 
-def agreement(params, step_errors, step_offset, settle_errors, settle_phase, settle_offset):
+def agreement(params, step_errors, step_offset, settle_errors, settle_phase, settle_offset, step_control=None,
+              settle_control=None):
     """model_agreement from run (b)'s errors (from its phase step, the ring at step_offset) and the settling
     run's (from the first FB edge settle_phase after the first REF edge, the ring at settle_offset), each
-    against the model from the same start. Returns each feature as (transistors, model, deviation), the
+    against the model from the same start (at large signal with step_control and settle_control, each a
+    model.Control about its run's preset). Returns each feature as (transistors, model, deviation), the
     largest deviation in % (features_pct), run (b)'s rms difference in % (step_rms), the larger of the two
     (mismatch, the row's figure) and the model's two responses. A feature that the transistors do not show
     within the run (no undershoot, not settled at its end) is taken at the run's end, a lower bound of its
@@ -821,9 +853,9 @@ def agreement(params, step_errors, step_offset, settle_errors, settle_phase, set
     settle_errors = np.asarray(settle_errors, dtype=float)
     if settle_errors.ndim != 1 or settle_errors.size < 2 * SETTLED_CYCLES or not np.all(np.isfinite(settle_errors)):
         raise LoopBenchError(f"the settling run needs {2 * SETTLED_CYCLES} or more finite errors")
-    step_predicted = step_model(params, step_errors, step_offset)
+    step_predicted = step_model(params, step_errors, step_offset, step_control)
     settle_predicted, final, _ = model.settled_response(params, settle_phase, settle_offset,
-                                                        least=settle_errors.size)
+                                                        least=settle_errors.size, control=settle_control)
     settle_predicted = settle_predicted[:settle_errors.size]
     modelled = settle_features(settle_predicted, final, AGREEMENT_SETTLE_TOLERANCE)
     if modelled["undershoot_cycle"] is None or modelled["undershoot_depth"] < 4 * AGREEMENT_SETTLE_TOLERANCE:
@@ -937,11 +969,25 @@ def print_cost(run, params, split_cycles=None):
     return cost
 
 
-def print_agreement(params, split, run):
+def run_controls(extra, split, run):
+    """The model's control table at large signal about each run's preset: the settling run's VCTRL at its
+    operating point, and run (b)'s preset VTUNE."""
+    return (model.Control(extra["control"], run["vtune"]), model.Control(extra["control"], split["preset_vctrl"]))
+
+
+def print_agreement(params, split, run, extra):
     """model_agreement (step_mismatch_pct) from the settling run and run (b), each against the model from
-    the same start (agreement); the model's two responses are returned."""
+    the same start at large signal (agreement, with the control table); the model's two responses are
+    returned. The agreement against the model with Icp and Kvco at the lock point alone is printed beside
+    it as a note (design review DR-45)."""
+    step_control, settle_control = run_controls(extra, split, run)
     found = agreement(params, run["errors"], run["idle"]["offset"], split["errors"], split["start_phase"],
-                      split["offset"])
+                      split["offset"], step_control, settle_control)
+    try:
+        point = agreement(params, run["errors"], run["idle"]["offset"], split["errors"], split["start_phase"],
+                          split["offset"])
+    except (LoopBenchError, model.LoopError) as problem:
+        point = problem
     for error, guess in zip(run["errors"], found["step"]):
         print(f"# run (b): transistors {error * 1e12:+8.2f} ps, model {guess * 1e12:+8.2f} ps")
     units = dict(initial_slope=("ps a cycle", 1e12), undershoot_depth=("ps", 1e12), undershoot_cycle=("cycles", 1),
@@ -962,6 +1008,12 @@ def print_agreement(params, split, run):
     print(f"step_rms_pct = {found['step_rms']:.2f}")
     print(f"# settling run's final value: transistors {found['own_final'] * 1e12:+.3f} ps (its last {SETTLED_CYCLES} "
           f"cycles), model {found['final'] * 1e12:+.3f} ps")
+    if isinstance(point, Exception):
+        print(f"# against the model with Icp and Kvco at the lock point alone (small signal): not compared ({point})")
+    else:
+        print(f"# against the model with Icp and Kvco at the lock point alone (small signal): "
+              + ", ".join(f"{name} {entry[2] * 100:+.1f} %" for name, entry in point["features"].items())
+              + f"; step_rms {point['step_rms']:.2f} %, step_mismatch {point['mismatch']:.2f} %")
     larger = "the rms difference" if found["step_rms"] > found["features_pct"] else "the largest feature deviation"
     print(f"# step_mismatch_pct: the larger of the largest feature deviation ({found['features_pct']:.2f} %) and "
           f"run (b)'s rms difference ({found['step_rms']:.2f} %): {larger}")
@@ -974,7 +1026,8 @@ def print_split(run, params, case, extra, fit):
     errors, ref = run["errors"], run["ref"]
     for at, error in zip(ref, errors):
         print(f"# settling REF edge {at * 1e9:8.2f} ns: phase error {error * 1e12:+8.2f} ps")
-    judged, predicted, final, needed = judge_split(run, params)
+    control = model.Control(extra["control"], run["preset_vctrl"])
+    judged, predicted, final, needed = judge_split(run, params, control)
     print(f"phase_err_pk_ps = {judged['peak'] * 1e12:.3f}")
     print(f"static_offset_ps = {judged['mean'] * 1e12:.3f}")
     print(f"window_drift_ps = {judged['drift'] * 1e12:.4f}")
@@ -1017,7 +1070,12 @@ def print_split(run, params, case, extra, fit):
           f"{fit['vfit']:.4f} V, ring current {fit['ia'] * 1e3:.4f} mA {fit['ib'] * 1e3:+.3f} mA/V, "
           f"{fit['cring'] * 1e15:.1f} fF on VRING, divider {fit['tdiv'] * 1e12:.1f} ps); from the PRESET release "
           f"with the band offset {run['offset'] * 100:+.2f} % (model's worst case {case['offset'] * 100:+.2f} %) "
-          f"and FB {run['start_phase'] * 1e12:+.0f} ps from REF; VRING {run['vring_start']:.4f} V at the preset")
+          f"and FB {run['start_phase'] * 1e12:+.0f} ps from REF; VRING {run['vring_start']:.4f} V and VCTRL "
+          f"{run['preset_vctrl']:.4f} V at the preset")
+    swing = np.asarray(run["wave"]["v(vctrl)"])
+    print(f"# VCTRL over the settling run: transistors {np.min(swing):.4f} to {np.max(swing):.4f} V, model "
+          f"{run['preset_vctrl'] + case['vctrl_low']:.4f} to {run['preset_vctrl'] + case['vctrl_high']:.4f} V "
+          f"(its worst lock case, at large signal over the control table)")
     span = run["stop"]
     print(f"# run (a): {span * 1e9:.0f} ns, {run['steps']} time points, {run['cost']:.0f} s of CPU, "
           f"{run['cost'] / max(run['steps'], 1) * 1e3:.2f} ms a point")
@@ -1045,15 +1103,19 @@ def settle_cycles(needed):
 
 
 def settle_loop(folder, lock, params, extra):
-    """Run (a): the model's worst lock case from a preset band, run on the split's deck to
-    SETTLE_RUN_SHARE times the model's settling time from the same start, plus the window."""
+    """Run (a): the model's worst lock case from a preset band (at large signal about the settling deck's
+    preset VCTRL), run on the split's deck to SETTLE_RUN_SHARE times the model's settling time from the
+    same start, plus the window."""
+    fit = split_fit(Path(folder) / "fit", lock, params, extra)
+    start = split_preset(Path(folder) / "settle", fit)
+    control = model.Control(extra["control"], start["vctrl"])
     # the logic's wait to CP_EN is the same for every case, so it does not choose the case
     case = model.lock_time(params, extra.get("precharge_time", 0.0), extra["band_offset"],
-                           band_settle=extra.get("band_settle_time", 0.0))
+                           band_settle=extra.get("band_settle_time", 0.0), control=control)
     case = dict(case, phase=float(np.clip(case["phase"], -SPLIT_PHASE_LIMIT, SPLIT_PHASE_LIMIT)))
-    _, _, needed = model.settled_response(params, case["phase"], case["offset"], case["start_voltage"])
-    fit = split_fit(Path(folder) / "fit", lock, params, extra)
-    run = split_run(Path(folder) / "settle", params, fit, case, settle_cycles(needed))
+    _, _, needed = model.settled_response(params, case["phase"], case["offset"], case["start_voltage"],
+                                          control=control)
+    run = split_run(Path(folder) / "settle", params, fit, case, settle_cycles(needed), start)
     return run, case, fit
 
 
@@ -1116,7 +1178,7 @@ def main(mode):
             run = whole.result()
         judged, _ = print_split(split, params, case, extra, fit)
         print_whole(run, params, split["errors"].size)
-        found = print_agreement(params, split, run)
+        found = print_agreement(params, split, run, extra)
         record = dict(corner=spice.corner_name(),
                       settling=dict(times=list(split["ref"]), errors=list(split["errors"]),
                                     model=list(found["settle"])),

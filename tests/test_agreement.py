@@ -380,3 +380,45 @@ def test_block_figures_refuse_a_figure_that_is_not_a_number(tt):
 
 def test_the_jitter_budget_runs_in_the_sign_off_at_ss_alone():
     assert loop.BUDGET_CORNERS == ("ss",) and "budget" in loop.MODES
+
+
+# the model at large signal (design review DR-45): Icp(VCTRL) and Kvco(VTUNE) from the control table
+
+SAG = dict(vctrl=[0.2, 0.35, 0.5], i_up=[100e-6, 100e-6, 70e-6], i_dn=[100e-6, 100e-6, 70e-6],
+           kvco=[2.5e9, 2.5e9, 2.5e9])
+FLAT = dict(SAG, i_up=[100e-6] * 3, i_dn=[100e-6] * 3)
+
+
+def large_signal_responses(table, preset, cycles):
+    """Run (b)'s 20 errors from the 75 ps step and the settling run's errors from START (VCTRL rising into
+    the table's upper end), of the model at large signal over table about preset."""
+    loop_model = loop.model.as_loop(LOOP)
+    control = loop.model.Control(table, preset)
+    step = loop.model.Transient(loop_model, phase=75 * PS, control=control).run(20.5 * loop_model.tref).errors()[:20]
+    settle, _, _ = loop.model.settled_response(loop_model, START["phase"], START["offset"], least=cycles,
+                                               control=control)
+    return step, settle[:cycles]
+
+
+def test_a_flat_table_agrees_with_the_point_model():
+    _, _, needed = loop.model.settled_response(LOOP, START["phase"], START["offset"])
+    cycles = loop.settle_cycles(needed)
+    step, settle = large_signal_responses(FLAT, 0.35, cycles)
+    control = loop.model.Control(FLAT, 0.35)
+    found = loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"], control, control)
+    plain = loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"])
+    assert found["mismatch"] == pytest.approx(plain["mismatch"], abs=1e-6)
+    assert found["mismatch"] < 1.5
+
+
+def test_a_sagging_pump_agrees_only_with_the_model_at_large_signal():
+    # the "transistors" are the model over the sagging table; the settling run climbs into the sag
+    _, _, needed = loop.model.settled_response(LOOP, START["phase"], START["offset"],
+                                               control=loop.model.Control(SAG, 0.35))
+    cycles = loop.settle_cycles(needed)
+    step, settle = large_signal_responses(SAG, 0.35, cycles)
+    control = loop.model.Control(SAG, 0.35)
+    found = loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"], control, control)
+    plain = loop.agreement(LOOP, step, 0.0, settle, START["phase"], START["offset"])
+    assert found["mismatch"] < 1.5
+    assert plain["mismatch"] > 5

@@ -285,7 +285,7 @@ def test_report_prints_the_window_ends(monkeypatch):
     worst = dict(lock_time=1.5e-6, settle=0.8e-6, wait=0.7e-6, offset=0.06, phase=-3.9e-9, vctrl_low=-0.1,
                  vctrl_high=0.1, sequence=loop.preset_wait(0.5e-6))
     monkeypatch.setattr(loop, "lock_time", lambda *args, **kwargs: worst)
-    lines = loop.report(dict(FIRST_CUT, precharge_time=0.5e-6, band_offset=0.06, control=TABLE))
+    lines = loop.report(dict(FIRST_CUT, precharge_time=0.5e-6, band_offset=0.06, control=TABLE, preset_voltage=0.35))
     judged = dict(line.split(" = ") for line in lines if " = " in line)
     low = loop.dynamics(loop.at_control(FIRST_CUT, TABLE, 0.2))
     high = loop.dynamics(loop.at_control(FIRST_CUT, TABLE, 0.5))
@@ -390,3 +390,129 @@ def test_settled_response_refuses_a_loop_that_never_rests():
     model = loop.as_loop(FIRST_CUT)
     with pytest.raises(loop.LoopError):
         loop.settled_response(model, 75e-12, 0.0, limit=0.3e-6)
+
+
+# the time-domain loop at large signal (design review DR-45)
+
+WINDOW = [0.2, 0.35, 0.5]
+
+
+def table(i_up, kvco, i_dn=None):
+    return dict(vctrl=WINDOW, i_up=i_up, i_dn=i_dn or i_up, kvco=kvco)
+
+
+def test_a_flat_control_table_is_the_point_model():
+    model = loop.as_loop(FIRST_CUT)
+    control = loop.Control(table([100e-6] * 3, [2.5e9] * 3), 0.35)
+    for phase, offset in ((75e-12, 0.0), (1e-9, -0.04), (-2e-9, 0.03)):
+        plain = loop.Transient(model, phase=phase, offset=offset).run(300 * model.tref).errors()
+        large = loop.Transient(model, phase=phase, offset=offset, control=control).run(300 * model.tref).errors()
+        assert np.max(np.abs(large - plain)) < 1e-17
+
+
+def test_the_table_sets_the_pump_and_the_gain_where_the_loop_runs():
+    # the loop climbs from 0.35 V; above 0.3 V the table holds 70 uA and 2 GHz/V, not the loop's own point
+    model = loop.as_loop(FIRST_CUT)
+    control = loop.Control(dict(vctrl=[0.2, 0.3, 0.5], i_up=[100e-6, 70e-6, 70e-6], i_dn=[100e-6, 70e-6, 70e-6],
+                                kvco=[2.5e9, 2e9, 2e9]), 0.35)
+    large = loop.Transient(model, phase=0.0, offset=-0.02, control=control).run(300 * model.tref)
+    there = replace(model, i_up=70e-6, i_dn=70e-6, kvco=2e9)
+    plain = loop.Transient(there, phase=0.0, offset=-0.02).run(300 * model.tref)
+    assert large.ctrl_low >= -0.05 and large.ctrl_high > 0.02
+    assert np.max(np.abs(large.errors() - plain.errors())) < 1e-17
+    own = loop.Transient(model, phase=0.0, offset=-0.02).run(300 * model.tref)
+    assert np.max(np.abs(large.errors() - own.errors())) > 50e-12
+
+
+class Metered(loop.Transient):
+    """The Transient with the pump's on-time and the current a table gives at VCTRL (read at each
+    interval's start, from the test's own table) summed over it."""
+    on = charge = 0.0
+    points = currents = None
+
+    def _move(self, time):
+        if self.up != self.down:
+            self.on += time - self.time
+            current = np.interp(self.control.preset + self.voltage(), self.points, self.currents)
+            self.charge += current * (time - self.time)
+        super()._move(time)
+
+
+def pumped_time(currents, offset, cycles=900):
+    """The integral of the phase error (s per reference cycle) from a frequency offset to rest, and the
+    pump's mean current over its on-time, of the model over a table of currents with a flat Kvco."""
+    model = loop.as_loop(FIRST_CUT)
+    transient = Metered(model, phase=0.0, offset=offset, control=loop.Control(table(currents, [2.5e9] * 3), 0.35))
+    transient.points, transient.currents = WINDOW, currents
+    errors = transient.run(cycles * model.tref + model.tref / 2).errors()[:cycles]
+    assert abs(errors[-1]) < 1e-15
+    return float(np.sum(errors)), transient.charge / transient.on
+
+
+@pytest.mark.parametrize("offset", [-0.02, -0.04])
+def test_a_sagging_pump_settles_slower_by_its_mean_current(offset):
+    """Equal up and down currents: the pump must carry the same charge to the same lock voltage whatever
+    its current, so the phase error's integral (its on-time) grows as the flat current over the sagging
+    pump's mean over that on-time. The pump sags 50 % above the preset, where the loop climbs."""
+    flat, _ = pumped_time([100e-6] * 3, offset)
+    # the flat pump's on-time: the filter's whole capacitance over the lock voltage's move, over its current
+    capacitance = FIRST_CUT["c1"] + FIRST_CUT["c2"] + FIRST_CUT["c3"]
+    assert flat == pytest.approx(capacitance * (-offset * 4e9 / 2.5e9) / 100e-6, rel=1e-4)
+    sagging, mean = pumped_time([100e-6, 100e-6, 50e-6], offset)
+    assert mean < 95e-6
+    assert sagging / flat > 1.1
+    assert sagging / flat == pytest.approx(100e-6 / mean, rel=0.005)
+
+
+def test_kvco_over_the_window_sets_the_lock_voltage():
+    """Kvco rising 2 to 3 GHz/V across the window: the loop locks where Kvco's integral from the preset
+    makes up the offset, 2.5e9 x + (3.33e9 / 2) x^2 = 0.04 * 4 GHz, x = 61.48 mV, not 64 mV."""
+    model = loop.as_loop(dict(FIRST_CUT, reset_pulse=0.0))
+    control = loop.Control(table([100e-6] * 3, [2e9, 2.5e9, 3e9]), 0.35)
+    transient = loop.Transient(model, phase=0.0, offset=-0.04, control=control).run(1200 * model.tref)
+    slope = 0.5e9 / 0.15
+    expected = (-2.5e9 + math.sqrt(2.5e9 ** 2 + 2 * slope * 0.04 * model.f_out)) / slope
+    assert expected == pytest.approx(61.48e-3, abs=0.01e-3)
+    assert transient.voltage() == pytest.approx(expected, abs=0.1e-3)
+    assert control.rise(expected) == pytest.approx(0.04 * model.f_out, rel=1e-9)
+
+
+def test_the_large_signal_loop_does_not_hang_on_its_refresh():
+    model = loop.as_loop(FIRST_CUT)
+    control = loop.Control(table([104e-6, 100e-6, 70e-6], [2.2e9, 2.5e9, 2.9e9]), 0.35)
+
+    def response():
+        return loop.Transient(model, phase=1e-9, offset=-0.04, control=control).run(200 * model.tref).errors()
+    coarse = response()
+    try:
+        loop.REFRESH_STEPS *= 4
+        fine = response()
+    finally:
+        loop.REFRESH_STEPS //= 4
+    assert np.max(np.abs(coarse - fine)) < 0.01 * np.max(np.abs(fine))
+
+
+@pytest.mark.parametrize("preset, offset", [(0.55, 0.0), (0.19, 0.0), (0.49, -0.04), (float("nan"), 0.0)])
+def test_the_large_signal_loop_refuses_to_leave_the_table(preset, offset):
+    model = loop.as_loop(FIRST_CUT)
+    with pytest.raises(loop.LoopError):
+        control = loop.Control(table([100e-6] * 3, [2.5e9] * 3), preset)
+        loop.Transient(model, phase=0.0, offset=offset, control=control).run(300 * model.tref)
+
+
+def test_report_takes_the_lock_time_at_large_signal(monkeypatch):
+    values = dict(FIRST_CUT, precharge_time=0.5e-6, band_offset=0.04, control=TABLE)
+    with pytest.raises(loop.LoopError):
+        loop.report(values)
+    taken = []
+
+    def lock_time(params, precharge, offset, control=None, **rest):
+        taken.append(control)
+        return dict(lock_time=1.6e-6 if control else 1.3e-6, settle=0.9e-6, wait=0.7e-6, offset=-offset, phase=0.0,
+                    vctrl_low=-0.01, vctrl_high=0.05, sequence=loop.preset_wait(precharge))
+    monkeypatch.setattr(loop, "lock_time", lock_time)
+    lines = loop.report(dict(values, preset_voltage=0.33))
+    judged = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(judged["lock_time_us"]) == 1.6
+    assert taken[0].preset == 0.33 and taken[0].pump(0.5 - 0.33) == pytest.approx((88e-6, 96e-6)) and taken[1] is None
+    assert any("at the lock point alone 1.300 us" in line for line in lines)

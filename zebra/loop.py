@@ -1,4 +1,5 @@
 """Phase-domain model of the charge-pump loop: open-loop gain, margin, bandwidth, step response and lock."""
+import bisect
 import json
 import math
 import re
@@ -13,6 +14,9 @@ LOCK_WINDOW = 20e-12
 LOCK_CYCLES = 16
 SPREAD = (0.8, 1.2)
 PRESET_TOLERANCE = 1e-3
+# at large signal (a control table) the time-domain loop takes the pump currents and the VCO's gain
+# afresh at every event and at least this many times a reference period
+REFRESH_STEPS = 16
 RTL = Path(__file__).resolve().parent.parent / "rtl"
 # REF edges of the preset-band command beyond the sequencer's PRESET_CYCLES: the edge that samples the
 # CONTROL write sets restart (registers); the next puts the sequencer in SETTLE with the preset band,
@@ -250,9 +254,15 @@ class Transient:
     the filter, whose voltages (and the regulator's and the VCO phase) are carried exactly between
     events through the eigenmodes of the filter. Reference edges fall at k*T for k >= 0; the first
     feedback edge falls at phase (positive: FB late); the VCO starts offset by offset*N*fref with
-    every filter node start_voltage off the preset."""
+    every filter node start_voltage off the preset. Voltages are taken from the preset.
 
-    def __init__(self, params, phase=0.0, offset=0.0, start_voltage=0.0):
+    Without control, Icp and Kvco are the loop's own (small signal about its operating point). With
+    control (a Control: the measured table over the control window and the preset's VCTRL), the pump
+    currents follow VCTRL and the VCO's gain and frequency follow VTUNE at large signal: between events,
+    and for at most 1/REFRESH_STEPS of a reference period, the loop is the linear one about its present
+    state (linearise)."""
+
+    def __init__(self, params, phase=0.0, offset=0.0, start_voltage=0.0, control=None):
         self.loop = loop = as_loop(params)
         if loop.c2 <= 0:
             raise LoopError("the time-domain model needs C2 > 0")
@@ -307,7 +317,13 @@ class Transient:
         inject[ctrl] = 1 / c2
         self.inject = self.inverse @ inject
         self.gain = loop.kvco * self.modes[tune]
-        self.ctrl = ctrl
+        self.ctrl, self.tune = ctrl, tune
+
+        # the pump currents, and the tangent's frequency at the preset less f_start (0 when linear)
+        self.pumped = (loop.i_up, loop.i_dn)
+        self.shift = 0.0
+        self.control = control
+        self.refresh = loop.tref / REFRESH_STEPS if control is not None else math.inf
 
         # start state; phase counts VCO cycles less the next feedback crossing
         self.modal = self.inverse @ np.full(len(names), float(start_voltage))
@@ -324,9 +340,23 @@ class Transient:
         self.next_ref = 0
         self.ref_edges, self.fb_edges = [], []
         self.ctrl_low = self.ctrl_high = float(start_voltage)
+        self.linearise()
+
+    def linearise(self):
+        """With a control table, the loop about its present state: the pump currents at VCTRL v, and the
+        VCO along its tangent at VTUNE u (the ring's node, through the regulator's pole),
+        f = f_start + rise(u) + Kvco(u) (VTUNE - u)."""
+        if self.control is None:
+            return
+        vctrl = self.voltage()
+        vtune = (self.modes[self.tune] @ self.modal).real
+        self.pumped = self.control.pump(vctrl)
+        slope = self.control.gain(vtune)
+        self.gain = slope * self.modes[self.tune]
+        self.shift = self.control.rise(vtune) - slope * vtune
 
     def current(self):
-        return self.loop.i_up * self.up - self.loop.i_dn * self.down
+        return self.pumped[0] * self.up - self.pumped[1] * self.down
 
     def _propagated(self, step):
         """Modal state and VCO phase after step with the present pump current:
@@ -335,12 +365,12 @@ class Transient:
         scaled = self.rates * step
         first = step * _phi1(scaled)
         modal = np.exp(scaled) * self.modal + first * drive
-        phase = self.phase + self.f_start * step + (self.gain @ (first * self.modal
-                                                               + step * step * _phi2(scaled) * drive)).real
+        swept = self.gain @ (first * self.modal + step * step * _phi2(scaled) * drive)
+        phase = self.phase + (self.f_start + self.shift) * step + swept.real
         return modal, phase
 
     def _frequency(self, modal):
-        return self.f_start + (self.gain @ modal).real
+        return self.f_start + self.shift + (self.gain @ modal).real
 
     def voltage(self, modal=None):
         return (self.modes[self.ctrl] @ (self.modal if modal is None else modal)).real
@@ -369,6 +399,7 @@ class Transient:
         self.time = time
         voltage = self.voltage()
         self.ctrl_low, self.ctrl_high = min(self.ctrl_low, voltage), max(self.ctrl_high, voltage)
+        self.linearise()
 
     def _edge(self, which):
         if which == "ref":
@@ -389,7 +420,8 @@ class Transient:
         loop = self.loop
         while self.time < until:
             ref = self.next_ref * loop.tref
-            fixed = min([ref, until] + self.pending + ([self.reset_at] if self.reset_at is not None else []))
+            fixed = min([ref, until, self.time + self.refresh] + self.pending
+                        + ([self.reset_at] if self.reset_at is not None else []))
             crossing = self._crossing(fixed) if fixed > self.time else None
             if crossing is not None:
                 self._move(crossing)
@@ -421,11 +453,11 @@ class Transient:
         return nearest - ref
 
 
-def step_response(params, phase_step, cycles):
+def step_response(params, phase_step, cycles, control=None):
     """Phase error (s, positive when FB is late) at each of cycles reference edges after the
     reference moves phase_step earlier at t = 0, from lock at the preset."""
     loop = as_loop(params)
-    transient = Transient(loop, phase=phase_step).run(cycles * loop.tref + loop.tref / 2)
+    transient = Transient(loop, phase=phase_step, control=control).run(cycles * loop.tref + loop.tref / 2)
     return transient.errors()[:cycles]
 
 
@@ -452,12 +484,12 @@ def held_lock_index(errors, confirm, window=LOCK_WINDOW, cycles=LOCK_CYCLES):
     return start + found
 
 
-def settling_time(params, phase, offset, start_voltage=0.0, limit=10e-6, confirm=128):
+def settling_time(params, phase, offset, start_voltage=0.0, limit=10e-6, confirm=128, control=None):
     """Time from the pump's enable until the lock condition holds for good (start of the run plus
     its cycles, with no error outside the window for confirm cycles after), and VCTRL's excursion;
     inf if no lock within limit."""
     loop = as_loop(params)
-    transient = Transient(loop, phase=phase, offset=offset, start_voltage=start_voltage)
+    transient = Transient(loop, phase=phase, offset=offset, start_voltage=start_voltage, control=control)
     chunk = 64 * loop.tref
     while transient.time < limit + transient.start:
         transient.run(transient.time + chunk)
@@ -519,11 +551,12 @@ def preset_wait(precharge=0.0, band_settle=0.0, fref=250e6, rtl=RTL):
 
 
 def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance=PRESET_TOLERANCE,
-              band_settle=0.0, rtl=RTL):
+              band_settle=0.0, rtl=RTL, control=None):
     """Worst lock time from the preset-band command: the logic's wait to CP_EN (preset_wait, which holds
     it against the measured precharge and band-bit settling) plus settling, over both signs of the band's
     frequency offset (share of N*fref) and initial phases across the detector's whole range (both ends
-    included); the preset starts preset_tolerance off in the direction that adds to the offset."""
+    included); the preset starts preset_tolerance off in the direction that adds to the offset. With
+    control (a Control), the loop is taken at large signal over the control window."""
     loop = as_loop(params)
     if offset < 0:
         raise LoopError("the band offset cannot be negative")
@@ -533,7 +566,8 @@ def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance
     for sign in (1, -1):
         for share in np.clip(np.linspace(-1, 1, phases + 1), -0.999, 0.999):
             phase = share * loop.tref
-            settle, swing = settling_time(loop, phase, sign * offset, sign * preset_tolerance, limit)
+            settle, swing = settling_time(loop, phase, sign * offset, sign * preset_tolerance, limit,
+                                          control=control)
             case = {"lock_time": wait + settle, "settle": settle, "wait": wait, "offset": sign * offset,
                     "phase": phase, "start_voltage": sign * preset_tolerance,
                     "vctrl_low": swing[0], "vctrl_high": swing[1], "sequence": sequence}
@@ -543,14 +577,15 @@ def lock_time(params, precharge, offset, phases=8, limit=10e-6, preset_tolerance
 
 
 def settled_response(params, phase, offset, start_voltage=0.0, tolerance=1e-12, cycles=LOCK_CYCLES,
-                     limit=20e-6, chunk=256, least=0):
+                     limit=20e-6, chunk=256, least=0, control=None):
     """The model's phase error at each reference edge from a start (as Transient takes it), its final
     value, and the reference cycles a run from the same start needs before its settled window can be
     judged: the first edge from which the error stays within tolerance of its final value, plus cycles.
     The final value is taken once the response has moved less than tolerance/20 over its last chunk
-    of cycles (and least edges are in hand); LoopError if that does not happen within limit."""
+    of cycles (and least edges are in hand); LoopError if that does not happen within limit. control
+    (a Control) takes the loop at large signal."""
     loop = as_loop(params)
-    transient = Transient(loop, phase=phase, offset=offset, start_voltage=start_voltage)
+    transient = Transient(loop, phase=phase, offset=offset, start_voltage=start_voltage, control=control)
     while transient.time < limit + transient.start:
         transient.run(transient.time + chunk * loop.tref)
         errors = np.asarray(transient.errors()[:-1])
@@ -565,11 +600,9 @@ def settled_response(params, phase, offset, start_voltage=0.0, tolerance=1e-12, 
 
 # tuning over the control window
 
-def at_control(params, table, vctrl):
-    """The loop with the pump currents and VCO gain that the control voltage vctrl gives, interpolated
-    in a table of measured points: a mapping of equal-length lists vctrl (rising), i_up, i_dn and kvco.
-    A vctrl outside the table raises."""
-    loop = as_loop(params)
+def control_columns(table):
+    """The control table's points (vctrl, rising) and its columns i_up, i_dn and kvco, one positive value
+    a point: a mapping of equal-length lists of measured points; a garbled table raises."""
     try:
         points = np.asarray(table["vctrl"], dtype=float)
         columns = {name: np.asarray(table[name], dtype=float) for name in ("i_up", "i_dn", "kvco")}
@@ -580,9 +613,78 @@ def at_control(params, table, vctrl):
     for name, column in columns.items():
         if column.shape != points.shape or not np.all(np.isfinite(column)) or np.any(column <= 0):
             raise LoopError(f"control table: {name} must be one positive value a point")
+    return points, columns
+
+
+def inside_table(points, vctrl):
     if not points[0] - 1e-9 <= vctrl <= points[-1] + 1e-9:
         raise LoopError(f"control table spans {points[0]:.3f}-{points[-1]:.3f} V, not {vctrl:.3f} V")
+    return vctrl
+
+
+def at_control(params, table, vctrl):
+    """The loop with the pump currents and VCO gain that the control voltage vctrl gives, interpolated
+    in a table of measured points (control_columns). A vctrl outside the table raises."""
+    loop = as_loop(params)
+    points, columns = control_columns(table)
+    inside_table(points, vctrl)
     return replace(loop, **{name: float(np.interp(vctrl, points, column)) for name, column in columns.items()})
+
+
+class Control:
+    """The control table at large signal, for the time-domain loop: the pump currents at VCTRL and the
+    VCO's gain at VTUNE, each a straight line between the measured points (as at_control takes them),
+    and the VCO's frequency as the integral of that gain. Voltages are taken from preset, the VCTRL
+    (and VTUNE) of the filter's preset in volts; a voltage outside the table raises."""
+
+    def __init__(self, table, preset):
+        points, columns = control_columns(table)
+        if isinstance(preset, bool) or not isinstance(preset, (int, float)) or not math.isfinite(preset):
+            raise LoopError(f"the preset voltage must be a number, not {preset!r}")
+        self.points = [float(point) for point in points]
+        self.i_up, self.i_dn, self.kvco = ([float(value) for value in columns[name]]
+                                           for name in ("i_up", "i_dn", "kvco"))
+        self.preset = float(inside_table(points, preset))
+        # integral of Kvco from the first point to each point (trapezoids: Kvco is straight between them)
+        self.area = [0.0]
+        for index in range(len(self.points) - 1):
+            width = self.points[index + 1] - self.points[index]
+            self.area.append(self.area[-1] + width * (self.kvco[index] + self.kvco[index + 1]) / 2)
+        self.base = self.frequency(self.preset)
+
+    def _segment(self, voltage):
+        """The absolute voltage (preset + voltage), the table's segment holding it and the share of
+        the segment below it."""
+        at = inside_table(self.points, self.preset + voltage)
+        segment = min(max(bisect.bisect_right(self.points, at) - 1, 0), len(self.points) - 2)
+        share = (at - self.points[segment]) / (self.points[segment + 1] - self.points[segment])
+        return at, segment, share
+
+    @staticmethod
+    def _between(column, segment, share):
+        return column[segment] + share * (column[segment + 1] - column[segment])
+
+    def pump(self, vctrl):
+        """(i_up, i_dn) at VCTRL vctrl (V from the preset)."""
+        _, segment, share = self._segment(vctrl)
+        return self._between(self.i_up, segment, share), self._between(self.i_dn, segment, share)
+
+    def gain(self, vtune):
+        """Kvco (Hz/V) at VTUNE vtune (V from the preset)."""
+        _, segment, share = self._segment(vtune)
+        return self._between(self.kvco, segment, share)
+
+    def frequency(self, absolute):
+        """Integral of Kvco from the table's first point to the absolute voltage (Hz): on the segment
+        holding it, F = area + K w + K' w^2 / 2, w from the segment's start."""
+        at, segment, _ = self._segment(absolute - self.preset)
+        width = at - self.points[segment]
+        slope = (self.kvco[segment + 1] - self.kvco[segment]) / (self.points[segment + 1] - self.points[segment])
+        return self.area[segment] + self.kvco[segment] * width + slope * width * width / 2
+
+    def rise(self, vtune):
+        """The VCO's frequency at VTUNE vtune (V from the preset) less its frequency at the preset (Hz)."""
+        return self.frequency(self.preset + vtune) - self.base
 
 
 def window_dynamics(params, table, about=(1.0, 1.0)):
@@ -601,7 +703,8 @@ def window_dynamics(params, table, about=(1.0, 1.0)):
 def report(values):
     """Judged lines and the spread table from a mapping of Loop fields plus precharge_time (s) and
     band_offset (share of N*fref), and optionally the corner's rfac and cfac, about which the spread
-    is then taken."""
+    is then taken, and a control table (control) with the filter's preset voltage (preset_voltage, V),
+    over which the lock time is then taken at large signal."""
     values = dict(values)
     try:
         precharge = float(values.pop("precharge_time"))
@@ -611,9 +714,13 @@ def report(values):
     about = (float(values.pop("rfac", 1.0)), float(values.pop("cfac", 1.0)))
     band_settle = float(values.pop("band_settle_time", 0.0))
     table = values.pop("control", None)
+    preset = values.pop("preset_voltage", None)
+    if table is not None and preset is None:
+        raise LoopError("loop parameters: a control table needs the filter's preset_voltage")
+    control = Control(table, float(preset)) if table is not None else None
     loop = as_loop(values)
     figures = dynamics(loop)
-    lock = lock_time(loop, precharge, offset, band_settle=band_settle)
+    lock = lock_time(loop, precharge, offset, band_settle=band_settle, control=control)
     lines = [f"bandwidth_mhz = {figures['bandwidth'] / 1e6:.3f}",
              f"phase_margin_deg = {figures['phase_margin']:.2f}",
              f"lock_time_us = {lock['lock_time'] * 1e6:.3f}",
@@ -624,6 +731,11 @@ def report(values):
              f"{lock['sequence']['preset_cycles']} of the sequencer), {lock['wait'] * 1e9:.0f} ns, and settling "
              f"{lock['settle'] * 1e9:.0f} ns; precharge {precharge * 1e9:.0f} ns and band bits "
              f"{band_settle * 1e9:.0f} ns within the {lock['sequence']['ready'] * 1e9:.0f} ns before CP_EN"]
+    if control is not None:
+        point = lock_time(loop, precharge, offset, band_settle=band_settle)
+        lines.append(f"# lock time at large signal, Icp(VCTRL) and Kvco(VTUNE) from the control table about the "
+                     f"preset's {control.preset:.3f} V; with them at the lock point alone "
+                     f"{point['lock_time'] * 1e6:.3f} us")
     if table is not None:
         names = {0: "vctrl_low", len(table["vctrl"]) - 1: "vctrl_high"}
         for index, row in enumerate(window_dynamics(loop, table, about)):

@@ -97,8 +97,8 @@ Each cell is a corner's value and, in brackets, its margin in the row's unit (po
 The phase-spacing error over parts (row phase_spacing_yield, the rms at the 3σ point estimated from the
 spacing bench's seeds) is not met: the present design's per-spacing σ of 1.26 to 1.34 ps puts that point
 above 2 ps, and three design attempts (docs/failures.md, Phase spacing over parts) did not bring it under.
-The row stays in `signoff/pending` with its best figure. Design concerns still open (the pump's sag at ss, the regulator's start-up step and headroom, the loop
-gain at the crossings of the ranges, the filter's preset leak at ss), the CPU and wall-time budget and the
+The row stays in `signoff/pending` with its best figure. Design concerns still open (the regulator's start-up step and headroom, the loop
+gain at the crossings of the ranges), the CPU and wall-time budget and the
 divider stand-in in the ring decks are listed in `signoff/pending`, which CI prints, each with its figure.
 At twice the wire load (0.3 fF a net, a whole sign-off of 2a88058) every row is met (docs/margins.md).
 
@@ -112,7 +112,8 @@ make test       # sets up the venv, netlists, then the tests of the measurements
 Both commands create the project's venv in `build/venv` and install `requirements.txt` themselves.
 Every row of the specification is judged by `make signoff`, and the planted faults with it (`--release` adds the model-row fault); the ripple, spacing
 and spur benches are sign-off benches. Longer or extra runs are make targets outside CI: `make crossings`
-(each block's shortest bench at the crossings of the ranges, written into the datasheet), `make jitter`
+(each block's shortest bench at the crossings of the ranges, then the model on their figures: bandwidth,
+margin over the R/C cases and lock time; written into the datasheet), `make jitter`
 (the Floquet jitter budget at tt and ff; the sign-off runs it at ss, where the jitter rows are judged),
 `make ripple-ends` (the ripple bench at both temperature ends of every corner), `make margins` (the
 whole sign-off at the default wire load and at twice it, `signoff run signoff/zebra.toml -D wires=2x`,
