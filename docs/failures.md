@@ -87,8 +87,8 @@ time constants of 10 ps or more make 1 and 2 ps steps agree within 0.2 ps.
 
 **The preset switch leaks when hot.** With PRESET low, 52 nA flows into VCTRL at ss and 88 nA at ff
 and 125 °C, from the off pmos_rvt rail switch of the divider. A slower flavour or a stack cuts the
-leakage no more than the on-resistance grows. Not fixed: the static phase offset stays at 2.8 ps or
-less and is stated.
+leakage no more than the on-resistance grows. Fixed later by holding each arm's middle at the far rail
+(below, "The filter leaked 45 to 88 nA").
 
 ## Buffer and divider
 
@@ -297,10 +297,42 @@ within 2–4 ps.
 run stopped at 0.2 ns and 50 ps steps, and gear and tolerance options did not help. It runs at a
 10 ps step over 2 µs.
 
-**The pump still sags at the top of the window at ss.** Icp is 77.3 µA at VCTRL 0.5 V against 88.0 µA
-at 0.35 V, because the up source has about 0.118 V left. Longer sources (160 nm) made it worse
+**The pump sagged at the top of the window at ss (fixed).** Icp fell 12 % at ss from VCTRL 0.35 to
+0.5 V (77.3 against 88.0 µA), because the up source had about 0.118 V left while the diode carried Ib
+at a drain-source voltage equal to its gate voltage (0.20 V). Longer sources (160 nm) made it worse
 (−18 %), 32-fin sources gave −9.5 % with 0.67 % mismatch, and 32-fin sources with 40-fin switches
-−7.9 % with 0.75 % mismatch. None was adopted; the model takes Icp as measured over the window.
+−7.9 % with 0.75 % mismatch; none was adopted. Fix: a reference NPM, one source's copy, carries Ib from
+the diode through NPE, an NMOS mirror and a cascode that keeps the mirror's output near 0.2 V; a bias
+amplifier drives the common gate of the sources, the replica sources and NPM so that NPM's drain equals
+the replica source's drain. IBN stays at the diode's 0.46 V, so the bias block sees the same load. Pump
+bench (signoff sim, 2026-12-24, schematic): Icp 89.19 / 89.73 / 89.64 µA at 0.2 / 0.35 / 0.5 V at ss,
+104.83 / 105.15 / 105.31 at tt, 131.02 / 131.25 / 131.44 at ff; worst mismatch 0.63 / 0.19 / 0.44 %
+(was 0.34 / 0.34 / 1.02); pump power +15 to +22 µW; static offset 0.130 / 0.112 / 0.129 ps (was 0.113 /
+0.105 / 0.121); the pump's output noise current (10 kHz–100 MHz, ss, UP held) 98.4 against 80.7 nA rms,
+the four new mirror devices each adding about as much as NPB. After a fast VCTRL step at ss the current
+takes about 0.3 µs to settle (3.9 % low at first at the window's top), 0.2 µs at ff.
+
+**A series device under the diode cannot reach the bottom of the window.** Holding the diode's drain at
+the replica's with a PMOS below it keeps IBN fixed, but the drain cannot go below the gate, so the
+reference's drain-source voltage is capped at 0.20 V at ss while the sources see 0.35 V at VCTRL 0.2 V:
+about 6.8 % across the window from the static sweep. Not built.
+
+**The bias sink under a cascode lost 8–13 % of Icp.** With the amplifier on the source gates and IBN
+under an NMOS cascode, IBN sat at 0.18–0.21 V, in the knee of the bias block's sink (7.8 µA at 0.2 V
+against 8.4 at 0.46 V at ss). Icp was flat (−1.1 % / +1.4 % at ss) but fell to 76.9 / 96.1 / 120.8 µA at
+ss / tt / ff; a 20 nm 8-fin input pair ran out of range above 0.475 V at ss (+7.7 % at 0.5 V). Not
+adopted (design run, static sweep, 2026-12-24).
+
+**An amplifier against VCTRL had no headroom.** A reference through a 3-fin copy of the switch at Icp/8,
+compared with VCTRL, read −7.2 % at 0.175 V and −4.75 % at 0.525 V at ss: the input tail and the cascode
+ran out of room. Not adopted.
+
+**With the amplifier, DN held alone gave 1.4 % mismatch at ff.** The dummy buffer sources but cannot
+sink Icp, so with UP off and DN on, DUM and SP rise to the rail (0.725 V); that kicks the source gates,
+and the sink current drifted from 130.8 to 128.6 µA within the 3 ns hold. The former pump showed the same
+drift (1.015 % at ff); its diode recovered faster than the amplifier loop. Fix: CIB 6 pF on the gates
+(was 2) with a 1.5 pF Miller capacitor: 0.44 % at ff. Doubling the amplifier's tail added an 8 mV offset
+and was not kept. A push-pull dummy buffer would remove the kick itself; not built.
 
 **The lock detector cost most of the whole deck.** The whole loop deck held 657 FinFETs and ngspice
 evaluates every one at every 2 ps step; the detector was 172 of them and idles between edges (without
@@ -502,10 +534,31 @@ hand the model an offset read with gear. Not yet confirmed by a finished CI run.
 core, the vreg and pump benches at tt ran past their 15-minute limits. Their time-outs are now 45
 minutes, and those of the loop, VCO and blocks benches 120, 60 and 90.
 
-**The filter leaks 45 nA into VCTRL at ss, 125 °C.** The preset divider's devices, off, leak +45 nA
-(tt 0.4 nA, ff −0.1 nA; the pump 0.1 nA, the regulator's input 0.04 nA), which puts VCTRL 54 µV above
-C1 with the pump idle and is the settling run's −2.8 ps static offset at ss. Not yet mended (pending,
-lf_leak_ss).
+**The filter leaked 45 to 88 nA into VCTRL when hot (fixed).** With PRESET low the preset divider
+pushed +51.7 nA into VCTRL at ss, 125 °C (+88.0 at ff, 125 °C; the pump 0.1 nA, the regulator's input
+0.04 nA): the settling run's −3.62 ps static offset at ss and the spur line at −96 dBc. Cause: each arm's
+one off switch sat with its gate at its source rail and the whole rail-to-VCTRL voltage across it. Fix:
+each arm is a rail switch and a pass switch in series, and while off the node between them is held at
+the far rail (XT at VSS by a 2-fin nmos, XB 0.1 V below VDDL by a 2-fin nmos follower), so the pass
+switch's gate sits 0.17 to 0.5 V beyond its source. The leak is at most 1.47 nA at every corner,
+temperature end and supply end, 0.87 nA at ss, 125 °C (lf_preset leakage, design runs, schematic,
+2026-12-24). With 340 Ω legs the preset settles at ss in 468.5 ns against 561.4, inside the logic's
+604 ns. Loop bench at ss (signoff sim, same day, the one-point model): static offset −1.759 ps (tt's
+−1.817), lock_all 1.778 ps, model_agreement 17.31 %. Spur bench at ss: VTUNE's 250 MHz line read
+0.116 µV (below the 5.23 µV resolution; bound −88.42 dBc as before), the pump returning 0.151 fC a cycle
+at zero phase (0.30 before). The filter-alone settling deck at ff now goes through only at trap 10 ps
+(603.6 CPU-s against 204 s at 15 ps).
+- Longer off devices: l = 40 and 80 nm cut the leak at ss, 125 °C to 22.4 and 11.6 nA but raised the
+  Thevenin 21 and 77 %; at 80 nm with fins ×3.3 to hold the Thevenin, 38.2 nA (50.6 at ff). Not adopted.
+- Stacks with a floating middle, and the sram flavour: two rvt in series with twice the fins 42.8 nA
+  (62.9 at ff); sram devices alone 18.3 nA (30.7); rvt over sram with three times the fins 38.1 nA
+  (61.2). The floating middle moves only about 25 mV, so the stack cuts the leak about 2× and the extra
+  fins give it back. Not adopted.
+- Held middle: a pmos holding XB at VDDL stopped the filter-alone deck under trap at PRESET's edge at ss
+  and ff ("timestep too small", node preset_mid) in every size tried; the nmos follower went through.
+  rvt pass switches leaked up to −3.7 nA at ff, 125 °C, 0.665 V; sram pass switches −1.47 nA for 3 %
+  more Thevenin. A 6-fin PRESETB inverter sent the settling deck at ss and ff to trap 10 ps (552 and
+  527 CPU-s), so the 2-fin inverter stays (0.4 to 0.7 mV on C1 at release).
 
 **CI took 66 minutes and 497 CPU minutes.** The CI run of commit 3bd7ae1 passed (verdict OPEN on the
 pending rows alone) in 66 minutes on 8 cores, over the 45 aimed at; a 2-core machine would need about
@@ -747,6 +800,19 @@ named both runs by their folders on the machine that ran them, and the plots' fo
 given to `benches/plots.py`. Cause: the generators printed the folder they read. Fix: margins,
 plots and results name a run by kind, commit and date. They take these from the name given or the run's
 stamp (run.txt), and they refuse a run with neither, or a name that holds a folder.
+
+**The model's time-domain loop took Icp and Kvco at one point.** model_agreement ranked the corners as
+the pump's sag: 16.6 % at ss, led by the undershoot's cycle (+16.6 %) and depth (+13.3 %), 10.0 % at tt,
+5.7 % at ff (CI run of 0a82529). The settling run at ss swings VCTRL from 0.26 to 0.44 V, across which
+the one-point model's Icp and Kvco no longer hold (design review DR-45). Fix: with the control table and
+the preset's VCTRL, Transient re-linearises the loop at each event and at least 16 times a reference
+period; the pump current is the table's at VCTRL, and the VCO follows Kvco's tangent at VTUNE, its
+frequency the integral of Kvco from the preset. The loop bench measures the table too and takes the
+preset from the settling deck's operating point. Against the same transistor runs (signoff sim at ss
+and tt, design run, 2026-12-24, schematic, the former pump and filter): ss 16.54 → 9.07 % (depth +13.3 →
++7.0 %, cycle +16.5 → +6.4 %), tt 7.56 → 7.61 % from the start the large-signal model now picks (+5.55 %,
++2980 ps). The largest feature left is run (b)'s initial slope, −9.1 % at ss and −7.6 % at tt. The
+control table adds 153 to 220 CPU-s to the loop bench.
 
 ## Phase spacing over parts
 
