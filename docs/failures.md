@@ -266,7 +266,56 @@ VSET was lowered to 0.465 V, where the drift is about 6 %; the held band keeps 2
 **VCO windows drifted after START's release.** The held state draws more than the running ring, so
 VRING steps 8–12 mV at release. The decks run 7 ns and the bench fails any window where VRING moves
 faster than 0.05 mV/ns; VRING is within 0.2 mV of its final value 0.8–1.8 ns after release. The held
-state itself stays heavier than the running ring (listed in signoff/pending).
+state itself stays heavier than the running ring (listed in signoff/pending; next entry).
+
+**START's held ring drew 1.6 to 1.8 times the running ring.** Symptom: held 8.62 / 8.65 mA against
+4.70 / 5.36 mA running at tt (−40 / 125 °C), 7.37 / 6.24 against 4.00 / 3.80 at ss and 11.33 / 10.62
+against 6.23 / 6.54 at ff, so VRING rose 6.2 to 10.1 mV at release (CI run of 30c312b). Cause: four
+stages with one crossing are eight inverters single-ended, and the differential mode has one inversion
+too many to rest: a held differential state leaves, at one stage, a pull-up and a pull-down each driving
+against the level held. NS1 and NS2 held OUTN0 and INN0 (OUTP3) low against stage 3's 204-fin pull-up
+(3.67 mA), stage 3's latch against its own pull-down at OUTN3 (1.82 mA), and the pull-ups that OUTN3's
+0.1 V left on (1.85 and 1.21 mA; operating point with START high, 0.46 V from a source, tt). With
+nothing in the ring's path the least a hold draws is one whole 204-fin pull-up and one whole 136-fin
+pull-down, 3.79 + 3.15 = 6.9 mA at tt, 1.5 times the running ring. Candidate (not in the design): stage 0 holds OUTP high and
+OUTN low as before; a footer NF (12288 fins, gate STB, START inverted in the stage by a 512-fin inverter
+on VRING) under NN1 and NN2 cuts the stage's pull-downs while START is high, so NS1 holding OUTN low
+against NP1 (3.7 mA at tt) is the hold's one fight, and a 45-fin pmos from VRING into STB, which NIN
+sinks, draws the rest of the running ring's current (0.84 mA at tt); while the ring runs it is off and
+on no ring node. NS2's gate is tied to VSS and it stays as INN's load; the ring's nodes carry the same
+devices as before. Held against running at each lock point: tt 4.91 / 5.05 against
+4.72 / 5.43 mA, ss 3.69 / 3.59 against 3.53 / 3.85, ff 6.20 / 6.37 against 5.94 / 6.63; VRING's step
+from the held level to the final one −0.31 / +1.22, −0.35 / +1.19 and −0.33 / +0.71 mV, and its 250 ps
+running mean at most 1.44 mV from the final value after release (ff, −40 °C; cycle means 0.95 mV);
+start failures 0 everywhere (signoff sim of the VCO bench at tt, ss and ff, design runs, schematic,
+2026-12-24). The footer costs the running ring 0.4 % of frequency (band 7, 0.46 V, tt: 3.968 against
+3.984 GHz); the band ends moved −0.35 to −0.47 %, and at ss and ff, −40 °C the lock band moved one band
+faster (3 to 2, 19 to 18). Attempts, each from the operating point with START high (0.46 V source, tt)
+and the release through vreg at the datasheet's lock bands (design runs, schematic, 2026-12-24):
+- NP1 and NP2 of every stage split, 80 fins direct and 124 through an 816-fin pmos on START, with a
+  272-fin pmos on STB holding OUTP high (its twin, off, on OUTN): held 4.55 mA against 4.60, but the
+  running ring lost 5.6 % of frequency (3.763 against 3.984 GHz), 4.3 % from the cut and 1.3 % from the
+  pmos loads. Not taken.
+- NN1 and NN2 split, 37 fins direct and 99 through an 8704-fin footer each: held 4.61 against 4.64 mA at
+  tt, steps within 0.97 mV and running means within 1.83 mV at tt, ss and ff, both ends; frequency
+  −0.31 %. The footers' gate coupling needs a stiff STB: from a 4-fin inverter the ring lost 10 %, from
+  64 to 256 fins 0.3 %. A transmission gate of 16 + 16 fins into the cut part's gate in place of the
+  footer lost 6.9 %. Not taken: a ring device in two parts draws two mismatch offsets in the spacing
+  seeds.
+- NN1 and NN2 whole on one footer (the candidate): 17408 fins lost 0.29 % of frequency, but the
+  footer's gate charge at release dipped VRING's running mean 2.10 and 2.29 mV at ff (−40 / 125 °C);
+  12288 fins 0.41 % and 1.47 / 1.39 mV; 8704 fins 0.58 % and 0.74 mV (ff, 125 °C). The 45-fin load
+  first ran from VRING to VSS (the VCO bench figures above): the Floquet budget then stopped at ss, as a
+  device that feeds all eight phases through VRING leaves its flicker signs unresolved; into STB it feeds
+  only its own stage's footer, and as a load on both outputs instead it cost another 0.23 %. With the
+  load into STB (the candidate's last form), at the same lock points through vreg: held against running tt
+  4.87 / 5.07 against 4.72 / 5.42 mA, ss 3.66 / 3.59 against 3.53 / 3.84, ff 6.15 / 6.40 against
+  5.94 / 6.63; steps −0.24 / +1.14, −0.29 / +1.15 and −0.26 / +0.56 mV, running means within 1.35 mV;
+  start failures 0 at tt, −40 °C (design runs, schematic, 2026-12-24). Open: the Floquet budget at ss
+  still stops, now at NIN: its noise into STB reaches VRING through NIP and so all eight phases, and
+  the budget refuses a device feeding more than four nodes before it looks at the device's bound
+  (SMALL_BOUND); the VCO bench was not rerun on this form.
+Not taken into the design: with the Floquet budget stopped the blocks bench's jitter rows would go unmeasured, and the footer moves the bands, Kvco and every spacing seed's draw (16 new devices), which the sign-off must rerun. The held state stays heavier than the running ring (pending, vreg_start_hold).
 
 **A 75 µs start deck died at START's edge.** Its PWL times were written with six digits and collapsed
 onto one point as the spread moved them. They are written with twelve digits.
