@@ -58,6 +58,43 @@ cfac. 1.2 mA in the feedback pair, 100 pF of decoupling and a replica ratio of 6
 0.08 V; 48-fin followers raised it from −31 dB. The response is flat from 1 to 100 MHz, so the
 ripple enters at the amplifier's input as a common-mode-to-differential leak. Still open.
 
+**The regulator's amplifier drew 4.5 of the PLL's 8.2 mW.** Its loop gain came from 6.3 mA of tail
+current behind a mirror ratio of 15, and a current cut alone lowers the tuning pole and the rejection.
+Rejection figures marked AC below are AC runs with the ring's fitted load (on the former design that
+proxy read −46.98 / −41.31 dB at ss against −47.04 / −41.35 dB from the running ring); noise lines
+marked estimate use the blocks bench's `.noise` deck and loop transfer (0.887 ps for the former design
+against 0.90 ps from the CI run). Design runs, schematic, 2026-12-24.
+- Attempt 1: every amplifier device scaled by 1/3.2 with ratio 40, a 4000-fin 80 nm header, followers
+  at four times the current: 1.09 / 1.22 mW at ss, gate margin +86 / +26 mV, but rejection −43.4 /
+  −33.4 dB (AC): the denser header's output conductance outgrew the mirror share that cancels it
+  (NPOB); NPOB at four times its size recovered −41.7 dB hot, but at 4800 fins no size held both ends.
+  Noise line 1.107 ps (estimate). Missed on rejection and noise.
+- Attempt 2: 5700 fins at 100 nm (+15 mV of gate margin at the former current density), NPOB 1.8 times
+  its scaled size: −42.9 dB at ss, 125 °C, 1.525 mW at tt, noise line still 1.107 ps (the error pair,
+  its mirror and the tuning followers carry nearly all of it, and each scales with current). A 200 nm
+  mirror put DM 30 mV below DP and broke rejection (−22.7 dB). Missed on noise and power.
+- Attempt 3: the error pair at three times the fins at the same current (gm/I 27 to 33 /V): noise line
+  0.946 ps, −44.6 dB, but k fell 20 % (0.176 / 0.276 at tt); re-balancing the tuning pairs brought the
+  range back (80 / 105 mV at tt) at 1.559 mW and 1.017 ps. Missed on power and noise.
+- Attempt 4: tails at 80 nm with twice the fins, VMID's follower a 15 µA replica filtered by 100 kΩ /
+  20 pF, NPS1's gate filtered (100 kΩ, 10 pF to VDDL), the tail reference halved, ratio 26, scale 1/3.5:
+  1.491 mW, rejection at most −42.5 dB with the ring at tt, ss and ff, gate margin at least +18 mV, noise
+  line 0.978 ps (estimate); but the VCO and blocks benches at ss stopped: after START's release VRING
+  drifted 0.10 mV/ns at 4.7–7 ns (limit 0.05) at 125 °C, 0.665 V, VTUNE 0.2 and 0.5 V. The pair near
+  weak inversion loses gm where the window's ends unbalance it; the loop's time constant there was about
+  1.0 ns (0.68 before) and the held-state step 26 mV (16.5 before). CDEC 120 pF mended VTUNE 0.2 V but
+  not 0.5 V; ratio 34 with 120 pF gave 0.048 mV/ns, ratio 30 with 110 pF 0.045, 26 with 100 pF 0.044.
+- Attempt 4b (the design): the error pair at twice the fins (0.26 µA a fin), tuning tails re-balanced
+  (centre ×1.25, outer ×1.1), ratio 30, CDEC 110 pF, scale 1/3.45; the held decks drift 0.001 and 0.031
+  mV/ns. Regulator bench at tt (signoff sim): amplifier and mirror bias 1.483 mW (was 4.455), rejection
+  with the running ring −51.16 / −41.57 dB (was −49.05 / −42.36), gate margin +17.9 mV hot (was +2.3),
+  tuning pole 836 / 481 MHz, noise at most 3.21 nV/√Hz. Blocks bench at ss: tuning pole 287.8 MHz, the
+  Floquet regulator line 0.818 ps (was 0.90), jitter 1.583 ps (was 1.633). VCO bench at ss: every band
+  row met, band_hold 1.399 / 1.42 %. At ss and ff only an AC proxy was run before the sign-off:
+  rejection −44.93 / −40.82 and −52.19 / −42.63 dB, gate margin +16.5 and +17.5 mV hot. The hot ends'
+  rejection lies 0.6 to 1.8 dB inside the −39 dB aimed at; tuning peaking at ff, −40 °C about 1.9 dB
+  (was 0.15).
+
 ## Loop model
 
 **The first-cut filter missed 2 µs of lock at ss.** The model, started from the preset voltage with
