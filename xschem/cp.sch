@@ -22,7 +22,7 @@ T {16 fins at Ib: low density, 0.13 V headroom} 90 -40 0 0 0.2 0.2 {}
 C {pfet.sym} 520 0 0 0 {name=NPT model=pmos_slvt l=80n nfin=2}
 C {lab_pin.sym} 540 -30 0 0 {name=l5 lab=VDDL}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=IBN}
-C {lab_pin.sym} 540 30 0 0 {name=l7 lab=VCAS}
+C {lab_pin.sym} 540 30 0 0 {name=l7 lab=VBT}
 C {lab_pin.sym} 540 0 0 0 {name=l8 lab=VDDL}
 T {2 fins: Ib/8 for the amplifier tails} 610 -40 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 0 0 0 {name=NNT model=nmos_slvt l=80n nfin=1}
@@ -31,68 +31,68 @@ C {lab_pin.sym} 1020 0 0 0 {name=l10 lab=VBT}
 C {lab_pin.sym} 1060 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 1060 0 0 0 {name=l12 lab=VSS}
 T {tail bias diode} 1130 -40 0 0 0.2 0.2 {}
-C {cap.sym} 1560 0 0 0 {name=CIB value="\{6p*cfac\}"}
+C {cap.sym} 1560 0 0 0 {name=CIB value="\{2p*cfac\}"}
 C {lab_pin.sym} 1560 -30 0 0 {name=l13 lab=VDDL}
-C {lab_pin.sym} 1560 30 0 0 {name=l14 lab=PG}
-T {6 pF: holds the source gates against drain kicks; 2 pF left 1.4 % of mismatch at ff with DN held alone} 1650 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 30 0 0 {name=l14 lab=IBN}
+T {2 pF: holds the source gates against drain kicks} 1650 -40 0 0 0.2 0.2 {}
 T {up source} 0 320 0 0 0.3 0.3 {}
 C {pfet.sym} 0 400 0 0 {name=NPS1 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 20 370 0 0 {name=l15 lab=VDDL}
-C {lab_pin.sym} -20 400 0 0 {name=l16 lab=PG}
+C {lab_pin.sym} -20 400 0 0 {name=l16 lab=IBN}
 C {lab_pin.sym} 20 430 0 0 {name=l17 lab=SP}
 C {lab_pin.sym} 20 400 0 0 {name=l18 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 90 360 0 0 0.2 0.2 {}
 C {pfet.sym} 520 400 0 0 {name=NPS2 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 540 370 0 0 {name=l19 lab=VDDL}
-C {lab_pin.sym} 500 400 0 0 {name=l20 lab=PG}
+C {lab_pin.sym} 500 400 0 0 {name=l20 lab=IBN}
 C {lab_pin.sym} 540 430 0 0 {name=l21 lab=SP}
 C {lab_pin.sym} 540 400 0 0 {name=l22 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 610 360 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 400 0 0 {name=NPS3 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1060 370 0 0 {name=l23 lab=VDDL}
-C {lab_pin.sym} 1020 400 0 0 {name=l24 lab=PG}
+C {lab_pin.sym} 1020 400 0 0 {name=l24 lab=IBN}
 C {lab_pin.sym} 1060 430 0 0 {name=l25 lab=SP}
 C {lab_pin.sym} 1060 400 0 0 {name=l26 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 1130 360 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 400 0 0 {name=NPS4 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1580 370 0 0 {name=l27 lab=VDDL}
-C {lab_pin.sym} 1540 400 0 0 {name=l28 lab=PG}
+C {lab_pin.sym} 1540 400 0 0 {name=l28 lab=IBN}
 C {lab_pin.sym} 1580 430 0 0 {name=l29 lab=SP}
 C {lab_pin.sym} 1580 400 0 0 {name=l30 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 1650 360 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 400 0 0 {name=NPS5 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 2100 370 0 0 {name=l31 lab=VDDL}
-C {lab_pin.sym} 2060 400 0 0 {name=l32 lab=PG}
+C {lab_pin.sym} 2060 400 0 0 {name=l32 lab=IBN}
 C {lab_pin.sym} 2100 430 0 0 {name=l33 lab=SP}
 C {lab_pin.sym} 2100 400 0 0 {name=l34 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 2170 360 0 0 0.2 0.2 {}
 C {pfet.sym} 2600 400 0 0 {name=NPS6 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 2620 370 0 0 {name=l35 lab=VDDL}
-C {lab_pin.sym} 2580 400 0 0 {name=l36 lab=PG}
+C {lab_pin.sym} 2580 400 0 0 {name=l36 lab=IBN}
 C {lab_pin.sym} 2620 430 0 0 {name=l37 lab=SP}
 C {lab_pin.sym} 2620 400 0 0 {name=l38 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 2690 360 0 0 0.2 0.2 {}
 C {pfet.sym} 0 600 0 0 {name=NPS7 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 20 570 0 0 {name=l39 lab=VDDL}
-C {lab_pin.sym} -20 600 0 0 {name=l40 lab=PG}
+C {lab_pin.sym} -20 600 0 0 {name=l40 lab=IBN}
 C {lab_pin.sym} 20 630 0 0 {name=l41 lab=SP}
 C {lab_pin.sym} 20 600 0 0 {name=l42 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 90 560 0 0 0.2 0.2 {}
 C {pfet.sym} 520 600 0 0 {name=NPS8 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 540 570 0 0 {name=l43 lab=VDDL}
-C {lab_pin.sym} 500 600 0 0 {name=l44 lab=PG}
+C {lab_pin.sym} 500 600 0 0 {name=l44 lab=IBN}
 C {lab_pin.sym} 540 630 0 0 {name=l45 lab=SP}
 C {lab_pin.sym} 540 600 0 0 {name=l46 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 610 560 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 600 0 0 {name=NPS9 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1060 570 0 0 {name=l47 lab=VDDL}
-C {lab_pin.sym} 1020 600 0 0 {name=l48 lab=PG}
+C {lab_pin.sym} 1020 600 0 0 {name=l48 lab=IBN}
 C {lab_pin.sym} 1060 630 0 0 {name=l49 lab=SP}
 C {lab_pin.sym} 1060 600 0 0 {name=l50 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 1130 560 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 600 0 0 {name=NPS10 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1580 570 0 0 {name=l51 lab=VDDL}
-C {lab_pin.sym} 1540 600 0 0 {name=l52 lab=PG}
+C {lab_pin.sym} 1540 600 0 0 {name=l52 lab=IBN}
 C {lab_pin.sym} 1580 630 0 0 {name=l53 lab=SP}
 C {lab_pin.sym} 1580 600 0 0 {name=l54 lab=VDDL}
 T {ten copies of the diode: Icp = 10 Ib} 1650 560 0 0 0.2 0.2 {}
@@ -172,61 +172,61 @@ T {eight copies of the servo diode} 1650 1160 0 0 0.2 0.2 {}
 T {replica} 0 1520 0 0 0.3 0.3 {}
 C {pfet.sym} 0 1600 0 0 {name=NPR1 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 20 1570 0 0 {name=l103 lab=VDDL}
-C {lab_pin.sym} -20 1600 0 0 {name=l104 lab=PG}
+C {lab_pin.sym} -20 1600 0 0 {name=l104 lab=IBN}
 C {lab_pin.sym} 20 1630 0 0 {name=l105 lab=RP}
 C {lab_pin.sym} 20 1600 0 0 {name=l106 lab=VDDL}
 T {equal to the up source} 90 1560 0 0 0.2 0.2 {}
 C {pfet.sym} 520 1600 0 0 {name=NPR2 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 540 1570 0 0 {name=l107 lab=VDDL}
-C {lab_pin.sym} 500 1600 0 0 {name=l108 lab=PG}
+C {lab_pin.sym} 500 1600 0 0 {name=l108 lab=IBN}
 C {lab_pin.sym} 540 1630 0 0 {name=l109 lab=RP}
 C {lab_pin.sym} 540 1600 0 0 {name=l110 lab=VDDL}
 T {equal to the up source} 610 1560 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 1600 0 0 {name=NPR3 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1060 1570 0 0 {name=l111 lab=VDDL}
-C {lab_pin.sym} 1020 1600 0 0 {name=l112 lab=PG}
+C {lab_pin.sym} 1020 1600 0 0 {name=l112 lab=IBN}
 C {lab_pin.sym} 1060 1630 0 0 {name=l113 lab=RP}
 C {lab_pin.sym} 1060 1600 0 0 {name=l114 lab=VDDL}
 T {equal to the up source} 1130 1560 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 1600 0 0 {name=NPR4 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1580 1570 0 0 {name=l115 lab=VDDL}
-C {lab_pin.sym} 1540 1600 0 0 {name=l116 lab=PG}
+C {lab_pin.sym} 1540 1600 0 0 {name=l116 lab=IBN}
 C {lab_pin.sym} 1580 1630 0 0 {name=l117 lab=RP}
 C {lab_pin.sym} 1580 1600 0 0 {name=l118 lab=VDDL}
 T {equal to the up source} 1650 1560 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 1600 0 0 {name=NPR5 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 2100 1570 0 0 {name=l119 lab=VDDL}
-C {lab_pin.sym} 2060 1600 0 0 {name=l120 lab=PG}
+C {lab_pin.sym} 2060 1600 0 0 {name=l120 lab=IBN}
 C {lab_pin.sym} 2100 1630 0 0 {name=l121 lab=RP}
 C {lab_pin.sym} 2100 1600 0 0 {name=l122 lab=VDDL}
 T {equal to the up source} 2170 1560 0 0 0.2 0.2 {}
 C {pfet.sym} 2600 1600 0 0 {name=NPR6 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 2620 1570 0 0 {name=l123 lab=VDDL}
-C {lab_pin.sym} 2580 1600 0 0 {name=l124 lab=PG}
+C {lab_pin.sym} 2580 1600 0 0 {name=l124 lab=IBN}
 C {lab_pin.sym} 2620 1630 0 0 {name=l125 lab=RP}
 C {lab_pin.sym} 2620 1600 0 0 {name=l126 lab=VDDL}
 T {equal to the up source} 2690 1560 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1800 0 0 {name=NPR7 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 20 1770 0 0 {name=l127 lab=VDDL}
-C {lab_pin.sym} -20 1800 0 0 {name=l128 lab=PG}
+C {lab_pin.sym} -20 1800 0 0 {name=l128 lab=IBN}
 C {lab_pin.sym} 20 1830 0 0 {name=l129 lab=RP}
 C {lab_pin.sym} 20 1800 0 0 {name=l130 lab=VDDL}
 T {equal to the up source} 90 1760 0 0 0.2 0.2 {}
 C {pfet.sym} 520 1800 0 0 {name=NPR8 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 540 1770 0 0 {name=l131 lab=VDDL}
-C {lab_pin.sym} 500 1800 0 0 {name=l132 lab=PG}
+C {lab_pin.sym} 500 1800 0 0 {name=l132 lab=IBN}
 C {lab_pin.sym} 540 1830 0 0 {name=l133 lab=RP}
 C {lab_pin.sym} 540 1800 0 0 {name=l134 lab=VDDL}
 T {equal to the up source} 610 1760 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 1800 0 0 {name=NPR9 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1060 1770 0 0 {name=l135 lab=VDDL}
-C {lab_pin.sym} 1020 1800 0 0 {name=l136 lab=PG}
+C {lab_pin.sym} 1020 1800 0 0 {name=l136 lab=IBN}
 C {lab_pin.sym} 1060 1830 0 0 {name=l137 lab=RP}
 C {lab_pin.sym} 1060 1800 0 0 {name=l138 lab=VDDL}
 T {equal to the up source} 1130 1760 0 0 0.2 0.2 {}
 C {pfet.sym} 1560 1800 0 0 {name=NPR10 model=pmos_slvt l=80n nfin=16}
 C {lab_pin.sym} 1580 1770 0 0 {name=l139 lab=VDDL}
-C {lab_pin.sym} 1540 1800 0 0 {name=l140 lab=PG}
+C {lab_pin.sym} 1540 1800 0 0 {name=l140 lab=IBN}
 C {lab_pin.sym} 1580 1830 0 0 {name=l141 lab=RP}
 C {lab_pin.sym} 1580 1800 0 0 {name=l142 lab=VDDL}
 T {equal to the up source} 1650 1760 0 0 0.2 0.2 {}
@@ -388,74 +388,3 @@ C {cap.sym} 1040 3400 0 0 {name=CD value="\{500f*cfac\}"}
 C {lab_pin.sym} 1040 3370 0 0 {name=l243 lab=DUM}
 C {lab_pin.sym} 1040 3430 0 0 {name=l244 lab=VSS}
 T {holds the dummy through one-sided pulses} 1130 3360 0 0 0.2 0.2 {}
-T {bias amplifier: the reference's drain held at the replica source's} 0 3720 0 0 0.3 0.3 {}
-C {pfet.sym} 0 3800 0 0 {name=NPE model=pmos_slvt l=80n nfin=16}
-C {lab_pin.sym} 20 3770 0 0 {name=l245 lab=VDDL}
-C {lab_pin.sym} -20 3800 0 0 {name=l246 lab=IBN}
-C {lab_pin.sym} 20 3830 0 0 {name=l247 lab=ND}
-C {lab_pin.sym} 20 3800 0 0 {name=l248 lab=VDDL}
-T {equal to the diode: Ib into the sink mirror} 90 3760 0 0 0.2 0.2 {}
-C {nfet.sym} 520 3800 0 0 {name=NND model=nmos_slvt l=80n nfin=8}
-C {lab_pin.sym} 540 3770 0 0 {name=l249 lab=ND}
-C {lab_pin.sym} 500 3800 0 0 {name=l250 lab=ND}
-C {lab_pin.sym} 540 3830 0 0 {name=l251 lab=VSS}
-C {lab_pin.sym} 540 3800 0 0 {name=l252 lab=VSS}
-T {8 fins at Ib: the sinks' density} 610 3760 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 3800 0 0 {name=NNF model=nmos_slvt l=80n nfin=8}
-C {lab_pin.sym} 1060 3770 0 0 {name=l253 lab=NF}
-C {lab_pin.sym} 1020 3800 0 0 {name=l254 lab=ND}
-C {lab_pin.sym} 1060 3830 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 1060 3800 0 0 {name=l256 lab=VSS}
-T {equal to its diode: sinks Ib from the reference} 1130 3760 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 3800 0 0 {name=NNC model=nmos_slvt l=80n nfin=8}
-C {lab_pin.sym} 1580 3770 0 0 {name=l257 lab=BD}
-C {lab_pin.sym} 1540 3800 0 0 {name=l258 lab=VCAS}
-C {lab_pin.sym} 1580 3830 0 0 {name=l259 lab=NF}
-C {lab_pin.sym} 1580 3800 0 0 {name=l260 lab=VSS}
-T {cascode: NF held near 0.2 V over the window} 1650 3760 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 3800 0 0 {name=NQ1 model=nmos_slvt l=80n nfin=2}
-C {lab_pin.sym} 2100 3770 0 0 {name=l261 lab=VCAS}
-C {lab_pin.sym} 2060 3800 0 0 {name=l262 lab=VCAS}
-C {lab_pin.sym} 2100 3830 0 0 {name=l263 lab=VBT}
-C {lab_pin.sym} 2100 3800 0 0 {name=l264 lab=VSS}
-T {2 fins above the tail diode: cascode gate} 2170 3760 0 0 0.2 0.2 {}
-C {pfet.sym} 2600 3800 0 0 {name=NPM model=pmos_slvt l=80n nfin=16}
-C {lab_pin.sym} 2620 3770 0 0 {name=l265 lab=VDDL}
-C {lab_pin.sym} 2580 3800 0 0 {name=l266 lab=PG}
-C {lab_pin.sym} 2620 3830 0 0 {name=l267 lab=BD}
-C {lab_pin.sym} 2620 3800 0 0 {name=l268 lab=VDDL}
-T {reference: one source's copy at Ib, its drain at the replica's} 2690 3760 0 0 0.2 0.2 {}
-C {nfet.sym} 0 4000 0 0 {name=NC1 model=nmos_slvt l=80n nfin=1}
-C {lab_pin.sym} 20 3970 0 0 {name=l269 lab=XCD}
-C {lab_pin.sym} -20 4000 0 0 {name=l270 lab=BD}
-C {lab_pin.sym} 20 4030 0 0 {name=l271 lab=TC}
-C {lab_pin.sym} 20 4000 0 0 {name=l272 lab=VSS}
-T {1 fin at Ib/16: input range 0.3 to 0.55 V at ss} 90 3960 0 0 0.2 0.2 {}
-C {nfet.sym} 520 4000 0 0 {name=NC2 model=nmos_slvt l=80n nfin=1}
-C {lab_pin.sym} 540 3970 0 0 {name=l273 lab=PG}
-C {lab_pin.sym} 500 4000 0 0 {name=l274 lab=RP}
-C {lab_pin.sym} 540 4030 0 0 {name=l275 lab=TC}
-C {lab_pin.sym} 540 4000 0 0 {name=l276 lab=VSS}
-T {1 fin at Ib/16: input range 0.3 to 0.55 V at ss} 610 3960 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 4000 0 0 {name=NC3 model=pmos_slvt l=80n nfin=1}
-C {lab_pin.sym} 1060 3970 0 0 {name=l277 lab=VDDL}
-C {lab_pin.sym} 1020 4000 0 0 {name=l278 lab=XCD}
-C {lab_pin.sym} 1060 4030 0 0 {name=l279 lab=XCD}
-C {lab_pin.sym} 1060 4000 0 0 {name=l280 lab=VDDL}
-T {mirror load at the sources' density} 1130 3960 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 4000 0 0 {name=NC4 model=pmos_slvt l=80n nfin=1}
-C {lab_pin.sym} 1580 3970 0 0 {name=l281 lab=VDDL}
-C {lab_pin.sym} 1540 4000 0 0 {name=l282 lab=XCD}
-C {lab_pin.sym} 1580 4030 0 0 {name=l283 lab=PG}
-C {lab_pin.sym} 1580 4000 0 0 {name=l284 lab=VDDL}
-T {mirror load at the sources' density} 1650 3960 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 4000 0 0 {name=NCT model=nmos_slvt l=80n nfin=1}
-C {lab_pin.sym} 2100 3970 0 0 {name=l285 lab=TC}
-C {lab_pin.sym} 2060 4000 0 0 {name=l286 lab=VBT}
-C {lab_pin.sym} 2100 4030 0 0 {name=l287 lab=VSS}
-C {lab_pin.sym} 2100 4000 0 0 {name=l288 lab=VSS}
-T {tail Ib/8} 2170 3960 0 0 0.2 0.2 {}
-C {cap.sym} 2600 4000 0 0 {name=CC value="\{1.5p*cfac\}"}
-C {lab_pin.sym} 2600 3970 0 0 {name=l289 lab=PG}
-C {lab_pin.sym} 2600 4030 0 0 {name=l290 lab=BD}
-T {1.5 pF Miller: splits the poles of PG (6 pF) and BD; a 20 mV step of VCTRL, no ringing} 2690 3960 0 0 0.2 0.2 {}
