@@ -97,7 +97,7 @@ Each cell is a corner's value and, in brackets, its margin in the row's unit (po
 The phase-spacing error over parts (row phase_spacing_yield, the rms at the 3σ point estimated from the
 spacing bench's seeds) is not met: the present design's per-spacing σ of 1.26 to 1.34 ps puts that point
 above 2 ps, and three design attempts (docs/failures.md, Phase spacing over parts) did not bring it under.
-The row stays in `signoff/pending` with its best figure. Design concerns still open (the regulator's start-up step and headroom, the loop
+The row stays in `signoff/pending` with its best figure. Design concerns still open (the pump's sag at ss, the regulator's start-up step and headroom, the loop
 gain at the crossings of the ranges), the CPU and wall-time budget and the
 divider stand-in in the ring decks are listed in `signoff/pending`, which CI prints, each with its figure.
 At twice the wire load (0.3 fF a net, a whole sign-off of 2a88058) every row is met (docs/margins.md).

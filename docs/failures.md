@@ -383,11 +383,11 @@ within 2–4 ps.
 run stopped at 0.2 ns and 50 ps steps, and gear and tolerance options did not help. It runs at a
 10 ps step over 2 µs.
 
-**The pump sagged at the top of the window at ss (fixed).** Icp fell 12 % at ss from VCTRL 0.35 to
+**The pump sags at the top of the window at ss (a bias amplifier met it, not taken).** Icp fell 12 % at ss from VCTRL 0.35 to
 0.5 V (77.3 against 88.0 µA), because the up source had about 0.118 V left while the diode carried Ib
 at a drain-source voltage equal to its gate voltage (0.20 V). Longer sources (160 nm) made it worse
 (−18 %), 32-fin sources gave −9.5 % with 0.67 % mismatch, and 32-fin sources with 40-fin switches
-−7.9 % with 0.75 % mismatch; none was adopted. Fix: a reference NPM, one source's copy, carries Ib from
+−7.9 % with 0.75 % mismatch; none was adopted. Attempt: a reference NPM, one source's copy, carries Ib from
 the diode through NPE, an NMOS mirror and a cascode that keeps the mirror's output near 0.2 V; a bias
 amplifier drives the common gate of the sources, the replica sources and NPM so that NPM's drain equals
 the replica source's drain. IBN stays at the diode's 0.46 V, so the bias block sees the same load. Pump
@@ -396,7 +396,14 @@ bench (signoff sim, 2026-12-24, schematic): Icp 89.19 / 89.73 / 89.64 µA at 0.2
 (was 0.34 / 0.34 / 1.02); pump power +15 to +22 µW; static offset 0.130 / 0.112 / 0.129 ps (was 0.113 /
 0.105 / 0.121); the pump's output noise current (10 kHz–100 MHz, ss, UP held) 98.4 against 80.7 nA rms,
 the four new mirror devices each adding about as much as NPB. After a fast VCTRL step at ss the current
-takes about 0.3 µs to settle (3.9 % low at first at the window's top), 0.2 µs at ff.
+takes about 0.3 µs to settle (3.9 % low at first at the window's top), 0.2 µs at ff. Not taken: in the ring decks
+the pump's bias input loads IBN0 (design review DR-31), and there the operating point failed with the
+amplifier in the cell (gmin and source stepping failed, "timestep too small" at node start) in the VCO
+bench's regulated decks at every corner, and so in the blocks, ripple, spacing and spur benches' lock
+points: the clean-clone CI run of 69d90a8, stopped; the same deck with the former pump went through
+(design run, tt, −40 °C). The pump bench, which holds its own bias, had not shown it. The pump was put
+back; the amplifier's start in a deck that holds the pump's bias input alone (a nodeset or a start-up
+path for PG) is the route.
 
 **A series device under the diode cannot reach the bottom of the window.** Holding the diode's drain at
 the replica's with a PMOS below it keeps IBN fixed, but the drain cannot go below the gate, so the
