@@ -61,6 +61,19 @@ logic-synth:
 crossings: netlists venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python benches/crossings.py
 
+# the held-band ripple run the other way round, outside CI: the band found at 125 C and held at -40 C, which
+# puts the loop near the bottom of the control window (the sign-off runs the band found at -40 C at 125 C)
+RIPPLE_HELD_COLD := $(foreach corner,ss tt ff,ripple-held-cold-$(corner))
+.PHONY: ripple-held-cold $(RIPPLE_HELD_COLD)
+ripple-held-cold: $(RIPPLE_HELD_COLD)
+
+$(RIPPLE_HELD_COLD): ripple-held-cold-%: netlists venv
+	@mkdir -p build/ripple_held_cold
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/zebra.toml ripple_held --corner $* --at temp=-40 \
+	  --out build/ripple_held_cold/$* -j 1 >build/ripple_held_cold/$*.log 2>&1 || { tail -5 build/ripple_held_cold/$*.log; exit 1; }
+	@grep -h -E '^(lock_band|vtune_lock_v|jitter_pp_ps|jitter_pp_quiet_ps|settle_first_cycle|vring_rejection_db) = ' \
+	  build/ripple_held_cold/$*/spec/ripple_held/*/command.log | sed 's/^/$*: /'
+
 # a bench at ss, tt and ff outside signoff, its log in build/NAME/CORNER.log and its main figures printed:
 # $(call at_corners,NAME,FIGURE|FIGURE...)
 define at_corners

@@ -127,19 +127,20 @@ class CornerWindow:
             return self.window
 
 
-def band_search(folder, window=None):
+def band_search(folder, window=None, temp=None):
     """The band for 4 GHz: the end bands, a walk from the band predicted between them (vco.predicted_band,
     the period linear in the code) to the adjacent pair whose mid-window frequencies straddle 4 GHz (it
     falls as the code rises), then the best of that pair's neighbours by room; rows of the bands visited,
     by code. The walk (vco.straddle) finds the pair the former binary search from the middle found, on the
     same rows, in about two band decks fewer (six in all where the prediction lands on the pair). window
-    (a CornerWindow of this folder) gives the regulator's window, else it is run here."""
-    window = window() if window is not None else vco.regulator_window(folder, True)
+    (a CornerWindow of this folder) gives the regulator's window, else it is run here; temp runs the search
+    at that temperature in place of the corner's."""
+    window = window() if window is not None else vco.regulator_window(folder, True, temp)
     rows = {}
 
     def row(band):
         if band not in rows:
-            low, high = vco.sweep(band, [window[vco.VTUNE_LOW], window[vco.VTUNE_HIGH]], folder, False)
+            low, high = vco.sweep(band, [window[vco.VTUNE_LOW], window[vco.VTUNE_HIGH]], folder, False, temp)
             rows[band] = (band, low, high)
         return rows[band]
 

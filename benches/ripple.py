@@ -15,12 +15,16 @@ plus VTUNE's height above C1 at the window (the filter's leakage, which the pump
 REF_LEAD (2 ps) ahead of FB's first edge as that run shows it, moved by the ring's change of speed between
 the two presets over the time since START's release, so that the run starts near its settled error.
 
-The pre-roll is a fixed count of REF cycles (SETTLE_CYCLES, 20): the fifteen REF edges before the ripple
+The pre-roll is a fixed count of REF cycles (SETTLE_CYCLES, 40): the fifteen REF edges before the ripple
 must each lie within the lock window, their least-squares drift carried over the ripple window must stay
 within a fifth of the row's limit, and so must their alternation. A run that misses the rule fails. The
 quiet figure is CK's pk-pk over those fifteen cycles; the row's figure is CK's pk-pk over the three
 ripple periods, each against a fitted 250 ps grid, worst of the eight phases, the loop's own
 deterministic jitter in it.
+
+With --held (row supply_jitter_held) the band is the one the search picks at the other temperature end,
+kept at the run's temperature as a part keeps the band it calibrated in (held_lock_point); the run is the
+same. Found at -40 C and held at 125 C, the loop sits near the top of the control window.
 
 Runs of 2026-12-23 (schematic, trap at 2 ps; figures from transistors). With the former start (52 ns idle
 run, no lead, 36 cycles, 218 ns a run), the CI run of b36a4b7: tt 1.080 ps pk-pk (0.513 ps before the
@@ -48,6 +52,7 @@ falls from +0.91 to -1.45 ps by edge 14 and turns, and the rule first holds at e
 carried; 263568 iterations, 142.6 M, 730 s of CPU. At ff, -40 C: 1.004 ps pk-pk (1.007 in CI), edge
 amplitude 0.965 against 0.967, rule from edge 15, -0.092 ps carried; 280326 iterations, 151.7 M, 794 s.
 """
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -81,8 +86,12 @@ RIPPLE_WINDOW = RIPPLE_PERIODS / RIPPLE_HZ
 # +0.63 ps against the 1 ps allowed (the old runs carried +0.44, +0.26, +0.60 ps at edge 36): 26 cycles. The
 # tt run with this start (signoff sim, 2026-12-23): the rule from edge 15, +0.417 ps carried at edge 26.
 # With the preset taken from VTUNE in the idle run's window (2026-12-24, see the docstring), 20 cycles: the
-# rule from edge 15 at tt and 19 at ss, 125 C (a margin of one cycle there)
-SETTLE_CYCLES = 20
+# rule from edge 15 at tt and 19 at ss, 125 C (a margin of one cycle there). The held band's runs at 20 cycles
+# (2026-12-25, signoff sim at 125 C) carried 0.98 ps at ss and 1.30 ps at ff against 1 ps: the FB period moved
+# from -63 to +18 ppm (ss) and from +9 to -19 ppm (ff) at constant VTUNE as the loop swung from the start's
+# frequency error, the swing's turn near edge 10 to 30. At 40 cycles the window lies past it: 0.47 and 0.16 ps
+# carried, the rule from edge 15 and 25
+SETTLE_CYCLES = 40
 # the rule's window: the REF edges before the ripple over as long a span as the ripple window
 JUDGED_CYCLES = int(round(RIPPLE_WINDOW / REF_PERIOD))
 LOCK_WINDOW = loop.LOCK_WINDOW
@@ -103,6 +112,12 @@ REF_LEAD = 2e-12
 # edge falls near 14 ns
 IDLE_STOP = 32e-9
 MAX_STEP = loop.MAX_STEP
+# the divider's reset is released half a clock period after the loop bench's release: the ring starts at
+# START_RELEASE on that bench's 250 ps grid, so at 12 ns a ring edge reaches the divider within about 30 ps of
+# RSTB's rise, and the idle run and the run, a few ps apart there, counted FB's first edge a whole clock
+# period apart (held band at tt and ff, 125 C: the run started 250 ps from lock)
+DIVIDER_RELEASE = loop.DIVIDER_RELEASE + CLOCK_PERIOD / 2
+TEMPERATURE_ENDS = vco.TEMPERATURE_ENDS
 SAVED = (["time", "v(ref)", "v(fb)", "v(vddl)", "v(xpll.vring)"] + [f"v(ck{k})" for k in range(PHASES)]
          + [f"v(xpll.ph{k})" for k in range(PHASES)])
 
@@ -127,22 +142,22 @@ def deck_text(values, stop):
     return text
 
 
-def deck_values(band, vtune, ref_first, amplitude):
+def deck_values(band, vtune, ref_first, amplitude, cycles=SETTLE_CYCLES):
     values = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     values.update(vpreset=vtune, tref=REF_PERIOD, ref_first=ref_first, start_release=loop.START_RELEASE,
-                  divider_release=loop.DIVIDER_RELEASE, ripple=amplitude, fripple=RIPPLE_HZ,
-                  ripple_start=ripple_start(ref_first))
+                  divider_release=DIVIDER_RELEASE, ripple=amplitude, fripple=RIPPLE_HZ,
+                  ripple_start=ripple_start(ref_first, cycles))
     return values
 
 
-def ripple_start(ref_first):
-    """The ripple starts SETTLE_CYCLES REF periods after REF's first edge, on a REF edge."""
-    return ref_first + SETTLE_CYCLES * REF_PERIOD
+def ripple_start(ref_first, cycles=SETTLE_CYCLES):
+    """The ripple starts cycles REF periods after REF's first edge, on a REF edge."""
+    return ref_first + cycles * REF_PERIOD
 
 
-def run_stop(ref_first):
+def run_stop(ref_first, cycles=SETTLE_CYCLES):
     """The run ends one clock period after the ripple window, as the deck's tran line writes it."""
-    return float(f"{ripple_start(ref_first) + RIPPLE_WINDOW + CLOCK_PERIOD:.6e}")
+    return float(f"{ripple_start(ref_first, cycles) + RIPPLE_WINDOW + CLOCK_PERIOD:.6e}")
 
 
 def record(wave, stop, names=SAVED):
@@ -167,7 +182,7 @@ def record(wave, stop, names=SAVED):
 def first_feedback_edge(wave):
     """FB's first rising edge after the divider's release, with the pump still idle before it."""
     level = spice.corner_value("vdd") / 2
-    found = measure.edges(wave["time"], wave["v(fb)"], level, skip=loop.DIVIDER_RELEASE)
+    found = measure.edges(wave["time"], wave["v(fb)"], level, skip=DIVIDER_RELEASE)
     if found.size == 0:
         raise RippleBenchError("no FB edge after the divider's release")
     before = wave["time"] < found[0]
@@ -222,10 +237,10 @@ def filter_state(wave, start, stop):
     return dict(above_c1=mean - end, kick=end - float(c1[0]), vtune=mean, c1=end)
 
 
-def run_deck(folder, start, setting):
-    """The ripple run under one integration setting."""
-    values = deck_values(start["band"], start["vtune"], start["ref_first"], AMPLITUDE)
-    stop = run_stop(start["ref_first"])
+def run_deck(folder, start, setting, cycles=SETTLE_CYCLES):
+    """The ripple run under one integration setting, the ripple from REF edge cycles on."""
+    values = deck_values(start["band"], start["vtune"], start["ref_first"], AMPLITUDE, cycles)
+    stop = run_stop(start["ref_first"], cycles)
     name, options = setting
     spice.run_first([(name, options + deck_text(values, stop))], folder, "ripple", cells=CELLS)
     wave = record(spice.read_raw(Path(folder) / "ripple.raw"), stop)
@@ -233,7 +248,7 @@ def run_deck(folder, start, setting):
                 cost=spice.cpu_seconds(folder, "ripple"), points=wave["time"].size)
 
 
-def start_and_run(folder, lock, r1):
+def start_and_run(folder, lock, r1, cycles=SETTLE_CYCLES):
     """The idle run and the ripple run under the same integration setting (settings move the ring's
     frequency by up to 400 ppm, so the preset must come from the setting of the run), the first of
     the loop bench's settings that carries both through."""
@@ -244,7 +259,7 @@ def start_and_run(folder, lock, r1):
         try:
             start = lock_start(where, lock, r1, setting)
             where, name = folder / "run", "ripple"
-            run = run_deck(where, start, setting)
+            run = run_deck(where, start, setting, cycles)
             return start, run, stopped
         except spice.SimulationError as problem:
             if setting is loop.WHOLE_SETTINGS[-1] or not spice.stopped_too_small(problem, where, name):
@@ -362,13 +377,40 @@ def lock_point(folder):
     return vco.lock_point(Path(folder), rows, True, band=band)
 
 
+def held_lock_point(folder):
+    """The band that the search picks at the other temperature end, held at the run's temperature: the
+    search's decks at that end (folder/search), then the regulator's window, the band's row and its lock
+    point at the run's temperature (folder/vco). Hazard: a band that no longer reaches 4 GHz in its window
+    raises in vco.lock_point, as band_hold would fail."""
+    run = spice.corner_value("temp")
+    if run not in TEMPERATURE_ENDS:
+        raise RippleBenchError(f"a held band runs at a temperature end, not at {run:g} C")
+    search = TEMPERATURE_ENDS[0] if run == TEMPERATURE_ENDS[1] else TEMPERATURE_ENDS[1]
+    band, _ = loop.band_search(Path(folder) / "search", temp=search)
+    window = vco.regulator_window(Path(folder) / "vco", True)
+    low, high = vco.sweep(band, [window[vco.VTUNE_LOW], window[vco.VTUNE_HIGH]], Path(folder) / "vco", False,
+                          name=f"held{band:02d}")
+    lock = vco.lock_point(Path(folder) / "vco", {band: (band, low, high)}, True, band=band)
+    lock.update(search_temp=search, window_low=low, window_high=high)
+    return lock
+
+
 def main():
-    folder = spice.run_folder("ripple")
-    lock = lock_point(folder / "vco")
+    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser.add_argument("--held", action="store_true",
+                        help="the band found at the other temperature end, held at the run's temperature")
+    held = parser.parse_args().held
+    folder = spice.run_folder("ripple_held" if held else "ripple")
+    lock = held_lock_point(folder) if held else lock_point(folder / "vco")
     r1 = loop.filter_values(spice.netlist_text(loop.CELLS), spice.corner_value("rfac"),
                             spice.corner_value("cfac"))["r1"]
-    start, run, stopped = start_and_run(folder, lock, r1)
+    cycles = SETTLE_CYCLES
+    start, run, stopped = start_and_run(folder, lock, r1, cycles)
     corner = f"{spice.corner_name()}, {spice.corner_value('temp'):g} C"
+    if held:
+        print(f"# band {lock['lock_band']} found at {lock['search_temp']:g} C and held at {corner}: "
+              f"{lock['window_low']['f_ghz']:.4f} to {lock['window_high']['f_ghz']:.4f} GHz over the control window")
+        print(f"search_temp_c = {lock['search_temp']:g}")
     print(f"lock_band = {lock['lock_band']}")
     print(f"vtune_lock_v = {lock['vtune_lock_v']:.4f}")
     print(f"kvco_ghz_per_v = {lock['kvco_ghz_per_v']:.4f}")
@@ -440,7 +482,7 @@ def main():
     print(f"vring_v = {loud['vring']:.4f}")
     print(f"# ripple run: ripple.sp, whole transistor loop at {corner} ({run['method']} "
           f"integration, {MAX_STEP} steps at most), {run['stop'] * 1e9:.1f} ns, ripple {AMPLITUDE * 1e3:.0f} mV from "
-          f"{begin * 1e9:.1f} ns (REF edge {SETTLE_CYCLES}), {run['points']} time points, {run['cost']:.0f} s of CPU")
+          f"{begin * 1e9:.1f} ns (REF edge {cycles}), {run['points']} time points, {run['cost']:.0f} s of CPU")
     print(f"ripple_run_ns = {run['stop'] * 1e9:.1f}")
     print(f"ripple_cpu_s = {run['cost']:.0f}")
     print(f"idle_cpu_s = {idle['cost']:.0f}")

@@ -79,7 +79,7 @@ def test_the_committed_budget_reads_and_holds_the_bar():
     total, lines = cost.read_budget()
     assert total == 200
     assert sum(lines.values()) <= total
-    for bench in ("loop", "blocks", "lockdet", "vco", "pump", "vreg", "ripple", "spacing", "spur"):
+    for bench in ("loop", "blocks", "lockdet", "vco", "pump", "vreg", "ripple", "ripple_held", "spacing", "spur"):
         assert {corner for name, corner in lines if name == bench} == {"tt", "ss", "ff"}, bench
 
 

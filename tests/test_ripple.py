@@ -220,6 +220,69 @@ def test_lock_start_moves_the_preset_and_leads_fb(monkeypatch, offset):
     assert f"tran 2p {ripple.IDLE_STOP:.6e} 0 2p" in decks[0][1]
 
 
+# the held band: searched at the other temperature end, its lock point at the run's own
+
+def held_calls(monkeypatch, run_temp):
+    """held_lock_point with the search and the decks replaced by records of the temperatures they ran at."""
+    calls = []
+    monkeypatch.setenv("SIGNOFF_TEMP", str(run_temp))
+
+    def band_search(folder, window=None, temp=None):
+        calls.append(("search", Path(folder).name, temp))
+        return 5, {}
+
+    def regulator_window(folder, regulated, temp=None, vdd=None, name="regulator"):
+        calls.append(("window", Path(folder).name, temp))
+        return {ripple.vco.VTUNE_LOW: 0.41, ripple.vco.VTUNE_HIGH: 0.52}
+
+    def sweep(band, levels, folder, regulated, temp=None, name=None, vdd=None, lengths=None):
+        calls.append(("row", band, tuple(levels), temp))
+        return [dict(f_ghz=3.8), dict(f_ghz=4.1)]
+
+    def lock_point(folder, table, regulated, temp=None, band=None):
+        calls.append(("lock", band, table[band][1]["f_ghz"], table[band][2]["f_ghz"], temp))
+        return dict(lock_band=band, vtune_lock_v=0.47)
+
+    monkeypatch.setattr(ripple.loop, "band_search", band_search)
+    monkeypatch.setattr(ripple.vco, "regulator_window", regulator_window)
+    monkeypatch.setattr(ripple.vco, "sweep", sweep)
+    monkeypatch.setattr(ripple.vco, "lock_point", lock_point)
+    return calls
+
+
+@pytest.mark.parametrize("run_temp, search_temp", [(125, -40.0), (-40, 125.0)])
+def test_held_band_is_searched_at_the_other_end_and_locked_at_the_run(monkeypatch, tmp_path, run_temp, search_temp):
+    calls = held_calls(monkeypatch, run_temp)
+    lock = ripple.held_lock_point(tmp_path)
+    assert calls[0] == ("search", "search", search_temp)
+    # the window, the band's row and its lock point at the run's temperature (None: the header's)
+    assert calls[1] == ("window", "vco", None)
+    assert calls[2] == ("row", 5, (0.41, 0.52), None)
+    assert calls[3] == ("lock", 5, 3.8, 4.1, None)
+    assert lock["search_temp"] == search_temp and lock["lock_band"] == 5
+
+
+def test_divider_release_falls_between_ring_edges():
+    # the ring starts at START_RELEASE on a 250 ps grid: the release lies half a period off it
+    periods = (ripple.DIVIDER_RELEASE - loop.START_RELEASE) / ripple.CLOCK_PERIOD
+    assert periods % 1 == pytest.approx(0.5, abs=1e-6)
+    assert ripple.deck_values(5, 0.35, 14e-9, 0.0)["divider_release"] == ripple.DIVIDER_RELEASE
+
+
+def test_pre_roll_count_moves_the_ripple_and_the_stop():
+    values = ripple.deck_values(5, 0.47, 14e-9, 0.01, 26)
+    assert values["ripple_start"] == pytest.approx(14e-9 + 26 * 4e-9)
+    assert ripple.run_stop(14e-9) - ripple.run_stop(14e-9, 26) == pytest.approx(
+        (ripple.SETTLE_CYCLES - 26) * 4e-9, abs=1e-15)
+
+
+def test_held_band_refuses_a_run_between_the_ends(monkeypatch, tmp_path):
+    calls = held_calls(monkeypatch, 25)
+    with pytest.raises(ripple.RippleBenchError, match="temperature end"):
+        ripple.held_lock_point(tmp_path)
+    assert calls == []
+
+
 @pytest.mark.usefixtures("outside_signoff")
 @pytest.mark.parametrize("above", [60e-6, -20e-6])
 def test_lock_start_takes_the_preset_from_vtune_in_the_window(monkeypatch, above):

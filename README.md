@@ -110,12 +110,13 @@ make test       # sets up the venv, netlists, then the tests of the measurements
 ```
 
 Both commands create the project's venv in `build/venv` and install `requirements.txt` themselves.
-Every row of the specification is judged by `make signoff`, and the planted faults with it (`--release` adds the model-row fault); the ripple, spacing
-and spur benches are sign-off benches. Longer or extra runs are make targets outside CI: `make crossings`
+Every row of the specification is judged by `make signoff`, and the planted faults with it (`--release` adds the model-row fault); the ripple, held-band
+ripple, spacing and spur benches are sign-off benches. Longer or extra runs are make targets outside CI: `make crossings`
 (each block's shortest bench at the crossings of the ranges, then the model on their figures: bandwidth,
 margin over the R/C cases and lock time; written into the datasheet), `make jitter`
 (the Floquet jitter budget at tt and ff; the sign-off runs it at ss, where the jitter rows are judged),
-`make ripple-ends` (the ripple bench at both temperature ends of every corner), `make margins` (the
+`make ripple-ends` (the ripple bench at both temperature ends of every corner), `make ripple-held-cold` (the
+held-band ripple run the other way round: the band found at 125 °C, held at −40 °C), `make margins` (the
 whole sign-off at the default wire load and at twice it, `signoff run signoff/zebra.toml -D wires=2x`,
 0.3 fF on every local net, then docs/margins.md from the two runs; `make margins RUN1=… RUN2=…` takes two
 finished runs, each with a run.txt naming its commit), `make ripple`, `make spur` and `make spacing`

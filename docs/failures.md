@@ -778,6 +778,17 @@ moves the preset once more by that settled offset. From that start the error mov
 +0.7 ps in 24 cycles and still drifted 0.072 ps a cycle (1.8 ps over the window, above the bench's
 1 ps rule), so the ripple now starts after 40 cycles. The 40-cycle run has not been made yet.
 
+**The held-band run at tt and ff started a clock period from lock.** Its first REF-edge error read
++250.9 ps at tt and the loop was still pulling in at the ripple's start (signoff sim of ripple_held at tt
+and ff, 125 °C, 2026-12-25). The ring starts at START's release on a 250 ps grid, so at the divider's
+release (12 ns) a ring edge reached the divider within about 30 ps of RSTB's rise. The idle run and the
+run, their ring edges 13 to 17 ps apart there (9 at ss, where the two counted alike), counted FB's first
+edge a whole clock period apart, and REF was placed from the idle run's. The ripple deck now releases the
+divider half a clock period later, between ring edges, in both runs and both modes. With that, the held
+runs at 20 cycles of pre-roll still carried 0.98 ps (ss) and 1.30 ps (ff) of drift against 1 ps: the loop
+swings for about 30 cycles from the start's frequency error, which moves the FB period by tens of ppm at
+constant VTUNE. The pre-roll is 40 cycles in both modes (0.47 and 0.16 ps carried).
+
 ## Reference spur
 
 **The first spur run at tt was refused after it had finished.** The window check also asked for the
