@@ -568,11 +568,16 @@ def loop_body(band, vtune, ref_first, stop, raw, enable=DIVIDER_RELEASE):
 # from its own idle segment, under its own setting. The last two add ngspice's rshunt, 1e15 ohm (1e-15 S) from every node to ground, a
 # solver aid: at ff, -40 C the whole deck with the 56-FinFET lock detector found no operating point under
 # the first three ("timestep too small; initial timepoint", every node NaN; CI run of d84b87c) and goes
-# through with it (the first-edge deck in 57 s of CPU).
+# through with it (the first-edge deck in 57 s of CPU). The last adds gshunt, 1e-10 S from every node to
+# ground in the operating point as well: with the lvt header the ripple deck's operating point at ff, -40 C
+# failed under all five at 6 of 28 presets between 0.30 and 0.40 V (1 of 14 with the former slvt header), and
+# went through at all 28 with it; 1e-11 S rescued none of the six. It leaks 35 pA from VTUNE, against up to
+# 1.5 nA of the filter's own leakage.
 WHOLE_SETTINGS = (("trap", ""), ("trap, chgtol 1e-18 C", ".options chgtol=1e-18\n"),
                   ("gear", ".options method=gear\n"),
                   ("trap, rshunt 1e15 ohm", ".options rshunt=1e15\n"),
-                  ("trap, chgtol 1e-18 C, rshunt 1e15 ohm", ".options chgtol=1e-18 rshunt=1e15\n"))
+                  ("trap, chgtol 1e-18 C, rshunt 1e15 ohm", ".options chgtol=1e-18 rshunt=1e15\n"),
+                  ("trap, gshunt 1e-10 S", ".options gshunt=1e-10\n"))
 
 
 def simulate(body, folder, name, settings=WHOLE_SETTINGS):

@@ -81,7 +81,7 @@ C {lab_pin.sym} 2020 210 0 0 {name=l41 lab=TA}
 C {lab_pin.sym} 1980 240 0 0 {name=l42 lab=NB}
 C {lab_pin.sym} 2020 270 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 2020 240 0 0 {name=l44 lab=VSS}
-T {1.05 mA: the loop gain of 3.6 mA at npg 1/15, with the pair near weak inversion and npg at 1/30} 2060 280 0 0 0.2 0.2 {}
+T {1.05 mA: the loop gain of 3.6 mA at npg 1/15, with the pair near weak inversion and npg at 1/44} 2060 280 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 240 0 0 {name=NA1 model=nmos_lvt l=60n nfin=2003}
 C {lab_pin.sym} 2420 210 0 0 {name=l45 lab=DP}
 C {lab_pin.sym} 2380 240 0 0 {name=l46 lab=VSET}
@@ -208,46 +208,46 @@ C {lab_pin.sym} 780 960 0 0 {name=l126 lab=VMS}
 C {lab_pin.sym} 820 990 0 0 {name=l127 lab=TB4}
 C {lab_pin.sym} 820 960 0 0 {name=l128 lab=VSS}
 T {rvt: balances 130 mV below vmid} 860 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 960 0 0 {name=NPM model=pmos_slvt l=100n nfin=855}
+C {pfet.sym} 1200 960 0 0 {name=NPM model=pmos_lvt l=40n nfin=1200}
 C {lab_pin.sym} 1220 930 0 0 {name=l129 lab=VDDL}
 C {lab_pin.sym} 1180 960 0 0 {name=l130 lab=DM}
 C {lab_pin.sym} 1220 990 0 0 {name=l131 lab=DM}
 C {lab_pin.sym} 1220 960 0 0 {name=l132 lab=VDDL}
-T {mirror diode near npg's density: dm sits near dp} 1260 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 960 0 0 {name=NPO model=pmos_slvt l=100n nfin=607}
+T {mirror diode, lvt at npg's density: dm sits near dp at both temperature ends} 1260 1000 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 960 0 0 {name=NPO model=pmos_lvt l=40n nfin=720}
 C {lab_pin.sym} 1620 930 0 0 {name=l133 lab=VDDL}
 C {lab_pin.sym} 1580 960 0 0 {name=l134 lab=DM}
 C {lab_pin.sym} 1620 990 0 0 {name=l135 lab=DP}
 C {lab_pin.sym} 1620 960 0 0 {name=l136 lab=VDDL}
-T {mirror to dp: leaves about 0.16 mA for npg} 1660 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 960 0 0 {name=NPG model=pmos_slvt l=100n nfin=190}
+T {mirror to dp, 0.87 of dm's current with npob: leaves about 100 uA for npg} 1660 1000 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 960 0 0 {name=NPG model=pmos_lvt l=40n nfin=180}
 C {lab_pin.sym} 2020 930 0 0 {name=l137 lab=VDDL}
 C {lab_pin.sym} 1980 960 0 0 {name=l138 lab=DP}
 C {lab_pin.sym} 2020 990 0 0 {name=l139 lab=DP}
 C {lab_pin.sym} 2020 960 0 0 {name=l140 lab=VDDL}
-T {header's diode, 1/30 of it} 2060 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 960 0 0 {name=NPH model=pmos_slvt l=100n nfin=5700}
+T {header's diode, 1/44 of it: less conductance at dp, more loop gain than 1/30; 1/60 stops the whole deck's operating point at ff, -40 C} 2060 1000 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 960 0 0 {name=NPH model=pmos_lvt l=40n nfin=8000}
 C {lab_pin.sym} 2420 930 0 0 {name=l141 lab=VDDL}
 C {lab_pin.sym} 2380 960 0 0 {name=l142 lab=DP}
 C {lab_pin.sym} 2420 990 0 0 {name=l143 lab=VRING}
 C {lab_pin.sym} 2420 960 0 0 {name=l144 lab=VDDL}
-T {vsg 0.22-0.31 V over the window; 100 nm: 15 mV more gate margin, less gds} 2460 1000 0 0 0.2 0.2 {}
-C {cap.sym} 2800 960 0 0 {name=CDEC value="\{110p*cfac\}"}
+T {lvt near weak inversion: gm/gds 8 at 0.14 V of dropout, 125 C (slvt, 100 nm: 3); vsg 0.204-0.315 V} 2460 1000 0 0 0.2 0.2 {}
+C {cap.sym} 2800 960 0 0 {name=CDEC value="\{170p*cfac\}"}
 C {lab_pin.sym} 2800 930 0 0 {name=l145 lab=VRING}
 C {lab_pin.sym} 2800 990 0 0 {name=l146 lab=VSS}
-T {dominant pole: 290-1200 MHz with the ring as load; VRING settles after START's release at ss, 125 C} 2860 1000 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1200 0 0 {name=NPOB model=pmos_slvt l=100n nfin=78}
+T {dominant pole: 170-1350 MHz over the window with the ring as load; tuning peaking 0.5 dB at ff, -40 C} 2860 1000 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1200 0 0 {name=NPOB model=pmos_lvt l=40n nfin=320}
 C {lab_pin.sym} 20 1170 0 0 {name=l300 lab=VDDL}
 C {lab_pin.sym} -20 1200 0 0 {name=l301 lab=DM}
 C {lab_pin.sym} 20 1230 0 0 {name=l302 lab=ZC}
 C {lab_pin.sym} 20 1200 0 0 {name=l303 lab=VDDL}
-T {mirror share at the header's vsd: its gds cancels the header's} 60 1240 0 0 0.2 0.2 {}
-C {pfet.sym} 400 1200 0 0 {name=NPC model=pmos_slvt l=40n nfin=78}
+T {mirror share, 4 % of the header, at nearly its vsd: its gds follows the header's and cancels it} 60 1240 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1200 0 0 {name=NPC model=pmos_lvt l=40n nfin=320}
 C {lab_pin.sym} 420 1170 0 0 {name=l304 lab=ZC}
-C {lab_pin.sym} 380 1200 0 0 {name=l305 lab=NB}
+C {lab_pin.sym} 380 1200 0 0 {name=l305 lab=TA}
 C {lab_pin.sym} 420 1230 0 0 {name=l306 lab=DP}
 C {lab_pin.sym} 420 1200 0 0 {name=l307 lab=VDDL}
-T {cascode: zc held near vring from vss} 460 1240 0 0 0.2 0.2 {}
+T {cascode gated from ta, which rides with vring: zc follows vring up the window} 460 1240 0 0 0.2 0.2 {}
 C {res.sym} 800 1200 0 0 {name=RIBF value="\{100k*rfac\}"}
 C {lab_pin.sym} 800 1170 0 0 {name=l308 lab=IBN}
 C {lab_pin.sym} 800 1230 0 0 {name=l309 lab=IBF}

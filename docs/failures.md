@@ -95,6 +95,58 @@ against 0.90 ps from the CI run). Design runs, schematic, 2026-12-24.
   rejection lies 0.6 to 1.8 dB inside the −39 dB aimed at; tuning peaking at ff, −40 °C about 1.9 dB
   (was 0.15).
 
+**Supply rejection collapsed at the top of the control window in a held band.** The band search runs
+once, so a part that calibrates at −40 °C and warms to 125 °C keeps the band it found cold; in it the
+loop needs about 0.48 V of VTUNE at ss, 125 °C and 0.665 V (band 3, VRING 0.513 V), where VDDL to VRING
+at 50 MHz with the running ring read −21.8 dB (−40.8 dB at VMID; design runs, schematic, the ring of band 3
+as load). The held ripple bench there (supply_jitter_held, signoff sim at ss) did not settle by its rule,
+and a copy that printed past the rule read 17.6 ps pk-pk and −21.5 dB in the loop. The AC proxy with the
+ring fitted in that band read −42.6, −43.8, −40.2, −34.0, −26.2 and −19.1 dB at VTUNE 0.2, 0.3, 0.35, 0.4,
+0.45 and 0.5 V, and −18.6 and −18.9 dB at 0.5 V for tt and ff at 125 °C and 0.665 V. Cause: the rejection
+came from a cancellation. DP follows VDDL a little more than one to one (the mirror share NPOB), and that
+excess turns the header's gate against its output conductance. The slvt header (5700 fins, 100 nm) ran in
+strong inversion, and at 0.14 V of dropout its gm/gds fell from 27 to 3.3 across the window and its output
+conductance rose from 2.8 to 14 mS, while the share stayed fixed; with VRING held the injected current rose
+from 1.1 to 14.5 mS against a closed-loop output admittance of 130 to 185 mS. Fix, after the attempts
+below: an lvt 40 nm header of 8000 fins near weak inversion (gm/gds 8.4 at 0.139 V of dropout hot, gate
+0.204 to 0.315 V below VDDL), its diode and the mirror lvt at the same density and the diode at 1/44 of it
+(more loop gain than 1/30), the mirror share (320 fins, 4 % of the header) behind a cascode gated from the
+pair's tail TA, so that its drain follows VRING and its output conductance grows with the header's up the
+window, and 170 pF of decoupling. Rejection figures below are AC with the ring fitted in the held band
+(design runs, schematic, 2026-12-25):
+- Attempt 1: header and every DP and DM load rvt 40 nm at the former gate area (14000 fins, mirror ratio
+  30): gm/gds 13.4 at the top, −28.4 dB at VTUNE 0.5 V at ss, 125 °C; at −40 °C DP and DM sat 50 mV lower,
+  the follower-driven tuning pairs went into triode above VMID and VMID read −37.8 dB (was −45.5).
+- Attempt 2: attempt 1 with the mirror share's cascode gated from TA: −32.2 dB (300 fins) and −34.1 dB
+  (380) at the top, VMID at −40 °C still −38.5 dB.
+- Attempt 3: lvt 40 nm, 9000 fins, ratio 30, the TA-gated share: VMID −43.7 dB hot and −46.0 dB cold, but
+  −29.6 dB (245 fins) and −32.6 dB (380) at the top: the pair's imbalance there cut the loop's output
+  admittance to 160 mS.
+- Attempt 4: attempt 3 with the diode at 1/60 and the mirror at 0.9 of DM's current: the output admittance
+  244 to 366 mS hot, −39.2 dB at the top, −42.0 dB at VMID, but the gate 2 mV short of 0.2 V below VDDL
+  at the window's bottom hot.
+- Attempt 5: 8000 fins, the diode at 1/60, the share at 3.6 %: −38.2 to −43.0 dB over the window at 125 °C
+  and 0.665 V for ss, tt and ff in their held bands, the held ripple bench 1.983 ps at ss; but the whole
+  transistor deck's operating point at ff, −40 °C (ripple bench, START held, the filter's preset by .ic)
+  failed under every integration setting, twice, at the lock point's preset. Over 28 presets from 0.30 to
+  0.40 V that deck found no operating point at 6 (1 of 14 with the former regulator); the diode at 1/44 or
+  1/50 moved the failures but did not end them, as did other header lengths and widths.
+- The design: the diode at 1/44, the mirror at 0.87 of DM's current and the share at 4 %, and a last
+  integration setting of the whole deck with ngspice's gshunt of 1e-10 S on every node, under which all 28
+  presets go through (benches/loop.py, WHOLE_SETTINGS). Over VTUNE 0.2 to 0.5 V: −36.5 to −42.6 dB at
+  125 °C and 0.665 V for ss, tt and ff in their held bands (−41.2 to −42.4 dB at 0.48 V, the held lock
+  point), −41.4 to −51.5 dB at −40 °C; tuning pole at least 172 MHz (ss, 125 °C, VTUNE 0.5 V), peaking at
+  most 0.52 dB (ff, −40 °C). Regulator bench (signoff sim), −40 / 125 °C: −50.18 / −45.46 dB at tt,
+  −49.45 / −41.43 at ss, −51.30 / −47.31 at ff (was −51.16 / −41.57 by signoff sim, and −44.93 / −40.82,
+  −52.19 / −42.63 by AC); gate at least 3.7 mV beyond 0.2 V below VDDL; noise at most 3.84 nV/√Hz.
+  k rises to 0.43 at the window's top hot (0.33 to 0.40 before). Ripple benches (signoff sim, 40 cycles):
+  held at ss 1.431 ps pk-pk, −42.7 dB in the loop; own band at ff, −40 °C 0.888 ps, −51.8 dB, the idle and
+  ripple runs under the gshunt setting after the other five stopped at the operating point.
+- A 10 mV threshold shift on one device (1σ) moved the top's rejection of attempt 5 at ss, 125 °C, judged at
+  the same VRING (0.512 to 0.52 V), to between −35.3 dB (the header) and −42.1 dB (−40.2 to −40.5 dB
+  unshifted); the former design moved to −35.7 dB at VMID under the same shifts of NA2 or NPM. No mismatch
+  row covers the rejection.
+
 ## Loop model
 
 **The first-cut filter missed 2 µs of lock at ss.** The model, started from the preset voltage with
