@@ -38,8 +38,8 @@ power. model_agreement is judged by features of that run and of the whole settli
 DR-21). The flow rows come from the logic routed by the kit's stock OpenROAD flow (`flow/`), timed at
 the slow and fast Liberty with a 5 % derate.
 
-The table is from the CI run of commit 1d42e64 (`.ci/run` on a clean clone with an empty HOME,
-2026-12-24). It ended **`SIGNOFF OPEN`**: 30 of 31 rows met, the one open row being phase_spacing_yield
+The table comes from the circuits before the regulator's and the filter's redraws: it is from the CI run
+of commit 1d42e64 (`.ci/run` on a clean clone with an empty HOME, 2026-12-24). It ended **`SIGNOFF OPEN`**: 30 of 31 rows met, the one open row being phase_spacing_yield
 (the spacing error over parts, below), and the faults check passed 3 of 3 (the fourth planted fault,
 which reruns the blocks bench, is planted only by `signoff run --release`; the release run on a clean
 clone of 91cc06a ended `SIGNOFF PASS` with the 30 rows then locked and the faults check 4 of 4; the
@@ -100,7 +100,7 @@ above 2 ps, and three design attempts (docs/failures.md, Phase spacing over part
 The row stays in `signoff/pending` with its best figure. Design concerns still open (the pump's sag at ss, the regulator's start-up step and headroom, the loop
 gain at the crossings of the ranges), the CPU and wall-time budget and the
 divider stand-in in the ring decks are listed in `signoff/pending`, which CI prints, each with its figure.
-At twice the wire load (0.3 fF a net, a whole sign-off of 2a88058) every row is met (docs/margins.md).
+At twice the wire load (0.3 fF a net, a whole sign-off of 2a88058, on the circuits before the regulator's and the filter's redraws) every row then in the specification was met (docs/margins.md); it has not been repeated on the present circuits.
 
 ## Use
 

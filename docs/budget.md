@@ -37,6 +37,7 @@ last column comes from (see the end).
 | pump | detector and pump at both temperature ends (DR-30: both kept) | 6-11 a corner | lean lock detector in its deck | 8.5 x 0.7 | 6 / 6 / 6 |
 | vreg | regulator with the running ring as load, both temperature ends (DR-30: both kept) | 6-7 a corner | none planned; the real tap loads add a little | 6.5 | 6 / 6 / 6 |
 | ripple | was two runs of about 274 ns (with and without ripple), whole deck | about 46 (ss, design run) | one run started in lock: pre-roll by the settling rule (25 cycles at ss, -40 C), quiet figure from its last 15 cycles, three ripple periods (60 ns) | (100 + 60) ns x 8 s/ns x 0.7 (no lock detector) = 15 | 15 / 15 / 15 |
+| ripple_held | (new with row supply_jitter_held) the band search at −40 °C, the held band's lock point at 125 °C, the idle run and one ripple run | about 17 a corner at a 20-cycle pre-roll (signoff sim, 2026-12-25: ripple run 728 to 734 s, idle run 135 to 146 s), about 19 at 40 cycles (ripple run 913 to 994 s) | none yet | the ripple line of 10 a corner split in two | 5 / 5 / 5 |
 | spacing | 20 fixed seeds of ring and buffers, each retuned to 4 GHz | about 27 | one run a seed at the lock point; retune only the seeds above 4 GHz or within 5 % of the limit (DR-28) | 20 x 0.35 + retunes | 9 / 9 / 9 |
 | spur | detector, pump and filter held in lock with the block figures it needs | about 14 | only the block figures it uses; settle with margin | 5 | 5 / 5 / 5 |
 | logic | zero-delay logic bench, no ngspice | 0 | | | (none) |
