@@ -142,22 +142,22 @@ def deck_text(values, stop):
     return text
 
 
-def deck_values(band, vtune, ref_first, amplitude, cycles=SETTLE_CYCLES):
+def deck_values(band, vtune, ref_first, amplitude):
     values = {f"b{bit}": (band >> bit) & 1 for bit in range(5)}
     values.update(vpreset=vtune, tref=REF_PERIOD, ref_first=ref_first, start_release=loop.START_RELEASE,
                   divider_release=DIVIDER_RELEASE, ripple=amplitude, fripple=RIPPLE_HZ,
-                  ripple_start=ripple_start(ref_first, cycles))
+                  ripple_start=ripple_start(ref_first))
     return values
 
 
-def ripple_start(ref_first, cycles=SETTLE_CYCLES):
-    """The ripple starts cycles REF periods after REF's first edge, on a REF edge."""
-    return ref_first + cycles * REF_PERIOD
+def ripple_start(ref_first):
+    """The ripple starts SETTLE_CYCLES REF periods after REF's first edge, on a REF edge."""
+    return ref_first + SETTLE_CYCLES * REF_PERIOD
 
 
-def run_stop(ref_first, cycles=SETTLE_CYCLES):
+def run_stop(ref_first):
     """The run ends one clock period after the ripple window, as the deck's tran line writes it."""
-    return float(f"{ripple_start(ref_first, cycles) + RIPPLE_WINDOW + CLOCK_PERIOD:.6e}")
+    return float(f"{ripple_start(ref_first) + RIPPLE_WINDOW + CLOCK_PERIOD:.6e}")
 
 
 def record(wave, stop, names=SAVED):
@@ -237,10 +237,10 @@ def filter_state(wave, start, stop):
     return dict(above_c1=mean - end, kick=end - float(c1[0]), vtune=mean, c1=end)
 
 
-def run_deck(folder, start, setting, cycles=SETTLE_CYCLES):
-    """The ripple run under one integration setting, the ripple from REF edge cycles on."""
-    values = deck_values(start["band"], start["vtune"], start["ref_first"], AMPLITUDE, cycles)
-    stop = run_stop(start["ref_first"], cycles)
+def run_deck(folder, start, setting):
+    """The ripple run under one integration setting."""
+    values = deck_values(start["band"], start["vtune"], start["ref_first"], AMPLITUDE)
+    stop = run_stop(start["ref_first"])
     name, options = setting
     spice.run_first([(name, options + deck_text(values, stop))], folder, "ripple", cells=CELLS)
     wave = record(spice.read_raw(Path(folder) / "ripple.raw"), stop)
@@ -248,7 +248,7 @@ def run_deck(folder, start, setting, cycles=SETTLE_CYCLES):
                 cost=spice.cpu_seconds(folder, "ripple"), points=wave["time"].size)
 
 
-def start_and_run(folder, lock, r1, cycles=SETTLE_CYCLES):
+def start_and_run(folder, lock, r1):
     """The idle run and the ripple run under the same integration setting (settings move the ring's
     frequency by up to 400 ppm, so the preset must come from the setting of the run), the first of
     the loop bench's settings that carries both through."""
@@ -259,7 +259,7 @@ def start_and_run(folder, lock, r1, cycles=SETTLE_CYCLES):
         try:
             start = lock_start(where, lock, r1, setting)
             where, name = folder / "run", "ripple"
-            run = run_deck(where, start, setting, cycles)
+            run = run_deck(where, start, setting)
             return start, run, stopped
         except spice.SimulationError as problem:
             if setting is loop.WHOLE_SETTINGS[-1] or not spice.stopped_too_small(problem, where, name):
@@ -404,8 +404,7 @@ def main():
     lock = held_lock_point(folder) if held else lock_point(folder / "vco")
     r1 = loop.filter_values(spice.netlist_text(loop.CELLS), spice.corner_value("rfac"),
                             spice.corner_value("cfac"))["r1"]
-    cycles = SETTLE_CYCLES
-    start, run, stopped = start_and_run(folder, lock, r1, cycles)
+    start, run, stopped = start_and_run(folder, lock, r1)
     corner = f"{spice.corner_name()}, {spice.corner_value('temp'):g} C"
     if held:
         print(f"# band {lock['lock_band']} found at {lock['search_temp']:g} C and held at {corner}: "
@@ -482,7 +481,7 @@ def main():
     print(f"vring_v = {loud['vring']:.4f}")
     print(f"# ripple run: ripple.sp, whole transistor loop at {corner} ({run['method']} "
           f"integration, {MAX_STEP} steps at most), {run['stop'] * 1e9:.1f} ns, ripple {AMPLITUDE * 1e3:.0f} mV from "
-          f"{begin * 1e9:.1f} ns (REF edge {cycles}), {run['points']} time points, {run['cost']:.0f} s of CPU")
+          f"{begin * 1e9:.1f} ns (REF edge {SETTLE_CYCLES}), {run['points']} time points, {run['cost']:.0f} s of CPU")
     print(f"ripple_run_ns = {run['stop'] * 1e9:.1f}")
     print(f"ripple_cpu_s = {run['cost']:.0f}")
     print(f"idle_cpu_s = {idle['cost']:.0f}")

@@ -269,13 +269,6 @@ def test_divider_release_falls_between_ring_edges():
     assert ripple.deck_values(5, 0.35, 14e-9, 0.0)["divider_release"] == ripple.DIVIDER_RELEASE
 
 
-def test_pre_roll_count_moves_the_ripple_and_the_stop():
-    values = ripple.deck_values(5, 0.47, 14e-9, 0.01, 26)
-    assert values["ripple_start"] == pytest.approx(14e-9 + 26 * 4e-9)
-    assert ripple.run_stop(14e-9) - ripple.run_stop(14e-9, 26) == pytest.approx(
-        (ripple.SETTLE_CYCLES - 26) * 4e-9, abs=1e-15)
-
-
 def test_held_band_refuses_a_run_between_the_ends(monkeypatch, tmp_path):
     calls = held_calls(monkeypatch, 25)
     with pytest.raises(ripple.RippleBenchError, match="temperature end"):
