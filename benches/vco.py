@@ -164,6 +164,7 @@ SETTLE_TAIL = 2.5e-9
 # within 0.015 mV of the unshunted paths at tt, ss and ff
 PATH_START = 0.2
 SHUNT = ".options rshunt=1e15\n"
+STRONG_SHUNT = ".options rshunt=1e12\n"
 MAX_STEP = "2p"
 TEMPERATURE_ENDS = (-40.0, 125.0)
 SUPPLY_ENDS = (0.665, 0.735)
@@ -295,12 +296,16 @@ def simulate(body, folder, name, cell_names):
     once more with gear at half the largest step. A deck that stops at its operating point (the even
     state's .ic deck with the loads at ss, -40 C; the held path's dc sweep from 0.2 V at ff, -40 C) is
     first run again with SHUNT, a conductance of 1e-15 S from every node to ground (1 fA at 1 V): at ff,
-    -40 C the path so found lies within 0.006 mV of the unshunted path from 0.1 V."""
+    -40 C the path so found lies within 0.006 mV of the unshunted path from 0.1 V. A deck that stops at
+    its operating point with SHUNT too is run with STRONG_SHUNT, 1e-12 S (1 pA at 1 V, the spacing
+    bench's shunt): the held band's regulator deck at VTUNE 0.5 V, tt, -40 C, 0.735 V stopped with
+    either; with STRONG_SHUNT its VRING lay within 0.01 mV of a run with gshunt 1e-10 S."""
     cell_names = list(cell_names) + [cell for cell in load_cells(body) if cell not in cell_names]
     attempts = [body, ".options method=gear\n" + body,
                 ".options method=gear\n" + body.replace(f".tran {MAX_STEP} ", ".tran 1p ").replace(
                     f"tran {MAX_STEP} ", "tran 1p ")]
-    index, shunted = 0, False
+    plain, shunts = attempts, [SHUNT, STRONG_SHUNT]
+    index = 0
     while True:
         try:
             return spice.run(attempts[index], folder, name, cells=cell_names)
@@ -308,10 +313,10 @@ def simulate(body, folder, name, cell_names):
             log = _log(folder, name)
             if "too small" not in str(problem).lower() + log:
                 raise
-            if ("initial timepoint" in log or "operating point could not" in log) and not shunted:
-                shunted = True
-                attempts = [SHUNT + deck for deck in attempts]
-                GEAR_RETRIES.append(f"{name} (shunt)")
+            if ("initial timepoint" in log or "operating point could not" in log) and shunts:
+                shunt = shunts.pop(0)
+                attempts = [shunt + deck for deck in plain]
+                GEAR_RETRIES.append(f"{name} (shunt)" if shunt == SHUNT else f"{name} (strong shunt)")
                 continue
             if index == len(attempts) - 1:
                 raise

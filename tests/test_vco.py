@@ -408,7 +408,22 @@ def test_a_deck_stopped_in_its_run_goes_to_gear_then_1_ps_with_the_shunt_kept(mo
     assert decks == [DECK, vco.SHUNT + DECK, vco.SHUNT + gear + DECK, vco.SHUNT + gear + ".tran 1p 4n\n"]
 
 
-@pytest.mark.parametrize("failures", [[OP_STOP, OP_STOP, OP_STOP, OP_STOP], [RUN_STOP] * 3, ["Error: unknown subckt"]])
+def test_a_deck_stopped_at_its_operating_point_with_the_shunt_too_takes_the_strong_shunt(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [OP_STOP, OP_STOP])
+    vco.simulate(DECK, tmp_path, "held", ["vco_stage"])
+    assert decks == [DECK, vco.SHUNT + DECK, vco.STRONG_SHUNT + DECK]
+    assert vco.GEAR_RETRIES == ["held (shunt)", "held (strong shunt)"]
+    assert vco.STRONG_SHUNT == ".options rshunt=1e12\n" and vco.SHUNT == ".options rshunt=1e15\n"
+
+
+def test_the_strong_shunt_replaces_the_shunt_and_then_goes_to_gear(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, tmp_path, [OP_STOP, OP_STOP, RUN_STOP])
+    vco.simulate(DECK, tmp_path, "held", ["vco_stage"])
+    gear = ".options method=gear\n"
+    assert decks == [DECK, vco.SHUNT + DECK, vco.STRONG_SHUNT + DECK, vco.STRONG_SHUNT + gear + DECK]
+
+
+@pytest.mark.parametrize("failures", [[OP_STOP] * 5, [RUN_STOP] * 3, ["Error: unknown subckt"]])
 def test_a_deck_that_never_goes_through_raises(monkeypatch, tmp_path, failures):
     decks = fake_runs(monkeypatch, tmp_path, failures)
     with pytest.raises(vco.spice.SimulationError):
