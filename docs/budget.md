@@ -37,7 +37,7 @@ last column comes from (see the end).
 | pump | detector and pump at both temperature ends (DR-30: both kept) | 6-11 a corner | lean lock detector in its deck | 8.5 x 0.7 | 6 / 6 / 6 |
 | vreg | regulator with the running ring as load, both temperature ends (DR-30: both kept) | 6-7 a corner | none planned; the real tap loads add a little | 6.5 | 6 / 6 / 6 |
 | ripple | was two runs of about 274 ns (with and without ripple), whole deck | about 46 (ss, design run) | one run started in lock: pre-roll by the settling rule (25 cycles at ss, -40 C), quiet figure from its last 15 cycles, three ripple periods (60 ns) | (100 + 60) ns x 8 s/ns x 0.7 (no lock detector) = 15 | 15 / 15 / 15 |
-| ripple_held | (new with row supply_jitter_held) the band search at −40 °C, the held band's lock point at 125 °C, the idle run and one ripple run | about 17 a corner at a 20-cycle pre-roll (signoff sim, 2026-12-25: ripple run 728 to 734 s, idle run 135 to 146 s), about 19 at 40 cycles (ripple run 913 to 994 s) | none yet | the ripple line of 10 a corner split in two | 5 / 5 / 5 |
+| ripple_held | (new with row supply_jitter_held) the band search at −40 °C, the held band's lock point at 125 °C, the idle run and one ripple run | about 17 a corner at a 20-cycle pre-roll (signoff sim, 2026-12-25: ripple run 728 to 734 s, idle run 135 to 146 s), about 19 at 40 cycles (ripple run 913 to 994 s); 26.4 / 26.7 / 24.6 in the CI run of 1f24890 (ripple run 18.5 to 19.7 CPU-minutes, 0.22 G device evaluations) | none yet | the ripple line of 10 a corner split in two | 5 / 5 / 5 |
 | spacing | 20 fixed seeds of ring and buffers, each retuned to 4 GHz | about 27 | one run a seed at the lock point; retune only the seeds above 4 GHz or within 5 % of the limit (DR-28) | 20 x 0.35 + retunes | 9 / 9 / 9 |
 | spur | detector, pump and filter held in lock with the block figures it needs | about 14 | only the block figures it uses; settle with margin | 5 | 5 / 5 / 5 |
 | logic | zero-delay logic bench, no ngspice | 0 | | | (none) |
@@ -160,6 +160,21 @@ far below every resolution, and the row judges the bound at every setting. From 
 1e-3 they would be −51.0, −50.8 and −51.4 dBc. ss's 2.09 µV line lies below 5.2 µV, so ss is a bound too.
 
 ## Run
+
+The clean-clone CI run of 1f24890 (2026-12-25, `.ci/run` with an empty HOME, 8 cores, one job a core):
+green, **SIGNOFF OPEN**, 31 of 32 specification items met (phase_spacing_yield pending), the faults check 3
+of 3 (146 s), `make test` 1127 passed; **72 minutes** of wall time (the spec check 4204 s), 433.7 ngspice
+CPU-minutes by `zebra/cost.py` with the planted faults' reruns (4.823 G device evaluations at 5.40 CPU-µs
+each; on 2 cores the CPU alone would take at least 217 minutes). Both bars are missed. The landing CI of
+2a82455 (2026-12-25, the same circuits and decks but for the VCO bench's stronger shunt) ran 4.820 G
+evaluations in 347.9 CPU-minutes and 59 minutes at 4.33 CPU-µs an evaluation, and ended SIGNOFF FAIL: its
+VCO bench at tt, 125 °C stopped at the held band's regulator deck (design failures, Bias and regulator).
+By bench in the run of 1f24890 (tt / ss / ff, CPU-minutes, device evaluations in G): blocks 9.3 / 25.1 /
+14.6 (0.113 / 0.342 / 0.166), loop 30.1 / 41.2 / 40.9 (0.329 / 0.404 / 0.400), ripple 23.8 / 24.3 / 26.1
+(0.284 / 0.278 / 0.302), ripple_held 26.4 / 26.7 / 24.6 (0.280 / 0.298 / 0.283), spacing 9.9 / 10.2 /
+10.2, vco 8.3 / 9.5 / 9.3, vreg 7.7 / 7.4 / 7.8, spur 5.0 / 5.1 / 5.1, pump 4.3 / 4.1 / 5.1, lockdet 2.0 /
+1.9 / 2.5, faults 1.7 / 1.6 / 2.1. The six ripple runs (18.5 to 21.4 CPU-minutes, 0.22 to 0.23 G each)
+are the costliest; the held-band bench alone adds 0.86 G to the 3.486 G of d5723a1.
 
 The clean-clone CI run of 30c312b (2026-12-24, `.ci/run` with an empty HOME, 8 cores) shared the machine
 with design runs of other blocks from about 40 minutes in (load 15 to 26 on 8 cores) and ended **SIGNOFF

@@ -142,6 +142,15 @@ window, and 170 pF of decoupling. Rejection figures below are AC with the ring f
   k rises to 0.43 at the window's top hot (0.33 to 0.40 before). Ripple benches (signoff sim, 40 cycles):
   held at ss 1.431 ps pk-pk, −42.7 dB in the loop; own band at ff, −40 °C 0.888 ps, −51.8 dB, the idle and
   ripple runs under the gshunt setting after the other five stopped at the operating point.
+- The landing CI of 2a82455 (2026-12-25): the VCO bench at tt, 125 °C stopped in its held-band check. The
+  regulator deck of the band held from −40 °C, at VTUNE 0.5 V, −40 °C and 0.735 V, found no operating point
+  under trap, the 1e-15 S shunt, gear or gear at 1 ps, so the six band rows gave no value at tt, 125 °C.
+  Fix (benches/vco.py, simulate): a deck whose operating point stops with the 1e-15 S shunt too is run
+  with 1e-12 S on every node (the spacing bench's shunt); VRING there lay within 0.01 mV of a run with
+  gshunt 1e-10 S (design run, schematic). The CI run of 1f24890 took it and read band_hold 7.545 / 7.287 %
+  at tt, the held-band ripple row 1.468 / 1.431 / 1.095 ps pk-pk at tt / ss / ff (−44.5 / −42.7 / −45.7
+  dB in the loop, VTUNE 0.414 / 0.470 / 0.439 V), the regulator rows −41.43 dB at worst (ss, 125 °C) and
+  the own-band ripple row 2.007 ps at ss.
 - A 10 mV threshold shift on one device (1σ) moved the top's rejection of attempt 5 at ss, 125 °C, judged at
   the same VRING (0.512 to 0.52 V), to between −35.3 dB (the header) and −42.1 dB (−40.2 to −40.5 dB
   unshifted); the former design moved to −35.7 dB at VMID under the same shifts of NA2 or NPM. No mismatch

@@ -53,4 +53,4 @@ named, on the same netlists.
 | DR-43 behavioural-ring decks not converged | `benches/loop.py` SETTLE_SETTINGS (8 ps at chgtol 1e-18 C, 4 ps behind it) and `benches/spur.py` SETTINGS (50 and 8 ps at 1e-16 C, 4 ps at 1e-18 C), each corner checked against the CI run of 4a71c75 (docs/budget.md, cut checks); longer steps stop at FB's edge (docs/failures.md, Sign-off cost); `tests/test_settle.py`, `tests/test_spur.py` (settings, a stop moves every run on, a stop at the last fails) | design runs of 2026-12-24: settled means -1.817 / -3.620 / -1.783 ps, spur offsets -1.841 / -3.795 / -1.921 ps at 50 ps; signoff sim at tt: lock_tt 1.827 ps, agreement 10.02 %, spur bound -88.66 dBc |
 | DR-44 SEL as a binary word | open: SEL Gray-coded and sampled a checked delay after FB; the phsel bench sweeps its change across the sampling edge | not built |
 | DR-45 the model's time-domain loop linear | `zebra/loop.py` Control and Transient(control=): Icp(VCTRL) and Kvco(VTUNE) from the control table, re-linearised at each event; `benches/loop.py` measures the table in both modes, the preset from the settling deck's operating point; `tests/test_loop.py` (a flat table is the one-point model; a sagging pump's phase-error integral grows by the flat over the mean current), `tests/test_agreement.py` | signoff sim 2026-12-24 on the same transistor runs: ss 9.07 % (16.54 % at one point), tt 7.61 % (7.56 %) |
-| Held band at the window's top | row supply_jitter_held: `ripple_held` at 125 °C in the band found at −40 °C, tt, ss and ff; AC design runs over the whole window | ss 1.43 ps pk-pk (signoff sim); −36.5 dB or better at 125 °C, 0.665 V |
+| Held band at the window's top | row supply_jitter_held: `ripple_held` at 125 °C in the band found at −40 °C, tt, ss and ff; AC design runs over the whole window | 1.468 / 1.431 / 1.095 ps pk-pk at tt / ss / ff (CI run of 1f24890, schematic); −36.5 dB or better at 125 °C, 0.665 V (AC design runs) |
