@@ -16,7 +16,7 @@ Kvco and VRING given on the command line from an earlier search at the same corn
 
 Start: START held low, the ring started by .ic on its eight phases at VRING/2 plus KICK_V sin(2 pi k/8)
 on phase k, no other node forced; a deck whose operating point or run stops is tried again with
-RSHUNT_OHMS on every node, then with gear (start_decks). Each run is STOP long at vco.MAX_STEP.
+vco.STRONG_SHUNT (1 Tohm) on every node, then with gear (start_decks). Each run is STOP long at vco.MAX_STEP.
 
 Run length 6 to 5.5 ns, checked on the raw files of the CI run of 4a71c75 at tt, ss and ff, each run
 cut at 5.5 ns (tolerance 0.02 ps on every run's figure and on the yield, every run settled): the
@@ -75,9 +75,8 @@ SIGMA_V = 0.010
 STOP = 5.5e-9
 KICK_V = 0.005
 # a solver aid for a start whose operating point does not converge (seed 15 at ff with the ring's real
-# loads: a singular matrix at a tapload device's inner node): 1 Tohm from every node to ground, at most
-# 0.74 pA a node
-RSHUNT_OHMS = 1e12
+# loads: a singular matrix at a tapload device's inner node): vco.STRONG_SHUNT, 1 Tohm from every node to
+# ground, at most 0.74 pA a node
 SETTLE_CYCLES = 8
 PERIOD_TOLERANCE = 1e-3
 FIGURE_CYCLES = 4
@@ -160,10 +159,10 @@ def spacing_deck(band, vtune, vring, alters, name, stop=STOP, kick=KICK_V):
 
 def start_decks(band, vtune, vring, alters, name):
     """The decks to try in turn, each (label, deck): where ngspice stops with a time step too small (at the
-    operating point or in the run), the next. Trap; trap with RSHUNT_OHMS on every node; then gear, and
+    operating point or in the run), the next. Trap; trap with vco.STRONG_SHUNT on every node; then gear, and
     gear at a 1 ps step, with it (as the VCO bench retries its ring decks)."""
     first = spacing_deck(band, vtune, vring, alters, name)
-    shunted = f".options rshunt={RSHUNT_OHMS:g}\n" + first
+    shunted = vco.STRONG_SHUNT + first
     gear = ".options method=gear\n" + shunted
     return [("trap", first), ("trap, rshunt", shunted), ("gear, rshunt", gear),
             ("gear at 1 ps, rshunt", gear.replace(f".tran {vco.MAX_STEP} ", ".tran 1p "))]

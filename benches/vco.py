@@ -164,6 +164,7 @@ SETTLE_TAIL = 2.5e-9
 # within 0.015 mV of the unshunted paths at tt, ss and ff
 PATH_START = 0.2
 SHUNT = ".options rshunt=1e15\n"
+# the spacing bench's start shunt too
 STRONG_SHUNT = ".options rshunt=1e12\n"
 MAX_STEP = "2p"
 TEMPERATURE_ENDS = (-40.0, 125.0)

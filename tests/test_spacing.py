@@ -341,7 +341,7 @@ def test_the_decks_tried_in_turn():
     assert labels == ["trap", "trap, rshunt", "gear, rshunt", "gear at 1 ps, rshunt"]
     first, shunted, gear, fine = (deck for _, deck in decks)
     assert "rshunt" not in first and "method=gear" not in first + shunted
-    assert all(".options rshunt=1e+12\n" in deck for deck in (shunted, gear, fine))
+    assert all(".options rshunt=1e12\n" in deck for deck in (shunted, gear, fine))
     assert "method=gear" in gear and "method=gear" in fine
     assert f".tran {spacing.vco.MAX_STEP} 5.5e-09" in gear and ".tran 1p 5.5e-09" in fine
     assert all(deck.count(".ic v(ph0)=0.23 ") == 1 for deck in (first, shunted, gear, fine))

@@ -169,12 +169,62 @@ each; on 2 cores the CPU alone would take at least 217 minutes). Both bars are m
 2a82455 (2026-12-25, the same circuits and decks but for the VCO bench's stronger shunt) ran 4.820 G
 evaluations in 347.9 CPU-minutes and 59 minutes at 4.33 CPU-µs an evaluation, and ended SIGNOFF FAIL: its
 VCO bench at tt, 125 °C stopped at the held band's regulator deck (design failures, Bias and regulator).
-By bench in the run of 1f24890 (tt / ss / ff, CPU-minutes, device evaluations in G): blocks 9.3 / 25.1 /
-14.6 (0.113 / 0.342 / 0.166), loop 30.1 / 41.2 / 40.9 (0.329 / 0.404 / 0.400), ripple 23.8 / 24.3 / 26.1
-(0.284 / 0.278 / 0.302), ripple_held 26.4 / 26.7 / 24.6 (0.280 / 0.298 / 0.283), spacing 9.9 / 10.2 /
-10.2, vco 8.3 / 9.5 / 9.3, vreg 7.7 / 7.4 / 7.8, spur 5.0 / 5.1 / 5.1, pump 4.3 / 4.1 / 5.1, lockdet 2.0 /
-1.9 / 2.5, faults 1.7 / 1.6 / 2.1. The six ripple runs (18.5 to 21.4 CPU-minutes, 0.22 to 0.23 G each)
+The six ripple runs (18.5 to 21.4 CPU-minutes, 0.22 to 0.23 G each)
 are the costliest; the held-band bench alone adds 0.86 G to the 3.486 G of d5723a1.
+`zebra/cost.py`'s lines from that run (CPU, device evaluations as FinFETs x Newton iterations, accepted
+time points):
+
+```
+ngspice CPU by bench and corner against the budget (minutes), with the device evaluations (FinFETs x Newton iterations, 1e9) and accepted time points (1e3):
+  blocks     ff        14.6 of   7.0    0.166 G    346.9 k  (63 runs)  OVER
+  blocks     ss        25.1 of  18.0    0.342 G    462.3 k  (91 runs)  OVER
+  blocks     tt         9.3 of   7.0    0.113 G    174.3 k  (57 runs)  OVER
+  faults     ff         2.1 of   2.0    0.024 G     40.1 k  (9 runs)  OVER
+  faults     ss         1.6 of   2.0    0.021 G     33.8 k  (8 runs)
+  faults     tt         1.7 of   2.0    0.021 G     34.3 k  (8 runs)
+  lockdet    ff         2.5 of   2.0    0.026 G     44.1 k  (10 runs)  OVER
+  lockdet    ss         1.9 of   2.0    0.021 G     33.8 k  (8 runs)
+  lockdet    tt         2.0 of   2.0    0.021 G     34.3 k  (8 runs)
+  loop       ff        40.9 of  18.0    0.400 G    500.3 k  (46 runs)  OVER
+  loop       ss        41.2 of  22.0    0.404 G    539.1 k  (37 runs)  OVER
+  loop       tt        30.1 of  18.0    0.329 G    394.4 k  (33 runs)  OVER
+  pump       ff         5.1 of   3.0    0.043 G     88.2 k  (19 runs)  OVER
+  pump       ss         4.1 of   3.0    0.035 G     79.1 k  (14 runs)  OVER
+  pump       tt         4.3 of   3.0    0.035 G     79.1 k  (14 runs)  OVER
+  ripple     ff        26.1 of   5.0    0.302 G    151.9 k  (18 runs)  OVER
+  ripple     ss        24.3 of   5.0    0.278 G    162.2 k  (15 runs)  OVER
+  ripple     tt        23.8 of   5.0    0.284 G    151.9 k  (13 runs)  OVER
+  ripple_held ff        24.6 of   5.0    0.283 G    157.6 k  (16 runs)  OVER
+  ripple_held ss        26.7 of   5.0    0.298 G    177.2 k  (21 runs)  OVER
+  ripple_held tt        26.4 of   5.0    0.280 G    157.6 k  (16 runs)  OVER
+  spacing    ff        10.2 of   6.0    0.117 G     87.1 k  (36 runs)  OVER
+  spacing    ss        10.2 of   6.0    0.114 G     94.7 k  (37 runs)  OVER
+  spacing    tt         9.9 of   6.0    0.115 G     84.4 k  (35 runs)  OVER
+  spur       ff         5.1 of   3.0    0.060 G     63.0 k  (20 runs)  OVER
+  spur       ss         5.1 of   3.0    0.060 G     67.4 k  (22 runs)  OVER
+  spur       tt         5.0 of   3.0    0.067 G     87.3 k  (21 runs)  OVER
+  vco        ff         9.3 of   6.0    0.129 G    112.4 k  (79 runs)  OVER
+  vco        ss         9.5 of   6.0    0.132 G    121.7 k  (61 runs)  OVER
+  vco        tt         8.3 of   6.0    0.116 G     98.5 k  (69 runs)  OVER
+  vreg       ff         7.8 of   4.0    0.065 G     54.8 k  (28 runs)  OVER
+  vreg       ss         7.4 of   4.0    0.059 G     54.2 k  (26 runs)  OVER
+  vreg       tt         7.7 of   4.0    0.062 G     56.6 k  (29 runs)  OVER
+  all                 433.7 of 200.0    4.823 G  OVER
+the host's rate in this run: 5.40 CPU-us a device evaluation; on 2 cores the CPU alone would take at least 217 minutes
+the 12 costliest runs (minutes, device evaluations 1e9):
+     21.4    0.233 G  ripple/ff: ripple.sp
+     20.1    0.219 G  ripple/ss: ripple.sp
+     19.7    0.222 G  ripple_held/tt_temp_125: ripple.sp
+     19.6    0.231 G  ripple/tt: ripple.sp
+     18.7    0.192 G  loop/ss: settle.sp
+     18.5    0.223 G  ripple_held/ff_temp_125: ripple.sp
+     18.5    0.219 G  ripple_held/ss_temp_125: ripple.sp
+     14.7    0.124 G  loop/ff: loop.sp
+     14.0    0.120 G  loop/ss: loop.sp
+     13.8    0.134 G  loop/ff: settle.sp
+     12.3    0.123 G  loop/tt: loop.sp
+     11.3    0.129 G  loop/tt: settle.sp
+```
 
 The clean-clone CI run of 30c312b (2026-12-24, `.ci/run` with an empty HOME, 8 cores) shared the machine
 with design runs of other blocks from about 40 minutes in (load 15 to 26 on 8 cores) and ended **SIGNOFF
